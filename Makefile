@@ -1,0 +1,31 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+JOBS ?= $(shell nproc)
+CONFIG ?= configs/default.toml
+
+.PHONY: setup run test pending signoff release clean
+
+$(BIN)/odring: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+setup: $(BIN)/odring
+
+run: setup
+	$(BIN)/odring --jobs $(JOBS) run --config $(CONFIG)
+
+test: setup
+	$(BIN)/python -m pytest -q tests
+
+pending: setup
+	$(BIN)/odring pending
+
+signoff: setup
+	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/hd_plain.toml
+
+release: run signoff
+
+clean:
+	rm -rf build

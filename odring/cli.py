@@ -1,0 +1,40 @@
+"""odring command line."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="odring")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("run", help="characterise, check, and write Liberty and reports")
+    run.add_argument("--config", type=Path, default=Path("configs/default.toml"))
+
+    loop = commands.add_parser("check-loop", help="loop against direct on one cell at one point")
+    loop.add_argument("--cell", required=True)
+    loop.add_argument("--vdd", type=float, default=1.8)
+    loop.add_argument("--temp", type=float, default=25.0)
+
+    loading = commands.add_parser("check-loading", help="matched loading of the two generated ring decks")
+    loading.add_argument("--cell", required=True)
+
+    pending = commands.add_parser("pending", help="print the open list; fail on an accuracy gate in it")
+    pending.add_argument("--file", type=Path, default=Path("signoff/pending"))
+
+    args = parser.parse_args(argv)
+    from . import flow, pending as open_list
+    if args.command == "run":
+        return flow.run_main(args.config, args.jobs)
+    if args.command == "check-loop":
+        return flow.check_loop(args.cell, args.vdd, args.temp, args.jobs, Path("build/runs"))
+    if args.command == "check-loading":
+        return flow.check_loading(args.cell)
+    return open_list.check_pending(args.file)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,319 @@
+"""The main job: stage 5 sizing, direct benches, rings, their checks, tables and Liberty."""
+
+import json
+import tomllib
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import loops
+from .checks import Comparison
+from .decks import point_label
+from .kit import Kit, open_kit
+from .runner import Job, JobError, run_jobs
+
+NOMINAL = (1.80, 25.0)
+QUANTITIES = ("d", "d_rise", "d_fall")
+
+
+@dataclass
+class Config:
+    kit: str
+    view: str
+    process: str
+    cells: list
+    use_cases: list
+    loop_supplies: list
+    loop_temps: list
+
+    @classmethod
+    def load(cls, path: Path) -> "Config":
+        data = tomllib.loads(Path(path).read_text())
+        try:
+            return cls(data["kit"], data["view"], data["process"], list(data["cells"]), list(data["use_cases"]),
+                       [float(v) for v in data["loops"]["supplies"]], [float(t) for t in data["loops"]["temps"]])
+        except KeyError as missing:
+            raise ValueError(f"{path}: missing key {missing}") from None
+
+
+@dataclass
+class LoopRow:
+    cell: str
+    vdd: float
+    temp: float
+    stage5: str
+    ring: dict
+    bench: dict
+    comparisons: list = field(default_factory=list)
+    failed: str = ""
+
+    @property
+    def point(self) -> str:
+        return point_label(self.vdd, self.temp)
+
+
+# stage 5 sizing
+
+def size_stage5(kit: Kit, cells: list, workers: int, root: Path) -> dict:
+    jobs = [Job(f"size/{cell}", loops.bench_deck(kit, cell, loops.STAGE5_SIZES, [NOMINAL])) for cell in cells]
+    results = run_jobs(jobs, workers, root)
+    chosen = {}
+    label = point_label(*NOMINAL)
+    for cell in cells:
+        values = results[f"size/{cell}"].points[label]
+        chains = {size: loops.bench_chain(values, f"t{index}") for index, size in enumerate(loops.STAGE5_SIZES)}
+        size, mismatch, within = loops.choose_stage5(chains)
+        chosen[cell] = {
+            "stage5": size,
+            "mismatch": mismatch,
+            "within": within,
+            "mismatch_by_size": {name: loops.transition_mismatch(chain) for name, chain in chains.items()},
+        }
+    return chosen
+
+
+# benches and rings
+
+def loop_points(kit: Kit, cells: dict, supplies: list, temps: list, workers: int, root: Path,
+                max_step_ps: float = 1.0) -> list[LoopRow]:
+    """cells: {cell: stage 5 size}. One bench and two ring processes per cell and supply."""
+    bench_jobs = [
+        Job(f"bench/{cell}/{vdd:.2f}/{max_step_ps:g}ps",
+            loops.bench_deck(kit, cell, (size,), [(vdd, temp) for temp in temps], max_step_ps=max_step_ps))
+        for cell, size in cells.items() for vdd in supplies
+    ]
+    benches = run_jobs(bench_jobs, workers, root)
+
+    chains = {}
+    for cell in cells:
+        for vdd in supplies:
+            result = benches[f"bench/{cell}/{vdd:.2f}/{max_step_ps:g}ps"]
+            for temp in temps:
+                values = result.points[point_label(vdd, temp)]
+                chains[cell, vdd, temp] = (loops.bench_chain(values, "t0"), loops.bench_chain(values, "r0"))
+
+    def ring_jobs(cycles, wanted):
+        jobs = []
+        for cell, size in cells.items():
+            for vdd in supplies:
+                for loop, chain_index in (("test", 0), ("reference", 1)):
+                    points = [(vdd, temp, chains[cell, vdd, temp][chain_index].period_estimate)
+                              for temp in temps if (cell, vdd, temp) in wanted]
+                    if points:
+                        jobs.append(Job(f"ring/{cell}/{loop}/{vdd:.2f}/{cycles}/{max_step_ps:g}ps",
+                                        loops.ring_deck(kit, cell, loop, size, points, cycles, max_step_ps)))
+        return jobs
+
+    everything = set(chains)
+    rings = run_jobs(ring_jobs(loops.MEASURED_CYCLES, everything), workers, root)
+    measured = {}
+    for key in everything:
+        cell, vdd, temp = key
+        measured[key] = {
+            loop: loops.ring_point(
+                rings[f"ring/{cell}/{loop}/{vdd:.2f}/{loops.MEASURED_CYCLES}/{max_step_ps:g}ps"]
+                .points[point_label(vdd, temp)], loops.MEASURED_CYCLES)
+            for loop in ("test", "reference")
+        }
+
+    # one extension for unsettled points
+    unsettled = {key for key, pair in measured.items() if not all(point.settled for point in pair.values())}
+    if unsettled:
+        extended = run_jobs(ring_jobs(loops.EXTENDED_CYCLES, unsettled), workers, root)
+        for key in unsettled:
+            cell, vdd, temp = key
+            measured[key] = {
+                loop: loops.ring_point(
+                    extended[f"ring/{cell}/{loop}/{vdd:.2f}/{loops.EXTENDED_CYCLES}/{max_step_ps:g}ps"]
+                    .points[point_label(vdd, temp)], loops.EXTENDED_CYCLES)
+                for loop in ("test", "reference")
+            }
+
+    rows = []
+    for cell, vdd, temp in sorted(everything):
+        test_chain, reference_chain = chains[cell, vdd, temp]
+        test_ring, reference_ring = measured[cell, vdd, temp]["test"], measured[cell, vdd, temp]["reference"]
+        bench = {
+            "d": test_chain.d, "d_rise": test_chain.d_rise, "d_fall": test_chain.d_fall,
+            "q_transition": test_chain.q_transition, "n5_transition": test_chain.n5_transition,
+            "stage6_rise": test_chain.stage6[0] - reference_chain.stage6[0],
+            "stage6_fall": test_chain.stage6[1] - reference_chain.stage6[1],
+        }
+        row = LoopRow(cell, vdd, temp, cells[cell], {}, bench)
+        ring = {
+            "period_test": test_ring.period_ns, "period_reference": reference_ring.period_ns,
+            "settle_test": test_ring.settle, "settle_reference": reference_ring.settle,
+            "cycles": max(test_ring.cycles, reference_ring.cycles),
+        }
+        if not (test_ring.settled and reference_ring.settled):
+            row.failed = (f"ring not settled after {ring['cycles']} cycles "
+                          f"(test {100 * test_ring.settle:.4f}%, reference {100 * reference_ring.settle:.4f}%)")
+        else:
+            delay = loops.loop_delay(test_ring, reference_ring)
+            ring.update(d=delay.d, d_rise=delay.d_rise, d_fall=delay.d_fall)
+            row.comparisons = [Comparison(f"{cell}/{quantity}/{row.point}", 1e3 * ring[quantity], 1e3 * bench[quantity])
+                               for quantity in QUANTITIES]
+        row.ring = ring
+        rows.append(row)
+    return rows
+
+
+def loop_misses(rows: list[LoopRow]) -> dict:
+    misses = {}
+    for row in rows:
+        if row.failed:
+            misses[f"{row.cell}/{row.point}"] = row.failed
+        for comparison in row.comparisons:
+            if not comparison.passed:
+                misses[comparison.name] = (f"loop against direct {comparison.error_pct:+.2f}% "
+                                           f"({comparison.error_ps:+.2f} ps, limit {comparison.limit_ps:.2f} ps)")
+    return misses
+
+
+def rows_to_json(rows: list[LoopRow]) -> list:
+    out = []
+    for row in rows:
+        data = asdict(row)
+        data["comparisons"] = [
+            {"name": c.name, "ring_ps": c.measured_ps, "bench_ps": c.reference_ps, "error_ps": c.error_ps,
+             "error_pct": c.error_pct, "limit_ps": c.limit_ps, "passed": c.passed}
+            for c in row.comparisons
+        ]
+        out.append(data)
+    return out
+
+
+def check_loop(cell: str, vdd: float, temp: float, workers: int, root: Path, kit_name: str = "sky130hd") -> int:
+    """Loop against direct on one arc at one point; prints each figure and returns the exit status."""
+    kit = open_kit(kit_name)
+    sizing = size_stage5(kit, [cell], workers, root)
+    rows = loop_points(kit, {cell: sizing[cell]["stage5"]}, [vdd], [temp], workers, root)
+    status = 0
+    for row in rows:
+        if row.failed:
+            print(f"FAIL {row.cell} {row.point}: {row.failed}")
+            status = 1
+        for comparison in row.comparisons:
+            verdict = "pass" if comparison.passed else "FAIL"
+            print(f"{verdict} loop against direct {comparison.name}: ring {comparison.measured_ps:.2f} ps, "
+                  f"bench {comparison.reference_ps:.2f} ps, {comparison.error_pct:+.2f}%, "
+                  f"limit {comparison.limit_ps:.2f} ps")
+            if not comparison.passed:
+                status = 1
+    return status
+
+
+def check_loading(cell: str, kit_name: str = "sky130hd") -> int:
+    kit = open_kit(kit_name)
+    status = 0
+    for size in loops.STAGE5_SIZES:
+        point = [(NOMINAL[0], NOMINAL[1], 1.0)]
+        test = loops.ring_deck(kit, cell, "test", size, point)
+        reference = loops.ring_deck(kit, cell, "reference", size, point)
+        result = loops.matched_loading(kit, test, reference)
+        if result.passed:
+            print(f"pass matched loading {cell} stage 5 {size}: n5 and q carry the same pins in both loops")
+        for net, pins in result.differences.items():
+            print(f"FAIL matched loading {cell} stage 5 {size} net {net}: "
+                  f"test {pins['test']}, reference {pins['reference']}")
+            status = 1
+    return status
+
+
+def save_json(path: Path, data) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, default=str))
+
+
+__all__ = ["Config", "size_stage5", "loop_points", "loop_misses", "check_loop", "check_loading", "JobError"]
+
+
+# the main job
+
+def left_out_from(loop_rows: list[LoopRow], table_misses: dict) -> dict:
+    """Liberty keys to leave out, with the measured reason. A latch without its enable arc goes whole."""
+    from .cells import get_cell
+    left_out = {}
+    for row in loop_rows:
+        reasons = [f"{c.name} {c.error_pct:+.2f}% (limit {c.limit_ps:.2f} ps)" for c in row.comparisons if not c.passed]
+        if row.failed:
+            reasons.append(f"{row.point} {row.failed}")
+        if reasons:
+            cell = get_cell(row.cell)
+            key = f"{row.cell}/{cell.loop_input}->{cell.output}"
+            left_out[key] = "; ".join(filter(None, [left_out.get(key), "loop against direct: " + ", ".join(reasons)]))
+    for key, reason in table_misses.items():
+        left_out[key] = "; ".join(filter(None, [left_out.get(key), reason]))
+    for key in list(left_out):
+        cell_name, arc = key.split("/")
+        cell = get_cell(cell_name)
+        enable = [a for a in cell.arcs if a.timing_type.endswith("_edge")]
+        if cell.kind == "latch" and enable and arc == f"{enable[0].related_pin}->{enable[0].pin}":
+            left_out[cell_name] = f"its enable arc {arc} missed, and a latch is not written without it"
+    return left_out
+
+
+def run_main(config_path: Path, workers: int, build: Path = Path("build"), reports: Path = Path("reports"),
+             pending_path: Path = Path("signoff/pending")) -> int:
+    import time
+    from .liberty import UseCase, write_liberty
+    from .pending import own_rows, read_pending
+    from .report import write_reports
+    from .tables import characterise_cell
+
+    config = Config.load(config_path)
+    kit = open_kit(config.kit)
+    root = build / "runs"
+    timings = {}
+
+    start = time.monotonic()
+    sizing = size_stage5(kit, config.cells, workers, root)
+    timings["stage 5 sizing"] = time.monotonic() - start
+
+    start = time.monotonic()
+    rows = loop_points(kit, {cell: sizing[cell]["stage5"] for cell in config.cells},
+                       config.loop_supplies, config.loop_temps, workers, root)
+    timings["benches and rings"] = time.monotonic() - start
+
+    models, table_misses, inserted = {}, {}, {}
+    start = time.monotonic()
+    for name in config.use_cases:
+        use_case = UseCase.from_name(name)
+        if (use_case.vdd, use_case.temp) != NOMINAL:
+            raise ValueError(f"{name}: only the nominal point is characterised so far")
+        for cell in config.cells:
+            model, table_report = characterise_cell(kit, cell, use_case.vdd, use_case.temp, name, config.view,
+                                                    workers, root)
+            model.save(build / "models" / config.view / name / f"{cell}.json")
+            models[name, cell] = model
+            for arc in model.arcs:
+                inserted[f"{cell}/{arc.related_pin}->{arc.pin}"] = arc.inserted
+            for miss in table_report.misses:
+                key = f"{cell}/{miss.arc.split()[1]}"
+                table_misses[key] = "; ".join(filter(None, [table_misses.get(key), f"interpolation {miss}"]))
+    timings["tables"] = time.monotonic() - start
+
+    left_out = left_out_from(rows, table_misses)
+    for name in config.use_cases:
+        use_case = UseCase.from_name(name)
+        kept = [models[name, cell] for cell in config.cells if cell not in left_out]
+        write_liberty(kit, kept, use_case, build / "lib" / config.view / f"{name}.lib",
+                      left_out={key: reason for key, reason in left_out.items()})
+
+    save_json(build / "loops" / config.view / "loops.json", rows_to_json(rows))
+    save_json(build / "timings.json", timings)
+    write_reports(reports, config, config_path, sizing, rows, models, inserted, left_out)
+
+    # every miss stands on the open list, and no own row outlives its miss
+    expected = {f"odring:left_out:{key}" for key in left_out}
+    expected |= {f"odring:stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
+    listed = {key for key in own_rows(read_pending(pending_path)) if key.startswith(("odring:left_out:", "odring:stage5:"))}
+    status = 0
+    for key in sorted(expected - listed):
+        print(f"FAIL {key} is not on {pending_path}")
+        status = 1
+    for key in sorted(listed - expected):
+        print(f"FAIL {pending_path} holds {key}, which no longer misses")
+        status = 1
+    for step, seconds in timings.items():
+        print(f"time {step}: {seconds:.0f} s")
+    return status

@@ -1,0 +1,219 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from odring.kit import cell_area, liberty_header, open_kit
+from odring.liberty import LibertyError, UseCase, number, parse_groups, parse_header, write_liberty
+from odring.model import CellModel
+
+CASES = Path(__file__).parent / "cases"
+UNITS = ("delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
+LIMITS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "default_max_transition",
+)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return open_kit()
+
+
+def load(cell, use_case):
+    model = CellModel.load(CASES / f"liberty_{cell}.json")
+    model.use_case = use_case
+    return model
+
+
+def write(kit, tmp_path, use_case="tt_n40C_1v60", **options):
+    models = [load("dlxtp_1", use_case), load("dlclkp_1", use_case)]
+    return write_liberty(kit, models, UseCase.from_name(use_case), tmp_path / "out.lib", **options)
+
+
+def attribute(text, name):
+    match = re.search(rf"^\s*{name}\s*:\s*([^;]+);", text, re.M)
+    assert match, f"no {name}"
+    return match.group(1).strip().strip('"')
+
+
+def library(text):
+    return parse_groups(text, "written").groups[0]
+
+
+def cells(text):
+    return {group.args[0].split("__")[-1]: group for group in library(text).groups if group.kind == "cell"}
+
+
+def pins(cell):
+    return {group.args[0]: group for group in cell.groups if group.kind == "pin"}
+
+
+# header
+
+def test_header_fields_come_from_kit(kit, tmp_path):
+    text = write(kit, tmp_path)
+    kit_text = liberty_header(kit)
+    assert (tmp_path / "out.lib").read_text() == text
+
+    for name in UNITS:
+        assert attribute(text, name) == attribute(kit_text, name)
+    for name in LIMITS:
+        assert float(attribute(text, name)) == float(attribute(kit_text, name))
+    unit = r"capacitive_load_unit\s*\(([^)]*)\)"
+    assert re.search(unit, text).group(1).split(",")[1] == re.search(unit, kit_text).group(1).split(",")[1]
+    assert "wire_load" not in text and "power_lut_template" not in text
+
+
+def test_use_case_conditions(kit, tmp_path):
+    text = write(kit, tmp_path)
+    top = library(text)
+    assert top.args == ["sky130_fd_sc_hd__odring_plain_tt_n40C_1v60"]
+    assert float(top.simple["nom_voltage"]) == 1.6
+    assert float(top.simple["nom_temperature"]) == -40
+    assert top.simple["default_operating_conditions"] == '"tt_n40C_1v60"'
+
+    conditions = [group for group in top.groups if group.kind == "operating_conditions"]
+    assert [group.args for group in conditions] == [["tt_n40C_1v60"]]
+    assert float(conditions[0].simple["voltage"]) == 1.6
+    assert float(conditions[0].simple["temperature"]) == -40
+
+    supplies = dict(re.findall(r'voltage_map\s*\("(\w+)",\s*([-\d.]+)\)', text))
+    assert float(supplies["VPWR"]) == float(supplies["VPB"]) == 1.6
+    assert float(supplies["VGND"]) == float(supplies["VNB"]) == 0
+
+
+def test_missing_header_field_fails(kit):
+    text = liberty_header(kit)
+    parse_header(text)
+    garbled = re.sub(r"^\s*slew_derate_from_library\s*:.*$", "", text, flags=re.M)
+    with pytest.raises(LibertyError, match="slew_derate_from_library"):
+        parse_header(garbled)
+
+
+# cells
+
+def test_cell_groups(kit, tmp_path):
+    text = write(kit, tmp_path)
+    written = cells(text)
+    assert sorted(written) == ["dlclkp_1", "dlxtp_1"]
+    for name, cell in written.items():
+        assert float(cell.simple["area"]) == pytest.approx(cell_area(kit, name), abs=1e-6)
+        assert sorted(group.args[0] for group in cell.groups if group.kind == "pg_pin") == ["VGND", "VNB", "VPB", "VPWR"]
+
+    timings = [group for cell in written.values() for pin in pins(cell).values()
+               for group in pin.groups if group.kind == "timing"]
+    assert len(timings) == 3
+    for timing in timings:
+        assert {"related_pin", "timing_type", "timing_sense"} <= set(timing.simple)
+
+    latch = written["dlxtp_1"]
+    group = [group for group in latch.groups if group.kind == "latch"][0]
+    assert group.args == ["IQ", "IQ_N"]
+    assert group.simple == {"enable": '"GATE"', "data_in": '"D"'}
+    assert pins(latch)["GATE"].simple["clock"] == "true"
+    assert pins(latch)["Q"].simple["function"] == '"IQ"'
+    capacitance = pins(latch)["D"].simple
+    assert float(capacitance["capacitance"]) == max(float(capacitance["rise_capacitance"]), float(capacitance["fall_capacitance"]))
+
+    gate = written["dlclkp_1"]
+    gate_pins = pins(gate)
+    assert gate.simple["clock_gating_integrated_cell"] == '"latch_posedge"'
+    assert gate_pins["CLK"].simple["clock_gate_clock_pin"] == gate_pins["CLK"].simple["clock"] == "true"
+    assert gate_pins["GATE"].simple["clock_gate_enable_pin"] == "true"
+    assert gate_pins["GCLK"].simple["clock_gate_out_pin"] == "true"
+    assert gate_pins["GCLK"].simple["state_function"] == '"(CLK*M0)"'
+    assert gate_pins["M0"].simple["direction"] == "internal"
+    statetable = [group for group in gate.groups if group.kind == "statetable"][0]
+    assert statetable.args == ["CLK GATE", "M0"]
+    assert statetable.simple["table"] == '"L L : - : L, L H : - : H, H - : - : N"'
+
+
+def test_tables_keep_orientation(kit, tmp_path):
+    text = write(kit, tmp_path)
+    model = load("dlxtp_1", "tt_n40C_1v60")
+    table = [arc for arc in model.arcs if arc.related_pin == "GATE"][0].tables["cell_fall"]
+    assert len(table.index_1) == 8
+
+    timing = [group for group in pins(cells(text)["dlxtp_1"])["Q"].groups
+              if group.kind == "timing" and group.simple["related_pin"] == '"GATE"'][0]
+    written = [group for group in timing.groups if group.kind == "cell_fall"][0]
+    assert written.args == ["del_1_8_7"]
+    assert 'lu_table_template ("del_1_8_7")' in text
+    complex_ = dict(written.complex)
+    rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]+)"', complex_["values"])]
+    assert [float(value) for value in complex_["index_1"].strip('"').split(",")] == table.index_1
+    assert len(rows) == len(table.values)
+    for row, expected in zip(rows, table.values):
+        assert row == pytest.approx(expected, rel=1e-6)
+
+
+def test_number_keeps_seven_digits():
+    assert number(0.0123456789) == "0.01234568"
+    assert number(123.456789) == "123.4568"
+    assert number(2.0) == "2"
+
+
+# left out
+
+def test_left_out_arc_and_cell(kit, tmp_path):
+    text = write(kit, tmp_path, left_out={"dlxtp_1/D->Q": "misses the bound by 6.1%", "dlclkp_1": "median 31%"})
+    comment = text[:text.index("library (")]
+    assert "dlxtp_1/D->Q: misses the bound by 6.1%" in comment
+    assert "dlclkp_1: median 31%" in comment
+    assert "dlclkp_1" not in text[len(comment):]
+
+    timings = [group for group in pins(cells(text)["dlxtp_1"])["Q"].groups if group.kind == "timing"]
+    assert [group.simple["related_pin"] for group in timings] == ['"GATE"']
+
+
+@pytest.mark.parametrize("key", ["dlxtp_1/GATE->Q", "dlxtp_1/Q->D", "nocell_1"])
+def test_bad_left_out_fails(kit, tmp_path, key):
+    with pytest.raises(LibertyError):
+        write(kit, tmp_path, left_out={key: "reason"})
+
+
+# garbled models
+
+def drop_row(model):
+    model.arcs[0].tables["cell_rise"].values.pop()
+
+
+def drop_value(model):
+    model.arcs[1].tables["fall_transition"].values[3].pop()
+
+
+def drop_table(model):
+    del model.arcs[0].tables["rise_transition"]
+
+
+def flip_sense(model):
+    model.arcs[0].timing_sense = "negative_unate"
+
+
+def drop_capacitance(model):
+    del model.capacitance["GATE"]
+
+
+@pytest.mark.parametrize("garble", [drop_row, drop_value, drop_table, flip_sense, drop_capacitance])
+def test_garbled_model_fails(kit, tmp_path, garble):
+    model = load("dlxtp_1", "tt_025C_1v80")
+    garble(model)
+    with pytest.raises(LibertyError):
+        write_liberty(kit, [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_model_of_other_use_case_fails(kit, tmp_path):
+    with pytest.raises(LibertyError, match="use case"):
+        write_liberty(kit, [load("dlxtp_1", "tt_125C_1v95")], UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
+
+
+def test_use_case_from_name():
+    assert UseCase.from_name("tt_n40C_1v60") == UseCase("tt_n40C_1v60", "tt", 1.6, -40.0)
+    assert UseCase.from_name("tt_125C_1v95") == UseCase("tt_125C_1v95", "tt", 1.95, 125.0)
+    with pytest.raises(LibertyError):
+        UseCase.from_name("typical")

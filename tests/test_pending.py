@@ -1,0 +1,35 @@
+import pytest
+
+from odring.pending import PendingError, accuracy_rows, check_pending, own_rows, parse_pending
+
+
+def test_rows_and_own_rows():
+    rows = parse_pending("hd_plain:faults  not all faults are built\nodring:cell:dlxtn_2  not built yet\n\n")
+    assert rows["hd_plain:faults"] == "not all faults are built"
+    assert list(own_rows(rows)) == ["odring:cell:dlxtn_2"]
+
+
+def test_garbled_rows_fail():
+    with pytest.raises(PendingError):
+        parse_pending("odring:cell:dlxtn_2\n")
+    with pytest.raises(PendingError):
+        parse_pending("no_colon_key  a reason\n")
+    with pytest.raises(PendingError, match="twice"):
+        parse_pending("odring:a  one\nodring:a  two\n")
+
+
+def test_accuracy_gates_are_found():
+    rows = parse_pending("hd_plain:reference:tt_025C_1v80/plain  32%\nodring:unseen:dlxtp_1  6%\n"
+                         "hd_plain:liberty:tt_100C_1v80/present  left out\nodring:timed_path:counter  12%\n")
+    assert accuracy_rows(rows) == ["hd_plain:reference:tt_025C_1v80/plain", "odring:unseen:dlxtp_1",
+                                   "odring:timed_path:counter"]
+
+
+def test_check_fails_on_a_gate_and_on_a_missing_file(tmp_path, capsys):
+    good, bad = tmp_path / "good", tmp_path / "bad"
+    good.write_text("odring:cell:dlxtn_2  not built yet\n")
+    bad.write_text("hd_plain:reference  kit median 28%\n")
+    assert check_pending(good) == 0
+    assert check_pending(bad) == 1
+    assert check_pending(tmp_path / "none") == 1
+    assert "accuracy gate" in capsys.readouterr().out

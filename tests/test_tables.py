@@ -1,0 +1,105 @@
+import pytest
+
+from odring.cells import CELLS
+from odring.model import Table
+from odring.tables import ArcRun, interpolate, refine
+
+GRID = Table([1.0, 2.0, 4.0], [10.0, 20.0, 30.0], [[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [6.0, 9.0, 15.0]])
+
+
+# interpolation
+
+def test_inside_first_cell():
+    # corners 1, 3, 2, 5 at u = v = 0.25
+    assert interpolate(GRID, 1.25, 12.5) == pytest.approx(1.8125, abs=1e-12)
+
+
+def test_inside_last_cell():
+    # corners 5, 9, 8, 15 at u = 0.75, v = 0.2
+    assert interpolate(GRID, 3.5, 22.0) == pytest.approx(9.05, abs=1e-12)
+
+
+def test_on_breakpoints():
+    assert interpolate(GRID, 4.0, 30.0) == 15.0
+    assert interpolate(GRID, 2.0, 10.0) == 3.0
+
+
+@pytest.mark.parametrize("x, y", [(0.5, 15.0), (2.0, 35.0), (4.0001, 30.0), (2.0, 9.99)])
+def test_outside_fails(x, y):
+    with pytest.raises(ValueError, match="outside"):
+        interpolate(GRID, x, y)
+
+
+@pytest.mark.parametrize("table", [
+    Table([1.0, 2.0, 4.0], [10.0, 20.0, 30.0], [[1.0, 2.0, 4.0], [3.0, 5.0, 8.0]]),
+    Table([1.0, 2.0, 4.0], [10.0, 20.0, 30.0], [[1.0, 2.0, 4.0], [3.0, 5.0], [6.0, 9.0, 15.0]]),
+    Table([1.0, 4.0, 2.0], [10.0, 20.0, 30.0], [[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [6.0, 9.0, 15.0]]),
+    Table([1.0, 2.0, 4.0], [10.0], [[1.0], [3.0], [6.0]]),
+])
+def test_garbled_table_fails(table):
+    with pytest.raises(ValueError):
+        interpolate(table, 2.0, 10.0)
+
+
+# refinement on synthetic functions
+
+class Fake:
+    def __init__(self, function):
+        self.function = function
+        self.calls = []
+
+    def __call__(self, points):
+        self.calls.append(list(points))
+        return [{"delay": self.function(x, y), "slope": 2 * self.function(x, y)} for x, y in points]
+
+
+def test_plane_needs_no_insertion():
+    fake = Fake(lambda x, y: 0.1 + 0.2 * x + 0.03 * y + 0.01 * x * y)
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], fake)
+    assert result.inserted == {"index_1": [], "index_2": []}
+    assert result.misses == []
+    assert len(fake.calls) == 1
+
+
+def test_curve_gets_breakpoints():
+    # The parabola misses its midpoints by 0.25, more than 1.5% of about 10, and its
+    # quarter points by 0.0625, which is inside the limit. Failing centres split index_2 too.
+    fake = Fake(lambda x, y: x * x + 10 + y)
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], fake)
+    assert result.inserted == {"index_1": [0.5, 1.5], "index_2": [0.5]}
+    assert result.misses == []
+    table = result.tables["delay"]
+    assert table.index_1 == [0.0, 0.5, 1.0, 1.5, 2.0]
+    assert table.values[1][2] == pytest.approx(11.25)
+    assert len(fake.calls) == 2
+    simulated = [point for call in fake.calls for point in call]
+    assert len(simulated) == len(set(simulated))
+
+
+def test_step_is_reported():
+    fake = Fake(lambda x, y: 10.0 if x < 0.3 else 11.0)
+    result = refine([0.0, 1.0], [0.0, 1.0], fake, arc="fake D->Q")
+    assert result.inserted["index_1"] == [0.25, 0.375, 0.5]
+    assert len(fake.calls) == 4
+    assert {miss.table for miss in result.misses} == {"delay", "slope"}
+    miss = next(miss for miss in result.misses if miss.table == "delay")
+    assert miss.index_1 == 0.3125
+    assert miss.error == pytest.approx(0.5)
+    assert "fake D->Q delay" in str(miss)
+
+
+# ngspice
+
+@pytest.mark.ngspice
+def test_batched_point_matches_written_in_deck(kit, tmp_path):
+    cell = CELLS["dlxtp_1"]
+    run = ArcRun(kit, cell, cell.arcs[0], 1.8, 25, tmp_path)
+    point = (0.0531329, 0.0034216)
+    # the first point sets the declared defaults, so the second only comes out right if alterparam works
+    batched = run([(0.01, 0.0612504), point])
+    written = run([point], literal=True)[0]
+    assert batched[0]["cell_rise"] > 2 * batched[1]["cell_rise"]
+    for name, value in written.items():
+        assert batched[1][name] == pytest.approx(value, rel=1e-3), name
+    assert 0.1 < written["cell_rise"] < 1.0
+    assert 0.005 < written["rise_transition"] < 0.2

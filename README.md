@@ -1,0 +1,63 @@
+# odring
+
+odring characterises sky130_fd_sc_hd latches, clock gates and flip-flops with ngspice and writes corner Liberty
+that OpenSTA and Yosys read. Loop-able arcs are measured with the differential ring oscillator of the FPGA delay
+study (section Differential delay measures): two rings of kit inverters differ only in the cell under test, and its
+delay is d = (T' - T)/2. Every number comes from our own ngspice runs. The kit's shipped Liberty is read only for
+its header fields and its index breakpoints.
+
+This release builds dlxtp_1 (D to Q) and dlclkp_1 (CLK to GCLK) in the plain view at the nominal point
+(tt, 1.80 V, 25 °C), with the rings checked against direct benches at 1.60, 1.80 and 1.95 V. Everything the
+specification asks for that is not built yet is listed in signoff/pending.
+
+## Set-up on a fresh machine
+
+Run the main job (installs the Python packages in .venv, characterises, writes build/lib/plain/tt_025C_1v80.lib
+and the reports in reports/):
+
+    make run
+
+Run the tests:
+
+    make test
+
+CI runs `bash .ci/run`, which calls `make test`, prints the open list, builds the library afresh with `make run`
+and runs `signoff run signoff/hd_plain.toml` whole.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 with numpy and tqdm (pytest for the tests) | the package, installed by `make setup` |
+| ngspice 45 | every simulation, one thread a run |
+| the sky130A PDK in $PDK_ROOT | device models (libs.tech/combined), cell netlists, LEF and the tt Liberty header |
+| OpenSTA (`sta`) and Yosys | read the written Liberty, through signoff |
+| Magic | extraction of the extracted view, not used yet |
+| `signoff` | the project's sign-off |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/hd_plain.toml` is signed off. A last line of
+`SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+
+## Commands
+
+| command | does |
+|---|---|
+| `odring run --config configs/default.toml` | stage 5 sizing, benches, rings, tables, Liberty, reports |
+| `odring check-loop --cell dlxtp_1 --vdd 1.8 --temp 25` | loop against direct on one cell at one point |
+| `odring check-loading --cell dlxtp_1` | matched loading of the two generated ring decks |
+| `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
+
+`--jobs N` sets the number of ngspice processes at once (default: the number of cores). Runs are cached in
+build/runs by the hash of their deck, so an interrupted job resumes.
+
+## Layout
+
+| path | holds |
+|---|---|
+| odring/ | the package: kit access, decks, runner, loops, tables, Liberty writer, reports, CLI |
+| odring/decks/ | SPICE deck templates |
+| configs/ | cells, use cases and loop points of a run |
+| signoff/ | the signoff configuration and the open list |
+| liberty/, reports/ | the committed library sample and short reports, made by `odring run` |
+| doc/ | design.rst, design_review.rst, results.rst |
+| tests/ | unit tests, tests/cases (our own inputs), tests/faults (planted bugs) |
