@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CONFIG ?= configs/default.toml
 
-.PHONY: setup run test pending signoff release clean
+.PHONY: setup run test pending signoff histogram release clean
 
 $(BIN)/odring: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,7 +25,10 @@ pending: setup
 signoff: setup
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/hd_plain.toml
 
-release: run signoff
+histogram: setup
+	$(BIN)/odring histogram
+
+release: run signoff histogram
 
 clean:
 	rm -rf build

@@ -25,6 +25,14 @@ def main(argv=None) -> int:
     pending = commands.add_parser("pending", help="print the open list; fail on an accuracy gate in it")
     pending.add_argument("--file", type=Path, default=Path("signoff/pending"))
 
+    histogram = commands.add_parser("histogram", help="error histograms per arc class from signoff's reference table")
+    histogram.add_argument("--config", default="hd_plain", help="signoff configuration name")
+    histogram.add_argument("--view", default="plain")
+    histogram.add_argument("--corner", default="tt_025C_1v80")
+
+    share = commands.add_parser("bench-share", help="our table values against signoff's runs at its grid points")
+    share.add_argument("--config", default="hd_plain", help="signoff configuration name")
+
     args = parser.parse_args(argv)
     from . import flow, pending as open_list
     if args.command == "run":
@@ -33,6 +41,17 @@ def main(argv=None) -> int:
         return flow.check_loop(args.cell, args.vdd, args.temp, args.jobs, Path("build/runs"))
     if args.command == "check-loading":
         return flow.check_loading(args.cell)
+    if args.command == "histogram":
+        from .histogram import write_histograms
+        reference = Path("build/signoff") / args.config / "models" / f"reference.{args.corner}.csv"
+        output = Path("reports") / f"kit_histogram_{args.view}_{args.corner}.md"
+        print(write_histograms(reference, output, args.view, args.corner, f"signoff run signoff/{args.config}.toml"))
+        return 0
+    if args.command == "bench-share":
+        from .share import check_share
+        report = Path("build/signoff") / args.config / "report.json"
+        return check_share(report, open_list.read_pending(Path("signoff/pending")),
+                           Path("reports") / f"bench_share_{args.config}.md")
     return open_list.check_pending(args.file)
 
 

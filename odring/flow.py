@@ -1,7 +1,9 @@
 """The main job: stage 5 sizing, direct benches, rings, their checks, tables and Liberty."""
 
 import json
+import threading
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -276,13 +278,17 @@ def run_main(config_path: Path, workers: int, build: Path = Path("build"), repor
 
     models, table_misses, inserted = {}, {}, {}
     start = time.monotonic()
+    # every cell at once, under one limit of ngspice processes
+    lock = threading.Semaphore(workers)
     for name in config.use_cases:
         use_case = UseCase.from_name(name)
         if (use_case.vdd, use_case.temp) != NOMINAL:
             raise ValueError(f"{name}: only the nominal point is characterised so far")
-        for cell in config.cells:
-            model, table_report = characterise_cell(kit, cell, use_case.vdd, use_case.temp, name, config.view,
-                                                    workers, root)
+        with ThreadPoolExecutor(max_workers=len(config.cells)) as pool:
+            futures = {cell: pool.submit(characterise_cell, kit, cell, use_case.vdd, use_case.temp, name,
+                                         config.view, workers, root, lock=lock) for cell in config.cells}
+        for cell, future in futures.items():
+            model, table_report = future.result()
             model.save(build / "models" / config.view / name / f"{cell}.json")
             models[name, cell] = model
             for arc in model.arcs:

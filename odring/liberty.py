@@ -400,6 +400,10 @@ def _cell_lines(kit: Kit, model: CellModel, cell: Cell, written_arcs: list) -> l
         lines.append(f'{inner}state_function : "({clock}*M0)";')
     lines.append(f'{inner}related_power_pin : "VPWR";')
     lines.append(f'{inner}related_ground_pin : "VGND";')
+    # no tool should extrapolate past the largest load we simulated
+    loads = [table.index_2[-1] for _, arc in written_arcs for table in arc.tables.values()]
+    if loads:
+        lines.append(f"{inner}max_capacitance : {number(min(loads))};")
     for _, arc in written_arcs:
         lines += _timing_lines(arc, inner)
     lines.append(f"{pad}}}")

@@ -38,6 +38,9 @@ END_MARGIN = 0.05
 # output within this fraction of VDD of its rail counts as settled
 SETTLED = 0.01
 
+# points of one ngspice process, so that a refinement round can spread over the cores
+CHUNK_POINTS = 40
+
 # pin capacitance bench (ns)
 CAP_SLEW = 0.1
 CAP_WINDOW = 2.0
@@ -380,6 +383,7 @@ class ArcRun:
     name: str = ""
     calls: int = 0
     points: int = 0
+    processes: int = 0
 
     def __post_init__(self):
         if not self.name:
@@ -410,13 +414,22 @@ class ArcRun:
         return deck, labels
 
     def __call__(self, grid: list[tuple[float, float]], literal: bool = False) -> list[dict[str, float]]:
-        deck, labels = self.deck(grid, literal)
         name = f"{self.name}_{'literal' if literal else self.calls}"
         self.calls += 1
         self.points += len(grid)
-        with self.lock or nullcontext():
-            result = run_jobs([Job(name, deck)], workers=1, root=self.root, progress=False)[name]
-        return [self.values(result, label, point) for label, point in zip(labels, grid)]
+        chunks = [grid[start:start + CHUNK_POINTS] for start in range(0, len(grid), CHUNK_POINTS)]
+        self.processes += len(chunks)
+
+        def run(number: int) -> list[dict[str, float]]:
+            deck, labels = self.deck(chunks[number], literal)
+            job = Job(f"{name}_{number}", deck)
+            with self.lock or nullcontext():
+                result = run_jobs([job], workers=1, root=self.root, progress=False)[job.name]
+            return [self.values(result, label, point) for label, point in zip(labels, chunks[number])]
+
+        with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
+            parts = list(pool.map(run, range(len(chunks))))
+        return [values for part in parts for values in part]
 
     def values(self, result, label: str, point: tuple[float, float]) -> dict[str, float]:
         tolerance = SETTLED * self.vdd
@@ -529,7 +542,7 @@ class Report:
 
 def characterise_cell(kit: Kit, cell_name: str, vdd: float, temp: float, use_case: str, view: str = "plain",
                       workers: int = 4, root: Path = Path("build/runs"),
-                      rounds: int = MAX_ROUNDS) -> tuple[CellModel, Report]:
+                      rounds: int = MAX_ROUNDS, lock: threading.Semaphore | None = None) -> tuple[CellModel, Report]:
     """Tables of every delay arc and the capacitance of every input of one cell.
 
     Returns (model, report). report.misses holds one Miss per table and probe point that
@@ -542,7 +555,7 @@ def characterise_cell(kit: Kit, cell_name: str, vdd: float, temp: float, use_cas
     if view != "plain":
         raise TablesError(f"view {view!r} is not supported; tables are made from the kit's plain netlist")
     cell = get_cell(cell_name)
-    lock = threading.Semaphore(workers)
+    lock = lock or threading.Semaphore(workers)
     with ThreadPoolExecutor(max_workers=len(cell.arcs) + len(cell.inputs)) as pool:
         arcs = [pool.submit(characterise_arc, kit, cell, arc, vdd, temp, root, lock, rounds) for arc in cell.arcs]
         capacitance = {pin: pool.submit(pin_capacitance, kit, cell, pin, vdd, temp, root, lock) for pin in cell.inputs}
@@ -558,7 +571,7 @@ def characterise_cell(kit: Kit, cell_name: str, vdd: float, temp: float, use_cas
     for arc, (_, refinement, run) in zip(cell.arcs, results):
         report.misses += refinement.misses
         report.refinements[arc_label(cell, arc)] = refinement
-        report.processes += run.calls
+        report.processes += run.processes
         report.points += run.points
     report.points += len(cell.inputs)
     return model, report

@@ -217,3 +217,13 @@ def test_use_case_from_name():
     assert UseCase.from_name("tt_125C_1v95") == UseCase("tt_125C_1v95", "tt", 1.95, 125.0)
     with pytest.raises(LibertyError):
         UseCase.from_name("typical")
+
+
+def test_output_load_limit_is_the_largest_simulated_load(kit, tmp_path):
+    from odring.liberty import UseCase, write_liberty
+    from odring.model import CellModel
+    from conftest import CASES
+    model = CellModel.load(CASES / "liberty_dlclkp_1.json")
+    largest = min(table.index_2[-1] for arc in model.arcs for table in arc.tables.values())
+    text = write_liberty(kit, [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "x.lib")
+    assert f"max_capacitance : {largest:.7g};" in text or f"max_capacitance : {largest}" in text

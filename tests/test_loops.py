@@ -28,7 +28,7 @@ def test_settling_bad_crossings_fail():
         loops.settling([0.0, 1.0, 2.0, 3.0])
 
 
-def test_split_by_hand():
+def test_split_of_known_delays():
     # rest of the loop: 0.30 ns up and 0.40 ns down; SUT rise 0.20 ns, fall 0.10 ns
     reference = loops.RingPoint(0.70, (0.70, 0.70), 0.0, high_q_ns=0.0, high_n5_ns=0.30, cycles=16)
     test = loops.RingPoint(1.00, (1.00, 1.00), 0.0, high_q_ns=0.40, high_n5_ns=0.0, cycles=16)

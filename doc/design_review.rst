@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan went through a design review before any design work. The review read the requirements and the plan and
+worked concrete cases through it. Each finding below is fixed in the plan. The last column names the test or run that covers it, or the
+row of signoff/pending that says the part is not built yet.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - One scale factor per table cannot follow a table to another corner. For dlxtp_1 D to Q fall at 1.80 V the
+       125 °C to 25 °C ratio runs from 0.80 at a 1.5 ns ramp to 1.11 at 100 fF, so off-nominal tables miss.
+     - high
+     - Every table entry is fitted on its own values over the fit grid. SC and TC per arc stay as the study's
+       reported coefficients.
+     - pending ``odring:fit:table_model``, ``odring:sweep``
+   * - R2
+     - A linear temperature term fitted over 20 to 70 °C misses -40 °C by 7.9% on slow-ramp entries.
+     - high
+     - A mobility exponent per entry in the additive form, fitted per supply.
+     - pending ``odring:fit:table_model``
+   * - R3
+     - Stage 6 sees the SUT's edge in one loop and stage 5's in the other, so the ring reads stage 6's response to
+       a sharper edge (-4% to -8% estimated on the clock gates).
+     - high
+     - Stage 5 is sized per cell so that n5's transition is within 10% of q's, and the stage 6 term is reported at
+       every swept point.
+     - ``tests/test_loops.py`` (stage 5 choice and limit), loop against direct at 1.60, 1.80 and 1.95 V in
+       reports/first_cells.md. dlclkp_1 reaches 10.8% at best, pending ``odring:stage5:dlclkp_1``
+   * - R4
+     - The constraint pass rule passed a runt GCLK and had no delay to compare for a transparent latch.
+     - high
+     - The output must reach 90% and stay within 10% of the rail to the end of the window, with latch push-out
+       measured from D and the clock-gate window ending at CLK fall.
+     - pending ``odring:constraints``
+   * - R5
+     - Constraints cannot be scaled by a positive factor, because a hold can change sign between corners.
+     - high
+     - An additive fit of constraint entries, checked by bisection at -40 and 125 °C.
+     - pending ``odring:constraints``
+   * - R6
+     - Paying the 6 s model load at every point put the CI sample at 68 minutes or more on 2 cores.
+     - high
+     - One ngspice process steps through its points with alterparam, reset and ``option temp``. CI time is
+       measured pinned to 2 cores.
+     - ``test_batched_temperature_matches_a_separate_deck`` and the CI times below
+   * - R7
+     - There was no error budget, so 4.5% interpolation plus 0.9% fit error gave 5.4% between grid points.
+     - high
+     - Interpolation 1.5% or 0.6 ps, fit 2%, time step 0.2%, our benches against signoff's 0.5%.
+     - interpolation tests and the refinement in ``tests/test_tables.py``,
+       ``test_halving_the_step_moves_d_by_less_than_two_per_mille``. Fit and bench shares are pending
+       (``odring:fit:table_model``, ``odring:bench_share``)
+   * - R8
+     - The plain kit median may have no room, since the kit's tables run 20% to 60% slower than plain ngspice.
+     - high
+     - Measure the plain median on the nominal tables first and never move tables toward the kit.
+     - signoff's reference check at tt_025C_1v80: 18.0% (bound 25%), see doc/results.rst
+   * - R9
+     - Settling at 0.05% moves the inversion finder's minimum from 57 °C to 49 °C or removes it.
+     - medium
+     - Settle to 0.005% and report the value reached. The inversion finder reports "flat within N ps" below twice
+       that resolution.
+     - ``test_settling_limits`` and ``test_settling_cases_from_measures`` (0.004% and 0.006%), the settling column
+       of reports/first_cells.md. The finder is pending (``odring:inversion``)
+   * - R10
+     - A flipped TC sign moves the 125 °C prediction by about 2%, inside every bound meant to catch it.
+     - medium
+     - Check the fit residual at every fit point, 0.3% or 0.3 ps.
+     - pending ``odring:fit:table_model``, ``odring:fault:tc_sign``
+   * - R11
+     - "Settling skipped" and "missed arc written" have nothing to act on when every run settles and nothing misses.
+     - medium
+     - Give each such fault its own case in tests/cases and point its fault entry at the test that reads it.
+     - the ``settling_skipped`` fault reads tests/cases/settling_0p006pct.json. ``odring:fault:missed_arc_written``
+       is pending
+
+Cases from the second review
+----------------------------
+
+These cases were found by reading the plan and the specification. Each was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 40
+
+   * - case
+     - failing case
+     - status
+     - fix or rule
+   * - 1
+     - A latch hold window that ends one D to Q delay after the closing edge passes a run in which Q is lost at
+       +60 ps but crosses VDD/2 only at +250 ps, so large positive holds are never found.
+     - not built yet
+     - The window ends several D to Q delays after the later of the closing edge and the last D edge, with GATE kept
+       closed, and Q must have settled there (doc/design.rst). Pending ``odring:constraints``
+   * - 2
+     - Interpolating the mobility exponent between grid supplies can put a 125 °C delay 11% of d0 low, and no check
+       sees it because every use case lies on a grid supply.
+     - not built yet
+     - The delays of the two neighbouring supplies are interpolated, not the coefficients, and 1.65 V and 1.875 V
+       are checked against direct runs. Pending ``odring:fit:supply_interpolation``
+   * - 3
+     - A missed plain kit median is listed, CI passes, and files from the same tables still ship at other supplies.
+     - handled
+     - The kit median is a gate. signoff fails the run when it is missed, CI fails with it, and ``odring pending``
+       fails CI when a reference row stands on the open list.
+   * - 4
+     - The study's TC_a can ship with a flipped sign, because the residual gate belongs to the table model.
+     - not built yet
+     - The slope of the written coefficients is checked against the measured slope over 20 to 70 °C, with a fault
+       that flips TC_a. Pending ``odring:fit:study_slope``
+
+Measured cost
+-------------
+
+The plan's estimates were made on 8 cores. The figures below are from our own runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - measured
+   * - model load of one ngspice process
+     - about 5 s

@@ -1,0 +1,42 @@
+import pytest
+
+from conftest import CASES
+from odring.histogram import HistogramError, bin_counts, bin_labels, classes, read_reference, write_histograms
+
+
+def test_classes_and_errors_of_a_small_table():
+    grouped = classes(read_reference(CASES / "histogram_reference.csv"))
+    # 80/100, 95/100 and 130/100 for the delay; 50/40 for the transition; 60/100 for the clock gate
+    assert grouped["latch D-Q combinational delay"] == pytest.approx([-20.0, -5.0, 30.0])
+    assert grouped["latch D-Q combinational transition"] == pytest.approx([25.0])
+    assert grouped["clock gate CLK-GCLK combinational delay"] == pytest.approx([-40.0])
+
+
+def test_bin_edges_belong_to_the_upper_bin():
+    labels = bin_labels()
+    counts = dict(zip(labels, bin_counts([-5.01, -5.0, -0.01, 0.0, 60.0, -61.0])))
+    assert counts["-10 to -5"] == 1
+    assert counts["-5 to 0"] == 2
+    assert counts["0 to 5"] == 1
+    assert counts[">= 60"] == 1 and counts["< -60"] == 1
+
+
+def test_report_medians_of_a_small_table(tmp_path):
+    text = write_histograms(CASES / "histogram_reference.csv", tmp_path / "h.md", "plain", "tt_025C_1v80", "a test")
+    # median of |-20|, |-5|, |30| is 20, median of the signed errors is -5
+    assert "| latch D-Q combinational delay | 3 | 20.0% | -5.0% | -20.0% | +30.0% |" in text
+
+
+def test_garbled_or_missing_reference_fails(tmp_path):
+    with pytest.raises(HistogramError):
+        read_reference(tmp_path / "none.csv")
+    bad = tmp_path / "bad.csv"
+    bad.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\nx,D-Q,combinational,cell_rise,0 0,abc,100\n")
+    with pytest.raises(HistogramError, match="unreadable"):
+        read_reference(bad)
+    bad.write_text("cell,arc\nx,D-Q\n")
+    with pytest.raises(HistogramError, match="columns"):
+        read_reference(bad)
+    bad.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\nx,D-Q,combinational,cell_rise,0 0,10,0\n")
+    with pytest.raises(HistogramError, match="positive"):
+        read_reference(bad)
