@@ -124,12 +124,40 @@ These cases were found by reading the plan and the specification. Each was check
 Measured cost
 -------------
 
-The plan's estimates were made on 8 cores. The figures below are from our own runs.
+The plan's estimates were made on 8 cores. The figures below come from one run of ``.ci/run`` on a clean clone of
+commit 29723a0, pinned to 2 cores with ``taskset -c 0,1`` and an empty HOME. The machine is shared, so the shares
+within the run carry more weight than the seconds.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - measured
-   * - model load of one ngspice process
-     - about 5 s
+     - time
+     - share of the run
+   * - install (.venv, numpy, tqdm, pytest)
+     - 11 s
+     - 2%
+   * - tests (74, ngspice ones included)
+     - 87 s
+     - 12%
+   * - stage 5 sizing (2 cells, 3 sizes)
+     - 19 s
+     - 3%
+   * - benches and rings (2 cells, 3 supplies, 18 processes)
+     - 87 s
+     - 12%
+   * - nominal tables with breakpoint insertion (3 arcs, 4 pins, 929 points)
+     - 499 s
+     - 70%
+   * - signoff run, faults included
+     - 8 s
+     - 1%
+   * - whole ``.ci/run``
+     - 711 s
+     - bound 45 minutes
+
+The model load of one ngspice process is about 5 s of a 7 s single-inverter run, as the plan says. A ring or bench
+process at one point takes about 10 core-seconds. Tables cost about 0.8 core-seconds a point, because a slow ramp
+into a large load needs a window of up to 11 ns at a 1 ps step, and the probes at cell centres and edge midpoints
+add 2.4 times the base grid. That is about six times the plan's estimate of 30 s for 49 entries over 5
+temperatures, which the sweep must budget for.

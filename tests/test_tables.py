@@ -103,3 +103,27 @@ def test_batched_point_matches_written_in_deck(kit, tmp_path):
         assert batched[1][name] == pytest.approx(value, rel=1e-3), name
     assert 0.1 < written["cell_rise"] < 1.0
     assert 0.005 < written["rise_transition"] < 0.2
+
+
+def quadratic(curvature):
+    # midpoint error at x = 0.5 is curvature / 4 on a value of 1 + curvature / 4 (ns)
+    return Fake(lambda x, y: 1.0 + curvature * x * x + 0.01 * y)
+
+
+def test_limit_just_inside_and_just_past():
+    # 1.4% and 1.6% off at the first midpoint, against 1.5%
+    inside = refine([0.0, 1.0, 2.0], [0.0, 1.0], quadratic(4 * 0.014 / (1 - 0.014)), rounds=0)
+    past = refine([0.0, 1.0, 2.0], [0.0, 1.0], quadratic(4 * 0.016 / (1 - 0.016)), rounds=0)
+    assert inside.misses == []
+    assert {miss.index_1 for miss in past.misses} == {0.5}
+
+
+def test_absolute_floor_on_short_values():
+    from odring.tables import limit_for
+    assert limit_for(0.010) == pytest.approx(0.0006)
+    assert limit_for(0.100) == pytest.approx(0.0015)
+    # 0.5 ps off a 10.5 ps value is 4.8% but under the 0.6 ps floor, and 0.7 ps is past it
+    def single(curvature):
+        return lambda points: [{"delay": 0.01 + curvature * x * x} for x, _ in points]
+    assert refine([0.0, 1.0], [0.0, 1.0], single(0.002), rounds=0).misses == []
+    assert len(refine([0.0, 1.0], [0.0, 1.0], single(0.0028), rounds=0).misses) == 3

@@ -21,8 +21,9 @@ Run the tests:
 
     make test
 
-CI runs `bash .ci/run`, which calls `make test`, prints the open list, builds the library afresh with `make run`
-and runs `signoff run signoff/hd_plain.toml` whole.
+CI runs `bash .ci/run`, which calls `make test`, prints the open list, builds the library afresh with `make run`,
+runs `signoff run signoff/hd_plain.toml` whole, and then prints the bench share and the kit histograms. It takes
+about 12 minutes on 2 cores (doc/design_review.rst).
 
 ## Tools
 
@@ -46,6 +47,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/hd_plain.toml` is s
 | `odring check-loop --cell dlxtp_1 --vdd 1.8 --temp 25` | loop against direct on one cell at one point |
 | `odring check-loading --cell dlxtp_1` | matched loading of the two generated ring decks |
 | `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
+| `odring bench-share` | our table values against signoff's own runs at its grid points, 0.5% each (after `signoff run`) |
+| `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`) |
 
 `--jobs N` sets the number of ngspice processes at once (default: the number of cores). Runs are cached in
 build/runs by the hash of their deck, so an interrupted job resumes.
