@@ -245,13 +245,24 @@ def left_out_from(loop_rows: list[LoopRow], table_misses: dict) -> dict:
             left_out[key] = "; ".join(filter(None, [left_out.get(key), "loop against direct: " + ", ".join(reasons)]))
     for key, reason in table_misses.items():
         left_out[key] = "; ".join(filter(None, [left_out.get(key), reason]))
-    for key in list(left_out):
-        cell_name, arc = key.split("/")
+    for cell_name in {key.split("/")[0] for key in left_out}:
         cell = get_cell(cell_name)
-        enable = [a for a in cell.arcs if a.timing_type.endswith("_edge")]
-        if cell.kind == "latch" and enable and arc == f"{enable[0].related_pin}->{enable[0].pin}":
-            left_out[cell_name] = f"its enable arc {arc} missed, and a latch is not written without it"
+        arcs = {f"{arc.related_pin}->{arc.pin}" for arc in cell.arcs}
+        missed = {key.split("/")[1] for key in left_out if key.startswith(cell_name + "/")}
+        enable = {f"{arc.related_pin}->{arc.pin}" for arc in cell.arcs if arc.timing_type.endswith("_edge")}
+        if missed >= arcs:
+            left_out[cell_name] = "every arc missed"
+        elif cell.kind == "latch" and missed & enable:
+            left_out[cell_name] = f"its enable arc {', '.join(sorted(missed & enable))} missed, and a latch is not written without it"
     return left_out
+
+
+def open_list_problems(expected: set, rows: dict, prefixes=("odring:left_out:", "odring:stage5:")) -> list[str]:
+    """Every miss stands on the open list, and no own row of these kinds outlives its miss."""
+    listed = {key for key in rows if key.startswith(prefixes)}
+    problems = [f"{key} is not on the open list" for key in sorted(expected - listed)]
+    problems += [f"the open list holds {key}, which no longer misses" for key in sorted(listed - expected)]
+    return problems
 
 
 def run_main(config_path: Path, workers: int, build: Path = Path("build"), reports: Path = Path("reports"),
@@ -312,14 +323,10 @@ def run_main(config_path: Path, workers: int, build: Path = Path("build"), repor
     # every miss stands on the open list, and no own row outlives its miss
     expected = {f"odring:left_out:{key}" for key in left_out}
     expected |= {f"odring:stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
-    listed = {key for key in own_rows(read_pending(pending_path)) if key.startswith(("odring:left_out:", "odring:stage5:"))}
-    status = 0
-    for key in sorted(expected - listed):
-        print(f"FAIL {key} is not on {pending_path}")
-        status = 1
-    for key in sorted(listed - expected):
-        print(f"FAIL {pending_path} holds {key}, which no longer misses")
-        status = 1
+    problems = open_list_problems(expected, own_rows(read_pending(pending_path)))
+    for problem in problems:
+        print(f"FAIL {problem} ({pending_path})")
+    status = 1 if problems else 0
     for step, seconds in timings.items():
         print(f"time {step}: {seconds:.0f} s")
     return status

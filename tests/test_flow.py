@@ -1,0 +1,36 @@
+from odring.checks import Comparison
+from odring.flow import LoopRow, left_out_from, open_list_problems
+
+
+def row(cell, ring_ps, bench_ps, failed=""):
+    result = LoopRow(cell, 1.8, 25.0, "inv_2", {}, {}, failed=failed)
+    if not failed:
+        result.comparisons = [Comparison(f"{cell}/d/25C_1v80", ring_ps, bench_ps)]
+    return result
+
+
+def test_passing_loops_leave_nothing_out():
+    assert left_out_from([row("dlxtp_1", 190.0, 191.0), row("dlclkp_1", 80.0, 81.0)], {}) == {}
+
+
+def test_a_data_arc_miss_drops_the_arc_only():
+    left_out = left_out_from([row("dlxtp_1", 180.0, 191.0)], {})
+    assert list(left_out) == ["dlxtp_1/D->Q"] and "-5.76%" in left_out["dlxtp_1/D->Q"]
+
+
+def test_an_enable_arc_miss_drops_the_latch():
+    left_out = left_out_from([], {"dlxtp_1/GATE->Q": "interpolation 2% off"})
+    assert set(left_out) == {"dlxtp_1/GATE->Q", "dlxtp_1"}
+
+
+def test_a_cell_with_every_arc_missed_is_dropped():
+    left_out = left_out_from([row("dlclkp_1", 0.0, 0.0, failed="ring not settled after 32 cycles")], {})
+    assert set(left_out) == {"dlclkp_1/CLK->GCLK", "dlclkp_1"}
+
+
+def test_open_list_must_follow_the_misses():
+    expected = {"odring:left_out:dlxtp_1/D->Q"}
+    assert open_list_problems(expected, {"odring:left_out:dlxtp_1/D->Q": "5.8% off"}) == []
+    assert open_list_problems(expected, {}) == ["odring:left_out:dlxtp_1/D->Q is not on the open list"]
+    stale = open_list_problems(set(), {"odring:stage5:dlclkp_1": "10.8%", "odring:cell:dfrtp_2": "not built"})
+    assert stale == ["the open list holds odring:stage5:dlclkp_1, which no longer misses"]
