@@ -124,9 +124,11 @@ These cases were found by reading the plan and the specification. Each was check
 Measured cost
 -------------
 
-The plan's estimates were made on 8 cores. The figures below come from one run of ``.ci/run`` on a clean clone of
-commit 29723a0, pinned to 2 cores with ``taskset -c 0,1`` and an empty HOME. The machine is shared, so the shares
-within the run carry more weight than the seconds.
+The plan's estimates were made on 8 cores. ``.ci/run`` was run on clean clones of commits 29723a0, 55b80ef and
+6e0ae5c, pinned to 2 cores with ``taskset -c 0,1`` and an empty HOME. The three commits run the same simulations,
+and the later two add tests, documents and the rule for leaving out cells. The whole run took 711 s, 739 s and
+771 s, so the median is 739 s against the bound of 45 minutes. The steps below are from the 29723a0 run. The
+machine is shared, so the shares within the run carry more weight than the seconds.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +155,7 @@ within the run carry more weight than the seconds.
      - 8 s
      - 1%
    * - whole ``.ci/run``
-     - 711 s
+     - 711 s (median of three runs 739 s)
      - bound 45 minutes
 
 The model load of one ngspice process is about 5 s of a 7 s single-inverter run, as the plan says. A ring or bench
