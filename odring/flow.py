@@ -257,19 +257,11 @@ def left_out_from(loop_rows: list[LoopRow], table_misses: dict) -> dict:
     return left_out
 
 
-def open_list_problems(expected: set, rows: dict, prefixes=("odring:left_out:", "odring:stage5:")) -> list[str]:
-    """Every miss stands on the open list, and no own row of these kinds outlives its miss."""
-    listed = {key for key in rows if key.startswith(prefixes)}
-    problems = [f"{key} is not on the open list" for key in sorted(expected - listed)]
-    problems += [f"the open list holds {key}, which no longer misses" for key in sorted(listed - expected)]
-    return problems
-
-
 def run_main(config_path: Path, workers: int, build: Path = Path("build"), reports: Path = Path("reports"),
              pending_path: Path = Path("signoff/pending")) -> int:
     import time
     from .liberty import UseCase, write_liberty
-    from .pending import own_rows, read_pending
+    from .pending import open_list_problems, own_rows, read_pending
     from .report import write_reports
     from .tables import characterise_cell
 
@@ -323,7 +315,8 @@ def run_main(config_path: Path, workers: int, build: Path = Path("build"), repor
     # every miss stands on the open list, and no own row outlives its miss
     expected = {f"odring:left_out:{key}" for key in left_out}
     expected |= {f"odring:stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
-    problems = open_list_problems(expected, own_rows(read_pending(pending_path)))
+    problems = open_list_problems(expected, own_rows(read_pending(pending_path)),
+                                  ("odring:left_out:", "odring:stage5:"))
     for problem in problems:
         print(f"FAIL {problem} ({pending_path})")
     status = 1 if problems else 0

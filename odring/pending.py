@@ -39,6 +39,14 @@ def own_rows(rows: dict[str, str]) -> dict[str, str]:
     return {key: reason for key, reason in rows.items() if key.startswith("odring:")}
 
 
+def open_list_problems(expected: set, rows: dict, prefixes: tuple) -> list[str]:
+    """Every miss stands on the open list, and no own row of these kinds outlives its miss."""
+    listed = {key for key in rows if key.startswith(prefixes)}
+    problems = [f"{key} is not on the open list" for key in sorted(expected - listed)]
+    problems += [f"the open list holds {key}, which no longer misses" for key in sorted(listed - expected)]
+    return problems
+
+
 def accuracy_rows(rows: dict[str, str]) -> list[str]:
     return [key for key in rows if any(pattern.match(key) for pattern in ACCURACY_KEYS)]
 

@@ -4,6 +4,8 @@ import json
 import re
 from pathlib import Path
 
+from .pending import open_list_problems
+
 LIMIT_PCT = 0.5
 GRID_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<arc>[^/]+)/(?P<edge>rise|fall)$")
 
@@ -45,24 +47,19 @@ def check_share(report_path: Path, pending: dict, output: Path | None = None) ->
         print(f"FAIL {report_path} is missing")
         return 1
     items = grid_items(json.loads(Path(report_path).read_text()))
-    status = 0
     lines = ["| item | table (ps) | signoff's ngspice (ps) | error |", "|---|---|---|---|"]
     misses = set()
     for item in items:
         over = abs(item["error_pct"]) > LIMIT_PCT
-        key = f"odring:bench_share:{item['name']}"
         lines.append(f"| {item['name']} | {item['table_ps']:.2f} | {item['ngspice_ps']:.2f} | "
                      f"{item['error_pct']:+.3f}%{' over' if over else ''} |")
         if over:
-            misses.add(key)
-            if key not in pending:
-                print(f"FAIL {item['name']}: our bench {item['error_pct']:+.3f}% from signoff's run, "
-                      f"limit {LIMIT_PCT}%, and {key} is not on the open list")
-                status = 1
-    for key in pending:
-        if key.startswith("odring:bench_share:") and key not in misses:
-            print(f"FAIL {key} stands on the open list but no longer misses")
-            status = 1
+            misses.add(f"odring:bench_share:{item['name']}")
+            print(f"{item['name']}: our bench {item['error_pct']:+.3f}% from signoff's run, limit {LIMIT_PCT}%")
+    problems = open_list_problems(misses, pending, ("odring:bench_share:",))
+    for problem in problems:
+        print(f"FAIL {problem}")
+    status = 1 if problems else 0
     top = worst(items)
     print(f"bench share: worst {top['name']} {top['error_pct']:+.3f}% over {len(items)} grid items "
           f"(limit {LIMIT_PCT}%)")

@@ -1,5 +1,8 @@
 from odring.checks import Comparison
-from odring.flow import LoopRow, left_out_from, open_list_problems
+from odring.flow import LoopRow, left_out_from
+from odring.pending import open_list_problems
+
+PREFIXES = ("odring:left_out:", "odring:stage5:")
 
 
 def row(cell, ring_ps, bench_ps, failed=""):
@@ -30,7 +33,8 @@ def test_a_cell_with_every_arc_missed_is_dropped():
 
 def test_open_list_must_follow_the_misses():
     expected = {"odring:left_out:dlxtp_1/D->Q"}
-    assert open_list_problems(expected, {"odring:left_out:dlxtp_1/D->Q": "5.8% off"}) == []
-    assert open_list_problems(expected, {}) == ["odring:left_out:dlxtp_1/D->Q is not on the open list"]
-    stale = open_list_problems(set(), {"odring:stage5:dlclkp_1": "10.8%", "odring:cell:dfrtp_2": "not built"})
+    assert open_list_problems(expected, {"odring:left_out:dlxtp_1/D->Q": "5.8% off"}, PREFIXES) == []
+    assert open_list_problems(expected, {}, PREFIXES) == ["odring:left_out:dlxtp_1/D->Q is not on the open list"]
+    stale = open_list_problems(set(), {"odring:stage5:dlclkp_1": "10.8%", "odring:cell:dfrtp_2": "not built"},
+                               PREFIXES)
     assert stale == ["the open list holds odring:stage5:dlclkp_1, which no longer misses"]

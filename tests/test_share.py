@@ -33,6 +33,7 @@ def test_limit_and_open_list(tmp_path, capsys):
     stale = "odring:bench_share:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/delay/D-Q/rise"
     assert check_share(path, {key: "over", stale: "over"}) == 1
     assert "no longer misses" in capsys.readouterr().out
+    assert check_share(path, {key: "over", "odring:cell:dfrtp_2": "not built"}) == 0
 
 
 def test_missing_or_garbled_report_fails(tmp_path):
