@@ -22,8 +22,8 @@ reference SUT input, stage 6   dummy inv     n5
 
 Both n5 and q therefore carry the same pins in both loops. ``odring check-loading`` reads the two generated decks and
 compares the pins on n5 and q. Stage 5 is an inv_1, inv_2 or inv_4, the same in both loops. We pick the size whose
-20% to 80% transition on n5 is nearest to the one on q at 1.80 V and 25 °C, over both edges, and the rule asks for
-10% or better. The side pins hold the arc transparent.
+20% to 80% transition on n5 is nearest to the one on q at 1.80 V and 25 °C, over both edges, and the gap must stay
+within the stage 5 limit below. The side pins hold the arc transparent.
 
 ============ ============== ====================
 cell         arc in loop    side pins
@@ -33,8 +33,8 @@ dlclkp_1     CLK to GCLK    GATE = VDD
 ============ ============== ====================
 
 The period is taken from rising crossings of n0 at VDD/2. The first 4 cycles are dropped and the next 16 are split
-into two halves of 8. A ring has settled when the half means differ by less than 0.005% of the period, and the value
-reached is reported. An unsettled ring is run once more with 32 measured cycles and is then a failed point, which
+into two halves of 8. A ring has settled when the half means differ by less than the settling limit below, and the
+value reached is reported. An unsettled ring is run once more with 32 measured cycles and is then a failed point, which
 gets no value. Rings and benches use reltol = 1e-4 and a maximum step of 1 ps.
 
 The high time of q in the test loop holds the SUT fall delay, because a rising edge at q comes back to the SUT input
@@ -50,6 +50,10 @@ the q to n6 delay of the opened test loop less the n5 to n6 delay of the opened 
 d and is not subtracted. The bench also gives the two open-loop delays from the source to n10, whose sum estimates
 the ring period, and the ring's stop time is set from it.
 
+The rings and the direct bench keep their own levels, VDD/2 for delay and 20% to 80% for the transitions that size
+stage 5, rather than the library's. Both sides of the loop against direct comparison must use the same levels, and
+none of these figures is written into a Liberty table.
+
 Simulation runs
 ---------------
 
@@ -62,25 +66,88 @@ fails the job with the path of its log.
 NLDM tables
 -----------
 
-Each delay arc is simulated with a linear input ramp whose 20% to 80% time is the index_1 value and a load capacitor
-equal to the index_2 value. Delay is measured at 50% and transition at 20% to 80%, the thresholds of the kit's tt
-header. The index starts from the kit's breakpoints for the same pin and table, and the kit's table values are never
-read. We then simulate the centre of every grid cell and the midpoint of every edge, and insert a breakpoint where
-bilinear interpolation is off by more than 1.5% or 0.6 ps, whichever is larger. Pin capacitance is the charge drawn
-from an ideal ramp source over the swing, for each edge.
+The measurement levels come from the kit's tt Liberty header. The main job reads that header once and hands the
+same thresholds to every bench and to the Liberty writer, so a table can never be measured at one level and labelled
+with another. For the kit these are 50% for delay and 20% to 80% for transitions with a slew derate of 1.0, so an
+index_1 value of 0.6 ns is a 1 ns linear ramp from rail to rail.
+
+Each delay arc is simulated with such a ramp and a load capacitor equal to the index_2 value. Delay runs from the
+input threshold on the related pin to the output threshold on the output, and transition between the two slew
+thresholds. The index starts from the kit's breakpoints for the same pin and table, and the kit's table values are
+never read. We then simulate the centre of every grid cell and the midpoint of every edge, and insert a breakpoint
+where bilinear interpolation misses the simulated value by more than the refinement limit below. Pin capacitance is
+the charge drawn from an ideal ramp source over the swing, for each edge.
+
+Every arc has one key, the short cell name, the related pin and the pin (``dlxtp_1/GATE->Q``). A table miss carries
+it, and the Liberty header comment, the left-out list and signoff/pending all use it.
 
 Liberty
 -------
 
-The writer reads the kit's tt Liberty header for units, thresholds, slew derate and the operating-condition fields,
-and sets the voltage and temperature of the use case. The area comes from the kit's LEF. dlxtp_1 carries its latch
-group and dlclkp_1 the clock-gating attributes, the internal node M0 and its state table. An arc or cell whose model
-misses a bound is left out of the file, named in its header comment and listed in signoff/pending.
+The writer copies the kit header's units, thresholds, slew derate and operating-condition fields and sets the
+voltage and temperature of the use case. The area comes from the kit's LEF. The file is built as a tree of Liberty
+groups, the same type the reader returns, and printed in one pass. Each kind of cell adds its own groups and pin
+attributes to the common cell group.
+
+=========== ===================================================================================
+kind        adds
+=========== ===================================================================================
+latch       the latch group (IQ, IQ_N), ``clock : true`` on the enable, ``function : "IQ"``
+clock_gate  clock_gating_integrated_cell, the clock_gate pin attributes, internal node M0 and its
+            state table
+=========== ===================================================================================
+
+An arc or cell whose model misses a limit is left out of the file, named in its header comment and listed in
+signoff/pending.
+
+Limits
+------
+
+These are the limits that the project's own checks and tests hold. The other documents refer to this table.
+
+================================= ===================================================== ===========================
+check                             compares                                              limit
+================================= ===================================================== ===========================
+loop against direct               ring d, d_rise and d_fall with the direct bench       5% or 2 ps, the larger
+settling                          the two half means of the period                      0.005% of the period
+stage 5 size                      n5 transition against q transition, worst edge        10%
+time step                         d with a 0.5 ps step against a 1 ps step              0.2%
+refinement                        bilinear interpolation against a simulated probe      1.5% or 0.6 ps, the larger
+our benches against signoff's     table values at signoff's grid points                 0.5%
+pin capacitance, second run       charge over swing against a constant-current charge   2%
+kit median (signoff)              our tables against the kit's, plain view              25%
+================================= ===================================================== ===========================
+
+Package
+-------
+
+================== =========================================================================================
+module             holds
+================== =========================================================================================
+model.py           the data types: Table with its check and bilinear interpolation, arc and cell models,
+                   the use case and the thresholds
+cells.py           the cells we characterise, their arcs and arc keys
+kit.py             access to the PDK: models, netlists, LEF, the tt header and the kit's breakpoints
+decks.py           batched deck text, the instance builder and the rail map
+runner.py          ngspice jobs, one folder and one thread each, cached by deck hash
+loops.py           the rings, their opened chains (the direct bench), settling and the split
+delay_bench.py     the delay and transition bench of one arc
+capacitance.py     the pin capacitance bench
+refinement.py      breakpoint insertion
+tables.py          the nominal tables of one cell, driving the three procedures above
+liberty_reader.py  the Liberty group tree, its reader and the kit header fields
+liberty.py         the writer, with one function per cell kind
+flow.py            the main job and the single-cell checks of the CLI
+report.py          the committed reports
+pending.py         signoff/pending and its rules
+share.py           our benches against signoff's runs
+histogram.py       error histograms against the kit per arc class
+================== =========================================================================================
 
 Rules for parts not built yet
 -----------------------------
 
-The following rules come from a second review of the plan and hold when the parts are built.
+The following rules hold when these parts are built.
 
 * Latch hold window. A latch hold search ends its window several D to Q delays after the later of the closing GATE
   edge and the last D edge, with GATE kept closed, and Q must have settled there. A window that ends one D to Q delay

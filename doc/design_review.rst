@@ -58,9 +58,9 @@ Findings on the first plan
      - There was no error budget, so 4.5% interpolation plus 0.9% fit error gave 5.4% between grid points.
      - high
      - Interpolation 1.5% or 0.6 ps, fit 2%, time step 0.2%, our benches against signoff's 0.5%.
-     - interpolation tests and the refinement in ``tests/test_tables.py``,
-       ``test_halving_the_step_moves_d_by_less_than_two_per_mille``. Fit and bench shares are pending
-       (``odring:fit:table_model``, ``odring:bench_share``)
+     - interpolation tests in ``tests/test_model.py`` and the refinement in ``tests/test_refinement.py``,
+       ``test_halving_the_step_moves_d_by_less_than_two_per_mille``, and ``odring bench-share`` in CI for our
+       benches against signoff's. The fit share is pending (``odring:fit:table_model``)
    * - R8
      - The plain kit median may have no room, since the kit's tables run 20% to 60% slower than plain ngspice.
      - high

@@ -24,10 +24,9 @@ dlclkp_1  1.80   80.56  81.56  82.25   83.98   78.87   79.15   -2.06% -0.34    -
 dlclkp_1  1.95   70.80  71.56  72.15   73.43   69.45   69.70   -1.73% -0.29    -0.61
 ========= ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
 
-The bound is 5% or 2 ps, whichever is larger, and the worst error is -2.44% (dlclkp_1 rise at 1.60 V). Every ring
-settled to 0.0003% or better against the limit of 0.005%. Halving the maximum step to 0.5 ps moved d, d_rise and
-d_fall of dlxtp_1 at 1.80 V by less than 0.01% (``test_halving_the_step_moves_d_by_less_than_two_per_mille``,
-bound 0.2%).
+The worst error is -2.44% (dlclkp_1 rise at 1.60 V), inside the loop against direct limit. Every ring settled to
+0.0003% or better. Halving the maximum step to 0.5 ps moved d, d_rise and d_fall of dlxtp_1 at 1.80 V by less than
+0.01% (``test_halving_the_step_moves_d_by_less_than_two_per_mille``). The limits are in the table of doc/design.rst.
 
 Stage 5 was chosen by the worst gap between the n5 and q transitions over both edges at 1.80 V and 25 °C.
 
@@ -38,18 +37,18 @@ dlxtp_1   56.1%   5.3%    33.5%   inv_2
 dlclkp_1  82.5%   10.8%   31.9%   inv_2
 ========= ======= ======= ======= ======
 
-dlclkp_1 misses the 10% rule on its falling edge (q 17.8 ps, n5 19.8 ps), so it stands on the open list as
+dlclkp_1 misses the stage 5 limit on its falling edge (q 17.8 ps, n5 19.8 ps), so it stands on the open list as
 ``odring:stage5:dlclkp_1``. Its loop still agrees with the bench within 2.44%.
 
 Nominal tables against signoff
 ------------------------------
 
 signoff re-simulates each delay and slew table at a grid point and between points. All 28 arcs items pass, and the
-plain kit median at tt_025C_1v80 is 18.0% (bound 25%, 1032 entries). At signoff's grid points our table values lie
-within 0.45% of its own runs (worst: dlxtp_1 GATE to Q rise slew, -0.445%, against the 0.5% share of R7), as
-``odring bench-share`` prints. Our slews run 0.3% to 0.45% below signoff's on every rising output.
+plain kit median at tt_025C_1v80 is 18.0% over 1032 entries. At signoff's grid points our table values lie within
+0.45% of its own runs (worst: dlxtp_1 GATE to Q rise slew, -0.445%), as ``odring bench-share`` prints. Our slews
+run 0.3% to 0.45% below signoff's on every rising output.
 
-Breakpoints were inserted where bilinear interpolation missed by more than 1.5% or 0.6 ps.
+Breakpoints were inserted where bilinear interpolation missed by more than the refinement limit.
 
 ================== ============ ===================================================================
 arc                final grid   inserted
@@ -71,7 +70,7 @@ dlclkp_1  GATE  1.286 1.273
 ========= ===== ===== =====
 
 A constant-current run gives the same charge over swing on dlxtp_1 D and dlclkp_1 CLK within 0.1%
-(``test_charge_over_swing_agrees_with_a_constant_current_run``, bound 2%).
+(``test_charge_over_swing_agrees_with_a_constant_current_run``).
 
 Error against the kit per arc class
 -----------------------------------

@@ -1,6 +1,10 @@
 """The cells we characterise, with their arcs and the states that hold each arc open."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+
+
+def arc_key(cell: str, related_pin: str, pin: str) -> str:
+    return f"{cell.split('__')[-1]}/{related_pin}->{pin}"
 
 
 @dataclass(frozen=True)
@@ -13,6 +17,23 @@ class DelayArc:
     side: dict = field(default_factory=dict)
     # for an edge arc, the data pin that sets the new output value
     data_pin: str | None = None
+    # set by the cell that holds the arc
+    cell: str = ""
+
+    @property
+    def name(self) -> str:
+        return f"{self.related_pin}->{self.pin}"
+
+    @property
+    def key(self) -> str:
+        """The arc's name in left-out lists, Liberty comments and the open list (dlxtp_1/GATE->Q)."""
+        if not self.cell:
+            raise ValueError(f"arc {self.name} belongs to no cell")
+        return arc_key(self.cell, self.related_pin, self.pin)
+
+    @property
+    def is_edge(self) -> bool:
+        return self.timing_type in ("rising_edge", "falling_edge")
 
 
 @dataclass(frozen=True)
@@ -25,6 +46,18 @@ class Cell:
     loop_input: str | None = None
     loop_side: dict = field(default_factory=dict)
     kind: str = "latch"
+
+    def __post_init__(self):
+        # the dataclass is frozen, so each arc learns its cell here, once
+        object.__setattr__(self, "arcs", tuple(replace(arc, cell=self.name) for arc in self.arcs))
+
+    @property
+    def loop_arc(self) -> DelayArc:
+        """The arc that the rings measure."""
+        for arc in self.arcs:
+            if (arc.related_pin, arc.pin) == (self.loop_input, self.output):
+                return arc
+        raise ValueError(f"{self.name} has no arc from {self.loop_input} to {self.output} for the rings")
 
 
 CELLS = {

@@ -5,6 +5,11 @@ import os
 import sys
 from pathlib import Path
 
+from . import flow
+from .histogram import write_histograms
+from .pending import check_pending, read_pending
+from .share import check_share
+
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="odring")
@@ -34,7 +39,6 @@ def main(argv=None) -> int:
     share.add_argument("--config", default="hd_plain", help="signoff configuration name")
 
     args = parser.parse_args(argv)
-    from . import flow, pending as open_list
     if args.command == "run":
         return flow.run_main(args.config, args.jobs)
     if args.command == "check-loop":
@@ -42,17 +46,15 @@ def main(argv=None) -> int:
     if args.command == "check-loading":
         return flow.check_loading(args.cell)
     if args.command == "histogram":
-        from .histogram import write_histograms
         reference = Path("build/signoff") / args.config / "models" / f"reference.{args.corner}.csv"
         output = Path("reports") / f"kit_histogram_{args.view}_{args.corner}.md"
         print(write_histograms(reference, output, args.view, args.corner, f"signoff run signoff/{args.config}.toml"))
         return 0
     if args.command == "bench-share":
-        from .share import check_share
         report = Path("build/signoff") / args.config / "report.json"
-        return check_share(report, open_list.read_pending(Path("signoff/pending")),
+        return check_share(report, read_pending(Path("signoff/pending")),
                            Path("reports") / f"bench_share_{args.config}.md")
-    return open_list.check_pending(args.file)
+    return check_pending(args.file)
 
 
 if __name__ == "__main__":

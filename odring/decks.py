@@ -2,10 +2,13 @@
 
 from dataclasses import dataclass, field
 
-from .kit import Kit
+from .kit import Kit, subckt_ports
 from .runner import POINT_MARK, render
 
 MAX_STEP_PS = 1.0
+RAILS = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
+# nets of a held side pin
+LEVELS = {"vdd": "vpwr", "0": "0"}
 
 
 @dataclass
@@ -65,3 +68,17 @@ def delay(name: str, node_from: str, edge_from: str, node_to: str, edge_to: str,
     level_to = level_from if level_to is None else level_to
     return (f"meas tran {name} trig v({node_from}) val={level_from:.6g} {edge_from}={index} "
             f"targ v({node_to}) val={level_to:.6g} {edge_to}={index}")
+
+
+def side_net(level: str) -> str:
+    return LEVELS[level]
+
+
+def instance(kit: Kit, name: str, cell: str, nets: dict) -> str:
+    """One kit cell, its power pins on the rails and every other port on a net of nets."""
+    ports = subckt_ports(kit, cell)
+    missing = [port for port in ports if port not in nets and port not in RAILS]
+    if missing:
+        raise ValueError(f"{cell}: no net for {', '.join(missing)}")
+    connected = [nets.get(port, RAILS.get(port)) for port in ports]
+    return f"{name} {' '.join(connected)} {kit.full_name(cell)}"

@@ -2,16 +2,23 @@
 
 import json
 import threading
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import loops
+from .cells import get_cell
 from .checks import Comparison
 from .decks import point_label
-from .kit import Kit, open_kit
-from .runner import Job, JobError, run_jobs
+from .kit import Kit, kit_header, open_kit
+from .liberty import write_liberty
+from .model import UseCase
+from .pending import open_list_problems, own_rows, read_pending
+from .report import write_reports
+from .runner import Job, Result, run_jobs
+from .tables import characterise_cell
 
 NOMINAL = (1.80, 25.0)
 QUANTITIES = ("d", "d_rise", "d_fall")
@@ -75,11 +82,29 @@ def size_stage5(kit: Kit, cells: list, workers: int, root: Path) -> dict:
 
 # benches and rings
 
+def job_name(kind: str, cell: str, vdd: float, max_step_ps: float, loop: str = "", cycles: int = 0) -> str:
+    parts = [kind, cell] + ([loop] if loop else []) + [f"{vdd:.2f}"] + ([str(cycles)] if cycles else [])
+    return "/".join(parts + [f"{max_step_ps:g}ps"])
+
+
+def read_rings(results: dict[str, Result], keys: set, cycles: int, max_step_ps: float) -> dict:
+    """Both rings of every (cell, vdd, temp) key, from the ring jobs' results."""
+    measured = {}
+    for cell, vdd, temp in keys:
+        measured[cell, vdd, temp] = {
+            loop: loops.ring_point(
+                results[job_name("ring", cell, vdd, max_step_ps, loop, cycles)].points[point_label(vdd, temp)],
+                cycles)
+            for loop in ("test", "reference")
+        }
+    return measured
+
+
 def loop_points(kit: Kit, cells: dict, supplies: list, temps: list, workers: int, root: Path,
                 max_step_ps: float = 1.0) -> list[LoopRow]:
     """cells: {cell: stage 5 size}. One bench and two ring processes per cell and supply."""
     bench_jobs = [
-        Job(f"bench/{cell}/{vdd:.2f}/{max_step_ps:g}ps",
+        Job(job_name("bench", cell, vdd, max_step_ps),
             loops.bench_deck(kit, cell, (size,), [(vdd, temp) for temp in temps], max_step_ps=max_step_ps))
         for cell, size in cells.items() for vdd in supplies
     ]
@@ -88,7 +113,7 @@ def loop_points(kit: Kit, cells: dict, supplies: list, temps: list, workers: int
     chains = {}
     for cell in cells:
         for vdd in supplies:
-            result = benches[f"bench/{cell}/{vdd:.2f}/{max_step_ps:g}ps"]
+            result = benches[job_name("bench", cell, vdd, max_step_ps)]
             for temp in temps:
                 values = result.points[point_label(vdd, temp)]
                 chains[cell, vdd, temp] = (loops.bench_chain(values, "t0"), loops.bench_chain(values, "r0"))
@@ -101,34 +126,19 @@ def loop_points(kit: Kit, cells: dict, supplies: list, temps: list, workers: int
                     points = [(vdd, temp, chains[cell, vdd, temp][chain_index].period_estimate)
                               for temp in temps if (cell, vdd, temp) in wanted]
                     if points:
-                        jobs.append(Job(f"ring/{cell}/{loop}/{vdd:.2f}/{cycles}/{max_step_ps:g}ps",
+                        jobs.append(Job(job_name("ring", cell, vdd, max_step_ps, loop, cycles),
                                         loops.ring_deck(kit, cell, loop, size, points, cycles, max_step_ps)))
         return jobs
 
     everything = set(chains)
     rings = run_jobs(ring_jobs(loops.MEASURED_CYCLES, everything), workers, root)
-    measured = {}
-    for key in everything:
-        cell, vdd, temp = key
-        measured[key] = {
-            loop: loops.ring_point(
-                rings[f"ring/{cell}/{loop}/{vdd:.2f}/{loops.MEASURED_CYCLES}/{max_step_ps:g}ps"]
-                .points[point_label(vdd, temp)], loops.MEASURED_CYCLES)
-            for loop in ("test", "reference")
-        }
+    measured = read_rings(rings, everything, loops.MEASURED_CYCLES, max_step_ps)
 
     # one extension for unsettled points
     unsettled = {key for key, pair in measured.items() if not all(point.settled for point in pair.values())}
     if unsettled:
         extended = run_jobs(ring_jobs(loops.EXTENDED_CYCLES, unsettled), workers, root)
-        for key in unsettled:
-            cell, vdd, temp = key
-            measured[key] = {
-                loop: loops.ring_point(
-                    extended[f"ring/{cell}/{loop}/{vdd:.2f}/{loops.EXTENDED_CYCLES}/{max_step_ps:g}ps"]
-                    .points[point_label(vdd, temp)], loops.EXTENDED_CYCLES)
-                for loop in ("test", "reference")
-            }
+        measured.update(read_rings(extended, unsettled, loops.EXTENDED_CYCLES, max_step_ps))
 
     rows = []
     for cell, vdd, temp in sorted(everything):
@@ -157,18 +167,6 @@ def loop_points(kit: Kit, cells: dict, supplies: list, temps: list, workers: int
         row.ring = ring
         rows.append(row)
     return rows
-
-
-def loop_misses(rows: list[LoopRow]) -> dict:
-    misses = {}
-    for row in rows:
-        if row.failed:
-            misses[f"{row.cell}/{row.point}"] = row.failed
-        for comparison in row.comparisons:
-            if not comparison.passed:
-                misses[comparison.name] = (f"loop against direct {comparison.error_pct:+.2f}% "
-                                           f"({comparison.error_ps:+.2f} ps, limit {comparison.limit_ps:.2f} ps)")
-    return misses
 
 
 def rows_to_json(rows: list[LoopRow]) -> list:
@@ -226,47 +224,38 @@ def save_json(path: Path, data) -> None:
     path.write_text(json.dumps(data, indent=1, default=str))
 
 
-__all__ = ["Config", "size_stage5", "loop_points", "loop_misses", "check_loop", "check_loading", "JobError"]
-
-
 # the main job
 
 def left_out_from(loop_rows: list[LoopRow], table_misses: dict) -> dict:
     """Liberty keys to leave out, with the measured reason. A latch without its enable arc goes whole."""
-    from .cells import get_cell
     left_out = {}
     for row in loop_rows:
         reasons = [f"{c.name} {c.error_pct:+.2f}% (limit {c.limit_ps:.2f} ps)" for c in row.comparisons if not c.passed]
         if row.failed:
             reasons.append(f"{row.point} {row.failed}")
         if reasons:
-            cell = get_cell(row.cell)
-            key = f"{row.cell}/{cell.loop_input}->{cell.output}"
+            key = get_cell(row.cell).loop_arc.key
             left_out[key] = "; ".join(filter(None, [left_out.get(key), "loop against direct: " + ", ".join(reasons)]))
     for key, reason in table_misses.items():
         left_out[key] = "; ".join(filter(None, [left_out.get(key), reason]))
+
+    # whole cells
     for cell_name in {key.split("/")[0] for key in left_out}:
         cell = get_cell(cell_name)
-        arcs = {f"{arc.related_pin}->{arc.pin}" for arc in cell.arcs}
-        missed = {key.split("/")[1] for key in left_out if key.startswith(cell_name + "/")}
-        enable = {f"{arc.related_pin}->{arc.pin}" for arc in cell.arcs if arc.timing_type.endswith("_edge")}
-        if missed >= arcs:
+        missed = [arc for arc in cell.arcs if arc.key in left_out]
+        enables = [arc.name for arc in missed if arc.is_edge]
+        if len(missed) == len(cell.arcs):
             left_out[cell_name] = "every arc missed"
-        elif cell.kind == "latch" and missed & enable:
-            left_out[cell_name] = f"its enable arc {', '.join(sorted(missed & enable))} missed, and a latch is not written without it"
+        elif cell.kind == "latch" and enables:
+            left_out[cell_name] = f"its enable arc {', '.join(sorted(enables))} missed, and a latch is not written without it"
     return left_out
 
 
 def run_main(config_path: Path, workers: int, build: Path = Path("build"), reports: Path = Path("reports"),
              pending_path: Path = Path("signoff/pending")) -> int:
-    import time
-    from .liberty import UseCase, write_liberty
-    from .pending import open_list_problems, own_rows, read_pending
-    from .report import write_reports
-    from .tables import characterise_cell
-
     config = Config.load(config_path)
     kit = open_kit(config.kit)
+    header = kit_header(kit)
     root = build / "runs"
     timings = {}
 
@@ -279,38 +268,35 @@ def run_main(config_path: Path, workers: int, build: Path = Path("build"), repor
                        config.loop_supplies, config.loop_temps, workers, root)
     timings["benches and rings"] = time.monotonic() - start
 
-    models, table_misses, inserted = {}, {}, {}
-    start = time.monotonic()
     # every cell at once, under one limit of ngspice processes
+    models, table_misses = {}, {}
+    start = time.monotonic()
     lock = threading.Semaphore(workers)
     for name in config.use_cases:
         use_case = UseCase.from_name(name)
         if (use_case.vdd, use_case.temp) != NOMINAL:
             raise ValueError(f"{name}: only the nominal point is characterised so far")
         with ThreadPoolExecutor(max_workers=len(config.cells)) as pool:
-            futures = {cell: pool.submit(characterise_cell, kit, cell, use_case.vdd, use_case.temp, name,
-                                         config.view, workers, root, lock=lock) for cell in config.cells}
+            futures = {cell: pool.submit(characterise_cell, kit, header.thresholds, cell, use_case.vdd,
+                                         use_case.temp, name, config.view, workers, root, lock=lock)
+                       for cell in config.cells}
         for cell, future in futures.items():
             model, table_report = future.result()
             model.save(build / "models" / config.view / name / f"{cell}.json")
             models[name, cell] = model
-            for arc in model.arcs:
-                inserted[f"{cell}/{arc.related_pin}->{arc.pin}"] = arc.inserted
             for miss in table_report.misses:
-                key = f"{cell}/{miss.arc.split()[1]}"
-                table_misses[key] = "; ".join(filter(None, [table_misses.get(key), f"interpolation {miss}"]))
+                table_misses[miss.key] = "; ".join(filter(None, [table_misses.get(miss.key), f"interpolation {miss}"]))
     timings["tables"] = time.monotonic() - start
 
     left_out = left_out_from(rows, table_misses)
     for name in config.use_cases:
-        use_case = UseCase.from_name(name)
         kept = [models[name, cell] for cell in config.cells if cell not in left_out]
-        write_liberty(kit, kept, use_case, build / "lib" / config.view / f"{name}.lib",
-                      left_out={key: reason for key, reason in left_out.items()})
+        write_liberty(kit, header, kept, UseCase.from_name(name), build / "lib" / config.view / f"{name}.lib",
+                      left_out=left_out)
 
     save_json(build / "loops" / config.view / "loops.json", rows_to_json(rows))
     save_json(build / "timings.json", timings)
-    write_reports(reports, config, config_path, sizing, rows, models, inserted, left_out)
+    write_reports(reports, config_path, sizing, rows, models, left_out)
 
     # every miss stands on the open list, and no own row outlives its miss
     expected = {f"odring:left_out:{key}" for key in left_out}

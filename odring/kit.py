@@ -6,8 +6,12 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from .liberty_reader import Group, KitHeader, parse_groups, parse_header, split_args, unquote
+
 LIBRARY = "sky130_fd_sc_hd"
 KITS = {"sky130hd": ("sky130A", LIBRARY)}
+# the shipped corner whose header our libraries and benches follow
+HEADER_CORNER = "tt_025C_1v80"
 
 
 class KitError(RuntimeError):
@@ -94,7 +98,7 @@ def cell_area(kit: Kit, cell: str) -> float:
     return round(size[0] * size[1], 6)
 
 
-def liberty_header(kit: Kit, corner: str = "tt_025C_1v80") -> str:
+def liberty_header(kit: Kit, corner: str = HEADER_CORNER) -> str:
     """Text of the shipped library up to its first cell group."""
     path = kit.liberty(corner)
     if not path.is_file():
@@ -108,36 +112,36 @@ def liberty_header(kit: Kit, corner: str = "tt_025C_1v80") -> str:
     raise KitError(f"no cell group in {path}")
 
 
+def kit_header(kit: Kit, corner: str = HEADER_CORNER) -> KitHeader:
+    """Units, thresholds and operating conditions of a shipped library, read once for benches and writer."""
+    return parse_header(liberty_header(kit, corner), kit.liberty(corner).name)
+
+
 @lru_cache(maxsize=None)
-def _cell_text(path: Path, full: str) -> str:
+def _kit_cell(path: Path, full: str) -> Group:
     text = path.read_text()
     start = re.search(r'cell\s*\(\s*"?%s"?\s*\)' % re.escape(full), text)
     if not start:
         raise KitError(f"no cell {full} in {path}")
-    following = re.compile(r'\n\s*cell\s*\(').search(text, start.end())
-    return text[start.start():following.start() if following else len(text)]
+    # the last cell runs on into the library's closing brace, which first_only leaves unread
+    following = re.compile(r"\n\s*cell\s*\(").search(text, start.end())
+    body = text[start.start():following.start() if following else len(text)]
+    return parse_groups(body, f"{path.name} cell {full}", first_only=True).groups[0]
 
 
 def kit_breakpoints(kit: Kit, cell: str, pin: str, related_pin: str, table: str,
-                    corner: str = "tt_025C_1v80") -> tuple[list[float], list[float]]:
+                    corner: str = HEADER_CORNER) -> tuple[list[float], list[float]]:
     """index_1 and index_2 of one shipped table; its values are never read."""
-    body = _cell_text(kit.liberty(corner), kit.full_name(cell))
-    pin_match = re.search(r'\n\s*pin\s*\(\s*"?%s"?\s*\)' % re.escape(pin), body)
-    if not pin_match:
+    group = _kit_cell(kit.liberty(corner), kit.full_name(cell))
+    pins = group.find("pin", pin)
+    if not pins:
         raise KitError(f"no pin {pin} on {cell} in the kit Liberty")
-    pin_body = body[pin_match.end():]
-    next_pin = re.search(r'\n\s*pin\s*\(', pin_body)
-    pin_body = pin_body[:next_pin.start() if next_pin else len(pin_body)]
-    for group in re.split(r'\n\s*timing\s*\(\s*\)', pin_body)[1:]:
-        related = re.search(r'related_pin\s*:\s*"([^"]+)"', group)
-        if not related or related.group(1) != related_pin:
+    for timing in pins[0].find("timing"):
+        if unquote(timing.simple.get("related_pin", "")) != related_pin:
             continue
-        found = re.search(r'\b%s\s*\([^)]*\)\s*\{(.*?)\}' % re.escape(table), group, re.S)
-        if not found:
-            continue
-        indices = [
-            [float(value) for value in re.search(r'%s\s*\(\s*"([^"]+)"' % key, found.group(1)).group(1).split(",")]
-            for key in ("index_1", "index_2")
-        ]
-        return indices[0], indices[1]
+        for found in timing.find(table):
+            indices = dict(found.complex)
+            if "index_1" in indices and "index_2" in indices:
+                return tuple([float(value) for value in split_args(indices[key])[0].split(",")]
+                             for key in ("index_1", "index_2"))
     raise KitError(f"no {table} table of {cell} {related_pin} to {pin} in the kit Liberty")

@@ -4,7 +4,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 
 from .cells import Cell, get_cell
-from .decks import Point, batch_deck, cross, delay, point_label
+from .decks import Point, batch_deck, cross, delay, instance, point_label, side_net
 from .kit import Kit, subckt_ports
 
 STAGES = 10
@@ -17,20 +17,6 @@ SETTLE_LIMIT = 5e-5
 EN_RISE_NS = 0.1
 SOURCE_RAMP_NS = 0.05
 LOOP_PORTS = ("a", "en", "n0", "n5", "q", "n6", "n10", "vpwr")
-
-
-def instance(kit: Kit, name: str, cell: str, nets: dict) -> str:
-    ports = subckt_ports(kit, cell)
-    rails = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
-    missing = [port for port in ports if port not in nets and port not in rails]
-    if missing:
-        raise ValueError(f"{cell}: no net for {', '.join(missing)}")
-    connected = [nets.get(port, rails.get(port)) for port in ports]
-    return f"{name} {' '.join(connected)} {kit.full_name(cell)}"
-
-
-def side_net(level: str) -> str:
-    return {"vdd": "vpwr", "0": "0"}[level]
 
 
 def loop_subckt(kit: Kit, cell: Cell, loop: str, stage5: str) -> str:

@@ -8,8 +8,7 @@ def _ps(value_ns: float) -> str:
     return f"{1e3 * value_ns:.2f}"
 
 
-def write_reports(folder: Path, config, config_path: Path, sizing: dict, rows: list, models: dict,
-                  inserted: dict, left_out: dict) -> None:
+def write_reports(folder: Path, config_path: Path, sizing: dict, rows: list, models: dict, left_out: dict) -> None:
     folder.mkdir(parents=True, exist_ok=True)
     source = f"odring run --config {config_path}"
 
@@ -30,6 +29,7 @@ def write_reports(folder: Path, config, config_path: Path, sizing: dict, rows: l
                 writer.writerow([row.cell, f"{row.vdd:.2f}", f"{row.temp:g}", row.stage5, "failed", "", "", "", "",
                                  False, "", "", row.ring.get("cycles", "")])
 
+    # heading and stage 5
     lines = [
         "# First cells: rings, direct benches and nominal tables",
         "",
@@ -43,6 +43,8 @@ def write_reports(folder: Path, config, config_path: Path, sizing: dict, rows: l
     for cell, choice in sizing.items():
         gaps = ", ".join(f"{size} {100 * gap:.1f}%" for size, gap in choice["mismatch_by_size"].items())
         lines.append(f"| {cell} | {choice['stage5']} ({'within' if choice['within'] else 'over'} 10%) | {gaps} |")
+
+    # rings against benches
     lines += [
         "",
         "## Loop against direct",
@@ -66,13 +68,14 @@ def write_reports(folder: Path, config, config_path: Path, sizing: dict, rows: l
             f"{_ps(ring['d_rise'])} | {_ps(bench['d_rise'])} | {_ps(ring['d_fall'])} | {_ps(bench['d_fall'])} | "
             f"{worst.error_pct:+.2f}% | {_ps(bench['stage6_rise'])} | {_ps(bench['stage6_fall'])} | "
             f"{100 * settle:.5f}% |")
+
+    # tables and capacitance
     lines += ["", "## Nominal tables", "", "| use case | cell | arc | index_1 points | index_2 points | inserted |",
               "|---|---|---|---|---|---|"]
     for (use_case, cell), model in models.items():
         for arc in model.arcs:
             table = arc.tables["cell_rise"]
-            added = inserted.get(f"{cell}/{arc.related_pin}->{arc.pin}", {})
-            shown = "; ".join(f"{axis} {', '.join(f'{v:g}' for v in values)}" for axis, values in added.items()
+            shown = "; ".join(f"{axis} {', '.join(f'{v:g}' for v in values)}" for axis, values in arc.inserted.items()
                               if values) or "none"
             lines.append(f"| {use_case} | {cell} | {arc.related_pin} to {arc.pin} | {len(table.index_1)} | "
                          f"{len(table.index_2)} | {shown} |")
@@ -80,6 +83,8 @@ def write_reports(folder: Path, config, config_path: Path, sizing: dict, rows: l
     for (use_case, cell), model in models.items():
         for pin, values in model.capacitance.items():
             lines.append(f"| {use_case} | {cell} | {pin} | {1e3 * values['rise']:.3f} | {1e3 * values['fall']:.3f} |")
+
+    # left out
     lines += ["", "## Left out of the library", ""]
     lines += [f"- {key}: {reason}" for key, reason in sorted(left_out.items())] or ["Nothing was left out."]
     (folder / "first_cells.md").write_text("\n".join(lines) + "\n")

@@ -5,10 +5,14 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import nullcontext
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
+
+from tqdm import tqdm
 
 DECKS = Path(__file__).parent / "decks"
 POINT_MARK = "odring point"
@@ -114,7 +118,6 @@ def run_jobs(jobs: list[Job], workers: int | None = None, root: Path = Path("bui
     workers = workers or os.cpu_count() or 1
     bar = None
     if progress and jobs:
-        from tqdm import tqdm
         bar = tqdm(total=len(jobs), unit="job", leave=False, disable=None)
     results: dict[str, Result] = {}
     failures: list[str] = []
@@ -136,3 +139,9 @@ def run_jobs(jobs: list[Job], workers: int | None = None, root: Path = Path("bui
     if failures:
         raise JobError(f"{len(failures)} of {len(jobs)} jobs failed:\n" + "\n".join(sorted(failures)))
     return results
+
+
+def run_one(job: Job, root: Path, lock: threading.Semaphore | None = None) -> Result:
+    """One job without a progress bar, holding a place under lock while ngspice runs."""
+    with lock or nullcontext():
+        return run_jobs([job], workers=1, root=root, progress=False)[job.name]

@@ -31,3 +31,9 @@ def shared_runs(tmp_path_factory):
 
 def workers():
     return max(1, min(4, os.cpu_count() or 1))
+
+
+@pytest.fixture(scope="session")
+def thresholds(kit):
+    from odring.kit import kit_header
+    return kit_header(kit).thresholds

@@ -1,12 +1,9 @@
 import pytest
 
+from odring.capacitance import pin_capacitance
 from odring.cells import get_cell
-from odring.decks import Point, batch_deck
-from odring.loops import instance
+from odring.decks import Point, batch_deck, instance, side_net
 from odring.runner import Job, run_jobs
-from odring.tables import pin_capacitance
-
-from conftest import workers
 
 pytestmark = pytest.mark.ngspice
 CURRENT = 1e-6
@@ -16,7 +13,7 @@ def current_deck(kit, cell_name, pin, held):
     """The pin charged and then discharged by a constant current, a second way to read charge over swing."""
     cell = get_cell(cell_name)
     nets = {pin: "pin", cell.output: "out"}
-    nets.update({other: "vpwr" if level == "vdd" else "0" for other, level in held.items()})
+    nets.update({other: side_net(level) for other, level in held.items()})
     body = "\n".join([
         f"idrive 0 pin pwl(0 0 0.2n 0 0.201n {CURRENT:g} 8n {CURRENT:g} 8.001n {-CURRENT:g})",
         # the leak only gives the pin a DC path for the operating point
@@ -30,10 +27,10 @@ def current_deck(kit, cell_name, pin, held):
 
 
 @pytest.mark.parametrize("cell_name, pin, held", [("dlxtp_1", "D", {"GATE": "vdd"}), ("dlclkp_1", "CLK", {"GATE": "vdd"})])
-def test_charge_over_swing_agrees_with_a_constant_current_run(kit, shared_runs, cell_name, pin, held):
+def test_charge_over_swing_agrees_with_a_constant_current_run(kit, thresholds, shared_runs, cell_name, pin, held):
     name = f"current_{cell_name}_{pin}"
     result = run_jobs([Job(name, current_deck(kit, cell_name, pin, held))], 1, shared_runs, progress=False)[name]
-    charge = pin_capacitance(kit, get_cell(cell_name), pin, 1.8, 25.0, shared_runs)
+    charge = pin_capacitance(kit, thresholds, get_cell(cell_name), pin, 1.8, 25.0, shared_runs)
     second = {edge: CURRENT * result.value("current", f"t_{edge}") / 1.8 * 1e12 for edge in ("rise", "fall")}
     for edge in ("rise", "fall"):
         assert charge[edge] == pytest.approx(second[edge], rel=0.02)

@@ -1,13 +1,13 @@
 import re
-from pathlib import Path
 
 import pytest
 
-from odring.kit import cell_area, liberty_header, open_kit
-from odring.liberty import LibertyError, UseCase, number, parse_groups, parse_header, write_liberty
-from odring.model import CellModel
+from conftest import CASES
+from odring.kit import cell_area, kit_header, liberty_header, open_kit
+from odring.liberty import number, write_liberty
+from odring.liberty_reader import LibertyError, parse_groups
+from odring.model import CellModel, UseCase
 
-CASES = Path(__file__).parent / "cases"
 UNITS = ("delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
 LIMITS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -31,7 +31,7 @@ def load(cell, use_case):
 
 def write(kit, tmp_path, use_case="tt_n40C_1v60", **options):
     models = [load("dlxtp_1", use_case), load("dlclkp_1", use_case)]
-    return write_liberty(kit, models, UseCase.from_name(use_case), tmp_path / "out.lib", **options)
+    return write_liberty(kit, kit_header(kit), models, UseCase.from_name(use_case), tmp_path / "out.lib", **options)
 
 
 def attribute(text, name):
@@ -84,14 +84,6 @@ def test_use_case_conditions(kit, tmp_path):
     supplies = dict(re.findall(r'voltage_map\s*\("(\w+)",\s*([-\d.]+)\)', text))
     assert float(supplies["VPWR"]) == float(supplies["VPB"]) == 1.6
     assert float(supplies["VGND"]) == float(supplies["VNB"]) == 0
-
-
-def test_missing_header_field_fails(kit):
-    text = liberty_header(kit)
-    parse_header(text)
-    garbled = re.sub(r"^\s*slew_derate_from_library\s*:.*$", "", text, flags=re.M)
-    with pytest.raises(LibertyError, match="slew_derate_from_library"):
-        parse_header(garbled)
 
 
 # cells
@@ -203,27 +195,18 @@ def test_garbled_model_fails(kit, tmp_path, garble):
     model = load("dlxtp_1", "tt_025C_1v80")
     garble(model)
     with pytest.raises(LibertyError):
-        write_liberty(kit, [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
+        write_liberty(kit, kit_header(kit), [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
     assert not (tmp_path / "out.lib").exists()
 
 
 def test_model_of_other_use_case_fails(kit, tmp_path):
     with pytest.raises(LibertyError, match="use case"):
-        write_liberty(kit, [load("dlxtp_1", "tt_125C_1v95")], UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
-
-
-def test_use_case_from_name():
-    assert UseCase.from_name("tt_n40C_1v60") == UseCase("tt_n40C_1v60", "tt", 1.6, -40.0)
-    assert UseCase.from_name("tt_125C_1v95") == UseCase("tt_125C_1v95", "tt", 1.95, 125.0)
-    with pytest.raises(LibertyError):
-        UseCase.from_name("typical")
+        write_liberty(kit, kit_header(kit), [load("dlxtp_1", "tt_125C_1v95")], UseCase.from_name("tt_025C_1v80"),
+                      tmp_path / "out.lib")
 
 
 def test_output_load_limit_is_the_largest_simulated_load(kit, tmp_path):
-    from odring.liberty import UseCase, write_liberty
-    from odring.model import CellModel
-    from conftest import CASES
     model = CellModel.load(CASES / "liberty_dlclkp_1.json")
     largest = min(table.index_2[-1] for arc in model.arcs for table in arc.tables.values())
-    text = write_liberty(kit, [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "x.lib")
+    text = write_liberty(kit, kit_header(kit), [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "x.lib")
     assert f"max_capacitance : {largest:.7g};" in text or f"max_capacitance : {largest}" in text

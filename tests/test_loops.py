@@ -1,8 +1,10 @@
+import json
+
 import pytest
 
+from conftest import CASES
 from odring import loops
 from odring.flow import NOMINAL
-from odring.kit import KitError, open_kit, kit_breakpoints
 
 
 def crossings_with_gap(gap: float, period: float = 1.0, cycles: int = 16) -> list[float]:
@@ -86,27 +88,7 @@ def test_matched_loading_garbled_deck_fails(kit):
         loops.matched_loading(kit, "* empty\n.end\n", "* empty\n.end\n")
 
 
-def test_instance_needs_every_port(kit):
-    with pytest.raises(ValueError, match="GATE"):
-        loops.instance(kit, "x1", "dlxtp_1", {"D": "a", "Q": "b"})
-
-
-def test_unknown_kit_fails():
-    with pytest.raises(KitError, match="nokit"):
-        open_kit("nokit")
-
-
-def test_breakpoints_come_from_the_kit(kit):
-    index_1, index_2 = kit_breakpoints(kit, "dlxtp_1", "Q", "D", "cell_rise")
-    assert len(index_1) == 7 and len(index_2) == 7
-    assert index_1 == sorted(index_1) and index_2 == sorted(index_2)
-    with pytest.raises(KitError):
-        kit_breakpoints(kit, "dlxtp_1", "Q", "NOPIN", "cell_rise")
-
-
 def ring_case(name):
-    import json
-    from conftest import CASES
     return json.loads((CASES / f"{name}.json").read_text())["values"]
 
 

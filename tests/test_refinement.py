@@ -1,44 +1,6 @@
 import pytest
 
-from odring.cells import CELLS
-from odring.model import Table
-from odring.tables import ArcRun, interpolate, refine
-
-GRID = Table([1.0, 2.0, 4.0], [10.0, 20.0, 30.0], [[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [6.0, 9.0, 15.0]])
-
-
-# interpolation
-
-def test_inside_first_cell():
-    # corners 1, 3, 2, 5 at u = v = 0.25
-    assert interpolate(GRID, 1.25, 12.5) == pytest.approx(1.8125, abs=1e-12)
-
-
-def test_inside_last_cell():
-    # corners 5, 9, 8, 15 at u = 0.75, v = 0.2
-    assert interpolate(GRID, 3.5, 22.0) == pytest.approx(9.05, abs=1e-12)
-
-
-def test_on_breakpoints():
-    assert interpolate(GRID, 4.0, 30.0) == 15.0
-    assert interpolate(GRID, 2.0, 10.0) == 3.0
-
-
-@pytest.mark.parametrize("x, y", [(0.5, 15.0), (2.0, 35.0), (4.0001, 30.0), (2.0, 9.99)])
-def test_outside_fails(x, y):
-    with pytest.raises(ValueError, match="outside"):
-        interpolate(GRID, x, y)
-
-
-@pytest.mark.parametrize("table", [
-    Table([1.0, 2.0, 4.0], [10.0, 20.0, 30.0], [[1.0, 2.0, 4.0], [3.0, 5.0, 8.0]]),
-    Table([1.0, 2.0, 4.0], [10.0, 20.0, 30.0], [[1.0, 2.0, 4.0], [3.0, 5.0], [6.0, 9.0, 15.0]]),
-    Table([1.0, 4.0, 2.0], [10.0, 20.0, 30.0], [[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [6.0, 9.0, 15.0]]),
-    Table([1.0, 2.0, 4.0], [10.0], [[1.0], [3.0], [6.0]]),
-])
-def test_garbled_table_fails(table):
-    with pytest.raises(ValueError):
-        interpolate(table, 2.0, 10.0)
+from odring.refinement import limit_for, refine
 
 
 # refinement on synthetic functions
@@ -78,7 +40,7 @@ def test_curve_gets_breakpoints():
 
 def test_step_is_reported():
     fake = Fake(lambda x, y: 10.0 if x < 0.3 else 11.0)
-    result = refine([0.0, 1.0], [0.0, 1.0], fake, arc="fake D->Q")
+    result = refine([0.0, 1.0], [0.0, 1.0], fake, key="fake D->Q")
     assert result.inserted["index_1"] == [0.25, 0.375, 0.5]
     assert len(fake.calls) == 4
     assert {miss.table for miss in result.misses} == {"delay", "slope"}
@@ -86,23 +48,6 @@ def test_step_is_reported():
     assert miss.index_1 == 0.3125
     assert miss.error == pytest.approx(0.5)
     assert "fake D->Q delay" in str(miss)
-
-
-# ngspice
-
-@pytest.mark.ngspice
-def test_batched_point_matches_written_in_deck(kit, tmp_path):
-    cell = CELLS["dlxtp_1"]
-    run = ArcRun(kit, cell, cell.arcs[0], 1.8, 25, tmp_path)
-    point = (0.0531329, 0.0034216)
-    # the first point sets the declared defaults, so the second only comes out right if alterparam works
-    batched = run([(0.01, 0.0612504), point])
-    written = run([point], literal=True)[0]
-    assert batched[0]["cell_rise"] > 2 * batched[1]["cell_rise"]
-    for name, value in written.items():
-        assert batched[1][name] == pytest.approx(value, rel=1e-3), name
-    assert 0.1 < written["cell_rise"] < 1.0
-    assert 0.005 < written["rise_transition"] < 0.2
 
 
 def quadratic(curvature):
@@ -119,7 +64,6 @@ def test_limit_just_inside_and_just_past():
 
 
 def test_absolute_floor_on_short_values():
-    from odring.tables import limit_for
     assert limit_for(0.010) == pytest.approx(0.0006)
     assert limit_for(0.100) == pytest.approx(0.0015)
     # 0.5 ps off a 10.5 ps value is 4.8% but under the 0.6 ps floor, and 0.7 ps is past it

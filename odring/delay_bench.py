@@ -1,0 +1,275 @@
+"""The delay and transition bench of one arc: ramps, load, measures and the values they give."""
+
+import math
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .cells import Cell, DelayArc
+from .decks import Point, batch_deck, instance, point_label, side_net
+from .kit import Kit
+from .model import Thresholds
+from .runner import Job, run_one
+
+PROCESS = "tt"
+
+# waveform timing (ns)
+START = 0.2
+AUX_SLEW = 0.1
+AUX_SETTLE = 1.0
+END_MARGIN = 0.05
+# output within this fraction of VDD of its rail counts as settled
+SETTLED = 0.01
+
+# points of one ngspice process, so that a refinement round can spread over the cores
+CHUNK_POINTS = 40
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# waveforms
+
+@dataclass(frozen=True)
+class Moment:
+    """A time in ns: constant + windows * window + ramps * (slew / span)."""
+    constant: float
+    windows: int = 0
+    ramps: int = 0
+
+    def __add__(self, other: "Moment") -> "Moment":
+        return Moment(self.constant + other.constant, self.windows + other.windows, self.ramps + other.ramps)
+
+    def at(self, slew: float, window: float, span: float) -> float:
+        return self.constant + self.windows * window + self.ramps * slew / span
+
+    def expression(self, span: float) -> str:
+        terms = [f"{self.constant:.12g}"] if self.constant or not (self.windows or self.ramps) else []
+        if self.windows:
+            terms.append(f"{self.windows}*window")
+        if self.ramps:
+            terms.append(f"{self.ramps}*slew/{span:g}")
+        return "{(" + "+".join(terms) + ")*1e-9}"
+
+
+@dataclass(frozen=True)
+class Edge:
+    output: str
+    input_node: str
+    input: str
+    start: Moment
+
+
+@dataclass
+class Bench:
+    # node: [(moment, level as a fraction of VDD)]
+    sources: dict[str, list[tuple[Moment, int]]]
+    held: dict[str, str]
+    edges: list[Edge]
+    end: Moment
+    # share of a full ramp that one unit of table slew covers
+    span: float
+
+    def time(self, moment: Moment, slew: float, window: float) -> float:
+        return moment.at(slew, window, self.span)
+
+
+RAMP = Moment(0, 0, 1)
+WINDOW = Moment(0, 1, 0)
+
+
+def flip(direction: str) -> str:
+    return "fall" if direction == "rise" else "rise"
+
+
+def arc_bench(cell: Cell, arc: DelayArc, thresholds: Thresholds) -> Bench:
+    related = arc.related_pin.lower()
+    held = {pin: side_net(level) for pin, level in arc.side.items()}
+    span = thresholds.ramp_span
+    if arc.timing_type == "combinational":
+        if arc.timing_sense not in ("positive_unate", "negative_unate"):
+            raise BenchError(f"{cell.name} {arc.related_pin}: a {arc.timing_sense} combinational arc is not supported")
+        first = Moment(START)
+        second = first + WINDOW
+        sources = {related: [(Moment(0), 0), (first, 0), (first + RAMP, 1), (second, 1), (second + RAMP, 0)]}
+        output = "rise" if arc.timing_sense == "positive_unate" else "fall"
+        edges = [Edge(output, related, "rise", first), Edge(flip(output), related, "fall", second)]
+        end = second + WINDOW
+    elif arc.is_edge:
+        if arc.data_pin is None:
+            raise BenchError(f"{cell.name} {arc.related_pin}: an edge arc needs a data pin")
+        data = arc.data_pin.lower()
+        # The latch opens with the data at its old value, closes, then sees the new value
+        # AUX_SETTLE before the measured edge, so the output starts from the other rail.
+        active = 1 if arc.timing_type == "rising_edge" else 0
+        idle = 1 - active
+        aux = Moment(AUX_SLEW / span)
+        settle = Moment(AUX_SETTLE)
+        close_1 = Moment(START)
+        data_1 = close_1 + aux + settle
+        measure_1 = data_1 + aux + settle
+        close_2 = measure_1 + WINDOW
+        data_2 = close_2 + aux + settle
+        measure_2 = data_2 + aux + settle
+        sources = {
+            related: [(Moment(0), active), (close_1, active), (close_1 + aux, idle), (measure_1, idle),
+                      (measure_1 + RAMP, active), (close_2, active), (close_2 + aux, idle), (measure_2, idle),
+                      (measure_2 + RAMP, active)],
+            data: [(Moment(0), 0), (data_1, 0), (data_1 + aux, 1), (data_2, 1), (data_2 + aux, 0)],
+        }
+        clock = "rise" if active else "fall"
+        edges = [Edge("rise", related, clock, measure_1), Edge("fall", related, clock, measure_2)]
+        end = measure_2 + WINDOW
+    else:
+        raise BenchError(f"{cell.name} {arc.related_pin}: timing type {arc.timing_type} is not supported")
+    for pin in cell.inputs:
+        if pin.lower() not in sources and pin not in held:
+            raise BenchError(f"{cell.name} {arc.related_pin} to {arc.pin}: input {pin} is neither driven nor held")
+    return Bench(sources, held, edges, end, span)
+
+
+def window_for(slew: float, load: float, span: float) -> float:
+    """Time from the start of an input ramp to the next event, in ns, on a 0.1 ns grid."""
+    # The output stage of the _1 cells gives about 11 ns/pF of 20-80% transition, and the
+    # output needs about four transitions past its own delay to get within 1% of the rail.
+    estimate = slew / span + 1.0 + 4 * (0.1 + 11 * load)
+    return math.ceil(estimate * 10) / 10
+
+
+def stop_for(bench: Bench, slew: float, window: float) -> float:
+    return math.ceil((bench.time(bench.end, slew, window) + END_MARGIN) * 10) / 10
+
+
+# deck text
+
+def _pwl(bench: Bench, points: list[tuple[Moment, int]], values: dict | None, vdd: float) -> str:
+    pairs = []
+    for moment, level in points:
+        if values is None:
+            pairs.append(f"{moment.expression(bench.span)} {'{vdd}' if level else '0'}")
+        else:
+            pairs.append(f"{bench.time(moment, values['slew'], values['window']) * 1e-9:.9g} {vdd * level:g}")
+    return "pwl(" + " ".join(pairs) + ")"
+
+
+def arc_body(kit: Kit, cell: Cell, bench: Bench, vdd: float, values: dict | None = None) -> str:
+    """Sources, cell and load; values written in when given, else the slew, load and window params."""
+    lines = [f"vin_{node} {node} 0 {_pwl(bench, points, values, vdd)}" for node, points in bench.sources.items()]
+    nodes = {pin: pin.lower() for pin in cell.inputs}
+    nodes.update(bench.held)
+    nodes[cell.output] = cell.output.lower()
+    lines.append(instance(kit, "xcell", cell.name, nodes))
+    load = "{load*1e-12}" if values is None else f"{values['load'] * 1e-12:.9g}"
+    lines.append(f"cload {cell.output.lower()} 0 {load}")
+    return "\n".join(lines)
+
+
+def arc_measures(cell: Cell, bench: Bench, thresholds: Thresholds, vdd: float, slew: float,
+                 window: float) -> list[str]:
+    output = cell.output.lower()
+    lines = []
+    for edge in bench.edges:
+        start = bench.time(edge.start, slew, window)
+        tag = edge.output
+        level_in, level_out = thresholds.delay_levels(edge.input, edge.output)
+        first, second = thresholds.slew_levels(edge.output)
+        lines += [
+            f"meas tran {tag}_input when v({edge.input_node})={level_in * vdd:.6g} {edge.input}=1 td={start:.9g}n",
+            f"meas tran {tag}_output when v({output})={level_out * vdd:.6g} {edge.output}=1 td={start:.9g}n",
+            f"meas tran {tag}_first when v({output})={first * vdd:.6g} {edge.output}=1 td={start:.9g}n",
+            f"meas tran {tag}_second when v({output})={second * vdd:.6g} {edge.output}=1 td={start:.9g}n",
+            f"meas tran {tag}_before find v({output}) at={start:.9g}n",
+            f"meas tran {tag}_after find v({output}) at={start + window - 0.01:.9g}n",
+        ]
+    return lines
+
+
+# runs
+
+@dataclass
+class ArcRun:
+    """One arc of one cell at one (vdd, temp) point, simulated one ngspice process per call."""
+    kit: Kit
+    thresholds: Thresholds
+    cell: Cell
+    arc: DelayArc
+    vdd: float
+    temp: float
+    root: Path
+    lock: threading.Semaphore | None = None
+    name: str = ""
+    calls: int = 0
+    points: int = 0
+    processes: int = 0
+
+    def __post_init__(self):
+        if not self.name:
+            self.name = (f"tables_{self.cell.name}_{self.arc.related_pin}_{self.arc.pin}_"
+                         f"{point_label(self.vdd, self.temp)}")
+        self.bench = arc_bench(self.cell, self.arc, self.thresholds)
+
+    def deck(self, grid: list[tuple[float, float]], literal: bool = False) -> tuple[str, list[str]]:
+        span = self.bench.span
+        labels = [f"p{number}" for number in range(len(grid))]
+        points = []
+        for label, (slew, load) in zip(labels, grid):
+            window = window_for(slew, load, span)
+            params = {} if literal else {"slew": slew, "load": load, "window": window}
+            measures = arc_measures(self.cell, self.bench, self.thresholds, self.vdd, slew, window)
+            points.append(Point(label, self.vdd, self.temp, stop_for(self.bench, slew, window), measures, params))
+        if literal:
+            if len(grid) != 1:
+                raise BenchError("a deck with the values written in holds exactly one point")
+            slew, load = grid[0]
+            values = {"slew": slew, "load": load, "window": window_for(slew, load, span)}
+            body = arc_body(self.kit, self.cell, self.bench, self.vdd, values)
+            declared = None
+        else:
+            body = arc_body(self.kit, self.cell, self.bench, self.vdd)
+            declared = dict(points[0].params)
+        title = f"{self.cell.name} {self.arc.related_pin} to {self.arc.pin} tables"
+        deck = batch_deck(self.kit, title, "", body, points, process=PROCESS, params=declared)
+        return deck, labels
+
+    def __call__(self, grid: list[tuple[float, float]], literal: bool = False) -> list[dict[str, float]]:
+        name = f"{self.name}_{'literal' if literal else self.calls}"
+        self.calls += 1
+        self.points += len(grid)
+        chunks = [grid[start:start + CHUNK_POINTS] for start in range(0, len(grid), CHUNK_POINTS)]
+        self.processes += len(chunks)
+
+        def run(number: int) -> list[dict[str, float]]:
+            deck, labels = self.deck(chunks[number], literal)
+            result = run_one(Job(f"{name}_{number}", deck), self.root, self.lock)
+            return [self.values(result, label, point) for label, point in zip(labels, chunks[number])]
+
+        with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
+            parts = list(pool.map(run, range(len(chunks))))
+        return [values for part in parts for values in part]
+
+    def values(self, result, label: str, point: tuple[float, float]) -> dict[str, float]:
+        tolerance = SETTLED * self.vdd
+        rail = {"rise": (0.0, self.vdd), "fall": (self.vdd, 0.0)}
+        where = f"{self.name} point {label} (slew {point[0]:g} ns, load {point[1]:g} pF); see {result.log}"
+        values = {}
+        for direction in ("rise", "fall"):
+            measured = {key: result.value(label, f"{direction}_{key}")
+                        for key in ("input", "output", "first", "second", "before", "after")}
+
+            # output on its rails before and after the edge
+            start, finish = rail[direction]
+            if abs(measured["before"] - start) > tolerance:
+                raise BenchError(f"{where}: output at {measured['before']:.4g} V, not {start:g} V, "
+                                 f"before the {direction} edge")
+            if abs(measured["after"] - finish) > tolerance:
+                raise BenchError(f"{where}: output at {measured['after']:.4g} V, not {finish:g} V, "
+                                 f"at the end of the {direction} window")
+
+            transition = (measured["second"] - measured["first"]) * 1e9
+            if transition <= 0:
+                raise BenchError(f"{where}: {direction} transition {transition:g} ns is not positive")
+            values[f"cell_{direction}"] = (measured["output"] - measured["input"]) * 1e9
+            values[f"{direction}_transition"] = transition
+        return values

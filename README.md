@@ -47,7 +47,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/hd_plain.toml` is s
 | `odring check-loop --cell dlxtp_1 --vdd 1.8 --temp 25` | loop against direct on one cell at one point |
 | `odring check-loading --cell dlxtp_1` | matched loading of the two generated ring decks |
 | `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
-| `odring bench-share` | our table values against signoff's own runs at its grid points, 0.5% each (after `signoff run`) |
+| `odring bench-share` | our table values against signoff's own runs at its grid points (after `signoff run`) |
 | `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`) |
 
 `--jobs N` sets the number of ngspice processes at once (default: the number of cores). Runs are cached in
@@ -57,7 +57,7 @@ build/runs by the hash of their deck, so an interrupted job resumes.
 
 | path | holds |
 |---|---|
-| odring/ | the package: kit access, decks, runner, loops, tables, Liberty writer, reports, CLI |
+| odring/ | the package, one module a measurement procedure (the table in doc/design.rst) |
 | odring/decks/ | SPICE deck templates |
 | configs/ | cells, use cases and loop points of a run |
 | signoff/ | the signoff configuration and the open list |
