@@ -163,3 +163,62 @@ process at one point takes about 10 core-seconds. Tables cost about 0.8 core-sec
 into a large load needs a window of up to 11 ns at a 1 ps step, and the probes at cell centres and edge midpoints
 add 2.4 times the base grid. That is about six times the plan's estimate of 30 s for 49 entries over 5
 temperatures, which the sweep must budget for.
+
+Bad input
+---------
+
+A session on a clean clone ran both README commands and then fed the job bad or awkward input. Each case below is a
+test (``tests/test_cli.py``, ``tests/test_config.py`` and ``tests/test_runner.py``, with the configurations in
+tests/cases/configs), and the last column is what the command prints now. Every error is one line on standard
+error and the exit status is not zero, and nothing is simulated before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - input
+     - seen before
+     - now
+   * - ``odring --jobs 0 run``
+     - hung at the tables, and Ctrl-C did not end it
+     - ``argument --jobs: must be a whole number of 1 or more, not '0'`` (exit 2)
+   * - ``--jobs -1``
+     - "max_workers must be greater than 0"
+     - ``argument --jobs: must be a whole number of 1 or more, not '-1'`` (exit 2)
+   * - Ctrl-C during the main job
+     - new ngspice runs started for about 20 s
+     - the running ngspice processes are killed, no new one starts, and the job prints ``interrupted;
+       unfinished runs are redone on the next start`` (exit 130)
+   * - a cached run.log truncated, emptied or edited
+     - every rerun failed on that folder, or an edited value was used
+     - ``the cached run ... is damaged (...); running it again``, and the run is repeated. The done mark holds
+       the SHA-256 of the log
+   * - ``process = "ff"``
+     - the tt library was written
+     - ``process: 'ff' is not characterised; accepted: tt``
+   * - ``use_cases = []``, ``cells = []``
+     - exit 0 with no library, or a thread pool error
+     - ``use_cases: must be a list with at least one name; accepted: tt_025C_1v80``, and the same for cells
+   * - a cell listed twice
+     - "two jobs share a name"
+     - ``cells: dlxtp_1 is listed twice``
+   * - ``--vdd 0``, ``--vdd -1.8``, ``--vdd nan``, ``--temp 400``
+     - a ZeroDivisionError, ngspice failures, and a silent pass at 400 °C
+     - ``supply 0 V is outside 1.60 to 1.95 V``, ``supply nan V is not a number``, ``temperature 400 °C is
+       outside -40 to 125 °C; ask for an extrapolation to run it``. With ``--extrapolate`` the run goes ahead
+       and first prints that it is an extrapolation of the models
+   * - an unknown use case, view or cell, a garbled TOML
+     - tracebacks, some after a minute of simulation
+     - the file, the key and what is accepted, for example ``view: 'extracted' is not characterised; accepted:
+       plain`` and ``unknown cell 'nocell'; known cells: dlxtp_1, dlclkp_1``
+   * - ``odring run`` from another folder
+     - build/ and reports/ were written there
+     - paths resolve from the project the package was installed from, or from ``--root``, which is refused
+       when it holds no configs/ and signoff/
+   * - a garbled signoff/pending
+     - found after the Liberty file was written
+     - read before the first run: ``signoff/pending:1: not a row of a key and a reason``
+
+The supply range is that of the first release (1.60 to 1.95 V) and the temperature range that of the kit's
+corners (-40 to 125 °C). The main job's configuration has no way to ask for an extrapolation, so a loop
+temperature outside that range is refused there.

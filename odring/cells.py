@@ -90,5 +90,5 @@ CELLS = {
 def get_cell(name: str) -> Cell:
     short = name.split("__")[-1]
     if short not in CELLS:
-        raise KeyError(f"no cell description for {name}")
+        raise ValueError(f"unknown cell {name!r}; known cells: {', '.join(CELLS)}")
     return CELLS[short]

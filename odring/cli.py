@@ -1,34 +1,69 @@
 """odring command line."""
 
 import argparse
-import os
+import signal
 import sys
+import threading
+import traceback
 from pathlib import Path
 
-from . import flow
+from . import flow, runner
+from .cells import get_cell
 from .histogram import write_histograms
+from .model import check_point
 from .pending import check_pending, read_pending
 from .share import check_share
 
+PACKAGE_ROOT = Path(__file__).resolve().parents[1]
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="odring")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
-    commands = parser.add_subparsers(dest="command", required=True)
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+def jobs_count(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be a whole number of 1 or more, not {text!r}")
+    return value
+
+
+def project_root(given: Path | None) -> Path:
+    """The folder that holds configs/ and signoff/, from --root or else from where the package lives."""
+    root = (given or PACKAGE_ROOT).resolve()
+    if not (root / "signoff").is_dir() or not (root / "configs").is_dir():
+        where = "--root" if given else "the installed package"
+        raise ValueError(f"{root} (from {where}) is not the odring project: it has no configs/ and signoff/; "
+                         "pass --root with the project's folder")
+    return root
+
+
+def parser() -> Parser:
+    top = Parser(prog="odring")
+    top.add_argument("--jobs", type=jobs_count, default=runner.available_cores(),
+                     help="ngspice processes at once (default: the cores this process may use)")
+    top.add_argument("--root", type=Path, help="the project folder (default: the one the package is installed from)")
+    top.add_argument("--debug", action="store_true", help="show the traceback of an error")
+    commands = top.add_subparsers(dest="command", required=True)
 
     run = commands.add_parser("run", help="characterise, check, and write Liberty and reports")
-    run.add_argument("--config", type=Path, default=Path("configs/default.toml"))
+    run.add_argument("--config", type=Path, help="configuration (default: configs/default.toml of the project)")
 
     loop = commands.add_parser("check-loop", help="loop against direct on one cell at one point")
     loop.add_argument("--cell", required=True)
     loop.add_argument("--vdd", type=float, default=1.8)
     loop.add_argument("--temp", type=float, default=25.0)
+    loop.add_argument("--extrapolate", action="store_true", help="accept a temperature outside -40 to 125 °C")
 
     loading = commands.add_parser("check-loading", help="matched loading of the two generated ring decks")
     loading.add_argument("--cell", required=True)
 
     pending = commands.add_parser("pending", help="print the open list; fail on an accuracy gate in it")
-    pending.add_argument("--file", type=Path, default=Path("signoff/pending"))
+    pending.add_argument("--file", type=Path, help="open list (default: signoff/pending of the project)")
 
     histogram = commands.add_parser("histogram", help="error histograms per arc class from signoff's reference table")
     histogram.add_argument("--config", default="hd_plain", help="signoff configuration name")
@@ -37,24 +72,60 @@ def main(argv=None) -> int:
 
     share = commands.add_parser("bench-share", help="our table values against signoff's runs at its grid points")
     share.add_argument("--config", default="hd_plain", help="signoff configuration name")
+    return top
 
-    args = parser.parse_args(argv)
+
+def dispatch(args) -> int:
+    root = project_root(args.root)
     if args.command == "run":
-        return flow.run_main(args.config, args.jobs)
+        return flow.run_main(args.config or root / "configs" / "default.toml", args.jobs, root)
     if args.command == "check-loop":
-        return flow.check_loop(args.cell, args.vdd, args.temp, args.jobs, Path("build/runs"))
+        get_cell(args.cell)
+        note = check_point(args.vdd, args.temp, args.extrapolate)
+        if note:
+            print(f"note: {note}")
+        return flow.check_loop(args.cell, args.vdd, args.temp, args.jobs, root / "build" / "runs")
     if args.command == "check-loading":
+        get_cell(args.cell)
         return flow.check_loading(args.cell)
     if args.command == "histogram":
-        reference = Path("build/signoff") / args.config / "models" / f"reference.{args.corner}.csv"
-        output = Path("reports") / f"kit_histogram_{args.view}_{args.corner}.md"
+        reference = root / "build" / "signoff" / args.config / "models" / f"reference.{args.corner}.csv"
+        output = root / "reports" / f"kit_histogram_{args.view}_{args.corner}.md"
         print(write_histograms(reference, output, args.view, args.corner, f"signoff run signoff/{args.config}.toml"))
         return 0
     if args.command == "bench-share":
-        report = Path("build/signoff") / args.config / "report.json"
-        return check_share(report, read_pending(Path("signoff/pending")),
-                           Path("reports") / f"bench_share_{args.config}.md")
-    return check_pending(args.file)
+        report = root / "build" / "signoff" / args.config / "report.json"
+        return check_share(report, read_pending(root / "signoff" / "pending"),
+                           root / "reports" / f"bench_share_{args.config}.md", flow.shown_path(report, root))
+    return check_pending(args.file or root / "signoff" / "pending")
+
+
+def interrupt(signum, frame):
+    runner.stop()
+    raise KeyboardInterrupt
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    # Ctrl-C stops the runner first, so that no worker thread starts another ngspice run on the way out
+    handler = signal.getsignal(signal.SIGINT)
+    if threading.current_thread() is threading.main_thread():
+        signal.signal(signal.SIGINT, interrupt)
+    try:
+        return dispatch(args)
+    except (KeyboardInterrupt, runner.Interrupted):
+        runner.stop()
+        print("odring: interrupted; unfinished runs are redone on the next start", file=sys.stderr)
+        return 130
+    except Exception as error:
+        if args.debug:
+            traceback.print_exc()
+        else:
+            print(f"odring: error: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if threading.current_thread() is threading.main_thread():
+            signal.signal(signal.SIGINT, handler)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import json
 import threading
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -11,37 +10,17 @@ from pathlib import Path
 from . import loops
 from .cells import get_cell
 from .checks import Comparison
+from .config import Config
 from .decks import point_label
 from .kit import Kit, kit_header, open_kit
 from .liberty import write_liberty
-from .model import UseCase
+from .model import NOMINAL, UseCase
 from .pending import open_list_problems, own_rows, read_pending
 from .report import write_reports
 from .runner import Job, Result, run_jobs
 from .tables import characterise_cell
 
-NOMINAL = (1.80, 25.0)
 QUANTITIES = ("d", "d_rise", "d_fall")
-
-
-@dataclass
-class Config:
-    kit: str
-    view: str
-    process: str
-    cells: list
-    use_cases: list
-    loop_supplies: list
-    loop_temps: list
-
-    @classmethod
-    def load(cls, path: Path) -> "Config":
-        data = tomllib.loads(Path(path).read_text())
-        try:
-            return cls(data["kit"], data["view"], data["process"], list(data["cells"]), list(data["use_cases"]),
-                       [float(v) for v in data["loops"]["supplies"]], [float(t) for t in data["loops"]["temps"]])
-        except KeyError as missing:
-            raise ValueError(f"{path}: missing key {missing}") from None
 
 
 @dataclass
@@ -182,11 +161,11 @@ def rows_to_json(rows: list[LoopRow]) -> list:
     return out
 
 
-def check_loop(cell: str, vdd: float, temp: float, workers: int, root: Path, kit_name: str = "sky130hd") -> int:
+def check_loop(cell: str, vdd: float, temp: float, workers: int, runs: Path, kit_name: str = "sky130hd") -> int:
     """Loop against direct on one arc at one point; prints each figure and returns the exit status."""
     kit = open_kit(kit_name)
-    sizing = size_stage5(kit, [cell], workers, root)
-    rows = loop_points(kit, {cell: sizing[cell]["stage5"]}, [vdd], [temp], workers, root)
+    sizing = size_stage5(kit, [cell], workers, runs)
+    rows = loop_points(kit, {cell: sizing[cell]["stage5"]}, [vdd], [temp], workers, runs)
     status = 0
     for row in rows:
         if row.failed:
@@ -217,6 +196,14 @@ def check_loading(cell: str, kit_name: str = "sky130hd") -> int:
                   f"test {pins['test']}, reference {pins['reference']}")
             status = 1
     return status
+
+
+def shown_path(path: Path, root: Path) -> Path:
+    """A path as the reports show it, from the project root, so no folder of this machine is written."""
+    try:
+        return Path(path).resolve().relative_to(root.resolve())
+    except ValueError:
+        return Path(path.name)
 
 
 def save_json(path: Path, data) -> None:
@@ -251,21 +238,23 @@ def left_out_from(loop_rows: list[LoopRow], table_misses: dict) -> dict:
     return left_out
 
 
-def run_main(config_path: Path, workers: int, build: Path = Path("build"), reports: Path = Path("reports"),
-             pending_path: Path = Path("signoff/pending")) -> int:
+def run_main(config_path: Path, workers: int, root: Path) -> int:
+    """The main job from the project root: every input is read and checked before the first run."""
+    build, reports, pending_path = root / "build", root / "reports", root / "signoff" / "pending"
     config = Config.load(config_path)
+    open_rows = own_rows(read_pending(pending_path))
     kit = open_kit(config.kit)
     header = kit_header(kit)
-    root = build / "runs"
+    runs = build / "runs"
     timings = {}
 
     start = time.monotonic()
-    sizing = size_stage5(kit, config.cells, workers, root)
+    sizing = size_stage5(kit, config.cells, workers, runs)
     timings["stage 5 sizing"] = time.monotonic() - start
 
     start = time.monotonic()
     rows = loop_points(kit, {cell: sizing[cell]["stage5"] for cell in config.cells},
-                       config.loop_supplies, config.loop_temps, workers, root)
+                       config.loop_supplies, config.loop_temps, workers, runs)
     timings["benches and rings"] = time.monotonic() - start
 
     # every cell at once, under one limit of ngspice processes
@@ -274,11 +263,9 @@ def run_main(config_path: Path, workers: int, build: Path = Path("build"), repor
     lock = threading.Semaphore(workers)
     for name in config.use_cases:
         use_case = UseCase.from_name(name)
-        if (use_case.vdd, use_case.temp) != NOMINAL:
-            raise ValueError(f"{name}: only the nominal point is characterised so far")
         with ThreadPoolExecutor(max_workers=len(config.cells)) as pool:
             futures = {cell: pool.submit(characterise_cell, kit, header.thresholds, cell, use_case.vdd,
-                                         use_case.temp, name, config.view, workers, root, lock=lock)
+                                         use_case.temp, name, config.view, workers, runs, lock=lock)
                        for cell in config.cells}
         for cell, future in futures.items():
             model, table_report = future.result()
@@ -296,13 +283,12 @@ def run_main(config_path: Path, workers: int, build: Path = Path("build"), repor
 
     save_json(build / "loops" / config.view / "loops.json", rows_to_json(rows))
     save_json(build / "timings.json", timings)
-    write_reports(reports, config_path, sizing, rows, models, left_out)
+    write_reports(reports, shown_path(config_path, root), sizing, rows, models, left_out)
 
     # every miss stands on the open list, and no own row outlives its miss
     expected = {f"odring:left_out:{key}" for key in left_out}
     expected |= {f"odring:stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
-    problems = open_list_problems(expected, own_rows(read_pending(pending_path)),
-                                  ("odring:left_out:", "odring:stage5:"))
+    problems = open_list_problems(expected, open_rows, ("odring:left_out:", "odring:stage5:"))
     for problem in problems:
         print(f"FAIL {problem} ({pending_path})")
     status = 1 if problems else 0

@@ -86,7 +86,7 @@ def _left_out_sets(left_out: dict[str, str]) -> tuple[set[str], set[str]]:
         name, _, arc = key.partition("/")
         try:
             cell = get_cell(name)
-        except KeyError:
+        except ValueError:
             raise LibertyError(f"left-out key {key!r} names no known cell") from None
         if not arc:
             cells.add(cell.name)
@@ -327,7 +327,7 @@ def write_liberty(kit: Kit, header: KitHeader, models: list[CellModel], use_case
     for model in models:
         try:
             cell = get_cell(model.cell)
-        except KeyError as error:
+        except ValueError as error:
             raise LibertyError(str(error)) from None
         if cell.name in names:
             raise LibertyError(f"{cell.name}: more than one model")

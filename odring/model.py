@@ -83,6 +83,28 @@ class CellModel:
         return cls(arcs=arcs, **data)
 
 
+# the first release's supply range, the kit models' temperature range, and the point they meet the kit at
+SUPPLY_RANGE = (1.60, 1.95)
+TEMP_RANGE = (-40.0, 125.0)
+NOMINAL = (1.80, 25.0)
+
+
+def check_point(vdd: float, temp: float, extrapolate: bool = False) -> str:
+    """Raise ValueError for a point the models do not cover; return a note for an asked-for extrapolation."""
+    if not math.isfinite(vdd):
+        raise ValueError(f"supply {vdd:g} V is not a number")
+    if not SUPPLY_RANGE[0] <= vdd <= SUPPLY_RANGE[1]:
+        raise ValueError(f"supply {vdd:g} V is outside {SUPPLY_RANGE[0]:.2f} to {SUPPLY_RANGE[1]:.2f} V")
+    if not math.isfinite(temp):
+        raise ValueError(f"temperature {temp:g} °C is not a number")
+    if TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+        return ""
+    if not extrapolate:
+        raise ValueError(f"temperature {temp:g} °C is outside {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} °C; "
+                         "ask for an extrapolation to run it")
+    return f"{temp:g} °C is outside {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} °C, so this is an extrapolation of the models"
+
+
 @dataclass(frozen=True)
 class UseCase:
     name: str

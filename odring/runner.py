@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import nullcontext
@@ -24,6 +25,16 @@ FAILURE_LINE = re.compile(r"(^\s*error\b|\bfailed!|\bsimulation\(s\) aborted|tim
 
 class JobError(RuntimeError):
     pass
+
+
+class Interrupted(JobError):
+    pass
+
+
+SIMULATOR = ("ngspice", "-b")
+STOP = threading.Event()
+_running: set[subprocess.Popen] = set()
+_running_lock = threading.Lock()
 
 
 @dataclass
@@ -47,6 +58,11 @@ class Result:
             return self.points[point][name]
         except KeyError:
             raise JobError(f"{self.name}: no value {name} at point {point}; see {self.log}") from None
+
+
+def available_cores() -> int:
+    """Cores this process may use, as nproc reports them under taskset."""
+    return len(os.sched_getaffinity(0))
 
 
 def render(template: str, **fields) -> str:
@@ -85,28 +101,74 @@ def parse_log(text: str, name: str = "job", log: Path | str = "run.log") -> dict
     return points
 
 
+def digest(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def read_cached(folder: Path, name: str) -> dict[str, dict[str, float]]:
+    """Values of a finished run; a log that is missing, changed since its run or unreadable raises JobError."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise JobError("its run.log is missing")
+    if digest(log) != (folder / "done").read_text().strip():
+        raise JobError("its run.log does not match the digest in its done mark")
+    return parse_log(log.read_text(), name, log)
+
+
+def _simulate(job: Job, folder: Path) -> None:
+    log = folder / "run.log"
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with log.open("w") as handle:
+        # The run gets its own session, so a Ctrl-C at the terminal reaches only odring, which stops it.
+        with _running_lock:
+            if STOP.is_set():
+                raise Interrupted(f"{job.name}: not started, the job was interrupted")
+            process = subprocess.Popen([*SIMULATOR, "deck.sp"], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT, env=env, start_new_session=True)
+            _running.add(process)
+        try:
+            process.wait()
+        finally:
+            with _running_lock:
+                _running.discard(process)
+    if STOP.is_set():
+        raise Interrupted(f"{job.name}: stopped, the job was interrupted; {folder} is left unfinished")
+    if process.returncode != 0:
+        raise JobError(f"{job.name}: ngspice exit {process.returncode}; see {log}")
+
+
 def run_job(job: Job, root: Path) -> Result:
     safe = re.sub(r"[^\w.-]+", "_", job.name)
     folder = root / f"{safe}-{deck_hash(job.deck)}"
     log = folder / "run.log"
     done = folder / "done"
-    if not done.is_file():
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        (folder / "deck.sp").write_text(job.deck)
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        if shutil.which("ngspice") is None:
-            raise JobError(f"{job.name}: ngspice is not on PATH")
-        with log.open("w") as handle:
-            process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
-                                     stderr=subprocess.STDOUT, env=env)
-        if process.returncode != 0:
-            raise JobError(f"{job.name}: ngspice exit {process.returncode}; see {log}")
-        points = parse_log(log.read_text(), job.name, log)
-        done.write_text("")
-        return Result(job.name, folder, points)
-    return Result(job.name, folder, parse_log(log.read_text(), job.name, log))
+
+    # cached run
+    if done.is_file():
+        try:
+            return Result(job.name, folder, read_cached(folder, job.name))
+        except JobError as problem:
+            print(f"odring: the cached run {folder} is damaged ({problem}); running it again", file=sys.stderr)
+
+    # fresh run
+    if shutil.which(SIMULATOR[0]) is None:
+        raise JobError(f"{job.name}: {SIMULATOR[0]} is not on PATH")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(job.deck)
+    _simulate(job, folder)
+    points = parse_log(log.read_text(), job.name, log)
+    done.write_text(digest(log) + "\n")
+    return Result(job.name, folder, points)
+
+
+def stop() -> None:
+    """Start no further run and end the running ones; their folders stay unfinished for the next run."""
+    with _running_lock:
+        STOP.set()
+        for process in _running:
+            process.kill()
 
 
 def run_jobs(jobs: list[Job], workers: int | None = None, root: Path = Path("build/runs"),
@@ -115,7 +177,9 @@ def run_jobs(jobs: list[Job], workers: int | None = None, root: Path = Path("bui
     names = [job.name for job in jobs]
     if len(set(names)) != len(names):
         raise JobError("two jobs share a name")
-    workers = workers or os.cpu_count() or 1
+    if workers is not None and workers < 1:
+        raise JobError(f"{workers} workers: at least one ngspice process must run at a time")
+    workers = workers or available_cores()
     bar = None
     if progress and jobs:
         bar = tqdm(total=len(jobs), unit="job", leave=False, disable=None)
@@ -123,8 +187,12 @@ def run_jobs(jobs: list[Job], workers: int | None = None, root: Path = Path("bui
     failures: list[str] = []
 
     def one(job: Job):
+        if STOP.is_set():
+            return
         try:
             results[job.name] = run_job(job, root)
+        except Interrupted:
+            pass
         except JobError as error:
             failures.append(str(error))
         finally:
@@ -136,6 +204,8 @@ def run_jobs(jobs: list[Job], workers: int | None = None, root: Path = Path("bui
         list(pool.map(one, jobs))
     if bar is not None:
         bar.close()
+    if STOP.is_set():
+        raise Interrupted(f"interrupted after {len(results)} of {len(jobs)} jobs")
     if failures:
         raise JobError(f"{len(failures)} of {len(jobs)} jobs failed:\n" + "\n".join(sorted(failures)))
     return results

@@ -4,7 +4,7 @@ import pytest
 
 from conftest import CASES
 from odring import loops
-from odring.flow import NOMINAL
+from odring.model import NOMINAL
 
 
 def crossings_with_gap(gap: float, period: float = 1.0, cycles: int = 16) -> list[float]:

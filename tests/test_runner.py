@@ -1,6 +1,14 @@
+import signal
+import subprocess
+import sys
+import threading
+import time
+
 import pytest
 
-from odring.runner import Job, JobError, parse_log, run_jobs
+from conftest import ROOT
+from odring import runner
+from odring.runner import Interrupted, Job, JobError, parse_log, run_jobs
 
 GOOD = """Circuit: * odring test
 odring point 25C_1v80
@@ -47,3 +55,104 @@ def test_failed_measure_in_ngspice_fails(tmp_path):
             "meas tran never when v(a)=5 rise=1\necho \"odring end\"\n.endc\n.end\n")
     with pytest.raises(JobError, match="never"):
         run_jobs([Job("bad", deck)], 1, tmp_path, progress=False)
+
+
+# cached runs
+
+SMALL = ("* odring small deck\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\n"
+         + "".join(f"alter v1 dc={volts}\nop\nlet vb = v(b)\necho \"odring point p{volts}\"\nprint vb\n"
+                   for volts in (1, 2, 3))
+         + "echo \"odring end\"\n.endc\n.end\n")
+
+
+def finished(tmp_path):
+    result = run_jobs([Job("small", SMALL)], 1, tmp_path, progress=False)["small"]
+    assert [result.value(f"p{volts}", "vb") for volts in (1, 2, 3)] == pytest.approx([0.5, 1.0, 1.5])
+    return result.log
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text[:len(text) // 2],
+    lambda text: "",
+    lambda text: text.replace("odring end", ""),
+    lambda text: text.replace("1.000000e+00", "1.001000e+00", 1),
+])
+def test_a_damaged_cached_log_is_run_again(tmp_path, capsys, damage):
+    log = finished(tmp_path)
+    text = log.read_text()
+    assert "1.000000e+00" in text
+    log.write_text(damage(text))
+    result = run_jobs([Job("small", SMALL)], 1, tmp_path, progress=False)["small"]
+    assert "is damaged" in capsys.readouterr().err
+    assert result.value("p2", "vb") == pytest.approx(1.0, abs=1e-9)
+    assert log.read_text() == text
+
+
+def test_an_intact_cached_log_is_not_run_again(tmp_path, capsys):
+    log = finished(tmp_path)
+    stamp = log.stat().st_mtime_ns
+    run_jobs([Job("small", SMALL)], 1, tmp_path, progress=False)
+    assert log.stat().st_mtime_ns == stamp and "damaged" not in capsys.readouterr().err
+
+
+# interrupts
+
+@pytest.fixture
+def sleeping(monkeypatch):
+    # each fake run marks its start in its folder and sleeps
+    monkeypatch.setattr(runner, "SIMULATOR", (sys.executable, "-c",
+                                               "import time; open('started', 'w').close(); time.sleep(20)"))
+    yield
+    runner.STOP.clear()
+
+
+def test_an_interrupt_starts_no_further_job(tmp_path, sleeping):
+    jobs = [Job(f"sleep{number}", f"* odring sleep {number}\n") for number in range(8)]
+    outcome = {}
+
+    def run():
+        try:
+            run_jobs(jobs, 2, tmp_path, progress=False)
+        except JobError as error:
+            outcome["error"] = error
+
+    thread = threading.Thread(target=run)
+    thread.start()
+    deadline = time.monotonic() + 10
+    while len(list(tmp_path.glob("*/started"))) < 2 and time.monotonic() < deadline:
+        time.sleep(0.05)
+    assert len(list(tmp_path.glob("*/started"))) == 2
+    runner.stop()
+    thread.join(timeout=5)
+    assert not thread.is_alive()
+    assert isinstance(outcome["error"], Interrupted)
+    assert len(list(tmp_path.glob("*/started"))) == 2
+    assert not list(tmp_path.glob("*/done"))
+
+
+def test_a_ctrl_c_stops_the_command_within_seconds(tmp_path):
+    script = f"""
+import sys
+from pathlib import Path
+from odring import cli, runner
+from odring.runner import Job, run_jobs
+
+def sleepers(args):
+    run_jobs([Job(f"sleep{{number}}", f"* odring sleep {{number}}") for number in range(8)], 2, Path({str(tmp_path)!r}),
+             progress=False)
+    return 0
+
+runner.SIMULATOR = (sys.executable, "-c", "import time; open('started', 'w').close(); time.sleep(20)")
+cli.dispatch = sleepers
+sys.exit(cli.main(["pending"]))
+"""
+    process = subprocess.Popen([sys.executable, "-c", script], cwd=ROOT, stderr=subprocess.PIPE, text=True)
+    deadline = time.monotonic() + 20
+    while len(list(tmp_path.glob("*/started"))) < 2 and time.monotonic() < deadline:
+        time.sleep(0.05)
+    process.send_signal(signal.SIGINT)
+    started = time.monotonic()
+    code = process.wait(timeout=10)
+    assert time.monotonic() - started < 5
+    assert code == 130 and "interrupted" in process.stderr.read()
+    assert len(list(tmp_path.glob("*/started"))) == 2

@@ -1,0 +1,10 @@
+# A cell we do not characterise
+kit = "sky130hd"
+view = "plain"
+process = "tt"
+cells = ["nocell"]
+use_cases = ["tt_025C_1v80"]
+
+[loops]
+supplies = [1.60, 1.80, 1.95]
+temps = [25]

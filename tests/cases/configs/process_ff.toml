@@ -1,0 +1,10 @@
+# A process other than the one characterised
+kit = "sky130hd"
+view = "plain"
+process = "ff"
+cells = ["dlxtp_1", "dlclkp_1"]
+use_cases = ["tt_025C_1v80"]
+
+[loops]
+supplies = [1.60, 1.80, 1.95]
+temps = [25]

@@ -1,0 +1,43 @@
+import pytest
+
+from conftest import CASES
+from odring.config import Config, ConfigError
+
+CONFIGS = CASES / "configs"
+
+
+def test_good_config_reads():
+    config = Config.load(CONFIGS / "good.toml")
+    assert config.cells == ["dlxtp_1", "dlclkp_1"] and config.loop_supplies == [1.6, 1.8, 1.95]
+
+
+@pytest.mark.parametrize("case, words", [
+    ("process_ff", ["process", "'ff'", "accepted: tt"]),
+    ("use_cases_empty", ["use_cases", "at least one"]),
+    ("cells_empty", ["cells", "at least one", "dlxtp_1"]),
+    ("cell_twice", ["cells", "dlxtp_1 is listed twice"]),
+    ("use_case_unknown", ["use_cases", "'tt_125C_1v95'", "accepted: tt_025C_1v80"]),
+    ("use_case_garbled", ["use_cases", "'typical'"]),
+    ("view_unknown", ["view", "'extracted'", "accepted: plain"]),
+    ("cell_unknown", ["cells", "'nocell'", "dlclkp_1"]),
+    ("kit_unknown", ["kit", "'nokit'", "sky130hd"]),
+    ("key_unknown", ["views", "unknown key"]),
+    ("key_missing", ["missing key process"]),
+    ("supply_out_of_range", ["loops.supplies", "2.5", "1.6 to 1.95"]),
+    ("temp_out_of_range", ["loops.temps", "400", "-40 to 125"]),
+    ("temp_not_a_number", ["loops.temps", "nan"]),
+    ("garbled", ["not valid TOML"]),
+])
+def test_bad_config_names_file_and_key(case, words):
+    path = CONFIGS / f"{case}.toml"
+    with pytest.raises(ConfigError) as caught:
+        Config.load(path)
+    message = str(caught.value)
+    assert message.startswith(f"{path}: ") and "\n" not in message
+    for word in words:
+        assert word in message
+
+
+def test_missing_config_fails(tmp_path):
+    with pytest.raises(ConfigError, match="no such configuration file"):
+        Config.load(tmp_path / "none.toml")

@@ -17,7 +17,7 @@ and the reports in reports/):
 
     make run
 
-Run the tests:
+Run the tests (they run ngspice, so both need ngspice on PATH and $PDK_ROOT pointing at the PDK):
 
     make test
 
@@ -41,17 +41,40 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/hd_plain.toml` is s
 
 ## Commands
 
+Every command runs from the project root, the folder the package was installed from, wherever it is started.
+`--root DIR` names another copy of the project. Options of odring itself go before the command, as in
+`odring --jobs 4 run`.
+
 | command | does |
 |---|---|
-| `odring run --config configs/default.toml` | stage 5 sizing, benches, rings, tables, Liberty, reports |
-| `odring check-loop --cell dlxtp_1 --vdd 1.8 --temp 25` | loop against direct on one cell at one point |
+| `odring run` | stage 5 sizing, benches, rings, tables, Liberty, reports (`--config FILE`, default configs/default.toml) |
+| `odring check-loop --cell dlxtp_1 --vdd 1.8 --temp 25` | loop against direct on one cell at one point (`--extrapolate` allows a temperature outside -40 to 125 °C) |
 | `odring check-loading --cell dlxtp_1` | matched loading of the two generated ring decks |
 | `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
 | `odring bench-share` | our table values against signoff's own runs at its grid points (after `signoff run`) |
 | `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`) |
 
-`--jobs N` sets the number of ngspice processes at once (default: the number of cores). Runs are cached in
-build/runs by the hash of their deck, so an interrupted job resumes.
+| option | meaning |
+|---|---|
+| `--jobs N` | ngspice processes at once, 1 or more (default: the cores this process may use, as `nproc` reports them, also under taskset) |
+| `--root DIR` | the project folder |
+| `--debug` | show the traceback of an error, which is otherwise one line |
+
+Runs are cached in build/runs by the hash of their deck, so an interrupted job resumes to the same files. Each
+finished run records a digest of its log, and a cached log that no longer matches it, or no longer reads, is
+reported and run again. Ctrl-C stops the running ngspice processes and starts no new one.
+
+A configuration holds these keys, and each is checked before anything runs:
+
+| key | accepts |
+|---|---|
+| kit | sky130hd |
+| view | plain |
+| process | tt |
+| cells | a list of dlxtp_1 and dlclkp_1, each at most once |
+| use_cases | tt_025C_1v80 |
+| [loops] supplies | supplies from 1.60 to 1.95 V |
+| [loops] temps | temperatures from -40 to 125 °C |
 
 ## Layout
 
