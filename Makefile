@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CONFIG ?= configs/default.toml
 
-.PHONY: setup run test pending signoff histogram release clean
+.PHONY: setup run test pending signoff histogram steps release clean
 
 $(BIN)/odring: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -28,7 +28,12 @@ signoff: setup
 histogram: setup
 	$(BIN)/odring histogram
 
-release: run signoff histogram
+steps: setup
+	$(BIN)/odring step-check --fraction 0.01
+
+# the whole build, every arc refined afresh, with the reports CI makes from its sample
+release: run steps signoff histogram
+	PATH="$(CURDIR)/$(BIN):$$PATH" $(BIN)/odring bench-share
 
 clean:
 	rm -rf build

@@ -21,16 +21,23 @@ reference SUT input, stage 6   dummy inv     n5
 ======== ===================== ============= =============
 
 Both n5 and q therefore carry the same pins in both loops. ``odring check-loading`` reads the two generated decks and
-compares the pins on n5 and q. Stage 5 is an inv_1, inv_2 or inv_4, the same in both loops. We pick the size whose
-20% to 80% transition on n5 is nearest to the one on q at 1.80 V and 25 °C, over both edges, and the gap must stay
-within the stage 5 limit below. The side pins hold the arc transparent.
+compares the pins on n5 and q. Stage 5 is one of the kit's inverters up to x8 (inv_1, inv_2, inv_4, inv_6, inv_8 and
+clkinv_1 to clkinv_8), the same in both loops. We pick the size whose 20% to 80% transition on n5 is nearest to the
+one on q at 1.80 V and 25 °C, over both edges, and the gap must stay within the stage 5 limit below. The sizing run
+holds the opened test chains only, one for each size. The side pins hold the arc transparent.
 
-============ ============== ====================
+============ ============== ========================
 cell         arc in loop    side pins
-============ ============== ====================
+============ ============== ========================
 dlxtp_1      D to Q         GATE = VDD
+dlxtn_2      D to Q         GATE_N = 0
 dlclkp_1     CLK to GCLK    GATE = VDD
-============ ============== ====================
+sdlclkp_4    CLK to GCLK    GATE = VDD, SCE = 0
+============ ============== ========================
+
+Stages 1 to 4 are inv_1, so n5's edges are shaped by an inv_1 driving the stage 5 input. A larger stage 5 sharpens
+n5's rising edge and, through its larger input, slows its falling one. For the x2 and x4 outputs no single size
+matches both edges, and the gap left is listed in signoff/pending by cell.
 
 The period is taken from rising crossings of n0 at VDD/2. The first 4 cycles are dropped and the next 16 are split
 into two halves of 8. A ring has settled when the half means differ by less than the settling limit below, and the
@@ -71,12 +78,20 @@ same thresholds to every bench and to the Liberty writer, so a table can never b
 with another. For the kit these are 50% for delay and 20% to 80% for transitions with a slew derate of 1.0, so an
 index_1 value of 0.6 ns is a 1 ns linear ramp from rail to rail.
 
-Each delay arc is simulated with such a ramp and a load capacitor equal to the index_2 value. Delay runs from the
+Each delay arc is simulated with such a ramp and a load capacitor equal to the index_2 value. The window after each
+edge allows four output transitions, taken as 11 ns/pF divided by the cell's output strength, and the output must
+be within 1% of its rail at the window's end or the point fails. Delay runs from the
 input threshold on the related pin to the output threshold on the output, and transition between the two slew
 thresholds. The index starts from the kit's breakpoints for the same pin and table, and the kit's table values are
 never read. We then simulate the centre of every grid cell and the midpoint of every edge, and insert a breakpoint
 where bilinear interpolation misses the simulated value by more than the refinement limit below. Pin capacitance is
 the charge drawn from an ideal ramp source over the swing, for each edge.
+
+The kit's breakpoints of each table are simulated with a largest time step of 1 ps. Every point added after them,
+the probes and the inserted breakpoints, takes a largest step of 1% of the faster of the rise and fall transitions at
+the corners of its grid cell, from 1 ps up to 20 ps. A slow output into a large load then costs about half as much,
+and ``odring step-check --fraction 0.01`` holds the rule to the time step limit below against the 1 ps values on
+every breakpoint whose step is over 1 ps.
 
 Every arc has one key, the short cell name, the related pin and the pin (``dlxtp_1/GATE->Q``). A table miss carries
 it, and the Liberty header comment, the left-out list and signoff/pending all use it.
@@ -92,9 +107,11 @@ attributes to the common cell group.
 =========== ===================================================================================
 kind        adds
 =========== ===================================================================================
-latch       the latch group (IQ, IQ_N), ``clock : true`` on the enable, ``function : "IQ"``
+latch       the latch group (IQ, IQ_N) enabled by the enable or its inverse (``"!GATE_N"``),
+            ``clock : true`` on the enable, ``function : "IQ"``
 clock_gate  clock_gating_integrated_cell, the clock_gate pin attributes, internal node M0 and its
-            state table
+            state table. A cell with a scan enable (sdlclkp_4) is ``latch_posedge_precontrol``, its
+            SCE is the clock_gate_test_pin, and M0 follows GATE or SCE while CLK is low
 =========== ===================================================================================
 
 An arc or cell whose model misses a limit is left out of the file, named in its header comment and listed in
@@ -111,7 +128,8 @@ check                             compares                                      
 loop against direct               ring d, d_rise and d_fall with the direct bench       5% or 2 ps, the larger
 settling                          the two half means of the period                      0.005% of the period
 stage 5 size                      n5 transition against q transition, worst edge        10%
-time step                         d with a 0.5 ps step against a 1 ps step              0.2%
+time step                         d with a 0.5 ps step against a 1 ps step, and table   0.2%
+                                  entries with the step rule against 1 ps
 refinement                        bilinear interpolation against a simulated probe      1.5% or 0.6 ps, the larger
 our benches against signoff's     table values at signoff's grid points                 0.5%
 pin capacitance, second run       charge over swing against a constant-current charge   2%
@@ -134,9 +152,11 @@ loops.py           the rings, their opened chains (the direct bench), settling a
 delay_bench.py     the delay and transition bench of one arc
 capacitance.py     the pin capacitance bench
 refinement.py      breakpoint insertion
+step_rule.py       the time step tied to each entry's transition, and its check against 1 ps
 tables.py          the nominal tables of one cell, driving the three procedures above
 liberty_reader.py  the Liberty group tree, its reader and the kit header fields
 liberty.py         the writer, with one function per cell kind
+config.py          the main job's configuration, checked key by key
 flow.py            the main job and the single-cell checks of the CLI
 report.py          the committed reports
 pending.py         signoff/pending and its rules

@@ -2,72 +2,107 @@ Results
 =======
 
 Every figure here comes from ``make run`` (``odring run --config configs/default.toml``) followed by
-``signoff run signoff/hd_plain.toml``, on the commit that adds this file. CI repeats both runs on every landing,
-and the decks carry no random source, so the figures repeat exactly. reports/first_cells.md and
-reports/loop_vs_direct.csv hold the same run in full.
+``signoff run signoff/hd_plain.toml``, ``odring bench-share``, ``odring histogram`` and
+``odring step-check --fraction 0.01``, on the commit that adds the four loop cells. CI repeats these runs on every
+landing, and the decks carry no random source, so the figures repeat exactly. reports/first_cells.md,
+reports/loop_vs_direct.csv, reports/step_rule.md and the two kit and bench reports hold the same runs in full. The
+limits named below are in the table of doc/design.rst.
 
 Rings against direct benches
 ----------------------------
 
-Plain view, tt, 25 °C. Delays are in ps. Stage 5 is inv_2 for both cells. The stage 6 term is the q to n6 delay
-of the opened test loop less the n5 to n6 delay of the opened reference loop, for the edge that leaves the SUT.
+Plain view, tt, 25 °C. Delays are in ps. The stage 6 term is the q to n6 delay of the opened test loop less the n5
+to n6 delay of the opened reference loop, for the edge that leaves the SUT.
 
-========= ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
-cell      VDD    ring d bench  ring    bench   ring    bench   worst  stage 6  stage 6
-                        d      rise    rise    fall    fall    error  rise     fall
-========= ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
-dlxtp_1   1.60   242.96 244.17 295.90  299.53  190.03  188.82  -1.21% 1.37     -0.31
-dlxtp_1   1.80   189.91 190.69 228.75  231.11  151.06  150.26  -1.02% 0.94     -0.12
-dlxtp_1   1.95   165.68 166.26 198.34  200.12  133.02  132.41  -0.89% 0.72     -0.07
-dlclkp_1  1.60   101.69 103.18 103.90  106.50  99.48   99.86   -2.44% -0.51    -1.08
-dlclkp_1  1.80   80.56  81.56  82.25   83.98   78.87   79.15   -2.06% -0.34    -0.75
-dlclkp_1  1.95   70.80  71.56  72.15   73.43   69.45   69.70   -1.73% -0.29    -0.61
-========= ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
+========== ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
+cell       VDD    ring d bench  ring    bench   ring    bench   worst  stage 6  stage 6
+                         d      rise    rise    fall    fall    error  rise     fall
+========== ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
+dlxtp_1    1.60   242.96 244.17 295.90  299.53  190.03  188.82  -1.21% 1.37     -0.31
+dlxtp_1    1.80   189.91 190.69 228.75  231.11  151.06  150.26  -1.02% 0.94     -0.12
+dlxtp_1    1.95   165.68 166.26 198.34  200.12  133.02  132.41  -0.89% 0.72     -0.07
+dlxtn_2    1.60   254.30 258.09 304.08  308.17  204.52  208.01  -1.68% -2.45    -0.88
+dlxtn_2    1.80   198.91 201.54 235.64  238.45  162.19  164.62  -1.48% -1.70    -0.68
+dlxtn_2    1.95   173.64 175.71 204.64  206.82  142.65  144.60  -1.35% -1.37    -0.56
+dlclkp_1   1.60   101.69 103.18 103.90  106.50  99.48   99.86   -2.44% -0.51    -1.08
+dlclkp_1   1.80   80.56  81.56  82.25   83.98   78.87   79.15   -2.06% -0.34    -0.75
+dlclkp_1   1.95   70.80  71.56  72.15   73.43   69.45   69.70   -1.73% -0.29    -0.61
+sdlclkp_4  1.60   134.73 137.20 124.19  127.66  145.28  146.75  -2.71% -1.32    -1.97
+sdlclkp_4  1.80   105.17 106.98 98.18   100.69  112.15  113.27  -2.50% -1.01    -1.50
+sdlclkp_4  1.95   91.59  93.11  85.91   87.95   97.27   98.26   -2.32% -0.90    -1.28
+========== ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
 
-The worst error is -2.44% (dlclkp_1 rise at 1.60 V), inside the loop against direct limit. Every ring settled to
-0.0003% or better. Halving the maximum step to 0.5 ps moved d, d_rise and d_fall of dlxtp_1 at 1.80 V by less than
-0.01% (``test_halving_the_step_moves_d_by_less_than_two_per_mille``). The limits are in the table of doc/design.rst.
+Every point is inside the loop against direct limit, and the worst error per cell is -1.21% (dlxtp_1), -1.68%
+(dlxtn_2), -2.44% (dlclkp_1) and -2.71% (sdlclkp_4), each at 1.60 V. The ring reads short on every cell, which is
+the sign that the residual stage 6 term predicts for an n5 edge slower than q's. Every ring settled to 0.0003% or
+better. Halving the maximum step to 0.5 ps moved d, d_rise and d_fall of dlxtp_1 at 1.80 V by less than 0.01%
+(``test_halving_the_step_moves_d_by_less_than_two_per_mille``).
 
-Stage 5 was chosen by the worst gap between the n5 and q transitions over both edges at 1.80 V and 25 °C.
+Stage 5
+-------
 
-========= ======= ======= ======= ======
-cell      inv_1   inv_2   inv_4   chosen
-========= ======= ======= ======= ======
-dlxtp_1   56.1%   5.3%    33.5%   inv_2
-dlclkp_1  82.5%   10.8%   31.9%   inv_2
-========= ======= ======= ======= ======
+Stage 5 was chosen by the worst gap between the n5 and q transitions over both edges at 1.80 V and 25 °C. The table
+gives the gap of every size.
 
-dlclkp_1 misses the stage 5 limit on its falling edge (q 17.8 ps, n5 19.8 ps), so it stands on the open list as
-``odring:stage5:dlclkp_1``. Its loop still agrees with the bench within 2.44%.
+========== ======= ======= ======= ======= ======= ======== ======== ======== ======== ======
+cell       inv_1   inv_2   inv_4   inv_6   inv_8   clkinv_1 clkinv_2 clkinv_4 clkinv_8 chosen
+========== ======= ======= ======= ======= ======= ======== ======== ======== ======== ======
+dlxtp_1    56.0%   5.3%    33.5%   67.4%   101.9%  73.0%    34.3%    54.4%    121.5%   inv_2
+dlxtn_2    115.6%  31.1%   32.3%   65.9%   100.1%  71.5%    33.1%    53.0%    119.5%   inv_2
+dlclkp_1   82.5%   10.8%   31.9%   61.9%   92.7%   99.8%    44.1%    54.4%    113.3%   inv_2
+sdlclkp_4  180.4%  61.0%   16.2%   41.3%   67.1%   89.8%    32.1%    36.8%    85.8%    inv_4
+========== ======= ======= ======= ======= ======= ======== ======== ======== ======== ======
+
+Only dlxtp_1 meets the stage 5 limit. A larger inverter sharpens n5's rising edge but slows its falling one, because
+its larger input is driven by an inv_1, so for the x2 and x4 outputs no size matches both edges. dlxtn_2 misses by
+31.1% on the rising edge with inv_2 and by 32.3% on the falling edge with inv_4, sdlclkp_4 by 16.2% on the falling
+edge and dlclkp_1 by 10.8%. The three stand on the open list with their gaps, and their loops still agree with the
+direct benches as above.
 
 Nominal tables against signoff
 ------------------------------
 
-signoff re-simulates each delay and slew table at a grid point and between points. All 28 arcs items pass, and the
-plain kit median at tt_025C_1v80 is 18.0% over 1032 entries. At signoff's grid points our table values lie within
-0.45% of its own runs (worst: dlxtp_1 GATE to Q rise slew, -0.445%), as ``odring bench-share`` prints. Our slews
-run 0.3% to 0.45% below signoff's on every rising output.
+signoff re-simulates each delay and slew table at a grid point and between points. All 57 arcs items pass, and the
+plain kit median at tt_025C_1v80 is 15.8% over 1964 entries of the four cells. At signoff's grid points our table
+values lie within 0.45% of its own runs on 22 of 24 items. The two others are dlxtn_2 D to Q fall at 23 ps and
+12.3 fF, -0.58% in delay and -0.59% in slew. signoff's deck for that point, run again with our tolerances
+(reltol 1e-4, 1 ps), gives 193.96 ps against our 192.93 ps, so the delay gap comes from our bench, whose falling
+edge follows the rising one by 1.8 ns while an internal node of dlxtn_2 is still settling. A window 8 ns longer moves
+our value only to 193.17 ps. Of the slew gap, 0.5% is signoff's coarser integration. Both items stand on the open
+list.
 
 Breakpoints were inserted where bilinear interpolation missed by more than the refinement limit.
 
-================== ============ ===================================================================
-arc                final grid   inserted
-================== ============ ===================================================================
-dlxtp_1 D to Q     7 by 7       none
-dlxtp_1 GATE to Q  9 by 11      index_1 0.467 and 1.075 ns, index_2 0.90, 2.36, 6.19 and 16.2 fF
-dlclkp_1 CLK to GCLK 10 by 11   index_1 0.202, 0.467 and 1.075 ns, index_2 0.90, 2.33, 6.06 and 15.7 fF
-================== ============ ===================================================================
+====================== ============ ===================================================================
+arc                    final grid   inserted
+====================== ============ ===================================================================
+dlxtp_1 D to Q         7 by 7       none
+dlxtp_1 GATE to Q      9 by 11      index_1 0.467 and 1.075 ns, index_2 0.90, 2.36, 6.19 and 16.2 fF
+dlxtn_2 D to Q         7 by 7       none
+dlxtn_2 GATE_N to Q    8 by 8       index_1 1.075 ns, index_2 8.28 fF
+dlclkp_1 CLK to GCLK   10 by 11     index_1 0.202, 0.467 and 1.075 ns, index_2 0.90, 2.33, 6.06 and 15.7 fF
+sdlclkp_4 CLK to GCLK  10 by 12     index_1 0.202, 0.467 and 1.075 ns, index_2 1.05, 3.35, 10.7, 34.2 and 109 fF
+====================== ============ ===================================================================
+
+The kit's breakpoints are run at 1 ps and every added point with the step rule of doc/design.rst. On the 85
+breakpoints whose rule step is over 1 ps (5.7 ps to 6.8 ps), the rule moves no value by more than 0.102%
+(dlclkp_1 cell_fall), against the time step limit.
 
 Pin capacitance by charge over swing, in fF:
 
-========= ===== ===== =====
-cell      pin   rise  fall
-========= ===== ===== =====
-dlxtp_1   D     1.331 1.331
-dlxtp_1   GATE  1.331 1.331
-dlclkp_1  CLK   2.638 2.625
-dlclkp_1  GATE  1.286 1.273
-========= ===== ===== =====
+========== ======= ===== =====
+cell       pin     rise  fall
+========== ======= ===== =====
+dlxtp_1    D       1.331 1.331
+dlxtp_1    GATE    1.331 1.331
+dlxtn_2    D       1.331 1.331
+dlxtn_2    GATE_N  1.331 1.331
+dlclkp_1   CLK     2.638 2.625
+dlclkp_1   GATE    1.286 1.273
+sdlclkp_4  CLK     3.353 3.331
+sdlclkp_4  GATE    1.331 1.331
+sdlclkp_4  SCE     1.312 1.312
+========== ======= ===== =====
 
 A constant-current run gives the same charge over swing on dlxtp_1 D and dlclkp_1 CLK within 0.1%
 (``test_charge_over_swing_agrees_with_a_constant_current_run``).
@@ -77,19 +112,26 @@ Error against the kit per arc class
 
 The median alone hides where the plain netlists part from the kit. reports/kit_histogram_plain_tt_025C_1v80.md
 holds the bins. Our tables are faster than the kit's in almost every entry, as expected from netlists without
-junction capacitance.
+junction capacitance. A class is named by the cell's kind and output strength.
 
-=============================== ======= ================= ============
-arc class                       entries median abs error  median error
-=============================== ======= ================= ============
-clock gate CLK to GCLK delay    220     15.9%             -15.9%
-clock gate CLK to GCLK slew     220     15.5%             -15.5%
-latch D to Q delay              98      20.3%             -20.3%
-latch D to Q slew               98      12.5%             -8.5%
-latch GATE to Q delay           198     31.4%             -31.4%
-latch GATE to Q slew            198     14.0%             -13.0%
-=============================== ======= ================= ============
+=============================================== ======= ================= ============
+arc class                                       entries median abs error  median error
+=============================================== ======= ================= ============
+clock gate x1 CLK to GCLK delay                 220     15.9%             -15.9%
+clock gate x1 CLK to GCLK transition            220     15.5%             -15.5%
+clock gate x4 CLK to GCLK delay                 240     11.5%             -11.5%
+clock gate x4 CLK to GCLK transition            240     15.6%             -15.6%
+latch x1 D to Q delay                           98      20.3%             -20.3%
+latch x1 D to Q transition                      98      12.5%             -8.5%
+latch x1 GATE to Q (rising_edge) delay          198     31.4%             -31.4%
+latch x1 GATE to Q (rising_edge) transition     198     14.0%             -13.0%
+latch x2 D to Q delay                           98      20.5%             -20.5%
+latch x2 D to Q transition                      98      11.3%             -11.3%
+latch x2 GATE_N to Q (falling_edge) delay       128     21.9%             -21.9%
+latch x2 GATE_N to Q (falling_edge) transition  128     11.4%             -11.4%
+=============================================== ======= ================= ============
 
-The latch enable arc (GATE to Q) is the furthest from the kit, at 31.4% on its own. The gate is the median over all
-entries of the corner, which passes, but a user who times through GATE to Q should expect the largest gap to the
-kit there.
+The latch x1 enable arc (GATE to Q) is the furthest from the kit, at 31.4% on its own. The active-low enable of
+dlxtn_2 is closer, at 21.9%, and the x4 clock gate is the closest class, at 11.5% in delay. The gate is the median
+over all entries of the corner, which passes, but a user who times through a latch enable should expect the largest
+gap to the kit there.

@@ -46,6 +46,10 @@ class Cell:
     loop_input: str | None = None
     loop_side: dict = field(default_factory=dict)
     kind: str = "latch"
+    # output strength, x1 for the _1 cells
+    drive: int = 1
+    # clock gate scan enable, ORed with the enable ahead of the latch
+    test_pin: str | None = None
 
     def __post_init__(self):
         # the dataclass is frozen, so each arc learns its cell here, once
@@ -73,6 +77,19 @@ CELLS = {
         loop_side={"GATE": "vdd"},
         kind="latch",
     ),
+    "dlxtn_2": Cell(
+        name="dlxtn_2",
+        inputs=("D", "GATE_N"),
+        output="Q",
+        arcs=(
+            DelayArc("D", "Q", "combinational", "positive_unate", side={"GATE_N": "0"}),
+            DelayArc("GATE_N", "Q", "falling_edge", "non_unate", data_pin="D"),
+        ),
+        loop_input="D",
+        loop_side={"GATE_N": "0"},
+        kind="latch",
+        drive=2,
+    ),
     "dlclkp_1": Cell(
         name="dlclkp_1",
         inputs=("CLK", "GATE"),
@@ -83,6 +100,19 @@ CELLS = {
         loop_input="CLK",
         loop_side={"GATE": "vdd"},
         kind="clock_gate",
+    ),
+    "sdlclkp_4": Cell(
+        name="sdlclkp_4",
+        inputs=("CLK", "GATE", "SCE"),
+        output="GCLK",
+        arcs=(
+            DelayArc("CLK", "GCLK", "combinational", "positive_unate", side={"GATE": "vdd", "SCE": "0"}),
+        ),
+        loop_input="CLK",
+        loop_side={"GATE": "vdd", "SCE": "0"},
+        kind="clock_gate",
+        drive=4,
+        test_pin="SCE",
     ),
 }
 

@@ -70,6 +70,10 @@ def parser() -> Parser:
     histogram.add_argument("--view", default="plain")
     histogram.add_argument("--corner", default="tt_025C_1v80")
 
+    steps = commands.add_parser("step-check", help="a time step tied to each entry's transition, against 1 ps")
+    steps.add_argument("--fraction", type=float, required=True, help="step as a share of the entry's transition")
+    steps.add_argument("--reference", action="store_true", help="run the same entries at 1 ps too, for the timing")
+
     share = commands.add_parser("bench-share", help="our table values against signoff's runs at its grid points")
     share.add_argument("--config", default="hd_plain", help="signoff configuration name")
     return top
@@ -88,6 +92,8 @@ def dispatch(args) -> int:
     if args.command == "check-loading":
         get_cell(args.cell)
         return flow.check_loading(args.cell)
+    if args.command == "step-check":
+        return flow.check_steps(root, args.fraction, args.jobs, args.reference)
     if args.command == "histogram":
         reference = root / "build" / "signoff" / args.config / "models" / f"reference.{args.corner}.csv"
         output = root / "reports" / f"kit_histogram_{args.view}_{args.corner}.md"

@@ -15,6 +15,8 @@ PROCESSES = ("tt",)
 USE_CASES = ("tt_025C_1v80",)
 KEYS = ("kit", "view", "process", "cells", "use_cases", "loops")
 LOOP_KEYS = ("supplies", "temps")
+# the optional [tables] of a sample: arcs refined in the run, and the library whose grids the others take
+TABLE_KEYS = ("refine", "grids")
 
 
 class ConfigError(ValueError):
@@ -30,6 +32,9 @@ class Config:
     use_cases: list
     loop_supplies: list
     loop_temps: list
+    # arc keys refined in this run, and the Liberty file that gives the other arcs' grids; None refines all
+    refine: list | None = None
+    grids: str | None = None
 
     @classmethod
     def load(cls, path: Path) -> "Config":
@@ -53,11 +58,23 @@ def from_data(data: dict, source: str) -> Config:
         if not isinstance(table, dict):
             raise fail("loops", "is not a table", "[loops] with supplies and temps")
         for key in table:
-            if key not in known:
+            if key not in known and not (key == "tables" and not name):
                 raise fail(f"{name}{key}", "unknown key", ", ".join(f"{name}{item}" for item in known))
         for key in known:
             if key not in table:
                 raise ConfigError(f"{source}: missing key {name}{key}")
+
+    # sample of refined arcs
+    refine, grids = None, None
+    if "tables" in data:
+        tables = data["tables"]
+        if not isinstance(tables, dict) or set(tables) != set(TABLE_KEYS):
+            raise fail("tables", "must hold exactly refine and grids", "[tables] with refine and grids")
+        grids = tables["grids"]
+        if not isinstance(grids, str) or not grids.endswith(".lib"):
+            raise fail("tables.grids", f"{grids!r} is not a Liberty file", "a path such as liberty/plain/tt_025C_1v80.lib")
+        known = [arc.key for name in data.get("cells", []) if name in CELLS for arc in CELLS[name].arcs]
+        refine = names(tables["refine"], "tables.refine", tuple(known), fail)
 
     # names
     for key, accepted in (("kit", tuple(KITS)), ("view", VIEWS), ("process", PROCESSES)):
@@ -69,7 +86,7 @@ def from_data(data: dict, source: str) -> Config:
     # loop points
     supplies = numbers(data["loops"]["supplies"], "loops.supplies", SUPPLY_RANGE, "V", fail)
     temps = numbers(data["loops"]["temps"], "loops.temps", TEMP_RANGE, "°C", fail)
-    return Config(data["kit"], data["view"], data["process"], cells, use_cases, supplies, temps)
+    return Config(data["kit"], data["view"], data["process"], cells, use_cases, supplies, temps, refine, grids)
 
 
 def names(value, key: str, known: tuple | None, fail) -> list[str]:

@@ -20,9 +20,12 @@ class Point:
     measures: list[str]
     params: dict = field(default_factory=dict)
     saves: tuple = ()
+    # the deck's step when not set
+    max_step_ps: float | None = None
 
 
 def point_block(point: Point, max_step_ps: float = MAX_STEP_PS) -> str:
+    max_step_ps = point.max_step_ps or max_step_ps
     # reset restores the deck's .temp, so option temp must follow it
     lines = [f"alterparam vdd={point.vdd:g}"]
     lines += [f"alterparam {name}={value:g}" for name, value in point.params.items()]

@@ -5,6 +5,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 from .cells import Cell, DelayArc
 from .decks import Point, batch_deck, instance, point_label, side_net
@@ -130,11 +131,12 @@ def arc_bench(cell: Cell, arc: DelayArc, thresholds: Thresholds) -> Bench:
     return Bench(sources, held, edges, end, span)
 
 
-def window_for(slew: float, load: float, span: float) -> float:
+def window_for(slew: float, load: float, span: float, drive: int = 1) -> float:
     """Time from the start of an input ramp to the next event, in ns, on a 0.1 ns grid."""
-    # The output stage of the _1 cells gives about 11 ns/pF of 20-80% transition, and the
-    # output needs about four transitions past its own delay to get within 1% of the rail.
-    estimate = slew / span + 1.0 + 4 * (0.1 + 11 * load)
+    # The output stage of the _1 cells gives about 11 ns/pF of 20-80% transition, and a stronger
+    # one divides that by its drive. The output needs about four transitions past its own delay
+    # to get within 1% of the rail, and the settled check at the window's end catches a short one.
+    estimate = slew / span + 1.0 + 4 * (0.1 + 11 / drive * load)
     return math.ceil(estimate * 10) / 10
 
 
@@ -200,9 +202,12 @@ class ArcRun:
     root: Path
     lock: threading.Semaphore | None = None
     name: str = ""
+    # largest time step of a point in ps, from its (slew, load); the deck's 1 ps when not set
+    step: Callable[[float, float], float] | None = None
     calls: int = 0
     points: int = 0
     processes: int = 0
+    seconds: float = 0.0
 
     def __post_init__(self):
         if not self.name:
@@ -215,15 +220,17 @@ class ArcRun:
         labels = [f"p{number}" for number in range(len(grid))]
         points = []
         for label, (slew, load) in zip(labels, grid):
-            window = window_for(slew, load, span)
+            window = window_for(slew, load, span, self.cell.drive)
             params = {} if literal else {"slew": slew, "load": load, "window": window}
             measures = arc_measures(self.cell, self.bench, self.thresholds, self.vdd, slew, window)
-            points.append(Point(label, self.vdd, self.temp, stop_for(self.bench, slew, window), measures, params))
+            step = self.step(slew, load) if self.step else None
+            points.append(Point(label, self.vdd, self.temp, stop_for(self.bench, slew, window), measures, params,
+                                max_step_ps=step))
         if literal:
             if len(grid) != 1:
                 raise BenchError("a deck with the values written in holds exactly one point")
             slew, load = grid[0]
-            values = {"slew": slew, "load": load, "window": window_for(slew, load, span)}
+            values = {"slew": slew, "load": load, "window": window_for(slew, load, span, self.cell.drive)}
             body = arc_body(self.kit, self.cell, self.bench, self.vdd, values)
             declared = None
         else:
@@ -240,14 +247,15 @@ class ArcRun:
         chunks = [grid[start:start + CHUNK_POINTS] for start in range(0, len(grid), CHUNK_POINTS)]
         self.processes += len(chunks)
 
-        def run(number: int) -> list[dict[str, float]]:
+        def run(number: int):
             deck, labels = self.deck(chunks[number], literal)
             result = run_one(Job(f"{name}_{number}", deck), self.root, self.lock)
-            return [self.values(result, label, point) for label, point in zip(labels, chunks[number])]
+            return [self.values(result, label, point) for label, point in zip(labels, chunks[number])], result.seconds
 
         with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
             parts = list(pool.map(run, range(len(chunks))))
-        return [values for part in parts for values in part]
+        self.seconds += sum(seconds for _, seconds in parts)
+        return [values for part, _ in parts for values in part]
 
     def values(self, result, label: str, point: tuple[float, float]) -> dict[str, float]:
         tolerance = SETTLED * self.vdd

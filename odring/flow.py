@@ -12,12 +12,14 @@ from .cells import get_cell
 from .checks import Comparison
 from .config import Config
 from .decks import point_label
-from .kit import Kit, kit_header, open_kit
+from .kit import Kit, kit_breakpoints, kit_header, open_kit
 from .liberty import write_liberty
-from .model import NOMINAL, UseCase
+from .liberty_reader import table_grids
+from .model import NOMINAL, CellModel, UseCase
 from .pending import open_list_problems, own_rows, read_pending
-from .report import write_reports
+from .report import write_reports, write_step_report
 from .runner import Job, Result, run_jobs
+from .step_rule import STEP_SHARE, check_rule
 from .tables import characterise_cell
 
 QUANTITIES = ("d", "d_rise", "d_fall")
@@ -42,7 +44,8 @@ class LoopRow:
 # stage 5 sizing
 
 def size_stage5(kit: Kit, cells: list, workers: int, root: Path) -> dict:
-    jobs = [Job(f"size/{cell}", loops.bench_deck(kit, cell, loops.STAGE5_SIZES, [NOMINAL])) for cell in cells]
+    jobs = [Job(f"size/{cell}", loops.bench_deck(kit, cell, loops.STAGE5_SIZES, [NOMINAL], chains=("test",)))
+            for cell in cells]
     results = run_jobs(jobs, workers, root)
     chosen = {}
     label = point_label(*NOMINAL)
@@ -238,11 +241,27 @@ def left_out_from(loop_rows: list[LoopRow], table_misses: dict) -> dict:
     return left_out
 
 
+def sample_grids(config: Config, root: Path) -> dict:
+    """Grids of the arcs that a sample does not refine, from the library its configuration names."""
+    if config.grids is None:
+        return {}
+    path = root / config.grids
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}, which the configuration names for its grids, is missing")
+    grids = table_grids(path.read_text(), config.grids)
+    wanted = [arc.key for name in config.cells for arc in get_cell(name).arcs if arc.key not in config.refine]
+    missing = [key for key in wanted if key not in grids]
+    if missing:
+        raise ValueError(f"{config.grids} has no grid for {', '.join(missing)}; refine them or rebuild the library")
+    return {key: grids[key] for key in wanted}
+
+
 def run_main(config_path: Path, workers: int, root: Path) -> int:
     """The main job from the project root: every input is read and checked before the first run."""
     build, reports, pending_path = root / "build", root / "reports", root / "signoff" / "pending"
     config = Config.load(config_path)
     open_rows = own_rows(read_pending(pending_path))
+    grids = sample_grids(config, root)
     kit = open_kit(config.kit)
     header = kit_header(kit)
     runs = build / "runs"
@@ -259,18 +278,21 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
 
     # every cell at once, under one limit of ngspice processes
     models, table_misses = {}, {}
+    table_points, table_seconds = 0, 0.0
     start = time.monotonic()
     lock = threading.Semaphore(workers)
     for name in config.use_cases:
         use_case = UseCase.from_name(name)
         with ThreadPoolExecutor(max_workers=len(config.cells)) as pool:
             futures = {cell: pool.submit(characterise_cell, kit, header.thresholds, cell, use_case.vdd,
-                                         use_case.temp, name, config.view, workers, runs, lock=lock)
+                                         use_case.temp, name, config.view, workers, runs, lock=lock, grids=grids)
                        for cell in config.cells}
         for cell, future in futures.items():
             model, table_report = future.result()
             model.save(build / "models" / config.view / name / f"{cell}.json")
             models[name, cell] = model
+            table_points += table_report.points
+            table_seconds += table_report.seconds
             for miss in table_report.misses:
                 table_misses[miss.key] = "; ".join(filter(None, [table_misses.get(miss.key), f"interpolation {miss}"]))
     timings["tables"] = time.monotonic() - start
@@ -283,7 +305,8 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
 
     save_json(build / "loops" / config.view / "loops.json", rows_to_json(rows))
     save_json(build / "timings.json", timings)
-    write_reports(reports, shown_path(config_path, root), sizing, rows, models, left_out)
+    write_reports(reports, shown_path(config_path, root), sizing, rows, models, left_out,
+                  {key: config.grids for key in grids})
 
     # every miss stands on the open list, and no own row outlives its miss
     expected = {f"odring:left_out:{key}" for key in left_out}
@@ -294,4 +317,47 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     status = 1 if problems else 0
     for step, seconds in timings.items():
         print(f"time {step}: {seconds:.0f} s")
+    print(f"tables: {table_points} points, {table_seconds:.0f} core-seconds of ngspice runs, "
+          f"{table_seconds / max(table_points, 1):.2f} a point")
+    return status
+
+
+# time step rule
+
+def check_steps(root: Path, fraction: float, workers: int, reference: bool = False,
+                config_path: Path | None = None) -> int:
+    """The step rule on every arc of the nominal models against their 1 ps values; writes reports/step_rule.md."""
+    config = Config.load(config_path or root / "configs" / "default.toml")
+    kit = open_kit(config.kit)
+    header = kit_header(kit)
+    lock = threading.Semaphore(workers)
+    checks = []
+    with ThreadPoolExecutor(max_workers=2 * len(config.cells)) as pool:
+        for name in config.use_cases:
+            use_case = UseCase.from_name(name)
+            for cell_name in config.cells:
+                path = root / "build" / "models" / config.view / name / f"{cell_name}.json"
+                if not path.is_file():
+                    raise FileNotFoundError(f"{path} is missing; run the main job first")
+                model = CellModel.load(path)
+                cell = get_cell(cell_name)
+                for arc in cell.arcs:
+                    tables = next(item.tables for item in model.arcs if (item.related_pin, item.pin) == (arc.related_pin, arc.pin))
+                    index = kit_breakpoints(kit, cell.name, arc.pin, arc.related_pin, "cell_rise")
+                    checks.append(pool.submit(check_rule, kit, header.thresholds, cell, arc, tables, fraction,
+                                              use_case.vdd, use_case.temp, root / "build" / "runs", lock, index,
+                                              reference))
+    failed = {future: future.exception() for future in checks if future.exception() is not None}
+    checks = [future.result() for future in checks if future not in failed]
+    write_step_report(root / "reports" / "step_rule.md", checks, fraction, reference,
+                      [str(error).splitlines()[-1].replace(f"{root}/", "") for error in failed.values()])
+    status = 1 if failed else 0
+    for error in failed.values():
+        print(f"FAIL step rule: {error}")
+    for check in checks:
+        table, error = check.largest
+        verdict = "pass" if check.passed else "FAIL"
+        print(f"{verdict} step rule {check.key}: {len(check.entries)} entries over 1 ps, worst {table} "
+              f"{100 * error:+.3f}% (limit {100 * STEP_SHARE:.1f}%)")
+        status |= 0 if check.passed else 1
     return status

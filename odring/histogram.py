@@ -16,11 +16,11 @@ class HistogramError(ValueError):
 
 
 def family(cell: str) -> str:
+    """Kind and output strength of a cell, as in "clock gate x4"."""
     short = cell.split("__")[-1]
-    for prefix, name in FAMILIES:
-        if short.startswith(prefix):
-            return name
-    return "combinational"
+    name = next((name for prefix, name in FAMILIES if short.startswith(prefix)), "combinational")
+    strength = short.rsplit("_", 1)[-1]
+    return f"{name} x{strength}" if strength.isdigit() else name
 
 
 def arc_class(row: dict) -> str:

@@ -3,6 +3,7 @@
 import math
 import re
 from dataclasses import dataclass, field
+from itertools import product
 from pathlib import Path
 
 import numpy
@@ -173,30 +174,35 @@ def latch_parts(cell: Cell, written: list[tuple[DelayArc, ArcModel]]) -> KindPar
 
 def clock_gate_parts(cell: Cell, written: list[tuple[DelayArc, ArcModel]]) -> KindParts:
     clocks = [arc.related_pin for arc in cell.arcs if arc.pin == cell.output]
-    enables = [pin for pin in cell.inputs if pin not in clocks]
-    # a test enable pin (sdlclkp) would need its own statetable column
+    enables = [pin for pin in cell.inputs if pin not in clocks and pin != cell.test_pin]
     if len(set(clocks)) != 1 or len(enables) != 1:
         raise LibertyError(f"{cell.name}: only a clock gate with one clock and one enable is written")
     clock, gate = clocks[0], enables[0]
+    test = [cell.test_pin] if cell.test_pin else []
 
+    # M0 follows the enable, or the scan enable, while the clock is low and holds while it is high
+    columns = [clock, gate] + test
+    rows = [f"L {' '.join(levels)} : - : {'H' if 'H' in levels else 'L'}"
+            for levels in product("LH", repeat=len(columns) - 1)]
+    rows.append(f"H {' '.join('-' for _ in columns[1:])} : - : N")
+    statetable = Group("statetable", [" ".join(columns), "M0"], [Simple("table", quoted(", ".join(rows)))])
     internal = Group("pin", ["M0"], [
         Simple("direction", "internal"),
         Simple("internal_node", quoted("M0")),
         Simple("related_power_pin", quoted("VPWR")),
         Simple("related_ground_pin", quoted("VGND")),
     ])
-    # M0 follows the enable while the clock is low and holds while it is high
-    statetable = Group("statetable", [f"{clock} {gate}", "M0"],
-                       [Simple("table", quoted("L L : - : L, L H : - : H, H - : - : N"))])
-    return KindParts(
-        cell=[Simple("clock_gating_integrated_cell", quoted("latch_posedge"))],
-        pins={
-            clock: [Simple("clock", "true"), Simple("clock_gate_clock_pin", "true")],
-            gate: [Simple("clock_gate_enable_pin", "true")],
-            cell.output: [Simple("clock_gate_out_pin", "true"), Simple("state_function", quoted(f"({clock}*M0)"))],
-        },
-        trailing=[internal, statetable],
-    )
+
+    pins = {
+        clock: [Simple("clock", "true"), Simple("clock_gate_clock_pin", "true")],
+        gate: [Simple("clock_gate_enable_pin", "true")],
+        cell.output: [Simple("clock_gate_out_pin", "true"), Simple("state_function", quoted(f"({clock}*M0)"))],
+    }
+    if cell.test_pin:
+        pins[cell.test_pin] = [Simple("clock_gate_test_pin", "true")]
+    kind = "latch_posedge_precontrol" if cell.test_pin else "latch_posedge"
+    return KindParts(cell=[Simple("clock_gating_integrated_cell", quoted(kind))], pins=pins,
+                     trailing=[internal, statetable])
 
 
 KINDS = {"latch": latch_parts, "clock_gate": clock_gate_parts}

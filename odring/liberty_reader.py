@@ -3,6 +3,7 @@
 import re
 from dataclasses import dataclass, field
 
+from .cells import arc_key
 from .model import Thresholds
 
 UNITS = (
@@ -234,3 +235,28 @@ def parse_header(text: str, source: str = "kit header") -> KitHeader:
         tree_type=conditions[0].simple["tree_type"],
         thresholds=read_thresholds(simple, source),
     )
+
+
+# grids of a written library
+
+def table_grids(text: str, source: str) -> dict[str, tuple[list[float], list[float]]]:
+    """index_1 and index_2 of the cell_rise table of every timing arc, by arc key."""
+    grids = {}
+    for library in parse_groups(text, source).find("library"):
+        for cell in library.find("cell"):
+            for pin in cell.find("pin"):
+                for timing in pin.find("timing"):
+                    tables = timing.find("cell_rise")
+                    if not tables:
+                        continue
+                    indices = dict(tables[0].complex)
+                    try:
+                        grid = tuple([float(value) for value in split_args(indices[axis])[0].split(",")]
+                                     for axis in ("index_1", "index_2"))
+                    except (KeyError, ValueError, IndexError):
+                        raise LibertyError(f"{source}: cannot read the cell_rise grid of {cell.args[0]} "
+                                           f"{timing.simple.get('related_pin')} to {pin.args[0]}") from None
+                    grids[arc_key(cell.args[0], unquote(timing.simple.get("related_pin", "")), pin.args[0])] = grid
+    if not grids:
+        raise LibertyError(f"{source}: no cell_rise table to take a grid from")
+    return grids

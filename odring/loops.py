@@ -9,7 +9,8 @@ from .kit import Kit, subckt_ports
 
 STAGES = 10
 SUT_AFTER = 5
-STAGE5_SIZES = ("inv_1", "inv_2", "inv_4")
+# the kit's inverters up to x8, in the order that breaks a tie
+STAGE5_SIZES = ("inv_1", "inv_2", "inv_4", "inv_6", "inv_8", "clkinv_1", "clkinv_2", "clkinv_4", "clkinv_8")
 DROPPED_CYCLES = 4
 MEASURED_CYCLES = 16
 EXTENDED_CYCLES = 32
@@ -197,14 +198,17 @@ def bench_gap_ns(vdd: float) -> float:
     return 2.5 * (1.8 / vdd) ** 2
 
 
-def bench_deck(kit: Kit, cell_name: str, stage5_sizes: tuple, points: list[tuple], max_step_ps: float = 1.0) -> str:
+def bench_deck(kit: Kit, cell_name: str, stage5_sizes: tuple, points: list[tuple], max_step_ps: float = 1.0,
+               chains: tuple = ("test", "reference")) -> str:
     """The test and reference loops opened at stage 0, one pair per stage 5 size.
 
-    The chain prefix is t or r, then the size index (t0, r0, t1, ...)."""
+    The chain prefix is t or r, then the size index (t0, r0, t1, ...). Sizing needs the
+    test chains alone, and leaves the others out to halve its run."""
     cell = get_cell(cell_name)
+    letters = {"test": "t", "reference": "r"}
     subckts = []
     for index, size in enumerate(stage5_sizes):
-        for loop in ("test", "reference"):
+        for loop in chains:
             subckts.append(loop_subckt(kit, cell, loop, size).replace(f"odring_loop_{loop}", f"odring_loop_{loop}_{index}"))
     start = 0.2
     gap = bench_gap_ns(min(vdd for vdd, _ in points))
@@ -213,8 +217,8 @@ def bench_deck(kit: Kit, cell_name: str, stage5_sizes: tuple, points: list[tuple
             f"{fall + SOURCE_RAMP_NS}n 0)"]
     prefixes = []
     for index, _ in enumerate(stage5_sizes):
-        for loop, letter in (("test", "t"), ("reference", "r")):
-            prefix = f"{letter}{index}"
+        for loop in chains:
+            prefix = f"{letters[loop]}{index}"
             prefixes.append(prefix)
             nets = " ".join(f"{prefix}{node}" for node in ("0", "5", "q", "6", "10"))
             body.append(f"x{prefix} src vpwr {nets} vpwr odring_loop_{loop}_{index}")

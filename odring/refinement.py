@@ -42,13 +42,15 @@ class Refinement:
     misses: list[Miss]
     points: int
     runs: int
+    # False for tables made on a given grid, whose interpolation was not probed in this run
+    probed: bool = True
 
 
 def limit_for(value: float) -> float:
     return max(RELATIVE_LIMIT * abs(value), ABSOLUTE_LIMIT)
 
 
-def _round(value: float) -> float:
+def rounded(value: float) -> float:
     # decks carry parameters with six significant digits, so breakpoints are kept to the same
     return float(f"{value:.6g}")
 
@@ -57,11 +59,11 @@ def _probes(index_1: list[float], index_2: list[float]) -> list[tuple[tuple[floa
     """Centre of every grid cell and midpoint of every edge, with the axes to split if it fails."""
     probes = []
     for x0, x1 in zip(index_1, index_1[1:]):
-        middle = _round((x0 + x1) / 2)
+        middle = rounded((x0 + x1) / 2)
         probes += [((middle, y), ("index_1",)) for y in index_2]
-        probes += [((middle, _round((y0 + y1) / 2)), ("index_1", "index_2")) for y0, y1 in zip(index_2, index_2[1:])]
+        probes += [((middle, rounded((y0 + y1) / 2)), ("index_1", "index_2")) for y0, y1 in zip(index_2, index_2[1:])]
     for x in index_1:
-        probes += [((x, _round((y0 + y1) / 2)), ("index_2",)) for y0, y1 in zip(index_2, index_2[1:])]
+        probes += [((x, rounded((y0 + y1) / 2)), ("index_2",)) for y0, y1 in zip(index_2, index_2[1:])]
     return probes
 
 
@@ -73,8 +75,8 @@ def refine(index_1: list[float], index_2: list[float], simulate: Callable, round
     per pair. It is called once per round with every grid point and probe not yet simulated.
     Probes still over the limit after the last round come back as misses, named by the arc key.
     """
-    index_1 = sorted({_round(value) for value in index_1})
-    index_2 = sorted({_round(value) for value in index_2})
+    index_1 = sorted({rounded(value) for value in index_1})
+    index_2 = sorted({rounded(value) for value in index_2})
     known: dict[tuple[float, float], dict[str, float]] = {}
     inserted: dict[str, list[float]] = {"index_1": [], "index_2": []}
     runs = 0
@@ -132,3 +134,28 @@ def refine(index_1: list[float], index_2: list[float], simulate: Callable, round
         done += 1
     inserted = {axis: sorted(values) for axis, values in inserted.items()}
     return Refinement(tables, inserted, failures, len(known), runs)
+
+
+def on_grid(index_1: list[float], index_2: list[float], simulate: Callable, base: tuple[list, list],
+            key: str = "") -> Refinement:
+    """Tables on a grid found by an earlier refinement, with no probes; inserted are its breakpoints beyond base."""
+    index_1 = sorted({rounded(value) for value in index_1})
+    index_2 = sorted({rounded(value) for value in index_2})
+    inserted = {}
+    for axis, index, kit in (("index_1", index_1, base[0]), ("index_2", index_2, base[1])):
+        kit = {rounded(value) for value in kit}
+        if not kit <= set(index):
+            raise RefinementError(f"{key}: the given {axis} lacks the breakpoints {sorted(kit - set(index))}")
+        inserted[axis] = sorted(set(index) - kit)
+    grid = [(x, y) for x in index_1 for y in index_2]
+    values = simulate(grid)
+    if len(values) != len(grid):
+        raise RefinementError(f"{key}: simulate returned {len(values)} results for {len(grid)} points")
+    names = tuple(values[0])
+    known = dict(zip(grid, values))
+    for point, result in known.items():
+        if set(result) != set(names) or any(not math.isfinite(value) for value in result.values()):
+            raise RefinementError(f"{key}: bad result at {point}: {result}")
+    tables = {name: Table(list(index_1), list(index_2), [[known[(x, y)][name] for y in index_2] for x in index_1])
+              for name in names}
+    return Refinement(tables, inserted, [], len(grid), 1, probed=False)

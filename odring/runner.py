@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import nullcontext
 from dataclasses import dataclass, field
@@ -48,6 +49,8 @@ class Result:
     name: str
     folder: Path
     points: dict[str, dict[str, float]] = field(default_factory=dict)
+    # wall time of the ngspice run, one thread, so about its core-seconds
+    seconds: float = 0.0
 
     @property
     def log(self) -> Path:
@@ -115,6 +118,13 @@ def read_cached(folder: Path, name: str) -> dict[str, dict[str, float]]:
     return parse_log(log.read_text(), name, log)
 
 
+def read_seconds(folder: Path) -> float:
+    try:
+        return float((folder / "seconds").read_text())
+    except (OSError, ValueError):
+        raise JobError("its run time is missing or unreadable") from None
+
+
 def _simulate(job: Job, folder: Path) -> None:
     log = folder / "run.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -146,7 +156,7 @@ def run_job(job: Job, root: Path) -> Result:
     # cached run
     if done.is_file():
         try:
-            return Result(job.name, folder, read_cached(folder, job.name))
+            return Result(job.name, folder, read_cached(folder, job.name), read_seconds(folder))
         except JobError as problem:
             print(f"odring: the cached run {folder} is damaged ({problem}); running it again", file=sys.stderr)
 
@@ -157,10 +167,13 @@ def run_job(job: Job, root: Path) -> Result:
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(job.deck)
+    start = time.monotonic()
     _simulate(job, folder)
+    seconds = time.monotonic() - start
     points = parse_log(log.read_text(), job.name, log)
+    (folder / "seconds").write_text(f"{seconds:.3f}\n")
     done.write_text(digest(log) + "\n")
-    return Result(job.name, folder, points)
+    return Result(job.name, folder, points, seconds)
 
 
 def stop() -> None:

@@ -48,7 +48,7 @@ def test_an_asked_for_extrapolation_is_marked(root, capsys, monkeypatch):
 @pytest.mark.parametrize("command", ["check-loop", "check-loading"])
 def test_an_unknown_cell_is_named(root, capsys, command):
     assert cli.main(["--root", str(root), command, "--cell", "nocell"]) == 1
-    assert "unknown cell 'nocell'; known cells: dlxtp_1, dlclkp_1" in error_line(capsys)
+    assert "unknown cell 'nocell'; known cells: dlxtp_1, dlxtn_2, dlclkp_1, sdlclkp_4" in error_line(capsys)
 
 
 def test_a_garbled_config_is_one_line_naming_the_file(root, capsys):

@@ -27,6 +27,9 @@ def test_good_config_reads():
     ("temp_out_of_range", ["loops.temps", "400", "-40 to 125"]),
     ("temp_not_a_number", ["loops.temps", "nan"]),
     ("garbled", ["not valid TOML"]),
+    ("sample_unknown_arc", ["tables.refine", "'dlxtn_2/G->Q'", "dlxtn_2/GATE_N->Q"]),
+    ("sample_grids_not_liberty", ["tables.grids", "'liberty/plain'"]),
+    ("sample_without_grids", ["tables", "exactly refine and grids"]),
 ])
 def test_bad_config_names_file_and_key(case, words):
     path = CONFIGS / f"{case}.toml"
@@ -36,6 +39,13 @@ def test_bad_config_names_file_and_key(case, words):
     assert message.startswith(f"{path}: ") and "\n" not in message
     for word in words:
         assert word in message
+
+
+def test_sample_reads():
+    config = Config.load(CONFIGS / "sample.toml")
+    assert config.refine == ["dlxtn_2/GATE_N->Q", "dlclkp_1/CLK->GCLK"]
+    assert config.grids == "liberty/plain/tt_025C_1v80.lib"
+    assert Config.load(CONFIGS / "good.toml").refine is None
 
 
 def test_missing_config_fails(tmp_path):

@@ -1,5 +1,9 @@
+import pytest
+
+from conftest import CASES, ROOT
 from odring.checks import Comparison
-from odring.flow import LoopRow, left_out_from
+from odring.config import Config
+from odring.flow import LoopRow, left_out_from, sample_grids
 from odring.pending import open_list_problems
 
 PREFIXES = ("odring:left_out:", "odring:stage5:")
@@ -38,3 +42,19 @@ def test_open_list_must_follow_the_misses():
     stale = open_list_problems(set(), {"odring:stage5:dlclkp_1": "10.8%", "odring:cell:dfrtp_2": "not built"},
                                PREFIXES)
     assert stale == ["the open list holds odring:stage5:dlclkp_1, which no longer misses"]
+
+
+def test_a_sample_takes_its_grids_from_the_named_library(tmp_path):
+    config = Config.load(CASES / "configs" / "sample.toml")
+    with pytest.raises(FileNotFoundError, match="tt_025C_1v80.lib"):
+        sample_grids(config, tmp_path)
+    library = tmp_path / "liberty" / "plain" / "tt_025C_1v80.lib"
+    library.parent.mkdir(parents=True)
+    text = (ROOT / "liberty" / "plain" / "tt_025C_1v80.lib").read_text()
+    library.write_text(text)
+    grids = sample_grids(config, tmp_path)
+    assert set(grids) == {"dlxtp_1/D->Q", "dlxtp_1/GATE->Q", "dlxtn_2/D->Q", "sdlclkp_4/CLK->GCLK"}
+    # a library without sdlclkp_4 cannot give its grid
+    library.write_text(text[:text.index('    cell ("sky130_fd_sc_hd__sdlclkp_4")')] + "}\n")
+    with pytest.raises(ValueError, match="no grid for sdlclkp_4/CLK->GCLK"):
+        sample_grids(config, tmp_path)

@@ -1,15 +1,23 @@
 import pytest
 
 from conftest import CASES
-from odring.histogram import HistogramError, bin_counts, bin_labels, classes, read_reference, write_histograms
+from odring.histogram import (HistogramError, bin_counts, bin_labels, classes, family, read_reference,
+                              write_histograms)
 
 
 def test_classes_and_errors_of_a_small_table():
     grouped = classes(read_reference(CASES / "histogram_reference.csv"))
     # 80/100, 95/100 and 130/100 for the delay; 50/40 for the transition; 60/100 for the clock gate
-    assert grouped["latch D-Q combinational delay"] == pytest.approx([-20.0, -5.0, 30.0])
-    assert grouped["latch D-Q combinational transition"] == pytest.approx([25.0])
-    assert grouped["clock gate CLK-GCLK combinational delay"] == pytest.approx([-40.0])
+    assert grouped["latch x1 D-Q combinational delay"] == pytest.approx([-20.0, -5.0, 30.0])
+    assert grouped["latch x1 D-Q combinational transition"] == pytest.approx([25.0])
+    assert grouped["clock gate x1 CLK-GCLK combinational delay"] == pytest.approx([-40.0])
+
+
+def test_family_keeps_the_output_strength():
+    assert family("sky130_fd_sc_hd__sdlclkp_4") == "clock gate x4"
+    assert family("sky130_fd_sc_hd__dlclkp_1") == "clock gate x1"
+    assert family("sky130_fd_sc_hd__dlxtn_2") == "latch x2"
+    assert family("sky130_fd_sc_hd__dfrtp_2") == "flip-flop x2"
 
 
 def test_bin_edges_belong_to_the_upper_bin():
@@ -24,7 +32,7 @@ def test_bin_edges_belong_to_the_upper_bin():
 def test_report_medians_of_a_small_table(tmp_path):
     text = write_histograms(CASES / "histogram_reference.csv", tmp_path / "h.md", "plain", "tt_025C_1v80", "a test")
     # median of |-20|, |-5|, |30| is 20, median of the signed errors is -5
-    assert "| latch D-Q combinational delay | 3 | 20.0% | -5.0% | -20.0% | +30.0% |" in text
+    assert "| latch x1 D-Q combinational delay | 3 | 20.0% | -5.0% | -20.0% | +30.0% |" in text
 
 
 def test_garbled_or_missing_reference_fails(tmp_path):

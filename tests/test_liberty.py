@@ -210,3 +210,35 @@ def test_output_load_limit_is_the_largest_simulated_load(kit, tmp_path):
     largest = min(table.index_2[-1] for arc in model.arcs for table in arc.tables.values())
     text = write_liberty(kit, kit_header(kit), [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "x.lib")
     assert f"max_capacitance : {largest:.7g};" in text or f"max_capacitance : {largest}" in text
+
+
+# active-low latch and clock gate with a test pin
+
+def test_active_low_latch(kit, tmp_path):
+    text = write_liberty(kit, kit_header(kit), [CellModel.load(CASES / "liberty_dlxtn_2.json")],
+                         UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
+    latch = cells(text)["dlxtn_2"]
+    assert latch.find("latch", "IQ", "IQ_N")[0].simple == {"enable": '"!GATE_N"', "data_in": '"D"'}
+    assert pins(latch)["GATE_N"].simple["clock"] == "true" and "clock" not in pins(latch)["D"].simple
+    timings = {group.simple["related_pin"]: group.simple for group in pins(latch)["Q"].groups}
+    assert timings['"GATE_N"']["timing_type"] == "falling_edge"
+    assert timings['"GATE_N"']["timing_sense"] == "non_unate"
+    assert timings['"D"']["timing_type"] == "combinational"
+
+
+def test_clock_gate_with_a_test_pin(kit, tmp_path):
+    text = write_liberty(kit, kit_header(kit), [CellModel.load(CASES / "liberty_sdlclkp_4.json")],
+                         UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
+    gate = cells(text)["sdlclkp_4"]
+    gate_pins = pins(gate)
+    assert gate.simple["clock_gating_integrated_cell"] == '"latch_posedge_precontrol"'
+    assert gate_pins["SCE"].simple["clock_gate_test_pin"] == "true"
+    assert gate_pins["GATE"].simple["clock_gate_enable_pin"] == "true"
+    assert "clock_gate_enable_pin" not in gate_pins["SCE"].simple
+    assert gate_pins["CLK"].simple["clock_gate_clock_pin"] == "true"
+    assert gate_pins["GCLK"].simple["state_function"] == '"(CLK*M0)"'
+    statetable = gate.find("statetable")[0]
+    assert statetable.args == ["CLK GATE SCE", "M0"]
+    # M0 opens for the enable or the scan enable while CLK is low
+    assert statetable.simple["table"] == ('"L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, '
+                                          'H - - : - : N"')

@@ -3,9 +3,10 @@ import re
 import pytest
 
 from conftest import CASES
-from odring.kit import liberty_header
-from odring.liberty import group_lines
-from odring.liberty_reader import Complex, Group, LibertyError, Simple, parse_groups, parse_header
+from odring.kit import kit_header, liberty_header
+from odring.liberty import group_lines, write_liberty
+from odring.liberty_reader import Complex, Group, LibertyError, Simple, parse_groups, parse_header, table_grids
+from odring.model import CellModel, UseCase
 
 
 def test_missing_header_field_fails(kit):
@@ -68,3 +69,16 @@ def test_written_tree_reads_back():
     read = parse_groups("\n".join(lines), "written").groups[0]
     assert read.simple == {"related_pin": '"D"'}
     assert re.findall(r'"([^"]+)"', dict(read.groups[0].complex)["values"]) == ["0.1", "0.2", "0.3"]
+
+
+def test_grids_of_a_written_library(kit, tmp_path):
+    models = [CellModel.load(CASES / f"liberty_{name}.json") for name in ("dlxtp_1", "sdlclkp_4")]
+    for model in models:
+        model.use_case = "tt_025C_1v80"
+    text = write_liberty(kit, kit_header(kit), models, UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
+    grids = table_grids(text, "out.lib")
+    assert set(grids) == {"dlxtp_1/D->Q", "dlxtp_1/GATE->Q", "sdlclkp_4/CLK->GCLK"}
+    gate = next(arc for arc in models[0].arcs if arc.related_pin == "GATE").tables["cell_rise"]
+    assert grids["dlxtp_1/GATE->Q"] == (gate.index_1, gate.index_2)
+    with pytest.raises(LibertyError, match="no cell_rise"):
+        table_grids('library ("empty") { time_unit : "1ns"; }', "empty.lib")

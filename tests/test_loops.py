@@ -61,6 +61,22 @@ def test_stage5_choice_in_both_orders():
     assert loops.choose_stage5({"inv_1": near, "inv_2": far})[0] == "inv_1"
 
 
+def test_stage5_choice_over_the_wider_set_in_both_orders():
+    # clkinv_4 is 2% off on its worse edge, inv_8 3%, inv_1 40%
+    sharp, close, slow = chain((0.0153, 0.0102), (0.0150, 0.0100)), chain((0.0154, 0.0103), (0.0150, 0.0100)), \
+        chain((0.021, 0.014), (0.0150, 0.0100))
+    assert loops.choose_stage5({"inv_1": slow, "inv_8": close, "clkinv_4": sharp})[0] == "clkinv_4"
+    assert loops.choose_stage5({"clkinv_4": sharp, "inv_8": close, "inv_1": slow})[0] == "clkinv_4"
+    assert loops.choose_stage5({"clkinv_4": close, "inv_8": sharp, "inv_1": slow})[0] == "inv_8"
+    # an equal gap goes to the size listed first in STAGE5_SIZES
+    assert loops.choose_stage5({"clkinv_8": close, "inv_6": close})[0] == "inv_6"
+
+
+def test_stage5_gap_just_past_the_limit():
+    assert loops.choose_stage5({"inv_8": chain((0.016485, 0.0101), (0.0150, 0.0100))})[2]
+    assert not loops.choose_stage5({"inv_8": chain((0.016515, 0.0101), (0.0150, 0.0100))})[2]
+
+
 def test_stage5_limit():
     assert loops.choose_stage5({"inv_1": chain((0.0327, 0.017), (0.030, 0.017))})[2]
     assert not loops.choose_stage5({"inv_1": chain((0.0333, 0.017), (0.030, 0.017))})[2]
@@ -68,10 +84,11 @@ def test_stage5_limit():
 
 def test_matched_loading_on_generated_decks(kit):
     point = [(NOMINAL[0], NOMINAL[1], 1.0)]
-    for cell in ("dlxtp_1", "dlclkp_1"):
-        test = loops.ring_deck(kit, cell, "test", "inv_2", point)
-        reference = loops.ring_deck(kit, cell, "reference", "inv_2", point)
-        assert loops.matched_loading(kit, test, reference).passed
+    for cell in ("dlxtp_1", "dlclkp_1", "dlxtn_2", "sdlclkp_4"):
+        for size in ("inv_2", "inv_8", "clkinv_8"):
+            test = loops.ring_deck(kit, cell, "test", size, point)
+            reference = loops.ring_deck(kit, cell, "reference", size, point)
+            assert loops.matched_loading(kit, test, reference).passed, (cell, size)
 
 
 def test_matched_loading_sees_a_missing_sut(kit):

@@ -1,6 +1,6 @@
 import pytest
 
-from odring.refinement import limit_for, refine
+from odring.refinement import RefinementError, limit_for, on_grid, refine
 
 
 # refinement on synthetic functions
@@ -71,3 +71,19 @@ def test_absolute_floor_on_short_values():
         return lambda points: [{"delay": 0.01 + curvature * x * x} for x, _ in points]
     assert refine([0.0, 1.0], [0.0, 1.0], single(0.002), rounds=0).misses == []
     assert len(refine([0.0, 1.0], [0.0, 1.0], single(0.0028), rounds=0).misses) == 3
+
+
+# tables on a given grid
+
+def test_on_grid_simulates_the_grid_alone():
+    fake = Fake(lambda x, y: x * x + 10 + y)
+    result = on_grid([0.0, 0.5, 1.0, 2.0], [0.0, 1.0], fake, ([0.0, 1.0, 2.0], [0.0, 1.0]), key="fake D->Q")
+    assert fake.calls == [[(x, y) for x in (0.0, 0.5, 1.0, 2.0) for y in (0.0, 1.0)]]
+    assert result.inserted == {"index_1": [0.5], "index_2": []}
+    assert not result.probed and result.misses == []
+    assert result.tables["delay"].values[1] == [10.25, 11.25]
+
+
+def test_on_grid_needs_the_kit_breakpoints():
+    with pytest.raises(RefinementError, match="lacks the breakpoints"):
+        on_grid([0.0, 2.0], [0.0, 1.0], Fake(lambda x, y: 1.0), ([0.0, 1.0, 2.0], [0.0, 1.0]))

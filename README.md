@@ -6,8 +6,9 @@ study (section Differential delay measures): two rings of kit inverters differ o
 delay is d = (T' - T)/2. Every number comes from our own ngspice runs. The kit's shipped Liberty is read only for
 its header fields and its index breakpoints.
 
-This release builds dlxtp_1 (D to Q) and dlclkp_1 (CLK to GCLK) in the plain view at the nominal point
-(tt, 1.80 V, 25 °C), with the rings checked against direct benches at 1.60, 1.80 and 1.95 V. Everything the
+This release builds the four loop cells of the first release in the plain view at the nominal point (tt, 1.80 V,
+25 °C): the latches dlxtp_1 and dlxtn_2 (D to Q in the rings, and the enable arc in the tables) and the clock gates
+dlclkp_1 and sdlclkp_4 (CLK to GCLK). Their rings are checked against direct benches at 1.60, 1.80 and 1.95 V. Everything the
 specification asks for that is not built yet is listed in signoff/pending.
 
 ## Set-up on a fresh machine
@@ -21,9 +22,14 @@ Run the tests (they run ngspice, so both need ngspice on PATH and $PDK_ROOT poin
 
     make test
 
-CI runs `bash .ci/run`, which calls `make test`, prints the open list, builds the library afresh with `make run`,
-runs `signoff run signoff/hd_plain.toml` whole, and then prints the bench share and the kit histograms. It takes
-about 12 minutes on 2 cores (doc/design_review.rst).
+The whole build no longer fits CI's time on 2 cores, so CI builds a fixed sample. `bash .ci/run` calls `make test`,
+prints the open list, builds the CI sample afresh with `make run CONFIG=configs/ci.toml`, checks the time step rule,
+runs `signoff run signoff/hd_plain.toml` whole, and then prints the bench share and the kit histograms. The sample
+runs every ring, bench and check of every cell, and makes every cell's nominal tables on their full grids, but
+refines afresh only one latch arc (dlxtn_2 GATE_N to Q) and one clock-gate arc (dlclkp_1 CLK to GCLK). The other
+arcs take their grids from the committed library, so signoff's rebuilt check still compares every table. `make
+release` builds everything, with every arc refined, and writes the committed library and reports. The times are in
+doc/design_review.rst.
 
 ## Tools
 
@@ -53,6 +59,7 @@ Every command runs from the project root, the folder the package was installed f
 | `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
 | `odring bench-share` | our table values against signoff's own runs at its grid points (after `signoff run`) |
 | `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`) |
+| `odring step-check --fraction 0.01` | a time step tied to each table entry's transition against the 1 ps tables (after `odring run`) |
 
 | option | meaning |
 |---|---|
@@ -71,7 +78,7 @@ A configuration holds these keys, and each is checked before anything runs:
 | kit | sky130hd |
 | view | plain |
 | process | tt |
-| cells | a list of dlxtp_1 and dlclkp_1, each at most once |
+| cells | a list of dlxtp_1, dlxtn_2, dlclkp_1 and sdlclkp_4, each at most once |
 | use_cases | tt_025C_1v80 |
 | [loops] supplies | supplies from 1.60 to 1.95 V |
 | [loops] temps | temperatures from -40 to 125 °C |
