@@ -78,7 +78,11 @@ same thresholds to every bench and to the Liberty writer, so a table can never b
 with another. For the kit these are 50% for delay and 20% to 80% for transitions with a slew derate of 1.0, so an
 index_1 value of 0.6 ns is a 1 ns linear ramp from rail to rail.
 
-Each delay arc is simulated with such a ramp and a load capacitor equal to the index_2 value. The window after each
+Each delay arc is simulated with such a ramp and a load capacitor equal to the index_2 value. A combinational arc
+runs its rising and falling input edge as two points of the deck, each from its own operating point, so that neither
+edge inherits the other's history. An internal node of dlxtn_2 is still settling 10 ns after a D edge, and a falling
+edge that followed the rising one by 1.8 ns came out 0.5% fast. An enable or clock arc keeps one point with its
+sequence of edges, because the state it measures is set by them. The window after each
 edge allows four output transitions, taken as 11 ns/pF divided by the cell's output strength, and the output must
 be within 1% of its rail at the window's end or the point fails. Delay runs from the
 input threshold on the related pin to the output threshold on the output, and transition between the two slew

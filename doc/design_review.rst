@@ -164,6 +164,43 @@ into a large load needs a window of up to 11 ns at a 1 ps step, and the probes a
 add 2.4 times the base grid. That is about six times the plan's estimate of 30 s for 49 entries over 5
 temperatures, which the sweep must budget for.
 
+Four loop cells, the time step and the CI sample
+------------------------------------------------
+
+Adding dlxtn_2 and sdlclkp_4 doubled the tables. ``.ci/run`` on a clean clone of the whole build with all four cells
+(1 ps everywhere, every arc refined), pinned to 2 cores with ``taskset -c 0,1`` while other runs used the remaining
+six, took 2654 s. Its tables took 1827 s, the rings and benches 393 s, stage 5 sizing over nine sizes 182 s and the
+tests 204 s. That is at the 45 minute bound, with no room for a noisy machine, so CI now builds a fixed sample.
+
+The time step was tried first. A trial rule took the largest step of an entry as a fraction of its faster 1 ps
+transition, from 1 ps to 20 ps, and ran every kit breakpoint whose step is over 1 ps against the 1 ps table
+(``odring step-check --reference``, 85 breakpoints over six arcs). The trial ran before each combinational edge got
+its own operating point. The check that CI runs now gives a worst of -0.078% for 0.01.
+
+============= ======================= ============================ ===================================
+fraction      largest step            worst difference from 1 ps   core-seconds a point, rule / 1 ps
+============= ======================= ============================ ===================================
+0.01          5.7 to 6.8 ps           -0.102% (dlclkp_1 cell_fall) 1.4 to 2.0 / 3.2 to 4.4
+0.02          11.4 to 13.6 ps         -0.155% (dlclkp_1 cell_fall) 1.0 to 1.3 / 2.2 to 3.3, and one run
+                                                                   of dlxtn_2 GATE_N to Q stopped on
+                                                                   "timestep too small"
+============= ======================= ============================ ===================================
+
+The rule with 0.01 is adopted for every point added after the kit's breakpoints, which stay at 1 ps so that the
+rule always has its reference. 0.02 is not, because a run failed and its margin to the 0.2% share is small for
+corners where transitions are faster than at 25 °C. Over the whole nominal build the rule saves little, because
+most entries have transitions under 100 ps and so keep 1 ps. Two runs of ``odring run`` on six cores, one of this
+tree and one of a copy with the rule turned off, gave 3227 and 3397 core-seconds for the same 1765 table points (1.83 and 1.92 a point),
+a ratio of 0.95. The sweep will run every entry of the fit grid with the rule, where the saving on slow outputs
+is the ratio in the table above.
+
+The CI sample (configs/ci.toml) runs every ring, bench, sizing and check of every cell and makes every cell's
+nominal tables on their full grids. It refines afresh one latch arc (dlxtn_2 GATE_N to Q) and one clock-gate arc
+(dlclkp_1 CLK to GCLK), and the other four arcs are made on the grids of the committed library without probes.
+That is 950 table points and 1811 core-seconds instead of 1765 and 3227. The library it wrote on this machine was
+byte for byte the library of the whole build. ``make release`` builds everything and writes the committed library
+and reports.
+
 Bad input
 ---------
 

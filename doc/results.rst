@@ -64,12 +64,14 @@ Nominal tables against signoff
 
 signoff re-simulates each delay and slew table at a grid point and between points. All 57 arcs items pass, and the
 plain kit median at tt_025C_1v80 is 15.8% over 1964 entries of the four cells. At signoff's grid points our table
-values lie within 0.45% of its own runs on 22 of 24 items. The two others are dlxtn_2 D to Q fall at 23 ps and
-12.3 fF, -0.58% in delay and -0.59% in slew. signoff's deck for that point, run again with our tolerances
-(reltol 1e-4, 1 ps), gives 193.96 ps against our 192.93 ps, so the delay gap comes from our bench, whose falling
-edge follows the rising one by 1.8 ns while an internal node of dlxtn_2 is still settling. A window 8 ns longer moves
-our value only to 193.17 ps. Of the slew gap, 0.5% is signoff's coarser integration. Both items stand on the open
-list.
+values lie within 0.49% of its own runs on all 24 items, as ``odring bench-share`` prints. The worst is dlxtn_2
+D to Q fall slew at 23 ps and 12.3 fF, -0.48%. signoff's deck for that point, run again with our tolerances
+(reltol 1e-4, 1 ps), gives 38.17 ps, our value to the printed digit, so that gap is signoff's coarser integration.
+Our slews run 0.3% to 0.48% below signoff's on most items for the same reason.
+
+Before each combinational edge had its own operating point, the same dlxtn_2 item was -0.58% in delay (192.93 ps
+against signoff's 194.05 ps). Its falling edge followed the rising one by 1.8 ns while an internal node was still
+settling. It is 193.96 ps now, and signoff's deck with our tolerances gives 193.96 ps.
 
 Breakpoints were inserted where bilinear interpolation missed by more than the refinement limit.
 
@@ -85,8 +87,8 @@ sdlclkp_4 CLK to GCLK  10 by 12     index_1 0.202, 0.467 and 1.075 ns, index_2 1
 ====================== ============ ===================================================================
 
 The kit's breakpoints are run at 1 ps and every added point with the step rule of doc/design.rst. On the 85
-breakpoints whose rule step is over 1 ps (5.7 ps to 6.8 ps), the rule moves no value by more than 0.102%
-(dlclkp_1 cell_fall), against the time step limit.
+breakpoints whose rule step is over 1 ps (5.7 ps to 6.8 ps), the rule moves no value by more than 0.078%
+(cell_fall of dlxtp_1 D to Q and of dlclkp_1), against the time step limit.
 
 Pin capacitance by charge over swing, in fF:
 
@@ -125,8 +127,8 @@ latch x1 D to Q delay                           98      20.3%             -20.3%
 latch x1 D to Q transition                      98      12.5%             -8.5%
 latch x1 GATE to Q (rising_edge) delay          198     31.4%             -31.4%
 latch x1 GATE to Q (rising_edge) transition     198     14.0%             -13.0%
-latch x2 D to Q delay                           98      20.5%             -20.5%
-latch x2 D to Q transition                      98      11.3%             -11.3%
+latch x2 D to Q delay                           98      20.1%             -20.1%
+latch x2 D to Q transition                      98      11.2%             -11.2%
 latch x2 GATE_N to Q (falling_edge) delay       128     21.9%             -21.9%
 latch x2 GATE_N to Q (falling_edge) transition  128     11.4%             -11.4%
 =============================================== ======= ================= ============

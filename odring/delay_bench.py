@@ -61,17 +61,21 @@ class Edge:
     input_node: str
     input: str
     start: Moment
+    # the deck point that measures it, for a bench of more than one
+    phase: int = 0
 
 
 @dataclass
 class Bench:
-    # node: [(moment, level as a fraction of VDD)]
-    sources: dict[str, list[tuple[Moment, int]]]
+    # node: [(moment, level)], the level a fraction of VDD, or FROM and TO for a bench whose phase sets the edge
+    sources: dict[str, list[tuple[Moment, int | str]]]
     held: dict[str, str]
     edges: list[Edge]
     end: Moment
     # share of a full ramp that one unit of table slew covers
     span: float
+    # deck points a table point takes, each measuring its own edges from its own operating point
+    phases: int = 1
 
     def time(self, moment: Moment, slew: float, window: float) -> float:
         return moment.at(slew, window, self.span)
@@ -79,6 +83,10 @@ class Bench:
 
 RAMP = Moment(0, 0, 1)
 WINDOW = Moment(0, 1, 0)
+# levels of a phased source: phase 0 rises from 0, phase 1 falls from VDD
+FROM = "from"
+TO = "to"
+LEVELS = {0: "0", 1: "{vdd}", FROM: "{phase*vdd}", TO: "{(1-phase)*vdd}"}
 
 
 def flip(direction: str) -> str:
@@ -92,13 +100,16 @@ def arc_bench(cell: Cell, arc: DelayArc, thresholds: Thresholds) -> Bench:
     if arc.timing_type == "combinational":
         if arc.timing_sense not in ("positive_unate", "negative_unate"):
             raise BenchError(f"{cell.name} {arc.related_pin}: a {arc.timing_sense} combinational arc is not supported")
+        # Each edge starts from the operating point of its own deck point, because an internal node
+        # of some cells (dlxtn_2) is still settling a window after the other edge.
         first = Moment(START)
-        second = first + WINDOW
-        sources = {related: [(Moment(0), 0), (first, 0), (first + RAMP, 1), (second, 1), (second + RAMP, 0)]}
+        sources = {related: [(Moment(0), FROM), (first, FROM), (first + RAMP, TO)]}
         output = "rise" if arc.timing_sense == "positive_unate" else "fall"
-        edges = [Edge(output, related, "rise", first), Edge(flip(output), related, "fall", second)]
-        end = second + WINDOW
+        edges = [Edge(output, related, "rise", first, 0), Edge(flip(output), related, "fall", first, 1)]
+        end = first + WINDOW
+        phases = 2
     elif arc.is_edge:
+        phases = 1
         if arc.data_pin is None:
             raise BenchError(f"{cell.name} {arc.related_pin}: an edge arc needs a data pin")
         data = arc.data_pin.lower()
@@ -128,7 +139,7 @@ def arc_bench(cell: Cell, arc: DelayArc, thresholds: Thresholds) -> Bench:
     for pin in cell.inputs:
         if pin.lower() not in sources and pin not in held:
             raise BenchError(f"{cell.name} {arc.related_pin} to {arc.pin}: input {pin} is neither driven nor held")
-    return Bench(sources, held, edges, end, span)
+    return Bench(sources, held, edges, end, span, phases)
 
 
 def window_for(slew: float, load: float, span: float, drive: int = 1) -> float:
@@ -150,9 +161,11 @@ def _pwl(bench: Bench, points: list[tuple[Moment, int]], values: dict | None, vd
     pairs = []
     for moment, level in points:
         if values is None:
-            pairs.append(f"{moment.expression(bench.span)} {'{vdd}' if level else '0'}")
+            pairs.append(f"{moment.expression(bench.span)} {LEVELS[level]}")
         else:
-            pairs.append(f"{bench.time(moment, values['slew'], values['window']) * 1e-9:.9g} {vdd * level:g}")
+            # the phase stays a parameter, so that one written-in deck holds both phases
+            shown = LEVELS[level] if level in (FROM, TO) else f"{vdd * level:g}"
+            pairs.append(f"{bench.time(moment, values['slew'], values['window']) * 1e-9:.9g} {shown}")
     return "pwl(" + " ".join(pairs) + ")"
 
 
@@ -169,10 +182,10 @@ def arc_body(kit: Kit, cell: Cell, bench: Bench, vdd: float, values: dict | None
 
 
 def arc_measures(cell: Cell, bench: Bench, thresholds: Thresholds, vdd: float, slew: float,
-                 window: float) -> list[str]:
+                 window: float, phase: int = 0) -> list[str]:
     output = cell.output.lower()
     lines = []
-    for edge in bench.edges:
+    for edge in (edge for edge in bench.edges if edge.phase == phase):
         start = bench.time(edge.start, slew, window)
         tag = edge.output
         level_in, level_out = thresholds.delay_levels(edge.input, edge.output)
@@ -215,24 +228,30 @@ class ArcRun:
                          f"{point_label(self.vdd, self.temp)}")
         self.bench = arc_bench(self.cell, self.arc, self.thresholds)
 
+    def label(self, label: str, phase: int) -> str:
+        return label if self.bench.phases == 1 else f"{label}_{phase}"
+
     def deck(self, grid: list[tuple[float, float]], literal: bool = False) -> tuple[str, list[str]]:
         span = self.bench.span
         labels = [f"p{number}" for number in range(len(grid))]
         points = []
         for label, (slew, load) in zip(labels, grid):
             window = window_for(slew, load, span, self.cell.drive)
-            params = {} if literal else {"slew": slew, "load": load, "window": window}
-            measures = arc_measures(self.cell, self.bench, self.thresholds, self.vdd, slew, window)
             step = self.step(slew, load) if self.step else None
-            points.append(Point(label, self.vdd, self.temp, stop_for(self.bench, slew, window), measures, params,
-                                max_step_ps=step))
+            for phase in range(self.bench.phases):
+                params = {} if literal else {"slew": slew, "load": load, "window": window}
+                if self.bench.phases > 1:
+                    params["phase"] = phase
+                measures = arc_measures(self.cell, self.bench, self.thresholds, self.vdd, slew, window, phase)
+                points.append(Point(self.label(label, phase), self.vdd, self.temp, stop_for(self.bench, slew, window),
+                                    measures, params, max_step_ps=step))
         if literal:
             if len(grid) != 1:
                 raise BenchError("a deck with the values written in holds exactly one point")
             slew, load = grid[0]
             values = {"slew": slew, "load": load, "window": window_for(slew, load, span, self.cell.drive)}
             body = arc_body(self.kit, self.cell, self.bench, self.vdd, values)
-            declared = None
+            declared = dict(points[0].params) or None
         else:
             body = arc_body(self.kit, self.cell, self.bench, self.vdd)
             declared = dict(points[0].params)
@@ -263,7 +282,8 @@ class ArcRun:
         where = f"{self.name} point {label} (slew {point[0]:g} ns, load {point[1]:g} pF); see {result.log}"
         values = {}
         for direction in ("rise", "fall"):
-            measured = {key: result.value(label, f"{direction}_{key}")
+            edge = next(edge for edge in self.bench.edges if edge.output == direction)
+            measured = {key: result.value(self.label(label, edge.phase), f"{direction}_{key}")
                         for key in ("input", "output", "first", "second", "before", "after")}
 
             # output on its rails before and after the edge

@@ -12,7 +12,7 @@ from .model import Table, Thresholds
 from .refinement import rounded
 
 LARGEST_STEP_PS = 20.0
-# adopted after the trial in doc/design_review.rst; 0.02 failed one run and came within 0.16% of the share
+# adopted after the trial in doc/design_review.rst, where 0.02 failed one run and reached 0.155% of the 0.2% share
 STEP_FRACTION = 0.01
 # the time step's share of the error budget, against the 1 ps values
 STEP_SHARE = 0.002

@@ -5,7 +5,7 @@ import pytest
 from conftest import CASES
 from odring.capacitance import capacitance_deck
 from odring.cells import CELLS
-from odring.delay_bench import ArcRun
+from odring.delay_bench import ArcRun, BenchError
 from odring.liberty_reader import parse_header
 
 
@@ -64,3 +64,43 @@ def test_batched_point_matches_written_in_deck(kit, thresholds, tmp_path):
         assert batched[1][name] == pytest.approx(value, rel=1e-3), name
     assert 0.1 < written["cell_rise"] < 1.0
     assert 0.005 < written["rise_transition"] < 0.2
+
+
+# edges from their own operating points
+
+def fake_result(label_values: dict):
+    from odring.runner import Result
+    return Result("fake", CASES, {label: dict(values) for label, values in label_values.items()})
+
+
+def measured(direction, before, after, start=0.2e-9):
+    return {f"{direction}_input": start + 0.01e-9, f"{direction}_output": start + 0.11e-9,
+            f"{direction}_first": start + 0.10e-9, f"{direction}_second": start + 0.13e-9,
+            f"{direction}_before": before, f"{direction}_after": after}
+
+
+def test_each_combinational_edge_has_its_own_deck_point(kit, thresholds, tmp_path):
+    cell = CELLS["dlxtn_2"]
+    run = ArcRun(kit, thresholds, cell, cell.arcs[0], 1.8, 25, tmp_path)
+    deck, labels = run.deck([(0.01, 0.0005)])
+    assert labels == ["p0"] and "odring point p0_0" in deck and "odring point p0_1" in deck
+    # the falling edge starts from the operating point with D at VDD
+    assert "{phase*vdd}" in deck and "alterparam phase=1" in deck
+    values = run.values(fake_result({"p0_0": measured("rise", 0.0, 1.8), "p0_1": measured("fall", 1.8, 0.0)}),
+                        "p0", (0.01, 0.0005))
+    assert values["cell_rise"] == pytest.approx(0.1) and values["fall_transition"] == pytest.approx(0.03)
+
+
+def test_an_output_off_its_rail_fails(kit, thresholds, tmp_path):
+    cell = CELLS["dlxtn_2"]
+    run = ArcRun(kit, thresholds, cell, cell.arcs[0], 1.8, 25, tmp_path)
+    # no transition: the output already sits at VDD before the rising edge
+    with pytest.raises(BenchError, match="before the rise edge"):
+        run.values(fake_result({"p0_0": measured("rise", 1.8, 1.8), "p0_1": measured("fall", 1.8, 0.0)}),
+                   "p0", (0.01, 0.0005))
+    # not settled: 1.06% of VDD off the rail at the end of the window, against 1%; 0.94% passes
+    with pytest.raises(BenchError, match="end of the fall window"):
+        run.values(fake_result({"p0_0": measured("rise", 0.0, 1.8), "p0_1": measured("fall", 1.8, 0.019)}),
+                   "p0", (0.01, 0.0005))
+    run.values(fake_result({"p0_0": measured("rise", 0.0, 1.8), "p0_1": measured("fall", 1.8, 0.017)}),
+               "p0", (0.01, 0.0005))

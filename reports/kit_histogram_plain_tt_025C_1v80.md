@@ -13,8 +13,8 @@ The error of an entry is (ours - kit) / kit, so a negative error means our table
 | latch x1 D-Q combinational transition | 98 | 12.5% | -8.5% | -37.3% | +13.3% |
 | latch x1 GATE-Q rising_edge delay | 198 | 31.4% | -31.4% | -48.7% | +4.4% |
 | latch x1 GATE-Q rising_edge transition | 198 | 14.0% | -13.0% | -36.6% | +13.1% |
-| latch x2 D-Q combinational delay | 98 | 20.5% | -20.5% | -39.4% | +0.3% |
-| latch x2 D-Q combinational transition | 98 | 11.3% | -11.3% | -32.2% | +6.8% |
+| latch x2 D-Q combinational delay | 98 | 20.1% | -20.1% | -39.4% | +0.3% |
+| latch x2 D-Q combinational transition | 98 | 11.2% | -11.2% | -32.2% | +6.8% |
 | latch x2 GATE_N-Q falling_edge delay | 128 | 21.9% | -21.9% | -33.2% | -2.5% |
 | latch x2 GATE_N-Q falling_edge transition | 128 | 11.4% | -11.4% | -31.5% | +7.1% |
 
@@ -24,9 +24,9 @@ Entries per bin of signed error (%):
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | -60 to -40 | 0 | 0 | 0 | 0 | 1 | 0 | 22 | 0 | 0 | 0 | 0 | 0 |
 | -40 to -30 | 7 | 22 | 0 | 0 | 6 | 21 | 94 | 38 | 7 | 7 | 13 | 8 |
-| -30 to -20 | 70 | 51 | 18 | 69 | 44 | 14 | 47 | 34 | 44 | 21 | 61 | 24 |
-| -20 to -10 | 102 | 66 | 144 | 121 | 32 | 7 | 20 | 36 | 29 | 21 | 45 | 32 |
-| -10 to -5 | 22 | 31 | 78 | 50 | 4 | 26 | 3 | 33 | 12 | 11 | 1 | 24 |
+| -30 to -20 | 70 | 51 | 18 | 69 | 43 | 14 | 47 | 34 | 43 | 21 | 61 | 24 |
+| -20 to -10 | 102 | 66 | 144 | 121 | 30 | 7 | 20 | 36 | 30 | 21 | 45 | 32 |
+| -10 to -5 | 22 | 31 | 78 | 50 | 7 | 26 | 3 | 33 | 12 | 11 | 1 | 24 |
 | -5 to 0 | 4 | 11 | 0 | 0 | 5 | 2 | 5 | 12 | 3 | 17 | 8 | 16 |
 | 0 to 5 | 12 | 19 | 0 | 0 | 6 | 7 | 7 | 9 | 3 | 6 | 0 | 8 |
 | 5 to 10 | 3 | 20 | 0 | 0 | 0 | 1 | 0 | 9 | 0 | 15 | 0 | 16 |

@@ -6,9 +6,9 @@ The largest step of an entry is 0.01 of its faster 1 ps transition, from 1 ps to
 
 | arc | entries over 1 ps | largest step (ps) | worst cell_rise | worst cell_fall | worst rise_transition | worst fall_transition |
 |---|---|---|---|---|---|---|
-| dlxtp_1/D->Q | 14 | 6.8 | +0.027% | +0.037% | -0.001% | +0.003% |
+| dlxtp_1/D->Q | 14 | 6.8 | +0.027% | -0.078% | -0.001% | +0.003% |
 | dlxtp_1/GATE->Q | 14 | 6.8 | -0.025% | +0.034% | -0.001% | +0.004% |
-| dlclkp_1/CLK->GCLK | 15 | 6.5 | -0.033% | -0.102% | +0.002% | +0.003% |
-| dlxtn_2/D->Q | 14 | 6.4 | +0.018% | -0.051% | +0.002% | +0.002% |
+| dlclkp_1/CLK->GCLK | 15 | 6.5 | -0.033% | -0.078% | +0.002% | +0.003% |
+| dlxtn_2/D->Q | 14 | 6.4 | +0.018% | -0.051% | +0.002% | +0.003% |
 | dlxtn_2/GATE_N->Q | 14 | 6.4 | +0.019% | -0.051% | +0.001% | +0.003% |
 | sdlclkp_4/CLK->GCLK | 14 | 5.7 | -0.014% | -0.076% | +0.001% | +0.003% |
