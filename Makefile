@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CONFIG ?= configs/default.toml
 
-.PHONY: setup run test pending signoff histogram steps release clean
+.PHONY: setup run test pending signoff histogram steps library release clean
 
 $(BIN)/odring: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,8 +31,11 @@ histogram: setup
 steps: setup
 	$(BIN)/odring step-check --fraction 0.01
 
-# the whole build, every arc refined afresh, with the reports CI makes from its sample
-release: run steps signoff histogram
+# the whole build, every arc refined afresh; its library becomes the committed sample
+library: run
+	cp build/lib/plain/*.lib liberty/plain/
+
+release: library steps signoff histogram
 	PATH="$(CURDIR)/$(BIN):$$PATH" $(BIN)/odring bench-share
 
 clean:

@@ -201,6 +201,10 @@ That is 950 table points and 1811 core-seconds instead of 1765 and 3227. The lib
 byte for byte the library of the whole build. ``make release`` builds everything and writes the committed library
 and reports.
 
+``.ci/run`` on a clean clone of 511710b, the first commit with the sample, pinned to 2 cores while another build
+used the other six for part of the run, took 1450 s: tests 163 s, sizing 124 s, rings and benches 306 s, tables
+763 s, and the step rule check, signoff and reports 66 s.
+
 Bad input
 ---------
 

@@ -8,8 +8,8 @@ its header fields and its index breakpoints.
 
 This release builds the four loop cells of the first release in the plain view at the nominal point (tt, 1.80 V,
 25 °C): the latches dlxtp_1 and dlxtn_2 (D to Q in the rings, and the enable arc in the tables) and the clock gates
-dlclkp_1 and sdlclkp_4 (CLK to GCLK). Their rings are checked against direct benches at 1.60, 1.80 and 1.95 V. Everything the
-specification asks for that is not built yet is listed in signoff/pending.
+dlclkp_1 and sdlclkp_4 (CLK to GCLK). Their rings are checked against direct benches at 1.60, 1.80 and 1.95 V.
+Everything the specification asks for that is not built yet is listed in signoff/pending.
 
 ## Set-up on a fresh machine
 
@@ -28,8 +28,8 @@ runs `signoff run signoff/hd_plain.toml` whole, and then prints the bench share 
 runs every ring, bench and check of every cell, and makes every cell's nominal tables on their full grids, but
 refines afresh only one latch arc (dlxtn_2 GATE_N to Q) and one clock-gate arc (dlclkp_1 CLK to GCLK). The other
 arcs take their grids from the committed library, so signoff's rebuilt check still compares every table. `make
-release` builds everything, with every arc refined, and writes the committed library and reports. The times are in
-doc/design_review.rst.
+release` builds everything, with every arc refined, copies its library into liberty/plain as the committed sample
+and writes the reports. The times are in doc/design_review.rst.
 
 ## Tools
 
