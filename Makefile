@@ -29,7 +29,7 @@ histogram: setup
 	$(BIN)/odring histogram
 
 steps: setup
-	$(BIN)/odring step-check --fraction 0.01
+	$(BIN)/odring step-check
 
 # the whole build, every arc refined afresh; its library becomes the committed sample
 library: run

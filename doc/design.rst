@@ -94,7 +94,7 @@ the charge drawn from an ideal ramp source over the swing, for each edge.
 The kit's breakpoints of each table are simulated with a largest time step of 1 ps. Every point added after them,
 the probes and the inserted breakpoints, takes a largest step of 1% of the faster of the rise and fall transitions at
 the corners of its grid cell, from 1 ps up to 20 ps. A slow output into a large load then costs about half as much,
-and ``odring step-check --fraction 0.01`` holds the rule to the time step limit below against the 1 ps values on
+and ``odring step-check`` holds the rule to the time step limit below against the 1 ps values on
 every breakpoint whose step is over 1 ps.
 
 Every arc has one key, the short cell name, the related pin and the pin (``dlxtp_1/GATE->Q``). A table miss carries

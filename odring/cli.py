@@ -13,6 +13,7 @@ from .histogram import write_histograms
 from .model import check_point
 from .pending import check_pending, read_pending
 from .share import check_share
+from .step_rule import STEP_FRACTION
 
 PACKAGE_ROOT = Path(__file__).resolve().parents[1]
 
@@ -71,7 +72,8 @@ def parser() -> Parser:
     histogram.add_argument("--corner", default="tt_025C_1v80")
 
     steps = commands.add_parser("step-check", help="a time step tied to each entry's transition, against 1 ps")
-    steps.add_argument("--fraction", type=float, required=True, help="step as a share of the entry's transition")
+    steps.add_argument("--fraction", type=float, default=STEP_FRACTION,
+                       help=f"step as a share of the entry's transition (default: the adopted {STEP_FRACTION:g})")
     steps.add_argument("--reference", action="store_true", help="run the same entries at 1 ps too, for the timing")
 
     share = commands.add_parser("bench-share", help="our table values against signoff's runs at its grid points")

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from .liberty_reader import Group, KitHeader, parse_groups, parse_header, split_args, unquote
+from .liberty_reader import Group, KitHeader, parse_groups, parse_header, table_index, unquote
 
 LIBRARY = "sky130_fd_sc_hd"
 KITS = {"sky130hd": ("sky130A", LIBRARY)}
@@ -142,6 +142,5 @@ def kit_breakpoints(kit: Kit, cell: str, pin: str, related_pin: str, table: str,
         for found in timing.find(table):
             indices = dict(found.complex)
             if "index_1" in indices and "index_2" in indices:
-                return tuple([float(value) for value in split_args(indices[key])[0].split(",")]
-                             for key in ("index_1", "index_2"))
+                return table_index(found)
     raise KitError(f"no {table} table of {cell} {related_pin} to {pin} in the kit Liberty")

@@ -239,6 +239,13 @@ def parse_header(text: str, source: str = "kit header") -> KitHeader:
 
 # grids of a written library
 
+def table_index(table: Group) -> tuple[list[float], list[float]]:
+    """index_1 and index_2 of a table group; a missing or garbled index raises KeyError or ValueError."""
+    indices = dict(table.complex)
+    return tuple([float(value) for value in split_args(indices[axis])[0].split(",")]
+                 for axis in ("index_1", "index_2"))
+
+
 def table_grids(text: str, source: str) -> dict[str, tuple[list[float], list[float]]]:
     """index_1 and index_2 of the cell_rise table of every timing arc, by arc key."""
     grids = {}
@@ -249,10 +256,8 @@ def table_grids(text: str, source: str) -> dict[str, tuple[list[float], list[flo
                     tables = timing.find("cell_rise")
                     if not tables:
                         continue
-                    indices = dict(tables[0].complex)
                     try:
-                        grid = tuple([float(value) for value in split_args(indices[axis])[0].split(",")]
-                                     for axis in ("index_1", "index_2"))
+                        grid = table_index(tables[0])
                     except (KeyError, ValueError, IndexError):
                         raise LibertyError(f"{source}: cannot read the cell_rise grid of {cell.args[0]} "
                                            f"{timing.simple.get('related_pin')} to {pin.args[0]}") from None

@@ -67,6 +67,23 @@ def _probes(index_1: list[float], index_2: list[float]) -> list[tuple[tuple[floa
     return probes
 
 
+def _record(known: dict, points: list, values: list, key: str) -> None:
+    """Check one simulate call's results and add them to known."""
+    if len(values) != len(points):
+        raise RefinementError(f"{key}: simulate returned {len(values)} results for {len(points)} points")
+    names = set(next(iter(known.values()), values[0] if values else {}))
+    for point, result in zip(points, values):
+        if set(result) != names or any(not math.isfinite(value) for value in result.values()):
+            raise RefinementError(f"{key}: bad result at {point}: {result}")
+        known[point] = dict(result)
+
+
+def _tables(index_1: list[float], index_2: list[float], known: dict) -> dict[str, Table]:
+    names = next(iter(known.values()), {})
+    return {name: Table(list(index_1), list(index_2), [[known[(x, y)][name] for y in index_2] for x in index_1])
+            for name in names}
+
+
 def refine(index_1: list[float], index_2: list[float], simulate: Callable, rounds: int = MAX_ROUNDS,
            key: str = "") -> Refinement:
     """Grow the grid until bilinear interpolation matches every probe.
@@ -80,7 +97,6 @@ def refine(index_1: list[float], index_2: list[float], simulate: Callable, round
     known: dict[tuple[float, float], dict[str, float]] = {}
     inserted: dict[str, list[float]] = {"index_1": [], "index_2": []}
     runs = 0
-    names: tuple[str, ...] = ()
     done = 0
     while True:
         # simulate what is new
@@ -88,25 +104,16 @@ def refine(index_1: list[float], index_2: list[float], simulate: Callable, round
         wanted = [(x, y) for x in index_1 for y in index_2] + [point for point, _ in probes]
         missing = [point for point in dict.fromkeys(wanted) if point not in known]
         if missing:
-            values = simulate(missing)
+            _record(known, missing, simulate(missing), key)
             runs += 1
-            if len(values) != len(missing):
-                raise RefinementError(f"{key}: simulate returned {len(values)} results for {len(missing)} points")
-            for point, result in zip(missing, values):
-                if not names:
-                    names = tuple(result)
-                if set(result) != set(names) or any(not math.isfinite(value) for value in result.values()):
-                    raise RefinementError(f"{key}: bad result at {point}: {result}")
-                known[point] = dict(result)
 
         # judge the probes
-        tables = {name: Table(list(index_1), list(index_2), [[known[(x, y)][name] for y in index_2] for x in index_1])
-                  for name in names}
+        tables = _tables(index_1, index_2, known)
         failures = []
         splits = {"index_1": set(), "index_2": set()}
         for point, axes in probes:
             failed = False
-            for name in names:
+            for name in tables:
                 simulated = known[point][name]
                 interpolated = tables[name].interpolate(*point)
                 limit = limit_for(simulated)
@@ -148,14 +155,6 @@ def on_grid(index_1: list[float], index_2: list[float], simulate: Callable, base
             raise RefinementError(f"{key}: the given {axis} lacks the breakpoints {sorted(kit - set(index))}")
         inserted[axis] = sorted(set(index) - kit)
     grid = [(x, y) for x in index_1 for y in index_2]
-    values = simulate(grid)
-    if len(values) != len(grid):
-        raise RefinementError(f"{key}: simulate returned {len(values)} results for {len(grid)} points")
-    names = tuple(values[0])
-    known = dict(zip(grid, values))
-    for point, result in known.items():
-        if set(result) != set(names) or any(not math.isfinite(value) for value in result.values()):
-            raise RefinementError(f"{key}: bad result at {point}: {result}")
-    tables = {name: Table(list(index_1), list(index_2), [[known[(x, y)][name] for y in index_2] for x in index_1])
-              for name in names}
-    return Refinement(tables, inserted, [], len(grid), 1, probed=False)
+    known = {}
+    _record(known, grid, simulate(grid), key)
+    return Refinement(_tables(index_1, index_2, known), inserted, [], len(grid), 1, probed=False)

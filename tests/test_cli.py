@@ -2,6 +2,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from odring import cli, flow
+from odring.step_rule import STEP_FRACTION
 
 
 @pytest.fixture
@@ -93,3 +94,11 @@ def test_written_reports_name_paths_from_the_root(root, tmp_path):
     assert "from build/signoff/hd_plain/report.json." in text and str(tmp_path) not in text
     assert flow.shown_path(root / "configs" / "default.toml", root).as_posix() == "configs/default.toml"
     assert flow.shown_path(tmp_path.parent / "elsewhere.toml", root).as_posix() == "elsewhere.toml"
+
+
+def test_step_check_takes_the_adopted_fraction(root, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(flow, "check_steps", lambda root, fraction, jobs, reference: seen.update(fraction=fraction) or 0)
+    assert cli.main(["--root", str(root), "step-check"]) == 0
+    assert seen["fraction"] == STEP_FRACTION == 0.01
+    assert cli.main(["--root", str(root), "step-check", "--fraction", "0.02"]) == 0 and seen["fraction"] == 0.02

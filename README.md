@@ -59,7 +59,7 @@ Every command runs from the project root, the folder the package was installed f
 | `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
 | `odring bench-share` | our table values against signoff's own runs at its grid points (after `signoff run`) |
 | `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`) |
-| `odring step-check --fraction 0.01` | a time step tied to each table entry's transition against the 1 ps tables (after `odring run`) |
+| `odring step-check` | a time step tied to each table entry's transition against the 1 ps tables (after `odring run`) |
 
 | option | meaning |
 |---|---|
