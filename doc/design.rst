@@ -61,6 +61,45 @@ The rings and the direct bench keep their own levels, VDD/2 for delay and 20% to
 stage 5, rather than the library's. Both sides of the loop against direct comparison must use the same levels, and
 none of these figures is written into a Liberty table.
 
+Clocked bench
+-------------
+
+dfrtp_2 cannot sit in a ring, so its clock-to-Q comes from a clocked bench that plays the direct bench's part. An
+ideal PWL source with a 50 ps ramp drives CLK through two inv_1, Q is loaded by an inv_1 behind a 0 V source, and
+RESET_B is tied high. The first CLK edge loads D = 0, because the master holds no known state at the operating point.
+D then rises 1 ns ahead of the first measured CLK edge, which launches Q's rise, and falls 1 ns ahead of the second,
+which launches Q's fall. At 1.80 V and 25 °C a D lead of 0.15 ns still gives the same clock-to-Q within 0.4 ps, so
+1 ns is several setup times. The bench measures clock-to-Q at the library's thresholds, the CLK slew at the cell pin
+and the Q load as the charge through the 0 V source over the swing.
+
+The bench runs at the supplies of ``[loops]``. Its clock-to-Q is compared with the table bench (a straight ramp into
+a capacitor) run at the bench's own CLK slew and Q load at each supply, and at 1.80 V and 25 °C also with our
+nominal table interpolated at that slew and load, within the clocked bench limit below. The limit allows for the
+shape of an inverter-driven CLK, which is not a straight ramp, and it is well below the 13% between the rise and fall
+values, so a factor of 2 or the other edge's value fails.
+
+Cells outside the rings
+-----------------------
+
+The counter of the downstream check maps to inv_1, nand2_1, nor2_1 and xor2_1, and their tables come from the same
+table bench as every other arc. Each arc holds its other input at the level that gives its sense.
+
+========== ============ ================= ===================
+cell       arc          sense             other input
+========== ============ ================= ===================
+inv_1      A to Y       negative_unate
+nand2_1    A, B to Y    negative_unate    at VDD
+nor2_1     A, B to Y    negative_unate    at 0
+xor2_1     A, B to X    positive_unate    at 0
+xor2_1     A, B to X    negative_unate    at VDD
+dfrtp_2    CLK to Q     rising_edge       RESET_B at VDD
+========== ============ ================= ===================
+
+Every bench checks the output's levels around each edge. An output that stays on one rail fails as no transition, one
+that moves from the new rail to the old one fails against the arc's sense, and one that is off its rail at the window's
+end has not settled. When ngspice finds no crossing, the run fails, and its log is read once more past the failed
+measures to name which of these it was.
+
 Simulation runs
 ---------------
 
@@ -70,13 +109,22 @@ restores the deck's ``.temp``. Each job is one deck in its own folder under buil
 thread, and a result is cached by the hash of its deck. Any ngspice error, failed measure or log without its end mark
 fails the job with the path of its log.
 
+ngspice can fail to converge on the last sliver of time before a run's stop and abort with "timestep too small" at
+exactly the stop time. It depends on the stop and the largest step, not on the cell's response. With stops on the
+0.1 ns grid it hit dozens of table runs of inv_1, nand2_1, nor2_1, xor2_1 and the latches in one build, for example
+inv_1 at 0.7569 ns and 0.5 fF with its stop at 3 ns. Table points therefore stop 0.37 ps past their 0.1 ns, and a
+table run whose only aborts come at stop times of its points is run again with every stop 0.61 ps and then 0.89 ps
+past. The rerun must pass on its own, and any other abort fails the run. The measures end at least 50 ps before the
+stop, so the stop moves no value.
+
 NLDM tables
 -----------
 
 The measurement levels come from the kit's tt Liberty header. The main job reads that header once and hands the
 same thresholds to every bench and to the Liberty writer, so a table can never be measured at one level and labelled
 with another. For the kit these are 50% for delay and 20% to 80% for transitions with a slew derate of 1.0, so an
-index_1 value of 0.6 ns is a 1 ns linear ramp from rail to rail.
+index_1 value of 0.6 ns is a 1 ns linear ramp from rail to rail. A table slew times the derate is the time between the
+slew thresholds, for the input ramps and for the output transitions we write.
 
 Each delay arc is simulated with such a ramp and a load capacitor equal to the index_2 value. A combinational arc
 runs its rising and falling input edge as two points of the deck, each from its own operating point, so that neither
@@ -97,8 +145,9 @@ the corners of its grid cell, from 1 ps up to 20 ps. A slow output into a large 
 and ``odring step-check`` holds the rule to the time step limit below against the 1 ps values on
 every breakpoint whose step is over 1 ps.
 
-Every arc has one key, the short cell name, the related pin and the pin (``dlxtp_1/GATE->Q``). A table miss carries
-it, and the Liberty header comment, the left-out list and signoff/pending all use it.
+Every arc has one key, the short cell name, the related pin and the pin (``dlxtp_1/GATE->Q``). Where a cell has two
+arcs on the same pins, as xor2_1 has, the sense follows (``xor2_1/A->X/negative_unate``). A table miss carries the
+key, and the Liberty header comment, the left-out list and signoff/pending all use it.
 
 Liberty
 -------
@@ -108,15 +157,21 @@ voltage and temperature of the use case. The area comes from the kit's LEF. The 
 groups, the same type the reader returns, and printed in one pass. Each kind of cell adds its own groups and pin
 attributes to the common cell group.
 
-=========== ===================================================================================
-kind        adds
-=========== ===================================================================================
-latch       the latch group (IQ, IQ_N) enabled by the enable or its inverse (``"!GATE_N"``),
-            ``clock : true`` on the enable, ``function : "IQ"``
-clock_gate  clock_gating_integrated_cell, the clock_gate pin attributes, internal node M0 and its
-            state table. A cell with a scan enable (sdlclkp_4) is ``latch_posedge_precontrol``, its
-            SCE is the clock_gate_test_pin, and M0 follows GATE or SCE while CLK is low
-=========== ===================================================================================
+============= ===================================================================================
+kind          adds
+============= ===================================================================================
+latch         the latch group (IQ, IQ_N) enabled by the enable or its inverse (``"!GATE_N"``),
+              ``clock : true`` on the enable, ``function : "IQ"``
+clock_gate    clock_gating_integrated_cell, the clock_gate pin attributes, internal node M0 and its
+              state table. A cell with a scan enable (sdlclkp_4) is ``latch_posedge_precontrol``, its
+              SCE is the clock_gate_test_pin, and M0 follows GATE or SCE while CLK is low
+flip_flop     the ff group (IQ, IQ_N) with clocked_on, next_state and clear (``"!RESET_B"``),
+              ``clock : true`` on CLK, ``function : "IQ"``
+combinational the output's function (``"(A&!B) | (!A&B)"`` for xor2_1)
+============= ===================================================================================
+
+A latch or flip-flop whose clock arc misses is left out whole. The reset arcs of dfrtp_2 (clear, recovery and
+removal) are not characterised yet, so RESET_B carries its capacitance and no timing.
 
 An arc or cell whose model misses a limit is left out of the file, named in its header comment and listed in
 signoff/pending.
@@ -137,6 +192,9 @@ time step                         d with a 0.5 ps step against a 1 ps step, and 
 refinement                        bilinear interpolation against a simulated probe      1.5% or 0.6 ps, the larger
 our benches against signoff's     table values at signoff's grid points                 0.5%
 pin capacitance, second run       charge over swing against a constant-current charge   2%
+clocked bench                     dfrtp_2 clock-to-Q against the table bench at the     3% or 2 ps, the larger
+                                  bench's own CLK slew and Q load, and against the
+                                  nominal table there
 kit median (signoff)              our tables against the kit's, plain view              25%
 ================================= ===================================================== ===========================
 
@@ -153,7 +211,8 @@ kit.py             access to the PDK: models, netlists, LEF, the tt header and t
 decks.py           batched deck text, the instance builder and the rail map
 runner.py          ngspice jobs, one folder and one thread each, cached by deck hash
 loops.py           the rings, their opened chains (the direct bench), settling and the split
-delay_bench.py     the delay and transition bench of one arc
+delay_bench.py     the delay and transition bench of one arc, and the output level check
+clocked.py         the clocked bench of dfrtp_2 and its comparisons
 capacitance.py     the pin capacitance bench
 refinement.py      breakpoint insertion
 step_rule.py       the time step tied to each entry's transition, and its check against 1 ps

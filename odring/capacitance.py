@@ -25,8 +25,9 @@ def capacitance_state(cell: Cell, pin: str) -> dict[str, str]:
     """Levels of the other inputs while pin is driven.
 
     A pin that is the related pin of an arc is measured with that arc's side pins held
-    (GATE at VDD for D of dlxtp_1 and CLK of dlclkp_1). Every input not set that way is held
-    at 0, so GATE of dlxtp_1 sees D at 0 and GATE of dlclkp_1 sees CLK low with the latch open.
+    (GATE at VDD for D of dlxtp_1 and CLK of dlclkp_1). An input the cell keeps inactive is held
+    there (RESET_B of dfrtp_2 high), and every other input at 0, so GATE of dlxtp_1 sees D at 0
+    and GATE of dlclkp_1 sees CLK low with the latch open.
     """
     state = {}
     for arc in cell.arcs:
@@ -35,7 +36,7 @@ def capacitance_state(cell: Cell, pin: str) -> dict[str, str]:
             break
     for other in cell.inputs:
         if other != pin:
-            state.setdefault(other, "0")
+            state.setdefault(other, cell.inactive.get(other, "0"))
     return state
 
 

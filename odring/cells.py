@@ -3,8 +3,10 @@
 from dataclasses import dataclass, field, replace
 
 
-def arc_key(cell: str, related_pin: str, pin: str) -> str:
-    return f"{cell.split('__')[-1]}/{related_pin}->{pin}"
+def arc_key(cell: str, related_pin: str, pin: str, sense: str = "") -> str:
+    """dlxtp_1/GATE->Q, or xor2_1/A->X/negative_unate where a cell has two arcs on the same pins."""
+    key = f"{cell.split('__')[-1]}/{related_pin}->{pin}"
+    return f"{key}/{sense}" if sense else key
 
 
 @dataclass(frozen=True)
@@ -17,8 +19,9 @@ class DelayArc:
     side: dict = field(default_factory=dict)
     # for an edge arc, the data pin that sets the new output value
     data_pin: str | None = None
-    # set by the cell that holds the arc
+    # set by the cell that holds the arc, with the sense as a variant where two arcs share their pins
     cell: str = ""
+    variant: str = ""
 
     @property
     def name(self) -> str:
@@ -29,11 +32,20 @@ class DelayArc:
         """The arc's name in left-out lists, Liberty comments and the open list (dlxtp_1/GATE->Q)."""
         if not self.cell:
             raise ValueError(f"arc {self.name} belongs to no cell")
-        return arc_key(self.cell, self.related_pin, self.pin)
+        return arc_key(self.cell, self.related_pin, self.pin, self.variant)
+
+    @property
+    def identity(self) -> tuple[str, str, str]:
+        return identity(self)
 
     @property
     def is_edge(self) -> bool:
         return self.timing_type in ("rising_edge", "falling_edge")
+
+
+def identity(arc) -> tuple[str, str, str]:
+    """What tells two arcs of one cell apart, for a description or a model of an arc."""
+    return arc.related_pin, arc.pin, arc.timing_sense
 
 
 @dataclass(frozen=True)
@@ -50,14 +62,31 @@ class Cell:
     drive: int = 1
     # clock gate scan enable, ORed with the enable ahead of the latch
     test_pin: str | None = None
+    # Liberty function of a combinational output
+    function: str = ""
+    # inputs held at these levels wherever nothing else sets them (an asynchronous clear kept off)
+    inactive: dict = field(default_factory=dict)
+    # Liberty clear of a flip-flop
+    clear: str = ""
 
     def __post_init__(self):
         # the dataclass is frozen, so each arc learns its cell here, once
-        object.__setattr__(self, "arcs", tuple(replace(arc, cell=self.name) for arc in self.arcs))
+        pairs = [(arc.related_pin, arc.pin) for arc in self.arcs]
+        arcs = tuple(replace(arc, cell=self.name, variant=arc.timing_sense if pairs.count((arc.related_pin, arc.pin)) > 1
+                             else "") for arc in self.arcs)
+        if len({arc.identity for arc in arcs}) != len(arcs):
+            raise ValueError(f"{self.name}: two arcs share their pins and sense")
+        object.__setattr__(self, "arcs", arcs)
+
+    @property
+    def has_loop(self) -> bool:
+        return self.loop_input is not None
 
     @property
     def loop_arc(self) -> DelayArc:
         """The arc that the rings measure."""
+        if not self.has_loop:
+            raise ValueError(f"{self.name} does not sit in a ring")
         for arc in self.arcs:
             if (arc.related_pin, arc.pin) == (self.loop_input, self.output):
                 return arc
@@ -113,6 +142,62 @@ CELLS = {
         kind="clock_gate",
         drive=4,
         test_pin="SCE",
+    ),
+    "dfrtp_2": Cell(
+        name="dfrtp_2",
+        inputs=("CLK", "D", "RESET_B"),
+        output="Q",
+        arcs=(
+            DelayArc("CLK", "Q", "rising_edge", "non_unate", side={"RESET_B": "vdd"}, data_pin="D"),
+        ),
+        kind="flip_flop",
+        drive=2,
+        inactive={"RESET_B": "vdd"},
+        clear="!RESET_B",
+    ),
+    "inv_1": Cell(
+        name="inv_1",
+        inputs=("A",),
+        output="Y",
+        arcs=(DelayArc("A", "Y", "combinational", "negative_unate"),),
+        kind="combinational",
+        function="(!A)",
+    ),
+    "nand2_1": Cell(
+        name="nand2_1",
+        inputs=("A", "B"),
+        output="Y",
+        arcs=(
+            DelayArc("A", "Y", "combinational", "negative_unate", side={"B": "vdd"}),
+            DelayArc("B", "Y", "combinational", "negative_unate", side={"A": "vdd"}),
+        ),
+        kind="combinational",
+        function="(!A) | (!B)",
+    ),
+    "nor2_1": Cell(
+        name="nor2_1",
+        inputs=("A", "B"),
+        output="Y",
+        arcs=(
+            DelayArc("A", "Y", "combinational", "negative_unate", side={"B": "0"}),
+            DelayArc("B", "Y", "combinational", "negative_unate", side={"A": "0"}),
+        ),
+        kind="combinational",
+        function="(!A&!B)",
+    ),
+    # each input is positive unate with the other low and negative unate with it high
+    "xor2_1": Cell(
+        name="xor2_1",
+        inputs=("A", "B"),
+        output="X",
+        arcs=(
+            DelayArc("A", "X", "combinational", "positive_unate", side={"B": "0"}),
+            DelayArc("A", "X", "combinational", "negative_unate", side={"B": "vdd"}),
+            DelayArc("B", "X", "combinational", "positive_unate", side={"A": "0"}),
+            DelayArc("B", "X", "combinational", "negative_unate", side={"A": "vdd"}),
+        ),
+        kind="combinational",
+        function="(A&!B) | (!A&B)",
     ),
 }
 

@@ -86,13 +86,13 @@ def dispatch(args) -> int:
     if args.command == "run":
         return flow.run_main(args.config or root / "configs" / "default.toml", args.jobs, root)
     if args.command == "check-loop":
-        get_cell(args.cell)
+        get_cell(args.cell).loop_arc
         note = check_point(args.vdd, args.temp, args.extrapolate)
         if note:
             print(f"note: {note}")
         return flow.check_loop(args.cell, args.vdd, args.temp, args.jobs, root / "build" / "runs")
     if args.command == "check-loading":
-        get_cell(args.cell)
+        get_cell(args.cell).loop_arc
         return flow.check_loading(args.cell)
     if args.command == "step-check":
         return flow.check_steps(root, args.fraction, args.jobs, args.reference)

@@ -32,7 +32,7 @@ def point_block(point: Point, max_step_ps: float = MAX_STEP_PS) -> str:
     lines += ["reset", f"option temp={point.temp:g}"]
     if point.saves:
         lines.append("save " + " ".join(f"v({node})" for node in point.saves))
-    lines.append(f"tran {max_step_ps:g}p {point.tstop_ns:.4g}n 0 {max_step_ps:g}p")
+    lines.append(f"tran {max_step_ps:g}p {point.tstop_ns:.7g}n 0 {max_step_ps:g}p")
     lines.append(f'echo "{POINT_MARK} {point.label}"')
     lines += point.measures
     return "\n".join(lines)

@@ -1,6 +1,7 @@
 """The delay and transition bench of one arc: ramps, load, measures and the values they give."""
 
 import math
+import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -11,7 +12,7 @@ from .cells import Cell, DelayArc
 from .decks import Point, batch_deck, instance, point_label, side_net
 from .kit import Kit
 from .model import Thresholds
-from .runner import Job, run_one
+from .runner import Job, JobError, job_folder, read_partial, run_one
 
 PROCESS = "tt"
 
@@ -20,6 +21,12 @@ START = 0.2
 AUX_SLEW = 0.1
 AUX_SETTLE = 1.0
 END_MARGIN = 0.05
+# ngspice can fail to converge on its last sliver of time before the stop and abort with timestep
+# too small at exactly the stop time (inv_1 at 0.7569 ns and 0.5 fF, stop 3 ns). It depends on the
+# stop and the largest step only, so a run that aborts there is run again with the next stop, in ns
+# past its 0.1 ns.
+STOP_SHIFTS = (0.00037, 0.00061, 0.00089)
+FINAL_STEP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 # output within this fraction of VDD of its rail counts as settled
 SETTLED = 0.01
 
@@ -113,22 +120,29 @@ def arc_bench(cell: Cell, arc: DelayArc, thresholds: Thresholds) -> Bench:
         if arc.data_pin is None:
             raise BenchError(f"{cell.name} {arc.related_pin}: an edge arc needs a data pin")
         data = arc.data_pin.lower()
-        # The latch opens with the data at its old value, closes, then sees the new value
-        # AUX_SETTLE before the measured edge, so the output starts from the other rail.
+        # The latch opens with the data at its old value and closes. A flip-flop's first clock edge
+        # loads that value instead, because its master holds no known state at the operating point.
+        # The new value comes AUX_SETTLE before the measured edge, so the output starts from the other rail.
         active = 1 if arc.timing_type == "rising_edge" else 0
         idle = 1 - active
         aux = Moment(AUX_SLEW / span)
         settle = Moment(AUX_SETTLE)
-        close_1 = Moment(START)
+        if cell.kind == "flip_flop":
+            load = Moment(START)
+            close_1 = load + aux + settle
+            opening = [(Moment(0), idle), (load, idle), (load + aux, active)]
+        else:
+            close_1 = Moment(START)
+            opening = [(Moment(0), active)]
         data_1 = close_1 + aux + settle
         measure_1 = data_1 + aux + settle
         close_2 = measure_1 + WINDOW
         data_2 = close_2 + aux + settle
         measure_2 = data_2 + aux + settle
         sources = {
-            related: [(Moment(0), active), (close_1, active), (close_1 + aux, idle), (measure_1, idle),
-                      (measure_1 + RAMP, active), (close_2, active), (close_2 + aux, idle), (measure_2, idle),
-                      (measure_2 + RAMP, active)],
+            related: opening + [(close_1, active), (close_1 + aux, idle), (measure_1, idle),
+                                (measure_1 + RAMP, active), (close_2, active), (close_2 + aux, idle), (measure_2, idle),
+                                (measure_2 + RAMP, active)],
             data: [(Moment(0), 0), (data_1, 0), (data_1 + aux, 1), (data_2, 1), (data_2 + aux, 0)],
         }
         clock = "rise" if active else "fall"
@@ -151,8 +165,17 @@ def window_for(slew: float, load: float, span: float, drive: int = 1) -> float:
     return math.ceil(estimate * 10) / 10
 
 
-def stop_for(bench: Bench, slew: float, window: float) -> float:
-    return math.ceil((bench.time(bench.end, slew, window) + END_MARGIN) * 10) / 10
+def stop_for(bench: Bench, slew: float, window: float, attempt: int = 0) -> float:
+    return math.ceil((bench.time(bench.end, slew, window) + END_MARGIN) * 10) / 10 + STOP_SHIFTS[attempt]
+
+
+def aborted_at_stop(job: Job, root: Path, stops: list[float]) -> bool:
+    """True when every abort in a failed run's log came at the stop time of one of its points."""
+    log = job_folder(job, root) / "run.log"
+    if not log.is_file():
+        return False
+    times = [float(time) for time in FINAL_STEP.findall(log.read_text())]
+    return bool(times) and all(any(abs(time - stop * 1e-9) < 1e-15 for stop in stops) for time in times)
 
 
 # deck text
@@ -224,14 +247,14 @@ class ArcRun:
 
     def __post_init__(self):
         if not self.name:
-            self.name = (f"tables_{self.cell.name}_{self.arc.related_pin}_{self.arc.pin}_"
-                         f"{point_label(self.vdd, self.temp)}")
+            pins = "_".join(filter(None, (self.arc.related_pin, self.arc.pin, self.arc.variant)))
+            self.name = f"tables_{self.cell.name}_{pins}_{point_label(self.vdd, self.temp)}"
         self.bench = arc_bench(self.cell, self.arc, self.thresholds)
 
     def label(self, label: str, phase: int) -> str:
         return label if self.bench.phases == 1 else f"{label}_{phase}"
 
-    def deck(self, grid: list[tuple[float, float]], literal: bool = False) -> tuple[str, list[str]]:
+    def deck(self, grid: list[tuple[float, float]], literal: bool = False, attempt: int = 0) -> tuple[str, list[str]]:
         span = self.bench.span
         labels = [f"p{number}" for number in range(len(grid))]
         points = []
@@ -243,8 +266,8 @@ class ArcRun:
                 if self.bench.phases > 1:
                     params["phase"] = phase
                 measures = arc_measures(self.cell, self.bench, self.thresholds, self.vdd, slew, window, phase)
-                points.append(Point(self.label(label, phase), self.vdd, self.temp, stop_for(self.bench, slew, window),
-                                    measures, params, max_step_ps=step))
+                points.append(Point(self.label(label, phase), self.vdd, self.temp,
+                                    stop_for(self.bench, slew, window, attempt), measures, params, max_step_ps=step))
         if literal:
             if len(grid) != 1:
                 raise BenchError("a deck with the values written in holds exactly one point")
@@ -267,37 +290,72 @@ class ArcRun:
         self.processes += len(chunks)
 
         def run(number: int):
-            deck, labels = self.deck(chunks[number], literal)
-            result = run_one(Job(f"{name}_{number}", deck), self.root, self.lock)
-            return [self.values(result, label, point) for label, point in zip(labels, chunks[number])], result.seconds
+            chunk = chunks[number]
+            for attempt in range(len(STOP_SHIFTS)):
+                deck, labels = self.deck(chunk, literal, attempt)
+                job = Job(f"{name}_{number}" + (f"_stop{attempt}" if attempt else ""), deck)
+                try:
+                    result = run_one(job, self.root, self.lock)
+                    break
+                except JobError:
+                    if attempt + 1 < len(STOP_SHIFTS) and aborted_at_stop(job, self.root, self.stops(chunk, attempt)):
+                        continue
+                    self.diagnose(job, labels, chunk)
+                    raise
+            return [self.values(result, label, point) for label, point in zip(labels, chunk)], result.seconds
 
         with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
             parts = list(pool.map(run, range(len(chunks))))
         self.seconds += sum(seconds for _, seconds in parts)
         return [values for part, _ in parts for values in part]
 
+    def stops(self, grid: list[tuple[float, float]], attempt: int) -> list[float]:
+        return [stop_for(self.bench, slew, window_for(slew, load, self.bench.span, self.cell.drive), attempt)
+                for slew, load in grid]
+
+    def diagnose(self, job: Job, labels: list[str], grid: list[tuple[float, float]]) -> None:
+        """Name the first point whose output levels fail, in a run whose crossing measures failed."""
+        try:
+            result = read_partial(job, self.root)
+        except JobError:
+            return
+        for label, point in zip(labels, grid):
+            try:
+                self.values(result, label, point)
+            except JobError:
+                continue
+
     def values(self, result, label: str, point: tuple[float, float]) -> dict[str, float]:
-        tolerance = SETTLED * self.vdd
-        rail = {"rise": (0.0, self.vdd), "fall": (self.vdd, 0.0)}
         where = f"{self.name} point {label} (slew {point[0]:g} ns, load {point[1]:g} pF); see {result.log}"
         values = {}
         for direction in ("rise", "fall"):
             edge = next(edge for edge in self.bench.edges if edge.output == direction)
-            measured = {key: result.value(self.label(label, edge.phase), f"{direction}_{key}")
-                        for key in ("input", "output", "first", "second", "before", "after")}
-
-            # output on its rails before and after the edge
-            start, finish = rail[direction]
-            if abs(measured["before"] - start) > tolerance:
-                raise BenchError(f"{where}: output at {measured['before']:.4g} V, not {start:g} V, "
-                                 f"before the {direction} edge")
-            if abs(measured["after"] - finish) > tolerance:
-                raise BenchError(f"{where}: output at {measured['after']:.4g} V, not {finish:g} V, "
-                                 f"at the end of the {direction} window")
-
-            transition = (measured["second"] - measured["first"]) * 1e9
+            point_label = self.label(label, edge.phase)
+            check_levels(result.value(point_label, f"{direction}_before"), result.value(point_label, f"{direction}_after"),
+                         direction, self.vdd, f"{where}: {self.arc.related_pin} {edge.input}")
+            measured = {key: result.value(point_label, f"{direction}_{key}")
+                        for key in ("input", "output", "first", "second")}
+            transition = self.thresholds.table_transition(measured["second"] - measured["first"])
             if transition <= 0:
                 raise BenchError(f"{where}: {direction} transition {transition:g} ns is not positive")
             values[f"cell_{direction}"] = (measured["output"] - measured["input"]) * 1e9
             values[f"{direction}_transition"] = transition
         return values
+
+
+def check_levels(before: float, after: float, direction: str, vdd: float, where: str) -> None:
+    """The output must leave its old rail and settle on the new one within the window."""
+    tolerance = SETTLED * vdd
+    start, finish = (0.0, vdd) if direction == "rise" else (vdd, 0.0)
+    near = {rail: abs(before - rail) <= tolerance and abs(after - rail) <= tolerance for rail in (start, finish)}
+    if any(near.values()):
+        rail = start if near[start] else finish
+        raise BenchError(f"{where}: no transition, the output stays at {rail:g} V across the {direction} window")
+    if abs(before - finish) <= tolerance and abs(after - start) <= tolerance:
+        raise BenchError(f"{where}: the output goes from {finish:g} V to {start:g} V, against the arc's sense "
+                         f"({direction} expected)")
+    if abs(before - start) > tolerance:
+        raise BenchError(f"{where}: output at {before:.4g} V, not {start:g} V, before the {direction} edge")
+    if abs(after - finish) > tolerance:
+        raise BenchError(f"{where}: output at {after:.4g} V, not {finish:g} V, at the end of the {direction} window, "
+                         "so it has not settled")

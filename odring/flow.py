@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import loops
-from .cells import get_cell
+from . import clocked, loops
+from .cells import get_cell, identity
 from .checks import Comparison
 from .config import Config
 from .decks import point_label
@@ -216,8 +216,27 @@ def save_json(path: Path, data) -> None:
 
 # the main job
 
+NOMINAL_USE_CASE = "tt_025C_1v80"
+
+
+def clocked_comparisons(kit: Kit, thresholds, points: dict, nominal: CellModel | None, workers: int,
+                        runs: Path) -> list:
+    """Every clocked point against a straight ramp, and the nominal point against the nominal table too."""
+    point = points.get(NOMINAL[1], {}).get(NOMINAL[0])
+    if point is None or nominal is None:
+        raise ValueError(f"the clocked bench of {clocked.CELL} is compared with the {NOMINAL_USE_CASE} tables, so "
+                         f"[loops] must hold {NOMINAL[0]:.2f} V and {NOMINAL[1]:g} °C and use_cases {NOMINAL_USE_CASE}")
+    arc = get_cell(clocked.CELL).arcs[0]
+    comparisons = clocked.table_comparisons(point, next(item.tables for item in nominal.arcs
+                                                         if identity(item) == arc.identity))
+    for by_supply in points.values():
+        references = clocked.straight_ramp(kit, thresholds, by_supply, runs, workers)
+        comparisons += clocked.simulation_comparisons(by_supply, references)
+    return comparisons
+
+
 def left_out_from(loop_rows: list[LoopRow], table_misses: dict) -> dict:
-    """Liberty keys to leave out, with the measured reason. A latch without its enable arc goes whole."""
+    """Liberty keys to leave out, with the measured reason. A latch or flip-flop without its clock arc goes whole."""
     left_out = {}
     for row in loop_rows:
         reasons = [f"{c.name} {c.error_pct:+.2f}% (limit {c.limit_ps:.2f} ps)" for c in row.comparisons if not c.passed]
@@ -236,8 +255,9 @@ def left_out_from(loop_rows: list[LoopRow], table_misses: dict) -> dict:
         enables = [arc.name for arc in missed if arc.is_edge]
         if len(missed) == len(cell.arcs):
             left_out[cell_name] = "every arc missed"
-        elif cell.kind == "latch" and enables:
-            left_out[cell_name] = f"its enable arc {', '.join(sorted(enables))} missed, and a latch is not written without it"
+        elif cell.kind in ("latch", "flip_flop") and enables:
+            what = ("enable arc", "latch") if cell.kind == "latch" else ("clock arc", "flip-flop")
+            left_out[cell_name] = f"its {what[0]} {', '.join(sorted(enables))} missed, and a {what[1]} is not written without it"
     return left_out
 
 
@@ -261,20 +281,34 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     build, reports, pending_path = root / "build", root / "reports", root / "signoff" / "pending"
     config = Config.load(config_path)
     open_rows = own_rows(read_pending(pending_path))
+    flip_flops = [cell for cell in config.cells if get_cell(cell).kind == "flip_flop"]
+    if flip_flops and not (NOMINAL[0] in config.loop_supplies and NOMINAL[1] in config.loop_temps
+                           and NOMINAL_USE_CASE in config.use_cases):
+        raise ValueError(f"{config_path}: the clocked bench of {', '.join(flip_flops)} is compared with the "
+                         f"{NOMINAL_USE_CASE} tables, so [loops] must hold {NOMINAL[0]:.2f} V and {NOMINAL[1]:g} °C "
+                         f"and use_cases {NOMINAL_USE_CASE}")
     grids = sample_grids(config, root)
     kit = open_kit(config.kit)
     header = kit_header(kit)
     runs = build / "runs"
     timings = {}
 
+    ringed = [cell for cell in config.cells if get_cell(cell).has_loop]
     start = time.monotonic()
-    sizing = size_stage5(kit, config.cells, workers, runs)
+    sizing = size_stage5(kit, ringed, workers, runs) if ringed else {}
     timings["stage 5 sizing"] = time.monotonic() - start
 
     start = time.monotonic()
-    rows = loop_points(kit, {cell: sizing[cell]["stage5"] for cell in config.cells},
-                       config.loop_supplies, config.loop_temps, workers, runs)
+    rows = loop_points(kit, {cell: sizing[cell]["stage5"] for cell in ringed},
+                       config.loop_supplies, config.loop_temps, workers, runs) if ringed else []
     timings["benches and rings"] = time.monotonic() - start
+
+    start = time.monotonic()
+    clocked_points = {}
+    if flip_flops:
+        clocked_points = {temp: clocked.run_clocked(kit, header.thresholds, config.loop_supplies, temp, runs, workers)
+                          for temp in config.loop_temps}
+    timings["clocked benches"] = time.monotonic() - start
 
     # every cell at once, under one limit of ngspice processes
     models, table_misses = {}, {}
@@ -297,6 +331,18 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
                 table_misses[miss.key] = "; ".join(filter(None, [table_misses.get(miss.key), f"interpolation {miss}"]))
     timings["tables"] = time.monotonic() - start
 
+    # clocked bench against the nominal table and a straight ramp at its own slew and load
+    clocked_rows = []
+    if flip_flops:
+        nominal = models.get((NOMINAL_USE_CASE, clocked.CELL))
+        clocked_rows = clocked_comparisons(kit, header.thresholds, clocked_points, nominal, workers, runs)
+        for comparison in clocked_rows:
+            if not comparison.passed:
+                key = get_cell(clocked.CELL).arcs[0].key
+                reason = (f"clocked bench against {comparison.reference} {comparison.check.name} "
+                          f"{comparison.error_pct:+.2f}% (limit {comparison.limit_ps:.2f} ps)")
+                table_misses[key] = "; ".join(filter(None, [table_misses.get(key), reason]))
+
     left_out = left_out_from(rows, table_misses)
     for name in config.use_cases:
         kept = [models[name, cell] for cell in config.cells if cell not in left_out]
@@ -304,9 +350,11 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
                       left_out=left_out)
 
     save_json(build / "loops" / config.view / "loops.json", rows_to_json(rows))
+    save_json(build / "loops" / config.view / "clocked.json",
+              [asdict(point) for by_supply in clocked_points.values() for point in by_supply.values()])
     save_json(build / "timings.json", timings)
     write_reports(reports, shown_path(config_path, root), sizing, rows, models, left_out,
-                  {key: config.grids for key in grids})
+                  {key: config.grids for key in grids}, clocked_points, clocked_rows)
 
     # every miss stands on the open list, and no own row outlives its miss
     expected = {f"odring:left_out:{key}" for key in left_out}
@@ -342,7 +390,7 @@ def check_steps(root: Path, fraction: float, workers: int, reference: bool = Fal
                 model = CellModel.load(path)
                 cell = get_cell(cell_name)
                 for arc in cell.arcs:
-                    tables = next(item.tables for item in model.arcs if (item.related_pin, item.pin) == (arc.related_pin, arc.pin))
+                    tables = next(item.tables for item in model.arcs if identity(item) == arc.identity)
                     index = kit_breakpoints(kit, cell.name, arc.pin, arc.related_pin, "cell_rise")
                     checks.append(pool.submit(check_rule, kit, header.thresholds, cell, arc, tables, fraction,
                                               use_case.vdd, use_case.temp, root / "build" / "runs", lock, index,

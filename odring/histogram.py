@@ -8,7 +8,8 @@ from pathlib import Path
 # signed error bins in percent, own against kit
 EDGES = (-60, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 60)
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
-FAMILIES = (("dlclkp", "clock gate"), ("sdlclkp", "clock gate"), ("dlx", "latch"), ("df", "flip-flop"))
+FAMILIES = (("dlclkp", "clock gate"), ("sdlclkp", "clock gate"), ("dlx", "latch"), ("df", "flip-flop"),
+            ("inv", "inverter"), ("nand", "nand"), ("nor", "nor"), ("xor", "xor"))
 
 
 class HistogramError(ValueError):
@@ -18,7 +19,9 @@ class HistogramError(ValueError):
 def family(cell: str) -> str:
     """Kind and output strength of a cell, as in "clock gate x4"."""
     short = cell.split("__")[-1]
-    name = next((name for prefix, name in FAMILIES if short.startswith(prefix)), "combinational")
+    name = next((name for prefix, name in FAMILIES if short.startswith(prefix)), None)
+    if name is None:
+        raise HistogramError(f"{cell} belongs to no arc class")
     strength = short.rsplit("_", 1)[-1]
     return f"{name} x{strength}" if strength.isdigit() else name
 

@@ -252,7 +252,11 @@ def table_grids(text: str, source: str) -> dict[str, tuple[list[float], list[flo
     for library in parse_groups(text, source).find("library"):
         for cell in library.find("cell"):
             for pin in cell.find("pin"):
+                related = [unquote(timing.simple.get("related_pin", "")) for timing in pin.find("timing")]
                 for timing in pin.find("timing"):
+                    # a pin with two groups from one related pin (xor2_1) keys each by its sense
+                    related_pin = unquote(timing.simple.get("related_pin", ""))
+                    sense = timing.simple.get("timing_sense", "") if related.count(related_pin) > 1 else ""
                     tables = timing.find("cell_rise")
                     if not tables:
                         continue
@@ -261,7 +265,10 @@ def table_grids(text: str, source: str) -> dict[str, tuple[list[float], list[flo
                     except (KeyError, ValueError, IndexError):
                         raise LibertyError(f"{source}: cannot read the cell_rise grid of {cell.args[0]} "
                                            f"{timing.simple.get('related_pin')} to {pin.args[0]}") from None
-                    grids[arc_key(cell.args[0], unquote(timing.simple.get("related_pin", "")), pin.args[0])] = grid
+                    key = arc_key(cell.args[0], related_pin, pin.args[0], sense)
+                    if key in grids:
+                        raise LibertyError(f"{source}: two timing groups of {key}")
+                    grids[key] = grid
     if not grids:
         raise LibertyError(f"{source}: no cell_rise table to take a grid from")
     return grids

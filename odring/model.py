@@ -150,8 +150,13 @@ class Thresholds:
     @property
     def ramp_span(self) -> float:
         """Share of a full input ramp that one unit of table slew covers."""
-        # from the percentages, so that 80 - 20 gives exactly 0.6
-        return self.slew_derate * (self.slew_upper_rise - self.slew_lower_rise) / 100
+        # A table slew times the derate is the time between the slew thresholds. From the
+        # percentages, so that 80 - 20 gives exactly 0.6.
+        return (self.slew_upper_rise - self.slew_lower_rise) / 100 / self.slew_derate
+
+    def table_transition(self, seconds: float) -> float:
+        """The table value in ns of an edge whose slew thresholds are seconds apart."""
+        return seconds * 1e9 / self.slew_derate
 
     def slew_levels(self, direction: str) -> tuple[float, float]:
         """The first and the second level, as fractions of VDD, that an output edge crosses."""

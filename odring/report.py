@@ -3,7 +3,7 @@
 import csv
 from pathlib import Path
 
-from .cells import arc_key
+from .cells import get_cell, identity
 
 
 def _ps(value_ns: float) -> str:
@@ -11,8 +11,11 @@ def _ps(value_ns: float) -> str:
 
 
 def write_reports(folder: Path, config_path: Path, sizing: dict, rows: list, models: dict, left_out: dict,
-                  unprobed: dict) -> None:
-    """unprobed holds the arcs made on a grid from an earlier run, with the file it came from."""
+                  unprobed: dict, clocked_points: dict | None = None, clocked_rows: list | None = None) -> None:
+    """unprobed holds the arcs made on a grid from an earlier run, with the file it came from.
+
+    clocked_points holds the clocked bench by temperature and supply, and clocked_rows its comparisons.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     source = f"odring run --config {config_path}"
 
@@ -73,6 +76,32 @@ def write_reports(folder: Path, config_path: Path, sizing: dict, rows: list, mod
             f"{worst.error_pct:+.2f}% | {_ps(bench['stage6_rise'])} | {_ps(bench['stage6_fall'])} | "
             f"{100 * settle:.5f}% |")
 
+    # clocked bench
+    if clocked_points:
+        lines += [
+            "",
+            "## Clocked bench",
+            "",
+            "dfrtp_2 CLK to Q with CLK through two inv_1 and Q loaded by an inv_1. The CLK slew and the Q load are "
+            "the bench's own, and the straight ramp is the table bench run at them.",
+            "",
+            "| VDD | T | edge | clock to Q | CLK slew | Q load (fF) | Q transition | straight ramp | error | "
+            "nominal table | error |",
+            "|---|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        found = {(row.temp, row.vdd, row.edge, row.reference): row for row in clocked_rows or []}
+        for temp, by_supply in clocked_points.items():
+            for vdd, point in by_supply.items():
+                for direction in ("rise", "fall"):
+                    edge = point.edge(direction)
+                    cells = []
+                    for reference in ("simulation", "table"):
+                        row = found.get((temp, vdd, direction, reference))
+                        cells += [f"{row.reference_ps:.2f}", f"{row.error_pct:+.2f}%"] if row else ["", ""]
+                    lines.append(f"| {vdd:.2f} | {temp:g} | {direction} | {_ps(edge.clock_to_q)} | "
+                                 f"{_ps(edge.clock_slew)} | {1e3 * edge.q_load:.3f} | {_ps(edge.q_transition)} | "
+                                 + " | ".join(cells) + " |")
+
     # tables and capacitance
     lines += ["", "## Nominal tables", "",
               "| use case | cell | arc | index_1 points | index_2 points | inserted | refined in this run |",
@@ -82,9 +111,9 @@ def write_reports(folder: Path, config_path: Path, sizing: dict, rows: list, mod
             table = arc.tables["cell_rise"]
             shown = "; ".join(f"{axis} {', '.join(f'{v:g}' for v in values)}" for axis, values in arc.inserted.items()
                               if values) or "none"
-            key = arc_key(cell, arc.related_pin, arc.pin)
+            key = next(item.key for item in get_cell(cell).arcs if item.identity == identity(arc))
             refined = f"no, grid from {unprobed[key]}" if key in unprobed else "yes"
-            lines.append(f"| {use_case} | {cell} | {arc.related_pin} to {arc.pin} | {len(table.index_1)} | "
+            lines.append(f"| {use_case} | {cell} | {key.split('/', 1)[1]} | {len(table.index_1)} | "
                          f"{len(table.index_2)} | {shown} | {refined} |")
     lines += ["", "| use case | cell | pin | rise (fF) | fall (fF) |", "|---|---|---|---|---|"]
     for (use_case, cell), model in models.items():

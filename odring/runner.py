@@ -23,6 +23,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(%s)(?:\s+(?:targ|trig|from|to)=\s*%s)*\s*$" % (NUMBER, NUMBER))
 FAILURE_LINE = re.compile(r"(^\s*error\b|\bfailed!|\bsimulation\(s\) aborted|timestep too small|singular matrix)", re.I)
 
+# a measure that found no crossing, as ngspice reports it in two lines
+MEASURE_FAILED = re.compile(r"^\s*(error: measure\b.*|meas\b.*\bfailed!)\s*$", re.I)
+
 
 class JobError(RuntimeError):
     pass
@@ -76,13 +79,17 @@ def deck_hash(deck: str) -> str:
     return hashlib.sha256(deck.encode()).hexdigest()[:16]
 
 
-def parse_log(text: str, name: str = "job", log: Path | str = "run.log") -> dict[str, dict[str, float]]:
-    """Values per point from a log; any error, failed measure or missing end mark fails the job."""
+def parse_log(text: str, name: str = "job", log: Path | str = "run.log",
+              partial: bool = False) -> dict[str, dict[str, float]]:
+    """Values per point from a log; any error, failed measure or missing end mark fails the job.
+
+    partial reads the values of a log whose measures failed, to say why; it is never a result.
+    """
     points: dict[str, dict[str, float]] = {}
     current = None
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
-        if FAILURE_LINE.search(line):
+        if FAILURE_LINE.search(line) and not (partial and MEASURE_FAILED.search(line)):
             raise JobError(f"{name}: ngspice reported a failure at line {number} of {log}: {line.strip()}")
         stripped = line.strip()
         if stripped.startswith(POINT_MARK):
@@ -147,9 +154,21 @@ def _simulate(job: Job, folder: Path) -> None:
         raise JobError(f"{job.name}: ngspice exit {process.returncode}; see {log}")
 
 
-def run_job(job: Job, root: Path) -> Result:
+def job_folder(job: Job, root: Path) -> Path:
     safe = re.sub(r"[^\w.-]+", "_", job.name)
-    folder = root / f"{safe}-{deck_hash(job.deck)}"
+    return root / f"{safe}-{deck_hash(job.deck)}"
+
+
+def read_partial(job: Job, root: Path) -> Result:
+    """What a failed job's log holds, read past its failed measures."""
+    log = job_folder(job, root) / "run.log"
+    if not log.is_file():
+        raise JobError(f"{job.name}: no run.log to read")
+    return Result(job.name, log.parent, parse_log(log.read_text(), job.name, log, partial=True))
+
+
+def run_job(job: Job, root: Path) -> Result:
+    folder = job_folder(job, root)
     log = folder / "run.log"
     done = folder / "done"
 

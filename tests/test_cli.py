@@ -49,7 +49,21 @@ def test_an_asked_for_extrapolation_is_marked(root, capsys, monkeypatch):
 @pytest.mark.parametrize("command", ["check-loop", "check-loading"])
 def test_an_unknown_cell_is_named(root, capsys, command):
     assert cli.main(["--root", str(root), command, "--cell", "nocell"]) == 1
-    assert "unknown cell 'nocell'; known cells: dlxtp_1, dlxtn_2, dlclkp_1, sdlclkp_4" in error_line(capsys)
+    assert "unknown cell 'nocell'; known cells: dlxtp_1, dlxtn_2, dlclkp_1, sdlclkp_4, dfrtp_2" in error_line(capsys)
+
+
+@pytest.mark.parametrize("command", ["check-loop", "check-loading"])
+def test_a_cell_outside_the_rings_is_refused(root, capsys, command):
+    assert cli.main(["--root", str(root), command, "--cell", "xor2_1"]) == 1
+    assert "xor2_1 does not sit in a ring" in error_line(capsys)
+    assert not (root / "build").exists()
+
+
+def test_a_flip_flop_needs_the_nominal_clocked_point(root, capsys):
+    path = CASES / "configs" / "flip_flop_without_nominal.toml"
+    assert cli.main(["--root", str(root), "run", "--config", str(path)]) == 1
+    assert "[loops] must hold 1.80 V and 25 °C" in error_line(capsys)
+    assert not (root / "build").exists()
 
 
 def test_a_garbled_config_is_one_line_naming_the_file(root, capsys):

@@ -1,12 +1,16 @@
 import re
+from dataclasses import replace
 
 import pytest
 
 from conftest import CASES
+from odring import delay_bench
 from odring.capacitance import capacitance_deck
-from odring.cells import CELLS
-from odring.delay_bench import ArcRun, BenchError
+from odring.cells import CELLS, DelayArc
+from odring.delay_bench import ArcRun, BenchError, Moment, check_levels
+from odring.kit import subckt_ports
 from odring.liberty_reader import parse_header
+from odring.runner import JobError
 
 
 def header_30_70():
@@ -95,7 +99,7 @@ def test_an_output_off_its_rail_fails(kit, thresholds, tmp_path):
     cell = CELLS["dlxtn_2"]
     run = ArcRun(kit, thresholds, cell, cell.arcs[0], 1.8, 25, tmp_path)
     # no transition: the output already sits at VDD before the rising edge
-    with pytest.raises(BenchError, match="before the rise edge"):
+    with pytest.raises(BenchError, match="no transition"):
         run.values(fake_result({"p0_0": measured("rise", 1.8, 1.8), "p0_1": measured("fall", 1.8, 0.0)}),
                    "p0", (0.01, 0.0005))
     # not settled: 1.06% of VDD off the rail at the end of the window, against 1%; 0.94% passes
@@ -104,3 +108,193 @@ def test_an_output_off_its_rail_fails(kit, thresholds, tmp_path):
                    "p0", (0.01, 0.0005))
     run.values(fake_result({"p0_0": measured("rise", 0.0, 1.8), "p0_1": measured("fall", 1.8, 0.017)}),
                "p0", (0.01, 0.0005))
+
+
+# output levels around an edge
+
+VDD = 1.8
+
+
+def inside(rail: float, share: float) -> float:
+    """A level share * VDD from the rail toward mid-supply, or beyond the rail for a negative share."""
+    return rail + share * VDD if rail == 0 else rail - share * VDD
+
+
+LEVEL_CASES = [
+    (("start", 0.0099), ("start", 0.0099), "no transition"),
+    (("finish", 0.0099), ("finish", 0.0099), "no transition"),
+    (("start", 0.0), ("start", 0.0101), "has not settled"),
+    (("finish", 0.0099), ("start", 0.0099), "against the arc's sense"),
+    (("finish", 0.0101), ("start", 0.0), "before the {direction} edge"),
+    (("start", 0.0101), ("finish", 0.0), "before the {direction} edge"),
+    (("start", -0.0101), ("finish", 0.0), "before the {direction} edge"),
+    (("start", 0.0), ("finish", 0.0101), "has not settled"),
+    (("start", 0.0), ("finish", -0.0101), "has not settled"),
+    (("start", 0.0099), ("finish", 0.0099), None),
+    (("start", -0.0099), ("finish", -0.0099), None),
+]
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+@pytest.mark.parametrize("before, after, message", LEVEL_CASES)
+def test_output_levels_around_an_edge(direction, before, after, message):
+    rails = {"start": 0.0, "finish": VDD} if direction == "rise" else {"start": VDD, "finish": 0.0}
+    levels = inside(rails[before[0]], before[1]), inside(rails[after[0]], after[1])
+    if message is None:
+        check_levels(*levels, direction, VDD, "here")
+        return
+    with pytest.raises(BenchError, match=r"^here: .*" + message.format(direction=direction)):
+        check_levels(*levels, direction, VDD, "here")
+
+
+def test_no_transition_names_the_rail():
+    with pytest.raises(BenchError, match="stays at 1.8 V across the rise window"):
+        check_levels(1.79, 1.8, "rise", VDD, "here")
+    with pytest.raises(BenchError, match="stays at 1.8 V across the fall window"):
+        check_levels(1.8, 1.79, "fall", VDD, "here")
+
+
+# flip-flop waveforms
+
+def waveforms(deck: str) -> dict[str, list[tuple[float, float]]]:
+    found = {}
+    for node, pairs in re.findall(r"^vin_\w+ (\w+) 0 pwl\(([^)]*)\)$", deck, re.M):
+        numbers = [float(number) for number in pairs.split()]
+        found[node] = list(zip(numbers[::2], numbers[1::2]))
+    return found
+
+
+def level_at(wave: list[tuple[float, float]], time: float) -> float:
+    for (start, first), (end, second) in zip(wave, wave[1:]):
+        if start <= time <= end:
+            return first if end == start else first + (second - first) * (time - start) / (end - start)
+    return wave[-1][1]
+
+
+def ramps(wave: list[tuple[float, float]]) -> list[tuple[float, float, float]]:
+    """(start, end, sign) of every segment that moves."""
+    return [(start, end, 1 if second > first else -1)
+            for (start, first), (end, second) in zip(wave, wave[1:]) if second != first]
+
+
+@pytest.mark.parametrize("point", [(0.01, 0.0005), (0.05, 0.01), (1.5, 0.2)])
+def test_flip_flop_bench_loads_the_old_value_first(kit, thresholds, tmp_path, point):
+    cell = CELLS["dfrtp_2"]
+    run = ArcRun(kit, thresholds, cell, cell.arcs[0], VDD, 25, tmp_path)
+    deck, _ = run.deck([point], literal=True)
+    waves = waveforms(deck)
+    clock, data = waves["clk"], waves["d"]
+    measured = [float(f"{time}e-9") for time in re.findall(r"meas tran \w+_input when v\(clk\)=\S+ rise=1 td=(\S+)n", deck)]
+    assert len(measured) == 2
+    rising = [(start, end) for start, end, sign in ramps(clock) if sign > 0]
+    assert [start for start, _ in rising if start in measured] == measured
+
+    # clock low at the start, then a load edge with D still at 0
+    assert clock[0] == (0.0, 0.0)
+    loads = [(start, end) for start, end in rising if end < measured[0]]
+    assert loads
+    assert all(level_at(data, start) == level_at(data, end) == 0.0 for start, end in loads)
+
+    # D settled 1 ns ahead of each measured edge, and at the other value from the edge before
+    for edge in measured:
+        _, ramp_end = next(ramp for ramp in rising if ramp[0] == edge)
+        assert all(end <= edge - 1e-9 or start >= ramp_end for start, end, _ in ramps(data))
+        previous = max(start for start, _ in rising if start < edge)
+        assert level_at(data, edge) == VDD - level_at(data, previous)
+
+    # reset held off on the supply
+    line = next(line for line in deck.splitlines() if line.startswith("xcell "))
+    nets = dict(zip(subckt_ports(kit, "dfrtp_2"), line.split()[1:-1]))
+    assert nets["RESET_B"] == "vpwr" and "vdd vpwr 0 {vdd}" in deck
+    assert run.bench.held == {"RESET_B": "vpwr"}
+
+
+# flip-flop and xor benches in ngspice
+
+FLIP_FLOP_POINT = (0.05, 0.01)
+
+
+def flip_flop_run(kit, thresholds, root):
+    cell = CELLS["dfrtp_2"]
+    return ArcRun(kit, thresholds, cell, cell.arcs[0], VDD, 25, root)
+
+
+@pytest.mark.ngspice
+def test_flip_flop_point(kit, thresholds, tmp_path):
+    values = flip_flop_run(kit, thresholds, tmp_path)([FLIP_FLOP_POINT])[0]
+    assert set(values) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+    assert all(value > 0 for value in values.values()), values
+
+
+@pytest.mark.ngspice
+def test_flip_flop_with_data_at_the_output_value_fails(kit, thresholds, tmp_path):
+    run = flip_flop_run(kit, thresholds, tmp_path)
+    run.bench.sources["d"] = [(Moment(0), 0)]
+    with pytest.raises(BenchError, match="no transition, the output stays at 0 V across the rise window") as caught:
+        run([FLIP_FLOP_POINT])
+    # the crossing measures fail, so only the diagnosis of the failed run can name the cause
+    assert isinstance(caught.value.__context__, JobError)
+
+
+@pytest.mark.ngspice
+def test_flip_flop_output_still_moving_at_the_window_end_fails(kit, thresholds, tmp_path, monkeypatch):
+    # We cut the window to 1 ns against the 5.9 ns it would get at 0.2 pF. Q is then near half
+    # supply at the window's end, clear of both rails.
+    monkeypatch.setattr(delay_bench, "window_for", lambda slew, load, span, drive=1: 1.0)
+    with pytest.raises(BenchError, match="at the end of the rise window, so it has not settled"):
+        flip_flop_run(kit, thresholds, tmp_path)([(0.05, 0.2)])
+
+
+@pytest.mark.ngspice
+def test_xor_arc_with_its_side_input_swapped_fails_the_sense_check(kit, thresholds, tmp_path):
+    point = (0.05, 0.01)
+    cell = CELLS["xor2_1"]
+    values = ArcRun(kit, thresholds, cell, cell.arcs[0], VDD, 25, tmp_path)([point])[0]
+    assert all(value > 0 for value in values.values()), values
+
+    # with B high, A rising takes X low
+    swapped = replace(cell, arcs=(DelayArc("A", "X", "combinational", "positive_unate", side={"B": "vdd"}),))
+    run = ArcRun(kit, thresholds, swapped, swapped.arcs[0], VDD, 25, tmp_path)
+    with pytest.raises(BenchError, match="from 1.8 V to 0 V, against the arc's sense"):
+        run([point])
+
+
+def test_only_aborts_at_a_stop_time_count(tmp_path):
+    from odring.delay_bench import aborted_at_stop
+    from odring.runner import Job, job_folder
+    job = Job("aborted", "* deck\n")
+    folder = job_folder(job, tmp_path)
+    folder.mkdir(parents=True)
+    log = folder / "run.log"
+    line = "doAnalyses: TRAN:  Timestep too small; time = {}, timestep = 1.25e-24: trouble with node \"vin_a#branch\"\n"
+    log.write_text(line.format("3.00037e-09") + line.format("3.10037e-09"))
+    assert aborted_at_stop(job, tmp_path, [3.00037, 3.10037])
+    # one abort away from every stop, no abort at all, or no log
+    assert not aborted_at_stop(job, tmp_path, [3.00037])
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-24\n")
+    assert not aborted_at_stop(job, tmp_path, [3.00037])
+    log.write_text("ngspice exit 1\n")
+    assert not aborted_at_stop(job, tmp_path, [3.00037])
+    log.unlink()
+    assert not aborted_at_stop(job, tmp_path, [3.00037])
+
+
+@pytest.mark.ngspice
+def test_a_run_aborted_at_its_stop_runs_again_with_the_next_stop(kit, thresholds, tmp_path, monkeypatch):
+    # stopped at exactly 3 ns, ngspice aborts this point with timestep too small at 3 ns
+    monkeypatch.setattr(delay_bench, "STOP_SHIFTS", (0.0, 0.00037))
+    cell = CELLS["inv_1"]
+    values = ArcRun(kit, thresholds, cell, cell.arcs[0], VDD, 25, tmp_path)([(0.7569, 0.0005)])[0]
+    # a slow input into no load lets Y fall before A reaches half supply, so cell_fall may be negative
+    assert values["rise_transition"] > 0 and values["fall_transition"] > 0 and values["cell_rise"] > 0, values
+    runs = sorted(folder.name.split("-")[0] for folder in tmp_path.iterdir())
+    assert runs == ["tables_inv_1_A_Y_25C_1v80_0_0", "tables_inv_1_A_Y_25C_1v80_0_0_stop1"]
+    assert "tran 1p 3.00037n 0 1p" in (next(tmp_path.glob("*_stop1-*")) / "deck.sp").read_text()
+
+
+@pytest.mark.ngspice
+def test_a_run_still_aborted_at_its_last_stop_fails(kit, thresholds, tmp_path, monkeypatch):
+    monkeypatch.setattr(delay_bench, "STOP_SHIFTS", (0.0,))
+    cell = CELLS["inv_1"]
+    with pytest.raises(JobError, match="Timestep too small; time = 3e-09"):
+        ArcRun(kit, thresholds, cell, cell.arcs[0], VDD, 25, tmp_path)([(0.7569, 0.0005)])

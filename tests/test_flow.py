@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from conftest import CASES, ROOT
@@ -30,6 +32,16 @@ def test_an_enable_arc_miss_drops_the_latch():
     assert set(left_out) == {"dlxtp_1/GATE->Q", "dlxtp_1"}
 
 
+def test_a_clock_arc_miss_drops_the_flip_flop():
+    left_out = left_out_from([], {"dfrtp_2/CLK->Q": "clocked bench against table +3.4%"})
+    assert set(left_out) == {"dfrtp_2/CLK->Q", "dfrtp_2"}
+
+
+def test_one_xor_sense_missed_keeps_the_others():
+    left_out = left_out_from([], {"xor2_1/B->X/positive_unate": "interpolation 2% off"})
+    assert set(left_out) == {"xor2_1/B->X/positive_unate"}
+
+
 def test_a_cell_with_every_arc_missed_is_dropped():
     left_out = left_out_from([row("dlclkp_1", 0.0, 0.0, failed="ring not settled after 32 cycles")], {})
     assert set(left_out) == {"dlclkp_1/CLK->GCLK", "dlclkp_1"}
@@ -58,3 +70,16 @@ def test_a_sample_takes_its_grids_from_the_named_library(tmp_path):
     library.write_text(text[:text.index('    cell ("sky130_fd_sc_hd__sdlclkp_4")')] + "}\n")
     with pytest.raises(ValueError, match="no grid for sdlclkp_4/CLK->GCLK"):
         sample_grids(config, tmp_path)
+
+
+def test_report_shows_the_clocked_bench_beside_both_references(tmp_path):
+    from odring.clocked import ClockedEdge, ClockedPoint, EdgeComparison
+    from odring.report import write_reports
+    point = ClockedPoint(1.8, 25.0, ClockedEdge(0.2, 0.0194, 0.0327, 0.00206), ClockedEdge(0.25, 0.0196, 0.0308, 0.00206))
+    rows = [EdgeComparison("rise", 1.8, "simulation", 200.0, 198.0), EdgeComparison("rise", 1.8, "table", 200.0, 196.0),
+            EdgeComparison("fall", 1.8, "simulation", 250.0, 251.0)]
+    write_reports(tmp_path, Path("configs/x.toml"), {}, [], {}, {}, {}, {25.0: {1.8: point}}, rows)
+    text = (tmp_path / "first_cells.md").read_text()
+    assert "| 1.80 | 25 | rise | 200.00 | 19.40 | 2.060 | 32.70 | 198.00 | +1.01% | 196.00 | +2.04% |" in text
+    # the fall edge has no table comparison, and its cells stay empty
+    assert "| 1.80 | 25 | fall | 250.00 | 19.60 | 2.060 | 30.80 | 251.00 | -0.40% |  |  |" in text

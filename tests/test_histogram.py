@@ -18,6 +18,10 @@ def test_family_keeps_the_output_strength():
     assert family("sky130_fd_sc_hd__dlclkp_1") == "clock gate x1"
     assert family("sky130_fd_sc_hd__dlxtn_2") == "latch x2"
     assert family("sky130_fd_sc_hd__dfrtp_2") == "flip-flop x2"
+    assert family("sky130_fd_sc_hd__nand2_1") == "nand x1" and family("sky130_fd_sc_hd__xor2_1") == "xor x1"
+    assert family("sky130_fd_sc_hd__inv_1") == "inverter x1" and family("sky130_fd_sc_hd__nor2_1") == "nor x1"
+    with pytest.raises(HistogramError, match="no arc class"):
+        family("sky130_fd_sc_hd__mux2_1")
 
 
 def test_bin_edges_belong_to_the_upper_bin():

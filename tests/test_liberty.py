@@ -242,3 +242,78 @@ def test_clock_gate_with_a_test_pin(kit, tmp_path):
     # M0 opens for the enable or the scan enable while CLK is low
     assert statetable.simple["table"] == ('"L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, '
                                           'H - - : - : N"')
+
+
+# flip-flop and gates
+
+def small_model(cell, use_case="tt_025C_1v80"):
+    from odring.cells import CELLS
+    from odring.model import ArcModel, Table
+    description = CELLS[cell]
+    arcs = []
+    for number, arc in enumerate(description.arcs):
+        tables = {name: Table([0.01, 1.5], [0.0005, 0.1], [[0.1 + number, 0.2 + number], [0.3 + number, 0.4 + number]])
+                  for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        arcs.append(ArcModel(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense, tables))
+    capacitance = {pin: {"rise": 0.002, "fall": 0.0021} for pin in description.inputs}
+    return CellModel(cell, use_case, "plain", arcs, capacitance)
+
+
+def write_small(kit, tmp_path, cells, **options):
+    return write_liberty(kit, kit_header(kit), [small_model(cell) for cell in cells], UseCase.from_name("tt_025C_1v80"),
+                         tmp_path / "out.lib", **options)
+
+
+def test_flip_flop_with_clear(kit, tmp_path):
+    flop = cells(write_small(kit, tmp_path, ["dfrtp_2"]))["dfrtp_2"]
+    assert flop.find("ff", "IQ", "IQ_N")[0].simple == {"clocked_on": '"CLK"', "next_state": '"D"',
+                                                       "clear": '"!RESET_B"'}
+    flop_pins = pins(flop)
+    assert flop_pins["CLK"].simple["clock"] == "true" and "clock" not in flop_pins["D"].simple
+    assert flop_pins["Q"].simple["function"] == '"IQ"'
+    timings = flop_pins["Q"].find("timing")
+    assert [(group.simple["related_pin"], group.simple["timing_type"], group.simple["timing_sense"])
+            for group in timings] == [('"CLK"', "rising_edge", "non_unate")]
+    # the clear arc is not characterised, so RESET_B has its capacitance and no timing
+    assert flop_pins["RESET_B"].simple["capacitance"] == "0.0021"
+    assert not any(group.kind == "timing" for pin in flop_pins.values() if pin.args != ["Q"] for group in pin.groups)
+
+
+def test_flip_flop_without_its_clock_arc_fails(kit, tmp_path):
+    with pytest.raises(LibertyError, match="clock arc is left out"):
+        write_small(kit, tmp_path, ["dfrtp_2"], left_out={"dfrtp_2/CLK->Q": "missed"})
+
+
+def test_gates_carry_their_functions(kit, tmp_path):
+    written = cells(write_small(kit, tmp_path, ["inv_1", "nand2_1", "nor2_1", "xor2_1"]))
+    functions = {name: pins(cell)[next(iter(p for p in pins(cell) if p in ("Y", "X")))].simple["function"]
+                 for name, cell in written.items()}
+    assert functions == {"inv_1": '"(!A)"', "nand2_1": '"(!A) | (!B)"', "nor2_1": '"(!A&!B)"',
+                         "xor2_1": '"(A&!B) | (!A&B)"'}
+
+
+def test_xor_has_both_senses_per_input(kit, tmp_path):
+    xor = cells(write_small(kit, tmp_path, ["xor2_1"]))["xor2_1"]
+    groups = [(group.simple["related_pin"], group.simple["timing_sense"]) for group in pins(xor)["X"].find("timing")]
+    assert groups == [('"A"', "positive_unate"), ('"A"', "negative_unate"),
+                      ('"B"', "positive_unate"), ('"B"', "negative_unate")]
+    # each group holds its own model's tables: the second arc's values start at 1.1
+    second = pins(xor)["X"].find("timing")[1].find("cell_rise")[0]
+    assert dict(second.complex)["values"].startswith('"1.1')
+
+
+def test_left_out_xor_arc_is_named_by_its_sense(kit, tmp_path):
+    text = write_small(kit, tmp_path, ["xor2_1"], left_out={"xor2_1/A->X/negative_unate": "missed by 6%"})
+    groups = [(group.simple["related_pin"], group.simple["timing_sense"])
+              for group in pins(cells(text)["xor2_1"])["X"].find("timing")]
+    assert ('"A"', "negative_unate") not in groups and ('"A"', "positive_unate") in groups and len(groups) == 3
+    assert "xor2_1/A->X/negative_unate: missed by 6%" in text
+    with pytest.raises(LibertyError, match="names no arc"):
+        write_small(kit, tmp_path, ["xor2_1"], left_out={"xor2_1/A->X": "no sense given"})
+
+
+def test_model_with_the_other_sense_fails(kit, tmp_path):
+    model = small_model("nand2_1")
+    model.arcs[0].timing_sense = "positive_unate"
+    with pytest.raises(LibertyError, match="does not describe"):
+        write_liberty(kit, kit_header(kit), [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")

@@ -66,9 +66,12 @@ def test_levels_by_edge():
 
 
 def test_ramp_span_with_derate():
-    # a 1 ns table slew between 30% and 70% is a 2.5 ns full ramp, and a derate of 0.5 halves the span
+    # a 1 ns table slew between 30% and 70% is a 2.5 ns full ramp; with a derate of 0.5 the
+    # thresholds are 0.5 ns apart, so the full ramp is 1.25 ns
     assert levels().ramp_span == pytest.approx(0.4, abs=1e-15)
-    assert levels(slew_derate=0.5).ramp_span == pytest.approx(0.2, abs=1e-15)
+    assert levels(slew_derate=0.5).ramp_span == pytest.approx(0.8, abs=1e-15)
+    assert levels(slew_derate=0.5).table_transition(0.5e-9) == pytest.approx(1.0)
+    assert levels().table_transition(0.5e-9) == pytest.approx(0.5)
     kit_like = levels(slew_lower_rise=20.0, slew_lower_fall=20.0, slew_upper_rise=80.0, slew_upper_fall=80.0)
     assert kit_like.ramp_span == 0.6
 

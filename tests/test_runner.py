@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT
 from odring import runner
-from odring.runner import Interrupted, Job, JobError, parse_log, run_jobs
+from odring.runner import Interrupted, Job, JobError, parse_log, read_partial, run_jobs
 
 GOOD = """Circuit: * odring test
 odring point 25C_1v80
@@ -55,6 +55,56 @@ def test_failed_measure_in_ngspice_fails(tmp_path):
             "meas tran never when v(a)=5 rise=1\necho \"odring end\"\n.endc\n.end\n")
     with pytest.raises(JobError, match="never"):
         run_jobs([Job("bad", deck)], 1, tmp_path, progress=False)
+
+
+# logs read past failed measures
+
+FAILED_MEASURE = ("Error: measure  rise_output  when(WHEN) : out of interval\n"
+                  " meas tran rise_output when v(q)=0.9 rise=1 td=3.7n failed!\n")
+PARTIAL = GOOD.replace("r5 ", FAILED_MEASURE + "r5 ")
+
+
+def test_partial_reads_past_a_failed_measure():
+    points = parse_log(PARTIAL, partial=True)
+    assert points["25C_1v80"] == pytest.approx({"t0_d_rise": 2.37076e-10, "r5": 4.693262e-09})
+
+
+def test_a_failed_measure_fails_a_full_read():
+    with pytest.raises(JobError, match="line 4 of run.log: Error: measure  rise_output"):
+        parse_log(PARTIAL)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector q",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21: trouble with node \"q\"",
+    "tran simulation(s) aborted",
+])
+def test_partial_still_fails_on_other_errors(line):
+    with pytest.raises(JobError, match="failure at line 4"):
+        parse_log(GOOD.replace("r5 ", line + "\nr5 "), partial=True)
+
+
+def test_partial_needs_the_end_mark():
+    with pytest.raises(JobError, match="did not finish"):
+        parse_log(PARTIAL.replace("odring end\n", ""), partial=True)
+
+
+def test_partial_read_of_a_job_never_run(tmp_path):
+    with pytest.raises(JobError, match="no run.log"):
+        read_partial(Job("never_run", "* odring never run\n"), tmp_path)
+
+
+@pytest.mark.ngspice
+def test_partial_read_of_a_failed_ngspice_run(tmp_path):
+    deck = ("* odring test\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.control\ntran 10p 2n\necho \"odring point p\"\n"
+            "meas tran never when v(a)=5 rise=1\nmeas tran late find v(a) at=1.5n\necho \"odring end\"\n.endc\n.end\n")
+    job = Job("bad", deck)
+    with pytest.raises(JobError, match="never"):
+        run_jobs([job], 1, tmp_path, progress=False)
+    result = read_partial(job, tmp_path)
+    assert result.value("p", "late") == pytest.approx(1.0)
+    with pytest.raises(JobError, match="no value never"):
+        result.value("p", "never")
 
 
 # cached runs
