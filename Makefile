@@ -17,7 +17,7 @@ run: setup
 	$(BIN)/odring --jobs $(JOBS) run --config $(CONFIG)
 
 test: setup
-	$(BIN)/python -m pytest -q tests
+	$(BIN)/python -m pytest -q -n $(JOBS) tests
 
 pending: setup
 	$(BIN)/odring pending

@@ -75,8 +75,8 @@ and the Q load as the charge through the 0 V source over the swing.
 The bench runs at the supplies of ``[loops]``. Its clock-to-Q is compared with the table bench (a straight ramp into
 a capacitor) run at the bench's own CLK slew and Q load at each supply, and at 1.80 V and 25 °C also with our
 nominal table interpolated at that slew and load, within the clocked bench limit below. The limit allows for the
-shape of an inverter-driven CLK, which is not a straight ramp, and it is well below the 13% between the rise and fall
-values, so a factor of 2 or the other edge's value fails.
+shape of an inverter-driven CLK, which is not a straight ramp (it has cost 0.4% to 1.1% so far). It is well below
+the 14% or more between the rise and fall values, so a factor of 2 or the other edge's value fails.
 
 Cells outside the rings
 -----------------------
@@ -103,8 +103,9 @@ measures to name which of these it was.
 Simulation runs
 ---------------
 
-Loading the sky130 models takes about 5 s, so one ngspice process steps through the points of a bench, ring or table
-with ``alterparam``, ``reset`` and ``option temp``. Note that ``option temp`` must follow ``reset``, because reset
+Loading the sky130 models takes 5 s to 9 s, so one ngspice process steps through the points of a bench, ring or table
+with ``alterparam``, ``reset`` and ``option temp``. A ring takes every supply and temperature of one loop, and a table
+run up to 200 points, since a point of a gate costs about 0.3 s. Note that ``option temp`` must follow ``reset``, because reset
 restores the deck's ``.temp``. Each job is one deck in its own folder under build/runs, run by ``ngspice -b`` with one
 thread, and a result is cached by the hash of its deck. Any ngspice error, failed measure or log without its end mark
 fails the job with the path of its log.
@@ -129,7 +130,9 @@ slew thresholds, for the input ramps and for the output transitions we write.
 Each delay arc is simulated with such a ramp and a load capacitor equal to the index_2 value. A combinational arc
 runs its rising and falling input edge as two points of the deck, each from its own operating point, so that neither
 edge inherits the other's history. An internal node of dlxtn_2 is still settling 10 ns after a D edge, and a falling
-edge that followed the rising one by 1.8 ns came out 0.5% fast. An enable or clock arc keeps one point with its
+edge that followed the rising one by 1.8 ns came out 0.5% fast. The gates need it too. With both edges in one point,
+nor2_1 A to Y rose 2.4% fast and xor2_1 B to X (negative unate) 4.1% fast at 10 ps and 0.5 fF, because an internal node
+still holds charge from the edge before. An enable or clock arc keeps one point with its
 sequence of edges, because the state it measures is set by them. The window after each
 edge allows four output transitions, taken as 11 ns/pF divided by the cell's output strength, and the output must
 be within 1% of its rail at the window's end or the point fails. Delay runs from the

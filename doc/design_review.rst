@@ -205,6 +205,31 @@ and reports.
 used the other six for part of the run, took 1450 s: tests 163 s, sizing 124 s, rings and benches 306 s, tables
 763 s, and the step rule check, signoff and reports 66 s.
 
+The flip-flop, the counter's gates and the CI sample
+----------------------------------------------------
+
+dfrtp_2 and the four gates brought the nominal tables from 1765 to 12503 points. The gates are cheap a point but need
+three rounds of breakpoint insertion (inv_1 ends at 19 by 23), and they hold 2749 of the entries on the final grids.
+``.ci/run`` on a clean clone of 76e8fdf, the first commit with them, pinned to 2 cores, spent 307 s in the tests and
+556 s in sizing, rings and the clocked bench, and its tables were still running when it was stopped at 41 minutes.
+The per-run logs showed where the time went. Under the pinned load ngspice took 8 s to 9 s to load the models, a
+point of a gate took 0.23 s to 0.46 s, and every table run of 40 points and every ring of one supply paid the load
+again.
+
+Three changes took the cost out of the load and the idle core, with no change to any deck's points:
+
+* A table run takes up to 200 points instead of 40.
+* A ring takes every supply of its loop as points of one deck, so each cell runs two ring processes instead of six.
+* The tests run in as many pytest processes as there are cores (pytest-xdist).
+
+The CI sample also refines afresh one cheap arc, xor2_1 A to X (positive unate), instead of a latch arc and a
+clock-gate arc. Putting both edges of a gate arc into one deck point would have halved the gates' runs, but the trial
+moved nor2_1 A to Y by 2.4% and xor2_1 B to X by 4.1% (doc/design.rst), so each edge keeps its own point.
+
+A table run can stop on "timestep too small" at exactly its stop time. With stops on the 0.1 ns grid this hit 33 runs
+of one build, and with every stop 0.37 ps past it, one (inv_1 A to Y at a 1.1 ps step, stop 3.70037 ns). That run
+passed with its stops moved on to 0.61 ps past, which is now the first of two reruns (doc/design.rst).
+
 Bad input
 ---------
 

@@ -3,8 +3,8 @@ Results
 
 Every figure here comes from ``make run`` (``odring run --config configs/default.toml``) followed by
 ``signoff run signoff/hd_plain.toml``, ``odring bench-share``, ``odring histogram`` and
-``odring step-check --fraction 0.01``, on the commit that adds the four loop cells. CI repeats these runs on every
-landing, and the decks carry no random source, so the figures repeat exactly. reports/first_cells.md,
+``odring step-check --fraction 0.01``, on the commit that adds dfrtp_2 and the counter's gates. CI repeats these runs
+on every landing, and the decks carry no random source, so the figures repeat exactly. reports/first_cells.md,
 reports/loop_vs_direct.csv, reports/step_rule.md and the two kit and bench reports hold the same runs in full. The
 limits named below are in the table of doc/design.rst.
 
@@ -59,15 +59,52 @@ its larger input is driven by an inv_1, so for the x2 and x4 outputs no size mat
 edge and dlclkp_1 by 10.8%. The three stand on the open list with their gaps, and their loops still agree with the
 direct benches as above.
 
+Clocked bench of dfrtp_2
+------------------------
+
+Plain view, tt, 25 °C. CLK comes through two inv_1 and Q drives an inv_1, so the CLK slew and the Q load are the
+bench's own. The straight ramp is our table bench run at that slew and load, and the nominal table is read there by
+bilinear interpolation. Delays and slews are in ps.
+
+====== ===== ========== ======== ====== ======== ====== ======== ======
+VDD    edge  clock to Q CLK slew Q load straight error    nominal  error
+                                 (fF)   ramp             table
+====== ===== ========== ======== ====== ======== ====== ======== ======
+1.60   rise  252.73     23.47    1.993  250.67   +0.82%
+1.60   fall  297.33     23.63    1.993  295.48   +0.63%
+1.80   rise  199.30     19.43    2.057  197.72   +0.80% 197.52   +0.90%
+1.80   fall  232.10     19.57    2.057  231.07   +0.44% 230.82   +0.56%
+1.95   rise  175.08     17.76    2.095  173.26   +1.05%
+1.95   fall  202.64     17.89    2.096  201.85   +0.39%
+====== ===== ========== ======== ====== ======== ====== ======== ======
+
+Every comparison is inside the clocked bench limit. The bench is slower than the straight ramp by 0.4% to 1.1%,
+which is the tail of an inverter-driven CLK, and rise and fall stay 14% to 18% apart. The Q load matches our own
+capacitance bench of inv_1 pin A within 0.04% at every supply (``test_clocked.py``).
+
+Against the kit at the same index, the nominal point's neighbourhood (CLK slew 23.1 ps) reads as follows. Our
+clock-to-Q is about 38% faster than the kit's, the largest gap of any class below.
+
+========== ====== ======= ======== =========
+table      load   ours    kit      error
+========== ====== ======= ======== =========
+cell_rise  1.47   195.16  314.42   -37.9%
+cell_rise  4.32   211.64  331.13   -36.1%
+cell_fall  1.47   228.66  362.68   -37.0%
+cell_fall  4.32   243.52  378.47   -35.7%
+========== ====== ======= ======== =========
+
 Nominal tables against signoff
 ------------------------------
 
-signoff re-simulates each delay and slew table at a grid point and between points. All 57 arcs items pass, and the
-plain kit median at tt_025C_1v80 is 15.8% over 1964 entries of the four cells. At signoff's grid points our table
-values lie within 0.49% of its own runs on all 24 items, as ``odring bench-share`` prints. The worst is dlxtn_2
-D to Q fall slew at 23 ps and 12.3 fF, -0.48%. signoff's deck for that point, run again with our tolerances
-(reltol 1e-4, 1 ps), gives 38.17 ps, our value to the printed digit, so that gap is signoff's coarser integration.
-Our slews run 0.3% to 0.48% below signoff's on most items for the same reason.
+signoff re-simulates each delay and slew table at a grid point and between points. All 147 arcs items pass, and the
+plain kit median at tt_025C_1v80 is 10.2% over 13344 entries of the nine cells. The gates' fine grids hold most of
+those entries, so the median moved from the latches' 15.8% toward the gates. At signoff's grid points our table values
+lie within 0.5% of its own runs on 61 of 64 items, as ``odring bench-share`` prints. The three others are slews of
+the gates, the worst inv_1 A to Y fall slew at 242 ps and 8.0 fF, -0.64%. signoff's deck for that point, run again
+with our tolerances (reltol 1e-4, 1 ps), gives 77.95 ps, our value to the printed digit. Its own run takes steps of
+up to 140 ps with reltol 1e-3, so the three stand on the open list as signoff's integration. Earlier, dlxtn_2 D to Q
+fall slew (-0.48%) was settled the same way. Our slews run 0.1% to 0.5% below signoff's on most items.
 
 Before each combinational edge had its own operating point, the same dlxtn_2 item was -0.58% in delay (192.93 ps
 against signoff's 194.05 ps). Its falling edge followed the rising one by 1.8 ns while an internal node was still
@@ -84,10 +121,23 @@ dlxtn_2 D to Q         7 by 7       none
 dlxtn_2 GATE_N to Q    8 by 8       index_1 1.075 ns, index_2 8.28 fF
 dlclkp_1 CLK to GCLK   10 by 11     index_1 0.202, 0.467 and 1.075 ns, index_2 0.90, 2.33, 6.06 and 15.7 fF
 sdlclkp_4 CLK to GCLK  10 by 12     index_1 0.202, 0.467 and 1.075 ns, index_2 1.05, 3.35, 10.7, 34.2 and 109 fF
+dfrtp_2 CLK to Q       8 by 12      index_1 1.075 ns, index_2 0.98, 2.89, 8.51, 25.0 and 73.5 fF
+inv_1 A to Y           19 by 23     12 in index_1 and 16 in index_2
+nand2_1 A to Y         18 by 23     11 in index_1 and 16 in index_2
+nand2_1 B to Y         16 by 21     9 in index_1 and 14 in index_2
+nor2_1 A to Y          16 by 23     9 in index_1 and 16 in index_2
+nor2_1 B to Y          18 by 23     11 in index_1 and 16 in index_2
+xor2_1 A, B to X (pos) 10 by 11     index_1 0.202, 0.467 and 1.075 ns, index_2 0.83, 1.92, 4.44 and 10.3 fF
+xor2_1 A to X (neg)    12 by 21     5 in index_1 and 14 in index_2
+xor2_1 B to X (neg)    14 by 22     7 in index_1 and 15 in index_2
 ====================== ============ ===================================================================
 
-The kit's breakpoints are run at 1 ps and every added point with the step rule of doc/design.rst. On the 85
-breakpoints whose rule step is over 1 ps (5.7 ps to 6.8 ps), the rule moves no value by more than 0.078%
+The single-stage gates need three rounds of insertion. At slow input slews and small loads their delay runs through
+zero (inv_1 cell_fall is -63 ps at 1.5 ns and 0.5 fF), and the 0.6 ps floor of the refinement limit then splits the
+kit's load intervals up to three times.
+
+The kit's breakpoints are run at 1 ps and every added point with the step rule of doc/design.rst. On the 301
+breakpoints whose rule step is over 1 ps (up to 12.6 ps), the rule moves no value by more than 0.078%
 (cell_fall of dlxtp_1 D to Q and of dlclkp_1), against the time step limit.
 
 Pin capacitance by charge over swing, in fF:
@@ -104,6 +154,16 @@ dlclkp_1   GATE    1.286 1.273
 sdlclkp_4  CLK     3.353 3.331
 sdlclkp_4  GATE    1.331 1.331
 sdlclkp_4  SCE     1.312 1.312
+dfrtp_2    CLK     1.331 1.331
+dfrtp_2    D       1.090 1.090
+dfrtp_2    RESET_B 1.911 1.877
+inv_1      A       2.057 2.056
+nand2_1    A       2.056 2.056
+nand2_1    B       2.022 2.000
+nor2_1     A       2.025 2.025
+nor2_1     B       2.057 2.056
+xor2_1     A       3.847 3.820
+xor2_1     B       3.308 3.360
 ========== ======= ===== =====
 
 A constant-current run gives the same charge over swing on dlxtp_1 D and dlclkp_1 CLK within 0.1%
@@ -131,9 +191,29 @@ latch x2 D to Q delay                           98      20.1%             -20.1%
 latch x2 D to Q transition                      98      11.2%             -11.2%
 latch x2 GATE_N to Q (falling_edge) delay       128     21.9%             -21.9%
 latch x2 GATE_N to Q (falling_edge) transition  128     11.4%             -11.4%
+flip-flop x2 CLK to Q (rising_edge) delay       192     34.8%             -34.8%
+flip-flop x2 CLK to Q (rising_edge) transition  192     13.4%             -13.3%
+inverter x1 A to Y delay                        874     16.8%             -1.8%
+inverter x1 A to Y transition                   874     7.8%              -3.6%
+nand x1 A to Y delay                            828     8.3%              +3.9%
+nand x1 A to Y transition                       828     5.3%              +1.1%
+nand x1 B to Y delay                            672     9.3%              +1.8%
+nand x1 B to Y transition                       672     5.1%              -0.2%
+nor x1 A to Y delay                             736     10.2%             -1.0%
+nor x1 A to Y transition                        736     8.2%              -2.9%
+nor x1 B to Y delay                             828     11.0%             -0.6%
+nor x1 B to Y transition                        828     7.3%              -2.5%
+xor x1 A to X delay                             724     11.2%             -11.2%
+xor x1 A to X transition                        724     10.8%             -10.8%
+xor x1 B to X delay                             836     9.1%              -8.3%
+xor x1 B to X transition                        836     10.3%             -9.8%
 =============================================== ======= ================= ============
 
-The latch x1 enable arc (GATE to Q) is the furthest from the kit, at 31.4% on its own. The active-low enable of
-dlxtn_2 is closer, at 21.9%, and the x4 clock gate is the closest class, at 11.5% in delay. The gate is the median
-over all entries of the corner, which passes, but a user who times through a latch enable should expect the largest
-gap to the kit there.
+The flip-flop's clock-to-Q is the furthest from the kit, at 34.8%, ahead of the latch x1 enable arc (GATE to Q) at
+31.4%. Both run through several internal nodes, each of which misses its junction capacitance in the plain netlist.
+The active-low enable of dlxtn_2 is at 21.9%, and the x4 clock gate is the closest sequential class, at 11.5% in
+delay. The single-stage gates sit near the kit on the median but spread both ways: inv_1 rises up to 36% slower than
+the kit at large loads and falls faster, and near zero delay the percentages run to several hundred. The xor2_1
+classes hold both senses of each input, because signoff's reference table names the arc by its pins. The gate is the
+median over all 13344 entries of the corner, which passes at 10.2% with the gates' entries in the majority, so a user
+who times through a flip-flop or a latch enable should expect the largest gap to the kit there.

@@ -75,6 +75,8 @@ def parser() -> Parser:
     steps.add_argument("--fraction", type=float, default=STEP_FRACTION,
                        help=f"step as a share of the entry's transition (default: the adopted {STEP_FRACTION:g})")
     steps.add_argument("--reference", action="store_true", help="run the same entries at 1 ps too, for the timing")
+    steps.add_argument("--arc", action="append", dest="arcs", metavar="KEY",
+                       help="check only this arc (dlxtp_1/D->Q); repeat for more (default: every arc)")
 
     share = commands.add_parser("bench-share", help="our table values against signoff's runs at its grid points")
     share.add_argument("--config", default="hd_plain", help="signoff configuration name")
@@ -95,7 +97,7 @@ def dispatch(args) -> int:
         get_cell(args.cell).loop_arc
         return flow.check_loading(args.cell)
     if args.command == "step-check":
-        return flow.check_steps(root, args.fraction, args.jobs, args.reference)
+        return flow.check_steps(root, args.fraction, args.jobs, args.reference, arcs=args.arcs)
     if args.command == "histogram":
         reference = root / "build" / "signoff" / args.config / "models" / f"reference.{args.corner}.csv"
         output = root / "reports" / f"kit_histogram_{args.view}_{args.corner}.md"

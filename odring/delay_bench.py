@@ -30,8 +30,9 @@ FINAL_STEP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 # output within this fraction of VDD of its rail counts as settled
 SETTLED = 0.01
 
-# points of one ngspice process, so that a refinement round can spread over the cores
-CHUNK_POINTS = 40
+# Points of one ngspice process. Loading the models takes 6 s to 9 s, about as long as 30 points of a
+# gate, so a process takes many points, and a refinement round spreads over the cores by arcs.
+CHUNK_POINTS = 200
 
 
 class BenchError(RuntimeError):

@@ -64,9 +64,9 @@ def size_stage5(kit: Kit, cells: list, workers: int, root: Path) -> dict:
 
 # benches and rings
 
-def job_name(kind: str, cell: str, vdd: float, max_step_ps: float, loop: str = "", cycles: int = 0) -> str:
-    parts = [kind, cell] + ([loop] if loop else []) + [f"{vdd:.2f}"] + ([str(cycles)] if cycles else [])
-    return "/".join(parts + [f"{max_step_ps:g}ps"])
+def job_name(kind: str, cell: str, vdd: float | None, max_step_ps: float, loop: str = "", cycles: int = 0) -> str:
+    parts = [kind, cell] + ([loop] if loop else []) + ([f"{vdd:.2f}"] if vdd is not None else [])
+    return "/".join(parts + ([str(cycles)] if cycles else []) + [f"{max_step_ps:g}ps"])
 
 
 def read_rings(results: dict[str, Result], keys: set, cycles: int, max_step_ps: float) -> dict:
@@ -75,7 +75,7 @@ def read_rings(results: dict[str, Result], keys: set, cycles: int, max_step_ps: 
     for cell, vdd, temp in keys:
         measured[cell, vdd, temp] = {
             loop: loops.ring_point(
-                results[job_name("ring", cell, vdd, max_step_ps, loop, cycles)].points[point_label(vdd, temp)],
+                results[job_name("ring", cell, None, max_step_ps, loop, cycles)].points[point_label(vdd, temp)],
                 cycles)
             for loop in ("test", "reference")
         }
@@ -100,16 +100,16 @@ def loop_points(kit: Kit, cells: dict, supplies: list, temps: list, workers: int
                 values = result.points[point_label(vdd, temp)]
                 chains[cell, vdd, temp] = (loops.bench_chain(values, "t0"), loops.bench_chain(values, "r0"))
 
+    # every supply of a ring in one process, because loading the models costs as much as a point
     def ring_jobs(cycles, wanted):
         jobs = []
         for cell, size in cells.items():
-            for vdd in supplies:
-                for loop, chain_index in (("test", 0), ("reference", 1)):
-                    points = [(vdd, temp, chains[cell, vdd, temp][chain_index].period_estimate)
-                              for temp in temps if (cell, vdd, temp) in wanted]
-                    if points:
-                        jobs.append(Job(job_name("ring", cell, vdd, max_step_ps, loop, cycles),
-                                        loops.ring_deck(kit, cell, loop, size, points, cycles, max_step_ps)))
+            for loop, chain_index in (("test", 0), ("reference", 1)):
+                points = [(vdd, temp, chains[cell, vdd, temp][chain_index].period_estimate)
+                          for vdd in supplies for temp in temps if (cell, vdd, temp) in wanted]
+                if points:
+                    jobs.append(Job(job_name("ring", cell, None, max_step_ps, loop, cycles),
+                                    loops.ring_deck(kit, cell, loop, size, points, cycles, max_step_ps)))
         return jobs
 
     everything = set(chains)
@@ -224,8 +224,7 @@ def clocked_comparisons(kit: Kit, thresholds, points: dict, nominal: CellModel |
     """Every clocked point against a straight ramp, and the nominal point against the nominal table too."""
     point = points.get(NOMINAL[1], {}).get(NOMINAL[0])
     if point is None or nominal is None:
-        raise ValueError(f"the clocked bench of {clocked.CELL} is compared with the {NOMINAL_USE_CASE} tables, so "
-                         f"[loops] must hold {NOMINAL[0]:.2f} V and {NOMINAL[1]:g} °C and use_cases {NOMINAL_USE_CASE}")
+        raise ValueError(f"no clocked bench point or {NOMINAL_USE_CASE} model of {clocked.CELL} to compare")
     arc = get_cell(clocked.CELL).arcs[0]
     comparisons = clocked.table_comparisons(point, next(item.tables for item in nominal.arcs
                                                          if identity(item) == arc.identity))
@@ -339,8 +338,8 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
         for comparison in clocked_rows:
             if not comparison.passed:
                 key = get_cell(clocked.CELL).arcs[0].key
-                reason = (f"clocked bench against {comparison.reference} {comparison.check.name} "
-                          f"{comparison.error_pct:+.2f}% (limit {comparison.limit_ps:.2f} ps)")
+                reason = (f"clocked bench {comparison.check.name} {comparison.error_pct:+.2f}% "
+                          f"(limit {comparison.limit_ps:.2f} ps)")
                 table_misses[key] = "; ".join(filter(None, [table_misses.get(key), reason]))
 
     left_out = left_out_from(rows, table_misses)
@@ -373,9 +372,17 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
 # time step rule
 
 def check_steps(root: Path, fraction: float, workers: int, reference: bool = False,
-                config_path: Path | None = None) -> int:
-    """The step rule on every arc of the nominal models against their 1 ps values; writes reports/step_rule.md."""
+                config_path: Path | None = None, arcs: list[str] | None = None) -> int:
+    """The step rule on the arcs of the nominal models against their 1 ps values.
+
+    With no arcs every arc is checked and reports/step_rule.md written; a sample of arcs by key
+    writes build/step_rule.md instead, so the committed report always covers every arc.
+    """
     config = Config.load(config_path or root / "configs" / "default.toml")
+    known = [arc.key for name in config.cells for arc in get_cell(name).arcs]
+    unknown = sorted(set(arcs or []) - set(known))
+    if unknown:
+        raise ValueError(f"no arc {', '.join(unknown)} in {config.cells}; arcs are {', '.join(known)}")
     kit = open_kit(config.kit)
     header = kit_header(kit)
     lock = threading.Semaphore(workers)
@@ -390,6 +397,8 @@ def check_steps(root: Path, fraction: float, workers: int, reference: bool = Fal
                 model = CellModel.load(path)
                 cell = get_cell(cell_name)
                 for arc in cell.arcs:
+                    if arcs and arc.key not in arcs:
+                        continue
                     tables = next(item.tables for item in model.arcs if identity(item) == arc.identity)
                     index = kit_breakpoints(kit, cell.name, arc.pin, arc.related_pin, "cell_rise")
                     checks.append(pool.submit(check_rule, kit, header.thresholds, cell, arc, tables, fraction,
@@ -397,7 +406,8 @@ def check_steps(root: Path, fraction: float, workers: int, reference: bool = Fal
                                               reference))
     failed = {future: future.exception() for future in checks if future.exception() is not None}
     checks = [future.result() for future in checks if future not in failed]
-    write_step_report(root / "reports" / "step_rule.md", checks, fraction, reference,
+    report = root / ("build" if arcs else "reports") / "step_rule.md"
+    write_step_report(report, checks, fraction, reference,
                       [str(error).splitlines()[-1].replace(f"{root}/", "") for error in failed.values()])
     status = 1 if failed else 0
     for error in failed.values():

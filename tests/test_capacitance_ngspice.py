@@ -26,7 +26,8 @@ def current_deck(kit, cell_name, pin, held):
                       [Point("current", 1.8, 25.0, 24.0, measures)])
 
 
-@pytest.mark.parametrize("cell_name, pin, held", [("dlxtp_1", "D", {"GATE": "vdd"}), ("dlclkp_1", "CLK", {"GATE": "vdd"})])
+@pytest.mark.parametrize("cell_name, pin, held", [("dlxtp_1", "D", {"GATE": "vdd"}), ("dlclkp_1", "CLK", {"GATE": "vdd"}),
+                                                  ("dfrtp_2", "D", {"CLK": "0", "RESET_B": "vdd"})])
 def test_charge_over_swing_agrees_with_a_constant_current_run(kit, thresholds, shared_runs, cell_name, pin, held):
     name = f"current_{cell_name}_{pin}"
     result = run_jobs([Job(name, current_deck(kit, cell_name, pin, held))], 1, shared_runs, progress=False)[name]

@@ -112,7 +112,16 @@ def test_written_reports_name_paths_from_the_root(root, tmp_path):
 
 def test_step_check_takes_the_adopted_fraction(root, monkeypatch):
     seen = {}
-    monkeypatch.setattr(flow, "check_steps", lambda root, fraction, jobs, reference: seen.update(fraction=fraction) or 0)
+    monkeypatch.setattr(flow, "check_steps",
+                        lambda root, fraction, jobs, reference, arcs: seen.update(fraction=fraction, arcs=arcs) or 0)
     assert cli.main(["--root", str(root), "step-check"]) == 0
-    assert seen["fraction"] == STEP_FRACTION == 0.01
+    assert seen["fraction"] == STEP_FRACTION == 0.01 and seen["arcs"] is None
     assert cli.main(["--root", str(root), "step-check", "--fraction", "0.02"]) == 0 and seen["fraction"] == 0.02
+    assert cli.main(["--root", str(root), "step-check", "--arc", "dlxtp_1/D->Q", "--arc", "inv_1/A->Y"]) == 0
+    assert seen["arcs"] == ["dlxtp_1/D->Q", "inv_1/A->Y"]
+
+
+def test_step_check_of_an_unknown_arc_is_refused_before_any_run(capsys):
+    # the project's own configuration, and an arc it does not hold
+    assert cli.main(["--root", str(ROOT), "step-check", "--arc", "dlxtp_1/D->X"]) == 1
+    assert "no arc dlxtp_1/D->X" in error_line(capsys)

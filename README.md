@@ -6,9 +6,11 @@ study (section Differential delay measures): two rings of kit inverters differ o
 delay is d = (T' - T)/2. Every number comes from our own ngspice runs. The kit's shipped Liberty is read only for
 its header fields and its index breakpoints.
 
-This release builds the four loop cells of the first release in the plain view at the nominal point (tt, 1.80 V,
-25 °C): the latches dlxtp_1 and dlxtn_2 (D to Q in the rings, and the enable arc in the tables) and the clock gates
-dlclkp_1 and sdlclkp_4 (CLK to GCLK). Their rings are checked against direct benches at 1.60, 1.80 and 1.95 V.
+This release builds nine cells in the plain view at the nominal point (tt, 1.80 V, 25 °C). The four loop cells are
+the latches dlxtp_1 and dlxtn_2 (D to Q in the rings, and the enable arc in the tables) and the clock gates dlclkp_1
+and sdlclkp_4 (CLK to GCLK), whose rings are checked against direct benches at 1.60, 1.80 and 1.95 V. The flip-flop
+dfrtp_2 (CLK to Q) has a clocked bench at the same supplies, checked against its tables. inv_1, nand2_1, nor2_1 and
+xor2_1 are the gates that the counter of the downstream check maps to.
 Everything the specification asks for that is not built yet is listed in signoff/pending.
 
 ## Set-up on a fresh machine
@@ -23,11 +25,11 @@ Run the tests (they run ngspice, so both need ngspice on PATH and $PDK_ROOT poin
     make test
 
 The whole build no longer fits CI's time on 2 cores, so CI builds a fixed sample. `bash .ci/run` calls `make test`,
-prints the open list, builds the CI sample afresh with `make run CONFIG=configs/ci.toml`, checks the time step rule,
-runs `signoff run signoff/hd_plain.toml` whole, and then prints the bench share and the kit histograms. The sample
-runs every ring, bench and check of every cell, and makes every cell's nominal tables on their full grids, but
-refines afresh only one latch arc (dlxtn_2 GATE_N to Q) and one clock-gate arc (dlclkp_1 CLK to GCLK). The other
-arcs take their grids from the committed library, so signoff's rebuilt check still compares every table. `make
+prints the open list, builds the CI sample afresh with `make run CONFIG=configs/ci.toml`, checks the time step rule
+on one arc of each kind (`make steps` checks every arc), runs `signoff run signoff/hd_plain.toml` whole, and then
+prints the bench share and the kit histograms. The sample runs every ring, bench and check of every cell, and makes
+every cell's nominal tables on their full grids, but refines afresh only one arc (xor2_1 A to X, positive unate). The
+other arcs take their grids from the committed library, so signoff's rebuilt check still compares every table. `make
 release` builds everything, with every arc refined, copies its library into liberty/plain as the committed sample
 and writes the reports. The times are in doc/design_review.rst.
 
@@ -35,7 +37,7 @@ and writes the reports. The times are in doc/design_review.rst.
 
 | tool | use |
 |---|---|
-| Python 3.11 with numpy and tqdm (pytest for the tests) | the package, installed by `make setup` |
+| Python 3.11 with numpy and tqdm (pytest and pytest-xdist for the tests) | the package, installed by `make setup` |
 | ngspice 45 | every simulation, one thread a run |
 | the sky130A PDK in $PDK_ROOT | device models (libs.tech/combined), cell netlists, LEF and the tt Liberty header |
 | OpenSTA (`sta`) and Yosys | read the written Liberty, through signoff |
@@ -59,7 +61,7 @@ Every command runs from the project root, the folder the package was installed f
 | `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
 | `odring bench-share` | our table values against signoff's own runs at its grid points (after `signoff run`) |
 | `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`) |
-| `odring step-check` | a time step tied to each table entry's transition against the 1 ps tables (after `odring run`) |
+| `odring step-check` | a time step tied to each table entry's transition against the 1 ps tables (after `odring run`); `--arc KEY` checks a sample |
 
 | option | meaning |
 |---|---|
@@ -78,10 +80,10 @@ A configuration holds these keys, and each is checked before anything runs:
 | kit | sky130hd |
 | view | plain |
 | process | tt |
-| cells | a list of dlxtp_1, dlxtn_2, dlclkp_1 and sdlclkp_4, each at most once |
+| cells | a list of dlxtp_1, dlxtn_2, dlclkp_1, sdlclkp_4, dfrtp_2, inv_1, nand2_1, nor2_1 and xor2_1, each at most once |
 | use_cases | tt_025C_1v80 |
-| [loops] supplies | supplies from 1.60 to 1.95 V |
-| [loops] temps | temperatures from -40 to 125 °C |
+| [loops] supplies | supplies of the rings and the clocked bench, from 1.60 to 1.95 V; with dfrtp_2 it must hold 1.80 V |
+| [loops] temps | temperatures from -40 to 125 °C; with dfrtp_2 it must hold 25 °C |
 
 ## Layout
 
