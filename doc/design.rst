@@ -104,19 +104,19 @@ Simulation runs
 ---------------
 
 Loading the sky130 models takes 5 s to 9 s, so one ngspice process steps through the points of a bench, ring or table
-with ``alterparam``, ``reset`` and ``option temp``. A ring takes every supply and temperature of one loop, and a table
-run up to 200 points, since a point of a gate costs about 0.3 s. Note that ``option temp`` must follow ``reset``, because reset
-restores the deck's ``.temp``. Each job is one deck in its own folder under build/runs, run by ``ngspice -b`` with one
-thread, and a result is cached by the hash of its deck. Any ngspice error, failed measure or log without its end mark
-fails the job with the path of its log.
+with ``alterparam``, ``reset`` and ``option temp``. Note that ``option temp`` must follow ``reset``, because reset
+restores the deck's ``.temp``. A ring deck holds every supply and temperature of one loop, and a table run up to 200
+points, because a point of a gate costs only about 0.3 s. Each job is one deck in its own folder under build/runs, run
+by ``ngspice -b`` with one thread, and a result is cached by the hash of its deck. Any ngspice error, failed measure
+or log without its end mark fails the job with the path of its log.
 
 ngspice can fail to converge on the last sliver of time before a run's stop and abort with "timestep too small" at
-exactly the stop time. It depends on the stop and the largest step, not on the cell's response. With stops on the
-0.1 ns grid it hit dozens of table runs of inv_1, nand2_1, nor2_1, xor2_1 and the latches in one build, for example
-inv_1 at 0.7569 ns and 0.5 fF with its stop at 3 ns. Table points therefore stop 0.37 ps past their 0.1 ns, and a
-table run whose only aborts come at stop times of its points is run again with every stop 0.61 ps and then 0.89 ps
-past. The rerun must pass on its own, and any other abort fails the run. The measures end at least 50 ps before the
-stop, so the stop moves no value.
+exactly the stop time. It comes and goes with small changes of the stop or of the largest step. With stops on the
+0.1 ns grid it hit table runs of inv_1, nand2_1, nor2_1, xor2_1 and the latches, for example inv_1 at 0.7569 ns and
+0.5 fF with its stop at 3 ns. Table points therefore stop 0.37 ps past their 0.1 ns, and a table run whose only aborts
+come at stop times of its points is run again with every stop 0.61 ps and then 0.89 ps past. The rerun must pass on
+its own, and any other abort fails the run. The measures end at least 50 ps before the stop, so the stop moves no
+value.
 
 NLDM tables
 -----------

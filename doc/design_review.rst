@@ -223,12 +223,23 @@ Three changes took the cost out of the load and the idle core, with no change to
 * The tests run in as many pytest processes as there are cores (pytest-xdist).
 
 The CI sample also refines afresh one cheap arc, xor2_1 A to X (positive unate), instead of a latch arc and a
-clock-gate arc. Putting both edges of a gate arc into one deck point would have halved the gates' runs, but the trial
-moved nor2_1 A to Y by 2.4% and xor2_1 B to X by 4.1% (doc/design.rst), so each edge keeps its own point.
+clock-gate arc, and CI checks the time step rule on one arc of each kind (dlxtp_1 D to Q, dlclkp_1, dfrtp_2 and
+nand2_1 A to Y), while ``make steps`` checks all sixteen. Putting both edges of a gate arc into one deck point would
+have halved the gates' runs, but the trial moved nor2_1 A to Y by 2.4% and xor2_1 B to X by 4.1% (doc/design.rst),
+so each edge keeps its own point.
 
-A table run can stop on "timestep too small" at exactly its stop time. With stops on the 0.1 ns grid this hit 33 runs
-of one build, and with every stop 0.37 ps past it, one (inv_1 A to Y at a 1.1 ps step, stop 3.70037 ns). That run
-passed with its stops moved on to 0.61 ps past, which is now the first of two reruns (doc/design.rst).
+The whole build on eight cores (``odring --jobs 8 run``, 6e02ebd) then took 27 minutes, 1568 s of it in the tables:
+12503 table points in 9372 core-seconds, 0.75 a point. Its library was byte for byte the one built with runs of 40
+points and a ring process per supply, and so were its reports. ``.ci/run`` on a clean clone of 6e02ebd, pinned to 2
+cores while the other six were idle but for a minute of tests, took 2092 s: install 23 s, tests 176 s, sizing 101 s,
+rings and benches 229 s, the clocked bench 19 s, tables 1373 s (3644 points, 2476 core-seconds, 0.68 a point), the
+step rule check 51 s and signoff 91 s. The library it wrote was byte for byte the committed one, and signoff's last
+line was SIGNOFF PASS.
+
+A table run can stop on "timestep too small" at exactly its stop time. Over the first three tries of the whole build,
+with stops on the 0.1 ns grid or 0.5 ps past it, this hit 33 table runs. With every stop 0.37 ps past the grid it hit
+one, inv_1 A to Y at a 1.1 ps step and a stop of 3.70037 ns, in the whole build and again in CI. That run passed with
+its stops moved on to 0.61 ps past, which is the first of two reruns (doc/design.rst).
 
 Bad input
 ---------

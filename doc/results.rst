@@ -3,7 +3,8 @@ Results
 
 Every figure here comes from ``make run`` (``odring run --config configs/default.toml``) followed by
 ``signoff run signoff/hd_plain.toml``, ``odring bench-share``, ``odring histogram`` and
-``odring step-check --fraction 0.01``, on the commit that adds dfrtp_2 and the counter's gates. CI repeats these runs
+``odring step-check --fraction 0.01``, on the commit that adds dfrtp_2 and the counter's gates (76e8fdf). The build
+of 6e02ebd wrote the same library and reports byte for byte. CI repeats these runs on its sample (doc/design_review.rst)
 on every landing, and the decks carry no random source, so the figures repeat exactly. reports/first_cells.md,
 reports/loop_vs_direct.csv, reports/step_rule.md and the two kit and bench reports hold the same runs in full. The
 limits named below are in the table of doc/design.rst.

@@ -72,8 +72,10 @@ class Cell:
     def __post_init__(self):
         # the dataclass is frozen, so each arc learns its cell here, once
         pairs = [(arc.related_pin, arc.pin) for arc in self.arcs]
-        arcs = tuple(replace(arc, cell=self.name, variant=arc.timing_sense if pairs.count((arc.related_pin, arc.pin)) > 1
-                             else "") for arc in self.arcs)
+        shared = {pair for pair in pairs if pairs.count(pair) > 1}
+        arcs = tuple(replace(arc, cell=self.name,
+                             variant=arc.timing_sense if (arc.related_pin, arc.pin) in shared else "")
+                     for arc in self.arcs)
         if len({arc.identity for arc in arcs}) != len(arcs):
             raise ValueError(f"{self.name}: two arcs share their pins and sense")
         object.__setattr__(self, "arcs", arcs)

@@ -9,10 +9,10 @@ from pathlib import Path
 from .cells import get_cell
 from .checks import Comparison
 from .decks import Point, batch_deck, instance, point_label
-from .delay_bench import LEVELS, ArcRun, Bench, BenchError, arc_bench, check_levels, stop_for
+from .delay_bench import ArcRun, Bench, BenchError, arc_bench, check_levels, diagnose_levels, pwl, stop_for
 from .kit import Kit
 from .model import NOMINAL, Table, Thresholds
-from .runner import Job, JobError, Result, available_cores, read_partial, run_jobs
+from .runner import Job, JobError, Result, available_cores, run_jobs
 
 PROCESS = "tt"
 CELL = "dfrtp_2"
@@ -47,18 +47,14 @@ def _timing(bench: Bench) -> tuple[float, float]:
     return SOURCE_RAMP_NS * bench.span, WINDOW_NS
 
 
-def _pwl(bench: Bench, points: list) -> str:
-    slew, window = _timing(bench)
-    pairs = [f"{bench.time(moment, slew, window) * 1e-9:.9g} {LEVELS[level]}" for moment, level in points]
-    return "pwl(" + " ".join(pairs) + ")"
-
-
-def clocked_body(kit: Kit, bench: Bench) -> str:
+def clocked_body(kit: Kit, bench: Bench, vdd: float) -> str:
     cell = get_cell(CELL)
     clock, output = cell.arcs[0].related_pin.lower(), cell.output.lower()
+    slew, window = _timing(bench)
 
     # sources, the clock one ahead of the chain
-    lines = [f"vin_{node} {node + '_source' if node == clock else node} 0 {_pwl(bench, points)}"
+    lines = [f"vin_{node} {node + '_source' if node == clock else node} 0 "
+             f"{pwl(bench, points, {'slew': slew, 'window': window}, vdd)}"
              for node, points in bench.sources.items()]
 
     # two inversions keep the source's polarity
@@ -114,7 +110,8 @@ def clocked_deck(kit: Kit, thresholds: Thresholds, vdd: float, temps: list[float
     stop = stop_for(bench, slew, window)
     measures = clocked_measures(bench, thresholds, vdd)
     points = [Point(point_label(vdd, temp), vdd, temp, stop, measures) for temp in temps]
-    return batch_deck(kit, f"{CELL} CLK to Q, clocked bench", "", clocked_body(kit, bench), points, process=PROCESS)
+    body = clocked_body(kit, bench, vdd)
+    return batch_deck(kit, f"{CELL} CLK to Q, clocked bench", "", body, points, process=PROCESS)
 
 
 # values
@@ -168,15 +165,8 @@ def clocked_values(result: Result, thresholds: Thresholds, vdd: float, temp: flo
 
 def diagnose(job: Job, root: Path, thresholds: Thresholds, vdd: float, temps: list[float]) -> None:
     """Raise the level check's BenchError for a failed run whose Q stayed put or did not settle."""
-    try:
-        result = read_partial(job, root)
-    except JobError:
-        return
-    for temp in temps:
-        try:
-            clocked_values(result, thresholds, vdd, temp)
-        except JobError:
-            return
+    diagnose_levels(job, root, [lambda result, temp=temp: clocked_values(result, thresholds, vdd, temp)
+                                for temp in temps])
 
 
 def job_name(vdd: float) -> str:

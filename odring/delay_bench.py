@@ -22,9 +22,8 @@ AUX_SLEW = 0.1
 AUX_SETTLE = 1.0
 END_MARGIN = 0.05
 # ngspice can fail to converge on its last sliver of time before the stop and abort with timestep
-# too small at exactly the stop time (inv_1 at 0.7569 ns and 0.5 fF, stop 3 ns). It depends on the
-# stop and the largest step only, so a run that aborts there is run again with the next stop, in ns
-# past its 0.1 ns.
+# too small at exactly the stop time (inv_1 at 0.7569 ns and 0.5 fF, stop 3 ns). A small move of the
+# stop clears it, so a run that aborts there is run again with the next stop, in ns past its 0.1 ns.
 STOP_SHIFTS = (0.00037, 0.00061, 0.00089)
 FINAL_STEP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 # output within this fraction of VDD of its rail counts as settled
@@ -170,6 +169,19 @@ def stop_for(bench: Bench, slew: float, window: float, attempt: int = 0) -> floa
     return math.ceil((bench.time(bench.end, slew, window) + END_MARGIN) * 10) / 10 + STOP_SHIFTS[attempt]
 
 
+def diagnose_levels(job: Job, root: Path, reads: list[Callable]) -> None:
+    """Raise the level check's BenchError of the first point that fails it, in a run whose measures failed."""
+    try:
+        result = read_partial(job, root)
+    except JobError:
+        return
+    for read in reads:
+        try:
+            read(result)
+        except JobError:
+            continue
+
+
 def aborted_at_stop(job: Job, root: Path, stops: list[float]) -> bool:
     """True when every abort in a failed run's log came at the stop time of one of its points."""
     log = job_folder(job, root) / "run.log"
@@ -181,7 +193,7 @@ def aborted_at_stop(job: Job, root: Path, stops: list[float]) -> bool:
 
 # deck text
 
-def _pwl(bench: Bench, points: list[tuple[Moment, int]], values: dict | None, vdd: float) -> str:
+def pwl(bench: Bench, points: list[tuple[Moment, int]], values: dict | None, vdd: float) -> str:
     pairs = []
     for moment, level in points:
         if values is None:
@@ -195,7 +207,7 @@ def _pwl(bench: Bench, points: list[tuple[Moment, int]], values: dict | None, vd
 
 def arc_body(kit: Kit, cell: Cell, bench: Bench, vdd: float, values: dict | None = None) -> str:
     """Sources, cell and load; values written in when given, else the slew, load and window params."""
-    lines = [f"vin_{node} {node} 0 {_pwl(bench, points, values, vdd)}" for node, points in bench.sources.items()]
+    lines = [f"vin_{node} {node} 0 {pwl(bench, points, values, vdd)}" for node, points in bench.sources.items()]
     nodes = {pin: pin.lower() for pin in cell.inputs}
     nodes.update(bench.held)
     nodes[cell.output] = cell.output.lower()
@@ -315,16 +327,8 @@ class ArcRun:
                 for slew, load in grid]
 
     def diagnose(self, job: Job, labels: list[str], grid: list[tuple[float, float]]) -> None:
-        """Name the first point whose output levels fail, in a run whose crossing measures failed."""
-        try:
-            result = read_partial(job, self.root)
-        except JobError:
-            return
-        for label, point in zip(labels, grid):
-            try:
-                self.values(result, label, point)
-            except JobError:
-                continue
+        diagnose_levels(job, self.root, [lambda result, label=label, point=point: self.values(result, label, point)
+                                         for label, point in zip(labels, grid)])
 
     def values(self, result, label: str, point: tuple[float, float]) -> dict[str, float]:
         where = f"{self.name} point {label} (slew {point[0]:g} ns, load {point[1]:g} pF); see {result.log}"
@@ -332,8 +336,8 @@ class ArcRun:
         for direction in ("rise", "fall"):
             edge = next(edge for edge in self.bench.edges if edge.output == direction)
             point_label = self.label(label, edge.phase)
-            check_levels(result.value(point_label, f"{direction}_before"), result.value(point_label, f"{direction}_after"),
-                         direction, self.vdd, f"{where}: {self.arc.related_pin} {edge.input}")
+            before, after = (result.value(point_label, f"{direction}_{name}") for name in ("before", "after"))
+            check_levels(before, after, direction, self.vdd, f"{where}: {self.arc.related_pin} {edge.input}")
             measured = {key: result.value(point_label, f"{direction}_{key}")
                         for key in ("input", "output", "first", "second")}
             transition = self.thresholds.table_transition(measured["second"] - measured["first"])

@@ -255,8 +255,8 @@ def left_out_from(loop_rows: list[LoopRow], table_misses: dict) -> dict:
         if len(missed) == len(cell.arcs):
             left_out[cell_name] = "every arc missed"
         elif cell.kind in ("latch", "flip_flop") and enables:
-            what = ("enable arc", "latch") if cell.kind == "latch" else ("clock arc", "flip-flop")
-            left_out[cell_name] = f"its {what[0]} {', '.join(sorted(enables))} missed, and a {what[1]} is not written without it"
+            arc, kind = ("enable arc", "latch") if cell.kind == "latch" else ("clock arc", "flip-flop")
+            left_out[cell_name] = f"its {arc} {', '.join(sorted(enables))} missed, and a {kind} is not written without it"
     return left_out
 
 
