@@ -68,9 +68,9 @@ dfrtp_2 cannot sit in a ring, so its clock-to-Q comes from a clocked bench that 
 ideal PWL source with a 50 ps ramp drives CLK through two inv_1, Q is loaded by an inv_1 behind a 0 V source, and
 RESET_B is tied high. The first CLK edge loads D = 0, because the master holds no known state at the operating point.
 D then rises 1 ns ahead of the first measured CLK edge, which launches Q's rise, and falls 1 ns ahead of the second,
-which launches Q's fall. At 1.80 V and 25 °C a D lead of 0.15 ns still gives the same clock-to-Q within 0.4 ps, so
-1 ns is several setup times. The bench measures clock-to-Q at the library's thresholds, the CLK slew at the cell pin
-and the Q load as the charge through the 0 V source over the swing.
+which launches Q's fall. The 1 ns lead is three setup times as long as the setup stays under 0.33 ns, which the
+setup bisection of the constraints will show at every corner. The bench measures clock-to-Q at the library's
+thresholds, the CLK slew at the cell pin and the Q load as the charge through the 0 V source over the swing.
 
 The bench runs at the supplies of ``[loops]``. Its clock-to-Q is compared with the table bench (a straight ramp into
 a capacitor) run at the bench's own CLK slew and Q load at each supply, and at 1.80 V and 25 °C also with our
@@ -130,14 +130,13 @@ slew thresholds, for the input ramps and for the output transitions we write.
 Each delay arc is simulated with such a ramp and a load capacitor equal to the index_2 value. A combinational arc
 runs its rising and falling input edge as two points of the deck, each from its own operating point, so that neither
 edge inherits the other's history. An internal node of dlxtn_2 is still settling 10 ns after a D edge, and a falling
-edge that followed the rising one by 1.8 ns came out 0.5% fast. The gates need it too. With both edges in one point,
-nor2_1 A to Y rose 2.4% fast and xor2_1 B to X (negative unate) 4.1% fast at 10 ps and 0.5 fF, because an internal node
-still holds charge from the edge before. An enable or clock arc keeps one point with its
-sequence of edges, because the state it measures is set by them. The window after each
-edge allows four output transitions, taken as 11 ns/pF divided by the cell's output strength, and the output must
-be within 1% of its rail at the window's end or the point fails. Delay runs from the
-input threshold on the related pin to the output threshold on the output, and transition between the two slew
-thresholds. The index starts from the kit's breakpoints for the same pin and table, and the kit's table values are
+edge that followed the rising one by 1.8 ns came out 0.5% fast. The gates need it too. In a trial on 76e8fdf's tree
+with both edges in one point, nor2_1 A to Y rose 2.4% fast and xor2_1 B to X (negative unate) 4.1% fast at 10 ps and
+0.5 fF, because an internal node still holds charge from the edge before. An enable or clock arc keeps one point with
+its sequence of edges, because the state it measures is set by them. The window after each edge allows four output
+transitions, taken as 11 ns/pF divided by the cell's output strength, and the output must be within 1% of its rail at
+the window's end or the point fails. Delay runs from the input threshold on the related pin to the output threshold
+on the output, and transition between the two slew thresholds. The index starts from the kit's breakpoints for the same pin and table, and the kit's table values are
 never read. We then simulate the centre of every grid cell and the midpoint of every edge, and insert a breakpoint
 where bilinear interpolation misses the simulated value by more than the refinement limit below. Pin capacitance is
 the charge drawn from an ideal ramp source over the swing, for each edge.

@@ -80,8 +80,9 @@ VDD    edge  clock to Q CLK slew Q load straight error    nominal  error
 ====== ===== ========== ======== ====== ======== ====== ======== ======
 
 Every comparison is inside the clocked bench limit. The bench is slower than the straight ramp by 0.4% to 1.1%,
-which is the tail of an inverter-driven CLK, and rise and fall stay 14% to 18% apart. The Q load matches our own
-capacitance bench of inv_1 pin A within 0.04% at every supply (``test_clocked.py``).
+which is the tail of an inverter-driven CLK, and rise and fall stay 14% to 18% apart. At 1.80 V the Q load of
+2.057 fF equals what our capacitance bench gives for inv_1 pin A in the same run (2.057 fF rise, 2.056 fF fall), and
+``test_clocked.py`` holds the two within 1%.
 
 Against the kit at the same index, the nominal point's neighbourhood (CLK slew 23.1 ps) reads as follows. Our
 clock-to-Q is about 38% faster than the kit's, the largest gap of any class below.
