@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CONFIG ?= configs/default.toml
 
-.PHONY: setup run test pending signoff histogram steps library release clean
+.PHONY: setup run test pending signoff histogram steps plots library release clean
 
 $(BIN)/odring: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,6 +24,7 @@ pending: setup
 
 signoff: setup
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/hd_plain.toml
+	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/hd_plain_corners.toml
 
 histogram: setup
 	$(BIN)/odring histogram
@@ -35,7 +36,10 @@ steps: setup
 library: run
 	cp build/lib/plain/*.lib liberty/plain/
 
-release: library steps signoff histogram
+plots: setup
+	$(BIN)/odring plot --config $(CONFIG)
+
+release: library steps signoff histogram plots
 	PATH="$(CURDIR)/$(BIN):$$PATH" $(BIN)/odring bench-share
 
 clean:

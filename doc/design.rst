@@ -151,6 +151,102 @@ Every arc has one key, the short cell name, the related pin and the pin (``dlxtp
 arcs on the same pins, as xor2_1 has, the sense follows (``xor2_1/A->X/negative_unate``). A table miss carries the
 key, and the Liberty header comment, the left-out list and signoff/pending all use it.
 
+Temperature and supply
+----------------------
+
+The nominal tables hold one point, 1.80 V and 25 °C. Every other use case comes from a sweep over the fit grid, 20, 30,
+45, 60 and 70 °C at 1.60, 1.70, 1.80 and 1.95 V, and a fit that predicts -40 and 125 °C. Runs at -40 and 125 °C
+check the prediction. They are made in their own processes under build/unseen, saved under build/sweep/plain/unseen,
+and the fit reads only build/sweep/plain/fit.
+
+============ ===================================================================================================
+use case     role
+============ ===================================================================================================
+tt_025C_1v80 nominal, our own tables
+tt_100C_1v80 predicted inside the model range; the kit ships it, so signoff compares it with the kit
+tt_n40C_1v60 unseen, cold and low supply
+tt_125C_1v60 unseen, hot and low supply
+tt_n40C_1v95 unseen, cold and high supply
+tt_125C_1v95 unseen, hot and high supply
+============ ===================================================================================================
+
+What is swept
+~~~~~~~~~~~~~
+
+Each table process takes one arc at one supply and steps through the five temperatures at every entry. The swept
+entries are the kit's breakpoints of the arc, which are also breakpoints of our nominal grid. The unseen runs take the
+same entries and the centre of every cell between them, at -40 and 125 °C and at 1.60, 1.65, 1.70, 1.80, 1.875 and
+1.95 V. A sweep point takes the step rule of the nominal tables with the share cut from 1% to 0.8% of the entry's
+nominal transition, because the fastest corner (1.95 V, -40 °C) shortens a transition to about 0.82 of nominal
+(dlxtp_1 D to Q in the trial below). The rings of the four loop cells and the clocked bench of dfrtp_2 run over the
+same grid and at -40 and 125 °C at the grid supplies, and loop against direct holds at each of those points.
+
+The written table of a use case keeps our nominal grid. Its value at each breakpoint is the nominal value times the
+ratio that the fit gives at the use case, and that ratio is interpolated bilinearly between the swept entries. The
+ratio is smooth where the delay is not. In a trial on dlxtp_1 D to Q at four unseen corners (1 ps runs of the kit's
+7 by 7 grid and its 36 cell centres), the ratio taken from the full kit grid used at most 21% of the 5% or 2 ps
+bound, from 4 by 4 of its breakpoints 81%, and from 3 by 3 160%. So the release sweeps every kit breakpoint, and a
+sample sweeps a block of neighbouring ones.
+
+The fit
+~~~~~~~
+
+Every swept entry e of the four tables is fitted on its own values at each fit supply V over the five temperatures:
+
+    d_e(T, V) = d0_e * (SC_e(V) * ((T + 273.15) / 298.15) ** m_e(V) + TC_e(V) * (T - 25))
+
+where d0_e is our nominal value there. For each exponent m on a 0.01 grid from -6 to 6 the terms SC_e and TC_e are
+solved by least squares on relative errors, and the best m is then refined by golden section inside its grid step,
+because m and TC trade against each other over 20 to 70 °C and a local solver can stop on either side of the valley.
+A fit needs four or more temperatures. The residual at every fit point must stay within the fit residual limit.
+
+A supply between grid supplies takes the delays of the two neighbouring supplies and interpolates them linearly. The
+terms themselves are never interpolated: m and 1 - m fit 20 to 70 °C almost equally well, and in the test case an
+average of the terms puts the 125 °C delay 3% off the average of the delays. 1.65 V and 1.875 V are unseen points,
+and the Liberty header of such a use case says that it is interpolated in supply.
+
+The unseen check reads the written tables of each unseen point as a timer reads them, bilinearly, at every swept
+entry and cell centre, and compares them with the direct runs there. An arc that misses the fit residual or the
+unseen limit at any point is left out of every fitted library, and a latch or flip-flop without its clock arc goes
+whole. Each stands in signoff/pending as odring:corner_left_out with its measured error.
+
+The study's coefficients
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The FPGA delay study (section Device-specific model fitting) scales a delay model by one coefficient SC and a
+temperature coefficient TC fitted over 20 to 70 °C. We fit them per arc and edge at the arc's operating point, with
+a supply term, on every point of the fit grid:
+
+    d_a(T, V) = SC_a * d0_a * s_a(V) * (1 + (TC_a + TCV_a * (V - 1.80)) * (T - 25))
+    s_a(V)    = (V / 1.80) * ((1.80 - Vt_a) / (V - Vt_a)) ** alpha_a
+
+For a loop arc the operating point is the ring's: d_a is the ring's d_rise or d_fall, and d0_a is our nominal table
+read at n5's transition at the nominal point and the inv_1 input capacitance that q drives. For dfrtp_2 it is the
+clocked bench at its CLK slew and Q load. Any other arc is read at the middle swept entry of its own sweep. Given Vt_a
+and alpha_a the model is linear in SC_a, SC_a * TC_a and SC_a * TCV_a, so those are solved exactly on a grid of Vt_a
+and alpha_a that is narrowed three times. The coefficients go to coefficients.csv, and their own prediction at -40 and
+125 °C is compared with the rings and benches there and reported, not gated.
+
+The table model does not use TC_a, so the residual check cannot see a wrong one. The study slope check reads the
+coefficients back from the file and compares, for each arc, edge and supply, the change over 20 to 70 °C that they
+give with a straight line through the measured points. SLOPE_LIMIT_TEXT
+
+Inversion
+~~~~~~~~~
+
+For each arc, edge and supply the finder takes the smallest sample. At the coldest temperature there is no inversion.
+Otherwise a parabola through it and its two neighbours (the last three samples at the hot end) gives the temperature of
+the minimum, held within their span. Where the delay falls by less than twice the settling resolution of a ring,
+0.05 ps of a 1 ns loop (R9), the arc is reported as flat within 0.10 ps. The finder runs on the measured operating
+points over the fit grid and on the study's coefficients from -40 to 125 °C in 5 °C steps.
+
+Beyond the model range
+~~~~~~~~~~~~~~~~~~~~~~
+
+``odring corner --use-case tt_150C_1v80`` writes a library for any temperature from the saved sweep. Outside -40 to
+125 °C its report and its Liberty header say that the tables are an extrapolation of the models. Such a point is never
+a default use case.
+
 Liberty
 -------
 
@@ -197,6 +293,11 @@ pin capacitance, second run       charge over swing against a constant-current c
 clocked bench                     dfrtp_2 clock-to-Q against the table bench at the     3% or 2 ps, the larger
                                   bench's own CLK slew and Q load, and against the
                                   nominal table there
+fit residual                      the table model against every fit point               0.3% or 0.3 ps, the larger
+unseen corners                    the written tables against direct runs at -40 and     5% or 2 ps, the larger
+                                  125 °C, every swept entry and cell centre
+study slope                       the change over 20 to 70 °C from the written          SLOPE_ROW
+                                  coefficients against the measured straight line
 kit median (signoff)              our tables against the kit's, plain view              25%
 ================================= ===================================================== ===========================
 
@@ -219,6 +320,12 @@ capacitance.py     the pin capacitance bench
 refinement.py      breakpoint insertion
 step_rule.py       the time step tied to each entry's transition, and its check against 1 ps
 tables.py          the nominal tables of one cell, driving the three procedures above
+sweep.py           the swept entries and their runs over the fit grid and at the unseen points
+fit.py             the table model of one entry and the study's coefficients of one arc
+corners.py         the fitted tables of a use case, the unseen and slope checks, coefficients.csv
+use_cases.py       the sweep, fit and use case stage of the main job, and the fit, corner and plot commands
+inversion.py       the temperature-inversion finder
+plot.py            delay against temperature per arc
 liberty_reader.py  the Liberty group tree, its reader and the kit header fields
 liberty.py         the writer, with one function per cell kind
 config.py          the main job's configuration, checked key by key
@@ -238,12 +345,5 @@ The following rules hold when these parts are built.
   edge and the last D edge, with GATE kept closed, and Q must have settled there. A window that ends one D to Q delay
   after the closing edge passes a run whose Q is lost at +60 ps but crosses VDD/2 only at +250 ps, so a large
   positive hold would never be found.
-* Supply between grid supplies. The table model is evaluated at the two neighbouring grid supplies and the delays are
-  interpolated, never the coefficients. The mobility exponent m and 1 - m fit 20 to 70 °C almost equally well, so an
-  interpolated m can put a 125 °C delay 11% of d0 low. Supplies of 1.65 V and 1.875 V are checked against direct
-  runs at -40 and 125 °C.
-* Study coefficient TC_a. For each arc and supply, the temperature slope given by the written SC_a, TC_a and TCV_a is
-  checked against the measured slope over 20 to 70 °C, because the table model's residual check does not see TC_a.
-  A planted fault flips the sign of TC_a itself.
 * Kit median. A missed kit median fails CI, and no file of that view is written at any use case until the median
   passes at the corners that the kit ships.

@@ -23,12 +23,13 @@ Findings on the first plan
      - high
      - Every table entry is fitted on its own values over the fit grid. SC and TC per arc stay as the study's
        reported coefficients.
-     - pending ``odring:fit:table_model``, ``odring:sweep``
+     - the unseen-corner check on every swept entry and cell centre (reports/use_cases.md), and
+       ``test_written_table_off_grid_in_both_axes_and_in_the_last_interval``
    * - R2
      - A linear temperature term fitted over 20 to 70 °C misses -40 °C by 7.9% on slow-ramp entries.
      - high
      - A mobility exponent per entry in the additive form, fitted per supply.
-     - pending ``odring:fit:table_model``
+     - ``test_known_curvature_comes_back`` and the unseen-corner check, whose sample runs on the slowest ramps
    * - R3
      - Stage 6 sees the SUT's edge in one loop and stage 5's in the other, so the ring reads stage 6's response to
        a sharper edge (-4% to -8% estimated on the clock gates).
@@ -60,7 +61,7 @@ Findings on the first plan
      - Interpolation 1.5% or 0.6 ps, fit 2%, time step 0.2%, our benches against signoff's 0.5%.
      - interpolation tests in ``tests/test_model.py`` and the refinement in ``tests/test_refinement.py``,
        ``test_halving_the_step_moves_d_by_less_than_two_per_mille``, and ``odring bench-share`` in CI for our
-       benches against signoff's. The fit share is pending (``odring:fit:table_model``)
+       benches against signoff's. The fit share is held by the unseen-corner check and the fit residual
    * - R8
      - The plain kit median may have no room, since the kit's tables run 20% to 60% slower than plain ngspice.
      - high
@@ -72,18 +73,45 @@ Findings on the first plan
      - Settle to 0.005% and report the value reached. The inversion finder reports "flat within N ps" below twice
        that resolution.
      - ``test_settling_limits`` and ``test_settling_cases_from_measures`` (0.004% and 0.006%), the settling column
-       of reports/first_cells.md. The finder is pending (``odring:inversion``)
+       of reports/first_cells.md. The finder is ``tests/test_inversion.py`` and reports/inversion.md
    * - R10
      - A flipped TC sign moves the 125 °C prediction by about 2%, inside every bound meant to catch it.
      - medium
      - Check the fit residual at every fit point, 0.3% or 0.3 ps.
-     - pending ``odring:fit:table_model``, ``odring:fault:tc_sign``
+     - ``test_residual_limits`` and the residual of every fit point in CI. The flip of the study's TC_a is
+       caught by the study slope check instead (S2)
    * - R11
      - "Settling skipped" and "missed arc written" have nothing to act on when every run settles and nothing misses.
      - medium
      - Give each such fault its own case in tests/cases and point its fault entry at the test that reads it.
-     - the ``settling_skipped`` fault reads tests/cases/settling_0p006pct.json. ``odring:fault:missed_arc_written``
-       is pending
+     - the ``settling_skipped`` fault reads tests/cases/settling_0p006pct.json, and the ``missed_arc_written``
+       fault reads tests/cases/use_cases/nand2_1_b_off.toml
+
+Findings on the second plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Whole cells at every use case cannot fit CI. The delay tables of three cells over the fit grid and the
+       unseen runs cost about 70 minutes on 2 cores before rings and constraints.
+     - high
+     - CI sweeps a fixed block of entries of three arcs at three supplies (configs/ci.toml), and ``make release``
+       sweeps every kit breakpoint of every arc.
+     - the CI and release times under "The sweep and the use cases" below
+   * - S2
+     - The fault that flips the study's TC_a was to be caught by the fit residual, which does not use TC_a.
+     - medium
+     - The study slope check reads TC_a back from coefficients.csv and compares the change it gives over 20 to
+       70 °C with the measured one, on dlxtp_1 D to Q, whose TC_a is large.
+     - the ``tc_sign`` fault, ``test_slope_checks_catch_a_flipped_tc`` and ``test_slope_limits``
 
 Cases from the second review
 ----------------------------
@@ -107,9 +135,10 @@ These cases were found by reading the plan and the specification. Each was check
    * - 2
      - Interpolating the mobility exponent between grid supplies can put a 125 °C delay 11% of d0 low, and no check
        sees it because every use case lies on a grid supply.
-     - not built yet
-     - The delays of the two neighbouring supplies are interpolated, not the coefficients, and 1.65 V and 1.875 V
-       are checked against direct runs. Pending ``odring:fit:supply_interpolation``
+     - handled
+     - The delays of the two neighbouring supplies are interpolated, not the coefficients, and 1.875 V (CI) and
+       1.65 V (``make release``) are unseen points. ``test_delays_not_coefficients_are_interpolated`` holds a case
+       where m and 1 - m fit 20 to 70 °C within 0.015% and the interpolated terms miss by 3%
    * - 3
      - A missed plain kit median is listed, CI passes, and files from the same tables still ship at other supplies.
      - handled
@@ -117,9 +146,9 @@ These cases were found by reading the plan and the specification. Each was check
        fails CI when a reference row stands on the open list.
    * - 4
      - The study's TC_a can ship with a flipped sign, because the residual gate belongs to the table model.
-     - not built yet
-     - The slope of the written coefficients is checked against the measured slope over 20 to 70 °C, with a fault
-       that flips TC_a. Pending ``odring:fit:study_slope``
+     - handled
+     - The slope of the written coefficients is checked against the measured slope over 20 to 70 °C
+       (``test_slope_checks_catch_a_flipped_tc``), and the ``tc_sign`` fault flips TC_a in coefficients.csv
 
 Measured cost
 -------------

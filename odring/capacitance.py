@@ -40,7 +40,9 @@ def capacitance_state(cell: Cell, pin: str) -> dict[str, str]:
     return state
 
 
-def capacitance_deck(kit: Kit, thresholds: Thresholds, cell: Cell, pin: str, vdd: float, temp: float) -> str:
+def capacitance_deck(kit: Kit, thresholds: Thresholds, cell: Cell, pin: str, vdd: float, temp: float,
+                     points: list[tuple[float, float]] | None = None) -> str:
+    """One point at (vdd, temp), or with points one deck point per (vdd, temp), each labelled by it."""
     ramp = SLEW / thresholds.ramp_span
     rise = START
     fall = START + WINDOW
@@ -59,8 +61,11 @@ def capacitance_deck(kit: Kit, thresholds: Thresholds, cell: Cell, pin: str, vdd
             f"print {direction}_charge",
         ]
     stop = fall + WINDOW
-    point = Point("capacitance", vdd, temp, stop, measures)
-    return batch_deck(kit, f"{cell.name} {pin} capacitance", "", body, [point], process=PROCESS)
+    if points is None:
+        deck_points = [Point("capacitance", vdd, temp, stop, measures)]
+    else:
+        deck_points = [Point(point_label(*point), *point, stop, measures) for point in points]
+    return batch_deck(kit, f"{cell.name} {pin} capacitance", "", body, deck_points, process=PROCESS)
 
 
 def pin_capacitance(kit: Kit, thresholds: Thresholds, cell: Cell, pin: str, vdd: float, temp: float, root: Path,
@@ -77,3 +82,25 @@ def pin_capacitance(kit: Kit, thresholds: Thresholds, cell: Cell, pin: str, vdd:
         if value <= 0:
             raise CapacitanceError(f"{name}: {direction} capacitance {value:g} pF is not positive; see {result.log}")
     return capacitance
+
+
+def pin_capacitances(kit: Kit, thresholds: Thresholds, cell: Cell, pin: str, points: list[tuple[float, float]],
+                     root: Path, lock: threading.Semaphore | None = None) -> dict[tuple, dict[str, float]]:
+    """pin_capacitance at every (vdd, temp) of points, in one ngspice process."""
+    if not points:
+        raise CapacitanceError(f"{cell.name} {pin}: no point to measure the capacitance at")
+    name = f"capacitance_{cell.name}_{pin}_{len(points)}points"
+    deck = capacitance_deck(kit, thresholds, cell, pin, *points[0], points=list(points))
+    result = run_one(Job(name, deck), root, lock)
+    found = {}
+    for vdd, temp in points:
+        label = point_label(vdd, temp)
+        found[vdd, temp] = {
+            "rise": -result.value(label, "rise_charge") / vdd * 1e12,
+            "fall": result.value(label, "fall_charge") / vdd * 1e12,
+        }
+        for direction, value in found[vdd, temp].items():
+            if value <= 0:
+                raise CapacitanceError(f"{name} at {label}: {direction} capacitance {value:g} pF is not positive; "
+                                       f"see {result.log}")
+    return found

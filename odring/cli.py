@@ -7,7 +7,7 @@ import threading
 import traceback
 from pathlib import Path
 
-from . import flow, runner
+from . import flow, runner, use_cases
 from .cells import get_cell
 from .histogram import write_histograms
 from .model import check_point
@@ -78,6 +78,16 @@ def parser() -> Parser:
     steps.add_argument("--arc", action="append", dest="arcs", metavar="KEY",
                        help="check only this arc (dlxtp_1/D->Q); repeat for more (default: every arc)")
 
+    fit = commands.add_parser("fit", help="fit the saved sweep again and run the residual and study slope checks")
+    fit.add_argument("--config", type=Path, help="configuration (default: configs/default.toml of the project)")
+
+    corner = commands.add_parser("corner", help="Liberty of one use case from the saved sweep, an extrapolation too")
+    corner.add_argument("--use-case", required=True, help="such as tt_150C_1v80")
+    corner.add_argument("--config", type=Path, help="configuration (default: configs/default.toml of the project)")
+
+    plot = commands.add_parser("plot", help="delay against temperature per arc into build/plots")
+    plot.add_argument("--config", type=Path, help="configuration (default: configs/default.toml of the project)")
+
     share = commands.add_parser("bench-share", help="our table values against signoff's runs at its grid points")
     share.add_argument("--config", default="hd_plain", help="signoff configuration name")
     return top
@@ -103,6 +113,13 @@ def dispatch(args) -> int:
         output = root / "reports" / f"kit_histogram_{args.view}_{args.corner}.md"
         print(write_histograms(reference, output, args.view, args.corner, f"signoff run signoff/{args.config}.toml"))
         return 0
+    if args.command in ("fit", "corner", "plot"):
+        config = args.config or root / "configs" / "default.toml"
+        if args.command == "fit":
+            return use_cases.fit_command(config, root)
+        if args.command == "corner":
+            return use_cases.corner_command(config, args.use_case, args.jobs, root)
+        return use_cases.plot_command(config, root)
     if args.command == "bench-share":
         report = root / "build" / "signoff" / args.config / "report.json"
         return check_share(report, read_pending(root / "signoff" / "pending"),

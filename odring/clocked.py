@@ -176,16 +176,25 @@ def job_name(vdd: float) -> str:
 def run_clocked(kit: Kit, thresholds: Thresholds, supplies: list[float], temp: float = NOMINAL[1],
                 root: Path = Path("build/runs"), workers: int | None = None) -> dict[float, ClockedPoint]:
     """The clocked bench at each supply, one ngspice process each."""
+    points = run_clocked_sweep(kit, thresholds, supplies, [temp], root, workers)
+    return {vdd: points[vdd, temp] for vdd in supplies}
+
+
+def run_clocked_sweep(kit: Kit, thresholds: Thresholds, supplies: list[float], temps: list[float],
+                      root: Path = Path("build/runs"), workers: int | None = None) -> dict[tuple, ClockedPoint]:
+    """The clocked bench at every (vdd, temp), one ngspice process per supply stepping through the temperatures."""
     if not supplies:
         raise ClockedError("the clocked bench needs at least one supply")
-    jobs = {vdd: Job(job_name(vdd), clocked_deck(kit, thresholds, vdd, [temp])) for vdd in supplies}
+    name = job_name if len(temps) == 1 else (lambda vdd: f"{job_name(vdd)}/{len(temps)}temps")
+    jobs = {vdd: Job(name(vdd), clocked_deck(kit, thresholds, vdd, list(temps))) for vdd in supplies}
     try:
         results = run_jobs(list(jobs.values()), workers, root, progress=False)
     except JobError:
         for vdd, job in jobs.items():
-            diagnose(job, root, thresholds, vdd, [temp])
+            diagnose(job, root, thresholds, vdd, list(temps))
         raise
-    return {vdd: clocked_values(results[job.name], thresholds, vdd, temp) for vdd, job in jobs.items()}
+    return {(vdd, temp): clocked_values(results[job.name], thresholds, vdd, temp)
+            for vdd, job in jobs.items() for temp in temps}
 
 
 # against a straight ramp

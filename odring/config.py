@@ -6,17 +6,23 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cells import CELLS
+from .fit import FIT_SUPPLIES, FIT_TEMPS, UNSEEN_TEMPS
 from .kit import KITS
-from .model import SUPPLY_RANGE, TEMP_RANGE
+from .model import NOMINAL, SUPPLY_RANGE, TEMP_RANGE, UseCase
+from .sweep import Plan
 
 VIEWS = ("plain",)
 PROCESSES = ("tt",)
-# only the nominal point has tables so far
-USE_CASES = ("tt_025C_1v80",)
+NOMINAL_USE_CASE = "tt_025C_1v80"
+USE_CASES = (NOMINAL_USE_CASE, "tt_100C_1v80", "tt_n40C_1v60", "tt_125C_1v60", "tt_n40C_1v95", "tt_125C_1v95")
 KEYS = ("kit", "view", "process", "cells", "use_cases", "loops")
 LOOP_KEYS = ("supplies", "temps")
 # the optional [tables] of a sample: arcs refined in the run, and the library whose grids the others take
 TABLE_KEYS = ("refine", "grids")
+# the [sweep] that every use case other than the nominal one needs; index_1 and index_2 are optional
+SWEEP_KEYS = ("arcs", "supplies", "temps", "unseen_supplies", "unseen_temps")
+SWEEP_POSITIONS = ("index_1", "index_2")
+SWEEP_OPTIONS = SWEEP_POSITIONS + ("rings",)
 
 
 class ConfigError(ValueError):
@@ -35,6 +41,16 @@ class Config:
     # arc keys refined in this run, and the Liberty file that gives the other arcs' grids; None refines all
     refine: list | None = None
     grids: str | None = None
+    sweep: Plan | None = None
+
+    @property
+    def full_sweep(self) -> bool:
+        """True when the sweep covers every arc on the kit's breakpoints at every fit supply."""
+        if self.sweep is None:
+            return False
+        every = {arc.key for name in self.cells for arc in CELLS[name].arcs}
+        return (set(self.sweep.arcs) == every and self.sweep.positions is None
+                and tuple(self.sweep.supplies) == FIT_SUPPLIES)
 
     @classmethod
     def load(cls, path: Path) -> "Config":
@@ -58,7 +74,7 @@ def from_data(data: dict, source: str) -> Config:
         if not isinstance(table, dict):
             raise fail("loops", "is not a table", "[loops] with supplies and temps")
         for key in table:
-            if key not in known and not (key == "tables" and not name):
+            if key not in known and not (key in ("tables", "sweep") and not name):
                 raise fail(f"{name}{key}", "unknown key", ", ".join(f"{name}{item}" for item in known))
         for key in known:
             if key not in table:
@@ -86,7 +102,79 @@ def from_data(data: dict, source: str) -> Config:
     # loop points
     supplies = numbers(data["loops"]["supplies"], "loops.supplies", SUPPLY_RANGE, "V", fail)
     temps = numbers(data["loops"]["temps"], "loops.temps", TEMP_RANGE, "°C", fail)
-    return Config(data["kit"], data["view"], data["process"], cells, use_cases, supplies, temps, refine, grids)
+    sweep = sweep_plan(data["sweep"], cells, fail) if "sweep" in data else None
+    if NOMINAL_USE_CASE not in use_cases:
+        raise fail("use_cases", f"must hold {NOMINAL_USE_CASE}, whose tables every other use case scales",
+                   ", ".join(USE_CASES))
+    for name in use_cases:
+        use_case = UseCase.from_name(name)
+        if name == NOMINAL_USE_CASE:
+            continue
+        if sweep is None:
+            raise fail("use_cases", f"{name} needs a [sweep]", NOMINAL_USE_CASE)
+        if not min(sweep.supplies) <= use_case.vdd <= max(sweep.supplies):
+            raise fail("use_cases", f"{name} lies outside the swept supplies {list(sweep.supplies)}",
+                       "use cases within sweep.supplies")
+    return Config(data["kit"], data["view"], data["process"], cells, use_cases, supplies, temps, refine, grids, sweep)
+
+
+def sweep_plan(table, cells: list[str], fail) -> Plan:
+    if not isinstance(table, dict):
+        raise fail("sweep", "is not a table", "[sweep] with " + ", ".join(SWEEP_KEYS))
+    for key in table:
+        if key not in SWEEP_KEYS + SWEEP_OPTIONS:
+            raise fail(f"sweep.{key}", "unknown key", ", ".join(f"sweep.{item}" for item in SWEEP_KEYS + SWEEP_OPTIONS))
+    for key in SWEEP_KEYS:
+        if key not in table:
+            raise fail(f"sweep.{key}", "is missing", "[sweep] with " + ", ".join(SWEEP_KEYS))
+
+    # arcs, every one of the cells' or a list of keys
+    known = tuple(arc.key for name in cells for arc in CELLS[name].arcs)
+    arcs = list(known) if table["arcs"] == "all" else names(table["arcs"], "sweep.arcs", known, fail)
+
+    # breakpoint positions
+    positions = None
+    if any(key in table for key in SWEEP_POSITIONS):
+        if not all(key in table for key in SWEEP_POSITIONS):
+            raise fail("sweep", "index_1 and index_2 go together", "both, or neither for every kit breakpoint")
+        positions = []
+        for key in SWEEP_POSITIONS:
+            value = table[key]
+            if (not isinstance(value, list) or len(value) < 2 or any(not isinstance(item, int) or isinstance(item, bool)
+                                                                     or item < 0 for item in value)
+                    or value != sorted(set(value))):
+                raise fail(f"sweep.{key}", f"{value!r} is not a rising list of two or more positions",
+                           "positions into the kit's breakpoints, such as [4, 5, 6]")
+            positions.append(tuple(value))
+        positions = tuple(positions)
+
+    # points
+    supplies = numbers(table["supplies"], "sweep.supplies", SUPPLY_RANGE, "V", fail)
+    for vdd in supplies:
+        if vdd not in FIT_SUPPLIES:
+            raise fail("sweep.supplies", f"{vdd:g} is not a fit supply", ", ".join(f"{item:.2f}" for item in FIT_SUPPLIES))
+    temps = numbers(table["temps"], "sweep.temps", TEMP_RANGE, "°C", fail)
+    if tuple(temps) != FIT_TEMPS:
+        raise fail("sweep.temps", f"{temps} is not the fit grid", ", ".join(f"{item:g}" for item in FIT_TEMPS))
+    unseen_supplies = numbers(table["unseen_supplies"], "sweep.unseen_supplies", SUPPLY_RANGE, "V", fail)
+    for vdd in unseen_supplies:
+        if not min(supplies) <= vdd <= max(supplies):
+            raise fail("sweep.unseen_supplies", f"{vdd:g} V lies outside the swept supplies", "supplies within sweep.supplies")
+    unseen_temps = numbers(table["unseen_temps"], "sweep.unseen_temps", TEMP_RANGE, "°C", fail)
+    if tuple(unseen_temps) != UNSEEN_TEMPS:
+        raise fail("sweep.unseen_temps", f"{unseen_temps} are not the unseen temperatures",
+                   ", ".join(f"{item:g}" for item in UNSEEN_TEMPS))
+    if NOMINAL[0] not in supplies:
+        raise fail("sweep.supplies", f"must hold {NOMINAL[0]:.2f} V", "fit supplies with 1.80")
+
+    # rings over the sweep, where a sample keeps fewer than every swept loop arc's
+    rings = None
+    if "rings" in table:
+        looped = tuple(CELLS[key.split("/")[0]].name for key in arcs
+                       if CELLS[key.split("/")[0]].has_loop and CELLS[key.split("/")[0]].loop_arc.key == key)
+        rings = tuple(names(table["rings"], "sweep.rings", looped or ("no swept loop arc",), fail))
+    return Plan(tuple(arcs), positions, tuple(sorted(supplies)), tuple(temps), tuple(sorted(unseen_supplies)),
+                tuple(unseen_temps), rings)
 
 
 def names(value, key: str, known: tuple | None, fail) -> list[str]:

@@ -111,6 +111,14 @@ def arc_bench(cell: Cell, arc: DelayArc, thresholds: Thresholds) -> Bench:
         # of some cells (dlxtn_2) is still settling a window after the other edge.
         first = Moment(START)
         sources = {related: [(Moment(0), FROM), (first, FROM), (first + RAMP, TO)]}
+        if cell.kind == "clock_gate":
+            # A clock gate's latch holds no known state at the operating point, and with CLK high from
+            # the start it can settle with GCLK low (dlclkp_1 at 1.60 V and 30 °C). So CLK starts low,
+            # the latch takes GATE, and the falling phase raises CLK one window before its edge.
+            load = Moment(START)
+            first = load + Moment(AUX_SLEW / span) + WINDOW
+            sources = {related: [(Moment(0), 0), (load, 0), (load + Moment(AUX_SLEW / span), FROM), (first, FROM),
+                                 (first + RAMP, TO)]}
         output = "rise" if arc.timing_sense == "positive_unate" else "fall"
         edges = [Edge(output, related, "rise", first, 0), Edge(flip(output), related, "fall", first, 1)]
         end = first + WINDOW
@@ -253,6 +261,8 @@ class ArcRun:
     name: str = ""
     # largest time step of a point in ps, from its (slew, load); the deck's 1 ps when not set
     step: Callable[[float, float], float] | None = None
+    # a sweep runs every point at each of these temperatures in one process; self.temp when empty
+    temps: tuple = ()
     calls: int = 0
     points: int = 0
     processes: int = 0
@@ -267,6 +277,18 @@ class ArcRun:
     def label(self, label: str, phase: int) -> str:
         return label if self.bench.phases == 1 else f"{label}_{phase}"
 
+    def point_temps(self, label: str) -> list[tuple[str, float]]:
+        if not self.temps:
+            return [(label, self.temp)]
+        return [(f"{label}t{number}", temp) for number, temp in enumerate(self.temps)]
+
+    def collect(self, result, labels: list[str], grid: list[tuple[float, float]]) -> list:
+        """Values of every point; a sweep gives {temp: values} for each."""
+        if not self.temps:
+            return [self.values(result, label, point) for label, point in zip(labels, grid)]
+        return [{temp: self.values(result, temp_label, point) for temp_label, temp in self.point_temps(label)}
+                for label, point in zip(labels, grid)]
+
     def deck(self, grid: list[tuple[float, float]], literal: bool = False, attempt: int = 0) -> tuple[str, list[str]]:
         span = self.bench.span
         labels = [f"p{number}" for number in range(len(grid))]
@@ -274,13 +296,15 @@ class ArcRun:
         for label, (slew, load) in zip(labels, grid):
             window = window_for(slew, load, span, self.cell.drive)
             step = self.step(slew, load) if self.step else None
-            for phase in range(self.bench.phases):
-                params = {} if literal else {"slew": slew, "load": load, "window": window}
-                if self.bench.phases > 1:
-                    params["phase"] = phase
-                measures = arc_measures(self.cell, self.bench, self.thresholds, self.vdd, slew, window, phase)
-                points.append(Point(self.label(label, phase), self.vdd, self.temp,
-                                    stop_for(self.bench, slew, window, attempt), measures, params, max_step_ps=step))
+            for temp_label, temp in self.point_temps(label):
+                for phase in range(self.bench.phases):
+                    params = {} if literal else {"slew": slew, "load": load, "window": window}
+                    if self.bench.phases > 1:
+                        params["phase"] = phase
+                    measures = arc_measures(self.cell, self.bench, self.thresholds, self.vdd, slew, window, phase)
+                    points.append(Point(self.label(temp_label, phase), self.vdd, temp,
+                                        stop_for(self.bench, slew, window, attempt), measures, params,
+                                        max_step_ps=step))
         if literal:
             if len(grid) != 1:
                 raise BenchError("a deck with the values written in holds exactly one point")
@@ -298,8 +322,9 @@ class ArcRun:
     def __call__(self, grid: list[tuple[float, float]], literal: bool = False) -> list[dict[str, float]]:
         name = f"{self.name}_{'literal' if literal else self.calls}"
         self.calls += 1
-        self.points += len(grid)
-        chunks = [grid[start:start + CHUNK_POINTS] for start in range(0, len(grid), CHUNK_POINTS)]
+        self.points += len(grid) * max(len(self.temps), 1)
+        size = max(1, CHUNK_POINTS // max(len(self.temps), 1))
+        chunks = [grid[start:start + size] for start in range(0, len(grid), size)]
         self.processes += len(chunks)
 
         def run(number: int):
@@ -315,7 +340,7 @@ class ArcRun:
                         continue
                     self.diagnose(job, labels, chunk)
                     raise
-            return [self.values(result, label, point) for label, point in zip(labels, chunk)], result.seconds
+            return self.collect(result, labels, chunk), result.seconds
 
         with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
             parts = list(pool.map(run, range(len(chunks))))
@@ -327,8 +352,9 @@ class ArcRun:
                 for slew, load in grid]
 
     def diagnose(self, job: Job, labels: list[str], grid: list[tuple[float, float]]) -> None:
-        diagnose_levels(job, self.root, [lambda result, label=label, point=point: self.values(result, label, point)
-                                         for label, point in zip(labels, grid)])
+        diagnose_levels(job, self.root, [lambda result, label=temp_label, point=point: self.values(result, label, point)
+                                         for label, point in zip(labels, grid)
+                                         for temp_label, _ in self.point_temps(label)])
 
     def values(self, result, label: str, point: tuple[float, float]) -> dict[str, float]:
         where = f"{self.name} point {label} (slew {point[0]:g} ns, load {point[1]:g} pF); see {result.log}"

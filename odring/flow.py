@@ -7,19 +7,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import clocked, loops
+from . import clocked, loops, use_cases
 from .cells import get_cell, identity
 from .checks import Comparison
-from .config import Config
+from .config import NOMINAL_USE_CASE, Config
 from .decks import point_label
 from .kit import Kit, kit_breakpoints, kit_header, open_kit
 from .liberty import write_liberty
-from .liberty_reader import table_grids
+from .liberty_reader import table_grids, table_transitions
 from .model import NOMINAL, CellModel, UseCase
 from .pending import open_list_problems, own_rows, read_pending
 from .report import write_reports, write_step_report
 from .runner import Job, Result, run_jobs
-from .step_rule import STEP_SHARE, check_rule
+from .step_rule import STEP_FRACTION, STEP_SHARE, StepRule, check_rule, transitions
 from .tables import characterise_cell
 
 QUANTITIES = ("d", "d_rise", "d_fall")
@@ -216,8 +216,6 @@ def save_json(path: Path, data) -> None:
 
 # the main job
 
-NOMINAL_USE_CASE = "tt_025C_1v80"
-
 
 def clocked_comparisons(kit: Kit, thresholds, points: dict, nominal: CellModel | None, workers: int,
                         runs: Path) -> list:
@@ -260,19 +258,26 @@ def left_out_from(loop_rows: list[LoopRow], table_misses: dict) -> dict:
     return left_out
 
 
-def sample_grids(config: Config, root: Path) -> dict:
-    """Grids of the arcs that a sample does not refine, from the library its configuration names."""
+def sample_grids(config: Config, root: Path) -> tuple[dict, dict]:
+    """Grids of the arcs that a sample does not refine, from the library its configuration names, and the
+    step rules that its transitions give them.
+
+    A sample runs the kit's breakpoints with the rule too, where a full build runs them at 1 ps to set it,
+    because those 1 ps runs were about half of the sample's table time."""
     if config.grids is None:
-        return {}
+        return {}, {}
     path = root / config.grids
     if not path.is_file():
         raise FileNotFoundError(f"{path}, which the configuration names for its grids, is missing")
-    grids = table_grids(path.read_text(), config.grids)
+    text = path.read_text()
+    grids = table_grids(text, config.grids)
     wanted = [arc.key for name in config.cells for arc in get_cell(name).arcs if arc.key not in config.refine]
     missing = [key for key in wanted if key not in grids]
     if missing:
         raise ValueError(f"{config.grids} has no grid for {', '.join(missing)}; refine them or rebuild the library")
-    return {key: grids[key] for key in wanted}
+    found = table_transitions(text, config.grids)
+    rules = {key: StepRule(transitions(found[key]), STEP_FRACTION) for key in wanted}
+    return {key: grids[key] for key in wanted}, rules
 
 
 def run_main(config_path: Path, workers: int, root: Path) -> int:
@@ -286,7 +291,7 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
         raise ValueError(f"{config_path}: the clocked bench of {', '.join(flip_flops)} is compared with the "
                          f"{NOMINAL_USE_CASE} tables, so [loops] must hold {NOMINAL[0]:.2f} V and {NOMINAL[1]:g} °C "
                          f"and use_cases {NOMINAL_USE_CASE}")
-    grids = sample_grids(config, root)
+    grids, rules = sample_grids(config, root)
     kit = open_kit(config.kit)
     header = kit_header(kit)
     runs = build / "runs"
@@ -314,11 +319,12 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     table_points, table_seconds = 0, 0.0
     start = time.monotonic()
     lock = threading.Semaphore(workers)
-    for name in config.use_cases:
+    for name in [NOMINAL_USE_CASE]:
         use_case = UseCase.from_name(name)
         with ThreadPoolExecutor(max_workers=len(config.cells)) as pool:
             futures = {cell: pool.submit(characterise_cell, kit, header.thresholds, cell, use_case.vdd,
-                                         use_case.temp, name, config.view, workers, runs, lock=lock, grids=grids)
+                                         use_case.temp, name, config.view, workers, runs, lock=lock, grids=grids,
+                                         rules=rules)
                        for cell in config.cells}
         for cell, future in futures.items():
             model, table_report = future.result()
@@ -343,10 +349,27 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
                 table_misses[key] = "; ".join(filter(None, [table_misses.get(key), reason]))
 
     left_out = left_out_from(rows, table_misses)
-    for name in config.use_cases:
-        kept = [models[name, cell] for cell in config.cells if cell not in left_out]
-        write_liberty(kit, header, kept, UseCase.from_name(name), build / "lib" / config.view / f"{name}.lib",
-                      left_out=left_out)
+
+    # sweep, fit and the other use cases
+    sweep_rows, corner_left_out, slope_misses = [], {}, []
+    if config.sweep is not None:
+        nominal_models = {cell: models[NOMINAL_USE_CASE, cell] for cell in config.cells}
+        start = time.monotonic()
+        clocked_nominal = clocked_points.get(NOMINAL[1], {}).get(NOMINAL[0])
+        sweep_rows = use_cases.run_sweep(config, kit, header.thresholds, nominal_models, sizing, rows,
+                                         clocked_nominal, workers, build)
+        timings["sweep"] = time.monotonic() - start
+        left_out = left_out_from(rows + sweep_rows, table_misses)
+        start = time.monotonic()
+        corner_left_out, slope_misses = use_cases.finish(config, shown_path(config_path, root), kit, header,
+                                                         nominal_models, sweep_rows, left_out, workers, build,
+                                                         use_cases.report_folder(config, root))
+        timings["fit, checks and use cases"] = time.monotonic() - start
+        save_json(build / "loops" / config.view / "sweep_loops.json", rows_to_json(sweep_rows))
+
+    write_liberty(kit, header, [models[NOMINAL_USE_CASE, cell] for cell in config.cells if cell not in left_out],
+                  UseCase.from_name(NOMINAL_USE_CASE), build / "lib" / config.view / f"{NOMINAL_USE_CASE}.lib",
+                  left_out=left_out)
 
     save_json(build / "loops" / config.view / "loops.json", rows_to_json(rows))
     save_json(build / "loops" / config.view / "clocked.json",
@@ -358,7 +381,15 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     # every miss stands on the open list, and no own row outlives its miss
     expected = {f"odring:left_out:{key}" for key in left_out}
     expected |= {f"odring:stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
-    problems = open_list_problems(expected, open_rows, ("odring:left_out:", "odring:stage5:"))
+    expected |= {f"odring:corner_left_out:{key}" for key in corner_left_out if key not in left_out}
+    expected |= {f"odring:study_slope:{name}" for name in slope_misses}
+    # A sample sweeps a block of entries at fewer supplies, so it cannot clear a row that the full sweep wrote.
+    swept_rows = ("odring:corner_left_out:", "odring:study_slope:")
+    judged = open_rows
+    if config.sweep is not None and not config.full_sweep:
+        judged = {key: reason for key, reason in open_rows.items()
+                  if not key.startswith(swept_rows) or key in expected}
+    problems = open_list_problems(expected, judged, ("odring:left_out:", "odring:stage5:") + swept_rows)
     for problem in problems:
         print(f"FAIL {problem} ({pending_path})")
     status = 1 if problems else 0

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from .cells import arc_key
-from .model import Thresholds
+from .model import Table, Thresholds
 
 UNITS = (
     "delay_model",
@@ -246,9 +246,9 @@ def table_index(table: Group) -> tuple[list[float], list[float]]:
                  for axis in ("index_1", "index_2"))
 
 
-def table_grids(text: str, source: str) -> dict[str, tuple[list[float], list[float]]]:
-    """index_1 and index_2 of the cell_rise table of every timing arc, by arc key."""
-    grids = {}
+def timing_groups(text: str, source: str) -> dict[str, tuple[str, "Group"]]:
+    """Every timing group of a written library by arc key, with its cell's name."""
+    groups = {}
     for library in parse_groups(text, source).find("library"):
         for cell in library.find("cell"):
             for pin in cell.find("pin"):
@@ -257,18 +257,47 @@ def table_grids(text: str, source: str) -> dict[str, tuple[list[float], list[flo
                     # a pin with two groups from one related pin (xor2_1) keys each by its sense
                     related_pin = unquote(timing.simple.get("related_pin", ""))
                     sense = timing.simple.get("timing_sense", "") if related.count(related_pin) > 1 else ""
-                    tables = timing.find("cell_rise")
-                    if not tables:
-                        continue
-                    try:
-                        grid = table_index(tables[0])
-                    except (KeyError, ValueError, IndexError):
-                        raise LibertyError(f"{source}: cannot read the cell_rise grid of {cell.args[0]} "
-                                           f"{timing.simple.get('related_pin')} to {pin.args[0]}") from None
                     key = arc_key(cell.args[0], related_pin, pin.args[0], sense)
-                    if key in grids:
+                    if key in groups:
                         raise LibertyError(f"{source}: two timing groups of {key}")
-                    grids[key] = grid
+                    groups[key] = (cell.args[0], timing)
+    return groups
+
+
+def table_grids(text: str, source: str) -> dict[str, tuple[list[float], list[float]]]:
+    """index_1 and index_2 of the cell_rise table of every timing arc, by arc key."""
+    grids = {}
+    for key, (cell, timing) in timing_groups(text, source).items():
+        tables = timing.find("cell_rise")
+        if not tables:
+            continue
+        try:
+            grids[key] = table_index(tables[0])
+        except (KeyError, ValueError, IndexError):
+            raise LibertyError(f"{source}: cannot read the cell_rise grid of {cell} {key}") from None
     if not grids:
         raise LibertyError(f"{source}: no cell_rise table to take a grid from")
     return grids
+
+
+def table_transitions(text: str, source: str) -> dict[str, dict[str, Table]]:
+    """The rise and fall transition tables of every timing arc, by arc key."""
+    found = {}
+    for key, (cell, timing) in timing_groups(text, source).items():
+        tables = {}
+        for name in ("rise_transition", "fall_transition"):
+            groups = timing.find(name)
+            if not groups:
+                raise LibertyError(f"{source}: {key} has no {name} table")
+            try:
+                index_1, index_2 = table_index(groups[0])
+                rows = [[float(value) for value in row.split(",")]
+                        for row in split_args(dict(groups[0].complex)["values"])]
+                tables[name] = Table(index_1, index_2, rows)
+                tables[name].check()
+            except (KeyError, ValueError, IndexError):
+                raise LibertyError(f"{source}: cannot read the {name} table of {cell} {key}") from None
+        found[key] = tables
+    if not found:
+        raise LibertyError(f"{source}: no timing group to take transitions from")
+    return found

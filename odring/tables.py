@@ -11,7 +11,7 @@ from .delay_bench import ArcRun
 from .kit import Kit, kit_breakpoints
 from .model import ArcModel, CellModel, Thresholds
 from .refinement import MAX_ROUNDS, Miss, Refinement, on_grid, refine
-from .step_rule import STEP_FRACTION, BaseFirst
+from .step_rule import STEP_FRACTION, BaseFirst, StepRule
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -23,11 +23,14 @@ class TablesError(RuntimeError):
 def characterise_arc(kit: Kit, thresholds: Thresholds, cell: Cell, arc: DelayArc, vdd: float, temp: float,
                      root: Path, lock: threading.Semaphore | None = None, rounds: int = MAX_ROUNDS,
                      step_fraction: float | None = STEP_FRACTION,
-                     grid: tuple[list, list] | None = None) -> tuple[ArcModel, Refinement, ArcRun]:
-    """With no step_fraction every point runs at 1 ps. With a grid, the tables are made on it unprobed."""
+                     grid: tuple[list, list] | None = None,
+                     rule: StepRule | None = None) -> tuple[ArcModel, Refinement, ArcRun]:
+    """With no step_fraction every point runs at 1 ps. With a grid, the tables are made on it unprobed.
+
+    A rule gives every point its step, the kit's breakpoints too, instead of their 1 ps runs."""
     index_1, index_2 = kit_breakpoints(kit, cell.name, arc.pin, arc.related_pin, "cell_rise")
-    run = ArcRun(kit, thresholds, cell, arc, vdd, temp, root, lock)
-    simulate = BaseFirst(run, index_1, index_2, step_fraction) if step_fraction else run
+    run = ArcRun(kit, thresholds, cell, arc, vdd, temp, root, lock, step=rule)
+    simulate = run if rule else BaseFirst(run, index_1, index_2, step_fraction) if step_fraction else run
     if grid:
         refinement = on_grid(*grid, simulate, (index_1, index_2), arc.key)
     else:
@@ -50,10 +53,11 @@ class Report:
 def characterise_cell(kit: Kit, thresholds: Thresholds, cell_name: str, vdd: float, temp: float, use_case: str,
                       view: str = "plain", workers: int = 4, root: Path = Path("build/runs"),
                       rounds: int = MAX_ROUNDS, lock: threading.Semaphore | None = None,
-                      grids: dict | None = None) -> tuple[CellModel, Report]:
+                      grids: dict | None = None, rules: dict | None = None) -> tuple[CellModel, Report]:
     """Tables of every delay arc and the capacitance of every input of one cell.
 
-    An arc whose key is in grids is made on that (index_1, index_2) grid without probes.
+    An arc whose key is in grids is made on that (index_1, index_2) grid without probes, and one whose key
+    is in rules takes that step rule at every point.
 
     report.misses holds one Miss per table and probe point that is still further from bilinear
     interpolation than the limit after the last round. report.refinements has the Refinement of
@@ -66,7 +70,8 @@ def characterise_cell(kit: Kit, thresholds: Thresholds, cell_name: str, vdd: flo
     lock = lock or threading.Semaphore(workers)
     with ThreadPoolExecutor(max_workers=len(cell.arcs) + len(cell.inputs)) as pool:
         arcs = [pool.submit(characterise_arc, kit, thresholds, cell, arc, vdd, temp, root, lock, rounds,
-                            grid=(grids or {}).get(arc.key)) for arc in cell.arcs]
+                            grid=(grids or {}).get(arc.key), rule=(rules or {}).get(arc.key))
+                for arc in cell.arcs]
         capacitance = {pin: pool.submit(pin_capacitance, kit, thresholds, cell, pin, vdd, temp, root, lock)
                        for pin in cell.inputs}
         failures = [str(future.exception()) for future in arcs + list(capacitance.values())

@@ -16,7 +16,13 @@ def test_good_config_reads():
     ("use_cases_empty", ["use_cases", "at least one"]),
     ("cells_empty", ["cells", "at least one", "dlxtp_1"]),
     ("cell_twice", ["cells", "dlxtp_1 is listed twice"]),
-    ("use_case_unknown", ["use_cases", "'tt_125C_1v95'", "accepted: tt_025C_1v80"]),
+    ("use_case_unknown", ["use_cases", "'tt_150C_1v80'", "accepted: tt_025C_1v80"]),
+        ("use_case_without_sweep", ["use_cases", "tt_125C_1v95 needs a [sweep]"]),
+        ("sweep_unknown_arc", ["sweep.arcs", "'dlxtp_1/Q->D'", "dlxtp_1/D->Q"]),
+        ("sweep_temps_not_fit_grid", ["sweep.temps", "20, 30, 45, 60, 70"]),
+        ("sweep_positions_garbled", ["sweep.index_1", "[4, 3]"]),
+        ("sweep_unseen_supply_outside", ["sweep.unseen_supplies", "1.95"]),
+        ("sweep_without_nominal_supply", ["sweep.supplies", "1.80"]),
     ("use_case_garbled", ["use_cases", "'typical'"]),
     ("view_unknown", ["view", "'extracted'", "accepted: plain"]),
     ("cell_unknown", ["cells", "'nocell'", "dlclkp_1"]),
@@ -51,3 +57,17 @@ def test_sample_reads():
 def test_missing_config_fails(tmp_path):
     with pytest.raises(ConfigError, match="no such configuration file"):
         Config.load(tmp_path / "none.toml")
+
+
+def test_sweep_reads():
+    config = Config.load(CONFIGS / "sweep_good.toml")
+    assert config.sweep.arcs == ("dlxtp_1/D->Q",)
+    assert config.sweep.positions == ((4, 5, 6), (0, 1, 2))
+    assert config.sweep.unseen_supplies == (1.6, 1.875, 1.95)
+    assert not config.full_sweep
+    assert Config.load(CONFIGS / "good.toml").sweep is None
+
+
+def test_release_sweeps_everything():
+    assert Config.load(CONFIGS.parents[2] / "configs" / "default.toml").full_sweep
+    assert not Config.load(CONFIGS.parents[2] / "configs" / "ci.toml").full_sweep

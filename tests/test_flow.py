@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ from conftest import CASES, ROOT
 from odring.checks import Comparison
 from odring.config import Config
 from odring.flow import LoopRow, left_out_from, sample_grids
+from odring.liberty_reader import table_transitions
 from odring.pending import open_list_problems
 
 PREFIXES = ("odring:left_out:", "odring:stage5:")
@@ -64,8 +66,15 @@ def test_a_sample_takes_its_grids_from_the_named_library(tmp_path):
     library.parent.mkdir(parents=True)
     text = (ROOT / "liberty" / "plain" / "tt_025C_1v80.lib").read_text()
     library.write_text(text)
-    grids = sample_grids(config, tmp_path)
+    grids, rules = sample_grids(config, tmp_path)
     assert set(grids) == {"dlxtp_1/D->Q", "dlxtp_1/GATE->Q", "dlxtn_2/D->Q", "sdlclkp_4/CLK->GCLK"}
+    assert set(rules) == set(grids)
+
+    # the step of a kit breakpoint is 1% of the faster committed transition there, on the 0.1 ps grid
+    tables = table_transitions(text, "library")["dlxtp_1/D->Q"]
+    fastest = min(tables["rise_transition"].values[-1][-1], tables["fall_transition"].values[-1][-1])
+    slew, load = tables["rise_transition"].index_1[-1], tables["rise_transition"].index_2[-1]
+    assert rules["dlxtp_1/D->Q"](slew, load) == min(20.0, math.floor(round(fastest * 100, 6)) / 10)
     # a library without sdlclkp_4 cannot give its grid
     library.write_text(text[:text.index('    cell ("sky130_fd_sc_hd__sdlclkp_4")')] + "}\n")
     with pytest.raises(ValueError, match="no grid for sdlclkp_4/CLK->GCLK"):

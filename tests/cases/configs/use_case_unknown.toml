@@ -3,7 +3,7 @@ kit = "sky130hd"
 view = "plain"
 process = "tt"
 cells = ["dlxtp_1", "dlclkp_1"]
-use_cases = ["tt_125C_1v95"]
+use_cases = ["tt_025C_1v80", "tt_150C_1v80"]
 
 [loops]
 supplies = [1.60, 1.80, 1.95]

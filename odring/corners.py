@@ -1,0 +1,234 @@
+"""Fitted tables of a use case, their checks, and the study's coefficients of each arc."""
+
+import csv
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .checks import Comparison
+from .decks import point_label
+from .fit import StudyFit, fit_entry, fit_study, measured_slope, predict_supply, residuals
+from .model import Table
+from .refinement import rounded
+from .sweep import TABLES
+
+DIRECTIONS = ("rise", "fall")
+# The study slope check compares the change over 20 to 70 °C that the written coefficients give with
+# a straight line through the measured points. Its limit lies between the fit's own worst misfit and
+# the shift of a flipped TC (doc/design.rst gives both).
+SLOPE_SPAN = (20.0, 70.0)
+SLOPE_FLOOR_PS = 1.0
+SLOPE_SHARE = 0.25
+
+
+class CornerError(ValueError):
+    pass
+
+
+# table model
+
+@dataclass
+class ArcFit:
+    key: str
+    index_1: list
+    index_2: list
+    # table name: (slew, load): vdd: fit
+    entries: dict = field(default_factory=dict)
+    residuals: list = field(default_factory=list)
+
+    @property
+    def supplies(self) -> list[float]:
+        first = next(iter(self.entries.values()))
+        return sorted(next(iter(first.values())))
+
+
+def nominal_value(table: Table, x: float, y: float) -> float:
+    for axis, index, value in (("index_1", table.index_1, x), ("index_2", table.index_2, y)):
+        if not any(rounded(item) == rounded(value) for item in index):
+            raise CornerError(f"the nominal {axis} lacks the swept breakpoint {value:g}")
+    i = next(number for number, item in enumerate(table.index_1) if rounded(item) == rounded(x))
+    j = next(number for number, item in enumerate(table.index_2) if rounded(item) == rounded(y))
+    return table.values[i][j]
+
+
+def fit_arc(key: str, nominal: dict[str, Table], index_1: list, index_2: list, records: dict,
+            supplies, temps) -> ArcFit:
+    """Every swept entry of the four tables fitted on its own values at each supply (R1, R2).
+
+    records maps (vdd, temp, slew, load) to the four table values in ns.
+    """
+    fit = ArcFit(key, list(index_1), list(index_2))
+    for name in TABLES:
+        fit.entries[name] = {}
+        for x in index_1:
+            for y in index_2:
+                d0 = nominal_value(nominal[name], x, y)
+                by_supply = {}
+                for vdd in supplies:
+                    where = f"{key}/{name}/({x:g}, {y:g})/{vdd:.2f}V"
+                    try:
+                        values = [records[vdd, temp, rounded(x), rounded(y)][name] for temp in temps]
+                    except KeyError as missing:
+                        raise CornerError(f"{where}: the sweep has no run at {missing}") from None
+                    by_supply[vdd] = fit_entry(temps, values, d0, where)
+                    fit.residuals += residuals(by_supply[vdd], temps, values, where)
+                fit.entries[name][x, y] = by_supply
+    return fit
+
+
+def ratio_table(fit: ArcFit, name: str, temp: float, vdd: float) -> tuple[Table, bool]:
+    """Fitted over nominal at every swept entry; True when vdd lies between grid supplies."""
+    values, between = [], False
+    for x in fit.index_1:
+        row = []
+        for y in fit.index_2:
+            by_supply = fit.entries[name][x, y]
+            delay, interpolated = predict_supply(by_supply, temp, vdd)
+            between |= interpolated
+            row.append(delay / next(iter(by_supply.values())).d0)
+        values.append(row)
+    return Table(list(fit.index_1), list(fit.index_2), values), between
+
+
+def corner_tables(fit: ArcFit, nominal: dict[str, Table], temp: float, vdd: float) -> tuple[dict[str, Table], bool]:
+    """The written tables of one use case: the nominal grid inside the swept range, each value times
+    the fitted ratio interpolated there. The ratio is smooth across a table where the delay is not, so the
+    nominal grid keeps its own breakpoints and only the ratio is interpolated between swept entries."""
+    tables, between = {}, False
+    for name in TABLES:
+        ratio, interpolated = ratio_table(fit, name, temp, vdd)
+        between |= interpolated
+        table = nominal[name]
+        rows = [i for i, x in enumerate(table.index_1) if fit.index_1[0] - 1e-12 <= x <= fit.index_1[-1] + 1e-12]
+        columns = [j for j, y in enumerate(table.index_2) if fit.index_2[0] - 1e-12 <= y <= fit.index_2[-1] + 1e-12]
+        tables[name] = Table([table.index_1[i] for i in rows], [table.index_2[j] for j in columns],
+                             [[table.values[i][j] * ratio.interpolate(table.index_1[i], table.index_2[j])
+                               for j in columns] for i in rows])
+        tables[name].check()
+    return tables, between
+
+
+def unseen_comparisons(key: str, written: dict[str, Table], records: dict, vdd: float, temp: float) -> list[Comparison]:
+    """The written tables, read as a timer reads them, against every direct run at (vdd, temp)."""
+    comparisons = []
+    for (point_vdd, point_temp, slew, load), values in sorted(records.items()):
+        if (point_vdd, point_temp) != (vdd, temp):
+            continue
+        for name in TABLES:
+            try:
+                predicted = written[name].interpolate(slew, load)
+            except ValueError as problem:
+                raise CornerError(f"{key}/{name}: {problem}") from None
+            comparisons.append(Comparison(f"{key}/{name}/{point_label(vdd, temp)}/({slew:g}, {load:g})",
+                                          1e3 * predicted, 1e3 * values[name]))
+    if not comparisons:
+        raise CornerError(f"{key}: no direct run at {vdd:g} V and {temp:g} °C to check")
+    return comparisons
+
+
+# the study's coefficients
+
+@dataclass
+class Operating:
+    """One arc's operating point: where it is read in the nominal table, and its delays over the sweep."""
+    key: str
+    source: str
+    # edge: (slew ns, load pF)
+    point: dict
+    # edge: nominal table there, ns
+    d0: dict
+    # edge: (vdd, temp): ns
+    delays: dict
+
+
+@dataclass(frozen=True)
+class SlopeCheck:
+    name: str
+    model_ps: float
+    measured_ps: float
+
+    @property
+    def limit_ps(self) -> float:
+        return max(SLOPE_FLOOR_PS, SLOPE_SHARE * abs(self.measured_ps))
+
+    @property
+    def error_ps(self) -> float:
+        return self.model_ps - self.measured_ps
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.error_ps) <= self.limit_ps
+
+
+def fit_operating(operating: Operating, supplies, temps) -> dict[str, StudyFit]:
+    fits = {}
+    for edge in DIRECTIONS:
+        points = []
+        for vdd in supplies:
+            for temp in temps:
+                if (vdd, temp) not in operating.delays[edge]:
+                    raise CornerError(f"{operating.key} {edge}: no {operating.source} value at {vdd:g} V, {temp:g} °C")
+                points.append((temp, vdd, operating.delays[edge][vdd, temp]))
+        fits[edge] = fit_study(points, operating.d0[edge], f"{operating.key} {edge}")
+    return fits
+
+
+def slope_checks(key: str, edge: str, fit: StudyFit, delays: dict, supplies, temps) -> list[SlopeCheck]:
+    """For each supply, the change over 20 to 70 °C from the coefficients against the measured straight line."""
+    span = SLOPE_SPAN[1] - SLOPE_SPAN[0]
+    used = [temp for temp in temps if SLOPE_SPAN[0] <= temp <= SLOPE_SPAN[1]]
+    checks = []
+    for vdd in supplies:
+        try:
+            values = [delays[vdd, temp] for temp in used]
+        except KeyError as missing:
+            raise CornerError(f"{key} {edge}: no measured value at {missing}") from None
+        measured = measured_slope(used, values)
+        checks.append(SlopeCheck(f"{key}/{edge}/{vdd:.2f}V", 1e3 * fit.slope(vdd) * span, 1e3 * measured * span))
+    return checks
+
+
+COEFFICIENT_COLUMNS = ("arc", "edge", "source", "slew_ns", "load_pf", "d0_ps", "SC", "Vt", "alpha", "TC", "TCV")
+
+
+def coefficient_row(operating: Operating, edge: str, fit: StudyFit) -> dict:
+    slew, load = operating.point[edge]
+    return {
+        "arc": operating.key, "edge": edge, "source": operating.source,
+        "slew_ns": f"{slew:.6g}", "load_pf": f"{load:.6g}", "d0_ps": f"{1e3 * fit.d0:.6f}",
+        "SC": f"{fit.sc:.8f}", "Vt": f"{fit.threshold:.6f}", "alpha": f"{fit.alpha:.6f}",
+        "TC": f"{fit.tc:.8e}", "TCV": f"{fit.tcv:.8e}",
+    }
+
+
+def write_coefficients(path: Path, rows: list[dict], source: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(f"# generated by odring.corners from our own ngspice runs ({source}); do not edit\n")
+        writer = csv.DictWriter(handle, COEFFICIENT_COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def read_coefficients(path: Path) -> dict[tuple[str, str], StudyFit]:
+    """The written coefficients by (arc, edge); a missing file, column or number fails."""
+    if not Path(path).is_file():
+        raise CornerError(f"{path} is missing")
+    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    missing = set(COEFFICIENT_COLUMNS) - set(reader.fieldnames or [])
+    if missing:
+        raise CornerError(f"{path}: no column {', '.join(sorted(missing))}")
+    fits = {}
+    for number, row in enumerate(reader, 2):
+        try:
+            values = [float(row[name]) for name in ("d0_ps", "SC", "Vt", "alpha", "TC", "TCV")]
+        except (TypeError, ValueError):
+            raise CornerError(f"{path}:{number}: a coefficient is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CornerError(f"{path}:{number}: a coefficient is not finite")
+        d0, sc, threshold, alpha, tc, tcv = values
+        fits[row["arc"], row["edge"]] = StudyFit(d0 / 1e3, sc, threshold, alpha, tc, tcv)
+    if not fits:
+        raise CornerError(f"{path} holds no coefficients")
+    return fits

@@ -6,10 +6,13 @@ study (section Differential delay measures): two rings of kit inverters differ o
 delay is d = (T' - T)/2. Every number comes from our own ngspice runs. The kit's shipped Liberty is read only for
 its header fields and its index breakpoints.
 
-This release builds nine cells in the plain view at the nominal point (tt, 1.80 V, 25 °C). The four loop cells are
+This release builds nine cells in the plain view at six use cases: the nominal point (tt, 1.80 V, 25 °C) from our
+own tables, and tt_100C_1v80, tt_n40C_1v60, tt_125C_1v60, tt_n40C_1v95 and tt_125C_1v95 from a fit of every table
+entry over 20 to 70 °C at 1.60, 1.70, 1.80 and 1.95 V, checked against direct runs at -40 and 125 °C. The four loop cells are
 the latches dlxtp_1 and dlxtn_2 (D to Q in the rings, and the enable arc in the tables) and the clock gates dlclkp_1
-and sdlclkp_4 (CLK to GCLK), whose rings are checked against direct benches at 1.60, 1.80 and 1.95 V. The flip-flop
-dfrtp_2 (CLK to Q) has a clocked bench at the same supplies, checked against its tables. inv_1, nand2_1, nor2_1 and
+and sdlclkp_4 (CLK to GCLK), whose rings are checked against direct benches at every swept point. The flip-flop
+dfrtp_2 (CLK to Q) has a clocked bench, checked against its tables. The study's coefficients SC and TC of each arc
+are in reports/coefficients.csv and the temperature inversions in reports/inversion.md. inv_1, nand2_1, nor2_1 and
 xor2_1 are the gates that the counter of the downstream check maps to.
 Everything the specification asks for that is not built yet is listed in signoff/pending.
 
@@ -24,27 +27,35 @@ Run the tests (they run ngspice, so both need ngspice on PATH and $PDK_ROOT poin
 
     make test
 
-The whole build no longer fits CI's time on 2 cores, so CI builds a fixed sample. `bash .ci/run` calls `make test`,
+The whole build does not fit CI's time on 2 cores, so CI builds a fixed sample. `bash .ci/run` calls `make test`,
 prints the open list, builds the CI sample afresh with `make run CONFIG=configs/ci.toml`, checks the time step rule
-on one arc of each kind (`make steps` checks every arc), runs `signoff run signoff/hd_plain.toml` whole, and then
-prints the bench share and the kit histograms. The sample runs every ring, bench and check of every cell, and makes
-every cell's nominal tables on their full grids, but refines afresh only one arc (xor2_1 A to X, positive unate). The
-other arcs take their grids from the committed library, so signoff's rebuilt check still compares every table. `make
-release` builds everything, with every arc refined, copies its library into liberty/plain as the committed sample
-and writes the reports. The times are in doc/design_review.rst.
+on one arc of each kind (`make steps` checks every arc), fits the saved sweep again, draws its plots, writes
+tt_150C_1v80 as an extrapolation, runs `signoff run` whole on signoff/hd_plain.toml and signoff/hd_plain_sample.toml,
+and then prints the bench share and the kit histograms.
+
+The sample makes every cell's nominal tables on their full grids, runs every ring, bench and check of every cell at
+1.60, 1.80 and 1.95 V and 25 °C, and refines afresh only one arc (xor2_1 A to X, positive unate). The other arcs take
+their grids from the committed library, so signoff's rebuilt check still compares every nominal table. The sweep,
+fit and unseen check run on three arcs (dlxtp_1 D to Q, dlclkp_1 CLK to GCLK and dfrtp_2 CLK to Q), on the kit's
+3 by 3 block of slow ramps and light loads of each table, at 1.60, 1.80 and 1.95 V and, unseen, at 1.875 V. The
+sample's five fitted libraries hold dlclkp_1 and dfrtp_2, whose every arc is swept, over the swept range of each
+table. `make release` builds everything: every arc refined, every kit breakpoint swept at all four fit supplies and
+checked at 1.65 and 1.875 V too, all nine cells in all six libraries, signed off by signoff/hd_plain.toml and
+signoff/hd_plain_corners.toml. It copies the libraries into liberty/plain as the committed sample and writes the
+reports. The times are in doc/design_review.rst.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| Python 3.11 with numpy and tqdm (pytest and pytest-xdist for the tests) | the package, installed by `make setup` |
+| Python 3.11 with numpy, tqdm and matplotlib (pytest and pytest-xdist for the tests) | the package, installed by `make setup` |
 | ngspice 45 | every simulation, one thread a run |
 | the sky130A PDK in $PDK_ROOT | device models (libs.tech/combined), cell netlists, LEF and the tt Liberty header |
 | OpenSTA (`sta`) and Yosys | read the written Liberty, through signoff |
 | Magic | extraction of the extracted view, not used yet |
 | `signoff` | the project's sign-off |
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/hd_plain.toml` is signed off. A last line of
+Only a last line of `SIGNOFF PASS` from `signoff run` on each configuration is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 ## Commands
@@ -62,6 +73,9 @@ Every command runs from the project root, the folder the package was installed f
 | `odring bench-share` | our table values against signoff's own runs at its grid points (after `signoff run`) |
 | `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`) |
 | `odring step-check` | a time step tied to each table entry's transition against the 1 ps tables (after `odring run`); `--arc KEY` checks a sample |
+| `odring fit` | fits the saved sweep again, writes coefficients.csv and runs the fit residual and study slope checks (after `odring run`) |
+| `odring plot` | delay against temperature per swept arc and edge into build/plots (after `odring run`) |
+| `odring corner --use-case tt_150C_1v80` | one use case from the saved sweep, marked as an extrapolation outside -40 to 125 °C |
 
 | option | meaning |
 |---|---|
@@ -81,9 +95,15 @@ A configuration holds these keys, and each is checked before anything runs:
 | view | plain |
 | process | tt |
 | cells | a list of dlxtp_1, dlxtn_2, dlclkp_1, sdlclkp_4, dfrtp_2, inv_1, nand2_1, nor2_1 and xor2_1, each at most once |
-| use_cases | tt_025C_1v80 |
+| use_cases | tt_025C_1v80 and any of tt_100C_1v80, tt_n40C_1v60, tt_125C_1v60, tt_n40C_1v95 and tt_125C_1v95, which need a [sweep] |
 | [loops] supplies | supplies of the rings and the clocked bench, from 1.60 to 1.95 V; with dfrtp_2 it must hold 1.80 V |
 | [loops] temps | temperatures from -40 to 125 °C; with dfrtp_2 it must hold 25 °C |
+| [sweep] arcs | `"all"`, or arc keys such as `"dlxtp_1/D->Q"` |
+| [sweep] index_1, index_2 | optional positions into the kit's breakpoints (default: all of them) |
+| [sweep] supplies | fit supplies, some of 1.60, 1.70, 1.80 and 1.95 V, with 1.80 V |
+| [sweep] temps | the fit temperatures, 20, 30, 45, 60 and 70 °C |
+| [sweep] unseen_supplies | supplies of the unseen runs, within the fit supplies |
+| [sweep] unseen_temps | -40 and 125 °C |
 
 ## Layout
 
@@ -92,7 +112,7 @@ A configuration holds these keys, and each is checked before anything runs:
 | odring/ | the package, one module a measurement procedure (the table in doc/design.rst) |
 | odring/decks/ | SPICE deck templates |
 | configs/ | cells, use cases and loop points of a run |
-| signoff/ | the signoff configuration and the open list |
+| signoff/ | the signoff configurations and the open list |
 | liberty/, reports/ | the committed library sample and short reports, made by `odring run` |
 | doc/ | design.rst, design_review.rst, results.rst |
 | tests/ | unit tests, tests/cases (our own inputs), tests/faults (planted bugs) |
