@@ -229,7 +229,12 @@ and alpha_a that is narrowed three times. The coefficients go to coefficients.cs
 
 The table model does not use TC_a, so the residual check cannot see a wrong one. The study slope check reads the
 coefficients back from the file and compares, for each arc, edge and supply, the change over 20 to 70 °C that they
-give with a straight line through the measured points. SLOPE_LIMIT_TEXT
+give with a straight line through the measured points. The limit is 1 ps, or a quarter of the measured change where
+that is larger. It lies between the two figures it must separate. On the three arcs of the CI sample (a trial of
+configs/ci.toml's arcs on a 3 by 3 block of entries, 43a6dfd's code), the coefficients missed the measured change by
+at most 0.65 ps (dlxtp_1 D to Q rise at 1.80 V, -4.49 ps against -3.84 ps), because TC_a is linear in V and the
+delay is not quite linear in T. Flipping the sign of TC_a on dlxtp_1 D to Q moves its change at 1.80 V by 9.0 ps on
+the rising edge and 3.1 ps on the falling edge.
 
 Inversion
 ~~~~~~~~~
@@ -296,7 +301,7 @@ clocked bench                     dfrtp_2 clock-to-Q against the table bench at 
 fit residual                      the table model against every fit point               0.3% or 0.3 ps, the larger
 unseen corners                    the written tables against direct runs at -40 and     5% or 2 ps, the larger
                                   125 °C, every swept entry and cell centre
-study slope                       the change over 20 to 70 °C from the written          SLOPE_ROW
+study slope                       the change over 20 to 70 °C from the written          1 ps or 25%, the larger
                                   coefficients against the measured straight line
 kit median (signoff)              our tables against the kit's, plain view              25%
 ================================= ===================================================== ===========================

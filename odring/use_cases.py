@@ -10,10 +10,10 @@ from .capacitance import pin_capacitance, pin_capacitances
 from .cells import get_cell, identity
 from .checks import Comparison, worst
 from .config import NOMINAL_USE_CASE, Config
-from .corners import (DIRECTIONS, ArcFit, Operating, SlopeCheck, coefficient_row, corner_tables, fit_arc,
+from .corners import (DIRECTIONS, ArcFit, CornerError, Operating, SlopeCheck, coefficient_row, corner_tables, fit_arc,
                       fit_operating, read_coefficients, slope_checks, unseen_comparisons, write_coefficients)
 from .decks import point_label
-from .fit import FIT_SUPPLIES, StudyFit
+from .fit import FIT_SUPPLIES, FitError, StudyFit
 from .inversion import Inversion, find_inversion
 from .kit import Kit
 from .model import NOMINAL, TEMP_RANGE, ArcModel, CellModel, Table, UseCase
@@ -22,6 +22,8 @@ from .sweep import (Plan, arc_by_key, centres, clocked_operating, entries, file_
 
 # twice the settling resolution of a ring, 0.005% of a 1 ns loop (R9)
 INVERSION_RESOLUTION_PS = 0.05
+# position in the kit's breakpoints of the operating point of an arc with no ring or clocked bench
+TYPICAL_POSITION = 2
 # the fitted model is searched for its minimum on this grid, in °C
 MODEL_TEMPS = tuple(float(temp) for temp in range(-40, 126, 5))
 
@@ -60,7 +62,13 @@ def operating_keys(plan: Plan) -> dict[str, str]:
     return sources
 
 
-def operating_point(key: str, source: str, nominal: dict[str, Table], grid: tuple[list, list],
+def typical_entry(kit: Kit, arc, nominal: Table) -> tuple[float, float]:
+    """The kit's third breakpoint on each axis (about 50 ps and 3.4 fF for the hd cells), as the nominal grid holds it."""
+    index_1, index_2 = sweep_grid(kit, arc, nominal, ((TYPICAL_POSITION, TYPICAL_POSITION + 1),) * 2)
+    return index_1[0], index_2[0]
+
+
+def operating_point(key: str, source: str, nominal: dict[str, Table], entry: tuple[float, float] | None,
                     bench: dict | None, ring_load: float | None, clocked_nominal) -> tuple[dict, dict]:
     """Where each edge is read in the nominal table, and the value there in ns."""
     if source == "ring":
@@ -69,8 +77,7 @@ def operating_point(key: str, source: str, nominal: dict[str, Table], grid: tupl
     elif source == "clocked":
         point = {edge: (clocked_nominal.edge(edge).clock_slew, clocked_nominal.edge(edge).q_load) for edge in DIRECTIONS}
     else:
-        middle = (grid[0][len(grid[0]) // 2], grid[1][len(grid[1]) // 2])
-        point = {edge: middle for edge in DIRECTIONS}
+        point = {edge: entry for edge in DIRECTIONS}
     d0 = {edge: nominal[f"cell_{edge}"].interpolate(*point[edge]) for edge in DIRECTIONS}
     return point, d0
 
@@ -97,12 +104,16 @@ def run_sweep(config: Config, kit: Kit, thresholds, models: dict[str, CellModel]
                                            runs, lock, step, "sweep")
             jobs[key, "unseen"] = pool.submit(table_sweep, kit, thresholds, arc, swept + centres(*grids[key]),
                                               plan.unseen_supplies, plan.unseen_temps, hidden, lock, step, "unseen")
-        failures = [str(future.exception()) for future in jobs.values() if future.exception() is not None]
-    if failures:
-        raise RuntimeError(f"{len(failures)} sweep runs failed:\n" + "\n".join(failures))
+    # An arc with a failed run gets no value there and no fit, and is left out of the fitted libraries.
+    failed = {}
     for (key, kind), future in jobs.items():
-        save((fit_folder if kind == "fit" else unseen_folder) / "tables" / file_name(key),
-             {"arc": key, "index_1": grids[key][0], "index_2": grids[key][1], "records": future.result()})
+        if future.exception() is not None:
+            failed[key] = "; ".join(filter(None, [failed.get(key), f"{kind} run failed: {future.exception()}"]))
+    for (key, kind), future in jobs.items():
+        if key not in failed:
+            save((fit_folder if kind == "fit" else unseen_folder) / "tables" / file_name(key),
+                 {"arc": key, "index_1": grids[key][0], "index_2": grids[key][1], "records": future.result()})
+    save(build / "sweep" / config.view / "failed.json", failed)
 
     # rings and the clocked bench at the operating points
     from .flow import loop_points
@@ -126,15 +137,25 @@ def run_sweep(config: Config, kit: Kit, thresholds, models: dict[str, CellModel]
         operating["unseen"][key] = clocked_operating(
             clocked.run_clocked_sweep(kit, thresholds, grid_supplies(plan.unseen_supplies), list(plan.unseen_temps),
                                       hidden, workers))
-    for key, source in sources.items():
-        if source != "table":
-            continue
-        for kind, folder in (("fit", fit_folder), ("unseen", unseen_folder)):
-            records = load(folder / "tables" / file_name(key))["records"]
-            middle = (grids[key][0][len(grids[key][0]) // 2], grids[key][1][len(grids[key][1]) // 2])
-            operating[kind][key] = {edge: {(record["vdd"], record["temp"]): record[f"cell_{edge}"]
-                                           for record in records if (record["slew"], record["load"]) == middle}
-                                    for edge in DIRECTIONS}
+    # Any other arc is run at one typical entry of the kit's grid over the same points, because a sample's
+    # swept block can lie where the study's straight line in T cannot follow the delay (1.5 ns ramps).
+    typical = {}
+    with ThreadPoolExecutor(max_workers=max(1, 2 * len(sources))) as pool:
+        jobs = {}
+        for key, source in sources.items():
+            if source != "table":
+                continue
+            arc = arc_by_key(key)
+            nominal = arc_tables(models[arc.cell], arc)
+            typical[key] = typical_entry(kit, arc, nominal["cell_rise"])
+            for kind, supplies, temps, root in (("fit", plan.supplies, plan.temps, runs),
+                                                ("unseen", grid_supplies(plan.unseen_supplies), plan.unseen_temps, hidden)):
+                jobs[key, kind] = pool.submit(table_sweep, kit, thresholds, arc, [typical[key]], list(supplies),
+                                              list(temps), root, lock, sweep_step(nominal), f"operating_{kind}")
+    for (key, kind), future in jobs.items():
+        records = future.result()
+        operating[kind][key] = {edge: {(record["vdd"], record["temp"]): record[f"cell_{edge}"] for record in records}
+                                for edge in DIRECTIONS}
 
     # operating points in the nominal tables
     ring_load = None
@@ -151,7 +172,7 @@ def run_sweep(config: Config, kit: Kit, thresholds, models: dict[str, CellModel]
         arc = arc_by_key(key)
         if source == "ring" and arc.cell not in benches:
             raise RuntimeError(f"{key}: no direct bench at {NOMINAL[0]:.2f} V and {NOMINAL[1]:g} °C to set its operating point")
-        point, d0 = operating_point(key, source, arc_tables(models[arc.cell], arc), grids[key],
+        point, d0 = operating_point(key, source, arc_tables(models[arc.cell], arc), typical.get(key),
                                     benches.get(arc.cell), ring_load, clocked_nominal)
         points[key] = {"source": source, "point": point, "d0": d0}
     for kind, folder in (("fit", fit_folder), ("unseen", unseen_folder)):
@@ -190,6 +211,10 @@ class FitResult:
     operating: dict[str, Operating] = field(default_factory=dict)
     study: dict[tuple[str, str], StudyFit] = field(default_factory=dict)
     slopes: list[SlopeCheck] = field(default_factory=list)
+    # arcs whose coefficients could not be fitted, with the reason
+    failed: dict[str, str] = field(default_factory=dict)
+    # arcs with a failed table run in the sweep, which have no table model
+    runs_failed: dict[str, str] = field(default_factory=dict)
 
     def residual_misses(self) -> dict[str, Comparison]:
         """The worst residual of every arc that misses 0.3% or 0.3 ps at some fit point."""
@@ -201,11 +226,23 @@ class FitResult:
         return misses
 
 
+def failed_arcs(config: Config, build: Path) -> dict[str, str]:
+    """Swept arcs with a failed run, and what failed."""
+    failed = load(build / "sweep" / config.view / "failed.json")
+    unknown = set(failed) - set(config.sweep.arcs)
+    if unknown:
+        raise RuntimeError(f"build/sweep lists failed runs of {sorted(unknown)}, which this configuration does not sweep")
+    return failed
+
+
 def fit_tables(config: Config, models: dict[str, CellModel], build: Path) -> dict[str, ArcFit]:
     """The table model of every swept entry, from the fit grid's runs only."""
     fit_folder, _ = folders(build, config.view)
+    failed = failed_arcs(config, build)
     fits = {}
     for key in config.sweep.arcs:
+        if key in failed:
+            continue
         arc = arc_by_key(key)
         grid, records = read_tables(fit_folder, key)
         fits[key] = fit_arc(key, arc_tables(models[arc.cell], arc), grid[0], grid[1], records,
@@ -221,14 +258,25 @@ def fit_sweep(config: Config, models: dict[str, CellModel], build: Path, coeffic
     fit_folder, _ = folders(build, config.view)
     result = FitResult(arcs=fit_tables(config, models, build), operating=read_operating(fit_folder))
     rows = []
+    result.runs_failed = failed_arcs(config, build)
+    result.failed.update(result.runs_failed)
     for key in plan.arcs:
+        if key in result.failed:
+            continue
         if key not in result.operating:
             raise RuntimeError(f"{key}: the sweep saved no operating point for it")
-        fits = fit_operating(result.operating[key], plan.supplies, plan.temps)
+        # a ring point that failed has no value, so its arc gets no coefficients and is reported
+        try:
+            fits = fit_operating(result.operating[key], plan.supplies, plan.temps)
+        except (CornerError, FitError) as error:
+            result.failed[key] = str(error)
+            continue
         rows += [coefficient_row(result.operating[key], edge, fits[edge]) for edge in DIRECTIONS]
     write_coefficients(coefficients, rows, source)
     result.study = read_coefficients(coefficients)
     for key in plan.arcs:
+        if key in result.failed:
+            continue
         for edge in DIRECTIONS:
             if (key, edge) not in result.study:
                 raise RuntimeError(f"{coefficients} has no row for {key} {edge}")
@@ -272,6 +320,8 @@ def check_unseen(config: Config, models: dict[str, CellModel], fits: FitResult, 
     _, unseen_folder = folders(build, config.view)
     result = UnseenResult()
     for key in plan.arcs:
+        if key not in fits.arcs:
+            continue
         arc = arc_by_key(key)
         nominal = arc_tables(models[arc.cell], arc)
         _, records = read_tables(unseen_folder, key)
@@ -285,6 +335,8 @@ def check_unseen(config: Config, models: dict[str, CellModel], fits: FitResult, 
     operating = read_operating(unseen_folder)
     for key in plan.arcs:
         for edge in DIRECTIONS:
+            if (key, edge) not in fits.study:
+                continue
             fit = fits.study[key, edge]
             result.study[key, edge] = [
                 (point_label(vdd, temp), 100 * (fit.predict(temp, vdd) - value) / value)
@@ -352,6 +404,8 @@ def use_case_models(view: str, models: dict[str, CellModel], fits: FitResult, us
         arcs = []
         # the writer leaves out what left_out names
         for arc in cell.arcs:
+            if arc.key not in fits.arcs:
+                continue
             tables, interpolated = corner_tables(fits.arcs[arc.key], arc_tables(models[name], arc),
                                                  use_case.temp, use_case.vdd)
             between |= interpolated
@@ -398,6 +452,7 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
                       notes=use_case_notes(use_case, plan, between, outside))
 
     slope_misses = [check.name for check in fits.slopes if not check.passed]
+    slope_misses += [f"{key}/coefficients" for key in fits.failed]
     write_corner_report(reports / "use_cases.md", source, config, fits, unseen, sweep_rows, corner_left_out)
     write_inversion_report(reports / "inversion.md", source, inversions(fits, plan.supplies))
     print_verdicts(fits, unseen)
@@ -408,10 +463,10 @@ def use_case_left_out(fits: FitResult, unseen: UnseenResult) -> dict[str, str]:
     """Arcs whose fit misses its residual or an unseen point, with the whole cells that go with them."""
     from .flow import left_out_from
 
-    misses = {}
+    misses = dict(fits.runs_failed)
     for key, item in fits.residual_misses().items():
-        misses[key] = (f"fit residual {item.name} {item.error_pct:+.3f}% ({item.error_ps:+.3f} ps, "
-                       f"limit {item.limit_ps:.3f} ps)")
+        misses[key] = "; ".join(filter(None, [misses.get(key), f"fit residual {item.name} {item.error_pct:+.3f}% "
+                                              f"({item.error_ps:+.3f} ps, limit {item.limit_ps:.3f} ps)"]))
     for key, item in unseen.misses().items():
         reason = f"unseen corners {item.name} {item.error_pct:+.2f}% ({item.error_ps:+.2f} ps, limit {item.limit_ps:.2f} ps)"
         misses[key] = "; ".join(filter(None, [misses.get(key), reason]))
@@ -427,6 +482,8 @@ def print_verdicts(fits: FitResult, unseen: UnseenResult) -> None:
         item = worst([comparison for items in by_point.values() for comparison in items])
         print(f"{'pass' if item.passed else 'FAIL'} unseen corners {key}: worst {item.name} {item.error_pct:+.2f}% "
               f"({item.error_ps:+.2f} ps, limit {item.limit_ps:.2f} ps)")
+    for key, reason in fits.failed.items():
+        print(f"FAIL study slope {key}/coefficients: not fitted, {reason}")
     for check in fits.slopes:
         print(f"{'pass' if check.passed else 'FAIL'} study slope {check.name}: coefficients {check.model_ps:+.3f} ps, "
               f"measured {check.measured_ps:+.3f} ps over 20 to 70 °C, limit {check.limit_ps:.3f} ps")
@@ -542,7 +599,8 @@ def fit_command(config_path: Path, root: Path) -> int:
     print_verdicts(fits, UnseenResult())
     listed = {key.removeprefix("odring:study_slope:") for key in own_rows(read_pending(root / "signoff" / "pending"))
               if key.startswith("odring:study_slope:")}
-    unlisted = [check.name for check in fits.slopes if not check.passed and check.name not in listed]
+    misses = [check.name for check in fits.slopes if not check.passed] + [f"{key}/coefficients" for key in fits.failed]
+    unlisted = [name for name in misses if name not in listed]
     for name in unlisted:
         print(f"FAIL study slope {name} misses and is not on the open list")
     return 1 if unlisted else 0
@@ -575,7 +633,7 @@ def corner_command(config_path: Path, name: str, workers: int, root: Path) -> in
         raise RuntimeError(f"{name}: {use_case.vdd:g} V is outside {SUPPLY_RANGE[0]:.2f} to {SUPPLY_RANGE[1]:.2f} V")
     build = root / "build"
     models = load_models(config, build)
-    fits = FitResult(arcs=fit_tables(config, models, build))
+    fits = FitResult(arcs=fit_tables(config, models, build), runs_failed=failed_arcs(config, build))
     unseen = check_unseen(config, models, fits, build)
     left_out = use_case_left_out(fits, unseen)
     cells = [cell for cell in swept_cells(config.sweep, config.cells) if cell not in left_out]
@@ -608,7 +666,11 @@ def plot_command(config_path: Path, root: Path) -> int:
     measured, unseen = read_operating(fit_folder), read_operating(unseen_folder)
     written = []
     for key in config.sweep.arcs:
-        fits = fit_operating(measured[key], config.sweep.supplies, config.sweep.temps)
+        try:
+            fits = fit_operating(measured[key], config.sweep.supplies, config.sweep.temps)
+        except (CornerError, FitError) as error:
+            print(f"no plot of {key}: {error}")
+            continue
         for edge in DIRECTIONS:
             def series(delays: dict) -> dict:
                 out = {}

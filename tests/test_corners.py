@@ -183,3 +183,4 @@ def test_nan_free_ratio_at_25c():
     nominal = nominal_tables()
     tables, _ = corner_tables(synthetic_fit(nominal), nominal, 25.0, 1.8)
     assert all(math.isclose(a, b) for a, b in zip(tables["cell_rise"].values[0], nominal["cell_rise"].values[0]))
+

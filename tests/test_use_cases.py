@@ -111,3 +111,11 @@ def test_inversion_report_lists_measured_and_fitted(tmp_path):
     use_cases.write_inversion_report(tmp_path / "inversion.md", "test", found)
     text = (tmp_path / "inversion.md").read_text()
     assert "| dlxtp_1/D->Q | rise | 1.60 | inversion, falls over the whole range" in text
+
+
+def test_arc_with_a_failed_sweep_run_is_left_out():
+    fits = use_cases.FitResult(runs_failed={"nand2_1/B->Y": "unseen run failed: no transition"})
+    left_out = use_cases.use_case_left_out(fits, use_cases.UnseenResult())
+    assert left_out == {"nand2_1/B->Y": "unseen run failed: no transition"}
+    fits.runs_failed["nand2_1/A->Y"] = "fit run failed: not settled"
+    assert "nand2_1" in use_cases.use_case_left_out(fits, use_cases.UnseenResult())
