@@ -181,12 +181,13 @@ nominal transition, because the fastest corner (1.95 V, -40 °C) shortens a tran
 (dlxtp_1 D to Q in the trial below). The rings of the four loop cells and the clocked bench of dfrtp_2 run over the
 same grid and at -40 and 125 °C at the grid supplies, and loop against direct holds at each of those points.
 
-The written table of a use case keeps our nominal grid. Its value at each breakpoint is the nominal value times the
-ratio that the fit gives at the use case, and that ratio is interpolated bilinearly between the swept entries. The
-ratio is smooth where the delay is not. In a trial on dlxtp_1 D to Q at four unseen corners (1 ps runs of the kit's
-7 by 7 grid and its 36 cell centres), the ratio taken from the full kit grid used at most 21% of the 5% or 2 ps
-bound, from 4 by 4 of its breakpoints 81%, and from 3 by 3 160%. So the release sweeps every kit breakpoint, and a
-sample sweeps a block of neighbouring ones.
+The written table of a use case keeps our nominal grid. Its value at each breakpoint is the nominal value plus the
+shift that the fit gives at the use case (fitted less nominal), and that shift is interpolated bilinearly between the
+swept entries. The shift is smooth where the delay is not, and unlike a ratio it stays finite where a gate's delay
+runs through zero. In a trial on dlxtp_1 D to Q at four unseen corners (1 ps runs of the kit's 7 by 7 grid and its
+36 cell centres), a shift taken from the full kit grid used at most 10% of the 5% or 2 ps bound at the cell centres,
+and a ratio 21%. From 4 by 4 of the breakpoints the ratio used 81% and from 3 by 3 160%, so the release sweeps every
+kit breakpoint, and a sample sweeps a block of neighbouring ones and writes only the range of that block.
 
 The fit
 ~~~~~~~
@@ -222,7 +223,10 @@ a supply term, on every point of the fit grid:
 
 For a loop arc the operating point is the ring's: d_a is the ring's d_rise or d_fall, and d0_a is our nominal table
 read at n5's transition at the nominal point and the inv_1 input capacitance that q drives. For dfrtp_2 it is the
-clocked bench at its CLK slew and Q load. Any other arc is read at the middle swept entry of its own sweep. Given Vt_a
+clocked bench at its CLK slew and Q load. Any other arc, and a loop arc whose rings a sample does not sweep, is run
+at the kit's third breakpoint on each axis (53 ps and 3.4 fF for most hd arcs) over the same points. A swept block of
+slow ramps is no operating point: at 1.5 ns the clock gate's delay falls by 110 ps over 20 to 70 °C at 1.60 V, and the
+straight line in T missed the measured change there by more than the slope limit. Given Vt_a
 and alpha_a the model is linear in SC_a, SC_a * TC_a and SC_a * TCV_a, so those are solved exactly on a grid of Vt_a
 and alpha_a that is narrowed three times. The coefficients go to coefficients.csv, and their own prediction at -40 and
 125 °C is compared with the rings and benches there and reported, not gated.

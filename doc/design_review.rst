@@ -270,6 +270,30 @@ with stops on the 0.1 ns grid or 0.5 ps past it, this hit 33 table runs. With ev
 one, inv_1 A to Y at a 1.1 ps step and a stop of 3.70037 ns, in the whole build and again in CI. That run passed with
 its stops moved on to 0.61 ps past, which is the first of two reruns (doc/design.rst).
 
+The sweep and the use cases
+---------------------------
+
+The whole build (``odring run --config configs/default.toml`` on 0bb7e20, with the fixes of this change to the fit
+of negative gate delays and to the shift between swept entries) ran in pieces on this machine's eight cores, and each
+piece was cached for the next. The nominal tables took 2246 s on six cores with other work beside them. The sweep ran
+from 09:09 to 10:59 by the clock, first with six processes and from 09:37 with eight: 344 ngspice processes and
+42,400 core-seconds for 16 arcs at 49 entries over 20 fit points, 85 entries and cell centres over 12 unseen points,
+and the rings, clocked bench and operating points over the same points. That is about 12 core-hours with the nominal
+tables, and ``make run`` about two and a half hours on eight idle cores. S1's estimate of 7 core-hours a view for the
+delay tables holds for the table sweep alone.
+
+The CI sample (configs/ci.toml) keeps every gate and fault running on a fraction of that. It sweeps dlxtp_1 D to Q,
+dlclkp_1 CLK to GCLK and dfrtp_2 CLK to Q on the kit's 2 by 2 block of the slowest ramps and lightest loads, at
+1.60, 1.80 and 1.95 V over the fit temperatures, and at -40 and 125 °C at those supplies and 1.875 V. The rings of
+dlxtp_1 run over the same points, so loop against direct, the study slope check and the ``tc_sign`` fault run on
+the arc of S2. The clock gate takes its study coefficients at the kit's third breakpoint on each axis. CI writes the
+four unseen use cases and signoff/hd_plain_sample.toml signs them off. tt_100C_1v80 is left to ``make release``,
+because signoff's kit median there must judge the whole library, not a block of two cells. The sample also runs
+every table entry with the step rule set by the committed library's transitions, where the whole build runs the
+kit's breakpoints at 1 ps, because those 1 ps runs were about half of the sample's table time. The sample's sweep took 673 s on two cores in
+a trial on four of its cells while the whole build ran on the other six. The whole of ``.ci/run`` was not timed on
+an idle machine before this change landed, so the CI time stays on the open list.
+
 Bad input
 ---------
 

@@ -171,6 +171,85 @@ xor2_1     B       3.308 3.360
 A constant-current run gives the same charge over swing on dlxtp_1 D and dlclkp_1 CLK within 0.1%
 (``test_charge_over_swing_agrees_with_a_constant_current_run``).
 
+Temperature and supply
+----------------------
+
+These figures come from the whole build of 0bb7e20 with its two fixes (``odring --jobs 8 run --config
+configs/default.toml``), which swept every kit breakpoint of the sixteen arcs over the fit grid and ran them and
+every cell centre at -40 and 125 °C, and from ``signoff run signoff/hd_plain_corners.toml`` on its libraries.
+reports/use_cases.md, reports/coefficients.csv and reports/inversion.md hold them in full.
+
+Seven arcs of three cells pass the unseen-corner check and are written at all five fitted use cases: dlxtp_1,
+dlxtn_2 and dfrtp_2. The worst error of a written arc is +3.21% (+6.21 ps) on dlxtp_1 GATE to Q cell_fall at
+-40 °C and 1.875 V, a supply that is interpolated between 1.80 and 1.95 V. The table gives the worst error at
+each unseen use case and over every unseen point (entries and cell centres, at 1.60, 1.65, 1.70, 1.80, 1.875 and
+1.95 V), against the limit of 5% or 2 ps.
+
+=================== ================= ================= ================= ================= ============================
+arc                 tt_n40C_1v60      tt_125C_1v60      tt_n40C_1v95      tt_125C_1v95      worst of every unseen point
+=================== ================= ================= ================= ================= ============================
+dlxtp_1 D to Q      +1.25% (+9.61 ps) -1.57% (-4.87 ps) -1.96% (-3.86 ps) -0.91% (-1.78 ps) +2.15%, -40 °C, 1.875 V
+dlxtp_1 GATE to Q   +1.28% (+5.57 ps) -0.96% (-2.29 ps) -0.97% (-1.60 ps) +1.13% (+2.00 ps) +3.21%, -40 °C, 1.875 V
+dlxtn_2 D to Q      +1.21% (+9.57 ps) -1.54% (-5.34 ps) -1.96% (-4.04 ps) -0.91% (-1.96 ps) +2.01%, -40 °C, 1.70 V
+dlxtn_2 GATE_N to Q +1.11% (+10.5 ps) -1.85% (-6.63 ps) -1.49% (-4.77 ps) -1.27% (-2.73 ps) -1.85%, 125 °C, 1.60 V
+dfrtp_2 CLK to Q    +1.25% (+6.60 ps) -1.24% (-4.60 ps) -1.68% (-3.76 ps) -1.25% (-2.89 ps) +2.18%, -40 °C, 1.875 V
+dlclkp_1 CLK to GCLK +6.90% (+2.36 ps) +6.77% (+2.75 ps) +2.92% (+1.15 ps) +2.24% (+2.42 ps) +11.51%, -40 °C, 1.70 V, miss
+sdlclkp_4 CLK to GCLK +10.21% (+2.51 ps) +6.35% (+3.11 ps) +3.73% (+1.56 ps) -1.80% (-1.11 ps) +9.25%, -40 °C, 1.70 V, miss
+=================== ================= ================= ================= ================= ============================
+
+The other arcs are left out of the fitted libraries and stand on the open list with these errors:
+
+* dlclkp_1 and sdlclkp_4. Their output transitions at 1.5 ns CLK ramps into light loads are flat from 20 to 70 °C
+  and drop below 20 °C (dlclkp_1 fall transition at 1.80 V: 42.78 ps at 20 °C, 39.44 ps at -40 °C), which no fit
+  over 20 to 70 °C sees. The misses are 2 ps to 4 ps on transitions of 30 ps to 50 ps.
+* inv_1 and nand2_1. At 1.5 ns into 0.5 fF their fall delay runs through zero, so the entry model, a multiple of
+  the nominal value, misses the fit residual by up to 1.1 ps and -40 °C by about 30 ps.
+* nor2_1 and xor2_1. Their sweep runs at 1.60 V, 10 ps and 77 fF to 86 fF failed the settled check, because the
+  window is sized from 11 ns/pF at the nominal point. These arcs have no fit.
+
+signoff re-simulated every written table at a grid point, between points and at sharp bends at all five fitted use
+cases, and all 235 arcs items passed. The kit median at tt_100C_1v80, the one fitted use case that the kit ships, is
+20.9% over 1428 entries of the three cells (bound 25%). Each absent cell stands on the open list by corner.
+
+The study's coefficients at each arc's operating point are below, with TC and TCV per °C (TC is the coefficient at
+1.80 V). SC stays within 1.6% of 1 because d0 is our own table read at the ring's or bench's operating point.
+
+=================== ===== ======= ====== =========== ===========
+arc                 edge  d0 (ps) SC     TC          TCV (per V)
+=================== ===== ======= ====== =========== ===========
+dlxtp_1 D to Q      rise  230.16  0.9950 -3.804e-04  +2.057e-03
+dlxtp_1 D to Q      fall  151.28  0.9996 +2.184e-04  +1.779e-03
+dlxtp_1 GATE to Q   rise  224.92  1.0009 -3.804e-04  +2.043e-03
+dlxtp_1 GATE to Q   fall  177.66  1.0007 +2.504e-04  +1.530e-03
+dlclkp_1 CLK->GCLK  rise  83.26   0.9887 +2.705e-04  +1.661e-03
+dlclkp_1 CLK->GCLK  fall  79.07   0.9987 -2.035e-04  +1.860e-03
+dlxtn_2 D to Q      rise  236.65  0.9969 -3.195e-04  +2.046e-03
+dlxtn_2 D to Q      fall  165.05  0.9836 +1.185e-04  +1.800e-03
+dlxtn_2 GATE_N to Q rise  281.47  1.0010 -5.065e-04  +1.960e-03
+dlxtn_2 GATE_N to Q fall  196.63  1.0009 -2.383e-04  +1.635e-03
+sdlclkp_4 CLK->GCLK rise  99.64   0.9860 +7.821e-04  +1.592e-03
+sdlclkp_4 CLK->GCLK fall  112.70  0.9962 -7.181e-04  +2.237e-03
+dfrtp_2 CLK to Q    rise  197.52  1.0104 +2.552e-04  +1.907e-03
+dfrtp_2 CLK to Q    fall  230.82  1.0067 -1.234e-04  +2.137e-03
+inv_1 A to Y        rise  60.39   1.0006 -1.228e-03  +1.692e-03
+inv_1 A to Y        fall  35.86   0.9991 +5.358e-04  +8.135e-04
+nand2_1 A to Y      rise  62.04   1.0007 -1.200e-03  +1.722e-03
+nand2_1 A to Y      fall  47.20   0.9996 +9.305e-04  +5.164e-04
+nand2_1 B to Y      rise  70.26   1.0007 -1.241e-03  +1.678e-03
+nand2_1 B to Y      fall  48.99   0.9996 +9.684e-04  +3.313e-04
+=================== ===== ======= ====== =========== ===========
+
+Every study slope check passed. Delay falls as temperature rises on many arcs at 1.60 and 1.70 V and on several
+at 1.80 V. The latches' D to Q rising edge inverts at every supply up to 1.80 V, dlxtn_2 GATE_N to Q falls over
+20 to 70 °C at 1.60 to 1.80 V (7.4 ps at 1.60 V), and dfrtp_2 CLK to Q fall inverts from 1.60 to 1.80 V (8.7 ps
+at 1.60 V). The only minimum inside the fit range is dlxtn_2 D to Q fall at 1.70 V, at 59.4 °C, 0.27 ps below
+20 °C. reports/inversion.md lists every arc, edge and supply.
+
+.. figure:: figures/dlxtp_1_D-Q_rise.png
+
+   dlxtp_1 D to Q rise at its ring's operating point: the rings over the fit grid, the study's fit from -40 to
+   125 °C and the unseen rings. Generated by ``odring plot --config configs/default.toml`` from the whole build.
+
 Error against the kit per arc class
 -----------------------------------
 

@@ -76,8 +76,8 @@ def fit_arc(key: str, nominal: dict[str, Table], index_1: list, index_2: list, r
     return fit
 
 
-def ratio_table(fit: ArcFit, name: str, temp: float, vdd: float) -> tuple[Table, bool]:
-    """Fitted over nominal at every swept entry; True when vdd lies between grid supplies."""
+def shift_table(fit: ArcFit, name: str, temp: float, vdd: float) -> tuple[Table, bool]:
+    """Fitted less nominal, in ns, at every swept entry; True when vdd lies between grid supplies."""
     values, between = [], False
     for x in fit.index_1:
         row = []
@@ -85,24 +85,25 @@ def ratio_table(fit: ArcFit, name: str, temp: float, vdd: float) -> tuple[Table,
             by_supply = fit.entries[name][x, y]
             delay, interpolated = predict_supply(by_supply, temp, vdd)
             between |= interpolated
-            row.append(delay / next(iter(by_supply.values())).d0)
+            row.append(delay - next(iter(by_supply.values())).d0)
         values.append(row)
     return Table(list(fit.index_1), list(fit.index_2), values), between
 
 
 def corner_tables(fit: ArcFit, nominal: dict[str, Table], temp: float, vdd: float) -> tuple[dict[str, Table], bool]:
-    """The written tables of one use case: the nominal grid inside the swept range, each value times
-    the fitted ratio interpolated there. The ratio is smooth across a table where the delay is not, so the
-    nominal grid keeps its own breakpoints and only the ratio is interpolated between swept entries."""
+    """The written tables of one use case: the nominal grid inside the swept range, each value plus the
+    fitted shift interpolated there. The shift is smooth where the delay is not, so the nominal grid keeps
+    its own breakpoints and only the shift is interpolated between swept entries. A shift, unlike a ratio,
+    stays finite where a gate's delay runs through zero."""
     tables, between = {}, False
     for name in TABLES:
-        ratio, interpolated = ratio_table(fit, name, temp, vdd)
+        shift, interpolated = shift_table(fit, name, temp, vdd)
         between |= interpolated
         table = nominal[name]
         rows = [i for i, x in enumerate(table.index_1) if fit.index_1[0] - 1e-12 <= x <= fit.index_1[-1] + 1e-12]
         columns = [j for j, y in enumerate(table.index_2) if fit.index_2[0] - 1e-12 <= y <= fit.index_2[-1] + 1e-12]
         tables[name] = Table([table.index_1[i] for i in rows], [table.index_2[j] for j in columns],
-                             [[table.values[i][j] * ratio.interpolate(table.index_1[i], table.index_2[j])
+                             [[table.values[i][j] + shift.interpolate(table.index_1[i], table.index_2[j])
                                for j in columns] for i in rows])
         tables[name].check()
     return tables, between

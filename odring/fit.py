@@ -36,14 +36,14 @@ class FitError(ValueError):
     pass
 
 
-def _points(temps, values, what: str) -> tuple[np.ndarray, np.ndarray]:
+def _points(temps, values, what: str, positive: bool = True) -> tuple[np.ndarray, np.ndarray]:
     temps = np.asarray(temps, dtype=float)
     values = np.asarray(values, dtype=float)
     if temps.shape != values.shape or temps.ndim != 1:
         raise FitError(f"{what}: {temps.size} temperatures for {values.size} values")
     if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values))):
         raise FitError(f"{what}: a temperature or value is not a number")
-    if np.any(values <= 0):
+    if positive and np.any(values <= 0):
         raise FitError(f"{what}: a value is not positive")
     if len(set(temps.tolist())) < MIN_TEMPS or len(set(temps.tolist())) != temps.size:
         raise FitError(f"{what}: needs {MIN_TEMPS} or more distinct temperatures, has {temps.tolist()}")
@@ -67,12 +67,15 @@ class EntryFit:
         return self.d0 * self.ratio(temp)
 
 
-def _linear_terms(temps: np.ndarray, ratios: np.ndarray, exponents: np.ndarray):
-    """Least-squares sc and tc for every exponent, on relative errors; returns sc, tc and the squared error."""
+def _linear_terms(temps: np.ndarray, ratios: np.ndarray, exponents: np.ndarray, floor: float):
+    """Least-squares sc and tc for every exponent, each point weighted by its residual limit; returns sc, tc
+    and the squared error. floor is the 0.3 ps term of the limit in units of d0."""
     scaled = (temps + KELVIN) / (REFERENCE_TEMP + KELVIN)
     first = scaled[None, :] ** exponents[:, None]
     second = np.broadcast_to(temps - REFERENCE_TEMP, first.shape)
-    weights = 1.0 / ratios
+    # A gate's delay at a slow ramp into a small load runs through zero (inv_1 at 1.5 ns and 0.5 fF),
+    # so a relative weight alone would blow up there.
+    weights = 1.0 / np.maximum(RESIDUAL_PCT / 100 * np.abs(ratios), floor)
     a, b, y = first * weights, second * weights, np.broadcast_to(ratios * weights, first.shape)
     aa, ab, bb = (a * a).sum(1), (a * b).sum(1), (b * b).sum(1)
     ay, by = (a * y).sum(1), (b * y).sum(1)
@@ -84,13 +87,14 @@ def _linear_terms(temps: np.ndarray, ratios: np.ndarray, exponents: np.ndarray):
 
 
 def fit_entry(temps, values, d0: float, what: str = "entry") -> EntryFit:
-    """The entry's own sc, m and tc at one supply, on its values at the fit temperatures."""
-    if not (math.isfinite(d0) and d0 > 0):
-        raise FitError(f"{what}: nominal value {d0!r} is not a positive number")
-    temps, values = _points(temps, values, what)
+    """The entry's own sc, m and tc at one supply, on its values in ns at the fit temperatures."""
+    if not (math.isfinite(d0) and d0 != 0):
+        raise FitError(f"{what}: nominal value {d0!r} is not a non-zero number")
+    temps, values = _points(temps, values, what, positive=False)
     ratios = values / d0
+    floor = RESIDUAL_PS * 1e-3 / abs(d0)
     exponents = np.arange(EXPONENT_RANGE[0], EXPONENT_RANGE[1] + EXPONENT_STEP / 2, EXPONENT_STEP)
-    _, _, error = _linear_terms(temps, ratios, exponents)
+    _, _, error = _linear_terms(temps, ratios, exponents, floor)
     best = int(np.nanargmin(error))
 
     # golden-section refinement inside the grid step around the best exponent
@@ -98,13 +102,13 @@ def fit_entry(temps, values, d0: float, what: str = "entry") -> EntryFit:
     golden = (math.sqrt(5) - 1) / 2
     for _ in range(40):
         left, right = high - golden * (high - low), low + golden * (high - low)
-        errors = _linear_terms(temps, ratios, np.array([left, right]))[2]
+        errors = _linear_terms(temps, ratios, np.array([left, right]), floor)[2]
         if errors[0] <= errors[1]:
             high = right
         else:
             low = left
     exponent = np.array([(low + high) / 2])
-    sc, tc, _ = _linear_terms(temps, ratios, exponent)
+    sc, tc, _ = _linear_terms(temps, ratios, exponent, floor)
     fit = EntryFit(float(d0), float(sc[0]), float(exponent[0]), float(tc[0]))
     if not all(math.isfinite(value) for value in (fit.sc, fit.m, fit.tc)):
         raise FitError(f"{what}: the fit did not converge")
@@ -113,7 +117,7 @@ def fit_entry(temps, values, d0: float, what: str = "entry") -> EntryFit:
 
 def residuals(fit: EntryFit, temps, values, name: str) -> list[Comparison]:
     """The fitted value against the simulated one at every fit point, in ps."""
-    temps, values = _points(temps, values, name)
+    temps, values = _points(temps, values, name, positive=False)
     return [Comparison(f"{name}/{temp:g}C", 1e3 * fit.predict(temp), 1e3 * value, RESIDUAL_PCT, RESIDUAL_PS)
             for temp, value in zip(temps.tolist(), values.tolist())]
 

@@ -108,7 +108,9 @@ def run_sweep(config: Config, kit: Kit, thresholds, models: dict[str, CellModel]
     failed = {}
     for (key, kind), future in jobs.items():
         if future.exception() is not None:
-            failed[key] = "; ".join(filter(None, [failed.get(key), f"{kind} run failed: {future.exception()}"]))
+            # the reason is written into Liberty headers, so it names no folder of this machine
+            reason = str(future.exception()).replace(f"{build.resolve().parent}/", "")
+            failed[key] = "; ".join(filter(None, [failed.get(key), f"{kind} run failed: {reason}"]))
     for (key, kind), future in jobs.items():
         if key not in failed:
             save((fit_folder if kind == "fit" else unseen_folder) / "tables" / file_name(key),
@@ -228,11 +230,9 @@ class FitResult:
 
 def failed_arcs(config: Config, build: Path) -> dict[str, str]:
     """Swept arcs with a failed run, and what failed."""
+    # a sample fitted from a whole build's runs sees only its own arcs
     failed = load(build / "sweep" / config.view / "failed.json")
-    unknown = set(failed) - set(config.sweep.arcs)
-    if unknown:
-        raise RuntimeError(f"build/sweep lists failed runs of {sorted(unknown)}, which this configuration does not sweep")
-    return failed
+    return {key: reason for key, reason in failed.items() if key in config.sweep.arcs}
 
 
 def fit_tables(config: Config, models: dict[str, CellModel], build: Path) -> dict[str, ArcFit]:
@@ -363,7 +363,7 @@ def inversions(fits: FitResult, supplies) -> list[tuple[str, str, float, str, In
 # Liberty of a use case
 
 def use_case_notes(use_case: UseCase, plan: Plan, between: bool, left: list[str]) -> list[str]:
-    notes = [f"Delay and transition tables are our {NOMINAL_USE_CASE} tables times the ratio that each swept "
+    notes = [f"Delay and transition tables are our {NOMINAL_USE_CASE} tables plus the shift that each swept "
              f"entry's own fit over {plan.temps[0]:g} to {plan.temps[-1]:g} C gives at this use case, "
              "interpolated between swept entries. Pin capacitances are direct runs at this use case."]
     if between:

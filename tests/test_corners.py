@@ -39,17 +39,23 @@ def test_written_table_off_grid_in_both_axes_and_in_the_last_interval():
     table = tables["cell_rise"]
     assert table.index_1 == [0.1, 0.2, 0.4, 0.6, 0.8] and table.index_2 == [0.001, 0.002, 0.005]
 
+    # the shift at a swept entry is d0 * tc * 100 at 125 °C
+    def shift(a, b):
+        x, y = [0.1, 0.4, 0.8][a], [0.001, 0.005][b]
+        d0 = nominal["cell_rise"].values[nominal["cell_rise"].index_1.index(x)][[0.001, 0.002, 0.005].index(y)]
+        return d0 * (0.05 + 0.1 * a + 0.03 * b + 0.001 * a * b)
+
     # 0.2 lies a third of the way from 0.1 to 0.4 and 0.002 a quarter of the way from 0.001 to 0.005
-    ratio = {(0, 0): 1.05, (1, 0): 1.15, (0, 1): 1.08, (1, 1): 1.181}
-    by_hand = (2 / 3 * 0.75 * ratio[0, 0] + 1 / 3 * 0.75 * ratio[1, 0] + 2 / 3 * 0.25 * ratio[0, 1]
-               + 1 / 3 * 0.25 * ratio[1, 1])
-    assert table.values[1][1] == pytest.approx(nominal["cell_rise"].values[1][1] * by_hand, rel=1e-12)
+    by_hand = (2 / 3 * 0.75 * shift(0, 0) + 1 / 3 * 0.75 * shift(1, 0) + 2 / 3 * 0.25 * shift(0, 1)
+               + 1 / 3 * 0.25 * shift(1, 1))
+    assert table.values[1][1] == pytest.approx(nominal["cell_rise"].values[1][1] + by_hand, rel=1e-12)
 
     # last interval: 0.6 halfway from 0.4 to 0.8
-    ratio = {(1, 0): 1.15, (2, 0): 1.25, (1, 1): 1.181, (2, 1): 1.282}
-    by_hand = (0.5 * 0.75 * ratio[1, 0] + 0.5 * 0.75 * ratio[2, 0] + 0.5 * 0.25 * ratio[1, 1]
-               + 0.5 * 0.25 * ratio[2, 1])
-    assert table.values[3][1] == pytest.approx(nominal["cell_rise"].values[3][1] * by_hand, rel=1e-12)
+    by_hand = 0.5 * 0.75 * shift(1, 0) + 0.5 * 0.75 * shift(2, 0) + 0.5 * 0.25 * shift(1, 1) + 0.5 * 0.25 * shift(2, 1)
+    assert table.values[3][1] == pytest.approx(nominal["cell_rise"].values[3][1] + by_hand, rel=1e-12)
+
+    # a swept entry carries its own fitted value
+    assert table.values[2][2] == pytest.approx(nominal["cell_rise"].values[2][2] + shift(1, 1), rel=1e-12)
 
 
 def test_written_table_keeps_to_the_swept_range():

@@ -27,6 +27,16 @@ def test_positive_exponent_and_falling_delay():
     assert fit.predict(125) == pytest.approx(truth.predict(125), rel=1e-5)
 
 
+def test_negative_delay_of_a_slow_ramp():
+    # inv_1 falls before its input reaches 50% at a 1.5 ns ramp into 0.5 fF, and the delay runs through zero
+    truth = EntryFit(-0.063, 1.1, -0.9, -3.0e-2)
+    values = [truth.predict(temp) for temp in FIT_TEMPS]
+    assert min(values) < 0 < max(values)
+    fit = fit_entry(FIT_TEMPS, values, -0.063)
+    assert all(item.passed for item in residuals(fit, FIT_TEMPS, values, "inv_1"))
+    assert fit.predict(125) == pytest.approx(truth.predict(125), abs=1e-6)
+
+
 def test_too_few_points_fail():
     with pytest.raises(FitError, match="4 or more"):
         fit_entry([20, 45, 70], [0.1, 0.11, 0.12], 0.1)
@@ -37,8 +47,8 @@ def test_too_few_points_fail():
 @pytest.mark.parametrize("values, d0", [
     ([0.1, 0.11, math.nan, 0.12, 0.13], 0.1),
     ([0.1, 0.11, 0.12, 0.13], 0.1),
-    ([0.1, 0.11, -0.12, 0.12, 0.13], 0.1),
     ([0.1, 0.11, 0.12, 0.12, 0.13], 0.0),
+    ([0.1, 0.11, 0.12, 0.12, 0.13], math.inf),
 ])
 def test_garbled_points_fail(values, d0):
     with pytest.raises(FitError):

@@ -18,8 +18,9 @@ Everything the specification asks for that is not built yet is listed in signoff
 
 ## Set-up on a fresh machine
 
-Run the main job (installs the Python packages in .venv, characterises, writes build/lib/plain/tt_025C_1v80.lib
-and the reports in reports/):
+Run the main job (installs the Python packages in .venv, characterises every cell, sweeps every arc over the fit
+grid, and writes the six libraries to build/lib/plain and the reports to reports/). It is the whole release build,
+about two and a half hours on eight cores (doc/design_review.rst):
 
     make run
 
