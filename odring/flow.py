@@ -418,8 +418,9 @@ def check_steps(root: Path, fraction: float, workers: int, reference: bool = Fal
     header = kit_header(kit)
     lock = threading.Semaphore(workers)
     checks = []
+    # the rule is held against the nominal tables, the only ones simulated as tables
     with ThreadPoolExecutor(max_workers=2 * len(config.cells)) as pool:
-        for name in config.use_cases:
+        for name in [NOMINAL_USE_CASE]:
             use_case = UseCase.from_name(name)
             for cell_name in config.cells:
                 path = root / "build" / "models" / config.view / name / f"{cell_name}.json"
