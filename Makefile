@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CONFIG ?= configs/default.toml
 
-.PHONY: setup run test pending signoff histogram steps plots library release clean
+.PHONY: setup run test pending signoff histogram steps plots library sample release clean
 
 $(BIN)/odring: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,7 +17,7 @@ run: setup
 	$(BIN)/odring --jobs $(JOBS) run --config $(CONFIG)
 
 test: setup
-	$(BIN)/python -m pytest -q -n $(JOBS) tests
+	$(BIN)/python -m pytest -q -n $(JOBS) --dist loadgroup tests
 
 pending: setup
 	$(BIN)/odring pending
@@ -35,6 +35,11 @@ steps: setup
 # the whole build, every arc refined afresh; its library becomes the committed sample
 library: run
 	cp build/lib/plain/*.lib liberty/plain/
+
+# the CI sample's own nominal library, which signoff/hd_plain_sample.toml holds CI's build to
+sample: setup
+	$(BIN)/odring --jobs $(JOBS) run --config configs/ci.toml
+	cp build/lib/plain/tt_025C_1v80.lib liberty/plain/sample/
 
 plots: setup
 	$(BIN)/odring plot --config $(CONFIG)

@@ -144,8 +144,9 @@ the charge drawn from an ideal ramp source over the swing, for each edge.
 The kit's breakpoints of each table are simulated with a largest time step of 1 ps. Every point added after them,
 the probes and the inserted breakpoints, takes a largest step of 1% of the faster of the rise and fall transitions at
 the corners of its grid cell, from 1 ps up to 20 ps. A slow output into a large load then costs about half as much,
-and ``odring step-check`` holds the rule to the time step limit below against the 1 ps values on
-every breakpoint whose step is over 1 ps.
+and ``odring step-check`` holds the rule to the time step limit below on every breakpoint whose step is over 1 ps.
+It runs those entries twice, with the rule and at 1 ps, and compares the two runs rather than the tables, because the
+CI sample's tables take the rule at the breakpoints too and would compare the rule with itself.
 
 Every arc has one key, the short cell name, the related pin and the pin (``dlxtp_1/GATE->Q``). Where a cell has two
 arcs on the same pins, as xor2_1 has, the sense follows (``xor2_1/A->X/negative_unate``). A table miss carries the
@@ -329,16 +330,21 @@ capacitance.py     the pin capacitance bench
 refinement.py      breakpoint insertion
 step_rule.py       the time step tied to each entry's transition, and its check against 1 ps
 tables.py          the nominal tables of one cell, driving the three procedures above
-sweep.py           the swept entries and their runs over the fit grid and at the unseen points
+sweep.py           the swept entries, their table runs and the saved runs' files
+loop_rows.py       loop against direct at a list of points, and the rule that leaves arcs and cells out
+sweep_runs.py      the sweep stage: table entries, rings, the clocked bench and the typical entries, side by side
 fit.py             the table model of one entry and the study's coefficients of one arc
 corners.py         the fitted tables of a use case, the unseen and slope checks, coefficients.csv
-use_cases.py       the sweep, fit and use case stage of the main job, and the fit, corner and plot commands
+sweep_fit.py       the fit stage: every swept arc's table model and coefficients from the fit grid's runs
+unseen.py          the unseen check stage, and the arcs and cells it leaves out of the use cases
+use_cases.py       the Liberty and reports of every use case beyond the nominal one
+sweep_commands.py  the fit, corner and plot commands on a finished sweep
 inversion.py       the temperature-inversion finder
 plot.py            delay against temperature per arc
 liberty_reader.py  the Liberty group tree, its reader and the kit header fields
 liberty.py         the writer, with one function per cell kind
 config.py          the main job's configuration, checked key by key
-flow.py            the main job and the single-cell checks of the CLI
+flow.py            the main job, the single-cell checks and the step check of the CLI
 report.py          the committed reports
 pending.py         signoff/pending and its rules
 share.py           our benches against signoff's runs

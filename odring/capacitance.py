@@ -7,7 +7,7 @@ from .cells import Cell
 from .decks import Point, batch_deck, instance, point_label, side_net
 from .kit import Kit
 from .model import Thresholds
-from .runner import Job, run_one
+from .runner import Job, Result, run_one
 
 PROCESS = "tt"
 
@@ -68,20 +68,25 @@ def capacitance_deck(kit: Kit, thresholds: Thresholds, cell: Cell, pin: str, vdd
     return batch_deck(kit, f"{cell.name} {pin} capacitance", "", body, deck_points, process=PROCESS)
 
 
-def pin_capacitance(kit: Kit, thresholds: Thresholds, cell: Cell, pin: str, vdd: float, temp: float, root: Path,
-                    lock: threading.Semaphore | None = None) -> dict[str, float]:
-    """Rise and fall capacitance of one input in pF, from the charge its source delivers over the edge."""
-    name = f"tables_{cell.name}_{pin}_capacitance_{point_label(vdd, temp)}"
-    result = run_one(Job(name, capacitance_deck(kit, thresholds, cell, pin, vdd, temp)), root, lock)
+def charge_over_swing(result: Result, point: str, vdd: float, name: str) -> dict[str, float]:
+    """Rise and fall capacitance in pF from the charge measured at one point of a run, over a swing of vdd."""
     # The source current is negative while it charges the pin.
     capacitance = {
-        "rise": -result.value("capacitance", "rise_charge") / vdd * 1e12,
-        "fall": result.value("capacitance", "fall_charge") / vdd * 1e12,
+        "rise": -result.value(point, "rise_charge") / vdd * 1e12,
+        "fall": result.value(point, "fall_charge") / vdd * 1e12,
     }
     for direction, value in capacitance.items():
         if value <= 0:
             raise CapacitanceError(f"{name}: {direction} capacitance {value:g} pF is not positive; see {result.log}")
     return capacitance
+
+
+def pin_capacitance(kit: Kit, thresholds: Thresholds, cell: Cell, pin: str, vdd: float, temp: float, root: Path,
+                    lock: threading.Semaphore | None = None) -> dict[str, float]:
+    """Rise and fall capacitance of one input in pF, from the charge its source delivers over the edge."""
+    name = f"tables_{cell.name}_{pin}_capacitance_{point_label(vdd, temp)}"
+    result = run_one(Job(name, capacitance_deck(kit, thresholds, cell, pin, vdd, temp)), root, lock)
+    return charge_over_swing(result, "capacitance", vdd, name)
 
 
 def pin_capacitances(kit: Kit, thresholds: Thresholds, cell: Cell, pin: str, points: list[tuple[float, float]],
@@ -95,12 +100,5 @@ def pin_capacitances(kit: Kit, thresholds: Thresholds, cell: Cell, pin: str, poi
     found = {}
     for vdd, temp in points:
         label = point_label(vdd, temp)
-        found[vdd, temp] = {
-            "rise": -result.value(label, "rise_charge") / vdd * 1e12,
-            "fall": result.value(label, "fall_charge") / vdd * 1e12,
-        }
-        for direction, value in found[vdd, temp].items():
-            if value <= 0:
-                raise CapacitanceError(f"{name} at {label}: {direction} capacitance {value:g} pF is not positive; "
-                                       f"see {result.log}")
+        found[vdd, temp] = charge_over_swing(result, label, vdd, f"{name} at {label}")
     return found

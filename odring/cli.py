@@ -7,7 +7,7 @@ import threading
 import traceback
 from pathlib import Path
 
-from . import flow, runner, use_cases
+from . import flow, runner, sweep_commands
 from .cells import get_cell
 from .histogram import write_histograms
 from .model import check_point
@@ -70,11 +70,13 @@ def parser() -> Parser:
     histogram.add_argument("--config", default="hd_plain", help="signoff configuration name")
     histogram.add_argument("--view", default="plain")
     histogram.add_argument("--corner", default="tt_025C_1v80")
+    histogram.add_argument("--output", type=Path, help="report (default: reports/kit_histogram_VIEW_CORNER.md)")
 
     steps = commands.add_parser("step-check", help="a time step tied to each entry's transition, against 1 ps")
     steps.add_argument("--fraction", type=float, default=STEP_FRACTION,
                        help=f"step as a share of the entry's transition (default: the adopted {STEP_FRACTION:g})")
-    steps.add_argument("--reference", action="store_true", help="run the same entries at 1 ps too, for the timing")
+    steps.add_argument("--config", type=Path,
+                       help="configuration whose nominal models are checked (default: configs/default.toml)")
     steps.add_argument("--arc", action="append", dest="arcs", metavar="KEY",
                        help="check only this arc (dlxtp_1/D->Q); repeat for more (default: every arc)")
 
@@ -90,6 +92,7 @@ def parser() -> Parser:
 
     share = commands.add_parser("bench-share", help="our table values against signoff's runs at its grid points")
     share.add_argument("--config", default="hd_plain", help="signoff configuration name")
+    share.add_argument("--output", type=Path, help="report (default: reports/bench_share_CONFIG.md)")
     return top
 
 
@@ -107,23 +110,24 @@ def dispatch(args) -> int:
         get_cell(args.cell).loop_arc
         return flow.check_loading(args.cell)
     if args.command == "step-check":
-        return flow.check_steps(root, args.fraction, args.jobs, args.reference, arcs=args.arcs)
+        return flow.check_steps(root, args.fraction, args.jobs, args.config, arcs=args.arcs)
     if args.command == "histogram":
         reference = root / "build" / "signoff" / args.config / "models" / f"reference.{args.corner}.csv"
-        output = root / "reports" / f"kit_histogram_{args.view}_{args.corner}.md"
+        output = args.output or root / "reports" / f"kit_histogram_{args.view}_{args.corner}.md"
         print(write_histograms(reference, output, args.view, args.corner, f"signoff run signoff/{args.config}.toml"))
         return 0
     if args.command in ("fit", "corner", "plot"):
         config = args.config or root / "configs" / "default.toml"
         if args.command == "fit":
-            return use_cases.fit_command(config, root)
+            return sweep_commands.fit_command(config, root)
         if args.command == "corner":
-            return use_cases.corner_command(config, args.use_case, args.jobs, root)
-        return use_cases.plot_command(config, root)
+            return sweep_commands.corner_command(config, args.use_case, args.jobs, root)
+        return sweep_commands.plot_command(config, root)
     if args.command == "bench-share":
         report = root / "build" / "signoff" / args.config / "report.json"
         return check_share(report, read_pending(root / "signoff" / "pending"),
-                           root / "reports" / f"bench_share_{args.config}.md", flow.shown_path(report, root))
+                           args.output or root / "reports" / f"bench_share_{args.config}.md",
+                           flow.shown_path(report, root))
     return check_pending(args.file or root / "signoff" / "pending")
 
 

@@ -181,14 +181,15 @@ def run_clocked(kit: Kit, thresholds: Thresholds, supplies: list[float], temp: f
 
 
 def run_clocked_sweep(kit: Kit, thresholds: Thresholds, supplies: list[float], temps: list[float],
-                      root: Path = Path("build/runs"), workers: int | None = None) -> dict[tuple, ClockedPoint]:
+                      root: Path = Path("build/runs"), workers: int | None = None,
+                      lock: threading.Semaphore | None = None) -> dict[tuple, ClockedPoint]:
     """The clocked bench at every (vdd, temp), one ngspice process per supply stepping through the temperatures."""
     if not supplies:
         raise ClockedError("the clocked bench needs at least one supply")
     name = job_name if len(temps) == 1 else (lambda vdd: f"{job_name(vdd)}/{len(temps)}temps")
     jobs = {vdd: Job(name(vdd), clocked_deck(kit, thresholds, vdd, list(temps))) for vdd in supplies}
     try:
-        results = run_jobs(list(jobs.values()), workers, root, progress=False)
+        results = run_jobs(list(jobs.values()), workers, root, progress=False, lock=lock)
     except JobError:
         for vdd, job in jobs.items():
             diagnose(job, root, thresholds, vdd, list(temps))

@@ -17,8 +17,10 @@ NOMINAL_USE_CASE = "tt_025C_1v80"
 USE_CASES = (NOMINAL_USE_CASE, "tt_100C_1v80", "tt_n40C_1v60", "tt_125C_1v60", "tt_n40C_1v95", "tt_125C_1v95")
 KEYS = ("kit", "view", "process", "cells", "use_cases", "loops")
 LOOP_KEYS = ("supplies", "temps")
-# the optional [tables] of a sample: arcs refined in the run, and the library whose grids the others take
+# the optional [tables] of a sample: arcs refined in the run, the library whose grids the others take,
+# and optionally the cells whose nominal tables the sample makes and the arcs its step check runs
 TABLE_KEYS = ("refine", "grids")
+TABLE_OPTIONS = ("cells", "steps")
 # the [sweep] that every use case other than the nominal one needs; index_1 and index_2 are optional
 SWEEP_KEYS = ("arcs", "supplies", "temps", "unseen_supplies", "unseen_temps")
 SWEEP_POSITIONS = ("index_1", "index_2")
@@ -42,6 +44,15 @@ class Config:
     refine: list | None = None
     grids: str | None = None
     sweep: Plan | None = None
+    # cells whose nominal tables are made; the others run only their rings and benches
+    table_cells: list | None = None
+    # arcs that odring step-check runs for this configuration; None checks every arc
+    step_arcs: list | None = None
+
+    @property
+    def tabled(self) -> list[str]:
+        """Cells whose nominal tables and Liberty this configuration makes, in the order of cells."""
+        return [name for name in self.cells if self.table_cells is None or name in self.table_cells]
 
     @property
     def full_sweep(self) -> bool:
@@ -81,16 +92,22 @@ def from_data(data: dict, source: str) -> Config:
                 raise ConfigError(f"{source}: missing key {name}{key}")
 
     # sample of refined arcs
-    refine, grids = None, None
+    refine, grids, table_cells, step_arcs = None, None, None, None
     if "tables" in data:
         tables = data["tables"]
-        if not isinstance(tables, dict) or set(tables) != set(TABLE_KEYS):
-            raise fail("tables", "must hold exactly refine and grids", "[tables] with refine and grids")
+        if not isinstance(tables, dict) or not set(TABLE_KEYS) <= set(tables) <= set(TABLE_KEYS + TABLE_OPTIONS):
+            raise fail("tables", "must hold exactly refine and grids, and may hold cells and steps",
+                       "[tables] with refine and grids, and cells and steps")
         grids = tables["grids"]
         if not isinstance(grids, str) or not grids.endswith(".lib"):
             raise fail("tables.grids", f"{grids!r} is not a Liberty file", "a path such as liberty/plain/tt_025C_1v80.lib")
-        known = [arc.key for name in data.get("cells", []) if name in CELLS for arc in CELLS[name].arcs]
+        listed = [name for name in data.get("cells", []) if name in CELLS]
+        if "cells" in tables:
+            table_cells = names(tables["cells"], "tables.cells", tuple(listed) or ("cells first",), fail)
+        known = [arc.key for name in (table_cells or listed) for arc in CELLS[name].arcs]
         refine = names(tables["refine"], "tables.refine", tuple(known), fail)
+        if "steps" in tables:
+            step_arcs = names(tables["steps"], "tables.steps", tuple(known), fail)
 
     # names
     for key, accepted in (("kit", tuple(KITS)), ("view", VIEWS), ("process", PROCESSES)):
@@ -103,6 +120,18 @@ def from_data(data: dict, source: str) -> Config:
     supplies = numbers(data["loops"]["supplies"], "loops.supplies", SUPPLY_RANGE, "V", fail)
     temps = numbers(data["loops"]["temps"], "loops.temps", TEMP_RANGE, "°C", fail)
     sweep = sweep_plan(data["sweep"], cells, fail) if "sweep" in data else None
+    tabled = table_cells or cells
+
+    # A flip-flop's clocked bench is compared with its nominal table, and a swept arc is a shift on its own.
+    for name in cells:
+        if CELLS[name].kind == "flip_flop" and name not in tabled:
+            raise fail("tables.cells", f"must hold {name}, whose clocked bench is compared with its nominal table",
+                       ", ".join(cells))
+    if sweep is not None:
+        for key in sweep.arcs:
+            if key.split("/")[0] not in tabled:
+                raise fail("tables.cells", f"must hold {key.split('/')[0]}, whose arc {key} is swept from its "
+                           "nominal table", ", ".join(cells))
     if NOMINAL_USE_CASE not in use_cases:
         raise fail("use_cases", f"must hold {NOMINAL_USE_CASE}, whose tables every other use case scales",
                    ", ".join(USE_CASES))
@@ -115,7 +144,8 @@ def from_data(data: dict, source: str) -> Config:
         if not min(sweep.supplies) <= use_case.vdd <= max(sweep.supplies):
             raise fail("use_cases", f"{name} lies outside the swept supplies {list(sweep.supplies)}",
                        "use cases within sweep.supplies")
-    return Config(data["kit"], data["view"], data["process"], cells, use_cases, supplies, temps, refine, grids, sweep)
+    return Config(data["kit"], data["view"], data["process"], cells, use_cases, supplies, temps, refine, grids, sweep,
+                  table_cells, step_arcs)
 
 
 def sweep_plan(table, cells: list[str], fail) -> Plan:

@@ -4,41 +4,25 @@ import json
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict
 from pathlib import Path
 
-from . import clocked, loops, use_cases
+from . import clocked, loops
 from .cells import get_cell, identity
-from .checks import Comparison
 from .config import NOMINAL_USE_CASE, Config
 from .decks import point_label
 from .kit import Kit, kit_breakpoints, kit_header, open_kit
 from .liberty import write_liberty
 from .liberty_reader import table_grids, table_transitions
+from .loop_rows import left_out_from, loop_points, rows_to_json
 from .model import NOMINAL, CellModel, UseCase
 from .pending import open_list_problems, own_rows, read_pending
 from .report import write_reports, write_step_report
-from .runner import Job, Result, run_jobs
+from .runner import Job, run_jobs
 from .step_rule import STEP_FRACTION, STEP_SHARE, StepRule, check_rule, transitions
+from .sweep_runs import run_sweep
 from .tables import characterise_cell
-
-QUANTITIES = ("d", "d_rise", "d_fall")
-
-
-@dataclass
-class LoopRow:
-    cell: str
-    vdd: float
-    temp: float
-    stage5: str
-    ring: dict
-    bench: dict
-    comparisons: list = field(default_factory=list)
-    failed: str = ""
-
-    @property
-    def point(self) -> str:
-        return point_label(self.vdd, self.temp)
+from .use_cases import finish, report_folder
 
 
 # stage 5 sizing
@@ -62,107 +46,7 @@ def size_stage5(kit: Kit, cells: list, workers: int, root: Path) -> dict:
     return chosen
 
 
-# benches and rings
-
-def job_name(kind: str, cell: str, vdd: float | None, max_step_ps: float, loop: str = "", cycles: int = 0) -> str:
-    parts = [kind, cell] + ([loop] if loop else []) + ([f"{vdd:.2f}"] if vdd is not None else [])
-    return "/".join(parts + ([str(cycles)] if cycles else []) + [f"{max_step_ps:g}ps"])
-
-
-def read_rings(results: dict[str, Result], keys: set, cycles: int, max_step_ps: float) -> dict:
-    """Both rings of every (cell, vdd, temp) key, from the ring jobs' results."""
-    measured = {}
-    for cell, vdd, temp in keys:
-        measured[cell, vdd, temp] = {
-            loop: loops.ring_point(
-                results[job_name("ring", cell, None, max_step_ps, loop, cycles)].points[point_label(vdd, temp)],
-                cycles)
-            for loop in ("test", "reference")
-        }
-    return measured
-
-
-def loop_points(kit: Kit, cells: dict, supplies: list, temps: list, workers: int, root: Path,
-                max_step_ps: float = 1.0) -> list[LoopRow]:
-    """cells: {cell: stage 5 size}. One bench and two ring processes per cell and supply."""
-    bench_jobs = [
-        Job(job_name("bench", cell, vdd, max_step_ps),
-            loops.bench_deck(kit, cell, (size,), [(vdd, temp) for temp in temps], max_step_ps=max_step_ps))
-        for cell, size in cells.items() for vdd in supplies
-    ]
-    benches = run_jobs(bench_jobs, workers, root)
-
-    chains = {}
-    for cell in cells:
-        for vdd in supplies:
-            result = benches[job_name("bench", cell, vdd, max_step_ps)]
-            for temp in temps:
-                values = result.points[point_label(vdd, temp)]
-                chains[cell, vdd, temp] = (loops.bench_chain(values, "t0"), loops.bench_chain(values, "r0"))
-
-    # every supply of a ring in one process, because loading the models costs as much as a point
-    def ring_jobs(cycles, wanted):
-        jobs = []
-        for cell, size in cells.items():
-            for loop, chain_index in (("test", 0), ("reference", 1)):
-                points = [(vdd, temp, chains[cell, vdd, temp][chain_index].period_estimate)
-                          for vdd in supplies for temp in temps if (cell, vdd, temp) in wanted]
-                if points:
-                    jobs.append(Job(job_name("ring", cell, None, max_step_ps, loop, cycles),
-                                    loops.ring_deck(kit, cell, loop, size, points, cycles, max_step_ps)))
-        return jobs
-
-    everything = set(chains)
-    rings = run_jobs(ring_jobs(loops.MEASURED_CYCLES, everything), workers, root)
-    measured = read_rings(rings, everything, loops.MEASURED_CYCLES, max_step_ps)
-
-    # one extension for unsettled points
-    unsettled = {key for key, pair in measured.items() if not all(point.settled for point in pair.values())}
-    if unsettled:
-        extended = run_jobs(ring_jobs(loops.EXTENDED_CYCLES, unsettled), workers, root)
-        measured.update(read_rings(extended, unsettled, loops.EXTENDED_CYCLES, max_step_ps))
-
-    rows = []
-    for cell, vdd, temp in sorted(everything):
-        test_chain, reference_chain = chains[cell, vdd, temp]
-        test_ring, reference_ring = measured[cell, vdd, temp]["test"], measured[cell, vdd, temp]["reference"]
-        bench = {
-            "d": test_chain.d, "d_rise": test_chain.d_rise, "d_fall": test_chain.d_fall,
-            "q_transition": test_chain.q_transition, "n5_transition": test_chain.n5_transition,
-            "stage6_rise": test_chain.stage6[0] - reference_chain.stage6[0],
-            "stage6_fall": test_chain.stage6[1] - reference_chain.stage6[1],
-        }
-        row = LoopRow(cell, vdd, temp, cells[cell], {}, bench)
-        ring = {
-            "period_test": test_ring.period_ns, "period_reference": reference_ring.period_ns,
-            "settle_test": test_ring.settle, "settle_reference": reference_ring.settle,
-            "cycles": max(test_ring.cycles, reference_ring.cycles),
-        }
-        if not (test_ring.settled and reference_ring.settled):
-            row.failed = (f"ring not settled after {ring['cycles']} cycles "
-                          f"(test {100 * test_ring.settle:.4f}%, reference {100 * reference_ring.settle:.4f}%)")
-        else:
-            delay = loops.loop_delay(test_ring, reference_ring)
-            ring.update(d=delay.d, d_rise=delay.d_rise, d_fall=delay.d_fall)
-            row.comparisons = [Comparison(f"{cell}/{quantity}/{row.point}", 1e3 * ring[quantity], 1e3 * bench[quantity])
-                               for quantity in QUANTITIES]
-        row.ring = ring
-        rows.append(row)
-    return rows
-
-
-def rows_to_json(rows: list[LoopRow]) -> list:
-    out = []
-    for row in rows:
-        data = asdict(row)
-        data["comparisons"] = [
-            {"name": c.name, "ring_ps": c.measured_ps, "bench_ps": c.reference_ps, "error_ps": c.error_ps,
-             "error_pct": c.error_pct, "limit_ps": c.limit_ps, "passed": c.passed}
-            for c in row.comparisons
-        ]
-        out.append(data)
-    return out
-
+# single-cell checks
 
 def check_loop(cell: str, vdd: float, temp: float, workers: int, runs: Path, kit_name: str = "sky130hd") -> int:
     """Loop against direct on one arc at one point; prints each figure and returns the exit status."""
@@ -232,32 +116,6 @@ def clocked_comparisons(kit: Kit, thresholds, points: dict, nominal: CellModel |
     return comparisons
 
 
-def left_out_from(loop_rows: list[LoopRow], table_misses: dict) -> dict:
-    """Liberty keys to leave out, with the measured reason. A latch or flip-flop without its clock arc goes whole."""
-    left_out = {}
-    for row in loop_rows:
-        reasons = [f"{c.name} {c.error_pct:+.2f}% (limit {c.limit_ps:.2f} ps)" for c in row.comparisons if not c.passed]
-        if row.failed:
-            reasons.append(f"{row.point} {row.failed}")
-        if reasons:
-            key = get_cell(row.cell).loop_arc.key
-            left_out[key] = "; ".join(filter(None, [left_out.get(key), "loop against direct: " + ", ".join(reasons)]))
-    for key, reason in table_misses.items():
-        left_out[key] = "; ".join(filter(None, [left_out.get(key), reason]))
-
-    # whole cells
-    for cell_name in {key.split("/")[0] for key in left_out}:
-        cell = get_cell(cell_name)
-        missed = [arc for arc in cell.arcs if arc.key in left_out]
-        enables = [arc.name for arc in missed if arc.is_edge]
-        if len(missed) == len(cell.arcs):
-            left_out[cell_name] = "every arc missed"
-        elif cell.kind in ("latch", "flip_flop") and enables:
-            arc, kind = ("enable arc", "latch") if cell.kind == "latch" else ("clock arc", "flip-flop")
-            left_out[cell_name] = f"its {arc} {', '.join(sorted(enables))} missed, and a {kind} is not written without it"
-    return left_out
-
-
 def sample_grids(config: Config, root: Path) -> tuple[dict, dict]:
     """Grids of the arcs that a sample does not refine, from the library its configuration names, and the
     step rules that its transitions give them.
@@ -271,7 +129,7 @@ def sample_grids(config: Config, root: Path) -> tuple[dict, dict]:
         raise FileNotFoundError(f"{path}, which the configuration names for its grids, is missing")
     text = path.read_text()
     grids = table_grids(text, config.grids)
-    wanted = [arc.key for name in config.cells for arc in get_cell(name).arcs if arc.key not in config.refine]
+    wanted = [arc.key for name in config.tabled for arc in get_cell(name).arcs if arc.key not in config.refine]
     missing = [key for key in wanted if key not in grids]
     if missing:
         raise ValueError(f"{config.grids} has no grid for {', '.join(missing)}; refine them or rebuild the library")
@@ -282,7 +140,7 @@ def sample_grids(config: Config, root: Path) -> tuple[dict, dict]:
 
 def run_main(config_path: Path, workers: int, root: Path) -> int:
     """The main job from the project root: every input is read and checked before the first run."""
-    build, reports, pending_path = root / "build", root / "reports", root / "signoff" / "pending"
+    build, pending_path = root / "build", root / "signoff" / "pending"
     config = Config.load(config_path)
     open_rows = own_rows(read_pending(pending_path))
     flip_flops = [cell for cell in config.cells if get_cell(cell).kind == "flip_flop"]
@@ -321,11 +179,11 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     lock = threading.Semaphore(workers)
     for name in [NOMINAL_USE_CASE]:
         use_case = UseCase.from_name(name)
-        with ThreadPoolExecutor(max_workers=len(config.cells)) as pool:
+        with ThreadPoolExecutor(max_workers=len(config.tabled)) as pool:
             futures = {cell: pool.submit(characterise_cell, kit, header.thresholds, cell, use_case.vdd,
                                          use_case.temp, name, config.view, workers, runs, lock=lock, grids=grids,
                                          rules=rules)
-                       for cell in config.cells}
+                       for cell in config.tabled}
         for cell, future in futures.items():
             model, table_report = future.result()
             model.save(build / "models" / config.view / name / f"{cell}.json")
@@ -353,21 +211,20 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     # sweep, fit and the other use cases
     sweep_rows, corner_left_out, slope_misses = [], {}, []
     if config.sweep is not None:
-        nominal_models = {cell: models[NOMINAL_USE_CASE, cell] for cell in config.cells}
+        nominal_models = {cell: models[NOMINAL_USE_CASE, cell] for cell in config.tabled}
         start = time.monotonic()
         clocked_nominal = clocked_points.get(NOMINAL[1], {}).get(NOMINAL[0])
-        sweep_rows = use_cases.run_sweep(config, kit, header.thresholds, nominal_models, sizing, rows,
-                                         clocked_nominal, workers, build)
+        sweep_rows = run_sweep(config, kit, header.thresholds, nominal_models, sizing, rows, clocked_nominal,
+                               workers, build)
         timings["sweep"] = time.monotonic() - start
         left_out = left_out_from(rows + sweep_rows, table_misses)
         start = time.monotonic()
-        corner_left_out, slope_misses = use_cases.finish(config, shown_path(config_path, root), kit, header,
-                                                         nominal_models, sweep_rows, left_out, workers, build,
-                                                         use_cases.report_folder(config, root))
+        corner_left_out, slope_misses = finish(config, shown_path(config_path, root), kit, header, nominal_models,
+                                               sweep_rows, left_out, workers, build, report_folder(config, root))
         timings["fit, checks and use cases"] = time.monotonic() - start
         save_json(build / "loops" / config.view / "sweep_loops.json", rows_to_json(sweep_rows))
 
-    write_liberty(kit, header, [models[NOMINAL_USE_CASE, cell] for cell in config.cells if cell not in left_out],
+    write_liberty(kit, header, [models[NOMINAL_USE_CASE, cell] for cell in config.tabled if cell not in left_out],
                   UseCase.from_name(NOMINAL_USE_CASE), build / "lib" / config.view / f"{NOMINAL_USE_CASE}.lib",
                   left_out=left_out)
 
@@ -375,7 +232,7 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     save_json(build / "loops" / config.view / "clocked.json",
               [asdict(point) for by_supply in clocked_points.values() for point in by_supply.values()])
     save_json(build / "timings.json", timings)
-    write_reports(reports, shown_path(config_path, root), sizing, rows, models, left_out,
+    write_reports(report_folder(config, root), shown_path(config_path, root), sizing, rows, models, left_out,
                   {key: config.grids for key in grids}, clocked_points, clocked_rows)
 
     # every miss stands on the open list, and no own row outlives its miss
@@ -402,44 +259,49 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
 
 # time step rule
 
-def check_steps(root: Path, fraction: float, workers: int, reference: bool = False,
-                config_path: Path | None = None, arcs: list[str] | None = None) -> int:
-    """The step rule on the arcs of the nominal models against their 1 ps values.
+def check_steps(root: Path, fraction: float, workers: int, config_path: Path | None = None,
+                arcs: list[str] | None = None) -> int:
+    """The step rule on the arcs of the nominal models against 1 ps runs of the same entries.
 
-    With no arcs every arc is checked and reports/step_rule.md written; a sample of arcs by key
-    writes build/step_rule.md instead, so the committed report always covers every arc.
+    The arcs are those given, else the configuration's own step arcs, else every arc. Every arc of
+    configs/default.toml writes reports/step_rule.md, and anything less writes build/step_rule.md, so the
+    committed report always covers every arc.
     """
-    config = Config.load(config_path or root / "configs" / "default.toml")
-    known = [arc.key for name in config.cells for arc in get_cell(name).arcs]
+    config_path = config_path or root / "configs" / "default.toml"
+    config = Config.load(config_path)
+    known = [arc.key for name in config.tabled for arc in get_cell(name).arcs]
     unknown = sorted(set(arcs or []) - set(known))
     if unknown:
-        raise ValueError(f"no arc {', '.join(unknown)} in {config.cells}; arcs are {', '.join(known)}")
+        raise ValueError(f"no arc {', '.join(unknown)} with tables in {config_path}; arcs are {', '.join(known)}")
+    chosen = arcs or config.step_arcs or known
     kit = open_kit(config.kit)
     header = kit_header(kit)
     lock = threading.Semaphore(workers)
     checks = []
-    # the rule is held against the nominal tables, the only ones simulated as tables
-    with ThreadPoolExecutor(max_workers=2 * len(config.cells)) as pool:
-        for name in [NOMINAL_USE_CASE]:
-            use_case = UseCase.from_name(name)
-            for cell_name in config.cells:
-                path = root / "build" / "models" / config.view / name / f"{cell_name}.json"
-                if not path.is_file():
-                    raise FileNotFoundError(f"{path} is missing; run the main job first")
-                model = CellModel.load(path)
-                cell = get_cell(cell_name)
-                for arc in cell.arcs:
-                    if arcs and arc.key not in arcs:
-                        continue
-                    tables = next(item.tables for item in model.arcs if identity(item) == arc.identity)
-                    index = kit_breakpoints(kit, cell.name, arc.pin, arc.related_pin, "cell_rise")
-                    checks.append(pool.submit(check_rule, kit, header.thresholds, cell, arc, tables, fraction,
-                                              use_case.vdd, use_case.temp, root / "build" / "runs", lock, index,
-                                              reference))
+    use_case = UseCase.from_name(NOMINAL_USE_CASE)
+    with ThreadPoolExecutor(max_workers=2 * len(chosen)) as pool:
+        for cell_name in config.tabled:
+            cell = get_cell(cell_name)
+            if not any(arc.key in chosen for arc in cell.arcs):
+                continue
+            path = root / "build" / "models" / config.view / NOMINAL_USE_CASE / f"{cell_name}.json"
+            if not path.is_file():
+                raise FileNotFoundError(f"{path} is missing; run the main job first")
+            model = CellModel.load(path)
+            for arc in cell.arcs:
+                if arc.key not in chosen:
+                    continue
+                tables = next(item.tables for item in model.arcs if identity(item) == arc.identity)
+                index = kit_breakpoints(kit, cell.name, arc.pin, arc.related_pin, "cell_rise")
+                checks.append(pool.submit(check_rule, kit, header.thresholds, cell, arc, tables, fraction,
+                                          use_case.vdd, use_case.temp, root / "build" / "runs", lock, index))
     failed = {future: future.exception() for future in checks if future.exception() is not None}
     checks = [future.result() for future in checks if future not in failed]
-    report = root / ("build" if arcs else "reports") / "step_rule.md"
-    write_step_report(report, checks, fraction, reference,
+    whole = set(chosen) == {arc.key for name in Config.load(root / "configs" / "default.toml").cells
+                            for arc in get_cell(name).arcs}
+    report = root / ("reports" if whole else "build") / "step_rule.md"
+    source = f"odring step-check --config {shown_path(config_path, root)} --fraction {fraction:g}"
+    write_step_report(report, checks, fraction, source,
                       [str(error).splitlines()[-1].replace(f"{root}/", "") for error in failed.values()])
     status = 1 if failed else 0
     for error in failed.values():
@@ -448,6 +310,6 @@ def check_steps(root: Path, fraction: float, workers: int, reference: bool = Fal
         table, error = check.largest
         verdict = "pass" if check.passed else "FAIL"
         print(f"{verdict} step rule {check.key}: {len(check.entries)} entries over 1 ps, worst {table} "
-              f"{100 * error:+.3f}% (limit {100 * STEP_SHARE:.1f}%)")
+              f"{100 * error:+.3f}% against 1 ps (limit {100 * STEP_SHARE:.1f}%)")
         status |= 0 if check.passed else 1
     return status

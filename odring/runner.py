@@ -204,8 +204,10 @@ def stop() -> None:
 
 
 def run_jobs(jobs: list[Job], workers: int | None = None, root: Path = Path("build/runs"),
-             progress: bool = True) -> dict[str, Result]:
-    """Run every job; the first failure is raised after the others have finished."""
+             progress: bool = True, lock: threading.Semaphore | None = None) -> dict[str, Result]:
+    """Run every job; the first failure is raised after the others have finished.
+
+    With a lock, each job also holds a place under it, so that runs of other stages share one limit."""
     names = [job.name for job in jobs]
     if len(set(names)) != len(names):
         raise JobError("two jobs share a name")
@@ -222,7 +224,8 @@ def run_jobs(jobs: list[Job], workers: int | None = None, root: Path = Path("bui
         if STOP.is_set():
             return
         try:
-            results[job.name] = run_job(job, root)
+            with lock or nullcontext():
+                results[job.name] = run_job(job, root)
         except Interrupted:
             pass
         except JobError as error:

@@ -57,7 +57,11 @@ def check_share(report_path: Path, pending: dict, output: Path | None = None, sh
         if over:
             misses.add(f"odring:bench_share:{item['name']}")
             print(f"{item['name']}: our bench {item['error_pct']:+.3f}% from signoff's run, limit {LIMIT_PCT}%")
-    problems = open_list_problems(misses, pending, ("odring:bench_share:",))
+    # a sample's report holds some cells, so it cannot clear the rows of the others
+    cells = {item["name"].split("/")[0] for item in items}
+    judged = {key: reason for key, reason in pending.items()
+              if not key.startswith("odring:bench_share:") or key.split(":", 2)[2].split("/")[0] in cells}
+    problems = open_list_problems(misses, judged, ("odring:bench_share:",))
     for problem in problems:
         print(f"FAIL {problem}")
     status = 1 if problems else 0

@@ -81,11 +81,11 @@ class StepCheck:
 
 def check_rule(kit: Kit, thresholds: Thresholds, cell: Cell, arc: DelayArc, tables: dict[str, Table],
                fraction: float, vdd: float, temp: float, root: Path, lock: threading.Semaphore | None = None,
-               index: tuple[list, list] | None = None, reference: bool = False) -> StepCheck:
-    """Run the entries of index (the kit's breakpoints) whose rule step is over 1 ps and compare with tables.
+               index: tuple[list, list] | None = None) -> StepCheck:
+    """Run the entries of index (the kit's breakpoints) whose rule step is over 1 ps, with the rule and at 1 ps.
 
-    tables hold the 1 ps values. With reference, the same entries are run again at 1 ps in the
-    same way, to time both in one run.
+    tables give the transitions that set the rule. The rule's values are held against the check's own 1 ps
+    runs, never against the tables, because a sample's tables may have taken the rule at the breakpoints too.
     """
     rule = StepRule(transitions(tables), fraction)
     index_1, index_2 = index or (tables["cell_rise"].index_1, tables["cell_rise"].index_2)
@@ -96,17 +96,25 @@ def check_rule(kit: Kit, thresholds: Thresholds, cell: Cell, arc: DelayArc, tabl
 
     grid = [(slew, load) for slew, load, _ in check.entries]
     run = ArcRun(kit, thresholds, cell, arc, vdd, temp, root, lock, name=f"steps_{arc.key}_{fraction:g}", step=rule)
-    values = run(grid)
+    fine = ArcRun(kit, thresholds, cell, arc, vdd, temp, root, lock, name=f"steps_{arc.key}_1ps")
+    compare(check, run(grid), fine(grid), grid)
     check.seconds_per_point = run.seconds / len(grid)
-    for name, table in tables.items():
-        errors = [((entry[name] - table.interpolate(slew, load)) / table.interpolate(slew, load), slew, load)
-                  for entry, (slew, load) in zip(values, grid)]
-        check.worst[name] = max(errors, key=lambda error: abs(error[0]))
-    if reference:
-        fine = ArcRun(kit, thresholds, cell, arc, vdd, temp, root, lock, name=f"steps_{arc.key}_1ps")
-        fine(grid)
-        check.reference_seconds_per_point = fine.seconds / len(grid)
+    check.reference_seconds_per_point = fine.seconds / len(grid)
     return check
+
+
+def compare(check: StepCheck, values: list[dict], reference: list[dict], grid: list[tuple[float, float]]) -> None:
+    """The worst relative difference of every table between the rule's runs and the 1 ps runs."""
+    if not (len(values) == len(reference) == len(grid)) or not grid:
+        raise ValueError(f"{check.key}: {len(values)} rule values and {len(reference)} 1 ps values "
+                         f"for {len(grid)} entries")
+    for name in reference[0]:
+        errors = []
+        for value, fine, (slew, load) in zip(values, reference, grid):
+            if name not in value or not math.isfinite(value[name]) or not math.isfinite(fine[name]) or fine[name] == 0:
+                raise ValueError(f"{check.key}: no usable {name} at ({slew:g}, {load:g})")
+            errors.append(((value[name] - fine[name]) / fine[name], slew, load))
+        check.worst[name] = max(errors, key=lambda error: abs(error[0]))
 
 
 class BaseFirst:

@@ -6,10 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from .cells import DelayArc, get_cell
+from .cells import DelayArc, get_cell, identity
 from .delay_bench import ArcRun
 from .kit import Kit, kit_breakpoints
-from .model import Table, Thresholds
+from .model import CellModel, Table, Thresholds
 from .refinement import rounded
 from .step_rule import STEP_FRACTION, StepRule, transitions
 
@@ -46,6 +46,13 @@ def arc_by_key(key: str) -> DelayArc:
         if arc.key == key:
             return arc
     raise SweepError(f"no arc {key}; the arcs of {cell.name} are {', '.join(arc.key for arc in cell.arcs)}")
+
+
+def arc_tables(model: CellModel, arc: DelayArc) -> dict[str, Table]:
+    for item in model.arcs:
+        if identity(item) == arc.identity:
+            return item.tables
+    raise RuntimeError(f"{arc.key}: the nominal model of {model.cell} has no tables for it")
 
 
 def sweep_grid(kit: Kit, arc: DelayArc, nominal: Table, positions: tuple | None) -> tuple[list, list]:

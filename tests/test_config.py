@@ -36,6 +36,10 @@ def test_good_config_reads():
     ("sample_unknown_arc", ["tables.refine", "'dlxtn_2/G->Q'", "dlxtn_2/GATE_N->Q"]),
     ("sample_grids_not_liberty", ["tables.grids", "'liberty/plain'"]),
     ("sample_without_grids", ["tables", "exactly refine and grids"]),
+    ("sample_table_cell_outside", ["tables.cells", "'sdlclkp_4'", "dlxtp_1, dlclkp_1, dlxtn_2, dfrtp_2"]),
+    ("sample_flip_flop_untabled", ["tables.cells", "must hold dfrtp_2", "clocked bench"]),
+    ("sample_steps_untabled", ["tables.steps", "'dlclkp_1/CLK->GCLK'", "dfrtp_2/CLK->Q"]),
+    ("sample_swept_untabled", ["tables.cells", "must hold dlclkp_1", "dlclkp_1/CLK->GCLK"]),
 ])
 def test_bad_config_names_file_and_key(case, words):
     path = CONFIGS / f"{case}.toml"
@@ -52,6 +56,14 @@ def test_sample_reads():
     assert config.refine == ["dlxtn_2/GATE_N->Q", "dlclkp_1/CLK->GCLK"]
     assert config.grids == "liberty/plain/tt_025C_1v80.lib"
     assert Config.load(CONFIGS / "good.toml").refine is None
+
+
+def test_sample_makes_the_tables_of_some_cells():
+    config = Config.load(CONFIGS / "sample_table_cells.toml")
+    assert config.tabled == ["dlxtp_1", "dfrtp_2"]
+    assert config.step_arcs == ["dlxtp_1/GATE->Q", "dfrtp_2/CLK->Q"]
+    whole = Config.load(CONFIGS / "good.toml")
+    assert whole.tabled == whole.cells and whole.step_arcs is None
 
 
 def test_missing_config_fails(tmp_path):

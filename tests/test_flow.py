@@ -6,8 +6,9 @@ import pytest
 from conftest import CASES, ROOT
 from odring.checks import Comparison
 from odring.config import Config
-from odring.flow import LoopRow, left_out_from, sample_grids
+from odring.flow import sample_grids
 from odring.liberty_reader import table_transitions
+from odring.loop_rows import LoopRow, left_out_from
 from odring.pending import open_list_problems
 
 PREFIXES = ("odring:left_out:", "odring:stage5:")

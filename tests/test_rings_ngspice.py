@@ -1,6 +1,6 @@
 import pytest
 
-from odring import flow, loops
+from odring import loop_rows, loops
 from odring.decks import point_label
 from odring.runner import Job, run_jobs
 
@@ -33,8 +33,10 @@ def test_batched_temperature_matches_a_separate_deck(kit, shared_runs):
         results["batched"].value(point_label(1.8, 25.0), "t0_d_rise"), rel=0.02)
 
 
+# Both run the same 1 ps ring, so they share a worker and its cached runs.
+@pytest.mark.xdist_group("dlxtp_1_ring")
 def test_ring_agrees_with_the_direct_bench(kit, shared_runs):
-    rows = flow.loop_points(kit, {"dlxtp_1": "inv_2"}, [1.8], [25.0], workers(), shared_runs)
+    rows = loop_rows.loop_points(kit, {"dlxtp_1": "inv_2"}, [1.8], [25.0], workers(), shared_runs)
     assert len(rows) == 1 and not rows[0].failed
     for comparison in rows[0].comparisons:
         assert comparison.passed, comparison
@@ -45,8 +47,9 @@ def test_ring_agrees_with_the_direct_bench(kit, shared_runs):
     assert ring["d_rise"] > ring["d_fall"]
 
 
+@pytest.mark.xdist_group("dlxtp_1_ring")
 def test_halving_the_step_moves_d_by_less_than_two_per_mille(kit, shared_runs):
-    coarse = flow.loop_points(kit, {"dlxtp_1": "inv_2"}, [1.8], [25.0], workers(), shared_runs, max_step_ps=1.0)
-    fine = flow.loop_points(kit, {"dlxtp_1": "inv_2"}, [1.8], [25.0], workers(), shared_runs, max_step_ps=0.5)
+    coarse = loop_rows.loop_points(kit, {"dlxtp_1": "inv_2"}, [1.8], [25.0], workers(), shared_runs, max_step_ps=1.0)
+    fine = loop_rows.loop_points(kit, {"dlxtp_1": "inv_2"}, [1.8], [25.0], workers(), shared_runs, max_step_ps=0.5)
     for quantity in ("d", "d_rise", "d_fall"):
         assert fine[0].ring[quantity] == pytest.approx(coarse[0].ring[quantity], rel=0.002)

@@ -34,6 +34,9 @@ def test_limit_and_open_list(tmp_path, capsys):
     assert check_share(path, {key: "over", stale: "over"}) == 1
     assert "no longer misses" in capsys.readouterr().out
     assert check_share(path, {key: "over", "odring:cell:dfrtp_2": "not built"}) == 0
+    # a row of a cell that this report does not hold is another build's to clear
+    other = "odring:bench_share:sky130_fd_sc_hd__nor2_1/tt_025C_1v80/slew/B-Y/fall"
+    assert check_share(path, {key: "over", other: "over"}) == 0
 
 
 def test_missing_or_garbled_report_fails(tmp_path):

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from odring.model import Table
-from odring.step_rule import STEP_SHARE, BaseFirst, StepCheck, StepRule, step_for, transitions
+from odring.step_rule import STEP_SHARE, BaseFirst, StepCheck, StepRule, compare, step_for, transitions
 
 # faster transitions in ns at index_1 (slew) by index_2 (load); every corner differs
 FASTEST = Table([0.01, 0.1, 1.0], [0.001, 0.01, 0.1], [[0.02, 0.08, 0.60], [0.03, 0.09, 0.70], [0.05, 0.12, 0.90]])
@@ -87,3 +87,45 @@ def test_the_rule_needs_every_breakpoint():
     simulate = BaseFirst(Recorder(), [0.0, 1.0], [0.0, 0.1], 0.01)
     with pytest.raises(ValueError, match="no 1 ps values"):
         simulate([(0.0, 0.0), (0.5, 0.05)])
+
+
+def stepped(entries, scale):
+    """Values of entries run at scale times their rule step, for a solver error of 0.012% a ps of step."""
+    values = []
+    for slew, load, step in entries:
+        error = 1.2e-4 * scale * step
+        values.append({"cell_rise": 0.2 * (1 + error), "cell_fall": 0.3 * (1 - error / 2),
+                       "rise_transition": 0.1 + load, "fall_transition": 0.1 + load})
+    return values
+
+
+ENTRIES = [(0.5, 0.05, 7.0), (1.0, 0.1, 12.5), (1.0, 0.05, 9.0)]
+FINE = stepped([(slew, load, 0.0) for slew, load, _ in ENTRIES], 1.0)
+GRID = [(slew, load) for slew, load, _ in ENTRIES]
+
+
+def test_a_rule_twice_too_coarse_fails_and_the_1ps_values_pass():
+    # the adopted rule reaches 0.15% at its 12.5 ps step, and twice that step 0.30%
+    adopted, coarse, same = (StepCheck("a/D->Q", 0.01) for _ in range(3))
+    compare(adopted, stepped(ENTRIES, 1.0), FINE, GRID)
+    compare(coarse, stepped(ENTRIES, 2.0), FINE, GRID)
+    compare(same, FINE, FINE, GRID)
+    assert adopted.passed and adopted.largest[1] == pytest.approx(0.0015)
+    assert not coarse.passed and coarse.largest == ("cell_rise", pytest.approx(0.0030))
+    assert coarse.worst["cell_fall"] == (pytest.approx(-0.0015), 1.0, 0.1)
+    assert same.passed and same.largest[1] == 0.0
+
+    # the same worst entry with the entries in the other order
+    backwards = StepCheck("a/D->Q", 0.01)
+    compare(backwards, stepped(ENTRIES, 2.0)[::-1], FINE[::-1], GRID[::-1])
+    assert [backwards.worst[name] for name in ("cell_rise", "cell_fall")] == [coarse.worst[name] for name in ("cell_rise", "cell_fall")]
+
+
+@pytest.mark.parametrize("damage", [
+    lambda values: values[:-1],
+    lambda values: [{key: value for key, value in values[0].items() if key != "cell_fall"}] + values[1:],
+    lambda values: [dict(values[0], cell_rise=math.nan)] + values[1:],
+])
+def test_missing_or_garbled_step_values_fail(damage):
+    with pytest.raises(ValueError):
+        compare(StepCheck("a/D->Q", 0.01), damage(stepped(ENTRIES, 1.0)), FINE, GRID)

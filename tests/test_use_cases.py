@@ -3,15 +3,17 @@ from pathlib import Path
 
 import pytest
 
-from odring import use_cases
+from odring import sweep_commands, use_cases
 from odring.cells import get_cell
 from odring.config import Config
-from odring.corners import fit_arc, unseen_comparisons
+from odring.corners import corner_tables, fit_arc, unseen_comparisons
 from odring.fit import FIT_TEMPS, EntryFit
 from odring.kit import kit_header, open_kit
 from odring.liberty import write_liberty
 from odring.model import ArcModel, CellModel, Table, UseCase
 from odring.sweep import TABLES
+from odring.sweep_fit import FitResult
+from odring.unseen import UnseenResult, use_case_left_out
 
 CASES = Path(__file__).parent / "cases" / "use_cases"
 ROOT = Path(__file__).parents[1]
@@ -27,7 +29,7 @@ def plan():
                                           ("tt_125C_1v95", False), ("tt_100C_1v80", False)])
 def test_extrapolation_is_marked_in_report_and_header(name, marked):
     use_case = UseCase.from_name(name)
-    report = use_cases.use_case_report(use_case, plan(), False, ["dlclkp_1"], {}, "test")
+    report = sweep_commands.use_case_report(use_case, plan(), False, ["dlclkp_1"], {}, "test")
     notes = use_cases.use_case_notes(use_case, plan(), False, [])
     assert ("extrapolation of the models" in report) is marked
     assert any("EXTRAPOLATION" in note for note in notes) is marked
@@ -44,7 +46,7 @@ def case_inputs(case: dict):
     cell = get_cell(case["cell"])
     index_1, index_2 = case["index_1"], case["index_2"]
     use_case = UseCase.from_name(case["use_case"])
-    models, fits, unseen = [], use_cases.FitResult(), use_cases.UnseenResult()
+    models, fits, unseen = [], FitResult(), UnseenResult()
     for arc in cell.arcs:
         item = case["arcs"][arc.key]
         law = item["law"]
@@ -61,7 +63,7 @@ def case_inputs(case: dict):
                 direct[use_case.vdd, use_case.temp, x, y] = {name: entry.predict(use_case.temp) * item["unseen"]
                                                              for name in TABLES}
         fits.arcs[arc.key] = fit_arc(arc.key, nominal, index_1, index_2, records, [1.6, 1.8], FIT_TEMPS)
-        written, _ = use_cases.corner_tables(fits.arcs[arc.key], nominal, use_case.temp, use_case.vdd)
+        written, _ = corner_tables(fits.arcs[arc.key], nominal, use_case.temp, use_case.vdd)
         unseen.tables[arc.key] = {(use_case.vdd, use_case.temp): unseen_comparisons(arc.key, written, direct,
                                                                                     use_case.vdd, use_case.temp)}
     model = CellModel(cell.name, "tt_025C_1v80", "plain", models, {pin: {"rise": 0.002, "fall": 0.002}
@@ -72,7 +74,7 @@ def case_inputs(case: dict):
 def test_missed_arc_is_left_out_of_the_library(tmp_path):
     case = tomllib.loads((CASES / "nand2_1_b_off.toml").read_text())
     cell, use_case, model, fits, unseen = case_inputs(case)
-    left_out = use_cases.use_case_left_out(fits, unseen)
+    left_out = use_case_left_out(fits, unseen)
     assert set(left_out) == {"nand2_1/B->Y"}
     assert "+6.00%" not in left_out["nand2_1/B->Y"] and "-5.66%" in left_out["nand2_1/B->Y"]
 
@@ -90,7 +92,7 @@ def test_arc_within_the_bound_is_written(tmp_path):
     case = tomllib.loads((CASES / "nand2_1_b_off.toml").read_text())
     case["arcs"]["nand2_1/B->Y"]["unseen"] = 1.04
     _, _, _, fits, unseen = case_inputs(case)
-    assert use_cases.use_case_left_out(fits, unseen) == {}
+    assert use_case_left_out(fits, unseen) == {}
 
 
 # inversion over a fitted arc
@@ -102,8 +104,8 @@ def test_inversion_report_lists_measured_and_fitted(tmp_path):
     # TC turns negative at 1.60 V, so delay falls as temperature rises there
     fit = StudyFit(0.2, 1.0, 0.5, 1.4, 1.0e-3, 6.0e-3)
     delays = {(vdd, temp): fit.predict(temp, vdd) for vdd in (1.6, 1.8) for temp in FIT_TEMPS}
-    fits = use_cases.FitResult(operating={"dlxtp_1/D->Q": Operating("dlxtp_1/D->Q", "ring", {}, {}, {"rise": delays})},
-                               study={("dlxtp_1/D->Q", "rise"): fit})
+    fits = FitResult(operating={"dlxtp_1/D->Q": Operating("dlxtp_1/D->Q", "ring", {}, {}, {"rise": delays})},
+                     study={("dlxtp_1/D->Q", "rise"): fit})
     found = use_cases.inversions(fits, [1.6, 1.8])
     kinds = {(vdd, kind): finding.kind for _, _, vdd, kind, finding in found}
     assert kinds[1.6, "measured"] == "inversion" and kinds[1.6, "fitted"] == "inversion"
@@ -114,8 +116,8 @@ def test_inversion_report_lists_measured_and_fitted(tmp_path):
 
 
 def test_arc_with_a_failed_sweep_run_is_left_out():
-    fits = use_cases.FitResult(runs_failed={"nand2_1/B->Y": "unseen run failed: no transition"})
-    left_out = use_cases.use_case_left_out(fits, use_cases.UnseenResult())
+    fits = FitResult(runs_failed={"nand2_1/B->Y": "unseen run failed: no transition"})
+    left_out = use_case_left_out(fits, UnseenResult())
     assert left_out == {"nand2_1/B->Y": "unseen run failed: no transition"}
     fits.runs_failed["nand2_1/A->Y"] = "fit run failed: not settled"
-    assert "nand2_1" in use_cases.use_case_left_out(fits, use_cases.UnseenResult())
+    assert "nand2_1" in use_case_left_out(fits, UnseenResult())

@@ -1,0 +1,64 @@
+import tomllib
+
+from conftest import ROOT
+from odring.cells import CELLS
+from odring.config import NOMINAL_USE_CASE, Config
+from odring.model import NOMINAL
+from odring.use_cases import swept_cells
+
+CI = Config.load(ROOT / "configs" / "ci.toml")
+KINDS = {"latch", "clock_gate", "flip_flop", "combinational"}
+
+
+def kind(key: str) -> str:
+    return CELLS[key.split("/")[0]].kind
+
+
+def signoff(name: str) -> dict:
+    return tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+
+
+def full(names) -> list[str]:
+    return [f"sky130_fd_sc_hd__{name}" for name in names]
+
+
+def test_every_loop_cell_rings_at_the_nominal_point():
+    assert {name for name, cell in CELLS.items() if cell.has_loop} <= set(CI.cells)
+    assert NOMINAL[0] in CI.loop_supplies and NOMINAL[1] in CI.loop_temps
+
+
+def test_the_clocked_bench_and_the_tables_hold_every_kind():
+    assert "dfrtp_2" in CI.tabled
+    assert {CELLS[name].kind for name in CI.tabled} == KINDS
+    assert {kind(key) for key in CI.step_arcs} == KINDS
+    assert CI.refine
+
+
+def test_the_sweep_holds_a_whole_latch_and_every_kind_of_clocked_arc():
+    plan = CI.sweep
+    assert {"latch", "clock_gate", "flip_flop"} <= {kind(key) for key in plan.arcs}
+    assert any(CELLS[name].kind == "latch" for name in swept_cells(plan, CI.tabled))
+    assert plan.rings and all(CELLS[name].has_loop for name in plan.rings)
+    # an unseen supply between fit supplies judges the interpolation in supply
+    assert any(vdd not in plan.supplies for vdd in plan.unseen_supplies)
+    assert plan.unseen_temps == (-40.0, 125.0)
+    assert [name for name in CI.use_cases if name != NOMINAL_USE_CASE]
+
+
+def test_signoff_judges_what_the_sample_builds():
+    nominal, corners = signoff("hd_plain_sample"), signoff("hd_plain_sample_corners")
+    assert nominal["library"]["cells"] == full(CI.tabled)
+    assert [corner["name"] for corner in nominal["corner"]] == [NOMINAL_USE_CASE]
+    assert nominal["rebuilt"][0]["committed"] == "liberty/plain/sample/tt_025C_1v80.lib"
+    assert corners["library"]["cells"] == full(swept_cells(CI.sweep, CI.tabled))
+    assert sorted(corner["name"] for corner in corners["corner"]) == sorted(
+        name for name in CI.use_cases if name != NOMINAL_USE_CASE)
+
+
+def test_every_planted_fault_runs_in_ci():
+    patches = {path.relative_to(ROOT).as_posix() for path in (ROOT / "tests" / "faults").glob("*.patch")}
+    assert patches and {fault["patch"] for fault in signoff("hd_plain_sample")["fault"]} == patches
+    script = (ROOT / ".ci" / "run").read_text()
+    assert "for config in hd_plain_sample hd_plain_sample_corners" in script
+    assert "odring step-check --config configs/ci.toml" in script
+    assert "make run CONFIG=configs/ci.toml" in script

@@ -29,18 +29,20 @@ Run the tests (they run ngspice, so both need ngspice on PATH and $PDK_ROOT poin
     make test
 
 The whole build does not fit CI's time on 2 cores, so CI builds a fixed sample. `bash .ci/run` calls `make test`,
-prints the open list, builds the CI sample afresh with `make run CONFIG=configs/ci.toml`, checks the time step rule
-on one arc of each kind (`make steps` checks every arc), fits the saved sweep again, draws its plots, writes
-tt_150C_1v80 as an extrapolation, runs `signoff run` whole on signoff/hd_plain.toml and signoff/hd_plain_sample.toml,
+prints the open list, builds the CI sample afresh with `make run CONFIG=configs/ci.toml`, holds the time step rule
+against 1 ps on one arc of each kind (`odring step-check --config configs/ci.toml`), fits the saved sweep again,
+draws its plots, runs `signoff run` whole on signoff/hd_plain_sample.toml and signoff/hd_plain_sample_corners.toml,
 and then prints the bench share and the kit histograms.
 
-The sample makes every cell's nominal tables on their full grids, runs every ring, bench and check of every cell at
-1.60, 1.80 and 1.95 V and 25 °C, and refines afresh only one arc (xor2_1 A to X, positive unate). The other arcs take
-their grids from the committed library, so signoff's rebuilt check still compares every nominal table. The sweep,
-fit and unseen check run on three arcs (dlxtp_1 D to Q, dlclkp_1 CLK to GCLK and dfrtp_2 CLK to Q), on the kit's
-3 by 3 block of slow ramps and light loads of each table, at 1.60, 1.80 and 1.95 V and, unseen, at 1.875 V. The
-sample's five fitted libraries hold dlclkp_1 and dfrtp_2, whose every arc is swept, over the swept range of each
-table. `make release` builds everything: every arc refined, every kit breakpoint swept at all four fit supplies and
+The sample runs the rings and direct benches of every loop cell and the clocked bench at 1.80 V and 25 °C. It makes
+the nominal tables of dlxtp_1, dlclkp_1, dfrtp_2 and inv_1 on their full grids, refines inv_1 afresh and takes the
+other arcs' grids from the committed library. signoff/hd_plain_sample.toml holds that library to its own committed
+copy, liberty/plain/sample/tt_025C_1v80.lib (`make sample` writes it), runs the kit median on every entry of the
+four cells, and runs every planted fault. The sweep, fit and unseen check run on both arcs of dlxtp_1, dlclkp_1 CLK
+to GCLK and dfrtp_2 CLK to Q, on the kit's 2 by 2 block of slow ramps and light loads of each table, at 1.60, 1.80
+and 1.95 V and, unseen, at 1.60, 1.875 and 1.95 V. The sample's four fitted libraries hold the cells whose every arc
+is swept and passes, over the swept range of each table, and signoff/hd_plain_sample_corners.toml signs them off.
+`make release` builds everything: every arc refined, every kit breakpoint swept at all four fit supplies and
 checked at 1.65 and 1.875 V too, all nine cells in all six libraries, signed off by signoff/hd_plain.toml and
 signoff/hd_plain_corners.toml. It copies the libraries into liberty/plain as the committed sample and writes the
 reports. The times are in doc/design_review.rst.
@@ -71,9 +73,9 @@ Every command runs from the project root, the folder the package was installed f
 | `odring check-loop --cell dlxtp_1 --vdd 1.8 --temp 25` | loop against direct on one cell at one point (`--extrapolate` allows a temperature outside -40 to 125 °C) |
 | `odring check-loading --cell dlxtp_1` | matched loading of the two generated ring decks |
 | `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
-| `odring bench-share` | our table values against signoff's own runs at its grid points (after `signoff run`) |
-| `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`) |
-| `odring step-check` | a time step tied to each table entry's transition against the 1 ps tables (after `odring run`); `--arc KEY` checks a sample |
+| `odring bench-share` | our table values against signoff's own runs at its grid points (after `signoff run`; `--config NAME`, `--output FILE`) |
+| `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`; `--config NAME`, `--output FILE`) |
+| `odring step-check` | a time step tied to each table entry's transition against 1 ps runs of the same entries (after `odring run`); `--config FILE` checks the arcs that its `[tables] steps` names, `--arc KEY` one arc |
 | `odring fit` | fits the saved sweep again, writes coefficients.csv and runs the fit residual and study slope checks (after `odring run`) |
 | `odring plot` | delay against temperature per swept arc and edge into build/plots (after `odring run`) |
 | `odring corner --use-case tt_150C_1v80` | one use case from the saved sweep, marked as an extrapolation outside -40 to 125 °C |
@@ -99,6 +101,9 @@ A configuration holds these keys, and each is checked before anything runs:
 | use_cases | tt_025C_1v80 and any of tt_100C_1v80, tt_n40C_1v60, tt_125C_1v60, tt_n40C_1v95 and tt_125C_1v95, which need a [sweep] |
 | [loops] supplies | supplies of the rings and the clocked bench, from 1.60 to 1.95 V; with dfrtp_2 it must hold 1.80 V |
 | [loops] temps | temperatures from -40 to 125 °C; with dfrtp_2 it must hold 25 °C |
+| [tables] refine, grids | a sample's arcs refined afresh, and the Liberty file whose grids its other arcs take |
+| [tables] cells | optional: the cells whose nominal tables a sample makes; the others run only their rings and benches |
+| [tables] steps | optional: the arcs that `odring step-check --config FILE` checks |
 | [sweep] arcs | `"all"`, or arc keys such as `"dlxtp_1/D->Q"` |
 | [sweep] index_1, index_2 | optional positions into the kit's breakpoints (default: all of them) |
 | [sweep] supplies | fit supplies, some of 1.60, 1.70, 1.80 and 1.95 V, with 1.80 V |
@@ -114,6 +119,6 @@ A configuration holds these keys, and each is checked before anything runs:
 | odring/decks/ | SPICE deck templates |
 | configs/ | cells, use cases and loop points of a run |
 | signoff/ | the signoff configurations and the open list |
-| liberty/, reports/ | the committed library sample and short reports, made by `odring run` |
+| liberty/, reports/ | the committed libraries of the whole build (liberty/plain), the CI sample's nominal library (liberty/plain/sample) and short reports, made by `odring run` |
 | doc/ | design.rst, design_review.rst, results.rst |
 | tests/ | unit tests, tests/cases (our own inputs), tests/faults (planted bugs) |
