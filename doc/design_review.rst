@@ -105,7 +105,8 @@ Findings on the second plan
      - high
      - CI sweeps a fixed block of entries of three arcs at three supplies (configs/ci.toml), and ``make release``
        sweeps every kit breakpoint of every arc.
-     - the CI and release times under "The sweep and the use cases" below
+     - the CI and release times under "The sweep and the use cases" and "CI within 30 minutes on 2 cores"
+       below
    * - S2
      - The fault that flips the study's TC_a was to be caught by the fit residual, which does not use TC_a.
      - medium
@@ -293,6 +294,67 @@ every table entry with the step rule set by the committed library's transitions,
 kit's breakpoints at 1 ps, because those 1 ps runs were about half of the sample's table time. The sample's sweep took 673 s on two cores in
 a trial on four of its cells while the whole build ran on the other six. The whole of ``.ci/run`` was not timed on
 an idle machine before this change landed, so the CI time stays on the open list.
+
+CI within 30 minutes on 2 cores
+-------------------------------
+
+``.ci/run`` on a clean clone of 84be999, pinned to 2 cores with ``taskset -c 0,1`` and an empty HOME, took 2217 s
+while the other six cores ran a test suite and a second build for part of the time. Its nominal tables, at 900 s, and
+its sweep, at 742 s, were three quarters of it. The sweep's rings and benches of dlxtp_1 were 443 of its 1295
+core-seconds, and its unseen runs 533. The same clone of 131acdf, pinned the same way while two other cores ran a step
+check, took 1384 s.
+
+================================================ ======================== ========================
+step                                             84be999                  131acdf
+================================================ ======================== ========================
+install                                          22 s                     18 s
+tests                                            126 s                    92 s
+stage 5 sizing (4 cells)                         76 s                     56 s
+benches and rings                                192 s (3 supplies)       57 s (1.80 V)
+clocked benches                                  19 s                     8 s
+nominal tables                                   900 s (3644 points,      430 s (2027 points,
+                                                 1624 core-s, 9 cells)    724 core-s, 4 cells)
+sweep over the fit grid and unseen points        742 s (1295 core-s,      527 s (1005 core-s,
+                                                 533 of them unseen)      326 of them unseen)
+fit, checks and use cases                        20 s                     25 s
+step check                                       32 s (rule only)         129 s (rule and 1 ps)
+fit again and plots                              3 s                      4 s
+signoff, nominal library and faults              55 s (hd_plain)          17 s (hd_plain_sample)
+signoff, fitted use cases                        9 s                      11 s
+bench share and histograms                       under 1 s                under 1 s
+whole ``.ci/run``                                2217 s                   1384 s
+================================================ ======================== ========================
+
+The sample was cut by cells, arcs, entries and points, and every gate and planted fault still runs in CI
+(``tests/test_ci_sample.py`` holds that):
+
+* The nominal tables are made for dlxtp_1, dlclkp_1, dfrtp_2 and inv_1 only, one cell of each kind, on their full
+  grids. inv_1 A to Y is refined afresh and the others take the committed library's grids. signoff/hd_plain_sample.toml
+  runs the kit median on every entry of these four cells (14.96% in the run of 131acdf) and holds them to their own
+  committed library, liberty/plain/sample/tt_025C_1v80.lib, which ``make sample`` writes. dlxtn_2 and sdlclkp_4 keep
+  their sizing, direct benches and rings.
+* The rings, direct benches and the clocked bench run at 1.80 V only. The sweep still runs dlxtp_1's rings and
+  dfrtp_2's clocked bench at 1.60, 1.80 and 1.95 V over the fit temperatures.
+* The unseen runs leave out 1.80 V, whose unseen points judge only tt_100C_1v80, which CI does not write. 1.875 V stays,
+  because it judges the interpolation between fit supplies.
+* The sweep's sources (table entries, rings, the clocked bench and the typical entries) run side by side under one
+  limit of ngspice processes, where they ran one after another.
+* The two ngspice tests that both run dlxtp_1's 1 ps ring share a pytest worker and its cached runs.
+
+Two things were added. dlxtp_1 GATE to Q is swept too, so that a latch is swept on every arc and written and signed
+off at the four fitted use cases of the sample (its worst unseen error in CI was +3.21%). The step check runs its
+entries at 1 ps as well as with the rule and compares the two runs, because the sample's tables take the rule at the
+kit's breakpoints and the check compared the rule with itself before. On the sample build of 131acdf it gave a worst
+of -0.078% (dlxtp_1 cell_fall) at the adopted fraction of 0.01. The same check at 0.02 gave -0.155%, inside the 0.2%
+share, and at 0.04 gave -0.241% on dlclkp_1 and -0.223% on dlxtp_1, which fail, so the check sees a rule about twice
+as coarse as the coarsest one that holds.
+
+Two parts will add their own runs to CI. The constraint tables (setup, hold and pulse width, one table per class in
+the sample) are estimated by the plan at 5 to 10 core-minutes for a 3 by 3 table over the fit grid, so three classes
+take about 8 to 15 minutes on 2 cores. The extracted view adds the Magic extraction of dlxtp_1 and dlclkp_1, their
+sizing and rings at 1.80 V and their nominal tables, which cost 298 core-seconds in the plain view in that run, so about 5
+minutes on 2 cores with signoff/hd_extracted.toml. With both, CI is expected at 36 to 43 minutes, inside 45, so the
+sample will need another cut if the constraints come out at the top of their estimate.
 
 Bad input
 ---------

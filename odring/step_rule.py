@@ -2,6 +2,7 @@
 
 import math
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -97,7 +98,9 @@ def check_rule(kit: Kit, thresholds: Thresholds, cell: Cell, arc: DelayArc, tabl
     grid = [(slew, load) for slew, load, _ in check.entries]
     run = ArcRun(kit, thresholds, cell, arc, vdd, temp, root, lock, name=f"steps_{arc.key}_{fraction:g}", step=rule)
     fine = ArcRun(kit, thresholds, cell, arc, vdd, temp, root, lock, name=f"steps_{arc.key}_1ps")
-    compare(check, run(grid), fine(grid), grid)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        values, reference = pool.submit(run, grid), pool.submit(fine, grid)
+    compare(check, values.result(), reference.result(), grid)
     check.seconds_per_point = run.seconds / len(grid)
     check.reference_seconds_per_point = fine.seconds / len(grid)
     return check
