@@ -338,7 +338,10 @@ The sample was cut by cells, arcs, entries and points, and every gate and plante
 * The unseen runs leave out 1.80 V, whose unseen points judge only tt_100C_1v80, which CI does not write. 1.875 V stays,
   because it judges the interpolation between fit supplies.
 * The sweep's sources (table entries, rings, the clocked bench and the typical entries) run side by side under one
-  limit of ngspice processes, where they ran one after another.
+  limit of ngspice processes, where they ran one after another. Runs that wait on one another, the rings after their
+  benches and the refinement rounds of the sample's refined arc, start ahead of the big batches of table runs, because
+  in the run of 131acdf the last rings and rounds queued behind those batches and ended their stages on one core. The
+  step check runs its rule and its 1 ps runs side by side too.
 * The two ngspice tests that both run dlxtp_1's 1 ps ring share a pytest worker and its cached runs.
 
 Two things were added. dlxtp_1 GATE to Q is swept too, so that a latch is swept on every arc and written and signed
