@@ -107,9 +107,7 @@ Loading the sky130 models takes 5 s to 9 s, so one ngspice process steps through
 with ``alterparam``, ``reset`` and ``option temp``. Note that ``option temp`` must follow ``reset``, because reset
 restores the deck's ``.temp``. A ring deck holds every supply and temperature of one loop, and a table run up to 200
 points, because a point of a gate costs only about 0.3 s. Each job is one deck in its own folder under build/runs, run
-by ``ngspice -b`` with one thread, and a result is cached by the hash of its deck. The stages of the sweep share one
-limit of processes, in which the runs that wait on one another (rings after their benches, refinement rounds) start
-ahead of the batches of table runs. Any ngspice error, failed measure
+by ``ngspice -b`` with one thread, and a result is cached by the hash of its deck. Any ngspice error, failed measure
 or log without its end mark fails the job with the path of its log.
 
 ngspice can fail to converge on the last sliver of time before a run's stop and abort with "timestep too small" at

@@ -338,11 +338,13 @@ The sample was cut by cells, arcs, entries and points, and every gate and plante
 * The unseen runs leave out 1.80 V, whose unseen points judge only tt_100C_1v80, which CI does not write. 1.875 V stays,
   because it judges the interpolation between fit supplies.
 * The sweep's sources (table entries, rings, the clocked bench and the typical entries) run side by side under one
-  limit of ngspice processes, where they ran one after another. Runs that wait on one another, the rings after their
-  benches and the refinement rounds of the sample's refined arc, start ahead of the big batches of table runs, because
-  in the run of 131acdf the last rings and rounds queued behind those batches and ended their stages on one core. The
-  step check runs its rule and its 1 ps runs side by side too.
+  limit of ngspice processes, where they ran one after another.
 * The two ngspice tests that both run dlxtp_1's 1 ps ring share a pytest worker and its cached runs.
+
+A ranked limit that started the sweep's rings and the refinement rounds of inv_1 ahead of the batches of table runs
+was tried on 85e3d37. It gave no gain, with the tables at 473 s and the sweep at 618 s against 472 s and 625 s on
+8498c0b, because the sweep already kept both cores busy (1047 core-seconds in 527 s in the run of 131acdf). It was
+taken out again, so job control stays one plain limit.
 
 Two things were added. dlxtp_1 GATE to Q is swept too, so that a latch is swept on every arc and written and signed
 off at the four fitted use cases of the sample (its worst unseen error in CI was +3.21%). The step check runs its

@@ -18,7 +18,7 @@ from .loop_rows import left_out_from, loop_points, rows_to_json
 from .model import NOMINAL, CellModel, UseCase
 from .pending import open_list_problems, own_rows, read_pending
 from .report import write_reports, write_step_report
-from .runner import Job, Limit, run_jobs
+from .runner import Job, run_jobs
 from .step_rule import STEP_FRACTION, STEP_SHARE, StepRule, check_rule, transitions
 from .sweep_runs import run_sweep
 from .tables import characterise_cell
@@ -176,16 +176,12 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     models, table_misses = {}, {}
     table_points, table_seconds = 0, 0.0
     start = time.monotonic()
-    limit = Limit(workers)
-    # a sample's refined arcs go first, because their rounds run one after another
-    refining = {cell for cell in config.tabled
-                if config.refine is not None and any(arc.key in config.refine for arc in get_cell(cell).arcs)}
+    lock = threading.Semaphore(workers)
     for name in [NOMINAL_USE_CASE]:
         use_case = UseCase.from_name(name)
         with ThreadPoolExecutor(max_workers=len(config.tabled)) as pool:
             futures = {cell: pool.submit(characterise_cell, kit, header.thresholds, cell, use_case.vdd,
-                                         use_case.temp, name, config.view, workers, runs,
-                                         lock=limit.first() if cell in refining else limit, grids=grids,
+                                         use_case.temp, name, config.view, workers, runs, lock=lock, grids=grids,
                                          rules=rules)
                        for cell in config.tabled}
         for cell, future in futures.items():

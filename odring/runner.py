@@ -1,8 +1,6 @@
 """ngspice batch jobs: one deck, one folder, one thread."""
 
 import hashlib
-import heapq
-import itertools
 import os
 import re
 import shutil
@@ -195,61 +193,6 @@ def run_job(job: Job, root: Path) -> Result:
     (folder / "seconds").write_text(f"{seconds:.3f}\n")
     done.write_text(digest(log) + "\n")
     return Result(job.name, folder, points, seconds)
-
-
-class Limit:
-    """At most places ngspice runs at once, shared by the stages of a job.
-
-    A waiting run of a lower rank starts first, and runs of one rank start in the order they came. We rank
-    the short chains of dependent runs (a ring after its bench, a refinement round after the last) ahead of
-    the big batches, because a chain that queues behind a batch ends the stage on one busy core."""
-
-    def __init__(self, places: int):
-        if places < 1:
-            raise JobError(f"{places} places: at least one ngspice process must run at a time")
-        self.free = places
-        self.waiting: list[tuple[int, int]] = []
-        self.tickets = itertools.count()
-        self.condition = threading.Condition()
-
-    def acquire(self, rank: int = 1) -> None:
-        with self.condition:
-            ticket = (rank, next(self.tickets))
-            heapq.heappush(self.waiting, ticket)
-            while not (self.free and self.waiting[0] == ticket):
-                self.condition.wait()
-            heapq.heappop(self.waiting)
-            self.free -= 1
-            self.condition.notify_all()
-
-    def release(self) -> None:
-        with self.condition:
-            self.free += 1
-            self.condition.notify_all()
-
-    def __enter__(self):
-        self.acquire()
-        return self
-
-    def __exit__(self, *problem):
-        self.release()
-
-    def first(self) -> "Ranked":
-        """The same limit for runs that start ahead of every run of the default rank."""
-        return Ranked(self, 0)
-
-
-@dataclass(frozen=True)
-class Ranked:
-    limit: Limit
-    rank: int
-
-    def __enter__(self):
-        self.limit.acquire(self.rank)
-        return self
-
-    def __exit__(self, *problem):
-        self.limit.release()
 
 
 def stop() -> None:

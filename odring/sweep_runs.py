@@ -13,7 +13,6 @@ from .fit import FIT_SUPPLIES
 from .kit import Kit
 from .loop_rows import loop_points
 from .model import NOMINAL, CellModel, Table
-from .runner import Limit
 from .sweep import (Plan, arc_by_key, arc_tables, centres, clocked_operating, entries, file_name, load,
                     loop_operating, records_by_point, save, sweep_grid, sweep_step, table_sweep)
 
@@ -191,19 +190,19 @@ def run_sweep(config: Config, kit: Kit, thresholds, models: dict[str, CellModel]
               nominal_rows: list, clocked_nominal, workers: int, build: Path) -> list:
     """Every swept run, saved under build/sweep; returns the loop rows of the rings over the sweep.
 
-    The sources run side by side under one limit of ngspice processes, and the rings and the clocked bench,
-    whose runs wait on one another, start ahead of the table entries."""
+    The sources run side by side under one limit of ngspice processes, the long ring runs first, so that no
+    stage waits on the last run of another."""
     plan = config.sweep
-    lock = Limit(workers)
+    lock = threading.Semaphore(workers)
     sources = operating_keys(plan)
     ringed = {key.split("/")[0]: sizing[key.split("/")[0]]["stage5"] for key, source in sources.items()
               if source == "ring"}
     clocked_key = next((key for key, source in sources.items() if source == "clocked"), None)
 
     with ThreadPoolExecutor(max_workers=6) as pool:
-        rings = {kind: pool.submit(run_rings, plan, kit, ringed, kind, workers, lock.first(), build)
+        rings = {kind: pool.submit(run_rings, plan, kit, ringed, kind, workers, lock, build)
                  for kind in ("fit", "unseen") if ringed}
-        benches = {kind: pool.submit(run_clocked_bench, plan, kit, thresholds, kind, workers, lock.first(), build)
+        benches = {kind: pool.submit(run_clocked_bench, plan, kit, thresholds, kind, workers, lock, build)
                    for kind in ("fit", "unseen") if clocked_key}
         typical = pool.submit(run_typical, plan, kit, thresholds, models, sources, lock, build)
         entries = pool.submit(run_entries, plan, kit, thresholds, models, lock, build, config.view)

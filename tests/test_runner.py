@@ -233,41 +233,5 @@ def test_a_shared_lock_limits_runs_across_calls(monkeypatch, tmp_path):
         return peak[0]
 
     assert two_stages(threading.Semaphore(2)) == 2
-    assert two_stages(runner.Limit(2)) == 2
     # without the lock each call keeps to its own three workers only
     assert two_stages(None) > 2
-
-
-def waiting_order(ranks: list[int]) -> list[int]:
-    """The order in which runs of these ranks start, queued in this order behind one held place."""
-    limit = runner.Limit(1)
-    limit.acquire()
-    started, threads = [], []
-
-    def wait(number: int, rank: int):
-        with runner.Ranked(limit, rank):
-            started.append(number)
-
-    for number, rank in enumerate(ranks):
-        threads.append(threading.Thread(target=wait, args=(number, rank)))
-        threads[-1].start()
-        # each waiter is queued before the next one comes
-        while len(limit.waiting) <= number:
-            time.sleep(0.001)
-    limit.release()
-    for thread in threads:
-        thread.join()
-    return started
-
-
-def test_a_lower_rank_starts_first_and_a_rank_keeps_its_order():
-    assert waiting_order([1, 0, 1, 0]) == [1, 3, 0, 2]
-    assert waiting_order([0, 1, 0, 1]) == [0, 2, 1, 3]
-    limit = runner.Limit(3)
-    assert limit.first() == runner.Ranked(limit, 0)
-
-
-def test_a_limit_needs_a_place():
-    with pytest.raises(JobError, match="at least one"):
-        runner.Limit(0)
-    assert runner.Limit(1).free == 1
