@@ -301,8 +301,11 @@ CI within 30 minutes on 2 cores
 ``.ci/run`` on a clean clone of 84be999, pinned to 2 cores with ``taskset -c 0,1`` and an empty HOME, took 2217 s
 while the other six cores ran a test suite and a second build for part of the time. Its nominal tables, at 900 s, and
 its sweep, at 742 s, were three quarters of it. The sweep's rings and benches of dlxtp_1 were 443 of its 1295
-core-seconds, and its unseen runs 533. The same clone of 131acdf, pinned the same way while two other cores ran a step
-check, took 1384 s.
+core-seconds, and its unseen runs 533. A clean clone of 131acdf, pinned the same way while two other cores ran a step
+check, took 1384 s (the table below). Clean clones of the next two commits, 8498c0b and 85e3d37, which run the same
+simulations, took 1604 s and 1605 s on an otherwise idle machine that had become slower during the afternoon: the same
+2027 table points cost 0.36, 0.42 and 0.39 core-seconds a point in the three runs. The median of the three is 1604 s,
+against the bound of 30 minutes.
 
 ================================================ ======================== ========================
 step                                             84be999                  131acdf
