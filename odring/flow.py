@@ -263,9 +263,9 @@ def check_steps(root: Path, fraction: float, workers: int, config_path: Path | N
                 arcs: list[str] | None = None) -> int:
     """The step rule on the arcs of the nominal models against 1 ps runs of the same entries.
 
-    The arcs are those given, else the configuration's own step arcs, else every arc. Every arc of
-    configs/default.toml writes reports/step_rule.md, and anything less writes build/step_rule.md, so the
-    committed report always covers every arc.
+    The arcs are those given, else the configuration's own step arcs, else every arc. The report goes where
+    the configuration's other reports go, so only the whole build commits it, and a sample of arcs by key
+    writes build/reports.
     """
     config_path = config_path or root / "configs" / "default.toml"
     config = Config.load(config_path)
@@ -297,9 +297,7 @@ def check_steps(root: Path, fraction: float, workers: int, config_path: Path | N
                                           use_case.vdd, use_case.temp, root / "build" / "runs", lock, index))
     failed = {future: future.exception() for future in checks if future.exception() is not None}
     checks = [future.result() for future in checks if future not in failed]
-    whole = set(chosen) == {arc.key for name in Config.load(root / "configs" / "default.toml").cells
-                            for arc in get_cell(name).arcs}
-    report = root / ("reports" if whole else "build") / "step_rule.md"
+    report = (report_folder(config, root) if not arcs else root / "build" / "reports") / "step_rule.md"
     source = f"odring step-check --config {shown_path(config_path, root)} --fraction {fraction:g}"
     write_step_report(report, checks, fraction, source,
                       [str(error).splitlines()[-1].replace(f"{root}/", "") for error in failed.values()])

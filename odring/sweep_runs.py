@@ -33,6 +33,14 @@ def grid_supplies(supplies) -> list[float]:
     return [vdd for vdd in supplies if vdd in FIT_SUPPLIES]
 
 
+def kind_points(plan: Plan, kind: str, build: Path) -> tuple[list[float], list[float], Path]:
+    """Supplies, temperatures and run folder of the fit grid or of the unseen points, where a ring or bench
+    runs at the unseen temperatures only on fit supplies."""
+    if kind == "fit":
+        return list(plan.supplies), list(plan.temps), build / "runs"
+    return grid_supplies(plan.unseen_supplies), list(plan.unseen_temps), unseen_root(build)
+
+
 # operating points
 
 def operating_keys(plan: Plan) -> dict[str, str]:
@@ -109,11 +117,8 @@ def run_rings(plan: Plan, kit: Kit, ringed: dict[str, str], kind: str, workers: 
               build: Path) -> tuple[list, dict]:
     """ringed: {cell: stage 5 size}. The loop rows over the fit grid or the unseen points, and each loop arc's
     delays there."""
-    if kind == "fit":
-        rows = loop_points(kit, ringed, list(plan.supplies), list(plan.temps), workers, build / "runs", lock=lock)
-    else:
-        rows = loop_points(kit, ringed, grid_supplies(plan.unseen_supplies), list(plan.unseen_temps), workers,
-                           unseen_root(build), lock=lock)
+    supplies, temps, root = kind_points(plan, kind, build)
+    rows = loop_points(kit, ringed, supplies, temps, workers, root, lock=lock)
     return rows, {get_cell(cell).loop_arc.key: loop_operating([row for row in rows if row.cell == cell])
                   for cell in ringed}
 
@@ -121,12 +126,8 @@ def run_rings(plan: Plan, kit: Kit, ringed: dict[str, str], kind: str, workers: 
 def run_clocked_bench(plan: Plan, kit: Kit, thresholds, kind: str, workers: int, lock: threading.Semaphore,
                       build: Path) -> dict:
     """Clock to Q of the clocked bench over the fit grid or at the unseen points."""
-    if kind == "fit":
-        points = clocked.run_clocked_sweep(kit, thresholds, list(plan.supplies), list(plan.temps), build / "runs",
-                                           workers, lock)
-    else:
-        points = clocked.run_clocked_sweep(kit, thresholds, grid_supplies(plan.unseen_supplies),
-                                           list(plan.unseen_temps), unseen_root(build), workers, lock)
+    supplies, temps, root = kind_points(plan, kind, build)
+    points = clocked.run_clocked_sweep(kit, thresholds, supplies, temps, root, workers, lock)
     return clocked_operating(points)
 
 
@@ -145,11 +146,10 @@ def run_typical(plan: Plan, kit: Kit, thresholds, models: dict[str, CellModel], 
             arc = arc_by_key(key)
             nominal = arc_tables(models[arc.cell], arc)
             typical[key] = typical_entry(kit, arc, nominal["cell_rise"])
-            for kind, supplies, temps, root in (
-                    ("fit", plan.supplies, plan.temps, build / "runs"),
-                    ("unseen", grid_supplies(plan.unseen_supplies), plan.unseen_temps, unseen_root(build))):
-                jobs[key, kind] = pool.submit(table_sweep, kit, thresholds, arc, [typical[key]], list(supplies),
-                                              list(temps), root, lock, sweep_step(nominal), f"operating_{kind}")
+            for kind in ("fit", "unseen"):
+                supplies, temps, root = kind_points(plan, kind, build)
+                jobs[key, kind] = pool.submit(table_sweep, kit, thresholds, arc, [typical[key]], supplies, temps, root,
+                                              lock, sweep_step(nominal), f"operating_{kind}")
     for (key, kind), future in jobs.items():
         records = future.result()
         operating[kind][key] = {edge: {(record["vdd"], record["temp"]): record[f"cell_{edge}"] for record in records}

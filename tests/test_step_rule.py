@@ -118,7 +118,8 @@ def test_a_rule_twice_too_coarse_fails_and_the_1ps_values_pass():
     # the same worst entry with the entries in the other order
     backwards = StepCheck("a/D->Q", 0.01)
     compare(backwards, stepped(ENTRIES, 2.0)[::-1], FINE[::-1], GRID[::-1])
-    assert [backwards.worst[name] for name in ("cell_rise", "cell_fall")] == [coarse.worst[name] for name in ("cell_rise", "cell_fall")]
+    for name in ("cell_rise", "cell_fall"):
+        assert backwards.worst[name] == coarse.worst[name]
 
 
 @pytest.mark.parametrize("damage", [
