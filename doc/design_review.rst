@@ -350,7 +350,7 @@ was tried on 85e3d37. It gave no gain, with the tables at 473 s and the sweep at
 taken out again, so job control stays one plain limit.
 
 Two things were added. dlxtp_1 GATE to Q is swept too, so that a latch is swept on every arc and written and signed
-off at the four fitted use cases of the sample (its worst unseen error in CI was +3.21%). The step check runs its
+off at the four fitted use cases of the sample (its worst unseen error in the CI run of 131acdf was +3.21%, dlxtp_1 GATE to Q cell_fall at -40 °C and 1.875 V). The step check runs its
 entries at 1 ps as well as with the rule and compares the two runs, because the sample's tables take the rule at the
 kit's breakpoints and the check compared the rule with itself before. On the sample build of 131acdf it gave a worst
 of -0.078% (dlxtp_1 cell_fall) at the adopted fraction of 0.01. The same check at 0.02 gave -0.155%, inside the 0.2%
