@@ -24,7 +24,7 @@ TABLE_OPTIONS = ("cells", "steps")
 # the [sweep] that every use case other than the nominal one needs; index_1 and index_2 are optional
 SWEEP_KEYS = ("arcs", "supplies", "temps", "unseen_supplies", "unseen_temps")
 SWEEP_POSITIONS = ("index_1", "index_2")
-SWEEP_OPTIONS = SWEEP_POSITIONS + ("rings",)
+SWEEP_OPTIONS = SWEEP_POSITIONS + ("rings", "added_temps", "noise_arcs")
 
 
 class ConfigError(ValueError):
@@ -203,8 +203,17 @@ def sweep_plan(table, cells: list[str], fail) -> Plan:
         looped = tuple(CELLS[key.split("/")[0]].name for key in arcs
                        if CELLS[key.split("/")[0]].has_loop and CELLS[key.split("/")[0]].loop_arc.key == key)
         rings = tuple(names(table["rings"], "sweep.rings", looped or ("no swept loop arc",), fail))
+    # temperatures added inside the fit range for the hold-out score, and the arcs that measure its noise
+    added = []
+    if "added_temps" in table:
+        added = numbers(table["added_temps"], "sweep.added_temps", (FIT_TEMPS[0], FIT_TEMPS[-1]), "°C", fail)
+        for temp in added:
+            if temp in FIT_TEMPS or not FIT_TEMPS[0] < temp < FIT_TEMPS[-1]:
+                raise fail("sweep.added_temps", f"{temp:g} °C is not inside the fit range between its temperatures",
+                           f"temperatures strictly inside {FIT_TEMPS[0]:g} to {FIT_TEMPS[-1]:g} °C, off the fit grid")
+    noise = names(table["noise_arcs"], "sweep.noise_arcs", tuple(arcs), fail) if "noise_arcs" in table else []
     return Plan(tuple(arcs), positions, tuple(sorted(supplies)), tuple(temps), tuple(sorted(unseen_supplies)),
-                tuple(unseen_temps), rings)
+                tuple(unseen_temps), rings, tuple(sorted(added)), tuple(noise))
 
 
 def names(value, key: str, known: tuple | None, fail) -> list[str]:

@@ -11,7 +11,7 @@ from typing import Callable
 from .cells import Cell, DelayArc
 from .decks import Point, batch_deck, instance, point_label, side_net
 from .kit import Kit
-from .model import Thresholds
+from .model import NOMINAL, Thresholds
 from .runner import Job, JobError, job_folder, read_partial, run_one
 
 PROCESS = "tt"
@@ -164,12 +164,34 @@ def arc_bench(cell: Cell, arc: DelayArc, thresholds: Thresholds) -> Bench:
     return Bench(sources, held, edges, end, span, phases)
 
 
-def window_for(slew: float, load: float, span: float, drive: int = 1) -> float:
-    """Time from the start of an input ramp to the next event, in ns, on a 0.1 ns grid."""
+# A point away from 1.80 V and 25 °C settles more slowly. The window is stretched by a bound on that slowdown:
+# the alpha-power supply term with a p-channel-like threshold (0.8 V, alpha 1.5), times 0.4% a kelvin away from
+# 25 °C, which stands for the mobility loss when hot and the threshold rise when cold at low supply. nor2_1 A to
+# Y at 1.60 V, 10 ps and 86 fF needed 1.4 times the nominal window at -40 °C and 1.2 times at 20 °C (trial runs
+# of this issue); the bound gives 1.57 and 1.27 there. It is never below 1, so the nominal decks are unchanged.
+SLOW_THRESHOLD = 0.8
+SLOW_ALPHA = 1.5
+SLOW_PER_KELVIN = 0.004
+
+
+def slowdown(vdd: float, temp: float) -> float:
+    """How many nominal windows a point at (vdd, temp) is given, never less than one."""
+    if not (math.isfinite(vdd) and math.isfinite(temp)) or vdd <= SLOW_THRESHOLD:
+        raise BenchError(f"no window for {vdd!r} V and {temp!r} °C")
+    supply = (vdd / NOMINAL[0]) * ((NOMINAL[0] - SLOW_THRESHOLD) / (vdd - SLOW_THRESHOLD)) ** SLOW_ALPHA
+    return max(1.0, supply * (1 + SLOW_PER_KELVIN * abs(temp - NOMINAL[1])))
+
+
+def window_for(slew: float, load: float, span: float, drive: int = 1, vdd: float = NOMINAL[0],
+               temp: float = NOMINAL[1]) -> float:
+    """Time from the start of an input ramp to the next event, in ns, on a 0.1 ns grid, at the point's own
+    supply and temperature."""
     # The output stage of the _1 cells gives about 11 ns/pF of 20-80% transition, and a stronger
     # one divides that by its drive. The output needs about four transitions past its own delay
     # to get within 1% of the rail, and the settled check at the window's end catches a short one.
-    estimate = slew / span + 1.0 + 4 * (0.1 + 11 / drive * load)
+    # The ramp itself is not stretched; at the nominal point the factor is exactly 1.
+    stretch = slowdown(vdd, temp)
+    estimate = slew / span + 1.0 * stretch + 4 * (0.1 + 11 / drive * load) * stretch
     return math.ceil(estimate * 10) / 10
 
 
@@ -294,9 +316,9 @@ class ArcRun:
         labels = [f"p{number}" for number in range(len(grid))]
         points = []
         for label, (slew, load) in zip(labels, grid):
-            window = window_for(slew, load, span, self.cell.drive)
             step = self.step(slew, load) if self.step else None
             for temp_label, temp in self.point_temps(label):
+                window = window_for(slew, load, span, self.cell.drive, self.vdd, temp)
                 for phase in range(self.bench.phases):
                     params = {} if literal else {"slew": slew, "load": load, "window": window}
                     if self.bench.phases > 1:
@@ -309,7 +331,8 @@ class ArcRun:
             if len(grid) != 1:
                 raise BenchError("a deck with the values written in holds exactly one point")
             slew, load = grid[0]
-            values = {"slew": slew, "load": load, "window": window_for(slew, load, span, self.cell.drive)}
+            values = {"slew": slew, "load": load,
+                      "window": window_for(slew, load, span, self.cell.drive, self.vdd, self.temp)}
             body = arc_body(self.kit, self.cell, self.bench, self.vdd, values)
             declared = dict(points[0].params) or None
         else:
@@ -348,8 +371,9 @@ class ArcRun:
         return [values for part, _ in parts for values in part]
 
     def stops(self, grid: list[tuple[float, float]], attempt: int) -> list[float]:
-        return [stop_for(self.bench, slew, window_for(slew, load, self.bench.span, self.cell.drive), attempt)
-                for slew, load in grid]
+        return [stop_for(self.bench, slew, window_for(slew, load, self.bench.span, self.cell.drive, self.vdd, temp),
+                         attempt)
+                for slew, load in grid for temp in (self.temps or (self.temp,))]
 
     def diagnose(self, job: Job, labels: list[str], grid: list[tuple[float, float]]) -> None:
         diagnose_levels(job, self.root, [lambda result, label=temp_label, point=point: self.values(result, label, point)

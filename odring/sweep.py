@@ -34,10 +34,20 @@ class Plan:
     unseen_temps: tuple
     # loop cells whose rings run over the sweep, or None for every one whose loop arc is swept
     rings: tuple | None = None
+    # temperatures inside the fit range that the table entries run at too, so that each half of the range
+    # holds enough points for the hold-out score (third round, T1); rings and benches do not run there
+    added_temps: tuple = ()
+    # arcs whose fit grid entries run again with the time step halved, to measure the score's own noise
+    noise_arcs: tuple = ()
 
     @property
     def cells(self) -> list[str]:
         return sorted({key.split("/")[0] for key in self.arcs})
+
+    @property
+    def entry_temps(self) -> tuple:
+        """The temperatures of the table entries' fit grid."""
+        return tuple(sorted(set(self.temps) | set(self.added_temps)))
 
 
 def arc_by_key(key: str) -> DelayArc:
@@ -87,8 +97,9 @@ def centres(index_1: list, index_2: list) -> list[tuple[float, float]]:
     return [((x0 + x1) / 2, (y0 + y1) / 2) for x0, x1 in zip(index_1, index_1[1:]) for y0, y1 in zip(index_2, index_2[1:])]
 
 
-def sweep_step(nominal_tables: dict[str, Table]) -> StepRule:
-    return StepRule(transitions(nominal_tables), STEP_FRACTION * SWEEP_STEP_SCALE)
+def sweep_step(nominal_tables: dict[str, Table], share: float = 1.0) -> StepRule:
+    """The sweep's step rule; share 0.5 halves it for the runs that measure the score's noise."""
+    return StepRule(transitions(nominal_tables), STEP_FRACTION * SWEEP_STEP_SCALE * share)
 
 
 # table entries

@@ -25,6 +25,11 @@ def folders(build: Path, view: str) -> tuple[Path, Path]:
     return build / "sweep" / view / "fit", build / "sweep" / view / "unseen"
 
 
+def halved_folder(build: Path, view: str) -> Path:
+    """Saved runs of the noise sample: fit grid entries again with the time step halved."""
+    return build / "sweep" / view / "fit_halved"
+
+
 def unseen_root(build: Path) -> Path:
     return build / "unseen" / "runs"
 
@@ -93,8 +98,12 @@ def run_entries(plan: Plan, kit: Kit, thresholds, models: dict[str, CellModel], 
             grids[key] = sweep_grid(kit, arc, nominal["cell_rise"], plan.positions)
             step = sweep_step(nominal)
             swept = entries(*grids[key])
-            jobs[key, "fit"] = pool.submit(table_sweep, kit, thresholds, arc, swept, plan.supplies, plan.temps,
-                                           build / "runs", lock, step, "sweep")
+            jobs[key, "fit"] = pool.submit(table_sweep, kit, thresholds, arc, swept, plan.supplies,
+                                           plan.entry_temps, build / "runs", lock, step, "sweep")
+            if key in plan.noise_arcs:
+                jobs[key, "halved"] = pool.submit(table_sweep, kit, thresholds, arc, swept, plan.supplies,
+                                                  plan.entry_temps, build / "runs", lock, sweep_step(nominal, 0.5),
+                                                  "halved")
             jobs[key, "unseen"] = pool.submit(table_sweep, kit, thresholds, arc, swept + centres(*grids[key]),
                                               plan.unseen_supplies, plan.unseen_temps, unseen_root(build), lock,
                                               step, "unseen")
@@ -106,9 +115,10 @@ def run_entries(plan: Plan, kit: Kit, thresholds, models: dict[str, CellModel], 
             # the reason is written into Liberty headers, so it names no folder of this machine
             reason = str(future.exception()).replace(f"{build.resolve().parent}/", "")
             failed[key] = "; ".join(filter(None, [failed.get(key), f"{kind} run failed: {reason}"]))
+    places = {"fit": fit_folder, "unseen": unseen_folder, "halved": halved_folder(build, view)}
     for (key, kind), future in jobs.items():
         if key not in failed:
-            save((fit_folder if kind == "fit" else unseen_folder) / "tables" / file_name(key),
+            save(places[kind] / "tables" / file_name(key),
                  {"arc": key, "index_1": grids[key][0], "index_2": grids[key][1], "records": future.result()})
     save(build / "sweep" / view / "failed.json", failed)
 

@@ -20,6 +20,9 @@ def test_good_config_reads():
         ("use_case_without_sweep", ["use_cases", "tt_125C_1v95 needs a [sweep]"]),
         ("sweep_unknown_arc", ["sweep.arcs", "'dlxtp_1/Q->D'", "dlxtp_1/D->Q"]),
         ("sweep_temps_not_fit_grid", ["sweep.temps", "20, 30, 45, 60, 70"]),
+        ("sweep_added_temp_on_grid", ["sweep.added_temps", "45 °C is not inside"]),
+        ("sweep_added_temp_at_the_edge", ["sweep.added_temps", "70 °C is not inside"]),
+        ("sweep_noise_arc_unswept", ["sweep.noise_arcs", "'dlclkp_1/CLK->GCLK'", "dlxtp_1/D->Q"]),
         ("sweep_positions_garbled", ["sweep.index_1", "[4, 3]"]),
         ("sweep_unseen_supply_outside", ["sweep.unseen_supplies", "1.95"]),
         ("sweep_without_nominal_supply", ["sweep.supplies", "1.80"]),
@@ -76,6 +79,9 @@ def test_sweep_reads():
     assert config.sweep.arcs == ("dlxtp_1/D->Q",)
     assert config.sweep.positions == ((4, 5, 6), (0, 1, 2))
     assert config.sweep.unseen_supplies == (1.6, 1.875, 1.95)
+    assert config.sweep.added_temps == (25.0, 65.0)
+    assert config.sweep.entry_temps == (20.0, 25.0, 30.0, 45.0, 60.0, 65.0, 70.0)
+    assert config.sweep.noise_arcs == ("dlxtp_1/D->Q",)
     assert not config.full_sweep
     assert Config.load(CONFIGS / "good.toml").sweep is None
 

@@ -240,7 +240,7 @@ def test_flip_flop_with_data_at_the_output_value_fails(kit, thresholds, tmp_path
 def test_flip_flop_output_still_moving_at_the_window_end_fails(kit, thresholds, tmp_path, monkeypatch):
     # We cut the window to 1 ns against the 5.9 ns it would get at 0.2 pF. Q is then near half
     # supply at the window's end, clear of both rails.
-    monkeypatch.setattr(delay_bench, "window_for", lambda slew, load, span, drive=1: 1.0)
+    monkeypatch.setattr(delay_bench, "window_for", lambda slew, load, span, drive=1, *point: 1.0)
     with pytest.raises(BenchError, match="at the end of the rise window, so it has not settled"):
         flip_flop_run(kit, thresholds, tmp_path)([(0.05, 0.2)])
 
@@ -298,3 +298,40 @@ def test_a_run_still_aborted_at_its_last_stop_fails(kit, thresholds, tmp_path, m
     cell = CELLS["inv_1"]
     with pytest.raises(JobError, match="Timestep too small; time = 3e-09"):
         ArcRun(kit, thresholds, cell, cell.arcs[0], VDD, 25, tmp_path)([(0.7569, 0.0005)])
+
+
+# the window at each point's own supply and temperature
+
+def test_window_at_the_nominal_point_is_the_nominal_window():
+    # 10 ps over a 0.6 span, 1 ns, and four times (0.1 + 11 * 0.086) ns: 5.2007 ns, up to 5.3 ns
+    assert delay_bench.slowdown(1.80, 25.0) == 1.0
+    assert delay_bench.window_for(0.01, 0.086, 0.6) == delay_bench.window_for(0.01, 0.086, 0.6, 1, 1.80, 25.0) == 5.3
+
+
+def test_window_stretches_at_low_supply_and_away_from_25_c():
+    # by hand: (1.6 / 1.8) * (1.0 / 0.8) ** 1.5 = 1.2423, times 1 + 0.004 * 65 = 1.26 at -40 °C
+    assert delay_bench.slowdown(1.60, -40.0) == pytest.approx(1.2423 * 1.26, abs=1e-3)
+    assert delay_bench.slowdown(1.60, 20.0) == pytest.approx(1.2423 * 1.02, abs=1e-3)
+    # cold and hot by the same distance stretch alike; the fast corner keeps the nominal window
+    assert delay_bench.slowdown(1.60, -15.0) == pytest.approx(delay_bench.slowdown(1.60, 65.0))
+    assert delay_bench.slowdown(1.95, 25.0) == 1.0
+    # 5.2007 - 0.0167 = 5.1840 ns of the window is stretched: 0.0167 + 5.1840 * 1.5653 = 8.13 ns, up to 8.2 ns
+    assert delay_bench.window_for(0.01, 0.086, 0.6, 1, 1.60, -40.0) == 8.2
+
+
+@pytest.mark.parametrize("vdd, temp", [(float("nan"), 25.0), (1.8, float("inf")), (0.8, 25.0)])
+def test_window_of_a_garbled_point_fails(vdd, temp):
+    with pytest.raises(BenchError, match="no window"):
+        delay_bench.window_for(0.01, 0.086, 0.6, 1, vdd, temp)
+
+
+@pytest.mark.ngspice
+def test_nor2_at_low_supply_and_large_load_settles(kit, thresholds, tmp_path):
+    # The whole build of issue 12 could not settle this point at 1.60 V (27 mV to 54 mV off the rail at the
+    # window's end at 20 and -40 °C) with the window sized at the nominal point.
+    cell = CELLS["nor2_1"]
+    run = ArcRun(kit, thresholds, cell, cell.arcs[0], 1.60, -40.0, tmp_path, temps=(-40.0, 20.0))
+    values = run([(0.01, 0.086)])[0]
+    assert set(values) == {-40.0, 20.0}
+    # the pull-up through two p-channel devices is slower when cold at 1.60 V
+    assert values[-40.0]["cell_rise"] > values[20.0]["cell_rise"] > 1.0

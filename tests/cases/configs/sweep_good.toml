@@ -17,3 +17,5 @@ supplies = [1.60, 1.80, 1.95]
 temps = [20, 30, 45, 60, 70]
 unseen_supplies = [1.60, 1.875, 1.95]
 unseen_temps = [-40, 125]
+added_temps = [65, 25]
+noise_arcs = ["dlxtp_1/D->Q"]
