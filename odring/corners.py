@@ -7,7 +7,8 @@ from pathlib import Path
 
 from .checks import Comparison
 from .decks import point_label
-from .fit import StudyFit, fit_entry, fit_study, measured_slope, predict_supply, residuals
+from .fit import StudyFit, fit_study, measured_slope, residuals
+from .forms import SUPPLY_HOLDOUT_SUPPLIES, Points, ScoreError, choose
 from .model import Table
 from .refinement import rounded
 from .sweep import TABLES
@@ -32,14 +33,24 @@ class ArcFit:
     key: str
     index_1: list
     index_2: list
-    # table name: (slew, load): vdd: fit
+    # table name: (slew, load): the entry's chosen form (odring.forms.Choice)
     entries: dict = field(default_factory=dict)
     residuals: list = field(default_factory=list)
+    # the same residuals by fit supply, which judge a use case inside the fit range
+    supply_residuals: dict = field(default_factory=dict)
 
     @property
     def supplies(self) -> list[float]:
         first = next(iter(self.entries.values()))
-        return sorted(next(iter(first.values())))
+        return sorted(next(iter(first.values())).fitted.supplies)
+
+    def forms(self) -> dict[str, int]:
+        """How many entries took each form."""
+        counts = {}
+        for by_entry in self.entries.values():
+            for choice in by_entry.values():
+                counts[choice.form] = counts.get(choice.form, 0) + 1
+        return counts
 
 
 def nominal_value(table: Table, x: float, y: float) -> float:
@@ -51,29 +62,60 @@ def nominal_value(table: Table, x: float, y: float) -> float:
     return table.values[i][j]
 
 
-def fit_arc(key: str, nominal: dict[str, Table], index_1: list, index_2: list, records: dict,
-            supplies, temps) -> ArcFit:
-    """Every swept entry of the four tables fitted on its own values at each supply (R1, R2).
+def entry_points(key: str, name: str, x: float, y: float, records: dict, supplies, temps, d0: float) -> Points:
+    """One entry's swept values at every fit supply and temperature; a missing run fails."""
+    values = {}
+    for vdd in supplies:
+        for temp in temps:
+            try:
+                values[vdd, temp] = records[vdd, temp, rounded(x), rounded(y)][name]
+            except KeyError:
+                raise CornerError(f"{key}/{name}/({x:g}, {y:g})/{vdd:.2f}V: the sweep has no run at "
+                                  f"{temp:g} °C") from None
+    try:
+        return Points(d0, values)
+    except ScoreError as error:
+        raise CornerError(f"{key}/{name}/({x:g}, {y:g}): {error}") from None
 
-    records maps (vdd, temp, slew, load) to the four table values in ns.
-    """
+
+def fit_arc(key: str, nominal: dict[str, Table], index_1: list, index_2: list, records: dict,
+            supplies, temps, noise: float) -> ArcFit:
+    """Every swept entry of the four tables, each with the form that the hold-out score picks for it (R1, R2,
+    third round T1).
+
+    records maps (vdd, temp, slew, load) to the four table values in ns. noise is the score's own noise."""
     fit = ArcFit(key, list(index_1), list(index_2))
+    joint = len(supplies) >= SUPPLY_HOLDOUT_SUPPLIES
     for name in TABLES:
         fit.entries[name] = {}
         for x in index_1:
             for y in index_2:
-                d0 = nominal_value(nominal[name], x, y)
-                by_supply = {}
+                points = entry_points(key, name, x, y, records, supplies, temps, nominal_value(nominal[name], x, y))
+                where = f"{key}/{name}/({x:g}, {y:g})"
+                try:
+                    choice = choose(points, noise, where, joint)
+                except ScoreError as error:
+                    raise CornerError(str(error)) from None
                 for vdd in supplies:
-                    where = f"{key}/{name}/({x:g}, {y:g})/{vdd:.2f}V"
-                    try:
-                        values = [records[vdd, temp, rounded(x), rounded(y)][name] for temp in temps]
-                    except KeyError as missing:
-                        raise CornerError(f"{where}: the sweep has no run at {missing}") from None
-                    by_supply[vdd] = fit_entry(temps, values, d0, where)
-                    fit.residuals += residuals(by_supply[vdd], temps, values, where)
-                fit.entries[name][x, y] = by_supply
+                    found = residuals(lambda temp, vdd=vdd: choice.fitted.at_supply(temp, vdd), temps,
+                                      [points.values[vdd, temp] for temp in temps], f"{where}/{vdd:.2f}V")
+                    fit.residuals += found
+                    fit.supply_residuals.setdefault(vdd, []).extend(found)
+                fit.entries[name][x, y] = choice
     return fit
+
+
+def noise_pairs(key: str, nominal: dict[str, Table], index_1: list, index_2: list, records: dict, halved: dict,
+                supplies, temps) -> list[tuple[Points, Points]]:
+    """Every entry of a noise sample arc at the sweep's step and with the step halved."""
+    pairs = []
+    for name in TABLES:
+        for x in index_1:
+            for y in index_2:
+                d0 = nominal_value(nominal[name], x, y)
+                pairs.append((entry_points(key, name, x, y, records, supplies, temps, d0),
+                              entry_points(key, name, x, y, halved, supplies, temps, d0)))
+    return pairs
 
 
 def shift_table(fit: ArcFit, name: str, temp: float, vdd: float) -> tuple[Table, bool]:
@@ -82,10 +124,10 @@ def shift_table(fit: ArcFit, name: str, temp: float, vdd: float) -> tuple[Table,
     for x in fit.index_1:
         row = []
         for y in fit.index_2:
-            by_supply = fit.entries[name][x, y]
-            delay, interpolated = predict_supply(by_supply, temp, vdd)
+            choice = fit.entries[name][x, y]
+            delay, interpolated = choice.fitted.predict(temp, vdd)
             between |= interpolated
-            row.append(delay - next(iter(by_supply.values())).d0)
+            row.append(delay - choice.d0)
         values.append(row)
     return Table(list(fit.index_1), list(fit.index_2), values), between
 

@@ -115,10 +115,10 @@ def fit_entry(temps, values, d0: float, what: str = "entry") -> EntryFit:
     return fit
 
 
-def residuals(fit: EntryFit, temps, values, name: str) -> list[Comparison]:
-    """The fitted value against the simulated one at every fit point, in ps."""
+def residuals(predict, temps, values, name: str) -> list[Comparison]:
+    """predict(temp), the value of a fitted form, against the simulated one at every fit point, in ps."""
     temps, values = _points(temps, values, name, positive=False)
-    return [Comparison(f"{name}/{temp:g}C", 1e3 * fit.predict(temp), 1e3 * value, RESIDUAL_PCT, RESIDUAL_PS)
+    return [Comparison(f"{name}/{temp:g}C", 1e3 * predict(temp), 1e3 * value, RESIDUAL_PCT, RESIDUAL_PS)
             for temp, value in zip(temps.tolist(), values.tolist())]
 
 
@@ -135,18 +135,6 @@ def between_supplies(vdd: float, supplies) -> tuple[float, float, float]:
                 return high, high, 0.0
             return low, high, (vdd - low) / (high - low)
     return grid[0], grid[0], 0.0
-
-
-def predict_supply(fits: dict[float, EntryFit], temp: float, vdd: float) -> tuple[float, bool]:
-    """The delay at (temp, vdd) and whether it was interpolated in supply.
-
-    Between grid supplies the two neighbours' delays are interpolated linearly, never their
-    coefficients, because m and tc trade against each other and mixed terms can miss by 10% at 125 °C.
-    """
-    low, high, share = between_supplies(vdd, fits)
-    if share == 0.0:
-        return fits[low].predict(temp), False
-    return (1 - share) * fits[low].predict(temp) + share * fits[high].predict(temp), True
 
 
 # the study's coefficients of one arc and edge

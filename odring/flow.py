@@ -238,7 +238,8 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     # every miss stands on the open list, and no own row outlives its miss
     expected = {f"odring:left_out:{key}" for key in left_out}
     expected |= {f"odring:stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
-    expected |= {f"odring:corner_left_out:{key}" for key in corner_left_out if key not in left_out}
+    expected |= {f"odring:corner_left_out:{name}:{key}" for name, keys in corner_left_out.items() for key in keys
+                 if key not in left_out and key.split("/")[0] not in left_out}
     expected |= {f"odring:study_slope:{name}" for name in slope_misses}
     # A sample sweeps a block of entries at fewer supplies, so it cannot clear a row that the full sweep wrote.
     swept_rows = ("odring:corner_left_out:", "odring:study_slope:")

@@ -14,9 +14,9 @@ from .plot import plot_arc
 from .sweep import Plan
 from .sweep_fit import FitResult, failed_arcs, fit_sweep, fit_tables, load_models
 from .sweep_runs import folders, read_operating
-from .unseen import UnseenResult, check_unseen, use_case_left_out
-from .use_cases import (MODEL_TEMPS, print_verdicts, report_folder, swept_cells, use_case_capacitances, use_case_models,
-                        use_case_notes)
+from .unseen import UnseenResult, check_unseen, judge_use_case, judging_points
+from .use_cases import (MODEL_TEMPS, print_judgement, print_verdicts, report_folder, swept_cells,
+                        use_case_capacitances, use_case_models, use_case_notes)
 
 
 def fit_command(config_path: Path, root: Path) -> int:
@@ -60,11 +60,15 @@ def corner_command(config_path: Path, name: str, workers: int, root: Path) -> in
         raise RuntimeError(f"{name}: process {use_case.process} is not characterised; the configuration's is {config.process}")
     if not SUPPLY_RANGE[0] <= use_case.vdd <= SUPPLY_RANGE[1]:
         raise RuntimeError(f"{name}: {use_case.vdd:g} V is outside {SUPPLY_RANGE[0]:.2f} to {SUPPLY_RANGE[1]:.2f} V")
+    # refused before any run when no point judges it
+    judging_points(use_case, config.sweep)
     build = root / "build"
     models = load_models(config, build)
     fits = FitResult(arcs=fit_tables(config, models, build), runs_failed=failed_arcs(config, build))
     unseen = check_unseen(config, models, fits, build)
-    left_out = use_case_left_out(fits, unseen)
+    judgement = judge_use_case(use_case, config.sweep, fits, unseen)
+    print_judgement(judgement)
+    left_out = judgement.left_out()
     cells = [cell for cell in swept_cells(config.sweep, config.tabled) if cell not in left_out]
     kit = open_kit(config.kit)
     header = kit_header(kit)

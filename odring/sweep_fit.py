@@ -6,11 +6,12 @@ from pathlib import Path
 from .checks import Comparison, worst
 from .config import NOMINAL_USE_CASE, Config
 from .corners import (DIRECTIONS, ArcFit, CornerError, Operating, SlopeCheck, coefficient_row, fit_arc, fit_operating,
-                      read_coefficients, slope_checks, write_coefficients)
+                      noise_pairs, read_coefficients, slope_checks, write_coefficients)
+from .forms import SUPPLY_HOLDOUT_SUPPLIES, ScoreError, score_noise
 from .fit import FitError, StudyFit
 from .model import CellModel
 from .sweep import arc_by_key, arc_tables, load
-from .sweep_runs import folders, read_operating, read_tables
+from .sweep_runs import folders, halved_folder, read_operating, read_tables
 
 
 @dataclass
@@ -23,6 +24,8 @@ class FitResult:
     failed: dict[str, str] = field(default_factory=dict)
     # arcs with a failed table run in the sweep, which have no table model
     runs_failed: dict[str, str] = field(default_factory=dict)
+    # the hold-out score's own noise, in shares of the unseen gate's limit
+    noise: float = 0.0
 
     def residual_misses(self) -> dict[str, Comparison]:
         """The worst residual of every arc that misses 0.3% or 0.3 ps at some fit point."""
@@ -41,10 +44,34 @@ def failed_arcs(config: Config, build: Path) -> dict[str, str]:
     return {key: reason for key, reason in failed.items() if key in config.sweep.arcs}
 
 
-def fit_tables(config: Config, models: dict[str, CellModel], build: Path) -> dict[str, ArcFit]:
+def measure_noise(config: Config, models: dict[str, CellModel], build: Path) -> float:
+    """The hold-out score's own noise: its largest change on the noise sample's entries when the step is halved."""
+    plan = config.sweep
+    fit_folder = folders(build, config.view)[0]
+    pairs = []
+    failed = failed_arcs(config, build)
+    for key in plan.noise_arcs:
+        if key in failed:
+            raise CornerError(f"{key}: the noise sample's runs failed, so the score's noise is not measured")
+        arc = arc_by_key(key)
+        grid, records = read_tables(fit_folder, key)
+        _, halved = read_tables(halved_folder(build, config.view), key)
+        pairs += noise_pairs(key, arc_tables(models[arc.cell], arc), grid[0], grid[1], records, halved,
+                             plan.supplies, plan.entry_temps)
+    try:
+        return score_noise(pairs, "the noise sample " + ", ".join(plan.noise_arcs),
+                           len(plan.supplies) >= SUPPLY_HOLDOUT_SUPPLIES)
+    except ScoreError as error:
+        raise CornerError(str(error)) from None
+
+
+def fit_tables(config: Config, models: dict[str, CellModel], build: Path,
+               noise: float | None = None) -> dict[str, ArcFit]:
     """The table model of every swept entry, from the fit grid's runs only."""
     fit_folder, _ = folders(build, config.view)
     failed = failed_arcs(config, build)
+    if noise is None:
+        noise = measure_noise(config, models, build)
     fits = {}
     for key in config.sweep.arcs:
         if key in failed:
@@ -52,7 +79,7 @@ def fit_tables(config: Config, models: dict[str, CellModel], build: Path) -> dic
         arc = arc_by_key(key)
         grid, records = read_tables(fit_folder, key)
         fits[key] = fit_arc(key, arc_tables(models[arc.cell], arc), grid[0], grid[1], records,
-                            config.sweep.supplies, config.sweep.temps)
+                            config.sweep.supplies, config.sweep.entry_temps, noise)
     return fits
 
 
@@ -62,7 +89,8 @@ def fit_sweep(config: Config, models: dict[str, CellModel], build: Path, coeffic
     The coefficients are written first and read back for the slope check, so the check judges the file."""
     plan = config.sweep
     fit_folder, _ = folders(build, config.view)
-    result = FitResult(arcs=fit_tables(config, models, build), operating=read_operating(fit_folder))
+    result = FitResult(noise=measure_noise(config, models, build), operating=read_operating(fit_folder))
+    result.arcs = fit_tables(config, models, build, result.noise)
     rows = []
     result.runs_failed = failed_arcs(config, build)
     result.failed.update(result.runs_failed)

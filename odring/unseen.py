@@ -7,9 +7,8 @@ from .checks import Comparison, worst
 from .config import Config
 from .corners import DIRECTIONS, corner_tables, unseen_comparisons
 from .decks import point_label
-from .loop_rows import left_out_from
-from .model import CellModel
-from .sweep import arc_by_key, arc_tables
+from .model import CellModel, UseCase
+from .sweep import Plan, arc_by_key, arc_tables
 from .sweep_fit import FitResult
 from .sweep_runs import folders, read_operating, read_tables
 
@@ -61,13 +60,83 @@ def check_unseen(config: Config, models: dict[str, CellModel], fits: FitResult, 
     return result
 
 
-def use_case_left_out(fits: FitResult, unseen: UnseenResult) -> dict[str, str]:
-    """Arcs whose fit misses its residual or an unseen point, with the whole cells that go with them."""
-    misses = dict(fits.runs_failed)
-    for key, item in fits.residual_misses().items():
-        misses[key] = "; ".join(filter(None, [misses.get(key), f"fit residual {item.name} {item.error_pct:+.3f}% "
-                                              f"({item.error_ps:+.3f} ps, limit {item.limit_ps:.3f} ps)"]))
-    for key, item in unseen.misses().items():
-        reason = f"unseen corners {item.name} {item.error_pct:+.2f}% ({item.error_ps:+.2f} ps, limit {item.limit_ps:.2f} ps)"
-        misses[key] = "; ".join(filter(None, [misses.get(key), reason]))
-    return left_out_from([], misses)
+class JudgeError(ValueError):
+    pass
+
+
+@dataclass
+class Judgement:
+    """One use case's verdict on every swept arc."""
+    use_case: str
+    # "unseen" outside the fit range, "residual" inside it
+    kind: str
+    # (vdd, temp) of the unseen runs, or (vdd, None) of the fit residual, that judge the use case
+    points: list
+    # arc: the comparison that uses the largest share of its limit over the judging points
+    worst: dict = field(default_factory=dict)
+    # arc: reason, for every arc that misses there or whose sweep runs failed
+    misses: dict = field(default_factory=dict)
+
+    def left_out(self) -> dict[str, str]:
+        """The missed arcs and their cells whole (third round, T5)."""
+        out = dict(self.misses)
+        for cell in sorted({key.split("/")[0] for key in self.misses}):
+            arcs = sorted(key for key in self.misses if key.split("/")[0] == cell)
+            out[cell] = (f"left out of {self.use_case} whole, because {', '.join(arcs)} "
+                         f"{'misses' if len(arcs) == 1 else 'miss'} there")
+        return out
+
+
+def judging_points(use_case: UseCase, plan: Plan) -> tuple[str, list]:
+    """The points that judge a use case: the unseen runs at the unseen temperature on its side of the fit range,
+    or inside the range the fit residual, at its own supply or, between fit supplies, at both neighbours and
+    the unseen supplies between them. A use case with no such point is refused."""
+    supplies = sorted(plan.supplies)
+    vdd, temp = use_case.vdd, use_case.temp
+    if not supplies[0] - 1e-9 <= vdd <= supplies[-1] + 1e-9:
+        raise JudgeError(f"{use_case.name}: {vdd:g} V lies outside the fit supplies {supplies}, so no point judges it")
+    own = [supply for supply in supplies if abs(supply - vdd) < 1e-9]
+    if not own:
+        low = max(supply for supply in supplies if supply < vdd)
+        high = min(supply for supply in supplies if supply > vdd)
+        own = [low] + sorted(item for item in plan.unseen_supplies if low < item < high) + [high]
+    if plan.temps[0] <= temp <= plan.temps[-1]:
+        return "residual", [(supply, None) for supply in own if supply in supplies]
+    side = [item for item in plan.unseen_temps if (item < plan.temps[0] if temp < plan.temps[0] else item > plan.temps[-1])]
+    if not side:
+        raise JudgeError(f"{use_case.name}: no unseen temperature lies on its side of the fit range, so no point "
+                         "judges it")
+    unrun = [supply for supply in own if not any(abs(supply - item) < 1e-9 for item in plan.unseen_supplies)]
+    if unrun:
+        raise JudgeError(f"{use_case.name}: no unseen runs at {', '.join(f'{item:g} V' for item in unrun)}, so no "
+                         "point judges it")
+    return "unseen", [(supply, item) for supply in own for item in side]
+
+
+def judge_use_case(use_case: UseCase, plan: Plan, fits: FitResult, unseen: UnseenResult) -> Judgement:
+    """Every swept arc against the points that judge this use case; an arc whose runs failed misses."""
+    kind, points = judging_points(use_case, plan)
+    judgement = Judgement(use_case.name, kind, points)
+    for key in plan.arcs:
+        if key in fits.runs_failed:
+            judgement.misses[key] = fits.runs_failed[key]
+            continue
+        if key not in fits.arcs:
+            raise JudgeError(f"{use_case.name}: {key} has neither a fit nor a failed run")
+        comparisons = []
+        for vdd, temp in points:
+            if kind == "residual":
+                found = fits.arcs[key].supply_residuals.get(vdd)
+            else:
+                found = unseen.tables.get(key, {}).get((vdd, temp))
+            if not found:
+                where = f"{vdd:g} V" + ("" if temp is None else f" and {temp:g} °C")
+                raise JudgeError(f"{use_case.name}: {key} has no {kind} comparison at {where}")
+            comparisons += found
+        item = worst(comparisons)
+        judgement.worst[key] = item
+        if not item.passed:
+            what = "unseen run" if kind == "unseen" else "fit residual"
+            judgement.misses[key] = (f"{what} {item.name} {item.error_pct:+.2f}% ({item.error_ps:+.2f} ps, "
+                                     f"limit {item.limit_ps:.2f} ps)")
+    return judgement

@@ -9,13 +9,14 @@ from .cells import get_cell
 from .checks import worst
 from .config import NOMINAL_USE_CASE, Config
 from .corners import corner_tables
+from .forms import FORMS
 from .inversion import Inversion, find_inversion
 from .kit import Kit
 from .liberty import write_liberty
 from .model import TEMP_RANGE, ArcModel, CellModel, UseCase
 from .sweep import Plan, arc_tables
 from .sweep_fit import FitResult, fit_sweep
-from .unseen import UnseenResult, check_unseen, use_case_left_out
+from .unseen import Judgement, UnseenResult, check_unseen, judge_use_case
 
 # twice the settling resolution of a ring, 0.005% of a 1 ns loop (R9)
 INVERSION_RESOLUTION_PS = 0.05
@@ -108,37 +109,54 @@ def report_folder(config: Config, root: Path) -> Path:
 
 def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str, CellModel], sweep_rows: list,
            left_out: dict, workers: int, build: Path, reports: Path) -> tuple[dict, list[str]]:
-    """Fit, check, and write every use case's Liberty; returns the arcs left out of them and the slope misses."""
+    """Fit, check, and write every use case's Liberty; returns the arcs and cells left out of each use case and
+    the slope misses."""
     plan = config.sweep
     source = f"odring run --config {config_path}"
     fits = fit_sweep(config, models, build, reports / "coefficients.csv", source)
     unseen = check_unseen(config, models, fits, build)
 
-    corner_left_out = use_case_left_out(fits, unseen)
-    merged = dict(corner_left_out)
-    merged.update(left_out)
+    # each use case judged on its own points; a use case with none is refused before anything is written
+    chosen = [UseCase.from_name(name) for name in config.use_cases if name != NOMINAL_USE_CASE]
+    judgements = {use_case.name: judge_use_case(use_case, plan, fits, unseen) for use_case in chosen}
 
     # the libraries
     swept = swept_cells(plan, config.tabled)
-    cells = [name for name in swept if name not in merged]
     outside = [name for name in config.tabled if name not in swept]
+    written_cells = {name: [cell for cell in swept if cell not in left_out and cell not in judgement.left_out()]
+                     for name, judgement in judgements.items()}
     lock = threading.Semaphore(workers)
-    chosen = [UseCase.from_name(name) for name in config.use_cases if name != NOMINAL_USE_CASE]
-    capacitance = use_case_capacitances(kit, header.thresholds, cells, [(item.vdd, item.temp) for item in chosen],
+    every = [cell for cell in swept if any(cell in cells for cells in written_cells.values())]
+    capacitance = use_case_capacitances(kit, header.thresholds, every, [(item.vdd, item.temp) for item in chosen],
                                         build / "use_cases" / "runs", lock)
+    corner_left_out = {}
     for use_case in chosen:
         name = use_case.name
-        written, between = use_case_models(config.view, models, fits, use_case, cells, capacitance)
-        write_liberty(kit, header, written, use_case, build / "lib" / config.view / f"{name}.lib",
-                      left_out={key: reason for key, reason in merged.items() if key.split("/")[0] in swept},
+        corner_left_out[name] = judgements[name].left_out()
+        merged = {key: reason for key, reason in left_out.items() if key.split("/")[0] in swept}
+        merged.update(corner_left_out[name])
+        written, between = use_case_models(config.view, models, fits, use_case, written_cells[name], capacitance)
+        write_liberty(kit, header, written, use_case, build / "lib" / config.view / f"{name}.lib", left_out=merged,
                       notes=use_case_notes(use_case, plan, between, outside))
 
     slope_misses = [check.name for check in fits.slopes if not check.passed]
     slope_misses += [f"{key}/coefficients" for key in fits.failed]
-    write_corner_report(reports / "use_cases.md", source, config, fits, unseen, sweep_rows, corner_left_out)
+    write_corner_report(reports / "use_cases.md", source, config, fits, unseen, sweep_rows, judgements, left_out)
     write_inversion_report(reports / "inversion.md", source, inversions(fits, plan.supplies))
     print_verdicts(fits, unseen)
+    for judgement in judgements.values():
+        print_judgement(judgement)
     return corner_left_out, slope_misses
+
+
+def print_judgement(judgement: Judgement) -> None:
+    where = ", ".join(f"{vdd:g} V" + ("" if temp is None else f" {temp:g} °C") for vdd, temp in judgement.points)
+    for key, item in judgement.worst.items():
+        print(f"{'pass' if item.passed else 'FAIL'} use case {judgement.use_case} {key}: {judgement.kind} at {where}, "
+              f"worst {item.name} {item.error_pct:+.2f}% ({item.error_ps:+.2f} ps, limit {item.limit_ps:.2f} ps)")
+    for key, reason in judgement.misses.items():
+        if key not in judgement.worst:
+            print(f"FAIL use case {judgement.use_case} {key}: {reason}")
 
 
 # verdicts and reports
@@ -160,7 +178,7 @@ def print_verdicts(fits: FitResult, unseen: UnseenResult) -> None:
 
 
 def write_corner_report(path: Path, source: str, config: Config, fits: FitResult, unseen: UnseenResult,
-                        sweep_rows: list, corner_left_out: dict) -> None:
+                        sweep_rows: list, judgements: dict, left_out: dict) -> None:
     plan = config.sweep
     lines = [
         "# Sweep, fit and use cases",
@@ -168,10 +186,41 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
         f"Generated by odring.use_cases from our own ngspice runs ({source}). Do not edit.",
         "",
         f"Fit grid: {', '.join(f'{temp:g}' for temp in plan.temps)} °C at "
-        f"{', '.join(f'{vdd:.2f}' for vdd in plan.supplies)} V. Unseen runs: "
+        f"{', '.join(f'{vdd:.2f}' for vdd in plan.supplies)} V; the table entries also at "
+        f"{', '.join(f'{temp:g}' for temp in plan.added_temps) or 'no other temperature'} °C. Unseen runs: "
         f"{', '.join(f'{temp:g}' for temp in plan.unseen_temps)} °C at "
         f"{', '.join(f'{vdd:g}' for vdd in plan.unseen_supplies)} V, on every swept entry and at every cell centre.",
         "",
+        "## Use cases",
+        "",
+        "Each use case is judged on its own: outside the fit range by the unseen runs at the unseen temperature on "
+        "its side, inside it by the fit residual, at its own supply or, between fit supplies, at both neighbours and "
+        "the unseen supplies between them. A cell with an arc that misses is left out of that use case whole.",
+        "",
+        "| use case | judged by | arc | worst point | error | error (ps) | limit (ps) | written |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, judgement in judgements.items():
+        where = ", ".join(f"{vdd:g} V" + ("" if temp is None else f" {temp:g} °C") for vdd, temp in judgement.points)
+        dropped = judgement.left_out()
+        for key in plan.arcs:
+            cell = key.split("/")[0]
+            written = "no, left out of the nominal library" if cell in left_out else (
+                "no, the arc misses" if key in judgement.misses else
+                "no, its cell is left out" if cell in dropped else "yes")
+            item = judgement.worst.get(key)
+            if item is None:
+                lines.append(f"| {name} | {judgement.kind} at {where} | {key} | {judgement.misses[key]} | | | | {written} |")
+                continue
+            point = item.name.split("/", 2)[2] if item.name.count("/") >= 2 else item.name
+            lines.append(f"| {name} | {judgement.kind} at {where} | {key} | {point} | {item.error_pct:+.2f}% | "
+                         f"{item.error_ps:+.2f} | {item.limit_ps:.2f} | {written} |")
+    pairs = [(name, key) for name in judgements for key in plan.arcs]
+    kept = [(name, key) for name, key in pairs
+            if key.split("/")[0] not in left_out and key.split("/")[0] not in judgements[name].left_out()]
+    lines += ["", f"Written (arc, use case) pairs: {len(kept)} of {len(pairs)}.", ""]
+
+    lines += [
         "## Unseen corners",
         "",
         "The written tables, read as a timer reads them, against direct runs. The limit is 5% or 2 ps, "
@@ -187,6 +236,15 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
             lines.append(f"| {key} | {vdd:g} | {temp:g} | {len(items) // 4} | {where} | {item.error_pct:+.2f}% | "
                          f"{item.error_ps:+.2f} | {item.limit_ps:.2f} |")
 
+    lines += ["", "## Entry forms", "",
+              f"Each entry's form by the hold-out score on the fit grid alone; the score's noise, measured on "
+              f"{', '.join(plan.noise_arcs) or 'no arc'} with the time step halved, is {fits.noise:.4f} of the "
+              "unseen gate's limit.", "",
+              "| arc | entries | " + " | ".join(FORMS) + " |", "|---|---|" + "---|" * len(FORMS)]
+    for key, fit in fits.arcs.items():
+        counts = fit.forms()
+        lines.append(f"| {key} | {sum(counts.values())} | " + " | ".join(str(counts.get(form, 0)) for form in FORMS)
+                     + " |")
     lines += ["", "## Fit residual", "", "Every fit point of every swept entry, limit 0.3% or 0.3 ps.", "",
               "| arc | fit points | worst | error | error (ps) |", "|---|---|---|---|---|"]
     for key, fit in fits.arcs.items():
@@ -226,7 +284,9 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
             lines += [f"| {cell} | failed | {row.point}: {row.failed} | | |" for row in failed]
 
     lines += ["", "## Left out of the fitted libraries", ""]
-    lines += [f"- {key}: {reason}" for key, reason in sorted(corner_left_out.items())] or ["Nothing was left out."]
+    found = [f"- {name}: {key}: {reason}" for name, judgement in judgements.items()
+             for key, reason in sorted(judgement.left_out().items())]
+    lines += found or ["Nothing was left out."]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 

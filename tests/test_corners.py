@@ -7,8 +7,12 @@ from odring.corners import (SLOPE_FLOOR_PS, ArcFit, CornerError, Operating, Slop
                             corner_tables, fit_arc, read_coefficients, slope_checks, unseen_comparisons,
                             write_coefficients)
 from odring.fit import FIT_TEMPS, EntryFit, StudyFit
+from odring.forms import PRESENT, Choice, Fitted
 from odring.model import Table
 from odring.sweep import TABLES
+
+# the fit grid's temperatures with the two added for the hold-out score
+ENTRY_TEMPS = (20.0, 25.0, 30.0, 45.0, 60.0, 65.0, 70.0)
 
 
 def nominal_tables() -> dict[str, Table]:
@@ -28,7 +32,7 @@ def synthetic_fit(nominal: dict[str, Table]) -> ArcFit:
                 d0 = nominal[name].values[nominal[name].index_1.index(x)][nominal[name].index_2.index(y)]
                 # m = 0 and sc = 1 give a ratio of 1 + tc * 100 at 125 °C
                 tc = (0.05 + 0.1 * a + 0.03 * b + 0.001 * a * b) / 100
-                fit.entries[name][x, y] = {1.8: EntryFit(d0, 1.0, 0.0, tc)}
+                fit.entries[name][x, y] = Choice(PRESENT, Fitted(PRESENT, {1.8: EntryFit(d0, 1.0, 0.0, tc)}, (1.8,)), d0)
     return fit
 
 
@@ -71,9 +75,9 @@ def test_written_table_keeps_to_the_swept_range():
 
 def test_fit_arc_needs_every_run():
     nominal = nominal_tables()
-    records = {(1.8, temp, 0.1, 0.001): {name: 0.15 for name in TABLES} for temp in FIT_TEMPS[:-1]}
-    with pytest.raises(CornerError, match="no run"):
-        fit_arc("dlxtp_1/D->Q", nominal, [0.1], [0.001], records, [1.8], FIT_TEMPS)
+    records = {(1.8, temp, 0.1, 0.001): {name: 0.15 for name in TABLES} for temp in ENTRY_TEMPS[:-1]}
+    with pytest.raises(CornerError, match="no run at 70 °C"):
+        fit_arc("dlxtp_1/D->Q", nominal, [0.1], [0.001], records, [1.8], ENTRY_TEMPS, 0.0)
 
 
 # unseen corners, 5% or 2 ps

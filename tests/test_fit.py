@@ -5,7 +5,8 @@ import pytest
 
 from odring.checks import worst
 from odring.fit import (FIT_SUPPLIES, FIT_TEMPS, EntryFit, FitError, StudyFit, fit_entry, fit_study,
-                        measured_slope, predict_supply, residuals, supply_scale)
+                        measured_slope, residuals, supply_scale)
+from odring.forms import PRESENT, Fitted
 
 
 # table model of one entry
@@ -33,7 +34,7 @@ def test_negative_delay_of_a_slow_ramp():
     values = [truth.predict(temp) for temp in FIT_TEMPS]
     assert min(values) < 0 < max(values)
     fit = fit_entry(FIT_TEMPS, values, -0.063)
-    assert all(item.passed for item in residuals(fit, FIT_TEMPS, values, "inv_1"))
+    assert all(item.passed for item in residuals(fit.predict, FIT_TEMPS, values, "inv_1"))
     assert fit.predict(125) == pytest.approx(truth.predict(125), abs=1e-6)
 
 
@@ -61,25 +62,29 @@ def test_residual_limits():
     fit = EntryFit(1.0, 1.0, 0.0, 0.0)
     temps = [20, 30, 45, 60]
     # at 1 ns the 0.3% term rules (3 ps)
-    inside = residuals(fit, temps, [1.0, 1.0, 1.0, 1.0 / (1 + 2.99e-3)], "inside")
-    past = residuals(fit, temps, [1.0, 1.0, 1.0, 1.0 / (1 + 3.01e-3)], "past")
+    inside = residuals(fit.predict, temps, [1.0, 1.0, 1.0, 1.0 / (1 + 2.99e-3)], "inside")
+    past = residuals(fit.predict, temps, [1.0, 1.0, 1.0, 1.0 / (1 + 3.01e-3)], "past")
     assert all(item.passed for item in inside)
     assert not past[-1].passed
     # at 20 ps the 0.3 ps floor rules
     small = EntryFit(0.02, 1.0, 0.0, 0.0)
-    assert residuals(small, temps, [0.02, 0.02, 0.02, 0.02 - 0.29e-3], "floor")[-1].passed
-    assert not residuals(small, temps, [0.02, 0.02, 0.02, 0.02 - 0.31e-3], "floor")[-1].passed
+    assert residuals(small.predict, temps, [0.02, 0.02, 0.02, 0.02 - 0.29e-3], "floor")[-1].passed
+    assert not residuals(small.predict, temps, [0.02, 0.02, 0.02, 0.02 - 0.31e-3], "floor")[-1].passed
 
 
 def test_worst_residual_in_both_orders():
     fit = EntryFit(1.0, 1.0, 0.0, 0.0)
-    first = residuals(fit, [20, 30, 45, 60], [1.0, 0.996, 1.0, 0.998], "a")
-    second = residuals(fit, [20, 30, 45, 60], [1.0, 0.998, 1.0, 0.996], "b")
+    first = residuals(fit.predict, [20, 30, 45, 60], [1.0, 0.996, 1.0, 0.998], "a")
+    second = residuals(fit.predict, [20, 30, 45, 60], [1.0, 0.998, 1.0, 0.996], "b")
     assert worst(first).name == "a/30C"
     assert worst(second).name == "b/60C"
 
 
 # supply
+
+def predict_supply(fits: dict, temp: float, vdd: float):
+    return Fitted(PRESENT, fits, tuple(sorted(fits))).predict(temp, vdd)
+
 
 def test_grid_supply_is_not_interpolated():
     fits = {1.8: EntryFit(0.1, 1.0, -1.0, 0.0), 1.95: EntryFit(0.1, 0.9, -1.0, 0.0)}

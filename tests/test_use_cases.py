@@ -6,14 +6,13 @@ import pytest
 from odring import sweep_commands, use_cases
 from odring.cells import get_cell
 from odring.config import Config
-from odring.corners import corner_tables, fit_arc, unseen_comparisons
+from odring.checks import Comparison
+from odring.corners import ArcFit, corner_tables, fit_arc, unseen_comparisons
 from odring.fit import FIT_TEMPS, EntryFit
-from odring.kit import kit_header, open_kit
-from odring.liberty import write_liberty
 from odring.model import ArcModel, CellModel, Table, UseCase
-from odring.sweep import TABLES
+from odring.sweep import TABLES, Plan
 from odring.sweep_fit import FitResult
-from odring.unseen import UnseenResult, use_case_left_out
+from odring.unseen import JudgeError, UnseenResult, judge_use_case, judging_points
 
 CASES = Path(__file__).parent / "cases" / "use_cases"
 ROOT = Path(__file__).parents[1]
@@ -42,6 +41,14 @@ def test_supply_interpolation_is_marked():
 
 # a missed arc stays out of the library
 
+# the fit grid's temperatures with the two added for the hold-out score
+ENTRY_TEMPS = (20.0, 25.0, 30.0, 45.0, 60.0, 65.0, 70.0)
+
+
+def case_plan(arcs) -> Plan:
+    return Plan(tuple(arcs), None, (1.6, 1.8), FIT_TEMPS, (1.6,), (-40.0, 125.0), added_temps=(25.0, 65.0))
+
+
 def case_inputs(case: dict):
     cell = get_cell(case["cell"])
     index_1, index_2 = case["index_1"], case["index_2"]
@@ -58,11 +65,11 @@ def case_inputs(case: dict):
             for j, y in enumerate(index_2):
                 entry = EntryFit(values[i][j], law["sc"], law["m"], law["tc"])
                 for vdd in (1.6, 1.8):
-                    for temp in FIT_TEMPS:
+                    for temp in ENTRY_TEMPS:
                         records[vdd, temp, x, y] = {name: entry.predict(temp) for name in TABLES}
                 direct[use_case.vdd, use_case.temp, x, y] = {name: entry.predict(use_case.temp) * item["unseen"]
                                                              for name in TABLES}
-        fits.arcs[arc.key] = fit_arc(arc.key, nominal, index_1, index_2, records, [1.6, 1.8], FIT_TEMPS)
+        fits.arcs[arc.key] = fit_arc(arc.key, nominal, index_1, index_2, records, [1.6, 1.8], ENTRY_TEMPS, 0.0)
         written, _ = corner_tables(fits.arcs[arc.key], nominal, use_case.temp, use_case.vdd)
         unseen.tables[arc.key] = {(use_case.vdd, use_case.temp): unseen_comparisons(arc.key, written, direct,
                                                                                     use_case.vdd, use_case.temp)}
@@ -71,28 +78,98 @@ def case_inputs(case: dict):
     return cell, use_case, model, fits, unseen
 
 
-def test_missed_arc_is_left_out_of_the_library(tmp_path):
+def test_a_cell_with_a_missed_arc_is_left_out_of_the_use_case_whole(tmp_path):
     case = tomllib.loads((CASES / "nand2_1_b_off.toml").read_text())
     cell, use_case, model, fits, unseen = case_inputs(case)
-    left_out = use_case_left_out(fits, unseen)
-    assert set(left_out) == {"nand2_1/B->Y"}
+    judgement = judge_use_case(use_case, case_plan(fits.arcs), fits, unseen)
+    left_out = judgement.left_out()
+    assert set(left_out) == {"nand2_1/B->Y", "nand2_1"}
     assert "+6.00%" not in left_out["nand2_1/B->Y"] and "-5.66%" in left_out["nand2_1/B->Y"]
+    assert judgement.worst["nand2_1/A->Y"].passed
 
-    kit = open_kit("sky130hd")
-    capacitance = {(cell.name, pin, (use_case.vdd, use_case.temp)): {"rise": 0.0021, "fall": 0.0022}
-                   for pin in cell.inputs}
-    written, _ = use_cases.use_case_models("plain", {cell.name: model}, fits, use_case, [cell.name], capacitance)
-    text = write_liberty(kit, kit_header(kit), written, use_case, tmp_path / "case.lib", left_out=left_out)
-    timing = text[text.index('pin ("Y")'):]
-    assert 'related_pin : "A"' in timing
-    assert 'related_pin : "B"' not in timing
 
 
 def test_arc_within_the_bound_is_written(tmp_path):
     case = tomllib.loads((CASES / "nand2_1_b_off.toml").read_text())
     case["arcs"]["nand2_1/B->Y"]["unseen"] = 1.04
-    _, _, _, fits, unseen = case_inputs(case)
-    assert use_case_left_out(fits, unseen) == {}
+    _, use_case, _, fits, unseen = case_inputs(case)
+    assert judge_use_case(use_case, case_plan(fits.arcs), fits, unseen).left_out() == {}
+
+
+# the per-use-case judge on comparisons set by hand
+
+ARCS = ("nand2_1/A->Y", "nand2_1/B->Y")
+SUPPLIES = (1.60, 1.70, 1.80, 1.95)
+UNSEEN_SUPPLIES = (1.60, 1.65, 1.70, 1.80, 1.875, 1.95)
+
+
+def judge_plan(unseen_supplies=UNSEEN_SUPPLIES) -> Plan:
+    return Plan(ARCS, None, SUPPLIES, FIT_TEMPS, unseen_supplies, (-40.0, 125.0), added_temps=(25.0, 65.0))
+
+
+def judged(errors: dict) -> tuple[FitResult, UnseenResult]:
+    """errors: {(arc, vdd, temp): measured share of the reference, 100 ps}; every other point is exact."""
+    fits, unseen = FitResult(), UnseenResult()
+    for key in ARCS:
+        fits.arcs[key] = ArcFit(key, [0.1], [0.001], supply_residuals={
+            vdd: [Comparison(f"{key}/cell_rise/(0.1, 0.001)/{vdd:.2f}V/45C", 100.0, 100.0, 0.3, 0.3)]
+            for vdd in SUPPLIES})
+        unseen.tables[key] = {(vdd, temp): [Comparison(f"{key}/cell_rise/{vdd:g}_{temp:g}/(0.1, 0.001)",
+                                                       100.0 * errors.get((key, vdd, temp), 1.0), 100.0)]
+                              for vdd in UNSEEN_SUPPLIES for temp in (-40.0, 125.0)}
+    return fits, unseen
+
+
+@pytest.mark.parametrize("low, high", [(1.0501, 1.0499), (1.0499, 1.0501)])
+def test_one_arc_past_the_limit_at_one_judging_point_and_inside_at_the_other(low, high):
+    # tt_125C_1v65 lies between 1.60 and 1.70 V, so 1.60, 1.65 and 1.70 V at 125 °C judge it
+    fits, unseen = judged({("nand2_1/B->Y", 1.60, 125.0): low, ("nand2_1/B->Y", 1.70, 125.0): high})
+    judgement = judge_use_case(UseCase.from_name("tt_125C_1v65"), judge_plan(), fits, unseen)
+    assert judgement.points == [(1.60, 125.0), (1.65, 125.0), (1.70, 125.0)]
+    assert set(judgement.misses) == {"nand2_1/B->Y"}
+    assert "+5.01%" in judgement.misses["nand2_1/B->Y"]
+    assert set(judgement.left_out()) == {"nand2_1/B->Y", "nand2_1"}
+
+
+def test_a_miss_on_the_other_side_does_not_judge_a_use_case():
+    fits, unseen = judged({("nand2_1/B->Y", 1.60, -40.0): 1.2, ("nand2_1/A->Y", 1.95, 125.0): 1.2})
+    assert judge_use_case(UseCase.from_name("tt_125C_1v60"), judge_plan(), fits, unseen).misses == {}
+    assert set(judge_use_case(UseCase.from_name("tt_n40C_1v60"), judge_plan(), fits, unseen).misses) == {"nand2_1/B->Y"}
+    # tt_100C_1v80 is judged at 125 °C on its own supply
+    assert judge_use_case(UseCase.from_name("tt_100C_1v80"), judge_plan(), fits, unseen).points == [(1.80, 125.0)]
+
+
+def test_inside_the_fit_range_the_residual_judges():
+    fits, unseen = judged({})
+    fits.arcs["nand2_1/A->Y"].supply_residuals[1.80] = [Comparison("nand2_1/A->Y/x/1.80V/45C", 100.31, 100.0, 0.3, 0.3)]
+    judgement = judge_use_case(UseCase.from_name("tt_045C_1v80"), judge_plan(), fits, unseen)
+    assert judgement.kind == "residual" and judgement.points == [(1.80, None)]
+    assert set(judgement.misses) == {"nand2_1/A->Y"}
+    assert judge_use_case(UseCase.from_name("tt_045C_1v95"), judge_plan(), fits, unseen).misses == {}
+
+
+@pytest.mark.parametrize("name, unseen_supplies, reason", [
+    # on a fit supply with no unseen run there
+    ("tt_100C_1v80", (1.60, 1.875, 1.95), "tt_100C_1v80: no unseen runs at 1.8 V"),
+    # between 1.80 and 1.95 V, where the upper neighbour has no unseen run
+    ("tt_125C_1v87", (1.60, 1.80, 1.875), "tt_125C_1v87: no unseen runs at 1.95 V"),
+    ("tt_125C_1v55", UNSEEN_SUPPLIES, "outside the fit supplies"),
+])
+def test_a_use_case_with_no_judging_point_is_refused(name, unseen_supplies, reason):
+    with pytest.raises(JudgeError, match=reason):
+        judging_points(UseCase.from_name(name), judge_plan(unseen_supplies))
+
+
+def test_a_use_case_with_no_unseen_temperature_on_its_side_is_refused():
+    plan = Plan(ARCS, None, SUPPLIES, FIT_TEMPS, UNSEEN_SUPPLIES, (-40.0,))
+    with pytest.raises(JudgeError, match="no unseen temperature lies on its side"):
+        judging_points(UseCase.from_name("tt_125C_1v80"), plan)
+
+
+def test_the_corner_command_refuses_an_unjudged_use_case(tmp_path):
+    # the CI sample runs no unseen point at 1.80 V, so nothing judges tt_100C_1v80; it is refused before any run
+    with pytest.raises(JudgeError, match="tt_100C_1v80: no unseen runs at 1.8 V"):
+        sweep_commands.corner_command(ROOT / "configs" / "ci.toml", "tt_100C_1v80", 1, tmp_path)
 
 
 # inversion over a fitted arc
@@ -115,9 +192,10 @@ def test_inversion_report_lists_measured_and_fitted(tmp_path):
     assert "| dlxtp_1/D->Q | rise | 1.60 | inversion, falls over the whole range" in text
 
 
-def test_arc_with_a_failed_sweep_run_is_left_out():
-    fits = FitResult(runs_failed={"nand2_1/B->Y": "unseen run failed: no transition"})
-    left_out = use_case_left_out(fits, UnseenResult())
-    assert left_out == {"nand2_1/B->Y": "unseen run failed: no transition"}
-    fits.runs_failed["nand2_1/A->Y"] = "fit run failed: not settled"
-    assert "nand2_1" in use_case_left_out(fits, UnseenResult())
+def test_arc_with_a_failed_sweep_run_is_left_out_of_every_use_case():
+    fits, unseen = judged({})
+    del fits.arcs["nand2_1/B->Y"]
+    fits.runs_failed = {"nand2_1/B->Y": "unseen run failed: no transition"}
+    for name in ("tt_125C_1v60", "tt_n40C_1v95", "tt_045C_1v80"):
+        left_out = judge_use_case(UseCase.from_name(name), judge_plan(), fits, unseen).left_out()
+        assert left_out["nand2_1/B->Y"] == "unseen run failed: no transition" and "nand2_1" in left_out
