@@ -41,8 +41,11 @@ sample: setup
 	$(BIN)/odring --jobs $(JOBS) run --config configs/ci.toml
 	cp build/lib/plain/tt_025C_1v80.lib liberty/plain/sample/
 
+# every arc's delay into build/plots, and the clock gate's slow-ramp transition entry into doc/figures
 plots: setup
 	$(BIN)/odring plot --config $(CONFIG)
+	$(BIN)/odring plot --config $(CONFIG) --entry "dlclkp_1/CLK->GCLK:fall_transition:1.5:0.0005" \
+		--output doc/figures/dlclkp_1_CLK-GCLK_fall_transition_1.5_0.0005.png
 
 release: library steps signoff histogram plots
 	PATH="$(CURDIR)/$(BIN):$$PATH" $(BIN)/odring bench-share

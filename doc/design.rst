@@ -174,13 +174,25 @@ tt_125C_1v95 unseen, hot and high supply
 What is swept
 ~~~~~~~~~~~~~
 
-Each table process takes one arc at one supply and steps through the five temperatures at every entry. The swept
+Each table process takes one arc at one supply and steps through the temperatures at every entry. The table entries
+run at 25 and 65 °C besides the five temperatures of the fit grid, so that each half of the range holds four
+temperatures for the hold-out score below; the rings and benches do not run there. The swept
 entries are the kit's breakpoints of the arc, which are also breakpoints of our nominal grid. The unseen runs take the
 same entries and the centre of every cell between them, at -40 and 125 °C and at 1.60, 1.65, 1.70, 1.80, 1.875 and
 1.95 V. A sweep point takes the step rule of the nominal tables with the share cut from 1% to 0.8% of the entry's
 nominal transition, because the fastest corner (1.95 V, -40 °C) shortens a transition to about 0.82 of nominal
 (dlxtp_1 D to Q in the trial below). The rings of the four loop cells and the clocked bench of dfrtp_2 run over the
-same grid and at -40 and 125 °C at the grid supplies, and loop against direct holds at each of those points.
+same grid and at -40 and 125 °C at the grid supplies, and loop against direct holds at each of those points. The
+entries of a fixed noise sample (``noise_arcs`` in the configuration: dlclkp_1 CLK to GCLK and inv_1 A to Y in the
+release, dlclkp_1 in CI) run a second time over the fit grid with the step halved.
+
+The time from an input edge to the next is sized at each point's own supply and temperature. The nominal estimate
+(the ramp, 1 ns, and four times 0.1 ns plus 11 ns/pF divided by the drive) is stretched, all but the ramp, by the
+alpha-power supply term with a threshold of 0.8 V and alpha 1.5, times 0.4% a kelvin away from 25 °C, and never
+shrunk. At 1.80 V and 25 °C the factor is 1, so the nominal decks do not change. nor2_1 A to Y at 1.60 V, 10 ps and
+86 fF did not settle at the nominal window in the whole build of issue 12; in trial runs of this issue it needed 1.4
+times that window at -40 °C and 1.2 times at 20 °C, and the stretch gives 1.57 and 1.27 there
+(``test_nor2_at_low_supply_and_large_load_settles`` runs it at both).
 
 The written table of a use case keeps our nominal grid. Its value at each breakpoint is the nominal value plus the
 shift that the fit gives at the use case (fitted less nominal), and that shift is interpolated bilinearly between the
@@ -193,14 +205,58 @@ kit breakpoint, and a sample sweeps a block of neighbouring ones and writes only
 The fit
 ~~~~~~~
 
-Every swept entry e of the four tables is fitted on its own values at each fit supply V over the five temperatures:
+Every swept entry e of the four tables is fitted on its own values over the fit grid, in one of four forms:
 
-    d_e(T, V) = d0_e * (SC_e(V) * ((T + 273.15) / 298.15) ** m_e(V) + TC_e(V) * (T - 25))
+=========== =========================================================================================== ===========
+form        d_e(T, V)                                                                                    terms
+=========== =========================================================================================== ===========
+present     d0_e * (SC_e(V) * ((T + 273.15) / 298.15) ** m_e(V) + TC_e(V) * (T - 25)), at each supply   3 a supply
+additive    d0_e + c_e(V) + a_e(V) * (T - 25) + b_e(V) * (T - 25) ** 2, at each supply                   3 a supply
+tied        sum of a_k * w ** k for k = 0 to 3, plus g * (T - 25), with w = V - 1.80 + kappa * (T - 25)  6
+quadratic   a quadratic in V - 1.80 and T - 25                                                           6
+=========== =========================================================================================== ===========
 
-where d0_e is our nominal value there. For each exponent m on a 0.01 grid from -6 to 6 the terms SC_e and TC_e are
-solved by least squares on relative errors, and the best m is then refined by golden section inside its grid step,
-because m and TC trade against each other over 20 to 70 °C and a local solver can stop on either side of the valley.
-A fit needs four or more temperatures. The residual at every fit point must stay within the fit residual limit.
+d0_e is our nominal value there. The present form is the study's shape per entry (R2). For each exponent m on a 0.01
+grid from -6 to 6 the terms SC_e and TC_e are solved by least squares, each point weighted by its residual limit, and
+the best m is then refined by golden section inside its grid step, because m and TC trade against each other over 20
+to 70 °C and a local solver can stop on either side of the valley. The additive form is a shift from d0, so it stays
+a plain polynomial where a gate's delay runs through zero and a multiple of d0 cannot follow it. The tied form reads a
+threshold shift with temperature as a shift in supply, as the study's supply term does: its curvature in T is
+kappa squared times its curvature in V, so the supply direction, where the clock gates' moving maximum is seen,
+carries the information that 20 to 70 °C lacks. kappa is searched on a 0.2 mV/K grid from -10 to 10 mV/K and refined.
+The quadratic form is the joint quadratic that the trial of this issue tried. Every fit weights each point by its
+residual limit, 0.3% or 0.3 ps.
+
+The hold-out score ranks the forms on the fit grid alone; the unseen runs are never opened for it. A score that
+holds out only 20 or 70 °C extrapolates 10 K beyond a 40 K span, while -40 and 125 °C lie 55 K to 60 K beyond a
+50 K span (third round, T1). So each form is fitted on the upper half of the range (45 to 70 °C) and predicts 20 °C,
+the cold side, and on the lower half (20 to 45 °C) and predicts 70 °C, the hot side, at every fit supply: 25 K
+beyond a 25 K span. A half of the grid alone holds three temperatures, as many as a per-supply form has terms, which
+is why the entries run at 25 and 65 °C too. The score is the largest error there in shares of the unseen gate's 5% or
+2 ps, the worse of the two sides. A joint form also leaves out 1.60 V and then 1.95 V and predicts it at every
+temperature; this supply score ranks the two joint forms against each other only, and needs four fit supplies, so CI,
+which sweeps three, has no joint candidate and its report says so.
+
+The rule, per entry (``odring.forms.choose``):
+
+1. A form whose fit over the whole grid misses the fit residual at any point is no candidate.
+2. Of the two joint forms, the one with the lower supply score stays a candidate.
+3. The present form stays unless a candidate's score is lower than its own by more than the score's noise. If the
+   present form is no candidate, the candidate with the lowest score is taken; if none is, the present form stays and
+   its residual miss is reported as before.
+
+The score's noise is the largest change of any form's score on the noise sample's entries when their runs are
+repeated with the time step halved. The written table of a use case reads the chosen form of every entry at the grid
+supplies and interpolates linearly between them, for every form alike.
+
+The score does not always rank the forms as their error at -40 °C does. On a made-up entry whose curvature is a cubic
+in the shifted supply, the -40 °C errors of the four forms lie 1.5 times or more apart and the score ranks them in
+that order (``test_score_ranks_the_forms_in_the_order_of_their_error_at_minus_40``). On a second made-up entry of the
+same kind, the present form misses -40 °C by 0.29 and the additive form by 0.46 of the gate's limit, but the additive
+form scores lower, because a quadratic follows 25 K better than 60 K. That test stands as a listed miss
+(``test_score_ranks_present_above_additive_where_it_extrapolates_further``, marked xfail). Where the forms miss -40
+°C by about the same amount, as for a cubic in T that 20 to 70 °C hardly shows, no score on the fit grid can rank them,
+and the noise margin keeps the present form.
 
 A supply between grid supplies takes the delays of the two neighbouring supplies and interpolates them linearly. The
 terms themselves are never interpolated: m and 1 - m fit 20 to 70 °C almost equally well, and in the test case an
@@ -208,9 +264,18 @@ average of the terms puts the 125 °C delay 3% off the average of the delays. 1.
 and the Liberty header of such a use case says that it is interpolated in supply.
 
 The unseen check reads the written tables of each unseen point as a timer reads them, bilinearly, at every swept
-entry and cell centre, and compares them with the direct runs there. An arc that misses the fit residual or the
-unseen limit at any point is left out of every fitted library, and a latch or flip-flop without its clock arc goes
-whole. Each stands in signoff/pending as odring:corner_left_out with its measured error.
+entry and cell centre, and compares them with the direct runs there.
+
+Each use case is judged on its own points (``odring.unseen.judge_use_case``). Outside 20 to 70 °C they are the unseen
+runs at the unseen temperature on the same side (-40 °C for tt_n40C_1v60, 125 °C for tt_100C_1v80 and the 125 °C use
+cases); inside it, the fit residual. They are taken at the use case's own supply or, between fit supplies, at both
+neighbours and at the unseen supplies between them. An arc is written into the use case when every one of them passes
+the 5% or 2 ps gate (the 0.3% or 0.3 ps residual inside the range). A cell with an arc that misses, or whose sweep runs
+failed, is left out of that use case whole, because OpenSTA builds no timing arc where a table is absent and says
+nothing, so a cell that kept its other arcs would cut timed paths (third round, T5). Each stands in signoff/pending as
+``odring:corner_left_out:USE_CASE:ARC`` and ``odring:corner_left_out:USE_CASE:CELL`` with its measured error. A use
+case with no judging point, such as tt_100C_1v80 in CI, which runs no unseen point at 1.80 V, is refused with an
+error, by ``odring corner`` as by the main job, and never written unjudged.
 
 The study's coefficients
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -333,12 +398,13 @@ tables.py          the nominal tables of one cell, driving the three procedures 
 sweep.py           the swept entries, their table runs and the saved runs' files
 loop_rows.py       loop against direct at a list of points, and the rule that leaves arcs and cells out
 sweep_runs.py      the sweep stage: table entries, rings, the clocked bench and the typical entries, side by side
-fit.py             the table model of one entry and the study's coefficients of one arc
+fit.py             the present form of one entry and the study's coefficients of one arc
+forms.py           the candidate entry forms, the hold-out score and the rule that picks one per entry
 corners.py         the fitted tables of a use case, the unseen and slope checks, coefficients.csv
 sweep_fit.py       the fit stage: every swept arc's table model and coefficients from the fit grid's runs
-unseen.py          the unseen check stage, and the arcs and cells it leaves out of the use cases
+unseen.py          the unseen check stage, and the judge of each use case on its own points
 use_cases.py       the Liberty and reports of every use case beyond the nominal one
-sweep_commands.py  the fit, corner and plot commands on a finished sweep
+sweep_commands.py  the fit, corner and plot commands on a finished sweep, and the plot of one entry
 inversion.py       the temperature-inversion finder
 plot.py            delay against temperature per arc
 liberty_reader.py  the Liberty group tree, its reader and the kit header fields

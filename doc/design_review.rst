@@ -151,6 +151,45 @@ These cases were found by reading the plan and the specification. Each was check
      - The slope of the written coefficients is checked against the measured slope over 20 to 70 °C
        (``test_slope_checks_catch_a_flipped_tc``), and the ``tc_sign`` fault flips TC_a in coefficients.csv
 
+Findings of the third round
+---------------------------
+
+The third round read the plan after the first fitted release. Its rows T2 to T4 belong to the counter (pending
+``odring:counter``) and are added with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A score that holds out only 20 or 70 °C extrapolates 10 K beyond a 40 K span, while -40 and 125 °C lie 55 K
+       to 60 K beyond a 50 K span, so step noise picks the form.
+     - high
+     - Each form is fitted on one half of 20 to 70 °C and predicts the far end of the other, at every supply; the
+       table entries run at 25 and 65 °C too, so that each half holds four temperatures. The supply hold-out ranks
+       only the two joint forms. The present form stays unless another beats it by more than the score's noise,
+       measured on dlclkp_1 CLK to GCLK and inv_1 A to Y rerun with the step halved (doc/design.rst, The fit).
+     - ``test_score_ranks_the_forms_in_the_order_of_their_error_at_minus_40`` (a made-up entry with cubic
+       curvature), ``test_a_straight_entry_keeps_the_present_form``, the rule's tests in ``tests/test_forms.py``,
+       and the score of each form over the whole build in reports/use_cases.md and doc/results.rst. One made-up
+       entry on which the score ranks the additive form above the present one, against their -40 °C errors, stands
+       as a listed miss (``test_score_ranks_present_above_additive_where_it_extrapolates_further``)
+   * - T5
+     - Dropping one arc of a cell from a use case cuts timed paths silently, because OpenSTA builds no timing arc
+       where a table is absent and says nothing.
+     - medium
+     - Each use case is judged on its own points, and a cell with any missed arc is left out of that use case whole.
+       The OpenSTA script that fails on an unconstrained endpoint comes with the counter.
+     - ``test_a_cell_with_a_missed_arc_is_left_out_of_the_use_case_whole``,
+       ``test_one_arc_past_the_limit_at_one_judging_point_and_inside_at_the_other`` (both orders) and
+       ``test_a_use_case_with_no_judging_point_is_refused``. The STA script's test on a netlist with an untimed
+       endpoint is not built yet (pending ``odring:counter``)
+
 Measured cost
 -------------
 

@@ -89,6 +89,10 @@ def parser() -> Parser:
 
     plot = commands.add_parser("plot", help="delay against temperature per arc into build/plots")
     plot.add_argument("--config", type=Path, help="configuration (default: configs/default.toml of the project)")
+    plot.add_argument("--entry", metavar="ARC:TABLE:SLEW:LOAD",
+                      help="plot one swept entry instead, such as dlclkp_1/CLK->GCLK:fall_transition:1.5:0.0005 "
+                           "(ns and pF), with its chosen form")
+    plot.add_argument("--output", type=Path, help="the entry's PNG (default: build/plots)")
 
     share = commands.add_parser("bench-share", help="our table values against signoff's runs at its grid points")
     share.add_argument("--config", default="hd_plain", help="signoff configuration name")
@@ -122,6 +126,8 @@ def dispatch(args) -> int:
             return sweep_commands.fit_command(config, root)
         if args.command == "corner":
             return sweep_commands.corner_command(config, args.use_case, args.jobs, root)
+        if args.entry:
+            return sweep_commands.plot_entry_command(config, args.entry, args.output, root)
         return sweep_commands.plot_command(config, root)
     if args.command == "bench-share":
         report = root / "build" / "signoff" / args.config / "report.json"

@@ -21,7 +21,8 @@ def _check(title: str, name: str, series: Series) -> None:
                 raise ValueError(f"{title}: {name} point {point!r} at {supply} V is not finite")
 
 
-def plot_arc(path: Path, title: str, measured: Series, fitted: Series, unseen: Series, generator: str) -> Path:
+def plot_arc(path: Path, title: str, measured: Series, fitted: Series, unseen: Series, generator: str,
+             quantity: str = "delay") -> Path:
     """Measured points, fitted curve and unseen runs of one arc, written as a PNG."""
     if not measured:
         raise ValueError(f"{title}: no measured delays to plot")
@@ -64,7 +65,7 @@ def plot_arc(path: Path, title: str, measured: Series, fitted: Series, unseen: S
 
         axes.set_title(title, fontsize=10)
         axes.set_xlabel("temperature (°C)")
-        axes.set_ylabel("delay (ps)")
+        axes.set_ylabel(f"{quantity} (ps)")
         axes.grid(True, color="0.9")
         figure.text(0.99, 0.01, generator, ha="right", va="bottom", fontsize=6, color="0.4")
         figure.tight_layout(rect=(0, 0.03, 1, 1))

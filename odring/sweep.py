@@ -97,15 +97,23 @@ def centres(index_1: list, index_2: list) -> list[tuple[float, float]]:
     return [((x0 + x1) / 2, (y0 + y1) / 2) for x0, x1 in zip(index_1, index_1[1:]) for y0, y1 in zip(index_2, index_2[1:])]
 
 
-def sweep_step(nominal_tables: dict[str, Table], share: float = 1.0) -> StepRule:
-    """The sweep's step rule; share 0.5 halves it for the runs that measure the score's noise."""
-    return StepRule(transitions(nominal_tables), STEP_FRACTION * SWEEP_STEP_SCALE * share)
+def sweep_step(nominal_tables: dict[str, Table]) -> StepRule:
+    return StepRule(transitions(nominal_tables), STEP_FRACTION * SWEEP_STEP_SCALE)
+
+
+@dataclass(frozen=True)
+class HalvedStep:
+    """Half the step that a rule gives, below its 1 ps floor too, for the runs that measure the score's noise."""
+    rule: StepRule
+
+    def __call__(self, slew: float, load: float) -> float:
+        return self.rule(slew, load) / 2
 
 
 # table entries
 
 def table_sweep(kit: Kit, thresholds: Thresholds, arc: DelayArc, points: list, supplies, temps, root: Path,
-                lock: threading.Semaphore, step: StepRule, tag: str) -> list[dict]:
+                lock: threading.Semaphore, step: "StepRule | HalvedStep", tag: str) -> list[dict]:
     """Every point at every (vdd, temp): one ngspice process per chunk and supply, stepping through the temperatures."""
     cell = get_cell(arc.cell)
     pins = "_".join(filter(None, (arc.related_pin, arc.pin, arc.variant)))

@@ -4,16 +4,17 @@ import threading
 from pathlib import Path
 
 from .config import Config
-from .corners import DIRECTIONS, CornerError, fit_operating
+from .corners import DIRECTIONS, CornerError, fit_arc, fit_operating
 from .fit import FitError
 from .kit import kit_header, open_kit
 from .liberty import write_liberty
 from .model import SUPPLY_RANGE, UseCase
 from .pending import own_rows, read_pending
 from .plot import plot_arc
-from .sweep import Plan
-from .sweep_fit import FitResult, failed_arcs, fit_sweep, fit_tables, load_models
-from .sweep_runs import folders, read_operating
+from .refinement import rounded
+from .sweep import TABLES, Plan, arc_by_key, arc_tables
+from .sweep_fit import FitResult, failed_arcs, fit_sweep, fit_tables, load_models, measure_noise
+from .sweep_runs import folders, read_operating, read_tables
 from .unseen import UnseenResult, check_unseen, judge_use_case, judging_points
 from .use_cases import (MODEL_TEMPS, print_judgement, print_verdicts, report_folder, swept_cells,
                         use_case_capacitances, use_case_models, use_case_notes)
@@ -116,4 +117,54 @@ def plot_command(config_path: Path, root: Path) -> int:
                                     series(unseen[key].delays[edge]), f"odring plot --config {config_path}"))
     for path in written:
         print(f"wrote {path.relative_to(root)}")
+    return 0
+
+
+def plot_entry_command(config_path: Path, entry: str, output: Path | None, root: Path) -> int:
+    """One swept entry against temperature at each supply: the fit grid's runs, the unseen runs and the form the
+    hold-out score chose for it, read as the written tables read it (linear in supply between fit supplies)."""
+    config = Config.load(config_path)
+    if config.sweep is None:
+        raise RuntimeError(f"{config_path} has no [sweep]")
+    try:
+        key, name, slew, load = entry.rsplit(":", 3)
+        slew, load = float(slew), float(load)
+    except ValueError:
+        raise RuntimeError(f"--entry {entry!r} is not ARC:TABLE:SLEW:LOAD") from None
+    if key not in config.sweep.arcs:
+        raise RuntimeError(f"{key} is not swept by {config_path}")
+    if name not in TABLES:
+        raise RuntimeError(f"{name} is not one of {', '.join(TABLES)}")
+    build = root / "build"
+    models = load_models(config, build)
+    arc = arc_by_key(key)
+    nominal = arc_tables(models[arc.cell], arc)
+    fit_folder, unseen_folder = folders(build, config.view)
+    grid, records = read_tables(fit_folder, key)
+    matches = [(x, y) for x in grid[0] for y in grid[1] if rounded(x) == rounded(slew) and rounded(y) == rounded(load)]
+    if not matches:
+        raise RuntimeError(f"{key} has no swept entry at {slew:g} ns and {load:g} pF")
+    x, y = matches[0]
+    noise = measure_noise(config, models, build)
+    fit = fit_arc(key, {table: nominal[table] for table in TABLES}, [x], [y], records, config.sweep.supplies,
+                  config.sweep.entry_temps, noise)
+    choice = fit.entries[name][x, y]
+    _, unseen_records = read_tables(unseen_folder, key)
+
+    def series(found: dict) -> dict:
+        out = {}
+        for (vdd, temp, point_x, point_y), values in sorted(found.items()):
+            if (point_x, point_y) == (rounded(x), rounded(y)):
+                out.setdefault(vdd, []).append((temp, 1e3 * values[name]))
+        return out
+
+    curve = {vdd: [(temp, 1e3 * choice.fitted.predict(temp, vdd)[0]) for temp in MODEL_TEMPS]
+             for vdd in config.sweep.supplies}
+    path = output or build / "plots" / f"{key.replace('/', '_').replace('->', '-')}_{name}_{x:g}_{y:g}.png"
+    title = f"{key} {name} at {x:g} ns and {1e3 * y:g} fF, {choice.form} form"
+    shown = config_path.resolve().relative_to(root.resolve()) if config_path.resolve().is_relative_to(root.resolve()) \
+        else config_path
+    plot_arc(path, title, series(records), curve, series(unseen_records),
+             f"odring plot --config {shown} --entry {entry}", quantity=name)
+    print(f"wrote {path}")
     return 0

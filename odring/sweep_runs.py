@@ -13,7 +13,7 @@ from .fit import FIT_SUPPLIES
 from .kit import Kit
 from .loop_rows import loop_points
 from .model import NOMINAL, CellModel, Table
-from .sweep import (Plan, arc_by_key, arc_tables, centres, clocked_operating, entries, file_name, load,
+from .sweep import (HalvedStep, Plan, arc_by_key, arc_tables, centres, clocked_operating, entries, file_name, load,
                     loop_operating, records_by_point, save, sweep_grid, sweep_step, table_sweep)
 
 # position in the kit's breakpoints of the operating point of an arc with no ring or clocked bench
@@ -102,7 +102,7 @@ def run_entries(plan: Plan, kit: Kit, thresholds, models: dict[str, CellModel], 
                                            plan.entry_temps, build / "runs", lock, step, "sweep")
             if key in plan.noise_arcs:
                 jobs[key, "halved"] = pool.submit(table_sweep, kit, thresholds, arc, swept, plan.supplies,
-                                                  plan.entry_temps, build / "runs", lock, sweep_step(nominal, 0.5),
+                                                  plan.entry_temps, build / "runs", lock, HalvedStep(step),
                                                   "halved")
             jobs[key, "unseen"] = pool.submit(table_sweep, kit, thresholds, arc, swept + centres(*grids[key]),
                                               plan.unseen_supplies, plan.unseen_temps, unseen_root(build), lock,

@@ -1,5 +1,7 @@
 """Liberty of every use case beyond the nominal one, from the fitted sweep, and the reports of the sweep and fit."""
 
+import math
+import statistics
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -245,6 +247,12 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
         counts = fit.forms()
         lines.append(f"| {key} | {sum(counts.values())} | " + " | ".join(str(counts.get(form, 0)) for form in FORMS)
                      + " |")
+    lines += ["", "The score of each form over every swept entry: the worse of the cold side (20 °C predicted from "
+              "45 to 70 °C) and the hot side (70 °C from 20 to 45 °C), in shares of the unseen gate's limit.", "",
+              "| form | entries scored | median | 90th percentile | worst | lowest of the forms | chosen | "
+              "no candidate |", "|---|---|---|---|---|---|---|---|"]
+    lines += [form_row(form, [choice for fit in fits.arcs.values() for by_entry in fit.entries.values()
+                              for choice in by_entry.values()]) for form in FORMS]
     lines += ["", "## Fit residual", "", "Every fit point of every swept entry, limit 0.3% or 0.3 ps.", "",
               "| arc | fit points | worst | error | error (ps) |", "|---|---|---|---|---|"]
     for key, fit in fits.arcs.items():
@@ -289,6 +297,21 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
     lines += found or ["Nothing was left out."]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def form_row(form: str, choices: list) -> str:
+    """One form's score over the sweep (median, 90th percentile by nearest rank, worst), how often it scored
+    lowest and was chosen, and how often it was no candidate."""
+    scored = sorted(choice.scores[form].temperature for choice in choices if form in choice.scores)
+    dropped = sum(1 for choice in choices if form in choice.dropped)
+    chosen = sum(1 for choice in choices if choice.form == form)
+    if not scored:
+        return f"| {form} | 0 | | | | | {chosen} | {dropped} |"
+    lowest = sum(1 for choice in choices if form in choice.scores
+                 and choice.scores[form].temperature == min(item.temperature for item in choice.scores.values()))
+    tenth = scored[math.ceil(0.9 * len(scored)) - 1]
+    return (f"| {form} | {len(scored)} | {statistics.median(scored):.4f} | {tenth:.4f} | {scored[-1]:.4f} | "
+            f"{lowest} | {chosen} | {dropped} |")
 
 
 def write_inversion_report(path: Path, source: str, found: list) -> None:

@@ -130,3 +130,13 @@ def test_a_rule_twice_too_coarse_fails_and_the_1ps_values_pass():
 def test_missing_or_garbled_step_values_fail(damage):
     with pytest.raises(ValueError):
         compare(StepCheck("a/D->Q", 0.01), damage(stepped(ENTRIES, 1.0)), FINE, GRID)
+
+
+def test_the_noise_runs_halve_the_step_below_its_floor_too():
+    from odring.sweep import HalvedStep
+
+    # 1% of 50 ps is 0.5 ps, floored at 1 ps by the rule; 1% of 730 ps is 7.3 ps
+    fastest = Table([0.01, 1.5], [0.0005, 0.1], [[0.05, 0.73], [0.05, 0.73]])
+    rule = StepRule(fastest, 0.01)
+    assert (rule(0.01, 0.0005), rule(0.01, 0.1)) == (1.0, 7.3)
+    assert (HalvedStep(rule)(0.01, 0.0005), HalvedStep(rule)(0.01, 0.1)) == (0.5, 3.65)

@@ -9,6 +9,8 @@ from odring.config import Config
 from odring.checks import Comparison
 from odring.corners import ArcFit, corner_tables, fit_arc, unseen_comparisons
 from odring.fit import FIT_TEMPS, EntryFit
+from odring.kit import kit_header, open_kit
+from odring.liberty import write_liberty
 from odring.model import ArcModel, CellModel, Table, UseCase
 from odring.sweep import TABLES, Plan
 from odring.sweep_fit import FitResult
@@ -87,6 +89,23 @@ def test_a_cell_with_a_missed_arc_is_left_out_of_the_use_case_whole(tmp_path):
     assert "+6.00%" not in left_out["nand2_1/B->Y"] and "-5.66%" in left_out["nand2_1/B->Y"]
     assert judgement.worst["nand2_1/A->Y"].passed
 
+
+
+def test_missed_arc_is_left_out_of_the_library(tmp_path):
+    # The writer leaves out every arc that left_out names. A use case leaves the whole cell out as well; the
+    # nominal library can leave out one arc of a gate and keep its cell, as here.
+    case = tomllib.loads((CASES / "nand2_1_b_off.toml").read_text())
+    cell, use_case, model, fits, unseen = case_inputs(case)
+    misses = judge_use_case(use_case, case_plan(fits.arcs), fits, unseen).misses
+    assert set(misses) == {"nand2_1/B->Y"}
+    kit = open_kit("sky130hd")
+    capacitance = {(cell.name, pin, (use_case.vdd, use_case.temp)): {"rise": 0.0021, "fall": 0.0022}
+                   for pin in cell.inputs}
+    written, _ = use_cases.use_case_models("plain", {cell.name: model}, fits, use_case, [cell.name], capacitance)
+    text = write_liberty(kit, kit_header(kit), written, use_case, tmp_path / "case.lib", left_out=misses)
+    timing = text[text.index('pin ("Y")'):]
+    assert 'related_pin : "A"' in timing
+    assert 'related_pin : "B"' not in timing
 
 
 def test_arc_within_the_bound_is_written(tmp_path):
@@ -199,3 +218,17 @@ def test_arc_with_a_failed_sweep_run_is_left_out_of_every_use_case():
     for name in ("tt_125C_1v60", "tt_n40C_1v95", "tt_045C_1v80"):
         left_out = judge_use_case(UseCase.from_name(name), judge_plan(), fits, unseen).left_out()
         assert left_out["nand2_1/B->Y"] == "unseen run failed: no transition" and "nand2_1" in left_out
+
+
+# the forms' score over the sweep
+
+def test_form_row_counts_the_lowest_and_the_worst_in_both_orders():
+    from odring.forms import ADDITIVE, PRESENT, Choice, Score
+
+    first = Choice(PRESENT, None, 0.1, {PRESENT: Score(0.2, 0.1), ADDITIVE: Score(0.3, 0.1)})
+    second = Choice(ADDITIVE, None, 0.1, {PRESENT: Score(0.1, 0.6), ADDITIVE: Score(0.1, 0.4)}, {"tied": "x"})
+    for choices in ([first, second], [second, first]):
+        # present: 0.2 and 0.6, median 0.4, lowest once, chosen once; additive: 0.3 and 0.4, median 0.35
+        assert use_cases.form_row(PRESENT, choices) == "| present | 2 | 0.4000 | 0.6000 | 0.6000 | 1 | 1 | 0 |"
+        assert use_cases.form_row(ADDITIVE, choices) == "| additive | 2 | 0.3500 | 0.4000 | 0.4000 | 1 | 1 | 0 |"
+        assert use_cases.form_row("tied", choices) == "| tied | 0 | | | | | 0 | 1 |"

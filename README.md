@@ -40,8 +40,10 @@ other arcs' grids from the committed library. signoff/hd_plain_sample.toml holds
 copy, liberty/plain/sample/tt_025C_1v80.lib (`make sample` writes it), runs the kit median on every entry of the
 four cells, and runs every planted fault. The sweep, fit and unseen check run on both arcs of dlxtp_1, dlclkp_1 CLK
 to GCLK and dfrtp_2 CLK to Q, on the kit's 2 by 2 block of slow ramps and light loads of each table, at 1.60, 1.80
-and 1.95 V and, unseen, at 1.60, 1.875 and 1.95 V. The sample's four fitted libraries hold the cells whose every arc
-is swept and passes, over the swept range of each table, and signoff/hd_plain_sample_corners.toml signs them off.
+and 1.95 V and, unseen, at 1.60, 1.875 and 1.95 V; the entries also at 25 and 65 °C for the hold-out score, and
+dlclkp_1's again with the step halved for its noise. Each of the sample's four fitted libraries holds the cells
+whose every arc is swept and passes at the points that judge that use case, over the swept range of each table, and
+signoff/hd_plain_sample_corners.toml signs them off.
 `make release` builds everything: every arc refined, every kit breakpoint swept at all four fit supplies and
 checked at 1.65 and 1.875 V too, all nine cells in all six libraries, signed off by signoff/hd_plain.toml and
 signoff/hd_plain_corners.toml. It copies the libraries into liberty/plain as the committed sample and writes the
@@ -77,8 +79,8 @@ Every command runs from the project root, the folder the package was installed f
 | `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`; `--config NAME`, `--output FILE`) |
 | `odring step-check` | a time step tied to each table entry's transition against 1 ps runs of the same entries (after `odring run`); `--config FILE` checks the arcs that its `[tables] steps` names, `--arc KEY` one arc |
 | `odring fit` | fits the saved sweep again, writes coefficients.csv and runs the fit residual and study slope checks (after `odring run`) |
-| `odring plot` | delay against temperature per swept arc and edge into build/plots (after `odring run`) |
-| `odring corner --use-case tt_150C_1v80` | one use case from the saved sweep, marked as an extrapolation outside -40 to 125 °C |
+| `odring plot` | delay against temperature per swept arc and edge into build/plots (after `odring run`); `--entry ARC:TABLE:SLEW:LOAD` plots one swept entry with the form chosen for it (`--output FILE`) |
+| `odring corner --use-case tt_150C_1v80` | one use case from the saved sweep, judged on its own points and refused when none judges it; marked as an extrapolation outside -40 to 125 °C |
 
 | option | meaning |
 |---|---|
