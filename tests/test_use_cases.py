@@ -232,3 +232,14 @@ def test_form_row_counts_the_lowest_and_the_worst_in_both_orders():
         assert use_cases.form_row(PRESENT, choices) == "| present | 2 | 0.4000 | 0.6000 | 0.6000 | 1 | 1 | 0 |"
         assert use_cases.form_row(ADDITIVE, choices) == "| additive | 2 | 0.3500 | 0.4000 | 0.4000 | 1 | 1 | 0 |"
         assert use_cases.form_row("tied", choices) == "| tied | 0 | | | | | 0 | 1 |"
+
+
+@pytest.mark.parametrize("entry, reason", [
+    ("garbled", "is not ARC:TABLE:SLEW:LOAD"),
+    ("dlclkp_1/CLK->GCLK:fall_transition:1.5:x", "is not ARC:TABLE:SLEW:LOAD"),
+    ("inv_1/A->Y:cell_fall:1.5:0.0005", "inv_1/A->Y is not swept"),
+    ("dlclkp_1/CLK->GCLK:fall_delay:1.5:0.0005", "fall_delay is not one of"),
+])
+def test_the_entry_plot_refuses_a_garbled_entry(tmp_path, entry, reason):
+    with pytest.raises(RuntimeError, match=reason):
+        sweep_commands.plot_entry_command(ROOT / "configs" / "ci.toml", entry, None, tmp_path)
