@@ -113,7 +113,8 @@ def run_entries(plan: Plan, kit: Kit, thresholds, models: dict[str, CellModel], 
     for (key, kind), future in jobs.items():
         if future.exception() is not None:
             # the reason is written into Liberty headers, so it names no folder of this machine
-            reason = str(future.exception()).replace(f"{build.resolve().parent}/", "")
+            # and on one line, for the reports' tables and the open list
+            reason = " ".join(str(future.exception()).replace(f"{build.resolve().parent}/", "").split())
             failed[key] = "; ".join(filter(None, [failed.get(key), f"{kind} run failed: {reason}"]))
     places = {"fit": fit_folder, "unseen": unseen_folder, "halved": halved_folder(build, view)}
     for (key, kind), future in jobs.items():
