@@ -246,7 +246,23 @@ The rule, per entry (``odring.forms.choose``):
    its residual miss is reported as before.
 
 The score's noise is the largest change of any form's score on the noise sample's entries when their runs are
-repeated with the time step halved. The written table of a use case reads the chosen form of every entry at the grid
+repeated with the time step halved, below the step rule's 1 ps floor too.
+
+The score of each form over the whole build (``make release`` on e950232, 2940 entries of fifteen arcs; sdlclkp_4's
+runs failed), in shares of the gate's limit, with the score's noise at 0.057:
+
+=========== ====== =============== ====== ================= ======= ============
+form        median 90th percentile worst  lowest of the four chosen  no candidate
+=========== ====== =============== ====== ================= ======= ============
+present     0.0083 0.0617          2.0215 1693              2803    36
+additive    0.0151 0.0539          0.4850 1024              97      0
+tied        0.0452 0.1293          2.1972 170               33      955
+quadratic   0.1000 0.2294          2.9654 53                7       2090
+=========== ====== =============== ====== ================= ======= ============
+
+So the hold-out ranks the present form first over the build, then the additive, the tied and the quadratic form.
+The additive form has the lowest 90th percentile and worst score; it is taken on 5 to 17 entries of each gate arc
+and on 7 of dlclkp_1's (reports/use_cases.md, Entry forms). doc/results.rst gives what each use case gained. The written table of a use case reads the chosen form of every entry at the grid
 supplies and interpolates linearly between them, for every form alike.
 
 The score does not always rank the forms as their error at -40 °C does. On a made-up entry whose curvature is a cubic

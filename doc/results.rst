@@ -4,9 +4,11 @@ Results
 Every figure here comes from ``make run`` (``odring run --config configs/default.toml``) followed by
 ``signoff run signoff/hd_plain.toml``, ``odring bench-share``, ``odring histogram`` and
 ``odring step-check --fraction 0.01``, on the commit that adds dfrtp_2 and the counter's gates (76e8fdf). The build
-of 6e02ebd wrote the same library and reports byte for byte. CI repeats these runs on its sample (doc/design_review.rst)
-on every landing, and the decks carry no random source, so the figures repeat exactly. reports/first_cells.md,
-reports/loop_vs_direct.csv, reports/step_rule.md and the two kit and bench reports hold the same runs in full. The
+of 6e02ebd wrote the same library and reports byte for byte, and so did ``make release`` on e950232 (the release
+of issue 20, under "Temperature and supply" below): its nominal library, reports/first_cells.md,
+reports/loop_vs_direct.csv and the kit histograms equal the committed ones, while it rewrote reports/step_rule.md
+and reports/bench_share_hd_plain.md with the same figures. CI repeats these runs on its sample
+(doc/design_review.rst) on every landing, and the decks carry no random source, so the figures repeat exactly. The
 limits named below are in the table of doc/design.rst.
 
 Rings against direct benches
@@ -174,42 +176,184 @@ A constant-current run gives the same charge over swing on dlxtp_1 D and dlclkp_
 Temperature and supply
 ----------------------
 
-These figures come from the whole build of 0bb7e20 with its two fixes (``odring --jobs 8 run --config
-configs/default.toml``), which swept every kit breakpoint of the sixteen arcs over the fit grid and ran them and
-every cell centre at -40 and 125 °C, and from ``signoff run signoff/hd_plain_corners.toml`` on its libraries.
-reports/use_cases.md, reports/coefficients.csv and reports/inversion.md hold them in full.
+These figures come from ``make release`` on e950232, run in a clean clone with ``JOBS=8``, and from
+``signoff run signoff/hd_plain_corners.toml`` on its libraries. The release ran in three passes of the same command.
+The first, on 641686b, ran from 17:22 to 18:40 (4637 s) and was stopped during the sweep, when the noise runs' halved
+step was found to stop at the step rule's 1 ps floor. The second, on 0b37cf7, finished the sweep and the fit (3544 s)
+and stopped at the open-list check, which listed the new per-use-case rows. The third, on e950232, ran end to end in
+1023 s, with every finished ngspice run of the first two taken from the run cache by its deck's hash (the decks of
+the three commits are the same but for the noise runs). So the release took 9204 s, 2.6 hours, on 8 cores; for part
+of the second pass a 2-core CI run shared the machine at a lower priority. reports/use_cases.md,
+reports/coefficients.csv and reports/inversion.md hold its figures in full.
 
-Seven arcs of three cells pass the unseen-corner check and are written at all five fitted use cases: dlxtp_1,
-dlxtn_2 and dfrtp_2. The worst error of a written arc is +3.21% (+6.21 ps) on dlxtp_1 GATE to Q cell_fall at
--40 °C and 1.875 V, a supply that is interpolated between 1.80 and 1.95 V. The table gives the worst error at
-each unseen use case and over every unseen point (entries and cell centres, at 1.60, 1.65, 1.70, 1.80, 1.875 and
-1.95 V), against the limit of 5% or 2 ps.
+The release swept every kit breakpoint of the sixteen arcs at 20, 25, 30, 45, 60, 65 and 70 °C and 1.60, 1.70, 1.80
+and 1.95 V, and ran them and every cell centre at -40 and 125 °C at 1.60, 1.65, 1.70, 1.80, 1.875 and 1.95 V. Each
+use case is judged on its own points (doc/design.rst, The fit). 30 of the 80 (arc, use case) pairs of the five
+fitted use cases are written, against 25 in the whole build of issue 12: dlclkp_1 CLK to GCLK is now written at all
+five. The table gives, for each arc and use case, the worst error at the points that judge it (the unseen runs at
+the use case's supply and at the unseen temperature on its side), against the limit of 5% or 2 ps; "miss" marks an
+arc that misses there, and "cell out" an arc that passes but whose cell is left out because another of its arcs
+misses.
 
-=================== ================= ================= ================= ================= ============================
-arc                 tt_n40C_1v60      tt_125C_1v60      tt_n40C_1v95      tt_125C_1v95      worst of every unseen point
-=================== ================= ================= ================= ================= ============================
-dlxtp_1 D to Q      +1.25% (+9.61 ps) -1.57% (-4.87 ps) -1.96% (-3.86 ps) -0.91% (-1.78 ps) +2.15%, -40 °C, 1.875 V
-dlxtp_1 GATE to Q   +1.28% (+5.57 ps) -0.96% (-2.29 ps) -0.97% (-1.60 ps) +1.13% (+2.00 ps) +3.21%, -40 °C, 1.875 V
-dlxtn_2 D to Q      +1.21% (+9.57 ps) -1.54% (-5.34 ps) -1.96% (-4.04 ps) -0.91% (-1.96 ps) +2.01%, -40 °C, 1.70 V
-dlxtn_2 GATE_N to Q +1.11% (+10.5 ps) -1.85% (-6.63 ps) -1.49% (-4.77 ps) -1.27% (-2.73 ps) -1.85%, 125 °C, 1.60 V
-dfrtp_2 CLK to Q    +1.25% (+6.60 ps) -1.24% (-4.60 ps) -1.68% (-3.76 ps) -1.25% (-2.89 ps) +2.18%, -40 °C, 1.875 V
-dlclkp_1 CLK to GCLK +6.90% (+2.36 ps) +6.77% (+2.75 ps) +2.92% (+1.15 ps) +2.24% (+2.42 ps) +11.51%, -40 °C, 1.70 V, miss
-sdlclkp_4 CLK to GCLK +10.21% (+2.51 ps) +6.35% (+3.11 ps) +3.73% (+1.56 ps) -1.80% (-1.11 ps) +9.25%, -40 °C, 1.70 V, miss
-=================== ================= ================= ================= ================= ============================
+.. list-table::
+   :header-rows: 1
 
-The other arcs are left out of the fitted libraries and stand on the open list with these errors:
+   * - arc
+     - tt_100C_1v80
+     - tt_n40C_1v60
+     - tt_125C_1v60
+     - tt_n40C_1v95
+     - tt_125C_1v95
+   * - dlxtp_1/D to Q
+     - -1.04% (-2.21 ps)
+     - +1.26% (+9.67 ps)
+     - -1.57% (-4.88 ps)
+     - -1.96% (-3.86 ps)
+     - -0.91% (-1.78 ps)
+   * - dlxtp_1/GATE to Q
+     - -0.98% (-1.91 ps)
+     - +1.28% (+5.61 ps)
+     - -0.96% (-2.30 ps)
+     - -0.97% (-1.59 ps)
+     - +1.13% (+2.01 ps)
+   * - dlclkp_1/CLK to GCLK
+     - -3.22% (-1.36 ps)
+     - -4.34% (-1.69 ps)
+     - -1.96% (-0.80 ps)
+     - +2.79% (+1.10 ps)
+     - +2.24% (+2.42 ps)
+   * - dlxtn_2/D to Q
+     - -1.11% (-2.68 ps)
+     - +1.22% (+9.62 ps)
+     - -1.54% (-5.34 ps)
+     - -1.97% (-4.04 ps)
+     - -0.91% (-1.96 ps)
+   * - dlxtn_2/GATE_N to Q
+     - -1.46% (-4.31 ps)
+     - +1.11% (+10.58 ps)
+     - -1.86% (-6.63 ps)
+     - -1.49% (-4.77 ps)
+     - -1.27% (-2.73 ps)
+   * - sdlclkp_4/CLK to GCLK
+     - runs failed
+     - runs failed
+     - runs failed
+     - runs failed
+     - runs failed
+   * - dfrtp_2/CLK to Q
+     - -1.02% (-2.74 ps)
+     - -2.76% (-1.45 ps)
+     - -1.24% (-4.61 ps)
+     - -1.55% (-3.43 ps)
+     - +2.26% (+0.88 ps)
+   * - inv_1/A to Y
+     - +174.69% (+3.88 ps), miss
+     - +11.55% (+20.17 ps), miss
+     - +33.31% (+8.08 ps), miss
+     - -52.95% (-4.04 ps), miss
+     - +19.17% (+3.63 ps), miss
+   * - nand2_1/A to Y
+     - +18.50% (+4.08 ps), miss
+     - +10.13% (+21.56 ps), miss
+     - +9.95% (+7.00 ps), miss
+     - -10.32% (-4.51 ps), miss
+     - +10.69% (+3.02 ps), miss
+   * - nand2_1/B to Y
+     - +39.62% (+6.05 ps), miss
+     - +5.29% (+8.41 ps), miss
+     - -5.83% (-9.88 ps), miss
+     - -19.68% (-5.35 ps), miss
+     - +19.86% (+2.99 ps), miss
+   * - nor2_1/A to Y
+     - +14.66% (+3.53 ps), miss
+     - -8.90% (-13.26 ps), miss
+     - -4.59% (-12.85 ps), cell out
+     - +28.91% (+3.77 ps), miss
+     - +16.96% (+2.56 ps), miss
+   * - nor2_1/B to Y
+     - +8.71% (+3.16 ps), miss
+     - +9.90% (+21.01 ps), miss
+     - +24.21% (+6.93 ps), miss
+     - -13.10% (-3.03 ps), miss
+     - +91.53% (+2.57 ps), miss
+   * - xor2_1/A to X/positive_unate
+     - -3.08% (-1.27 ps), cell out
+     - -6.76% (-2.43 ps), miss
+     - -3.89% (-14.36 ps), cell out
+     - +2.80% (+0.94 ps), cell out
+     - +2.13% (+1.91 ps), cell out
+   * - xor2_1/A to X/negative_unate
+     - +6.13% (+4.23 ps), miss
+     - -5.03% (-7.81 ps), miss
+     - -5.50% (-17.02 ps), miss
+     - -17425.75% (-4.53 ps), miss
+     - +5.46% (+2.66 ps), miss
+   * - xor2_1/B to X/positive_unate
+     - -2.29% (-0.74 ps), cell out
+     - -2.47% (-1.16 ps), cell out
+     - -4.62% (-2.09 ps), cell out
+     - +14.91% (+3.59 ps), miss
+     - -3.45% (-0.85 ps), cell out
+   * - xor2_1/B to X/negative_unate
+     - +4.79% (+3.86 ps), cell out
+     - -5.67% (-8.16 ps), miss
+     - -5.86% (-13.90 ps), miss
+     - -24.88% (-4.23 ps), miss
+     - +4.31% (+2.00 ps), cell out
 
-* dlclkp_1 and sdlclkp_4. Their output transitions at 1.5 ns CLK ramps into light loads are flat from 20 to 70 °C
-  and drop below 20 °C (dlclkp_1 fall transition at 1.80 V: 42.78 ps at 20 °C, 39.44 ps at -40 °C), which no fit
-  over 20 to 70 °C sees. The misses are 2 ps to 4 ps on transitions of 30 ps to 50 ps.
-* inv_1 and nand2_1. At 1.5 ns into 0.5 fF their fall delay runs through zero, so the entry model, a multiple of
-  the nominal value, misses the fit residual by up to 1.1 ps and -40 °C by about 30 ps.
-* nor2_1 and xor2_1. Their sweep runs at 1.60 V, 10 ps and 77 fF to 86 fF failed the settled check, because the
-  window is sized from 11 ns/pF at the nominal point. These arcs have no fit.
+
+The worst error of each written arc over the use cases where it is written:
+
+==================== ============ ======================================= ================= ========
+arc                  use case     worst table and point                   error             limit
+==================== ============ ======================================= ================= ========
+dlxtp_1 D to Q       tt_n40C_1v95 cell_rise at 1.075 ns and 0.90 fF       -1.96% (-3.86 ps) 9.83 ps
+dlxtp_1 GATE to Q    tt_n40C_1v60 cell_fall at 1.5 ns and 0.5 fF          +1.28% (+5.61 ps) 21.84 ps
+dlclkp_1 CLK to GCLK tt_n40C_1v60 fall_transition at 1.5 ns and 1.30 fF   -4.34% (-1.69 ps) 2.00 ps
+dlxtn_2 D to Q       tt_n40C_1v95 cell_rise at 1.075 ns and 0.98 fF       -1.97% (-4.04 ps) 10.28 ps
+dlxtn_2 GATE_N to Q  tt_125C_1v60 cell_fall at 0.467 ns and 2.85 fF       -1.86% (-6.63 ps) 17.87 ps
+dfrtp_2 CLK to Q     tt_n40C_1v60 rise_transition at 0.122 ns and 4.32 fF -2.76% (-1.45 ps) 2.62 ps
+==================== ============ ======================================= ================= ========
+
+The other arcs stand on the open list by arc and use case with these errors:
+
+* sdlclkp_4. Two of its sweep runs stopped with a time step too small on the CLK source between two edges, at
+  1.60 V (fit grid) and 1.65 V (unseen), not at the stop time that the run's retry moves. The windows sized at each
+  point moved those edges; the whole build of issue 12 ran both runs. It has no fit and no coefficients in this
+  release.
+* inv_1, nand2_1, nor2_1 and xor2_1. Their misses, from 2.6 ps to 21.6 ps, all lie at the two slowest ramps,
+  1.08 and 1.5 ns: the fall delay into light loads, a few ps that runs through zero, and at -40 °C and 1.60 V the
+  transitions. Every arc of these cells misses at least one use case, so each cell is out of every fitted library.
+  nor2_1 and xor2_1 now settle at 1.60 V and large loads, so they have fits and coefficients.
+
+The hold-out score picked the present form for 2803 of the 2940 scored entries (sdlclkp_4 has none), the additive
+form for 97, the tied form for 33 and the quadratic form for 7. The score's noise, measured on dlclkp_1 CLK to GCLK
+and inv_1 A to Y rerun with the step halved, is 0.057 of the gate's limit, which is more than the present form's
+median score (0.008), so another form is taken only where it is clearly better. Over every scored entry:
+
+=========== ====== =============== ====== ============== ====== ============
+form        median 90th percentile worst  lowest score   chosen no candidate
+=========== ====== =============== ====== ============== ====== ============
+present     0.0083 0.0617          2.0215 1693 entries   2803   36
+additive    0.0151 0.0539          0.4850 1024 entries   97     0
+tied        0.0452 0.1293          2.1972 170 entries    33     955
+quadratic   0.1000 0.2294          2.9654 53 entries     7      2090
+=========== ====== =============== ====== ============== ====== ============
+
+"No candidate" counts the entries where the form missed the fit residual, or for a joint form ranked below the
+other joint form by the supply hold-out.
+
+.. figure:: figures/dlclkp_1_CLK-GCLK_fall_transition_1.5_0.0005.png
+
+   dlclkp_1 CLK to GCLK fall_transition at a 1.5 ns CLK ramp into 0.5 fF: the fit grid's runs at each supply, the
+   chosen form from -40 to 125 °C (read at the grid supplies), and the unseen runs, which include 1.65 and 1.875 V.
+   Generated by ``odring plot --config configs/default.toml --entry
+   "dlclkp_1/CLK->GCLK:fall_transition:1.5:0.0005"`` from the release.
 
 signoff re-simulated every written table at a grid point, between points and at sharp bends at all five fitted use
-cases, and all 235 arcs items passed. The kit median at tt_100C_1v80, the one fitted use case that the kit ships, is
-20.9% over 1428 entries of the three cells (bound 25%). Each absent cell stands on the open list by corner.
+cases, and all 285 arcs items passed. The kit median at tt_100C_1v80, the one fitted use case that the kit ships,
+is 19.7% over 1868 entries of the four written cells (bound 25%). Each absent cell stands on the open list by use
+case.
 
 The study's coefficients at each arc's operating point are below, with TC and TCV per °C (TC is the coefficient at
 1.80 V). SC stays within 1.6% of 1 because d0 is our own table read at the ring's or bench's operating point.

@@ -112,6 +112,8 @@ A configuration holds these keys, and each is checked before anything runs:
 | [sweep] temps | the fit temperatures, 20, 30, 45, 60 and 70 °C |
 | [sweep] unseen_supplies | supplies of the unseen runs, within the fit supplies |
 | [sweep] unseen_temps | -40 and 125 °C |
+| [sweep] added_temps | optional: temperatures strictly inside 20 to 70 °C and off the fit grid, at which the table entries run too, so that the hold-out score has four temperatures in each half (25 and 65 °C); without them the fit fails |
+| [sweep] noise_arcs | optional: swept arcs whose fit grid entries run again with the step halved, to measure the score's noise; without them the fit fails |
 
 ## Layout
 

@@ -78,11 +78,51 @@ Each arc's delay at its operating point: measured over the fit grid, and from th
 | nand2_1/B->Y | rise | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (5.27 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (17.80 ps below -40 °C) |
 | nand2_1/B->Y | rise | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (4.24 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (14.40 ps below -40 °C) |
 | nand2_1/B->Y | rise | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (3.23 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (10.33 ps below -40 °C) |
-| sdlclkp_4/CLK->GCLK | fall | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (8.74 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (27.91 ps below -40 °C) |
-| sdlclkp_4/CLK->GCLK | fall | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (5.74 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (19.61 ps below -40 °C) |
-| sdlclkp_4/CLK->GCLK | fall | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (3.83 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (13.30 ps below -40 °C) |
-| sdlclkp_4/CLK->GCLK | fall | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (2.02 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (6.13 ps below -40 °C) |
-| sdlclkp_4/CLK->GCLK | rise | 1.60 | none, delay rises from 20 °C | none, delay rises from -40 °C |
-| sdlclkp_4/CLK->GCLK | rise | 1.70 | none, delay rises from 20 °C | none, delay rises from -40 °C |
-| sdlclkp_4/CLK->GCLK | rise | 1.80 | none, delay rises from 20 °C | none, delay rises from -40 °C |
-| sdlclkp_4/CLK->GCLK | rise | 1.95 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| nor2_1/A->Y | fall | 1.60 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| nor2_1/A->Y | fall | 1.70 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| nor2_1/A->Y | fall | 1.80 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| nor2_1/A->Y | fall | 1.95 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| nor2_1/A->Y | rise | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (11.01 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (35.17 ps below -40 °C) |
+| nor2_1/A->Y | rise | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (8.03 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (27.26 ps below -40 °C) |
+| nor2_1/A->Y | rise | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (6.17 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (21.16 ps below -40 °C) |
+| nor2_1/A->Y | rise | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (4.48 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (14.19 ps below -40 °C) |
+| nor2_1/B->Y | fall | 1.60 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| nor2_1/B->Y | fall | 1.70 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| nor2_1/B->Y | fall | 1.80 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| nor2_1/B->Y | fall | 1.95 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| nor2_1/B->Y | rise | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (10.79 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (34.65 ps below -40 °C) |
+| nor2_1/B->Y | rise | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (7.85 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (26.49 ps below -40 °C) |
+| nor2_1/B->Y | rise | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (5.95 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (20.29 ps below -40 °C) |
+| nor2_1/B->Y | rise | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (4.16 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (13.21 ps below -40 °C) |
+| xor2_1/A->X/negative_unate | fall | 1.60 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| xor2_1/A->X/negative_unate | fall | 1.70 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| xor2_1/A->X/negative_unate | fall | 1.80 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| xor2_1/A->X/negative_unate | fall | 1.95 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| xor2_1/A->X/negative_unate | rise | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (13.13 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (41.99 ps below -40 °C) |
+| xor2_1/A->X/negative_unate | rise | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (9.54 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (32.39 ps below -40 °C) |
+| xor2_1/A->X/negative_unate | rise | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (7.28 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (24.97 ps below -40 °C) |
+| xor2_1/A->X/negative_unate | rise | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (5.22 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (16.46 ps below -40 °C) |
+| xor2_1/A->X/positive_unate | fall | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (8.27 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (26.10 ps below -40 °C) |
+| xor2_1/A->X/positive_unate | fall | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (5.54 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (19.10 ps below -40 °C) |
+| xor2_1/A->X/positive_unate | fall | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (3.89 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (13.68 ps below -40 °C) |
+| xor2_1/A->X/positive_unate | fall | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (2.45 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (7.43 ps below -40 °C) |
+| xor2_1/A->X/positive_unate | rise | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (7.32 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (23.05 ps below -40 °C) |
+| xor2_1/A->X/positive_unate | rise | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (4.57 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (15.84 ps below -40 °C) |
+| xor2_1/A->X/positive_unate | rise | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (2.85 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (10.21 ps below -40 °C) |
+| xor2_1/A->X/positive_unate | rise | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (1.29 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (3.66 ps below -40 °C) |
+| xor2_1/B->X/negative_unate | fall | 1.60 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| xor2_1/B->X/negative_unate | fall | 1.70 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| xor2_1/B->X/negative_unate | fall | 1.80 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| xor2_1/B->X/negative_unate | fall | 1.95 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| xor2_1/B->X/negative_unate | rise | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (10.78 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (34.35 ps below -40 °C) |
+| xor2_1/B->X/negative_unate | rise | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (7.79 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (26.47 ps below -40 °C) |
+| xor2_1/B->X/negative_unate | rise | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (5.92 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (20.39 ps below -40 °C) |
+| xor2_1/B->X/negative_unate | rise | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (4.26 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (13.44 ps below -40 °C) |
+| xor2_1/B->X/positive_unate | fall | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (8.04 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (25.54 ps below -40 °C) |
+| xor2_1/B->X/positive_unate | fall | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (5.33 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (18.25 ps below -40 °C) |
+| xor2_1/B->X/positive_unate | fall | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (3.62 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (12.65 ps below -40 °C) |
+| xor2_1/B->X/positive_unate | fall | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (2.03 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (6.18 ps below -40 °C) |
+| xor2_1/B->X/positive_unate | rise | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (9.52 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (30.25 ps below -40 °C) |
+| xor2_1/B->X/positive_unate | rise | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (6.25 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (21.44 ps below -40 °C) |
+| xor2_1/B->X/positive_unate | rise | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (4.18 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (14.63 ps below -40 °C) |
+| xor2_1/B->X/positive_unate | rise | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (2.28 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (6.86 ps below -40 °C) |
