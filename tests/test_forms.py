@@ -118,7 +118,7 @@ def test_joint_forms_need_four_supplies_for_the_supply_hold_out():
     assert choose(points, 1e-3, "three supplies", joint=False).dropped[TIED].startswith("the supply hold-out")
 
 
-# the rule, with the scores set by hand
+# the rule, with the scores given by the test
 
 def set_scores(monkeypatch, table: dict) -> None:
     monkeypatch.setattr(forms, "score_form", lambda form, points, what: table[form])

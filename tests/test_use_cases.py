@@ -115,7 +115,7 @@ def test_arc_within_the_bound_is_written(tmp_path):
     assert judge_use_case(use_case, case_plan(fits.arcs), fits, unseen).left_out() == {}
 
 
-# the per-use-case judge on comparisons set by hand
+# the per-use-case judge on comparisons that the test gives
 
 ARCS = ("nand2_1/A->Y", "nand2_1/B->Y")
 SUPPLIES = (1.60, 1.70, 1.80, 1.95)
