@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .checks import Comparison
 from .decks import point_label
-from .fit import StudyFit, fit_study, measured_slope, residuals
+from .fit import StudyFit, fit_study, measured_slope
 from .forms import SUPPLY_HOLDOUT_SUPPLIES, Points, ScoreError, choose
 from .model import Table
 from .refinement import rounded
@@ -96,9 +96,7 @@ def fit_arc(key: str, nominal: dict[str, Table], index_1: list, index_2: list, r
                     choice = choose(points, noise, where, joint)
                 except ScoreError as error:
                     raise CornerError(str(error)) from None
-                for vdd in supplies:
-                    found = residuals(lambda temp, vdd=vdd: choice.fitted.at_supply(temp, vdd), temps,
-                                      [points.values[vdd, temp] for temp in temps], f"{where}/{vdd:.2f}V")
+                for vdd, found in choice.residuals.items():
                     fit.residuals += found
                     fit.supply_residuals.setdefault(vdd, []).extend(found)
                 fit.entries[name][x, y] = choice

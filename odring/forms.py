@@ -9,8 +9,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .checks import BOUND_PCT, FLOOR_PS
-from .fit import REFERENCE_TEMP, RESIDUAL_PCT, RESIDUAL_PS, FitError, between_supplies, fit_entry
+from .checks import Comparison
+from .fit import REFERENCE_TEMP, RESIDUAL_PCT, RESIDUAL_PS, FitError, between_supplies, fit_entry, residuals
 from .model import NOMINAL
 
 PRESENT = "present"
@@ -20,12 +20,6 @@ QUADRATIC = "quadratic"
 # per supply, then across supply
 FORMS = (PRESENT, ADDITIVE, TIED, QUADRATIC)
 JOINT = (TIED, QUADRATIC)
-FORM_TEXT = {
-    PRESENT: "d0 * (SC * (T/298.15)^m + TC * (T - 25)) at each fit supply",
-    ADDITIVE: "d0 + c + a * (T - 25) + b * (T - 25)^2 at each fit supply",
-    TIED: "sum of a_k * w^k for k = 0 to 3, plus g * (T - 25), with w = V - 1.80 + kappa * (T - 25), over all supplies",
-    QUADRATIC: "a quadratic in V - 1.80 and T - 25 over all supplies",
-}
 # the middle of the fit range, which both halves hold
 MIDDLE = 45.0
 # a supply hold-out leaves out one end supply and needs this many fit supplies
@@ -42,11 +36,6 @@ class ScoreError(ValueError):
 def weights(values: np.ndarray) -> np.ndarray:
     """Each point weighted by its fit residual limit, 0.3% or 0.3 ps, in ns."""
     return 1.0 / np.maximum(RESIDUAL_PCT / 100 * np.abs(values), RESIDUAL_PS * 1e-3)
-
-
-def gate_limit(value: float) -> float:
-    """The unseen gate's limit in ns: 5% or 2 ps."""
-    return max(BOUND_PCT / 100 * abs(value), FLOOR_PS * 1e-3)
 
 
 # the forms, each fitted on points (temp, vdd, value in ns)
@@ -206,10 +195,16 @@ def fit_form(form: str, points: Points, what: str) -> Fitted:
     return Fitted(form, fits, tuple(supplies))
 
 
+def fit_residuals(fitted: Fitted, points: Points, what: str) -> dict[float, list[Comparison]]:
+    """The fit residual (0.3% or 0.3 ps) at every fit point, by supply."""
+    return {vdd: residuals(lambda temp, vdd=vdd: fitted.at_supply(temp, vdd), points.temps(vdd),
+                           [points.values[vdd, temp] for temp in points.temps(vdd)], f"{what}/{vdd:.2f}V")
+            for vdd in points.supplies}
+
+
 def residual_usage(fitted: Fitted, points: Points) -> float:
-    """The largest share of the 0.3% or 0.3 ps fit residual limit over every fit point."""
-    return max(abs(fitted.at_supply(temp, vdd) - value) / max(RESIDUAL_PCT / 100 * abs(value), RESIDUAL_PS * 1e-3)
-               for (vdd, temp), value in points.values.items())
+    """The largest share of the fit residual limit over every fit point."""
+    return max(item.usage for items in fit_residuals(fitted, points, "").values() for item in items)
 
 
 # the hold-out score
@@ -239,9 +234,13 @@ def halves(temps) -> tuple[list[float], list[float]]:
     return lower, upper
 
 
-def _worst(fitted: Fitted, points: Points, held: list[tuple[float, float]]) -> float:
-    return max(abs(fitted.at_supply(temp, vdd) - points.values[vdd, temp]) / gate_limit(points.values[vdd, temp])
-               for vdd, temp in held)
+def _worst(fitted: Fitted, points: Points, held: list[tuple[float, float]], what: str) -> float:
+    """The largest share of the unseen gate's limit, 5% or 2 ps, over the held-out points."""
+    try:
+        return max(Comparison(what, 1e3 * fitted.at_supply(temp, vdd), 1e3 * points.values[vdd, temp]).usage
+                   for vdd, temp in held)
+    except ValueError as error:
+        raise ScoreError(str(error)) from None
 
 
 def score_form(form: str, points: Points, what: str) -> Score:
@@ -260,7 +259,7 @@ def score_form(form: str, points: Points, what: str) -> Score:
             fitted = fit_form(form, points.only(temps=fitted_on), f"{what} on {fitted_on[0]:g} to {fitted_on[-1]:g} C")
         except FitError as error:
             raise ScoreError(str(error)) from None
-        found.append(_worst(fitted, points, [(vdd, held) for vdd in supplies]))
+        found.append(_worst(fitted, points, [(vdd, held) for vdd in supplies], what))
     if form not in JOINT:
         return Score(*found)
     if len(supplies) < SUPPLY_HOLDOUT_SUPPLIES:
@@ -272,7 +271,7 @@ def score_form(form: str, points: Points, what: str) -> Score:
             fitted = fit_form(form, points.only(supplies=kept), f"{what} without {held:g} V")
         except FitError as error:
             raise ScoreError(str(error)) from None
-        by_supply.append(_worst(fitted, points, [(held, temp) for temp in temps]))
+        by_supply.append(_worst(fitted, points, [(held, temp) for temp in temps], what))
     return Score(*found, max(by_supply))
 
 
@@ -286,6 +285,13 @@ class Choice:
     scores: dict = field(default_factory=dict)
     # forms that were no candidate, with the reason
     dropped: dict = field(default_factory=dict)
+    # the chosen form's fit residual by supply
+    residuals: dict = field(default_factory=dict)
+
+
+def forms_for(joint: bool) -> tuple:
+    """The forms an entry is scored in: the joint ones only where the supply hold-out can run."""
+    return FORMS if joint else (PRESENT, ADDITIVE)
 
 
 def choose(points: Points, noise: float, what: str, joint: bool = True) -> Choice:
@@ -298,7 +304,7 @@ def choose(points: Points, noise: float, what: str, joint: bool = True) -> Choic
     residual miss is reported as before."""
     if not (math.isfinite(noise) and noise >= 0):
         raise ScoreError(f"{what}: the score's noise {noise!r} is not a number of zero or more")
-    forms = FORMS if joint else (PRESENT, ADDITIVE)
+    forms = forms_for(joint)
     fitted, scores, dropped = {}, {}, {}
     for form in forms:
         try:
@@ -323,7 +329,7 @@ def choose(points: Points, noise: float, what: str, joint: bool = True) -> Choic
         best = min(candidates, key=lambda form: (scores[form].temperature, FORMS.index(form)))
         if PRESENT not in candidates or scores[best].temperature < scores[PRESENT].temperature - noise:
             chosen = best
-    return Choice(chosen, fitted[chosen], points.d0, scores, dropped)
+    return Choice(chosen, fitted[chosen], points.d0, scores, dropped, fit_residuals(fitted[chosen], points, what))
 
 
 def score_noise(pairs: list[tuple[Points, Points]], what: str, joint: bool = True) -> float:
@@ -332,7 +338,7 @@ def score_noise(pairs: list[tuple[Points, Points]], what: str, joint: bool = Tru
     if not pairs:
         raise ScoreError(f"{what}: no entry of the noise sample to measure the score's noise on")
     changes = []
-    forms = FORMS if joint else (PRESENT, ADDITIVE)
+    forms = forms_for(joint)
     for number, (sweep, halved) in enumerate(pairs):
         if set(sweep.values) != set(halved.values):
             raise ScoreError(f"{what}: entry {number} of the noise sample holds other points with the step halved")

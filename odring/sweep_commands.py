@@ -6,6 +6,7 @@ from pathlib import Path
 from .config import Config
 from .corners import DIRECTIONS, CornerError, fit_arc, fit_operating
 from .fit import FitError
+from .flow import shown_path
 from .kit import kit_header, open_kit
 from .liberty import write_liberty
 from .model import SUPPLY_RANGE, UseCase
@@ -26,8 +27,7 @@ def fit_command(config_path: Path, root: Path) -> int:
     if config.sweep is None:
         raise RuntimeError(f"{config_path} has no [sweep]")
     build = root / "build"
-    shown = config_path.resolve().relative_to(root.resolve()) if config_path.resolve().is_relative_to(root.resolve()) \
-        else config_path
+    shown = shown_path(config_path, root)
     fits = fit_sweep(config, load_models(config, build), build, report_folder(config, root) / "coefficients.csv",
                      f"odring fit --config {shown}")
     print_verdicts(fits, UnseenResult())
@@ -146,8 +146,7 @@ def plot_entry_command(config_path: Path, entry: str, output: Path | None, root:
         raise RuntimeError(f"{key} has no swept entry at {slew:g} ns and {load:g} pF")
     x, y = matches[0]
     noise = measure_noise(config, models, build)
-    fit = fit_arc(key, {table: nominal[table] for table in TABLES}, [x], [y], records, config.sweep.supplies,
-                  config.sweep.entry_temps, noise)
+    fit = fit_arc(key, nominal, [x], [y], records, config.sweep.supplies, config.sweep.entry_temps, noise)
     choice = fit.entries[name][x, y]
     _, unseen_records = read_tables(unseen_folder, key)
 
@@ -162,8 +161,7 @@ def plot_entry_command(config_path: Path, entry: str, output: Path | None, root:
              for vdd in config.sweep.supplies}
     path = output or build / "plots" / f"{key.replace('/', '_').replace('->', '-')}_{name}_{x:g}_{y:g}.png"
     title = f"{key} {name} at {x:g} ns and {1e3 * y:g} fF, {choice.form} form"
-    shown = config_path.resolve().relative_to(root.resolve()) if config_path.resolve().is_relative_to(root.resolve()) \
-        else config_path
+    shown = shown_path(config_path, root)
     plot_arc(path, title, series(records), curve, series(unseen_records),
              f"odring plot --config {shown} --entry {entry}", quantity=name)
     print(f"wrote {path}")
