@@ -77,6 +77,16 @@ class Judgement:
     # arc: reason, for every arc that misses there or whose sweep runs failed
     misses: dict = field(default_factory=dict)
 
+    @property
+    def where(self) -> str:
+        return ", ".join(f"{vdd:g} V" + ("" if temp is None else f" {temp:g} °C") for vdd, temp in self.points)
+
+    def written_cells(self, swept: list[str], left_out: dict) -> list[str]:
+        """The swept cells that this use case's library holds: neither left out of the nominal library nor
+        holding an arc that misses here."""
+        dropped = self.left_out()
+        return [cell for cell in swept if cell not in left_out and cell not in dropped]
+
     def left_out(self) -> dict[str, str]:
         """The missed arcs and their cells whole (third round, T5)."""
         out = dict(self.misses)

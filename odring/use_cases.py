@@ -125,8 +125,7 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
     # the libraries
     swept = swept_cells(plan, config.tabled)
     outside = [name for name in config.tabled if name not in swept]
-    written_cells = {name: [cell for cell in swept if cell not in left_out and cell not in judgement.left_out()]
-                     for name, judgement in judgements.items()}
+    written_cells = {name: judgement.written_cells(swept, left_out) for name, judgement in judgements.items()}
     lock = threading.Semaphore(workers)
     every = [cell for cell in swept if any(cell in cells for cells in written_cells.values())]
     capacitance = use_case_capacitances(kit, header.thresholds, every, [(item.vdd, item.temp) for item in chosen],
@@ -152,9 +151,9 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
 
 
 def print_judgement(judgement: Judgement) -> None:
-    where = ", ".join(f"{vdd:g} V" + ("" if temp is None else f" {temp:g} °C") for vdd, temp in judgement.points)
     for key, item in judgement.worst.items():
-        print(f"{'pass' if item.passed else 'FAIL'} use case {judgement.use_case} {key}: {judgement.kind} at {where}, "
+        print(f"{'pass' if item.passed else 'FAIL'} use case {judgement.use_case} {key}: {judgement.kind} at "
+              f"{judgement.where}, "
               f"worst {item.name} {item.error_pct:+.2f}% ({item.error_ps:+.2f} ps, limit {item.limit_ps:.2f} ps)")
     for key, reason in judgement.misses.items():
         if key not in judgement.worst:
@@ -202,24 +201,29 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
         "| use case | judged by | arc | worst point | error | error (ps) | limit (ps) | written |",
         "|---|---|---|---|---|---|---|---|",
     ]
+    swept = swept_cells(plan, config.tabled)
+    kept = []
     for name, judgement in judgements.items():
-        where = ", ".join(f"{vdd:g} V" + ("" if temp is None else f" {temp:g} °C") for vdd, temp in judgement.points)
-        dropped = judgement.left_out()
+        cells = judgement.written_cells(swept, left_out)
         for key in plan.arcs:
             cell = key.split("/")[0]
-            written = "no, left out of the nominal library" if cell in left_out else (
-                "no, the arc misses" if key in judgement.misses else
-                "no, its cell is left out" if cell in dropped else "yes")
+            if cell in cells:
+                written = "yes"
+                kept.append((name, key))
+            else:
+                written = ("no, left out of the nominal library" if cell in left_out else
+                           "no, the arc misses" if key in judgement.misses else
+                           "no, its cell is left out" if cell in judgement.left_out() else
+                           "no, not every arc of its cell is swept")
             item = judgement.worst.get(key)
             if item is None:
-                lines.append(f"| {name} | {judgement.kind} at {where} | {key} | {judgement.misses[key]} | | | | {written} |")
+                lines.append(f"| {name} | {judgement.kind} at {judgement.where} | {key} | {judgement.misses[key]} "
+                             f"| | | | {written} |")
                 continue
             point = item.name.split("/", 2)[2] if item.name.count("/") >= 2 else item.name
-            lines.append(f"| {name} | {judgement.kind} at {where} | {key} | {point} | {item.error_pct:+.2f}% | "
+            lines.append(f"| {name} | {judgement.kind} at {judgement.where} | {key} | {point} | {item.error_pct:+.2f}% | "
                          f"{item.error_ps:+.2f} | {item.limit_ps:.2f} | {written} |")
     pairs = [(name, key) for name in judgements for key in plan.arcs]
-    kept = [(name, key) for name, key in pairs
-            if key.split("/")[0] not in left_out and key.split("/")[0] not in judgements[name].left_out()]
     lines += ["", f"Written (arc, use case) pairs: {len(kept)} of {len(pairs)}.", ""]
 
     lines += [

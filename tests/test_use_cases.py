@@ -243,3 +243,11 @@ def test_form_row_counts_the_lowest_and_the_worst_in_both_orders():
 def test_the_entry_plot_refuses_a_garbled_entry(tmp_path, entry, reason):
     with pytest.raises(RuntimeError, match=reason):
         sweep_commands.plot_entry_command(ROOT / "configs" / "ci.toml", entry, None, tmp_path)
+
+
+def test_written_cells_leave_out_a_missed_or_nominally_left_cell():
+    fits, unseen = judged({("nand2_1/B->Y", 1.60, 125.0): 1.06})
+    judgement = judge_use_case(UseCase.from_name("tt_125C_1v60"), judge_plan(), fits, unseen)
+    assert judgement.written_cells(["nand2_1", "inv_1"], {}) == ["inv_1"]
+    assert judgement.written_cells(["inv_1"], {"inv_1": "every arc missed"}) == []
+    assert judgement.where == "1.6 V 125 °C"
