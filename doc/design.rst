@@ -13,12 +13,12 @@ Each ring has a nand2_1 as stage 0 and ten inverters. EN drives the second nand 
 launches exactly one edge, so we never start a ring with ``.ic``. The SUT sits after stage 5. Net n5 is the output
 of stage 5 and q the SUT output.
 
-======== ===================== ============= =============
-loop     n5 drives             q drives      stage 6 input
-======== ===================== ============= =============
-test     SUT input, dummy inv  stage 6       q
-reference SUT input, stage 6   dummy inv     n5
-======== ===================== ============= =============
+========= ===================== ============= =============
+loop      n5 drives             q drives      stage 6 input
+========= ===================== ============= =============
+test      SUT input, dummy inv  stage 6       q
+reference SUT input, stage 6    dummy inv     n5
+========= ===================== ============= =============
 
 Both n5 and q therefore carry the same pins in both loops. ``odring check-loading`` reads the two generated decks and
 compares the pins on n5 and q. Stage 5 is one of the kit's inverters up to x8 (inv_1, inv_2, inv_4, inv_6, inv_8 and
@@ -152,6 +152,73 @@ Every arc has one key, the short cell name, the related pin and the pin (``dlxtp
 arcs on the same pins, as xor2_1 has, the sense follows (``xor2_1/A->X/negative_unate``). A table miss carries the
 key, and the Liberty header comment, the left-out list and signoff/pending all use it.
 
+Setup, hold and pulse width
+---------------------------
+
+Each constraint entry is found by bisection on the offset between the constrained edge and the related edge, both
+taken at their 50% points. Setup is how far the data edge may come before the closing edge, hold how far after it,
+and a pulse width the time between the pulse's two 50% points. A larger offset is always the easier one, so every
+search passes at the top of its bracket and fails at the bottom. The tables follow the kit's: index_1 is the related
+pin's transition and index_2 the constrained pin's, on the kit's breakpoints, with the kit's template names
+vio_3_3_1 and constraint_3_0_1. rise_constraint is the constrained pin rising (the data edge of a setup or hold, the
+first edge of a pulse).
+
+============ ======================================= ============================================ ================
+cell         setup and hold                          pulse width                                  held
+============ ======================================= ============================================ ================
+dlxtp_1      D against GATE falling                  GATE high (rise_constraint)
+dlxtn_2      D against GATE_N rising                 GATE_N low (fall_constraint)
+dlclkp_1     GATE against CLK rising                 CLK low (fall_constraint)
+sdlclkp_4    GATE against CLK rising                 CLK low (fall_constraint)                    SCE = 0
+dfrtp_2      D against CLK rising                    CLK high and low                             RESET_B = VDD
+============ ======================================= ============================================ ================
+
+A run passes when the output reaches 90% of its new value and stays within 10% of that rail until the end of the
+window, and its delay is at most 10% over the relaxed one (R4). A setup run captures the data edge's new value, and a
+hold run keeps the value the data held before its edge. The two measures in ngspice are the level at the window's end
+and the first crossing of the 90% (or 10%) level away from the new rail after the run's start, so an output that
+reaches the rail and falls back fails even when it recovers. The window and the push-out differ by kind:
+
+* A latch opens with the old value, takes the new one, and closes. Its window ends several D to Q delays after the
+  later of the closing edge and the last data edge, with the enable kept closed, so a latch that loses its data at
+  +60 ps but shows it on Q only 250 ps later fails (second review, case 1). The push-out is measured from the D edge.
+  A hold run first moves D to the value to be kept, well ahead of closing, so Q makes an edge in every run.
+* A clock gate's window ends where CLK starts to fall, so a runt GCLK fails. Where GCLK must rise, the push-out is
+  CLK to GCLK; where it must stay low, it may not leave 10% of VDD.
+* The flip-flop is preset by a first clock edge, because its master holds no known state at the operating point. Its
+  window ends several clock-to-Q delays after the later of the capturing edge and the last data edge, and the
+  push-out is clock-to-Q.
+
+"Several delays" is three times 0.4 ns, stretched by the slowdown of the delay benches at the slowest temperature
+of the run. The output carries 0.5 fF, the kit's smallest table load. The largest time step is a 250th of the fastest
+ramp, from 4 ps to 10 ps. In trial searches of dlxtp_1 at 1.80 V and 25 °C that gave the same values as 1 ps and
+2 ps, within the bisection's resolution, while 10 ps to 20 ps moved some values by 1.8 ps.
+
+The full bracket of a setup or hold reaches 0.4 ns past the overlap of the two ramps on either side. Its top end runs
+first, as the relaxed run that gives the push-out its delay, and the bottom end must fail. Then 12 steps follow. A
+pulse width is searched from the narrowest pulse that still reaches its rail, one ramp wide, to that plus 1 ns; where
+the narrowest passes, the value is the ramp itself, as in the kit's own tables at slow ramps. A bracket whose bottom
+passes or whose top fails gives no value, and the table is named with that reason.
+
+All searches of one cell and supply run in one ngspice process, as control loops over ``alterparam`` and ``reset``.
+Each entry starts at 25 °C with the full bracket and moves outwards in temperature. Every later search takes a
+narrow bracket round the value of the nearest temperature already done, moved along the slope of the two nearest,
+3 ps wide plus 0.5 ps a kelvin of distance on each side. It is checked at both ends like the full one, and the full
+bracket takes over where it fails. A search stops at 0.25 ps, so a narrow one takes 5 to 8 steps. The value written is
+the passing end. At the slowest ramps the full bracket's 12 steps leave 1.5 ps, which is why the fit supplies start
+from 25 °C and fit only 20 to 70 °C.
+
+Each entry is fitted at each fit supply with the additive form c + a(T - 25) + b(T - 25)^2 over the fit grid, with
+the same weight at every point, because a hold can change sign between corners (R5). Its residual must stay within
+1 ps at every fit point. A use case's table holds the fitted entries of the swept block, interpolated linearly in
+supply between fit supplies, and the unseen check compares them with bisection at -40 and 125 °C at every unseen
+supply. We chose the quadratic over the study's exponent in additive form, c + a(((T + 273.15)/298.15)^m - 1) +
+TC(T - 25), on the CI sample's first sweep (48 unseen comparisons of twelve entries at 1.60 and 1.95 V). Both missed
+8, but the exponent's worst was 13.8 times the limit, dlxtp_1's hold at a 1.5 ns GATE ramp and 1.60 V, which it put
+59 ps high at -40 °C, while the quadratic's worst was 5.8 times. A constraint that misses at a use case leaves its
+cell out of that use case whole, as a delay arc does (T5). One that has no value at the nominal point leaves its cell
+out of every library, because a timer would time the cell unchecked.
+
 Temperature and supply
 ----------------------
 
@@ -252,7 +319,7 @@ The score of each form over the whole build (``make release`` on e950232, 2940 e
 runs failed), in shares of the gate's limit, with the score's noise at 0.057:
 
 =========== ====== =============== ====== ================= ======= ============
-form        median 90th percentile worst  lowest of the four chosen  no candidate
+form        median 90th percentile worst  lowest of four    chosen  no candidate
 =========== ====== =============== ====== ================= ======= ============
 present     0.0083 0.0617          2.0215 1693              2803    36
 additive    0.0151 0.0539          0.4850 1024              97      0
@@ -360,7 +427,9 @@ combinational the output's function (``"(A&!B) | (!A&B)"`` for xor2_1)
 ============= ===================================================================================
 
 A latch or flip-flop whose clock arc misses is left out whole. The reset arcs of dfrtp_2 (clear, recovery and
-removal) are not characterised yet, so RESET_B carries its capacitance and no timing.
+removal) are not characterised yet, so RESET_B carries its capacitance and no timing. Setup, hold and pulse width
+groups sit on the constrained pin, with the related pin and the timing type (setup_falling, hold_rising,
+min_pulse_width).
 
 An arc or cell whose model misses a limit is left out of the file, named in its header comment and listed in
 signoff/pending.
@@ -385,6 +454,13 @@ clocked bench                     dfrtp_2 clock-to-Q against the table bench at 
                                   bench's own CLK slew and Q load, and against the
                                   nominal table there
 fit residual                      the table model against every fit point               0.3% or 0.3 ps, the larger
+constraint fit residual           the additive form against every fit point of an       1 ps
+                                  entry
+unseen constraints                fitted constraint entries against bisection at -40    5% or 2 ps, the larger
+                                  and 125 °C at every unseen supply
+constraint pass rule              output level at the window's end, and no crossing     90% and 10% of VDD, 10%
+                                  away from its new rail; push-out over the relaxed     push-out
+                                  delay
 unseen corners                    the written tables against direct runs at -40 and     5% or 2 ps, the larger
                                   125 °C, every swept entry and cell centre
 study slope                       the change over 20 to 70 °C from the written          1 ps or 25%, the larger
@@ -395,52 +471,50 @@ kit median (signoff)              our tables against the kit's, plain view      
 Package
 -------
 
-================== =========================================================================================
-module             holds
-================== =========================================================================================
-model.py           the data types: Table with its check and bilinear interpolation, arc and cell models,
-                   the use case and the thresholds
-cells.py           the cells we characterise, their arcs and arc keys
-kit.py             access to the PDK: models, netlists, LEF, the tt header and the kit's breakpoints
-decks.py           batched deck text, the instance builder and the rail map
-runner.py          ngspice jobs, one folder and one thread each, cached by deck hash
-loops.py           the rings, their opened chains (the direct bench), settling and the split
-delay_bench.py     the delay and transition bench of one arc, and the output level check
-clocked.py         the clocked bench of dfrtp_2 and its comparisons
-capacitance.py     the pin capacitance bench
-refinement.py      breakpoint insertion
-step_rule.py       the time step tied to each entry's transition, and its check against 1 ps
-tables.py          the nominal tables of one cell, driving the three procedures above
-sweep.py           the swept entries, their table runs and the saved runs' files
-loop_rows.py       loop against direct at a list of points, and the rule that leaves arcs and cells out
-sweep_runs.py      the sweep stage: table entries, rings, the clocked bench and the typical entries, side by side
-fit.py             the present form of one entry and the study's coefficients of one arc
-forms.py           the candidate entry forms, the hold-out score and the rule that picks one per entry
-corners.py         the fitted tables of a use case, the unseen and slope checks, coefficients.csv
-sweep_fit.py       the fit stage: every swept arc's table model and coefficients from the fit grid's runs
-unseen.py          the unseen check stage, and the judge of each use case on its own points
-use_cases.py       the Liberty and reports of every use case beyond the nominal one
-sweep_commands.py  the fit, corner and plot commands on a finished sweep, and the plot of one entry
-inversion.py       the temperature-inversion finder
-plot.py            delay against temperature per arc
-liberty_reader.py  the Liberty group tree, its reader and the kit header fields
-liberty.py         the writer, with one function per cell kind
-config.py          the main job's configuration, checked key by key
-flow.py            the main job, the single-cell checks and the step check of the CLI
-report.py          the committed reports
-pending.py         signoff/pending and its rules
-share.py           our benches against signoff's runs
-histogram.py       error histograms against the kit per arc class
-================== =========================================================================================
+=================== =========================================================================================
+module              holds
+=================== =========================================================================================
+model.py            the data types: Table with its check and bilinear interpolation, arc and cell models,
+                    the use case and the thresholds
+cells.py            the cells we characterise, their arcs and arc keys
+kit.py              access to the PDK: models, netlists, LEF, the tt header and the kit's breakpoints
+decks.py            batched deck text, the instance builder and the rail map
+runner.py           ngspice jobs, one folder and one thread each, cached by deck hash
+loops.py            the rings, their opened chains (the direct bench), settling and the split
+delay_bench.py      the delay and transition bench of one arc, and the output level check
+clocked.py          the clocked bench of dfrtp_2 and its comparisons
+capacitance.py      the pin capacitance bench
+refinement.py       breakpoint insertion
+step_rule.py        the time step tied to each entry's transition, and its check against 1 ps
+tables.py           the nominal tables of one cell, driving the three procedures above
+sweep.py            the swept entries, their table runs and the saved runs' files
+loop_rows.py        loop against direct at a list of points, and the rule that leaves arcs and cells out
+sweep_runs.py       the sweep stage: table entries, rings, the clocked bench and the typical entries, side by side
+fit.py              the present form of one entry and the study's coefficients of one arc
+forms.py            the candidate entry forms, the hold-out score and the rule that picks one per entry
+corners.py          the fitted tables of a use case, the unseen and slope checks, coefficients.csv
+sweep_fit.py        the fit stage: every swept arc's table model and coefficients from the fit grid's runs
+unseen.py           the unseen check stage, and the judge of each use case on its own points
+constraints.py      the setup, hold and pulse width benches, the pass rule and the bisection's control loops
+constraint_sweep.py the constraint runs by cell and supply, their additive fit, unseen check and use case tables
+use_cases.py        the Liberty and reports of every use case beyond the nominal one
+sweep_commands.py   the fit, corner and plot commands on a finished sweep, and the plot of one entry
+inversion.py        the temperature-inversion finder
+plot.py             delay against temperature per arc
+liberty_reader.py   the Liberty group tree, its reader and the kit header fields
+liberty.py          the writer, with one function per cell kind
+config.py           the main job's configuration, checked key by key
+flow.py             the main job, the single-cell checks and the step check of the CLI
+report.py           the committed reports
+pending.py          signoff/pending and its rules
+share.py            our benches against signoff's runs
+histogram.py        error histograms against the kit per arc class
+=================== =========================================================================================
 
 Rules for parts not built yet
 -----------------------------
 
 The following rules hold when these parts are built.
 
-* Latch hold window. A latch hold search ends its window several D to Q delays after the later of the closing GATE
-  edge and the last D edge, with GATE kept closed, and Q must have settled there. A window that ends one D to Q delay
-  after the closing edge passes a run whose Q is lost at +60 ps but crosses VDD/2 only at +250 ps, so a large
-  positive hold would never be found.
 * Kit median. A missed kit median fails CI, and no file of that view is written at any use case until the median
   passes at the corners that the kit ships.

@@ -43,12 +43,15 @@ Findings on the first plan
      - high
      - The output must reach 90% and stay within 10% of the rail to the end of the window, with latch push-out
        measured from D and the clock-gate window ending at CLK fall.
-     - pending ``odring:constraints``
+     - the pass rule cases of tests/test_constraints.py (``runt_gclk``, ``latch_reverts``, ``latch_late_loss``,
+       ``flip_flop_pushed_out``, ``flip_flop_falls_back``, ``clean_capture``), and the planted fault
+       ``end_level_only``
    * - R5
      - Constraints cannot be scaled by a positive factor, because a hold can change sign between corners.
      - high
      - An additive fit of constraint entries, checked by bisection at -40 and 125 °C.
-     - pending ``odring:constraints``
+     - the unseen-constraint check (reports/use_cases.md, section Setup, hold and pulse width), and
+       ``test_fit_follows_an_entry_that_changes_sign``
    * - R6
      - Paying the 6 s model load at every point put the CI sample at 68 minutes or more on 2 cores.
      - high
@@ -130,9 +133,11 @@ These cases were found by reading the plan and the specification. Each was check
    * - 1
      - A latch hold window that ends one D to Q delay after the closing edge passes a run in which Q is lost at
        +60 ps but crosses VDD/2 only at +250 ps, so large positive holds are never found.
-     - not built yet
+     - handled
      - The window ends several D to Q delays after the later of the closing edge and the last D edge, with GATE kept
-       closed, and Q must have settled there (doc/design.rst). Pending ``odring:constraints``
+       closed, and Q must have settled there (doc/design.rst). ``test_latch_hold_window_reaches_past_a_late_loss``
+       places the latch hold bench's window past such a loss, and the pass rule case ``latch_late_loss`` in
+       tests/test_constraints.py must fail
    * - 2
      - Interpolating the mobility exponent between grid supplies can put a 125 °C delay 11% of d0 low, and no check
        sees it because every use case lies on a grid supply.

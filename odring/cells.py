@@ -43,6 +43,28 @@ class DelayArc:
         return self.timing_type in ("rising_edge", "falling_edge")
 
 
+@dataclass(frozen=True)
+class ConstraintArc:
+    """A setup, hold or pulse width check of pin against related_pin, with the tables it writes."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    # rise_constraint and fall_constraint, named by the constrained pin's edge (the pulse's first edge)
+    tables: tuple
+    cell: str = ""
+
+    @property
+    def key(self) -> str:
+        """dlxtp_1/D/hold_falling, dlxtp_1/GATE/min_pulse_width"""
+        if not self.cell:
+            raise ValueError(f"constraint {self.pin} {self.timing_type} belongs to no cell")
+        return f"{self.cell.split('__')[-1]}/{self.pin}/{self.timing_type}"
+
+    @property
+    def is_pulse(self) -> bool:
+        return self.timing_type == "min_pulse_width"
+
+
 def identity(arc) -> tuple[str, str, str]:
     """What tells two arcs of one cell apart, for a description or a model of an arc."""
     return arc.related_pin, arc.pin, arc.timing_sense
@@ -68,6 +90,7 @@ class Cell:
     inactive: dict = field(default_factory=dict)
     # Liberty clear of a flip-flop
     clear: str = ""
+    constraints: tuple = ()
 
     def __post_init__(self):
         # the dataclass is frozen, so each arc learns its cell here, once
@@ -79,6 +102,10 @@ class Cell:
         if len({arc.identity for arc in arcs}) != len(arcs):
             raise ValueError(f"{self.name}: two arcs share their pins and sense")
         object.__setattr__(self, "arcs", arcs)
+        checks = tuple(replace(check, cell=self.name) for check in self.constraints)
+        if len({check.key for check in checks}) != len(checks):
+            raise ValueError(f"{self.name}: two constraints share their pin and type")
+        object.__setattr__(self, "constraints", checks)
 
     @property
     def has_loop(self) -> bool:
@@ -107,6 +134,11 @@ CELLS = {
         loop_input="D",
         loop_side={"GATE": "vdd"},
         kind="latch",
+        constraints=(
+            ConstraintArc("D", "GATE", "setup_falling", ("rise_constraint", "fall_constraint")),
+            ConstraintArc("D", "GATE", "hold_falling", ("rise_constraint", "fall_constraint")),
+            ConstraintArc("GATE", "GATE", "min_pulse_width", ("rise_constraint",)),
+        ),
     ),
     "dlxtn_2": Cell(
         name="dlxtn_2",
@@ -120,6 +152,11 @@ CELLS = {
         loop_side={"GATE_N": "0"},
         kind="latch",
         drive=2,
+        constraints=(
+            ConstraintArc("D", "GATE_N", "setup_rising", ("rise_constraint", "fall_constraint")),
+            ConstraintArc("D", "GATE_N", "hold_rising", ("rise_constraint", "fall_constraint")),
+            ConstraintArc("GATE_N", "GATE_N", "min_pulse_width", ("fall_constraint",)),
+        ),
     ),
     "dlclkp_1": Cell(
         name="dlclkp_1",
@@ -131,6 +168,11 @@ CELLS = {
         loop_input="CLK",
         loop_side={"GATE": "vdd"},
         kind="clock_gate",
+        constraints=(
+            ConstraintArc("GATE", "CLK", "setup_rising", ("rise_constraint", "fall_constraint")),
+            ConstraintArc("GATE", "CLK", "hold_rising", ("rise_constraint", "fall_constraint")),
+            ConstraintArc("CLK", "CLK", "min_pulse_width", ("fall_constraint",)),
+        ),
     ),
     "sdlclkp_4": Cell(
         name="sdlclkp_4",
@@ -144,6 +186,11 @@ CELLS = {
         kind="clock_gate",
         drive=4,
         test_pin="SCE",
+        constraints=(
+            ConstraintArc("GATE", "CLK", "setup_rising", ("rise_constraint", "fall_constraint")),
+            ConstraintArc("GATE", "CLK", "hold_rising", ("rise_constraint", "fall_constraint")),
+            ConstraintArc("CLK", "CLK", "min_pulse_width", ("fall_constraint",)),
+        ),
     ),
     "dfrtp_2": Cell(
         name="dfrtp_2",
@@ -156,6 +203,11 @@ CELLS = {
         drive=2,
         inactive={"RESET_B": "vdd"},
         clear="!RESET_B",
+        constraints=(
+            ConstraintArc("D", "CLK", "setup_rising", ("rise_constraint", "fall_constraint")),
+            ConstraintArc("D", "CLK", "hold_rising", ("rise_constraint", "fall_constraint")),
+            ConstraintArc("CLK", "CLK", "min_pulse_width", ("rise_constraint", "fall_constraint")),
+        ),
     ),
     "inv_1": Cell(
         name="inv_1",

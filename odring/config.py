@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cells import CELLS
+from .constraint_sweep import ConstraintPlan, every_table
 from .fit import FIT_SUPPLIES, FIT_TEMPS, UNSEEN_TEMPS
 from .kit import KITS
 from .model import NOMINAL, SUPPLY_RANGE, TEMP_RANGE, UseCase
@@ -25,6 +26,12 @@ TABLE_OPTIONS = ("cells", "steps")
 SWEEP_KEYS = ("arcs", "supplies", "temps", "unseen_supplies", "unseen_temps")
 SWEEP_POSITIONS = ("index_1", "index_2")
 SWEEP_OPTIONS = SWEEP_POSITIONS + ("rings", "added_temps", "noise_arcs")
+# the optional [constraints]: the tables made at the nominal point, and the block of entries of each that the
+# sweep runs, by position in the kit's index
+CONSTRAINT_KEYS = ("tables",)
+CONSTRAINT_OPTIONS = ("index_1", "index_2", "supplies", "unseen_supplies")
+CONSTRAINT_POSITIONS = 3
+CONSTRAINT_POSITION_KEYS = ("index_1", "index_2")
 
 
 class ConfigError(ValueError):
@@ -48,6 +55,7 @@ class Config:
     table_cells: list | None = None
     # arcs that odring step-check runs for this configuration; None checks every arc
     step_arcs: list | None = None
+    constraints: ConstraintPlan | None = None
 
     @property
     def tabled(self) -> list[str]:
@@ -85,7 +93,7 @@ def from_data(data: dict, source: str) -> Config:
         if not isinstance(table, dict):
             raise fail("loops", "is not a table", "[loops] with supplies and temps")
         for key in table:
-            if key not in known and not (key in ("tables", "sweep") and not name):
+            if key not in known and not (key in ("tables", "sweep", "constraints") and not name):
                 raise fail(f"{name}{key}", "unknown key", ", ".join(f"{name}{item}" for item in known))
         for key in known:
             if key not in table:
@@ -144,8 +152,55 @@ def from_data(data: dict, source: str) -> Config:
         if not min(sweep.supplies) <= use_case.vdd <= max(sweep.supplies):
             raise fail("use_cases", f"{name} lies outside the swept supplies {list(sweep.supplies)}",
                        "use cases within sweep.supplies")
+    constraints = constraint_plan(data["constraints"], tabled, sweep, fail) if "constraints" in data else None
+    if constraints is not None and sweep is None and len(use_cases) > 1:
+        raise fail("constraints", "need a [sweep] for use cases other than the nominal one", "a [sweep]")
     return Config(data["kit"], data["view"], data["process"], cells, use_cases, supplies, temps, refine, grids, sweep,
-                  table_cells, step_arcs)
+                  table_cells, step_arcs, constraints)
+
+
+def constraint_plan(table, tabled: list[str], sweep: Plan | None, fail) -> ConstraintPlan:
+    if not isinstance(table, dict):
+        raise fail("constraints", "is not a table", "[constraints] with tables")
+    for key in table:
+        if key not in CONSTRAINT_KEYS + CONSTRAINT_OPTIONS:
+            raise fail(f"constraints.{key}", "unknown key",
+                       ", ".join(f"constraints.{item}" for item in CONSTRAINT_KEYS + CONSTRAINT_OPTIONS))
+    if "tables" not in table:
+        raise fail("constraints.tables", "is missing", "[constraints] with tables")
+    known = tuple(every_table([name for name in tabled if CELLS[name].constraints]))
+    if not known:
+        raise fail("constraints", "no tabled cell has a constraint", "cells with setup, hold or pulse width")
+    tables = list(known) if table["tables"] == "all" else names(table["tables"], "constraints.tables", known, fail)
+    positions = {}
+    for key in CONSTRAINT_POSITION_KEYS:
+        if key not in table:
+            positions[key] = None
+            continue
+        value = table[key]
+        if (not isinstance(value, list) or not value or any(isinstance(item, bool) or not isinstance(item, int)
+                                                            for item in value)
+                or any(later <= earlier for earlier, later in zip(value, value[1:]))
+                or not 0 <= value[0] <= value[-1] < CONSTRAINT_POSITIONS):
+            raise fail(f"constraints.{key}", f"{value!r} is not a rising list of positions",
+                       f"positions from 0 to {CONSTRAINT_POSITIONS - 1} in the kit's 3 by 3 index")
+        positions[key] = tuple(value)
+    supplies = {}
+    for key, within in (("supplies", sweep.supplies if sweep else ()),
+                        ("unseen_supplies", sweep.unseen_supplies if sweep else ())):
+        if key not in table:
+            supplies[key] = None
+            continue
+        if sweep is None:
+            raise fail(f"constraints.{key}", "needs a [sweep]", "a [sweep]")
+        values = numbers(table[key], f"constraints.{key}", SUPPLY_RANGE, "V", fail)
+        for vdd in values:
+            if not any(abs(vdd - item) < 1e-9 for item in within):
+                raise fail(f"constraints.{key}", f"{vdd:g} V is not one of the sweep's",
+                           ", ".join(f"{item:g}" for item in within))
+        supplies[key] = tuple(sorted(values))
+    return ConstraintPlan(tuple(tables), positions["index_1"], positions["index_2"], supplies["supplies"],
+                          supplies["unseen_supplies"])
 
 
 def sweep_plan(table, cells: list[str], fail) -> Plan:

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import clocked, loops
 from .cells import get_cell, identity
 from .config import NOMINAL_USE_CASE, Config
+from .constraint_sweep import ConstraintRuns, nominal_constraints, run_constraints
 from .decks import point_label
 from .kit import Kit, kit_breakpoints, kit_header, open_kit
 from .liberty import write_liberty
@@ -138,6 +139,18 @@ def sample_grids(config: Config, root: Path) -> tuple[dict, dict]:
     return {key: grids[key] for key in wanted}, rules
 
 
+def constrained_left_out(left_out: dict) -> dict:
+    """A cell whose setup, hold or pulse width misses goes whole, because a timer would time it unchecked."""
+    out = dict(left_out)
+    for key in left_out:
+        parts = key.split("/")
+        if len(parts) == 3 and any(check.key == key for check in get_cell(parts[0]).constraints):
+            cell = get_cell(parts[0]).name
+            missed = sorted(item for item in left_out if item.startswith(f"{cell}/") and item.count("/") == 2)
+            out.setdefault(cell, f"its {', '.join(missed)} missed, and a cell is not written without its checks")
+    return out
+
+
 def run_main(config_path: Path, workers: int, root: Path) -> int:
     """The main job from the project root: every input is read and checked before the first run."""
     build, pending_path = root / "build", root / "signoff" / "pending"
@@ -206,21 +219,47 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
                           f"(limit {comparison.limit_ps:.2f} ps)")
                 table_misses[key] = "; ".join(filter(None, [table_misses.get(key), reason]))
 
-    left_out = left_out_from(rows, table_misses)
+    # sweep and constraints side by side, under one limit of ngspice processes
+    sweep_rows, corner_left_out, slope_misses, constraint_runs = [], {}, [], None
+    lock = threading.Semaphore(workers)
 
-    # sweep, fit and the other use cases
-    sweep_rows, corner_left_out, slope_misses = [], {}, []
+    def timed(step, work, *args, **named):
+        begun = time.monotonic()
+        try:
+            return work(*args, **named)
+        finally:
+            timings[step] = time.monotonic() - begun
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        constraints = None
+        if config.constraints is not None:
+            constraints = pool.submit(timed, "constraints", run_constraints, kit, header.thresholds,
+                                      config.constraints, config.sweep, runs, lock)
+        swept = None
+        if config.sweep is not None:
+            nominal_models = {cell: models[NOMINAL_USE_CASE, cell] for cell in config.tabled}
+            clocked_nominal = clocked_points.get(NOMINAL[1], {}).get(NOMINAL[0])
+            swept = pool.submit(timed, "sweep", run_sweep, config, kit, header.thresholds, nominal_models, sizing,
+                                rows, clocked_nominal, workers, build, lock=lock)
+    if constraints is not None:
+        constraint_runs = constraints.result()
+        constraint_runs.save(build / "constraints" / config.view / "runs.json")
+        for cell in config.tabled:
+            checks, misses = nominal_constraints(constraint_runs, cell)
+            models[NOMINAL_USE_CASE, cell].constraints = checks
+            models[NOMINAL_USE_CASE, cell].save(build / "models" / config.view / NOMINAL_USE_CASE / f"{cell}.json")
+            for key, reason in misses.items():
+                table_misses[key] = f"constraint at {NOMINAL_USE_CASE}: {reason}"
+    if swept is not None:
+        sweep_rows = swept.result()
+    left_out = constrained_left_out(left_out_from(rows + sweep_rows, table_misses))
+
+    # fit and the other use cases
     if config.sweep is not None:
-        nominal_models = {cell: models[NOMINAL_USE_CASE, cell] for cell in config.tabled}
-        start = time.monotonic()
-        clocked_nominal = clocked_points.get(NOMINAL[1], {}).get(NOMINAL[0])
-        sweep_rows = run_sweep(config, kit, header.thresholds, nominal_models, sizing, rows, clocked_nominal,
-                               workers, build)
-        timings["sweep"] = time.monotonic() - start
-        left_out = left_out_from(rows + sweep_rows, table_misses)
         start = time.monotonic()
         corner_left_out, slope_misses = finish(config, shown_path(config_path, root), kit, header, nominal_models,
-                                               sweep_rows, left_out, workers, build, report_folder(config, root))
+                                               sweep_rows, left_out, workers, build, report_folder(config, root),
+                                               constraint_runs)
         timings["fit, checks and use cases"] = time.monotonic() - start
         save_json(build / "loops" / config.view / "sweep_loops.json", rows_to_json(sweep_rows))
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from .liberty_reader import Group, KitHeader, parse_groups, parse_header, table_index, unquote
+from .liberty_reader import Group, KitHeader, parse_groups, parse_header, split_args, table_index, unquote
 
 LIBRARY = "sky130_fd_sc_hd"
 KITS = {"sky130hd": ("sky130A", LIBRARY)}
@@ -144,3 +144,23 @@ def kit_breakpoints(kit: Kit, cell: str, pin: str, related_pin: str, table: str,
             if "index_1" in indices and "index_2" in indices:
                 return table_index(found)
     raise KitError(f"no {table} table of {cell} {related_pin} to {pin} in the kit Liberty")
+
+
+def kit_constraint_index(kit: Kit, cell: str, check, table: str,
+                         corner: str = HEADER_CORNER) -> tuple[list[float], list[float]]:
+    """index_1 and index_2 (empty for a pulse width) of one shipped constraint table; its values are never read."""
+    group = _kit_cell(kit.liberty(corner), kit.full_name(cell))
+    pins = group.find("pin", check.pin)
+    if not pins:
+        raise KitError(f"no pin {check.pin} on {cell} in the kit Liberty")
+    for timing in pins[0].find("timing"):
+        if (unquote(timing.simple.get("related_pin", "")) != check.related_pin
+                or timing.simple.get("timing_type", "").strip('"') != check.timing_type):
+            continue
+        for found in timing.find(table):
+            indices = dict(found.complex)
+            first = [float(value) for value in split_args(indices["index_1"])[0].split(",")]
+            second = ([float(value) for value in split_args(indices["index_2"])[0].split(",")]
+                      if "index_2" in indices else [])
+            return first, second
+    raise KitError(f"no {check.timing_type} {table} table of {cell} {check.related_pin} to {check.pin} in the kit Liberty")

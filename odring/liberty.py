@@ -11,9 +11,10 @@ import numpy
 from .cells import Cell, DelayArc, get_cell, identity
 from .kit import HEADER_CORNER, Kit, cell_area
 from .liberty_reader import LIMITS, PG_PINS, UNITS, Complex, Group, KitHeader, LibertyError, Simple
-from .model import ArcModel, CellModel, Table, UseCase
+from .model import ArcModel, CellModel, ConstraintModel, ConstraintTable, Table, UseCase
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 INDENT = "    "
 
 
@@ -39,6 +40,32 @@ def table_group(kind: str, table: Table) -> Group:
         Complex("index_2", [quoted(", ".join(number(value) for value in table.index_2))]),
         Complex("values", [quoted(", ".join(number(value) for value in row)) for row in table.values], rows=True),
     ])
+
+
+def constraint_template_name(rows: int, columns: int) -> str:
+    """The kit's names: vio_3_3_1 for setup and hold, constraint_3_0_1 for a pulse width."""
+    return f"vio_{rows}_{columns}_1" if columns else f"constraint_{rows}_0_1"
+
+
+def constraint_table_group(kind: str, table: ConstraintTable) -> Group:
+    statements = [Complex("index_1", [quoted(", ".join(number(value) for value in table.index_1))])]
+    if table.index_2:
+        statements.append(Complex("index_2", [quoted(", ".join(number(value) for value in table.index_2))]))
+        rows = [quoted(", ".join(number(value) for value in row)) for row in table.values]
+    else:
+        rows = [quoted(", ".join(number(row[0]) for row in table.values))]
+    statements.append(Complex("values", rows, rows=True))
+    return Group(kind, [constraint_template_name(len(table.index_1), len(table.index_2))], statements)
+
+
+def constraint_template_group(rows: int, columns: int) -> Group:
+    statements = [Simple("variable_1", "related_pin_transition")]
+    if columns:
+        statements.append(Simple("variable_2", "constrained_pin_transition"))
+    statements.append(Complex("index_1", [quoted(", ".join(str(count) for count in range(1, rows + 1)))]))
+    if columns:
+        statements.append(Complex("index_2", [quoted(", ".join(str(count) for count in range(1, columns + 1)))]))
+    return Group("lu_table_template", [constraint_template_name(rows, columns)], statements, spaced=True)
 
 
 def template_group(rows: int, columns: int) -> Group:
@@ -92,7 +119,7 @@ def _left_out_sets(left_out: dict[str, str]) -> tuple[set[str], set[str]]:
         if not arc:
             cells.add(cell.name)
             continue
-        known = {item.key for item in cell.arcs}
+        known = {item.key for item in cell.arcs} | {item.key for item in cell.constraints}
         normal = f"{cell.name}/{arc}"
         if normal not in known:
             raise LibertyError(f"left-out key {key!r} names no arc of {cell.name}; arcs are {sorted(known)}")
@@ -124,6 +151,22 @@ def _check_model(model: CellModel, cell: Cell, written: list[tuple[DelayArc, Arc
         if identity(arc) in seen:
             raise LibertyError(f"{where}: model has arc {name} twice")
         seen.add(identity(arc))
+
+    checks = {(check.pin, check.timing_type): check for check in cell.constraints}
+    for constraint in model.constraints:
+        check = checks.get((constraint.pin, constraint.timing_type))
+        if check is None or check.related_pin != constraint.related_pin:
+            raise LibertyError(f"{where}: model has a {constraint.timing_type} of {constraint.pin} against "
+                               f"{constraint.related_pin}, which the cell does not describe")
+        if not constraint.tables or any(kind not in check.tables for kind in constraint.tables):
+            raise LibertyError(f"{check.key}: tables {sorted(constraint.tables)}, the cell has {list(check.tables)}")
+        for kind, table in constraint.tables.items():
+            try:
+                table.check()
+            except ValueError as error:
+                raise LibertyError(f"{check.key} {kind}: {error}") from None
+            if check.is_pulse == bool(table.index_2):
+                raise LibertyError(f"{check.key} {kind}: a pulse width has one index, a setup or hold two")
 
     for description, arc in written:
         if arc is None:
@@ -241,6 +284,14 @@ def timing_group(arc: ArcModel) -> Group:
     ] + [table_group(kind, arc.tables[kind]) for kind in TABLES])
 
 
+def constraint_group(constraint: ConstraintModel) -> Group:
+    return Group("timing", [], [
+        Simple("related_pin", quoted(constraint.related_pin)),
+        Simple("timing_type", constraint.timing_type),
+    ] + [constraint_table_group(kind, constraint.tables[kind]) for kind in CONSTRAINT_TABLES
+         if kind in constraint.tables])
+
+
 def pg_pin_group(pin: str, kind: str, bias: str | None) -> Group:
     group = Group("pg_pin", [pin], [Simple("voltage_name", quoted(pin)), Simple("pg_type", quoted(kind))])
     if bias:
@@ -251,7 +302,7 @@ def pg_pin_group(pin: str, kind: str, bias: str | None) -> Group:
 
 
 def cell_group(kit: Kit, model: CellModel, cell: Cell, parts: KindParts,
-               written: list[tuple[DelayArc, ArcModel]]) -> Group:
+               written: list[tuple[DelayArc, ArcModel]], constraints: list[ConstraintModel] = ()) -> Group:
     full = kit.full_name(cell.name)
     rails = [Simple("related_power_pin", quoted("VPWR")), Simple("related_ground_pin", quoted("VGND"))]
     group = Group("cell", [full], [
@@ -269,7 +320,7 @@ def cell_group(kit: Kit, model: CellModel, cell: Cell, parts: KindParts,
             Simple("capacitance", number(max(capacitance["rise"], capacitance["fall"]))),
             Simple("rise_capacitance", number(capacitance["rise"])),
             Simple("fall_capacitance", number(capacitance["fall"])),
-        ]))
+        ] + [constraint_group(constraint) for constraint in constraints if constraint.pin == pin]))
 
     # output
     output = Group("pin", [cell.output], [Simple("direction", "output")] + parts.pins.get(cell.output, []) + rails)
@@ -292,7 +343,8 @@ def _header_lines(use_case: UseCase, view: str, kit_file: str,
         "Generated by odring.liberty from our own ngspice runs.",
         f"Use case {use_case.name} (process {use_case.process}, {number(use_case.vdd)} V, {number(use_case.temp)} C), netlist view {view}.",
         f"Units, thresholds, slew derate and operating-condition fields are read from {kit_file}.",
-        "Constraints, reset arcs, power and leakage are not characterised and are not written.",
+        "Setup, hold and pulse width are bisected in ngspice; reset arcs, recovery, removal, power and leakage are "
+        "not characterised and are not written.",
     ]
     if left_out:
         comment.append("Left out of this library:")
@@ -369,13 +421,19 @@ def write_liberty(kit: Kit, header: KitHeader, models: list[CellModel], use_case
         written = [(description, by_identity.get(description.identity))
                    for description in cell.arcs if description.key not in left_arcs]
         _check_model(model, cell, written, use_case)
-        cells.append((model, cell, KINDS[cell.kind](cell, written), written))
+        constraints = [constraint for constraint in model.constraints
+                       if f"{cell.name}/{constraint.pin}/{constraint.timing_type}" not in left_arcs]
+        cells.append((model, cell, KINDS[cell.kind](cell, written), written, constraints))
 
     library = library_group(kit, header, use_case, view)
     sizes = sorted({(len(arc.tables[kind].index_1), len(arc.tables[kind].index_2))
-                    for _, _, _, written in cells for _, arc in written for kind in TABLES})
+                    for _, _, _, written, _ in cells for _, arc in written for kind in TABLES})
     library.statements += [template_group(rows, columns) for rows, columns in sizes]
-    library.statements += [cell_group(kit, model, cell, parts, written) for model, cell, parts, written in cells]
+    checks = sorted({(len(table.index_1), len(table.index_2)) for *_, constraints in cells
+                     for constraint in constraints for table in constraint.tables.values()})
+    library.statements += [constraint_template_group(rows, columns) for rows, columns in checks]
+    library.statements += [cell_group(kit, model, cell, parts, written, constraints)
+                           for model, cell, parts, written, constraints in cells]
 
     lines = _header_lines(use_case, view, header.source, left_out, notes) + group_lines(library)
     text = "\n".join(lines) + "\n"

@@ -246,14 +246,21 @@ def table_index(table: Group) -> tuple[list[float], list[float]]:
                  for axis in ("index_1", "index_2"))
 
 
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width",
+                    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
+
+
 def timing_groups(text: str, source: str) -> dict[str, tuple[str, "Group"]]:
     """Every timing group of a written library by arc key, with its cell's name."""
     groups = {}
     for library in parse_groups(text, source).find("library"):
         for cell in library.find("cell"):
             for pin in cell.find("pin"):
-                related = [unquote(timing.simple.get("related_pin", "")) for timing in pin.find("timing")]
-                for timing in pin.find("timing"):
+                # setup, hold and pulse width groups are no delay arcs
+                delays = [timing for timing in pin.find("timing")
+                          if timing.simple.get("timing_type", "").strip('"') not in CONSTRAINT_TYPES]
+                related = [unquote(timing.simple.get("related_pin", "")) for timing in delays]
+                for timing in delays:
                     # a pin with two groups from one related pin (xor2_1) keys each by its sense
                     related_pin = unquote(timing.simple.get("related_pin", ""))
                     sense = timing.simple.get("timing_sense", "") if related.count(related_pin) > 1 else ""

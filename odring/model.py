@@ -61,6 +61,57 @@ class ArcModel:
 
 
 @dataclass
+class ConstraintTable:
+    """Rows by index_1 (related pin transition) and columns by index_2 (constrained pin transition), in ns;
+    a pulse width table has no index_2 and one value a row."""
+    index_1: list[float]
+    index_2: list[float]
+    values: list[list[float]]
+
+    @classmethod
+    def from_values(cls, index: tuple, values: list[float]) -> "ConstraintTable":
+        first, second = (list(axis) for axis in index)
+        columns = len(second) or 1
+        if len(values) != len(first) * columns:
+            raise ValueError(f"{len(values)} values for {len(first)} by {columns} entries")
+        return cls(first, second, [list(values[row * columns:(row + 1) * columns]) for row in range(len(first))])
+
+    def check(self) -> None:
+        for axis, index in (("index_1", self.index_1), ("index_2", self.index_2)):
+            if axis == "index_1" and len(index) < 2:
+                raise ValueError(f"{axis} needs at least two breakpoints, has {len(index)}")
+            if any(not math.isfinite(value) for value in index) or any(b <= a for a, b in zip(index, index[1:])):
+                raise ValueError(f"{axis} is not a strictly increasing list of numbers: {index}")
+        columns = len(self.index_2) or 1
+        if len(self.values) != len(self.index_1) or any(len(row) != columns for row in self.values):
+            raise ValueError(f"values are not {len(self.index_1)} rows of {columns}")
+        if any(not math.isfinite(value) for row in self.values for value in row):
+            raise ValueError("a value is not a number")
+
+    def interpolate(self, x: float, y: float | None = None) -> float:
+        """Linear in each index, as a timer reads the table; points off the index range raise ValueError."""
+        self.check()
+        i = _interval(self.index_1, x, "index_1")
+        u = (x - self.index_1[i]) / (self.index_1[i + 1] - self.index_1[i])
+        if not self.index_2:
+            return (1 - u) * self.values[i][0] + u * self.values[i + 1][0]
+        j = _interval(self.index_2, y, "index_2")
+        v = (y - self.index_2[j]) / (self.index_2[j + 1] - self.index_2[j])
+        rows = self.values
+        return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+                + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+@dataclass
+class ConstraintModel:
+    pin: str
+    related_pin: str
+    timing_type: str
+    # rise_constraint and fall_constraint
+    tables: dict[str, ConstraintTable] = field(default_factory=dict)
+
+
+@dataclass
 class CellModel:
     cell: str
     use_case: str
@@ -68,6 +119,7 @@ class CellModel:
     arcs: list[ArcModel] = field(default_factory=list)
     # pin: {"rise": pF, "fall": pF}
     capacitance: dict[str, dict[str, float]] = field(default_factory=dict)
+    constraints: list[ConstraintModel] = field(default_factory=list)
 
     def save(self, path: Path) -> None:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -80,7 +132,11 @@ class CellModel:
         for arc in data.pop("arcs"):
             tables = {name: Table(**table) for name, table in arc.pop("tables").items()}
             arcs.append(ArcModel(tables=tables, **arc))
-        return cls(arcs=arcs, **data)
+        constraints = []
+        for check in data.pop("constraints", []):
+            tables = {name: ConstraintTable(**table) for name, table in check.pop("tables").items()}
+            constraints.append(ConstraintModel(tables=tables, **check))
+        return cls(arcs=arcs, constraints=constraints, **data)
 
 
 # the first release's supply range, the kit models' temperature range, and the point they meet the kit at

@@ -45,6 +45,8 @@ _running_lock = threading.Lock()
 class Job:
     name: str
     deck: str
+    # a bisection deck looks for crossings that a passing run never makes
+    measures_may_fail: bool = False
 
 
 @dataclass
@@ -79,17 +81,18 @@ def deck_hash(deck: str) -> str:
     return hashlib.sha256(deck.encode()).hexdigest()[:16]
 
 
-def parse_log(text: str, name: str = "job", log: Path | str = "run.log",
-              partial: bool = False) -> dict[str, dict[str, float]]:
+def parse_log(text: str, name: str = "job", log: Path | str = "run.log", partial: bool = False,
+              measures_may_fail: bool = False) -> dict[str, dict[str, float]]:
     """Values per point from a log; any error, failed measure or missing end mark fails the job.
 
-    partial reads the values of a log whose measures failed, to say why; it is never a result.
+    partial reads the values of a log whose measures failed, to say why; it is never a result. A deck whose
+    measures may fail reads a missing crossing as its own sentinel, so only its other errors fail it.
     """
     points: dict[str, dict[str, float]] = {}
     current = None
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
-        if FAILURE_LINE.search(line) and not (partial and MEASURE_FAILED.search(line)):
+        if FAILURE_LINE.search(line) and not ((partial or measures_may_fail) and MEASURE_FAILED.search(line)):
             raise JobError(f"{name}: ngspice reported a failure at line {number} of {log}: {line.strip()}")
         stripped = line.strip()
         if stripped.startswith(POINT_MARK):
@@ -115,14 +118,14 @@ def digest(path: Path) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def read_cached(folder: Path, name: str) -> dict[str, dict[str, float]]:
+def read_cached(folder: Path, name: str, measures_may_fail: bool = False) -> dict[str, dict[str, float]]:
     """Values of a finished run; a log that is missing, changed since its run or unreadable raises JobError."""
     log = folder / "run.log"
     if not log.is_file():
         raise JobError("its run.log is missing")
     if digest(log) != (folder / "done").read_text().strip():
         raise JobError("its run.log does not match the digest in its done mark")
-    return parse_log(log.read_text(), name, log)
+    return parse_log(log.read_text(), name, log, measures_may_fail=measures_may_fail)
 
 
 def read_seconds(folder: Path) -> float:
@@ -175,7 +178,8 @@ def run_job(job: Job, root: Path) -> Result:
     # cached run
     if done.is_file():
         try:
-            return Result(job.name, folder, read_cached(folder, job.name), read_seconds(folder))
+            return Result(job.name, folder, read_cached(folder, job.name, job.measures_may_fail),
+                          read_seconds(folder))
         except JobError as problem:
             print(f"odring: the cached run {folder} is damaged ({problem}); running it again", file=sys.stderr)
 
@@ -189,7 +193,7 @@ def run_job(job: Job, root: Path) -> Result:
     start = time.monotonic()
     _simulate(job, folder)
     seconds = time.monotonic() - start
-    points = parse_log(log.read_text(), job.name, log)
+    points = parse_log(log.read_text(), job.name, log, measures_may_fail=job.measures_may_fail)
     (folder / "seconds").write_text(f"{seconds:.3f}\n")
     done.write_text(digest(log) + "\n")
     return Result(job.name, folder, points, seconds)

@@ -17,8 +17,9 @@ from .sweep import TABLES, Plan, arc_by_key, arc_tables
 from .sweep_fit import FitResult, failed_arcs, fit_sweep, fit_tables, load_models, measure_noise
 from .sweep_runs import folders, read_operating, read_tables
 from .unseen import UnseenResult, check_unseen, judge_use_case, judging_points
+from .constraint_sweep import ConstraintRuns, fit_constraints, judge_constraints, unseen_constraints
 from .use_cases import (MODEL_TEMPS, print_judgement, print_verdicts, report_folder, swept_cells,
-                        use_case_capacitances, use_case_models, use_case_notes)
+                        unswept_constraints, use_case_capacitances, use_case_models, use_case_notes)
 
 
 def fit_command(config_path: Path, root: Path) -> int:
@@ -68,6 +69,12 @@ def corner_command(config_path: Path, name: str, workers: int, root: Path) -> in
     fits = FitResult(arcs=fit_tables(config, models, build), runs_failed=failed_arcs(config, build))
     unseen = check_unseen(config, models, fits, build)
     judgement = judge_use_case(use_case, config.sweep, fits, unseen)
+    checks = None
+    if config.constraints is not None:
+        runs = ConstraintRuns.load(build / "constraints" / config.view / "runs.json")
+        constraint_fits = fit_constraints(runs, config.sweep, config.constraints)
+        checks = (runs, constraint_fits, unseen_constraints(runs, constraint_fits, config.sweep, config.constraints))
+        judge_constraints(judgement, *checks)
     print_judgement(judgement)
     left_out = judgement.left_out()
     cells = [cell for cell in swept_cells(config.sweep, config.tabled) if cell not in left_out]
@@ -75,11 +82,12 @@ def corner_command(config_path: Path, name: str, workers: int, root: Path) -> in
     header = kit_header(kit)
     capacitance = use_case_capacitances(kit, header.thresholds, cells, [(use_case.vdd, use_case.temp)],
                                         build / "use_cases" / "runs", threading.Semaphore(workers))
-    written, between = use_case_models(config.view, models, fits, use_case, cells, capacitance)
+    written, between = use_case_models(config.view, models, fits, use_case, cells, capacitance,
+                                       checks[:2] if checks else None)
     source = f"odring corner --use-case {name}"
     library = build / "lib" / config.view / f"{name}.lib"
     write_liberty(kit, header, written, use_case, library, left_out=left_out,
-                  notes=use_case_notes(use_case, config.sweep, between, []))
+                  notes=use_case_notes(use_case, config.sweep, between, [], unswept_constraints(config, checks)))
     report = build / "reports" / f"{name}.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(use_case_report(use_case, config.sweep, between, cells, left_out, source))

@@ -198,13 +198,14 @@ def save_operating(sources: dict[str, str], models: dict[str, CellModel], nomina
 
 
 def run_sweep(config: Config, kit: Kit, thresholds, models: dict[str, CellModel], sizing: dict,
-              nominal_rows: list, clocked_nominal, workers: int, build: Path) -> list:
+              nominal_rows: list, clocked_nominal, workers: int, build: Path,
+              lock: threading.Semaphore | None = None) -> list:
     """Every swept run, saved under build/sweep; returns the loop rows of the rings over the sweep.
 
     The sources run side by side under one limit of ngspice processes, the long ring runs first, so that no
     stage waits on the last run of another."""
     plan = config.sweep
-    lock = threading.Semaphore(workers)
+    lock = lock or threading.Semaphore(workers)
     sources = operating_keys(plan)
     ringed = {key.split("/")[0]: sizing[key.split("/")[0]]["stage5"] for key, source in sources.items()
               if source == "ring"}

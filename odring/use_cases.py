@@ -10,6 +10,8 @@ from .capacitance import pin_capacitances
 from .cells import get_cell
 from .checks import worst
 from .config import NOMINAL_USE_CASE, Config
+from .constraint_sweep import (ConstraintFits, ConstraintRuns, every_table, fit_constraints, judge_constraints,
+                               unseen_constraints, use_case_constraints)
 from .corners import corner_tables
 from .forms import FORMS
 from .inversion import Inversion, find_inversion
@@ -49,10 +51,16 @@ def inversions(fits: FitResult, supplies) -> list[tuple[str, str, float, str, In
 
 # Liberty of a use case
 
-def use_case_notes(use_case: UseCase, plan: Plan, between: bool, left: list[str]) -> list[str]:
+def use_case_notes(use_case: UseCase, plan: Plan, between: bool, left: list[str],
+                   unswept: list[str] | None = None) -> list[str]:
     notes = [f"Delay and transition tables are our {NOMINAL_USE_CASE} tables plus the shift that each swept "
              f"entry's own fit over {plan.temps[0]:g} to {plan.temps[-1]:g} C gives at this use case, "
-             "interpolated between swept entries. Pin capacitances are direct runs at this use case."]
+             "interpolated between swept entries. Pin capacitances are direct runs at this use case.",
+             "Setup, hold and pulse width entries are each entry's own additive fit over the same range, on the "
+             "swept entries of each table."]
+    if unswept:
+        notes.append("Constraint tables outside this configuration's sweep are not written: " + ", ".join(unswept)
+                     + ".")
     if between:
         notes.append(f"{use_case.vdd:g} V lies between fit supplies, so the delays of the two neighbouring "
                      "supplies are interpolated linearly in supply.")
@@ -82,7 +90,7 @@ def use_case_capacitances(kit: Kit, thresholds, cells: list[str], points: list[t
 
 
 def use_case_models(view: str, models: dict[str, CellModel], fits: FitResult, use_case: UseCase, cells: list[str],
-                    capacitance: dict[tuple, dict]) -> tuple[list[CellModel], bool]:
+                    capacitance: dict[tuple, dict], constraints: tuple | None = None) -> tuple[list[CellModel], bool]:
     """Fitted tables and the directly simulated pin capacitances of the cells at one use case."""
     out, between = [], False
     point = (use_case.vdd, use_case.temp)
@@ -97,8 +105,9 @@ def use_case_models(view: str, models: dict[str, CellModel], fits: FitResult, us
                                                  use_case.temp, use_case.vdd)
             between |= interpolated
             arcs.append(ArcModel(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense, tables))
+        checks = use_case_constraints(*constraints, name, use_case) if constraints else []
         out.append(CellModel(name, use_case.name, view, arcs,
-                             {pin: capacitance[name, pin, point] for pin in cell.inputs}))
+                             {pin: capacitance[name, pin, point] for pin in cell.inputs}, checks))
     return out, between
 
 
@@ -110,17 +119,26 @@ def report_folder(config: Config, root: Path) -> Path:
 
 
 def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str, CellModel], sweep_rows: list,
-           left_out: dict, workers: int, build: Path, reports: Path) -> tuple[dict, list[str]]:
+           left_out: dict, workers: int, build: Path, reports: Path,
+           constraint_runs: ConstraintRuns | None = None) -> tuple[dict, list[str]]:
     """Fit, check, and write every use case's Liberty; returns the arcs and cells left out of each use case and
     the slope misses."""
     plan = config.sweep
     source = f"odring run --config {config_path}"
     fits = fit_sweep(config, models, build, reports / "coefficients.csv", source)
     unseen = check_unseen(config, models, fits, build)
+    checks = None
+    if constraint_runs is not None:
+        constraint_fits = fit_constraints(constraint_runs, plan, config.constraints)
+        checks = (constraint_runs, constraint_fits,
+                  unseen_constraints(constraint_runs, constraint_fits, plan, config.constraints))
 
     # each use case judged on its own points; a use case with none is refused before anything is written
     chosen = [UseCase.from_name(name) for name in config.use_cases if name != NOMINAL_USE_CASE]
     judgements = {use_case.name: judge_use_case(use_case, plan, fits, unseen) for use_case in chosen}
+    if checks is not None:
+        for judgement in judgements.values():
+            judge_constraints(judgement, *checks)
 
     # the libraries
     swept = swept_cells(plan, config.tabled)
@@ -136,18 +154,51 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
         corner_left_out[name] = judgements[name].left_out()
         merged = {key: reason for key, reason in left_out.items() if key.split("/")[0] in swept}
         merged.update(corner_left_out[name])
-        written, between = use_case_models(config.view, models, fits, use_case, written_cells[name], capacitance)
-        write_liberty(kit, header, written, use_case, build / "lib" / config.view / f"{name}.lib", left_out=merged,
-                      notes=use_case_notes(use_case, plan, between, outside))
+        library = build / "lib" / config.view / f"{name}.lib"
+        if not written_cells[name]:
+            # no file at all, so that no stale library of an earlier run stands in for it
+            library.unlink(missing_ok=True)
+            print(f"FAIL use case {name}: every swept cell is left out, so no library is written")
+            continue
+        written, between = use_case_models(config.view, models, fits, use_case, written_cells[name], capacitance,
+                                           checks[:2] if checks else None)
+        write_liberty(kit, header, written, use_case, library, left_out=merged,
+                      notes=use_case_notes(use_case, plan, between, outside, unswept_constraints(config, checks)))
 
     slope_misses = [check.name for check in fits.slopes if not check.passed]
     slope_misses += [f"{key}/coefficients" for key in fits.failed]
-    write_corner_report(reports / "use_cases.md", source, config, fits, unseen, sweep_rows, judgements, left_out)
+    write_corner_report(reports / "use_cases.md", source, config, fits, unseen, sweep_rows, judgements, left_out,
+                        checks)
     write_inversion_report(reports / "inversion.md", source, inversions(fits, plan.supplies))
     print_verdicts(fits, unseen)
+    if checks is not None:
+        print_constraint_verdicts(*checks)
     for judgement in judgements.values():
         print_judgement(judgement)
     return corner_left_out, slope_misses
+
+
+def unswept_constraints(config: Config, checks) -> list[str]:
+    """Constraint tables of the written cells that the configuration does not sweep."""
+    swept = set(checks[0].swept) if checks else set()
+    cells = swept_cells(config.sweep, config.tabled)
+    return [name for name in every_table(cells) if name not in swept]
+
+
+def print_constraint_verdicts(runs: ConstraintRuns, fits: ConstraintFits, unseen: dict) -> None:
+    for name, reason in sorted(runs.failed.items()):
+        print(f"FAIL constraint {name}: {reason}")
+    for name, by_supply in fits.residuals.items():
+        item = worst([comparison for items in by_supply.values() for comparison in items])
+        print(f"{'pass' if item.passed else 'FAIL'} constraint fit residual {name}: worst {item.name} "
+              f"{item.error_ps:+.3f} ps (limit {item.limit_ps:.2f} ps)")
+    for name, reason in sorted(fits.failed.items()):
+        if name not in runs.failed:
+            print(f"FAIL constraint fit {name}: {reason}")
+    for name, by_point in unseen.items():
+        item = worst([comparison for items in by_point.values() for comparison in items])
+        print(f"{'pass' if item.passed else 'FAIL'} unseen constraints {name}: worst {item.name} "
+              f"{item.error_pct:+.2f}% ({item.error_ps:+.2f} ps, limit {item.limit_ps:.2f} ps)")
 
 
 def print_judgement(judgement: Judgement) -> None:
@@ -179,7 +230,7 @@ def print_verdicts(fits: FitResult, unseen: UnseenResult) -> None:
 
 
 def write_corner_report(path: Path, source: str, config: Config, fits: FitResult, unseen: UnseenResult,
-                        sweep_rows: list, judgements: dict, left_out: dict) -> None:
+                        sweep_rows: list, judgements: dict, left_out: dict, checks=None) -> None:
     plan = config.sweep
     lines = [
         "# Sweep, fit and use cases",
@@ -295,12 +346,58 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
                              f"{item.limit_ps:.2f} |")
             lines += [f"| {cell} | failed | {row.point}: {row.failed} | | |" for row in failed]
 
+    if checks is not None:
+        lines += constraint_report(config, checks, judgements, left_out)
+
     lines += ["", "## Left out of the fitted libraries", ""]
     found = [f"- {name}: {key}: {reason}" for name, judgement in judgements.items()
              for key, reason in sorted(judgement.left_out().items())]
     lines += found or ["Nothing was left out."]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def constraint_report(config: Config, checks, judgements: dict, left_out: dict) -> list[str]:
+    runs, fits, unseen = checks
+    plan = config.sweep
+    lines = ["", "## Setup, hold and pulse width", "",
+             "Each entry is bisected on its offset with the pass rule of R4, fitted at each supply with the additive "
+             f"form over {plan.temps[0]:g} to {plan.temps[-1]:g} °C (residual limit 1 ps), and checked against "
+             "bisection at the unseen points (5% or 2 ps, whichever is larger). Values are in ps.", "",
+             "| use case | judged by | constraint | worst point | error | error (ps) | limit (ps) | written |",
+             "|---|---|---|---|---|---|---|---|"]
+    keys = sorted({name.rsplit("/", 1)[0] for name in runs.swept})
+    swept = swept_cells(plan, config.tabled)
+    for name, judgement in judgements.items():
+        cells = judgement.written_cells(swept, left_out)
+        for key in keys:
+            cell = key.split("/")[0]
+            written = ("yes" if cell in cells else "no, left out of the nominal library" if cell in left_out else
+                       "no, the constraint misses" if key in judgement.misses else "no, its cell is left out")
+            item = judgement.worst.get(key)
+            if item is None:
+                lines.append(f"| {name} | {judgement.kind} at {judgement.where} | {key} | "
+                             f"{judgement.misses.get(key, '')} | | | | {written} |")
+                continue
+            point = item.name.split("/", 4)[4] if item.name.count("/") >= 4 else item.name
+            lines.append(f"| {name} | {judgement.kind} at {judgement.where} | {key} | {point} | "
+                         f"{item.error_pct:+.2f}% | {item.error_ps:+.2f} | {item.limit_ps:.2f} | {written} |")
+    lines += ["", "| table | VDD | T | entries | worst entry | bisection (ps) | error | error (ps) | limit (ps) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for name, by_point in unseen.items():
+        for (vdd, temp), items in sorted(by_point.items()):
+            item = worst(items)
+            lines.append(f"| {name} | {vdd:g} | {temp:g} | {len(items)} | {item.name.rsplit('/', 1)[1]} | "
+                         f"{item.reference_ps:+.2f} | {item.error_pct:+.2f}% | {item.error_ps:+.2f} | "
+                         f"{item.limit_ps:.2f} |")
+    lines += ["", "| table | fit points | worst | error (ps) |", "|---|---|---|---|"]
+    for name, by_supply in fits.residuals.items():
+        items = [comparison for values in by_supply.values() for comparison in values]
+        item = worst(items)
+        lines.append(f"| {name} | {len(items)} | {item.name.split('/', 4)[4]} | {item.error_ps:+.3f} |")
+    for name, reason in sorted({**runs.failed, **fits.failed}.items()):
+        lines.append(f"- {name}: {reason}")
+    return lines
 
 
 def form_row(form: str, choices: list) -> str:

@@ -43,6 +43,11 @@ def test_good_config_reads():
     ("sample_flip_flop_untabled", ["tables.cells", "must hold dfrtp_2", "clocked bench"]),
     ("sample_steps_untabled", ["tables.steps", "'dlclkp_1/CLK->GCLK'", "dfrtp_2/CLK->Q"]),
     ("sample_swept_untabled", ["tables.cells", "must hold dlclkp_1", "dlclkp_1/CLK->GCLK"]),
+    ("constraints_unknown_table", ["constraints.tables", "'dlxtp_1/D/hold_rising/rise_constraint'",
+                                   "dlxtp_1/D/hold_falling/rise_constraint"]),
+    ("constraints_positions_garbled", ["constraints.index_1", "[2, 3]", "positions from 0 to 2"]),
+    ("constraints_supply_unswept", ["constraints.supplies", "1.7 V is not one of the sweep's", "1.6, 1.8, 1.95"]),
+    ("constraints_unknown_key", ["constraints.temps", "unknown key"]),
 ])
 def test_bad_config_names_file_and_key(case, words):
     path = CONFIGS / f"{case}.toml"
@@ -89,3 +94,12 @@ def test_sweep_reads():
 def test_release_sweeps_everything():
     assert Config.load(CONFIGS.parents[2] / "configs" / "default.toml").full_sweep
     assert not Config.load(CONFIGS.parents[2] / "configs" / "ci.toml").full_sweep
+
+
+def test_constraints_read():
+    config = Config.load(CONFIGS / "constraints_good.toml")
+    plan = config.constraints
+    assert plan.tables == ("dlxtp_1/D/hold_falling/rise_constraint", "dlclkp_1/CLK/min_pulse_width/fall_constraint")
+    assert (plan.index_1, plan.index_2) == ((0, 2), (1,))
+    assert plan.fit_supplies(config.sweep) == (1.6, 1.95) and plan.unseen_at(config.sweep) == (1.95,)
+    assert Config.load(CONFIGS / "sweep_good.toml").constraints is None

@@ -317,3 +317,73 @@ def test_model_with_the_other_sense_fails(kit, tmp_path):
     model.arcs[0].timing_sense = "positive_unate"
     with pytest.raises(LibertyError, match="does not describe"):
         write_liberty(kit, kit_header(kit), [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
+
+
+# setup, hold and pulse width
+
+def with_constraints(cell):
+    from odring.cells import CELLS
+    from odring.model import ConstraintModel, ConstraintTable
+    model = small_model(cell)
+    for number, check in enumerate(CELLS[cell].constraints):
+        tables = {}
+        for kind in check.tables:
+            if check.is_pulse:
+                tables[kind] = ConstraintTable([0.01, 0.5, 1.5], [], [[0.12 + number], [0.83], [2.5]])
+            else:
+                tables[kind] = ConstraintTable([0.01, 0.5, 1.5], [0.01, 0.5, 1.5],
+                                               [[0.1 * number + 0.01 * row + 0.001 * column - 0.05
+                                                 for column in range(3)] for row in range(3)])
+        model.constraints.append(ConstraintModel(check.pin, check.related_pin, check.timing_type, tables))
+    return model
+
+
+def test_constraint_groups_sit_on_the_constrained_pin(kit, tmp_path):
+    text = write_liberty(kit, kit_header(kit), [with_constraints("dlxtp_1"), with_constraints("dfrtp_2")],
+                         UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
+    latch_pins = pins(cells(text)["dlxtp_1"])
+    groups = [(group.simple["related_pin"], group.simple["timing_type"], sorted(item.kind for item in group.groups))
+              for group in latch_pins["D"].find("timing")]
+    assert groups == [('"GATE"', "setup_falling", ["fall_constraint", "rise_constraint"]),
+                      ('"GATE"', "hold_falling", ["fall_constraint", "rise_constraint"])]
+    pulse = latch_pins["GATE"].find("timing")[0]
+    assert pulse.simple["timing_type"] == "min_pulse_width"
+    assert [item.kind for item in pulse.groups] == ["rise_constraint"]
+    assert pulse.groups[0].args == ["constraint_3_0_1"]
+    assert dict(pulse.groups[0].complex)["values"] == '"2.12, 0.83, 2.5"'
+    # the kit's template names, declared once
+    templates = {group.args[0]: group for group in library(text).groups if group.kind == "lu_table_template"}
+    assert templates["vio_3_3_1"].simple == {"variable_1": "related_pin_transition",
+                                             "variable_2": "constrained_pin_transition"}
+    assert templates["constraint_3_0_1"].simple == {"variable_1": "related_pin_transition"}
+    setup = latch_pins["D"].find("timing")[0].find("rise_constraint")[0]
+    assert setup.args == ["vio_3_3_1"]
+    # rows by related pin transition, columns by constrained pin transition
+    assert re.sub(r"\s+", " ", dict(setup.complex)["values"]).startswith('"-0.05, -0.049, -0.048", "-0.04,')
+    flop_pins = pins(cells(text)["dfrtp_2"])
+    assert [item.kind for item in flop_pins["CLK"].find("timing")[0].groups] == ["rise_constraint", "fall_constraint"]
+
+
+def test_left_out_constraint_is_not_written(kit, tmp_path):
+    text = write_liberty(kit, kit_header(kit), [with_constraints("dlxtp_1")], UseCase.from_name("tt_025C_1v80"),
+                         tmp_path / "out.lib", left_out={"dlxtp_1/D/hold_falling": "missed"})
+    types = [group.simple["timing_type"] for group in pins(cells(text)["dlxtp_1"])["D"].find("timing")]
+    assert types == ["setup_falling"]
+    with pytest.raises(LibertyError, match="names no arc"):
+        write_liberty(kit, kit_header(kit), [with_constraints("dlxtp_1")], UseCase.from_name("tt_025C_1v80"),
+                      tmp_path / "out.lib", left_out={"dlxtp_1/D/hold_rising": "missed"})
+
+
+def test_garbled_constraint_fails(kit, tmp_path):
+    model = with_constraints("dlxtp_1")
+    model.constraints[0].tables["rise_constraint"].values[1].pop()
+    with pytest.raises(LibertyError, match="values are not 3 rows of 3"):
+        write_liberty(kit, kit_header(kit), [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
+    model = with_constraints("dlxtp_1")
+    model.constraints[0].timing_type = "setup_rising"
+    with pytest.raises(LibertyError, match="does not describe"):
+        write_liberty(kit, kit_header(kit), [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")
+    model = with_constraints("dlxtp_1")
+    model.constraints[2].tables["rise_constraint"].index_2 = [0.01, 0.5, 1.5]
+    with pytest.raises(LibertyError):
+        write_liberty(kit, kit_header(kit), [model], UseCase.from_name("tt_025C_1v80"), tmp_path / "out.lib")

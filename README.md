@@ -13,7 +13,9 @@ the latches dlxtp_1 and dlxtn_2 (D to Q in the rings, and the enable arc in the 
 and sdlclkp_4 (CLK to GCLK), whose rings are checked against direct benches at every swept point. The flip-flop
 dfrtp_2 (CLK to Q) has a clocked bench, checked against its tables. The study's coefficients SC and TC of each arc
 are in reports/coefficients.csv and the temperature inversions in reports/inversion.md. inv_1, nand2_1, nor2_1 and
-xor2_1 are the gates that the counter of the downstream check maps to.
+xor2_1 are the gates that the counter of the downstream check maps to. The latches, clock gates and the flip-flop
+carry setup, hold and pulse width, found by bisection in ngspice with the pass rule of doc/design.rst, fitted
+entry by entry over the same grid and checked by bisection at -40 and 125 °C.
 Everything the specification asks for that is not built yet is listed in signoff/pending.
 
 ## Set-up on a fresh machine
@@ -114,6 +116,9 @@ A configuration holds these keys, and each is checked before anything runs:
 | [sweep] unseen_temps | -40 and 125 °C |
 | [sweep] added_temps | optional: temperatures strictly inside 20 to 70 °C and off the fit grid, at which the table entries run too, so that the hold-out score has four temperatures in each half (25 and 65 °C); without them the fit fails |
 | [sweep] noise_arcs | optional: swept arcs whose fit grid entries run again with the step halved, to measure the score's noise; without them the fit fails |
+| [constraints] tables | `"all"`, or constraint tables such as `"dlxtp_1/D/hold_falling/rise_constraint"` (cell, constrained pin, timing type, table) of the tabled cells; each is made whole at the nominal point |
+| [constraints] index_1, index_2 | optional positions 0 to 2 into the kit's 3 by 3 index of the block that runs over the sweep (default: every entry) |
+| [constraints] supplies, unseen_supplies | optional: the sweep's fit and unseen supplies at which the constraints run (default: all of them) |
 
 ## Layout
 
