@@ -70,8 +70,8 @@ bench's own. The straight ramp is our table bench run at that slew and load, and
 bilinear interpolation. Delays and slews are in ps.
 
 ====== ===== ========== ======== ====== ======== ====== ======== ======
-VDD    edge  clock to Q CLK slew Q load straight error    nominal  error
-                                 (fF)   ramp             table
+VDD    edge  clock to Q CLK slew Q load straight error  nominal  error
+                                 (fF)   ramp            table
 ====== ===== ========== ======== ====== ======== ====== ======== ======
 1.60   rise  252.73     23.47    1.993  250.67   +0.82%
 1.60   fall  297.33     23.63    1.993  295.48   +0.63%

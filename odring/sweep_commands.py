@@ -18,8 +18,8 @@ from .sweep_fit import FitResult, failed_arcs, fit_sweep, fit_tables, load_model
 from .sweep_runs import folders, read_operating, read_tables
 from .unseen import UnseenResult, check_unseen, judge_use_case, judging_points
 from .constraint_sweep import ConstraintRuns, fit_constraints, judge_constraints, unseen_constraints
-from .use_cases import (MODEL_TEMPS, print_judgement, print_verdicts, report_folder, swept_cells,
-                        unswept_constraints, use_case_capacitances, use_case_models, use_case_notes)
+from .use_cases import (MODEL_TEMPS, print_constraint_verdicts, print_judgement, print_verdicts, report_folder,
+                        swept_cells, unswept_constraints, use_case_capacitances, use_case_models, use_case_notes)
 
 
 def fit_command(config_path: Path, root: Path) -> int:
@@ -32,6 +32,9 @@ def fit_command(config_path: Path, root: Path) -> int:
     fits = fit_sweep(config, load_models(config, build), build, report_folder(config, root) / "coefficients.csv",
                      f"odring fit --config {shown}")
     print_verdicts(fits, UnseenResult())
+    if config.constraints is not None:
+        runs = ConstraintRuns.load(build / "constraints" / config.view / "runs.json")
+        print_constraint_verdicts(runs, fit_constraints(runs, config.sweep, config.constraints), {})
     listed = {key.removeprefix("odring:study_slope:") for key in own_rows(read_pending(root / "signoff" / "pending"))
               if key.startswith("odring:study_slope:")}
     misses = [check.name for check in fits.slopes if not check.passed] + [f"{key}/coefficients" for key in fits.failed]

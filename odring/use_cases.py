@@ -10,14 +10,14 @@ from .capacitance import pin_capacitances
 from .cells import get_cell
 from .checks import worst
 from .config import NOMINAL_USE_CASE, Config
-from .constraint_sweep import (ConstraintFits, ConstraintRuns, every_table, fit_constraints, judge_constraints,
-                               unseen_constraints, use_case_constraints)
+from .constraint_sweep import (ConstraintFits, ConstraintRuns, entries, every_table, fit_constraints,
+                               judge_constraints, unseen_constraints, use_case_constraints)
 from .corners import corner_tables
 from .forms import FORMS
 from .inversion import Inversion, find_inversion
 from .kit import Kit
 from .liberty import write_liberty
-from .model import TEMP_RANGE, ArcModel, CellModel, UseCase
+from .model import NOMINAL, TEMP_RANGE, ArcModel, CellModel, UseCase
 from .sweep import Plan, arc_tables
 from .sweep_fit import FitResult, fit_sweep
 from .unseen import Judgement, UnseenResult, check_unseen, judge_use_case
@@ -397,6 +397,40 @@ def constraint_report(config: Config, checks, judgements: dict, left_out: dict) 
         lines.append(f"| {name} | {len(items)} | {item.name.split('/', 4)[4]} | {item.error_ps:+.3f} |")
     for name, reason in sorted({**runs.failed, **fits.failed}.items()):
         lines.append(f"- {name}: {reason}")
+    lines += constraint_summary(runs, fits, judgements, swept, left_out)
+    return lines
+
+
+def constraint_summary(runs: ConstraintRuns, fits: ConstraintFits, judgements: dict, swept: list[str],
+                       left_out: dict) -> list[str]:
+    """The largest entry of each constraint table at each use case against the nominal point, in ps: the written
+    value where the cell is written, else the largest bisection at the points that judge the use case."""
+    names = list(judgements)
+    lines = ["", "The largest entry of each table of the swept block, in ps: at the nominal point, and at each use "
+             "case its written value and the change from the nominal point. Where the cell is left out of a use "
+             "case, the largest bisection at the points that judge it is given in brackets.", "",
+             "| table | nominal | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
+    for name, swept_index in runs.swept.items():
+        block = entries(swept_index)
+        nominal = [runs.value(name, entry, NOMINAL[0], NOMINAL[1]) for entry in block]
+        if any(value is None for value in nominal):
+            lines.append(f"| {name} | no value | " + " | ".join("" for _ in names) + " |")
+            continue
+        base = 1e3 * max(nominal)
+        cells = []
+        for use_case in names:
+            judgement = judgements[use_case]
+            cell = name.split("/")[0]
+            if cell in judgement.written_cells(swept, left_out) and name not in fits.failed:
+                point = UseCase.from_name(use_case)
+                value = 1e3 * max(fits.predict(name, entry, point.temp, point.vdd)[0] for entry in block)
+                cells.append(f"{value:+.1f} ({value - base:+.1f})")
+                continue
+            measured = [runs.value(name, entry, vdd, temp) for vdd, temp in judgement.points if temp is not None
+                        for entry in block]
+            measured = [value for value in measured if value is not None]
+            cells.append(f"out [{1e3 * max(measured):+.1f}]" if measured else "out")
+        lines.append(f"| {name} | {base:+.1f} | " + " | ".join(cells) + " |")
     return lines
 
 

@@ -62,3 +62,18 @@ def test_every_planted_fault_runs_in_ci():
     assert "for config in hd_plain_sample hd_plain_sample_corners" in script
     assert "odring step-check --config configs/ci.toml" in script
     assert "make run CONFIG=configs/ci.toml" in script
+
+
+def test_one_constraint_table_of_each_clocked_kind_runs_through_its_fit():
+    plan = CI.constraints
+    assert sorted(kind(name) for name in plan.tables) == ["clock_gate", "flip_flop", "latch"]
+    # the clock gate's hold that a runt GCLK breaks, and at least one hold and one setup
+    assert "dlclkp_1/GATE/hold_rising/fall_constraint" in plan.tables
+    assert {name.split("/")[2].split("_")[0] for name in plan.tables} >= {"setup", "hold"}
+    # a block of two or more entries on each axis, so that a use case's table has two breakpoints on each
+    assert len(plan.index_1) >= 2 and len(plan.index_2) >= 2
+    # every use case of the sample is judged by unseen bisection at its own supply
+    for name in CI.use_cases:
+        if name != NOMINAL_USE_CASE:
+            vdd = float(name.split("_")[2].replace("v", "."))
+            assert vdd in plan.fit_supplies(CI.sweep) and vdd in plan.unseen_at(CI.sweep)
