@@ -3,10 +3,10 @@ import math
 import pytest
 
 from odring.cells import get_cell
-from odring.checks import worst
-from odring.constraint_sweep import (ConstraintFit, ConstraintPlan, ConstraintRuns, constraint_by_name, entries,
-                                     every_table, fit_constraint, fit_constraints, nominal_constraints,
-                                     sweep_points, unseen_constraints)
+from odring.checks import Comparison, worst
+from odring.constraint_sweep import (ConstraintFit, ConstraintFits, ConstraintPlan, ConstraintRuns,
+                                     constraint_by_name, entries, every_table, fit_constraint, fit_constraints,
+                                     judge_constraints, nominal_constraints, sweep_points, unseen_constraints)
 from odring.constraints import FOUND, NO_BRACKET, ConstraintError, Found
 from odring.fit import FitError
 from odring.model import ConstraintTable
@@ -177,3 +177,44 @@ def test_runs_survive_their_file(tmp_path):
     assert again.found == runs.found and again.swept == {NAME: ([1.5], [0.01])}
     with pytest.raises(FileNotFoundError):
         ConstraintRuns.load(tmp_path / "none.json")
+
+
+# the report's summary and the judge
+
+def test_summary_gives_the_largest_entry_and_its_change_from_nominal():
+    from odring.unseen import Judgement
+    from odring.use_cases import constraint_summary
+    runs = ConstraintRuns(index={NAME: ([0.01, 1.5], [0.01, 1.5])}, swept={NAME: ([0.01, 1.5], [0.01])})
+    # the largest nominal entry is the second, 20 ps; the largest fitted at 125 °C is the first, 31 ps
+    runs.found[NAME, (0.01, 0.01), 1.8, 25.0] = Found("x", 0.010, FOUND, 12, 0.3, 1e-4)
+    runs.found[NAME, (1.5, 0.01), 1.8, 25.0] = Found("x", 0.020, FOUND, 12, 0.3, 1e-4)
+    fits = ConstraintFits(supplies=(1.6, 1.95))
+    for vdd in (1.6, 1.95):
+        fits.entries[NAME, (0.01, 0.01), vdd] = ConstraintFit(0.010, 0.0002, 0.0)
+        fits.entries[NAME, (1.5, 0.01), vdd] = ConstraintFit(0.020, 0.0, 0.0)
+    written = Judgement("tt_125C_1v60", "unseen", [(1.6, 125.0)])
+    dropped = Judgement("tt_n40C_1v60", "unseen", [(1.6, -40.0)], misses={"dlxtp_1/D/hold_falling": "missed"})
+    runs.found[NAME, (0.01, 0.01), 1.6, -40.0] = Found("x", 0.045, FOUND, 6, 0.3, 1e-4)
+    runs.found[NAME, (1.5, 0.01), 1.6, -40.0] = Found("x", 0.040, FOUND, 6, 0.3, 1e-4)
+    lines = constraint_summary(runs, fits, {"tt_125C_1v60": written, "tt_n40C_1v60": dropped}, ["dlxtp_1"], {})
+    # 10 ps + 0.2 ps a kelvin for 100 K is 30 ps, 10 ps over the nominal 20 ps
+    assert lines[-1] == f"| {NAME} | +20.0 | +30.0 (+10.0) | out [+45.0] |"
+
+
+def test_judge_takes_the_worst_table_of_a_constraint_and_names_its_miss():
+    from odring.unseen import Judgement
+    other = "dlxtp_1/D/hold_falling/fall_constraint"
+    runs = ConstraintRuns(swept={NAME: ([1.5], [0.01]), other: ([1.5], [0.01])})
+    fits = ConstraintFits(supplies=(1.6,))
+    passing = Comparison(f"{NAME}/n40C_1v60/(1.5, 0.01)", 51.0, 50.0)
+    failing = Comparison(f"{other}/n40C_1v60/(1.5, 0.01)", 47.0, 50.0)
+    for order in ((passing, failing), (failing, passing)):
+        unseen = {NAME: {(1.6, -40.0): [order[0]]}, other: {(1.6, -40.0): [order[1]]}}
+        judgement = Judgement("tt_n40C_1v60", "unseen", [(1.6, -40.0)])
+        judge_constraints(judgement, runs, fits, unseen)
+        assert judgement.worst["dlxtp_1/D/hold_falling"] is failing
+        assert "-3.00 ps, limit 2.50 ps" in judgement.misses["dlxtp_1/D/hold_falling"]
+        assert "dlxtp_1" in judgement.left_out()
+    judgement = Judgement("tt_n40C_1v60", "unseen", [(1.6, -40.0)])
+    with pytest.raises(ConstraintError, match="no unseen comparison"):
+        judge_constraints(judgement, runs, fits, {NAME: {}})
