@@ -299,8 +299,9 @@ def fit_constraints(runs: ConstraintRuns, sweep, plan: ConstraintPlan) -> Constr
                     fits.failed[name] = str(problem)
                     break
                 fits.entries[name, entry, vdd] = fit
-                residuals += [Comparison(f"{name}/{point_label(vdd, temp)}/({', '.join(f'{item:g}' for item in entry)})",
-                                         1e3 * fit.predict(temp), 1e3 * value, 0.0, RESIDUAL_PS)
+                shown = ", ".join(f"{item:g}" for item in entry)
+                residuals += [Comparison(f"{name}/{point_label(vdd, temp)}/({shown})", 1e3 * fit.predict(temp),
+                                         1e3 * value, 0.0, RESIDUAL_PS)
                               for temp, value in zip(sweep.temps, values)]
             if name in fits.failed:
                 break
@@ -334,7 +335,8 @@ def unseen_constraints(runs: ConstraintRuns, fits: ConstraintFits, sweep, plan: 
 
 # use cases
 
-def use_case_constraints(runs: ConstraintRuns, fits: ConstraintFits, cell: str, use_case: UseCase) -> list[ConstraintModel]:
+def use_case_constraints(runs: ConstraintRuns, fits: ConstraintFits, cell: str,
+                         use_case: UseCase) -> list[ConstraintModel]:
     """The cell's fitted constraint groups at a use case, on the swept block of each table."""
     models = {}
     for name, swept in runs.swept.items():

@@ -507,7 +507,8 @@ def _deck_text(title: str, header: str, benches: list[Bench], vdd: float, temp: 
     setup = [f"let {name} = 0" for name in VECTORS] + [f"let r{number} = {NO_VALUE:g}" for number in range(results)]
     return render("constraints.sp", title=title, header=header, reltol=f"{RELTOL:g}",
                   params="\n".join(f".param {name}={value:.9g}" for name, value in params.items()),
-                  temp=f"{temp:g}", body="\n".join([_source_line(node, count) for node, count in counts.items()] + extra),
+                  temp=f"{temp:g}",
+                  body="\n".join([_source_line(node, count) for node, count in counts.items()] + extra),
                   setup="\n".join(setup), searches="\n\n".join(blocks))
 
 
@@ -558,7 +559,7 @@ def judge_deck(kit: Kit | None, thresholds: Thresholds, cell: Cell | None, vdd: 
     name = cell.name if cell else "recorded"
     text = _deck_text(f"{name} pass rule at {len(offsets)} offsets", header, [bench], vdd, temp, extra,
                       ["\n".join(lines)], 0)
-    return Job(f"judge/{name}/{vdd:.3f}/{temp:g}", text, measures_may_fail=True)
+    return Job(f"judge/{name}/{vdd:.3f}/{temp:g}", text, measures_may_fail=True, stops=(bench.stop * 1e-9,))
 
 
 def judged(points: dict[str, dict[str, float]], offsets: list[float]) -> list[bool]:
@@ -573,7 +574,8 @@ def judged(points: dict[str, dict[str, float]], offsets: list[float]) -> list[bo
 
 
 def deck_job(deck: Deck) -> Job:
-    return Job(deck.name, deck.text, measures_may_fail=True)
+    stops = tuple(sorted({search.bench.stop * 1e-9 for search in deck.searches}))
+    return Job(deck.name, deck.text, measures_may_fail=True, stops=stops)
 
 
 # results

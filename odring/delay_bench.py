@@ -1,7 +1,6 @@
 """The delay and transition bench of one arc: ramps, load, measures and the values they give."""
 
 import math
-import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ from .cells import Cell, DelayArc
 from .decks import Point, batch_deck, instance, point_label, side_net
 from .kit import Kit
 from .model import NOMINAL, Thresholds
-from .runner import Job, JobError, job_folder, read_partial, run_one
+from .runner import FINAL_STEP, Job, JobError, job_folder, read_partial, run_one
 
 PROCESS = "tt"
 
@@ -25,7 +24,6 @@ END_MARGIN = 0.05
 # too small at exactly the stop time (inv_1 at 0.7569 ns and 0.5 fF, stop 3 ns). A small move of the
 # stop clears it, so a run that aborts there is run again with the next stop, in ns past its 0.1 ns.
 STOP_SHIFTS = (0.00037, 0.00061, 0.00089)
-FINAL_STEP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 # output within this fraction of VDD of its rail counts as settled
 SETTLED = 0.01
 

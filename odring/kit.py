@@ -163,4 +163,5 @@ def kit_constraint_index(kit: Kit, cell: str, check, table: str,
             second = ([float(value) for value in split_args(indices["index_2"])[0].split(",")]
                       if "index_2" in indices else [])
             return first, second
-    raise KitError(f"no {check.timing_type} {table} table of {cell} {check.related_pin} to {check.pin} in the kit Liberty")
+    raise KitError(f"no {check.timing_type} {table} table of {cell} {check.related_pin} to {check.pin} "
+                   "in the kit Liberty")

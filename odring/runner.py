@@ -25,6 +25,10 @@ FAILURE_LINE = re.compile(r"(^\s*error\b|\bfailed!|\bsimulation\(s\) aborted|tim
 
 # a measure that found no crossing, as ngspice reports it in two lines
 MEASURE_FAILED = re.compile(r"^\s*(error: measure\b.*|meas\b.*\bfailed!)\s*$", re.I)
+# a run that gave up on its last step, and the line after it; the time is printed to six digits
+FINAL_STEP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+ABORTED = re.compile(r"^\s*tran simulation\(s\) aborted\s*$")
+PRINTED_DIGITS = 1e-5
 
 
 class JobError(RuntimeError):
@@ -47,6 +51,9 @@ class Job:
     deck: str
     # a bisection deck looks for crossings that a passing run never makes
     measures_may_fail: bool = False
+    # stop times in s of a deck whose measures end before its stops, so that a run giving up on its last step
+    # there loses no value
+    stops: tuple = ()
 
 
 @dataclass
@@ -81,8 +88,17 @@ def deck_hash(deck: str) -> str:
     return hashlib.sha256(deck.encode()).hexdigest()[:16]
 
 
+def at_stop(line: str, stops) -> bool:
+    """True when the line is an abort on the last step at one of the stop times."""
+    found = FINAL_STEP.search(line)
+    if not found or not stops:
+        return False
+    time = float(found.group(1))
+    return any(abs(time - stop) <= PRINTED_DIGITS * stop for stop in stops)
+
+
 def parse_log(text: str, name: str = "job", log: Path | str = "run.log", partial: bool = False,
-              measures_may_fail: bool = False) -> dict[str, dict[str, float]]:
+              measures_may_fail: bool = False, stops=()) -> dict[str, dict[str, float]]:
     """Values per point from a log; any error, failed measure or missing end mark fails the job.
 
     partial reads the values of a log whose measures failed, to say why; it is never a result. A deck whose
@@ -91,7 +107,14 @@ def parse_log(text: str, name: str = "job", log: Path | str = "run.log", partial
     points: dict[str, dict[str, float]] = {}
     current = None
     ended = False
+    stopped = False
     for number, line in enumerate(text.splitlines(), 1):
+        if at_stop(line, stops):
+            stopped = True
+            continue
+        if stopped and ABORTED.match(line):
+            stopped = False
+            continue
         if FAILURE_LINE.search(line) and not ((partial or measures_may_fail) and MEASURE_FAILED.search(line)):
             raise JobError(f"{name}: ngspice reported a failure at line {number} of {log}: {line.strip()}")
         stripped = line.strip()
@@ -118,14 +141,14 @@ def digest(path: Path) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def read_cached(folder: Path, name: str, measures_may_fail: bool = False) -> dict[str, dict[str, float]]:
+def read_cached(folder: Path, name: str, measures_may_fail: bool = False, stops=()) -> dict[str, dict[str, float]]:
     """Values of a finished run; a log that is missing, changed since its run or unreadable raises JobError."""
     log = folder / "run.log"
     if not log.is_file():
         raise JobError("its run.log is missing")
     if digest(log) != (folder / "done").read_text().strip():
         raise JobError("its run.log does not match the digest in its done mark")
-    return parse_log(log.read_text(), name, log, measures_may_fail=measures_may_fail)
+    return parse_log(log.read_text(), name, log, measures_may_fail=measures_may_fail, stops=stops)
 
 
 def read_seconds(folder: Path) -> float:
@@ -178,7 +201,7 @@ def run_job(job: Job, root: Path) -> Result:
     # cached run
     if done.is_file():
         try:
-            return Result(job.name, folder, read_cached(folder, job.name, job.measures_may_fail),
+            return Result(job.name, folder, read_cached(folder, job.name, job.measures_may_fail, job.stops),
                           read_seconds(folder))
         except JobError as problem:
             print(f"odring: the cached run {folder} is damaged ({problem}); running it again", file=sys.stderr)
@@ -193,7 +216,8 @@ def run_job(job: Job, root: Path) -> Result:
     start = time.monotonic()
     _simulate(job, folder)
     seconds = time.monotonic() - start
-    points = parse_log(log.read_text(), job.name, log, measures_may_fail=job.measures_may_fail)
+    points = parse_log(log.read_text(), job.name, log, measures_may_fail=job.measures_may_fail,
+                       stops=job.stops)
     (folder / "seconds").write_text(f"{seconds:.3f}\n")
     done.write_text(digest(log) + "\n")
     return Result(job.name, folder, points, seconds)

@@ -13,7 +13,8 @@ def test_hold_against_a_second_simulation_2_ps_either_side(kit, thresholds, run_
     cell = get_cell("dlxtp_1")
     check = next(item for item in cell.constraints if item.timing_type == "hold_falling")
     bench = constraint_bench(cell, check, "rise_constraint", 0.01, 0.01, thresholds.ramp_span, settle_time(1.8, [25]))
-    deck = constraint_deck(kit, thresholds, cell, 1.8, [Search(check.key, "rise_constraint", (0.01, 0.01), 25.0, bench)])
+    search = Search(check.key, "rise_constraint", (0.01, 0.01), 25.0, bench)
+    deck = constraint_deck(kit, thresholds, cell, 1.8, [search])
     found = read_found(deck, run_one(deck_job(deck), run_root).points)[0]
     assert found.outcome == FOUND and found.steps == 12
     # a latch hold at fast ramps lies well before the closing edge

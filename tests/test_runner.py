@@ -235,3 +235,34 @@ def test_a_shared_lock_limits_runs_across_calls(monkeypatch, tmp_path):
     assert two_stages(threading.Semaphore(2)) == 2
     # without the lock each call keeps to its own three workers only
     assert two_stages(None) > 2
+
+
+# a bisection deck's abort on the last step at its stop
+
+ABORT_LOG = """\
+odring point s0
+ Reference value :  8.11837e-09doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 5e-24: trouble with node "vin_d#branch"
+
+tran simulation(s) aborted
+
+q_end               =  1.8
+odring end
+"""
+
+
+def test_an_abort_at_a_stop_time_loses_no_value():
+    # 12.01037 ns is printed to six digits
+    points = parse_log(ABORT_LOG.format(time="1.20104e-08"), measures_may_fail=True, stops=(12.01037e-9,))
+    assert points == {"s0": {"q_end": 1.8}}
+
+
+def test_an_abort_off_the_stop_times_fails():
+    # 0.02 ps away from the stop is past the six printed digits
+    with pytest.raises(JobError, match="Timestep too small"):
+        parse_log(ABORT_LOG.format(time="1.20106e-08"), measures_may_fail=True, stops=(12.01037e-9,))
+    with pytest.raises(JobError, match="Timestep too small"):
+        parse_log(ABORT_LOG.format(time="1.20104e-08"), measures_may_fail=True)
+    # a second abort line without its stop is still a failure
+    text = ABORT_LOG.format(time="1.20104e-08").replace("q_end", "tran simulation(s) aborted\nq_end", 1)
+    with pytest.raises(JobError, match="aborted"):
+        parse_log(text, measures_may_fail=True, stops=(12.01037e-9,))
