@@ -408,6 +408,27 @@ sizing and rings at 1.80 V and their nominal tables, which cost 298 core-seconds
 minutes on 2 cores with signoff/hd_extracted.toml. With both, CI is expected at 36 to 43 minutes, inside 45, so the
 sample will need another cut if the constraints come out at the top of their estimate.
 
+Setup, hold and pulse width
+---------------------------
+
+The whole build's constraints ran in 30 ngspice processes, one for each cell and supply, with 7524 searches and
+80,082 transient runs in 28,989 core-seconds, about 8 core-hours (``odring run --config configs/default.toml`` on
+6af61c4, in two passes on eight cores; the first pass stopped on the abort at a stop time that 6af61c4 reads past).
+That is near the plan's 5 to 10 core-minutes a 3 by 3 table over the fit grid: the 26 tables took about 19
+core-minutes each, because each entry also runs at six unseen supplies and starts at 25 °C. Every search found a
+value or met the ramp limit of a pulse width, and no bracket failed.
+
+CI runs one table each of the latch, the clock gate and the flip-flop (configs/ci.toml): dlxtp_1's hold of a rising
+D, dlclkp_1's hold of a falling GATE, which a runt GCLK breaks, and dfrtp_2's setup of a rising D. Each is made whole
+at the nominal point and runs over the sweep on the block of its two fastest related and constrained ramps, at the
+supplies of the sample's use cases, 1.60 and 1.95 V. In a trial of the sample's main job on one core
+(``odring --jobs 1 run --config configs/ci.toml`` on 0bd2f98) its nine processes took 817 core-seconds, 413 of them
+the flip-flop's, whose bench is longer by the first clock edge that presets it. The same block at 1.80 and 1.875 V as
+well cost 1426 core-seconds in an earlier trial, and with the 1.5 ns ramps instead of 0.5 ns 1690, so both were left
+to ``make release``. The largest time step was the other lever, and it stayed at a 250th of the fastest ramp from
+4 to 10 ps: 10 to 20 ps saved 27% of the time but moved values by up to 1.8 ps, near the 2 ps floor of the unseen
+check.
+
 Bad input
 ---------
 

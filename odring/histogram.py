@@ -5,8 +5,9 @@ import math
 import statistics
 from pathlib import Path
 
-# signed error bins in percent, own against kit
+# signed error bins in percent, own against kit, and in ps for constraints, whose values cross zero
 EDGES = (-60, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 60)
+EDGES_PS = (-100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100)
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 FAMILIES = (("dlclkp", "clock gate"), ("sdlclkp", "clock gate"), ("dlx", "latch"), ("df", "flip-flop"),
             ("inv", "inverter"), ("nand", "nand"), ("nor", "nor"), ("xor", "xor"))
@@ -26,7 +27,13 @@ def family(cell: str) -> str:
     return f"{name} x{strength}" if strength.isdigit() else name
 
 
+def is_constraint(row: dict) -> bool:
+    return row["table"].endswith("_constraint")
+
+
 def arc_class(row: dict) -> str:
+    if is_constraint(row):
+        return f"{family(row['cell'])} {row['arc']} {row['timing_type']} {row['table']}"
     quantity = "delay" if row["table"].startswith("cell_") else "transition"
     return f"{family(row['cell'])} {row['arc']} {row['timing_type']} {quantity}"
 
@@ -44,57 +51,77 @@ def read_reference(path: Path) -> list[dict]:
                 own, kit = float(row["own_ps"]), float(row["kit_ps"])
             except (TypeError, ValueError):
                 raise HistogramError(f"{path}:{number}: unreadable values {row}") from None
-            if not (math.isfinite(own) and math.isfinite(kit)) or kit <= 0:
-                raise HistogramError(f"{path}:{number}: kit value must be positive and both finite: {row}")
-            row["error_pct"] = 100.0 * (own - kit) / kit
+            if not (math.isfinite(own) and math.isfinite(kit)):
+                raise HistogramError(f"{path}:{number}: values must be finite: {row}")
+            if is_constraint(row):
+                row["error_ps"] = own - kit
+            elif kit <= 0:
+                raise HistogramError(f"{path}:{number}: a delay or transition of the kit must be positive: {row}")
+            else:
+                row["error_pct"] = 100.0 * (own - kit) / kit
             rows.append(row)
     if not rows:
         raise HistogramError(f"{path} has no entries")
     return rows
 
 
-def bin_counts(errors: list[float]) -> list[int]:
+def bin_counts(errors: list[float], edges: tuple = EDGES) -> list[int]:
     """Counts below the first edge, between each pair of edges, and from the last edge up."""
-    counts = [0] * (len(EDGES) + 1)
+    counts = [0] * (len(edges) + 1)
     for error in errors:
-        counts[sum(error >= edge for edge in EDGES)] += 1
+        counts[sum(error >= edge for edge in edges)] += 1
     return counts
 
 
-def bin_labels() -> list[str]:
-    return ([f"< {EDGES[0]}"] + [f"{low} to {high}" for low, high in zip(EDGES, EDGES[1:])]
-            + [f">= {EDGES[-1]}"])
+def bin_labels(edges: tuple = EDGES) -> list[str]:
+    return ([f"< {edges[0]}"] + [f"{low} to {high}" for low, high in zip(edges, edges[1:])]
+            + [f">= {edges[-1]}"])
 
 
-def classes(rows: list[dict]) -> dict[str, list[float]]:
+def classes(rows: list[dict], constraints: bool = False) -> dict[str, list[float]]:
+    """Errors by arc class: delays and transitions in percent, or with constraints, setup, hold and pulse width
+    in ps."""
     grouped: dict[str, list[float]] = {}
     for row in rows:
-        grouped.setdefault(arc_class(row), []).append(row["error_pct"])
+        if is_constraint(row) == constraints:
+            grouped.setdefault(arc_class(row), []).append(row["error_ps" if constraints else "error_pct"])
     return dict(sorted(grouped.items()))
+
+
+def class_lines(grouped: dict[str, list[float]], unit: str, edges: tuple) -> list[str]:
+    shown = "%" if unit == "%" else " ps"
+    lines = ["| arc class | entries | median abs error | median error | least | greatest |",
+             "|---|---|---|---|---|---|"]
+    for name, errors in grouped.items():
+        lines.append(f"| {name} | {len(errors)} | {statistics.median(abs(e) for e in errors):.1f}{shown} | "
+                     f"{statistics.median(errors):+.1f}{shown} | {min(errors):+.1f}{shown} | "
+                     f"{max(errors):+.1f}{shown} |")
+    lines += ["", f"Entries per bin of signed error ({unit}):", "",
+              "| bin | " + " | ".join(grouped) + " |", "|---|" + "---|" * len(grouped)]
+    counts = {name: bin_counts(errors, edges) for name, errors in grouped.items()}
+    for index, label in enumerate(bin_labels(edges)):
+        if any(counts[name][index] for name in grouped):
+            lines.append(f"| {label} | " + " | ".join(str(counts[name][index]) for name in grouped) + " |")
+    return lines
 
 
 def write_histograms(reference: Path, output: Path, view: str, corner: str, run: str) -> str:
     rows = read_reference(reference)
     grouped = classes(rows)
-    labels = bin_labels()
+    if not grouped:
+        raise HistogramError(f"{reference} has no delay or transition entries")
     lines = [
         f"# Error against the kit, {view} view, {corner}",
         "",
         f"Generated by odring.histogram from signoff's reference table of {run}. Do not edit.",
         "The error of an entry is (ours - kit) / kit, so a negative error means our table is faster than the kit's.",
         "",
-        "| arc class | entries | median abs error | median error | least | greatest |",
-        "|---|---|---|---|---|---|",
-    ]
-    for name, errors in grouped.items():
-        lines.append(f"| {name} | {len(errors)} | {statistics.median(abs(e) for e in errors):.1f}% | "
-                     f"{statistics.median(errors):+.1f}% | {min(errors):+.1f}% | {max(errors):+.1f}% |")
-    lines += ["", "Entries per bin of signed error (%):", "",
-              "| bin | " + " | ".join(grouped) + " |", "|---|" + "---|" * len(grouped)]
-    counts = {name: bin_counts(errors) for name, errors in grouped.items()}
-    for index, label in enumerate(labels):
-        if any(counts[name][index] for name in grouped):
-            lines.append(f"| {label} | " + " | ".join(str(counts[name][index]) for name in grouped) + " |")
+    ] + class_lines(grouped, "%", EDGES)
+    checks = classes(rows, constraints=True)
+    if checks:
+        lines += ["", "## Setup, hold and pulse width", "",
+                  "A constraint can cross zero, so its error is ours - kit in ps; a negative error means our check is "
+                  "looser than the kit's.", ""] + class_lines(checks, "ps", EDGES_PS)
     text = "\n".join(lines) + "\n"
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from odring.histogram import (HistogramError, bin_counts, bin_labels, classes, family, read_reference,
+from odring.histogram import (EDGES_PS, HistogramError, bin_counts, bin_labels, classes, family, read_reference,
                               write_histograms)
 
 
@@ -51,4 +51,25 @@ def test_garbled_or_missing_reference_fails(tmp_path):
         read_reference(bad)
     bad.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\nx,D-Q,combinational,cell_rise,0 0,10,0\n")
     with pytest.raises(HistogramError, match="positive"):
+        read_reference(bad)
+
+
+def test_constraints_are_compared_in_ps_in_their_own_classes(tmp_path):
+    rows = read_reference(CASES / "histogram_reference.csv")
+    # -182.7 against -183.5, 49 against -20 and 21.2 against 30: +0.8, +69 and -8.8 ps
+    checks = classes(rows, constraints=True)
+    assert checks == {"latch x1 GATE-D hold_falling rise_constraint": pytest.approx([0.8, 69.0, -8.8])}
+    assert "latch x1 GATE-D hold_falling rise_constraint" not in classes(rows)
+    text = write_histograms(CASES / "histogram_reference.csv", tmp_path / "h.md", "plain", "tt_025C_1v80", "a test")
+    assert "| latch x1 GATE-D hold_falling rise_constraint | 3 | 8.8 ps | +0.8 ps | -8.8 ps | +69.0 ps |" in text
+    labels = bin_labels(EDGES_PS)
+    counts = dict(zip(labels, bin_counts([0.8, 69.0, -8.8], EDGES_PS)))
+    assert counts["0 to 5"] == 1 and counts["50 to 100"] == 1 and counts["-10 to -5"] == 1
+
+
+def test_a_garbled_constraint_fails(tmp_path):
+    bad = tmp_path / "bad.csv"
+    bad.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                   "sky130_fd_sc_hd__dlxtp_1,GATE-D,hold_falling,rise_constraint,0 0,nan,-20\n")
+    with pytest.raises(HistogramError, match="finite"):
         read_reference(bad)
