@@ -50,3 +50,53 @@ Entries per bin of signed error (%):
 | 10 to 20 | 0 | 0 | 0 | 0 | 0 | 24 | 146 | 50 | 0 | 20 | 0 | 27 | 0 | 0 | 0 | 0 | 222 | 137 | 174 | 95 | 169 | 85 | 194 | 82 | 0 | 25 | 10 | 25 |
 | 20 to 30 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | 129 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 29 | 62 | 43 | 74 | 0 | 0 | 0 | 0 |
 | 30 to 40 | 0 | 0 | 0 | 0 | 0 | 0 | 34 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+## Setup, hold and pulse width
+
+A constraint can cross zero, so its error is ours - kit in ps; a negative error means our check is looser than the kit's.
+
+| arc class | entries | median abs error | median error | least | greatest |
+|---|---|---|---|---|---|
+| clock gate x1 CLK-CLK min_pulse_width fall_constraint | 3 | 1.0 ps | +1.0 ps | +1.0 ps | +3.4 ps |
+| clock gate x1 CLK-GATE hold_rising fall_constraint | 9 | 32.3 ps | -32.3 ps | -101.8 ps | +22.8 ps |
+| clock gate x1 CLK-GATE hold_rising rise_constraint | 9 | 36.2 ps | +15.8 ps | -78.6 ps | +113.7 ps |
+| clock gate x1 CLK-GATE setup_rising fall_constraint | 9 | 49.4 ps | +49.4 ps | -11.6 ps | +115.0 ps |
+| clock gate x1 CLK-GATE setup_rising rise_constraint | 9 | 45.3 ps | +12.9 ps | -103.0 ps | +121.3 ps |
+| clock gate x4 CLK-CLK min_pulse_width fall_constraint | 3 | 1.0 ps | +1.0 ps | +1.0 ps | +1.4 ps |
+| clock gate x4 CLK-GATE hold_rising fall_constraint | 9 | 53.5 ps | +18.5 ps | -53.5 ps | +139.8 ps |
+| clock gate x4 CLK-GATE hold_rising rise_constraint | 9 | 40.1 ps | +5.5 ps | -89.3 ps | +77.5 ps |
+| clock gate x4 CLK-GATE setup_rising fall_constraint | 9 | 51.5 ps | -18.4 ps | -113.6 ps | +51.5 ps |
+| clock gate x4 CLK-GATE setup_rising rise_constraint | 9 | 41.7 ps | -41.7 ps | -114.0 ps | +34.8 ps |
+| flip-flop x2 CLK-CLK min_pulse_width fall_constraint | 3 | 1.0 ps | +1.0 ps | -114.1 ps | +1.0 ps |
+| flip-flop x2 CLK-CLK min_pulse_width rise_constraint | 3 | 1.0 ps | +1.0 ps | -81.1 ps | +1.0 ps |
+| flip-flop x2 CLK-D hold_rising fall_constraint | 9 | 47.2 ps | -40.7 ps | -116.3 ps | +47.2 ps |
+| flip-flop x2 CLK-D hold_rising rise_constraint | 9 | 41.0 ps | -5.4 ps | -104.9 ps | +89.0 ps |
+| flip-flop x2 CLK-D setup_rising fall_constraint | 9 | 34.8 ps | +14.6 ps | -76.2 ps | +96.6 ps |
+| flip-flop x2 CLK-D setup_rising rise_constraint | 9 | 48.6 ps | -9.8 ps | -96.2 ps | +91.2 ps |
+| latch x1 GATE-D hold_falling fall_constraint | 9 | 10.1 ps | -6.6 ps | -30.9 ps | +10.1 ps |
+| latch x1 GATE-D hold_falling rise_constraint | 9 | 86.7 ps | +86.7 ps | +41.0 ps | +137.6 ps |
+| latch x1 GATE-D setup_falling fall_constraint | 9 | 8.3 ps | +1.3 ps | -13.3 ps | +24.5 ps |
+| latch x1 GATE-D setup_falling rise_constraint | 9 | 79.2 ps | -79.2 ps | -136.9 ps | -13.4 ps |
+| latch x1 GATE-GATE min_pulse_width rise_constraint | 3 | 1.0 ps | +1.0 ps | -58.1 ps | +1.0 ps |
+| latch x2 GATE_N-D hold_rising fall_constraint | 9 | 39.5 ps | -1.5 ps | -72.8 ps | +43.7 ps |
+| latch x2 GATE_N-D hold_rising rise_constraint | 9 | 46.3 ps | +17.2 ps | -83.3 ps | +109.7 ps |
+| latch x2 GATE_N-D setup_rising fall_constraint | 9 | 43.0 ps | -7.6 ps | -47.3 ps | +85.5 ps |
+| latch x2 GATE_N-D setup_rising rise_constraint | 9 | 43.1 ps | -21.3 ps | -111.7 ps | +78.4 ps |
+| latch x2 GATE_N-GATE_N min_pulse_width fall_constraint | 3 | 1.0 ps | +1.0 ps | +1.0 ps | +23.1 ps |
+
+Entries per bin of signed error (ps):
+
+| bin | clock gate x1 CLK-CLK min_pulse_width fall_constraint | clock gate x1 CLK-GATE hold_rising fall_constraint | clock gate x1 CLK-GATE hold_rising rise_constraint | clock gate x1 CLK-GATE setup_rising fall_constraint | clock gate x1 CLK-GATE setup_rising rise_constraint | clock gate x4 CLK-CLK min_pulse_width fall_constraint | clock gate x4 CLK-GATE hold_rising fall_constraint | clock gate x4 CLK-GATE hold_rising rise_constraint | clock gate x4 CLK-GATE setup_rising fall_constraint | clock gate x4 CLK-GATE setup_rising rise_constraint | flip-flop x2 CLK-CLK min_pulse_width fall_constraint | flip-flop x2 CLK-CLK min_pulse_width rise_constraint | flip-flop x2 CLK-D hold_rising fall_constraint | flip-flop x2 CLK-D hold_rising rise_constraint | flip-flop x2 CLK-D setup_rising fall_constraint | flip-flop x2 CLK-D setup_rising rise_constraint | latch x1 GATE-D hold_falling fall_constraint | latch x1 GATE-D hold_falling rise_constraint | latch x1 GATE-D setup_falling fall_constraint | latch x1 GATE-D setup_falling rise_constraint | latch x1 GATE-GATE min_pulse_width rise_constraint | latch x2 GATE_N-D hold_rising fall_constraint | latch x2 GATE_N-D hold_rising rise_constraint | latch x2 GATE_N-D setup_rising fall_constraint | latch x2 GATE_N-D setup_rising rise_constraint | latch x2 GATE_N-GATE_N min_pulse_width fall_constraint |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| < -100 | 0 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 2 | 1 | 0 | 0 | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 0 | 1 | 0 |
+| -100 to -50 | 0 | 2 | 1 | 0 | 0 | 0 | 1 | 2 | 3 | 2 | 0 | 1 | 1 | 1 | 1 | 2 | 0 | 0 | 0 | 4 | 1 | 3 | 1 | 0 | 2 | 0 |
+| -50 to -20 | 0 | 3 | 2 | 0 | 2 | 0 | 1 | 1 | 0 | 3 | 0 | 0 | 3 | 2 | 2 | 1 | 2 | 0 | 0 | 1 | 0 | 0 | 2 | 3 | 2 | 0 |
+| -20 to -10 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 2 | 0 | 2 | 1 | 0 | 1 | 0 | 1 | 0 | 0 |
+| -10 to -5 | 0 | 0 | 0 | 1 | 1 | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+| -5 to 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 2 | 0 | 1 | 0 | 0 | 1 | 0 | 0 | 1 | 0 |
+| 0 to 5 | 3 | 0 | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 1 | 2 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 2 | 1 | 1 | 0 | 0 | 2 |
+| 5 to 10 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 2 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+| 10 to 20 | 0 | 2 | 2 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 1 | 0 |
+| 20 to 50 | 0 | 1 | 1 | 2 | 2 | 0 | 0 | 2 | 1 | 1 | 0 | 0 | 1 | 2 | 1 | 1 | 0 | 3 | 1 | 0 | 0 | 3 | 1 | 1 | 1 | 1 |
+| 50 to 100 | 0 | 0 | 2 | 1 | 1 | 0 | 3 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 3 | 2 | 0 | 3 | 0 | 0 | 0 | 0 | 2 | 2 | 1 | 0 |
+| >= 100 | 0 | 0 | 1 | 3 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |

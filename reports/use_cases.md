@@ -10,13 +10,13 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 
 | use case | judged by | arc | worst point | error | error (ps) | limit (ps) | written |
 |---|---|---|---|---|---|---|---|
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v80/(0.202392, 0.00236477) | -1.04% | -2.21 | 10.59 | yes |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v80/(0.202392, 0.000903985) | -0.98% | -1.91 | 9.73 | yes |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v80/(1.5, 0.00129781) | -3.22% | -1.36 | 2.11 | yes |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v80/(0.202392, 0.00828188) | -1.11% | -2.68 | 12.07 | yes |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v80/(0.466527, 0.00284547) | -1.46% | -4.31 | 14.78 | yes |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8685 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 5979 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/CLK->Q | cell_rise/125C_1v80/(0.466527, 0.000984765) | -1.02% | -2.74 | 13.39 | yes |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v80/(0.202392, 0.00236477) | -1.04% | -2.21 | 10.59 | no, its cell is left out |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v80/(0.202392, 0.000903985) | -0.98% | -1.91 | 9.73 | no, its cell is left out |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v80/(1.5, 0.00129781) | -3.22% | -1.36 | 2.11 | no, its cell is left out |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v80/(0.202392, 0.00828188) | -1.11% | -2.68 | 12.07 | no, its cell is left out |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v80/(0.466527, 0.00284547) | -1.46% | -4.31 | 14.78 | no, its cell is left out |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/CLK->Q | cell_rise/125C_1v80/(0.466527, 0.000984765) | -1.02% | -2.74 | 13.39 | no, its cell is left out |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | inv_1/A->Y | cell_fall/125C_1v80/(1.5, 0.00133517) | +174.69% | +3.88 | 2.00 | no, the arc misses |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +18.50% | +4.08 | 2.00 | no, the arc misses |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | nand2_1/B->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +39.62% | +6.05 | 2.00 | no, the arc misses |
@@ -26,12 +26,12 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +6.13% | +4.23 | 3.46 | no, the arc misses |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/125C_1v80/(0.650743, 0.00115738) | -2.29% | -0.74 | 2.00 | no, its cell is left out |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +4.79% | +3.86 | 4.03 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.26% | +9.67 | 38.37 | yes |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.28% | +5.61 | 21.84 | yes |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v60/(1.5, 0.00129781) | -4.34% | -1.69 | 2.00 | yes |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.22% | +9.62 | 39.57 | yes |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/GATE_N->Q | cell_rise/n40C_1v60/(1.5, 0.0005) | +1.11% | +10.58 | 47.58 | yes |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8685 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 5979 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.26% | +9.67 | 38.37 | no, its cell is left out |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.28% | +5.61 | 21.84 | no, its cell is left out |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v60/(1.5, 0.00129781) | -4.34% | -1.69 | 2.00 | no, its cell is left out |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.22% | +9.62 | 39.57 | no, its cell is left out |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/GATE_N->Q | cell_rise/n40C_1v60/(1.5, 0.0005) | +1.11% | +10.58 | 47.58 | no, its cell is left out |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/CLK->Q | rise_transition/n40C_1v60/(0.122474, 0.00431906) | -2.76% | -1.45 | 2.62 | yes |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | inv_1/A->Y | rise_transition/n40C_1v60/(1.5, 0.0005) | +11.55% | +20.17 | 8.73 | no, the arc misses |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | nand2_1/A->Y | rise_transition/n40C_1v60/(1.5, 0.00131655) | +10.13% | +21.56 | 10.65 | no, the arc misses |
@@ -42,13 +42,13 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/A->X/negative_unate | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.03% | -7.81 | 7.76 | no, the arc misses |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/n40C_1v60/(0.282311, 0.00620138) | -2.47% | -1.16 | 2.35 | no, its cell is left out |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.67% | -8.16 | 7.19 | no, the arc misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v60/(0.466527, 0.00236477) | -1.57% | -4.88 | 15.54 | yes |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v60/(0.202392, 0.000903985) | -0.96% | -2.30 | 12.00 | yes |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v60/(1.5, 0.0005) | -1.96% | -0.80 | 2.03 | yes |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v60/(0.466527, 0.00828188) | -1.54% | -5.34 | 17.31 | yes |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v60/(0.466527, 0.00284547) | -1.86% | -6.63 | 17.87 | yes |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8685 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 5979 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/CLK->Q | cell_fall/125C_1v60/(0.466527, 0.000984765) | -1.24% | -4.61 | 18.56 | yes |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v60/(0.466527, 0.00236477) | -1.57% | -4.88 | 15.54 | no, its cell is left out |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v60/(0.202392, 0.000903985) | -0.96% | -2.30 | 12.00 | no, its cell is left out |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v60/(1.5, 0.0005) | -1.96% | -0.80 | 2.03 | no, its cell is left out |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v60/(0.466527, 0.00828188) | -1.54% | -5.34 | 17.31 | no, its cell is left out |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v60/(0.466527, 0.00284547) | -1.86% | -6.63 | 17.87 | no, its cell is left out |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/CLK->Q | cell_fall/125C_1v60/(0.466527, 0.000984765) | -1.24% | -4.61 | 18.56 | no, its cell is left out |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | inv_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +33.31% | +8.08 | 2.00 | no, the arc misses |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +9.95% | +7.00 | 3.52 | no, the arc misses |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/B->Y | rise_transition/125C_1v60/(1.5, 0.0005) | -5.83% | -9.88 | 8.47 | no, the arc misses |
@@ -58,13 +58,13 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.50% | -17.02 | 15.47 | no, the arc misses |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/125C_1v60/(1.5, 0.0005) | -4.62% | -2.09 | 2.26 | no, its cell is left out |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.86% | -13.90 | 11.86 | no, the arc misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D->Q | cell_rise/n40C_1v95/(1.07537, 0.000903985) | -1.96% | -3.86 | 9.83 | yes |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v95/(0.202392, 0.000903985) | -0.97% | -1.59 | 8.20 | yes |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00129781) | +2.79% | +1.10 | 2.00 | yes |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D->Q | cell_rise/n40C_1v95/(1.07537, 0.000903985) | -1.96% | -3.86 | 9.83 | no, its cell is left out |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v95/(0.202392, 0.000903985) | -0.97% | -1.59 | 8.20 | no, its cell is left out |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00129781) | +2.79% | +1.10 | 2.00 | no, its cell is left out |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D->Q | cell_rise/n40C_1v95/(1.07537, 0.00097764) | -1.97% | -4.04 | 10.28 | yes |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/GATE_N->Q | cell_fall/n40C_1v95/(0.466527, 0.00284547) | -1.49% | -4.77 | 15.97 | yes |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8685 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 5979 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/CLK->Q | cell_rise/n40C_1v95/(1.5, 0.0005) | -1.55% | -3.43 | 11.03 | yes |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/CLK->Q | cell_rise/n40C_1v95/(1.5, 0.0005) | -1.55% | -3.43 | 11.03 | no, its cell is left out |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | inv_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.00356533) | -52.95% | -4.04 | 2.00 | no, the arc misses |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | nand2_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.00131655) | -10.32% | -4.51 | 2.19 | no, the arc misses |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | nand2_1/B->Y | cell_fall/n40C_1v95/(1.5, 0.00131655) | -19.68% | -5.35 | 2.00 | no, the arc misses |
@@ -74,13 +74,13 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -17425.75% | -4.53 | 2.00 | no, the arc misses |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) | +14.91% | +3.59 | 2.00 | no, the arc misses |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -24.88% | -4.23 | 2.00 | no, the arc misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D->Q | cell_rise/125C_1v95/(1.07537, 0.000903985) | -0.91% | -1.78 | 9.75 | yes |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v95/(1.07537, 0.000903985) | +1.13% | +2.01 | 8.89 | yes |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D->Q | cell_rise/125C_1v95/(1.07537, 0.000903985) | -0.91% | -1.78 | 9.75 | no, its cell is left out |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v95/(1.07537, 0.000903985) | +1.13% | +2.01 | 8.89 | no, its cell is left out |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK->GCLK | cell_rise/125C_1v95/(1.07537, 0.000898905) | +2.24% | +2.42 | 5.40 | yes |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v95/(0.202392, 0.00828188) | -0.91% | -1.96 | 10.82 | yes |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v95/(0.202392, 0.00284547) | -1.27% | -2.73 | 10.74 | yes |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8685 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 5979 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/CLK->Q | rise_transition/125C_1v95/(0.0531329, 0.00431906) | +2.26% | +0.88 | 2.00 | yes |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/CLK->Q | rise_transition/125C_1v95/(0.0531329, 0.00431906) | +2.26% | +0.88 | 2.00 | no, its cell is left out |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | inv_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.00245025) | +19.17% | +3.63 | 2.00 | no, the arc misses |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.000908275) | +10.69% | +3.02 | 2.00 | no, the arc misses |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/B->Y | cell_fall/125C_1v95/(1.07537, 0.000908275) | +19.86% | +2.99 | 2.00 | no, the arc misses |
@@ -91,7 +91,7 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/cell_rise/125C_1v95/(1.5, 0.0005) | -3.45% | -0.85 | 2.00 | no, its cell is left out |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.5, 0.0005) | +4.31% | +2.00 | 2.32 | no, its cell is left out |
 
-Written (arc, use case) pairs: 30 of 80.
+Written (arc, use case) pairs: 6 of 80.
 
 ## Unseen corners
 
@@ -506,8 +506,477 @@ The change over 20 to 70 °C from the written coefficients against a straight li
 | dlxtp_1 | 28 | dlxtp_1/d_rise/n40C_1v60 | -1.32% | 16.03 |
 | sdlclkp_4 | 28 | sdlclkp_4/d_rise/70C_1v60 | -2.79% | 6.51 |
 
+## Setup, hold and pulse width
+
+Each entry is bisected on its offset with the pass rule of R4, fitted at each supply with the additive form over 20 to 70 °C (residual limit 1 ps), and checked against bisection at the unseen points (5% or 2 ps, whichever is larger). Values are in ps.
+
+| use case | judged by | constraint | worst point | error | error (ps) | limit (ps) | written |
+|---|---|---|---|---|---|---|---|
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v80/(0.01) | -0.15% | -0.15 | 4.85 | no, its cell is left out |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v80/(1.5, 0.01) | +10.60% | +3.62 | 2.00 | no, the constraint misses |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v80/(1.5, 0.01) | -97.37% | -3.84 | 2.00 | no, the constraint misses |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v80/(0.01) | -0.36% | -0.50 | 6.79 | no, its cell is left out |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v80/(1.5, 0.01) | +13.96% | +3.75 | 2.00 | no, the constraint misses |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v80/(1.5, 0.01) | -12.53% | -6.54 | 2.61 | no, the constraint misses |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v80/(1.5, 0.01) | +6.96% | +3.93 | 2.82 | no, the constraint misses |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D/setup_rising | 125C_1v80/(1.5, 0.01) | -5.94% | -3.69 | 3.10 | no, the constraint misses |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/GATE_N/min_pulse_width | 125C_1v80/(0.01) | -0.39% | -0.62 | 8.00 | no, its cell is left out |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v80/(1.5, 0.01) | +15.13% | +2.95 | 2.00 | no, the constraint misses |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v80/(1.5, 1.5) | -8.58% | -8.87 | 5.17 | no, the constraint misses |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v80/(0.01) | +0.49% | +0.57 | 5.80 | no, its cell is left out |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/CLK/min_pulse_width | 125C_1v80/(0.01) | -0.33% | -0.43 | 6.60 | no, its cell is left out |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/GATE/hold_rising | 125C_1v80/(1.5, 0.01) | +4.74% | +3.42 | 3.61 | no, its cell is left out |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/GATE/setup_rising | 125C_1v80/(1.5, 0.01) | -6.12% | -9.98 | 8.15 | no, the constraint misses |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/CLK/min_pulse_width | n40C_1v60/(0.01) | -1.01% | -1.44 | 7.13 | yes |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/D/hold_rising | n40C_1v60/(0.5, 0.01) | +2.88% | +2.01 | 3.50 | yes |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/D/setup_rising | n40C_1v60/(0.01, 0.01) | -4.22% | -2.51 | 2.98 | yes |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v60/(0.01) | -1.62% | -2.92 | 9.00 | no, its cell is left out |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v60/(1.5, 0.01) | -12.81% | -3.22 | 2.00 | no, the constraint misses |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v60/(1.5, 0.01) | -12.74% | -10.11 | 3.97 | no, the constraint misses |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D/hold_rising | n40C_1v60/(1.5, 0.5) | +10.01% | +3.66 | 2.00 | no, the constraint misses |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D/setup_rising | n40C_1v60/(1.5, 0.01) | +12.60% | +9.36 | 3.71 | no, the constraint misses |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/GATE_N/min_pulse_width | n40C_1v60/(0.01) | -0.07% | -0.16 | 12.32 | no, its cell is left out |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D/hold_falling | n40C_1v60/(1.5, 1.5) | -161.03% | -13.87 | 2.00 | no, the constraint misses |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D/setup_falling | n40C_1v60/(1.5, 0.01) | -29.23% | -22.23 | 3.80 | no, the constraint misses |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE/min_pulse_width | n40C_1v60/(0.01) | +1.41% | +2.37 | 8.45 | no, its cell is left out |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/CLK/min_pulse_width | n40C_1v60/(0.01) | -0.51% | -0.91 | 8.97 | no, its cell is left out |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/GATE/hold_rising | n40C_1v60/(1.5, 0.01) | +23.21% | +5.68 | 2.00 | no, the constraint misses |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/GATE/setup_rising | n40C_1v60/(1.5, 0.01) | -55.34% | -8.59 | 2.00 | no, the constraint misses |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v60/(0.01) | +0.11% | +0.12 | 5.79 | no, its cell is left out |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v60/(1.5, 0.01) | +26.08% | +4.87 | 2.00 | no, the constraint misses |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v60/(1.5, 0.01) | -28.17% | -4.14 | 2.00 | no, the constraint misses |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v60/(0.01) | -0.45% | -0.73 | 8.21 | no, its cell is left out |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v60/(1.5, 0.01) | +10.89% | +5.58 | 2.56 | no, the constraint misses |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v60/(1.5, 0.01) | -5.97% | -8.82 | 7.39 | no, the constraint misses |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v60/(1.5, 0.01) | +8.09% | +6.87 | 4.25 | no, the constraint misses |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D/setup_rising | 125C_1v60/(1.5, 0.01) | -5.02% | -8.04 | 8.01 | no, the constraint misses |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/GATE_N/min_pulse_width | 125C_1v60/(0.01) | -0.02% | -0.04 | 10.05 | no, its cell is left out |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v60/(1.5, 0.01) | +25.31% | +12.98 | 2.56 | no, the constraint misses |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v60/(1.5, 0.01) | +4.49% | +6.15 | 6.85 | no, its cell is left out |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v60/(0.01) | +0.31% | +0.45 | 7.24 | no, its cell is left out |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/CLK/min_pulse_width | 125C_1v60/(0.01) | +0.12% | +0.18 | 7.96 | no, its cell is left out |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/GATE/hold_rising | 125C_1v60/(1.5, 0.01) | +19.72% | +5.58 | 2.00 | no, the constraint misses |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/GATE/setup_rising | 125C_1v60/(1.5, 0.01) | +4.77% | +4.68 | 4.90 | no, its cell is left out |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/CLK/min_pulse_width | n40C_1v95/(0.01) | -2.53% | -1.84 | 3.65 | no, its cell is left out |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/D/hold_rising | n40C_1v95/(0.5, 0.01) | +17.41% | +2.20 | 2.00 | no, the constraint misses |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/D/setup_rising | n40C_1v95/(1.5, 0.01) | +7.36% | +3.29 | 2.24 | no, the constraint misses |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v95/(0.01) | -0.36% | -0.43 | 5.99 | no, its cell is left out |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v95/(1.5, 0.01) | -7.79% | -5.11 | 3.28 | no, the constraint misses |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v95/(1.5, 0.01) | +7.36% | +6.49 | 4.41 | no, the constraint misses |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D/hold_rising | n40C_1v95/(0.5, 1.5) | +3.95% | +2.11 | 2.67 | yes |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D/setup_rising | n40C_1v95/(1.5, 0.01) | +4.77% | +4.55 | 4.77 | yes |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/GATE_N/min_pulse_width | n40C_1v95/(0.01) | -0.01% | -0.01 | 7.47 | yes |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D/hold_falling | n40C_1v95/(0.5, 1.5) | +205.68% | +2.41 | 2.00 | no, the constraint misses |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D/setup_falling | n40C_1v95/(1.5, 1.5) | -23.26% | -10.09 | 2.17 | no, the constraint misses |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE/min_pulse_width | n40C_1v95/(0.01) | +0.51% | +0.52 | 5.05 | no, its cell is left out |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/CLK/min_pulse_width | n40C_1v95/(0.01) | +0.22% | +0.27 | 5.99 | no, its cell is left out |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/GATE/hold_rising | n40C_1v95/(0.5, 1.5) | +4.08% | +3.49 | 4.28 | no, its cell is left out |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/GATE/setup_rising | n40C_1v95/(1.5, 0.01) | +4.27% | +9.38 | 11.00 | no, its cell is left out |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v95/(0.01) | -0.72% | -0.64 | 4.46 | no, its cell is left out |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v95/(1.5, 0.01) | +61.80% | +2.65 | 2.00 | no, the constraint misses |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v95/(1.5, 0.01) | -8.07% | -2.89 | 2.00 | no, the constraint misses |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v95/(0.01) | -0.38% | -0.46 | 6.10 | yes |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v95/(0.01, 1.5) | -3.46% | -2.94 | 4.25 | yes |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v95/(1.5, 0.01) | -2.95% | -2.26 | 3.84 | yes |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v95/(0.5, 1.5) | -3.00% | -1.95 | 3.25 | yes |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/D/setup_rising | 125C_1v95/(0.5, 1.5) | +2.86% | +2.03 | 3.55 | yes |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/GATE_N/min_pulse_width | 125C_1v95/(0.01) | -0.61% | -0.87 | 7.06 | yes |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v95/(0.5, 1.5) | -3.34% | -1.73 | 2.59 | no, its cell is left out |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v95/(1.5, 1.5) | -10.41% | -5.33 | 2.56 | no, the constraint misses |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v95/(0.01) | -0.70% | -0.71 | 5.11 | no, its cell is left out |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/CLK/min_pulse_width | 125C_1v95/(0.01) | +0.42% | +0.50 | 5.94 | no, its cell is left out |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/GATE/hold_rising | 125C_1v95/(1.5, 0.01) | +3.46% | +2.95 | 4.26 | no, its cell is left out |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/GATE/setup_rising | 125C_1v95/(1.5, 1.5) | -2.07% | -4.91 | 11.83 | no, its cell is left out |
+
+| table | VDD | T | entries | worst entry | bisection (ps) | error | error (ps) | limit (ps) |
+|---|---|---|---|---|---|---|---|---|
+| dlxtp_1/D/setup_falling/rise_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | +76.03 | -29.23% | -22.23 | 3.80 |
+| dlxtp_1/D/setup_falling/rise_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | +136.94 | +4.49% | +6.15 | 6.85 |
+| dlxtp_1/D/setup_falling/rise_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | +46.82 | -25.28% | -11.83 | 2.34 |
+| dlxtp_1/D/setup_falling/rise_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | +125.37 | +3.69% | +4.62 | 6.27 |
+| dlxtp_1/D/setup_falling/rise_constraint | 1.7 | -40 | 9 | (1.5, 0.01) | +25.27 | -36.03% | -9.10 | 2.00 |
+| dlxtp_1/D/setup_falling/rise_constraint | 1.7 | 125 | 9 | (1.5, 1.5) | +150.38 | +3.35% | +5.04 | 7.52 |
+| dlxtp_1/D/setup_falling/rise_constraint | 1.8 | -40 | 9 | (1.5, 1.5) | +28.94 | -54.23% | -15.69 | 2.00 |
+| dlxtp_1/D/setup_falling/rise_constraint | 1.8 | 125 | 9 | (1.5, 1.5) | +103.44 | -8.58% | -8.87 | 5.17 |
+| dlxtp_1/D/setup_falling/rise_constraint | 1.875 | -40 | 9 | (1.5, 1.5) | -12.30 | -63.57% | -7.82 | 2.00 |
+| dlxtp_1/D/setup_falling/rise_constraint | 1.875 | 125 | 9 | (1.5, 1.5) | +75.43 | -6.90% | -5.20 | 3.77 |
+| dlxtp_1/D/setup_falling/rise_constraint | 1.95 | -40 | 9 | (1.5, 1.5) | -43.38 | -23.26% | -10.09 | 2.17 |
+| dlxtp_1/D/setup_falling/rise_constraint | 1.95 | 125 | 9 | (1.5, 1.5) | +51.22 | -10.41% | -5.33 | 2.56 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.6 | -40 | 9 | (0.5, 1.5) | +375.16 | +2.70% | +10.12 | 18.76 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.6 | 125 | 9 | (1.5, 1.5) | +25.85 | +4.24% | +1.10 | 2.00 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.65 | -40 | 9 | (1.5, 1.5) | +12.55 | -6.94% | -0.87 | 2.00 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.65 | 125 | 9 | (0.5, 1.5) | +150.36 | +3.73% | +5.61 | 7.52 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.7 | -40 | 9 | (1.5, 1.5) | +9.95 | -19.16% | -1.91 | 2.00 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.7 | 125 | 9 | (0.5, 1.5) | +145.93 | +4.10% | +5.98 | 7.30 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.8 | -40 | 9 | (1.5, 1.5) | +6.64 | -38.73% | -2.57 | 2.00 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.8 | 125 | 9 | (1.5, 0.5) | -87.40 | -5.01% | -4.38 | 4.37 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.875 | -40 | 9 | (1.5, 1.5) | +6.15 | -13.33% | -0.82 | 2.00 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.5) | -89.04 | -3.87% | -3.45 | 4.45 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.95 | -40 | 9 | (1.5, 0.5) | -170.91 | +3.19% | +5.45 | 8.55 |
+| dlxtp_1/D/setup_falling/fall_constraint | 1.95 | 125 | 9 | (0.5, 0.01) | -68.04 | -2.59% | -1.77 | 3.40 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.6 | -40 | 9 | (1.5, 1.5) | -8.61 | -161.03% | -13.87 | 2.00 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | -51.29 | +25.31% | +12.98 | 2.56 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.65 | -40 | 9 | (1.5, 1.5) | +11.33 | -119.93% | -13.59 | 2.00 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | -42.92 | +23.99% | +10.30 | 2.15 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.7 | -40 | 9 | (1.5, 1.5) | +29.47 | -39.03% | -11.50 | 2.00 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | -34.87 | +22.76% | +7.94 | 2.00 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.8 | -40 | 9 | (1.5, 0.5) | +64.43 | -17.83% | -11.49 | 3.22 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | -19.47 | +15.13% | +2.95 | 2.00 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.875 | -40 | 9 | (1.5, 0.5) | +65.59 | -8.08% | -5.30 | 3.28 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.875 | 125 | 9 | (1.5, 1.5) | -13.57 | -17.84% | -2.42 | 2.00 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.95 | -40 | 9 | (0.5, 1.5) | -1.17 | +205.68% | +2.41 | 2.00 |
+| dlxtp_1/D/hold_falling/rise_constraint | 1.95 | 125 | 9 | (0.5, 1.5) | -51.84 | -3.34% | -1.73 | 2.59 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.6 | -40 | 9 | (0.01, 0.01) | -28.67 | +4.69% | +1.34 | 2.00 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.6 | 125 | 9 | (1.5, 1.5) | -19.34 | -10.72% | -2.07 | 2.00 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | +526.33 | +1.70% | +8.94 | 26.32 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.65 | 125 | 9 | (1.5, 0.5) | +94.86 | +4.77% | +4.53 | 4.74 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.7 | -40 | 9 | (1.5, 1.5) | -4.63 | +24.72% | +1.14 | 2.00 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.7 | 125 | 9 | (1.5, 0.5) | +92.45 | +6.03% | +5.57 | 4.62 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.8 | -40 | 9 | (1.5, 1.5) | -2.61 | +47.71% | +1.24 | 2.00 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.8 | 125 | 9 | (1.5, 0.5) | +91.57 | +6.77% | +6.20 | 4.58 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.875 | -40 | 9 | (1.5, 0.5) | +194.76 | -0.96% | -1.87 | 9.74 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.5) | +92.87 | +4.51% | +4.18 | 4.64 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.95 | -40 | 9 | (1.5, 0.5) | +174.04 | -3.43% | -5.97 | 8.70 |
+| dlxtp_1/D/hold_falling/fall_constraint | 1.95 | 125 | 9 | (0.01, 0.01) | -31.42 | -3.95% | -1.24 | 2.00 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.6 | -40 | 3 | (0.01) | +168.92 | +1.41% | +2.37 | 8.45 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.6 | 125 | 3 | (0.01) | +144.89 | +0.31% | +0.45 | 7.24 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.65 | -40 | 3 | (0.01) | +153.41 | +1.99% | +3.05 | 7.67 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.65 | 125 | 3 | (0.01) | +135.93 | +0.31% | +0.42 | 6.80 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.7 | -40 | 3 | (0.01) | +140.74 | +0.63% | +0.89 | 7.04 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.7 | 125 | 3 | (0.01) | +128.25 | -0.70% | -0.89 | 6.41 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.8 | -40 | 3 | (0.01) | +121.22 | +1.99% | +2.42 | 6.06 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.8 | 125 | 3 | (0.01) | +115.93 | +0.49% | +0.57 | 5.80 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.875 | -40 | 3 | (0.01) | +110.03 | +2.34% | +2.57 | 5.50 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.875 | 125 | 3 | (0.01) | +108.35 | +0.62% | +0.68 | 5.42 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.95 | -40 | 3 | (0.01) | +101.05 | +0.51% | +0.52 | 5.05 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 1.95 | 125 | 3 | (0.01) | +102.28 | -0.70% | -0.71 | 5.11 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.6 | -40 | 9 | (0.5, 0.01) | +20.07 | -12.44% | -2.50 | 2.00 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | +147.86 | -5.97% | -8.82 | 7.39 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | +52.63 | +13.86% | +7.30 | 2.63 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | +163.57 | -6.64% | -10.85 | 8.18 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.7 | -40 | 9 | (1.5, 0.01) | +95.55 | +15.04% | +14.37 | 4.78 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | +176.57 | -5.77% | -10.18 | 8.83 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | +170.97 | +7.01% | +11.99 | 8.55 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | +200.84 | -3.83% | -7.70 | 10.04 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.875 | -40 | 9 | (1.5, 1.5) | +314.46 | +2.95% | +9.28 | 15.72 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.875 | 125 | 9 | (0.01, 1.5) | +172.27 | +3.28% | +5.65 | 8.61 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.95 | -40 | 9 | (1.5, 0.5) | +308.36 | +2.57% | +7.92 | 15.42 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 1.95 | 125 | 9 | (0.01, 1.5) | +144.43 | +2.31% | +3.33 | 7.22 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | -79.36 | -12.74% | -10.11 | 3.97 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.6 | 125 | 9 | (0.5, 1.5) | +344.61 | -2.94% | -10.11 | 17.23 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | -52.63 | -10.56% | -5.56 | 2.63 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | +20.24 | -17.67% | -3.58 | 2.00 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.7 | -40 | 9 | (0.5, 1.5) | +617.76 | +2.91% | +17.95 | 30.89 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | +31.53 | -12.54% | -3.95 | 2.00 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | +25.23 | +20.93% | +5.28 | 2.00 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | +52.17 | -12.53% | -6.54 | 2.61 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | +59.71 | +4.82% | +2.88 | 2.99 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | +65.30 | -8.00% | -5.22 | 3.27 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.95 | -40 | 9 | (1.5, 0.01) | +88.17 | +7.36% | +6.49 | 4.41 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 1.95 | 125 | 9 | (1.5, 0.01) | +76.79 | -2.95% | -2.26 | 3.84 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | +25.10 | -12.81% | -3.22 | 2.00 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | -51.26 | +10.89% | +5.58 | 2.56 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | -3.24 | -132.41% | -4.29 | 2.00 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | -63.16 | +9.35% | +5.90 | 3.16 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.7 | -40 | 9 | (1.5, 0.01) | -30.23 | -22.17% | -6.70 | 2.00 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | -74.45 | +7.54% | +5.61 | 3.72 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | -76.06 | -9.81% | -7.46 | 3.80 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.8 | 125 | 9 | (0.5, 0.01) | -44.76 | +3.19% | +1.43 | 2.24 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | -103.17 | -2.93% | -3.03 | 5.16 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.875 | 125 | 9 | (0.01, 1.5) | -109.35 | -4.50% | -4.92 | 5.47 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.95 | -40 | 9 | (0.5, 1.5) | -80.24 | +3.98% | +3.19 | 4.01 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 1.95 | 125 | 9 | (0.01, 1.5) | -84.91 | -3.46% | -2.94 | 4.25 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | +101.90 | +5.11% | +5.20 | 5.09 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.6 | 125 | 9 | (1.5, 1.5) | -274.53 | +5.16% | +14.17 | 13.73 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.65 | -40 | 9 | (0.01, 1.5) | -744.14 | -2.05% | -15.24 | 37.21 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | +11.32 | +20.88% | +2.36 | 2.00 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.7 | -40 | 9 | (1.5, 0.01) | +47.92 | -2.98% | -1.43 | 2.40 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | -2.70 | +103.15% | +2.78 | 2.00 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | -3.37 | -142.61% | -4.80 | 2.00 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | -26.87 | +13.96% | +3.75 | 2.00 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | -37.26 | -5.90% | -2.20 | 2.00 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | -42.34 | +8.32% | +3.52 | 2.12 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.95 | -40 | 9 | (1.5, 0.01) | -65.63 | -7.79% | -5.11 | 3.28 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 1.95 | 125 | 9 | (0.5, 1.5) | -281.87 | -1.78% | -5.03 | 14.09 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.6 | -40 | 3 | (0.01) | +180.03 | -1.62% | -2.92 | 9.00 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.6 | 125 | 3 | (0.01) | +164.28 | -0.45% | -0.73 | 8.21 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.65 | -40 | 3 | (0.01) | +166.41 | -0.62% | -1.03 | 8.32 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.65 | 125 | 3 | (0.01) | +155.56 | +0.24% | +0.37 | 7.78 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.7 | -40 | 3 | (0.01) | +155.06 | -0.91% | -1.41 | 7.75 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.7 | 125 | 3 | (0.01) | +148.10 | +0.14% | +0.21 | 7.41 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.8 | -40 | 3 | (0.01) | +137.66 | -0.77% | -1.06 | 6.88 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.8 | 125 | 3 | (0.01) | +135.80 | -0.36% | -0.50 | 6.79 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.875 | -40 | 3 | (0.01) | +127.66 | +0.21% | +0.27 | 6.38 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.875 | 125 | 3 | (0.01) | +128.29 | +0.09% | +0.11 | 6.41 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.95 | -40 | 3 | (0.01) | +119.70 | -0.36% | -0.43 | 5.99 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.95 | 125 | 3 | (0.01) | +121.94 | -0.38% | -0.46 | 6.10 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | -56.64 | -9.82% | -5.56 | 2.83 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.6 | 125 | 9 | (0.5, 1.5) | +178.09 | +2.43% | +4.33 | 8.90 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | -33.20 | -6.99% | -2.32 | 2.00 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | +29.13 | -11.11% | -3.24 | 2.00 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.7 | -40 | 9 | (0.5, 1.5) | +187.38 | -2.57% | -4.82 | 9.37 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | +41.01 | -10.71% | -4.39 | 2.05 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | +37.97 | +14.65% | +5.56 | 2.00 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | +62.07 | -5.94% | -3.69 | 3.10 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | +69.35 | +3.51% | +2.44 | 3.47 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.875 | 125 | 9 | (0.5, 1.5) | +87.40 | +5.13% | +4.48 | 4.37 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.95 | -40 | 9 | (1.5, 0.01) | +95.50 | +4.77% | +4.55 | 4.77 |
+| dlxtn_2/D/setup_rising/rise_constraint | 1.95 | 125 | 9 | (0.5, 1.5) | +70.95 | +2.86% | +2.03 | 3.55 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | +74.25 | +12.60% | +9.36 | 3.71 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | +160.18 | -5.02% | -8.04 | 8.01 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | +101.22 | +7.34% | +7.43 | 5.06 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | +170.04 | -4.93% | -8.38 | 8.50 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.7 | -40 | 9 | (1.5, 0.01) | +124.71 | +7.19% | +8.97 | 6.24 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | +178.78 | -4.25% | -7.60 | 8.94 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | +164.23 | +5.11% | +8.39 | 8.21 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.8 | 125 | 9 | (0.01, 1.5) | +307.76 | +2.69% | +8.27 | 15.39 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | +186.65 | +1.60% | +2.98 | 9.33 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.875 | 125 | 9 | (0.01, 1.5) | +298.05 | +2.49% | +7.42 | 14.90 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.95 | -40 | 9 | (0.01, 1.5) | +408.62 | -1.42% | -5.80 | 20.43 |
+| dlxtn_2/D/setup_rising/fall_constraint | 1.95 | 125 | 9 | (1.5, 0.01) | +220.42 | -2.08% | -4.58 | 11.02 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.6 | -40 | 9 | (1.5, 0.5) | -36.59 | +10.01% | +3.66 | 2.00 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.6 | 125 | 9 | (0.5, 1.5) | -169.72 | -2.60% | -4.41 | 8.49 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | +47.77 | +7.43% | +3.55 | 2.39 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | -21.56 | +14.62% | +3.15 | 2.00 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.7 | -40 | 9 | (1.5, 1.5) | -107.80 | +2.05% | +2.21 | 5.39 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | -34.25 | +11.34% | +3.88 | 2.00 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | -28.41 | -12.13% | -3.45 | 2.00 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | -56.45 | +6.96% | +3.93 | 2.82 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.875 | -40 | 9 | (1.5, 0.5) | -105.53 | -1.27% | -1.34 | 5.28 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | -70.61 | +5.47% | +3.86 | 3.53 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.95 | -40 | 9 | (0.5, 1.5) | -53.40 | +3.95% | +2.11 | 2.67 |
+| dlxtn_2/D/hold_rising/rise_constraint | 1.95 | 125 | 9 | (0.5, 1.5) | -65.07 | -3.00% | -1.95 | 3.25 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | -19.06 | -7.05% | -1.34 | 2.00 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | -84.95 | +8.09% | +6.87 | 4.25 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | -43.73 | -9.85% | -4.31 | 2.19 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | -94.74 | +6.23% | +5.90 | 4.74 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.7 | -40 | 9 | (1.5, 0.01) | -68.28 | -10.82% | -7.39 | 3.41 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | -104.70 | +4.87% | +5.10 | 5.23 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | -110.05 | -6.39% | -7.03 | 5.50 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | -121.55 | +2.66% | +3.23 | 6.08 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | -134.82 | -1.87% | -2.52 | 6.74 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | -132.57 | +2.62% | +3.47 | 6.63 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.95 | -40 | 9 | (1.5, 0.01) | -154.47 | -2.03% | -3.13 | 7.72 |
+| dlxtn_2/D/hold_rising/fall_constraint | 1.95 | 125 | 9 | (0.5, 0.01) | -80.19 | +1.84% | +1.47 | 4.01 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.6 | -40 | 3 | (0.01) | +246.31 | -0.07% | -0.16 | 12.32 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.6 | 125 | 3 | (0.01) | +201.00 | -0.02% | -0.04 | 10.05 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.65 | -40 | 3 | (0.01) | +224.24 | +1.08% | +2.41 | 11.21 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.65 | 125 | 3 | (0.01) | +188.37 | +0.46% | +0.87 | 9.42 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.7 | -40 | 3 | (0.01) | +205.99 | +0.56% | +1.16 | 10.30 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.7 | 125 | 3 | (0.01) | +177.60 | -0.04% | -0.08 | 8.88 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.8 | -40 | 3 | (0.01) | +177.85 | +0.52% | +0.93 | 8.89 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.8 | 125 | 3 | (0.01) | +159.99 | -0.39% | -0.62 | 8.00 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.875 | -40 | 3 | (0.01) | +161.89 | +1.33% | +2.15 | 8.09 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.875 | 125 | 3 | (0.01) | +149.73 | +0.09% | +0.14 | 7.49 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.95 | -40 | 3 | (0.01) | +149.31 | -0.01% | -0.01 | 7.47 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 1.95 | 125 | 3 | (0.01) | +141.24 | -0.61% | -0.87 | 7.06 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | -15.52 | -55.34% | -8.59 | 2.00 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | +98.06 | +4.77% | +4.68 | 4.90 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | +17.00 | -39.95% | -6.79 | 2.00 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | +117.41 | -2.73% | -3.20 | 5.87 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.7 | -40 | 9 | (1.5, 0.01) | +49.69 | -10.39% | -5.16 | 2.48 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | +134.30 | -6.42% | -8.63 | 6.71 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | +122.89 | +9.23% | +11.34 | 6.14 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | +162.94 | -6.12% | -9.98 | 8.15 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | +176.34 | +3.08% | +5.43 | 8.82 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | +181.38 | -4.66% | -8.45 | 9.07 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.95 | -40 | 9 | (1.5, 0.01) | +219.93 | +4.27% | +9.38 | 11.00 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 1.95 | 125 | 9 | (1.5, 1.5) | +236.67 | -2.07% | -4.91 | 11.83 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | -18.30 | -26.27% | -4.81 | 2.00 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | +27.61 | -3.89% | -1.07 | 2.00 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | +0.75 | -181.71% | -1.36 | 2.00 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | +39.44 | -7.75% | -3.06 | 2.00 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.7 | -40 | 9 | (1.5, 0.01) | +20.90 | +4.72% | +0.99 | 2.00 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | +50.23 | -7.97% | -4.00 | 2.51 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | +61.18 | +9.06% | +5.54 | 3.06 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | +69.28 | -4.66% | -3.23 | 3.46 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | +88.43 | +3.11% | +2.75 | 4.42 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | +81.42 | -3.70% | -3.01 | 4.07 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.95 | -40 | 9 | (1.5, 0.01) | +111.52 | +3.69% | +4.12 | 5.58 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 1.95 | 125 | 9 | (1.5, 0.01) | +92.22 | -1.58% | -1.45 | 4.61 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | +33.75 | -9.15% | -3.09 | 2.00 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | -28.29 | +19.72% | +5.58 | 2.00 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | +5.67 | -96.34% | -5.46 | 2.00 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | -40.49 | +12.56% | +5.09 | 2.02 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.7 | -40 | 9 | (1.5, 0.01) | -21.32 | -41.84% | -8.92 | 2.00 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | -52.38 | +8.20% | +4.30 | 2.62 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | -67.02 | -10.61% | -7.11 | 3.35 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | -72.16 | +4.74% | +3.42 | 3.61 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | -94.12 | -2.30% | -2.16 | 4.71 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | -85.20 | +4.74% | +4.04 | 4.26 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.95 | -40 | 9 | (0.5, 1.5) | -85.50 | +4.08% | +3.49 | 4.28 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 1.95 | 125 | 9 | (1.5, 0.01) | -96.37 | +2.89% | +2.78 | 4.82 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | +24.47 | +23.21% | +5.68 | 2.00 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | -21.47 | +7.41% | +1.59 | 2.00 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | +4.62 | +45.89% | +2.12 | 2.00 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | -33.53 | +10.43% | +3.50 | 2.00 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.7 | -40 | 9 | (0.01, 0.01) | -120.60 | +2.36% | +2.85 | 6.03 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | -44.25 | +9.17% | +4.06 | 2.21 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | -56.84 | -10.61% | -6.03 | 2.84 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | -63.05 | +3.55% | +2.24 | 3.15 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | -84.15 | -1.97% | -1.66 | 4.21 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | -74.86 | +4.49% | +3.36 | 3.74 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.95 | -40 | 9 | (0.5, 0.01) | -71.20 | -2.07% | -1.47 | 3.56 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 1.95 | 125 | 9 | (1.5, 0.01) | -85.13 | +3.46% | +2.95 | 4.26 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.6 | -40 | 3 | (0.01) | +179.39 | -0.51% | -0.91 | 8.97 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.6 | 125 | 3 | (0.01) | +159.27 | +0.12% | +0.18 | 7.96 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.65 | -40 | 3 | (0.01) | +165.81 | +0.24% | +0.40 | 8.29 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.65 | 125 | 3 | (0.01) | +151.13 | +0.41% | +0.62 | 7.56 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.7 | -40 | 3 | (0.01) | +154.60 | -0.43% | -0.66 | 7.73 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.7 | 125 | 3 | (0.01) | +144.02 | +0.02% | +0.03 | 7.20 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.8 | -40 | 3 | (0.01) | +137.39 | -0.45% | -0.62 | 6.87 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.8 | 125 | 3 | (0.01) | +132.07 | -0.33% | -0.43 | 6.60 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.875 | -40 | 3 | (0.01) | +127.65 | +0.59% | +0.76 | 6.38 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.875 | 125 | 3 | (0.01) | +124.80 | +0.53% | +0.67 | 6.24 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.95 | -40 | 3 | (0.01) | +119.79 | +0.22% | +0.27 | 5.99 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.95 | 125 | 3 | (0.01) | +118.80 | +0.42% | +0.50 | 5.94 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.6 | -40 | 9 | (0.01, 0.01) | +59.51 | -4.22% | -2.51 | 2.98 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | -14.68 | -28.17% | -4.14 | 2.00 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.65 | -40 | 9 | (1.5, 0.5) | +58.46 | +4.10% | +2.40 | 2.92 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | +0.00 | +inf% | -6.08 | 2.00 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.7 | -40 | 9 | (1.5, 0.01) | -24.59 | +14.80% | +3.64 | 2.00 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | +13.03 | -48.84% | -6.36 | 2.00 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | +23.44 | +30.38% | +7.12 | 2.00 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | +36.22 | -8.51% | -3.08 | 2.00 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | +53.27 | +6.11% | +3.25 | 2.66 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | +51.02 | -5.73% | -2.93 | 2.55 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.95 | -40 | 9 | (1.5, 0.01) | +77.71 | +6.15% | +4.78 | 3.89 |
+| dfrtp_2/D/setup_rising/rise_constraint | 1.95 | 125 | 9 | (0.01, 0.01) | +34.97 | +4.88% | +1.71 | 2.00 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | -120.88 | -4.12% | -4.98 | 6.04 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | -53.17 | -1.89% | -1.01 | 2.66 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | -94.74 | -2.85% | -2.70 | 4.74 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | -36.91 | -8.44% | -3.11 | 2.00 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.7 | -40 | 9 | (0.5, 1.5) | +642.55 | +1.31% | +8.40 | 32.13 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | -22.22 | -16.41% | -3.65 | 2.00 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | -18.71 | +23.38% | +4.37 | 2.00 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | +3.94 | -97.37% | -3.84 | 2.00 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | +15.35 | +9.71% | +1.49 | 2.00 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | +20.72 | -20.48% | -4.24 | 2.00 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.95 | -40 | 9 | (1.5, 0.01) | +44.73 | +7.36% | +3.29 | 2.24 |
+| dfrtp_2/D/setup_rising/fall_constraint | 1.95 | 125 | 9 | (1.5, 0.01) | +35.74 | -8.07% | -2.89 | 2.00 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.6 | -40 | 9 | (0.01, 0.01) | -24.49 | -2.33% | -0.57 | 2.00 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.6 | 125 | 9 | (1.5, 0.01) | +18.66 | +26.08% | +4.87 | 2.00 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.65 | -40 | 9 | (1.5, 0.5) | -49.41 | -4.49% | -2.22 | 2.47 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.65 | 125 | 9 | (1.5, 0.01) | +4.05 | +128.09% | +5.19 | 2.00 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.7 | -40 | 9 | (1.5, 0.01) | +25.60 | -18.58% | -4.76 | 2.00 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.7 | 125 | 9 | (1.5, 0.01) | -10.40 | +51.38% | +5.34 | 2.00 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | -24.73 | -27.37% | -6.77 | 2.00 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | -34.16 | +10.60% | +3.62 | 2.00 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.875 | -40 | 9 | (1.5, 0.01) | -55.49 | -4.05% | -2.25 | 2.77 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | -49.26 | +8.16% | +4.02 | 2.46 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.95 | -40 | 9 | (0.01, 1.5) | -50.77 | +5.01% | +2.54 | 2.54 |
+| dfrtp_2/D/hold_rising/rise_constraint | 1.95 | 125 | 9 | (1.5, 0.01) | -62.44 | +3.98% | +2.49 | 3.12 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.6 | -40 | 9 | (0.5, 0.01) | +70.01 | +2.88% | +2.01 | 3.50 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.6 | 125 | 9 | (0.01, 0.01) | -41.09 | -2.95% | -1.21 | 2.05 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | +148.99 | +1.76% | +2.63 | 7.45 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.65 | 125 | 9 | (0.01, 0.01) | -39.47 | -2.93% | -1.16 | 2.00 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.7 | -40 | 9 | (0.5, 0.01) | +51.55 | -1.56% | -0.81 | 2.58 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.7 | 125 | 9 | (0.5, 0.01) | +34.17 | -4.01% | -1.37 | 2.00 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.8 | -40 | 9 | (1.5, 0.01) | +63.07 | -3.14% | -1.98 | 3.15 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.8 | 125 | 9 | (1.5, 0.01) | +36.82 | +9.34% | +3.44 | 2.00 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.875 | -40 | 9 | (0.5, 0.01) | +22.97 | +7.79% | +1.79 | 2.00 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | +19.13 | +23.34% | +4.46 | 2.00 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.95 | -40 | 9 | (0.5, 0.01) | +12.62 | +17.41% | +2.20 | 2.00 |
+| dfrtp_2/D/hold_rising/fall_constraint | 1.95 | 125 | 9 | (1.5, 0.01) | +4.28 | +61.80% | +2.65 | 2.00 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.6 | -40 | 3 | (0.01) | +109.65 | +0.85% | +0.93 | 5.48 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.6 | 125 | 3 | (0.01) | +113.71 | -0.07% | -0.08 | 5.69 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.65 | -40 | 3 | (0.01) | +101.27 | +1.54% | +1.56 | 5.06 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.65 | 125 | 3 | (0.01) | +108.43 | +0.66% | +0.71 | 5.42 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.7 | -40 | 3 | (0.01) | +94.23 | +0.90% | +0.85 | 4.71 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.7 | 125 | 3 | (0.01) | +103.93 | +0.70% | +0.73 | 5.20 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.8 | -40 | 3 | (0.01) | +83.66 | +0.36% | +0.30 | 4.18 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.8 | 125 | 3 | (0.01) | +96.95 | -0.15% | -0.15 | 4.85 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.875 | -40 | 3 | (0.01) | +77.69 | -0.20% | -0.15 | 3.88 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.875 | 125 | 3 | (0.01) | +92.69 | -0.05% | -0.04 | 4.63 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.95 | -40 | 3 | (0.01) | +72.97 | -2.53% | -1.84 | 3.65 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 1.95 | 125 | 3 | (0.01) | +89.13 | -0.72% | -0.64 | 4.46 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.6 | -40 | 3 | (0.01) | +142.57 | -1.01% | -1.44 | 7.13 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.6 | 125 | 3 | (0.01) | +115.90 | +0.11% | +0.12 | 5.79 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.65 | -40 | 3 | (0.01) | +129.80 | -0.05% | -0.07 | 6.49 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.65 | 125 | 3 | (0.01) | +108.93 | +1.03% | +1.13 | 5.45 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.7 | -40 | 3 | (0.01) | +119.21 | -0.75% | -0.89 | 5.96 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.7 | 125 | 3 | (0.01) | +102.89 | +1.16% | +1.19 | 5.14 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.8 | -40 | 3 | (0.01) | +102.88 | -0.42% | -0.43 | 5.14 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.8 | 125 | 3 | (0.01) | +93.01 | +0.14% | +0.13 | 4.65 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.875 | -40 | 3 | (0.01) | +93.88 | +0.45% | +0.42 | 4.69 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.875 | 125 | 3 | (0.01) | +86.99 | +0.52% | +0.45 | 4.35 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.95 | -40 | 3 | (0.01) | +86.71 | -0.65% | -0.56 | 4.34 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 1.95 | 125 | 3 | (0.01) | +82.00 | -0.33% | -0.27 | 4.10 |
+
+| table | fit points | worst | error (ps) |
+|---|---|---|---|
+| dlxtp_1/D/setup_falling/rise_constraint | 180 | 60C_1v70/(1.5, 1.5) | -0.477 |
+| dlxtp_1/D/setup_falling/fall_constraint | 180 | 30C_1v60/(1.5, 0.5) | +0.281 |
+| dlxtp_1/D/hold_falling/rise_constraint | 180 | 30C_1v60/(1.5, 0.5) | +0.290 |
+| dlxtp_1/D/hold_falling/fall_constraint | 180 | 30C_1v60/(0.5, 1.5) | +0.347 |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | 60 | 60C_1v70/(0.01) | -0.050 |
+| dlclkp_1/GATE/setup_rising/rise_constraint | 180 | 30C_1v80/(1.5, 1.5) | -0.487 |
+| dlclkp_1/GATE/setup_rising/fall_constraint | 180 | 30C_1v80/(1.5, 1.5) | +0.594 |
+| dlclkp_1/GATE/hold_rising/rise_constraint | 180 | 60C_1v60/(1.5, 0.5) | -0.102 |
+| dlclkp_1/GATE/hold_rising/fall_constraint | 180 | 30C_1v70/(1.5, 1.5) | +0.437 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 60 | 30C_1v80/(0.01) | +0.071 |
+| dlxtn_2/D/setup_rising/rise_constraint | 180 | 30C_1v70/(0.01, 1.5) | +0.139 |
+| dlxtn_2/D/setup_rising/fall_constraint | 180 | 30C_1v70/(1.5, 1.5) | +0.348 |
+| dlxtn_2/D/hold_rising/rise_constraint | 180 | 60C_1v70/(0.5, 1.5) | +0.127 |
+| dlxtn_2/D/hold_rising/fall_constraint | 180 | 30C_1v80/(1.5, 1.5) | +0.396 |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | 60 | 45C_1v80/(0.01) | +0.065 |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | 180 | 30C_1v60/(1.5, 0.5) | +0.172 |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | 180 | 30C_1v80/(0.5, 1.5) | +0.302 |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | 180 | 30C_1v80/(1.5, 0.5) | +0.099 |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | 180 | 30C_1v95/(1.5, 1.5) | +0.406 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 60 | 60C_1v80/(0.01) | -0.056 |
+| dfrtp_2/D/setup_rising/rise_constraint | 180 | 60C_1v60/(0.01, 0.01) | -0.358 |
+| dfrtp_2/D/setup_rising/fall_constraint | 180 | 30C_1v60/(1.5, 1.5) | +0.226 |
+| dfrtp_2/D/hold_rising/rise_constraint | 180 | 30C_1v80/(1.5, 0.01) | +0.122 |
+| dfrtp_2/D/hold_rising/fall_constraint | 180 | 30C_1v70/(1.5, 1.5) | +0.482 |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | 60 | 60C_1v60/(0.01) | +0.241 |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | 60 | 60C_1v60/(0.01) | +0.202 |
+
+The largest entry of each table of the swept block, in ps: at the nominal point, and at each use case its written value and the change from the nominal point. Where the cell is left out of a use case, the largest bisection at the points that judge it is given in brackets.
+
+| table | nominal | tt_100C_1v80 | tt_n40C_1v60 | tt_125C_1v60 | tt_n40C_1v95 | tt_125C_1v95 |
+|---|---|---|---|---|---|---|
+| dlxtp_1/D/setup_falling/rise_constraint | +188.9 | out [+178.0] | out [+400.7] | out [+275.8] | out [+151.7] | out [+145.6] |
+| dlxtp_1/D/setup_falling/fall_constraint | +352.2 | out [+264.1] | out [+623.3] | out [+303.9] | out [+365.2] | out [+252.8] |
+| dlxtp_1/D/hold_falling/rise_constraint | +48.6 | out [-19.5] | out [+192.3] | out [-51.3] | out [+117.0] | out [+14.4] |
+| dlxtp_1/D/hold_falling/fall_constraint | +295.6 | out [+194.3] | out [+571.5] | out [+224.0] | out [+322.1] | out [+188.3] |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | +2501.0 | out [+2501.0] | out [+2501.0] | out [+2501.0] | out [+2501.0] | out [+2501.0] |
+| dlclkp_1/GATE/setup_rising/rise_constraint | +317.2 | out [+287.2] | out [+429.1] | out [+319.8] | out [+310.1] | +273.5 (-43.7) |
+| dlclkp_1/GATE/setup_rising/fall_constraint | +476.1 | out [+351.8] | out [+820.2] | out [+422.1] | out [+490.5] | +332.5 (-143.7) |
+| dlclkp_1/GATE/hold_rising/rise_constraint | -38.7 | out [-43.9] | out [+25.1] | out [-31.5] | out [-30.7] | -39.9 (-1.2) |
+| dlclkp_1/GATE/hold_rising/fall_constraint | -29.2 | out [-26.9] | out [+101.9] | out [+26.7] | out [-45.1] | -41.9 (-12.8) |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | +2501.0 | out [+2501.0] | out [+2501.0] | out [+2501.0] | out [+2501.0] | +2501.0 (-0.0) |
+| dlxtn_2/D/setup_rising/rise_constraint | +191.7 | out [+179.3] | out [+404.9] | out [+278.1] | +154.9 (-36.8) | +147.5 (-44.3) |
+| dlxtn_2/D/setup_rising/fall_constraint | +458.8 | out [+359.6] | out [+694.6] | out [+359.5] | +492.8 (+34.1) | +367.8 (-90.9) |
+| dlxtn_2/D/hold_rising/rise_constraint | -55.9 | out [-56.4] | out [+73.7] | out [-7.2] | -51.3 (+4.6) | -67.0 (-11.2) |
+| dlxtn_2/D/hold_rising/fall_constraint | -72.5 | out [-76.0] | out [-19.1] | out [-69.5] | -65.7 (+6.8) | -71.6 (+0.9) |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | +2501.0 | out [+2501.0] | out [+2501.0] | out [+2501.0] | +2501.0 (-0.0) | +2501.0 (-0.0) |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | +281.8 | out [+254.6] | out [+431.1] | out [+324.5] | out [+282.6] | out [+248.3] |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | +554.7 | out [+441.8] | out [+896.8] | out [+520.1] | out [+573.5] | out [+421.5] |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | -32.2 | out [-34.2] | out [+33.7] | out [-20.4] | out [-30.5] | out [-36.3] |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | -64.5 | out [-58.9] | out [+24.5] | out [-21.5] | out [-71.2] | out [-61.5] |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | +2501.0 | out [+2501.0] | out [+2501.0] | out [+2501.0] | out [+2501.0] | out [+2501.0] |
+| dfrtp_2/D/setup_rising/rise_constraint | +157.1 | out [+129.6] | +363.1 (+206.0) | out [+239.6] | out [+123.0] | out [+99.6] |
+| dfrtp_2/D/setup_rising/fall_constraint | +553.0 | out [+444.3] | +874.6 (+321.5) | out [+538.8] | out [+537.0] | out [+409.6] |
+| dfrtp_2/D/hold_rising/rise_constraint | -4.8 | out [-7.1] | +86.2 (+91.0) | out [+18.7] | out [-15.7] | out [-17.3] |
+| dfrtp_2/D/hold_rising/fall_constraint | +38.1 | out [+36.8] | +184.8 (+146.8) | out [+100.7] | out [+12.6] | out [+12.9] |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | +2501.0 | out [+2501.0] | +2501.0 (-0.0) | out [+2501.0] | out [+2501.0] | out [+2501.0] |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | +2501.0 | out [+2501.0] | +2501.0 (-0.0) | out [+2501.0] | out [+2501.0] | out [+2501.0] |
+
 ## Left out of the fitted libraries
 
+- tt_100C_1v80: dfrtp_2: left out of tt_100C_1v80 whole, because dfrtp_2/D/hold_rising, dfrtp_2/D/setup_rising miss there
+- tt_100C_1v80: dfrtp_2/D/hold_rising: unseen bisection dfrtp_2/D/hold_rising/rise_constraint/125C_1v80/(1.5, 0.01) +10.60% (+3.62 ps, limit 2.00 ps)
+- tt_100C_1v80: dfrtp_2/D/setup_rising: unseen bisection dfrtp_2/D/setup_rising/fall_constraint/125C_1v80/(1.5, 0.01) -97.37% (-3.84 ps, limit 2.00 ps)
+- tt_100C_1v80: dlclkp_1: left out of tt_100C_1v80 whole, because dlclkp_1/GATE/hold_rising, dlclkp_1/GATE/setup_rising miss there
+- tt_100C_1v80: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/fall_constraint/125C_1v80/(1.5, 0.01) +13.96% (+3.75 ps, limit 2.00 ps)
+- tt_100C_1v80: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/125C_1v80/(1.5, 0.01) -12.53% (-6.54 ps, limit 2.61 ps)
+- tt_100C_1v80: dlxtn_2: left out of tt_100C_1v80 whole, because dlxtn_2/D/hold_rising, dlxtn_2/D/setup_rising miss there
+- tt_100C_1v80: dlxtn_2/D/hold_rising: unseen bisection dlxtn_2/D/hold_rising/rise_constraint/125C_1v80/(1.5, 0.01) +6.96% (+3.93 ps, limit 2.82 ps)
+- tt_100C_1v80: dlxtn_2/D/setup_rising: unseen bisection dlxtn_2/D/setup_rising/rise_constraint/125C_1v80/(1.5, 0.01) -5.94% (-3.69 ps, limit 3.10 ps)
+- tt_100C_1v80: dlxtp_1: left out of tt_100C_1v80 whole, because dlxtp_1/D/hold_falling, dlxtp_1/D/setup_falling miss there
+- tt_100C_1v80: dlxtp_1/D/hold_falling: unseen bisection dlxtp_1/D/hold_falling/rise_constraint/125C_1v80/(1.5, 0.01) +15.13% (+2.95 ps, limit 2.00 ps)
+- tt_100C_1v80: dlxtp_1/D/setup_falling: unseen bisection dlxtp_1/D/setup_falling/rise_constraint/125C_1v80/(1.5, 1.5) -8.58% (-8.87 ps, limit 5.17 ps)
 - tt_100C_1v80: inv_1: left out of tt_100C_1v80 whole, because inv_1/A->Y misses there
 - tt_100C_1v80: inv_1/A->Y: unseen run inv_1/A->Y/cell_fall/125C_1v80/(1.5, 0.00133517) +174.69% (+3.88 ps, limit 2.00 ps)
 - tt_100C_1v80: nand2_1: left out of tt_100C_1v80 whole, because nand2_1/A->Y, nand2_1/B->Y miss there
@@ -516,10 +985,20 @@ The change over 20 to 70 °C from the written coefficients against a straight li
 - tt_100C_1v80: nor2_1: left out of tt_100C_1v80 whole, because nor2_1/A->Y, nor2_1/B->Y miss there
 - tt_100C_1v80: nor2_1/A->Y: unseen run nor2_1/A->Y/cell_fall/125C_1v80/(1.5, 0.0005) +14.66% (+3.53 ps, limit 2.00 ps)
 - tt_100C_1v80: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v80/(1.5, 0.0027814) +8.71% (+3.16 ps, limit 2.00 ps)
-- tt_100C_1v80: sdlclkp_4: left out of tt_100C_1v80 whole, because sdlclkp_4/CLK->GCLK misses there
-- tt_100C_1v80: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8685 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 5979 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
+- tt_100C_1v80: sdlclkp_4: left out of tt_100C_1v80 whole, because sdlclkp_4/CLK->GCLK, sdlclkp_4/GATE/setup_rising miss there
+- tt_100C_1v80: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
+- tt_100C_1v80: sdlclkp_4/GATE/setup_rising: unseen bisection sdlclkp_4/GATE/setup_rising/rise_constraint/125C_1v80/(1.5, 0.01) -6.12% (-9.98 ps, limit 8.15 ps)
 - tt_100C_1v80: xor2_1: left out of tt_100C_1v80 whole, because xor2_1/A->X/negative_unate misses there
 - tt_100C_1v80: xor2_1/A->X/negative_unate: unseen run xor2_1/A->X/negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) +6.13% (+4.23 ps, limit 3.46 ps)
+- tt_n40C_1v60: dlclkp_1: left out of tt_n40C_1v60 whole, because dlclkp_1/GATE/hold_rising, dlclkp_1/GATE/setup_rising miss there
+- tt_n40C_1v60: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/rise_constraint/n40C_1v60/(1.5, 0.01) -12.81% (-3.22 ps, limit 2.00 ps)
+- tt_n40C_1v60: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/n40C_1v60/(1.5, 0.01) -12.74% (-10.11 ps, limit 3.97 ps)
+- tt_n40C_1v60: dlxtn_2: left out of tt_n40C_1v60 whole, because dlxtn_2/D/hold_rising, dlxtn_2/D/setup_rising miss there
+- tt_n40C_1v60: dlxtn_2/D/hold_rising: unseen bisection dlxtn_2/D/hold_rising/rise_constraint/n40C_1v60/(1.5, 0.5) +10.01% (+3.66 ps, limit 2.00 ps)
+- tt_n40C_1v60: dlxtn_2/D/setup_rising: unseen bisection dlxtn_2/D/setup_rising/fall_constraint/n40C_1v60/(1.5, 0.01) +12.60% (+9.36 ps, limit 3.71 ps)
+- tt_n40C_1v60: dlxtp_1: left out of tt_n40C_1v60 whole, because dlxtp_1/D/hold_falling, dlxtp_1/D/setup_falling miss there
+- tt_n40C_1v60: dlxtp_1/D/hold_falling: unseen bisection dlxtp_1/D/hold_falling/rise_constraint/n40C_1v60/(1.5, 1.5) -161.03% (-13.87 ps, limit 2.00 ps)
+- tt_n40C_1v60: dlxtp_1/D/setup_falling: unseen bisection dlxtp_1/D/setup_falling/rise_constraint/n40C_1v60/(1.5, 0.01) -29.23% (-22.23 ps, limit 3.80 ps)
 - tt_n40C_1v60: inv_1: left out of tt_n40C_1v60 whole, because inv_1/A->Y misses there
 - tt_n40C_1v60: inv_1/A->Y: unseen run inv_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.0005) +11.55% (+20.17 ps, limit 8.73 ps)
 - tt_n40C_1v60: nand2_1: left out of tt_n40C_1v60 whole, because nand2_1/A->Y, nand2_1/B->Y miss there
@@ -528,12 +1007,25 @@ The change over 20 to 70 °C from the written coefficients against a straight li
 - tt_n40C_1v60: nor2_1: left out of tt_n40C_1v60 whole, because nor2_1/A->Y, nor2_1/B->Y miss there
 - tt_n40C_1v60: nor2_1/A->Y: unseen run nor2_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.0005) -8.90% (-13.26 ps, limit 7.46 ps)
 - tt_n40C_1v60: nor2_1/B->Y: unseen run nor2_1/B->Y/rise_transition/n40C_1v60/(1.5, 0.0005) +9.90% (+21.01 ps, limit 10.61 ps)
-- tt_n40C_1v60: sdlclkp_4: left out of tt_n40C_1v60 whole, because sdlclkp_4/CLK->GCLK misses there
-- tt_n40C_1v60: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8685 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 5979 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
+- tt_n40C_1v60: sdlclkp_4: left out of tt_n40C_1v60 whole, because sdlclkp_4/CLK->GCLK, sdlclkp_4/GATE/hold_rising, sdlclkp_4/GATE/setup_rising miss there
+- tt_n40C_1v60: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
+- tt_n40C_1v60: sdlclkp_4/GATE/hold_rising: unseen bisection sdlclkp_4/GATE/hold_rising/fall_constraint/n40C_1v60/(1.5, 0.01) +23.21% (+5.68 ps, limit 2.00 ps)
+- tt_n40C_1v60: sdlclkp_4/GATE/setup_rising: unseen bisection sdlclkp_4/GATE/setup_rising/rise_constraint/n40C_1v60/(1.5, 0.01) -55.34% (-8.59 ps, limit 2.00 ps)
 - tt_n40C_1v60: xor2_1: left out of tt_n40C_1v60 whole, because xor2_1/A->X/negative_unate, xor2_1/A->X/positive_unate, xor2_1/B->X/negative_unate miss there
 - tt_n40C_1v60: xor2_1/A->X/negative_unate: unseen run xor2_1/A->X/negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) -5.03% (-7.81 ps, limit 7.76 ps)
 - tt_n40C_1v60: xor2_1/A->X/positive_unate: unseen run xor2_1/A->X/positive_unate/fall_transition/n40C_1v60/(1.5, 0.00115738) -6.76% (-2.43 ps, limit 2.00 ps)
 - tt_n40C_1v60: xor2_1/B->X/negative_unate: unseen run xor2_1/B->X/negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) -5.67% (-8.16 ps, limit 7.19 ps)
+- tt_125C_1v60: dfrtp_2: left out of tt_125C_1v60 whole, because dfrtp_2/D/hold_rising, dfrtp_2/D/setup_rising miss there
+- tt_125C_1v60: dfrtp_2/D/hold_rising: unseen bisection dfrtp_2/D/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +26.08% (+4.87 ps, limit 2.00 ps)
+- tt_125C_1v60: dfrtp_2/D/setup_rising: unseen bisection dfrtp_2/D/setup_rising/rise_constraint/125C_1v60/(1.5, 0.01) -28.17% (-4.14 ps, limit 2.00 ps)
+- tt_125C_1v60: dlclkp_1: left out of tt_125C_1v60 whole, because dlclkp_1/GATE/hold_rising, dlclkp_1/GATE/setup_rising miss there
+- tt_125C_1v60: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +10.89% (+5.58 ps, limit 2.56 ps)
+- tt_125C_1v60: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/rise_constraint/125C_1v60/(1.5, 0.01) -5.97% (-8.82 ps, limit 7.39 ps)
+- tt_125C_1v60: dlxtn_2: left out of tt_125C_1v60 whole, because dlxtn_2/D/hold_rising, dlxtn_2/D/setup_rising miss there
+- tt_125C_1v60: dlxtn_2/D/hold_rising: unseen bisection dlxtn_2/D/hold_rising/fall_constraint/125C_1v60/(1.5, 0.01) +8.09% (+6.87 ps, limit 4.25 ps)
+- tt_125C_1v60: dlxtn_2/D/setup_rising: unseen bisection dlxtn_2/D/setup_rising/fall_constraint/125C_1v60/(1.5, 0.01) -5.02% (-8.04 ps, limit 8.01 ps)
+- tt_125C_1v60: dlxtp_1: left out of tt_125C_1v60 whole, because dlxtp_1/D/hold_falling misses there
+- tt_125C_1v60: dlxtp_1/D/hold_falling: unseen bisection dlxtp_1/D/hold_falling/rise_constraint/125C_1v60/(1.5, 0.01) +25.31% (+12.98 ps, limit 2.56 ps)
 - tt_125C_1v60: inv_1: left out of tt_125C_1v60 whole, because inv_1/A->Y misses there
 - tt_125C_1v60: inv_1/A->Y: unseen run inv_1/A->Y/cell_fall/125C_1v60/(1.5, 0.0005) +33.31% (+8.08 ps, limit 2.00 ps)
 - tt_125C_1v60: nand2_1: left out of tt_125C_1v60 whole, because nand2_1/A->Y, nand2_1/B->Y miss there
@@ -541,11 +1033,21 @@ The change over 20 to 70 °C from the written coefficients against a straight li
 - tt_125C_1v60: nand2_1/B->Y: unseen run nand2_1/B->Y/rise_transition/125C_1v60/(1.5, 0.0005) -5.83% (-9.88 ps, limit 8.47 ps)
 - tt_125C_1v60: nor2_1: left out of tt_125C_1v60 whole, because nor2_1/B->Y misses there
 - tt_125C_1v60: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v60/(1.5, 0.0005) +24.21% (+6.93 ps, limit 2.00 ps)
-- tt_125C_1v60: sdlclkp_4: left out of tt_125C_1v60 whole, because sdlclkp_4/CLK->GCLK misses there
-- tt_125C_1v60: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8685 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 5979 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
+- tt_125C_1v60: sdlclkp_4: left out of tt_125C_1v60 whole, because sdlclkp_4/CLK->GCLK, sdlclkp_4/GATE/hold_rising miss there
+- tt_125C_1v60: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
+- tt_125C_1v60: sdlclkp_4/GATE/hold_rising: unseen bisection sdlclkp_4/GATE/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +19.72% (+5.58 ps, limit 2.00 ps)
 - tt_125C_1v60: xor2_1: left out of tt_125C_1v60 whole, because xor2_1/A->X/negative_unate, xor2_1/B->X/negative_unate miss there
 - tt_125C_1v60: xor2_1/A->X/negative_unate: unseen run xor2_1/A->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.50% (-17.02 ps, limit 15.47 ps)
 - tt_125C_1v60: xor2_1/B->X/negative_unate: unseen run xor2_1/B->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.86% (-13.90 ps, limit 11.86 ps)
+- tt_n40C_1v95: dfrtp_2: left out of tt_n40C_1v95 whole, because dfrtp_2/D/hold_rising, dfrtp_2/D/setup_rising miss there
+- tt_n40C_1v95: dfrtp_2/D/hold_rising: unseen bisection dfrtp_2/D/hold_rising/fall_constraint/n40C_1v95/(0.5, 0.01) +17.41% (+2.20 ps, limit 2.00 ps)
+- tt_n40C_1v95: dfrtp_2/D/setup_rising: unseen bisection dfrtp_2/D/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +7.36% (+3.29 ps, limit 2.24 ps)
+- tt_n40C_1v95: dlclkp_1: left out of tt_n40C_1v95 whole, because dlclkp_1/GATE/hold_rising, dlclkp_1/GATE/setup_rising miss there
+- tt_n40C_1v95: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/fall_constraint/n40C_1v95/(1.5, 0.01) -7.79% (-5.11 ps, limit 3.28 ps)
+- tt_n40C_1v95: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +7.36% (+6.49 ps, limit 4.41 ps)
+- tt_n40C_1v95: dlxtp_1: left out of tt_n40C_1v95 whole, because dlxtp_1/D/hold_falling, dlxtp_1/D/setup_falling miss there
+- tt_n40C_1v95: dlxtp_1/D/hold_falling: unseen bisection dlxtp_1/D/hold_falling/rise_constraint/n40C_1v95/(0.5, 1.5) +205.68% (+2.41 ps, limit 2.00 ps)
+- tt_n40C_1v95: dlxtp_1/D/setup_falling: unseen bisection dlxtp_1/D/setup_falling/rise_constraint/n40C_1v95/(1.5, 1.5) -23.26% (-10.09 ps, limit 2.17 ps)
 - tt_n40C_1v95: inv_1: left out of tt_n40C_1v95 whole, because inv_1/A->Y misses there
 - tt_n40C_1v95: inv_1/A->Y: unseen run inv_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.00356533) -52.95% (-4.04 ps, limit 2.00 ps)
 - tt_n40C_1v95: nand2_1: left out of tt_n40C_1v95 whole, because nand2_1/A->Y, nand2_1/B->Y miss there
@@ -555,11 +1057,16 @@ The change over 20 to 70 °C from the written coefficients against a straight li
 - tt_n40C_1v95: nor2_1/A->Y: unseen run nor2_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.0027814) +28.91% (+3.77 ps, limit 2.00 ps)
 - tt_n40C_1v95: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/n40C_1v95/(1.5, 0.0027814) -13.10% (-3.03 ps, limit 2.00 ps)
 - tt_n40C_1v95: sdlclkp_4: left out of tt_n40C_1v95 whole, because sdlclkp_4/CLK->GCLK misses there
-- tt_n40C_1v95: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8685 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 5979 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
+- tt_n40C_1v95: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
 - tt_n40C_1v95: xor2_1: left out of tt_n40C_1v95 whole, because xor2_1/A->X/negative_unate, xor2_1/B->X/negative_unate, xor2_1/B->X/positive_unate miss there
 - tt_n40C_1v95: xor2_1/A->X/negative_unate: unseen run xor2_1/A->X/negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) -17425.75% (-4.53 ps, limit 2.00 ps)
 - tt_n40C_1v95: xor2_1/B->X/negative_unate: unseen run xor2_1/B->X/negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) -24.88% (-4.23 ps, limit 2.00 ps)
 - tt_n40C_1v95: xor2_1/B->X/positive_unate: unseen run xor2_1/B->X/positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) +14.91% (+3.59 ps, limit 2.00 ps)
+- tt_125C_1v95: dfrtp_2: left out of tt_125C_1v95 whole, because dfrtp_2/D/hold_rising, dfrtp_2/D/setup_rising miss there
+- tt_125C_1v95: dfrtp_2/D/hold_rising: unseen bisection dfrtp_2/D/hold_rising/fall_constraint/125C_1v95/(1.5, 0.01) +61.80% (+2.65 ps, limit 2.00 ps)
+- tt_125C_1v95: dfrtp_2/D/setup_rising: unseen bisection dfrtp_2/D/setup_rising/fall_constraint/125C_1v95/(1.5, 0.01) -8.07% (-2.89 ps, limit 2.00 ps)
+- tt_125C_1v95: dlxtp_1: left out of tt_125C_1v95 whole, because dlxtp_1/D/setup_falling misses there
+- tt_125C_1v95: dlxtp_1/D/setup_falling: unseen bisection dlxtp_1/D/setup_falling/rise_constraint/125C_1v95/(1.5, 1.5) -10.41% (-5.33 ps, limit 2.56 ps)
 - tt_125C_1v95: inv_1: left out of tt_125C_1v95 whole, because inv_1/A->Y misses there
 - tt_125C_1v95: inv_1/A->Y: unseen run inv_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00245025) +19.17% (+3.63 ps, limit 2.00 ps)
 - tt_125C_1v95: nand2_1: left out of tt_125C_1v95 whole, because nand2_1/A->Y, nand2_1/B->Y miss there
@@ -569,6 +1076,6 @@ The change over 20 to 70 °C from the written coefficients against a straight li
 - tt_125C_1v95: nor2_1/A->Y: unseen run nor2_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00083964) +16.96% (+2.56 ps, limit 2.00 ps)
 - tt_125C_1v95: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v95/(1.07537, 0.00198034) +91.53% (+2.57 ps, limit 2.00 ps)
 - tt_125C_1v95: sdlclkp_4: left out of tt_125C_1v95 whole, because sdlclkp_4/CLK->GCLK misses there
-- tt_125C_1v95: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8685 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 5979 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
+- tt_125C_1v95: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
 - tt_125C_1v95: xor2_1: left out of tt_125C_1v95 whole, because xor2_1/A->X/negative_unate misses there
 - tt_125C_1v95: xor2_1/A->X/negative_unate: unseen run xor2_1/A->X/negative_unate/cell_fall/125C_1v95/(1.07537, 0.00082869) +5.46% (+2.66 ps, limit 2.43 ps)
