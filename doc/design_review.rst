@@ -420,10 +420,16 @@ value or met the ramp limit of a pulse width, and no bracket failed.
 
 CI runs one table each of the latch, the clock gate and the flip-flop (configs/ci.toml): dlxtp_1's hold of a rising
 D, dlclkp_1's hold of a falling GATE, which a runt GCLK breaks, and dfrtp_2's setup of a rising D. Each is made whole
-at the nominal point and runs over the sweep on the block of its two fastest related and constrained ramps, at the
-supplies of the sample's use cases, 1.60 and 1.95 V. In a trial of the sample's main job on one core
-(``odring --jobs 1 run --config configs/ci.toml`` on 0bd2f98) its nine processes took 817 core-seconds, 413 of them
-the flip-flop's, whose bench is longer by the first clock edge that presets it. The same block at 1.80 and 1.875 V as
+at the nominal point and runs over the sweep on its two fastest related ramps, at the supplies of the sample's use
+cases, 1.60 and 1.95 V. In a trial of the sample's main job on one core (``odring --jobs 1 run --config
+configs/ci.toml`` on 0bd2f98) the block of the two fastest constrained ramps as well took 817 core-seconds in nine
+processes, 413 of them the flip-flop's, whose bench is longer by the first clock edge that presets it. ``.ci/run`` on
+a clean clone of ccf6317 with that block, pinned to 2 cores while the other six were idle, took 2590 s, inside the 45
+minutes but with under two minutes to spare: tests 157 s, nominal tables 571 s (479 s in the last CI before
+constraints, so the machine ran slower that night), the sweep and the constraints side by side 1442 s (1003 s
+before), the step check 109 s and signoff 42 s. So the sample now takes the fastest constrained ramp alone, which
+halves its swept constraint entries, and a use case's table of the sample has one column. OpenSTA reads such a table
+with no warning. The same block at 1.80 and 1.875 V as
 well cost 1426 core-seconds in an earlier trial, and with the 1.5 ns ramps instead of 0.5 ns 1690, so both were left
 to ``make release``. The largest time step was the other lever, and it stayed at a 250th of the fastest ramp from
 4 to 10 ps: 10 to 20 ps saved 27% of the time but moved values by up to 1.8 ps, near the 2 ps floor of the unseen

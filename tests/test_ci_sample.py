@@ -70,8 +70,8 @@ def test_one_constraint_table_of_each_clocked_kind_runs_through_its_fit():
     # the clock gate's hold that a runt GCLK breaks, and at least one hold and one setup
     assert "dlclkp_1/GATE/hold_rising/fall_constraint" in plan.tables
     assert {name.split("/")[2].split("_")[0] for name in plan.tables} >= {"setup", "hold"}
-    # a block of two or more entries on each axis, so that a use case's table has two breakpoints on each
-    assert len(plan.index_1) >= 2 and len(plan.index_2) >= 2
+    # two or more related ramps, so that a use case's table has two breakpoints in its first index
+    assert len(plan.index_1) >= 2 and len(plan.index_2) >= 1
     # every use case of the sample is judged by unseen bisection at its own supply
     for name in CI.use_cases:
         if name != NOMINAL_USE_CASE:
