@@ -16,6 +16,7 @@ from .constraints import (FOUND, OUTCOMES, RAMP_LIMITED, ConstraintError, Found,
                           constraint_deck, deck_job, read_found, settle_time)
 from .decks import point_label
 from .fit import REFERENCE_TEMP, FitError, between_supplies
+from .forms import AdditiveFit
 from .kit import Kit, kit_constraint_index
 from .model import NOMINAL, ConstraintModel, ConstraintTable, Thresholds, UseCase
 from .runner import JobError, run_one
@@ -234,19 +235,7 @@ def nominal_constraints(runs: ConstraintRuns, cell: str) -> tuple[list[Constrain
 
 # fit
 
-@dataclass(frozen=True)
-class ConstraintFit:
-    """c(T) = c + a * (T - 25) + b * (T - 25)^2, in ns"""
-    c: float
-    a: float
-    b: float
-
-    def predict(self, temp: float) -> float:
-        t = temp - REFERENCE_TEMP
-        return self.c + self.a * t + self.b * t * t
-
-
-def fit_constraint(temps, values, what: str = "entry") -> ConstraintFit:
+def fit_constraint(temps, values, what: str = "entry") -> AdditiveFit:
     """The additive form on one entry's values in ns at one supply, with the same weight at every point, because
     the residual's limit is the same 1 ps everywhere."""
     temps, values = np.asarray(temps, float), np.asarray(values, float)
@@ -258,7 +247,7 @@ def fit_constraint(temps, values, what: str = "entry") -> ConstraintFit:
         raise FitError(f"{what}: needs {MIN_TEMPS} or more distinct temperatures, has {temps.tolist()}")
     t = temps - REFERENCE_TEMP
     terms = np.linalg.lstsq(np.stack([np.ones_like(t), t, t * t], 1), values, rcond=None)[0]
-    fit = ConstraintFit(*(float(value) for value in terms))
+    fit = AdditiveFit(*(float(value) for value in terms))
     if not all(math.isfinite(value) for value in (fit.c, fit.a, fit.b)):
         raise FitError(f"{what}: the fit did not converge")
     return fit
@@ -266,7 +255,7 @@ def fit_constraint(temps, values, what: str = "entry") -> ConstraintFit:
 
 @dataclass
 class ConstraintFits:
-    # (table name, entry, vdd): ConstraintFit
+    # (table name, entry, vdd): the additive form
     entries: dict = field(default_factory=dict)
     # table name: {vdd: [residual comparisons]}
     residuals: dict = field(default_factory=dict)

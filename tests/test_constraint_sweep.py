@@ -4,11 +4,12 @@ import pytest
 
 from odring.cells import get_cell
 from odring.checks import Comparison, worst
-from odring.constraint_sweep import (ConstraintFit, ConstraintFits, ConstraintPlan, ConstraintRuns,
+from odring.constraint_sweep import (ConstraintFits, ConstraintPlan, ConstraintRuns,
                                      constraint_by_name, entries, every_table, fit_constraint, fit_constraints,
                                      judge_constraints, nominal_constraints, sweep_points, unseen_constraints)
 from odring.constraints import FOUND, NO_BRACKET, ConstraintError, Found
 from odring.fit import FitError
+from odring.forms import AdditiveFit
 from odring.model import ConstraintTable
 from odring.sweep import Plan
 
@@ -51,7 +52,7 @@ def test_table_from_values_keeps_rows_by_related_slew():
 # the additive fit
 
 def test_fit_follows_an_entry_that_changes_sign():
-    truth = ConstraintFit(0.003, -0.0011, 0.000004)
+    truth = AdditiveFit(0.003, -0.0011, 0.000004)
     values = [truth.predict(temp) for temp in TEMPS]
     assert values[0] > 0 > values[-1]
     fit = fit_constraint(TEMPS, values)
@@ -118,7 +119,7 @@ NAME = "dlxtp_1/D/hold_falling/rise_constraint"
 ENTRY = (1.5, 0.01)
 
 
-def recorded_runs(truths: dict[float, ConstraintFit], missing=()) -> ConstraintRuns:
+def recorded_runs(truths: dict[float, AdditiveFit], missing=()) -> ConstraintRuns:
     runs = ConstraintRuns(index={NAME: ([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])}, swept={NAME: ([1.5], [0.01])})
     for vdd, truth in truths.items():
         for temp in TEMPS + [-40.0, 125.0, 25.0]:
@@ -130,7 +131,7 @@ def recorded_runs(truths: dict[float, ConstraintFit], missing=()) -> ConstraintR
 
 
 def test_unseen_check_reads_the_fit_between_supplies():
-    low, high = ConstraintFit(0.01, -0.0003, 0.000002), ConstraintFit(0.02, -0.0002, 0.000001)
+    low, high = AdditiveFit(0.01, -0.0003, 0.000002), AdditiveFit(0.02, -0.0002, 0.000001)
     runs = recorded_runs({1.6: low, 1.8: high})
     # the unseen run at 1.7 V lies halfway between, and misses by 3 ps at 125 °C
     for temp in (-40.0, 125.0):
@@ -148,7 +149,7 @@ def test_unseen_check_reads_the_fit_between_supplies():
 
 
 def test_a_failed_search_leaves_the_table_unfitted():
-    runs = recorded_runs({1.6: ConstraintFit(0.01, -0.0003, 0.000002), 1.8: ConstraintFit(0.01, 0.0, 0.0)},
+    runs = recorded_runs({1.6: AdditiveFit(0.01, -0.0003, 0.000002), 1.8: AdditiveFit(0.01, 0.0, 0.0)},
                          missing=[(1.8, 45.0)])
     runs.failed[NAME] = "x at 1.80 V: the bracket does not bracket"
     fits = fit_constraints(runs, plan(), ConstraintPlan((NAME,)))
@@ -171,7 +172,7 @@ def test_nominal_tables_need_every_entry():
 
 
 def test_runs_survive_their_file(tmp_path):
-    runs = recorded_runs({1.6: ConstraintFit(0.01, -0.0003, 0.000002)})
+    runs = recorded_runs({1.6: AdditiveFit(0.01, -0.0003, 0.000002)})
     runs.save(tmp_path / "runs.json")
     again = ConstraintRuns.load(tmp_path / "runs.json")
     assert again.found == runs.found and again.swept == {NAME: ([1.5], [0.01])}
@@ -190,8 +191,8 @@ def test_summary_gives_the_largest_entry_and_its_change_from_nominal():
     runs.found[NAME, (1.5, 0.01), 1.8, 25.0] = Found("x", 0.020, FOUND, 12, 0.3, 1e-4)
     fits = ConstraintFits(supplies=(1.6, 1.95))
     for vdd in (1.6, 1.95):
-        fits.entries[NAME, (0.01, 0.01), vdd] = ConstraintFit(0.010, 0.0002, 0.0)
-        fits.entries[NAME, (1.5, 0.01), vdd] = ConstraintFit(0.020, 0.0, 0.0)
+        fits.entries[NAME, (0.01, 0.01), vdd] = AdditiveFit(0.010, 0.0002, 0.0)
+        fits.entries[NAME, (1.5, 0.01), vdd] = AdditiveFit(0.020, 0.0, 0.0)
     written = Judgement("tt_125C_1v60", "unseen", [(1.6, 125.0)])
     dropped = Judgement("tt_n40C_1v60", "unseen", [(1.6, -40.0)], misses={"dlxtp_1/D/hold_falling": "missed"})
     runs.found[NAME, (0.01, 0.01), 1.6, -40.0] = Found("x", 0.045, FOUND, 6, 0.3, 1e-4)
