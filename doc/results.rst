@@ -397,9 +397,10 @@ at 1.60 V). The only minimum inside the fit range is dlxtn_2 D to Q fall at 1.70
 Setup, hold and pulse width
 ---------------------------
 
-These figures come from the whole build with constraints (``make release`` on 6d9867b, whose constraint runs were
-made by ``odring run`` on 6af61c4 and read from the cache), reports/use_cases.md and
-reports/kit_histogram_plain_tt_025C_1v80.md. The 26 constraint tables of the five sequential cells took 7524
+These figures come from the whole build with constraints: ``make release`` on 47e26d5 through its run, library, step
+check and signoff, whose constraint runs were made by ``odring run`` on 6af61c4 and read from the cache, and its
+histogram, plots and bench-share steps on 6d9867b, which changes only the histogram module
+(reports/use_cases.md and reports/kit_histogram_plain_tt_025C_1v80.md). The 26 constraint tables of the five sequential cells took 7524
 searches and 80,082 transient runs in 28,989 core-seconds. Every search found its value, and 456 pulse widths at the
 0.5 ns and 1.5 ns ramps met the ramp limit, as the kit's own tables do. signoff ran every setup, hold and pulse width
 group of the nominal library at one grid point, and the cell worked at each value and was disturbed 30% short of it
