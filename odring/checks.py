@@ -14,6 +14,8 @@ class Comparison:
     reference_ps: float
     bound_pct: float = BOUND_PCT
     floor_ps: float = FLOOR_PS
+    # the (slew, load) or constraint entry it was judged at, where a range is decided on it
+    point: tuple = ()
 
     def __post_init__(self):
         for value in (self.measured_ps, self.reference_ps):

@@ -7,8 +7,9 @@ import threading
 import traceback
 from pathlib import Path
 
-from . import flow, runner, sweep_commands
+from . import flow, remeasure, runner, sweep_commands
 from .cells import get_cell
+from .config import NOMINAL_USE_CASE
 from .histogram import write_histograms
 from .model import check_point
 from .pending import check_pending, read_pending
@@ -94,6 +95,22 @@ def parser() -> Parser:
                            "(ns and pF), with its chosen form")
     plot.add_argument("--output", type=Path, help="the entry's PNG (default: build/plots)")
 
+    case = commands.add_parser("range-case", help="the committed range case cut to its box, as Liberty")
+    case.add_argument("--case", type=Path, help="case (default: tests/cases/ranges/slow_clock_entry.toml)")
+    case.add_argument("--view", default="plain", help="view of the nominal models (after odring run)")
+    case.add_argument("--output", type=Path, help="library (default: build/lib/cases/range_case.lib)")
+
+    entry = commands.add_parser("remeasure", help="one entry at the sweep's settings and at tight ones, with its fit")
+    entry.add_argument("--entry", required=True, metavar="ENTRY",
+                       help="ARC:TABLE:SLEW:LOAD such as inv_1/A->Y:cell_fall:1.5:0.0005 (ns and pF), or "
+                            "CELL/PIN/TIMING_TYPE/TABLE:RELATED[:CONSTRAINED] such as "
+                            "dlxtp_1/D/setup_falling/rise_constraint:1.5:0.01 (ns)")
+    entry.add_argument("--vdd", type=float, required=True)
+    entry.add_argument("--temps", type=float, nargs="+", help="°C (default: -40, the fit grid and 125)")
+    entry.add_argument("--config", type=Path, help="configuration (default: configs/default.toml of the project)")
+    entry.add_argument("--runs", type=Path, help="run folder (default: build/remeasure/runs)")
+    entry.add_argument("--output", type=Path, help="Markdown table (default: build/remeasure)")
+
     share = commands.add_parser("bench-share", help="our table values against signoff's runs at its grid points")
     share.add_argument("--config", default="hd_plain", help="signoff configuration name")
     share.add_argument("--output", type=Path, help="report (default: reports/bench_share_CONFIG.md)")
@@ -129,6 +146,13 @@ def dispatch(args) -> int:
         if args.entry:
             return sweep_commands.plot_entry_command(config, args.entry, args.output, root)
         return sweep_commands.plot_command(config, root)
+    if args.command == "remeasure":
+        return remeasure.remeasure_command(args.config or root / "configs" / "default.toml", args.entry, args.vdd,
+                                           args.temps, args.runs, args.output, args.jobs, root)
+    if args.command == "range-case":
+        return flow.range_case(args.case or root / "tests" / "cases" / "ranges" / "slow_clock_entry.toml",
+                               root / "build" / "models" / args.view / NOMINAL_USE_CASE,
+                               args.output or root / "build" / "lib" / "cases" / "range_case.lib", root)
     if args.command == "bench-share":
         report = root / "build" / "signoff" / args.config / "report.json"
         return check_share(report, read_pending(root / "signoff" / "pending"),

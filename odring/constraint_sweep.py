@@ -19,6 +19,7 @@ from .fit import REFERENCE_TEMP, FitError, between_supplies
 from .forms import AdditiveFit
 from .kit import Kit, kit_constraint_index
 from .model import NOMINAL, ConstraintModel, ConstraintTable, Thresholds, UseCase
+from .ranges import TRANSITION, Axis
 from .runner import JobError, run_one
 
 # the fit residual of a constraint entry (R10), in ps
@@ -290,7 +291,7 @@ def fit_constraints(runs: ConstraintRuns, sweep, plan: ConstraintPlan) -> Constr
                 fits.entries[name, entry, vdd] = fit
                 shown = ", ".join(f"{item:g}" for item in entry)
                 residuals += [Comparison(f"{name}/{point_label(vdd, temp)}/({shown})", 1e3 * fit.predict(temp),
-                                         1e3 * value, 0.0, RESIDUAL_PS)
+                                         1e3 * value, 0.0, RESIDUAL_PS, entry)
                               for temp, value in zip(sweep.temps, values)]
             if name in fits.failed:
                 break
@@ -317,7 +318,7 @@ def unseen_constraints(runs: ConstraintRuns, fits: ConstraintFits, sweep, plan: 
                     predicted, _ = fits.predict(name, entry, temp, vdd)
                     items.append(Comparison(f"{name}/{point_label(vdd, temp)}/"
                                             f"({', '.join(f'{item:g}' for item in entry)})",
-                                            1e3 * predicted, 1e3 * value))
+                                            1e3 * predicted, 1e3 * value, point=entry))
                 checked[name][round(vdd, 6), temp] = items
     return checked
 
@@ -339,14 +340,18 @@ def use_case_constraints(runs: ConstraintRuns, fits: ConstraintFits, cell: str,
 
 
 def judge_constraints(judgement, runs: ConstraintRuns, fits: ConstraintFits, unseen: dict) -> None:
-    """Adds each constraint's worst comparison over the use case's judging points, and its miss, to the
-    judgement of its delay arcs."""
+    """Adds each constraint's judged comparisons over the use case's judging points, its worst and its miss, to
+    the judgement of its delay arcs."""
     by_key: dict[str, list] = {}
     for name in runs.swept:
         key = name.rsplit("/", 1)[0]
         if name in fits.failed:
-            judgement.misses[key] = f"{name} has no fit: {fits.failed[name]}"
+            judgement.misses[key] = judgement.failed[key] = f"{name} has no fit: {fits.failed[name]}"
             continue
+        _, check, table = constraint_by_name(name)
+        first, second = runs.swept[name]
+        axes = (Axis(check.related_pin, TRANSITION),) + ((Axis(check.pin, TRANSITION),) if second else ())
+        judgement.grids.setdefault(key, {})[table] = (axes, (list(first), list(second)) if second else (list(first),))
         for vdd, temp in judgement.points:
             if judgement.kind == "residual":
                 found = fits.residuals.get(name, {}).get(round(vdd, 6))
@@ -357,8 +362,9 @@ def judge_constraints(judgement, runs: ConstraintRuns, fits: ConstraintFits, uns
                 raise ConstraintError(f"{judgement.use_case}: {name} has no {judgement.kind} comparison at {where}")
             by_key.setdefault(key, []).extend(found)
     for key, comparisons in by_key.items():
-        if key in judgement.misses:
+        if key in judgement.failed:
             continue
+        judgement.judged[key] = comparisons
         item = worst(comparisons)
         judgement.worst[key] = item
         if not item.passed:

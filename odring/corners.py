@@ -97,6 +97,8 @@ def fit_arc(key: str, nominal: dict[str, Table], index_1: list, index_2: list, r
                 except ScoreError as error:
                     raise CornerError(str(error)) from None
                 for vdd, found in choice.residuals.items():
+                    for item in found:
+                        item.point = (x, y)
                     fit.residuals += found
                     fit.supply_residuals.setdefault(vdd, []).extend(found)
                 fit.entries[name][x, y] = choice
@@ -130,6 +132,19 @@ def shift_table(fit: ArcFit, name: str, temp: float, vdd: float) -> tuple[Table,
     return Table(list(fit.index_1), list(fit.index_2), values), between
 
 
+def swept_positions(fit: ArcFit, table: Table) -> tuple[list[int], list[int]]:
+    """Rows and columns of a nominal table inside the fit's swept range."""
+    rows = [i for i, x in enumerate(table.index_1) if fit.index_1[0] - 1e-12 <= x <= fit.index_1[-1] + 1e-12]
+    columns = [j for j, y in enumerate(table.index_2) if fit.index_2[0] - 1e-12 <= y <= fit.index_2[-1] + 1e-12]
+    return rows, columns
+
+
+def written_grid(fit: ArcFit, table: Table) -> tuple[list[float], list[float]]:
+    """The breakpoints that a use case writes: the nominal grid inside the swept range."""
+    rows, columns = swept_positions(fit, table)
+    return [table.index_1[i] for i in rows], [table.index_2[j] for j in columns]
+
+
 def corner_tables(fit: ArcFit, nominal: dict[str, Table], temp: float, vdd: float) -> tuple[dict[str, Table], bool]:
     """The written tables of one use case: the nominal grid inside the swept range, each value plus the
     fitted shift interpolated there. The shift is smooth where the delay is not, so the nominal grid keeps
@@ -140,8 +155,7 @@ def corner_tables(fit: ArcFit, nominal: dict[str, Table], temp: float, vdd: floa
         shift, interpolated = shift_table(fit, name, temp, vdd)
         between |= interpolated
         table = nominal[name]
-        rows = [i for i, x in enumerate(table.index_1) if fit.index_1[0] - 1e-12 <= x <= fit.index_1[-1] + 1e-12]
-        columns = [j for j, y in enumerate(table.index_2) if fit.index_2[0] - 1e-12 <= y <= fit.index_2[-1] + 1e-12]
+        rows, columns = swept_positions(fit, table)
         tables[name] = Table([table.index_1[i] for i in rows], [table.index_2[j] for j in columns],
                              [[table.values[i][j] + shift.interpolate(table.index_1[i], table.index_2[j])
                                for j in columns] for i in rows])
@@ -161,7 +175,7 @@ def unseen_comparisons(key: str, written: dict[str, Table], records: dict, vdd: 
             except ValueError as problem:
                 raise CornerError(f"{key}/{name}: {problem}") from None
             comparisons.append(Comparison(f"{key}/{name}/{point_label(vdd, temp)}/({slew:g}, {load:g})",
-                                          1e3 * predicted, 1e3 * values[name]))
+                                          1e3 * predicted, 1e3 * values[name], point=(slew, load)))
     if not comparisons:
         raise CornerError(f"{key}: no direct run at {vdd:g} V and {temp:g} °C to check")
     return comparisons

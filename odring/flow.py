@@ -18,6 +18,7 @@ from .liberty_reader import table_grids, table_transitions
 from .loop_rows import left_out_from, loop_points, rows_to_json
 from .model import NOMINAL, CellModel, UseCase
 from .pending import open_list_problems, own_rows, read_pending
+from .range_case import read_case, write_case
 from .report import write_reports, write_step_report
 from .runner import Job, run_jobs
 from .step_rule import STEP_FRACTION, STEP_SHARE, StepRule, check_rule, transitions
@@ -220,7 +221,7 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
                 table_misses[key] = "; ".join(filter(None, [table_misses.get(key), reason]))
 
     # sweep and constraints side by side, under one limit of ngspice processes
-    sweep_rows, corner_left_out, slope_misses, constraint_runs = [], {}, [], None
+    sweep_rows, corner_left_out, corner_cuts, slope_misses, constraint_runs = [], {}, {}, [], None
     lock = threading.Semaphore(workers)
 
     def timed(step, work, *args, **named):
@@ -257,7 +258,7 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     # fit and the other use cases
     if config.sweep is not None:
         start = time.monotonic()
-        corner_left_out, slope_misses = finish(config, shown_path(config_path, root), kit, header, nominal_models,
+        corner_left_out, corner_cuts, slope_misses = finish(config, shown_path(config_path, root), kit, header, nominal_models,
                                                sweep_rows, left_out, workers, build, report_folder(config, root),
                                                constraint_runs)
         timings["fit, checks and use cases"] = time.monotonic() - start
@@ -279,9 +280,10 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     expected |= {f"odring:stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
     expected |= {f"odring:corner_left_out:{name}:{key}" for name, keys in corner_left_out.items() for key in keys
                  if key not in left_out and key.split("/")[0] not in left_out}
+    expected |= {f"odring:range_cut:{name}:{key}" for name, keys in corner_cuts.items() for key in keys}
     expected |= {f"odring:study_slope:{name}" for name in slope_misses}
     # A sample sweeps a block of entries at fewer supplies, so it cannot clear a row that the full sweep wrote.
-    swept_rows = ("odring:corner_left_out:", "odring:study_slope:")
+    swept_rows = ("odring:corner_left_out:", "odring:range_cut:", "odring:study_slope:")
     judged = open_rows
     if config.sweep is not None and not config.full_sweep:
         judged = {key: reason for key, reason in open_rows.items()
@@ -295,6 +297,30 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     print(f"tables: {table_points} points, {table_seconds:.0f} core-seconds of ngspice runs, "
           f"{table_seconds / max(table_points, 1):.2f} a point")
     return status
+
+
+# the range case
+
+def range_case(case_path: Path, models_folder: Path, output: Path, root: Path) -> int:
+    """The committed range case on the nominal models of the main job, written as one library."""
+    case = read_case(case_path)
+    models = {}
+    for name in case["cells"]:
+        path = models_folder / f"{get_cell(name).name}.json"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing; run the main job first")
+        models[get_cell(name).name] = CellModel.load(path)
+    kit = open_kit("sky130hd")
+    boxes = write_case(case_path, models, kit, kit_header(kit), output)
+    for cell, box in boxes.items():
+        if box.out:
+            print(f"left out {cell}: {box.out}")
+        for cut in box.cuts:
+            print(f"cut {cut.table}: {cut.axis} to {cut.kept:g} of {cut.full:g}")
+        for axis, value in sorted(box.limits.items()):
+            print(f"limit {cell} {axis}: {value:g}")
+    print(f"wrote {output.relative_to(root) if output.is_relative_to(root) else output}")
+    return 0
 
 
 # time step rule

@@ -165,3 +165,18 @@ def kit_constraint_index(kit: Kit, cell: str, check, table: str,
             return first, second
     raise KitError(f"no {check.timing_type} {table} table of {cell} {check.related_pin} to {check.pin} "
                    "in the kit Liberty")
+
+
+def kit_pin_limit(kit: Kit, cell: str, pin: str, name: str, corner: str = HEADER_CORNER) -> float | None:
+    """A pin's max_capacitance or max_transition in the shipped library, or None where it gives none."""
+    group = _kit_cell(kit.liberty(corner), kit.full_name(cell))
+    pins = group.find("pin", pin)
+    if not pins:
+        raise KitError(f"no pin {pin} on {cell} in the kit Liberty")
+    value = pins[0].simple.get(name)
+    if value is None:
+        return None
+    try:
+        return float(value)
+    except ValueError:
+        raise KitError(f"{cell} pin {pin}: {name} {value!r} is not a number") from None

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from .cells import Cell, DelayArc, get_cell, identity
-from .kit import HEADER_CORNER, Kit, cell_area
+from .kit import HEADER_CORNER, Kit, cell_area, kit_pin_limit
 from .liberty_reader import LIMITS, PG_PINS, UNITS, Complex, Group, KitHeader, LibertyError, Simple
 from .model import ArcModel, CellModel, ConstraintModel, ConstraintTable, Table, UseCase
 
@@ -292,6 +292,42 @@ def constraint_group(constraint: ConstraintModel) -> Group:
          if kind in constraint.tables])
 
 
+def max_transition(pin: str, written: list[tuple[DelayArc, ArcModel]],
+                   constraints: list[ConstraintModel]) -> float | None:
+    """The smallest last breakpoint of the pin's transition over every written table on which it is an axis, so
+    that no table is read past its end below the limit (fourth round, U4); None for a pin on no table."""
+    ends = [table.index_1[-1] for _, arc in written if arc.related_pin == pin for table in arc.tables.values()]
+    for constraint in constraints:
+        for table in constraint.tables.values():
+            if constraint.related_pin == pin:
+                ends.append(table.index_1[-1])
+            if constraint.pin == pin and table.index_2:
+                ends.append(table.index_2[-1])
+    return min(ends) if ends else None
+
+
+def max_capacitance(kit: Kit, cell: Cell, arcs: list[ArcModel]) -> float | None:
+    """The smallest last load over the written tables, so that no tool extrapolates past the largest load we
+    wrote, and never above the kit's limit; None without a table."""
+    loads = [table.index_2[-1] for arc in arcs for table in arc.tables.values()]
+    if not loads:
+        return None
+    kit_limit = kit_pin_limit(kit, cell.name, cell.output, "max_capacitance")
+    return min(loads + ([kit_limit] if kit_limit is not None else []))
+
+
+def pin_limits(kit: Kit, model: CellModel) -> dict[str, tuple[str, float | None, float | None]]:
+    """Each pin's max_transition or max_capacitance as written, beside the kit's."""
+    cell = get_cell(model.cell)
+    arcs = [(description, arc) for description in cell.arcs for arc in model.arcs
+            if identity(arc) == description.identity]
+    limits = {pin: ("max_transition", max_transition(pin, arcs, model.constraints),
+                    kit_pin_limit(kit, cell.name, pin, "max_transition")) for pin in cell.inputs}
+    limits[cell.output] = ("max_capacitance", max_capacitance(kit, cell, model.arcs),
+                           kit_pin_limit(kit, cell.name, cell.output, "max_capacitance"))
+    return limits
+
+
 def pg_pin_group(pin: str, kind: str, bias: str | None) -> Group:
     group = Group("pg_pin", [pin], [Simple("voltage_name", quoted(pin)), Simple("pg_type", quoted(kind))])
     if bias:
@@ -315,19 +351,20 @@ def cell_group(kit: Kit, model: CellModel, cell: Cell, parts: KindParts,
     # inputs
     for pin in cell.inputs:
         capacitance = model.capacitance[pin]
+        limit = max_transition(pin, written, constraints)
         group.statements.append(Group("pin", [pin], [Simple("direction", "input")] + parts.pins.get(pin, []) + rails + [
             # the larger of rise and fall, so a tool that reads only capacitance sees the heavier load
             Simple("capacitance", number(max(capacitance["rise"], capacitance["fall"]))),
             Simple("rise_capacitance", number(capacitance["rise"])),
             Simple("fall_capacitance", number(capacitance["fall"])),
-        ] + [constraint_group(constraint) for constraint in constraints if constraint.pin == pin]))
+        ] + ([Simple("max_transition", number(limit))] if limit is not None else [])
+          + [constraint_group(constraint) for constraint in constraints if constraint.pin == pin]))
 
     # output
     output = Group("pin", [cell.output], [Simple("direction", "output")] + parts.pins.get(cell.output, []) + rails)
-    # no tool should extrapolate past the largest load we simulated
-    loads = [table.index_2[-1] for _, arc in written for table in arc.tables.values()]
-    if loads:
-        output.statements.append(Simple("max_capacitance", number(min(loads))))
+    limit = max_capacitance(kit, cell, [arc for _, arc in written])
+    if limit is not None:
+        output.statements.append(Simple("max_capacitance", number(limit)))
     output.statements += [timing_group(arc) for _, arc in written]
     group.statements.append(output)
 

@@ -8,7 +8,8 @@ from .config import Config
 from .corners import DIRECTIONS, corner_tables, unseen_comparisons
 from .decks import point_label
 from .model import CellModel, UseCase
-from .sweep import Plan, arc_by_key, arc_tables
+from .ranges import LOAD, TRANSITION, Axis, Box, RangeError, RangeTable, cell_box
+from .sweep import TABLES, Plan, arc_by_key, arc_tables
 from .sweep_fit import FitResult
 from .sweep_runs import folders, read_operating, read_tables
 
@@ -66,7 +67,7 @@ class JudgeError(ValueError):
 
 @dataclass
 class Judgement:
-    """One use case's verdict on every swept arc."""
+    """One use case's verdict on every swept arc and constraint, and the range that each cell is written over."""
     use_case: str
     # "unseen" outside the fit range, "residual" inside it
     kind: str
@@ -74,27 +75,86 @@ class Judgement:
     points: list
     # arc: the comparison that uses the largest share of its limit over the judging points
     worst: dict = field(default_factory=dict)
-    # arc: reason, for every arc that misses there or whose sweep runs failed
+    # arc: reason, for every arc with a judged point past its limit or whose runs or fit failed
     misses: dict = field(default_factory=dict)
+    # arc: reason, for every arc whose runs or fit failed, which leaves its cell out whole
+    failed: dict = field(default_factory=dict)
+    # arc: every judged comparison, each with its point
+    judged: dict = field(default_factory=dict)
+    # arc: {table: (axes, index)} as the use case would write it
+    grids: dict = field(default_factory=dict)
+    # the boxes of the arcs judged so far
+    _boxes: tuple = field(default=(), repr=False, compare=False)
 
     @property
     def where(self) -> str:
         return ", ".join(f"{vdd:g} V" + ("" if temp is None else f" {temp:g} °C") for vdd, temp in self.points)
 
+    def boxes(self) -> dict[str, Box]:
+        """Each judged cell's box of ranges (fourth round, U1 to U5)."""
+        judged = (tuple(self.judged), tuple(self.failed))
+        if self._boxes and self._boxes[0] == judged:
+            return self._boxes[1]
+        by_cell: dict[str, list[RangeTable]] = {}
+        for key, comparisons in self.judged.items():
+            cell = key.split("/")[0]
+            if cell in {item.split("/")[0] for item in self.failed}:
+                continue
+            for table, (axes, index) in self.grids[key].items():
+                points = [item for item in comparisons if item.name.startswith(f"{key}/{table}/")]
+                by_cell.setdefault(cell, []).append(
+                    RangeTable(f"{key}/{table}", key, axes, index, points, by_value=len(axes) == 2
+                               and all(axis.quantity == TRANSITION for axis in axes)))
+        try:
+            boxes = {cell: cell_box(tables) for cell, tables in by_cell.items()}
+        except RangeError as error:
+            raise JudgeError(f"{self.use_case}: {error}") from None
+        self._boxes = (judged, boxes)
+        return boxes
+
     def written_cells(self, swept: list[str], left_out: dict) -> list[str]:
         """The swept cells that this use case's library holds: neither left out of the nominal library nor
-        holding an arc that misses here."""
+        left out here."""
         dropped = self.left_out()
         return [cell for cell in swept if cell not in left_out and cell not in dropped]
 
     def left_out(self) -> dict[str, str]:
-        """The missed arcs and their cells whole (third round, T5)."""
-        out = dict(self.misses)
-        for cell in sorted({key.split("/")[0] for key in self.misses}):
-            arcs = sorted(key for key in self.misses if key.split("/")[0] == cell)
-            out[cell] = (f"left out of {self.use_case} whole, because {', '.join(arcs)} "
-                         f"{'misses' if len(arcs) == 1 else 'miss'} there")
+        """Cells left out whole, with the arcs that missed in them: a cell whose runs or fit failed, or whose
+        box keeps fewer than two breakpoints on an axis of a table (third round, T5)."""
+        reasons = {}
+        for cell in sorted({key.split("/")[0] for key in self.failed}):
+            arcs = sorted(key for key in self.failed if key.split("/")[0] == cell)
+            reasons[cell] = f"{', '.join(arcs)} {'has' if len(arcs) == 1 else 'have'} no fit or no run there"
+        for cell, box in self.boxes().items():
+            if box.out:
+                reasons[cell] = box.out
+        out = {}
+        for cell, reason in reasons.items():
+            out.update({key: text for key, text in self.misses.items() if key.split("/")[0] == cell})
+            out[cell] = f"left out of {self.use_case} whole, because {reason}"
         return out
+
+    def cuts(self) -> dict[str, str]:
+        """Every arc or constraint of a written cell that its box cuts, with its new range and the worst point
+        cut."""
+        out = self.left_out()
+        found = {}
+        for cell, box in self.boxes().items():
+            if cell in out:
+                continue
+            for key, item in box.missed().items():
+                ranges = sorted({f"{cut.table.removeprefix(key + '/')} {cut.axis} to {cut.kept:g} of {cut.full:g}"
+                                 for cut in box.cuts if cut.key == key})
+                found[key] = (f"written with {', '.join(ranges)}; worst point cut {item.name} "
+                              f"{item.error_pct:+.2f}% ({item.error_ps:+.2f} ps, limit {item.limit_ps:.2f} ps)")
+        return found
+
+
+def delay_grids(key: str, grids: dict) -> dict:
+    """The four tables of a delay arc with their axes and written breakpoints."""
+    arc = arc_by_key(key)
+    axes = (Axis(arc.related_pin, TRANSITION), Axis(arc.pin, LOAD))
+    return {name: (axes, (list(grids[name][0]), list(grids[name][1]))) for name in TABLES}
 
 
 def judging_points(use_case: UseCase, plan: Plan) -> tuple[str, list]:
@@ -123,13 +183,18 @@ def judging_points(use_case: UseCase, plan: Plan) -> tuple[str, list]:
     return "unseen", [(supply, item) for supply in own for item in side]
 
 
-def judge_use_case(use_case: UseCase, plan: Plan, fits: FitResult, unseen: UnseenResult) -> Judgement:
-    """Every swept arc against the points that judge this use case; an arc whose runs failed misses."""
+def judge_use_case(use_case: UseCase, plan: Plan, fits: FitResult, unseen: UnseenResult,
+                   grids: dict | None = None) -> Judgement:
+    """Every swept arc against the points that judge this use case; an arc whose runs failed misses.
+
+    grids gives each arc's written breakpoints by table, (index_1, index_2), the nominal ones inside its swept
+    range; where it is not given, the swept breakpoints are written."""
     kind, points = judging_points(use_case, plan)
     judgement = Judgement(use_case.name, kind, points)
     for key in plan.arcs:
         if key in fits.runs_failed:
             judgement.misses[key] = fits.runs_failed[key]
+            judgement.failed[key] = fits.runs_failed[key]
             continue
         if key not in fits.arcs:
             raise JudgeError(f"{use_case.name}: {key} has neither a fit nor a failed run")
@@ -143,6 +208,9 @@ def judge_use_case(use_case: UseCase, plan: Plan, fits: FitResult, unseen: Unsee
                 where = f"{vdd:g} V" + ("" if temp is None else f" and {temp:g} °C")
                 raise JudgeError(f"{use_case.name}: {key} has no {kind} comparison at {where}")
             comparisons += found
+        swept = (fits.arcs[key].index_1, fits.arcs[key].index_2)
+        judgement.judged[key] = comparisons
+        judgement.grids[key] = delay_grids(key, (grids or {}).get(key) or {name: swept for name in TABLES})
         item = worst(comparisons)
         judgement.worst[key] = item
         if not item.passed:

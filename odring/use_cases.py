@@ -12,13 +12,14 @@ from .checks import worst
 from .config import NOMINAL_USE_CASE, Config
 from .constraint_sweep import (ConstraintFits, ConstraintRuns, entries, every_table, fit_constraints,
                                judge_constraints, unseen_constraints, use_case_constraints)
-from .corners import corner_tables
+from .corners import corner_tables, written_grid
 from .forms import FORMS
 from .inversion import Inversion, find_inversion
 from .kit import Kit
-from .liberty import write_liberty
+from .liberty import pin_limits, write_liberty
 from .model import NOMINAL, TEMP_RANGE, ArcModel, CellModel, UseCase
-from .sweep import Plan, arc_tables
+from .ranges import Box, cut_constraint, cut_table
+from .sweep import TABLES, Plan, arc_by_key, arc_tables
 from .sweep_fit import FitResult, fit_sweep
 from .unseen import Judgement, UnseenResult, check_unseen, judge_use_case
 
@@ -52,7 +53,7 @@ def inversions(fits: FitResult, supplies) -> list[tuple[str, str, float, str, In
 # Liberty of a use case
 
 def use_case_notes(use_case: UseCase, plan: Plan, between: bool, left: list[str],
-                   unswept: list[str] | None = None) -> list[str]:
+                   unswept: list[str] | None = None, cuts: dict | None = None) -> list[str]:
     notes = [f"Delay and transition tables are our {NOMINAL_USE_CASE} tables plus the shift that each swept "
              f"entry's own fit over {plan.temps[0]:g} to {plan.temps[-1]:g} C gives at this use case, "
              "interpolated between swept entries. Pin capacitances are direct runs at this use case.",
@@ -68,6 +69,10 @@ def use_case_notes(use_case: UseCase, plan: Plan, between: bool, left: list[str]
         notes.append(extrapolation_note(use_case.temp))
     if left:
         notes.append("Cells outside this configuration's sweep are not written: " + ", ".join(left) + ".")
+    if cuts:
+        notes.append("Written over a smaller range than the nominal library, with max_transition and "
+                     "max_capacitance saying so:")
+        notes += [f"  {key}: {reason}" for key, reason in sorted(cuts.items())]
     return notes
 
 
@@ -90,12 +95,15 @@ def use_case_capacitances(kit: Kit, thresholds, cells: list[str], points: list[t
 
 
 def use_case_models(view: str, models: dict[str, CellModel], fits: FitResult, use_case: UseCase, cells: list[str],
-                    capacitance: dict[tuple, dict], constraints: tuple | None = None) -> tuple[list[CellModel], bool]:
-    """Fitted tables and the directly simulated pin capacitances of the cells at one use case."""
+                    capacitance: dict[tuple, dict], constraints: tuple | None = None,
+                    boxes: dict[str, Box] | None = None) -> tuple[list[CellModel], bool]:
+    """Fitted tables, each cut to its range in the cell's box, and the directly simulated pin capacitances of
+    the cells at one use case."""
     out, between = [], False
     point = (use_case.vdd, use_case.temp)
     for name in cells:
         cell = get_cell(name)
+        ranges = boxes[name].ranges if boxes and name in boxes else {}
         arcs = []
         # the writer leaves out what left_out names
         for arc in cell.arcs:
@@ -104,11 +112,27 @@ def use_case_models(view: str, models: dict[str, CellModel], fits: FitResult, us
             tables, interpolated = corner_tables(fits.arcs[arc.key], arc_tables(models[name], arc),
                                                  use_case.temp, use_case.vdd)
             between |= interpolated
+            tables = {table: cut_table(values, ranges[f"{arc.key}/{table}"]) if f"{arc.key}/{table}" in ranges
+                      else values for table, values in tables.items()}
             arcs.append(ArcModel(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense, tables))
         checks = use_case_constraints(*constraints, name, use_case) if constraints else []
+        for check in checks:
+            key = f"{name}/{check.pin}/{check.timing_type}"
+            check.tables = {table: cut_constraint(values, ranges[f"{key}/{table}"]) if f"{key}/{table}" in ranges
+                            else values for table, values in check.tables.items()}
         out.append(CellModel(name, use_case.name, view, arcs,
                              {pin: capacitance[name, pin, point] for pin in cell.inputs}, checks))
     return out, between
+
+
+def written_grids(fits: FitResult, models: dict[str, CellModel]) -> dict[str, dict]:
+    """Each fitted arc's written breakpoints by table: the nominal grid inside its swept range."""
+    grids = {}
+    for key, fit in fits.arcs.items():
+        arc = arc_by_key(key)
+        nominal = arc_tables(models[arc.cell], arc)
+        grids[key] = {table: written_grid(fit, nominal[table]) for table in TABLES}
+    return grids
 
 
 # the stage of the main job after the sweep
@@ -120,9 +144,9 @@ def report_folder(config: Config, root: Path) -> Path:
 
 def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str, CellModel], sweep_rows: list,
            left_out: dict, workers: int, build: Path, reports: Path,
-           constraint_runs: ConstraintRuns | None = None) -> tuple[dict, list[str]]:
-    """Fit, check, and write every use case's Liberty; returns the arcs and cells left out of each use case and
-    the slope misses."""
+           constraint_runs: ConstraintRuns | None = None) -> tuple[dict, dict, list[str]]:
+    """Fit, check, and write every use case's Liberty; returns the arcs and cells left out of each use case, the
+    arcs that each written cell has cut to a smaller range, and the slope misses."""
     plan = config.sweep
     source = f"odring run --config {config_path}"
     fits = fit_sweep(config, models, build, reports / "coefficients.csv", source)
@@ -135,7 +159,8 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
 
     # each use case judged on its own points; a use case with none is refused before anything is written
     chosen = [UseCase.from_name(name) for name in config.use_cases if name != NOMINAL_USE_CASE]
-    judgements = {use_case.name: judge_use_case(use_case, plan, fits, unseen) for use_case in chosen}
+    grids = written_grids(fits, models)
+    judgements = {use_case.name: judge_use_case(use_case, plan, fits, unseen, grids) for use_case in chosen}
     if checks is not None:
         for judgement in judgements.values():
             judge_constraints(judgement, *checks)
@@ -148,10 +173,12 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
     every = [cell for cell in swept if any(cell in cells for cells in written_cells.values())]
     capacitance = use_case_capacitances(kit, header.thresholds, every, [(item.vdd, item.temp) for item in chosen],
                                         build / "use_cases" / "runs", lock)
-    corner_left_out = {}
+    corner_left_out, corner_cuts, limits = {}, {}, {}
     for use_case in chosen:
         name = use_case.name
         corner_left_out[name] = judgements[name].left_out()
+        corner_cuts[name] = {key: reason for key, reason in judgements[name].cuts().items()
+                             if key.split("/")[0] in written_cells[name]}
         merged = {key: reason for key, reason in left_out.items() if key.split("/")[0] in swept}
         merged.update(corner_left_out[name])
         library = build / "lib" / config.view / f"{name}.lib"
@@ -161,21 +188,23 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
             print(f"FAIL use case {name}: every swept cell is left out, so no library is written")
             continue
         written, between = use_case_models(config.view, models, fits, use_case, written_cells[name], capacitance,
-                                           checks[:2] if checks else None)
+                                           checks[:2] if checks else None, judgements[name].boxes())
         write_liberty(kit, header, written, use_case, library, left_out=merged,
-                      notes=use_case_notes(use_case, plan, between, outside, unswept_constraints(config, checks)))
+                      notes=use_case_notes(use_case, plan, between, outside, unswept_constraints(config, checks),
+                                           corner_cuts[name]))
+        limits[name] = {model.cell: pin_limits(kit, model) for model in written}
 
     slope_misses = [check.name for check in fits.slopes if not check.passed]
     slope_misses += [f"{key}/coefficients" for key in fits.failed]
     write_corner_report(reports / "use_cases.md", source, config, fits, unseen, sweep_rows, judgements, left_out,
-                        checks)
+                        checks, limits)
     write_inversion_report(reports / "inversion.md", source, inversions(fits, plan.supplies))
     print_verdicts(fits, unseen)
     if checks is not None:
         print_constraint_verdicts(*checks)
     for judgement in judgements.values():
         print_judgement(judgement)
-    return corner_left_out, slope_misses
+    return corner_left_out, corner_cuts, slope_misses
 
 
 def unswept_constraints(config: Config, checks) -> list[str]:
@@ -202,13 +231,17 @@ def print_constraint_verdicts(runs: ConstraintRuns, fits: ConstraintFits, unseen
 
 
 def print_judgement(judgement: Judgement) -> None:
+    cuts = judgement.cuts()
     for key, item in judgement.worst.items():
-        print(f"{'pass' if item.passed else 'FAIL'} use case {judgement.use_case} {key}: {judgement.kind} at "
+        verdict = "pass" if item.passed else "cut" if key in cuts else "FAIL"
+        print(f"{verdict} use case {judgement.use_case} {key}: {judgement.kind} at "
               f"{judgement.where}, "
               f"worst {item.name} {item.error_pct:+.2f}% ({item.error_ps:+.2f} ps, limit {item.limit_ps:.2f} ps)")
     for key, reason in judgement.misses.items():
         if key not in judgement.worst:
             print(f"FAIL use case {judgement.use_case} {key}: {reason}")
+    for key, reason in cuts.items():
+        print(f"cut use case {judgement.use_case} {key}: {reason}")
 
 
 # verdicts and reports
@@ -230,7 +263,8 @@ def print_verdicts(fits: FitResult, unseen: UnseenResult) -> None:
 
 
 def write_corner_report(path: Path, source: str, config: Config, fits: FitResult, unseen: UnseenResult,
-                        sweep_rows: list, judgements: dict, left_out: dict, checks=None) -> None:
+                        sweep_rows: list, judgements: dict, left_out: dict, checks=None,
+                        limits: dict | None = None) -> None:
     plan = config.sweep
     lines = [
         "# Sweep, fit and use cases",
@@ -259,7 +293,7 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
         for key in plan.arcs:
             cell = key.split("/")[0]
             if cell in cells:
-                written = "yes"
+                written = "yes, over a smaller range" if key in judgement.cuts() else "yes"
                 kept.append((name, key))
             else:
                 written = ("no, left out of the nominal library" if cell in left_out else
@@ -276,6 +310,7 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
                          f"{item.error_ps:+.2f} | {item.limit_ps:.2f} | {written} |")
     pairs = [(name, key) for name in judgements for key in plan.arcs]
     lines += ["", f"Written (arc, use case) pairs: {len(kept)} of {len(pairs)}.", ""]
+    lines += range_report(judgements, limits or {})
 
     lines += [
         "## Unseen corners",
@@ -357,6 +392,25 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
     path.write_text("\n".join(lines) + "\n")
 
 
+def range_report(judgements: dict, limits: dict) -> list[str]:
+    """Each written cell's limits against the kit's, and every cut with the worst point that it leaves out."""
+    lines = ["## Ranges", "",
+             "Each written cell holds the transitions and loads up to the largest breakpoint of each table at which "
+             "every judged point inside its box passes. An input's max_transition is the smallest of those over the "
+             "tables on which it is an axis, and the output's max_capacitance never exceeds the kit's.", "",
+             "| use case | cell | pin | limit | written | kit |", "|---|---|---|---|---|---|"]
+    for name, by_cell in limits.items():
+        for cell, pins in by_cell.items():
+            for pin, (kind, value, kit_value) in pins.items():
+                shown = "none, on no table" if value is None else f"{value:g}"
+                lines.append(f"| {name} | {cell} | {pin} | {kind} | {shown} | "
+                             f"{'' if kit_value is None else f'{kit_value:g}'} |")
+    found = [f"- {name}: {key}: {reason}" for name, judgement in judgements.items()
+             for key, reason in sorted(judgement.cuts().items())]
+    lines += ["", "Cuts, with the worst judged point that each leaves out:", ""] + (found or ["No table was cut."])
+    return lines + [""]
+
+
 def constraint_report(config: Config, checks, judgements: dict, left_out: dict) -> list[str]:
     runs, fits, unseen = checks
     plan = config.sweep
@@ -372,7 +426,8 @@ def constraint_report(config: Config, checks, judgements: dict, left_out: dict) 
         cells = judgement.written_cells(swept, left_out)
         for key in keys:
             cell = key.split("/")[0]
-            written = ("yes" if cell in cells else "no, left out of the nominal library" if cell in left_out else
+            written = (("yes, over a smaller range" if key in judgement.cuts() else "yes") if cell in cells else
+                       "no, left out of the nominal library" if cell in left_out else
                        "no, the constraint misses" if key in judgement.misses else "no, its cell is left out")
             item = judgement.worst.get(key)
             if item is None:

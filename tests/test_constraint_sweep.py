@@ -194,7 +194,8 @@ def test_summary_gives_the_largest_entry_and_its_change_from_nominal():
         fits.entries[NAME, (0.01, 0.01), vdd] = AdditiveFit(0.010, 0.0002, 0.0)
         fits.entries[NAME, (1.5, 0.01), vdd] = AdditiveFit(0.020, 0.0, 0.0)
     written = Judgement("tt_125C_1v60", "unseen", [(1.6, 125.0)])
-    dropped = Judgement("tt_n40C_1v60", "unseen", [(1.6, -40.0)], misses={"dlxtp_1/D/hold_falling": "missed"})
+    dropped = Judgement("tt_n40C_1v60", "unseen", [(1.6, -40.0)], misses={"dlxtp_1/D/hold_falling": "missed"},
+                        failed={"dlxtp_1/D/hold_falling": "missed"})
     runs.found[NAME, (0.01, 0.01), 1.6, -40.0] = Found("x", 0.045, FOUND, 6, 0.3, 1e-4)
     runs.found[NAME, (1.5, 0.01), 1.6, -40.0] = Found("x", 0.040, FOUND, 6, 0.3, 1e-4)
     lines = constraint_summary(runs, fits, {"tt_125C_1v60": written, "tt_n40C_1v60": dropped}, ["dlxtp_1"], {})
@@ -207,8 +208,8 @@ def test_judge_takes_the_worst_table_of_a_constraint_and_names_its_miss():
     other = "dlxtp_1/D/hold_falling/fall_constraint"
     runs = ConstraintRuns(swept={NAME: ([1.5], [0.01]), other: ([1.5], [0.01])})
     fits = ConstraintFits(supplies=(1.6,))
-    passing = Comparison(f"{NAME}/n40C_1v60/(1.5, 0.01)", 51.0, 50.0)
-    failing = Comparison(f"{other}/n40C_1v60/(1.5, 0.01)", 47.0, 50.0)
+    passing = Comparison(f"{NAME}/n40C_1v60/(1.5, 0.01)", 51.0, 50.0, point=(1.5, 0.01))
+    failing = Comparison(f"{other}/n40C_1v60/(1.5, 0.01)", 47.0, 50.0, point=(1.5, 0.01))
     for order in ((passing, failing), (failing, passing)):
         unseen = {NAME: {(1.6, -40.0): [order[0]]}, other: {(1.6, -40.0): [order[1]]}}
         judgement = Judgement("tt_n40C_1v60", "unseen", [(1.6, -40.0)])

@@ -59,7 +59,9 @@ def case_inputs(case: dict):
     for arc in cell.arcs:
         item = case["arcs"][arc.key]
         law = item["law"]
-        values = [item["nominal"][:2], item["nominal"][2:]]
+        columns = len(index_2)
+        values = [item["nominal"][row:row + columns] for row in range(0, len(item["nominal"]), columns)]
+        slow = item.get("slow", {})
         nominal = {name: Table(index_1, index_2, [row[:] for row in values]) for name in TABLES}
         models.append(ArcModel(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense, nominal))
         records, direct = {}, {}
@@ -69,7 +71,8 @@ def case_inputs(case: dict):
                 for vdd in (1.6, 1.8):
                     for temp in ENTRY_TEMPS:
                         records[vdd, temp, x, y] = {name: entry.predict(temp) for name in TABLES}
-                direct[use_case.vdd, use_case.temp, x, y] = {name: entry.predict(use_case.temp) * item["unseen"]
+                share = slow["unseen"] if slow and [x, y] == slow["point"] else item["unseen"]
+                direct[use_case.vdd, use_case.temp, x, y] = {name: entry.predict(use_case.temp) * share
                                                              for name in TABLES}
         fits.arcs[arc.key] = fit_arc(arc.key, nominal, index_1, index_2, records, [1.6, 1.8], ENTRY_TEMPS, 0.0)
         written, _ = corner_tables(fits.arcs[arc.key], nominal, use_case.temp, use_case.vdd)
@@ -115,6 +118,24 @@ def test_arc_within_the_bound_is_written(tmp_path):
     assert judge_use_case(use_case, case_plan(fits.arcs), fits, unseen).left_out() == {}
 
 
+def test_a_slow_entry_past_the_limit_cuts_the_written_range_and_states_it(tmp_path):
+    case = tomllib.loads((CASES / "nand2_1_slow_entry.toml").read_text())
+    cell, use_case, model, fits, unseen = case_inputs(case)
+    judgement = judge_use_case(use_case, case_plan(fits.arcs), fits, unseen)
+    assert judgement.left_out() == {} and set(judgement.cuts()) == {"nand2_1/B->Y"}
+    assert "B transition to 0.5 of 1.5" in judgement.cuts()["nand2_1/B->Y"]
+    kit = open_kit("sky130hd")
+    capacitance = {(cell.name, pin, (use_case.vdd, use_case.temp)): {"rise": 0.0021, "fall": 0.0022}
+                   for pin in cell.inputs}
+    written, _ = use_cases.use_case_models("plain", {cell.name: model}, fits, use_case, [cell.name], capacitance,
+                                           boxes=judgement.boxes())
+    arcs = {arc.related_pin: arc for arc in written[0].arcs}
+    assert arcs["B"].tables["cell_rise"].index_1 == [0.05, 0.5] and arcs["A"].tables["cell_rise"].index_1[-1] == 1.5
+    text = write_liberty(kit, kit_header(kit), written, use_case, tmp_path / "case.lib")
+    pin_b = text[text.index('pin ("B")'):text.index('pin ("Y")')]
+    assert "max_transition : 0.5;" in pin_b
+
+
 # the per-use-case judge on comparisons that the test gives
 
 ARCS = ("nand2_1/A->Y", "nand2_1/B->Y")
@@ -127,15 +148,18 @@ def judge_plan(unseen_supplies=UNSEEN_SUPPLIES) -> Plan:
 
 
 def judged(errors: dict) -> tuple[FitResult, UnseenResult]:
-    """errors: {(arc, vdd, temp): measured share of the reference, 100 ps}; every other point is exact."""
+    """errors: {(arc, vdd, temp): measured share of the reference, 100 ps, of cell_rise}; every other point is
+    exact. Each arc has one entry, so a miss leaves its cell no range."""
     fits, unseen = FitResult(), UnseenResult()
     for key in ARCS:
         fits.arcs[key] = ArcFit(key, [0.1], [0.001], supply_residuals={
-            vdd: [Comparison(f"{key}/cell_rise/(0.1, 0.001)/{vdd:.2f}V/45C", 100.0, 100.0, 0.3, 0.3)]
-            for vdd in SUPPLIES})
-        unseen.tables[key] = {(vdd, temp): [Comparison(f"{key}/cell_rise/{vdd:g}_{temp:g}/(0.1, 0.001)",
-                                                       100.0 * errors.get((key, vdd, temp), 1.0), 100.0)]
-                              for vdd in UNSEEN_SUPPLIES for temp in (-40.0, 125.0)}
+            vdd: [Comparison(f"{key}/{name}/(0.1, 0.001)/{vdd:.2f}V/45C", 100.0, 100.0, 0.3, 0.3, (0.1, 0.001))
+                  for name in TABLES] for vdd in SUPPLIES})
+        unseen.tables[key] = {(vdd, temp): [
+            Comparison(f"{key}/{name}/{vdd:g}_{temp:g}/(0.1, 0.001)",
+                       100.0 * (errors.get((key, vdd, temp), 1.0) if name == "cell_rise" else 1.0), 100.0,
+                       point=(0.1, 0.001)) for name in TABLES]
+            for vdd in UNSEEN_SUPPLIES for temp in (-40.0, 125.0)}
     return fits, unseen
 
 
@@ -160,7 +184,8 @@ def test_a_miss_on_the_other_side_does_not_judge_a_use_case():
 
 def test_inside_the_fit_range_the_residual_judges():
     fits, unseen = judged({})
-    fits.arcs["nand2_1/A->Y"].supply_residuals[1.80] = [Comparison("nand2_1/A->Y/x/1.80V/45C", 100.31, 100.0, 0.3, 0.3)]
+    fits.arcs["nand2_1/A->Y"].supply_residuals[1.80][0] = Comparison("nand2_1/A->Y/cell_rise/x/1.80V/45C", 100.31,
+                                                                     100.0, 0.3, 0.3, (0.1, 0.001))
     judgement = judge_use_case(UseCase.from_name("tt_045C_1v80"), judge_plan(), fits, unseen)
     assert judgement.kind == "residual" and judgement.points == [(1.80, None)]
     assert set(judgement.misses) == {"nand2_1/A->Y"}
