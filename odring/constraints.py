@@ -329,6 +329,10 @@ class Search:
     trend: int | None = None
     ratio: float = 0.0
     width: float = 0.0
+    # the bisection's limits, and whether a neighbouring temperature may seed a narrow bracket
+    steps: int = STEPS
+    resolution: float = RESOLUTION
+    seeded: bool = True
 
     @property
     def label(self) -> str:
@@ -349,7 +353,7 @@ def order_searches(searches: list[Search]) -> list[Search]:
         group.sort(key=lambda search: (abs(search.temp - 25.0), search.temp))
         done: list[Search] = []
         for search in group:
-            if done:
+            if done and search.seeded:
                 nearest = min(done, key=lambda item: (abs(item.temp - search.temp), item.temp))
                 search.seed = id(nearest)
                 search.width = NARROW_WIDTH + NARROW_PER_KELVIN * abs(search.temp - nearest.temp)
@@ -471,7 +475,7 @@ def search_block(number: int, search: Search, counts: dict[str, int], thresholds
     found = RAMP_LIMITED if bench.floor else NO_BRACKET
     lines += ["if (status = 0) & (narrow = 0)", "let off = lo", run_text, "if ok = 1", f"let status = {found}", "end",
               "end",
-              f"while (status = 0) & (n < {STEPS}) & (hi - lo > {RESOLUTION:g})",
+              f"while (status = 0) & (n < {search.steps}) & (hi - lo > {search.resolution:g})",
               "let off = (lo + hi)/2", run_text, "if ok = 1", "let hi = off", "else", "let lo = off", "end",
               "let n = n + 1", "end",
               f"let r{number} = {NO_VALUE:g}",
