@@ -203,7 +203,7 @@ def run_constraints(kit: Kit, thresholds: Thresholds, plan: ConstraintPlan, swee
         try:
             found = read_found(deck, future.result().points)
         except (JobError, ConstraintError) as problem:
-            reason = str(problem).splitlines()[-1]
+            reason = (problem.reason if isinstance(problem, JobError) else str(problem)).splitlines()[-1]
             for search in deck.searches:
                 runs.failed.setdefault(f"{search.key}/{search.table}", f"the run at {vdd:.2f} V failed: {reason}")
             continue

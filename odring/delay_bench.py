@@ -8,7 +8,7 @@ from pathlib import Path
 from typing import Callable
 
 from .cells import Cell, DelayArc
-from .decks import Point, batch_deck, instance, point_label, side_net
+from .decks import MAX_STEP_PS, Point, batch_deck, instance, point_label, side_net
 from .kit import Kit
 from .model import NOMINAL, Thresholds
 from .runner import FINAL_STEP, Job, JobError, job_folder, read_partial, run_one
@@ -197,6 +197,43 @@ def stop_for(bench: Bench, slew: float, window: float, attempt: int = 0) -> floa
     return math.ceil((bench.time(bench.end, slew, window) + END_MARGIN) * 10) / 10 + STOP_SHIFTS[attempt]
 
 
+# Under the step rule ngspice holds its largest step almost everywhere, and after a source corner its time points
+# fall 0.1, 0.3, 0.7 and 1.5 steps past it and then a whole step apart. A ramp that starts a whole number of steps
+# and a half after the corner before it is then missed by float drift alone (6e-22 s for sdlclkp_4 at 1.60 V,
+# 45 °C, 1.5 ns, 0.167 pF and a 1.6 ps step), and ngspice stops on that sliver with timestep too small. So such a
+# point's step is lowered by 0.1 ps until every ramp start lies clear. Ramp ends meet the points the same way but
+# have run in every case seen, and a stop is run again by STOP_SHIFTS, so neither is checked.
+STEP_NUDGE_PS = 0.1
+# distance from a time point, in steps, at which a corner counts as met
+MET = 1e-6
+
+
+def ramp_spans(bench: Bench, slew: float, window: float) -> list[float]:
+    """Time in ns to every corner at which a source leaves a held level, from the corner of any source before it."""
+    corners = sorted({bench.time(moment, slew, window) for points in bench.sources.values() for moment, _ in points})
+    spans = []
+    for points in bench.sources.values():
+        for (_, before), (moment, level), (_, after) in zip(points, points[1:], points[2:]):
+            if before == level != after:
+                start = bench.time(moment, slew, window)
+                earlier = max((corner for corner in corners if corner < start), default=0.0)
+                if earlier > 0:
+                    spans.append(start - earlier)
+    return spans
+
+
+def meets_corner(span: float, step_ps: float) -> bool:
+    steps = span * 1e3 / step_ps
+    return steps > 1 and abs(steps - math.floor(steps) - 0.5) < MET
+
+
+def clear_step(step_ps: float, spans: list[float]) -> float:
+    """The largest step, down from step_ps in 0.1 ps, whose time points meet the end of no span."""
+    while step_ps > STEP_NUDGE_PS and any(meets_corner(span, step_ps) for span in spans):
+        step_ps = round(step_ps - STEP_NUDGE_PS, 6)
+    return step_ps
+
+
 def diagnose_levels(job: Job, root: Path, reads: list[Callable]) -> None:
     """Raise the level check's BenchError of the first point that fails it, in a run whose measures failed."""
     try:
@@ -317,6 +354,8 @@ class ArcRun:
             step = self.step(slew, load) if self.step else None
             for temp_label, temp in self.point_temps(label):
                 window = window_for(slew, load, span, self.cell.drive, self.vdd, temp)
+                cleared = clear_step(step or MAX_STEP_PS, ramp_spans(self.bench, slew, window))
+                point_step = step if cleared == (step or MAX_STEP_PS) else cleared
                 for phase in range(self.bench.phases):
                     params = {} if literal else {"slew": slew, "load": load, "window": window}
                     if self.bench.phases > 1:
@@ -324,7 +363,7 @@ class ArcRun:
                     measures = arc_measures(self.cell, self.bench, self.thresholds, self.vdd, slew, window, phase)
                     points.append(Point(self.label(temp_label, phase), self.vdd, temp,
                                         stop_for(self.bench, slew, window, attempt), measures, params,
-                                        max_step_ps=step))
+                                        max_step_ps=point_step))
         if literal:
             if len(grid) != 1:
                 raise BenchError("a deck with the values written in holds exactly one point")

@@ -32,7 +32,10 @@ PRINTED_DIGITS = 1e-5
 
 
 class JobError(RuntimeError):
-    pass
+    def __init__(self, message: str, reason: str | None = None):
+        super().__init__(message)
+        # the failure as committed files carry it, with no log line or folder of this machine
+        self.reason = reason or message
 
 
 class Interrupted(JobError):
@@ -97,6 +100,18 @@ def at_stop(line: str, stops) -> bool:
     return any(abs(time - stop) <= PRINTED_DIGITS * stop for stop in stops)
 
 
+def failure_reason(name: str, line: str) -> str:
+    """A failure line of a run's log, with the simulated time of an abort.
+
+    The line number moves between reruns of one deck, because ngspice prints its progress at intervals of
+    wall time. The last point mark before the line is no guide either, because ngspice writes its errors
+    unbuffered and its output buffered."""
+    stopped = FINAL_STEP.search(line)
+    if stopped:
+        return f"{name}: ngspice stopped at {float(stopped.group(1)) * 1e9:.6g} ns, {line.strip()}"
+    return f"{name}: ngspice reported {line.strip()}"
+
+
 def parse_log(text: str, name: str = "job", log: Path | str = "run.log", partial: bool = False,
               measures_may_fail: bool = False, stops=()) -> dict[str, dict[str, float]]:
     """Values per point from a log; any error, failed measure or missing end mark fails the job.
@@ -116,7 +131,8 @@ def parse_log(text: str, name: str = "job", log: Path | str = "run.log", partial
             stopped = False
             continue
         if FAILURE_LINE.search(line) and not ((partial or measures_may_fail) and MEASURE_FAILED.search(line)):
-            raise JobError(f"{name}: ngspice reported a failure at line {number} of {log}: {line.strip()}")
+            raise JobError(f"{name}: ngspice reported a failure at line {number} of {log}: {line.strip()}",
+                           failure_reason(name, line))
         stripped = line.strip()
         if stripped.startswith(POINT_MARK):
             current = stripped[len(POINT_MARK):].strip()
@@ -246,7 +262,7 @@ def run_jobs(jobs: list[Job], workers: int | None = None, root: Path = Path("bui
     if progress and jobs:
         bar = tqdm(total=len(jobs), unit="job", leave=False, disable=None)
     results: dict[str, Result] = {}
-    failures: list[str] = []
+    failures: list[JobError] = []
 
     def one(job: Job):
         if STOP.is_set():
@@ -257,7 +273,7 @@ def run_jobs(jobs: list[Job], workers: int | None = None, root: Path = Path("bui
         except Interrupted:
             pass
         except JobError as error:
-            failures.append(str(error))
+            failures.append(error)
         finally:
             if bar is not None:
                 bar.update(1)
@@ -270,7 +286,9 @@ def run_jobs(jobs: list[Job], workers: int | None = None, root: Path = Path("bui
     if STOP.is_set():
         raise Interrupted(f"interrupted after {len(results)} of {len(jobs)} jobs")
     if failures:
-        raise JobError(f"{len(failures)} of {len(jobs)} jobs failed:\n" + "\n".join(sorted(failures)))
+        count = f"{len(failures)} of {len(jobs)} jobs failed"
+        raise JobError(f"{count}:\n" + "\n".join(sorted(str(error) for error in failures)),
+                       f"{count}: " + "; ".join(sorted(error.reason for error in failures)))
     return results
 
 

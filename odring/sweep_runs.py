@@ -13,6 +13,7 @@ from .fit import FIT_SUPPLIES
 from .kit import Kit
 from .loop_rows import loop_points
 from .model import NOMINAL, CellModel, Table
+from .runner import JobError
 from .sweep import (HalvedStep, Plan, arc_by_key, arc_tables, centres, clocked_operating, entries, file_name, load,
                     loop_operating, records_by_point, save, sweep_grid, sweep_step, table_sweep)
 
@@ -114,7 +115,9 @@ def run_entries(plan: Plan, kit: Kit, thresholds, models: dict[str, CellModel], 
         if future.exception() is not None:
             # the reason is written into Liberty headers, so it names no folder of this machine
             # and on one line, for the reports' tables and the open list
-            reason = " ".join(str(future.exception()).replace(f"{build.resolve().parent}/", "").split())
+            error = future.exception()
+            text = error.reason if isinstance(error, JobError) else str(error)
+            reason = " ".join(text.replace(f"{build.resolve().parent}/", "").split())
             failed[key] = "; ".join(filter(None, [failed.get(key), f"{kind} run failed: {reason}"]))
     places = {"fit": fit_folder, "unseen": unseen_folder, "halved": halved_folder(build, view)}
     for (key, kind), future in jobs.items():

@@ -84,6 +84,24 @@ def test_partial_still_fails_on_other_errors(line):
         parse_log(GOOD.replace("r5 ", line + "\nr5 "), partial=True)
 
 
+def test_an_abort_gives_a_reason_with_its_run_and_time():
+    line = 'doAnalyses: TRAN:  Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"'
+    with pytest.raises(JobError, match="failure at line 4") as caught:
+        parse_log(GOOD.replace("r5 ", line + "\nr5 "), "sweep_0_1")
+    assert caught.value.reason == f"sweep_0_1: ngspice stopped at 7.26667 ns, {line}"
+
+
+@pytest.mark.ngspice
+def test_failed_jobs_give_a_reason_without_log_lines(tmp_path):
+    deck = ("* odring test\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.control\ntran 10p 2n\necho \"odring point p\"\n"
+            "meas tran never when v(a)=5 rise=1\necho \"odring end\"\n.endc\n.end\n")
+    with pytest.raises(JobError, match="line") as caught:
+        run_jobs([Job("bad", deck)], 1, tmp_path, progress=False)
+    reason = caught.value.reason
+    assert reason.startswith("1 of 1 jobs failed: bad: ngspice reported ") and "never" in reason
+    assert "line" not in reason and str(tmp_path) not in reason and "\n" not in reason
+
+
 def test_partial_needs_the_end_mark():
     with pytest.raises(JobError, match="did not finish"):
         parse_log(PARTIAL.replace("odring end\n", ""), partial=True)
