@@ -353,12 +353,87 @@ Each use case is judged on its own points (``odring.unseen.judge_use_case``). Ou
 runs at the unseen temperature on the same side (-40 °C for tt_n40C_1v60, 125 °C for tt_100C_1v80 and the 125 °C use
 cases); inside it, the fit residual. They are taken at the use case's own supply or, between fit supplies, at both
 neighbours and at the unseen supplies between them. An arc is written into the use case when every one of them passes
-the 5% or 2 ps gate (the 0.3% or 0.3 ps residual inside the range). A cell with an arc that misses, or whose sweep runs
-failed, is left out of that use case whole, because OpenSTA builds no timing arc where a table is absent and says
-nothing, so a cell that kept its other arcs would cut timed paths (third round, T5). Each stands in signoff/pending as
-``odring:corner_left_out:USE_CASE:ARC`` and ``odring:corner_left_out:USE_CASE:CELL`` with its measured error. A use
-case with no judging point, such as tt_100C_1v80 in CI, which runs no unseen point at 1.80 V, is refused with an
-error, by ``odring corner`` as by the main job, and never written unjudged.
+the 5% or 2 ps gate (the 0.3% or 0.3 ps residual inside the range), over the range of transitions and loads that the
+use case writes for its cell (Written ranges, below). A cell whose sweep runs or fit failed, or whose range keeps too
+little of a table, is left out of that use case whole, because OpenSTA builds no timing arc where a table is absent
+and says nothing, so a cell that kept its other arcs would cut timed paths (third round, T5). It stands in
+signoff/pending as ``odring:corner_left_out:USE_CASE:CELL``, with ``odring:corner_left_out:USE_CASE:ARC`` for each
+of its arcs that missed, each with its measured error. A use case with no judging point, such as tt_100C_1v80 in CI,
+which runs no unseen point at 1.80 V, is refused with an error, by ``odring corner`` as by the main job, and never
+written unjudged.
+
+Written ranges
+~~~~~~~~~~~~~~
+
+Almost every miss of the whole build with constraints lies at the slowest input ramps. There a gate's delay into a
+light load is mostly the time the input takes to reach the switching threshold, and a setup or hold against a slow
+related ramp follows the same kind of crossing inside the cell. Its curvature in temperature changes outside 20 to
+70 °C, so no form fitted on the fit grid reaches -40 and 125 °C there, and a finer measurement does not help (the
+remeasurement below). A use case therefore writes each cell over the range of input transitions and output loads where
+its judged points pass, and states that range in Liberty's own terms, max_transition and max_capacitance, as the kit
+does on every pin.
+
+``odring remeasure`` runs one entry at the sweep's own settings and tight, and fits it as the sweep does. We ran it
+on one gate entry and one constraint entry at 1.60 V, at -40, 20, 25, 30, 45, 60, 65, 70 and 125 °C
+(``odring remeasure --entry 'inv_1/A->Y:cell_fall:1.5:0.0005' --vdd 1.6`` and ``--entry
+dlxtp_1/D/setup_falling/rise_constraint:1.5:0.01 --vdd 1.6``, on this issue's tree). The tight gate run takes a
+0.5 ps step against the rule's 1 ps, and the tight constraint run bisects from the full bracket to 0.01 ps at every
+temperature. Values are in ps.
+
+=============================== =============== ================ ============= ============== =========
+entry                           largest change  fit at -40 °C    fit at 125 °C limit          verdict
+                                tight vs normal  less tight       less tight    (-40, 125 °C)
+=============================== =============== ================ ============= ============== =========
+inv_1 cell_fall, 1.5 ns, 0.5 fF +0.001          -3.14            +8.09         3.24, 2.00     125 °C out
+dlxtp_1 setup, GATE 1.5 ns,     -0.285          -21.79           +6.31         3.80, 6.85     -40 °C out
+D 0.01 ns
+=============================== =============== ================ ============= ============== =========
+
+Inside 20 to 70 °C the fit stays within 0.1 ps of the tight values for both entries. The misses outside are 76 to
+8000 times the change that the tighter measurement makes, so they belong to the cells and not to our step or our
+bisection.
+
+The ranges of one cell are chosen together, as one box (``odring.ranges``). Each table is judged at the points that
+judge its use case: a delay or transition table at the entries and cell centres of the unseen runs (or at the fit
+residual's entries inside 20 to 70 °C), and a setup, hold or pulse width table at its entries. A failing point is
+charged to one axis of its table, and the table is cut on that axis to its largest breakpoint below the point.
+
+- In a setup or hold table the charge goes to the slower of the two transitions. A miss at (GATE 1.5 ns, D 0.01 ns)
+  cuts GATE to 0.5 ns and keeps D's whole axis (fourth round, U1).
+- In a delay or transition table it goes to the axis on which the point lies further along its index, as a share of
+  the index's span. For the slow-ramp misses that is the input transition, and a miss at a fast ramp into the largest
+  load cuts the load.
+- Ties go to index_1, and the cuts on index_1 are made first. The cutting repeats until every judged point inside the
+  table passes, so a point that a transition cut has already removed never cuts the load as well.
+- A failing cell centre cuts below the entries around it, even where those pass (U5). Two slow entries can pass at
+  4.0% and 4.6% while their centre carries more than either.
+
+Each table is written up to its own range (U4). An input pin's max_transition is the smallest range over every table
+on which the pin is an axis, so that no table is read past its last breakpoint below the limit. For dfrtp_2 with
+clock-to-Q passing to 0.651 ns and its setup to 0.5 ns, CLK gets a max_transition of 0.5 ns and clock-to-Q keeps its
+0.651 ns row. A pin on no table (RESET_B and SCE, which carry no timing yet) gets no max_transition. The output's
+max_capacitance is the smallest last load of its tables and never exceeds the kit's. A cut table carries a template of
+its own size, such as del_1_6_7, because Yosys's abc aborts on a table whose index differs in length from its
+template's, while OpenSTA reads it without a word (U3). A cell that a cut leaves with fewer than two breakpoints on an
+axis of a table is left out whole (T5). A block that a sample sweeps with one breakpoint on an axis, as CI does for
+the constrained pin, is not cut for that. The nominal library keeps the kit's range, so every pin with a table has a
+max_transition of 1.5 ns there.
+
+Every cut stands in signoff/pending as ``odring:range_cut:USE_CASE:ARC`` with the ranges written and the worst point
+it leaves out. reports/use_cases.md gives each written pin's limit beside the kit's.
+
+OpenSTA extends a table past its last breakpoint without a warning, and it checks no max_transition or
+max_capacitance on the pins of an ideal clock, which is where most cuts fall (U2). A user of a cut library must
+therefore time with a propagated clock, give the clock port the real clock ramp as its input transition, and report
+the limit violations, as the README shows.
+
+The rule runs in CI on a committed case, tests/cases/ranges/slow_clock_entry.toml. Every judged point of dfrtp_2
+and inv_1 is 1% slow there, except one slow entry of dfrtp_2's clock-to-Q rise that is 6% slow at a 1.5 ns CLK ramp
+into 0.5 fF. ``odring range-case`` cuts that table below 1.5 ns on our CI nominal tables, whose grid has a breakpoint
+inserted at 1.075 ns, and writes build/lib/cases/range_case.lib, which signoff/hd_plain_range_case.toml signs off.
+On the kit's grid, as the test builds it, the cut falls at 0.651 ns. ``tests/test_range_case.py``
+holds the cut, CLK's max_transition and every template's index lengths on the same case, and the planted fault
+``table_past_range`` writes the cut table whole.
 
 The study's coefficients
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -432,7 +507,8 @@ groups sit on the constrained pin, with the related pin and the timing type (set
 min_pulse_width).
 
 An arc or cell whose model misses a limit is left out of the file, named in its header comment and listed in
-signoff/pending.
+signoff/pending. A cell written over a smaller range than the nominal library's has its cuts listed in the header
+comment as well.
 
 Limits
 ------
@@ -463,6 +539,8 @@ constraint pass rule              output level at the window's end, and no cross
                                   delay
 unseen corners                    the written tables against direct runs at -40 and     5% or 2 ps, the larger
                                   125 °C, every swept entry and cell centre
+written range                     every judged point inside each table that a use case  5% or 2 ps, the larger
+                                  writes, and at least two breakpoints on each axis
 study slope                       the change over 20 to 70 °C from the written          1 ps or 25%, the larger
                                   coefficients against the measured straight line
 kit median (signoff)              our tables against the kit's, plain view              25%
@@ -497,6 +575,9 @@ sweep_fit.py        the fit stage: every swept arc's table model and coefficient
 unseen.py           the unseen check stage, and the judge of each use case on its own points
 constraints.py      the setup, hold and pulse width benches, the pass rule and the bisection's control loops
 constraint_sweep.py the constraint runs by cell and supply, their additive fit, unseen check and use case tables
+ranges.py           the box of ranges of one cell at one use case, and the tables cut to it
+range_case.py       the committed range case, cut and written as Liberty
+remeasure.py        one entry at the sweep's settings and tight, with its fit
 use_cases.py        the Liberty and reports of every use case beyond the nominal one
 sweep_commands.py   the fit, corner and plot commands on a finished sweep, and the plot of one entry
 inversion.py        the temperature-inversion finder

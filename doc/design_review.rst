@@ -195,6 +195,63 @@ The third round read the plan after the first fitted release. Its rows T2 to T4 
        ``test_a_use_case_with_no_judging_point_is_refused``. The STA script's test on a netlist with an untimed
        endpoint is not built yet (pending ``odring:counter``)
 
+Findings of the fourth round
+----------------------------
+
+The fourth round read the plan once it wrote each use case over the range where its fit holds, and ran OpenSTA and
+Yosys on small made-up libraries. Row U2 belongs to the counter's timing script (pending ``odring:counter``), and the
+README gives users its recipe now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - dlxtp_1 at tt_125C_1v60 misses setup at a 1.5 ns GATE ramp and a 0.01 ns D ramp. Judged pin by pin, D keeps
+       no breakpoint and the cell is dropped whole.
+     - high
+     - A cell's ranges are chosen together as one box, and a setup or hold miss is charged to the slower of its two
+       transitions (doc/design.rst, Written ranges).
+     - ``test_a_setup_miss_at_a_slow_gate_ramp_keeps_the_whole_data_axis``
+   * - U2
+     - OpenSTA checks no max_transition on the pins of an ideal clock, and reads clock-to-Q and setup past their
+       last breakpoint.
+     - high
+     - The counter is timed with a propagated clock and the bench's ramp as the clock port's input transition, and
+       the script fails on any limit violation. The README gives users the same recipe.
+     - the README's recipe. The timing script and its test on a clock above dfrtp_2's CLK max_transition come
+       with the counter (pending ``odring:counter``)
+   * - U3
+     - Tables cut to 5 of 7 transitions but kept on the 7 by 7 template: OpenSTA reads the file, and Yosys's abc
+       aborts on the index size.
+     - high
+     - Every written table carries a template of its own size. CI writes the cut library of the range case and
+       signs it off.
+     - ``test_every_written_table_has_a_template_of_its_own_size``, and ``odring range-case`` with
+       signoff/hd_plain_range_case.toml in CI (OpenSTA and Yosys read the cut library). Mapping on it with abc
+       comes with the counter (pending ``odring:counter``)
+   * - U4
+     - dfrtp_2's clock-to-Q misses at 0.651 ns and its constraints pass to 0.5 ns. A pin-wide cut writes clock-to-Q
+       to 0.282 ns with a max_transition of 0.5 ns, so OpenSTA extends the table by 12 to 25 ps.
+     - high
+     - Each table is written up to its own largest passing breakpoint, and a pin's max_transition is the smallest
+       of those over its tables.
+     - ``test_each_table_keeps_its_own_largest_passing_breakpoint``,
+       ``test_the_limit_of_a_pin_is_the_smallest_range_over_its_tables_in_either_order`` and the planted fault
+       ``table_past_range``, caught by ``test_the_slow_entry_cuts_clock_to_q_rise_and_the_clock_limit``
+   * - U5
+     - Two slow entries pass at 4.0% and 4.6% at 125 °C and 1.60 V, while their cell centre carries about 4.3% from
+       the fit plus that corner's own interpolation error and can miss inside max_transition.
+     - medium
+     - The rule judges the cell centres of the unseen runs as well as the entries, and cuts below the first point
+       that fails.
+     - ``test_passing_entries_around_a_missing_centre_are_cut_below``
+
 Measured cost
 -------------
 

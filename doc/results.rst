@@ -583,6 +583,28 @@ higher (+87 ps), while the window between them is about as wide. signoff's media
 entries against the kit's, ``kit_median_error_tt_025C_1v80_constraints_pct``, is 24.9% in this run, next to 10.2%
 for the delays and slews. It is not one of the specification's bounds, and no goal holds it.
 
+Written ranges
+--------------
+
+Each fitted use case now writes a cell over the range of transitions and loads where its judged points pass
+(doc/design.rst, Written ranges). The release with constraints, under the rule that dropped a cell with any missed
+point, wrote 4 of 45 (cell, use case) pairs and no library at tt_100C_1v80 and tt_125C_1v60. The whole build has not
+yet run on the range rule, so the pairs written under it, the clock pins' max_transition at each use case and the
+worst unseen error of every written arc are not measured yet. The libraries in liberty/plain are still those of
+47e26d5, and signoff/pending says so (``odring:release:ranges``).
+
+What has run on the range rule is the CI sample (``odring --jobs 2 run --config configs/ci.toml`` on the working tree
+that became 7d662a5, with ``odring range-case`` and signoff after it). Its sweep block of slow ramps and light loads
+left the same cells out as before, because a cut there leaves one breakpoint. Its written cells keep their swept
+blocks whole, so their limits are the tops of those blocks: at tt_n40C_1v60 the clock and enable pins (dlxtp_1 GATE,
+dlclkp_1 CLK, dfrtp_2 CLK) carry a max_transition of 0.5 ns from the two related ramps of the constraint block, the
+data pins 0.01 ns from its one constrained ramp, and the outputs a max_capacitance of 1.3 to 1.5 fF from the two
+lighter loads. These sample libraries say what the sample judged and are not for timing. The sample's nominal
+library carries a max_transition of 1.5 ns on every input with a table. The range case cut dfrtp_2's
+clock-to-Q rise to 1.075 ns, its breakpoint below the planted miss at 1.5 ns, and gave CLK a max_transition of
+1.075 ns. signoff passed its library (``SIGNOFF PASS hd_plain_range_case``), and ``SIGNOFF PASS hd_plain_sample``
+caught all 9 planted faults, ``table_past_range`` among them.
+
 Error against the kit per arc class
 -----------------------------------
 

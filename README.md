@@ -16,7 +16,26 @@ are in reports/coefficients.csv and the temperature inversions in reports/invers
 xor2_1 are the gates that the counter of the downstream check maps to. The latches, clock gates and the flip-flop
 carry setup, hold and pulse width, found by bisection in ngspice with the pass rule of doc/design.rst, fitted
 entry by entry over the same grid and checked by bisection at -40 and 125 °C.
-Everything the specification asks for that is not built yet is listed in signoff/pending.
+Each fitted library holds a cell over the range of input transitions and output loads where every point that
+judges it passes, and says so with max_transition on each input and max_capacitance on the output. The nominal
+library keeps the kit's range. Everything the specification asks for that is not built yet is listed in
+signoff/pending.
+
+## Timing with our libraries
+
+A fitted library may be cut below the kit's 1.5 ns input ramps, and OpenSTA reads a table past its last
+breakpoint without a warning. It also checks no limit on the pins of an ideal clock. So propagate the clock, give the
+clock port the real clock ramp, and report the limits:
+
+    read_liberty build/lib/plain/tt_125C_1v95.lib
+    read_verilog mapped.v
+    link_design top
+    create_clock -name clk -period 10 [get_ports clk]
+    set_propagated_clock [all_clocks]
+    set_input_transition 0.15 [get_ports clk]
+    report_check_types -max_slew -max_capacitance -violators
+
+A violation means that a pin sees a ramp or a load outside the range that our runs prove at that use case.
 
 ## Set-up on a fresh machine
 
@@ -33,8 +52,9 @@ Run the tests (they run ngspice, so both need ngspice on PATH and $PDK_ROOT poin
 The whole build does not fit CI's time on 2 cores, so CI builds a fixed sample. `bash .ci/run` calls `make test`,
 prints the open list, builds the CI sample afresh with `make run CONFIG=configs/ci.toml`, holds the time step rule
 against 1 ps on one arc of each kind (`odring step-check --config configs/ci.toml`), fits the saved sweep again,
-draws its plots, runs `signoff run` whole on signoff/hd_plain_sample.toml and signoff/hd_plain_sample_corners.toml,
-and then prints the bench share and the kit histograms.
+draws its plots, writes the range case's cut library (`odring range-case`), runs `signoff run` whole on
+signoff/hd_plain_sample.toml, signoff/hd_plain_sample_corners.toml and signoff/hd_plain_range_case.toml, and then
+prints the bench share and the kit histograms.
 
 The sample runs the rings and direct benches of every loop cell and the clocked bench at 1.80 V and 25 °C. It makes
 the nominal tables of dlxtp_1, dlclkp_1, dfrtp_2 and inv_1 on their full grids, refines inv_1 afresh and takes the
@@ -44,8 +64,8 @@ four cells, and runs every planted fault. The sweep, fit and unseen check run on
 to GCLK and dfrtp_2 CLK to Q, on the kit's 2 by 2 block of slow ramps and light loads of each table, at 1.60, 1.80
 and 1.95 V and, unseen, at 1.60, 1.875 and 1.95 V; the entries also at 25 and 65 °C for the hold-out score, and
 dlclkp_1's again with the step halved for its noise. Each of the sample's four fitted libraries holds the cells
-whose every arc is swept and passes at the points that judge that use case, over the swept range of each table, and
-signoff/hd_plain_sample_corners.toml signs them off.
+whose every arc is swept, each table over the part of its swept block where the points that judge that use case
+pass, and signoff/hd_plain_sample_corners.toml signs them off.
 `make release` builds everything: every arc refined, every kit breakpoint swept at all four fit supplies and
 checked at 1.65 and 1.875 V too, all nine cells in all six libraries, signed off by signoff/hd_plain.toml and
 signoff/hd_plain_corners.toml. It copies the libraries into liberty/plain as the committed sample and writes the
@@ -82,6 +102,8 @@ Every command runs from the project root, the folder the package was installed f
 | `odring step-check` | a time step tied to each table entry's transition against 1 ps runs of the same entries (after `odring run`); `--config FILE` checks the arcs that its `[tables] steps` names, `--arc KEY` one arc |
 | `odring fit` | fits the saved sweep again, writes coefficients.csv and runs the fit residual and study slope checks (after `odring run`) |
 | `odring plot` | delay against temperature per swept arc and edge into build/plots (after `odring run`); `--entry ARC:TABLE:SLEW:LOAD` plots one swept entry with the form chosen for it (`--output FILE`) |
+| `odring range-case` | the committed range case (tests/cases/ranges/slow_clock_entry.toml) on the nominal models, cut to its box and written to build/lib/cases/range_case.lib (after `odring run`; `--case FILE`, `--output FILE`) |
+| `odring remeasure --entry 'inv_1/A->Y:cell_fall:1.5:0.0005' --vdd 1.6` | one table or constraint entry at the sweep's settings and tight (0.5 ps step, 0.01 ps bisection) at -40 °C, the fit grid and 125 °C, with its fit; a constraint entry is `CELL/PIN/TIMING_TYPE/TABLE:RELATED[:CONSTRAINED]` (`--temps`, `--output FILE`) |
 | `odring corner --use-case tt_150C_1v80` | one use case from the saved sweep, judged on its own points and refused when none judges it; marked as an extrapolation outside -40 to 125 °C |
 
 | option | meaning |
