@@ -287,12 +287,13 @@ def table_grids(text: str, source: str) -> dict[str, tuple[list[float], list[flo
     return grids
 
 
-def table_transitions(text: str, source: str) -> dict[str, dict[str, Table]]:
-    """The rise and fall transition tables of every timing arc, by arc key."""
+def table_transitions(text: str, source: str,
+                      names: tuple = ("rise_transition", "fall_transition")) -> dict[str, dict[str, Table]]:
+    """The rise and fall transition tables, or the tables named, of every timing arc, by arc key."""
     found = {}
     for key, (cell, timing) in timing_groups(text, source).items():
         tables = {}
-        for name in ("rise_transition", "fall_transition"):
+        for name in names:
             groups = timing.find(name)
             if not groups:
                 raise LibertyError(f"{source}: {key} has no {name} table")

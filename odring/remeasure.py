@@ -20,7 +20,7 @@ from .fit import FitError
 from .flow import shown_path
 from .forms import Points, ScoreError, choose, fit_form
 from .kit import Kit, KitError, kit_constraint_index, kit_header, open_kit
-from .liberty_reader import LibertyError, split_args, table_index, timing_groups
+from .liberty_reader import LibertyError, table_transitions
 from .model import Table, Thresholds, check_point
 from .refinement import rounded
 from .runner import deck_hash, job_folder, run_one
@@ -161,24 +161,12 @@ def nominal_tables(library: Path, entry: TableEntry) -> dict[str, Table]:
     if not library.is_file():
         raise RemeasureError(f"{library} is missing; it gives the step rule and d0 of a table entry")
     try:
-        groups = timing_groups(library.read_text(), str(library))
+        found = table_transitions(library.read_text(), str(library), TABLES)
     except LibertyError as error:
         raise RemeasureError(str(error)) from None
-    if entry.arc.key not in groups:
+    if entry.arc.key not in found:
         raise RemeasureError(f"{library} has no timing group of {entry.arc.key}")
-    _, timing = groups[entry.arc.key]
-    tables = {}
-    for name in TABLES:
-        found = timing.find(name)
-        if not found:
-            raise RemeasureError(f"{library}: {entry.arc.key} has no {name} table")
-        try:
-            index_1, index_2 = table_index(found[0])
-            rows = [[float(value) for value in row.split(",")] for row in split_args(dict(found[0].complex)["values"])]
-            tables[name] = Table(index_1, index_2, rows)
-            tables[name].check()
-        except (KeyError, ValueError, IndexError):
-            raise RemeasureError(f"{library}: cannot read the {name} table of {entry.arc.key}") from None
+    tables = found[entry.arc.key]
     try:
         nominal_value(tables[entry.table], entry.slew, entry.load)
     except CornerError as error:
