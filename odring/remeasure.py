@@ -238,7 +238,8 @@ def run_table_entry(entry: TableEntry, kit: Kit, thresholds: Thresholds, nominal
         measured.seconds += run.seconds
     measured.settings = [
         f"The normal run takes the sweep's step rule, a largest step of {rule(entry.slew, entry.load):g} ps at this "
-        f"entry, and the tight run takes {TIGHT_STEP_PS:g} ps.",
+        "entry (lower at a temperature where a ramp start would meet ngspice's time points), and the tight run "
+        f"takes {TIGHT_STEP_PS:g} ps.",
         "Note that ngspice prints a measure to seven significant digits (1 fs for an edge before 10 ns), so a "
         "smaller difference shows as zero."]
     return measured
