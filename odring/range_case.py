@@ -4,13 +4,13 @@ and written as Liberty."""
 import tomllib
 from pathlib import Path
 
-from .cells import get_cell, identity
+from .cells import get_cell
 from .checks import Comparison
 from .kit import Kit
 from .liberty import write_liberty
 from .liberty_reader import KitHeader
 from .model import CellModel, UseCase
-from .ranges import LOAD, TRANSITION, Axis, Box, RangeError, RangeTable, cell_box, cut_constraint, cut_table
+from .ranges import LOAD, TRANSITION, Axis, Box, RangeError, RangeTable, cell_box, cut_cell
 from .refinement import rounded
 from .sweep import TABLES, arc_tables
 
@@ -90,23 +90,6 @@ def case_tables(case: dict, models: dict[str, CellModel]) -> dict[str, list[Rang
     return tables
 
 
-def cut_model(model: CellModel, box: Box) -> CellModel:
-    """The cell's tables written up to their ranges in its box."""
-    cell = get_cell(model.cell)
-    arcs = []
-    for arc in model.arcs:
-        key = next(item.key for item in cell.arcs if item.identity == identity(arc))
-        arcs.append(type(arc)(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense,
-                              {name: cut_table(table, box.ranges[f"{key}/{name}"]) for name, table in arc.tables.items()}))
-    constraints = []
-    for constraint in model.constraints:
-        key = f"{cell.name}/{constraint.pin}/{constraint.timing_type}"
-        constraints.append(type(constraint)(constraint.pin, constraint.related_pin, constraint.timing_type,
-                                            {name: cut_constraint(table, box.ranges[f"{key}/{name}"])
-                                             for name, table in constraint.tables.items()}))
-    return CellModel(model.cell, model.use_case, model.view, arcs, model.capacitance, constraints)
-
-
 def write_case(case_path: Path, models: dict[str, CellModel], kit: Kit, header: KitHeader,
                output: Path) -> dict[str, Box]:
     """The case's library, each cell cut to its box or left out whole."""
@@ -114,7 +97,7 @@ def write_case(case_path: Path, models: dict[str, CellModel], kit: Kit, header: 
     use_case = UseCase.from_name(case["use_case"])
     boxes = {cell: cell_box(tables) for cell, tables in case_tables(case, models).items()}
     left_out = {cell: f"left out of the range case whole, because {box.out}" for cell, box in boxes.items() if box.out}
-    written = [cut_model(models[get_cell(cell).name], box) for cell, box in boxes.items() if not box.out]
+    written = [cut_cell(models[get_cell(cell).name], box) for cell, box in boxes.items() if not box.out]
     if not written:
         raise RangeError(f"{case_path}: every cell is left out, so no library is written")
     notes = [f"The range case {case_path.name}: judged points planted on our own nominal tables, each table cut "

@@ -4,7 +4,8 @@ import math
 from dataclasses import dataclass, field
 
 from .checks import Comparison, worst
-from .model import ConstraintTable, Table
+from .cells import get_cell, identity
+from .model import ArcModel, CellModel, ConstraintModel, ConstraintTable, Table
 from .refinement import rounded
 
 TRANSITION = "transition"
@@ -193,3 +194,20 @@ def cut_constraint(table: ConstraintTable, ranges: tuple) -> ConstraintTable:
                           else [], [[table.values[i][j] for j in columns] for i in rows])
     cut.check()
     return cut
+
+
+def cut_cell(model: CellModel, box: Box) -> CellModel:
+    """A cell's tables, each written up to its range in the cell's box."""
+    cell = get_cell(model.cell)
+    arcs = []
+    for arc in model.arcs:
+        key = next(item.key for item in cell.arcs if item.identity == identity(arc))
+        arcs.append(ArcModel(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense,
+                             {name: cut_table(table, box.ranges[f"{key}/{name}"]) for name, table in arc.tables.items()}))
+    constraints = []
+    for constraint in model.constraints:
+        key = f"{cell.name}/{constraint.pin}/{constraint.timing_type}"
+        constraints.append(ConstraintModel(constraint.pin, constraint.related_pin, constraint.timing_type,
+                                           {name: cut_constraint(table, box.ranges[f"{key}/{name}"])
+                                            for name, table in constraint.tables.items()}))
+    return CellModel(model.cell, model.use_case, model.view, arcs, model.capacitance, constraints)

@@ -18,7 +18,7 @@ from .inversion import Inversion, find_inversion
 from .kit import Kit
 from .liberty import pin_limits, write_liberty
 from .model import NOMINAL, TEMP_RANGE, ArcModel, CellModel, UseCase
-from .ranges import Box, cut_constraint, cut_table
+from .ranges import Box, cut_cell
 from .sweep import TABLES, Plan, arc_by_key, arc_tables
 from .sweep_fit import FitResult, fit_sweep
 from .unseen import Judgement, UnseenResult, check_unseen, judge_use_case
@@ -103,7 +103,6 @@ def use_case_models(view: str, models: dict[str, CellModel], fits: FitResult, us
     point = (use_case.vdd, use_case.temp)
     for name in cells:
         cell = get_cell(name)
-        ranges = boxes[name].ranges if boxes and name in boxes else {}
         arcs = []
         # the writer leaves out what left_out names
         for arc in cell.arcs:
@@ -112,16 +111,11 @@ def use_case_models(view: str, models: dict[str, CellModel], fits: FitResult, us
             tables, interpolated = corner_tables(fits.arcs[arc.key], arc_tables(models[name], arc),
                                                  use_case.temp, use_case.vdd)
             between |= interpolated
-            tables = {table: cut_table(values, ranges[f"{arc.key}/{table}"]) if f"{arc.key}/{table}" in ranges
-                      else values for table, values in tables.items()}
             arcs.append(ArcModel(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense, tables))
         checks = use_case_constraints(*constraints, name, use_case) if constraints else []
-        for check in checks:
-            key = f"{name}/{check.pin}/{check.timing_type}"
-            check.tables = {table: cut_constraint(values, ranges[f"{key}/{table}"]) if f"{key}/{table}" in ranges
-                            else values for table, values in check.tables.items()}
-        out.append(CellModel(name, use_case.name, view, arcs,
-                             {pin: capacitance[name, pin, point] for pin in cell.inputs}, checks))
+        model = CellModel(name, use_case.name, view, arcs, {pin: capacitance[name, pin, point] for pin in cell.inputs},
+                          checks)
+        out.append(cut_cell(model, boxes[name]) if boxes and name in boxes else model)
     return out, between
 
 
