@@ -17,7 +17,7 @@ from .liberty import write_liberty
 from .liberty_reader import table_grids, table_transitions
 from .loop_rows import left_out_from, loop_points, rows_to_json
 from .model import NOMINAL, CellModel, UseCase
-from .pending import open_list_problems, own_rows, read_pending
+from .pending import open_list_problems, own_rows, read_pending, rows_text
 from .range_case import read_case, write_case
 from .report import write_reports, write_step_report
 from .runner import Job, run_jobs
@@ -221,7 +221,7 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
                 table_misses[key] = "; ".join(filter(None, [table_misses.get(key), reason]))
 
     # sweep and constraints side by side, under one limit of ngspice processes
-    sweep_rows, corner_left_out, corner_cuts, slope_misses, constraint_runs = [], {}, {}, [], None
+    sweep_rows, corner_left_out, corner_cuts, slope_misses, constraint_runs = [], {}, {}, {}, None
     lock = threading.Semaphore(workers)
 
     def timed(step, work, *args, **named):
@@ -289,6 +289,14 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
         judged = {key: reason for key, reason in open_rows.items()
                   if not key.startswith(swept_rows) or key in expected}
     problems = open_list_problems(expected, judged, ("odring:left_out:", "odring:stage5:") + swept_rows)
+    # the rows that this run's misses give, with their reasons, in the open list's form (stage 5 rows keep theirs)
+    found = {f"odring:left_out:{key}": reason for key, reason in left_out.items()}
+    found |= {f"odring:corner_left_out:{name}:{key}": reason for name, keys in corner_left_out.items()
+              for key, reason in keys.items() if key not in left_out and key.split("/")[0] not in left_out}
+    found |= {f"odring:range_cut:{name}:{key}": reason for name, keys in corner_cuts.items()
+              for key, reason in keys.items()}
+    found |= {f"odring:study_slope:{name}": reason for name, reason in slope_misses.items()}
+    (build / "open_rows").write_text(rows_text(found, f"odring run, {shown_path(config_path, root)}"))
     for problem in problems:
         print(f"FAIL {problem} ({pending_path})")
     status = 1 if problems else 0

@@ -47,6 +47,17 @@ def open_list_problems(expected: set, rows: dict, prefixes: tuple) -> list[str]:
     return problems
 
 
+def rows_text(rows: dict[str, str], source: str) -> str:
+    """Rows in the open list's own form, each reason naming the run that gave it. A key or reason that would not
+    read back as the same row fails."""
+    shown = {key: f"{reason.strip()} ({source})" for key, reason in rows.items()}
+    text = "".join(f"{key}  {shown[key]}\n" for key in sorted(shown))
+    bad = [key for key, reason in rows.items() if not reason.strip() or "\n" in reason]
+    if bad or parse_pending(text, source) != shown:
+        raise PendingError(f"{source}: not rows of a key and a one-line reason: {sorted(bad) or sorted(rows)}")
+    return text
+
+
 def accuracy_rows(rows: dict[str, str]) -> list[str]:
     return [key for key in rows if any(pattern.match(key) for pattern in ACCURACY_KEYS)]
 

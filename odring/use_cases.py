@@ -188,8 +188,10 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
                                            corner_cuts[name]))
         limits[name] = {model.cell: pin_limits(kit, model) for model in written}
 
-    slope_misses = [check.name for check in fits.slopes if not check.passed]
-    slope_misses += [f"{key}/coefficients" for key in fits.failed]
+    slope_misses = {check.name: f"coefficients {check.model_ps:+.3f} ps, measured {check.measured_ps:+.3f} ps over "
+                    f"20 to 70 °C, limit {check.limit_ps:.3f} ps" for check in fits.slopes if not check.passed}
+    slope_misses.update({f"{key}/coefficients": f"the study's coefficients of {key} are not fitted: {reason}"
+                         for key, reason in fits.failed.items()})
     write_corner_report(reports / "use_cases.md", source, config, fits, unseen, sweep_rows, judgements, left_out,
                         checks, limits)
     write_inversion_report(reports / "inversion.md", source, inversions(fits, plan.supplies))

@@ -1,6 +1,6 @@
 import pytest
 
-from odring.pending import PendingError, accuracy_rows, check_pending, own_rows, parse_pending
+from odring.pending import PendingError, accuracy_rows, check_pending, own_rows, parse_pending, rows_text
 
 
 def test_rows_and_own_rows():
@@ -33,3 +33,18 @@ def test_check_fails_on_a_gate_and_on_a_missing_file(tmp_path, capsys):
     assert check_pending(bad) == 1
     assert check_pending(tmp_path / "none") == 1
     assert "accuracy gate" in capsys.readouterr().out
+
+
+def test_the_run_rows_read_back_as_the_open_list_holds_them():
+    rows = {"odring:range_cut:tt_n40C_1v60:inv_1/A->Y": "written with cell_fall A transition to 0.651 of 1.5",
+            "odring:corner_left_out:tt_125C_1v60:nor2_1": "left out of tt_125C_1v60 whole"}
+    text = rows_text(rows, "odring run, configs/default.toml")
+    assert text.splitlines()[0].startswith("odring:corner_left_out:tt_125C_1v60:nor2_1  left out")
+    assert parse_pending(text) == {key: f"{reason} (odring run, configs/default.toml)" for key, reason in rows.items()}
+
+
+def test_a_run_row_that_would_not_read_back_fails():
+    for rows in ({"odring:range_cut:x": "two\nlines"}, {"odring:range_cut:x": " "}, {"odring range_cut": "reason"},
+                 {"norow": "reason"}):
+        with pytest.raises(PendingError):
+            rows_text(rows, "odring run")

@@ -93,7 +93,7 @@ Every command runs from the project root, the folder the package was installed f
 
 | command | does |
 |---|---|
-| `odring run` | stage 5 sizing, benches, rings, tables, Liberty, reports (`--config FILE`, default configs/default.toml) |
+| `odring run` | stage 5 sizing, benches, rings, tables, Liberty, reports (`--config FILE`, default configs/default.toml); fails when signoff/pending lacks a row of its misses or holds one that no longer misses, and writes those rows with their reasons to build/open_rows |
 | `odring check-loop --cell dlxtp_1 --vdd 1.8 --temp 25` | loop against direct on one cell at one point (`--extrapolate` allows a temperature outside -40 to 125 °C) |
 | `odring check-loading --cell dlxtp_1` | matched loading of the two generated ring decks |
 | `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
