@@ -2,7 +2,7 @@
 
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import CELLS
@@ -56,6 +56,8 @@ class Config:
     # arcs that odring step-check runs for this configuration; None checks every arc
     step_arcs: list | None = None
     constraints: ConstraintPlan | None = None
+    # (use case, cell, reason): a cell left out of a fitted use case by a miss that our own checks do not find
+    left_out: list = field(default_factory=list)
 
     @property
     def tabled(self) -> list[str]:
@@ -93,7 +95,7 @@ def from_data(data: dict, source: str) -> Config:
         if not isinstance(table, dict):
             raise fail("loops", "is not a table", "[loops] with supplies and temps")
         for key in table:
-            if key not in known and not (key in ("tables", "sweep", "constraints") and not name):
+            if key not in known and not (key in ("tables", "sweep", "constraints", "left_out") and not name):
                 raise fail(f"{name}{key}", "unknown key", ", ".join(f"{name}{item}" for item in known))
         for key in known:
             if key not in table:
@@ -155,8 +157,32 @@ def from_data(data: dict, source: str) -> Config:
     constraints = constraint_plan(data["constraints"], tabled, sweep, fail) if "constraints" in data else None
     if constraints is not None and sweep is None and len(use_cases) > 1:
         raise fail("constraints", "need a [sweep] for use cases other than the nominal one", "a [sweep]")
+    left_out = left_out_entries(data.get("left_out", []), use_cases, tabled, fail)
     return Config(data["kit"], data["view"], data["process"], cells, use_cases, supplies, temps, refine, grids, sweep,
-                  table_cells, step_arcs, constraints)
+                  table_cells, step_arcs, constraints, left_out)
+
+
+def left_out_entries(entries, use_cases: list, tabled: list, fail) -> list[tuple[str, str, str]]:
+    accepted = "[[left_out]] tables of use_case, cell and reason"
+    if not isinstance(entries, list):
+        raise fail("left_out", "is not a list of tables", accepted)
+    found = []
+    for entry in entries:
+        if not isinstance(entry, dict) or set(entry) != {"use_case", "cell", "reason"}:
+            raise fail("left_out", f"{entry!r} does not hold exactly use_case, cell and reason", accepted)
+        fitted = [name for name in use_cases if name != NOMINAL_USE_CASE]
+        if entry["use_case"] not in fitted:
+            raise fail("left_out.use_case", f"{entry['use_case']!r} is not a fitted use case of this run",
+                       ", ".join(fitted))
+        if entry["cell"] not in tabled:
+            raise fail("left_out.cell", f"{entry['cell']!r} is not a cell whose tables this run makes", ", ".join(tabled))
+        if not isinstance(entry["reason"], str) or not entry["reason"].strip():
+            raise fail("left_out.reason", "is empty", "the miss with its measured error and the run that found it")
+        key = (entry["use_case"], entry["cell"])
+        if key in [item[:2] for item in found]:
+            raise fail("left_out", f"{entry['cell']} at {entry['use_case']} is given twice", accepted)
+        found.append((entry["use_case"], entry["cell"], entry["reason"].strip()))
+    return found
 
 
 def constraint_plan(table, tabled: list[str], sweep: Plan | None, fail) -> ConstraintPlan:

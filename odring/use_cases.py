@@ -163,6 +163,7 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
     swept = swept_cells(plan, config.tabled)
     outside = [name for name in config.tabled if name not in swept]
     written_cells = {name: judgement.written_cells(swept, left_out) for name, judgement in judgements.items()}
+    configured = configured_left_out(config, written_cells)
     lock = threading.Semaphore(workers)
     every = [cell for cell in swept if any(cell in cells for cells in written_cells.values())]
     capacitance = use_case_capacitances(kit, header.thresholds, every, [(item.vdd, item.temp) for item in chosen],
@@ -171,6 +172,9 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
     for use_case in chosen:
         name = use_case.name
         corner_left_out[name] = judgements[name].left_out()
+        corner_left_out[name].update({cell: f"left out of {name} whole, because {reason}"
+                                      for (case, cell), reason in configured.items()
+                                      if case == name and cell not in corner_left_out[name]})
         corner_cuts[name] = {key: reason for key, reason in judgements[name].cuts().items()
                              if key.split("/")[0] in written_cells[name]}
         merged = {key: reason for key, reason in left_out.items() if key.split("/")[0] in swept}
@@ -201,6 +205,15 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
     for judgement in judgements.values():
         print_judgement(judgement)
     return corner_left_out, corner_cuts, slope_misses
+
+
+def configured_left_out(config: Config, written_cells: dict) -> dict:
+    """The configuration's own left-out cells, taken out of each use case's written cells."""
+    configured = {(name, cell): reason for name, cell, reason in config.left_out}
+    for name, cell in configured:
+        if name in written_cells:
+            written_cells[name] = [item for item in written_cells[name] if item != cell]
+    return configured
 
 
 def unswept_constraints(config: Config, checks) -> list[str]:

@@ -2,6 +2,7 @@ import pytest
 
 from conftest import CASES
 from odring.config import Config, ConfigError
+from odring.use_cases import configured_left_out
 
 CONFIGS = CASES / "configs"
 
@@ -103,3 +104,42 @@ def test_constraints_read():
     assert (plan.index_1, plan.index_2) == ((0, 2), (1,))
     assert plan.fit_supplies(config.sweep) == (1.6, 1.95) and plan.unseen_at(config.sweep) == (1.95,)
     assert Config.load(CONFIGS / "sweep_good.toml").constraints is None
+
+
+LEFT_OUT = """
+[[left_out]]
+use_case = "tt_125C_1v95"
+cell = "dlclkp_1"
+reason = "a low CLK pulse 5% over the table still fails (signoff run signoff/hd_plain_corners.toml)"
+"""
+
+
+def with_left_out(tmp_path, text: str):
+    path = tmp_path / "config.toml"
+    path.write_text((CONFIGS / "sweep_good.toml").read_text() + text)
+    return Config.load(path)
+
+
+def test_a_cell_left_out_of_a_use_case_by_the_configuration(tmp_path):
+    config = with_left_out(tmp_path, LEFT_OUT)
+    assert config.left_out == [("tt_125C_1v95", "dlclkp_1", "a low CLK pulse 5% over the table still fails "
+                                                              "(signoff run signoff/hd_plain_corners.toml)")]
+    assert Config.load(CONFIGS / "sweep_good.toml").left_out == []
+    written = {"tt_125C_1v95": ["dlxtp_1", "dlclkp_1"]}
+    assert configured_left_out(config, written) == {("tt_125C_1v95", "dlclkp_1"): config.left_out[0][2]}
+    assert written == {"tt_125C_1v95": ["dlxtp_1"]}
+
+
+@pytest.mark.parametrize("text, words", [
+    (LEFT_OUT.replace("tt_125C_1v95", "tt_025C_1v80"), ["left_out.use_case", "'tt_025C_1v80'"]),
+    (LEFT_OUT.replace("tt_125C_1v95", "tt_n40C_1v60"), ["left_out.use_case", "'tt_n40C_1v60'"]),
+    (LEFT_OUT.replace('"dlclkp_1"', '"nor2_1"'), ["left_out.cell", "'nor2_1'"]),
+    (LEFT_OUT.replace('reason = "a low', 'reason = " "\nother = "a low'), ["left_out", "exactly"]),
+    (LEFT_OUT.replace("a low CLK pulse 5% over the table still fails (signoff run signoff/hd_plain_corners.toml)",
+                      " "), ["left_out.reason", "empty"]),
+    (LEFT_OUT + LEFT_OUT, ["left_out", "given twice"]),
+])
+def test_a_garbled_left_out_entry_fails(tmp_path, text, words):
+    with pytest.raises(ConfigError) as error:
+        with_left_out(tmp_path, text)
+    assert all(word in str(error.value) for word in words)
