@@ -83,6 +83,8 @@ class Judgement:
     judged: dict = field(default_factory=dict)
     # arc: {table: (axes, index)} as the use case would write it
     grids: dict = field(default_factory=dict)
+    # cell: reason, for a cell that the configuration leaves out here on a miss that our own checks do not find
+    configured: dict = field(default_factory=dict)
     # the boxes of the arcs judged so far
     _boxes: tuple = field(default=(), repr=False, compare=False)
 
@@ -128,11 +130,27 @@ class Judgement:
         for cell, box in self.boxes().items():
             if box.out:
                 reasons[cell] = box.out
+        for cell, reason in self.configured.items():
+            reasons.setdefault(cell, reason)
         out = {}
         for cell, reason in reasons.items():
             out.update({key: text for key, text in self.misses.items() if key.split("/")[0] == cell})
             out[cell] = f"left out of {self.use_case} whole, because {reason}"
         return out
+
+    def inside(self) -> dict[str, Comparison]:
+        """The worst judged point of each written arc or constraint inside the ranges that its tables are written
+        over."""
+        out, found = self.left_out(), {}
+        for cell, box in self.boxes().items():
+            if cell in out:
+                continue
+            for table, ranges in box.ranges.items():
+                key = max((key for key in self.judged if table.startswith(key + "/")), key=len)
+                points = [item for item in self.judged[key] if item.name.startswith(table + "/")
+                          and all(value <= limit * (1 + 1e-9) for value, limit in zip(item.point, ranges))]
+                found.setdefault(key, []).extend(points)
+        return {key: worst(points) for key, points in found.items() if points}
 
     def cuts(self) -> dict[str, str]:
         """Every arc or constraint of a written cell that its box cuts, with its new range and the worst point

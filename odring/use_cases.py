@@ -162,8 +162,8 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
     # the libraries
     swept = swept_cells(plan, config.tabled)
     outside = [name for name in config.tabled if name not in swept]
+    configured_left_out(config, judgements)
     written_cells = {name: judgement.written_cells(swept, left_out) for name, judgement in judgements.items()}
-    configured = configured_left_out(config, written_cells)
     lock = threading.Semaphore(workers)
     every = [cell for cell in swept if any(cell in cells for cells in written_cells.values())]
     capacitance = use_case_capacitances(kit, header.thresholds, every, [(item.vdd, item.temp) for item in chosen],
@@ -172,9 +172,6 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
     for use_case in chosen:
         name = use_case.name
         corner_left_out[name] = judgements[name].left_out()
-        corner_left_out[name].update({cell: f"left out of {name} whole, because {reason}"
-                                      for (case, cell), reason in configured.items()
-                                      if case == name and cell not in corner_left_out[name]})
         corner_cuts[name] = {key: reason for key, reason in judgements[name].cuts().items()
                              if key.split("/")[0] in written_cells[name]}
         merged = {key: reason for key, reason in left_out.items() if key.split("/")[0] in swept}
@@ -207,13 +204,19 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
     return corner_left_out, corner_cuts, slope_misses
 
 
-def configured_left_out(config: Config, written_cells: dict) -> dict:
-    """The configuration's own left-out cells, taken out of each use case's written cells."""
-    configured = {(name, cell): reason for name, cell, reason in config.left_out}
-    for name, cell in configured:
-        if name in written_cells:
-            written_cells[name] = [item for item in written_cells[name] if item != cell]
-    return configured
+def inside_text(inside: dict, key: str, written: bool) -> str:
+    """The worst point inside a written arc's range, as the report shows it; blank for an arc not written."""
+    item = inside.get(key)
+    if item is None or not written:
+        return ""
+    return f"{item.error_pct:+.2f}% ({item.error_ps:+.2f} ps, limit {item.limit_ps:.2f} ps)"
+
+
+def configured_left_out(config: Config, judgements: dict) -> None:
+    """The configuration's own left-out cells, each handed to its use case's judge."""
+    for name, cell, reason in config.left_out:
+        if name in judgements:
+            judgements[name].configured[cell] = reason
 
 
 def unswept_constraints(config: Config, checks) -> list[str]:
@@ -292,13 +295,14 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
         "its side, inside it by the fit residual, at its own supply or, between fit supplies, at both neighbours and "
         "the unseen supplies between them. A cell with an arc that misses is left out of that use case whole.",
         "",
-        "| use case | judged by | arc | worst point | error | error (ps) | limit (ps) | written |",
-        "|---|---|---|---|---|---|---|---|",
+        "| use case | judged by | arc | worst point | error | error (ps) | limit (ps) | written | worst inside the written range |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     swept = swept_cells(plan, config.tabled)
     kept = []
     for name, judgement in judgements.items():
         cells = judgement.written_cells(swept, left_out)
+        inside = judgement.inside()
         for key in plan.arcs:
             cell = key.split("/")[0]
             if cell in cells:
@@ -312,11 +316,12 @@ def write_corner_report(path: Path, source: str, config: Config, fits: FitResult
             item = judgement.worst.get(key)
             if item is None:
                 lines.append(f"| {name} | {judgement.kind} at {judgement.where} | {key} | {judgement.misses[key]} "
-                             f"| | | | {written} |")
+                             f"| | | | {written} | |")
                 continue
             point = item.name.split("/", 2)[2] if item.name.count("/") >= 2 else item.name
             lines.append(f"| {name} | {judgement.kind} at {judgement.where} | {key} | {point} | {item.error_pct:+.2f}% | "
-                         f"{item.error_ps:+.2f} | {item.limit_ps:.2f} | {written} |")
+                         f"{item.error_ps:+.2f} | {item.limit_ps:.2f} | {written} | "
+                         f"{inside_text(inside, key, cell in cells)} |")
     pairs = [(name, key) for name in judgements for key in plan.arcs]
     lines += ["", f"Written (arc, use case) pairs: {len(kept)} of {len(pairs)}.", ""]
     lines += range_report(judgements, limits or {})
@@ -427,12 +432,13 @@ def constraint_report(config: Config, checks, judgements: dict, left_out: dict) 
              "Each entry is bisected on its offset with the pass rule of R4, fitted at each supply with the additive "
              f"form over {plan.temps[0]:g} to {plan.temps[-1]:g} °C (residual limit 1 ps), and checked against "
              "bisection at the unseen points (5% or 2 ps, whichever is larger). Values are in ps.", "",
-             "| use case | judged by | constraint | worst point | error | error (ps) | limit (ps) | written |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| use case | judged by | constraint | worst point | error | error (ps) | limit (ps) | written | worst inside the written range |",
+             "|---|---|---|---|---|---|---|---|---|"]
     keys = sorted({name.rsplit("/", 1)[0] for name in runs.swept})
     swept = swept_cells(plan, config.tabled)
     for name, judgement in judgements.items():
         cells = judgement.written_cells(swept, left_out)
+        inside = judgement.inside()
         for key in keys:
             cell = key.split("/")[0]
             written = (("yes, over a smaller range" if key in judgement.cuts() else "yes") if cell in cells else
@@ -441,11 +447,12 @@ def constraint_report(config: Config, checks, judgements: dict, left_out: dict) 
             item = judgement.worst.get(key)
             if item is None:
                 lines.append(f"| {name} | {judgement.kind} at {judgement.where} | {key} | "
-                             f"{judgement.misses.get(key, '')} | | | | {written} |")
+                             f"{judgement.misses.get(key, '')} | | | | {written} | |")
                 continue
             point = item.name.split("/", 4)[4] if item.name.count("/") >= 4 else item.name
             lines.append(f"| {name} | {judgement.kind} at {judgement.where} | {key} | {point} | "
-                         f"{item.error_pct:+.2f}% | {item.error_ps:+.2f} | {item.limit_ps:.2f} | {written} |")
+                         f"{item.error_pct:+.2f}% | {item.error_ps:+.2f} | {item.limit_ps:.2f} | {written} | "
+                         f"{inside_text(inside, key, cell in cells)} |")
     lines += ["", "| table | VDD | T | entries | worst entry | bisection (ps) | error | error (ps) | limit (ps) |",
               "|---|---|---|---|---|---|---|---|---|"]
     for name, by_point in unseen.items():

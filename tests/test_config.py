@@ -2,7 +2,6 @@ import pytest
 
 from conftest import CASES
 from odring.config import Config, ConfigError
-from odring.use_cases import configured_left_out
 
 CONFIGS = CASES / "configs"
 
@@ -125,9 +124,6 @@ def test_a_cell_left_out_of_a_use_case_by_the_configuration(tmp_path):
     assert config.left_out == [("tt_125C_1v95", "dlclkp_1", "a low CLK pulse 5% over the table still fails "
                                                               "(signoff run signoff/hd_plain_corners.toml)")]
     assert Config.load(CONFIGS / "sweep_good.toml").left_out == []
-    written = {"tt_125C_1v95": ["dlxtp_1", "dlclkp_1"]}
-    assert configured_left_out(config, written) == {("tt_125C_1v95", "dlclkp_1"): config.left_out[0][2]}
-    assert written == {"tt_125C_1v95": ["dlxtp_1"]}
 
 
 @pytest.mark.parametrize("text, words", [

@@ -5,8 +5,8 @@ import pytest
 
 from odring import sweep_commands, use_cases
 from odring.cells import get_cell
-from odring.config import Config
 from odring.checks import Comparison
+from odring.config import Config
 from odring.corners import ArcFit, corner_tables, fit_arc, unseen_comparisons
 from odring.fit import FIT_TEMPS, EntryFit
 from odring.kit import kit_header, open_kit
@@ -134,6 +134,38 @@ def test_a_slow_entry_past_the_limit_cuts_the_written_range_and_states_it(tmp_pa
     text = write_liberty(kit, kit_header(kit), written, use_case, tmp_path / "case.lib")
     pin_b = text[text.index('pin ("B")'):text.index('pin ("Y")')]
     assert "max_transition : 0.5;" in pin_b
+
+
+def test_the_worst_point_inside_a_cut_range_is_the_worst_that_is_written():
+    case = tomllib.loads((CASES / "nand2_1_slow_entry.toml").read_text())
+    _, use_case, _, fits, unseen = case_inputs(case)
+    judgement = judge_use_case(use_case, case_plan(fits.arcs), fits, unseen)
+    inside, worst_anywhere = judgement.inside(), judgement.worst
+    # the cut arc's worst point lies past its range, and the worst inside it passes
+    assert not worst_anywhere["nand2_1/B->Y"].passed and inside["nand2_1/B->Y"].passed
+    assert inside["nand2_1/B->Y"].point[0] <= 0.5
+    assert inside["nand2_1/A->Y"].name == worst_anywhere["nand2_1/A->Y"].name
+
+
+def test_a_cell_that_the_configuration_leaves_out_is_out_whole(tmp_path):
+    case = tomllib.loads((CASES / "nand2_1_slow_entry.toml").read_text())
+    _, use_case, _, fits, unseen = case_inputs(case)
+    judgement = judge_use_case(use_case, case_plan(fits.arcs), fits, unseen)
+    path = tmp_path / "config.toml"
+    path.write_text((CASES.parent / "configs" / "sweep_good.toml").read_text().replace(
+        'cells = ["dlxtp_1", "dlclkp_1"]', 'cells = ["dlxtp_1", "dlclkp_1", "nand2_1"]').replace(
+        '"tt_125C_1v95"]', f'"tt_125C_1v95", "{use_case.name}"]') + f"""
+[[left_out]]
+use_case = "{use_case.name}"
+cell = "nand2_1"
+reason = "a miss found by another run"
+""")
+    use_cases.configured_left_out(Config.load(path), {use_case.name: judgement})
+    out = judgement.left_out()
+    assert out["nand2_1"] == f"left out of {use_case.name} whole, because a miss found by another run"
+    # the arc that its own judge cuts stands beside it with its miss
+    assert set(out) == {"nand2_1", "nand2_1/B->Y"}
+    assert judgement.written_cells(["nand2_1"], {}) == [] and judgement.cuts() == {}
 
 
 # the per-use-case judge on comparisons that the test gives
