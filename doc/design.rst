@@ -118,6 +118,15 @@ come at stop times of its points is run again with every stop 0.61 ps and then 0
 its own, and any other abort fails the run. The measures end at least 50 ps before the stop, so the stop moves no
 value.
 
+A second abort of the same kind hit sdlclkp_4's table runs at a source corner instead of the stop. ngspice takes its
+largest step once a source ramp has passed, and after each corner its time points fall 0.1, 0.3, 0.7 and 1.5 steps
+past it and then a whole step apart. Where the next corner lies a whole number of steps plus one half after the one
+before (a CLK ramp 6.9 ns after the last corner at a 1.6 ps step is 4312.5 steps), the last time point lands a sliver
+short of the corner and the run stops with "timestep too small" on the CLK source. A table point whose ramps meet
+the time points that way takes its largest step 0.1 ps lower, down until none do. Of the 3664 table decks of the whole
+build this changed 8, all of sdlclkp_4, and every sweep and unseen run of sdlclkp_4 then ran to its end
+(``tests/test_sdlclkp_4_step.py`` reruns the point that failed).
+
 NLDM tables
 -----------
 
@@ -509,6 +518,23 @@ min_pulse_width).
 An arc or cell whose model misses a limit is left out of the file, named in its header comment and listed in
 signoff/pending. A cell written over a smaller range than the nominal library's has its cuts listed in the header
 comment as well.
+
+Sometimes another run finds a miss that our own checks do not look for. signoff's pulse check on the fitted
+libraries starts a low CLK pulse of dlclkp_1 from CLK=1, GATE=0 and GCLK=1, where the latch must take a disabling
+GATE within the pulse, while our own pulse width bench raises GATE during the high phase and so measures the
+enabling case. Such a cell is left out of its use case by a ``[[left_out]]`` table of the configuration, with the
+use case, the cell and the measured miss as its reason:
+
+.. code-block:: toml
+
+   [[left_out]]
+   use_case = "tt_100C_1v80"
+   cell = "dlclkp_1"
+   reason = "a low CLK pulse of 142.4 ps at a 10 ps ramp, 5% over its min_pulse_width of 135.6 ps, still fails ..."
+
+The use case's judge then treats the cell like one of its own misses: it is left out whole, its missed arcs stand
+beside it in signoff/pending, and the main job expects those rows. The entry goes once our own bench covers the
+state (``odring:pulse_width:dlclkp_1``).
 
 Limits
 ------

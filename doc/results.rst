@@ -586,24 +586,53 @@ for the delays and slews. It is not one of the specification's bounds, and no go
 Written ranges
 --------------
 
-Each fitted use case now writes a cell over the range of transitions and loads where its judged points pass
-(doc/design.rst, Written ranges). The release with constraints, under the rule that dropped a cell with any missed
-point, wrote 4 of 45 (cell, use case) pairs and no library at tt_100C_1v80 and tt_125C_1v60. The whole build has not
-yet run on the range rule, so the pairs written under it, the clock pins' max_transition at each use case and the
-worst unseen error of every written arc are not measured yet. The libraries in liberty/plain are still those of
-47e26d5, and signoff/pending says so (``odring:release:ranges``).
+Each fitted use case writes a cell over the range of transitions and loads where its judged points pass
+(doc/design.rst, Written ranges). These figures come from ``make release`` on 9a3093e: its main job, step check,
+signoff of signoff/hd_plain.toml and signoff/hd_plain_corners.toml, histogram, plots and bench share ran end to end in
+21 minutes on 8 cores, with every ngspice run taken from the run cache by its deck's hash. Those runs were made by
+``odring --jobs 8 run --config configs/default.toml`` on c45a6f2, whose decks are the same: its main job took 2 h
+17 min on 8 cores, and ran 251 of its 576 ngspice processes afresh (57,325 core-seconds), the other 325 coming from
+a run of the same decks on ad8dc93's tree that was stopped before it finished. reports/use_cases.md holds the figures
+in full.
 
-What has run on the range rule is the CI sample (``odring --jobs 2 run --config configs/ci.toml`` on the working tree
-that became 7d662a5, with ``odring range-case`` and signoff after it). Its sweep block of slow ramps and light loads
-left the same cells out as before, because a cut there leaves one breakpoint. Its written cells keep their swept
-blocks whole, so their limits are the tops of those blocks: at tt_n40C_1v60 the clock and enable pins (dlxtp_1 GATE,
-dlclkp_1 CLK, dfrtp_2 CLK) carry a max_transition of 0.5 ns from the two related ramps of the constraint block, the
-data pins 0.01 ns from its one constrained ramp, and the outputs a max_capacitance of 1.3 to 1.5 fF from the two
-lighter loads. These sample libraries say what the sample judged and are not for timing. The sample's nominal
-library carries a max_transition of 1.5 ns on every input with a table. The range case cut dfrtp_2's
-clock-to-Q rise to 1.075 ns, its breakpoint below the planted miss at 1.5 ns, and gave CLK a max_transition of
-1.075 ns. signoff passed its library (``SIGNOFF PASS hd_plain_range_case``), and ``SIGNOFF PASS hd_plain_sample``
-caught all 9 planted faults, ``table_past_range`` among them.
+The release with constraints of 47e26d5, under the rule that dropped a cell with any missed point, wrote 4 of the 45
+(cell, use case) pairs of the five fitted use cases, and no library at tt_100C_1v80 and tt_125C_1v60. Under the range
+rule the same runs write 41, and every use case has its library. sdlclkp_4 is written at four use cases, now that its
+sweep runs at 1.60 V and its unseen runs at 1.65 V finish (doc/design.rst, Simulation runs). signoff's pulse check
+then found dlclkp_1's min_pulse_width 5% short at tt_100C_1v80, tt_125C_1v60 and tt_n40C_1v95, from a state that our
+own pulse bench does not start from (doc/design.rst, Liberty), so dlclkp_1 is left out there by configs/default.toml
+and the release writes 38 of 45 pairs (72 of 80 arc pairs). The seven left out are dlxtp_1, dlclkp_1 and sdlclkp_4 at
+tt_n40C_1v60, whose setup and hold miss down to their second related breakpoint, dfrtp_2 at tt_n40C_1v95, whose hold
+misses at the fastest clock ramp, and dlclkp_1 at the three use cases above.
+
+Inside the written ranges every judged point passes. The worst of the 126 written (arc or constraint, use case)
+pairs uses 99.6% of its limit: nor2_1 B to Y at tt_n40C_1v60, +4.97% (+2.23 ps against 2.24 ps). Most cuts fall on
+the gates' slowest input ramps into light loads and on the related ramp of setup and hold, as the probe of the range
+rule predicted. The clock and enable pins carry these max_transition values (ns; the nominal library keeps 1.5 ns):
+
+============ =============== ============= ============= ============= ============= =============
+cell         pin             tt_100C_1v80  tt_n40C_1v60  tt_125C_1v60  tt_n40C_1v95  tt_125C_1v95
+============ =============== ============= ============= ============= ============= =============
+dlxtp_1      GATE            0.5           left out      0.5           0.5           0.5
+dlxtn_2      GATE_N          0.5           0.5           0.5           1.5           1.5
+dlclkp_1     CLK             left out      left out      left out      left out      1.5
+sdlclkp_4    CLK             0.5           left out      0.5           1.5           1.5
+dfrtp_2      CLK             0.5           1.5           0.5           left out      0.5
+============ =============== ============= ============= ============= ============= =============
+
+signoff passed the nominal library (``SIGNOFF PASS hd_plain``, 173 of 173 arc items) and left hd_plain_corners open
+(``SIGNOFF OPEN``). Its kit median at tt_100C_1v80, the one fitted corner that the kit ships, passed. Its liberty check
+lists the seven left-out pairs. Two of its 749 arc items fail: it re-simulates inv_1's rise transition at
+tt_125C_1v60 at a 1.182 ns A ramp and nor2_1's fall transition at tt_n40C_1v60 at a 1.288 ns ramp, past the
+max_transition of 0.559 ns and 0.863 ns that those libraries state for A, where OpenSTA extends a table that we cut
+short. Both stand in signoff/pending as rows of the tool.
+
+The CI sample (configs/ci.toml) runs the same rule on its block of slow ramps and light loads. Its written cells keep
+their swept blocks whole, so their limits are the tops of those blocks: at tt_n40C_1v60 the clock and enable pins
+carry a max_transition of 0.5 ns from the two related ramps of the constraint block, the data pins 0.01 ns from its
+one constrained ramp, and the outputs a max_capacitance of 1.3 to 1.5 fF. These sample libraries say what the sample
+judged and are not for timing. The range case cuts dfrtp_2's clock-to-Q rise to 1.075 ns, its breakpoint below the
+planted miss at 1.5 ns, and gives CLK a max_transition of 1.075 ns, and signoff passes its library.
 
 Error against the kit per arc class
 -----------------------------------

@@ -67,7 +67,7 @@ dlclkp_1's again with the step halved for its noise. Each of the sample's four f
 whose every arc is swept, each table over the part of its swept block where the points that judge that use case
 pass, and signoff/hd_plain_sample_corners.toml signs them off.
 `make release` builds everything: every arc refined, every kit breakpoint swept at all four fit supplies and
-checked at 1.65 and 1.875 V too, all nine cells in all six libraries, signed off by signoff/hd_plain.toml and
+checked at 1.65 and 1.875 V too, all nine cells, each in every library whose use case its judged points pass, signed off by signoff/hd_plain.toml and
 signoff/hd_plain_corners.toml. It copies the libraries into liberty/plain as the committed sample and writes the
 reports. The times are in doc/design_review.rst.
 

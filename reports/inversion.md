@@ -94,6 +94,14 @@ Each arc's delay at its operating point: measured over the fit grid, and from th
 | nor2_1/B->Y | rise | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (7.85 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (26.49 ps below -40 °C) |
 | nor2_1/B->Y | rise | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (5.95 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (20.29 ps below -40 °C) |
 | nor2_1/B->Y | rise | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (4.16 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (13.21 ps below -40 °C) |
+| sdlclkp_4/CLK->GCLK | fall | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (8.74 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (27.91 ps below -40 °C) |
+| sdlclkp_4/CLK->GCLK | fall | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (5.74 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (19.61 ps below -40 °C) |
+| sdlclkp_4/CLK->GCLK | fall | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (3.83 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (13.30 ps below -40 °C) |
+| sdlclkp_4/CLK->GCLK | fall | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (2.02 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (6.13 ps below -40 °C) |
+| sdlclkp_4/CLK->GCLK | rise | 1.60 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| sdlclkp_4/CLK->GCLK | rise | 1.70 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| sdlclkp_4/CLK->GCLK | rise | 1.80 | none, delay rises from 20 °C | none, delay rises from -40 °C |
+| sdlclkp_4/CLK->GCLK | rise | 1.95 | none, delay rises from 20 °C | none, delay rises from -40 °C |
 | xor2_1/A->X/negative_unate | fall | 1.60 | none, delay rises from 20 °C | none, delay rises from -40 °C |
 | xor2_1/A->X/negative_unate | fall | 1.70 | none, delay rises from 20 °C | none, delay rises from -40 °C |
 | xor2_1/A->X/negative_unate | fall | 1.80 | none, delay rises from 20 °C | none, delay rises from -40 °C |

@@ -8,90 +8,271 @@ Fit grid: 20, 30, 45, 60, 70 °C at 1.60, 1.70, 1.80, 1.95 V; the table entries 
 
 Each use case is judged on its own: outside the fit range by the unseen runs at the unseen temperature on its side, inside it by the fit residual, at its own supply or, between fit supplies, at both neighbours and the unseen supplies between them. A cell with an arc that misses is left out of that use case whole.
 
-| use case | judged by | arc | worst point | error | error (ps) | limit (ps) | written |
-|---|---|---|---|---|---|---|---|
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v80/(0.202392, 0.00236477) | -1.04% | -2.21 | 10.59 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v80/(0.202392, 0.000903985) | -0.98% | -1.91 | 9.73 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v80/(1.5, 0.00129781) | -3.22% | -1.36 | 2.11 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v80/(0.202392, 0.00828188) | -1.11% | -2.68 | 12.07 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v80/(0.466527, 0.00284547) | -1.46% | -4.31 | 14.78 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/CLK->Q | cell_rise/125C_1v80/(0.466527, 0.000984765) | -1.02% | -2.74 | 13.39 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | inv_1/A->Y | cell_fall/125C_1v80/(1.5, 0.00133517) | +174.69% | +3.88 | 2.00 | no, the arc misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +18.50% | +4.08 | 2.00 | no, the arc misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | nand2_1/B->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +39.62% | +6.05 | 2.00 | no, the arc misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | nor2_1/A->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +14.66% | +3.53 | 2.00 | no, the arc misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v80/(1.5, 0.0027814) | +8.71% | +3.16 | 2.00 | no, the arc misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/fall_transition/125C_1v80/(1.5, 0.00115738) | -3.08% | -1.27 | 2.07 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +6.13% | +4.23 | 3.46 | no, the arc misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/125C_1v80/(0.650743, 0.00115738) | -2.29% | -0.74 | 2.00 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +4.79% | +3.86 | 4.03 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.26% | +9.67 | 38.37 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.28% | +5.61 | 21.84 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v60/(1.5, 0.00129781) | -4.34% | -1.69 | 2.00 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.22% | +9.62 | 39.57 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/GATE_N->Q | cell_rise/n40C_1v60/(1.5, 0.0005) | +1.11% | +10.58 | 47.58 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/CLK->Q | rise_transition/n40C_1v60/(0.122474, 0.00431906) | -2.76% | -1.45 | 2.62 | yes |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | inv_1/A->Y | rise_transition/n40C_1v60/(1.5, 0.0005) | +11.55% | +20.17 | 8.73 | no, the arc misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nand2_1/A->Y | rise_transition/n40C_1v60/(1.5, 0.00131655) | +10.13% | +21.56 | 10.65 | no, the arc misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nand2_1/B->Y | cell_fall/n40C_1v60/(1.5, 0.0005) | +5.29% | +8.41 | 7.95 | no, the arc misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nor2_1/A->Y | rise_transition/n40C_1v60/(1.5, 0.0005) | -8.90% | -13.26 | 7.46 | no, the arc misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nor2_1/B->Y | rise_transition/n40C_1v60/(1.5, 0.0005) | +9.90% | +21.01 | 10.61 | no, the arc misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/A->X/positive_unate | positive_unate/fall_transition/n40C_1v60/(1.5, 0.00115738) | -6.76% | -2.43 | 2.00 | no, the arc misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/A->X/negative_unate | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.03% | -7.81 | 7.76 | no, the arc misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/n40C_1v60/(0.282311, 0.00620138) | -2.47% | -1.16 | 2.35 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.67% | -8.16 | 7.19 | no, the arc misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v60/(0.466527, 0.00236477) | -1.57% | -4.88 | 15.54 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v60/(0.202392, 0.000903985) | -0.96% | -2.30 | 12.00 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v60/(1.5, 0.0005) | -1.96% | -0.80 | 2.03 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v60/(0.466527, 0.00828188) | -1.54% | -5.34 | 17.31 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v60/(0.466527, 0.00284547) | -1.86% | -6.63 | 17.87 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/CLK->Q | cell_fall/125C_1v60/(0.466527, 0.000984765) | -1.24% | -4.61 | 18.56 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | inv_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +33.31% | +8.08 | 2.00 | no, the arc misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +9.95% | +7.00 | 3.52 | no, the arc misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/B->Y | rise_transition/125C_1v60/(1.5, 0.0005) | -5.83% | -9.88 | 8.47 | no, the arc misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | nor2_1/A->Y | cell_rise/125C_1v60/(1.5, 0.00117928) | -4.59% | -12.85 | 14.00 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +24.21% | +6.93 | 2.00 | no, the arc misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/cell_fall/125C_1v60/(1.5, 0.0005) | -3.89% | -14.36 | 18.44 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.50% | -17.02 | 15.47 | no, the arc misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/125C_1v60/(1.5, 0.0005) | -4.62% | -2.09 | 2.26 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.86% | -13.90 | 11.86 | no, the arc misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D->Q | cell_rise/n40C_1v95/(1.07537, 0.000903985) | -1.96% | -3.86 | 9.83 | no, its cell is left out |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v95/(0.202392, 0.000903985) | -0.97% | -1.59 | 8.20 | no, its cell is left out |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00129781) | +2.79% | +1.10 | 2.00 | no, its cell is left out |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D->Q | cell_rise/n40C_1v95/(1.07537, 0.00097764) | -1.97% | -4.04 | 10.28 | yes |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/GATE_N->Q | cell_fall/n40C_1v95/(0.466527, 0.00284547) | -1.49% | -4.77 | 15.97 | yes |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/CLK->Q | cell_rise/n40C_1v95/(1.5, 0.0005) | -1.55% | -3.43 | 11.03 | no, its cell is left out |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | inv_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.00356533) | -52.95% | -4.04 | 2.00 | no, the arc misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nand2_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.00131655) | -10.32% | -4.51 | 2.19 | no, the arc misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nand2_1/B->Y | cell_fall/n40C_1v95/(1.5, 0.00131655) | -19.68% | -5.35 | 2.00 | no, the arc misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nor2_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.0027814) | +28.91% | +3.77 | 2.00 | no, the arc misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nor2_1/B->Y | cell_fall/n40C_1v95/(1.5, 0.0027814) | -13.10% | -3.03 | 2.00 | no, the arc misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/A->X/positive_unate | positive_unate/fall_transition/n40C_1v95/(1.07537, 0.00191822) | +2.80% | +0.94 | 2.00 | no, its cell is left out |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -17425.75% | -4.53 | 2.00 | no, the arc misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) | +14.91% | +3.59 | 2.00 | no, the arc misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -24.88% | -4.23 | 2.00 | no, the arc misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D->Q | cell_rise/125C_1v95/(1.07537, 0.000903985) | -0.91% | -1.78 | 9.75 | no, its cell is left out |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v95/(1.07537, 0.000903985) | +1.13% | +2.01 | 8.89 | no, its cell is left out |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK->GCLK | cell_rise/125C_1v95/(1.07537, 0.000898905) | +2.24% | +2.42 | 5.40 | yes |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v95/(0.202392, 0.00828188) | -0.91% | -1.96 | 10.82 | yes |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v95/(0.202392, 0.00284547) | -1.27% | -2.73 | 10.74 | yes |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/CLK->GCLK | fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch" | | | | no, the arc misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/CLK->Q | rise_transition/125C_1v95/(0.0531329, 0.00431906) | +2.26% | +0.88 | 2.00 | no, its cell is left out |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | inv_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.00245025) | +19.17% | +3.63 | 2.00 | no, the arc misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.000908275) | +10.69% | +3.02 | 2.00 | no, the arc misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/B->Y | cell_fall/125C_1v95/(1.07537, 0.000908275) | +19.86% | +2.99 | 2.00 | no, the arc misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.00083964) | +16.96% | +2.56 | 2.00 | no, the arc misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v95/(1.07537, 0.00198034) | +91.53% | +2.57 | 2.00 | no, the arc misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/cell_rise/125C_1v95/(1.07537, 0.00082869) | +2.13% | +1.91 | 4.50 | no, its cell is left out |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.07537, 0.00082869) | +5.46% | +2.66 | 2.43 | no, the arc misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/cell_rise/125C_1v95/(1.5, 0.0005) | -3.45% | -0.85 | 2.00 | no, its cell is left out |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.5, 0.0005) | +4.31% | +2.00 | 2.32 | no, its cell is left out |
+| use case | judged by | arc | worst point | error | error (ps) | limit (ps) | written | worst inside the written range |
+|---|---|---|---|---|---|---|---|---|
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v80/(0.202392, 0.00236477) | -1.04% | -2.21 | 10.59 | yes | -1.04% (-2.21 ps, limit 10.59 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v80/(0.202392, 0.000903985) | -0.98% | -1.91 | 9.73 | yes | -0.98% (-1.91 ps, limit 9.73 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v80/(1.5, 0.00129781) | -3.22% | -1.36 | 2.11 | no, its cell is left out |  |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v80/(0.202392, 0.00828188) | -1.11% | -2.68 | 12.07 | yes | -1.11% (-2.68 ps, limit 12.07 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v80/(0.466527, 0.00284547) | -1.46% | -4.31 | 14.78 | yes | -1.46% (-4.31 ps, limit 14.78 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/CLK->GCLK | rise_transition/125C_1v80/(1.5, 0.00159799) | -3.70% | -1.73 | 2.33 | yes | -3.70% (-1.73 ps, limit 2.33 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/CLK->Q | cell_rise/125C_1v80/(0.466527, 0.000984765) | -1.02% | -2.74 | 13.39 | yes | -1.02% (-2.74 ps, limit 13.39 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | inv_1/A->Y | cell_fall/125C_1v80/(1.5, 0.00133517) | +174.69% | +3.88 | 2.00 | yes, over a smaller range | +17.01% (+1.76 ps, limit 2.00 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +18.50% | +4.08 | 2.00 | yes, over a smaller range | -2.45% (-2.34 ps, limit 4.79 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | nand2_1/B->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +39.62% | +6.05 | 2.00 | yes, over a smaller range | +3.85% (+1.53 ps, limit 2.00 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | nor2_1/A->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +14.66% | +3.53 | 2.00 | yes, over a smaller range | -3.91% (-8.83 ps, limit 11.31 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v80/(1.5, 0.0027814) | +8.71% | +3.16 | 2.00 | yes, over a smaller range | +11.76% (+1.37 ps, limit 2.00 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/fall_transition/125C_1v80/(1.5, 0.00115738) | -3.08% | -1.27 | 2.07 | yes | -3.08% (-1.27 ps, limit 2.07 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +6.13% | +4.23 | 3.46 | yes, over a smaller range | +3.40% (+2.91 ps, limit 4.28 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/125C_1v80/(0.650743, 0.00115738) | -2.29% | -0.74 | 2.00 | yes | -2.29% (-0.74 ps, limit 2.00 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +4.79% | +3.86 | 4.03 | yes | +4.79% (+3.86 ps, limit 4.03 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.26% | +9.67 | 38.37 | no, its cell is left out |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.28% | +5.61 | 21.84 | no, its cell is left out |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v60/(1.5, 0.00129781) | -4.34% | -1.69 | 2.00 | no, its cell is left out |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.22% | +9.62 | 39.57 | yes | +1.22% (+9.62 ps, limit 39.57 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/GATE_N->Q | cell_rise/n40C_1v60/(1.5, 0.0005) | +1.11% | +10.58 | 47.58 | yes | +1.11% (+10.58 ps, limit 47.58 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/CLK->GCLK | rise_transition/n40C_1v60/(1.5, 0.0005) | -5.40% | -2.15 | 2.00 | no, the arc misses |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/CLK->Q | rise_transition/n40C_1v60/(0.122474, 0.00431906) | -2.76% | -1.45 | 2.62 | yes | -2.76% (-1.45 ps, limit 2.62 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | inv_1/A->Y | rise_transition/n40C_1v60/(1.5, 0.0005) | +11.55% | +20.17 | 8.73 | yes, over a smaller range | -4.84% (-3.14 ps, limit 3.24 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nand2_1/A->Y | rise_transition/n40C_1v60/(1.5, 0.00131655) | +10.13% | +21.56 | 10.65 | yes, over a smaller range | +4.58% (+24.05 ps, limit 26.27 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nand2_1/B->Y | cell_fall/n40C_1v60/(1.5, 0.0005) | +5.29% | +8.41 | 7.95 | yes, over a smaller range | +4.35% (+15.32 ps, limit 17.60 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nor2_1/A->Y | rise_transition/n40C_1v60/(1.5, 0.0005) | -8.90% | -13.26 | 7.46 | yes, over a smaller range | +4.46% (+29.29 ps, limit 32.80 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nor2_1/B->Y | rise_transition/n40C_1v60/(1.5, 0.0005) | +9.90% | +21.01 | 10.61 | yes, over a smaller range | +4.97% (+2.23 ps, limit 2.24 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/A->X/positive_unate | positive_unate/fall_transition/n40C_1v60/(1.5, 0.00115738) | -6.76% | -2.43 | 2.00 | yes, over a smaller range | -6.01% (-1.38 ps, limit 2.00 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/A->X/negative_unate | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.03% | -7.81 | 7.76 | yes, over a smaller range | +3.41% (+3.93 ps, limit 5.77 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/n40C_1v60/(0.282311, 0.00620138) | -2.47% | -1.16 | 2.35 | yes | -2.47% (-1.16 ps, limit 2.35 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.67% | -8.16 | 7.19 | yes, over a smaller range | +4.84% (+5.57 ps, limit 5.75 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v60/(0.466527, 0.00236477) | -1.57% | -4.88 | 15.54 | yes | -1.57% (-4.88 ps, limit 15.54 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v60/(0.202392, 0.000903985) | -0.96% | -2.30 | 12.00 | yes | -0.96% (-2.30 ps, limit 12.00 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v60/(1.5, 0.0005) | -1.96% | -0.80 | 2.03 | no, its cell is left out |  |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v60/(0.466527, 0.00828188) | -1.54% | -5.34 | 17.31 | yes | -1.54% (-5.34 ps, limit 17.31 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v60/(0.466527, 0.00284547) | -1.86% | -6.63 | 17.87 | yes | -1.86% (-6.63 ps, limit 17.87 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/CLK->GCLK | fall_transition/125C_1v60/(1.5, 0.0005) | -2.39% | -1.28 | 2.68 | yes | -2.39% (-1.28 ps, limit 2.68 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/CLK->Q | cell_fall/125C_1v60/(0.466527, 0.000984765) | -1.24% | -4.61 | 18.56 | yes | -1.24% (-4.61 ps, limit 18.56 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | inv_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +33.31% | +8.08 | 2.00 | yes, over a smaller range | +3.17% (+1.31 ps, limit 2.07 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +9.95% | +7.00 | 3.52 | yes, over a smaller range | -4.81% (-7.88 ps, limit 8.20 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/B->Y | rise_transition/125C_1v60/(1.5, 0.0005) | -5.83% | -9.88 | 8.47 | yes, over a smaller range | -3.58% (-5.52 ps, limit 7.71 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | nor2_1/A->Y | cell_rise/125C_1v60/(1.5, 0.00117928) | -4.59% | -12.85 | 14.00 | yes | -4.59% (-12.85 ps, limit 14.00 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +24.21% | +6.93 | 2.00 | yes, over a smaller range | +4.49% (+10.42 ps, limit 11.60 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/cell_fall/125C_1v60/(1.5, 0.0005) | -3.89% | -14.36 | 18.44 | yes | -3.89% (-14.36 ps, limit 18.44 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.50% | -17.02 | 15.47 | yes, over a smaller range | +3.13% (+6.41 ps, limit 10.22 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/125C_1v60/(1.5, 0.0005) | -4.62% | -2.09 | 2.26 | yes | -4.62% (-2.09 ps, limit 2.26 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.86% | -13.90 | 11.86 | yes, over a smaller range | +3.46% (+1.55 ps, limit 2.24 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D->Q | cell_rise/n40C_1v95/(1.07537, 0.000903985) | -1.96% | -3.86 | 9.83 | yes | -1.96% (-3.86 ps, limit 9.83 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v95/(0.202392, 0.000903985) | -0.97% | -1.59 | 8.20 | yes | -0.97% (-1.59 ps, limit 8.20 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00129781) | +2.79% | +1.10 | 2.00 | no, its cell is left out |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D->Q | cell_rise/n40C_1v95/(1.07537, 0.00097764) | -1.97% | -4.04 | 10.28 | yes | -1.97% (-4.04 ps, limit 10.28 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/GATE_N->Q | cell_fall/n40C_1v95/(0.466527, 0.00284547) | -1.49% | -4.77 | 15.97 | yes | -1.49% (-4.77 ps, limit 15.97 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/CLK->GCLK | rise_transition/n40C_1v95/(1.5, 0.00159799) | +3.61% | +1.51 | 2.09 | yes | +3.61% (+1.51 ps, limit 2.09 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/CLK->Q | cell_rise/n40C_1v95/(1.5, 0.0005) | -1.55% | -3.43 | 11.03 | no, its cell is left out |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | inv_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.00356533) | -52.95% | -4.04 | 2.00 | yes, over a smaller range | -8.08% (-1.78 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nand2_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.00131655) | -10.32% | -4.51 | 2.19 | yes, over a smaller range | -2.18% (-1.04 ps, limit 2.40 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nand2_1/B->Y | cell_fall/n40C_1v95/(1.5, 0.00131655) | -19.68% | -5.35 | 2.00 | yes, over a smaller range | +2.09% (+2.21 ps, limit 5.28 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nor2_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.0027814) | +28.91% | +3.77 | 2.00 | yes, over a smaller range | +4.38% (+3.86 ps, limit 4.40 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nor2_1/B->Y | cell_fall/n40C_1v95/(1.5, 0.0027814) | -13.10% | -3.03 | 2.00 | yes, over a smaller range | -4.14% (-1.81 ps, limit 2.18 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/A->X/positive_unate | positive_unate/fall_transition/n40C_1v95/(1.07537, 0.00191822) | +2.80% | +0.94 | 2.00 | yes | +2.80% (+0.94 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -17425.75% | -4.53 | 2.00 | yes, over a smaller range | +4.15% (+7.52 ps, limit 9.07 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) | +14.91% | +3.59 | 2.00 | yes, over a smaller range | +2.82% (+1.64 ps, limit 2.90 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -24.88% | -4.23 | 2.00 | yes, over a smaller range | -6.31% (-1.55 ps, limit 2.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D->Q | cell_rise/125C_1v95/(1.07537, 0.000903985) | -0.91% | -1.78 | 9.75 | yes | -0.91% (-1.78 ps, limit 9.75 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v95/(1.07537, 0.000903985) | +1.13% | +2.01 | 8.89 | yes | +1.13% (+2.01 ps, limit 8.89 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK->GCLK | cell_rise/125C_1v95/(1.07537, 0.000898905) | +2.24% | +2.42 | 5.40 | yes | +2.24% (+2.42 ps, limit 5.40 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v95/(0.202392, 0.00828188) | -0.91% | -1.96 | 10.82 | yes | -0.91% (-1.96 ps, limit 10.82 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v95/(0.202392, 0.00284547) | -1.27% | -2.73 | 10.74 | yes | -1.27% (-2.73 ps, limit 10.74 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/CLK->GCLK | rise_transition/125C_1v95/(1.07537, 0.0107148) | -1.81% | -1.12 | 3.09 | yes | -1.81% (-1.12 ps, limit 3.09 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/CLK->Q | rise_transition/125C_1v95/(0.0531329, 0.00431906) | +2.26% | +0.88 | 2.00 | yes | +2.26% (+0.88 ps, limit 2.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | inv_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.00245025) | +19.17% | +3.63 | 2.00 | yes, over a smaller range | -4.64% (-1.85 ps, limit 2.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.000908275) | +10.69% | +3.02 | 2.00 | yes, over a smaller range | -4.71% (-1.92 ps, limit 2.04 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/B->Y | cell_fall/125C_1v95/(1.07537, 0.000908275) | +19.86% | +2.99 | 2.00 | yes, over a smaller range | +4.96% (+1.75 ps, limit 2.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.00083964) | +16.96% | +2.56 | 2.00 | yes, over a smaller range | +3.14% (+3.47 ps, limit 5.53 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v95/(1.07537, 0.00198034) | +91.53% | +2.57 | 2.00 | yes, over a smaller range | -4.83% (-2.22 ps, limit 2.30 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/cell_rise/125C_1v95/(1.07537, 0.00082869) | +2.13% | +1.91 | 4.50 | yes | +2.13% (+1.91 ps, limit 4.50 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.07537, 0.00082869) | +5.46% | +2.66 | 2.43 | yes, over a smaller range | +2.37% (+3.27 ps, limit 6.89 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/cell_rise/125C_1v95/(1.5, 0.0005) | -3.45% | -0.85 | 2.00 | yes | -3.45% (-0.85 ps, limit 2.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.5, 0.0005) | +4.31% | +2.00 | 2.32 | yes | +4.31% (+2.00 ps, limit 2.32 ps) |
 
-Written (arc, use case) pairs: 6 of 80.
+Written (arc, use case) pairs: 72 of 80.
+
+## Ranges
+
+Each written cell holds the transitions and loads up to the largest breakpoint of each table at which every judged point inside its box passes. An input's max_transition is the smallest of those over the tables on which it is an axis, and the output's max_capacitance never exceeds the kit's.
+
+| use case | cell | pin | limit | written | kit |
+|---|---|---|---|---|---|
+| tt_100C_1v80 | dlxtp_1 | D | max_transition | 1.5 | 1.5 |
+| tt_100C_1v80 | dlxtp_1 | GATE | max_transition | 0.5 | 1.5 |
+| tt_100C_1v80 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
+| tt_100C_1v80 | dlxtn_2 | D | max_transition | 1.5 | 1.5 |
+| tt_100C_1v80 | dlxtn_2 | GATE_N | max_transition | 0.5 | 1.5 |
+| tt_100C_1v80 | dlxtn_2 | Q | max_capacitance | 0.303965 | 0.303965 |
+| tt_100C_1v80 | sdlclkp_4 | CLK | max_transition | 0.5 | 1.5 |
+| tt_100C_1v80 | sdlclkp_4 | GATE | max_transition | 1.5 | 1.5 |
+| tt_100C_1v80 | sdlclkp_4 | SCE | max_transition | none, on no table | 1.5 |
+| tt_100C_1v80 | sdlclkp_4 | GCLK | max_capacitance | 0.532847 | 0.532847 |
+| tt_100C_1v80 | dfrtp_2 | CLK | max_transition | 0.5 | 1.5 |
+| tt_100C_1v80 | dfrtp_2 | D | max_transition | 1.5 | 1.5 |
+| tt_100C_1v80 | dfrtp_2 | RESET_B | max_transition | none, on no table | 1.5 |
+| tt_100C_1v80 | dfrtp_2 | Q | max_capacitance | 0.322276 | 0.322276 |
+| tt_100C_1v80 | inv_1 | A | max_transition | 0.863056 | 1.5 |
+| tt_100C_1v80 | inv_1 | Y | max_capacitance | 0.181284 | 0.181284 |
+| tt_100C_1v80 | nand2_1 | A | max_transition | 0.863056 | 1.5 |
+| tt_100C_1v80 | nand2_1 | B | max_transition | 0.863056 | 1.5 |
+| tt_100C_1v80 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
+| tt_100C_1v80 | nor2_1 | A | max_transition | 0.863056 | 1.5 |
+| tt_100C_1v80 | nor2_1 | B | max_transition | 0.863056 | 1.5 |
+| tt_100C_1v80 | nor2_1 | Y | max_capacitance | 0.0860695 | 0.08607 |
+| tt_100C_1v80 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
+| tt_100C_1v80 | xor2_1 | B | max_transition | 1.5 | 1.5 |
+| tt_100C_1v80 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
+| tt_n40C_1v60 | dlxtn_2 | D | max_transition | 1.5 | 1.5 |
+| tt_n40C_1v60 | dlxtn_2 | GATE_N | max_transition | 0.5 | 1.5 |
+| tt_n40C_1v60 | dlxtn_2 | Q | max_capacitance | 0.303965 | 0.303965 |
+| tt_n40C_1v60 | dfrtp_2 | CLK | max_transition | 1.5 | 1.5 |
+| tt_n40C_1v60 | dfrtp_2 | D | max_transition | 1.5 | 1.5 |
+| tt_n40C_1v60 | dfrtp_2 | RESET_B | max_transition | none, on no table | 1.5 |
+| tt_n40C_1v60 | dfrtp_2 | Q | max_capacitance | 0.322276 | 0.322276 |
+| tt_n40C_1v60 | inv_1 | A | max_transition | 0.558635 | 1.5 |
+| tt_n40C_1v60 | inv_1 | Y | max_capacitance | 0.181284 | 0.181284 |
+| tt_n40C_1v60 | nand2_1 | A | max_transition | 0.558635 | 1.5 |
+| tt_n40C_1v60 | nand2_1 | B | max_transition | 1.28768 | 1.5 |
+| tt_n40C_1v60 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
+| tt_n40C_1v60 | nor2_1 | A | max_transition | 0.863056 | 1.5 |
+| tt_n40C_1v60 | nor2_1 | B | max_transition | 0.558635 | 1.5 |
+| tt_n40C_1v60 | nor2_1 | Y | max_capacitance | 0.0860695 | 0.08607 |
+| tt_n40C_1v60 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
+| tt_n40C_1v60 | xor2_1 | B | max_transition | 1.07537 | 1.5 |
+| tt_n40C_1v60 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
+| tt_125C_1v60 | dlxtp_1 | D | max_transition | 1.5 | 1.5 |
+| tt_125C_1v60 | dlxtp_1 | GATE | max_transition | 0.5 | 1.5 |
+| tt_125C_1v60 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
+| tt_125C_1v60 | dlxtn_2 | D | max_transition | 1.5 | 1.5 |
+| tt_125C_1v60 | dlxtn_2 | GATE_N | max_transition | 0.5 | 1.5 |
+| tt_125C_1v60 | dlxtn_2 | Q | max_capacitance | 0.303965 | 0.303965 |
+| tt_125C_1v60 | sdlclkp_4 | CLK | max_transition | 0.5 | 1.5 |
+| tt_125C_1v60 | sdlclkp_4 | GATE | max_transition | 1.5 | 1.5 |
+| tt_125C_1v60 | sdlclkp_4 | SCE | max_transition | none, on no table | 1.5 |
+| tt_125C_1v60 | sdlclkp_4 | GCLK | max_capacitance | 0.532847 | 0.532847 |
+| tt_125C_1v60 | dfrtp_2 | CLK | max_transition | 0.5 | 1.5 |
+| tt_125C_1v60 | dfrtp_2 | D | max_transition | 1.5 | 1.5 |
+| tt_125C_1v60 | dfrtp_2 | RESET_B | max_transition | none, on no table | 1.5 |
+| tt_125C_1v60 | dfrtp_2 | Q | max_capacitance | 0.322276 | 0.322276 |
+| tt_125C_1v60 | inv_1 | A | max_transition | 0.558635 | 1.5 |
+| tt_125C_1v60 | inv_1 | Y | max_capacitance | 0.181284 | 0.181284 |
+| tt_125C_1v60 | nand2_1 | A | max_transition | 1.28768 | 1.5 |
+| tt_125C_1v60 | nand2_1 | B | max_transition | 1.28768 | 1.5 |
+| tt_125C_1v60 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
+| tt_125C_1v60 | nor2_1 | A | max_transition | 1.5 | 1.5 |
+| tt_125C_1v60 | nor2_1 | B | max_transition | 0.863056 | 1.5 |
+| tt_125C_1v60 | nor2_1 | Y | max_capacitance | 0.0860695 | 0.08607 |
+| tt_125C_1v60 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
+| tt_125C_1v60 | xor2_1 | B | max_transition | 1.07537 | 1.5 |
+| tt_125C_1v60 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
+| tt_n40C_1v95 | dlxtp_1 | D | max_transition | 0.5 | 1.5 |
+| tt_n40C_1v95 | dlxtp_1 | GATE | max_transition | 0.5 | 1.5 |
+| tt_n40C_1v95 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
+| tt_n40C_1v95 | dlxtn_2 | D | max_transition | 1.5 | 1.5 |
+| tt_n40C_1v95 | dlxtn_2 | GATE_N | max_transition | 1.5 | 1.5 |
+| tt_n40C_1v95 | dlxtn_2 | Q | max_capacitance | 0.303965 | 0.303965 |
+| tt_n40C_1v95 | sdlclkp_4 | CLK | max_transition | 1.5 | 1.5 |
+| tt_n40C_1v95 | sdlclkp_4 | GATE | max_transition | 1.5 | 1.5 |
+| tt_n40C_1v95 | sdlclkp_4 | SCE | max_transition | none, on no table | 1.5 |
+| tt_n40C_1v95 | sdlclkp_4 | GCLK | max_capacitance | 0.532847 | 0.532847 |
+| tt_n40C_1v95 | inv_1 | A | max_transition | 0.863056 | 1.5 |
+| tt_n40C_1v95 | inv_1 | Y | max_capacitance | 0.181284 | 0.181284 |
+| tt_n40C_1v95 | nand2_1 | A | max_transition | 0.558635 | 1.5 |
+| tt_n40C_1v95 | nand2_1 | B | max_transition | 0.558635 | 1.5 |
+| tt_n40C_1v95 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
+| tt_n40C_1v95 | nor2_1 | A | max_transition | 1.28768 | 1.5 |
+| tt_n40C_1v95 | nor2_1 | B | max_transition | 1.28768 | 1.5 |
+| tt_n40C_1v95 | nor2_1 | Y | max_capacitance | 0.0860695 | 0.08607 |
+| tt_n40C_1v95 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
+| tt_n40C_1v95 | xor2_1 | B | max_transition | 1.07537 | 1.5 |
+| tt_n40C_1v95 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
+| tt_125C_1v95 | dlxtp_1 | D | max_transition | 1.5 | 1.5 |
+| tt_125C_1v95 | dlxtp_1 | GATE | max_transition | 0.5 | 1.5 |
+| tt_125C_1v95 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
+| tt_125C_1v95 | dlclkp_1 | CLK | max_transition | 1.5 | 1.5 |
+| tt_125C_1v95 | dlclkp_1 | GATE | max_transition | 1.5 | 1.5 |
+| tt_125C_1v95 | dlclkp_1 | GCLK | max_capacitance | 0.152903 | 0.152903 |
+| tt_125C_1v95 | dlxtn_2 | D | max_transition | 1.5 | 1.5 |
+| tt_125C_1v95 | dlxtn_2 | GATE_N | max_transition | 1.5 | 1.5 |
+| tt_125C_1v95 | dlxtn_2 | Q | max_capacitance | 0.303965 | 0.303965 |
+| tt_125C_1v95 | sdlclkp_4 | CLK | max_transition | 1.5 | 1.5 |
+| tt_125C_1v95 | sdlclkp_4 | GATE | max_transition | 1.5 | 1.5 |
+| tt_125C_1v95 | sdlclkp_4 | SCE | max_transition | none, on no table | 1.5 |
+| tt_125C_1v95 | sdlclkp_4 | GCLK | max_capacitance | 0.532847 | 0.532847 |
+| tt_125C_1v95 | dfrtp_2 | CLK | max_transition | 0.5 | 1.5 |
+| tt_125C_1v95 | dfrtp_2 | D | max_transition | 1.5 | 1.5 |
+| tt_125C_1v95 | dfrtp_2 | RESET_B | max_transition | none, on no table | 1.5 |
+| tt_125C_1v95 | dfrtp_2 | Q | max_capacitance | 0.322276 | 0.322276 |
+| tt_125C_1v95 | inv_1 | A | max_transition | 0.863056 | 1.5 |
+| tt_125C_1v95 | inv_1 | Y | max_capacitance | 0.181284 | 0.181284 |
+| tt_125C_1v95 | nand2_1 | A | max_transition | 0.558635 | 1.5 |
+| tt_125C_1v95 | nand2_1 | B | max_transition | 0.863056 | 1.5 |
+| tt_125C_1v95 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
+| tt_125C_1v95 | nor2_1 | A | max_transition | 0.863056 | 1.5 |
+| tt_125C_1v95 | nor2_1 | B | max_transition | 0.863056 | 1.5 |
+| tt_125C_1v95 | nor2_1 | Y | max_capacitance | 0.0860695 | 0.08607 |
+| tt_125C_1v95 | xor2_1 | A | max_transition | 0.863056 | 1.5 |
+| tt_125C_1v95 | xor2_1 | B | max_transition | 1.5 | 1.5 |
+| tt_125C_1v95 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
+
+Cuts, with the worst judged point that each leaves out:
+
+- tt_100C_1v80: dfrtp_2/D/hold_rising: written with fall_constraint CLK transition to 0.5 of 1.5, rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/hold_rising/rise_constraint/125C_1v80/(1.5, 0.01) +10.60% (+3.62 ps, limit 2.00 ps)
+- tt_100C_1v80: dfrtp_2/D/setup_rising: written with fall_constraint CLK transition to 0.5 of 1.5, rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/setup_rising/fall_constraint/125C_1v80/(1.5, 0.01) -97.37% (-3.84 ps, limit 2.00 ps)
+- tt_100C_1v80: dlxtn_2/D/hold_rising: written with rise_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/hold_rising/rise_constraint/125C_1v80/(1.5, 0.01) +6.96% (+3.93 ps, limit 2.82 ps)
+- tt_100C_1v80: dlxtn_2/D/setup_rising: written with rise_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/setup_rising/rise_constraint/125C_1v80/(1.5, 0.01) -5.94% (-3.69 ps, limit 3.10 ps)
+- tt_100C_1v80: dlxtp_1/D/hold_falling: written with fall_constraint GATE transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/125C_1v80/(1.5, 0.01) +15.13% (+2.95 ps, limit 2.00 ps)
+- tt_100C_1v80: dlxtp_1/D/setup_falling: written with fall_constraint GATE transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/setup_falling/rise_constraint/125C_1v80/(1.5, 1.5) -8.58% (-8.87 ps, limit 5.17 ps)
+- tt_100C_1v80: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut inv_1/A->Y/cell_fall/125C_1v80/(1.5, 0.00133517) +174.69% (+3.88 ps, limit 2.00 ps)
+- tt_100C_1v80: nand2_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut nand2_1/A->Y/cell_fall/125C_1v80/(1.5, 0.0005) +18.50% (+4.08 ps, limit 2.00 ps)
+- tt_100C_1v80: nand2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5; worst point cut nand2_1/B->Y/cell_fall/125C_1v80/(1.5, 0.0005) +39.62% (+6.05 ps, limit 2.00 ps)
+- tt_100C_1v80: nor2_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut nor2_1/A->Y/cell_fall/125C_1v80/(1.5, 0.0005) +14.66% (+3.53 ps, limit 2.00 ps)
+- tt_100C_1v80: nor2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5; worst point cut nor2_1/B->Y/cell_fall/125C_1v80/(1.5, 0.0027814) +8.71% (+3.16 ps, limit 2.00 ps)
+- tt_100C_1v80: sdlclkp_4/GATE/setup_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut sdlclkp_4/GATE/setup_rising/rise_constraint/125C_1v80/(1.5, 0.01) -6.12% (-9.98 ps, limit 8.15 ps)
+- tt_100C_1v80: xor2_1/A->X/negative_unate: written with cell_fall A transition to 1.07537 of 1.5, rise_transition A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) +6.13% (+4.23 ps, limit 3.46 ps)
+- tt_n40C_1v60: dlxtn_2/D/hold_rising: written with rise_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/hold_rising/rise_constraint/n40C_1v60/(1.5, 0.5) +10.01% (+3.66 ps, limit 2.00 ps)
+- tt_n40C_1v60: dlxtn_2/D/setup_rising: written with fall_constraint GATE_N transition to 0.5 of 1.5, rise_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/setup_rising/fall_constraint/n40C_1v60/(1.5, 0.01) +12.60% (+9.36 ps, limit 3.71 ps)
+- tt_n40C_1v60: inv_1/A->Y: written with cell_rise A transition to 1.28768 of 1.5, fall_transition A transition to 0.558635 of 1.5, rise_transition A transition to 0.863056 of 1.5; worst point cut inv_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.0005) +11.55% (+20.17 ps, limit 8.73 ps)
+- tt_n40C_1v60: nand2_1/A->Y: written with fall_transition A transition to 0.558635 of 1.5, rise_transition A transition to 0.863056 of 1.5; worst point cut nand2_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.00131655) +10.13% (+21.56 ps, limit 10.65 ps)
+- tt_n40C_1v60: nand2_1/B->Y: written with cell_fall B transition to 1.28768 of 1.5; worst point cut nand2_1/B->Y/cell_fall/n40C_1v60/(1.5, 0.0005) +5.29% (+8.41 ps, limit 7.95 ps)
+- tt_n40C_1v60: nor2_1/A->Y: written with fall_transition A transition to 0.863056 of 1.5, rise_transition A transition to 1.28768 of 1.5; worst point cut nor2_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.0005) -8.90% (-13.26 ps, limit 7.46 ps)
+- tt_n40C_1v60: nor2_1/B->Y: written with fall_transition B transition to 0.558635 of 1.5, rise_transition B transition to 1.28768 of 1.5; worst point cut nor2_1/B->Y/rise_transition/n40C_1v60/(1.5, 0.0005) +9.90% (+21.01 ps, limit 10.61 ps)
+- tt_n40C_1v60: xor2_1/A->X/negative_unate: written with rise_transition A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) -5.03% (-7.81 ps, limit 7.76 ps)
+- tt_n40C_1v60: xor2_1/A->X/positive_unate: written with fall_transition A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/positive_unate/fall_transition/n40C_1v60/(1.5, 0.00115738) -6.76% (-2.43 ps, limit 2.00 ps)
+- tt_n40C_1v60: xor2_1/B->X/negative_unate: written with fall_transition B transition to 1.07537 of 1.5, rise_transition B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) -5.67% (-8.16 ps, limit 7.19 ps)
+- tt_125C_1v60: dfrtp_2/D/hold_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +26.08% (+4.87 ps, limit 2.00 ps)
+- tt_125C_1v60: dfrtp_2/D/setup_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/setup_rising/rise_constraint/125C_1v60/(1.5, 0.01) -28.17% (-4.14 ps, limit 2.00 ps)
+- tt_125C_1v60: dlxtn_2/D/hold_rising: written with fall_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/hold_rising/fall_constraint/125C_1v60/(1.5, 0.01) +8.09% (+6.87 ps, limit 4.25 ps)
+- tt_125C_1v60: dlxtn_2/D/setup_rising: written with fall_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/setup_rising/fall_constraint/125C_1v60/(1.5, 0.01) -5.02% (-8.04 ps, limit 8.01 ps)
+- tt_125C_1v60: dlxtp_1/D/hold_falling: written with fall_constraint GATE transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/125C_1v60/(1.5, 0.01) +25.31% (+12.98 ps, limit 2.56 ps)
+- tt_125C_1v60: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5, rise_transition A transition to 0.558635 of 1.5; worst point cut inv_1/A->Y/cell_fall/125C_1v60/(1.5, 0.0005) +33.31% (+8.08 ps, limit 2.00 ps)
+- tt_125C_1v60: nand2_1/A->Y: written with cell_fall A transition to 1.28768 of 1.5; worst point cut nand2_1/A->Y/cell_fall/125C_1v60/(1.5, 0.0005) +9.95% (+7.00 ps, limit 3.52 ps)
+- tt_125C_1v60: nand2_1/B->Y: written with rise_transition B transition to 1.28768 of 1.5; worst point cut nand2_1/B->Y/rise_transition/125C_1v60/(1.5, 0.0005) -5.83% (-9.88 ps, limit 8.47 ps)
+- tt_125C_1v60: nor2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5, rise_transition B transition to 1.28768 of 1.5; worst point cut nor2_1/B->Y/cell_fall/125C_1v60/(1.5, 0.0005) +24.21% (+6.93 ps, limit 2.00 ps)
+- tt_125C_1v60: sdlclkp_4/GATE/hold_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut sdlclkp_4/GATE/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +19.72% (+5.58 ps, limit 2.00 ps)
+- tt_125C_1v60: xor2_1/A->X/negative_unate: written with cell_rise A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.50% (-17.02 ps, limit 15.47 ps)
+- tt_125C_1v60: xor2_1/B->X/negative_unate: written with cell_rise B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.86% (-13.90 ps, limit 11.86 ps)
+- tt_n40C_1v95: dlxtp_1/D/hold_falling: written with rise_constraint D transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/n40C_1v95/(0.5, 1.5) +205.68% (+2.41 ps, limit 2.00 ps)
+- tt_n40C_1v95: dlxtp_1/D/setup_falling: written with rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/setup_falling/rise_constraint/n40C_1v95/(1.5, 1.5) -23.26% (-10.09 ps, limit 2.17 ps)
+- tt_n40C_1v95: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut inv_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.00356533) -52.95% (-4.04 ps, limit 2.00 ps)
+- tt_n40C_1v95: nand2_1/A->Y: written with cell_fall A transition to 0.558635 of 1.5; worst point cut nand2_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.00131655) -10.32% (-4.51 ps, limit 2.19 ps)
+- tt_n40C_1v95: nand2_1/B->Y: written with cell_fall B transition to 0.558635 of 1.5; worst point cut nand2_1/B->Y/cell_fall/n40C_1v95/(1.5, 0.00131655) -19.68% (-5.35 ps, limit 2.00 ps)
+- tt_n40C_1v95: nor2_1/A->Y: written with cell_fall A transition to 1.28768 of 1.5; worst point cut nor2_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.0027814) +28.91% (+3.77 ps, limit 2.00 ps)
+- tt_n40C_1v95: nor2_1/B->Y: written with cell_fall B transition to 1.28768 of 1.5; worst point cut nor2_1/B->Y/cell_fall/n40C_1v95/(1.5, 0.0027814) -13.10% (-3.03 ps, limit 2.00 ps)
+- tt_n40C_1v95: xor2_1/A->X/negative_unate: written with cell_fall A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) -17425.75% (-4.53 ps, limit 2.00 ps)
+- tt_n40C_1v95: xor2_1/B->X/negative_unate: written with cell_fall B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) -24.88% (-4.23 ps, limit 2.00 ps)
+- tt_n40C_1v95: xor2_1/B->X/positive_unate: written with cell_rise B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) +14.91% (+3.59 ps, limit 2.00 ps)
+- tt_125C_1v95: dfrtp_2/D/hold_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/hold_rising/fall_constraint/125C_1v95/(1.5, 0.01) +61.80% (+2.65 ps, limit 2.00 ps)
+- tt_125C_1v95: dfrtp_2/D/setup_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/setup_rising/fall_constraint/125C_1v95/(1.5, 0.01) -8.07% (-2.89 ps, limit 2.00 ps)
+- tt_125C_1v95: dlxtp_1/D/setup_falling: written with rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/setup_falling/rise_constraint/125C_1v95/(1.5, 1.5) -10.41% (-5.33 ps, limit 2.56 ps)
+- tt_125C_1v95: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut inv_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00245025) +19.17% (+3.63 ps, limit 2.00 ps)
+- tt_125C_1v95: nand2_1/A->Y: written with cell_fall A transition to 0.558635 of 1.5; worst point cut nand2_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.000908275) +10.69% (+3.02 ps, limit 2.00 ps)
+- tt_125C_1v95: nand2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5; worst point cut nand2_1/B->Y/cell_fall/125C_1v95/(1.07537, 0.000908275) +19.86% (+2.99 ps, limit 2.00 ps)
+- tt_125C_1v95: nor2_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut nor2_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00083964) +16.96% (+2.56 ps, limit 2.00 ps)
+- tt_125C_1v95: nor2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5; worst point cut nor2_1/B->Y/cell_fall/125C_1v95/(1.07537, 0.00198034) +91.53% (+2.57 ps, limit 2.00 ps)
+- tt_125C_1v95: xor2_1/A->X/negative_unate: written with cell_fall A transition to 0.863056 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_fall/125C_1v95/(1.07537, 0.00082869) +5.46% (+2.66 ps, limit 2.43 ps)
 
 ## Unseen corners
 
@@ -159,6 +340,18 @@ The written tables, read as a timer reads them, against direct runs. The limit i
 | dlxtn_2/GATE_N->Q | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.07537, 0.00097764) | +1.24% | +4.47 | 17.98 |
 | dlxtn_2/GATE_N->Q | 1.95 | -40 | 85 | cell_fall/n40C_1v95/(0.466527, 0.00284547) | -1.49% | -4.77 | 15.97 |
 | dlxtn_2/GATE_N->Q | 1.95 | 125 | 85 | cell_fall/125C_1v95/(0.202392, 0.00284547) | -1.27% | -2.73 | 10.74 |
+| sdlclkp_4/CLK->GCLK | 1.6 | -40 | 85 | rise_transition/n40C_1v60/(1.5, 0.0005) | -5.40% | -2.15 | 2.00 |
+| sdlclkp_4/CLK->GCLK | 1.6 | 125 | 85 | fall_transition/125C_1v60/(1.5, 0.0005) | -2.39% | -1.28 | 2.68 |
+| sdlclkp_4/CLK->GCLK | 1.65 | -40 | 85 | fall_transition/n40C_1v65/(0.466527, 0.00335258) | +7.40% | +2.02 | 2.00 |
+| sdlclkp_4/CLK->GCLK | 1.65 | 125 | 85 | rise_transition/125C_1v65/(1.5, 0.0005) | -2.48% | -1.16 | 2.35 |
+| sdlclkp_4/CLK->GCLK | 1.7 | -40 | 85 | fall_transition/n40C_1v70/(1.5, 0.0005) | +3.79% | +1.74 | 2.30 |
+| sdlclkp_4/CLK->GCLK | 1.7 | 125 | 85 | rise_transition/125C_1v70/(1.5, 0.0005) | -4.51% | -2.04 | 2.26 |
+| sdlclkp_4/CLK->GCLK | 1.8 | -40 | 85 | rise_transition/n40C_1v80/(1.5, 0.0005) | +6.07% | +2.39 | 2.00 |
+| sdlclkp_4/CLK->GCLK | 1.8 | 125 | 85 | rise_transition/125C_1v80/(1.5, 0.00159799) | -3.70% | -1.73 | 2.33 |
+| sdlclkp_4/CLK->GCLK | 1.875 | -40 | 85 | rise_transition/n40C_1v88/(1.5, 0.00159799) | +3.19% | +1.36 | 2.14 |
+| sdlclkp_4/CLK->GCLK | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.07537, 0.001049) | +2.46% | +5.02 | 10.21 |
+| sdlclkp_4/CLK->GCLK | 1.95 | -40 | 85 | rise_transition/n40C_1v95/(1.5, 0.00159799) | +3.61% | +1.51 | 2.09 |
+| sdlclkp_4/CLK->GCLK | 1.95 | 125 | 85 | rise_transition/125C_1v95/(1.07537, 0.0107148) | -1.81% | -1.12 | 3.09 |
 | dfrtp_2/CLK->Q | 1.6 | -40 | 85 | rise_transition/n40C_1v60/(0.122474, 0.00431906) | -2.76% | -1.45 | 2.62 |
 | dfrtp_2/CLK->Q | 1.6 | 125 | 85 | cell_fall/125C_1v60/(0.466527, 0.000984765) | -1.24% | -4.61 | 18.56 |
 | dfrtp_2/CLK->Q | 1.65 | -40 | 85 | cell_rise/n40C_1v65/(1.5, 0.0005) | +1.54% | +7.26 | 23.51 |
@@ -291,6 +484,7 @@ Each entry's form by the hold-out score on the fit grid alone; the score's noise
 | dlclkp_1/CLK->GCLK | 196 | 189 | 7 | 0 | 0 |
 | dlxtn_2/D->Q | 196 | 196 | 0 | 0 | 0 |
 | dlxtn_2/GATE_N->Q | 196 | 196 | 0 | 0 | 0 |
+| sdlclkp_4/CLK->GCLK | 196 | 184 | 12 | 0 | 0 |
 | dfrtp_2/CLK->Q | 196 | 161 | 0 | 30 | 5 |
 | inv_1/A->Y | 196 | 178 | 17 | 1 | 0 |
 | nand2_1/A->Y | 196 | 182 | 13 | 0 | 1 |
@@ -306,10 +500,10 @@ The score of each form over every swept entry: the worse of the cold side (20 °
 
 | form | entries scored | median | 90th percentile | worst | lowest of the forms | chosen | no candidate |
 |---|---|---|---|---|---|---|---|
-| present | 2940 | 0.0083 | 0.0617 | 2.0215 | 1693 | 2803 | 36 |
-| additive | 2940 | 0.0151 | 0.0539 | 0.4850 | 1024 | 97 | 0 |
-| tied | 2940 | 0.0452 | 0.1293 | 2.1972 | 170 | 33 | 955 |
-| quadratic | 2940 | 0.1000 | 0.2294 | 2.9654 | 53 | 7 | 2090 |
+| present | 3136 | 0.0082 | 0.0611 | 2.0215 | 1808 | 2987 | 36 |
+| additive | 3136 | 0.0149 | 0.0523 | 0.4850 | 1104 | 109 | 0 |
+| tied | 3136 | 0.0454 | 0.1293 | 2.1972 | 170 | 33 | 1048 |
+| quadratic | 3136 | 0.0982 | 0.2272 | 2.9654 | 54 | 7 | 2194 |
 
 ## Fit residual
 
@@ -322,6 +516,7 @@ Every fit point of every swept entry, limit 0.3% or 0.3 ps.
 | dlclkp_1/CLK->GCLK | 5488 | fall_transition/(1.5, 0.00874366)/1.70V/45C | -0.101% | -0.075 |
 | dlxtn_2/D->Q | 5488 | rise_transition/(0.0531329, 0.0005)/1.80V/65C | +0.101% | +0.015 |
 | dlxtn_2/GATE_N->Q | 5488 | rise_transition/(0.122474, 0.0005)/1.95V/65C | +0.138% | +0.019 |
+| sdlclkp_4/CLK->GCLK | 5488 | fall_transition/(1.5, 0.0521665)/1.80V/45C | -0.066% | -0.070 |
 | dfrtp_2/CLK->Q | 5488 | rise_transition/(0.0230506, 0.00431906)/1.70V/20C | +0.496% | +0.222 |
 | inv_1/A->Y | 5488 | rise_transition/(1.5, 0.00133517)/1.60V/45C | -0.259% | -0.532 |
 | nand2_1/A->Y | 5488 | rise_transition/(1.5, 0.00131655)/1.60V/45C | -0.252% | -0.546 |
@@ -361,6 +556,8 @@ TC and TCV per °C, d0 in ps. The error is the coefficients' own prediction agai
 | nor2_1/A->Y | rise | table | 99.85 | 1.0009 | 0.907 | 1.420 | -1.283e-03 | 1.954e-03 | -3.52% at n40C_1v60 |
 | nor2_1/B->Y | fall | table | 34.19 | 0.9992 | 0.000 | 2.357 | 5.650e-04 | 8.746e-04 | +0.24% at n40C_1v60 |
 | nor2_1/B->Y | rise | table | 86.03 | 1.0011 | 1.015 | 1.224 | -1.427e-03 | 2.432e-03 | -3.88% at n40C_1v60 |
+| sdlclkp_4/CLK->GCLK | fall | ring | 112.70 | 0.9962 | 0.989 | 1.322 | -7.181e-04 | 2.237e-03 | -2.84% at n40C_1v60 |
+| sdlclkp_4/CLK->GCLK | rise | ring | 99.64 | 0.9860 | 0.921 | 1.362 | 7.821e-04 | 1.592e-03 | +0.70% at n40C_1v80 |
 | xor2_1/A->X/negative_unate | fall | table | 52.10 | 0.9999 | 0.591 | 1.567 | 1.291e-03 | -2.563e-05 | +0.36% at 125C_1v60 |
 | xor2_1/A->X/negative_unate | rise | table | 120.33 | 1.0012 | 0.891 | 1.440 | -1.256e-03 | 2.025e-03 | -3.53% at n40C_1v60 |
 | xor2_1/A->X/positive_unate | fall | table | 122.25 | 1.0008 | 0.891 | 1.444 | -6.776e-04 | 1.693e-03 | -2.62% at n40C_1v60 |
@@ -416,6 +613,14 @@ The change over 20 to 70 °C from the written coefficients against a straight li
 | dlxtn_2/GATE_N->Q/fall/1.70V | -4.362 | -4.016 | 1.004 | yes |
 | dlxtn_2/GATE_N->Q/fall/1.80V | -2.345 | -1.980 | 1.000 | yes |
 | dlxtn_2/GATE_N->Q/fall/1.95V | +0.061 | -0.215 | 1.000 | yes |
+| sdlclkp_4/CLK->GCLK/rise/1.60V | +2.878 | +2.725 | 1.000 | yes |
+| sdlclkp_4/CLK->GCLK/rise/1.70V | +3.407 | +3.531 | 1.000 | yes |
+| sdlclkp_4/CLK->GCLK/rise/1.80V | +3.842 | +3.945 | 1.000 | yes |
+| sdlclkp_4/CLK->GCLK/rise/1.95V | +4.383 | +4.300 | 1.075 | yes |
+| sdlclkp_4/CLK->GCLK/fall/1.60V | -8.458 | -8.737 | 2.184 | yes |
+| sdlclkp_4/CLK->GCLK/fall/1.70V | -5.943 | -5.741 | 1.435 | yes |
+| sdlclkp_4/CLK->GCLK/fall/1.80V | -4.031 | -3.832 | 1.000 | yes |
+| sdlclkp_4/CLK->GCLK/fall/1.95V | -1.859 | -2.016 | 1.000 | yes |
 | dfrtp_2/CLK->Q/rise/1.60V | -1.592 | -2.111 | 1.000 | yes |
 | dfrtp_2/CLK->Q/rise/1.70V | +0.717 | +1.199 | 1.000 | yes |
 | dfrtp_2/CLK->Q/rise/1.80V | +2.547 | +2.797 | 1.000 | yes |
@@ -510,83 +715,83 @@ The change over 20 to 70 °C from the written coefficients against a straight li
 
 Each entry is bisected on its offset with the pass rule of R4, fitted at each supply with the additive form over 20 to 70 °C (residual limit 1 ps), and checked against bisection at the unseen points (5% or 2 ps, whichever is larger). Values are in ps.
 
-| use case | judged by | constraint | worst point | error | error (ps) | limit (ps) | written |
-|---|---|---|---|---|---|---|---|
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v80/(0.01) | -0.15% | -0.15 | 4.85 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v80/(1.5, 0.01) | +10.60% | +3.62 | 2.00 | no, the constraint misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v80/(1.5, 0.01) | -97.37% | -3.84 | 2.00 | no, the constraint misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v80/(0.01) | -0.36% | -0.50 | 6.79 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v80/(1.5, 0.01) | +13.96% | +3.75 | 2.00 | no, the constraint misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v80/(1.5, 0.01) | -12.53% | -6.54 | 2.61 | no, the constraint misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v80/(1.5, 0.01) | +6.96% | +3.93 | 2.82 | no, the constraint misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D/setup_rising | 125C_1v80/(1.5, 0.01) | -5.94% | -3.69 | 3.10 | no, the constraint misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/GATE_N/min_pulse_width | 125C_1v80/(0.01) | -0.39% | -0.62 | 8.00 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v80/(1.5, 0.01) | +15.13% | +2.95 | 2.00 | no, the constraint misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v80/(1.5, 1.5) | -8.58% | -8.87 | 5.17 | no, the constraint misses |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v80/(0.01) | +0.49% | +0.57 | 5.80 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/CLK/min_pulse_width | 125C_1v80/(0.01) | -0.33% | -0.43 | 6.60 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/GATE/hold_rising | 125C_1v80/(1.5, 0.01) | +4.74% | +3.42 | 3.61 | no, its cell is left out |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/GATE/setup_rising | 125C_1v80/(1.5, 0.01) | -6.12% | -9.98 | 8.15 | no, the constraint misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/CLK/min_pulse_width | n40C_1v60/(0.01) | -1.01% | -1.44 | 7.13 | yes |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/D/hold_rising | n40C_1v60/(0.5, 0.01) | +2.88% | +2.01 | 3.50 | yes |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/D/setup_rising | n40C_1v60/(0.01, 0.01) | -4.22% | -2.51 | 2.98 | yes |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v60/(0.01) | -1.62% | -2.92 | 9.00 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v60/(1.5, 0.01) | -12.81% | -3.22 | 2.00 | no, the constraint misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v60/(1.5, 0.01) | -12.74% | -10.11 | 3.97 | no, the constraint misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D/hold_rising | n40C_1v60/(1.5, 0.5) | +10.01% | +3.66 | 2.00 | no, the constraint misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D/setup_rising | n40C_1v60/(1.5, 0.01) | +12.60% | +9.36 | 3.71 | no, the constraint misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/GATE_N/min_pulse_width | n40C_1v60/(0.01) | -0.07% | -0.16 | 12.32 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D/hold_falling | n40C_1v60/(1.5, 1.5) | -161.03% | -13.87 | 2.00 | no, the constraint misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D/setup_falling | n40C_1v60/(1.5, 0.01) | -29.23% | -22.23 | 3.80 | no, the constraint misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE/min_pulse_width | n40C_1v60/(0.01) | +1.41% | +2.37 | 8.45 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/CLK/min_pulse_width | n40C_1v60/(0.01) | -0.51% | -0.91 | 8.97 | no, its cell is left out |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/GATE/hold_rising | n40C_1v60/(1.5, 0.01) | +23.21% | +5.68 | 2.00 | no, the constraint misses |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/GATE/setup_rising | n40C_1v60/(1.5, 0.01) | -55.34% | -8.59 | 2.00 | no, the constraint misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v60/(0.01) | +0.11% | +0.12 | 5.79 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v60/(1.5, 0.01) | +26.08% | +4.87 | 2.00 | no, the constraint misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v60/(1.5, 0.01) | -28.17% | -4.14 | 2.00 | no, the constraint misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v60/(0.01) | -0.45% | -0.73 | 8.21 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v60/(1.5, 0.01) | +10.89% | +5.58 | 2.56 | no, the constraint misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v60/(1.5, 0.01) | -5.97% | -8.82 | 7.39 | no, the constraint misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v60/(1.5, 0.01) | +8.09% | +6.87 | 4.25 | no, the constraint misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D/setup_rising | 125C_1v60/(1.5, 0.01) | -5.02% | -8.04 | 8.01 | no, the constraint misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/GATE_N/min_pulse_width | 125C_1v60/(0.01) | -0.02% | -0.04 | 10.05 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v60/(1.5, 0.01) | +25.31% | +12.98 | 2.56 | no, the constraint misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v60/(1.5, 0.01) | +4.49% | +6.15 | 6.85 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v60/(0.01) | +0.31% | +0.45 | 7.24 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/CLK/min_pulse_width | 125C_1v60/(0.01) | +0.12% | +0.18 | 7.96 | no, its cell is left out |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/GATE/hold_rising | 125C_1v60/(1.5, 0.01) | +19.72% | +5.58 | 2.00 | no, the constraint misses |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/GATE/setup_rising | 125C_1v60/(1.5, 0.01) | +4.77% | +4.68 | 4.90 | no, its cell is left out |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/CLK/min_pulse_width | n40C_1v95/(0.01) | -2.53% | -1.84 | 3.65 | no, its cell is left out |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/D/hold_rising | n40C_1v95/(0.5, 0.01) | +17.41% | +2.20 | 2.00 | no, the constraint misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/D/setup_rising | n40C_1v95/(1.5, 0.01) | +7.36% | +3.29 | 2.24 | no, the constraint misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v95/(0.01) | -0.36% | -0.43 | 5.99 | no, its cell is left out |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v95/(1.5, 0.01) | -7.79% | -5.11 | 3.28 | no, the constraint misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v95/(1.5, 0.01) | +7.36% | +6.49 | 4.41 | no, the constraint misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D/hold_rising | n40C_1v95/(0.5, 1.5) | +3.95% | +2.11 | 2.67 | yes |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D/setup_rising | n40C_1v95/(1.5, 0.01) | +4.77% | +4.55 | 4.77 | yes |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/GATE_N/min_pulse_width | n40C_1v95/(0.01) | -0.01% | -0.01 | 7.47 | yes |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D/hold_falling | n40C_1v95/(0.5, 1.5) | +205.68% | +2.41 | 2.00 | no, the constraint misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D/setup_falling | n40C_1v95/(1.5, 1.5) | -23.26% | -10.09 | 2.17 | no, the constraint misses |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE/min_pulse_width | n40C_1v95/(0.01) | +0.51% | +0.52 | 5.05 | no, its cell is left out |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/CLK/min_pulse_width | n40C_1v95/(0.01) | +0.22% | +0.27 | 5.99 | no, its cell is left out |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/GATE/hold_rising | n40C_1v95/(0.5, 1.5) | +4.08% | +3.49 | 4.28 | no, its cell is left out |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/GATE/setup_rising | n40C_1v95/(1.5, 0.01) | +4.27% | +9.38 | 11.00 | no, its cell is left out |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v95/(0.01) | -0.72% | -0.64 | 4.46 | no, its cell is left out |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v95/(1.5, 0.01) | +61.80% | +2.65 | 2.00 | no, the constraint misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v95/(1.5, 0.01) | -8.07% | -2.89 | 2.00 | no, the constraint misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v95/(0.01) | -0.38% | -0.46 | 6.10 | yes |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v95/(0.01, 1.5) | -3.46% | -2.94 | 4.25 | yes |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v95/(1.5, 0.01) | -2.95% | -2.26 | 3.84 | yes |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v95/(0.5, 1.5) | -3.00% | -1.95 | 3.25 | yes |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/D/setup_rising | 125C_1v95/(0.5, 1.5) | +2.86% | +2.03 | 3.55 | yes |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/GATE_N/min_pulse_width | 125C_1v95/(0.01) | -0.61% | -0.87 | 7.06 | yes |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v95/(0.5, 1.5) | -3.34% | -1.73 | 2.59 | no, its cell is left out |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v95/(1.5, 1.5) | -10.41% | -5.33 | 2.56 | no, the constraint misses |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v95/(0.01) | -0.70% | -0.71 | 5.11 | no, its cell is left out |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/CLK/min_pulse_width | 125C_1v95/(0.01) | +0.42% | +0.50 | 5.94 | no, its cell is left out |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/GATE/hold_rising | 125C_1v95/(1.5, 0.01) | +3.46% | +2.95 | 4.26 | no, its cell is left out |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/GATE/setup_rising | 125C_1v95/(1.5, 1.5) | -2.07% | -4.91 | 11.83 | no, its cell is left out |
+| use case | judged by | constraint | worst point | error | error (ps) | limit (ps) | written | worst inside the written range |
+|---|---|---|---|---|---|---|---|---|
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v80/(0.01) | -0.15% | -0.15 | 4.85 | yes | -0.15% (-0.15 ps, limit 4.85 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v80/(1.5, 0.01) | +10.60% | +3.62 | 2.00 | yes, over a smaller range | -3.22% (-2.56 ps, limit 3.97 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v80/(1.5, 0.01) | -97.37% | -3.84 | 2.00 | yes, over a smaller range | +2.00% (+1.50 ps, limit 3.74 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v80/(0.01) | -0.36% | -0.50 | 6.79 | no, its cell is left out |  |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v80/(1.5, 0.01) | +13.96% | +3.75 | 2.00 | no, the constraint misses |  |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v80/(1.5, 0.01) | -12.53% | -6.54 | 2.61 | no, the constraint misses |  |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v80/(1.5, 0.01) | +6.96% | +3.93 | 2.82 | yes, over a smaller range | -3.77% (-3.78 ps, limit 5.01 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D/setup_rising | 125C_1v80/(1.5, 0.01) | -5.94% | -3.69 | 3.10 | yes, over a smaller range | +3.71% (+3.96 ps, limit 5.34 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/GATE_N/min_pulse_width | 125C_1v80/(0.01) | -0.39% | -0.62 | 8.00 | yes | -0.39% (-0.62 ps, limit 8.00 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v80/(1.5, 0.01) | +15.13% | +2.95 | 2.00 | yes, over a smaller range | -4.72% (-6.49 ps, limit 6.88 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v80/(1.5, 1.5) | -8.58% | -8.87 | 5.17 | yes, over a smaller range | +4.45% (+6.32 ps, limit 7.10 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v80/(0.01) | +0.49% | +0.57 | 5.80 | yes | +0.49% (+0.57 ps, limit 5.80 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/CLK/min_pulse_width | 125C_1v80/(0.01) | -0.33% | -0.43 | 6.60 | yes | -0.33% (-0.43 ps, limit 6.60 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/GATE/hold_rising | 125C_1v80/(1.5, 0.01) | +4.74% | +3.42 | 3.61 | yes | +4.74% (+3.42 ps, limit 3.61 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/GATE/setup_rising | 125C_1v80/(1.5, 0.01) | -6.12% | -9.98 | 8.15 | yes, over a smaller range | -4.66% (-3.23 ps, limit 3.46 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/CLK/min_pulse_width | n40C_1v60/(0.01) | -1.01% | -1.44 | 7.13 | yes | -1.01% (-1.44 ps, limit 7.13 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/D/hold_rising | n40C_1v60/(0.5, 0.01) | +2.88% | +2.01 | 3.50 | yes | +2.88% (+2.01 ps, limit 3.50 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/D/setup_rising | n40C_1v60/(0.01, 0.01) | -4.22% | -2.51 | 2.98 | yes | -4.22% (-2.51 ps, limit 2.98 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v60/(0.01) | -1.62% | -2.92 | 9.00 | no, its cell is left out |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v60/(1.5, 0.01) | -12.81% | -3.22 | 2.00 | no, the constraint misses |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v60/(1.5, 0.01) | -12.74% | -10.11 | 3.97 | no, the constraint misses |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D/hold_rising | n40C_1v60/(1.5, 0.5) | +10.01% | +3.66 | 2.00 | yes, over a smaller range | +3.84% (+2.12 ps, limit 2.76 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D/setup_rising | n40C_1v60/(1.5, 0.01) | +12.60% | +9.36 | 3.71 | yes, over a smaller range | +2.50% (+15.91 ps, limit 31.81 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/GATE_N/min_pulse_width | n40C_1v60/(0.01) | -0.07% | -0.16 | 12.32 | yes | -0.07% (-0.16 ps, limit 12.32 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D/hold_falling | n40C_1v60/(1.5, 1.5) | -161.03% | -13.87 | 2.00 | no, the constraint misses |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D/setup_falling | n40C_1v60/(1.5, 0.01) | -29.23% | -22.23 | 3.80 | no, the constraint misses |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE/min_pulse_width | n40C_1v60/(0.01) | +1.41% | +2.37 | 8.45 | no, its cell is left out |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/CLK/min_pulse_width | n40C_1v60/(0.01) | -0.51% | -0.91 | 8.97 | no, its cell is left out |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/GATE/hold_rising | n40C_1v60/(1.5, 0.01) | +23.21% | +5.68 | 2.00 | no, the constraint misses |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/GATE/setup_rising | n40C_1v60/(1.5, 0.01) | -55.34% | -8.59 | 2.00 | no, the constraint misses |  |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v60/(0.01) | +0.11% | +0.12 | 5.79 | yes | +0.11% (+0.12 ps, limit 5.79 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v60/(1.5, 0.01) | +26.08% | +4.87 | 2.00 | yes, over a smaller range | -2.95% (-1.21 ps, limit 2.05 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v60/(1.5, 0.01) | -28.17% | -4.14 | 2.00 | yes, over a smaller range | -1.89% (-1.01 ps, limit 2.66 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v60/(0.01) | -0.45% | -0.73 | 8.21 | no, its cell is left out |  |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v60/(1.5, 0.01) | +10.89% | +5.58 | 2.56 | no, the constraint misses |  |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v60/(1.5, 0.01) | -5.97% | -8.82 | 7.39 | no, the constraint misses |  |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v60/(1.5, 0.01) | +8.09% | +6.87 | 4.25 | yes, over a smaller range | -2.60% (-4.41 ps, limit 8.49 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D/setup_rising | 125C_1v60/(1.5, 0.01) | -5.02% | -8.04 | 8.01 | yes, over a smaller range | +2.43% (+4.33 ps, limit 8.90 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/GATE_N/min_pulse_width | 125C_1v60/(0.01) | -0.02% | -0.04 | 10.05 | yes | -0.02% (-0.04 ps, limit 10.05 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v60/(1.5, 0.01) | +25.31% | +12.98 | 2.56 | yes, over a smaller range | +2.73% (+1.06 ps, limit 2.00 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v60/(1.5, 0.01) | +4.49% | +6.15 | 6.85 | yes | +4.49% (+6.15 ps, limit 6.85 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v60/(0.01) | +0.31% | +0.45 | 7.24 | yes | +0.31% (+0.45 ps, limit 7.24 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/CLK/min_pulse_width | 125C_1v60/(0.01) | +0.12% | +0.18 | 7.96 | yes | +0.12% (+0.18 ps, limit 7.96 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/GATE/hold_rising | 125C_1v60/(1.5, 0.01) | +19.72% | +5.58 | 2.00 | yes, over a smaller range | +7.41% (+1.59 ps, limit 2.00 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/GATE/setup_rising | 125C_1v60/(1.5, 0.01) | +4.77% | +4.68 | 4.90 | yes | +4.77% (+4.68 ps, limit 4.90 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/CLK/min_pulse_width | n40C_1v95/(0.01) | -2.53% | -1.84 | 3.65 | no, its cell is left out |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/D/hold_rising | n40C_1v95/(0.5, 0.01) | +17.41% | +2.20 | 2.00 | no, the constraint misses |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/D/setup_rising | n40C_1v95/(1.5, 0.01) | +7.36% | +3.29 | 2.24 | no, the constraint misses |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v95/(0.01) | -0.36% | -0.43 | 5.99 | no, its cell is left out |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v95/(1.5, 0.01) | -7.79% | -5.11 | 3.28 | no, the constraint misses |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v95/(1.5, 0.01) | +7.36% | +6.49 | 4.41 | no, the constraint misses |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D/hold_rising | n40C_1v95/(0.5, 1.5) | +3.95% | +2.11 | 2.67 | yes | +3.95% (+2.11 ps, limit 2.67 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D/setup_rising | n40C_1v95/(1.5, 0.01) | +4.77% | +4.55 | 4.77 | yes | +4.77% (+4.55 ps, limit 4.77 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/GATE_N/min_pulse_width | n40C_1v95/(0.01) | -0.01% | -0.01 | 7.47 | yes | -0.01% (-0.01 ps, limit 7.47 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D/hold_falling | n40C_1v95/(0.5, 1.5) | +205.68% | +2.41 | 2.00 | yes, over a smaller range | -7.64% (-1.42 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D/setup_falling | n40C_1v95/(1.5, 1.5) | -23.26% | -10.09 | 2.17 | yes, over a smaller range | -7.70% (-1.97 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE/min_pulse_width | n40C_1v95/(0.01) | +0.51% | +0.52 | 5.05 | yes | +0.51% (+0.52 ps, limit 5.05 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/CLK/min_pulse_width | n40C_1v95/(0.01) | +0.22% | +0.27 | 5.99 | yes | +0.22% (+0.27 ps, limit 5.99 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/GATE/hold_rising | n40C_1v95/(0.5, 1.5) | +4.08% | +3.49 | 4.28 | yes | +4.08% (+3.49 ps, limit 4.28 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/GATE/setup_rising | n40C_1v95/(1.5, 0.01) | +4.27% | +9.38 | 11.00 | yes | +4.27% (+9.38 ps, limit 11.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v95/(0.01) | -0.72% | -0.64 | 4.46 | yes | -0.72% (-0.64 ps, limit 4.46 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v95/(1.5, 0.01) | +61.80% | +2.65 | 2.00 | yes, over a smaller range | +13.93% (+1.79 ps, limit 2.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v95/(1.5, 0.01) | -8.07% | -2.89 | 2.00 | yes, over a smaller range | +4.88% (+1.71 ps, limit 2.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v95/(0.01) | -0.38% | -0.46 | 6.10 | yes | -0.38% (-0.46 ps, limit 6.10 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v95/(0.01, 1.5) | -3.46% | -2.94 | 4.25 | yes | -3.46% (-2.94 ps, limit 4.25 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v95/(1.5, 0.01) | -2.95% | -2.26 | 3.84 | yes | -2.95% (-2.26 ps, limit 3.84 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v95/(0.5, 1.5) | -3.00% | -1.95 | 3.25 | yes | -3.00% (-1.95 ps, limit 3.25 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/D/setup_rising | 125C_1v95/(0.5, 1.5) | +2.86% | +2.03 | 3.55 | yes | +2.86% (+2.03 ps, limit 3.55 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/GATE_N/min_pulse_width | 125C_1v95/(0.01) | -0.61% | -0.87 | 7.06 | yes | -0.61% (-0.87 ps, limit 7.06 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v95/(0.5, 1.5) | -3.34% | -1.73 | 2.59 | yes | -3.34% (-1.73 ps, limit 2.59 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v95/(1.5, 1.5) | -10.41% | -5.33 | 2.56 | yes, over a smaller range | -2.59% (-1.77 ps, limit 3.40 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v95/(0.01) | -0.70% | -0.71 | 5.11 | yes | -0.70% (-0.71 ps, limit 5.11 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/CLK/min_pulse_width | 125C_1v95/(0.01) | +0.42% | +0.50 | 5.94 | yes | +0.42% (+0.50 ps, limit 5.94 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/GATE/hold_rising | 125C_1v95/(1.5, 0.01) | +3.46% | +2.95 | 4.26 | yes | +3.46% (+2.95 ps, limit 4.26 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/GATE/setup_rising | 125C_1v95/(1.5, 1.5) | -2.07% | -4.91 | 11.83 | yes | -2.07% (-4.91 ps, limit 11.83 ps) |
 
 | table | VDD | T | entries | worst entry | bisection (ps) | error | error (ps) | limit (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -936,146 +1141,54 @@ The largest entry of each table of the swept block, in ps: at the nominal point,
 
 | table | nominal | tt_100C_1v80 | tt_n40C_1v60 | tt_125C_1v60 | tt_n40C_1v95 | tt_125C_1v95 |
 |---|---|---|---|---|---|---|
-| dlxtp_1/D/setup_falling/rise_constraint | +188.9 | out [+178.0] | out [+400.7] | out [+275.8] | out [+151.7] | out [+145.6] |
-| dlxtp_1/D/setup_falling/fall_constraint | +352.2 | out [+264.1] | out [+623.3] | out [+303.9] | out [+365.2] | out [+252.8] |
-| dlxtp_1/D/hold_falling/rise_constraint | +48.6 | out [-19.5] | out [+192.3] | out [-51.3] | out [+117.0] | out [+14.4] |
-| dlxtp_1/D/hold_falling/fall_constraint | +295.6 | out [+194.3] | out [+571.5] | out [+224.0] | out [+322.1] | out [+188.3] |
-| dlxtp_1/GATE/min_pulse_width/rise_constraint | +2501.0 | out [+2501.0] | out [+2501.0] | out [+2501.0] | out [+2501.0] | out [+2501.0] |
+| dlxtp_1/D/setup_falling/rise_constraint | +188.9 | +179.9 (-9.0) | out [+400.7] | +279.7 (+90.8) | +151.3 (-37.6) | +146.6 (-42.3) |
+| dlxtp_1/D/setup_falling/fall_constraint | +352.2 | +284.3 (-67.9) | out [+623.3] | +305.6 (-46.6) | +360.1 (+7.8) | +257.0 (-95.3) |
+| dlxtp_1/D/hold_falling/rise_constraint | +48.6 | -3.7 (-52.3) | out [+192.3] | -38.3 (-86.9) | +115.9 (+67.3) | +13.2 (-35.4) |
+| dlxtp_1/D/hold_falling/fall_constraint | +295.6 | +217.4 (-78.2) | out [+571.5] | +228.0 (-67.6) | +315.1 (+19.5) | +190.7 (-104.9) |
+| dlxtp_1/GATE/min_pulse_width/rise_constraint | +2501.0 | +2501.0 (-0.0) | out [+2501.0] | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) |
 | dlclkp_1/GATE/setup_rising/rise_constraint | +317.2 | out [+287.2] | out [+429.1] | out [+319.8] | out [+310.1] | +273.5 (-43.7) |
 | dlclkp_1/GATE/setup_rising/fall_constraint | +476.1 | out [+351.8] | out [+820.2] | out [+422.1] | out [+490.5] | +332.5 (-143.7) |
 | dlclkp_1/GATE/hold_rising/rise_constraint | -38.7 | out [-43.9] | out [+25.1] | out [-31.5] | out [-30.7] | -39.9 (-1.2) |
 | dlclkp_1/GATE/hold_rising/fall_constraint | -29.2 | out [-26.9] | out [+101.9] | out [+26.7] | out [-45.1] | -41.9 (-12.8) |
 | dlclkp_1/CLK/min_pulse_width/fall_constraint | +2501.0 | out [+2501.0] | out [+2501.0] | out [+2501.0] | out [+2501.0] | +2501.0 (-0.0) |
-| dlxtn_2/D/setup_rising/rise_constraint | +191.7 | out [+179.3] | out [+404.9] | out [+278.1] | +154.9 (-36.8) | +147.5 (-44.3) |
-| dlxtn_2/D/setup_rising/fall_constraint | +458.8 | out [+359.6] | out [+694.6] | out [+359.5] | +492.8 (+34.1) | +367.8 (-90.9) |
-| dlxtn_2/D/hold_rising/rise_constraint | -55.9 | out [-56.4] | out [+73.7] | out [-7.2] | -51.3 (+4.6) | -67.0 (-11.2) |
-| dlxtn_2/D/hold_rising/fall_constraint | -72.5 | out [-76.0] | out [-19.1] | out [-69.5] | -65.7 (+6.8) | -71.6 (+0.9) |
-| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | +2501.0 | out [+2501.0] | out [+2501.0] | out [+2501.0] | +2501.0 (-0.0) | +2501.0 (-0.0) |
-| sdlclkp_4/GATE/setup_rising/rise_constraint | +281.8 | out [+254.6] | out [+431.1] | out [+324.5] | out [+282.6] | out [+248.3] |
-| sdlclkp_4/GATE/setup_rising/fall_constraint | +554.7 | out [+441.8] | out [+896.8] | out [+520.1] | out [+573.5] | out [+421.5] |
-| sdlclkp_4/GATE/hold_rising/rise_constraint | -32.2 | out [-34.2] | out [+33.7] | out [-20.4] | out [-30.5] | out [-36.3] |
-| sdlclkp_4/GATE/hold_rising/fall_constraint | -64.5 | out [-58.9] | out [+24.5] | out [-21.5] | out [-71.2] | out [-61.5] |
-| sdlclkp_4/CLK/min_pulse_width/fall_constraint | +2501.0 | out [+2501.0] | out [+2501.0] | out [+2501.0] | out [+2501.0] | out [+2501.0] |
-| dfrtp_2/D/setup_rising/rise_constraint | +157.1 | out [+129.6] | +363.1 (+206.0) | out [+239.6] | out [+123.0] | out [+99.6] |
-| dfrtp_2/D/setup_rising/fall_constraint | +553.0 | out [+444.3] | +874.6 (+321.5) | out [+538.8] | out [+537.0] | out [+409.6] |
-| dfrtp_2/D/hold_rising/rise_constraint | -4.8 | out [-7.1] | +86.2 (+91.0) | out [+18.7] | out [-15.7] | out [-17.3] |
-| dfrtp_2/D/hold_rising/fall_constraint | +38.1 | out [+36.8] | +184.8 (+146.8) | out [+100.7] | out [+12.6] | out [+12.9] |
-| dfrtp_2/CLK/min_pulse_width/rise_constraint | +2501.0 | out [+2501.0] | +2501.0 (-0.0) | out [+2501.0] | out [+2501.0] | out [+2501.0] |
-| dfrtp_2/CLK/min_pulse_width/fall_constraint | +2501.0 | out [+2501.0] | +2501.0 (-0.0) | out [+2501.0] | out [+2501.0] | out [+2501.0] |
+| dlxtn_2/D/setup_rising/rise_constraint | +191.7 | +181.4 (-10.4) | +410.0 (+218.3) | +283.9 (+92.1) | +154.9 (-36.8) | +147.5 (-44.3) |
+| dlxtn_2/D/setup_rising/fall_constraint | +458.8 | +382.8 (-76.0) | +704.5 (+245.7) | +360.0 (-98.7) | +492.8 (+34.1) | +367.8 (-90.9) |
+| dlxtn_2/D/hold_rising/rise_constraint | -55.9 | -58.3 (-2.4) | +80.3 (+136.2) | -6.5 (+49.4) | -51.3 (+4.6) | -67.0 (-11.2) |
+| dlxtn_2/D/hold_rising/fall_constraint | -72.5 | -75.9 (-3.4) | -20.4 (+52.1) | -68.7 (+3.9) | -65.7 (+6.8) | -71.6 (+0.9) |
+| dlxtn_2/GATE_N/min_pulse_width/fall_constraint | +2501.0 | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) |
+| sdlclkp_4/GATE/setup_rising/rise_constraint | +281.8 | +260.2 (-21.6) | out [+431.1] | +324.1 (+42.3) | +292.4 (+10.6) | +244.3 (-37.4) |
+| sdlclkp_4/GATE/setup_rising/fall_constraint | +554.7 | +465.0 (-89.6) | out [+896.8] | +519.7 (-34.9) | +572.8 (+18.2) | +422.8 (-131.9) |
+| sdlclkp_4/GATE/hold_rising/rise_constraint | -32.2 | -34.3 (-2.1) | out [+33.7] | -20.3 (+12.0) | -29.9 (+2.4) | -36.2 (-4.0) |
+| sdlclkp_4/GATE/hold_rising/fall_constraint | -64.5 | -60.6 (+3.8) | out [+24.5] | -19.9 (+44.6) | -72.7 (-8.2) | -62.3 (+2.2) |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | +2501.0 | +2501.0 (-0.0) | out [+2501.0] | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) |
+| dfrtp_2/D/setup_rising/rise_constraint | +157.1 | +133.8 (-23.3) | +363.1 (+206.0) | +238.2 (+81.1) | out [+123.0] | +97.8 (-59.3) |
+| dfrtp_2/D/setup_rising/fall_constraint | +553.0 | +465.8 (-87.3) | +874.6 (+321.5) | +536.2 (-16.8) | out [+537.0] | +413.4 (-139.6) |
+| dfrtp_2/D/hold_rising/rise_constraint | -4.8 | -7.7 (-2.9) | +86.2 (+91.0) | +23.5 (+28.4) | out [-15.7] | -16.6 (-11.8) |
+| dfrtp_2/D/hold_rising/fall_constraint | +38.1 | +35.1 (-2.9) | +184.8 (+146.8) | +100.3 (+62.2) | out [+12.6] | +14.7 (-23.4) |
+| dfrtp_2/CLK/min_pulse_width/rise_constraint | +2501.0 | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) | out [+2501.0] | +2501.0 (-0.0) |
+| dfrtp_2/CLK/min_pulse_width/fall_constraint | +2501.0 | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) | out [+2501.0] | +2501.0 (-0.0) |
 
 ## Left out of the fitted libraries
 
-- tt_100C_1v80: dfrtp_2: left out of tt_100C_1v80 whole, because dfrtp_2/D/hold_rising, dfrtp_2/D/setup_rising miss there
-- tt_100C_1v80: dfrtp_2/D/hold_rising: unseen bisection dfrtp_2/D/hold_rising/rise_constraint/125C_1v80/(1.5, 0.01) +10.60% (+3.62 ps, limit 2.00 ps)
-- tt_100C_1v80: dfrtp_2/D/setup_rising: unseen bisection dfrtp_2/D/setup_rising/fall_constraint/125C_1v80/(1.5, 0.01) -97.37% (-3.84 ps, limit 2.00 ps)
-- tt_100C_1v80: dlclkp_1: left out of tt_100C_1v80 whole, because dlclkp_1/GATE/hold_rising, dlclkp_1/GATE/setup_rising miss there
+- tt_100C_1v80: dlclkp_1: left out of tt_100C_1v80 whole, because a low CLK pulse of 142.4 ps at a 10 ps ramp, 5% over its min_pulse_width of 135.6 ps, still fails from CLK=1 GATE=0 GCLK=1 (signoff run signoff/hd_plain_corners.toml)
 - tt_100C_1v80: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/fall_constraint/125C_1v80/(1.5, 0.01) +13.96% (+3.75 ps, limit 2.00 ps)
 - tt_100C_1v80: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/125C_1v80/(1.5, 0.01) -12.53% (-6.54 ps, limit 2.61 ps)
-- tt_100C_1v80: dlxtn_2: left out of tt_100C_1v80 whole, because dlxtn_2/D/hold_rising, dlxtn_2/D/setup_rising miss there
-- tt_100C_1v80: dlxtn_2/D/hold_rising: unseen bisection dlxtn_2/D/hold_rising/rise_constraint/125C_1v80/(1.5, 0.01) +6.96% (+3.93 ps, limit 2.82 ps)
-- tt_100C_1v80: dlxtn_2/D/setup_rising: unseen bisection dlxtn_2/D/setup_rising/rise_constraint/125C_1v80/(1.5, 0.01) -5.94% (-3.69 ps, limit 3.10 ps)
-- tt_100C_1v80: dlxtp_1: left out of tt_100C_1v80 whole, because dlxtp_1/D/hold_falling, dlxtp_1/D/setup_falling miss there
-- tt_100C_1v80: dlxtp_1/D/hold_falling: unseen bisection dlxtp_1/D/hold_falling/rise_constraint/125C_1v80/(1.5, 0.01) +15.13% (+2.95 ps, limit 2.00 ps)
-- tt_100C_1v80: dlxtp_1/D/setup_falling: unseen bisection dlxtp_1/D/setup_falling/rise_constraint/125C_1v80/(1.5, 1.5) -8.58% (-8.87 ps, limit 5.17 ps)
-- tt_100C_1v80: inv_1: left out of tt_100C_1v80 whole, because inv_1/A->Y misses there
-- tt_100C_1v80: inv_1/A->Y: unseen run inv_1/A->Y/cell_fall/125C_1v80/(1.5, 0.00133517) +174.69% (+3.88 ps, limit 2.00 ps)
-- tt_100C_1v80: nand2_1: left out of tt_100C_1v80 whole, because nand2_1/A->Y, nand2_1/B->Y miss there
-- tt_100C_1v80: nand2_1/A->Y: unseen run nand2_1/A->Y/cell_fall/125C_1v80/(1.5, 0.0005) +18.50% (+4.08 ps, limit 2.00 ps)
-- tt_100C_1v80: nand2_1/B->Y: unseen run nand2_1/B->Y/cell_fall/125C_1v80/(1.5, 0.0005) +39.62% (+6.05 ps, limit 2.00 ps)
-- tt_100C_1v80: nor2_1: left out of tt_100C_1v80 whole, because nor2_1/A->Y, nor2_1/B->Y miss there
-- tt_100C_1v80: nor2_1/A->Y: unseen run nor2_1/A->Y/cell_fall/125C_1v80/(1.5, 0.0005) +14.66% (+3.53 ps, limit 2.00 ps)
-- tt_100C_1v80: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v80/(1.5, 0.0027814) +8.71% (+3.16 ps, limit 2.00 ps)
-- tt_100C_1v80: sdlclkp_4: left out of tt_100C_1v80 whole, because sdlclkp_4/CLK->GCLK, sdlclkp_4/GATE/setup_rising miss there
-- tt_100C_1v80: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
-- tt_100C_1v80: sdlclkp_4/GATE/setup_rising: unseen bisection sdlclkp_4/GATE/setup_rising/rise_constraint/125C_1v80/(1.5, 0.01) -6.12% (-9.98 ps, limit 8.15 ps)
-- tt_100C_1v80: xor2_1: left out of tt_100C_1v80 whole, because xor2_1/A->X/negative_unate misses there
-- tt_100C_1v80: xor2_1/A->X/negative_unate: unseen run xor2_1/A->X/negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) +6.13% (+4.23 ps, limit 3.46 ps)
-- tt_n40C_1v60: dlclkp_1: left out of tt_n40C_1v60 whole, because dlclkp_1/GATE/hold_rising, dlclkp_1/GATE/setup_rising miss there
+- tt_n40C_1v60: dlclkp_1: left out of tt_n40C_1v60 whole, because dlclkp_1/GATE/setup_rising/rise_constraint keeps 1 breakpoint of CLK transition below dlclkp_1/GATE/setup_rising/rise_constraint/n40C_1v60/(0.5, 0.01) (-12.44%, -2.50 ps, limit 2.00 ps)
 - tt_n40C_1v60: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/rise_constraint/n40C_1v60/(1.5, 0.01) -12.81% (-3.22 ps, limit 2.00 ps)
 - tt_n40C_1v60: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/n40C_1v60/(1.5, 0.01) -12.74% (-10.11 ps, limit 3.97 ps)
-- tt_n40C_1v60: dlxtn_2: left out of tt_n40C_1v60 whole, because dlxtn_2/D/hold_rising, dlxtn_2/D/setup_rising miss there
-- tt_n40C_1v60: dlxtn_2/D/hold_rising: unseen bisection dlxtn_2/D/hold_rising/rise_constraint/n40C_1v60/(1.5, 0.5) +10.01% (+3.66 ps, limit 2.00 ps)
-- tt_n40C_1v60: dlxtn_2/D/setup_rising: unseen bisection dlxtn_2/D/setup_rising/fall_constraint/n40C_1v60/(1.5, 0.01) +12.60% (+9.36 ps, limit 3.71 ps)
-- tt_n40C_1v60: dlxtp_1: left out of tt_n40C_1v60 whole, because dlxtp_1/D/hold_falling, dlxtp_1/D/setup_falling miss there
+- tt_n40C_1v60: dlxtp_1: left out of tt_n40C_1v60 whole, because dlxtp_1/D/setup_falling/rise_constraint keeps 1 breakpoint of GATE transition below dlxtp_1/D/setup_falling/rise_constraint/n40C_1v60/(0.5, 0.01) (-5.41%, -4.34 ps, limit 4.01 ps)
 - tt_n40C_1v60: dlxtp_1/D/hold_falling: unseen bisection dlxtp_1/D/hold_falling/rise_constraint/n40C_1v60/(1.5, 1.5) -161.03% (-13.87 ps, limit 2.00 ps)
 - tt_n40C_1v60: dlxtp_1/D/setup_falling: unseen bisection dlxtp_1/D/setup_falling/rise_constraint/n40C_1v60/(1.5, 0.01) -29.23% (-22.23 ps, limit 3.80 ps)
-- tt_n40C_1v60: inv_1: left out of tt_n40C_1v60 whole, because inv_1/A->Y misses there
-- tt_n40C_1v60: inv_1/A->Y: unseen run inv_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.0005) +11.55% (+20.17 ps, limit 8.73 ps)
-- tt_n40C_1v60: nand2_1: left out of tt_n40C_1v60 whole, because nand2_1/A->Y, nand2_1/B->Y miss there
-- tt_n40C_1v60: nand2_1/A->Y: unseen run nand2_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.00131655) +10.13% (+21.56 ps, limit 10.65 ps)
-- tt_n40C_1v60: nand2_1/B->Y: unseen run nand2_1/B->Y/cell_fall/n40C_1v60/(1.5, 0.0005) +5.29% (+8.41 ps, limit 7.95 ps)
-- tt_n40C_1v60: nor2_1: left out of tt_n40C_1v60 whole, because nor2_1/A->Y, nor2_1/B->Y miss there
-- tt_n40C_1v60: nor2_1/A->Y: unseen run nor2_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.0005) -8.90% (-13.26 ps, limit 7.46 ps)
-- tt_n40C_1v60: nor2_1/B->Y: unseen run nor2_1/B->Y/rise_transition/n40C_1v60/(1.5, 0.0005) +9.90% (+21.01 ps, limit 10.61 ps)
-- tt_n40C_1v60: sdlclkp_4: left out of tt_n40C_1v60 whole, because sdlclkp_4/CLK->GCLK, sdlclkp_4/GATE/hold_rising, sdlclkp_4/GATE/setup_rising miss there
-- tt_n40C_1v60: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
+- tt_n40C_1v60: sdlclkp_4: left out of tt_n40C_1v60 whole, because sdlclkp_4/GATE/hold_rising/fall_constraint keeps 0 breakpoints of CLK transition below sdlclkp_4/GATE/hold_rising/fall_constraint/n40C_1v60/(0.01, 0.01) (+6.52%, +10.08 ps, limit 7.73 ps)
+- tt_n40C_1v60: sdlclkp_4/CLK->GCLK: unseen run sdlclkp_4/CLK->GCLK/rise_transition/n40C_1v60/(1.5, 0.0005) -5.40% (-2.15 ps, limit 2.00 ps)
 - tt_n40C_1v60: sdlclkp_4/GATE/hold_rising: unseen bisection sdlclkp_4/GATE/hold_rising/fall_constraint/n40C_1v60/(1.5, 0.01) +23.21% (+5.68 ps, limit 2.00 ps)
 - tt_n40C_1v60: sdlclkp_4/GATE/setup_rising: unseen bisection sdlclkp_4/GATE/setup_rising/rise_constraint/n40C_1v60/(1.5, 0.01) -55.34% (-8.59 ps, limit 2.00 ps)
-- tt_n40C_1v60: xor2_1: left out of tt_n40C_1v60 whole, because xor2_1/A->X/negative_unate, xor2_1/A->X/positive_unate, xor2_1/B->X/negative_unate miss there
-- tt_n40C_1v60: xor2_1/A->X/negative_unate: unseen run xor2_1/A->X/negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) -5.03% (-7.81 ps, limit 7.76 ps)
-- tt_n40C_1v60: xor2_1/A->X/positive_unate: unseen run xor2_1/A->X/positive_unate/fall_transition/n40C_1v60/(1.5, 0.00115738) -6.76% (-2.43 ps, limit 2.00 ps)
-- tt_n40C_1v60: xor2_1/B->X/negative_unate: unseen run xor2_1/B->X/negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) -5.67% (-8.16 ps, limit 7.19 ps)
-- tt_125C_1v60: dfrtp_2: left out of tt_125C_1v60 whole, because dfrtp_2/D/hold_rising, dfrtp_2/D/setup_rising miss there
-- tt_125C_1v60: dfrtp_2/D/hold_rising: unseen bisection dfrtp_2/D/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +26.08% (+4.87 ps, limit 2.00 ps)
-- tt_125C_1v60: dfrtp_2/D/setup_rising: unseen bisection dfrtp_2/D/setup_rising/rise_constraint/125C_1v60/(1.5, 0.01) -28.17% (-4.14 ps, limit 2.00 ps)
-- tt_125C_1v60: dlclkp_1: left out of tt_125C_1v60 whole, because dlclkp_1/GATE/hold_rising, dlclkp_1/GATE/setup_rising miss there
+- tt_125C_1v60: dlclkp_1: left out of tt_125C_1v60 whole, because a low CLK pulse of 171.7 ps at a 10 ps ramp, 5% over its min_pulse_width of 163.6 ps, still fails from CLK=1 GATE=0 GCLK=1 (signoff run signoff/hd_plain_corners.toml)
 - tt_125C_1v60: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +10.89% (+5.58 ps, limit 2.56 ps)
 - tt_125C_1v60: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/rise_constraint/125C_1v60/(1.5, 0.01) -5.97% (-8.82 ps, limit 7.39 ps)
-- tt_125C_1v60: dlxtn_2: left out of tt_125C_1v60 whole, because dlxtn_2/D/hold_rising, dlxtn_2/D/setup_rising miss there
-- tt_125C_1v60: dlxtn_2/D/hold_rising: unseen bisection dlxtn_2/D/hold_rising/fall_constraint/125C_1v60/(1.5, 0.01) +8.09% (+6.87 ps, limit 4.25 ps)
-- tt_125C_1v60: dlxtn_2/D/setup_rising: unseen bisection dlxtn_2/D/setup_rising/fall_constraint/125C_1v60/(1.5, 0.01) -5.02% (-8.04 ps, limit 8.01 ps)
-- tt_125C_1v60: dlxtp_1: left out of tt_125C_1v60 whole, because dlxtp_1/D/hold_falling misses there
-- tt_125C_1v60: dlxtp_1/D/hold_falling: unseen bisection dlxtp_1/D/hold_falling/rise_constraint/125C_1v60/(1.5, 0.01) +25.31% (+12.98 ps, limit 2.56 ps)
-- tt_125C_1v60: inv_1: left out of tt_125C_1v60 whole, because inv_1/A->Y misses there
-- tt_125C_1v60: inv_1/A->Y: unseen run inv_1/A->Y/cell_fall/125C_1v60/(1.5, 0.0005) +33.31% (+8.08 ps, limit 2.00 ps)
-- tt_125C_1v60: nand2_1: left out of tt_125C_1v60 whole, because nand2_1/A->Y, nand2_1/B->Y miss there
-- tt_125C_1v60: nand2_1/A->Y: unseen run nand2_1/A->Y/cell_fall/125C_1v60/(1.5, 0.0005) +9.95% (+7.00 ps, limit 3.52 ps)
-- tt_125C_1v60: nand2_1/B->Y: unseen run nand2_1/B->Y/rise_transition/125C_1v60/(1.5, 0.0005) -5.83% (-9.88 ps, limit 8.47 ps)
-- tt_125C_1v60: nor2_1: left out of tt_125C_1v60 whole, because nor2_1/B->Y misses there
-- tt_125C_1v60: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v60/(1.5, 0.0005) +24.21% (+6.93 ps, limit 2.00 ps)
-- tt_125C_1v60: sdlclkp_4: left out of tt_125C_1v60 whole, because sdlclkp_4/CLK->GCLK, sdlclkp_4/GATE/hold_rising miss there
-- tt_125C_1v60: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
-- tt_125C_1v60: sdlclkp_4/GATE/hold_rising: unseen bisection sdlclkp_4/GATE/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +19.72% (+5.58 ps, limit 2.00 ps)
-- tt_125C_1v60: xor2_1: left out of tt_125C_1v60 whole, because xor2_1/A->X/negative_unate, xor2_1/B->X/negative_unate miss there
-- tt_125C_1v60: xor2_1/A->X/negative_unate: unseen run xor2_1/A->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.50% (-17.02 ps, limit 15.47 ps)
-- tt_125C_1v60: xor2_1/B->X/negative_unate: unseen run xor2_1/B->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.86% (-13.90 ps, limit 11.86 ps)
-- tt_n40C_1v95: dfrtp_2: left out of tt_n40C_1v95 whole, because dfrtp_2/D/hold_rising, dfrtp_2/D/setup_rising miss there
+- tt_n40C_1v95: dfrtp_2: left out of tt_n40C_1v95 whole, because dfrtp_2/D/setup_rising/rise_constraint keeps 0 breakpoints of CLK transition below dfrtp_2/D/setup_rising/rise_constraint/n40C_1v95/(0.01, 0.01) (+7.13%, +2.41 ps, limit 2.00 ps)
 - tt_n40C_1v95: dfrtp_2/D/hold_rising: unseen bisection dfrtp_2/D/hold_rising/fall_constraint/n40C_1v95/(0.5, 0.01) +17.41% (+2.20 ps, limit 2.00 ps)
 - tt_n40C_1v95: dfrtp_2/D/setup_rising: unseen bisection dfrtp_2/D/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +7.36% (+3.29 ps, limit 2.24 ps)
-- tt_n40C_1v95: dlclkp_1: left out of tt_n40C_1v95 whole, because dlclkp_1/GATE/hold_rising, dlclkp_1/GATE/setup_rising miss there
+- tt_n40C_1v95: dlclkp_1: left out of tt_n40C_1v95 whole, because a low CLK pulse of 125.2 ps at a 10 ps ramp, 5% over its min_pulse_width of 119.3 ps, still fails from CLK=1 GATE=0 GCLK=1 (signoff run signoff/hd_plain_corners.toml)
 - tt_n40C_1v95: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/fall_constraint/n40C_1v95/(1.5, 0.01) -7.79% (-5.11 ps, limit 3.28 ps)
 - tt_n40C_1v95: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +7.36% (+6.49 ps, limit 4.41 ps)
-- tt_n40C_1v95: dlxtp_1: left out of tt_n40C_1v95 whole, because dlxtp_1/D/hold_falling, dlxtp_1/D/setup_falling miss there
-- tt_n40C_1v95: dlxtp_1/D/hold_falling: unseen bisection dlxtp_1/D/hold_falling/rise_constraint/n40C_1v95/(0.5, 1.5) +205.68% (+2.41 ps, limit 2.00 ps)
-- tt_n40C_1v95: dlxtp_1/D/setup_falling: unseen bisection dlxtp_1/D/setup_falling/rise_constraint/n40C_1v95/(1.5, 1.5) -23.26% (-10.09 ps, limit 2.17 ps)
-- tt_n40C_1v95: inv_1: left out of tt_n40C_1v95 whole, because inv_1/A->Y misses there
-- tt_n40C_1v95: inv_1/A->Y: unseen run inv_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.00356533) -52.95% (-4.04 ps, limit 2.00 ps)
-- tt_n40C_1v95: nand2_1: left out of tt_n40C_1v95 whole, because nand2_1/A->Y, nand2_1/B->Y miss there
-- tt_n40C_1v95: nand2_1/A->Y: unseen run nand2_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.00131655) -10.32% (-4.51 ps, limit 2.19 ps)
-- tt_n40C_1v95: nand2_1/B->Y: unseen run nand2_1/B->Y/cell_fall/n40C_1v95/(1.5, 0.00131655) -19.68% (-5.35 ps, limit 2.00 ps)
-- tt_n40C_1v95: nor2_1: left out of tt_n40C_1v95 whole, because nor2_1/A->Y, nor2_1/B->Y miss there
-- tt_n40C_1v95: nor2_1/A->Y: unseen run nor2_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.0027814) +28.91% (+3.77 ps, limit 2.00 ps)
-- tt_n40C_1v95: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/n40C_1v95/(1.5, 0.0027814) -13.10% (-3.03 ps, limit 2.00 ps)
-- tt_n40C_1v95: sdlclkp_4: left out of tt_n40C_1v95 whole, because sdlclkp_4/CLK->GCLK misses there
-- tt_n40C_1v95: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
-- tt_n40C_1v95: xor2_1: left out of tt_n40C_1v95 whole, because xor2_1/A->X/negative_unate, xor2_1/B->X/negative_unate, xor2_1/B->X/positive_unate miss there
-- tt_n40C_1v95: xor2_1/A->X/negative_unate: unseen run xor2_1/A->X/negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) -17425.75% (-4.53 ps, limit 2.00 ps)
-- tt_n40C_1v95: xor2_1/B->X/negative_unate: unseen run xor2_1/B->X/negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) -24.88% (-4.23 ps, limit 2.00 ps)
-- tt_n40C_1v95: xor2_1/B->X/positive_unate: unseen run xor2_1/B->X/positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) +14.91% (+3.59 ps, limit 2.00 ps)
-- tt_125C_1v95: dfrtp_2: left out of tt_125C_1v95 whole, because dfrtp_2/D/hold_rising, dfrtp_2/D/setup_rising miss there
-- tt_125C_1v95: dfrtp_2/D/hold_rising: unseen bisection dfrtp_2/D/hold_rising/fall_constraint/125C_1v95/(1.5, 0.01) +61.80% (+2.65 ps, limit 2.00 ps)
-- tt_125C_1v95: dfrtp_2/D/setup_rising: unseen bisection dfrtp_2/D/setup_rising/fall_constraint/125C_1v95/(1.5, 0.01) -8.07% (-2.89 ps, limit 2.00 ps)
-- tt_125C_1v95: dlxtp_1: left out of tt_125C_1v95 whole, because dlxtp_1/D/setup_falling misses there
-- tt_125C_1v95: dlxtp_1/D/setup_falling: unseen bisection dlxtp_1/D/setup_falling/rise_constraint/125C_1v95/(1.5, 1.5) -10.41% (-5.33 ps, limit 2.56 ps)
-- tt_125C_1v95: inv_1: left out of tt_125C_1v95 whole, because inv_1/A->Y misses there
-- tt_125C_1v95: inv_1/A->Y: unseen run inv_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00245025) +19.17% (+3.63 ps, limit 2.00 ps)
-- tt_125C_1v95: nand2_1: left out of tt_125C_1v95 whole, because nand2_1/A->Y, nand2_1/B->Y miss there
-- tt_125C_1v95: nand2_1/A->Y: unseen run nand2_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.000908275) +10.69% (+3.02 ps, limit 2.00 ps)
-- tt_125C_1v95: nand2_1/B->Y: unseen run nand2_1/B->Y/cell_fall/125C_1v95/(1.07537, 0.000908275) +19.86% (+2.99 ps, limit 2.00 ps)
-- tt_125C_1v95: nor2_1: left out of tt_125C_1v95 whole, because nor2_1/A->Y, nor2_1/B->Y miss there
-- tt_125C_1v95: nor2_1/A->Y: unseen run nor2_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00083964) +16.96% (+2.56 ps, limit 2.00 ps)
-- tt_125C_1v95: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v95/(1.07537, 0.00198034) +91.53% (+2.57 ps, limit 2.00 ps)
-- tt_125C_1v95: sdlclkp_4: left out of tt_125C_1v95 whole, because sdlclkp_4/CLK->GCLK misses there
-- tt_125C_1v95: sdlclkp_4/CLK->GCLK: fit run failed: 1 of 1 jobs failed: sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1: ngspice reported a failure at line 8980 of build/runs/sweep_sdlclkp_4_CLK_GCLK_1.600V_0_1-82851d43091965b2/run.log: doAnalyses: TRAN: Timestep too small; time = 7.26667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"; unseen run failed: 1 of 1 jobs failed: unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0: ngspice reported a failure at line 6126 of build/unseen/runs/unseen_sdlclkp_4_CLK_GCLK_1.650V_0_0-3f325d26b75b257f/run.log: doAnalyses: TRAN: Timestep too small; time = 7.66667e-09, timestep = 2e-24: trouble with node "vin_clk#branch"
-- tt_125C_1v95: xor2_1: left out of tt_125C_1v95 whole, because xor2_1/A->X/negative_unate misses there
-- tt_125C_1v95: xor2_1/A->X/negative_unate: unseen run xor2_1/A->X/negative_unate/cell_fall/125C_1v95/(1.07537, 0.00082869) +5.46% (+2.66 ps, limit 2.43 ps)
