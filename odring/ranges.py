@@ -77,6 +77,11 @@ def _at_or_below(value: float, limit: float) -> bool:
     return value < limit or _same(value, limit)
 
 
+def within(point: Comparison, ranges) -> bool:
+    """True when a judged point lies inside a table written up to these ranges."""
+    return all(_at_or_below(value, limit) for value, limit in zip(point.point, ranges))
+
+
 def _check_table(table: RangeTable) -> None:
     if not table.axes or len(table.axes) != len(table.index):
         raise RangeError(f"{table.name}: {len(table.axes)} axes for {len(table.index)} indices")
@@ -123,8 +128,7 @@ def table_range(table: RangeTable) -> tuple[list, list[Cut], str | None]:
     ranges = [index[-1] for index in table.index]
     cuts: dict[int, Cut] = {}
     while True:
-        inside = [point for point in table.points if not point.passed
-                  and all(_at_or_below(value, limit) for value, limit in zip(point.point, ranges))]
+        inside = [point for point in table.points if not point.passed and within(point, ranges)]
         if not inside:
             break
         point = min(inside, key=lambda item: (charged_axis(table, item), -item.point[charged_axis(table, item)],

@@ -8,7 +8,7 @@ from .config import Config
 from .corners import DIRECTIONS, corner_tables, unseen_comparisons
 from .decks import point_label
 from .model import CellModel, UseCase
-from .ranges import LOAD, TRANSITION, Axis, Box, RangeError, RangeTable, cell_box
+from .ranges import LOAD, TRANSITION, Axis, Box, RangeError, RangeTable, cell_box, within
 from .sweep import TABLES, Plan, arc_by_key, arc_tables
 from .sweep_fit import FitResult
 from .sweep_runs import folders, read_operating, read_tables
@@ -141,16 +141,16 @@ class Judgement:
     def inside(self) -> dict[str, Comparison]:
         """The worst judged point of each written arc or constraint inside the ranges that its tables are written
         over."""
-        out, found = self.left_out(), {}
-        for cell, box in self.boxes().items():
-            if cell in out:
+        out, boxes, found = self.left_out(), self.boxes(), {}
+        for key, comparisons in self.judged.items():
+            cell = key.split("/")[0]
+            if cell in out or cell not in boxes:
                 continue
-            for table, ranges in box.ranges.items():
-                key = max((key for key in self.judged if table.startswith(key + "/")), key=len)
-                points = [item for item in self.judged[key] if item.name.startswith(table + "/")
-                          and all(value <= limit * (1 + 1e-9) for value, limit in zip(item.point, ranges))]
-                found.setdefault(key, []).extend(points)
-        return {key: worst(points) for key, points in found.items() if points}
+            points = [item for table in self.grids[key] for item in comparisons
+                      if item.name.startswith(f"{key}/{table}/") and within(item, boxes[cell].ranges[f"{key}/{table}"])]
+            if points:
+                found[key] = worst(points)
+        return found
 
     def cuts(self) -> dict[str, str]:
         """Every arc or constraint of a written cell that its box cuts, with its new range and the worst point
