@@ -166,11 +166,10 @@ def left_out_entries(entries, use_cases: list, tabled: list, fail) -> list[tuple
     accepted = "[[left_out]] tables of use_case, cell and reason"
     if not isinstance(entries, list):
         raise fail("left_out", "is not a list of tables", accepted)
-    found = []
+    found, fitted = [], [name for name in use_cases if name != NOMINAL_USE_CASE]
     for entry in entries:
         if not isinstance(entry, dict) or set(entry) != {"use_case", "cell", "reason"}:
             raise fail("left_out", f"{entry!r} does not hold exactly use_case, cell and reason", accepted)
-        fitted = [name for name in use_cases if name != NOMINAL_USE_CASE]
         if entry["use_case"] not in fitted:
             raise fail("left_out.use_case", f"{entry['use_case']!r} is not a fitted use case of this run",
                        ", ".join(fitted))

@@ -275,21 +275,8 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     write_reports(report_folder(config, root), shown_path(config_path, root), sizing, rows, models, left_out,
                   {key: config.grids for key in grids}, clocked_points, clocked_rows)
 
-    # every miss stands on the open list, and no own row outlives its miss
-    expected = {f"odring:left_out:{key}" for key in left_out}
-    expected |= {f"odring:stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
-    expected |= {f"odring:corner_left_out:{name}:{key}" for name, keys in corner_left_out.items() for key in keys
-                 if key not in left_out and key.split("/")[0] not in left_out}
-    expected |= {f"odring:range_cut:{name}:{key}" for name, keys in corner_cuts.items() for key in keys}
-    expected |= {f"odring:study_slope:{name}" for name in slope_misses}
-    # A sample sweeps a block of entries at fewer supplies, so it cannot clear a row that the full sweep wrote.
-    swept_rows = ("odring:corner_left_out:", "odring:range_cut:", "odring:study_slope:")
-    judged = open_rows
-    if config.sweep is not None and not config.full_sweep:
-        judged = {key: reason for key, reason in open_rows.items()
-                  if not key.startswith(swept_rows) or key in expected}
-    problems = open_list_problems(expected, judged, ("odring:left_out:", "odring:stage5:") + swept_rows)
-    # the rows that this run's misses give, with their reasons, in the open list's form (stage 5 rows keep theirs)
+    # every miss stands on the open list, and no own row outlives its miss; the rows of this run's misses are
+    # written with their reasons in the open list's form (stage 5 rows keep theirs)
     found = {f"odring:left_out:{key}": reason for key, reason in left_out.items()}
     found |= {f"odring:corner_left_out:{name}:{key}": reason for name, keys in corner_left_out.items()
               for key, reason in keys.items() if key not in left_out and key.split("/")[0] not in left_out}
@@ -297,6 +284,14 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
               for key, reason in keys.items()}
     found |= {f"odring:study_slope:{name}": reason for name, reason in slope_misses.items()}
     (build / "open_rows").write_text(rows_text(found, f"odring run, {shown_path(config_path, root)}"))
+    expected = set(found) | {f"odring:stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
+    # A sample sweeps a block of entries at fewer supplies, so it cannot clear a row that the full sweep wrote.
+    swept_rows = ("odring:corner_left_out:", "odring:range_cut:", "odring:study_slope:")
+    judged = open_rows
+    if config.sweep is not None and not config.full_sweep:
+        judged = {key: reason for key, reason in open_rows.items()
+                  if not key.startswith(swept_rows) or key in expected}
+    problems = open_list_problems(expected, judged, ("odring:left_out:", "odring:stage5:") + swept_rows)
     for problem in problems:
         print(f"FAIL {problem} ({pending_path})")
     status = 1 if problems else 0
