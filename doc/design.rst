@@ -123,8 +123,9 @@ largest step once a source ramp has passed, and after each corner its time point
 past it and then a whole step apart. Where the next corner lies a whole number of steps plus one half after the one
 before (a CLK ramp 6.9 ns after the last corner at a 1.6 ps step is 4312.5 steps), the last time point lands a sliver
 short of the corner and the run stops with "timestep too small" on the CLK source. A table point whose ramps meet
-the time points that way takes its largest step 0.1 ps lower, down until none do. Of the 3664 table decks of the whole
-build this changed 8, all of sdlclkp_4, and every sweep and unseen run of sdlclkp_4 then ran to its end
+the time points that way takes its largest step 0.1 ps lower, down until none do. A regeneration of the whole build's
+3664 table decks on ad8dc93's tree found 8 changed by the rule, all of sdlclkp_4, and in ``odring run --config
+configs/default.toml`` on c45a6f2 every sweep and unseen run of sdlclkp_4 ran to its end
 (``tests/test_sdlclkp_4_step.py`` reruns the point that failed).
 
 NLDM tables
@@ -520,7 +521,7 @@ signoff/pending. A cell written over a smaller range than the nominal library's 
 comment as well.
 
 Sometimes another run finds a miss that our own checks do not look for. signoff's pulse check on the fitted
-libraries starts a low CLK pulse of dlclkp_1 from CLK=1, GATE=0 and GCLK=1, where the latch must take a disabling
+libraries (``signoff run signoff/hd_plain_corners.toml`` on the libraries of c45a6f2's whole build) starts a low CLK pulse of dlclkp_1 from CLK=1, GATE=0 and GCLK=1, where the latch must take a disabling
 GATE within the pulse, while our own pulse width bench raises GATE during the high phase and so measures the
 enabling case. Such a cell is left out of its use case by a ``[[left_out]]`` table of the configuration, with the
 use case, the cell and the measured miss as its reason:
