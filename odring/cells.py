@@ -217,6 +217,15 @@ CELLS = {
         kind="combinational",
         function="(!A)",
     ),
+    # the buffer that ABC's reader needs before it maps on a library
+    "buf_1": Cell(
+        name="buf_1",
+        inputs=("A",),
+        output="X",
+        arcs=(DelayArc("A", "X", "combinational", "positive_unate"),),
+        kind="combinational",
+        function="(A)",
+    ),
     "nand2_1": Cell(
         name="nand2_1",
         inputs=("A", "B"),

@@ -48,6 +48,7 @@ def test_arcs_on_their_own_pins_keep_the_plain_key():
         "sdlclkp_4": ["sdlclkp_4/CLK->GCLK"],
         "dfrtp_2": ["dfrtp_2/CLK->Q"],
         "inv_1": ["inv_1/A->Y"],
+        "buf_1": ["buf_1/A->X"],
         "nand2_1": ["nand2_1/A->Y", "nand2_1/B->Y"],
         "nor2_1": ["nor2_1/A->Y", "nor2_1/B->Y"],
     }
