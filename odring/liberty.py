@@ -276,12 +276,26 @@ KINDS = {"latch": latch_parts, "clock_gate": clock_gate_parts, "flip_flop": flip
 
 # cells
 
-def timing_group(arc: ArcModel) -> Group:
+def arc_condition(description: DelayArc) -> list[Simple]:
+    """when and sdf_cond of an arc that shares its pins with another (xor2_1's two senses), from the side pins it
+    was characterised with. Without them OpenSTA writes two IOPATHs of one pin pair into SDF and reads both
+    back as one."""
+    if not description.variant:
+        return []
+    if not description.side:
+        raise LibertyError(f"{description.key}: an arc that shares its pins needs side pins to state its condition")
+    levels = sorted(description.side.items())
+    when = "&".join(("" if level == "vdd" else "!") + pin for pin, level in levels)
+    sdf = " && ".join(f"{pin}==1'b{1 if level == 'vdd' else 0}" for pin, level in levels)
+    return [Simple("when", quoted(when)), Simple("sdf_cond", quoted(sdf))]
+
+
+def timing_group(arc: ArcModel, description: DelayArc) -> Group:
     return Group("timing", [], [
         Simple("related_pin", quoted(arc.related_pin)),
         Simple("timing_type", arc.timing_type),
         Simple("timing_sense", arc.timing_sense),
-    ] + [table_group(kind, arc.tables[kind]) for kind in TABLES])
+    ] + arc_condition(description) + [table_group(kind, arc.tables[kind]) for kind in TABLES])
 
 
 def constraint_group(constraint: ConstraintModel) -> Group:
@@ -365,7 +379,7 @@ def cell_group(kit: Kit, model: CellModel, cell: Cell, parts: KindParts,
     limit = max_capacitance(kit, cell, [arc for _, arc in written])
     if limit is not None:
         output.statements.append(Simple("max_capacitance", number(limit)))
-    output.statements += [timing_group(arc) for _, arc in written]
+    output.statements += [timing_group(arc, description) for description, arc in written]
     group.statements.append(output)
 
     group.statements += parts.trailing

@@ -292,11 +292,24 @@ def test_gates_carry_their_functions(kit, tmp_path):
                          "xor2_1": '"(A&!B) | (!A&B)"'}
 
 
+def test_the_buffer_is_a_positive_gate_without_a_condition(kit, tmp_path):
+    buffer = cells(write_small(kit, tmp_path, ["buf_1"]))["buf_1"]
+    output = pins(buffer)["X"]
+    assert output.simple["function"] == '"(A)"'
+    [timing] = output.find("timing")
+    assert timing.simple["timing_sense"] == "positive_unate"
+    assert "when" not in timing.simple and "sdf_cond" not in timing.simple
+
+
 def test_xor_has_both_senses_per_input(kit, tmp_path):
     xor = cells(write_small(kit, tmp_path, ["xor2_1"]))["xor2_1"]
     groups = [(group.simple["related_pin"], group.simple["timing_sense"]) for group in pins(xor)["X"].find("timing")]
     assert groups == [('"A"', "positive_unate"), ('"A"', "negative_unate"),
                       ('"B"', "positive_unate"), ('"B"', "negative_unate")]
+    # each sense is stated by the other input, so that SDF keeps the two apart (COND)
+    conditions = [(group.simple["when"], group.simple["sdf_cond"]) for group in pins(xor)["X"].find("timing")]
+    assert conditions == [('"!B"', '"B==1\'b0"'), ('"B"', '"B==1\'b1"'), ('"!A"', '"A==1\'b0"'),
+                          ('"A"', '"A==1\'b1"')]
     # each group holds its own model's tables: the second arc's values start at 1.1
     second = pins(xor)["X"].find("timing")[1].find("cell_rise")[0]
     assert dict(second.complex)["values"].startswith('"1.1')
