@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CONFIG ?= configs/default.toml
 
-.PHONY: setup run test pending signoff histogram steps plots library sample release clean
+.PHONY: setup run test pending signoff histogram steps plots counter library sample release clean
 
 $(BIN)/odring: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -47,7 +47,11 @@ plots: setup
 	$(BIN)/odring plot --config $(CONFIG) --entry "dlclkp_1/CLK->GCLK:fall_transition:1.5:0.0005" \
 		--output doc/figures/dlclkp_1_CLK-GCLK_fall_transition_1.5_0.0005.png
 
-release: library steps signoff histogram plots
+# the counter, or the smaller design each library holds, on every committed library
+counter: setup
+	$(BIN)/odring --jobs $(JOBS) counter $(foreach library,$(wildcard liberty/plain/*.lib),--lib $(library)) --output reports/counter.md
+
+release: library steps signoff histogram plots counter
 	PATH="$(CURDIR)/$(BIN):$$PATH" $(BIN)/odring bench-share
 
 clean:

@@ -508,8 +508,15 @@ clock_gate    clock_gating_integrated_cell, the clock_gate pin attributes, inter
               SCE is the clock_gate_test_pin, and M0 follows GATE or SCE while CLK is low
 flip_flop     the ff group (IQ, IQ_N) with clocked_on, next_state and clear (``"!RESET_B"``),
               ``clock : true`` on CLK, ``function : "IQ"``
-combinational the output's function (``"(A&!B) | (!A&B)"`` for xor2_1)
+combinational the output's function (``"(A&!B) | (!A&B)"`` for xor2_1). An arc that shares its pins with
+              another (xor2_1 A to X, positive and negative unate) carries ``when`` and ``sdf_cond``
+              from the side pin it was characterised with (``"!B"``, ``"B==1'b0"``)
 ============= ===================================================================================
+
+The conditions matter to SDF. Without them OpenSTA writes two IOPATHs of one pin pair and, reading the file back,
+applies one of them to both arcs. On the committed nominal library of 47e26d5 with our buf_1 added, the counter's
+longest path moved by 21 ps between the run that wrote the SDF and the run that read it, and with the conditions
+written it moved by at most 0.01 ps.
 
 A latch or flip-flop whose clock arc misses is left out whole. The reset arcs of dfrtp_2 (clear, recovery and
 removal) are not characterised yet, so RESET_B carries its capacitance and no timing. Setup, hold and pulse width
@@ -536,6 +543,63 @@ use case, the cell and the measured miss as its reason:
 The use case's judge then treats the cell like one of its own misses: it is left out whole, its missed arcs stand
 beside it in signoff/pending, and the main job expects those rows. The entry goes once our own bench covers the
 state (``odring:pulse_width:dlclkp_1``).
+
+The counter and its timed paths
+-------------------------------
+
+Every library we write maps a small design with Yosys (synth/map.tcl): ``read_liberty -lib``, ``synth``,
+``dfflibmap`` and ``abc`` with that library only, and a check that every cell left is one of the library's. The
+design is the first in this list whose cells the library holds:
+
+============= ===================================== ================================================
+design        cells it needs                        mapped to on the nominal library
+============= ===================================== ================================================
+counter       dfrtp_2, inv_1, nand2_1, nor2_1,      4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1
+              xor2_1, buf_1
+twisted_ring  dfrtp_2, inv_1, nand2_1, buf_1        4 dfrtp_2, 1 inv_1
+register      dfrtp_2                               4 dfrtp_2, no abc
+latches       dlxtp_1                               2 dlxtp_1, no abc
+============= ===================================== ================================================
+
+ABC needs a buffer and refuses a library of fewer than three combinational cells ("Library with only 2 cell
+classes cannot be used"), so the twisted ring asks for nand2_1 though it does not use it. A register or a latch
+pair has no logic for abc, which is left out there because ABC converts the library first and warns when it finds
+no buffer in it.
+
+The counter and the twisted ring are then timed by OpenSTA (sta/counter.tcl). The clock is propagated and the clock
+port gets the bench's 0.15 ns ramp as its input transition, the other inputs get 0.15 ns and the outputs 5 fF. The
+script fails on any check_setup finding (an unconstrained endpoint among them) and on any max_transition,
+max_capacitance or max_fanout violation. It reports the longest and the shortest register-to-register path and the
+clock-to-output path with each pin's slew and load, and writes SDF. A second run reads the SDF back, and its
+arrivals must match the first run's within the SDF's rounding.
+
+The setting is the same on every library. A fitted library whose written range left a pin's max_transition under
+0.15 ns, or an output's max_capacitance under its load, fails its counter run on the limit check: the design is
+not timed at a gentler setting, because a use case that cannot take a 0.15 ns clock ramp is a finding for the
+range, not for the counter. The committed libraries keep every max_transition at 0.5 ns or more.
+
+Each reported path then runs in a SPICE bench of its own (odring/path_bench.py), at the library's nominal voltage
+and temperature. The path's cells come from the kit's netlists. Every net of the path carries every pin of its
+fanout in the mapped netlist, as an instance of that cell, and an output port carries 5 fF. Side inputs of the
+path's gates are held at the levels with which the arc of the reported sense was characterised (B high for nand2_1
+A to Y, B low for xor2_1 A to X rising on a rising A). Other inputs of the load cells are held low, or at the level
+of a side net they share. The launching flip-flop takes its D from a source: the old value at the first clock edge,
+the reported edge at the second and back at the third, so every path net makes both edges after the measures
+start. Where the path ends on the launching flip-flop's own D, a copy of that flip-flop is the load.
+
+A stage is measured from its input's crossing to its output's crossing at the library's thresholds, and compared
+with OpenSTA's arc delay. The path's arrival at the capturing pin is measured from the clock's crossing. A path
+must arrive within 10% of its bench and each stage within 5% or 2 ps, because 10% over a path would hide a stage
+taken from the wrong edge.
+
+One class of stage takes a wider figure, twice the arc bound: a gate whose input is a flip-flop's Q, held to 10%
+or 4 ps. Q's edge comes from the flip-flop's output stage and is not a ramp. In the twisted ring's longest path on
+the CI sample's nominal library, Q falls with a 20 to 80% slew of 43.07 ps in the bench, where OpenSTA reports
+43.06 ps, and the inv_1 after it rises in 33.65 ps. Our table bench, run at that slew and inv_1's load of 1.09 fF
+with a ramp, gives 36.90 ps and the table reads 36.75 ps, so the table is right for a ramp and the 3.1 ps are
+the edge's shape. Gates driven by gates stay within the arc bound on the counter's paths (odring counter on the
+nominal library of the release, doc/results.rst). A stage taken from the wrong edge still fails the wider figure:
+inv_1's rising and falling delays at that point differ by 15.7 ps.
 
 Limits
 ------
@@ -570,6 +634,12 @@ written range                     every judged point inside each table that a us
                                   writes, and at least two breakpoints on each axis
 study slope                       the change over 20 to 70 °C from the written          1 ps or 25%, the larger
                                   coefficients against the measured straight line
+timed path                        OpenSTA's arrival at the capturing pin against the    10%
+                                  path's SPICE bench
+timed path stage                  OpenSTA's arc delay against the bench's stage         5% or 2 ps, the larger
+timed path stage after Q          the same, for a gate whose input is a flip-flop's Q   10% or 4 ps, the larger
+SDF read back                     each pin's arrival with the SDF read back against     2e-5 ns a stage
+                                  the run that wrote it
 kit median (signoff)              our tables against the kit's, plain view              25%
 ================================= ===================================================== ===========================
 
@@ -611,6 +681,12 @@ inversion.py        the temperature-inversion finder
 plot.py             delay against temperature per arc
 liberty_reader.py   the Liberty group tree, its reader and the kit header fields
 liberty.py          the writer, with one function per cell kind
+netlist.py          the mapped gate-level netlist as Yosys writes it
+mapping.py          the designs and their Yosys mapping on one library
+sta_report.py       OpenSTA's path reports, read strictly
+timing.py           the OpenSTA runs, SDF written and read back
+path_bench.py       the SPICE bench of one timed path and its comparison stage by stage
+counter.py          the counter command over every library, and reports/counter.md
 config.py           the main job's configuration, checked key by key
 flow.py             the main job, the single-cell checks and the step check of the CLI
 report.py           the committed reports

@@ -159,8 +159,7 @@ These cases were found by reading the plan and the specification. Each was check
 Findings of the third round
 ---------------------------
 
-The third round read the plan after the first fitted release. Its rows T2 to T4 belong to the counter (pending
-``odring:counter``) and are added with it.
+The third round read the plan after the first fitted release. Rows T2 to T4 came with the counter.
 
 .. list-table::
    :header-rows: 1
@@ -184,23 +183,45 @@ The third round read the plan after the first fitted release. Its rows T2 to T4 
        and the score of each form over the whole build in reports/use_cases.md and doc/results.rst. One made-up
        entry on which the score ranks the additive form above the present one, against their -40 °C errors, stands
        as a listed miss (``test_score_ranks_present_above_additive_where_it_extrapolates_further``)
+   * - T2
+     - On an ideal clock OpenSTA takes the register clock pins' slew from set_clock_transition (0 when unset), not
+       from the port's input transition, so a Q0 to D0 path reads 11.6% fast against a bench with a 0.15 ns clock
+       ramp on a correct library.
+     - high
+     - sta/counter.tcl propagates the clock and gives the clock port the bench's ramp as its input transition.
+     - ``test_the_clock_pins_see_the_bench_ramp``
+   * - T3
+     - A free-running counter never makes the edges of some reported paths (at 0111 to 1000 D3 keeps its value),
+       so a check on it measures a glitch, the wrong cycle or nothing.
+     - high
+     - Each reported path runs in a bench of its own (odring/path_bench.py): the path's cells from the kit's
+       netlists, each net loaded by its fanout in the mapped netlist, side inputs held at the levels of the
+       characterised arc, and the launching flip-flop made to switch Q with the reported edge.
+     - ``test_side_inputs_sensitise_each_stage``, ``test_the_launching_flip_flop_makes_the_reported_edge`` and
+       ``test_every_counter_path_meets_its_bench_at_the_nominal_point``, and ``odring counter`` in CI
+   * - T4
+     - 10% over a whole path hides a stage taken from the wrong edge.
+     - high
+     - Each stage is held to the arc bound, 5% or 2 ps, as well as the path to 10%. A gate driven by a flip-flop's
+       Q takes 10% or 4 ps, for the shape of Q's edge measured in doc/design.rst.
+     - ``test_a_stage_past_its_bound_fails_a_path_that_meets_ten_percent``,
+       ``test_a_gate_after_a_flip_flop_takes_the_wider_figure``, ``test_each_stage_is_measured_on_its_reported_edges``
+       and the planted fault ``stage_opposite_edge``, caught by ``test_every_counter_path_meets_its_bench_at_the_nominal_point``
    * - T5
      - Dropping one arc of a cell from a use case cuts timed paths silently, because OpenSTA builds no timing arc
        where a table is absent and says nothing.
      - medium
      - Each use case is judged on its own points, and a cell with any missed arc is left out of that use case whole.
-       The OpenSTA script that fails on an unconstrained endpoint comes with the counter.
+       The OpenSTA script fails on an unconstrained endpoint.
      - ``test_a_cell_with_a_missed_arc_is_left_out_of_the_use_case_whole``,
-       ``test_one_arc_past_the_limit_at_one_judging_point_and_inside_at_the_other`` (both orders) and
-       ``test_a_use_case_with_no_judging_point_is_refused``. The STA script's test on a netlist with an untimed
-       endpoint is not built yet (pending ``odring:counter``)
+       ``test_one_arc_past_the_limit_at_one_judging_point_and_inside_at_the_other`` (both orders),
+       ``test_a_use_case_with_no_judging_point_is_refused`` and ``test_an_untimed_endpoint_fails``
 
 Findings of the fourth round
 ----------------------------
 
 The fourth round read the plan once it wrote each use case over the range where its fit holds, and ran OpenSTA and
-Yosys on small made-up libraries. Row U2 belongs to the counter's timing script (pending ``odring:counter``), and the
-README gives users its recipe now.
+Yosys on small made-up libraries.
 
 .. list-table::
    :header-rows: 1
@@ -224,17 +245,16 @@ README gives users its recipe now.
      - high
      - The counter is timed with a propagated clock and the bench's ramp as the clock port's input transition, and
        the script fails on any limit violation. The README gives users the same recipe.
-     - the README's recipe. The timing script and its test on a clock above dfrtp_2's CLK max_transition come
-       with the counter (pending ``odring:counter``)
+     - ``test_a_clock_slower_than_the_cut_fails`` (0.65 ns passes and 0.66 ns fails against a CLK range cut to
+       0.651 ns), and the README's recipe
    * - U3
      - Tables cut to 5 of 7 transitions but kept on the 7 by 7 template: OpenSTA reads the file, and Yosys's abc
        aborts on the index size.
      - high
      - Every written table carries a template of its own size. CI writes the cut library of the range case and
        signs it off.
-     - ``test_every_written_table_has_a_template_of_its_own_size``, and ``odring range-case`` with
-       signoff/hd_plain_range_case.toml in CI (OpenSTA and Yosys read the cut library). Mapping on it with abc
-       comes with the counter (pending ``odring:counter``)
+     - ``test_every_written_table_has_a_template_of_its_own_size``, ``test_abc_maps_the_twisted_ring_on_the_cut_library``,
+       and ``odring range-case`` with signoff/hd_plain_range_case.toml and ``odring counter`` in CI
    * - U4
      - dfrtp_2's clock-to-Q misses at 0.651 ns and its constraints pass to 0.5 ns. A pin-wide cut writes clock-to-Q
        to 0.282 ns with a max_transition of 0.5 ns, so OpenSTA extends the table by 12 to 25 ps.

@@ -7,6 +7,7 @@ import threading
 import traceback
 from pathlib import Path
 
+from . import counter as counter_command
 from . import flow, remeasure, runner, sweep_commands
 from .cells import get_cell
 from .config import NOMINAL_USE_CASE
@@ -114,6 +115,11 @@ def parser() -> Parser:
     share = commands.add_parser("bench-share", help="our table values against signoff's runs at its grid points")
     share.add_argument("--config", default="hd_plain", help="signoff configuration name")
     share.add_argument("--output", type=Path, help="report (default: reports/bench_share_CONFIG.md)")
+
+    counter = commands.add_parser("counter", help="map, time and bench a design on each library we write")
+    counter.add_argument("--lib", type=Path, action="append", dest="libraries", metavar="FILE",
+                         help="a library (default: every .lib under build/lib)")
+    counter.add_argument("--output", type=Path, help="report (default: build/reports/counter.md)")
     return top
 
 
@@ -158,6 +164,9 @@ def dispatch(args) -> int:
         return check_share(report, read_pending(root / "signoff" / "pending"),
                            args.output or root / "reports" / f"bench_share_{args.config}.md",
                            flow.shown_path(report, root))
+    if args.command == "counter":
+        return counter_command.counter(args.libraries, args.output or root / "build" / "reports" / "counter.md",
+                                       args.jobs, root)
     return check_pending(args.file or root / "signoff" / "pending")
 
 

@@ -64,9 +64,11 @@ def test_every_planted_fault_runs_in_ci():
     assert "make run CONFIG=configs/ci.toml" in script
 
 
-def test_one_constraint_table_of_each_clocked_kind_runs_through_its_fit():
+def test_each_clocked_kind_has_a_constraint_table_through_its_fit():
     plan = CI.constraints
-    assert sorted(kind(name) for name in plan.tables) == ["clock_gate", "flip_flop", "latch"]
+    assert sorted(set(kind(name) for name in plan.tables)) == ["clock_gate", "flip_flop", "latch"]
+    # the flip-flop's setup and hold, so that the timed design's shortest path ends on a hold check
+    assert {"dfrtp_2/D/setup_rising/rise_constraint", "dfrtp_2/D/hold_rising/rise_constraint"} <= set(plan.tables)
     # the clock gate's hold that a runt GCLK breaks, and at least one hold and one setup
     assert "dlclkp_1/GATE/hold_rising/fall_constraint" in plan.tables
     assert {name.split("/")[2].split("_")[0] for name in plan.tables} >= {"setup", "hold"}

@@ -18,9 +18,9 @@ def plane(index_1, index_2, offset: float) -> list[list[float]]:
     return [[offset + 0.3 * x + 2.0 * y for y in index_2] for x in index_1]
 
 
-def synthetic_models(kit) -> dict[str, CellModel]:
+def synthetic_models(kit, names=None) -> dict[str, CellModel]:
     models = {}
-    for name in ("dfrtp_2", "inv_1"):
+    for name in names or read_case(CASE)["cells"]:
         cell = get_cell(name)
         arcs = []
         for arc in cell.arcs:
@@ -89,7 +89,7 @@ def test_every_written_table_has_a_template_of_its_own_size(written):
             walk(item)
 
     walk(library)
-    assert len(tables) == 4 * 2 + 6 and templates
+    assert len(tables) == 4 * 5 + 6 and templates
     for table in tables:
         assert templates[table.args[0]] == indices(table), table.args[0]
 

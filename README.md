@@ -6,14 +6,16 @@ study (section Differential delay measures): two rings of kit inverters differ o
 delay is d = (T' - T)/2. Every number comes from our own ngspice runs. The kit's shipped Liberty is read only for
 its header fields and its index breakpoints.
 
-This release builds nine cells in the plain view at six use cases: the nominal point (tt, 1.80 V, 25 °C) from our
+This release builds ten cells in the plain view at six use cases: the nominal point (tt, 1.80 V, 25 °C) from our
 own tables, and tt_100C_1v80, tt_n40C_1v60, tt_125C_1v60, tt_n40C_1v95 and tt_125C_1v95 from a fit of every table
 entry over 20 to 70 °C at 1.60, 1.70, 1.80 and 1.95 V, checked against direct runs at -40 and 125 °C. The four loop cells are
 the latches dlxtp_1 and dlxtn_2 (D to Q in the rings, and the enable arc in the tables) and the clock gates dlclkp_1
 and sdlclkp_4 (CLK to GCLK), whose rings are checked against direct benches at every swept point. The flip-flop
 dfrtp_2 (CLK to Q) has a clocked bench, checked against its tables. The study's coefficients SC and TC of each arc
 are in reports/coefficients.csv and the temperature inversions in reports/inversion.md. inv_1, nand2_1, nor2_1 and
-xor2_1 are the gates that the counter of the downstream check maps to. The latches, clock gates and the flip-flop
+xor2_1 are the gates that the counter of the downstream check maps to, and buf_1 is the buffer that ABC needs to
+map on our libraries at all. Every library maps a small design with Yosys, and the 4-bit counter is timed by
+OpenSTA with SDF written and read back and each reported path run in its own SPICE bench (reports/counter.md). The latches, clock gates and the flip-flop
 carry setup, hold and pulse width, found by bisection in ngspice with the pass rule of doc/design.rst, fitted
 entry by entry over the same grid and checked by bisection at -40 and 125 °C.
 Each fitted library holds a cell over the range of input transitions and output loads where every point that
@@ -35,7 +37,7 @@ clock port the real clock ramp, and report the limits:
     set_input_transition 0.15 [get_ports clk]
     report_check_types -max_slew -max_capacitance -violators
 
-A violation means that a pin sees a ramp or a load outside the range that our runs prove at that use case.
+sta/counter.tcl is the whole script that we time the counter with. A violation means that a pin sees a ramp or a load outside the range that our runs prove at that use case.
 
 ## Set-up on a fresh machine
 
@@ -52,23 +54,27 @@ Run the tests (they run ngspice, so both need ngspice on PATH and $PDK_ROOT poin
 The whole build does not fit CI's time on 2 cores, so CI builds a fixed sample. `bash .ci/run` calls `make test`,
 prints the open list, builds the CI sample afresh with `make run CONFIG=configs/ci.toml`, holds the time step rule
 against 1 ps on one arc of each kind (`odring step-check --config configs/ci.toml`), fits the saved sweep again,
-draws its plots, writes the range case's cut library (`odring range-case`), runs `signoff run` whole on
+draws its plots, writes the range case's cut library (`odring range-case`), maps, times and runs a design on
+every library it wrote and every committed one (`odring counter`), runs `signoff run` whole on
 signoff/hd_plain_sample.toml, signoff/hd_plain_sample_corners.toml and signoff/hd_plain_range_case.toml, and then
 prints the bench share and the kit histograms.
 
 The sample runs the rings and direct benches of every loop cell and the clocked bench at 1.80 V and 25 °C. It makes
-the nominal tables of dlxtp_1, dlclkp_1, dfrtp_2 and inv_1 on their full grids, refines inv_1 afresh and takes the
-other arcs' grids from the committed library. signoff/hd_plain_sample.toml holds that library to its own committed
-copy, liberty/plain/sample/tt_025C_1v80.lib (`make sample` writes it), runs the kit median on every entry of the
-four cells, and runs every planted fault. The sweep, fit and unseen check run on both arcs of dlxtp_1, dlclkp_1 CLK
+the nominal tables of dlxtp_1, dlclkp_1, dfrtp_2, inv_1, nand2_1 and buf_1 on their full grids, refines inv_1 and
+buf_1 afresh and takes the other arcs' grids from the committed library. Those are the fewest cells on which abc
+maps a design with logic, the twisted ring, which CI then times and runs in SPICE. It bisects one constraint table
+of dlxtp_1 and dlclkp_1 and dfrtp_2's setup and hold, because the twisted ring's shortest path ends on a hold
+check. signoff/hd_plain_sample.toml holds that library to its own committed copy, liberty/plain/sample/tt_025C_1v80.lib (`make sample` writes it), runs the kit median on every entry of the
+six cells, and runs every planted fault. The sweep, fit and unseen check run on both arcs of dlxtp_1, dlclkp_1 CLK
 to GCLK and dfrtp_2 CLK to Q, on the kit's 2 by 2 block of slow ramps and light loads of each table, at 1.60, 1.80
 and 1.95 V and, unseen, at 1.60, 1.875 and 1.95 V; the entries also at 25 and 65 °C for the hold-out score, and
 dlclkp_1's again with the step halved for its noise. Each of the sample's four fitted libraries holds the cells
 whose every arc is swept, each table over the part of its swept block where the points that judge that use case
 pass, and signoff/hd_plain_sample_corners.toml signs them off.
 `make release` builds everything: every arc refined, every kit breakpoint swept at all four fit supplies and
-checked at 1.65 and 1.875 V too, all nine cells, each in every library whose use case its judged points pass, signed off by signoff/hd_plain.toml and
-signoff/hd_plain_corners.toml. It copies the libraries into liberty/plain as the committed sample and writes the
+checked at 1.65 and 1.875 V too, all ten cells, each in every library whose use case its judged points pass,
+signed off by signoff/hd_plain.toml and signoff/hd_plain_corners.toml, and the counter on each library. It copies
+the libraries into liberty/plain as the committed sample and writes the
 reports. The times are in doc/design_review.rst.
 
 ## Tools
@@ -78,7 +84,7 @@ reports. The times are in doc/design_review.rst.
 | Python 3.11 with numpy, tqdm and matplotlib (pytest and pytest-xdist for the tests) | the package, installed by `make setup` |
 | ngspice 45 | every simulation, one thread a run |
 | the sky130A PDK in $PDK_ROOT | device models (libs.tech/combined), cell netlists, LEF and the tt Liberty header |
-| OpenSTA (`sta`) and Yosys | read the written Liberty, through signoff |
+| OpenSTA (`sta`) and Yosys | read the written Liberty through signoff, and map and time our designs (synth/map.tcl, sta/counter.tcl) |
 | Magic | extraction of the extracted view, not used yet |
 | `signoff` | the project's sign-off |
 
@@ -97,6 +103,7 @@ Every command runs from the project root, the folder the package was installed f
 | `odring check-loop --cell dlxtp_1 --vdd 1.8 --temp 25` | loop against direct on one cell at one point (`--extrapolate` allows a temperature outside -40 to 125 °C) |
 | `odring check-loading --cell dlxtp_1` | matched loading of the two generated ring decks |
 | `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
+| `odring counter` | maps a design on each library, times it with SDF written and read back, and runs each reported path in SPICE (`--lib FILE`, repeated, default every library under build/lib; `--output FILE`, default build/reports/counter.md) |
 | `odring bench-share` | our table values against signoff's own runs at its grid points (after `signoff run`; `--config NAME`, `--output FILE`) |
 | `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`; `--config NAME`, `--output FILE`) |
 | `odring step-check` | a time step tied to each table entry's transition against 1 ps runs of the same entries (after `odring run`); `--config FILE` checks the arcs that its `[tables] steps` names, `--arc KEY` one arc |
@@ -148,6 +155,7 @@ A configuration holds these keys, and each is checked before anything runs:
 |---|---|
 | odring/ | the package, one module a measurement procedure (the table in doc/design.rst) |
 | odring/decks/ | SPICE deck templates |
+| synth/, sta/ | the counter and the smaller designs, their Yosys script and the OpenSTA Tcl |
 | configs/ | cells, use cases and loop points of a run |
 | signoff/ | the signoff configurations and the open list |
 | liberty/, reports/ | the committed libraries of the whole build (liberty/plain), the CI sample's nominal library (liberty/plain/sample) and short reports, made by `odring run` |
