@@ -10,7 +10,7 @@ EDGES = (-60, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 60)
 EDGES_PS = (-100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100)
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 FAMILIES = (("dlclkp", "clock gate"), ("sdlclkp", "clock gate"), ("dlx", "latch"), ("df", "flip-flop"),
-            ("inv", "inverter"), ("nand", "nand"), ("nor", "nor"), ("xor", "xor"))
+            ("inv", "inverter"), ("buf", "buffer"), ("nand", "nand"), ("nor", "nor"), ("xor", "xor"))
 
 
 class HistogramError(ValueError):

@@ -20,6 +20,7 @@ def test_family_keeps_the_output_strength():
     assert family("sky130_fd_sc_hd__dfrtp_2") == "flip-flop x2"
     assert family("sky130_fd_sc_hd__nand2_1") == "nand x1" and family("sky130_fd_sc_hd__xor2_1") == "xor x1"
     assert family("sky130_fd_sc_hd__inv_1") == "inverter x1" and family("sky130_fd_sc_hd__nor2_1") == "nor x1"
+    assert family("sky130_fd_sc_hd__buf_1") == "buffer x1"
     with pytest.raises(HistogramError, match="no arc class"):
         family("sky130_fd_sc_hd__mux2_1")
 
