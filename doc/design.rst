@@ -597,9 +597,32 @@ or 4 ps. Q's edge comes from the flip-flop's output stage and is not a ramp. In 
 the CI sample's nominal library, Q falls with a 20 to 80% slew of 43.07 ps in the bench, where OpenSTA reports
 43.06 ps, and the inv_1 after it rises in 33.65 ps. Our table bench, run at that slew and inv_1's load of 1.09 fF
 with a ramp, gives 36.90 ps and the table reads 36.75 ps, so the table is right for a ramp and the 3.1 ps are
-the edge's shape. Gates driven by gates stay within the arc bound on the counter's paths (odring counter on the
-nominal library of the release, doc/results.rst). A stage taken from the wrong edge still fails the wider figure:
-inv_1's rising and falling delays at that point differ by 15.7 ps.
+the edge's shape. A stage taken from the wrong edge still fails the wider figure: inv_1's rising and falling
+delays at that point differ by 15.7 ps.
+
+A gate driven by a gate takes the arc bound, and one such stage misses it by more than any class figure may
+cover. At tt_125C_1v60 and tt_125C_1v95 the counter's longest path rises through nor2_1 B to Y into xor2_1's B,
+and its bench was 11.55% and 12.17% slower than OpenSTA there (odring counter on the release libraries of
+0f80c33). Three runs at tt_125C_1v60 take the gap apart:
+
+=========================================================== ========== =========
+nor2_1 B to Y rise, tt_125C_1v60                             delay (ps) slew (ps)
+=========================================================== ========== =========
+OpenSTA on the table                                         107.65     104.35
+our table bench: a 71.16 ps ramp into 3.39 fF                107.76     104.28
+the path bench, xor2_1's inputs replaced by 3.39 and 3.36 fF 114.71     109.42
+the path bench                                               121.70     129.58
+=========================================================== ========== =========
+
+So the table is right for what it was made from, and the real circuit adds two things that NLDM does not hold:
+nand2_1's falling edge is not a ramp (7 ps), and xor2_1's B draws more charge during the edge than its pin
+capacitance says (7 ps). At the nominal point that pin capacitance is 3.31 fF, and a capacitor of about 3.8 fF
+in xor2_1's place gives the path bench's delay. The
+same path at the nominal point, which OpenSTA does not report there, misses by 12.9%
+(``test_the_rising_nor2_1_stage_into_xor2_1_meets_its_bound_at_the_nominal_point``, a listed miss). nor2_1 is
+left out of tt_125C_1v60 and tt_125C_1v95 by configs/default.toml, so those libraries map the twisted ring. Until
+the tables are made from a real driver's edge and the pin capacitance from the delay it causes, OpenSTA on our
+libraries reads such a stage fast: by 12.9% in the one probed at the nominal point.
 
 Limits
 ------

@@ -37,7 +37,14 @@ clock port the real clock ramp, and report the limits:
     set_input_transition 0.15 [get_ports clk]
     report_check_types -max_slew -max_capacitance -violators
 
-sta/counter.tcl is the whole script that we time the counter with. A violation means that a pin sees a ramp or a load outside the range that our runs prove at that use case.
+sta/counter.tcl is the whole script that we time the counter with. A violation means that a pin sees a ramp or a
+load outside the range that our runs prove at that use case.
+
+Our tables are made with a linear ramp into a capacitor, and a real gate's edge and a real pin's load differ from
+both. On the counter's paths a gate driven by a flip-flop's Q reads up to 3.75 ps fast or 3.10 ps slow in
+OpenSTA, and one stage of nor2_1 driving xor2_1 reads 12.9% fast at the nominal point, because xor2_1's input loads
+it more than its pin capacitance says and nand2_1's edge into it is not a ramp. nor2_1 is left out of tt_125C_1v60 and tt_125C_1v95 for that stage; doc/design.rst gives the
+runs. Keep that margin on paths through gates that drive xor2_1.
 
 ## Set-up on a fresh machine
 
