@@ -587,25 +587,29 @@ Written ranges
 --------------
 
 Each fitted use case writes a cell over the range of transitions and loads where its judged points pass
-(doc/design.rst, Written ranges). These figures come from ``make release`` on 9a3093e: its main job, step check,
-signoff of signoff/hd_plain.toml and signoff/hd_plain_corners.toml, histogram, plots and bench share ran end to end in
-21 minutes on 8 cores, with every ngspice run taken from the run cache by its deck's hash. Those runs were made by
-``odring --jobs 8 run --config configs/default.toml`` on c45a6f2, whose decks are the same: its main job took 2 h
-17 min on 8 cores, and ran 251 of its 576 ngspice processes afresh (57,325 core-seconds), the other 325 coming from
-a run of the same decks on ad8dc93's tree that was stopped before it finished. reports/use_cases.md holds the figures
-in full.
+(doc/design.rst, Written ranges). These figures come from ``make release`` on f233134: its main job, step check,
+signoff of signoff/hd_plain.toml and signoff/hd_plain_corners.toml, histogram, plots, counter and bench share ran end
+to end in 20 minutes with 7 jobs, with every ngspice run taken from the run cache by its deck's hash. buf_1's runs
+were made afresh by the main job of ``make library`` on b8540cb, which took 28 minutes on 7 cores and stopped at its
+open-list check on buf_1's two new rows. The other cells' runs were made by ``odring --jobs 8 run --config
+configs/default.toml`` on c45a6f2, whose decks are the same: its main job took 2 h 17 min on 8 cores, and ran 251 of
+its 576 ngspice processes afresh (57,325 core-seconds), the other 325 coming from a run of the same decks on
+ad8dc93's tree that was stopped before it finished. reports/use_cases.md holds the figures in full.
 
 The release with constraints of 47e26d5, under the rule that dropped a cell with any missed point, wrote 4 of the 45
-(cell, use case) pairs of the five fitted use cases, and no library at tt_100C_1v80 and tt_125C_1v60. Under the range
-rule the same runs write 41, and every use case has its library. sdlclkp_4 is written at four use cases, now that its
-sweep runs at 1.60 V and its unseen runs at 1.65 V finish (doc/design.rst, Simulation runs). signoff's pulse check
-then found dlclkp_1's min_pulse_width 5% short at tt_100C_1v80, tt_125C_1v60 and tt_n40C_1v95, from a state that our
-own pulse bench does not start from (doc/design.rst, Liberty), so dlclkp_1 is left out there by configs/default.toml
-and the release writes 38 of 45 pairs (72 of 80 arc pairs). The seven left out are dlxtp_1, dlclkp_1 and sdlclkp_4 at
+(cell, use case) pairs of the five fitted use cases of nine cells, and no library at tt_100C_1v80 and tt_125C_1v60.
+Under the range rule the same runs write 41 of 45, and every use case has its library. sdlclkp_4 is written at four
+use cases, now that its sweep runs at 1.60 V and its unseen runs at 1.65 V finish (doc/design.rst, Simulation runs).
+signoff's pulse check then found dlclkp_1's min_pulse_width 5% short at tt_100C_1v80, tt_125C_1v60 and
+tt_n40C_1v95, from a state that our own pulse bench does not start from (doc/design.rst, Liberty), so dlclkp_1 is
+left out there by configs/default.toml, and the release of 9a3093e wrote 38 of 45 pairs. buf_1 is written at all
+five fitted use cases. The counter's nor2_1 stage into xor2_1 then missed its bound at tt_125C_1v60 and
+tt_125C_1v95 (Timed paths, below), so configs/default.toml leaves nor2_1 out there too, and this release writes 41
+of the 50 pairs of ten cells (73 of 85 arc pairs). The nine left out are dlxtp_1, dlclkp_1 and sdlclkp_4 at
 tt_n40C_1v60, whose setup and hold miss down to their second related breakpoint, dfrtp_2 at tt_n40C_1v95, whose hold
-misses at the fastest clock ramp, and dlclkp_1 at the three use cases above.
+misses at the fastest clock ramp, dlclkp_1 at the three use cases above, and nor2_1 at the two.
 
-Inside the written ranges every judged point passes. The worst of the 126 written (arc or constraint, use case)
+Inside the written ranges every judged point passes. The worst of the 127 written (arc or constraint, use case)
 pairs uses 99.6% of its limit: nor2_1 B to Y at tt_n40C_1v60, +4.97% (+2.23 ps against 2.24 ps). Most cuts fall on
 the gates' slowest input ramps into light loads and on the related ramp of setup and hold, as the probe of the range
 rule predicted. The clock and enable pins carry these max_transition values (ns; the nominal library keeps 1.5 ns):
@@ -620,9 +624,9 @@ sdlclkp_4    CLK             0.5           left out      0.5           1.5      
 dfrtp_2      CLK             0.5           1.5           0.5           left out      0.5
 ============ =============== ============= ============= ============= ============= =============
 
-signoff passed the nominal library (``SIGNOFF PASS hd_plain``, 173 of 173 arc items) and left hd_plain_corners open
+signoff passed the nominal library (``SIGNOFF PASS hd_plain``, 182 of 182 arc items) and left hd_plain_corners open
 (``SIGNOFF OPEN``). Its kit median at tt_100C_1v80, the one fitted corner that the kit ships, passed. Its liberty check
-lists the seven left-out pairs. Two of its 749 arc items fail: it re-simulates inv_1's rise transition at
+lists the nine left-out pairs. Two of its 758 arc items fail: it re-simulates inv_1's rise transition at
 tt_125C_1v60 at a 1.182 ns A ramp and nor2_1's fall transition at tt_n40C_1v60 at a 1.288 ns ramp, past the
 max_transition of 0.559 ns and 0.863 ns that those libraries state for A, where OpenSTA extends a table that we cut
 short. Both stand in signoff/pending as rows of the tool.
@@ -633,6 +637,46 @@ carry a max_transition of 0.5 ns from the two related ramps of the constraint bl
 one constrained ramp, and the outputs a max_capacitance of 1.3 to 1.5 fF. These sample libraries say what the sample
 judged and are not for timing. The range case cuts dfrtp_2's clock-to-Q rise to 1.075 ns, its breakpoint below the
 planted miss at 1.5 ns, and gives CLK a max_transition of 1.075 ns, and signoff passes its library.
+
+Timed paths
+-----------
+
+``odring counter`` in ``make release`` on f233134 mapped a design on each of the six committed libraries, timed it
+in OpenSTA with SDF written and read back, and ran each of its three reported paths in a SPICE bench of its own
+(reports/counter.md). Arrival errors are OpenSTA's against ngspice; the worst stage is the one that uses most of its
+limit (5% or 2 ps, and 10% or 4 ps for a gate driven by a flip-flop's Q).
+
+============ ============= ========= ========= =============== ==============================================
+library      design        longest   shortest  clock to output worst stage, error and limit (ps)
+============ ============= ========= ========= =============== ==============================================
+tt_025C_1v80 counter       -0.49%    +0.82%    +1.29%          inv_1 _07_ after Q on the shortest, +1.93 of 4.00
+tt_100C_1v80 counter       -0.44%    +1.16%    +1.26%          inv_1 _07_ after Q on the shortest, +2.02 of 4.00
+tt_n40C_1v60 counter       -0.85%    +0.27%    +1.09%          xor2_1 _12_ on the longest, -2.93 of 6.61
+tt_125C_1v60 twisted ring  -0.50%    -0.04%    -0.21%          dfrtp_2 _2_ CLK to Q on the longest, -1.73 of 17.24
+tt_125C_1v95 twisted ring  +0.80%    -0.24%    -0.06%          inv_1 _1_ after Q on the longest, +2.37 of 4.00
+tt_n40C_1v95 latches       mapped    mapped    mapped          dfrtp_2 is left out there, so nothing is timed
+============ ============= ========= ========= =============== ==============================================
+
+The worst path error is +1.29%, the clock-to-output path at the nominal point. tt_125C_1v60 and tt_125C_1v95 map the
+twisted ring because nor2_1 is left out of them: the counter's longest path there rose through nor2_1 into
+xor2_1's B and its nor2_1 stage missed by -11.55% and -12.17% (doc/design.rst, The counter and its timed paths).
+The same stage on a path that OpenSTA does not report at the nominal point misses by -12.9%, a listed miss.
+
+The nominal longest path, from Q0 of _14_ through nand2_1, nor2_1 and xor2_1 to the D pin of _17_ (ps):
+
+================== ======= ======= ================ =========
+stage              OpenSTA ngspice error            limit
+================== ======= ======= ================ =========
+_14_ CLK to Q fall 306.55  304.00  +2.55 (+0.84%)   15.20
+_09_ A to Y rise   77.68   81.43   -3.75 (-4.60%)   8.14
+_10_ B to Y fall   41.43   41.60   -0.17 (-0.40%)   2.08
+_12_ B to X fall   88.17   89.36   -1.19 (-1.33%)   4.47
+arrival            513.83  516.38  -2.55 (-0.49%)   51.64
+================== ======= ======= ================ =========
+
+In CI the twisted ring is timed on the sample's nominal library and on the range case's cut library, and both give
+the same paths: longest +0.88%, shortest -0.37%, clock to output -0.08%, with inv_1 after Q at +3.10 of 4.00 ps
+(.ci/run on a clone of 5a73f19, 4 cores).
 
 Error against the kit per arc class
 -----------------------------------

@@ -6,6 +6,14 @@ Each arc's delay at its operating point: measured over the fit grid, and from th
 
 | arc | edge | VDD | measured, 20 to 70 °C | fitted, -40 to 125 °C |
 |---|---|---|---|---|
+| buf_1/A->X | fall | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (3.00 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (9.39 ps below -40 °C) |
+| buf_1/A->X | fall | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (1.94 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (6.77 ps below -40 °C) |
+| buf_1/A->X | fall | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (1.28 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (4.62 ps below -40 °C) |
+| buf_1/A->X | fall | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (0.69 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (1.98 ps below -40 °C) |
+| buf_1/A->X | rise | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (3.69 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (11.64 ps below -40 °C) |
+| buf_1/A->X | rise | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (2.29 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (7.91 ps below -40 °C) |
+| buf_1/A->X | rise | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (1.37 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (4.91 ps below -40 °C) |
+| buf_1/A->X | rise | 1.95 | inversion, falls over the whole range, minimum at or past 70 °C (0.49 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (1.32 ps below -40 °C) |
 | dfrtp_2/CLK->Q | fall | 1.60 | inversion, falls over the whole range, minimum at or past 70 °C (8.67 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (27.00 ps below -40 °C) |
 | dfrtp_2/CLK->Q | fall | 1.70 | inversion, falls over the whole range, minimum at or past 70 °C (4.00 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (14.45 ps below -40 °C) |
 | dfrtp_2/CLK->Q | fall | 1.80 | inversion, falls over the whole range, minimum at or past 70 °C (1.04 ps below 20 °C) | inversion, falls over the whole range, minimum at or past 125 °C (4.73 ps below -40 °C) |

@@ -5,6 +5,8 @@ The error of an entry is (ours - kit) / kit, so a negative error means our table
 
 | arc class | entries | median abs error | median error | least | greatest |
 |---|---|---|---|---|---|
+| buffer x1 A-X combinational delay | 336 | 11.9% | -10.7% | -51.2% | +15.8% |
+| buffer x1 A-X combinational transition | 336 | 15.0% | -14.2% | -37.4% | +15.4% |
 | clock gate x1 CLK-GCLK combinational delay | 220 | 15.9% | -15.9% | -35.1% | +5.4% |
 | clock gate x1 CLK-GCLK combinational transition | 220 | 15.5% | -15.5% | -38.9% | +7.9% |
 | clock gate x4 CLK-GCLK combinational delay | 240 | 11.5% | -11.5% | -24.8% | -6.1% |
@@ -29,27 +31,31 @@ The error of an entry is (ours - kit) / kit, so a negative error means our table
 | nor x1 A-Y combinational transition | 736 | 8.2% | -2.9% | -34.1% | +23.7% |
 | nor x1 B-Y combinational delay | 828 | 11.0% | -0.6% | -830.9% | +23.2% |
 | nor x1 B-Y combinational transition | 828 | 7.3% | -2.5% | -37.1% | +23.5% |
-| xor x1 A-X combinational delay | 724 | 11.2% | -11.2% | -39.5% | +9.5% |
-| xor x1 A-X combinational transition | 724 | 10.8% | -10.8% | -41.2% | +10.5% |
-| xor x1 B-X combinational delay | 836 | 9.1% | -8.3% | -49.2% | +12.0% |
-| xor x1 B-X combinational transition | 836 | 10.3% | -9.8% | -41.9% | +10.6% |
+| xor x1 A-X@!B combinational delay | 220 | 15.0% | -15.0% | -33.1% | +9.5% |
+| xor x1 A-X@!B combinational transition | 220 | 18.6% | -18.6% | -41.2% | +10.3% |
+| xor x1 A-X@B combinational delay | 504 | 9.0% | -8.8% | -39.5% | +9.4% |
+| xor x1 A-X@B combinational transition | 504 | 10.0% | -8.1% | -35.0% | +10.5% |
+| xor x1 B-X@!A combinational delay | 220 | 14.0% | -14.0% | -49.2% | +9.1% |
+| xor x1 B-X@!A combinational transition | 220 | 18.7% | -18.7% | -41.9% | +10.6% |
+| xor x1 B-X@A combinational delay | 616 | 8.1% | -5.1% | -48.2% | +12.0% |
+| xor x1 B-X@A combinational transition | 616 | 9.3% | -7.1% | -41.3% | +10.5% |
 
 Entries per bin of signed error (%):
 
-| bin | clock gate x1 CLK-GCLK combinational delay | clock gate x1 CLK-GCLK combinational transition | clock gate x4 CLK-GCLK combinational delay | clock gate x4 CLK-GCLK combinational transition | flip-flop x2 CLK-Q rising_edge delay | flip-flop x2 CLK-Q rising_edge transition | inverter x1 A-Y combinational delay | inverter x1 A-Y combinational transition | latch x1 D-Q combinational delay | latch x1 D-Q combinational transition | latch x1 GATE-Q rising_edge delay | latch x1 GATE-Q rising_edge transition | latch x2 D-Q combinational delay | latch x2 D-Q combinational transition | latch x2 GATE_N-Q falling_edge delay | latch x2 GATE_N-Q falling_edge transition | nand x1 A-Y combinational delay | nand x1 A-Y combinational transition | nand x1 B-Y combinational delay | nand x1 B-Y combinational transition | nor x1 A-Y combinational delay | nor x1 A-Y combinational transition | nor x1 B-Y combinational delay | nor x1 B-Y combinational transition | xor x1 A-X combinational delay | xor x1 A-X combinational transition | xor x1 B-X combinational delay | xor x1 B-X combinational transition |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| < -60 | 0 | 0 | 0 | 0 | 0 | 0 | 36 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 15 | 0 | 10 | 0 | 8 | 0 | 30 | 0 | 0 | 0 | 0 | 0 |
-| -60 to -40 | 0 | 0 | 0 | 0 | 26 | 0 | 27 | 1 | 1 | 0 | 22 | 0 | 0 | 0 | 0 | 0 | 13 | 0 | 10 | 0 | 13 | 0 | 18 | 0 | 0 | 10 | 6 | 11 |
-| -40 to -30 | 7 | 22 | 0 | 0 | 111 | 0 | 25 | 4 | 6 | 21 | 94 | 38 | 7 | 7 | 13 | 8 | 11 | 0 | 13 | 0 | 14 | 3 | 18 | 4 | 8 | 66 | 21 | 74 |
-| -30 to -20 | 70 | 51 | 18 | 69 | 30 | 24 | 55 | 19 | 43 | 14 | 47 | 34 | 43 | 21 | 61 | 24 | 26 | 8 | 28 | 9 | 36 | 19 | 48 | 12 | 106 | 105 | 116 | 127 |
-| -20 to -10 | 102 | 66 | 144 | 121 | 17 | 95 | 76 | 133 | 30 | 7 | 20 | 36 | 30 | 21 | 45 | 32 | 73 | 91 | 78 | 62 | 107 | 136 | 89 | 146 | 277 | 201 | 231 | 200 |
-| -10 to -5 | 22 | 31 | 78 | 50 | 1 | 19 | 100 | 213 | 7 | 26 | 3 | 33 | 12 | 11 | 1 | 24 | 58 | 124 | 57 | 122 | 82 | 131 | 75 | 151 | 104 | 82 | 128 | 92 |
-| -5 to 0 | 4 | 11 | 0 | 0 | 2 | 14 | 142 | 187 | 5 | 2 | 5 | 12 | 3 | 17 | 8 | 16 | 92 | 150 | 92 | 149 | 138 | 191 | 156 | 221 | 80 | 85 | 88 | 94 |
-| 0 to 5 | 12 | 19 | 0 | 0 | 5 | 0 | 21 | 91 | 6 | 7 | 7 | 9 | 3 | 6 | 0 | 8 | 196 | 248 | 122 | 175 | 71 | 66 | 84 | 88 | 82 | 82 | 103 | 114 |
-| 5 to 10 | 3 | 20 | 0 | 0 | 0 | 16 | 32 | 47 | 0 | 1 | 0 | 9 | 0 | 15 | 0 | 16 | 122 | 70 | 88 | 57 | 69 | 43 | 73 | 50 | 67 | 68 | 133 | 99 |
-| 10 to 20 | 0 | 0 | 0 | 0 | 0 | 24 | 146 | 50 | 0 | 20 | 0 | 27 | 0 | 0 | 0 | 0 | 222 | 137 | 174 | 95 | 169 | 85 | 194 | 82 | 0 | 25 | 10 | 25 |
-| 20 to 30 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | 129 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 29 | 62 | 43 | 74 | 0 | 0 | 0 | 0 |
-| 30 to 40 | 0 | 0 | 0 | 0 | 0 | 0 | 34 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bin | buffer x1 A-X combinational delay | buffer x1 A-X combinational transition | clock gate x1 CLK-GCLK combinational delay | clock gate x1 CLK-GCLK combinational transition | clock gate x4 CLK-GCLK combinational delay | clock gate x4 CLK-GCLK combinational transition | flip-flop x2 CLK-Q rising_edge delay | flip-flop x2 CLK-Q rising_edge transition | inverter x1 A-Y combinational delay | inverter x1 A-Y combinational transition | latch x1 D-Q combinational delay | latch x1 D-Q combinational transition | latch x1 GATE-Q rising_edge delay | latch x1 GATE-Q rising_edge transition | latch x2 D-Q combinational delay | latch x2 D-Q combinational transition | latch x2 GATE_N-Q falling_edge delay | latch x2 GATE_N-Q falling_edge transition | nand x1 A-Y combinational delay | nand x1 A-Y combinational transition | nand x1 B-Y combinational delay | nand x1 B-Y combinational transition | nor x1 A-Y combinational delay | nor x1 A-Y combinational transition | nor x1 B-Y combinational delay | nor x1 B-Y combinational transition | xor x1 A-X@!B combinational delay | xor x1 A-X@!B combinational transition | xor x1 A-X@B combinational delay | xor x1 A-X@B combinational transition | xor x1 B-X@!A combinational delay | xor x1 B-X@!A combinational transition | xor x1 B-X@A combinational delay | xor x1 B-X@A combinational transition |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| < -60 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 36 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 15 | 0 | 10 | 0 | 8 | 0 | 30 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -60 to -40 | 6 | 0 | 0 | 0 | 0 | 0 | 26 | 0 | 27 | 1 | 1 | 0 | 22 | 0 | 0 | 0 | 0 | 0 | 13 | 0 | 10 | 0 | 13 | 0 | 18 | 0 | 0 | 10 | 0 | 0 | 4 | 7 | 2 | 4 |
+| -40 to -30 | 18 | 21 | 7 | 22 | 0 | 0 | 111 | 0 | 25 | 4 | 6 | 21 | 94 | 38 | 7 | 7 | 13 | 8 | 11 | 0 | 13 | 0 | 14 | 3 | 18 | 4 | 4 | 46 | 4 | 20 | 12 | 40 | 9 | 34 |
+| -30 to -20 | 65 | 83 | 70 | 51 | 18 | 69 | 30 | 24 | 55 | 19 | 43 | 14 | 47 | 34 | 43 | 21 | 61 | 24 | 26 | 8 | 28 | 9 | 36 | 19 | 48 | 12 | 56 | 40 | 50 | 65 | 58 | 53 | 58 | 74 |
+| -20 to -10 | 91 | 98 | 102 | 66 | 144 | 121 | 17 | 95 | 76 | 133 | 30 | 7 | 20 | 36 | 30 | 21 | 45 | 32 | 73 | 91 | 78 | 62 | 107 | 136 | 89 | 146 | 104 | 53 | 173 | 148 | 69 | 50 | 162 | 150 |
+| -10 to -5 | 57 | 25 | 22 | 31 | 78 | 50 | 1 | 19 | 100 | 213 | 7 | 26 | 3 | 33 | 12 | 11 | 1 | 24 | 58 | 124 | 57 | 122 | 82 | 131 | 75 | 151 | 22 | 12 | 82 | 70 | 47 | 12 | 81 | 80 |
+| -5 to 0 | 63 | 40 | 4 | 11 | 0 | 0 | 2 | 14 | 142 | 187 | 5 | 2 | 5 | 12 | 3 | 17 | 8 | 16 | 92 | 150 | 92 | 149 | 138 | 191 | 156 | 221 | 14 | 19 | 66 | 66 | 12 | 19 | 76 | 75 |
+| 0 to 5 | 10 | 11 | 12 | 19 | 0 | 0 | 5 | 0 | 21 | 91 | 6 | 7 | 7 | 9 | 3 | 6 | 0 | 8 | 196 | 248 | 122 | 175 | 71 | 66 | 84 | 88 | 7 | 20 | 75 | 62 | 9 | 19 | 94 | 95 |
+| 5 to 10 | 10 | 14 | 3 | 20 | 0 | 0 | 0 | 16 | 32 | 47 | 0 | 1 | 0 | 9 | 0 | 15 | 0 | 16 | 122 | 70 | 88 | 57 | 69 | 43 | 73 | 50 | 13 | 12 | 54 | 56 | 9 | 10 | 124 | 89 |
+| 10 to 20 | 16 | 44 | 0 | 0 | 0 | 0 | 0 | 24 | 146 | 50 | 0 | 20 | 0 | 27 | 0 | 0 | 0 | 0 | 222 | 137 | 174 | 95 | 169 | 85 | 194 | 82 | 0 | 8 | 0 | 17 | 0 | 10 | 10 | 15 |
+| 20 to 30 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 180 | 129 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 29 | 62 | 43 | 74 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 30 to 40 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 34 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## Setup, hold and pulse width
 

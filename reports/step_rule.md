@@ -22,3 +22,4 @@ The largest step of an entry is 0.01 of its faster transition, from 1 ps to 20 p
 | xor2_1/A->X/negative_unate | 26 | 6.8 | -0.038% | -0.037% | +0.003% | +0.005% | 0.76 | 1.19 |
 | xor2_1/B->X/positive_unate | 14 | 3.3 | -0.004% | -0.020% | +0.000% | +0.003% | 1.29 | 1.52 |
 | xor2_1/B->X/negative_unate | 27 | 7.5 | -0.012% | -0.052% | +0.003% | +0.005% | 0.83 | 1.15 |
+| buf_1/A->X | 21 | 7.1 | -0.018% | -0.044% | +0.000% | +0.003% | 0.72 | 1.00 |

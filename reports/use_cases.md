@@ -26,6 +26,7 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +6.13% | +4.23 | 3.46 | yes, over a smaller range | +3.40% (+2.91 ps, limit 4.28 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/125C_1v80/(0.650743, 0.00115738) | -2.29% | -0.74 | 2.00 | yes | -2.29% (-0.74 ps, limit 2.00 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +4.79% | +3.86 | 4.03 | yes | +4.79% (+3.86 ps, limit 4.03 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | buf_1/A->X | cell_rise/125C_1v80/(1.5, 0.0005) | +5.52% | +3.96 | 3.59 | yes, over a smaller range | +2.42% (+2.11 ps, limit 4.36 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.26% | +9.67 | 38.37 | no, its cell is left out |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.28% | +5.61 | 21.84 | no, its cell is left out |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v60/(1.5, 0.00129781) | -4.34% | -1.69 | 2.00 | no, its cell is left out |  |
@@ -42,6 +43,7 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/A->X/negative_unate | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.03% | -7.81 | 7.76 | yes, over a smaller range | +3.41% (+3.93 ps, limit 5.77 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/n40C_1v60/(0.282311, 0.00620138) | -2.47% | -1.16 | 2.35 | yes | -2.47% (-1.16 ps, limit 2.35 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.67% | -8.16 | 7.19 | yes, over a smaller range | +4.84% (+5.57 ps, limit 5.75 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | buf_1/A->X | rise_transition/n40C_1v60/(1.07537, 0.000881605) | +2.71% | +0.99 | 2.00 | yes | +2.71% (+0.99 ps, limit 2.00 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v60/(0.466527, 0.00236477) | -1.57% | -4.88 | 15.54 | yes | -1.57% (-4.88 ps, limit 15.54 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v60/(0.202392, 0.000903985) | -0.96% | -2.30 | 12.00 | yes | -0.96% (-2.30 ps, limit 12.00 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v60/(1.5, 0.0005) | -1.96% | -0.80 | 2.03 | no, its cell is left out |  |
@@ -52,12 +54,13 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | inv_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +33.31% | +8.08 | 2.00 | yes, over a smaller range | +3.17% (+1.31 ps, limit 2.07 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +9.95% | +7.00 | 3.52 | yes, over a smaller range | -4.81% (-7.88 ps, limit 8.20 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/B->Y | rise_transition/125C_1v60/(1.5, 0.0005) | -5.83% | -9.88 | 8.47 | yes, over a smaller range | -3.58% (-5.52 ps, limit 7.71 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | nor2_1/A->Y | cell_rise/125C_1v60/(1.5, 0.00117928) | -4.59% | -12.85 | 14.00 | yes | -4.59% (-12.85 ps, limit 14.00 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +24.21% | +6.93 | 2.00 | yes, over a smaller range | +4.49% (+10.42 ps, limit 11.60 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | nor2_1/A->Y | cell_rise/125C_1v60/(1.5, 0.00117928) | -4.59% | -12.85 | 14.00 | no, its cell is left out |  |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +24.21% | +6.93 | 2.00 | no, the arc misses |  |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/cell_fall/125C_1v60/(1.5, 0.0005) | -3.89% | -14.36 | 18.44 | yes | -3.89% (-14.36 ps, limit 18.44 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.50% | -17.02 | 15.47 | yes, over a smaller range | +3.13% (+6.41 ps, limit 10.22 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/125C_1v60/(1.5, 0.0005) | -4.62% | -2.09 | 2.26 | yes | -4.62% (-2.09 ps, limit 2.26 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.86% | -13.90 | 11.86 | yes, over a smaller range | +3.46% (+1.55 ps, limit 2.24 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | buf_1/A->X | fall_transition/125C_1v60/(1.5, 0.0005) | -5.19% | -1.95 | 2.00 | yes | -5.19% (-1.95 ps, limit 2.00 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D->Q | cell_rise/n40C_1v95/(1.07537, 0.000903985) | -1.96% | -3.86 | 9.83 | yes | -1.96% (-3.86 ps, limit 9.83 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v95/(0.202392, 0.000903985) | -0.97% | -1.59 | 8.20 | yes | -0.97% (-1.59 ps, limit 8.20 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00129781) | +2.79% | +1.10 | 2.00 | no, its cell is left out |  |
@@ -74,6 +77,7 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -17425.75% | -4.53 | 2.00 | yes, over a smaller range | +4.15% (+7.52 ps, limit 9.07 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) | +14.91% | +3.59 | 2.00 | yes, over a smaller range | +2.82% (+1.64 ps, limit 2.90 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -24.88% | -4.23 | 2.00 | yes, over a smaller range | -6.31% (-1.55 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | buf_1/A->X | cell_rise/n40C_1v95/(1.5, 0.0005) | -36.43% | -3.84 | 2.00 | yes, over a smaller range | +1.54% (+0.93 ps, limit 3.00 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D->Q | cell_rise/125C_1v95/(1.07537, 0.000903985) | -0.91% | -1.78 | 9.75 | yes | -0.91% (-1.78 ps, limit 9.75 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v95/(1.07537, 0.000903985) | +1.13% | +2.01 | 8.89 | yes | +1.13% (+2.01 ps, limit 8.89 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK->GCLK | cell_rise/125C_1v95/(1.07537, 0.000898905) | +2.24% | +2.42 | 5.40 | yes | +2.24% (+2.42 ps, limit 5.40 ps) |
@@ -84,14 +88,15 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | inv_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.00245025) | +19.17% | +3.63 | 2.00 | yes, over a smaller range | -4.64% (-1.85 ps, limit 2.00 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.000908275) | +10.69% | +3.02 | 2.00 | yes, over a smaller range | -4.71% (-1.92 ps, limit 2.04 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/B->Y | cell_fall/125C_1v95/(1.07537, 0.000908275) | +19.86% | +2.99 | 2.00 | yes, over a smaller range | +4.96% (+1.75 ps, limit 2.00 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.00083964) | +16.96% | +2.56 | 2.00 | yes, over a smaller range | +3.14% (+3.47 ps, limit 5.53 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v95/(1.07537, 0.00198034) | +91.53% | +2.57 | 2.00 | yes, over a smaller range | -4.83% (-2.22 ps, limit 2.30 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.00083964) | +16.96% | +2.56 | 2.00 | no, the arc misses |  |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v95/(1.07537, 0.00198034) | +91.53% | +2.57 | 2.00 | no, the arc misses |  |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/cell_rise/125C_1v95/(1.07537, 0.00082869) | +2.13% | +1.91 | 4.50 | yes | +2.13% (+1.91 ps, limit 4.50 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.07537, 0.00082869) | +5.46% | +2.66 | 2.43 | yes, over a smaller range | +2.37% (+3.27 ps, limit 6.89 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/cell_rise/125C_1v95/(1.5, 0.0005) | -3.45% | -0.85 | 2.00 | yes | -3.45% (-0.85 ps, limit 2.00 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.5, 0.0005) | +4.31% | +2.00 | 2.32 | yes | +4.31% (+2.00 ps, limit 2.32 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | buf_1/A->X | cell_rise/125C_1v95/(1.5, 0.0005) | +5.85% | +1.94 | 2.00 | yes | +5.85% (+1.94 ps, limit 2.00 ps) |
 
-Written (arc, use case) pairs: 72 of 80.
+Written (arc, use case) pairs: 73 of 85.
 
 ## Ranges
 
@@ -124,6 +129,8 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_100C_1v80 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
 | tt_100C_1v80 | xor2_1 | B | max_transition | 1.5 | 1.5 |
 | tt_100C_1v80 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
+| tt_100C_1v80 | buf_1 | A | max_transition | 1.07537 | 1.5 |
+| tt_100C_1v80 | buf_1 | X | max_capacitance | 0.130015 | 0.130015 |
 | tt_n40C_1v60 | dlxtn_2 | D | max_transition | 1.5 | 1.5 |
 | tt_n40C_1v60 | dlxtn_2 | GATE_N | max_transition | 0.5 | 1.5 |
 | tt_n40C_1v60 | dlxtn_2 | Q | max_capacitance | 0.303965 | 0.303965 |
@@ -142,6 +149,8 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_n40C_1v60 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
 | tt_n40C_1v60 | xor2_1 | B | max_transition | 1.07537 | 1.5 |
 | tt_n40C_1v60 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
+| tt_n40C_1v60 | buf_1 | A | max_transition | 1.5 | 1.5 |
+| tt_n40C_1v60 | buf_1 | X | max_capacitance | 0.130015 | 0.130015 |
 | tt_125C_1v60 | dlxtp_1 | D | max_transition | 1.5 | 1.5 |
 | tt_125C_1v60 | dlxtp_1 | GATE | max_transition | 0.5 | 1.5 |
 | tt_125C_1v60 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
@@ -161,12 +170,11 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_125C_1v60 | nand2_1 | A | max_transition | 1.28768 | 1.5 |
 | tt_125C_1v60 | nand2_1 | B | max_transition | 1.28768 | 1.5 |
 | tt_125C_1v60 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
-| tt_125C_1v60 | nor2_1 | A | max_transition | 1.5 | 1.5 |
-| tt_125C_1v60 | nor2_1 | B | max_transition | 0.863056 | 1.5 |
-| tt_125C_1v60 | nor2_1 | Y | max_capacitance | 0.0860695 | 0.08607 |
 | tt_125C_1v60 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
 | tt_125C_1v60 | xor2_1 | B | max_transition | 1.07537 | 1.5 |
 | tt_125C_1v60 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
+| tt_125C_1v60 | buf_1 | A | max_transition | 1.5 | 1.5 |
+| tt_125C_1v60 | buf_1 | X | max_capacitance | 0.130015 | 0.130015 |
 | tt_n40C_1v95 | dlxtp_1 | D | max_transition | 0.5 | 1.5 |
 | tt_n40C_1v95 | dlxtp_1 | GATE | max_transition | 0.5 | 1.5 |
 | tt_n40C_1v95 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
@@ -188,6 +196,8 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_n40C_1v95 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
 | tt_n40C_1v95 | xor2_1 | B | max_transition | 1.07537 | 1.5 |
 | tt_n40C_1v95 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
+| tt_n40C_1v95 | buf_1 | A | max_transition | 1.07537 | 1.5 |
+| tt_n40C_1v95 | buf_1 | X | max_capacitance | 0.130015 | 0.130015 |
 | tt_125C_1v95 | dlxtp_1 | D | max_transition | 1.5 | 1.5 |
 | tt_125C_1v95 | dlxtp_1 | GATE | max_transition | 0.5 | 1.5 |
 | tt_125C_1v95 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
@@ -210,15 +220,15 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_125C_1v95 | nand2_1 | A | max_transition | 0.558635 | 1.5 |
 | tt_125C_1v95 | nand2_1 | B | max_transition | 0.863056 | 1.5 |
 | tt_125C_1v95 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
-| tt_125C_1v95 | nor2_1 | A | max_transition | 0.863056 | 1.5 |
-| tt_125C_1v95 | nor2_1 | B | max_transition | 0.863056 | 1.5 |
-| tt_125C_1v95 | nor2_1 | Y | max_capacitance | 0.0860695 | 0.08607 |
 | tt_125C_1v95 | xor2_1 | A | max_transition | 0.863056 | 1.5 |
 | tt_125C_1v95 | xor2_1 | B | max_transition | 1.5 | 1.5 |
 | tt_125C_1v95 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
+| tt_125C_1v95 | buf_1 | A | max_transition | 1.5 | 1.5 |
+| tt_125C_1v95 | buf_1 | X | max_capacitance | 0.130015 | 0.130015 |
 
 Cuts, with the worst judged point that each leaves out:
 
+- tt_100C_1v80: buf_1/A->X: written with cell_rise A transition to 1.07537 of 1.5; worst point cut buf_1/A->X/cell_rise/125C_1v80/(1.5, 0.0005) +5.52% (+3.96 ps, limit 3.59 ps)
 - tt_100C_1v80: dfrtp_2/D/hold_rising: written with fall_constraint CLK transition to 0.5 of 1.5, rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/hold_rising/rise_constraint/125C_1v80/(1.5, 0.01) +10.60% (+3.62 ps, limit 2.00 ps)
 - tt_100C_1v80: dfrtp_2/D/setup_rising: written with fall_constraint CLK transition to 0.5 of 1.5, rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/setup_rising/fall_constraint/125C_1v80/(1.5, 0.01) -97.37% (-3.84 ps, limit 2.00 ps)
 - tt_100C_1v80: dlxtn_2/D/hold_rising: written with rise_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/hold_rising/rise_constraint/125C_1v80/(1.5, 0.01) +6.96% (+3.93 ps, limit 2.82 ps)
@@ -250,10 +260,10 @@ Cuts, with the worst judged point that each leaves out:
 - tt_125C_1v60: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5, rise_transition A transition to 0.558635 of 1.5; worst point cut inv_1/A->Y/cell_fall/125C_1v60/(1.5, 0.0005) +33.31% (+8.08 ps, limit 2.00 ps)
 - tt_125C_1v60: nand2_1/A->Y: written with cell_fall A transition to 1.28768 of 1.5; worst point cut nand2_1/A->Y/cell_fall/125C_1v60/(1.5, 0.0005) +9.95% (+7.00 ps, limit 3.52 ps)
 - tt_125C_1v60: nand2_1/B->Y: written with rise_transition B transition to 1.28768 of 1.5; worst point cut nand2_1/B->Y/rise_transition/125C_1v60/(1.5, 0.0005) -5.83% (-9.88 ps, limit 8.47 ps)
-- tt_125C_1v60: nor2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5, rise_transition B transition to 1.28768 of 1.5; worst point cut nor2_1/B->Y/cell_fall/125C_1v60/(1.5, 0.0005) +24.21% (+6.93 ps, limit 2.00 ps)
 - tt_125C_1v60: sdlclkp_4/GATE/hold_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut sdlclkp_4/GATE/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +19.72% (+5.58 ps, limit 2.00 ps)
 - tt_125C_1v60: xor2_1/A->X/negative_unate: written with cell_rise A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.50% (-17.02 ps, limit 15.47 ps)
 - tt_125C_1v60: xor2_1/B->X/negative_unate: written with cell_rise B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.86% (-13.90 ps, limit 11.86 ps)
+- tt_n40C_1v95: buf_1/A->X: written with cell_rise A transition to 1.07537 of 1.5; worst point cut buf_1/A->X/cell_rise/n40C_1v95/(1.5, 0.0005) -36.43% (-3.84 ps, limit 2.00 ps)
 - tt_n40C_1v95: dlxtp_1/D/hold_falling: written with rise_constraint D transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/n40C_1v95/(0.5, 1.5) +205.68% (+2.41 ps, limit 2.00 ps)
 - tt_n40C_1v95: dlxtp_1/D/setup_falling: written with rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/setup_falling/rise_constraint/n40C_1v95/(1.5, 1.5) -23.26% (-10.09 ps, limit 2.17 ps)
 - tt_n40C_1v95: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut inv_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.00356533) -52.95% (-4.04 ps, limit 2.00 ps)
@@ -270,8 +280,6 @@ Cuts, with the worst judged point that each leaves out:
 - tt_125C_1v95: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut inv_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00245025) +19.17% (+3.63 ps, limit 2.00 ps)
 - tt_125C_1v95: nand2_1/A->Y: written with cell_fall A transition to 0.558635 of 1.5; worst point cut nand2_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.000908275) +10.69% (+3.02 ps, limit 2.00 ps)
 - tt_125C_1v95: nand2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5; worst point cut nand2_1/B->Y/cell_fall/125C_1v95/(1.07537, 0.000908275) +19.86% (+2.99 ps, limit 2.00 ps)
-- tt_125C_1v95: nor2_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut nor2_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00083964) +16.96% (+2.56 ps, limit 2.00 ps)
-- tt_125C_1v95: nor2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5; worst point cut nor2_1/B->Y/cell_fall/125C_1v95/(1.07537, 0.00198034) +91.53% (+2.57 ps, limit 2.00 ps)
 - tt_125C_1v95: xor2_1/A->X/negative_unate: written with cell_fall A transition to 0.863056 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_fall/125C_1v95/(1.07537, 0.00082869) +5.46% (+2.66 ps, limit 2.43 ps)
 
 ## Unseen corners
@@ -472,6 +480,18 @@ The written tables, read as a timer reads them, against direct runs. The limit i
 | xor2_1/B->X/negative_unate | 1.875 | 125 | 85 | negative_unate/cell_fall/125C_1v88/(1.5, 0.0005) | +7.03% | +4.37 | 3.11 |
 | xor2_1/B->X/negative_unate | 1.95 | -40 | 85 | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -24.88% | -4.23 | 2.00 |
 | xor2_1/B->X/negative_unate | 1.95 | 125 | 85 | negative_unate/cell_fall/125C_1v95/(1.5, 0.0005) | +4.31% | +2.00 | 2.32 |
+| buf_1/A->X | 1.6 | -40 | 85 | rise_transition/n40C_1v60/(1.07537, 0.000881605) | +2.71% | +0.99 | 2.00 |
+| buf_1/A->X | 1.6 | 125 | 85 | fall_transition/125C_1v60/(1.5, 0.0005) | -5.19% | -1.95 | 2.00 |
+| buf_1/A->X | 1.65 | -40 | 85 | cell_rise/n40C_1v65/(1.5, 0.00126321) | +3.96% | +8.48 | 10.70 |
+| buf_1/A->X | 1.65 | 125 | 85 | cell_rise/125C_1v65/(1.5, 0.0005) | +4.42% | +5.58 | 6.31 |
+| buf_1/A->X | 1.7 | -40 | 85 | cell_rise/n40C_1v70/(1.5, 0.00126321) | +6.16% | +10.70 | 8.68 |
+| buf_1/A->X | 1.7 | 125 | 85 | cell_rise/125C_1v70/(1.5, 0.0005) | +5.02% | +5.32 | 5.30 |
+| buf_1/A->X | 1.8 | -40 | 85 | cell_rise/n40C_1v80/(1.5, 0.0005) | -7.61% | -6.72 | 4.41 |
+| buf_1/A->X | 1.8 | 125 | 85 | cell_rise/125C_1v80/(1.5, 0.0005) | +5.52% | +3.96 | 3.59 |
+| buf_1/A->X | 1.875 | -40 | 85 | cell_rise/n40C_1v88/(1.5, 0.00126321) | +11.06% | +6.53 | 2.95 |
+| buf_1/A->X | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.5, 0.0005) | +8.92% | +4.54 | 2.55 |
+| buf_1/A->X | 1.95 | -40 | 85 | cell_rise/n40C_1v95/(1.5, 0.0005) | -36.43% | -3.84 | 2.00 |
+| buf_1/A->X | 1.95 | 125 | 85 | cell_rise/125C_1v95/(1.5, 0.0005) | +5.85% | +1.94 | 2.00 |
 
 ## Entry forms
 
@@ -495,15 +515,16 @@ Each entry's form by the hold-out score on the fit grid alone; the score's noise
 | xor2_1/A->X/negative_unate | 196 | 191 | 5 | 0 | 0 |
 | xor2_1/B->X/positive_unate | 196 | 189 | 7 | 0 | 0 |
 | xor2_1/B->X/negative_unate | 196 | 190 | 6 | 0 | 0 |
+| buf_1/A->X | 196 | 187 | 7 | 1 | 1 |
 
 The score of each form over every swept entry: the worse of the cold side (20 °C predicted from 45 to 70 °C) and the hot side (70 °C from 20 to 45 °C), in shares of the unseen gate's limit.
 
 | form | entries scored | median | 90th percentile | worst | lowest of the forms | chosen | no candidate |
 |---|---|---|---|---|---|---|---|
-| present | 3136 | 0.0082 | 0.0611 | 2.0215 | 1808 | 2987 | 36 |
-| additive | 3136 | 0.0149 | 0.0523 | 0.4850 | 1104 | 109 | 0 |
-| tied | 3136 | 0.0454 | 0.1293 | 2.1972 | 170 | 33 | 1048 |
-| quadratic | 3136 | 0.0982 | 0.2272 | 2.9654 | 54 | 7 | 2194 |
+| present | 3332 | 0.0081 | 0.0593 | 2.0215 | 1924 | 3174 | 36 |
+| additive | 3332 | 0.0144 | 0.0519 | 0.4850 | 1171 | 116 | 0 |
+| tied | 3332 | 0.0458 | 0.1290 | 2.1972 | 180 | 34 | 1127 |
+| quadratic | 3332 | 0.0978 | 0.2272 | 2.9654 | 57 | 8 | 2319 |
 
 ## Fit residual
 
@@ -527,6 +548,7 @@ Every fit point of every swept entry, limit 0.3% or 0.3 ps.
 | xor2_1/A->X/negative_unate | 5488 | negative_unate/fall_transition/(1.5, 0.0005)/1.60V/45C | -0.172% | -0.241 |
 | xor2_1/B->X/positive_unate | 5488 | positive_unate/fall_transition/(1.5, 0.0143547)/1.60V/45C | -0.074% | -0.081 |
 | xor2_1/B->X/negative_unate | 5488 | negative_unate/fall_transition/(1.5, 0.00267906)/1.60V/45C | -0.158% | -0.348 |
+| buf_1/A->X | 5488 | fall_transition/(1.5, 0.00806272)/1.60V/45C | -0.120% | -0.099 |
 
 ## The study's coefficients
 
@@ -534,6 +556,8 @@ TC and TCV per °C, d0 in ps. The error is the coefficients' own prediction agai
 
 | arc | edge | source | d0 | SC | Vt | alpha | TC | TCV | worst unseen error |
 |---|---|---|---|---|---|---|---|---|---|
+| buf_1/A->X | fall | table | 79.08 | 1.0005 | 0.876 | 1.218 | -3.536e-04 | 1.239e-03 | -1.55% at n40C_1v60 |
+| buf_1/A->X | rise | table | 76.00 | 1.0005 | 0.787 | 1.482 | -3.913e-04 | 1.812e-03 | -2.12% at n40C_1v60 |
 | dfrtp_2/CLK->Q | fall | clocked | 230.82 | 1.0067 | 0.991 | 1.280 | -1.234e-04 | 2.137e-03 | -1.08% at n40C_1v60 |
 | dfrtp_2/CLK->Q | rise | clocked | 197.52 | 1.0104 | 0.971 | 1.278 | 2.552e-04 | 1.907e-03 | +0.65% at n40C_1v80 |
 | dlclkp_1/CLK->GCLK | fall | ring | 79.07 | 0.9987 | 0.969 | 1.262 | -2.035e-04 | 1.860e-03 | -2.42% at n40C_1v60 |
@@ -701,6 +725,14 @@ The change over 20 to 70 °C from the written coefficients against a straight li
 | xor2_1/B->X/negative_unate/fall/1.70V | +3.362 | +3.358 | 1.000 | yes |
 | xor2_1/B->X/negative_unate/fall/1.80V | +3.129 | +3.127 | 1.000 | yes |
 | xor2_1/B->X/negative_unate/fall/1.95V | +2.852 | +2.858 | 1.000 | yes |
+| buf_1/A->X/rise/1.60V | -3.528 | -3.689 | 1.000 | yes |
+| buf_1/A->X/rise/1.70V | -2.398 | -2.288 | 1.000 | yes |
+| buf_1/A->X/rise/1.80V | -1.488 | -1.367 | 1.000 | yes |
+| buf_1/A->X/rise/1.95V | -0.401 | -0.485 | 1.000 | yes |
+| buf_1/A->X/fall/1.60V | -2.846 | -2.995 | 1.000 | yes |
+| buf_1/A->X/fall/1.70V | -2.051 | -1.944 | 1.000 | yes |
+| buf_1/A->X/fall/1.80V | -1.399 | -1.277 | 1.000 | yes |
+| buf_1/A->X/fall/1.95V | -0.599 | -0.689 | 1.000 | yes |
 
 ## Loop against direct over the sweep
 
@@ -1186,9 +1218,14 @@ The largest entry of each table of the swept block, in ps: at the nominal point,
 - tt_125C_1v60: dlclkp_1: left out of tt_125C_1v60 whole, because a low CLK pulse of 171.7 ps at a 10 ps ramp, 5% over its min_pulse_width of 163.6 ps, still fails from CLK=1 GATE=0 GCLK=1 (signoff run signoff/hd_plain_corners.toml)
 - tt_125C_1v60: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +10.89% (+5.58 ps, limit 2.56 ps)
 - tt_125C_1v60: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/rise_constraint/125C_1v60/(1.5, 0.01) -5.97% (-8.82 ps, limit 7.39 ps)
+- tt_125C_1v60: nor2_1: left out of tt_125C_1v60 whole, because the counter's nor2_1 B to Y rising stage into xor2_1's B took 121.70 ps in its SPICE bench against OpenSTA's 107.65 ps (-11.55%, -14.05 ps; twice the arc bound is 10%); a ramp of the reported slew into the reported load gives 107.76 ps and, with xor2_1's inputs replaced by capacitors of about their pin capacitance (3.4 fF), the bench gives 114.71 ps (odring counter)
+- tt_125C_1v60: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v60/(1.5, 0.0005) +24.21% (+6.93 ps, limit 2.00 ps)
 - tt_n40C_1v95: dfrtp_2: left out of tt_n40C_1v95 whole, because dfrtp_2/D/setup_rising/rise_constraint keeps 0 breakpoints of CLK transition below dfrtp_2/D/setup_rising/rise_constraint/n40C_1v95/(0.01, 0.01) (+7.13%, +2.41 ps, limit 2.00 ps)
 - tt_n40C_1v95: dfrtp_2/D/hold_rising: unseen bisection dfrtp_2/D/hold_rising/fall_constraint/n40C_1v95/(0.5, 0.01) +17.41% (+2.20 ps, limit 2.00 ps)
 - tt_n40C_1v95: dfrtp_2/D/setup_rising: unseen bisection dfrtp_2/D/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +7.36% (+3.29 ps, limit 2.24 ps)
 - tt_n40C_1v95: dlclkp_1: left out of tt_n40C_1v95 whole, because a low CLK pulse of 125.2 ps at a 10 ps ramp, 5% over its min_pulse_width of 119.3 ps, still fails from CLK=1 GATE=0 GCLK=1 (signoff run signoff/hd_plain_corners.toml)
 - tt_n40C_1v95: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/fall_constraint/n40C_1v95/(1.5, 0.01) -7.79% (-5.11 ps, limit 3.28 ps)
 - tt_n40C_1v95: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +7.36% (+6.49 ps, limit 4.41 ps)
+- tt_125C_1v95: nor2_1: left out of tt_125C_1v95 whole, because the counter's nor2_1 B to Y rising stage into xor2_1's B took 88.94 ps in its SPICE bench against OpenSTA's 78.11 ps (-12.17%, -10.83 ps; twice the arc bound is 10%); a ramp of the reported slew into the reported load gives 78.11 ps and, with xor2_1's inputs replaced by capacitors of about their pin capacitance (3.4 to 3.5 fF), the bench gives 82.27 ps (odring counter)
+- tt_125C_1v95: nor2_1/A->Y: unseen run nor2_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00083964) +16.96% (+2.56 ps, limit 2.00 ps)
+- tt_125C_1v95: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v95/(1.07537, 0.00198034) +91.53% (+2.57 ps, limit 2.00 ps)
