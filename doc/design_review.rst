@@ -496,7 +496,8 @@ core-minutes each, because each entry also runs at six unseen supplies and start
 value or met the ramp limit of a pulse width, and no bracket failed.
 
 CI runs one table each of the latch, the clock gate and the flip-flop (configs/ci.toml): dlxtp_1's hold of a rising
-D, dlclkp_1's hold of a falling GATE, which a runt GCLK breaks, and dfrtp_2's setup of a rising D. Each is made whole
+D, dlclkp_1's hold of a falling GATE, which a runt GCLK breaks, and dfrtp_2's setup of a rising D, and since the counter dfrtp_2's hold of a rising D too, because the twisted
+ring's shortest path ends on a hold check and OpenSTA reports no such path without one. Each is made whole
 at the nominal point and runs over the sweep on its two fastest related ramps, at the supplies of the sample's use
 cases, 1.60 and 1.95 V. In a trial of the sample's main job on one core (``odring --jobs 1 run --config
 configs/ci.toml`` on 0bd2f98) the block of the two fastest constrained ramps as well took 817 core-seconds in nine
@@ -511,6 +512,16 @@ well cost 1426 core-seconds in an earlier trial, and with the 1.5 ns ramps inste
 to ``make release``. The largest time step was the other lever, and it stayed at a 250th of the fastest ramp from
 4 to 10 ps: 10 to 20 ps saved 27% of the time but moved values by up to 1.8 ps, near the 2 ps floor of the unseen
 check.
+
+The counter in CI
+-----------------
+
+``.ci/run`` on a clean clone of 5e89828, pinned to 2 cores with an empty HOME and the other six cores idle, was
+green in 3501 s, over the 45 minutes (``odring:ci_time``): tests 284 s, the main job 2621 s (tables 769 s, the
+constraints with dfrtp_2's hold 1341 s beside the sweep's 1551 s), the step check 164 s, ``odring counter`` 183 s and
+signoff, bench share and histograms 191 s. ``odring counter`` mapped all 13 libraries, the seven that CI writes and the
+six committed ones, and ran 21 path benches: the twisted ring on the sample's nominal library and on the range case,
+and the counter or the twisted ring on the five committed libraries that hold dfrtp_2.
 
 Bad input
 ---------

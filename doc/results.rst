@@ -676,7 +676,7 @@ arrival            513.83  516.38  -2.55 (-0.49%)   51.64
 
 In CI the twisted ring is timed on the sample's nominal library and on the range case's cut library, and both give
 the same paths: longest +0.88%, shortest -0.37%, clock to output -0.08%, with inv_1 after Q at +3.10 of 4.00 ps
-(.ci/run on a clone of 5a73f19, 4 cores).
+(.ci/run on a clean clone of 5e89828, pinned to 2 cores).
 
 Error against the kit per arc class
 -----------------------------------
