@@ -132,9 +132,9 @@ def test_a_path_that_is_not_in_the_netlist_fails(kit, thresholds, counter):
 
 
 def test_opensta_arrival_is_the_sum_of_the_library_tables_at_its_slews_and_loads(tmp_path):
-    """OpenSTA on the committed nominal library, and each stage's table read by hand at the reported input slew
-    and load. The rise and fall tables differ by far more than the 0.1 ps allowed, so a stage read from the wrong
-    edge shows."""
+    """OpenSTA on the committed nominal library, and each stage's table interpolated in the test at the reported
+    input slew and load. The rise and fall tables differ by far more than the 0.1 ps allowed, so a stage read from
+    the wrong edge shows."""
     library = ROOT / "liberty" / "plain" / "tt_025C_1v80.lib"
     path = run_sta(library, NETLIST, "counter", SETTING, tmp_path / "paths.txt")["longest"]
     tables = table_transitions(library.read_text(), str(library), names=("cell_rise", "cell_fall"))

@@ -6,28 +6,27 @@ study (section Differential delay measures): two rings of kit inverters differ o
 delay is d = (T' - T)/2. Every number comes from our own ngspice runs. The kit's shipped Liberty is read only for
 its header fields and its index breakpoints.
 
-This release builds ten cells in the plain view at six use cases: the nominal point (tt, 1.80 V, 25 °C) from our
-own tables, and tt_100C_1v80, tt_n40C_1v60, tt_125C_1v60, tt_n40C_1v95 and tt_125C_1v95 from a fit of every table
-entry over 20 to 70 °C at 1.60, 1.70, 1.80 and 1.95 V, checked against direct runs at -40 and 125 °C. The four loop cells are
-the latches dlxtp_1 and dlxtn_2 (D to Q in the rings, and the enable arc in the tables) and the clock gates dlclkp_1
-and sdlclkp_4 (CLK to GCLK), whose rings are checked against direct benches at every swept point. The flip-flop
-dfrtp_2 (CLK to Q) has a clocked bench, checked against its tables. The study's coefficients SC and TC of each arc
-are in reports/coefficients.csv and the temperature inversions in reports/inversion.md. inv_1, nand2_1, nor2_1 and
-xor2_1 are the gates that the counter of the downstream check maps to, and buf_1 is the buffer that ABC needs to
-map on our libraries at all. Every library maps a small design with Yosys, and the 4-bit counter is timed by
-OpenSTA with SDF written and read back and each reported path run in its own SPICE bench (reports/counter.md). The latches, clock gates and the flip-flop
-carry setup, hold and pulse width, found by bisection in ngspice with the pass rule of doc/design.rst, fitted
-entry by entry over the same grid and checked by bisection at -40 and 125 °C.
-Each fitted library holds a cell over the range of input transitions and output loads where every point that
-judges it passes, and says so with max_transition on each input and max_capacitance on the output. The nominal
-library keeps the kit's range. Everything the specification asks for that is not built yet is listed in
-signoff/pending.
+This release builds ten cells in the plain view at six use cases: the nominal point (tt, 1.80 V, 25 °C) from our own
+tables, and tt_100C_1v80, tt_n40C_1v60, tt_125C_1v60, tt_n40C_1v95 and tt_125C_1v95 from a fit of every table entry
+over 20 to 70 °C at 1.60, 1.70, 1.80 and 1.95 V, checked against direct runs at -40 and 125 °C. The four loop cells
+are the latches dlxtp_1 and dlxtn_2 (D to Q in the rings, and the enable arc in the tables) and the clock gates
+dlclkp_1 and sdlclkp_4 (CLK to GCLK), whose rings are checked against direct benches at every swept point. The
+flip-flop dfrtp_2 (CLK to Q) has a clocked bench, checked against its tables. The study's coefficients SC and TC of
+each arc are in reports/coefficients.csv and the temperature inversions in reports/inversion.md. inv_1, nand2_1,
+nor2_1 and xor2_1 are the gates that the counter of the downstream check maps to, and buf_1 is the buffer that ABC
+needs to map on our libraries at all. Every library maps a small design with Yosys, and the 4-bit counter is timed
+by OpenSTA with SDF written and read back and each reported path run in its own SPICE bench (reports/counter.md).
+The latches, clock gates and the flip-flop carry setup, hold and pulse width, found by bisection in ngspice with the
+pass rule of doc/design.rst, fitted entry by entry over the same grid and checked by bisection at -40 and 125 °C.
+Each fitted library holds a cell over the range of input transitions and output loads where every point that judges
+it passes, and says so with max_transition on each input and max_capacitance on the output. The nominal library
+keeps the kit's range. Everything the specification asks for that is not built yet is listed in signoff/pending.
 
 ## Timing with our libraries
 
-A fitted library may be cut below the kit's 1.5 ns input ramps, and OpenSTA reads a table past its last
-breakpoint without a warning. It also checks no limit on the pins of an ideal clock. So propagate the clock, give the
-clock port the real clock ramp, and report the limits:
+A fitted library may be cut below the kit's 1.5 ns input ramps, and OpenSTA reads a table past its last breakpoint
+without a warning. It also checks no limit on the pins of an ideal clock. So propagate the clock, give the clock
+port the real clock ramp, and report the limits:
 
     read_liberty build/lib/plain/tt_125C_1v95.lib
     read_verilog mapped.v
@@ -41,10 +40,11 @@ sta/counter.tcl is the whole script that we time the counter with. A violation m
 load outside the range that our runs prove at that use case.
 
 Our tables are made with a linear ramp into a capacitor, and a real gate's edge and a real pin's load differ from
-both. On the counter's paths a gate driven by a flip-flop's Q reads up to 3.75 ps fast or 3.10 ps slow in
-OpenSTA, and one stage of nor2_1 driving xor2_1 reads 12.9% fast at the nominal point, because xor2_1's input loads
-it more than its pin capacitance says and nand2_1's edge into it is not a ramp. nor2_1 is left out of tt_125C_1v60 and tt_125C_1v95 for that stage; doc/design.rst gives the
-runs. Keep that margin on paths through gates that drive xor2_1.
+both. On the counter's paths a gate driven by a flip-flop's Q reads up to 3.75 ps fast or 3.10 ps slow in OpenSTA,
+and one stage of nor2_1 driving xor2_1 reads 12.9% fast at the nominal point, because xor2_1's input loads it more
+than its pin capacitance says and nand2_1's edge into it is not a ramp. nor2_1 is left out of tt_125C_1v60 and
+tt_125C_1v95 for that stage; doc/design.rst gives the runs. Keep that margin on paths through gates that drive
+xor2_1.
 
 ## Set-up on a fresh machine
 
@@ -70,19 +70,19 @@ The sample runs the rings and direct benches of every loop cell and the clocked 
 the nominal tables of dlxtp_1, dlclkp_1, dfrtp_2, inv_1, nand2_1 and buf_1 on their full grids, refines inv_1 and
 buf_1 afresh and takes the other arcs' grids from the committed library. Those are the fewest cells on which abc
 maps a design with logic, the twisted ring, which CI then times and runs in SPICE. It bisects one constraint table
-of dlxtp_1 and dlclkp_1 and dfrtp_2's setup and hold, because the twisted ring's shortest path ends on a hold
-check. signoff/hd_plain_sample.toml holds that library to its own committed copy, liberty/plain/sample/tt_025C_1v80.lib (`make sample` writes it), runs the kit median on every entry of the
-six cells, and runs every planted fault. The sweep, fit and unseen check run on both arcs of dlxtp_1, dlclkp_1 CLK
-to GCLK and dfrtp_2 CLK to Q, on the kit's 2 by 2 block of slow ramps and light loads of each table, at 1.60, 1.80
-and 1.95 V and, unseen, at 1.60, 1.875 and 1.95 V; the entries also at 25 and 65 °C for the hold-out score, and
-dlclkp_1's again with the step halved for its noise. Each of the sample's four fitted libraries holds the cells
-whose every arc is swept, each table over the part of its swept block where the points that judge that use case
-pass, and signoff/hd_plain_sample_corners.toml signs them off.
-`make release` builds everything: every arc refined, every kit breakpoint swept at all four fit supplies and
-checked at 1.65 and 1.875 V too, all ten cells, each in every library whose use case its judged points pass,
+of dlxtp_1 and dlclkp_1 and dfrtp_2's setup and hold, because the twisted ring's shortest path ends on a hold check.
+signoff/hd_plain_sample.toml holds that library to its own committed copy, liberty/plain/sample/tt_025C_1v80.lib
+(`make sample` writes it), runs the kit median on every entry of the six cells, and runs every planted fault. The
+sweep, fit and unseen check run on both arcs of dlxtp_1, dlclkp_1 CLK to GCLK and dfrtp_2 CLK to Q, on the kit's 2
+by 2 block of slow ramps and light loads of each table, at 1.60, 1.80 and 1.95 V and, unseen, at 1.60, 1.875 and
+1.95 V; the entries also at 25 and 65 °C for the hold-out score, and dlclkp_1's again with the step halved for its
+noise. Each of the sample's four fitted libraries holds the cells whose every arc is swept, each table over the part
+of its swept block where the points that judge that use case pass, and signoff/hd_plain_sample_corners.toml signs
+them off. `make release` builds everything: every arc refined, every kit breakpoint swept at all four fit supplies
+and checked at 1.65 and 1.875 V too, all ten cells, each in every library whose use case its judged points pass,
 signed off by signoff/hd_plain.toml and signoff/hd_plain_corners.toml, and the counter on each library. It copies
-the libraries into liberty/plain as the committed sample and writes the
-reports. The times are in doc/design_review.rst.
+the libraries into liberty/plain as the committed sample and writes the reports. The times are in
+doc/design_review.rst.
 
 ## Tools
 
