@@ -8,7 +8,8 @@ from .checks import worst
 from .kit import Kit, open_kit
 from .liberty_reader import parse_groups, parse_header, unquote
 from .mapping import MappingError, Mapped, map_design
-from .path_bench import PathError, PathResult, build_bench, run_benches
+from .path_bench import (AFTER_Q_BOUND_PCT, AFTER_Q_FLOOR_PS, PATH_BOUND_PCT, STAGE_BOUND_PCT, STAGE_FLOOR_PS,
+                         PathError, PathResult, build_bench, run_benches)
 from .timing import Setting, TimingError, run_sta, same_arrivals
 
 # the bench's ramps and the output load: the clock ramp of the design review's example (T2)
@@ -92,8 +93,9 @@ def write_report(path: Path, runs: list[LibraryRun], shown: dict, setting: Setti
              f"Each library maps the first design of synth/ whose cells it holds. OpenSTA times it with a propagated "
              f"clock, a {setting.clock_ramp:g} ns clock and input transition and {setting.load * 1e3:g} fF on each "
              f"output, writes SDF and reads it back. Every reported path is then run in a SPICE bench of its own at "
-             f"the library's supply and temperature. A path must arrive within 10% of its bench and each stage "
-             f"within 5% or 2 ps, a gate driven by a flip-flop's Q within 10% or 4 ps. Times are in ps.", "",
+             f"the library's supply and temperature. A path must arrive within {PATH_BOUND_PCT:g}% of its bench and "
+             f"each stage within {STAGE_BOUND_PCT:g}% or {STAGE_FLOOR_PS:g} ps, a gate driven by a flip-flop's Q "
+             f"within {AFTER_Q_BOUND_PCT:g}% or {AFTER_Q_FLOOR_PS:g} ps. Times are in ps.", "",
              "| library | design | cells | paths | worst path error | verdict |", "|---|---|---|---|---|---|"]
     for run in runs:
         cells = ", ".join(f"{count} {cell.split('__')[-1]}" for cell, count in run.cells.items())
@@ -132,7 +134,7 @@ def print_verdicts(runs: list[LibraryRun], shown: dict) -> int:
             items = result.stages + [result.arrival]
             item = worst(items)
             print(f"{'pass' if result.passed else 'FAIL'} timed path {shown[run.library]} {run.design} "
-                  f"{result.name}: arrival {result.arrival.error_pct:+.2f}% (limit 10%), worst stage use "
+                  f"{result.name}: arrival {result.arrival.error_pct:+.2f}% (limit {PATH_BOUND_PCT:g}%), worst stage use "
                   f"{item.name} {item.error_ps:+.2f} ps (limit {item.limit_ps:.2f} ps)")
         if not run.results and not run.problems:
             print(f"mapped {shown[run.library]}: {run.design}, {sum(run.cells.values())} cells")

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import get_cell
-from .checks import Comparison
+from .checks import BOUND_PCT, FLOOR_PS, Comparison
 from .decks import Point, batch_deck, instance, point_label, side_net
 from .kit import Kit
 from .model import Thresholds
@@ -17,13 +17,13 @@ from .sta_report import TimedPath
 
 # the timed-path gate: a whole path against its bench, and each stage at the arc bound
 PATH_BOUND_PCT = 10.0
-STAGE_BOUND_PCT = 5.0
-STAGE_FLOOR_PS = 2.0
+STAGE_BOUND_PCT = BOUND_PCT
+STAGE_FLOOR_PS = FLOOR_PS
 # The one class with a wider figure, twice the arc bound: a gate driven by a flip-flop's Q. Q's edge has the 20 to
 # 80% slew that OpenSTA reports (43.07 ps in the twisted ring's bench against 43.06 ps), but not a ramp's shape,
 # and the gate after it switches 3.1 ps sooner than our table bench's ramp makes it (doc/design.rst)
-AFTER_Q_BOUND_PCT = 10.0
-AFTER_Q_FLOOR_PS = 4.0
+AFTER_Q_BOUND_PCT = 2 * BOUND_PCT
+AFTER_Q_FLOOR_PS = 2 * FLOOR_PS
 
 # waveform timing (ns)
 RESET_RELEASE = 0.5
