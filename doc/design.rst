@@ -597,13 +597,17 @@ or 4 ps. Q's edge comes from the flip-flop's output stage and is not a ramp. In 
 the CI sample's nominal library, Q falls with a 20 to 80% slew of 43.07 ps in the bench, where OpenSTA reports
 43.06 ps, and the inv_1 after it rises in 33.65 ps. Our table bench, run at that slew and inv_1's load of 1.09 fF
 with a ramp, gives 36.90 ps and the table reads 36.75 ps, so the table is right for a ramp and the 3.1 ps are
-the edge's shape. A stage taken from the wrong edge still fails the wider figure: inv_1's rising and falling
-delays at that point differ by 15.7 ps.
+the edge's shape. These are probe runs on the CI sample's nominal library of 5a73f19's tree: ngspice on a copy of
+the path bench's deck with a slew measure added, and our table bench (odring.delay_bench.ArcRun) at the one point.
+A stage taken from the wrong edge still fails the wider figure: inv_1's rising and falling delays at that point
+differ by 15.7 ps.
 
 A gate driven by a gate takes the arc bound, and one such stage misses it by more than any class figure may
 cover. At tt_125C_1v60 and tt_125C_1v95 the counter's longest path rises through nor2_1 B to Y into xor2_1's B,
 and its bench was 11.55% and 12.17% slower than OpenSTA there (odring counter on the release libraries of
-0f80c33). Three runs at tt_125C_1v60 take the gap apart:
+0f80c33). Three probe runs at tt_125C_1v60 take the gap apart: our table bench (odring.delay_bench.ArcRun) at the
+reported slew and load, and ngspice on copies of the path bench's deck with slew measures added and xor2_1's
+instances replaced by capacitors or kept:
 
 =========================================================== ========== =========
 nor2_1 B to Y rise, tt_125C_1v60                             delay (ps) slew (ps)
@@ -617,8 +621,8 @@ the path bench                                               121.70     129.58
 So the table is right for what it was made from, and the real circuit adds two things that NLDM does not hold:
 nand2_1's falling edge is not a ramp (7 ps), and xor2_1's B draws more charge during the edge than its pin
 capacitance says (7 ps). At the nominal point that pin capacitance is 3.31 fF, and a capacitor of about 3.8 fF
-in xor2_1's place gives the path bench's delay. The
-same path at the nominal point, which OpenSTA does not report there, misses by 12.9%
+in xor2_1's place gives the path bench's delay (the same deck at 1.80 V and 25 °C with capacitors of 3.31 to
+5.5 fF). The same path at the nominal point, which OpenSTA does not report there, misses by 12.9%
 (``test_the_rising_nor2_1_stage_into_xor2_1_meets_its_bound_at_the_nominal_point``, a listed miss). nor2_1 is
 left out of tt_125C_1v60 and tt_125C_1v95 by configs/default.toml, so those libraries map the twisted ring. Until
 the tables are made from a real driver's edge and the pin capacitance from the delay it causes, OpenSTA on our
