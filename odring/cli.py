@@ -11,7 +11,7 @@ from . import counter as counter_command
 from . import flow, remeasure, runner, sweep_commands
 from .cells import get_cell
 from .config import NOMINAL_USE_CASE
-from .histogram import write_histograms
+from .histogram import library_cells, write_histograms
 from .model import check_point
 from .pending import check_pending, read_pending
 from .share import check_share
@@ -141,7 +141,9 @@ def dispatch(args) -> int:
     if args.command == "histogram":
         reference = root / "build" / "signoff" / args.config / "models" / f"reference.{args.corner}.csv"
         output = args.output or root / "reports" / f"kit_histogram_{args.view}_{args.corner}.md"
-        print(write_histograms(reference, output, args.view, args.corner, f"signoff run signoff/{args.config}.toml"))
+        cells = library_cells(root / "signoff" / f"{args.config}.toml")
+        print(write_histograms(reference, output, args.view, args.corner, f"signoff run signoff/{args.config}.toml",
+                               cells))
         return 0
     if args.command in ("fit", "corner", "plot"):
         config = args.config or root / "configs" / "default.toml"

@@ -8,11 +8,10 @@ from pathlib import Path
 from .cells import CELLS
 from .constraint_sweep import ConstraintPlan, every_table
 from .fit import FIT_SUPPLIES, FIT_TEMPS, UNSEEN_TEMPS
-from .kit import KITS
+from .kit import KITS, VIEWS
 from .model import NOMINAL, SUPPLY_RANGE, TEMP_RANGE, UseCase
 from .sweep import Plan
 
-VIEWS = ("plain",)
 PROCESSES = ("tt",)
 NOMINAL_USE_CASE = "tt_025C_1v80"
 USE_CASES = (NOMINAL_USE_CASE, "tt_100C_1v80", "tt_n40C_1v60", "tt_125C_1v60", "tt_n40C_1v95", "tt_125C_1v95")

@@ -1,6 +1,7 @@
 """Every library we write: a design mapped on it by Yosys, timed by OpenSTA with SDF written and read back, and
 each reported path against a SPICE bench of its own."""
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -43,6 +44,16 @@ def operating_point(library: Path) -> tuple[float, float]:
         raise TimingError(f"{library}: no nom_voltage or nom_temperature to run the benches at") from None
 
 
+def library_view(library: Path) -> str:
+    """The netlist view in the library's name, as the writer gives it (sky130_fd_sc_hd__odring_plain_tt_025C_1v80)."""
+    text = Path(library).read_text()
+    name = parse_groups(text, str(library)).find("library")[0].args[0]
+    found = re.match(r"^\w+__odring_([a-z]+)_", unquote(name))
+    if not found:
+        raise TimingError(f"{library}: library {name} does not name its netlist view")
+    return found.group(1)
+
+
 def time_library(kit: Kit, library: Path, folder: Path, workers: int, setting: Setting = SETTING) -> LibraryRun:
     """Map, time and bench one library; every failure is kept as a problem of its run."""
     run = LibraryRun(Path(library))
@@ -55,6 +66,10 @@ def time_library(kit: Kit, library: Path, folder: Path, workers: int, setting: S
     if run.design not in TIMED:
         return run
     try:
+        # the path benches place the kit's plain netlists
+        view = library_view(library)
+        if view != kit.view:
+            raise TimingError(f"{library} is of the {view} view, and path benches of that view are not built")
         run.vdd, run.temp = operating_point(library)
         thresholds = parse_header(Path(library).read_text(), str(library)).thresholds
         run.paths = time_mapped(mapped, folder, setting)

@@ -25,6 +25,7 @@ from .step_rule import STEP_FRACTION, STEP_SHARE, StepRule, check_rule, transiti
 from .sweep_runs import run_sweep
 from .tables import characterise_cell
 from .use_cases import finish, report_folder
+from .views import report_prefix, view_kit
 
 
 # stage 5 sizing
@@ -164,7 +165,7 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
                          f"{NOMINAL_USE_CASE} tables, so [loops] must hold {NOMINAL[0]:.2f} V and {NOMINAL[1]:g} °C "
                          f"and use_cases {NOMINAL_USE_CASE}")
     grids, rules = sample_grids(config, root)
-    kit = open_kit(config.kit)
+    kit = view_kit(open_kit(config.kit), config.view, config.cells, build, workers)
     header = kit_header(kit)
     runs = build / "runs"
     timings = {}
@@ -271,27 +272,30 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
     save_json(build / "loops" / config.view / "loops.json", rows_to_json(rows))
     save_json(build / "loops" / config.view / "clocked.json",
               [asdict(point) for by_supply in clocked_points.values() for point in by_supply.values()])
-    save_json(build / "timings.json", timings)
+    save_json(build / ("timings.json" if config.view == "plain" else f"timings_{config.view}.json"), timings)
     write_reports(report_folder(config, root), shown_path(config_path, root), sizing, rows, models, left_out,
                   {key: config.grids for key in grids}, clocked_points, clocked_rows)
 
     # every miss stands on the open list, and no own row outlives its miss; the rows of this run's misses are
     # written with their reasons in the open list's form (stage 5 rows keep theirs)
-    found = {f"odring:left_out:{key}": reason for key, reason in left_out.items()}
-    found |= {f"odring:corner_left_out:{name}:{key}": reason for name, keys in corner_left_out.items()
+    tag = report_prefix(config.view)
+    found = {f"{tag}left_out:{key}": reason for key, reason in left_out.items()}
+    found |= {f"{tag}corner_left_out:{name}:{key}": reason for name, keys in corner_left_out.items()
               for key, reason in keys.items() if key not in left_out and key.split("/")[0] not in left_out}
-    found |= {f"odring:range_cut:{name}:{key}": reason for name, keys in corner_cuts.items()
+    found |= {f"{tag}range_cut:{name}:{key}": reason for name, keys in corner_cuts.items()
               for key, reason in keys.items()}
-    found |= {f"odring:study_slope:{name}": reason for name, reason in slope_misses.items()}
-    (build / "open_rows").write_text(rows_text(found, f"odring run, {shown_path(config_path, root)}"))
-    expected = set(found) | {f"odring:stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
-    # A sample sweeps a block of entries at fewer supplies, so it cannot clear a row that the full sweep wrote.
-    swept_rows = ("odring:corner_left_out:", "odring:range_cut:", "odring:study_slope:")
+    found |= {f"{tag}study_slope:{name}": reason for name, reason in slope_misses.items()}
+    rows_file = build / ("open_rows" if config.view == "plain" else f"open_rows_{config.view}")
+    rows_file.write_text(rows_text(found, f"odring run, {shown_path(config_path, root)}"))
+    expected = set(found) | {f"{tag}stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
+    # A sample sweeps a block of entries at fewer supplies, or nothing, so it cannot clear a row that the full
+    # sweep wrote.
+    swept_rows = tuple(f"{tag}{kind}:" for kind in ("corner_left_out", "range_cut", "study_slope"))
     judged = open_rows
-    if config.sweep is not None and not config.full_sweep:
+    if not config.full_sweep:
         judged = {key: reason for key, reason in open_rows.items()
                   if not key.startswith(swept_rows) or key in expected}
-    problems = open_list_problems(expected, judged, ("odring:left_out:", "odring:stage5:") + swept_rows)
+    problems = open_list_problems(expected, judged, (f"{tag}left_out:", f"{tag}stage5:") + swept_rows)
     for problem in problems:
         print(f"FAIL {problem} ({pending_path})")
     status = 1 if problems else 0
@@ -343,7 +347,7 @@ def check_steps(root: Path, fraction: float, workers: int, config_path: Path | N
     if unknown:
         raise ValueError(f"no arc {', '.join(unknown)} with tables in {config_path}; arcs are {', '.join(known)}")
     chosen = arcs or config.step_arcs or known
-    kit = open_kit(config.kit)
+    kit = view_kit(open_kit(config.kit), config.view, config.cells, root / "build", workers)
     header = kit_header(kit)
     lock = threading.Semaphore(workers)
     checks = []

@@ -3,7 +3,10 @@
 import csv
 import math
 import statistics
+import tomllib
 from pathlib import Path
+
+from .cells import get_cell
 
 # signed error bins in percent, own against kit, and in ps for constraints, whose values cross zero
 EDGES = (-60, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 60)
@@ -105,11 +108,45 @@ def class_lines(grouped: dict[str, list[float]], unit: str, edges: tuple) -> lis
     return lines
 
 
-def write_histograms(reference: Path, output: Path, view: str, corner: str, run: str) -> str:
+def library_cells(config: Path) -> list[str]:
+    """The cells that a signoff configuration names under [library]."""
+    if not Path(config).is_file():
+        raise HistogramError(f"{config} is missing")
+    try:
+        cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise HistogramError(f"{config}: no [library] cells ({error})") from None
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise HistogramError(f"{config}: [library] cells is not a list of cell names")
+    return cells
+
+
+def missing_classes(grouped: dict[str, list[float]], cells: list[str]) -> list[str]:
+    """The delay and transition classes of every arc of cells that hold no entry.
+
+    A class is named family, arc, an optional when after @, timing type and quantity (latch x1 GATE-Q rising_edge
+    delay, xor x1 A-X@!B combinational delay), so an arc is found by the ends of the name."""
+    missing = []
+    for cell in cells:
+        for arc in get_cell(cell).arcs:
+            start = f"{family(cell)} {arc.related_pin}-{arc.pin}"
+            for quantity in ("delay", "transition"):
+                end = f" {arc.timing_type} {quantity}"
+                if not any(name.startswith((start + " ", start + "@")) and name.endswith(end) for name in grouped):
+                    missing.append(f"{start}{end}")
+    return sorted(set(missing))
+
+
+def write_histograms(reference: Path, output: Path, view: str, corner: str, run: str,
+                     cells: list[str] | None = None) -> str:
+    """The report of every class; with cells, every delay and transition class of their arcs must hold entries."""
     rows = read_reference(reference)
     grouped = classes(rows)
     if not grouped:
         raise HistogramError(f"{reference} has no delay or transition entries")
+    missing = missing_classes(grouped, cells or [])
+    if missing:
+        raise HistogramError(f"{reference} has no entry of {', '.join(missing)}")
     lines = [
         f"# Error against the kit, {view} view, {corner}",
         "",

@@ -2,7 +2,7 @@
 
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -10,6 +10,8 @@ from .liberty_reader import Group, KitHeader, parse_groups, parse_header, split_
 
 LIBRARY = "sky130_fd_sc_hd"
 KITS = {"sky130hd": ("sky130A", LIBRARY)}
+# netlist views: the kit's own SPICE, or our extraction of its layouts
+VIEWS = ("plain", "extracted")
 # the shipped corner whose header our libraries and benches follow
 HEADER_CORNER = "tt_025C_1v80"
 
@@ -23,14 +25,32 @@ class Kit:
     name: str
     root: Path
     library: str
+    # subcircuits that every deck includes in place of the kit's netlist
+    netlist: Path | None = None
+    view: str = "plain"
 
     @property
     def models(self) -> Path:
         return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
 
     @property
-    def cell_netlist(self) -> Path:
+    def kit_netlist(self) -> Path:
         return self.root / "libs.ref" / self.library / "spice" / f"{self.library}.spice"
+
+    @property
+    def cell_netlist(self) -> Path:
+        return self.netlist or self.kit_netlist
+
+    def layout(self, cell: str) -> Path:
+        return self.root / "libs.ref" / self.library / "mag" / f"{self.full_name(cell)}.mag"
+
+    def in_view(self, view: str, netlist: Path) -> "Kit":
+        """The same kit with every cell taken from netlist."""
+        if view not in VIEWS:
+            raise KitError(f"unknown view {view!r}; known: {', '.join(VIEWS)}")
+        if not Path(netlist).is_file():
+            raise KitError(f"netlist of the {view} view missing: {netlist}")
+        return replace(self, netlist=Path(netlist), view=view)
 
     @property
     def lef(self) -> Path:
@@ -59,11 +79,15 @@ def open_kit(name: str = "sky130hd") -> Kit:
 
 @lru_cache(maxsize=None)
 def _subckt_lines(netlist: Path) -> dict[str, list[str]]:
-    ports = {}
+    ports, current = {}, None
     for line in netlist.read_text().splitlines():
         if line.lower().startswith(".subckt"):
             fields = line.split()
-            ports[fields[1]] = fields[2:]
+            current = ports[fields[1]] = fields[2:]
+        elif current is not None and line.startswith("+"):
+            current += line[1:].split()
+        else:
+            current = None
     return ports
 
 

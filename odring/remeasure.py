@@ -24,6 +24,7 @@ from .liberty_reader import LibertyError, table_transitions
 from .model import Table, Thresholds, check_point
 from .refinement import rounded
 from .runner import deck_hash, job_folder, run_one
+from .views import view_kit
 from .sweep import TABLES, SweepError, arc_by_key, sweep_step
 
 TIGHT_STEP_PS = 0.5
@@ -398,7 +399,7 @@ def remeasure(entry_text: str, vdd: float, temps, config: Config, library: Path,
     entry = parse_entry(entry_text)
     grid = fit_grid(entry, config)
     temps = check_temps(temps, grid, vdd)
-    kit = open_kit(config.kit)
+    kit = view_kit(open_kit(config.kit), config.view, config.cells, runs.parent, workers)
     thresholds = kit_header(kit).thresholds
     lock = threading.Semaphore(workers)
 

@@ -18,6 +18,7 @@ from .sweep_fit import FitResult, failed_arcs, fit_sweep, fit_tables, load_model
 from .sweep_runs import folders, read_operating, read_tables
 from .unseen import UnseenResult, check_unseen, judge_use_case, judging_points
 from .constraint_sweep import ConstraintRuns, fit_constraints, judge_constraints, unseen_constraints
+from .views import report_prefix, view_kit
 from .use_cases import (MODEL_TEMPS, print_constraint_verdicts, print_judgement, print_verdicts, report_folder,
                         swept_cells, unswept_constraints, use_case_capacitances, use_case_models, use_case_notes,
                         written_grids)
@@ -36,8 +37,9 @@ def fit_command(config_path: Path, root: Path) -> int:
     if config.constraints is not None:
         runs = ConstraintRuns.load(build / "constraints" / config.view / "runs.json")
         print_constraint_verdicts(runs, fit_constraints(runs, config.sweep, config.constraints), {})
-    listed = {key.removeprefix("odring:study_slope:") for key in own_rows(read_pending(root / "signoff" / "pending"))
-              if key.startswith("odring:study_slope:")}
+    row = f"{report_prefix(config.view)}study_slope:"
+    listed = {key.removeprefix(row) for key in own_rows(read_pending(root / "signoff" / "pending"))
+              if key.startswith(row)}
     misses = [check.name for check in fits.slopes if not check.passed] + [f"{key}/coefficients" for key in fits.failed]
     unlisted = [name for name in misses if name not in listed]
     for name in unlisted:
@@ -85,7 +87,7 @@ def corner_command(config_path: Path, name: str, workers: int, root: Path) -> in
     print_judgement(judgement)
     left_out = judgement.left_out()
     cells = [cell for cell in swept_cells(config.sweep, config.tabled) if cell not in left_out]
-    kit = open_kit(config.kit)
+    kit = view_kit(open_kit(config.kit), config.view, config.cells, build, workers)
     header = kit_header(kit)
     capacitance = use_case_capacitances(kit, header.thresholds, cells, [(use_case.vdd, use_case.temp)],
                                         build / "use_cases" / "runs", threading.Semaphore(workers))

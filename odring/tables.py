@@ -64,8 +64,8 @@ def characterise_cell(kit: Kit, thresholds: Thresholds, cell_name: str, vdd: flo
     each arc by its key. At most workers ngspice processes run at once, shared between the arcs
     and the capacitance benches.
     """
-    if view != "plain":
-        raise TablesError(f"view {view!r} is not supported; tables are made from the kit's plain netlist")
+    if view != kit.view:
+        raise TablesError(f"tables of the {view} view need the kit in that view, not the {kit.view} one")
     cell = get_cell(cell_name)
     lock = lock or threading.Semaphore(workers)
     with ThreadPoolExecutor(max_workers=len(cell.arcs) + len(cell.inputs)) as pool:

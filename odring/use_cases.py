@@ -132,8 +132,10 @@ def written_grids(fits: FitResult, models: dict[str, CellModel]) -> dict[str, di
 # the stage of the main job after the sweep
 
 def report_folder(config: Config, root: Path) -> Path:
-    """Reports of a full sweep are committed; a sample's go to build/reports."""
-    return root / "reports" if config.full_sweep else root / "build" / "reports"
+    """Reports of a full sweep are committed; a sample's go to build/reports. A view other than the plain one
+    keeps its reports in a folder of its own."""
+    folder = root / "reports" if config.full_sweep else root / "build" / "reports"
+    return folder if config.view == "plain" else folder / config.view
 
 
 def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str, CellModel], sweep_rows: list,

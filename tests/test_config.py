@@ -27,7 +27,7 @@ def test_good_config_reads():
         ("sweep_unseen_supply_outside", ["sweep.unseen_supplies", "1.95"]),
         ("sweep_without_nominal_supply", ["sweep.supplies", "1.80"]),
     ("use_case_garbled", ["use_cases", "'typical'"]),
-    ("view_unknown", ["view", "'extracted'", "accepted: plain"]),
+    ("view_unknown", ["view", "'layout'", "accepted: plain, extracted"]),
     ("cell_unknown", ["cells", "'nocell'", "dlclkp_1"]),
     ("kit_unknown", ["kit", "'nokit'", "sky130hd"]),
     ("key_unknown", ["views", "unknown key"]),

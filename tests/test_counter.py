@@ -1,7 +1,10 @@
 from pathlib import Path
 
+import pytest
+
 from odring.checks import Comparison
-from odring.counter import SETTING, LibraryRun, counter, print_verdicts, write_report
+from odring.counter import SETTING, LibraryRun, counter, library_view, print_verdicts, write_report
+from odring.timing import TimingError
 from odring.path_bench import PathResult
 
 
@@ -41,3 +44,12 @@ def test_the_report_names_the_design_and_the_worst_path(tmp_path):
 def test_no_library_fails(tmp_path):
     (tmp_path / "build").mkdir()
     assert counter(None, tmp_path / "counter.md", 1, tmp_path) == 1
+
+
+def test_the_view_of_a_library_comes_from_its_name(tmp_path):
+    library = tmp_path / "a.lib"
+    library.write_text('library ("sky130_fd_sc_hd__odring_extracted_tt_025C_1v80") {\n  time_unit : "1ns";\n}\n')
+    assert library_view(library) == "extracted"
+    library.write_text('library ("sky130_fd_sc_hd__tt_025C_1v80") {\n  time_unit : "1ns";\n}\n')
+    with pytest.raises(TimingError, match="does not name its netlist view"):
+        library_view(library)

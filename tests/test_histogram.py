@@ -1,8 +1,8 @@
 import pytest
 
 from conftest import CASES
-from odring.histogram import (EDGES_PS, HistogramError, bin_counts, bin_labels, classes, family, read_reference,
-                              write_histograms)
+from odring.histogram import (EDGES_PS, HistogramError, bin_counts, bin_labels, classes, family, library_cells,
+                              missing_classes, read_reference, write_histograms)
 
 
 def test_classes_and_errors_of_a_small_table():
@@ -74,3 +74,56 @@ def test_a_garbled_constraint_fails(tmp_path):
                    "sky130_fd_sc_hd__dlxtp_1,GATE-D,hold_falling,rise_constraint,0 0,nan,-20\n")
     with pytest.raises(HistogramError, match="finite"):
         read_reference(bad)
+
+
+def test_every_class_of_the_library_cells_must_hold_entries(tmp_path):
+    reference = CASES / "histogram_reference.csv"
+    cells = ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_1"]
+    # the small table holds the latch's D to Q and the clock gate's delay only
+    with pytest.raises(HistogramError) as caught:
+        write_histograms(reference, tmp_path / "h.md", "extracted", "tt_025C_1v80", "a test", cells)
+    message = str(caught.value)
+    for name in ("latch x1 GATE-Q rising_edge delay", "latch x1 GATE-Q rising_edge transition",
+                 "clock gate x1 CLK-GCLK combinational transition"):
+        assert name in message
+    assert "latch x1 D-Q combinational delay" not in message
+    assert "clock gate x1 CLK-GCLK combinational delay," not in message
+    assert not (tmp_path / "h.md").exists()
+
+    whole = tmp_path / "whole.csv"
+    lines = reference.read_text().splitlines()
+    lines += ["sky130_fd_sc_hd__dlxtp_1,GATE-Q,rising_edge,cell_rise,0 0,90,100",
+              "sky130_fd_sc_hd__dlxtp_1,GATE-Q,rising_edge,fall_transition,0 0,40,40",
+              "sky130_fd_sc_hd__dlclkp_1,CLK-GCLK,combinational,rise_transition,0 0,20,25"]
+    whole.write_text("\n".join(lines) + "\n")
+    text = write_histograms(whole, tmp_path / "h.md", "extracted", "tt_025C_1v80", "a test", cells)
+    assert "| latch x1 GATE-Q rising_edge transition | 1 | 0.0% | +0.0% | +0.0% | +0.0% |" in text
+    # 20 against 25 is -20%, on the lower edge of the bin -20 to -10, which takes it
+    assert "| clock gate x1 CLK-GCLK combinational transition | 1 | 20.0% | -20.0% | -20.0% | -20.0% |" in text
+    header = next(line for line in text.splitlines() if line.startswith("| bin |"))
+    column = [name.strip() for name in header.split("|")].index("clock gate x1 CLK-GCLK combinational transition")
+    rows = {line.split("|")[1].strip(): line.split("|")[column].strip() for line in text.splitlines()
+            if line.startswith("| ") and " to " in line.split("|")[1]}
+    assert rows["-20 to -10"] == "1" and rows.get("-30 to -20", "0") == "0"
+
+
+def test_a_class_with_a_when_counts_for_its_arc():
+    grouped = {"xor x1 A-X@!B combinational delay": [1.0], "xor x1 A-X@!B combinational transition": [1.0],
+               "xor x1 B-X@A combinational delay": [1.0], "xor x1 B-X@A combinational transition": [1.0]}
+    assert missing_classes(grouped, ["sky130_fd_sc_hd__xor2_1"]) == []
+    del grouped["xor x1 B-X@A combinational transition"]
+    assert missing_classes(grouped, ["sky130_fd_sc_hd__xor2_1"]) == ["xor x1 B-X combinational transition"]
+
+
+def test_library_cells_of_a_configuration(tmp_path):
+    config = tmp_path / "lib.toml"
+    config.write_text('kind = "models"\n[library]\ncells = ["sky130_fd_sc_hd__dlxtp_1"]\n')
+    assert library_cells(config) == ["sky130_fd_sc_hd__dlxtp_1"]
+    config.write_text('kind = "models"\n')
+    with pytest.raises(HistogramError, match="no \\[library\\] cells"):
+        library_cells(config)
+    config.write_text('[library\n')
+    with pytest.raises(HistogramError):
+        library_cells(config)
+    with pytest.raises(HistogramError, match="missing"):
+        library_cells(tmp_path / "none.toml")

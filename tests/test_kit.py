@@ -1,6 +1,6 @@
 import pytest
 
-from odring.kit import KitError, kit_breakpoints, kit_header, open_kit
+from odring.kit import KitError, kit_breakpoints, kit_header, open_kit, subckt_ports
 
 
 def test_unknown_kit_fails():
@@ -29,3 +29,13 @@ def test_kit_header_is_the_tt_header(kit):
     header = kit_header(kit)
     assert header.source == "sky130_fd_sc_hd__tt_025C_1v80.lib"
     assert header.thresholds.ramp_span == 0.6
+
+
+def test_ports_run_on_over_continuation_lines(kit, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__two A B VGND\n+ VPWR Y\nX0 Y A VGND VGND nfet w=1 l=1\n+ m=2\n.ends\n"
+                       ".subckt sky130_fd_sc_hd__one A Y\n.ends\n")
+    assert subckt_ports(kit, "two", netlist) == ["A", "B", "VGND", "VPWR", "Y"]
+    assert subckt_ports(kit, "one", netlist) == ["A", "Y"]
+    # the kit's own scan flip-flop writes Q and Q_N on a continuation line
+    assert subckt_ports(kit, "sdfbbn_1")[-2:] == ["Q", "Q_N"]

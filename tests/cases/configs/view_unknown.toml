@@ -1,6 +1,6 @@
-# A view that is not built
+# A view that odring does not know
 kit = "sky130hd"
-view = "extracted"
+view = "layout"
 process = "tt"
 cells = ["dlxtp_1", "dlclkp_1"]
 use_cases = ["tt_025C_1v80"]
