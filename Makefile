@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 CONFIG ?= configs/default.toml
 
-.PHONY: setup run test pending signoff histogram steps plots counter library sample release clean
+.PHONY: setup run test pending signoff histogram steps plots counter library extracted sample release clean
 
 $(BIN)/odring: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,9 +25,12 @@ pending: setup
 signoff: setup
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/hd_plain.toml
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/hd_plain_corners.toml
+	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/hd_extracted.toml
+	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/hd_extracted_corners.toml
 
 histogram: setup
 	$(BIN)/odring histogram
+	$(BIN)/odring histogram --config hd_extracted --view extracted
 
 steps: setup
 	$(BIN)/odring step-check
@@ -35,6 +38,12 @@ steps: setup
 # the whole build, every arc refined afresh; its library becomes the committed sample
 library: run
 	cp build/lib/plain/*.lib liberty/plain/
+
+# the extracted view of dlxtp_1 and dlclkp_1 at every use case
+extracted: setup
+	$(BIN)/odring --jobs $(JOBS) run --config configs/extracted.toml
+	mkdir -p liberty/extracted
+	cp build/lib/extracted/*.lib liberty/extracted/
 
 # the CI sample's own nominal library, which signoff/hd_plain_sample.toml holds CI's build to
 sample: setup
@@ -49,9 +58,9 @@ plots: setup
 
 # the counter, or the smaller design each library holds, on every committed library
 counter: setup
-	$(BIN)/odring --jobs $(JOBS) counter $(foreach library,$(wildcard liberty/plain/*.lib),--lib $(library)) --output reports/counter.md
+	$(BIN)/odring --jobs $(JOBS) counter $(foreach library,$(wildcard liberty/*/*.lib),--lib $(library)) --output reports/counter.md
 
-release: library steps signoff histogram plots counter
+release: library extracted steps signoff histogram plots counter
 	PATH="$(CURDIR)/$(BIN):$$PATH" $(BIN)/odring bench-share
 
 clean:

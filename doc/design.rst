@@ -128,6 +128,58 @@ the time points that way takes its largest step 0.1 ps lower, down until none do
 configs/default.toml`` on c45a6f2 every sweep and unseen run of sdlclkp_4 ran to its end
 (``tests/test_sdlclkp_4_step.py`` reruns the point that failed).
 
+Netlist views
+-------------
+
+A run characterises one netlist view, named by the configuration's ``view`` key. The plain view takes the kit's
+SPICE netlist, which gives no junction areas, so plain runs carry no junction capacitance. The extracted view takes
+netlists that our own Magic run extracts from the kit's layouts (magic/extract.tcl): every transistor with its
+ad, as, pd and ps, and the wiring capacitance to substrate and between nets, with no resistance. signoff is pointed
+at the same files with the ``extracted`` key of signoff/hd_extracted.toml, so its runs and ours simulate the same
+netlist.
+
+Magic writes its .ext file beside the layout it loads, so each cell's .mag is copied into a run folder of its own
+under build/extracted/runs and extracted there, and the kit's folders are never written. Magic also exits with
+status 0 after a Tcl error, after a technology that did not load and after a layout it could not read, in which case
+it extracts an empty cell. The script therefore checks the technology name, the layout file, the .ext file and the
+netlist itself, and exits with status 1 on any of them. A failed or empty extraction fails the job and names
+magic.log. Magic lists the coupling capacitors in an order that changes from run to run, so they are sorted before
+the subcircuit is written, and the same layout always gives the same file.
+
+Every extracted subcircuit is compared with the kit's netlist before it is used. The ports must be the same and in
+the kit's order, and the transistors must agree by model, W, L and count once fingers are merged. Net names may
+differ between the two netlists, so fingers are merged within each netlist first: devices of the same model and L
+on the same gate, bulk and pair of source and drain nets are one device of their summed width. A mismatch fails the
+cell with every difference listed, for example ``sky130_fd_pr__nfet_01v8 W 0.55 L 0.15: 0 in the kit, 1
+extracted``. All 18 cells that the decks place (our ten, and inv_2 to inv_8 and clkinv_1 to clkinv_8 for stage 5)
+agree with the kit, special_nfet_01v8 devices included.
+
+The ring inverters, stage 0, the dummies and the clocked bench's driver and load take the same view as the SUT, so
+an extracted run extracts them too. Every deck of the run then includes one file of all these subcircuits,
+build/extracted/sky130_fd_sc_hd.DIGEST.spice, named by the digest of its text. A run cached on an earlier
+extraction therefore never stands in for one of a changed layout, because its deck names another file. The file is
+replaced whole, and only when it changes, because the ngspice runs of another command may be reading it.
+
+The wiring capacitance is checked once by a hand calculation on dlxtp_1's net a_713_21#, which runs on poly and
+local interconnect (``test_net_capacitance_against_a_hand_calculation``). Magic's .ext file gives the net's area and
+perimeter on each layer, and the tech file's extract style gives the area and fringe capacitance to substrate.
+
+======== ============ ======== =============== =============== ======== ================
+layer    area (µm²)   aF/µm²   area term (aF)  perimeter (µm)  aF/µm    fringe term (aF)
+======== ============ ======== =============== =============== ======== ================
+poly     0.906        106.13   96.2            11.57           55.27    639.5
+li       0.746        36.99    27.6            6.65            40.70    270.7
+======== ============ ======== =============== =============== ======== ================
+
+Area and fringe together give 1,034 aF against 1,132 aF for the net's grounded and coupling capacitors (-8.7%), and
+the test holds them within 20%. The area terms alone give 124 aF, so a calculation without the fringe terms would fail
+a correct netlist, and a capacitance off by a factor of 2 fails the test. The diffusion is left out, because its
+capacitance is the junction model of the transistors and not a capacitor.
+
+The open list's own rows of the extracted view carry the view after the project's name
+(``odring:extracted:stage5:dlxtp_1``), so that a run of one view neither expects nor clears the rows of the other.
+Its reports go to reports/extracted (build/reports/extracted for a sample).
+
 NLDM tables
 -----------
 
@@ -609,14 +661,14 @@ and its bench was 11.55% and 12.17% slower than OpenSTA there (odring counter on
 reported slew and load, and ngspice on copies of the path bench's deck with slew measures added and xor2_1's
 instances replaced by capacitors or kept:
 
-=========================================================== ========== =========
+============================================================ ========== =========
 nor2_1 B to Y rise, tt_125C_1v60                             delay (ps) slew (ps)
-=========================================================== ========== =========
+============================================================ ========== =========
 OpenSTA on the table                                         107.65     104.35
 our table bench: a 71.16 ps ramp into 3.39 fF                107.76     104.28
 the path bench, xor2_1's inputs replaced by 3.39 and 3.36 fF 114.71     109.42
 the path bench                                               121.70     129.58
-=========================================================== ========== =========
+============================================================ ========== =========
 
 So the table is right for what it was made from, and the real circuit adds two things that NLDM does not hold:
 nand2_1's falling edge is not a ramp (7 ps), and xor2_1's B draws more charge during the edge than its pin
@@ -668,6 +720,11 @@ timed path stage after Q          the same, for a gate whose input is a flip-flo
 SDF read back                     each pin's arrival with the SDF read back against     2e-5 ns a stage
                                   the run that wrote it
 kit median (signoff)              our tables against the kit's, plain view              25%
+kit median (signoff)              our tables against the kit's, extracted view          10%
+extracted netlist                 ports, and transistors by model, W, L and count after equal
+                                  merging fingers, against the kit's netlist
+extracted net capacitance (test)  one net's grounded and coupling capacitors against    20%
+                                  area and fringe terms from the tech file
 ================================= ===================================================== ===========================
 
 Package
@@ -680,6 +737,8 @@ model.py            the data types: Table with its check and bilinear interpolat
                     the use case and the thresholds
 cells.py            the cells we characterise, their arcs and arc keys
 kit.py              access to the PDK: models, netlists, LEF, the tt header and the kit's breakpoints
+extraction.py       our Magic extraction of one cell, the SPICE reader and the comparison with the kit
+views.py            the netlist view of a run, and the one file of extracted subcircuits that its decks include
 decks.py            batched deck text, the instance builder and the rail map
 runner.py           ngspice jobs, one folder and one thread each, cached by deck hash
 loops.py            the rings, their opened chains (the direct bench), settling and the split

@@ -116,6 +116,22 @@ Findings on the second plan
      - The study slope check reads TC_a back from coefficients.csv and compares the change it gives over 20 to
        70 °C with the measured one, on dlxtp_1 D to Q, whose TC_a is large.
      - the ``tc_sign`` fault, ``test_slope_checks_catch_a_flipped_tc`` and ``test_slope_limits``
+   * - S4
+     - A hand calculation of an extracted net's capacitance from area terms alone gives 124 aF for dlxtp_1's
+       a_713_21#, whose extracted total with coupling is 1,132 aF, so a 20% test fails a correct netlist.
+     - medium
+     - The hand calculation sums area times area capacitance and perimeter times fringe capacitance on each
+       layer, and is compared with the net's grounded and coupling capacitors together.
+     - ``test_net_capacitance_against_a_hand_calculation``: 1,034 aF against 1,132 aF, -8.7%, and the area terms
+       alone under half the total
+   * - S5
+     - Loading a kit .mag and extracting writes the .ext file into the kit's own folder, which fails on a read-only
+       kit and changes a writable one, with parallel builds racing on the same file.
+     - medium
+     - Each cell's layout is copied into a run folder of its own and extracted there, and a run folder inside the
+       kit is refused.
+     - ``test_extraction_leaves_a_read_only_kit_unchanged``, which extracts from a read-only copy of the kit's
+       layout and holds the copy's files and digests unchanged, and ``test_run_folder_inside_the_kit_fails``
 
 Cases from the second review
 ----------------------------

@@ -114,7 +114,8 @@ def from_data(data: dict, source: str) -> Config:
         if "cells" in tables:
             table_cells = names(tables["cells"], "tables.cells", tuple(listed) or ("cells first",), fail)
         known = [arc.key for name in (table_cells or listed) for arc in CELLS[name].arcs]
-        refine = names(tables["refine"], "tables.refine", tuple(known), fail)
+        # an empty list takes every arc's grid from the library
+        refine = [] if tables["refine"] == [] else names(tables["refine"], "tables.refine", tuple(known), fail)
         if "steps" in tables:
             step_arcs = names(tables["steps"], "tables.steps", tuple(known), fail)
 

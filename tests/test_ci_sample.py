@@ -79,3 +79,15 @@ def test_each_clocked_kind_has_a_constraint_table_through_its_fit():
         if name != NOMINAL_USE_CASE:
             vdd = float(name.split("_")[2].replace("v", "."))
             assert vdd in plan.fit_supplies(CI.sweep) and vdd in plan.unseen_at(CI.sweep)
+
+
+def test_the_extracted_sample_is_the_view_that_signoff_judges():
+    extracted = Config.load(ROOT / "configs" / "ci_extracted.toml")
+    release = Config.load(ROOT / "configs" / "extracted.toml")
+    config = signoff("hd_extracted")
+    assert extracted.view == release.view == "extracted" and extracted.tabled == release.tabled
+    assert config["library"]["cells"] == full(extracted.tabled)
+    assert config["library"]["extracted"] == "build/extracted/{cell}.spice"
+    assert [corner["name"] for corner in config["corner"]] == [NOMINAL_USE_CASE]
+    assert config["corner"][0]["lib"] == ["build/lib/extracted/tt_025C_1v80.lib"]
+    assert NOMINAL[0] in extracted.loop_supplies and NOMINAL[1] in extracted.loop_temps

@@ -66,6 +66,13 @@ def test_sample_reads():
     assert Config.load(CONFIGS / "good.toml").refine is None
 
 
+
+def test_a_sample_may_take_every_grid_from_its_library():
+    config = Config.load(CONFIGS / "sample_no_refine.toml")
+    assert config.refine == [] and config.view == "extracted"
+    assert config.grids == "liberty/extracted/tt_025C_1v80.lib"
+
+
 def test_sample_makes_the_tables_of_some_cells():
     config = Config.load(CONFIGS / "sample_table_cells.toml")
     assert config.tabled == ["dlxtp_1", "dfrtp_2"]

@@ -63,8 +63,9 @@ prints the open list, builds the CI sample afresh with `make run CONFIG=configs/
 against 1 ps on one arc of each kind (`odring step-check --config configs/ci.toml`), fits the saved sweep again,
 draws its plots, writes the range case's cut library (`odring range-case`), maps, times and runs a design on
 every library it wrote and every committed one (`odring counter`), runs `signoff run` whole on
-signoff/hd_plain_sample.toml, signoff/hd_plain_sample_corners.toml and signoff/hd_plain_range_case.toml, and then
-prints the bench share and the kit histograms.
+signoff/hd_plain_sample.toml, signoff/hd_plain_sample_corners.toml, signoff/hd_plain_range_case.toml and
+signoff/hd_extracted.toml, and then prints the bench share and the kit histograms of both views. Between the plain
+sample and the step check it builds the extracted view's sample with `make run CONFIG=configs/ci_extracted.toml`.
 
 The sample runs the rings and direct benches of every loop cell and the clocked bench at 1.80 V and 25 °C. It makes
 the nominal tables of dlxtp_1, dlclkp_1, dfrtp_2, inv_1, nand2_1 and buf_1 on their full grids, refines inv_1 and
@@ -84,6 +85,14 @@ signed off by signoff/hd_plain.toml and signoff/hd_plain_corners.toml, and the c
 the libraries into liberty/plain as the committed sample and writes the reports. The times are in
 doc/design_review.rst.
 
+The extracted view's sample extracts dlxtp_1, dlclkp_1 and the rings' cells with Magic, checks each against the
+kit's netlist, runs both loop cells' rings and direct benches at 1.80 V and 25 °C and makes their nominal tables on
+the grids of the committed liberty/extracted/tt_025C_1v80.lib. signoff/hd_extracted.toml signs that library off
+with the kit median at the extracted bound of 10%, on every entry of both cells. `make release` runs the whole
+extracted view with `make extracted` (configs/extracted.toml): the rings at three supplies, every arc refined,
+setup, hold and pulse width, the sweep and every use case, copied into liberty/extracted and signed off by
+signoff/hd_extracted.toml and signoff/hd_extracted_corners.toml.
+
 ## Tools
 
 | tool | use |
@@ -92,7 +101,7 @@ doc/design_review.rst.
 | ngspice 45 | every simulation, one thread a run |
 | the sky130A PDK in $PDK_ROOT | device models (libs.tech/combined), cell netlists, LEF and the tt Liberty header |
 | OpenSTA (`sta`) and Yosys | read the written Liberty through signoff, and map and time our designs (synth/map.tcl, sta/counter.tcl) |
-| Magic | extraction of the extracted view, not used yet |
+| Magic 8.3 | extraction of the extracted view (magic/extract.tcl), run in batch by odring.extraction |
 | `signoff` | the project's sign-off |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` on each configuration is signed off. A last line of
@@ -112,7 +121,7 @@ Every command runs from the project root, the folder the package was installed f
 | `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
 | `odring counter` | maps a design on each library, times it with SDF written and read back, and runs each reported path in SPICE (`--lib FILE`, repeated, default every library under build/lib; `--output FILE`, default build/reports/counter.md) |
 | `odring bench-share` | our table values against signoff's own runs at its grid points (after `signoff run`; `--config NAME`, `--output FILE`) |
-| `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`; `--config NAME`, `--output FILE`) |
+| `odring histogram` | error against the kit per arc class, from signoff's reference table (after `signoff run`; `--config NAME`, `--view`, `--corner`, `--output FILE`); fails when a delay or transition class of an arc of the configuration's cells holds no entry |
 | `odring step-check` | a time step tied to each table entry's transition against 1 ps runs of the same entries (after `odring run`); `--config FILE` checks the arcs that its `[tables] steps` names, `--arc KEY` one arc |
 | `odring fit` | fits the saved sweep again, writes coefficients.csv and runs the fit residual and study slope checks (after `odring run`) |
 | `odring plot` | delay against temperature per swept arc and edge into build/plots (after `odring run`); `--entry ARC:TABLE:SLEW:LOAD` plots one swept entry with the form chosen for it (`--output FILE`) |
@@ -135,13 +144,13 @@ A configuration holds these keys, and each is checked before anything runs:
 | key | accepts |
 |---|---|
 | kit | sky130hd |
-| view | plain |
+| view | plain (the kit's SPICE netlists) or extracted (our Magic extraction of the kit's layouts) |
 | process | tt |
 | cells | a list of dlxtp_1, dlxtn_2, dlclkp_1, sdlclkp_4, dfrtp_2, inv_1, nand2_1, nor2_1 and xor2_1, each at most once |
 | use_cases | tt_025C_1v80 and any of tt_100C_1v80, tt_n40C_1v60, tt_125C_1v60, tt_n40C_1v95 and tt_125C_1v95, which need a [sweep] |
 | [loops] supplies | supplies of the rings and the clocked bench, from 1.60 to 1.95 V; with dfrtp_2 it must hold 1.80 V |
 | [loops] temps | temperatures from -40 to 125 °C; with dfrtp_2 it must hold 25 °C |
-| [tables] refine, grids | a sample's arcs refined afresh, and the Liberty file whose grids its other arcs take |
+| [tables] refine, grids | a sample's arcs refined afresh (an empty list refines none), and the Liberty file whose grids its other arcs take |
 | [tables] cells | optional: the cells whose nominal tables a sample makes; the others run only their rings and benches |
 | [tables] steps | optional: the arcs that `odring step-check --config FILE` checks |
 | [sweep] arcs | `"all"`, or arc keys such as `"dlxtp_1/D->Q"` |
@@ -162,9 +171,10 @@ A configuration holds these keys, and each is checked before anything runs:
 |---|---|
 | odring/ | the package, one module a measurement procedure (the table in doc/design.rst) |
 | odring/decks/ | SPICE deck templates |
+| magic/ | the Magic script that extracts one cell from a copy of its layout |
 | synth/, sta/ | the counter and the smaller designs, their Yosys script and the OpenSTA Tcl |
 | configs/ | cells, use cases and loop points of a run |
 | signoff/ | the signoff configurations and the open list |
-| liberty/, reports/ | the committed libraries of the whole build (liberty/plain), the CI sample's nominal library (liberty/plain/sample) and short reports, made by `odring run` |
+| liberty/, reports/ | the committed libraries of the whole build (liberty/plain, liberty/extracted), the CI sample's nominal library (liberty/plain/sample) and short reports (reports/extracted for the extracted view), made by `odring run` |
 | doc/ | design.rst, design_review.rst, results.rst |
 | tests/ | unit tests, tests/cases (our own inputs), tests/faults (planted bugs) |
