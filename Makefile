@@ -31,6 +31,7 @@ signoff: setup
 histogram: setup
 	$(BIN)/odring histogram
 	$(BIN)/odring histogram --config hd_extracted --view extracted
+	$(BIN)/odring histogram --config hd_extracted_corners --view extracted --corner tt_100C_1v80
 
 steps: setup
 	$(BIN)/odring step-check

@@ -726,3 +726,70 @@ the kit at large loads and falls faster, and near zero delay the percentages run
 classes hold both senses of each input, because signoff's reference table names the arc by its pins. The gate is the
 median over all 13344 entries of the corner, which passes at 10.2% with the gates' entries in the majority, so a user
 who times through a flip-flop or a latch enable should expect the largest gap to the kit there.
+
+The extracted view
+------------------
+
+These figures come from ``odring --jobs 7 run --config configs/extracted.toml``, started on the tree that became
+9ec259b, and from ``signoff run`` on signoff/hd_extracted.toml and signoff/hd_extracted_corners.toml on its
+libraries. After the first signoff run the configuration gained its ``[[left_out]]`` entry for dlclkp_1 at
+tt_n40C_1v95, and the same command ran again with every ngspice run taken from the run cache, which wrote the
+committed libraries in liberty/extracted and the reports in reports/extracted. Its nominal tables came from the
+run cache of an earlier run of the same decks with a configuration of the nominal point alone, where they took 613 s
+on 8 cores (925 points, 1.43 core-seconds a point against about 0.8 in the plain view, because every extracted node
+carries its capacitors). The run itself then took 46 minutes on 8 cores: 2690 s of sweep and 2090 s of constraints
+side by side, and 73 s of fit, checks and use cases.
+
+Every extracted subcircuit matched the kit's netlist. The rings and direct benches at 25 °C, delays in ps:
+
+========== ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
+cell       VDD    ring d bench  ring    bench   ring    bench   worst  stage 6  stage 6
+                         d      rise    rise    fall    fall    error  rise     fall
+========== ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
+dlxtp_1    1.60   366.08 366.74 439.78  443.63  292.38  289.84  +0.88% 2.58     0.63
+dlxtp_1    1.80   282.43 282.88 335.90  338.43  228.96  227.33  -0.75% 1.68     0.59
+dlxtp_1    1.95   244.48 244.86 289.12  291.10  199.83  198.61  -0.68% 1.26     0.53
+dlclkp_1   1.60   151.00 153.28 156.14  158.93  145.87  147.62  -1.76% -1.47    -1.08
+dlclkp_1   1.80   118.14 119.71 122.04  124.00  114.24  115.43  -1.58% -0.97    -0.78
+dlclkp_1   1.95   103.03 104.27 106.22  107.74  99.83   100.81  -1.41% -0.79    -0.63
+========== ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
+
+Every point is inside the loop against direct limit. The extracted cells are about 48% slower than the plain ones
+at 1.80 V (dlxtp_1 282.4 ps against 189.9 ps, dlclkp_1 118.1 ps against 80.6 ps), which is the junction and wiring
+capacitance that the plain netlists leave out. inv_2 is stage 5 of both cells. It brings dlclkp_1's n5 within 7.0%
+of q, but leaves dlxtp_1's rising edge 14.9% off (n5 36.5 ps, q 42.9 ps), which stands on the open list.
+
+The kit median of signoff's reference check is 4.41% at tt_025C_1v80 and 3.93% at tt_100C_1v80, against the
+extracted bound of 10%. reports/kit_histogram_extracted_tt_025C_1v80.md and
+reports/kit_histogram_extracted_tt_100C_1v80.md hold the bins. The same classes of the plain view
+(reports/kit_histogram_plain_tt_025C_1v80.md) are shown beside them:
+
+=============================================== ======= ============== ============== ==============
+arc class                                       entries plain          extracted      extracted
+                                                        tt_025C_1v80   tt_025C_1v80   tt_100C_1v80
+=============================================== ======= ============== ============== ==============
+clock gate x1 CLK to GCLK delay                 240     15.9% (-15.9%) 2.1% (+1.9%)   2.5% (-0.1%)
+clock gate x1 CLK to GCLK transition            240     15.5% (-15.5%) 5.5% (+3.1%)   5.2% (+2.1%)
+latch x1 D to Q delay                           98      20.3% (-20.3%) 7.0% (+7.0%)   4.7% (+4.7%)
+latch x1 D to Q transition                      98      12.5% (-8.5%)  7.7% (+7.7%)   5.2% (+5.1%)
+latch x1 GATE to Q (rising_edge) delay          176     31.4% (-31.4%) 3.9% (+3.9%)   2.7% (+1.8%)
+latch x1 GATE to Q (rising_edge) transition     176     14.0% (-13.0%) 8.2% (+8.2%)   5.7% (+5.3%)
+=============================================== ======= ============== ============== ==============
+
+Each figure is the median of the absolute error, with the median signed error in brackets. The entries are those
+of the extracted tables; the plain view's refinement inserted other breakpoints, so it holds 220 clock gate and
+198 enable entries. The plain tables are faster than the kit in every class, and the extracted ones are slower by a
+few percent, so the kit's own tables sit between our two views and nearer the extracted one. The latch's D to Q and
+its transitions are the classes furthest from the kit, at up to 8.2%. Setup and hold are 18% from the kit at the
+median in signoff's note, which judges no constraint against the kit.
+
+The fitted use cases write dlxtp_1 at all five and dlclkp_1 at tt_100C_1v80 and tt_125C_1v95. dlclkp_1's setup and
+hold of GATE at the slowest CLK ramp miss the unseen runs at tt_n40C_1v60 (-11.25 ps against 2.00 ps) and
+tt_125C_1v60 (+2.77 ps), and leave fewer than two CLK breakpoints, so the cell is left out there. At tt_n40C_1v95
+signoff's pulse check found a low CLK pulse of 212.5 ps, 5% over the written min_pulse_width of 202.4 ps, still
+failing from CLK=1, GATE=0, GCLK=1, the disabling capture that our pulse bench does not take yet, and the
+configuration leaves it out there as in the plain view. Every delay and transition arc passes its unseen runs at
+every use case, with a worst of +4.28% (dlclkp_1 fall transition at -40 °C and 1.60 V). dlxtp_1's setup and hold
+are written to a GATE transition of 0.5 ns at four use cases, and dlclkp_1's setup to a CLK transition of 0.5 ns at
+tt_100C_1v80, with max_transition saying so.
+reports/extracted/use_cases.md holds every judged point.

@@ -22,6 +22,14 @@ Each fitted library holds a cell over the range of input transitions and output 
 it passes, and says so with max_transition on each input and max_capacitance on the output. The nominal library
 keeps the kit's range. Everything the specification asks for that is not built yet is listed in signoff/pending.
 
+dlxtp_1 and dlclkp_1 are also built in the extracted view, from netlists that our own Magic run extracts from the
+kit's layouts with junction areas and coupling capacitance (liberty/extracted). There the rings' inverters are
+extracted too, and the kit median is 4.41% at tt_025C_1v80 and 3.93% at tt_100C_1v80 against the extracted bound
+of 10%, while the plain view's delays of these two cells are 16% to 31% faster than the kit's at the median
+(doc/results.rst, The extracted view). The
+extracted cells are about 48% slower than the plain ones, so time latches and clock gates on the extracted library
+where it holds them.
+
 ## Timing with our libraries
 
 A fitted library may be cut below the kit's 1.5 ns input ramps, and OpenSTA reads a table past its last breakpoint
