@@ -539,6 +539,40 @@ signoff, bench share and histograms 191 s. ``odring counter`` mapped all 13 libr
 six committed ones, and ran 21 path benches: the twisted ring on the sample's nominal library and on the range case,
 and the counter or the twisted ring on the five committed libraries that hold dfrtp_2.
 
+The extracted view in CI
+------------------------
+
+The extracted view's sample (configs/ci_extracted.toml) runs after the plain one: the Magic extraction of dlxtp_1,
+dlclkp_1 and the 16 cells of the rings and benches, stage 5 sizing and the rings and direct benches of both cells at
+1.80 V and 25 °C, and their nominal tables on the grids of the committed liberty/extracted/tt_025C_1v80.lib, which
+``make release`` refines. ``.ci/run`` on a clean clone of 103c1a6, pinned to 2 cores with an empty HOME and the other
+six cores idle, was green in 2120 s. The steps of that run are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time
+   * - install and tests (587 passed, 2 listed misses)
+     - 139 s
+   * - main job, plain sample
+     - 1486 s
+   * - main job, extracted sample (sizing 25 s, rings and benches 31 s, tables 133 s for 261 points)
+     - 192 s
+   * - step check, fit again and plots, range case
+     - 92 s
+   * - ``odring counter`` on 19 libraries, 7 of them timed
+     - 116 s
+   * - signoff on the four configurations, faults included, bench share and histograms
+     - 95 s
+   * - whole ``.ci/run``
+     - 2120 s, bound 45 minutes
+
+The plain sample's main job is the same configuration that took 2621 s in the run of 5e89828 above, so the machine
+ran about 1.8 times as fast here, and the 2120 s is one run on a fast day rather than a median. The extracted
+sample costs 192 s and its signoff 4 s, 9% of the run. Its tables take 0.86 core-seconds a point on the committed
+grids with the step rule, against 1.43 for the refined tables of the release at 1 ps.
+
 Bad input
 ---------
 
