@@ -13,7 +13,7 @@ import numpy as np
 from .cells import CELLS, Cell, ConstraintArc, get_cell
 from .checks import Comparison, worst
 from .constraints import (FOUND, OUTCOMES, RAMP_LIMITED, ConstraintError, Found, Search, constraint_bench,
-                          constraint_deck, deck_job, read_found, settle_time)
+                          constraint_deck, deck_job, pulse_states, read_found, settle_time, written)
 from .decks import point_label
 from .fit import REFERENCE_TEMP, FitError, between_supplies
 from .forms import AdditiveFit
@@ -103,17 +103,29 @@ class ConstraintRuns:
     swept: dict = field(default_factory=dict)
     # table name: why it has no value somewhere
     failed: dict = field(default_factory=dict)
+    # (table name, entry, vdd, temp): {state: Found}, where an entry is searched from more than one state
+    states: dict = field(default_factory=dict)
 
     def value(self, name: str, entry: tuple, vdd: float, temp: float) -> float | None:
         found = self.found.get((name, entry, round(vdd, 6), round(temp, 6)))
         return None if found is None else found.value
 
+    def state_value(self, name: str, entry: tuple, vdd: float, temp: float, state: str) -> float | None:
+        by_state = self.states.get((name, entry, round(vdd, 6), round(temp, 6)), {})
+        return by_state[state].value if state in by_state else None
+
     def to_json(self) -> dict:
+        def found_json(item: Found) -> dict:
+            return {"label": item.label, "value": item.value, "outcome": item.outcome, "steps": item.steps,
+                    "relaxed": item.relaxed, "width": item.width, "seeded": item.seeded}
+
         return {
-            "found": [{"table": name, "entry": list(entry), "vdd": vdd, "temp": temp, "label": item.label,
-                       "value": item.value, "outcome": item.outcome, "steps": item.steps, "relaxed": item.relaxed,
-                       "width": item.width}
+            "found": [{"table": name, "entry": list(entry), "vdd": vdd, "temp": temp} | found_json(item)
                       for (name, entry, vdd, temp), item in sorted(self.found.items(), key=lambda pair: str(pair[0]))],
+            "states": [{"table": name, "entry": list(entry), "vdd": vdd, "temp": temp,
+                        "by_state": {state: found_json(item) for state, item in by_state.items()}}
+                       for (name, entry, vdd, temp), by_state in sorted(self.states.items(),
+                                                                        key=lambda pair: str(pair[0]))],
             "index": {name: [list(axis) for axis in index] for name, index in self.index.items()},
             "swept": {name: [list(axis) for axis in index] for name, index in self.swept.items()},
             "failed": self.failed,
@@ -121,10 +133,16 @@ class ConstraintRuns:
 
     @classmethod
     def from_json(cls, data: dict) -> "ConstraintRuns":
+        def found(item: dict) -> Found:
+            return Found(item["label"], item["value"], item["outcome"], item["steps"], item["relaxed"],
+                         item["width"], item["seeded"])
+
         runs = cls()
         for item in data["found"]:
-            runs.found[item["table"], tuple(item["entry"]), item["vdd"], item["temp"]] = Found(
-                item["label"], item["value"], item["outcome"], item["steps"], item["relaxed"], item["width"])
+            runs.found[item["table"], tuple(item["entry"]), item["vdd"], item["temp"]] = found(item)
+        for item in data["states"]:
+            runs.states[item["table"], tuple(item["entry"]), item["vdd"], item["temp"]] = {
+                state: found(value) for state, value in item["by_state"].items()}
         runs.index = {name: tuple(list(axis) for axis in index) for name, index in data["index"].items()}
         runs.swept = {name: tuple(list(axis) for axis in index) for name, index in data["swept"].items()}
         runs.failed = dict(data["failed"])
@@ -157,6 +175,30 @@ def sweep_points(sweep, plan: ConstraintPlan | None = None) -> dict[float, list[
     return {vdd: sorted(temps) for vdd, temps in points.items()}
 
 
+def entry_searches(cell: Cell, check: ConstraintArc, table: str, entry: tuple, temp: float, span: float,
+                   settle: float) -> list[Search]:
+    """One entry's searches at one temperature, one from each state that it is searched from."""
+    constrained = entry[1] if len(entry) > 1 else None
+    return [Search(check.key, table, entry, temp,
+                   constraint_bench(cell, check, table, entry[0], constrained, span, settle, state), state=state)
+            for state in pulse_states(cell, check)]
+
+
+def written_values(searches: list[Search], found: dict[int, Found], vdd: float) -> tuple[dict, dict]:
+    """(table name, entry, vdd, temp): the written search, and the same key: {state: Found} where an entry was
+    searched from more than one state."""
+    grouped: dict[tuple, dict[str, Found]] = {}
+    for number, search in enumerate(searches):
+        key = (f"{search.key}/{search.table}", search.entry, round(vdd, 6), round(search.temp, 6))
+        by_state = grouped.setdefault(key, {})
+        if search.state in by_state:
+            raise ConstraintError(f"{search.label}: searched twice")
+        by_state[search.state] = found[number]
+    chosen = {key: written(by_state) for key, by_state in grouped.items()}
+    states = {key: by_state for key, by_state in grouped.items() if len(by_state) > 1}
+    return chosen, states
+
+
 def plan_searches(kit: Kit, thresholds: Thresholds, plan: ConstraintPlan, sweep) -> tuple[dict, dict, dict]:
     """Searches by (cell, vdd): every entry at the nominal point, and the swept block at the sweep's points."""
     index, swept, wanted = {}, {}, {}
@@ -178,9 +220,7 @@ def plan_searches(kit: Kit, thresholds: Thresholds, plan: ConstraintPlan, sweep)
             settle = settle_time(vdd, [temp])
             for name, entry in sorted(items):
                 _, check, table = constraint_by_name(name)
-                constrained = entry[1] if len(entry) > 1 else None
-                bench = constraint_bench(cell, check, table, entry[0], constrained, thresholds.ramp_span, settle)
-                found.append(Search(check.key, table, entry, temp, bench))
+                found += entry_searches(cell, check, table, entry, temp, thresholds.ramp_span, settle)
         searches[cell_name, vdd] = found
     return searches, index, swept
 
@@ -207,12 +247,12 @@ def run_constraints(kit: Kit, thresholds: Thresholds, plan: ConstraintPlan, swee
             for search in deck.searches:
                 runs.failed.setdefault(f"{search.key}/{search.table}", f"the run at {vdd:.2f} V failed: {reason}")
             continue
-        for number, search in enumerate(deck.searches):
-            item = found[number]
-            runs.found[f"{search.key}/{search.table}", search.entry, vdd, round(search.temp, 6)] = item
+        chosen, states = written_values(deck.searches, found, vdd)
+        runs.states.update(states)
+        for key, item in chosen.items():
+            runs.found[key] = item
             if item.value is None:
-                runs.failed.setdefault(f"{search.key}/{search.table}",
-                                       f"{search.label} at {vdd:.2f} V: {OUTCOMES[item.outcome]}")
+                runs.failed.setdefault(key[0], f"{item.label} at {vdd:.2f} V: {OUTCOMES[item.outcome]}")
     return runs
 
 

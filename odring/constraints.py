@@ -44,6 +44,8 @@ RESOLUTION = 0.00025
 # a bracket taken from the neighbouring temperature: its half width in ns, and its growth a kelvin
 NARROW_WIDTH = 0.003
 NARROW_PER_KELVIN = 0.0005
+# a bracket round a committed value: its half width in resolution steps
+COMMITTED_STEPS = 4
 # The largest time step: a 250th of the fastest ramp, within these bounds (ps). Trial searches of dlxtp_1 at
 # 1.80 V and 25 °C gave the same value at 1, 2 and 4 ps on its fastest ramps and at 2, 5 and 10 ps on its
 # slowest, within the bisection's resolution.
@@ -62,10 +64,29 @@ OUTCOMES = {
     RAMP_LIMITED: "the narrowest full-swing pulse passes",
 }
 NO_VALUE = 1e9
+# a search's bracket round a committed value, as the deck prints it
+SEED_NONE = 0
+SEED_HELD = 1
+SEED_FELL_BACK = 2
+SEEDS = {SEED_NONE: "no committed value", SEED_HELD: "the committed value's bracket held",
+         SEED_FELL_BACK: "the committed value's bracket fell back to the full bracket"}
+
+# A clock gate's latch must take GATE within a low CLK pulse in both directions, so its pulse width is searched
+# from both states and the larger is written: enabling (CLK=1, GATE=1, latch holding 0) and disabling (CLK=1,
+# GATE=0, GCLK=1, latch holding 1). Every other pulse width and every setup and hold has one state, "".
+ENABLING = "enabling"
+DISABLING = "disabling"
 
 
 class ConstraintError(RuntimeError):
     pass
+
+
+def pulse_states(cell: Cell, check: ConstraintArc) -> tuple[str, ...]:
+    """The latch states a constraint is searched from: both for a clock gate's pulse width, else one."""
+    if check.is_pulse and cell.kind == "clock_gate":
+        return (ENABLING, DISABLING)
+    return ("",)
 
 
 # benches
@@ -201,7 +222,7 @@ def latch_bench(cell: Cell, check: ConstraintArc, table: str, related: float, co
 
 
 def clock_gate_bench(cell: Cell, check: ConstraintArc, table: str, related: float, constrained: float, span: float,
-                     settle: float) -> Bench:
+                     settle: float, state: str = "") -> Bench:
     clock = cell.arcs[0].related_pin.lower()
     enables = [pin for pin in cell.inputs if pin.lower() != clock and pin != cell.test_pin]
     if len(enables) != 1:
@@ -216,12 +237,24 @@ def clock_gate_bench(cell: Cell, check: ConstraintArc, table: str, related: floa
         falling = enable_at + data_ramp / 2 + PREPARE + ramp / 2
         high = ramp + PULSE_RELAXED
         end = falling + high + ramp / 2 + settle
+        # GATE moves while CLK is high and the latch is closed: up for the enabling capture, when the latch holds
+        # the 0 it took while CLK was low, and down for the disabling one, when it holds 1 and GCLK is high
+        if state not in (ENABLING, DISABLING):
+            raise ConstraintError(f"{check.key}: a clock gate's pulse width is searched from {ENABLING} or "
+                                  f"{DISABLING}, not {state!r}")
+        was = 0 if state == ENABLING else 1
         sources = {
             clock: [(Time(0), 0)] + _edge(Time(first), ramp, 0, 1) + _pulse(falling, ramp, 1),
-            gate: [(Time(0), 0)] + _edge(Time(enable_at), data_ramp, 0, 1),
+            gate: [(Time(0), was)] + _edge(Time(enable_at), data_ramp, was, 1 - was),
         }
-        return Bench(sources, {}, output, 1, Time(falling - ramp / 2), end, Time(falling, 1), ramp + PULSE_FLOOR,
-                     high, floor=True)
+        if state == ENABLING:
+            # GCLK rises with the CLK edge that ends the pulse, and its delay is the push-out's
+            return Bench(sources, {}, output, 1, Time(falling - ramp / 2), end, Time(falling, 1), ramp + PULSE_FLOOR,
+                         high, floor=True)
+        # GCLK falls with CLK at the pulse's start and must stay low after it: there is no output edge at the
+        # passing end, so there is no push-out, and any rise of GCLK through 10% of VDD after the pulse starts fails
+        return Bench(sources, {}, output, 0, Time(falling - ramp / 2), end, None, ramp + PULSE_FLOOR, high,
+                     floor=True)
 
     data_ramp = constrained / span
     high = ramp / 2 + data_ramp / 2 + MARGIN
@@ -296,7 +329,10 @@ BENCHES = {"latch": latch_bench, "clock_gate": clock_gate_bench, "flip_flop": fl
 
 
 def constraint_bench(cell: Cell, check: ConstraintArc, table: str, related: float, constrained: float | None,
-                     span: float, settle: float) -> Bench:
+                     span: float, settle: float, state: str = "") -> Bench:
+    if state not in pulse_states(cell, check):
+        raise ConstraintError(f"{check.key}: no state {state!r}; it is searched from "
+                              f"{', '.join(repr(item) for item in pulse_states(cell, check))}")
     if table not in check.tables:
         raise ConstraintError(f"{check.key} has no {table} table; it has {', '.join(check.tables)}")
     if cell.kind not in BENCHES:
@@ -306,7 +342,8 @@ def constraint_bench(cell: Cell, check: ConstraintArc, table: str, related: floa
     for slew in (related, constrained):
         if slew is not None and not (math.isfinite(slew) and slew > 0):
             raise ConstraintError(f"{check.key}: slew {slew!r} is not a positive number")
-    bench = BENCHES[cell.kind](cell, check, table, related, constrained, span, settle)
+    named = {"state": state} if state else {}
+    bench = BENCHES[cell.kind](cell, check, table, related, constrained, span, settle, **named)
     bench.held = bench.held or _held(cell, set(bench.sources))
     fastest = min(related, PULSE_DATA_SLEW if constrained is None else constrained) / span
     bench.max_step_ps = min(max(1e3 * fastest * STEP_SHARE, STEP_BOUNDS_PS[0]), STEP_BOUNDS_PS[1])
@@ -333,18 +370,22 @@ class Search:
     steps: int = STEPS
     resolution: float = RESOLUTION
     seeded: bool = True
+    # the latch state a clock gate's pulse width is searched from, else ""
+    state: str = ""
+    # the committed library's value of the same entry (ns), which seeds a bracket of a few resolution steps
+    committed: float | None = None
 
     @property
     def label(self) -> str:
         entry = ", ".join(f"{value:g}" for value in self.entry)
-        return f"{self.key}/{self.table}/({entry})/{self.temp:g}C"
+        return f"{self.key}/{self.table}/({entry})/{self.temp:g}C" + (f"/{self.state}" if self.state else "")
 
 
 def order_searches(searches: list[Search]) -> list[Search]:
     """Each entry's temperatures from the one nearest 25 °C outwards, each seeded by its nearest done neighbour."""
     by_entry: dict[tuple, list[Search]] = {}
     for search in searches:
-        by_entry.setdefault((search.key, search.table, search.entry), []).append(search)
+        by_entry.setdefault((search.key, search.table, search.entry, search.state), []).append(search)
     ordered = []
     for group in by_entry.values():
         temps = [search.temp for search in group]
@@ -455,24 +496,34 @@ def search_block(number: int, search: Search, counts: dict[str, int], thresholds
               "let drel = 1e3", "let delay = 0",
               # the relaxed run, at the passing end of the full bracket, gives the push-out its delay
               "let off = full_hi", run_text, "if ok = 0", f"let status = {RELAXED_FAILS}", "end", "let drel = delay",
-              "let lo = full_lo", "let hi = full_hi", "let narrow = 0"]
-    if search.seed is not None:
-        centre = f"r{search.seed}"
+              "let lo = full_lo", "let hi = full_hi", "let narrow = 0", f"let seeded = {SEED_NONE}"]
+    found = RAMP_LIMITED if bench.floor else NO_BRACKET
+    centre = None
+    if search.committed is not None:
+        # the committed library's value of the same entry
+        centre, width, valid = f"{search.committed:.9g}", COMMITTED_STEPS * search.resolution, "(status = 0)"
+        lines.append(f"let seeded = {SEED_HELD}")
+    elif search.seed is not None:
+        centre, width = f"r{search.seed}", search.width
         if search.trend is not None:
             centre = f"r{search.seed} + (r{search.seed} - r{search.trend})*{search.ratio:.9g}"
-        lines += [f"if (status = 0) & (r{search.seed} < {NO_VALUE / 10:g})"
-                  + (f" & (r{search.trend} < {NO_VALUE / 10:g})" if search.trend is not None else ""),
-                  f"let centre = {centre}",
-                  f"let lo = centre - {search.width:.9g}", f"let hi = centre + {search.width:.9g}",
+        valid = f"(status = 0) & (r{search.seed} < {NO_VALUE / 10:g})" + (
+            f" & (r{search.trend} < {NO_VALUE / 10:g})" if search.trend is not None else "")
+    if centre is not None:
+        full = ["let narrow = 0", "let lo = full_lo", "let hi = full_hi"]
+        lines += [f"if {valid}", f"let centre = {centre}", f"let lo = centre - {width:.9g}",
+                  f"let hi = centre + {width:.9g}",
                   "if lo < full_lo", "let lo = full_lo", "end", "if hi > full_hi", "let hi = full_hi", "end",
                   "if hi - lo > 0", "let narrow = 1", "else", "let lo = full_lo", "let hi = full_hi", "end",
                   "end",
-                  # the narrow bracket is checked at both ends, and the full one takes over where it fails
-                  "if narrow = 1", "let off = hi", run_text, "if ok = 0", "let narrow = 0", "let lo = full_lo",
-                  "let hi = full_hi", "end", "end",
-                  "if narrow = 1", "let off = lo", run_text, "if ok = 1", "let narrow = 0", "let lo = full_lo",
-                  "let hi = full_hi", "end", "end"]
-    found = RAMP_LIMITED if bench.floor else NO_BRACKET
+                  # the narrow bracket is checked at both ends, and the full one takes over where it fails; the
+                  # relaxed run has already passed at the full bracket's top
+                  "if (narrow = 1) & (hi < full_hi)", "let off = hi", run_text, "if ok = 0", *full, "end", "end",
+                  "if narrow = 1", "let off = lo", run_text, "if ok = 1",
+                  # a pass at the full bracket's bottom ends the search as the full bracket would
+                  "if lo > full_lo", *full, "else", f"let status = {found}", "end", "end", "end"]
+        if search.committed is not None:
+            lines += ["if (status = 0) & (narrow = 0)", f"let seeded = {SEED_FELL_BACK}", "end"]
     lines += ["if (status = 0) & (narrow = 0)", "let off = lo", run_text, "if ok = 1", f"let status = {found}", "end",
               "end",
               f"while (status = 0) & (n < {search.steps}) & (hi - lo > {search.resolution:g})",
@@ -482,12 +533,12 @@ def search_block(number: int, search: Search, counts: dict[str, int], thresholds
               "if status = 0", f"let r{number} = hi", "end",
               f"if status = {RAMP_LIMITED}", f"let r{number} = lo", "end",
               f'echo "{POINT_MARK} s{number}"',
-              "print status lo hi drel n"]
+              "print status lo hi drel n seeded"]
     return "\n".join(lines)
 
 
 VECTORS = ("ok", "off", "tmp", "lo", "hi", "full_lo", "full_hi", "status", "n", "drel", "delay", "centre", "narrow",
-           "t_start", "q_away", "q_out")
+           "seeded", "t_start", "q_away", "q_out")
 
 
 def _source_counts(benches: list[Bench]) -> dict[str, int]:
@@ -594,6 +645,8 @@ class Found:
     # the relaxed delay in ns that the push-out is measured against, where the bench has one
     relaxed: float | None
     width: float
+    # one of SEEDS
+    seeded: int = 0
 
 
 def read_found(deck: Deck, points: dict[str, dict[str, float]]) -> dict[int, Found]:
@@ -602,7 +655,7 @@ def read_found(deck: Deck, points: dict[str, dict[str, float]]) -> dict[int, Fou
         values = points.get(f"s{number}")
         if values is None:
             raise ConstraintError(f"{deck.name}: no result for search {number} ({search.label})")
-        missing = [name for name in ("status", "lo", "hi", "drel", "n") if name not in values]
+        missing = [name for name in ("status", "lo", "hi", "drel", "n", "seeded") if name not in values]
         if missing:
             raise ConstraintError(f"{deck.name}: search {number} ({search.label}) gives no {', '.join(missing)}")
         outcome = int(round(values["status"]))
@@ -611,6 +664,21 @@ def read_found(deck: Deck, points: dict[str, dict[str, float]]) -> dict[int, Fou
                                   f"{values['status']:g}")
         value = {FOUND: values["hi"], RAMP_LIMITED: values["lo"]}.get(outcome)
         relaxed = values["drel"] if search.bench.reference is not None and outcome != RELAXED_FAILS else None
+        seeded = int(round(values["seeded"]))
+        if seeded not in SEEDS or (seeded != SEED_NONE) != (search.committed is not None):
+            raise ConstraintError(f"{deck.name}: search {number} ({search.label}) gives seed state "
+                                  f"{values['seeded']:g}, which its bracket does not allow")
         found[number] = Found(search.label, value, outcome, int(round(values["n"])), relaxed,
-                              values["hi"] - values["lo"])
+                              values["hi"] - values["lo"], seeded)
     return found
+
+
+def written(by_state: dict[str, Found]) -> Found:
+    """The search that one entry's written value comes from: the larger of a clock gate's two pulse widths,
+    or the first state without a value, whose outcome is the reason; a single state's search as it is."""
+    if not by_state:
+        raise ConstraintError("no search to write a value from")
+    missing = [item for item in by_state.values() if item.value is None]
+    if missing:
+        return missing[0]
+    return max(by_state.values(), key=lambda item: item.value)

@@ -309,3 +309,49 @@ def table_transitions(text: str, source: str,
     if not found:
         raise LibertyError(f"{source}: no timing group to take transitions from")
     return found
+
+
+def constraint_values(text: str, source: str) -> tuple[float, float, dict[str, dict[tuple, float]]]:
+    """A written library's nom_voltage and nom_temperature, and every value of its setup, hold and pulse width
+    tables in ns, by table name (dlxtp_1/D/hold_falling/rise_constraint) and entry (related slew, then
+    constrained slew where the table has one)."""
+    libraries = parse_groups(text, source).find("library")
+    if len(libraries) != 1:
+        raise LibertyError(f"{source}: holds {len(libraries)} libraries, not one")
+    library = libraries[0]
+    try:
+        vdd = float(library.simple["nom_voltage"])
+        temp = float(library.simple["nom_temperature"])
+    except (KeyError, ValueError):
+        raise LibertyError(f"{source}: no nom_voltage or nom_temperature to place its values at") from None
+    found = {}
+    for cell in library.find("cell"):
+        cell_name = unquote(cell.args[0]).split("__")[-1]
+        for pin in cell.find("pin"):
+            for timing in pin.find("timing"):
+                timing_type = timing.simple.get("timing_type", "").strip('"')
+                if timing_type not in CONSTRAINT_TYPES:
+                    continue
+                for table in timing.groups:
+                    name = f"{cell_name}/{unquote(pin.args[0])}/{timing_type}/{table.kind}"
+                    if name in found:
+                        raise LibertyError(f"{source}: two tables {name}")
+                    try:
+                        indices = dict(table.complex)
+                        first = [float(value) for value in split_args(indices["index_1"])[0].split(",")]
+                        second = ([float(value) for value in split_args(indices["index_2"])[0].split(",")]
+                                  if "index_2" in indices else [])
+                        rows = [[float(value) for value in row.split(",")] for row in split_args(indices["values"])]
+                    except (KeyError, ValueError, IndexError):
+                        raise LibertyError(f"{source}: cannot read the table {name}") from None
+                    if second:
+                        entries = [(related, constrained) for related in first for constrained in second]
+                        values = [value for row in rows for value in row]
+                    else:
+                        entries = [(related,) for related in first]
+                        values = rows[0] if len(rows) == 1 else []
+                    if len(values) != len(entries) or any(len(row) != len(rows[0]) for row in rows):
+                        raise LibertyError(f"{source}: the table {name} has {len(values)} values for "
+                                           f"{len(entries)} index points")
+                    found[name] = dict(zip(entries, values))
+    return vdd, temp, found

@@ -11,8 +11,9 @@ from . import constraints
 from .cells import Cell, ConstraintArc, DelayArc, get_cell
 from .checks import Comparison
 from .config import NOMINAL_USE_CASE, Config
-from .constraint_sweep import SEED_TEMP, constraint_by_name, fit_constraint, table_name
-from .constraints import OUTCOMES, ConstraintError, Search, constraint_bench, constraint_deck, deck_job, read_found
+from .constraint_sweep import (SEED_TEMP, constraint_by_name, entry_searches, fit_constraint, table_name,
+                               written_values)
+from .constraints import OUTCOMES, ConstraintError, Search, constraint_deck, deck_job, read_found
 from .constraints import settle_time
 from .corners import CornerError, nominal_value
 from .delay_bench import STOP_SHIFTS, ArcRun
@@ -247,14 +248,11 @@ def run_table_entry(entry: TableEntry, kit: Kit, thresholds: Thresholds, nominal
 
 
 def constraint_searches(entry: ConstraintEntry, thresholds: Thresholds, vdd: float, temps) -> list[Search]:
-    """One search a temperature, each bench with its own settle time, as plan_searches makes them."""
-    constrained = entry.slews[1] if len(entry.slews) > 1 else None
-    found = []
-    for temp in temps:
-        bench = constraint_bench(entry.cell, entry.check, entry.table, entry.slews[0], constrained,
-                                 thresholds.ramp_span, settle_time(vdd, [temp]))
-        found.append(Search(entry.check.key, entry.table, entry.slews, temp, bench))
-    return found
+    """The searches of each temperature, one from each state, each bench with its own settle time, as
+    plan_searches makes them."""
+    return [search for temp in temps
+            for search in entry_searches(entry.cell, entry.check, entry.table, entry.slews, temp,
+                                         thresholds.ramp_span, settle_time(vdd, [temp]))]
 
 
 def tight_deck(kit: Kit, thresholds: Thresholds, entry: ConstraintEntry, vdd: float, search: Search):
@@ -266,6 +264,8 @@ def tight_deck(kit: Kit, thresholds: Thresholds, entry: ConstraintEntry, vdd: fl
     search.seeded = False
     deck = constraint_deck(kit, thresholds, entry.cell, vdd, [search])
     deck.name = f"remeasure/tight/{entry.cell.name}/{vdd:.3f}/{search.temp:g}"
+    if search.state:
+        deck.name += f"/{search.state}"
     return deck
 
 
@@ -282,13 +282,19 @@ def run_constraint_entry(entry: ConstraintEntry, kit: Kit, thresholds: Threshold
         results = list(pool.map(lambda deck: run_one(deck_job(deck), root, lock), decks))
 
     found = {}
-    for deck, result in zip(decks, results):
-        items = read_found(deck, result.points)
-        for number, search in enumerate(deck.searches):
-            item = items[number]
+    tight = [deck for deck in decks if deck is not normal]
+    for kind, group in (("normal", [normal]), ("tight", tight)):
+        searches, items = [], {}
+        for deck, result in zip(decks, results):
+            if deck in group:
+                for number, item in read_found(deck, result.points).items():
+                    items[len(searches)] = item
+                    searches.append(deck.searches[number])
+        # a clock gate's pulse width takes the larger of its two states, as the sweep writes it
+        for key, item in written_values(searches, items, vdd)[0].items():
             if item.value is None:
-                raise RemeasureError(f"{search.label} at {vdd:.2f} V: {OUTCOMES[item.outcome]}")
-            found["normal" if deck is normal else "tight", search.temp] = item
+                raise RemeasureError(f"{item.label} at {vdd:.2f} V: {OUTCOMES[item.outcome]}")
+            found[kind, key[3]] = item
     measured = Measured({temp: found["normal", temp].value for temp in temps},
                         {temp: found["tight", temp].value for temp in temps},
                         [job_folder(deck_job(deck), root) for deck in decks], sum(result.seconds for result in results))

@@ -8,7 +8,7 @@ from odring.cells import get_cell
 from odring.constraints import (FOUND, NARROW_PER_KELVIN, NARROW_WIDTH, NO_BRACKET, RELAXED_FAILS, RESOLUTION,
                                 SETTLE_DELAYS, Bench, ConstraintError, Search, Time, constraint_bench,
                                 constraint_deck, deck_job, judge_deck, judged, latch_bench, order_searches,
-                                read_found, settle_time)
+                                pulse_states, read_found, settle_time)
 from odring.model import Thresholds
 from odring.runner import run_one
 
@@ -71,10 +71,11 @@ def test_every_bench_keeps_its_points_in_order(cell_name):
         for table in check.tables:
             for related in (0.01, 0.5, 1.5):
                 for constrained in ((None,) if check.is_pulse else (0.01, 1.5)):
-                    bench = constraint_bench(cell, check, table, related, constrained, 0.6, 1.3)
-                    assert bench.low < bench.high
-                    assert set(bench.sources) | {pin.lower() for pin in bench.held} == \
-                        {pin.lower() for pin in cell.inputs}
+                    for state in pulse_states(cell, check):
+                        bench = constraint_bench(cell, check, table, related, constrained, 0.6, 1.3, state)
+                        assert bench.low < bench.high
+                        assert set(bench.sources) | {pin.lower() for pin in bench.held} == \
+                            {pin.lower() for pin in cell.inputs}
 
 
 def test_setup_and_hold_senses():
@@ -173,4 +174,9 @@ def test_read_found_refuses_a_missing_or_garbled_result():
     with pytest.raises(ConstraintError, match="gives no hi"):
         read_found(deck, {"s0": {"status": 0, "lo": 0.1, "drel": 0, "n": 3}})
     with pytest.raises(ConstraintError, match="unknown state"):
-        read_found(deck, {"s0": {"status": 7, "lo": 0.1, "hi": 0.2, "drel": 0, "n": 3}})
+        read_found(deck, {"s0": {"status": 7, "lo": 0.1, "hi": 0.2, "drel": 0, "n": 3, "seeded": 0}})
+    # a search with no committed value cannot say that one seeded it
+    with pytest.raises(ConstraintError, match="seed state 1"):
+        read_found(deck, {"s0": {"status": 0, "lo": 0.1, "hi": 0.2, "drel": 0, "n": 3, "seeded": 1}})
+    with pytest.raises(ConstraintError, match="seed state 3"):
+        read_found(deck, {"s0": {"status": 0, "lo": 0.1, "hi": 0.2, "drel": 0, "n": 3, "seeded": 3}})
