@@ -247,6 +247,15 @@ reaches the rail and falls back fails even when it recovers. The window and the 
   A hold run first moves D to the value to be kept, well ahead of closing, so Q makes an edge in every run.
 * A clock gate's window ends where CLK starts to fall, so a runt GCLK fails. Where GCLK must rise, the push-out is
   CLK to GCLK; where it must stay low, it may not leave 10% of VDD.
+* A clock gate's latch must take GATE within a low CLK pulse in both directions, so its pulse width is bisected
+  twice and the larger is written. The enabling run starts with CLK low and GATE low, raises CLK, raises GATE while
+  the latch is closed and holds 0, and GCLK must rise with the CLK edge that ends the pulse. The disabling run
+  starts with GATE high, so the latch holds 1 and GCLK rises with CLK, lowers GATE during the high phase, and GCLK
+  must fall with the pulse and stay below 10% of VDD after it. The disabling run has no output edge at its passing
+  end, so it has no push-out. At a 10 ps ramp the disabling pulse is the longer for dlclkp_1 (157.4 ps against
+  136.2 ps at 1.80 V and 25 °C, 235.5 against 180.1 ps at 1.60 V and -40 °C) and the shorter for sdlclkp_4
+  (129.6 against 134.3 ps at 1.80 V and 25 °C), from one deck of both searches at each point, the same searches
+  that ``test_written_pulse_width_holds_from_the_disabling_state`` runs for dlclkp_1 at 1.80 V.
 * The flip-flop is preset by a first clock edge, because its master holds no known state at the operating point. Its
   window ends several clock-to-Q delays after the later of the capturing edge and the last data edge, and the
   push-out is clock-to-Q.
@@ -268,7 +277,17 @@ narrow bracket round the value of the nearest temperature already done, moved al
 3 ps wide plus 0.5 ps a kelvin of distance on each side. It is checked at both ends like the full one, and the full
 bracket takes over where it fails. A search stops at 0.25 ps, so a narrow one takes 5 to 8 steps. The value written is
 the passing end. At the slowest ramps the full bracket's 12 steps leave 1.5 ps, which is why the fit supplies start
-from 25 °C and fit only 20 to 70 °C.
+from 25 °C and fit only 20 to 70 °C. A narrow bracket whose top is the full bracket's skips that end, because the
+relaxed run has passed there, and one whose bottom is the full bracket's and passes ends the search as the full
+bracket would.
+
+A configuration may name committed libraries as seeds (``[constraints] seeds``). Every search at a seed library's
+nom_voltage and nom_temperature then starts from a bracket of four resolution steps, 1 ps, either side of that
+library's value of the same entry, checked at both ends, with the full bracket as fallback, so a cell whose value
+moved is still found. CI seeds its nominal searches from the sample's own committed library. A missing table, an
+entry off the library's index or a value that does not read fails the job before any run, and no bracket is ever
+seeded from a default. A clock gate's pulse width is not seeded, because the library holds only the larger of its
+two states. The release names no seeds and keeps the bracket from the neighbouring temperature.
 
 Each entry is fitted at each fit supply with the additive form c + a(T - 25) + b(T - 25)^2 over the fit grid, with
 the same weight at every point, because a hold can change sign between corners (R5). Its residual must stay within
@@ -579,22 +598,21 @@ An arc or cell whose model misses a limit is left out of the file, named in its 
 signoff/pending. A cell written over a smaller range than the nominal library's has its cuts listed in the header
 comment as well.
 
-Sometimes another run finds a miss that our own checks do not look for. signoff's pulse check on the fitted
-libraries (``signoff run signoff/hd_plain_corners.toml`` on the libraries of c45a6f2's whole build) starts a low CLK pulse of dlclkp_1 from CLK=1, GATE=0 and GCLK=1, where the latch must take a disabling
-GATE within the pulse, while our own pulse width bench raises GATE during the high phase and so measures the
-enabling case. Such a cell is left out of its use case by a ``[[left_out]]`` table of the configuration, with the
-use case, the cell and the measured miss as its reason:
+Sometimes another run finds a miss that our own checks do not look for. Such a cell is left out of its use case
+by a ``[[left_out]]`` table of the configuration, with the use case, the cell and the measured miss as its reason:
 
 .. code-block:: toml
 
    [[left_out]]
-   use_case = "tt_100C_1v80"
-   cell = "dlclkp_1"
-   reason = "a low CLK pulse of 142.4 ps at a 10 ps ramp, 5% over its min_pulse_width of 135.6 ps, still fails ..."
+   use_case = "tt_125C_1v60"
+   cell = "nor2_1"
+   reason = "the counter's nor2_1 B to Y rising stage into xor2_1's B took 121.70 ps in its SPICE bench ..."
 
 The use case's judge then treats the cell like one of its own misses: it is left out whole, its missed arcs stand
-beside it in signoff/pending, and the main job expects those rows. The entry goes once our own bench covers the
-state (``odring:pulse_width:dlclkp_1``).
+beside it in signoff/pending, and the main job expects those rows. The first fitted release left dlclkp_1 out of
+three use cases this way, because signoff's pulse check (``signoff run signoff/hd_plain_corners.toml`` on the
+libraries of c45a6f2's whole build) started a low CLK pulse from CLK=1, GATE=0 and GCLK=1 while our bench measured
+only the enabling capture. Those entries went when the bench took both states.
 
 The counter and its timed paths
 -------------------------------

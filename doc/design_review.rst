@@ -288,6 +288,58 @@ Yosys on small made-up libraries.
        that fails.
      - ``test_passing_entries_around_a_missing_centre_are_cut_below``
 
+Findings of the fifth round
+---------------------------
+
+The fifth round read the plan after the counter's nor2_1 stage missed at two use cases and CI passed 45 minutes on
+2 cores. It probed the pin capacitance on xor2_1 and nor2_1, a push-out search on dfrtp_2's setup, and the hdll CDL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The settled charge of xor2_1's B reads 3.31 fF at any load, while a driving nor2_1 sees 3.6 to 3.8 fF with
+       A low and about 3.0 fF with A high, so no single capacitance keeps both states of that stage within 5%.
+     - high
+     - None in the model, because NLDM gives a pin one capacitance. The settled charge is kept, the stage gate is
+       not widened, and a stage that misses stands on the open list with its split between load and edge.
+     - the counter's nor2_1 stage, a listed miss in
+       ``test_the_rising_nor2_1_stage_into_xor2_1_meets_its_bound_at_the_nominal_point`` and the rows
+       ``odring:corner_left_out:tt_125C_1v60:nor2_1`` and ``odring:corner_left_out:tt_125C_1v95:nor2_1``
+   * - V2
+     - Some pins switch no output in any side state (dlclkp_1 GATE, dfrtp_2 D), so a capacitance taken over the
+       states that switch the output would measure nothing on them.
+     - medium
+     - Withdrawn with V1. The capacitance bench keeps its present states.
+     - ``test_charge_of_the_wrong_sign_fails``, which fails a pin whose capacitance is not positive
+   * - V3
+     - A search on the push-out steps outside its bracket when the failing run's output collapses after reaching
+       90%.
+     - high
+     - The push-out search is dropped (V4).
+     - none needed
+   * - V4
+     - Holds and the disabling pulse have no output edge at their passing end, and on dfrtp_2's setup the
+       push-out search saved at most 2 of 12 runs.
+     - high
+     - CI is costed stage by stage from a pinned run. A CI search starts from a bracket of four resolution steps
+       either side of the committed library's value and falls back to the full bracket where either end does not
+       hold.
+     - the cost table under "The pulse width from both states and the seeded CI searches" below, and
+       ``test_a_committed_value_seeds_a_narrow_bracket_or_falls_back``
+   * - V5
+     - The hdll CDL carries sa, sb and sd on every device and m for the multiplier, and dropping the first or
+       writing m as mult moves hdll inv_1 by -5.5% and +11.2% and leaves sdlclkp_4 at x1 strength.
+     - medium
+     - The converter carries m, mult, sa, sb and sd as the CDL gives them.
+     - not built yet: the converter lands with the hdll twins (``odring:later:hdll`` on the open list)
+
 Measured cost
 -------------
 

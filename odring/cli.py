@@ -11,6 +11,7 @@ from . import counter as counter_command
 from . import flow, remeasure, runner, sweep_commands
 from .cells import get_cell
 from .config import NOMINAL_USE_CASE
+from .cost import cost_report
 from .histogram import library_cells, write_histograms
 from .model import check_point
 from .pending import check_pending, read_pending
@@ -116,6 +117,9 @@ def parser() -> Parser:
     share.add_argument("--config", default="hd_plain", help="signoff configuration name")
     share.add_argument("--output", type=Path, help="report (default: reports/bench_share_CONFIG.md)")
 
+    cost = commands.add_parser("cost", help="the build's ngspice runs by kind in core-seconds, and each step's time")
+    cost.add_argument("--output", type=Path, help="report (default: build/reports/cost.md)")
+
     counter = commands.add_parser("counter", help="map, time and bench a design on each library we write")
     counter.add_argument("--lib", type=Path, action="append", dest="libraries", metavar="FILE",
                          help="a library (default: every .lib under build/lib)")
@@ -166,6 +170,12 @@ def dispatch(args) -> int:
         return check_share(report, read_pending(root / "signoff" / "pending"),
                            args.output or root / "reports" / f"bench_share_{args.config}.md",
                            flow.shown_path(report, root))
+    if args.command == "cost":
+        output = args.output or root / "build" / "reports" / "cost.md"
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(cost_report(root / "build"))
+        print(output.read_text(), end="")
+        return 0
     if args.command == "counter":
         return counter_command.counter(args.libraries, args.output or root / "build" / "reports" / "counter.md",
                                        args.jobs, root)

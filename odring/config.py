@@ -26,9 +26,9 @@ SWEEP_KEYS = ("arcs", "supplies", "temps", "unseen_supplies", "unseen_temps")
 SWEEP_POSITIONS = ("index_1", "index_2")
 SWEEP_OPTIONS = SWEEP_POSITIONS + ("rings", "added_temps", "noise_arcs")
 # the optional [constraints]: the tables made at the nominal point, and the block of entries of each that the
-# sweep runs, by position in the kit's index
+# sweep runs, by position in the kit's index; seeds names committed libraries whose values start narrow brackets
 CONSTRAINT_KEYS = ("tables",)
-CONSTRAINT_OPTIONS = ("index_1", "index_2", "supplies", "unseen_supplies")
+CONSTRAINT_OPTIONS = ("index_1", "index_2", "supplies", "unseen_supplies", "seeds")
 CONSTRAINT_POSITIONS = 3
 CONSTRAINT_POSITION_KEYS = ("index_1", "index_2")
 
@@ -224,8 +224,14 @@ def constraint_plan(table, tabled: list[str], sweep: Plan | None, fail) -> Const
                 raise fail(f"constraints.{key}", f"{vdd:g} V is not one of the sweep's",
                            ", ".join(f"{item:g}" for item in within))
         supplies[key] = tuple(sorted(values))
+    seeds = table.get("seeds", [])
+    if (not isinstance(seeds, list) or "seeds" in table and not seeds
+            or any(not isinstance(item, str) or not item.endswith(".lib") for item in seeds)
+            or len(set(seeds)) != len(seeds)):
+        raise fail("constraints.seeds", f"{seeds!r} is not a list of distinct Liberty files",
+                   "committed libraries such as liberty/plain/sample/tt_025C_1v80.lib")
     return ConstraintPlan(tuple(tables), positions["index_1"], positions["index_2"], supplies["supplies"],
-                          supplies["unseen_supplies"])
+                          supplies["unseen_supplies"], tuple(seeds))
 
 
 def sweep_plan(table, cells: list[str], fail) -> Plan:

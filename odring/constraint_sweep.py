@@ -12,12 +12,13 @@ import numpy as np
 
 from .cells import CELLS, Cell, ConstraintArc, get_cell
 from .checks import Comparison, worst
-from .constraints import (FOUND, OUTCOMES, RAMP_LIMITED, ConstraintError, Found, Search, constraint_bench,
+from .constraints import (FOUND, OUTCOMES, RAMP_LIMITED, SEEDS, ConstraintError, Found, Search, constraint_bench,
                           constraint_deck, deck_job, pulse_states, read_found, settle_time, written)
 from .decks import point_label
 from .fit import REFERENCE_TEMP, FitError, between_supplies
 from .forms import AdditiveFit
 from .kit import Kit, kit_constraint_index
+from .liberty_reader import LibertyError, constraint_values
 from .model import NOMINAL, ConstraintModel, ConstraintTable, Thresholds, UseCase
 from .ranges import TRANSITION, Axis
 from .runner import JobError, run_one
@@ -64,6 +65,8 @@ class ConstraintPlan:
     index_2: tuple | None = None
     supplies: tuple | None = None
     unseen_supplies: tuple | None = None
+    # committed libraries, each of whose values seeds the search of the same entry at its own supply and temperature
+    seeds: tuple = ()
 
     def fit_supplies(self, sweep) -> tuple:
         return tuple(round(vdd, 6) for vdd in (self.supplies or sweep.supplies))
@@ -109,6 +112,14 @@ class ConstraintRuns:
     def value(self, name: str, entry: tuple, vdd: float, temp: float) -> float | None:
         found = self.found.get((name, entry, round(vdd, 6), round(temp, 6)))
         return None if found is None else found.value
+
+    def seed_counts(self) -> dict[int, int]:
+        """How many written values came from a search with no committed value, from one whose narrow bracket
+        held, and from one that fell back to the full bracket."""
+        counts = dict.fromkeys(SEEDS, 0)
+        for item in self.found.values():
+            counts[item.seeded] += 1
+        return counts
 
     def state_value(self, name: str, entry: tuple, vdd: float, temp: float, state: str) -> float | None:
         by_state = self.states.get((name, entry, round(vdd, 6), round(temp, 6)), {})
@@ -199,6 +210,52 @@ def written_values(searches: list[Search], found: dict[int, Found], vdd: float) 
     return chosen, states
 
 
+def committed_seeds(plan: ConstraintPlan, root: Path) -> dict[tuple, float]:
+    """(table name, entry, vdd, temp): the value in ns of every entry that the plan searches at the supply and
+    temperature of a library it names as a seed. Each such entry must be in that library with a finite value."""
+    seeds = {}
+    for path in plan.seeds:
+        source = root / path
+        if not source.is_file():
+            raise ConstraintError(f"{path}, which [constraints] seeds names, is missing")
+        try:
+            vdd, temp, tables = constraint_values(source.read_text(), path)
+        except LibertyError as problem:
+            raise ConstraintError(str(problem)) from None
+        point = (round(vdd, 6), round(temp, 6))
+        if any(key[2:] == point for key in seeds):
+            raise ConstraintError(f"{path}: a second seed library at {vdd:g} V and {temp:g} °C")
+        for name in plan.tables:
+            values = tables.get(name)
+            if values is None:
+                raise ConstraintError(f"{path} has no table {name} to seed its searches from")
+            for entry, value in values.items():
+                if not math.isfinite(value):
+                    raise ConstraintError(f"{path}: {name} at {entry} is {value!r}, not a value to seed from")
+                seeds[name, tuple(round(item, 9) for item in entry), *point] = value
+    return seeds
+
+
+def seed_searches(searches: dict, seeds: dict[tuple, float]) -> int:
+    """Gives each search its committed value where a seed library holds one at its point, and returns how many.
+    A search whose entry lies off that library's index has no value there and fails. A clock gate's pulse width
+    is not seeded, because a library holds only the larger of its two states."""
+    points = {key[2:] for key in seeds}
+    count = 0
+    for (_, vdd), items in searches.items():
+        for search in items:
+            point = (round(vdd, 6), round(search.temp, 6))
+            if point not in points or search.state:
+                continue
+            key = (f"{search.key}/{search.table}", tuple(round(item, 9) for item in search.entry), *point)
+            if key not in seeds:
+                raise ConstraintError(f"{search.label} at {vdd:.2f} V has no committed value in the seed library "
+                                      f"at {vdd:g} V and {search.temp:g} °C")
+            search.committed = seeds[key]
+            count += 1
+    return count
+
+
 def plan_searches(kit: Kit, thresholds: Thresholds, plan: ConstraintPlan, sweep) -> tuple[dict, dict, dict]:
     """Searches by (cell, vdd): every entry at the nominal point, and the swept block at the sweep's points."""
     index, swept, wanted = {}, {}, {}
@@ -226,9 +283,11 @@ def plan_searches(kit: Kit, thresholds: Thresholds, plan: ConstraintPlan, sweep)
 
 
 def run_constraints(kit: Kit, thresholds: Thresholds, plan: ConstraintPlan, sweep, root: Path,
-                    lock: threading.Semaphore) -> ConstraintRuns:
-    """One ngspice process per cell and supply; a process that fails takes its tables' values at that supply."""
+                    lock: threading.Semaphore, seeds: dict | None = None) -> ConstraintRuns:
+    """One ngspice process per cell and supply; a process that fails takes its tables' values at that supply.
+    seeds holds the committed values that start narrow brackets (committed_seeds)."""
     searches, index, swept = plan_searches(kit, thresholds, plan, sweep)
+    seed_searches(searches, seeds or {})
     runs = ConstraintRuns(index=index, swept=swept)
     decks = {group: constraint_deck(kit, thresholds, get_cell(group[0]), group[1], items)
              for group, items in searches.items()}

@@ -10,7 +10,8 @@ from pathlib import Path
 from . import clocked, loops
 from .cells import get_cell, identity
 from .config import NOMINAL_USE_CASE, Config
-from .constraint_sweep import ConstraintRuns, nominal_constraints, run_constraints
+from .constraint_sweep import ConstraintRuns, committed_seeds, nominal_constraints, run_constraints
+from .constraints import SEED_FELL_BACK, SEED_HELD
 from .decks import point_label
 from .kit import Kit, kit_breakpoints, kit_header, open_kit
 from .liberty import write_liberty
@@ -165,6 +166,7 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
                          f"{NOMINAL_USE_CASE} tables, so [loops] must hold {NOMINAL[0]:.2f} V and {NOMINAL[1]:g} °C "
                          f"and use_cases {NOMINAL_USE_CASE}")
     grids, rules = sample_grids(config, root)
+    seeds = committed_seeds(config.constraints, root) if config.constraints is not None else {}
     kit = view_kit(open_kit(config.kit), config.view, config.cells, build, workers)
     header = kit_header(kit)
     runs = build / "runs"
@@ -236,7 +238,7 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
         constraints = None
         if config.constraints is not None:
             constraints = pool.submit(timed, "constraints", run_constraints, kit, header.thresholds,
-                                      config.constraints, config.sweep, runs, lock)
+                                      config.constraints, config.sweep, runs, lock, seeds)
         swept = None
         if config.sweep is not None:
             nominal_models = {cell: models[NOMINAL_USE_CASE, cell] for cell in config.tabled}
@@ -303,6 +305,10 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
         print(f"time {step}: {seconds:.0f} s")
     print(f"tables: {table_points} points, {table_seconds:.0f} core-seconds of ngspice runs, "
           f"{table_seconds / max(table_points, 1):.2f} a point")
+    if constraint_runs is not None:
+        counts = constraint_runs.seed_counts()
+        print(f"constraints: {sum(counts.values())} values, {counts[SEED_HELD]} from a bracket round the committed "
+              f"value, {counts[SEED_FELL_BACK]} that fell back from it to the full bracket")
     return status
 
 

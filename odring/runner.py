@@ -232,9 +232,10 @@ def run_job(job: Job, root: Path) -> Result:
     start = time.monotonic()
     _simulate(job, folder)
     seconds = time.monotonic() - start
+    # the time is kept before the log is read, so a run whose log fails still counts in odring cost
+    (folder / "seconds").write_text(f"{seconds:.3f}\n")
     points = parse_log(log.read_text(), job.name, log, measures_may_fail=job.measures_may_fail,
                        stops=job.stops)
-    (folder / "seconds").write_text(f"{seconds:.3f}\n")
     done.write_text(digest(log) + "\n")
     return Result(job.name, folder, points, seconds)
 

@@ -12,7 +12,9 @@ from .checks import worst
 from .config import NOMINAL_USE_CASE, Config
 from .constraint_sweep import (ConstraintFits, ConstraintRuns, entries, every_table, fit_constraints,
                                judge_constraints, unseen_constraints, use_case_constraints)
+from .constraints import DISABLING, ENABLING, OUTCOMES, RAMP_LIMITED
 from .corners import corner_tables, written_grid
+from .decks import point_label
 from .forms import FORMS
 from .inversion import Inversion, find_inversion
 from .kit import Kit
@@ -471,6 +473,33 @@ def constraint_report(config: Config, checks, judgements: dict, left_out: dict) 
     for name, reason in sorted({**runs.failed, **fits.failed}.items()):
         lines.append(f"- {name}: {reason}")
     lines += constraint_summary(runs, fits, judgements, swept, left_out)
+    lines += pulse_state_report(runs, judgements)
+    return lines
+
+
+def pulse_state_report(runs: ConstraintRuns, judgements: dict) -> list[str]:
+    """A clock gate's pulse width from each capture, bisected at the nominal point and at the points that judge
+    each use case, in ps; the larger of the two is the one fitted and written."""
+    if not runs.states:
+        return []
+    lines = ["", "A clock gate's low CLK pulse is bisected from the enabling capture (CLK=1, GATE=1, latch holding 0) "
+             "and from the disabling one (CLK=1, GATE=0, GCLK=1, latch holding 1), and the larger is fitted and "
+             "written. Each state's bisection in ps, on every entry that is not held at its ramp limit:", "",
+             "| table | entry | use case | point | enabling | disabling | written from |", "|---|---|---|---|---|---|---|"]
+    points = [(NOMINAL_USE_CASE, (round(NOMINAL[0], 6), round(NOMINAL[1], 6)))]
+    points += [(name, (round(vdd, 6), round(temp, 6))) for name, judgement in judgements.items()
+               for vdd, temp in judgement.points if temp is not None]
+    for (name, entry, vdd, temp), by_state in sorted(runs.states.items()):
+        if all(item.outcome == RAMP_LIMITED for item in by_state.values()):
+            continue
+        for use_case, point in points:
+            if point != (vdd, temp):
+                continue
+            values = [f"{1e3 * by_state[state].value:.1f}" if by_state[state].value is not None else
+                      OUTCOMES[by_state[state].outcome] for state in (ENABLING, DISABLING)]
+            chosen = runs.found[name, entry, vdd, temp].label.rsplit("/", 1)[-1]
+            lines.append(f"| {name} | ({', '.join(f'{item:g}' for item in entry)}) | {use_case} | "
+                         f"{point_label(vdd, temp)} | {values[0]} | {values[1]} | {chosen} |")
     return lines
 
 

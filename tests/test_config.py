@@ -48,6 +48,8 @@ def test_good_config_reads():
     ("constraints_positions_garbled", ["constraints.index_1", "[2, 3]", "positions from 0 to 2"]),
     ("constraints_supply_unswept", ["constraints.supplies", "1.7 V is not one of the sweep's", "1.6, 1.8, 1.95"]),
     ("constraints_unknown_key", ["constraints.temps", "unknown key"]),
+    ("constraints_seeds_not_liberty", ["constraints.seeds", "['liberty/plain']", "distinct Liberty files"]),
+    ("constraints_seeds_twice", ["constraints.seeds", "distinct Liberty files"]),
 ])
 def test_bad_config_names_file_and_key(case, words):
     path = CONFIGS / f"{case}.toml"
@@ -110,6 +112,9 @@ def test_constraints_read():
     assert (plan.index_1, plan.index_2) == ((0, 2), (1,))
     assert plan.fit_supplies(config.sweep) == (1.6, 1.95) and plan.unseen_at(config.sweep) == (1.95,)
     assert Config.load(CONFIGS / "sweep_good.toml").constraints is None
+    assert plan.seeds == ()
+    assert Config.load(CONFIGS.parents[2] / "configs" / "ci.toml").constraints.seeds == (
+        "liberty/plain/sample/tt_025C_1v80.lib",)
 
 
 LEFT_OUT = """

@@ -4,10 +4,12 @@ import pytest
 
 from odring.cells import get_cell
 from odring.checks import Comparison, worst
-from odring.constraint_sweep import (ConstraintFits, ConstraintPlan, ConstraintRuns,
+from conftest import CASES, ROOT
+from odring.constraint_sweep import (ConstraintFits, ConstraintPlan, ConstraintRuns, committed_seeds,
                                      constraint_by_name, entries, every_table, fit_constraint, fit_constraints,
-                                     judge_constraints, nominal_constraints, sweep_points, unseen_constraints)
-from odring.constraints import FOUND, NO_BRACKET, ConstraintError, Found
+                                     judge_constraints, nominal_constraints, seed_searches, sweep_points,
+                                     unseen_constraints)
+from odring.constraints import DISABLING, FOUND, NO_BRACKET, Bench, ConstraintError, Found, Search, Time
 from odring.fit import FitError
 from odring.forms import AdditiveFit
 from odring.model import ConstraintTable
@@ -220,3 +222,63 @@ def test_judge_takes_the_worst_table_of_a_constraint_and_names_its_miss():
     judgement = Judgement("tt_n40C_1v60", "unseen", [(1.6, -40.0)])
     with pytest.raises(ConstraintError, match="no unseen comparison"):
         judge_constraints(judgement, runs, fits, {NAME: {}})
+
+
+# committed values that seed a search
+
+SEED_LIBRARY = "tests/cases/seeds/tt_025C_1v80.lib"
+HOLD = "dlxtp_1/D/hold_falling/rise_constraint"
+PULSE = "dlxtp_1/GATE/min_pulse_width/rise_constraint"
+
+
+def seed_plan(*libraries) -> ConstraintPlan:
+    return ConstraintPlan((HOLD, PULSE), seeds=libraries)
+
+
+def test_committed_values_are_read_by_entry_at_the_library_point():
+    seeds = committed_seeds(seed_plan(SEED_LIBRARY), ROOT)
+    # index_1 is the related ramp and index_2 the constrained one
+    assert seeds[HOLD, (0.5, 0.01), 1.8, 25.0] == -0.21
+    assert seeds[HOLD, (0.01, 1.5), 1.8, 25.0] == -0.13
+    assert seeds[PULSE, (1.5,), 1.8, 25.0] == 2.5
+    assert len(seeds) == 12
+
+
+def garbled(tmp_path, old: str, new: str) -> str:
+    (tmp_path / "seed.lib").write_text((CASES / "seeds" / "tt_025C_1v80.lib").read_text().replace(old, new, 1))
+    return "seed.lib"
+
+
+def test_a_missing_or_garbled_committed_value_fails(tmp_path):
+    with pytest.raises(ConstraintError, match="is missing"):
+        committed_seeds(seed_plan("tests/cases/seeds/nokit.lib"), ROOT)
+    with pytest.raises(ConstraintError, match="cannot read the table dlxtp_1/D/hold_falling/rise_constraint"):
+        committed_seeds(seed_plan(garbled(tmp_path, "-0.22", "-0.2x2")), tmp_path)
+    with pytest.raises(ConstraintError, match="8 values for 9 index points"):
+        committed_seeds(seed_plan(garbled(tmp_path, "-0.22, ", "")), tmp_path)
+    with pytest.raises(ConstraintError, match="not a value to seed from"):
+        committed_seeds(seed_plan(garbled(tmp_path, "-0.22", "nan")), tmp_path)
+    with pytest.raises(ConstraintError, match="has no table dlxtp_1/GATE/min_pulse_width"):
+        committed_seeds(seed_plan(garbled(tmp_path, "min_pulse_width", "recovery_rising")), tmp_path)
+    with pytest.raises(ConstraintError, match="no nom_voltage"):
+        committed_seeds(seed_plan(garbled(tmp_path, "nom_voltage : 1.8;", "")), tmp_path)
+    with pytest.raises(ConstraintError, match="a second seed library"):
+        committed_seeds(seed_plan(SEED_LIBRARY, SEED_LIBRARY.replace("tests/", "tests/../tests/")), ROOT)
+
+
+def dummy(entry, temp, key="dlxtp_1/D/hold_falling", table="rise_constraint", state=""):
+    bench = Bench({"q": [(Time(0), 0)]}, {}, "q", 1, Time(0), 1.5, None, 0.0, 1.0)
+    return Search(key, table, entry, temp, bench, state=state)
+
+
+def test_searches_at_the_library_point_take_its_values_and_others_do_not():
+    seeds = committed_seeds(seed_plan(SEED_LIBRARY), ROOT)
+    nominal, warm, other = dummy((0.5, 1.5), 25.0), dummy((0.5, 1.5), 30.0), dummy((0.5, 1.5), 25.0)
+    gate = dummy((0.01,), 25.0, "dlclkp_1/CLK/min_pulse_width", "fall_constraint", DISABLING)
+    assert seed_searches({("dlxtp_1", 1.8): [nominal, warm], ("dlxtp_1", 1.6): [other],
+                          ("dlclkp_1", 1.8): [gate]}, seeds) == 1
+    assert nominal.committed == -0.23
+    assert warm.committed is None and other.committed is None and gate.committed is None
+    # an entry off the committed index has no value there, and none is made up for it
+    with pytest.raises(ConstraintError, match=r"\(0.2, 1.5\)/25C at 1.80 V has no committed value"):
+        seed_searches({("dlxtp_1", 1.8): [dummy((0.2, 1.5), 25.0)]}, seeds)

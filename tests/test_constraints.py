@@ -5,10 +5,12 @@ import pytest
 
 from conftest import CASES
 from odring.cells import get_cell
-from odring.constraints import (FOUND, NARROW_PER_KELVIN, NARROW_WIDTH, NO_BRACKET, RELAXED_FAILS, RESOLUTION,
-                                SETTLE_DELAYS, Bench, ConstraintError, Search, Time, constraint_bench,
-                                constraint_deck, deck_job, judge_deck, judged, latch_bench, order_searches,
-                                pulse_states, read_found, settle_time)
+from odring.constraints import (COMMITTED_STEPS, DISABLING, ENABLING, FOUND, NARROW_PER_KELVIN, NARROW_WIDTH,
+                                NO_BRACKET, OUTCOMES, RELAXED_FAILS, RESOLUTION, SEED_FELL_BACK, SEED_HELD,
+                                SEED_NONE, SETTLE_DELAYS, Bench, ConstraintError, Found, Search, Time,
+                                constraint_bench, constraint_deck, deck_job, judge_deck, judged, latch_bench,
+                                order_searches, pulse_states, read_found, settle_time, written)
+from odring.constraint_sweep import written_values
 from odring.model import Thresholds
 from odring.runner import run_one
 
@@ -137,6 +139,104 @@ def test_a_narrow_bracket_from_the_neighbouring_temperature_takes_fewer_steps(ru
     assert deck.searches[1].width == pytest.approx(NARROW_WIDTH + 5 * NARROW_PER_KELVIN)
     assert found[1].outcome == FOUND and found[1].steps < found[0].steps
     assert found[1].value == pytest.approx(0.59, abs=2 * RESOLUTION)
+
+
+# searches seeded from a committed value; the synthetic edge lies at 0.59 ns
+
+EDGE = 0.59
+
+
+def seeded(committed: float, number: int) -> Search:
+    search = Search("synthetic/Q/setup_rising", "rise_constraint", (0.1 * number,), 25.0, synthetic(0.0, 1.0))
+    search.committed = committed
+    return search
+
+
+def test_a_committed_value_seeds_a_narrow_bracket_or_falls_back(run_root):
+    half = COMMITTED_STEPS * RESOLUTION
+    # the bracket holds with its bottom 0.2 ps under the edge or its top 0.2 ps over it, and falls back 0.2 ps
+    # past either; then a value moved by 290 ps either way
+    committed = [EDGE + half - 0.0002, EDGE - half + 0.0002, EDGE + half + 0.0002, EDGE - half - 0.0002,
+                 EDGE - 0.29, EDGE + 0.29]
+    searches = [Search("synthetic/Q/setup_rising", "rise_constraint", (0.0,), 25.0, synthetic(0.0, 1.0))]
+    searches += [seeded(value, number + 1) for number, value in enumerate(committed)]
+    _, found = run_synthetic(searches, run_root)
+    full = found[0]
+    assert full.seeded == SEED_NONE and full.outcome == FOUND and full.steps == 12
+    assert [found[number].seeded for number in range(1, 7)] == [SEED_HELD] * 2 + [SEED_FELL_BACK] * 4
+    for number in range(1, 7):
+        assert found[number].outcome == FOUND
+        # a narrow bracket ends within the resolution of the full search, a fallback is the full search
+        assert abs(found[number].value - full.value) <= RESOLUTION
+        assert EDGE <= found[number].value <= EDGE + RESOLUTION
+    assert found[1].steps <= 3 and found[2].steps <= 3
+    assert [found[number].steps for number in range(3, 7)] == [12] * 4
+
+
+def test_a_committed_value_at_the_floor_of_a_pulse_ends_as_the_full_bracket_would(run_root):
+    # a bench that passes everywhere: the full search meets its floor, and so does one seeded at the floor
+    bench = synthetic(0.6, 1.0)
+    bench.floor = True
+    plain = Search("synthetic/CLK/min_pulse_width", "fall_constraint", (0.1,), 25.0, bench)
+    floor = Search("synthetic/CLK/min_pulse_width", "fall_constraint", (0.2,), 25.0, synthetic(0.6, 1.0))
+    floor.bench.floor = True
+    floor.committed = 0.6
+    _, found = run_synthetic([plain, floor], run_root)
+    assert found[0].value == found[1].value == pytest.approx(0.6)
+    assert found[0].outcome == found[1].outcome != FOUND
+    assert found[1].seeded == SEED_HELD
+
+
+# a clock gate's two pulse widths
+
+def pulse_found(value: float | None, state: str, outcome: int = FOUND) -> Found:
+    return Found(f"dlclkp_1/CLK/min_pulse_width/fall_constraint/(0.01)/25C/{state}", value, outcome, 12, None,
+                 0.0002)
+
+
+def test_the_larger_pulse_width_is_written_whichever_state_it_comes_from():
+    assert written({ENABLING: pulse_found(0.136, ENABLING), DISABLING: pulse_found(0.157, DISABLING)}).value == 0.157
+    assert written({ENABLING: pulse_found(0.134, ENABLING), DISABLING: pulse_found(0.130, DISABLING)}).value == 0.134
+    assert written({DISABLING: pulse_found(0.157, DISABLING), ENABLING: pulse_found(0.136, ENABLING)}).value == 0.157
+    assert written({"": pulse_found(0.1, "")}).value == 0.1
+    with pytest.raises(ConstraintError, match="no search"):
+        written({})
+
+
+def test_a_disabling_search_that_never_settles_leaves_its_entry_without_a_value(run_root):
+    # GCLK never comes back into its band from either state here, and the reason names the disabling search
+    cell = get_cell("dlclkp_1")
+    check = next(item for item in cell.constraints if item.is_pulse)
+    never = Bench({"q": [(Time(0), 0), (Time(0.2), 1)]}, {}, "q", 0, Time(0), 1.5, None, 0.0, 1.0, floor=True)
+    settles = synthetic(0.0, 1.0)
+    searches = [Search(check.key, "fall_constraint", (0.01,), 25.0, settles, state=ENABLING),
+                Search(check.key, "fall_constraint", (0.01,), 25.0, never, state=DISABLING)]
+    deck, found = run_synthetic(searches, run_root)
+    assert found[0].outcome == FOUND and found[1].outcome == RELAXED_FAILS
+    chosen, states = written_values(deck.searches, found, 1.8)
+    (item,) = chosen.values()
+    assert item.value is None and item.label.endswith("/disabling")
+    assert OUTCOMES[item.outcome] == "the relaxed end of the bracket fails"
+    assert set(next(iter(states.values()))) == {ENABLING, DISABLING}
+
+
+def test_a_clock_gate_pulse_needs_a_state_and_nothing_else_takes_one():
+    gate, latch = get_cell("dlclkp_1"), get_cell("dlxtp_1")
+    pulse = next(item for item in gate.constraints if item.is_pulse)
+    assert pulse_states(gate, pulse) == (ENABLING, DISABLING)
+    with pytest.raises(ConstraintError, match="no state ''"):
+        constraint_bench(gate, pulse, "fall_constraint", 0.01, None, 0.6, 1.0)
+    latch_pulse = next(item for item in latch.constraints if item.is_pulse)
+    with pytest.raises(ConstraintError, match="no state 'disabling'"):
+        constraint_bench(latch, latch_pulse, latch_pulse.tables[0], 0.01, None, 0.6, 1.0, DISABLING)
+    enabling = constraint_bench(gate, pulse, "fall_constraint", 0.01, None, 0.6, 1.0, ENABLING)
+    disabling = constraint_bench(gate, pulse, "fall_constraint", 0.01, None, 0.6, 1.0, DISABLING)
+    # the same clock, GATE from 0 up against from 1 down, and GCLK kept high against kept low
+    assert enabling.sources["clk"] == disabling.sources["clk"]
+    assert [level for _, level in enabling.sources["gate"]] == [0, 0, 1]
+    assert [level for _, level in disabling.sources["gate"]] == [1, 1, 0]
+    assert (enabling.target, disabling.target) == (1, 0)
+    assert enabling.reference is not None and disabling.reference is None
 
 
 def test_a_bracket_that_does_not_bracket_gets_no_value(run_root):

@@ -308,3 +308,31 @@ def test_written_cells_leave_out_a_missed_or_nominally_left_cell():
     assert judgement.written_cells(["nand2_1", "inv_1"], {}) == ["inv_1"]
     assert judgement.written_cells(["inv_1"], {"inv_1": "every arc missed"}) == []
     assert judgement.where == "1.6 V 125 °C"
+
+
+def test_pulse_state_report_gives_each_capture_and_the_written_one():
+    from types import SimpleNamespace
+
+    from odring.constraint_sweep import ConstraintRuns
+    from odring.constraints import DISABLING, ENABLING, FOUND, RAMP_LIMITED, Found
+    from odring.use_cases import pulse_state_report
+
+    name = "dlclkp_1/CLK/min_pulse_width/fall_constraint"
+
+    def found(value, state, outcome=FOUND):
+        return Found(f"{name}/(0.01)/25C/{state}", value, outcome, 12, None, 0.0002)
+
+    runs = ConstraintRuns()
+    cold = {ENABLING: found(0.1801, ENABLING), DISABLING: found(0.2355, DISABLING)}
+    hot = {ENABLING: found(0.1150, ENABLING), DISABLING: found(0.1120, DISABLING)}
+    limited = {state: found(2.501, state, RAMP_LIMITED) for state in (ENABLING, DISABLING)}
+    for key, by_state in (((name, (0.01,), 1.6, -40.0), cold), ((name, (0.01,), 1.95, 125.0), hot),
+                          ((name, (1.5,), 1.6, -40.0), limited)):
+        runs.states[key] = by_state
+        runs.found[key] = max(by_state.values(), key=lambda item: item.value)
+    judgements = {"tt_n40C_1v60": SimpleNamespace(points=[(1.6, -40.0)]),
+                  "tt_125C_1v95": SimpleNamespace(points=[(1.95, 125.0)])}
+    rows = [line for line in pulse_state_report(runs, judgements) if line.startswith(f"| {name}")]
+    assert rows == [f"| {name} | (0.01) | tt_n40C_1v60 | n40C_1v60 | 180.1 | 235.5 | disabling |",
+                    f"| {name} | (0.01) | tt_125C_1v95 | 125C_1v95 | 115.0 | 112.0 | enabling |"]
+    assert pulse_state_report(ConstraintRuns(), judgements) == []

@@ -18,6 +18,8 @@ needs to map on our libraries at all. Every library maps a small design with Yos
 by OpenSTA with SDF written and read back and each reported path run in its own SPICE bench (reports/counter.md).
 The latches, clock gates and the flip-flop carry setup, hold and pulse width, found by bisection in ngspice with the
 pass rule of doc/design.rst, fitted entry by entry over the same grid and checked by bisection at -40 and 125 °C.
+A clock gate's min_pulse_width is the larger of two bisections, one where the latch must take an enabling GATE
+within the low CLK pulse and one where it must take a disabling GATE while GCLK is high.
 Each fitted library holds a cell over the range of input transitions and output loads where every point that judges
 it passes, and says so with max_transition on each input and max_capacitance on the output. The nominal library
 keeps the kit's range. Everything the specification asks for that is not built yet is listed in signoff/pending.
@@ -80,6 +82,10 @@ the nominal tables of dlxtp_1, dlclkp_1, dfrtp_2, inv_1, nand2_1 and buf_1 on th
 buf_1 afresh and takes the other arcs' grids from the committed library. Those are the fewest cells on which abc
 maps a design with logic, the twisted ring, which CI then times and runs in SPICE. It bisects one constraint table
 of dlxtp_1 and dlclkp_1 and dfrtp_2's setup and hold, because the twisted ring's shortest path ends on a hold check.
+Each nominal search starts from a bracket of four 0.25 ps steps either side of the committed sample library's
+value, simulates both ends, and falls back to the full bracket where either end does not hold. The main job prints
+how many fell back. At the end CI prints `odring cost`, the core-seconds of each kind of ngspice run and the wall
+time of each step.
 signoff/hd_plain_sample.toml holds that library to its own committed copy, liberty/plain/sample/tt_025C_1v80.lib
 (`make sample` writes it), runs the kit median on every entry of the six cells, and runs every planted fault. The
 sweep, fit and unseen check run on both arcs of dlxtp_1, dlclkp_1 CLK to GCLK and dfrtp_2 CLK to Q, on the kit's 2
@@ -135,6 +141,7 @@ Every command runs from the project root, the folder the package was installed f
 | `odring plot` | delay against temperature per swept arc and edge into build/plots (after `odring run`); `--entry ARC:TABLE:SLEW:LOAD` plots one swept entry with the form chosen for it (`--output FILE`) |
 | `odring range-case` | the committed range case (tests/cases/ranges/slow_clock_entry.toml) on the nominal models, cut to its box and written to build/lib/cases/range_case.lib (after `odring run`; `--case FILE`, `--output FILE`) |
 | `odring remeasure --entry 'inv_1/A->Y:cell_fall:1.5:0.0005' --vdd 1.6` | one table or constraint entry at the sweep's settings and tight (0.5 ps step, 0.01 ps bisection) at -40 °C, the fit grid and 125 °C, with its fit; a constraint entry is `CELL/PIN/TIMING_TYPE/TABLE:RELATED[:CONSTRAINED]` (`--temps`, `--output FILE`) |
+| `odring cost` | the build's ngspice runs by kind in core-seconds with the longest of each, the main job's steps and, after .ci/run, each CI step's wall time (`--output FILE`, default build/reports/cost.md); fails on a run it cannot place or time |
 | `odring corner --use-case tt_150C_1v80` | one use case from the saved sweep, judged on its own points and refused when none judges it; marked as an extrapolation outside -40 to 125 °C |
 
 | option | meaning |
@@ -172,6 +179,7 @@ A configuration holds these keys, and each is checked before anything runs:
 | [constraints] tables | `"all"`, or constraint tables such as `"dlxtp_1/D/hold_falling/rise_constraint"` (cell, constrained pin, timing type, table) of the tabled cells; each is made whole at the nominal point |
 | [constraints] index_1, index_2 | optional positions 0 to 2 into the kit's 3 by 3 index of the block that runs over the sweep (default: every entry) |
 | [constraints] supplies, unseen_supplies | optional: the sweep's fit and unseen supplies at which the constraints run (default: all of them) |
+| [constraints] seeds | optional: committed libraries; every search at a library's nom_voltage and nom_temperature starts from a bracket round that library's value of its entry, which must be there (a clock gate's pulse width is not seeded, because a library holds only the larger of its two states) |
 
 ## Layout
 
