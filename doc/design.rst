@@ -282,9 +282,15 @@ relaxed run has passed there, and one whose bottom is the full bracket's and pas
 bracket would.
 
 A configuration may name committed libraries as seeds (``[constraints] seeds``). Every search at a seed library's
-nom_voltage and nom_temperature then starts from a bracket of four resolution steps, 1 ps, either side of that
-library's value of the same entry, checked at both ends, with the full bracket as fallback, so a cell whose value
-moved is still found. CI seeds its nominal searches from the sample's own committed library. A missing table, an
+nom_voltage and nom_temperature then starts from the last bracket of the full search that ended on that library's
+value of the same entry, with the value at its top. Both ends are simulated and the full bracket takes over where
+either does not hold, so a cell whose value moved is still found. The full search stops after 12 steps, so its last
+bracket is 0.2 ps wide at fast ramps and up to 1.5 ps at slow ones, and the committed value is known only to that
+bracket. The pinned CI run of 65462f7, with a bracket of four 0.25 ps steps either side, bisected on inside it: dlxtp_1's hold at a
+0.5 ns GATE ramp and a 1.5 ns D ramp came out 0.875 ps under its committed value, past the 0.5 ps of signoff's
+rebuilt check, and dlclkp_1's hold at 1.5 ns ramps fell back because the bottom of that bracket passed. Checking the
+full search's own last bracket gives its value again. CI seeds its nominal searches from the sample's own committed
+library. A missing table, an
 entry off the library's index or a value that does not read fails the job before any run, and no bracket is ever
 seeded from a default. A clock gate's pulse width is not seeded, because the library holds only the larger of its
 two states. The release names no seeds and keeps the bracket from the neighbouring temperature.

@@ -328,11 +328,13 @@ The fifth round read the plan after the counter's nor2_1 stage missed at two use
      - Holds and the disabling pulse have no output edge at their passing end, and on dfrtp_2's setup the
        push-out search saved at most 2 of 12 runs.
      - high
-     - CI is costed stage by stage from a pinned run. A CI search starts from a bracket of four resolution steps
-       either side of the committed library's value and falls back to the full bracket where either end does not
-       hold.
+     - CI is costed stage by stage from a pinned run. A CI search starts from the last bracket of the full search
+       that ended on the committed library's value and falls back to the full bracket where either end does not
+       hold. A bracket of four 0.25 ps steps either side bisected on inside the full search's last bracket, up
+       to 1.5 ps wide at slow ramps, and ended 0.875 ps away on dlxtp_1's hold, so the seeded bracket is that last
+       one.
      - the cost table under "The pulse width from both states and the seeded CI searches" below, and
-       ``test_a_committed_value_seeds_a_narrow_bracket_or_falls_back``
+       ``test_a_committed_value_seeds_the_last_bracket_or_falls_back``
    * - V5
      - The hdll CDL carries sa, sb and sd on every device and m for the multiplier, and dropping the first or
        writing m as mult moves hdll inv_1 by -5.5% and +11.2% and leaves sdlclkp_4 at x1 strength.

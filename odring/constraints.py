@@ -44,8 +44,6 @@ RESOLUTION = 0.00025
 # a bracket taken from the neighbouring temperature: its half width in ns, and its growth a kelvin
 NARROW_WIDTH = 0.003
 NARROW_PER_KELVIN = 0.0005
-# a bracket round a committed value: its half width in resolution steps
-COMMITTED_STEPS = 4
 # The largest time step: a 250th of the fastest ramp, within these bounds (ps). Trial searches of dlxtp_1 at
 # 1.80 V and 25 °C gave the same value at 1, 2 and 4 ps on its fastest ramps and at 2, 5 and 10 ps on its
 # slowest, within the bisection's resolution.
@@ -372,7 +370,7 @@ class Search:
     seeded: bool = True
     # the latch state a clock gate's pulse width is searched from, else ""
     state: str = ""
-    # the committed library's value of the same entry (ns), which seeds a bracket of a few resolution steps
+    # the committed library's value of the same entry (ns), which seeds the full search's last bracket
     committed: float | None = None
 
     @property
@@ -487,6 +485,20 @@ def run_lines(bench: Bench, thresholds: Thresholds, vdd: float, temp: float) -> 
     return "\n".join(run)
 
 
+def last_bracket(search: Search) -> tuple[float, float, int]:
+    """The last bracket of a full search that ended on the committed value, and the steps it took: one final
+    bracket width under the value, or above the bottom of the full bracket where the value is at its floor."""
+    bench, width, steps = search.bench, search.bench.high - search.bench.low, 0
+    while steps < search.steps and width > search.resolution:
+        width /= 2
+        steps += 1
+    low = search.committed - width
+    if low < bench.low:
+        low = bench.low
+    high = min(low + width, bench.high)
+    return low, high, steps
+
+
 def search_block(number: int, search: Search, counts: dict[str, int], thresholds: Thresholds, vdd: float) -> str:
     bench = search.bench
     lines = [f"* {number}: {search.label}"] + fixed_lines(bench, counts)
@@ -500,9 +512,17 @@ def search_block(number: int, search: Search, counts: dict[str, int], thresholds
     found = RAMP_LIMITED if bench.floor else NO_BRACKET
     centre = None
     if search.committed is not None:
-        # the committed library's value of the same entry
-        centre, width, valid = f"{search.committed:.9g}", COMMITTED_STEPS * search.resolution, "(status = 0)"
-        lines.append(f"let seeded = {SEED_HELD}")
+        # The committed value is the top of the full search's last bracket, up to 1.5 ps wide at slow ramps, and
+        # that bracket is checked again; a bisection inside it would end elsewhere.
+        low, high, steps = last_bracket(search)
+        lines += ["if status = 0", f"let seeded = {SEED_HELD}", f"let lo = {low:.9g}", f"let hi = {high:.9g}",
+                  "let narrow = 1", f"let n = {steps}", "end",
+                  "if (narrow = 1) & (hi < full_hi)", "let off = hi", run_text, "if ok = 0", "let narrow = 0",
+                  "let lo = full_lo", "let hi = full_hi", "let n = 0", "end", "end",
+                  "if narrow = 1", "let off = lo", run_text, "if ok = 1",
+                  "if lo > full_lo", "let narrow = 0", "let lo = full_lo", "let hi = full_hi", "let n = 0", "else",
+                  f"let status = {found}", "end", "end", "end",
+                  "if (status = 0) & (narrow = 0)", f"let seeded = {SEED_FELL_BACK}", "end"]
     elif search.seed is not None:
         centre, width = f"r{search.seed}", search.width
         if search.trend is not None:
@@ -522,8 +542,6 @@ def search_block(number: int, search: Search, counts: dict[str, int], thresholds
                   "if narrow = 1", "let off = lo", run_text, "if ok = 1",
                   # a pass at the full bracket's bottom ends the search as the full bracket would
                   "if lo > full_lo", *full, "else", f"let status = {found}", "end", "end", "end"]
-        if search.committed is not None:
-            lines += ["if (status = 0) & (narrow = 0)", f"let seeded = {SEED_FELL_BACK}", "end"]
     lines += ["if (status = 0) & (narrow = 0)", "let off = lo", run_text, "if ok = 1", f"let status = {found}", "end",
               "end",
               f"while (status = 0) & (n < {search.steps}) & (hi - lo > {search.resolution:g})",
@@ -665,11 +683,12 @@ def read_found(deck: Deck, points: dict[str, dict[str, float]]) -> dict[int, Fou
         value = {FOUND: values["hi"], RAMP_LIMITED: values["lo"]}.get(outcome)
         relaxed = values["drel"] if search.bench.reference is not None and outcome != RELAXED_FAILS else None
         seeded = int(round(values["seeded"]))
-        if seeded not in SEEDS or (seeded != SEED_NONE) != (search.committed is not None):
+        if seeded not in SEEDS or (seeded != SEED_NONE and search.committed is None):
             raise ConstraintError(f"{deck.name}: search {number} ({search.label}) gives seed state "
                                   f"{values['seeded']:g}, which its bracket does not allow")
-        found[number] = Found(search.label, value, outcome, int(round(values["n"])), relaxed,
-                              values["hi"] - values["lo"], seeded)
+        # a held seed takes no bisection step, and its count is the full search's, which stops the loop
+        steps = 0 if seeded == SEED_HELD else int(round(values["n"]))
+        found[number] = Found(search.label, value, outcome, steps, relaxed, values["hi"] - values["lo"], seeded)
     return found
 
 

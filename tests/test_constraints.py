@@ -5,11 +5,12 @@ import pytest
 
 from conftest import CASES
 from odring.cells import get_cell
-from odring.constraints import (COMMITTED_STEPS, DISABLING, ENABLING, FOUND, NARROW_PER_KELVIN, NARROW_WIDTH,
+from odring.constraints import (DISABLING, ENABLING, FOUND, NARROW_PER_KELVIN, NARROW_WIDTH,
                                 NO_BRACKET, OUTCOMES, RELAXED_FAILS, RESOLUTION, SEED_FELL_BACK, SEED_HELD,
                                 SEED_NONE, SETTLE_DELAYS, Bench, ConstraintError, Found, Search, Time,
                                 constraint_bench, constraint_deck, deck_job, judge_deck, judged, latch_bench,
-                                order_searches, pulse_states, read_found, settle_time, written)
+                                last_bracket, order_searches, pulse_states, read_found, settle_time,
+                                written)
 from odring.constraint_sweep import written_values
 from odring.model import Thresholds
 from odring.runner import run_one
@@ -152,25 +153,37 @@ def seeded(committed: float, number: int) -> Search:
     return search
 
 
-def test_a_committed_value_seeds_a_narrow_bracket_or_falls_back(run_root):
-    half = COMMITTED_STEPS * RESOLUTION
-    # the bracket holds with its bottom 0.2 ps under the edge or its top 0.2 ps over it, and falls back 0.2 ps
-    # past either; then a value moved by 290 ps either way
-    committed = [EDGE + half - 0.0002, EDGE - half + 0.0002, EDGE + half + 0.0002, EDGE - half - 0.0002,
-                 EDGE - 0.29, EDGE + 0.29]
-    searches = [Search("synthetic/Q/setup_rising", "rise_constraint", (0.0,), 25.0, synthetic(0.0, 1.0))]
-    searches += [seeded(value, number + 1) for number, value in enumerate(committed)]
-    _, found = run_synthetic(searches, run_root)
-    full = found[0]
+def test_a_committed_value_seeds_the_last_bracket_or_falls_back(run_root):
+    full = run_synthetic([Search("synthetic/Q/setup_rising", "rise_constraint", (0.0,), 25.0,
+                                 synthetic(0.0, 1.0))], run_root)[1][0]
     assert full.seeded == SEED_NONE and full.outcome == FOUND and full.steps == 12
-    assert [found[number].seeded for number in range(1, 7)] == [SEED_HELD] * 2 + [SEED_FELL_BACK] * 4
-    for number in range(1, 7):
-        assert found[number].outcome == FOUND
-        # a narrow bracket ends within the resolution of the full search, a fallback is the full search
-        assert abs(found[number].value - full.value) <= RESOLUTION
-        assert EDGE <= found[number].value <= EDGE + RESOLUTION
-    assert found[1].steps <= 3 and found[2].steps <= 3
-    assert [found[number].steps for number in range(3, 7)] == [12] * 4
+    step = 1.0 / 2 ** 12
+    # the committed value itself, one last step too high or too low, and a value moved by 290 ps either way
+    committed = [full.value, full.value + step, full.value - step, full.value - 0.29, full.value + 0.29]
+    _, found = run_synthetic([seeded(value, number + 1) for number, value in enumerate(committed)], run_root)
+    assert found[0].seeded == SEED_HELD and found[0].steps == 0
+    assert found[0].value == pytest.approx(full.value, abs=1e-9)
+    assert [found[number].seeded for number in range(1, 5)] == [SEED_FELL_BACK] * 4
+    for number in range(1, 5):
+        # the fallback is the full search
+        assert found[number].outcome == FOUND and found[number].steps == 12
+        assert found[number].value == pytest.approx(full.value, abs=1e-9)
+    assert EDGE <= full.value <= EDGE + RESOLUTION
+
+
+def test_the_last_bracket_of_a_full_search():
+    search = seeded(0.5901, 1)
+    low, high, steps = last_bracket(search)
+    assert steps == 12 and high == 0.5901 and high - low == pytest.approx(1 / 4096)
+    # at the floor of a pulse the bracket starts at the full bracket's bottom
+    search = seeded(0.6, 1)
+    search.bench = synthetic(0.6, 1.0)
+    low, high, steps = last_bracket(search)
+    assert low == 0.6 and high == pytest.approx(0.6 + 0.4 / 2 ** 11) and steps == 11
+    # a search that ran out of steps before its resolution leaves a wider last bracket
+    search = seeded(0.5, 1)
+    search.steps = 3
+    assert last_bracket(search) == (0.375, 0.5, 3)
 
 
 def test_a_committed_value_at_the_floor_of_a_pulse_ends_as_the_full_bracket_would(run_root):

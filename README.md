@@ -82,7 +82,7 @@ the nominal tables of dlxtp_1, dlclkp_1, dfrtp_2, inv_1, nand2_1 and buf_1 on th
 buf_1 afresh and takes the other arcs' grids from the committed library. Those are the fewest cells on which abc
 maps a design with logic, the twisted ring, which CI then times and runs in SPICE. It bisects one constraint table
 of dlxtp_1 and dlclkp_1 and dfrtp_2's setup and hold, because the twisted ring's shortest path ends on a hold check.
-Each nominal search starts from a bracket of four 0.25 ps steps either side of the committed sample library's
+Each nominal search starts from the last bracket of the full search that wrote the committed sample library's
 value, simulates both ends, and falls back to the full bracket where either end does not hold. The main job prints
 how many fell back. At the end CI prints `odring cost`, the core-seconds of each kind of ngspice run and the wall
 time of each step.
@@ -179,7 +179,7 @@ A configuration holds these keys, and each is checked before anything runs:
 | [constraints] tables | `"all"`, or constraint tables such as `"dlxtp_1/D/hold_falling/rise_constraint"` (cell, constrained pin, timing type, table) of the tabled cells; each is made whole at the nominal point |
 | [constraints] index_1, index_2 | optional positions 0 to 2 into the kit's 3 by 3 index of the block that runs over the sweep (default: every entry) |
 | [constraints] supplies, unseen_supplies | optional: the sweep's fit and unseen supplies at which the constraints run (default: all of them) |
-| [constraints] seeds | optional: committed libraries; every search at a library's nom_voltage and nom_temperature starts from a bracket round that library's value of its entry, which must be there (a clock gate's pulse width is not seeded, because a library holds only the larger of its two states) |
+| [constraints] seeds | optional: committed libraries; every search at a library's nom_voltage and nom_temperature starts from the last bracket of the full search that ended on that library's value of its entry, which must be there (a clock gate's pulse width is not seeded, because a library holds only the larger of its two states) |
 
 ## Layout
 
