@@ -627,6 +627,123 @@ ran about 1.8 times as fast here, and the 2120 s is one run on a fast day rather
 sample costs 192 s and its signoff 4 s, 9% of the run. Its tables take 0.86 core-seconds a point on the committed
 grids with the step rule, against 1.43 for the refined tables of the release at 1 ps.
 
+The pulse width from both states and the seeded CI searches
+-----------------------------------------------------------
+
+A clock gate's min_pulse_width is now bisected from both latch states, which doubles the searches of its pulse
+table. CI bisects no pulse table of a clock gate, so that costs CI nothing, and the pulse test runs both searches of
+dlclkp_1 at one point (about 10 s). CI's nominal constraint searches now start from the last bracket of the full
+search that wrote the committed sample library, which takes the relaxed run and one run at each end instead of
+the relaxed run, the bottom end and 12 steps. No CI constraint table moved to ``make release``. The four tables
+that CI bisects are each needed: dlxtp_1's hold carries the latch class through its fit, dlclkp_1's hold the clock
+gate class and the runt GCLK of R4, and dfrtp_2's setup and hold end the twisted ring's timed paths.
+
+Both runs below are ``.ci/run`` on a clean clone, pinned to 2 cores (``taskset -c 0,1``) with an empty HOME. The
+run of 6d24681 had the other six cores idle, and the run of 3d384fa had them busy with the release's
+``odring run``. The ngspice figures are the core-seconds of each kind of run, from ``odring cost``, which CI now
+prints at its end. The run of 6d24681 kept no time for 2 table runs whose logs did not read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - 6d24681, wall
+     - 6d24681, ngspice
+     - 3d384fa, wall
+     - 3d384fa, ngspice
+   * - install and tests
+     - 157 s
+     -
+     - 173 s
+     -
+   * - plain main job, whole
+     - 1483 s
+     -
+     - 1588 s
+     -
+   * - nominal tables, both views (the extracted ones 144 s and 174 s of wall)
+     - 467 s
+     - 1132
+     - 524 s
+     - 1275
+   * - constraints, beside the sweep
+     - 843 s
+     - 460
+     - 808 s
+     - 376
+   * - sweep, beside the constraints (its noise runs and operating points included)
+     - 867 s
+     - 728
+     - 895 s
+     - 767
+   * - unseen runs, inside the sweep
+     -
+     - 296
+     -
+     - 344
+   * - rings, benches, sizing and clocked benches, both views
+     -
+     - 576
+     -
+     - 640
+   * - fit, checks and use cases (pin capacitance 39 and 52)
+     - 25 s
+     -
+     - 31 s
+     -
+   * - extracted main job, whole
+     - 205 s
+     -
+     - 235 s
+     -
+   * - step check
+     - 83 s
+     - 160
+     - 78 s
+     - 154
+   * - fit again and plots, range case
+     - 7 s
+     -
+     - 7 s
+     -
+   * - ``odring counter``
+     - 103 s
+     - 162
+     - 113 s
+     - 180
+   * - signoff hd_plain_sample, faults included (10 and 11)
+     - 76 s
+     -
+     - 94 s
+     -
+   * - signoff hd_plain_sample_corners, hd_plain_range_case and hd_extracted
+     - 10 s, 4 s, 4 s
+     -
+     - 11 s, 3 s, 5 s
+     -
+   * - bench share and histograms
+     - 1 s
+     -
+     - 1 s
+     -
+   * - whole ``.ci/run``
+     - 2133 s
+     - 3554
+     - 2309 s
+     - 3787
+
+The seeded searches held at all 36 nominal entries of the run of 3d384fa, and none fell back to the full bracket.
+They cut the constraints' ngspice time by 18%, from 460 to 376 core-seconds, while the other kinds of run together
+took 10% longer with the other cores busy. The nominal decks are a small part of it: most of the constraint time is
+the 1.60 and 1.95 V decks of the sweep, where dfrtp_2's alone runs about 100 s each. The constraints finish inside
+the sweep either way, so the main job's wall time is set by the sweep, and over the whole run the nominal tables
+(34% of the ngspice time) and the sweep with its unseen runs (29%) are where the time goes.
+
+The run of 3d384fa was green in 2309 s, 38.5 minutes, inside the 45 minutes, so ``odring:ci_time`` has left the
+open list. The runs of 5e89828, cb155f3 and 313aa74 took 58 to 67 minutes on the same sample when this machine ran
+about 1.8 times slower (the plain main job 2621 s against 1483 s). On such a day CI would again run past its bound,
+and the table above shows where a further cut would have to come from.
+
 Bad input
 ---------
 
