@@ -587,7 +587,9 @@ Written ranges
 --------------
 
 Each fitted use case writes a cell over the range of transitions and loads where its judged points pass
-(doc/design.rst, Written ranges). These figures come from ``make release`` on f233134: its main job, step check,
+(doc/design.rst, Written ranges). The figures of dlclkp_1 and the pairs written come from the release of f1cdd2f
+(Clock gate pulse width from both captures, below). The others come from ``make release`` on f233134, whose runs
+gave the same values again in that release: its main job, step check,
 signoff of signoff/hd_plain.toml and signoff/hd_plain_corners.toml, histogram, plots, counter and bench share ran end
 to end in 20 minutes with 7 jobs, with every ngspice run taken from the run cache by its deck's hash. buf_1's runs
 were made afresh by the main job of ``make library`` on b8540cb, which took 28 minutes on 7 cores and stopped at its
@@ -601,13 +603,14 @@ The release with constraints of 47e26d5, under the rule that dropped a cell with
 Under the range rule the same runs write 41 of 45, and every use case has its library. sdlclkp_4 is written at four
 use cases, now that its sweep runs at 1.60 V and its unseen runs at 1.65 V finish (doc/design.rst, Simulation runs).
 signoff's pulse check then found dlclkp_1's min_pulse_width 5% short at tt_100C_1v80, tt_125C_1v60 and
-tt_n40C_1v95, from a state that our own pulse bench does not start from (doc/design.rst, Liberty), so dlclkp_1 is
-left out there by configs/default.toml, and the release of 9a3093e wrote 38 of 45 pairs. buf_1 is written at all
-five fitted use cases. The counter's nor2_1 stage into xor2_1 then missed its bound at tt_125C_1v60 and
-tt_125C_1v95 (Timed paths, below), so configs/default.toml leaves nor2_1 out there too, and this release writes 41
-of the 50 pairs of ten cells (73 of 85 arc pairs). The nine left out are dlxtp_1, dlclkp_1 and sdlclkp_4 at
-tt_n40C_1v60, whose setup and hold miss down to their second related breakpoint, dfrtp_2 at tt_n40C_1v95, whose hold
-misses at the fastest clock ramp, dlclkp_1 at the three use cases above, and nor2_1 at the two.
+tt_n40C_1v95, from the disabling capture that our pulse bench did not start from then, so dlclkp_1 was left out
+there by configs/default.toml, and the release of 9a3093e wrote 38 of 45 pairs. buf_1 is written at all five
+fitted use cases. The counter's nor2_1 stage into xor2_1 then missed its bound at tt_125C_1v60 and tt_125C_1v95
+(Timed paths, below), so configs/default.toml leaves nor2_1 out there too, and the release of 5e89828 wrote 41 of
+the 50 pairs of ten cells. Since the pulse width is bisected from both captures (below), dlclkp_1 is written at
+those three use cases again, and this release writes 44 of the 50 pairs. The six left out are dlxtp_1, dlclkp_1 and
+sdlclkp_4 at tt_n40C_1v60, whose setup and hold miss down to their second related breakpoint, dfrtp_2 at
+tt_n40C_1v95, whose hold misses at the fastest clock ramp, and nor2_1 at tt_125C_1v60 and tt_125C_1v95.
 
 Inside the written ranges every judged point passes. The worst of the 127 written (arc or constraint, use case)
 pairs uses 99.6% of its limit: nor2_1 B to Y at tt_n40C_1v60, +4.97% (+2.23 ps against 2.24 ps). Most cuts fall on
@@ -619,14 +622,14 @@ cell         pin             tt_100C_1v80  tt_n40C_1v60  tt_125C_1v60  tt_n40C_1
 ============ =============== ============= ============= ============= ============= =============
 dlxtp_1      GATE            0.5           left out      0.5           0.5           0.5
 dlxtn_2      GATE_N          0.5           0.5           0.5           1.5           1.5
-dlclkp_1     CLK             left out      left out      left out      left out      1.5
+dlclkp_1     CLK             0.5           left out      0.5           0.5           1.5
 sdlclkp_4    CLK             0.5           left out      0.5           1.5           1.5
 dfrtp_2      CLK             0.5           1.5           0.5           left out      0.5
 ============ =============== ============= ============= ============= ============= =============
 
 signoff passed the nominal library (``SIGNOFF PASS hd_plain``, 182 of 182 arc items) and left hd_plain_corners open
 (``SIGNOFF OPEN``). Its kit median at tt_100C_1v80, the one fitted corner that the kit ships, passed. Its liberty check
-lists the nine left-out pairs. Two of its 758 arc items fail: it re-simulates inv_1's rise transition at
+lists the six left-out pairs. Two of its 803 arc items fail: it re-simulates inv_1's rise transition at
 tt_125C_1v60 at a 1.182 ns A ramp and nor2_1's fall transition at tt_n40C_1v60 at a 1.288 ns ramp, past the
 max_transition of 0.559 ns and 0.863 ns that those libraries state for A, where OpenSTA extends a table that we cut
 short. Both stand in signoff/pending as rows of the tool.
@@ -637,6 +640,57 @@ carry a max_transition of 0.5 ns from the two related ramps of the constraint bl
 one constrained ramp, and the outputs a max_capacitance of 1.3 to 1.5 fF. These sample libraries say what the sample
 judged and are not for timing. The range case cuts dfrtp_2's clock-to-Q rise to 1.075 ns, its breakpoint below the
 planted miss at 1.5 ns, and gives CLK a max_transition of 1.075 ns, and signoff passes its library.
+
+Clock gate pulse width from both captures
+-----------------------------------------
+
+A clock gate's min_pulse_width is now the larger of two bisections, the enabling capture and the disabling one
+(doc/design.rst, Setup, hold and pulse width). These figures come from ``make release`` on f1cdd2f, in a clean clone
+with ``JOBS=8``, which ran end to end in 15 minutes with every ngspice run taken from the run cache. The runs were
+made by ``odring --jobs 6 run --config configs/default.toml`` and ``odring --jobs 2 run --config
+configs/extracted.toml`` side by side on 0eb15ee, whose decks are the same as f1cdd2f's (every constraint deck of
+both configurations was generated on both commits and compared by its hash). They took 3 h 7 min and 3 h 13 min,
+the plain one restarted once with more jobs after 7 minutes, and 2 of the 8 cores ran the sample library's rebuild
+and two pinned CI runs for the first 112 minutes. Both stopped at their open-list checks on the
+rows of dlclkp_1 that this change moves, which signoff/pending now holds. The plain view's constraints took 25,562
+core-seconds in 30 ngspice processes and the extracted view's 8,286 in 12, and every one of their 7,524 and 2,964
+values was found.
+
+At the 10 ps CLK ramp the two captures need these pulses, in ps, bisected at the points that judge each use case
+(reports/use_cases.md and reports/extracted/use_cases.md). At the 0.5 and 1.5 ns ramps both meet the ramp limit.
+
+============ ============== ========= ========= =============== ========= ========= ===============
+use case     point          dlclkp_1  dlclkp_1  written from    sdlclkp_4 sdlclkp_4 written from
+                            enabling  disabling                 enabling  disabling
+============ ============== ========= ========= =============== ========= ========= ===============
+tt_025C_1v80 1.80 V, 25 °C  136.2     157.4     disabling       134.2     129.6     enabling
+tt_100C_1v80 1.80 V, 125 °C 135.8     145.5     disabling       132.1     121.8     enabling
+tt_n40C_1v60 1.60 V, -40 °C 180.0     235.3     disabling       179.4     207.8     disabling
+tt_125C_1v60 1.60 V, 125 °C 164.3     183.2     disabling       159.3     158.9     enabling
+tt_n40C_1v95 1.95 V, -40 °C 119.7     140.4     disabling       119.8     116.0     enabling
+tt_125C_1v95 1.95 V, 125 °C 121.9     127.9     disabling       118.8     105.1     enabling
+============ ============== ========= ========= =============== ========= ========= ===============
+
+The disabling capture of dlclkp_1 needs 5% to 31% more than the enabling one that the library held before, and most
+at low supply and low temperature, which is where signoff's pulse check had found it short. In the extracted view
+dlclkp_1 needs 229.9 and 273.0 ps at the nominal point, and 203.0 and 242.6 ps at 1.95 V and -40 °C, where
+signoff's pulse of 212.5 ps had failed. sdlclkp_4's larger capture changes with the corner: the disabling one is
+larger at low supply and low temperature, over the whole fit grid at 1.60 V and at -40 °C up to 1.80 V, and the
+enabling one at 125 °C and everywhere else from 1.80 V up. At 1.70 V the two cross near 40 °C, inside the fit grid, so the larger of the two bends there, and
+the fit of it misses the unseen check at 1.70 V and 125 °C (+9.22 ps against 7.20 ps). No use case is judged at
+1.70 V, so nothing written is affected, but the form does not follow that bend. At the nominal point our value of
+dlclkp_1 is now 24.6 ps over the kit's, against 1.0 ps before (reports/kit_histogram_plain_tt_025C_1v80.md).
+
+signoff's pulse check now passes wherever dlclkp_1 is written. hd_plain_corners passed 801 of its 803 arc items, the
+two failures being the rows of the tool that stood before, and hd_extracted_corners all 160. dlclkp_1 is written at
+tt_100C_1v80, tt_125C_1v60 and tt_n40C_1v95 in the plain view, where configs/default.toml had left it out, with its
+setup and hold cut to a CLK transition of 0.5 ns, and at tt_n40C_1v95 in the extracted view. The plain view's
+libraries write 44 of the 50 (cell, use case) pairs against 41 before, and the extracted view's 8 of 10 against 7.
+dlclkp_1 stays out of tt_n40C_1v60 in both views and of tt_125C_1v60 in the extracted one, where its setup and hold
+miss the unseen runs at the slowest CLK ramp. sdlclkp_4's min_pulse_width at tt_125C_1v60 rose from 159.5 to
+160.3 ps, because its disabling capture is the larger at every fit point at 1.60 V. Every other table of the
+fitted libraries came out as before to the last of its seven digits or one unit in it, and no other cell moved in or
+out.
 
 Timed paths
 -----------
@@ -783,12 +837,12 @@ few percent, so the kit's own tables sit between our two views and nearer the ex
 its transitions are the classes furthest from the kit, at up to 8.2%. Setup and hold are 18% from the kit at the
 median in signoff's note, which judges no constraint against the kit.
 
-The fitted use cases write dlxtp_1 at all five and dlclkp_1 at tt_100C_1v80 and tt_125C_1v95. dlclkp_1's setup and
-hold of GATE at the slowest CLK ramp miss the unseen runs at tt_n40C_1v60 (-11.25 ps against 2.00 ps) and
-tt_125C_1v60 (+2.77 ps), and leave fewer than two CLK breakpoints, so the cell is left out there. At tt_n40C_1v95
-signoff's pulse check found a low CLK pulse of 212.5 ps, 5% over the written min_pulse_width of 202.4 ps, still
-failing from CLK=1, GATE=0, GCLK=1, the disabling capture that our pulse bench does not take yet, and the
-configuration leaves it out there as in the plain view. Every delay and transition arc passes its unseen runs at
+The fitted use cases write dlxtp_1 at all five and dlclkp_1 at tt_100C_1v80, tt_n40C_1v95 and tt_125C_1v95.
+dlclkp_1's setup and hold of GATE at the slowest CLK ramp miss the unseen runs at tt_n40C_1v60 (-11.25 ps against
+2.00 ps) and tt_125C_1v60 (+2.77 ps), and leave fewer than two CLK breakpoints, so the cell is left out there. At
+tt_n40C_1v95 signoff's pulse check had found a low CLK pulse of 212.5 ps, 5% over the min_pulse_width of 202.4 ps
+then written, still failing from CLK=1, GATE=0, GCLK=1. The disabling capture needs 242.6 ps there, and since the
+release of f1cdd2f the cell is written at tt_n40C_1v95 with that pulse (Clock gate pulse width from both captures). Every delay and transition arc passes its unseen runs at
 every use case, with a worst of +4.28% (dlclkp_1 fall transition at -40 °C and 1.60 V). dlxtp_1's setup and hold
 are written to a GATE transition of 0.5 ns at four use cases, and dlclkp_1's setup to a CLK transition of 0.5 ns at
 tt_100C_1v80, with max_transition saying so.

@@ -6,6 +6,12 @@ Each library maps the first design of synth/ whose cells it holds. OpenSTA times
 
 | library | design | cells | paths | worst path error | verdict |
 |---|---|---|---|---|---|
+| liberty/extracted/tt_025C_1v80.lib | latches | 2 dlxtp_1 | 0 |  | mapped |
+| liberty/extracted/tt_100C_1v80.lib | latches | 2 dlxtp_1 | 0 |  | mapped |
+| liberty/extracted/tt_125C_1v60.lib | latches | 2 dlxtp_1 | 0 |  | mapped |
+| liberty/extracted/tt_125C_1v95.lib | latches | 2 dlxtp_1 | 0 |  | mapped |
+| liberty/extracted/tt_n40C_1v60.lib | latches | 2 dlxtp_1 | 0 |  | mapped |
+| liberty/extracted/tt_n40C_1v95.lib | latches | 2 dlxtp_1 | 0 |  | mapped |
 | liberty/plain/tt_025C_1v80.lib | counter | 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1 | 3 | +1.29% (output/arrival) | pass |
 | liberty/plain/tt_100C_1v80.lib | counter | 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1 | 3 | +1.26% (output/arrival) | pass |
 | liberty/plain/tt_125C_1v60.lib | twisted_ring | 4 dfrtp_2, 1 inv_1 | 3 | -0.50% (longest/arrival) | pass |

@@ -28,7 +28,7 @@ A constraint can cross zero, so its error is ours - kit in ps; a negative error 
 
 | arc class | entries | median abs error | median error | least | greatest |
 |---|---|---|---|---|---|
-| clock gate x1 CLK-CLK min_pulse_width fall_constraint | 3 | 1.0 ps | +1.0 ps | +1.0 ps | +97.1 ps |
+| clock gate x1 CLK-CLK min_pulse_width fall_constraint | 3 | 1.0 ps | +1.0 ps | +1.0 ps | +140.2 ps |
 | clock gate x1 CLK-GATE hold_rising fall_constraint | 9 | 41.3 ps | -41.3 ps | -97.6 ps | -18.3 ps |
 | clock gate x1 CLK-GATE hold_rising rise_constraint | 9 | 11.3 ps | +1.4 ps | -34.1 ps | +36.8 ps |
 | clock gate x1 CLK-GATE setup_rising fall_constraint | 9 | 94.6 ps | +94.6 ps | +43.8 ps | +166.0 ps |
@@ -52,5 +52,5 @@ Entries per bin of signed error (ps):
 | 5 to 10 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | 1 | 1 | 0 |
 | 10 to 20 | 0 | 0 | 1 | 0 | 0 | 2 | 1 | 0 | 0 | 0 |
 | 20 to 50 | 0 | 0 | 2 | 1 | 3 | 1 | 3 | 2 | 0 | 0 |
-| 50 to 100 | 1 | 0 | 0 | 4 | 3 | 1 | 3 | 0 | 0 | 0 |
-| >= 100 | 0 | 0 | 0 | 4 | 2 | 0 | 0 | 0 | 0 | 0 |
+| 50 to 100 | 0 | 0 | 0 | 4 | 3 | 1 | 3 | 0 | 0 | 0 |
+| >= 100 | 1 | 0 | 0 | 4 | 2 | 0 | 0 | 0 | 0 | 0 |

@@ -28,7 +28,7 @@ A constraint can cross zero, so its error is ours - kit in ps; a negative error 
 
 | arc class | entries | median abs error | median error | least | greatest |
 |---|---|---|---|---|---|
-| clock gate x1 CLK-CLK min_pulse_width fall_constraint | 3 | 1.0 ps | +1.0 ps | +1.0 ps | +90.8 ps |
+| clock gate x1 CLK-CLK min_pulse_width fall_constraint | 3 | 1.0 ps | +1.0 ps | +1.0 ps | +121.0 ps |
 | clock gate x1 CLK-GATE hold_rising fall_constraint | 9 | 37.5 ps | -37.5 ps | -76.6 ps | -13.2 ps |
 | clock gate x1 CLK-GATE hold_rising rise_constraint | 9 | 12.4 ps | +2.2 ps | -34.8 ps | +38.9 ps |
 | clock gate x1 CLK-GATE setup_rising fall_constraint | 6 | 68.5 ps | +68.5 ps | +33.3 ps | +107.8 ps |
@@ -52,5 +52,5 @@ Entries per bin of signed error (ps):
 | 5 to 10 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | 1 | 0 | 0 |
 | 10 to 20 | 0 | 0 | 1 | 0 | 0 | 1 | 2 | 1 | 0 | 0 |
 | 20 to 50 | 0 | 0 | 2 | 2 | 3 | 0 | 3 | 1 | 0 | 0 |
-| 50 to 100 | 1 | 0 | 0 | 3 | 4 | 0 | 0 | 0 | 0 | 0 |
-| >= 100 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
+| 50 to 100 | 0 | 0 | 0 | 3 | 4 | 0 | 0 | 0 | 0 | 0 |
+| >= 100 | 1 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |

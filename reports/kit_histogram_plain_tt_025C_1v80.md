@@ -63,7 +63,7 @@ A constraint can cross zero, so its error is ours - kit in ps; a negative error 
 
 | arc class | entries | median abs error | median error | least | greatest |
 |---|---|---|---|---|---|
-| clock gate x1 CLK-CLK min_pulse_width fall_constraint | 3 | 1.0 ps | +1.0 ps | +1.0 ps | +3.4 ps |
+| clock gate x1 CLK-CLK min_pulse_width fall_constraint | 3 | 1.0 ps | +1.0 ps | +1.0 ps | +24.6 ps |
 | clock gate x1 CLK-GATE hold_rising fall_constraint | 9 | 32.3 ps | -32.3 ps | -101.8 ps | +22.8 ps |
 | clock gate x1 CLK-GATE hold_rising rise_constraint | 9 | 36.2 ps | +15.8 ps | -78.6 ps | +113.7 ps |
 | clock gate x1 CLK-GATE setup_rising fall_constraint | 9 | 49.4 ps | +49.4 ps | -11.6 ps | +115.0 ps |
@@ -100,9 +100,9 @@ Entries per bin of signed error (ps):
 | -20 to -10 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 2 | 0 | 2 | 1 | 0 | 1 | 0 | 1 | 0 | 0 |
 | -10 to -5 | 0 | 0 | 0 | 1 | 1 | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
 | -5 to 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 2 | 0 | 1 | 0 | 0 | 1 | 0 | 0 | 1 | 0 |
-| 0 to 5 | 3 | 0 | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 1 | 2 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 2 | 1 | 1 | 0 | 0 | 2 |
+| 0 to 5 | 2 | 0 | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 1 | 2 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 2 | 1 | 1 | 0 | 0 | 2 |
 | 5 to 10 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 2 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
 | 10 to 20 | 0 | 2 | 2 | 0 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 1 | 0 |
-| 20 to 50 | 0 | 1 | 1 | 2 | 2 | 0 | 0 | 2 | 1 | 1 | 0 | 0 | 1 | 2 | 1 | 1 | 0 | 3 | 1 | 0 | 0 | 3 | 1 | 1 | 1 | 1 |
+| 20 to 50 | 1 | 1 | 1 | 2 | 2 | 0 | 0 | 2 | 1 | 1 | 0 | 0 | 1 | 2 | 1 | 1 | 0 | 3 | 1 | 0 | 0 | 3 | 1 | 1 | 1 | 1 |
 | 50 to 100 | 0 | 0 | 2 | 1 | 1 | 0 | 3 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 3 | 2 | 0 | 3 | 0 | 0 | 0 | 0 | 2 | 2 | 1 | 0 |
 | >= 100 | 0 | 0 | 1 | 3 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |

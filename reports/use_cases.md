@@ -12,7 +12,7 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 |---|---|---|---|---|---|---|---|---|
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v80/(0.202392, 0.00236477) | -1.04% | -2.21 | 10.59 | yes | -1.04% (-2.21 ps, limit 10.59 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v80/(0.202392, 0.000903985) | -0.98% | -1.91 | 9.73 | yes | -0.98% (-1.91 ps, limit 9.73 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v80/(1.5, 0.00129781) | -3.22% | -1.36 | 2.11 | no, its cell is left out |  |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v80/(1.5, 0.00129781) | -3.22% | -1.36 | 2.11 | yes | -3.22% (-1.36 ps, limit 2.11 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v80/(0.202392, 0.00828188) | -1.11% | -2.68 | 12.07 | yes | -1.11% (-2.68 ps, limit 12.07 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v80/(0.466527, 0.00284547) | -1.46% | -4.31 | 14.78 | yes | -1.46% (-4.31 ps, limit 14.78 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/CLK->GCLK | rise_transition/125C_1v80/(1.5, 0.00159799) | -3.70% | -1.73 | 2.33 | yes | -3.70% (-1.73 ps, limit 2.33 ps) |
@@ -46,7 +46,7 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | buf_1/A->X | rise_transition/n40C_1v60/(1.07537, 0.000881605) | +2.71% | +0.99 | 2.00 | yes | +2.71% (+0.99 ps, limit 2.00 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v60/(0.466527, 0.00236477) | -1.57% | -4.88 | 15.54 | yes | -1.57% (-4.88 ps, limit 15.54 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v60/(0.202392, 0.000903985) | -0.96% | -2.30 | 12.00 | yes | -0.96% (-2.30 ps, limit 12.00 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v60/(1.5, 0.0005) | -1.96% | -0.80 | 2.03 | no, its cell is left out |  |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v60/(1.5, 0.0005) | -1.96% | -0.80 | 2.03 | yes | -1.96% (-0.80 ps, limit 2.03 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v60/(0.466527, 0.00828188) | -1.54% | -5.34 | 17.31 | yes | -1.54% (-5.34 ps, limit 17.31 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v60/(0.466527, 0.00284547) | -1.86% | -6.63 | 17.87 | yes | -1.86% (-6.63 ps, limit 17.87 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/CLK->GCLK | fall_transition/125C_1v60/(1.5, 0.0005) | -2.39% | -1.28 | 2.68 | yes | -2.39% (-1.28 ps, limit 2.68 ps) |
@@ -63,7 +63,7 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | buf_1/A->X | fall_transition/125C_1v60/(1.5, 0.0005) | -5.19% | -1.95 | 2.00 | yes | -5.19% (-1.95 ps, limit 2.00 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D->Q | cell_rise/n40C_1v95/(1.07537, 0.000903985) | -1.96% | -3.86 | 9.83 | yes | -1.96% (-3.86 ps, limit 9.83 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v95/(0.202392, 0.000903985) | -0.97% | -1.59 | 8.20 | yes | -0.97% (-1.59 ps, limit 8.20 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00129781) | +2.79% | +1.10 | 2.00 | no, its cell is left out |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00129781) | +2.79% | +1.10 | 2.00 | yes | +2.79% (+1.10 ps, limit 2.00 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D->Q | cell_rise/n40C_1v95/(1.07537, 0.00097764) | -1.97% | -4.04 | 10.28 | yes | -1.97% (-4.04 ps, limit 10.28 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/GATE_N->Q | cell_fall/n40C_1v95/(0.466527, 0.00284547) | -1.49% | -4.77 | 15.97 | yes | -1.49% (-4.77 ps, limit 15.97 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/CLK->GCLK | rise_transition/n40C_1v95/(1.5, 0.00159799) | +3.61% | +1.51 | 2.09 | yes | +3.61% (+1.51 ps, limit 2.09 ps) |
@@ -96,7 +96,7 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.5, 0.0005) | +4.31% | +2.00 | 2.32 | yes | +4.31% (+2.00 ps, limit 2.32 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | buf_1/A->X | cell_rise/125C_1v95/(1.5, 0.0005) | +5.85% | +1.94 | 2.00 | yes | +5.85% (+1.94 ps, limit 2.00 ps) |
 
-Written (arc, use case) pairs: 73 of 85.
+Written (arc, use case) pairs: 76 of 85.
 
 ## Ranges
 
@@ -107,6 +107,9 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_100C_1v80 | dlxtp_1 | D | max_transition | 1.5 | 1.5 |
 | tt_100C_1v80 | dlxtp_1 | GATE | max_transition | 0.5 | 1.5 |
 | tt_100C_1v80 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
+| tt_100C_1v80 | dlclkp_1 | CLK | max_transition | 0.5 | 1.5 |
+| tt_100C_1v80 | dlclkp_1 | GATE | max_transition | 1.5 | 1.5 |
+| tt_100C_1v80 | dlclkp_1 | GCLK | max_capacitance | 0.152903 | 0.152903 |
 | tt_100C_1v80 | dlxtn_2 | D | max_transition | 1.5 | 1.5 |
 | tt_100C_1v80 | dlxtn_2 | GATE_N | max_transition | 0.5 | 1.5 |
 | tt_100C_1v80 | dlxtn_2 | Q | max_capacitance | 0.303965 | 0.303965 |
@@ -154,6 +157,9 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_125C_1v60 | dlxtp_1 | D | max_transition | 1.5 | 1.5 |
 | tt_125C_1v60 | dlxtp_1 | GATE | max_transition | 0.5 | 1.5 |
 | tt_125C_1v60 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
+| tt_125C_1v60 | dlclkp_1 | CLK | max_transition | 0.5 | 1.5 |
+| tt_125C_1v60 | dlclkp_1 | GATE | max_transition | 1.5 | 1.5 |
+| tt_125C_1v60 | dlclkp_1 | GCLK | max_capacitance | 0.152903 | 0.152903 |
 | tt_125C_1v60 | dlxtn_2 | D | max_transition | 1.5 | 1.5 |
 | tt_125C_1v60 | dlxtn_2 | GATE_N | max_transition | 0.5 | 1.5 |
 | tt_125C_1v60 | dlxtn_2 | Q | max_capacitance | 0.303965 | 0.303965 |
@@ -178,6 +184,9 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_n40C_1v95 | dlxtp_1 | D | max_transition | 0.5 | 1.5 |
 | tt_n40C_1v95 | dlxtp_1 | GATE | max_transition | 0.5 | 1.5 |
 | tt_n40C_1v95 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
+| tt_n40C_1v95 | dlclkp_1 | CLK | max_transition | 0.5 | 1.5 |
+| tt_n40C_1v95 | dlclkp_1 | GATE | max_transition | 1.5 | 1.5 |
+| tt_n40C_1v95 | dlclkp_1 | GCLK | max_capacitance | 0.152903 | 0.152903 |
 | tt_n40C_1v95 | dlxtn_2 | D | max_transition | 1.5 | 1.5 |
 | tt_n40C_1v95 | dlxtn_2 | GATE_N | max_transition | 1.5 | 1.5 |
 | tt_n40C_1v95 | dlxtn_2 | Q | max_capacitance | 0.303965 | 0.303965 |
@@ -231,6 +240,8 @@ Cuts, with the worst judged point that each leaves out:
 - tt_100C_1v80: buf_1/A->X: written with cell_rise A transition to 1.07537 of 1.5; worst point cut buf_1/A->X/cell_rise/125C_1v80/(1.5, 0.0005) +5.52% (+3.96 ps, limit 3.59 ps)
 - tt_100C_1v80: dfrtp_2/D/hold_rising: written with fall_constraint CLK transition to 0.5 of 1.5, rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/hold_rising/rise_constraint/125C_1v80/(1.5, 0.01) +10.60% (+3.62 ps, limit 2.00 ps)
 - tt_100C_1v80: dfrtp_2/D/setup_rising: written with fall_constraint CLK transition to 0.5 of 1.5, rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/setup_rising/fall_constraint/125C_1v80/(1.5, 0.01) -97.37% (-3.84 ps, limit 2.00 ps)
+- tt_100C_1v80: dlclkp_1/GATE/hold_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dlclkp_1/GATE/hold_rising/fall_constraint/125C_1v80/(1.5, 0.01) +13.96% (+3.75 ps, limit 2.00 ps)
+- tt_100C_1v80: dlclkp_1/GATE/setup_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dlclkp_1/GATE/setup_rising/fall_constraint/125C_1v80/(1.5, 0.01) -12.53% (-6.54 ps, limit 2.61 ps)
 - tt_100C_1v80: dlxtn_2/D/hold_rising: written with rise_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/hold_rising/rise_constraint/125C_1v80/(1.5, 0.01) +6.96% (+3.93 ps, limit 2.82 ps)
 - tt_100C_1v80: dlxtn_2/D/setup_rising: written with rise_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/setup_rising/rise_constraint/125C_1v80/(1.5, 0.01) -5.94% (-3.69 ps, limit 3.10 ps)
 - tt_100C_1v80: dlxtp_1/D/hold_falling: written with fall_constraint GATE transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/125C_1v80/(1.5, 0.01) +15.13% (+2.95 ps, limit 2.00 ps)
@@ -254,6 +265,8 @@ Cuts, with the worst judged point that each leaves out:
 - tt_n40C_1v60: xor2_1/B->X/negative_unate: written with fall_transition B transition to 1.07537 of 1.5, rise_transition B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) -5.67% (-8.16 ps, limit 7.19 ps)
 - tt_125C_1v60: dfrtp_2/D/hold_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +26.08% (+4.87 ps, limit 2.00 ps)
 - tt_125C_1v60: dfrtp_2/D/setup_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/setup_rising/rise_constraint/125C_1v60/(1.5, 0.01) -28.17% (-4.14 ps, limit 2.00 ps)
+- tt_125C_1v60: dlclkp_1/GATE/hold_rising: written with fall_constraint CLK transition to 0.5 of 1.5, rise_constraint CLK transition to 0.5 of 1.5; worst point cut dlclkp_1/GATE/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +10.89% (+5.58 ps, limit 2.56 ps)
+- tt_125C_1v60: dlclkp_1/GATE/setup_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut dlclkp_1/GATE/setup_rising/rise_constraint/125C_1v60/(1.5, 0.01) -5.97% (-8.82 ps, limit 7.39 ps)
 - tt_125C_1v60: dlxtn_2/D/hold_rising: written with fall_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/hold_rising/fall_constraint/125C_1v60/(1.5, 0.01) +8.09% (+6.87 ps, limit 4.25 ps)
 - tt_125C_1v60: dlxtn_2/D/setup_rising: written with fall_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/setup_rising/fall_constraint/125C_1v60/(1.5, 0.01) -5.02% (-8.04 ps, limit 8.01 ps)
 - tt_125C_1v60: dlxtp_1/D/hold_falling: written with fall_constraint GATE transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/125C_1v60/(1.5, 0.01) +25.31% (+12.98 ps, limit 2.56 ps)
@@ -264,6 +277,8 @@ Cuts, with the worst judged point that each leaves out:
 - tt_125C_1v60: xor2_1/A->X/negative_unate: written with cell_rise A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.50% (-17.02 ps, limit 15.47 ps)
 - tt_125C_1v60: xor2_1/B->X/negative_unate: written with cell_rise B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.86% (-13.90 ps, limit 11.86 ps)
 - tt_n40C_1v95: buf_1/A->X: written with cell_rise A transition to 1.07537 of 1.5; worst point cut buf_1/A->X/cell_rise/n40C_1v95/(1.5, 0.0005) -36.43% (-3.84 ps, limit 2.00 ps)
+- tt_n40C_1v95: dlclkp_1/GATE/hold_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dlclkp_1/GATE/hold_rising/fall_constraint/n40C_1v95/(1.5, 0.01) -7.79% (-5.11 ps, limit 3.28 ps)
+- tt_n40C_1v95: dlclkp_1/GATE/setup_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dlclkp_1/GATE/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +7.36% (+6.49 ps, limit 4.41 ps)
 - tt_n40C_1v95: dlxtp_1/D/hold_falling: written with rise_constraint D transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/n40C_1v95/(0.5, 1.5) +205.68% (+2.41 ps, limit 2.00 ps)
 - tt_n40C_1v95: dlxtp_1/D/setup_falling: written with rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/setup_falling/rise_constraint/n40C_1v95/(1.5, 1.5) -23.26% (-10.09 ps, limit 2.17 ps)
 - tt_n40C_1v95: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut inv_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.00356533) -52.95% (-4.04 ps, limit 2.00 ps)
@@ -752,9 +767,9 @@ Each entry is bisected on its offset with the pass rule of R4, fitted at each su
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v80/(0.01) | -0.15% | -0.15 | 4.85 | yes | -0.15% (-0.15 ps, limit 4.85 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v80/(1.5, 0.01) | +10.60% | +3.62 | 2.00 | yes, over a smaller range | -3.22% (-2.56 ps, limit 3.97 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v80/(1.5, 0.01) | -97.37% | -3.84 | 2.00 | yes, over a smaller range | +2.00% (+1.50 ps, limit 3.74 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v80/(0.01) | -0.36% | -0.50 | 6.79 | no, its cell is left out |  |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v80/(1.5, 0.01) | +13.96% | +3.75 | 2.00 | no, the constraint misses |  |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v80/(1.5, 0.01) | -12.53% | -6.54 | 2.61 | no, the constraint misses |  |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v80/(0.01) | +0.30% | +0.44 | 7.27 | yes | +0.30% (+0.44 ps, limit 7.27 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v80/(1.5, 0.01) | +13.96% | +3.75 | 2.00 | yes, over a smaller range | +3.19% (+1.43 ps, limit 2.24 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v80/(1.5, 0.01) | -12.53% | -6.54 | 2.61 | yes, over a smaller range | -3.83% (-7.70 ps, limit 10.04 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v80/(1.5, 0.01) | +6.96% | +3.93 | 2.82 | yes, over a smaller range | -3.77% (-3.78 ps, limit 5.01 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D/setup_rising | 125C_1v80/(1.5, 0.01) | -5.94% | -3.69 | 3.10 | yes, over a smaller range | +3.71% (+3.96 ps, limit 5.34 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/GATE_N/min_pulse_width | 125C_1v80/(0.01) | -0.39% | -0.62 | 8.00 | yes | -0.39% (-0.62 ps, limit 8.00 ps) |
@@ -767,7 +782,7 @@ Each entry is bisected on its offset with the pass rule of R4, fitted at each su
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/CLK/min_pulse_width | n40C_1v60/(0.01) | -1.01% | -1.44 | 7.13 | yes | -1.01% (-1.44 ps, limit 7.13 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/D/hold_rising | n40C_1v60/(0.5, 0.01) | +2.88% | +2.01 | 3.50 | yes | +2.88% (+2.01 ps, limit 3.50 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/D/setup_rising | n40C_1v60/(0.01, 0.01) | -4.22% | -2.51 | 2.98 | yes | -4.22% (-2.51 ps, limit 2.98 ps) |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v60/(0.01) | -1.62% | -2.92 | 9.00 | no, its cell is left out |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v60/(0.01) | +0.13% | +0.31 | 11.76 | no, its cell is left out |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v60/(1.5, 0.01) | -12.81% | -3.22 | 2.00 | no, the constraint misses |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v60/(1.5, 0.01) | -12.74% | -10.11 | 3.97 | no, the constraint misses |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D/hold_rising | n40C_1v60/(1.5, 0.5) | +10.01% | +3.66 | 2.00 | yes, over a smaller range | +3.84% (+2.12 ps, limit 2.76 ps) |
@@ -776,30 +791,30 @@ Each entry is bisected on its offset with the pass rule of R4, fitted at each su
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D/hold_falling | n40C_1v60/(1.5, 1.5) | -161.03% | -13.87 | 2.00 | no, the constraint misses |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D/setup_falling | n40C_1v60/(1.5, 0.01) | -29.23% | -22.23 | 3.80 | no, the constraint misses |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE/min_pulse_width | n40C_1v60/(0.01) | +1.41% | +2.37 | 8.45 | no, its cell is left out |  |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/CLK/min_pulse_width | n40C_1v60/(0.01) | -0.51% | -0.91 | 8.97 | no, its cell is left out |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/CLK/min_pulse_width | n40C_1v60/(0.01) | -0.10% | -0.21 | 10.39 | no, its cell is left out |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/GATE/hold_rising | n40C_1v60/(1.5, 0.01) | +23.21% | +5.68 | 2.00 | no, the constraint misses |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/GATE/setup_rising | n40C_1v60/(1.5, 0.01) | -55.34% | -8.59 | 2.00 | no, the constraint misses |  |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v60/(0.01) | +0.11% | +0.12 | 5.79 | yes | +0.11% (+0.12 ps, limit 5.79 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v60/(1.5, 0.01) | +26.08% | +4.87 | 2.00 | yes, over a smaller range | -2.95% (-1.21 ps, limit 2.05 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v60/(1.5, 0.01) | -28.17% | -4.14 | 2.00 | yes, over a smaller range | -1.89% (-1.01 ps, limit 2.66 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v60/(0.01) | -0.45% | -0.73 | 8.21 | no, its cell is left out |  |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v60/(1.5, 0.01) | +10.89% | +5.58 | 2.56 | no, the constraint misses |  |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v60/(1.5, 0.01) | -5.97% | -8.82 | 7.39 | no, the constraint misses |  |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v60/(0.01) | +0.27% | +0.49 | 9.16 | yes | +0.27% (+0.49 ps, limit 9.16 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v60/(1.5, 0.01) | +10.89% | +5.58 | 2.56 | yes, over a smaller range | +3.15% (+10.38 ps, limit 16.45 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v60/(1.5, 0.01) | -5.97% | -8.82 | 7.39 | yes, over a smaller range | -2.94% (-10.11 ps, limit 17.23 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v60/(1.5, 0.01) | +8.09% | +6.87 | 4.25 | yes, over a smaller range | -2.60% (-4.41 ps, limit 8.49 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D/setup_rising | 125C_1v60/(1.5, 0.01) | -5.02% | -8.04 | 8.01 | yes, over a smaller range | +2.43% (+4.33 ps, limit 8.90 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/GATE_N/min_pulse_width | 125C_1v60/(0.01) | -0.02% | -0.04 | 10.05 | yes | -0.02% (-0.04 ps, limit 10.05 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v60/(1.5, 0.01) | +25.31% | +12.98 | 2.56 | yes, over a smaller range | +2.73% (+1.06 ps, limit 2.00 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v60/(1.5, 0.01) | +4.49% | +6.15 | 6.85 | yes | +4.49% (+6.15 ps, limit 6.85 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v60/(0.01) | +0.31% | +0.45 | 7.24 | yes | +0.31% (+0.45 ps, limit 7.24 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/CLK/min_pulse_width | 125C_1v60/(0.01) | +0.12% | +0.18 | 7.96 | yes | +0.12% (+0.18 ps, limit 7.96 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/CLK/min_pulse_width | 125C_1v60/(0.01) | +0.63% | +1.00 | 7.96 | yes | +0.63% (+1.00 ps, limit 7.96 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/GATE/hold_rising | 125C_1v60/(1.5, 0.01) | +19.72% | +5.58 | 2.00 | yes, over a smaller range | +7.41% (+1.59 ps, limit 2.00 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/GATE/setup_rising | 125C_1v60/(1.5, 0.01) | +4.77% | +4.68 | 4.90 | yes | +4.77% (+4.68 ps, limit 4.90 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/CLK/min_pulse_width | n40C_1v95/(0.01) | -2.53% | -1.84 | 3.65 | no, its cell is left out |  |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/D/hold_rising | n40C_1v95/(0.5, 0.01) | +17.41% | +2.20 | 2.00 | no, the constraint misses |  |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/D/setup_rising | n40C_1v95/(1.5, 0.01) | +7.36% | +3.29 | 2.24 | no, the constraint misses |  |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v95/(0.01) | -0.36% | -0.43 | 5.99 | no, its cell is left out |  |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v95/(1.5, 0.01) | -7.79% | -5.11 | 3.28 | no, the constraint misses |  |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v95/(1.5, 0.01) | +7.36% | +6.49 | 4.41 | no, the constraint misses |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v95/(0.01) | -0.78% | -1.10 | 7.02 | yes | -0.78% (-1.10 ps, limit 7.02 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v95/(1.5, 0.01) | -7.79% | -5.11 | 3.28 | yes, over a smaller range | +3.98% (+3.19 ps, limit 4.01 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v95/(1.5, 0.01) | +7.36% | +6.49 | 4.41 | yes, over a smaller range | +2.57% (+7.92 ps, limit 15.42 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D/hold_rising | n40C_1v95/(0.5, 1.5) | +3.95% | +2.11 | 2.67 | yes | +3.95% (+2.11 ps, limit 2.67 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D/setup_rising | n40C_1v95/(1.5, 0.01) | +4.77% | +4.55 | 4.77 | yes | +4.77% (+4.55 ps, limit 4.77 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/GATE_N/min_pulse_width | n40C_1v95/(0.01) | -0.01% | -0.01 | 7.47 | yes | -0.01% (-0.01 ps, limit 7.47 ps) |
@@ -812,7 +827,7 @@ Each entry is bisected on its offset with the pass rule of R4, fitted at each su
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/CLK/min_pulse_width | 125C_1v95/(0.01) | -0.72% | -0.64 | 4.46 | yes | -0.72% (-0.64 ps, limit 4.46 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/D/hold_rising | 125C_1v95/(1.5, 0.01) | +61.80% | +2.65 | 2.00 | yes, over a smaller range | +13.93% (+1.79 ps, limit 2.00 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/D/setup_rising | 125C_1v95/(1.5, 0.01) | -8.07% | -2.89 | 2.00 | yes, over a smaller range | +4.88% (+1.71 ps, limit 2.00 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v95/(0.01) | -0.38% | -0.46 | 6.10 | yes | -0.38% (-0.46 ps, limit 6.10 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v95/(0.01) | -0.91% | -1.16 | 6.39 | yes | -0.91% (-1.16 ps, limit 6.39 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v95/(0.01, 1.5) | -3.46% | -2.94 | 4.25 | yes | -3.46% (-2.94 ps, limit 4.25 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v95/(1.5, 0.01) | -2.95% | -2.26 | 3.84 | yes | -2.95% (-2.26 ps, limit 3.84 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/D/hold_rising | 125C_1v95/(0.5, 1.5) | -3.00% | -1.95 | 3.25 | yes | -3.00% (-1.95 ps, limit 3.25 ps) |
@@ -935,18 +950,18 @@ Each entry is bisected on its offset with the pass rule of R4, fitted at each su
 | dlclkp_1/GATE/hold_rising/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | -42.34 | +8.32% | +3.52 | 2.12 |
 | dlclkp_1/GATE/hold_rising/fall_constraint | 1.95 | -40 | 9 | (1.5, 0.01) | -65.63 | -7.79% | -5.11 | 3.28 |
 | dlclkp_1/GATE/hold_rising/fall_constraint | 1.95 | 125 | 9 | (0.5, 1.5) | -281.87 | -1.78% | -5.03 | 14.09 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.6 | -40 | 3 | (0.01) | +180.03 | -1.62% | -2.92 | 9.00 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.6 | 125 | 3 | (0.01) | +164.28 | -0.45% | -0.73 | 8.21 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.65 | -40 | 3 | (0.01) | +166.41 | -0.62% | -1.03 | 8.32 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.65 | 125 | 3 | (0.01) | +155.56 | +0.24% | +0.37 | 7.78 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.7 | -40 | 3 | (0.01) | +155.06 | -0.91% | -1.41 | 7.75 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.7 | 125 | 3 | (0.01) | +148.10 | +0.14% | +0.21 | 7.41 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.8 | -40 | 3 | (0.01) | +137.66 | -0.77% | -1.06 | 6.88 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.8 | 125 | 3 | (0.01) | +135.80 | -0.36% | -0.50 | 6.79 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.875 | -40 | 3 | (0.01) | +127.66 | +0.21% | +0.27 | 6.38 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.875 | 125 | 3 | (0.01) | +128.29 | +0.09% | +0.11 | 6.41 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.95 | -40 | 3 | (0.01) | +119.70 | -0.36% | -0.43 | 5.99 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.95 | 125 | 3 | (0.01) | +121.94 | -0.38% | -0.46 | 6.10 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.6 | -40 | 3 | (0.01) | +235.28 | +0.13% | +0.31 | 11.76 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.6 | 125 | 3 | (0.01) | +183.24 | +0.27% | +0.49 | 9.16 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.65 | -40 | 3 | (0.01) | +213.76 | +1.11% | +2.38 | 10.69 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.65 | 125 | 3 | (0.01) | +171.68 | +0.73% | +1.25 | 8.58 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.7 | -40 | 3 | (0.01) | +195.86 | +0.42% | +0.83 | 9.79 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.7 | 125 | 3 | (0.01) | +161.86 | +0.17% | +0.27 | 8.09 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.8 | -40 | 3 | (0.01) | +168.29 | +0.63% | +1.06 | 8.41 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.8 | 125 | 3 | (0.01) | +145.49 | +0.30% | +0.44 | 7.27 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.875 | -40 | 3 | (0.01) | +152.81 | +0.99% | +1.51 | 7.64 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.875 | 125 | 3 | (0.01) | +135.83 | +0.36% | +0.48 | 6.79 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.95 | -40 | 3 | (0.01) | +140.39 | -0.78% | -1.10 | 7.02 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.95 | 125 | 3 | (0.01) | +127.86 | -0.91% | -1.16 | 6.39 |
 | dlxtn_2/D/setup_rising/rise_constraint | 1.6 | -40 | 9 | (1.5, 0.01) | -56.64 | -9.82% | -5.56 | 2.83 |
 | dlxtn_2/D/setup_rising/rise_constraint | 1.6 | 125 | 9 | (0.5, 1.5) | +178.09 | +2.43% | +4.33 | 8.90 |
 | dlxtn_2/D/setup_rising/rise_constraint | 1.65 | -40 | 9 | (1.5, 0.01) | -33.20 | -6.99% | -2.32 | 2.00 |
@@ -1055,13 +1070,13 @@ Each entry is bisected on its offset with the pass rule of R4, fitted at each su
 | sdlclkp_4/GATE/hold_rising/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | -74.86 | +4.49% | +3.36 | 3.74 |
 | sdlclkp_4/GATE/hold_rising/fall_constraint | 1.95 | -40 | 9 | (0.5, 0.01) | -71.20 | -2.07% | -1.47 | 3.56 |
 | sdlclkp_4/GATE/hold_rising/fall_constraint | 1.95 | 125 | 9 | (1.5, 0.01) | -85.13 | +3.46% | +2.95 | 4.26 |
-| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.6 | -40 | 3 | (0.01) | +179.39 | -0.51% | -0.91 | 8.97 |
-| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.6 | 125 | 3 | (0.01) | +159.27 | +0.12% | +0.18 | 7.96 |
-| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.65 | -40 | 3 | (0.01) | +165.81 | +0.24% | +0.40 | 8.29 |
-| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.65 | 125 | 3 | (0.01) | +151.13 | +0.41% | +0.62 | 7.56 |
-| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.7 | -40 | 3 | (0.01) | +154.60 | -0.43% | -0.66 | 7.73 |
-| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.7 | 125 | 3 | (0.01) | +144.02 | +0.02% | +0.03 | 7.20 |
-| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.8 | -40 | 3 | (0.01) | +137.39 | -0.45% | -0.62 | 6.87 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.6 | -40 | 3 | (0.01) | +207.82 | -0.10% | -0.21 | 10.39 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.6 | 125 | 3 | (0.01) | +159.27 | +0.63% | +1.00 | 7.96 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.65 | -40 | 3 | (0.01) | +186.51 | +2.24% | +4.17 | 9.33 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.65 | 125 | 3 | (0.01) | +151.13 | +3.72% | +5.62 | 7.56 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.7 | -40 | 3 | (0.01) | +169.01 | +2.81% | +4.75 | 8.45 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.7 | 125 | 3 | (0.01) | +144.02 | +6.40% | +9.22 | 7.20 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.8 | -40 | 3 | (0.01) | +142.20 | -3.82% | -5.44 | 7.11 |
 | sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.8 | 125 | 3 | (0.01) | +132.07 | -0.33% | -0.43 | 6.60 |
 | sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.875 | -40 | 3 | (0.01) | +127.65 | +0.59% | +0.76 | 6.38 |
 | sdlclkp_4/CLK/min_pulse_width/fall_constraint | 1.875 | 125 | 3 | (0.01) | +124.80 | +0.53% | +0.67 | 6.24 |
@@ -1151,7 +1166,7 @@ Each entry is bisected on its offset with the pass rule of R4, fitted at each su
 | dlclkp_1/GATE/setup_rising/fall_constraint | 180 | 30C_1v80/(1.5, 1.5) | +0.594 |
 | dlclkp_1/GATE/hold_rising/rise_constraint | 180 | 60C_1v60/(1.5, 0.5) | -0.102 |
 | dlclkp_1/GATE/hold_rising/fall_constraint | 180 | 30C_1v70/(1.5, 1.5) | +0.437 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 60 | 30C_1v80/(0.01) | +0.071 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 60 | 30C_1v60/(0.01) | -0.097 |
 | dlxtn_2/D/setup_rising/rise_constraint | 180 | 30C_1v70/(0.01, 1.5) | +0.139 |
 | dlxtn_2/D/setup_rising/fall_constraint | 180 | 30C_1v70/(1.5, 1.5) | +0.348 |
 | dlxtn_2/D/hold_rising/rise_constraint | 180 | 60C_1v70/(0.5, 1.5) | +0.127 |
@@ -1161,7 +1176,7 @@ Each entry is bisected on its offset with the pass rule of R4, fitted at each su
 | sdlclkp_4/GATE/setup_rising/fall_constraint | 180 | 30C_1v80/(0.5, 1.5) | +0.302 |
 | sdlclkp_4/GATE/hold_rising/rise_constraint | 180 | 30C_1v80/(1.5, 0.5) | +0.099 |
 | sdlclkp_4/GATE/hold_rising/fall_constraint | 180 | 30C_1v95/(1.5, 1.5) | +0.406 |
-| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 60 | 60C_1v80/(0.01) | -0.056 |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | 60 | 60C_1v70/(0.01) | -0.174 |
 | dfrtp_2/D/setup_rising/rise_constraint | 180 | 60C_1v60/(0.01, 0.01) | -0.358 |
 | dfrtp_2/D/setup_rising/fall_constraint | 180 | 30C_1v60/(1.5, 1.5) | +0.226 |
 | dfrtp_2/D/hold_rising/rise_constraint | 180 | 30C_1v80/(1.5, 0.01) | +0.122 |
@@ -1178,11 +1193,11 @@ The largest entry of each table of the swept block, in ps: at the nominal point,
 | dlxtp_1/D/hold_falling/rise_constraint | +48.6 | -3.7 (-52.3) | out [+192.3] | -38.3 (-86.9) | +115.9 (+67.3) | +13.2 (-35.4) |
 | dlxtp_1/D/hold_falling/fall_constraint | +295.6 | +217.4 (-78.2) | out [+571.5] | +228.0 (-67.6) | +315.1 (+19.5) | +190.7 (-104.9) |
 | dlxtp_1/GATE/min_pulse_width/rise_constraint | +2501.0 | +2501.0 (-0.0) | out [+2501.0] | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) |
-| dlclkp_1/GATE/setup_rising/rise_constraint | +317.2 | out [+287.2] | out [+429.1] | out [+319.8] | out [+310.1] | +273.5 (-43.7) |
-| dlclkp_1/GATE/setup_rising/fall_constraint | +476.1 | out [+351.8] | out [+820.2] | out [+422.1] | out [+490.5] | +332.5 (-143.7) |
-| dlclkp_1/GATE/hold_rising/rise_constraint | -38.7 | out [-43.9] | out [+25.1] | out [-31.5] | out [-30.7] | -39.9 (-1.2) |
-| dlclkp_1/GATE/hold_rising/fall_constraint | -29.2 | out [-26.9] | out [+101.9] | out [+26.7] | out [-45.1] | -41.9 (-12.8) |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | +2501.0 | out [+2501.0] | out [+2501.0] | out [+2501.0] | out [+2501.0] | +2501.0 (-0.0) |
+| dlclkp_1/GATE/setup_rising/rise_constraint | +317.2 | +295.6 (-21.6) | out [+429.1] | +314.7 (-2.5) | +316.3 (-0.9) | +273.5 (-43.7) |
+| dlclkp_1/GATE/setup_rising/fall_constraint | +476.1 | +379.0 (-97.2) | out [+820.2] | +416.6 (-59.5) | +483.4 (+7.3) | +332.5 (-143.7) |
+| dlclkp_1/GATE/hold_rising/rise_constraint | -38.7 | -42.9 (-4.2) | out [+25.1] | -31.8 (+6.9) | -30.7 (+8.0) | -39.9 (-1.2) |
+| dlclkp_1/GATE/hold_rising/fall_constraint | -29.2 | -29.2 (-0.0) | out [+101.9] | +27.3 (+56.4) | -46.4 (-17.3) | -41.9 (-12.8) |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | +2501.0 | +2501.0 (-0.0) | out [+2501.0] | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) |
 | dlxtn_2/D/setup_rising/rise_constraint | +191.7 | +181.4 (-10.4) | +410.0 (+218.3) | +283.9 (+92.1) | +154.9 (-36.8) | +147.5 (-44.3) |
 | dlxtn_2/D/setup_rising/fall_constraint | +458.8 | +382.8 (-76.0) | +704.5 (+245.7) | +360.0 (-98.7) | +492.8 (+34.1) | +367.8 (-90.9) |
 | dlxtn_2/D/hold_rising/rise_constraint | -55.9 | -58.3 (-2.4) | +80.3 (+136.2) | -6.5 (+49.4) | -51.3 (+4.6) | -67.0 (-11.2) |
@@ -1200,11 +1215,25 @@ The largest entry of each table of the swept block, in ps: at the nominal point,
 | dfrtp_2/CLK/min_pulse_width/rise_constraint | +2501.0 | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) | out [+2501.0] | +2501.0 (-0.0) |
 | dfrtp_2/CLK/min_pulse_width/fall_constraint | +2501.0 | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) | out [+2501.0] | +2501.0 (-0.0) |
 
+A clock gate's low CLK pulse is bisected from the enabling capture (CLK=1, GATE=1, latch holding 0) and from the disabling one (CLK=1, GATE=0, GCLK=1, latch holding 1), and the larger is fitted and written. Each state's bisection in ps, on every entry that is not held at its ramp limit:
+
+| table | entry | use case | point | enabling | disabling | written from |
+|---|---|---|---|---|---|---|
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_n40C_1v60 | n40C_1v60 | 180.0 | 235.3 | disabling |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_125C_1v60 | 125C_1v60 | 164.3 | 183.2 | disabling |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_025C_1v80 | 25C_1v80 | 136.2 | 157.4 | disabling |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_100C_1v80 | 125C_1v80 | 135.8 | 145.5 | disabling |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_n40C_1v95 | n40C_1v95 | 119.7 | 140.4 | disabling |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_125C_1v95 | 125C_1v95 | 121.9 | 127.9 | disabling |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | (0.01) | tt_n40C_1v60 | n40C_1v60 | 179.4 | 207.8 | disabling |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | (0.01) | tt_125C_1v60 | 125C_1v60 | 159.3 | 158.9 | enabling |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | (0.01) | tt_025C_1v80 | 25C_1v80 | 134.2 | 129.6 | enabling |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | (0.01) | tt_100C_1v80 | 125C_1v80 | 132.1 | 121.8 | enabling |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | (0.01) | tt_n40C_1v95 | n40C_1v95 | 119.8 | 116.0 | enabling |
+| sdlclkp_4/CLK/min_pulse_width/fall_constraint | (0.01) | tt_125C_1v95 | 125C_1v95 | 118.8 | 105.1 | enabling |
+
 ## Left out of the fitted libraries
 
-- tt_100C_1v80: dlclkp_1: left out of tt_100C_1v80 whole, because a low CLK pulse of 142.4 ps at a 10 ps ramp, 5% over its min_pulse_width of 135.6 ps, still fails from CLK=1 GATE=0 GCLK=1 (signoff run signoff/hd_plain_corners.toml)
-- tt_100C_1v80: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/fall_constraint/125C_1v80/(1.5, 0.01) +13.96% (+3.75 ps, limit 2.00 ps)
-- tt_100C_1v80: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/125C_1v80/(1.5, 0.01) -12.53% (-6.54 ps, limit 2.61 ps)
 - tt_n40C_1v60: dlclkp_1: left out of tt_n40C_1v60 whole, because dlclkp_1/GATE/setup_rising/rise_constraint keeps 1 breakpoint of CLK transition below dlclkp_1/GATE/setup_rising/rise_constraint/n40C_1v60/(0.5, 0.01) (-12.44%, -2.50 ps, limit 2.00 ps)
 - tt_n40C_1v60: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/rise_constraint/n40C_1v60/(1.5, 0.01) -12.81% (-3.22 ps, limit 2.00 ps)
 - tt_n40C_1v60: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/n40C_1v60/(1.5, 0.01) -12.74% (-10.11 ps, limit 3.97 ps)
@@ -1215,17 +1244,11 @@ The largest entry of each table of the swept block, in ps: at the nominal point,
 - tt_n40C_1v60: sdlclkp_4/CLK->GCLK: unseen run sdlclkp_4/CLK->GCLK/rise_transition/n40C_1v60/(1.5, 0.0005) -5.40% (-2.15 ps, limit 2.00 ps)
 - tt_n40C_1v60: sdlclkp_4/GATE/hold_rising: unseen bisection sdlclkp_4/GATE/hold_rising/fall_constraint/n40C_1v60/(1.5, 0.01) +23.21% (+5.68 ps, limit 2.00 ps)
 - tt_n40C_1v60: sdlclkp_4/GATE/setup_rising: unseen bisection sdlclkp_4/GATE/setup_rising/rise_constraint/n40C_1v60/(1.5, 0.01) -55.34% (-8.59 ps, limit 2.00 ps)
-- tt_125C_1v60: dlclkp_1: left out of tt_125C_1v60 whole, because a low CLK pulse of 171.7 ps at a 10 ps ramp, 5% over its min_pulse_width of 163.6 ps, still fails from CLK=1 GATE=0 GCLK=1 (signoff run signoff/hd_plain_corners.toml)
-- tt_125C_1v60: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +10.89% (+5.58 ps, limit 2.56 ps)
-- tt_125C_1v60: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/rise_constraint/125C_1v60/(1.5, 0.01) -5.97% (-8.82 ps, limit 7.39 ps)
 - tt_125C_1v60: nor2_1: left out of tt_125C_1v60 whole, because the counter's nor2_1 B to Y rising stage into xor2_1's B took 121.70 ps in its SPICE bench against OpenSTA's 107.65 ps (-11.55%, -14.05 ps; twice the arc bound is 10%); a ramp of the reported slew into the reported load gives 107.76 ps and, with xor2_1's inputs replaced by capacitors of about their pin capacitance (3.4 fF), the bench gives 114.71 ps (odring counter)
 - tt_125C_1v60: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v60/(1.5, 0.0005) +24.21% (+6.93 ps, limit 2.00 ps)
 - tt_n40C_1v95: dfrtp_2: left out of tt_n40C_1v95 whole, because dfrtp_2/D/setup_rising/rise_constraint keeps 0 breakpoints of CLK transition below dfrtp_2/D/setup_rising/rise_constraint/n40C_1v95/(0.01, 0.01) (+7.13%, +2.41 ps, limit 2.00 ps)
 - tt_n40C_1v95: dfrtp_2/D/hold_rising: unseen bisection dfrtp_2/D/hold_rising/fall_constraint/n40C_1v95/(0.5, 0.01) +17.41% (+2.20 ps, limit 2.00 ps)
 - tt_n40C_1v95: dfrtp_2/D/setup_rising: unseen bisection dfrtp_2/D/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +7.36% (+3.29 ps, limit 2.24 ps)
-- tt_n40C_1v95: dlclkp_1: left out of tt_n40C_1v95 whole, because a low CLK pulse of 125.2 ps at a 10 ps ramp, 5% over its min_pulse_width of 119.3 ps, still fails from CLK=1 GATE=0 GCLK=1 (signoff run signoff/hd_plain_corners.toml)
-- tt_n40C_1v95: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/fall_constraint/n40C_1v95/(1.5, 0.01) -7.79% (-5.11 ps, limit 3.28 ps)
-- tt_n40C_1v95: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +7.36% (+6.49 ps, limit 4.41 ps)
 - tt_125C_1v95: nor2_1: left out of tt_125C_1v95 whole, because the counter's nor2_1 B to Y rising stage into xor2_1's B took 88.94 ps in its SPICE bench against OpenSTA's 78.11 ps (-12.17%, -10.83 ps; twice the arc bound is 10%); a ramp of the reported slew into the reported load gives 78.11 ps and, with xor2_1's inputs replaced by capacitors of about their pin capacitance (3.4 to 3.5 fF), the bench gives 82.27 ps (odring counter)
 - tt_125C_1v95: nor2_1/A->Y: unseen run nor2_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00083964) +16.96% (+2.56 ps, limit 2.00 ps)
 - tt_125C_1v95: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v95/(1.07537, 0.00198034) +91.53% (+2.57 ps, limit 2.00 ps)

@@ -21,12 +21,12 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v60/(0.282311, 0.0005) | +2.48% | +0.68 | 2.00 | no, its cell is left out |  |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D->Q | cell_fall/n40C_1v95/(1.07537, 0.00236477) | -1.40% | -7.08 | 25.38 | yes | -1.40% (-7.08 ps, limit 25.38 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v95/(0.466527, 0.000903985) | -0.99% | -3.02 | 15.29 | yes | -0.99% (-3.02 ps, limit 15.29 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00129781) | +3.16% | +1.57 | 2.48 | no, its cell is left out |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00129781) | +3.16% | +1.57 | 2.48 | yes | +3.16% (+1.57 ps, limit 2.48 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v95/(0.202392, 0.00618609) | -0.89% | -2.49 | 13.95 | yes | -0.89% (-2.49 ps, limit 13.95 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v95/(0.466527, 0.000903985) | -0.96% | -2.99 | 15.50 | yes | -0.96% (-2.99 ps, limit 15.50 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v95/(0.202392, 0.000898905) | -4.09% | -1.02 | 2.00 | yes | -4.09% (-1.02 ps, limit 2.00 ps) |
 
-Written (arc, use case) pairs: 12 of 15.
+Written (arc, use case) pairs: 13 of 15.
 
 ## Ranges
 
@@ -49,6 +49,9 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_n40C_1v95 | dlxtp_1 | D | max_transition | 1.5 | 1.5 |
 | tt_n40C_1v95 | dlxtp_1 | GATE | max_transition | 0.5 | 1.5 |
 | tt_n40C_1v95 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
+| tt_n40C_1v95 | dlclkp_1 | CLK | max_transition | 0.5 | 1.5 |
+| tt_n40C_1v95 | dlclkp_1 | GATE | max_transition | 1.5 | 1.5 |
+| tt_n40C_1v95 | dlclkp_1 | GCLK | max_capacitance | 0.152903 | 0.152903 |
 | tt_125C_1v95 | dlxtp_1 | D | max_transition | 1.5 | 1.5 |
 | tt_125C_1v95 | dlxtp_1 | GATE | max_transition | 1.5 | 1.5 |
 | tt_125C_1v95 | dlxtp_1 | Q | max_capacitance | 0.160227 | 0.160227 |
@@ -64,6 +67,8 @@ Cuts, with the worst judged point that each leaves out:
 - tt_n40C_1v60: dlxtp_1/D/setup_falling: written with rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/setup_falling/rise_constraint/n40C_1v60/(1.5, 0.5) +229.88% (+27.84 ps, limit 2.00 ps)
 - tt_125C_1v60: dlxtp_1/D/hold_falling: written with fall_constraint GATE transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/125C_1v60/(1.5, 0.01) +8.10% (+4.15 ps, limit 2.56 ps)
 - tt_125C_1v60: dlxtp_1/D/setup_falling: written with rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/setup_falling/rise_constraint/125C_1v60/(1.5, 0.01) -7.02% (-10.59 ps, limit 7.54 ps)
+- tt_n40C_1v95: dlclkp_1/GATE/hold_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dlclkp_1/GATE/hold_rising/fall_constraint/n40C_1v95/(1.5, 0.01) -7.97% (-2.31 ps, limit 2.00 ps)
+- tt_n40C_1v95: dlclkp_1/GATE/setup_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dlclkp_1/GATE/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +5.70% (+5.47 ps, limit 4.80 ps)
 - tt_n40C_1v95: dlxtp_1/D/hold_falling: written with rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/n40C_1v95/(1.5, 0.5) -11.05% (-6.82 ps, limit 3.09 ps)
 - tt_n40C_1v95: dlxtp_1/D/setup_falling: written with rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/setup_falling/rise_constraint/n40C_1v95/(1.5, 1.5) -197.20% (-3.54 ps, limit 2.00 ps)
 
@@ -196,31 +201,31 @@ Each entry is bisected on its offset with the pass rule of R4, fitted at each su
 
 | use case | judged by | constraint | worst point | error | error (ps) | limit (ps) | written | worst inside the written range |
 |---|---|---|---|---|---|---|---|---|
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v80/(0.01) | +0.29% | +0.66 | 11.25 | yes | +0.29% (+0.66 ps, limit 11.25 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v80/(0.01) | +0.10% | +0.25 | 12.58 | yes | +0.10% (+0.25 ps, limit 12.58 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v80/(1.5, 0.01) | +77.75% | +1.75 | 2.00 | yes | +77.75% (+1.75 ps, limit 2.00 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v80/(1.5, 0.01) | -7.19% | -4.86 | 3.38 | yes, over a smaller range | -2.93% (-6.41 ps, limit 10.94 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v80/(1.5, 0.01) | +19.37% | +4.81 | 2.00 | yes, over a smaller range | -3.51% (-5.10 ps, limit 7.26 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v80/(1.5, 1.5) | +75.44% | +1.98 | 2.00 | yes | +75.44% (+1.98 ps, limit 2.00 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v80/(0.01) | -0.39% | -0.68 | 8.65 | yes | -0.39% (-0.68 ps, limit 8.65 ps) |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v60/(0.01) | -0.58% | -1.83 | 15.75 | no, its cell is left out |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v60/(0.01) | -0.34% | -1.37 | 20.46 | no, its cell is left out |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v60/(1.5, 0.5) | +5.67% | +6.62 | 5.83 | no, the constraint misses |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v60/(1.5, 0.01) | -89.08% | -11.25 | 2.00 | no, the constraint misses |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D/hold_falling | n40C_1v60/(1.5, 1.5) | -9.27% | -4.88 | 2.63 | yes, over a smaller range | +6.17% (+0.65 ps, limit 2.00 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D/setup_falling | n40C_1v60/(1.5, 0.5) | +229.88% | +27.84 | 2.00 | yes, over a smaller range | -2.90% (-0.96 ps, limit 2.00 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE/min_pulse_width | n40C_1v60/(0.01) | -0.03% | -0.09 | 12.91 | yes | -0.03% (-0.09 ps, limit 12.91 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v60/(0.01) | +0.22% | +0.61 | 13.75 | no, its cell is left out |  |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v60/(0.01) | -0.07% | -0.21 | 15.97 | no, its cell is left out |  |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v60/(1.5, 0.01) | +20.40% | +2.45 | 2.00 | no, the constraint misses |  |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v60/(1.5, 0.01) | +10.18% | +2.77 | 2.00 | no, the constraint misses |  |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v60/(1.5, 0.01) | +8.10% | +4.15 | 2.56 | yes, over a smaller range | +5.07% (+0.87 ps, limit 2.00 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D/setup_falling | 125C_1v60/(1.5, 0.01) | -7.02% | -10.59 | 7.54 | yes, over a smaller range | +66.03% (+1.22 ps, limit 2.00 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE/min_pulse_width | 125C_1v60/(0.01) | -0.08% | -0.17 | 10.89 | yes | -0.08% (-0.17 ps, limit 10.89 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v95/(0.01) | -0.30% | -0.60 | 10.15 | no, its cell is left out |  |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v95/(1.5, 0.01) | -7.97% | -2.31 | 2.00 | no, the constraint misses |  |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v95/(1.5, 0.01) | +5.70% | +5.47 | 4.80 | no, the constraint misses |  |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK/min_pulse_width | n40C_1v95/(0.01) | +0.08% | +0.18 | 12.13 | yes | +0.08% (+0.18 ps, limit 12.13 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/hold_rising | n40C_1v95/(1.5, 0.01) | -7.97% | -2.31 | 2.00 | yes, over a smaller range | -4.19% (-3.40 ps, limit 4.06 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/GATE/setup_rising | n40C_1v95/(1.5, 0.01) | +5.70% | +5.47 | 4.80 | yes, over a smaller range | +2.61% (+6.21 ps, limit 11.89 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D/hold_falling | n40C_1v95/(1.5, 0.5) | -11.05% | -6.82 | 3.09 | yes, over a smaller range | +2.94% (+6.35 ps, limit 10.78 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D/setup_falling | n40C_1v95/(1.5, 1.5) | -197.20% | -3.54 | 2.00 | yes, over a smaller range | -11.10% (-1.94 ps, limit 2.00 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE/min_pulse_width | n40C_1v95/(0.01) | +0.07% | +0.10 | 7.52 | yes | +0.07% (+0.10 ps, limit 7.52 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v95/(0.01) | -0.25% | -0.49 | 10.03 | yes | -0.25% (-0.49 ps, limit 10.03 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK/min_pulse_width | 125C_1v95/(0.01) | -0.14% | -0.32 | 11.00 | yes | -0.14% (-0.32 ps, limit 11.00 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/GATE/hold_rising | 125C_1v95/(0.5, 0.01) | -4.11% | -1.65 | 2.01 | yes | -4.11% (-1.65 ps, limit 2.01 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/GATE/setup_rising | 125C_1v95/(1.5, 0.01) | -2.42% | -2.17 | 4.48 | yes | -2.42% (-2.17 ps, limit 4.48 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D/hold_falling | 125C_1v95/(1.5, 0.01) | +33.48% | +1.97 | 2.00 | yes | +33.48% (+1.97 ps, limit 2.00 ps) |
@@ -337,18 +342,18 @@ Each entry is bisected on its offset with the pass rule of R4, fitted at each su
 | dlclkp_1/GATE/hold_rising/fall_constraint | 1.875 | 125 | 9 | (1.5, 0.01) | -14.73 | +18.77% | +2.77 | 2.00 |
 | dlclkp_1/GATE/hold_rising/fall_constraint | 1.95 | -40 | 9 | (1.5, 0.01) | -28.94 | -7.97% | -2.31 | 2.00 |
 | dlclkp_1/GATE/hold_rising/fall_constraint | 1.95 | 125 | 9 | (0.5, 0.01) | -40.22 | -4.11% | -1.65 | 2.01 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.6 | -40 | 3 | (0.01) | +314.98 | -0.58% | -1.83 | 15.75 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.6 | 125 | 3 | (0.01) | +274.90 | +0.22% | +0.61 | 13.75 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.65 | -40 | 3 | (0.01) | +289.39 | +0.22% | +0.65 | 14.47 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.65 | 125 | 3 | (0.01) | +259.84 | +0.43% | +1.13 | 12.99 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.7 | -40 | 3 | (0.01) | +268.19 | -0.47% | -1.26 | 13.41 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.7 | 125 | 3 | (0.01) | +246.52 | -0.04% | -0.09 | 12.33 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.8 | -40 | 3 | (0.01) | +235.61 | +0.15% | +0.34 | 11.78 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.8 | 125 | 3 | (0.01) | +224.91 | +0.29% | +0.66 | 11.25 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.875 | -40 | 3 | (0.01) | +217.33 | +0.85% | +1.84 | 10.87 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.875 | 125 | 3 | (0.01) | +211.57 | +0.61% | +1.30 | 10.58 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.95 | -40 | 3 | (0.01) | +203.00 | -0.30% | -0.60 | 10.15 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.95 | 125 | 3 | (0.01) | +200.68 | -0.25% | -0.49 | 10.03 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.6 | -40 | 3 | (0.01) | +409.21 | -0.34% | -1.37 | 20.46 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.6 | 125 | 3 | (0.01) | +319.34 | -0.07% | -0.21 | 15.97 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.65 | -40 | 3 | (0.01) | +371.28 | +0.65% | +2.41 | 18.56 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.65 | 125 | 3 | (0.01) | +298.77 | +0.32% | +0.96 | 14.94 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.7 | -40 | 3 | (0.01) | +339.97 | -0.12% | -0.41 | 17.00 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.7 | 125 | 3 | (0.01) | +280.94 | -0.22% | -0.63 | 14.05 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.8 | -40 | 3 | (0.01) | +291.67 | +0.30% | +0.87 | 14.58 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.8 | 125 | 3 | (0.01) | +251.70 | +0.10% | +0.25 | 12.58 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.875 | -40 | 3 | (0.01) | +264.35 | +1.25% | +3.31 | 13.22 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.875 | 125 | 3 | (0.01) | +234.39 | +0.62% | +1.46 | 11.72 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.95 | -40 | 3 | (0.01) | +242.59 | +0.08% | +0.18 | 12.13 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 1.95 | 125 | 3 | (0.01) | +220.06 | -0.14% | -0.32 | 11.00 |
 
 | table | fit points | worst | error (ps) |
 |---|---|---|---|
@@ -361,7 +366,7 @@ Each entry is bisected on its offset with the pass rule of R4, fitted at each su
 | dlclkp_1/GATE/setup_rising/fall_constraint | 180 | 30C_1v80/(1.5, 1.5) | +0.642 |
 | dlclkp_1/GATE/hold_rising/rise_constraint | 180 | 30C_1v95/(0.5, 1.5) | -0.115 |
 | dlclkp_1/GATE/hold_rising/fall_constraint | 180 | 30C_1v60/(1.5, 1.5) | +0.485 |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | 60 | 45C_1v60/(0.01) | -0.041 |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | 60 | 30C_1v60/(0.01) | +0.071 |
 
 The largest entry of each table of the swept block, in ps: at the nominal point, and at each use case its written value and the change from the nominal point. Where the cell is left out of a use case, the largest bisection at the points that judge it is given in brackets.
 
@@ -372,11 +377,22 @@ The largest entry of each table of the swept block, in ps: at the nominal point,
 | dlxtp_1/D/hold_falling/rise_constraint | +60.7 | -5.4 (-66.2) | +221.0 (+160.2) | -47.1 (-107.9) | +111.7 (+51.0) | -3.9 (-64.6) |
 | dlxtp_1/D/hold_falling/fall_constraint | +389.5 | +291.7 (-97.8) | +690.4 (+301.0) | +317.0 (-72.5) | +406.5 (+17.0) | +247.3 (-142.2) |
 | dlxtp_1/GATE/min_pulse_width/rise_constraint | +2501.0 | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) | +2501.0 (-0.0) |
-| dlclkp_1/GATE/setup_rising/rise_constraint | +375.2 | +358.6 (-16.7) | out [+558.4] | out [+438.6] | out [+356.9] | +331.6 (-43.7) |
-| dlclkp_1/GATE/setup_rising/fall_constraint | +568.4 | +449.6 (-118.8) | out [+941.0] | out [+520.8] | out [+575.3] | +383.9 (-184.5) |
-| dlclkp_1/GATE/hold_rising/rise_constraint | -24.6 | -34.9 (-10.4) | out [+83.5] | out [-12.0] | out [-27.3] | -45.2 (-20.6) |
-| dlclkp_1/GATE/hold_rising/fall_constraint | +8.1 | +0.9 (-7.2) | out [+124.6] | out [+60.2] | out [-28.9] | -27.9 (-36.0) |
-| dlclkp_1/CLK/min_pulse_width/fall_constraint | +2501.0 | +2501.0 (-0.0) | out [+2501.0] | out [+2501.0] | out [+2501.0] | +2501.0 (-0.0) |
+| dlclkp_1/GATE/setup_rising/rise_constraint | +375.2 | +358.6 (-16.7) | out [+558.4] | out [+438.6] | +358.6 (-16.6) | +331.6 (-43.7) |
+| dlclkp_1/GATE/setup_rising/fall_constraint | +568.4 | +449.6 (-118.8) | out [+941.0] | out [+520.8] | +570.2 (+1.8) | +383.9 (-184.5) |
+| dlclkp_1/GATE/hold_rising/rise_constraint | -24.6 | -34.9 (-10.4) | out [+83.5] | out [-12.0] | -28.1 (-3.6) | -45.2 (-20.6) |
+| dlclkp_1/GATE/hold_rising/fall_constraint | +8.1 | +0.9 (-7.2) | out [+124.6] | out [+60.2] | -31.2 (-39.3) | -27.9 (-36.0) |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | +2501.0 | +2501.0 (-0.0) | out [+2501.0] | out [+2501.0] | +2501.0 (-0.0) | +2501.0 (-0.0) |
+
+A clock gate's low CLK pulse is bisected from the enabling capture (CLK=1, GATE=1, latch holding 0) and from the disabling one (CLK=1, GATE=0, GCLK=1, latch holding 1), and the larger is fitted and written. Each state's bisection in ps, on every entry that is not held at its ramp limit:
+
+| table | entry | use case | point | enabling | disabling | written from |
+|---|---|---|---|---|---|---|
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_n40C_1v60 | n40C_1v60 | 315.0 | 409.2 | disabling |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_125C_1v60 | 125C_1v60 | 274.9 | 319.3 | disabling |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_025C_1v80 | 25C_1v80 | 229.9 | 273.0 | disabling |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_100C_1v80 | 125C_1v80 | 224.9 | 251.7 | disabling |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_n40C_1v95 | n40C_1v95 | 203.0 | 242.6 | disabling |
+| dlclkp_1/CLK/min_pulse_width/fall_constraint | (0.01) | tt_125C_1v95 | 125C_1v95 | 200.7 | 220.1 | disabling |
 
 ## Left out of the fitted libraries
 
@@ -386,6 +402,3 @@ The largest entry of each table of the swept block, in ps: at the nominal point,
 - tt_125C_1v60: dlclkp_1: left out of tt_125C_1v60 whole, because dlclkp_1/GATE/hold_rising/fall_constraint keeps 1 breakpoint of CLK transition below dlclkp_1/GATE/hold_rising/fall_constraint/125C_1v60/(0.5, 0.01) (-6.02%, -2.10 ps, limit 2.00 ps)
 - tt_125C_1v60: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +20.40% (+2.45 ps, limit 2.00 ps)
 - tt_125C_1v60: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/125C_1v60/(1.5, 0.01) +10.18% (+2.77 ps, limit 2.00 ps)
-- tt_n40C_1v95: dlclkp_1: left out of tt_n40C_1v95 whole, because a low CLK pulse of 212.5 ps at a 10 ps ramp, 5% over its min_pulse_width of 202.4 ps, still fails from CLK=1 GATE=0 GCLK=1 (signoff run signoff/hd_extracted_corners.toml)
-- tt_n40C_1v95: dlclkp_1/GATE/hold_rising: unseen bisection dlclkp_1/GATE/hold_rising/fall_constraint/n40C_1v95/(1.5, 0.01) -7.97% (-2.31 ps, limit 2.00 ps)
-- tt_n40C_1v95: dlclkp_1/GATE/setup_rising: unseen bisection dlclkp_1/GATE/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +5.70% (+5.47 ps, limit 4.80 ps)
