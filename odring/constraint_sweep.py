@@ -121,10 +121,6 @@ class ConstraintRuns:
             counts[item.seeded] += 1
         return counts
 
-    def state_value(self, name: str, entry: tuple, vdd: float, temp: float, state: str) -> float | None:
-        by_state = self.states.get((name, entry, round(vdd, 6), round(temp, 6)), {})
-        return by_state[state].value if state in by_state else None
-
     def to_json(self) -> dict:
         def found_json(item: Found) -> dict:
             return {"label": item.label, "value": item.value, "outcome": item.outcome, "steps": item.steps,
