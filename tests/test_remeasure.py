@@ -145,3 +145,14 @@ def test_tight_deck_bisects_from_the_full_bracket(kit, thresholds):
     assert "narrow = 1" not in tight.text
     # a bracket of 3.3 ns takes 19 halvings to reach 0.01 ps
     assert "(n < 19) & (hi - lo > 1e-05)" in tight.text
+
+
+def test_a_clock_gate_pulse_is_remeasured_from_both_captures(kit, thresholds):
+    entry = parse_entry("dlclkp_1/CLK/min_pulse_width/fall_constraint:0.01")
+    searches = constraint_searches(entry, thresholds, 1.6, [25.0, 30.0])
+    assert [(search.temp, search.state) for search in searches] == [
+        (25.0, "enabling"), (25.0, "disabling"), (30.0, "enabling"), (30.0, "disabling")]
+    # each capture's tight run has its own deck
+    names = {tight_deck(kit, thresholds, entry, 1.6, search).name for search in searches}
+    assert names == {f"remeasure/tight/dlclkp_1/1.600/{temp:g}/{state}"
+                     for temp in (25.0, 30.0) for state in ("enabling", "disabling")}
