@@ -485,13 +485,16 @@ def run_lines(bench: Bench, thresholds: Thresholds, vdd: float, temp: float) -> 
     return "\n".join(run)
 
 
-def last_bracket(search: Search) -> tuple[float, float, int]:
+def last_bracket(search: Search) -> tuple[float, float, int] | None:
     """The last bracket of a full search that ended on the committed value, and the steps it took: one final
-    bracket width under the value, or above the bottom of the full bracket where the value is at its floor."""
+    bracket width under the value, or above the bottom of the full bracket where the value is at its floor.
+    None where the value lies outside the full bracket, which no full search of this bench can have ended on."""
     bench, width, steps = search.bench, search.bench.high - search.bench.low, 0
     while steps < search.steps and width > search.resolution:
         width /= 2
         steps += 1
+    if search.committed - width > bench.high or search.committed + width < bench.low:
+        return None
     low = search.committed - width
     if low < bench.low:
         low = bench.low
@@ -511,10 +514,14 @@ def search_block(number: int, search: Search, counts: dict[str, int], thresholds
               "let lo = full_lo", "let hi = full_hi", "let narrow = 0", f"let seeded = {SEED_NONE}"]
     found = RAMP_LIMITED if bench.floor else NO_BRACKET
     centre = None
-    if search.committed is not None:
-        # The committed value is the top of the full search's last bracket, up to 1.5 ps wide at slow ramps, and
-        # that bracket is checked again; a bisection inside it would end elsewhere.
-        low, high, steps = last_bracket(search)
+    # The committed value is the top of the full search's last bracket, up to 1.5 ps wide at slow ramps, and that
+    # bracket is checked again; a bisection inside it would end elsewhere. A value outside the full bracket falls
+    # back at once.
+    bracket = last_bracket(search) if search.committed is not None else None
+    if search.committed is not None and bracket is None:
+        lines += ["if status = 0", f"let seeded = {SEED_FELL_BACK}", "end"]
+    if bracket is not None:
+        low, high, steps = bracket
         lines += ["if status = 0", f"let seeded = {SEED_HELD}", f"let lo = {low:.9g}", f"let hi = {high:.9g}",
                   "let narrow = 1", f"let n = {steps}", "end",
                   "if (narrow = 1) & (hi < full_hi)", "let off = hi", run_text, "if ok = 0", "let narrow = 0",

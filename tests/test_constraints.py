@@ -158,13 +158,14 @@ def test_a_committed_value_seeds_the_last_bracket_or_falls_back(run_root):
                                  synthetic(0.0, 1.0))], run_root)[1][0]
     assert full.seeded == SEED_NONE and full.outcome == FOUND and full.steps == 12
     step = 1.0 / 2 ** 12
-    # the committed value itself, one last step too high or too low, and a value moved by 290 ps either way
-    committed = [full.value, full.value + step, full.value - step, full.value - 0.29, full.value + 0.29]
+    # the committed value itself, one last step too high or too low, a value moved by 290 ps either way, and
+    # values outside the full bracket at either end
+    committed = [full.value, full.value + step, full.value - step, full.value - 0.29, full.value + 0.29, 1.5, -0.5]
     _, found = run_synthetic([seeded(value, number + 1) for number, value in enumerate(committed)], run_root)
     assert found[0].seeded == SEED_HELD and found[0].steps == 0
     assert found[0].value == pytest.approx(full.value, abs=1e-9)
-    assert [found[number].seeded for number in range(1, 5)] == [SEED_FELL_BACK] * 4
-    for number in range(1, 5):
+    assert [found[number].seeded for number in range(1, 7)] == [SEED_FELL_BACK] * 6
+    for number in range(1, 7):
         # the fallback is the full search
         assert found[number].outcome == FOUND and found[number].steps == 12
         assert found[number].value == pytest.approx(full.value, abs=1e-9)
@@ -184,6 +185,10 @@ def test_the_last_bracket_of_a_full_search():
     search = seeded(0.5, 1)
     search.steps = 3
     assert last_bracket(search) == (0.375, 0.5, 3)
+    # no full search of this bench ends outside its bracket; within one last step of an end still counts
+    assert last_bracket(seeded(1.0 + 0.9 / 4096, 1)) is not None
+    assert last_bracket(seeded(1.0 + 1.1 / 4096, 1)) is None
+    assert last_bracket(seeded(-1.1 / 4096, 1)) is None
 
 
 def test_a_committed_value_at_the_floor_of_a_pulse_ends_as_the_full_bracket_would(run_root):
