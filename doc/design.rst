@@ -751,6 +751,63 @@ extracted net capacitance (test)  one net's grounded and coupling capacitors aga
                                   area and fringe terms from the tech file
 ================================= ===================================================== ===========================
 
+The hdll twins
+--------------
+
+The kit sky130hdll is sky130_fd_sc_hdll, installed beside the sky130A folder with a CDL netlist, a merged LEF,
+GDS and gzipped Liberty at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95. Of our ten cells it has dlxtn_2, sdlclkp_4,
+dfrtp_2, inv_1, nand2_1, nor2_1, xor2_1 and buf_1. It has no dlxtp_1 and no dlclkp_1, and the open list says so
+under their names (``odring:hdll:twin:dlxtp_1``) with no other cell in their place. It has no Magic layouts, so it
+has the plain view only, and a configuration of it in another view fails when it is read.
+
+The CDL declares each transistor on an M card as nfet_01v8 or pfet_01v8_hvt, with W and L in microns and m, mult,
+sa, sb, sd, topography, area and perim. odring.cdl converts each cell that a run places (the configuration's cells,
+the ring inverters, stage 0 and the clocked bench's driver and load) into an X card of the sky130_fd_pr subcircuit
+with the same four nets. The combined model library sets scale to 1u, so W, L, sa, sb and sd are written as the CDL
+gives them, in microns. m, mult, sa, sb and sd are carried over, and only topography, area and perim are dropped.
+m is the instance multiplier that scales the device, while mult on the sky130_fd_pr subcircuit scales only its
+mismatch. Written as mult=4, sdlclkp_4's m=4 output stage falls from 80% to 20% in 94.5 ps into 20 fF instead of
+42.4 ps (``test_the_field_notes_trial_of_the_diffusion_parameters_and_the_multiplier``). Dropping sa, sb and sd moves
+inv_1's fall into 5 fF from 46.6 to 44.1 ps and its rise from 72.9 to 81.1 ps at a 100 ps input ramp, the trial of the
+field notes shown again.
+
+The continuous nfet_01v8 model has no bin under 0.42 µm, and the latches' transmission gates use 0.36 µm n devices
+(2 in dlxtn_2, 2 in sdlclkp_4 and 4 in dfrtp_2). On nfet_01v8, ngspice stops on them with "could not find a valid
+modelname". The hd kit's own SPICE puts the same 0.36 µm devices on sky130_fd_pr__special_nfet_01v8, whose bins
+run from 0.36 to 0.42 µm, so the converter does too for every n device under 0.42 µm. A device under every bin, a
+parameter that is neither carried nor dropped, a length with a unit suffix (which the scale would read in metres), a
+multiplier that is not whole, a card that is not a transistor and a subcircuit that is missing or has no .ENDS all
+fail with the subcircuit's name. The converted cells go into one file, build/sky130hdll/sky130_fd_sc_hdll.DIGEST.spice,
+named by its digest and replaced only when it changes, as for the extracted view.
+
+``tests/test_cdl.py`` reads the CDL on its own and compares every converted cell of configs/hdll.toml and every
+bench cell with it, port by port and device by device, every parameter included. It also converts a test cell with
+fingers (nf=2) and one drawn as parallel devices, and refuses each bad input above. ``tests/test_cdl_ngspice.py``
+compares the one-point delays of inv_1 and sdlclkp_4 into 5 fF, on the converted netlist, with X cards written out
+by hand from the CDL (tests/cases/cdl/hand_x_cards.spice), to 0.05 ps. It also checks the units by hand: the
+converted inv_1's input capacitance, by charge over swing, is 2.255 fF rising and 2.254 fF falling, against 2.28 fF
+for its gate area (0.65 by 0.15 µm and 1.0 by 0.18 µm) times the oxide capacitance of each model's toxe (4.148 and
+4.23 nm), and the test holds them within 30%. Read in metres or nanometres, W and L would be off by orders. The planted
+fault tests/faults/cdl_m_as_mult.patch writes m as mult, and the parameter test catches it (its [[fault]] is in
+signoff/hdll_plain_sample.toml).
+
+The rings, stage 5, the clocked bench, the tables and the constraints run as for hd, on hdll's cells and on the
+breakpoints of hdll's own tt Liberty, whose header the library takes. That header differs from hd's in its slew
+derate, 0.75 against 1, so a table slew of hdll is a 20% to 80% edge of 0.75 times its value, and the benches read it
+so. The hdll runs keep their builds, reports and own open-list rows under hdll (build/lib/hdll, reports/hdll,
+``odring:hdll:stage5:dlxtn_2``), so that a run of one kit neither expects nor clears the rows of the other. The
+libraries are named sky130_fd_sc_hdll__odring_plain_USECASE, and the counter opens the kit that a library's name
+gives and converts the cells it holds for its path benches. configs/hdll.toml makes the nominal library of make
+release, and signoff/hdll_plain.toml signs it off under kit sky130hdll. ``odring twins`` reads each hdll arc and its
+hd twin in our two libraries at the middle breakpoint of the hd kit's table, as the same input edge and load
+(reports/hdll/twins.md).
+
+signoff takes the CDL as it is and puts the 0.36 µm devices on nfet_01v8, so its logic and arcs runs of dlxtn_2,
+sdlclkp_4 and dfrtp_2 stop at ngspice's model lookup. Those items stand on the open list with reasons that start with
+``tool:`` and name what stands in: the level check of every table bench, the refinement between breakpoints, the
+step check of their entries at 1 ps, the rings and the clocked bench, and the counter's path benches. signoff's liberty check, its
+kit median and its arcs of the five gates run in full.
+
 Package
 -------
 
@@ -760,9 +817,12 @@ module              holds
 model.py            the data types: Table with its check and bilinear interpolation, arc and cell models,
                     the use case and the thresholds
 cells.py            the cells we characterise, their arcs and arc keys
-kit.py              access to the PDK: models, netlists, LEF, the tt header and the kit's breakpoints
+kit.py              access to the PDK: models, netlists, LEF, the tt header and the kit's breakpoints, for hd
+                    and for hdll beside it
+cdl.py              the hdll CDL read strictly and converted to X cards of the sky130_fd_pr models
 extraction.py       our Magic extraction of one cell, the SPICE reader and the comparison with the kit
-views.py            the netlist view of a run, and the one file of extracted subcircuits that its decks include
+views.py            the netlist view of a run, and the one file of extracted or converted subcircuits that its
+                    decks include
 decks.py            batched deck text, the instance builder and the rail map
 runner.py           ngspice jobs, one folder and one thread each, cached by deck hash
 loops.py            the rings, their opened chains (the direct bench), settling and the split
@@ -803,6 +863,8 @@ report.py           the committed reports
 pending.py          signoff/pending and its rules
 share.py            our benches against signoff's runs
 histogram.py        error histograms against the kit per arc class
+cost.py             the build's ngspice runs by kind in core-seconds, and the time of each CI step
+twins.py            each hdll arc against its hd twin at a middle point of our two libraries
 =================== =========================================================================================
 
 Rules for parts not built yet

@@ -339,8 +339,13 @@ The fifth round read the plan after the counter's nor2_1 stage missed at two use
      - The hdll CDL carries sa, sb and sd on every device and m for the multiplier, and dropping the first or
        writing m as mult moves hdll inv_1 by -5.5% and +11.2% and leaves sdlclkp_4 at x1 strength.
      - medium
-     - The converter carries m, mult, sa, sb and sd as the CDL gives them.
-     - not built yet: the converter lands with the hdll twins (``odring:later:hdll`` on the open list)
+     - The converter (odring.cdl) carries m, mult, sa, sb and sd as the CDL gives them, in microns, and drops only
+       topography, area and perim. The 0.36 µm n devices of the latches lie under every bin of nfet_01v8, so they
+       go on special_nfet_01v8, as in the hd kit's own netlists.
+     - ``test_every_converted_cell_carries_the_cdl_port_order_and_every_device_parameter`` (tests/test_cdl.py),
+       ``test_one_point_delays_agree_with_hand_written_x_cards`` and
+       ``test_the_field_notes_trial_of_the_diffusion_parameters_and_the_multiplier`` (tests/test_cdl_ngspice.py),
+       and the planted fault tests/faults/cdl_m_as_mult.patch, whose [[fault]] is in signoff/hdll_plain_sample.toml
 
 Measured cost
 -------------

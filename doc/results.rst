@@ -847,3 +847,114 @@ every use case, with a worst of +4.28% (dlclkp_1 fall transition at -40 °C and 
 are written to a GATE transition of 0.5 ns at four use cases, and dlclkp_1's setup to a CLK transition of 0.5 ns at
 tt_100C_1v80, with max_transition saying so.
 reports/extracted/use_cases.md holds every judged point.
+
+The hdll twins at the nominal point
+-----------------------------------
+
+Every figure here comes from ``odring run --config configs/hdll.toml`` on the commit that adds the hdll twins,
+followed by ``signoff run signoff/hdll_plain.toml``, ``odring histogram --config hdll_plain --view hdll``,
+``odring step-check --config configs/hdll.toml``, ``odring counter --lib liberty/hdll/tt_025C_1v80.lib`` and
+``odring twins``. The eight twins were converted from hdll's CDL (doc/design.rst, The hdll twins) and characterised
+at tt, 1.80 V and 25 °C on the breakpoints of hdll's tt Liberty, every arc refined, with every setup, hold and
+pulse width. Nothing was left out of liberty/hdll/tt_025C_1v80.lib. The run took 16 minutes on seven cores: 3176
+core-seconds of table runs over 9798 points, and 167 s for the 120 constraint values.
+
+Rings against direct benches, in ps (reports/hdll/first_cells.md):
+
+========== ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
+cell       VDD    ring d bench  ring    bench   ring    bench   worst  stage 6  stage 6
+                         d      rise    rise    fall    fall           rise     fall
+========== ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
+dlxtn_2    1.80   217.54 220.61 255.58  259.08  179.51  182.13  -1.44% -1.88    -0.98
+sdlclkp_4  1.80   114.53 116.69 109.68  112.73  119.38  120.65  -2.71% -1.16    -1.96
+========== ====== ====== ====== ======= ======= ======= ======= ====== ======== ========
+
+Both are inside the loop against direct limit, and both read short, as the hd twins do. No stage 5 brings n5 within
+10% of q: the best for dlxtn_2 is inv_2 (29.1% off on the rising edge) and for sdlclkp_4 inv_4 (20.7% on the falling
+edge), the same sizes as in hd, and both stand on the open list. dfrtp_2's clocked bench agrees with its table
+within +1.05% (rise) and +0.54% (fall). The step check of all fourteen arcs finds every entry within 0.122% of its
+1 ps run (buf_1 cell_fall) against the 0.2% limit (reports/hdll/step_rule.md).
+
+The kit median of signoff's reference check is 10.90% over 10512 entries, against the plain bound of 25%, with
+dfrtp_2 the furthest cell at 27%. Setup, hold and pulse width are 19% from the kit at the median in signoff's note,
+which judges no constraint against the kit. Per arc class (reports/kit_histogram_hdll_tt_025C_1v80.md), with the hd
+twin's class from reports/kit_histogram_plain_tt_025C_1v80.md beside it:
+
+============================================ ======= ============== ==============
+arc class                                    entries hdll           hd
+============================================ ======= ============== ==============
+latch x2 D to Q delay                        98      21.9% (-21.9%) 20.1% (-20.1%)
+latch x2 D to Q transition                   98      15.9% (-15.9%) 11.2% (-11.2%)
+latch x2 GATE_N to Q delay                   176     26.1% (-26.1%) 21.9% (-21.9%)
+latch x2 GATE_N to Q transition              176     18.8% (-18.8%) 11.4% (-11.4%)
+clock gate x4 CLK to GCLK delay              360     16.6% (-16.6%) 11.5% (-11.5%)
+clock gate x4 CLK to GCLK transition         360     26.8% (-26.8%) 15.6% (-15.6%)
+flip-flop x2 CLK to Q delay                  176     33.7% (-33.7%) 34.8% (-34.8%)
+flip-flop x2 CLK to Q transition             176     18.8% (-18.8%) 13.4% (-13.3%)
+inverter x1 A to Y delay                     792     6.1% (-0.3%)   16.8% (-1.8%)
+inverter x1 A to Y transition                792     6.9% (-4.2%)   7.8% (-3.6%)
+nand x1 A to Y delay                         608     8.6% (-1.2%)   8.3% (+3.9%)
+nand x1 A to Y transition                    608     7.7% (-3.9%)   5.3% (+1.1%)
+nand x1 B to Y delay                         432     7.6% (-2.6%)   9.3% (+1.8%)
+nand x1 B to Y transition                    432     8.1% (-5.0%)   5.1% (-0.2%)
+nor x1 A to Y delay                          442     8.9% (-0.8%)   10.2% (-1.0%)
+nor x1 A to Y transition                     442     5.1% (-2.7%)   8.2% (-2.9%)
+nor x1 B to Y delay                          828     7.4% (-2.8%)   11.0% (-0.6%)
+nor x1 B to Y transition                     828     7.1% (-7.1%)   7.3% (-2.5%)
+xor x1 A to X, B low, delay                  240     19.6% (-19.6%) 15.0% (-15.0%)
+xor x1 A to X, B low, transition             240     23.3% (-23.3%) 18.6% (-18.6%)
+xor x1 A to X, B high, delay                 286     13.0% (-10.0%) 9.0% (-8.8%)
+xor x1 A to X, B high, transition            286     14.4% (-12.7%) 10.0% (-8.1%)
+xor x1 B to X, A low, delay                  264     19.5% (-19.5%) 14.0% (-14.0%)
+xor x1 B to X, A low, transition             264     24.1% (-24.1%) 18.7% (-18.7%)
+xor x1 B to X, A high, delay                 312     13.2% (-8.7%)  8.1% (-5.1%)
+xor x1 B to X, A high, transition            312     14.0% (-11.9%) 9.3% (-7.1%)
+buffer x1 A to X delay                       242     12.1% (-12.1%) 11.9% (-10.7%)
+buffer x1 A to X transition                  242     14.7% (-14.7%) 15.0% (-14.2%)
+============================================ ======= ============== ==============
+
+Each figure is the median of the absolute error, with the median signed error in brackets; the entries are those
+of the hdll tables, and hd's classes hold their own. As in hd, the sequential cells are faster than the kit's tables
+in every class and the single-stage gates are near them. The hdll sequential classes are further from their kit
+than hd's are from theirs, by up to 11 points (the clock gate's transition).
+
+Each hdll twin against its hd twin, read in our two nominal libraries at the middle breakpoint of the hd kit's
+table: an input edge of 122.5 ps between the 20% and 80% thresholds and the load named, with transitions compared as
+20% to 80% times, because hdll's slew derate is 0.75 and hd's 1 (reports/hdll/twins.md). A ratio is hdll over hd.
+
+========================== ========= ======== ======= ======== ======== ========== ==========
+arc                        load (fF) hd rise  ratio   hd fall  ratio    rise tran. fall tran.
+                                     (ps)     rise    (ps)     fall     ratio      ratio
+========================== ========= ======== ======= ======== ======== ========== ==========
+dlxtn_2 D to Q             12.33     297.59   1.066   236.98   1.072    0.948      1.046
+dlxtn_2 GATE_N to Q        12.33     343.39   1.058   247.19   1.072    0.948      1.045
+sdlclkp_4 CLK to GCLK      16.32     162.93   1.077   183.83   1.043    0.985      1.021
+dfrtp_2 CLK to Q           12.69     279.43   1.061   301.47   1.073    0.969      1.028
+inv_1 A to Y               9.52      136.96   0.979   80.42    1.064    0.939      1.010
+nand2_1 A to Y             9.13      136.45   0.979   102.53   1.062    0.939      1.035
+nand2_1 B to Y             9.13      144.72   0.976   100.18   1.071    0.941      1.051
+nor2_1 A to Y              6.56      184.90   0.993   74.71    1.076    0.981      1.011
+nor2_1 B to Y              6.56      172.86   0.992   69.02    1.078    0.981      0.999
+xor2_1 A to X (pos)        6.20      175.78   1.034   166.12   1.055    0.981      1.062
+xor2_1 A to X (neg)        6.20      201.84   0.991   92.18    1.088    0.976      1.065
+xor2_1 B to X (pos)        6.20      173.81   1.028   153.61   1.058    0.974      1.062
+xor2_1 B to X (neg)        6.20      184.48   0.995   94.75    1.075    0.983      1.051
+buf_1 A to X               8.06      135.59   1.034   130.93   1.055    0.969      1.053
+========================== ========= ======== ======= ======== ======== ========== ==========
+
+Every hdll twin is slower than its hd twin on a falling output, by 4% to 9%. A rising output through a single stage
+is up to 2.4% faster in hdll, and 3% to 8% slower through the sequential cells. The inverters show why: hdll's inv_1
+has hd's devices but for a p length of 0.18 µm against 0.15 µm, and its CDL carries sa, sb and sd, which hd's SPICE
+does not. Those slow the n device and speed the p device (inv_1's fall into 5 fF 46.6 against 44.1 ps without them,
+its rise 72.9 against 81.1 ps, doc/design.rst, The hdll twins). The latch, clock gate and flip-flop arcs of hdll are
+4% to 8% slower than hd's at this point.
+
+The counter maps on liberty/hdll/tt_025C_1v80.lib to 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1 and 3 xor2_1, as on
+hd, and OpenSTA's three paths agree with their SPICE benches: longest -0.61%, shortest +0.76% and output +1.27%,
+against the 10% bound, with the worst stage nand2_1 A to Y rising at -4.10 ps (limit 8.58 ps). The path benches of
+this library first stopped with "timestep too small" at a clock corner that fell half-way between two steps after
+the data source's last corner; their step is now chosen as the table benches choose theirs.
+
+signoff's logic and arcs runs of dlxtn_2, sdlclkp_4 and dfrtp_2 stop at ngspice's model lookup, because signoff puts
+their 0.36 µm n devices on nfet_01v8, which has no bin there. These six items stand on the open list as tool items.
+Its liberty check passes 28 of 28 items and its arcs pass all 88 items of the five gates.

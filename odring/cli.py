@@ -13,10 +13,13 @@ from .cells import get_cell
 from .config import NOMINAL_USE_CASE
 from .cost import cost_report
 from .histogram import library_cells, write_histograms
+from .kit import open_kit
 from .model import check_point
 from .pending import check_pending, read_pending
 from .share import check_share
 from .step_rule import STEP_FRACTION
+from .twins import twin_rows
+from .twins import write_report as write_twins
 
 PACKAGE_ROOT = Path(__file__).resolve().parents[1]
 
@@ -62,9 +65,11 @@ def parser() -> Parser:
     loop.add_argument("--vdd", type=float, default=1.8)
     loop.add_argument("--temp", type=float, default=25.0)
     loop.add_argument("--extrapolate", action="store_true", help="accept a temperature outside -40 to 125 °C")
+    loop.add_argument("--kit", default="sky130hd", help="kit whose cells make the rings (default: sky130hd)")
 
     loading = commands.add_parser("check-loading", help="matched loading of the two generated ring decks")
     loading.add_argument("--cell", required=True)
+    loading.add_argument("--kit", default="sky130hd", help="kit whose cells make the rings (default: sky130hd)")
 
     pending = commands.add_parser("pending", help="print the open list; fail on an accuracy gate in it")
     pending.add_argument("--file", type=Path, help="open list (default: signoff/pending of the project)")
@@ -120,6 +125,11 @@ def parser() -> Parser:
     cost = commands.add_parser("cost", help="the build's ngspice runs by kind in core-seconds, and each step's time")
     cost.add_argument("--output", type=Path, help="report (default: build/reports/cost.md)")
 
+    twins = commands.add_parser("twins", help="each hdll twin against its hd twin at a middle point of our tables")
+    twins.add_argument("--hd", type=Path, help="hd library (default: liberty/plain/tt_025C_1v80.lib)")
+    twins.add_argument("--hdll", type=Path, help="hdll library (default: liberty/hdll/tt_025C_1v80.lib)")
+    twins.add_argument("--output", type=Path, help="report (default: reports/hdll/twins.md)")
+
     counter = commands.add_parser("counter", help="map, time and bench a design on each library we write")
     counter.add_argument("--lib", type=Path, action="append", dest="libraries", metavar="FILE",
                          help="a library (default: every .lib under build/lib)")
@@ -136,10 +146,10 @@ def dispatch(args) -> int:
         note = check_point(args.vdd, args.temp, args.extrapolate)
         if note:
             print(f"note: {note}")
-        return flow.check_loop(args.cell, args.vdd, args.temp, args.jobs, root / "build" / "runs")
+        return flow.check_loop(args.cell, args.vdd, args.temp, args.jobs, root / "build" / "runs", args.kit)
     if args.command == "check-loading":
         get_cell(args.cell).loop_arc
-        return flow.check_loading(args.cell)
+        return flow.check_loading(args.cell, root / "build", args.kit)
     if args.command == "step-check":
         return flow.check_steps(root, args.fraction, args.jobs, args.config, arcs=args.arcs)
     if args.command == "histogram":
@@ -175,6 +185,13 @@ def dispatch(args) -> int:
         output.parent.mkdir(parents=True, exist_ok=True)
         output.write_text(cost_report(root / "build"))
         print(output.read_text(), end="")
+        return 0
+    if args.command == "twins":
+        hd = args.hd or root / "liberty" / "plain" / f"{NOMINAL_USE_CASE}.lib"
+        hdll = args.hdll or root / "liberty" / "hdll" / f"{NOMINAL_USE_CASE}.lib"
+        rows = twin_rows(hd, hdll, open_kit("sky130hd"))
+        output = args.output or root / "reports" / "hdll" / "twins.md"
+        print(write_twins(output, rows, (str(flow.shown_path(hd, root)), str(flow.shown_path(hdll, root)))), end="")
         return 0
     if args.command == "counter":
         return counter_command.counter(args.libraries, args.output or root / "build" / "reports" / "counter.md",

@@ -8,7 +8,7 @@ from pathlib import Path
 from .cells import CELLS
 from .constraint_sweep import ConstraintPlan, every_table
 from .fit import FIT_SUPPLIES, FIT_TEMPS, UNSEEN_TEMPS
-from .kit import KITS, VIEWS
+from .kit import KITS, VIEWS, folder_name
 from .model import NOMINAL, SUPPLY_RANGE, TEMP_RANGE, UseCase
 from .sweep import Plan
 
@@ -59,9 +59,23 @@ class Config:
     left_out: list = field(default_factory=list)
 
     @property
+    def folder(self) -> str:
+        """Build and report folder of this run, and the tag of its own open-list rows (plain, extracted, hdll)."""
+        return folder_name(self.kit, self.view)
+
+    @property
     def tabled(self) -> list[str]:
         """Cells whose nominal tables and Liberty this configuration makes, in the order of cells."""
         return [name for name in self.cells if self.table_cells is None or name in self.table_cells]
+
+    @property
+    def full_build(self) -> bool:
+        """True for a build whose reports are committed: a full sweep, or every arc refined at the nominal point
+        of a configuration that has no other use case (the hdll twins' nominal library)."""
+        if self.full_sweep:
+            return True
+        return (self.sweep is None and self.use_cases == [NOMINAL_USE_CASE] and self.refine is None
+                and self.table_cells is None and self.constraints is not None)
 
     @property
     def full_sweep(self) -> bool:
@@ -123,6 +137,8 @@ def from_data(data: dict, source: str) -> Config:
     for key, accepted in (("kit", tuple(KITS)), ("view", VIEWS), ("process", PROCESSES)):
         if data[key] not in accepted:
             raise fail(key, f"{data[key]!r} is not characterised", ", ".join(accepted))
+    if data["kit"] != "sky130hd" and data["view"] != "plain":
+        raise fail("view", f"{data['view']!r}: {data['kit']} has no layouts of its cells to extract", "plain")
     cells = names(data["cells"], "cells", tuple(CELLS), fail)
     use_cases = names(data["use_cases"], "use_cases", USE_CASES, fail)
 

@@ -6,12 +6,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .checks import worst
-from .kit import Kit, open_kit
+from .cdl import CdlError
+from .kit import Kit, KitError, kit_of_library, open_kit
 from .liberty_reader import parse_groups, parse_header, unquote
-from .mapping import MappingError, Mapped, map_design
+from .mapping import MappingError, Mapped, library_cells, map_design
 from .path_bench import (AFTER_Q_BOUND_PCT, AFTER_Q_FLOOR_PS, PATH_BOUND_PCT, STAGE_BOUND_PCT, STAGE_FLOOR_PS,
                          PathError, PathResult, build_bench, run_benches)
 from .timing import Setting, TimingError, run_sta, same_arrivals
+from .views import view_kit
 
 # the bench's ramps and the output load: the clock ramp of the design review's example (T2)
 SETTING = Setting(clock_ramp=0.15, input_ramp=0.15, load=0.005)
@@ -44,14 +46,31 @@ def operating_point(library: Path) -> tuple[float, float]:
         raise TimingError(f"{library}: no nom_voltage or nom_temperature to run the benches at") from None
 
 
+def library_name(library: Path) -> str:
+    text = Path(library).read_text()
+    return unquote(parse_groups(text, str(library)).find("library")[0].args[0])
+
+
 def library_view(library: Path) -> str:
     """The netlist view in the library's name, as the writer gives it (sky130_fd_sc_hd__odring_plain_tt_025C_1v80)."""
-    text = Path(library).read_text()
-    name = parse_groups(text, str(library)).find("library")[0].args[0]
-    found = re.match(r"^\w+__odring_([a-z]+)_", unquote(name))
+    name = library_name(library)
+    found = re.match(r"^\w+__odring_([a-z]+)_", name)
     if not found:
         raise TimingError(f"{library}: library {name} does not name its netlist view")
     return found.group(1)
+
+
+def library_kit(library: Path, kits: dict, build: Path) -> Kit:
+    """The kit whose cells the library holds, by its name; a kit that gives its cells as CDL is converted with every
+    cell of the library, so that the path benches place the netlists that made it."""
+    name = kit_of_library(library_name(library))
+    if name not in kits:
+        kits[name] = open_kit(name)
+    kit = kits[name]
+    if kit.beside is None:
+        return kit
+    cells = [cell.split("__")[-1] for cell in library_cells(library)]
+    return view_kit(kit, "plain", cells, build, 1)
 
 
 def time_library(kit: Kit, library: Path, folder: Path, workers: int, setting: Setting = SETTING) -> LibraryRun:
@@ -163,8 +182,7 @@ def counter(libraries: list[Path] | None, output: Path, workers: int, root: Path
     if not libraries:
         print(f"FAIL counter: no library under {root / 'build' / 'lib'}")
         return 1
-    kit = open_kit("sky130hd")
-    shown, runs = {}, []
+    shown, runs, kits = {}, [], {}
     for library in libraries:
         library = Path(library).resolve()
         try:
@@ -172,6 +190,13 @@ def counter(libraries: list[Path] | None, output: Path, workers: int, root: Path
         except ValueError:
             shown[library] = library
         folder = root / "build" / "counter" / library.parent.name / library.stem
+        try:
+            kit = library_kit(library, kits, root / "build")
+        except (KitError, CdlError, ValueError) as error:
+            run = LibraryRun(library)
+            run.problems.append(f"kit: {error}")
+            runs.append(run)
+            continue
         runs.append(time_library(kit, library, folder, workers))
     write_report(output, runs, shown, SETTING)
     status = print_verdicts(runs, shown)

@@ -18,7 +18,7 @@ from .liberty import write_liberty
 from .liberty_reader import table_grids, table_transitions
 from .loop_rows import left_out_from, loop_points, rows_to_json
 from .model import NOMINAL, CellModel, UseCase
-from .pending import open_list_problems, own_rows, read_pending, rows_text
+from .pending import open_list_problems, own_rows, read_pending, rows_of_cells, rows_text
 from .range_case import read_case, write_case
 from .report import write_reports, write_step_report
 from .runner import Job, run_jobs
@@ -54,7 +54,7 @@ def size_stage5(kit: Kit, cells: list, workers: int, root: Path) -> dict:
 
 def check_loop(cell: str, vdd: float, temp: float, workers: int, runs: Path, kit_name: str = "sky130hd") -> int:
     """Loop against direct on one arc at one point; prints each figure and returns the exit status."""
-    kit = open_kit(kit_name)
+    kit = view_kit(open_kit(kit_name), "plain", [cell], runs.parent, workers)
     sizing = size_stage5(kit, [cell], workers, runs)
     rows = loop_points(kit, {cell: sizing[cell]["stage5"]}, [vdd], [temp], workers, runs)
     status = 0
@@ -72,8 +72,8 @@ def check_loop(cell: str, vdd: float, temp: float, workers: int, runs: Path, kit
     return status
 
 
-def check_loading(cell: str, kit_name: str = "sky130hd") -> int:
-    kit = open_kit(kit_name)
+def check_loading(cell: str, build: Path, kit_name: str = "sky130hd") -> int:
+    kit = view_kit(open_kit(kit_name), "plain", [cell], build, 1)
     status = 0
     for size in loops.STAGE5_SIZES:
         point = [(NOMINAL[0], NOMINAL[1], 1.0)]
@@ -203,7 +203,7 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
                        for cell in config.tabled}
         for cell, future in futures.items():
             model, table_report = future.result()
-            model.save(build / "models" / config.view / name / f"{cell}.json")
+            model.save(build / "models" / config.folder / name / f"{cell}.json")
             models[name, cell] = model
             table_points += table_report.points
             table_seconds += table_report.seconds
@@ -247,11 +247,11 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
                                 rows, clocked_nominal, workers, build, lock=lock)
     if constraints is not None:
         constraint_runs = constraints.result()
-        constraint_runs.save(build / "constraints" / config.view / "runs.json")
+        constraint_runs.save(build / "constraints" / config.folder / "runs.json")
         for cell in config.tabled:
             checks, misses = nominal_constraints(constraint_runs, cell)
             models[NOMINAL_USE_CASE, cell].constraints = checks
-            models[NOMINAL_USE_CASE, cell].save(build / "models" / config.view / NOMINAL_USE_CASE / f"{cell}.json")
+            models[NOMINAL_USE_CASE, cell].save(build / "models" / config.folder / NOMINAL_USE_CASE / f"{cell}.json")
             for key, reason in misses.items():
                 table_misses[key] = f"constraint at {NOMINAL_USE_CASE}: {reason}"
     if swept is not None:
@@ -265,37 +265,37 @@ def run_main(config_path: Path, workers: int, root: Path) -> int:
                                                sweep_rows, left_out, workers, build, report_folder(config, root),
                                                constraint_runs)
         timings["fit, checks and use cases"] = time.monotonic() - start
-        save_json(build / "loops" / config.view / "sweep_loops.json", rows_to_json(sweep_rows))
+        save_json(build / "loops" / config.folder / "sweep_loops.json", rows_to_json(sweep_rows))
 
     write_liberty(kit, header, [models[NOMINAL_USE_CASE, cell] for cell in config.tabled if cell not in left_out],
-                  UseCase.from_name(NOMINAL_USE_CASE), build / "lib" / config.view / f"{NOMINAL_USE_CASE}.lib",
+                  UseCase.from_name(NOMINAL_USE_CASE), build / "lib" / config.folder / f"{NOMINAL_USE_CASE}.lib",
                   left_out=left_out)
 
-    save_json(build / "loops" / config.view / "loops.json", rows_to_json(rows))
-    save_json(build / "loops" / config.view / "clocked.json",
+    save_json(build / "loops" / config.folder / "loops.json", rows_to_json(rows))
+    save_json(build / "loops" / config.folder / "clocked.json",
               [asdict(point) for by_supply in clocked_points.values() for point in by_supply.values()])
-    save_json(build / ("timings.json" if config.view == "plain" else f"timings_{config.view}.json"), timings)
+    save_json(build / ("timings.json" if config.folder == "plain" else f"timings_{config.folder}.json"), timings)
     write_reports(report_folder(config, root), shown_path(config_path, root), sizing, rows, models, left_out,
                   {key: config.grids for key in grids}, clocked_points, clocked_rows)
 
     # every miss stands on the open list, and no own row outlives its miss; the rows of this run's misses are
     # written with their reasons in the open list's form (stage 5 rows keep theirs)
-    tag = report_prefix(config.view)
+    tag = report_prefix(config.folder)
     found = {f"{tag}left_out:{key}": reason for key, reason in left_out.items()}
     found |= {f"{tag}corner_left_out:{name}:{key}": reason for name, keys in corner_left_out.items()
               for key, reason in keys.items() if key not in left_out and key.split("/")[0] not in left_out}
     found |= {f"{tag}range_cut:{name}:{key}": reason for name, keys in corner_cuts.items()
               for key, reason in keys.items()}
     found |= {f"{tag}study_slope:{name}": reason for name, reason in slope_misses.items()}
-    rows_file = build / ("open_rows" if config.view == "plain" else f"open_rows_{config.view}")
+    rows_file = build / ("open_rows" if config.folder == "plain" else f"open_rows_{config.folder}")
     rows_file.write_text(rows_text(found, f"odring run, {shown_path(config_path, root)}"))
     expected = set(found) | {f"{tag}stage5:{cell}" for cell, choice in sizing.items() if not choice["within"]}
     # A sample sweeps a block of entries at fewer supplies, or nothing, so it cannot clear a row that the full
     # sweep wrote.
     swept_rows = tuple(f"{tag}{kind}:" for kind in ("corner_left_out", "range_cut", "study_slope"))
-    judged = open_rows
+    judged = rows_of_cells(open_rows, tag, ringed, config.tabled)
     if not config.full_sweep:
-        judged = {key: reason for key, reason in open_rows.items()
+        judged = {key: reason for key, reason in judged.items()
                   if not key.startswith(swept_rows) or key in expected}
     problems = open_list_problems(expected, judged, (f"{tag}left_out:", f"{tag}stage5:") + swept_rows)
     for problem in problems:
@@ -363,7 +363,7 @@ def check_steps(root: Path, fraction: float, workers: int, config_path: Path | N
             cell = get_cell(cell_name)
             if not any(arc.key in chosen for arc in cell.arcs):
                 continue
-            path = root / "build" / "models" / config.view / NOMINAL_USE_CASE / f"{cell_name}.json"
+            path = root / "build" / "models" / config.folder / NOMINAL_USE_CASE / f"{cell_name}.json"
             if not path.is_file():
                 raise FileNotFoundError(f"{path} is missing; run the main job first")
             model = CellModel.load(path)

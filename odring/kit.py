@@ -1,5 +1,6 @@
 """Access to the process kit: models, cell netlists, LEF and the shipped Liberty header."""
 
+import gzip
 import os
 import re
 from dataclasses import dataclass, replace
@@ -9,9 +10,14 @@ from pathlib import Path
 from .liberty_reader import Group, KitHeader, parse_groups, parse_header, split_args, table_index, unquote
 
 LIBRARY = "sky130_fd_sc_hd"
-KITS = {"sky130hd": ("sky130A", LIBRARY)}
+HDLL = "sky130_fd_sc_hdll"
+# kit: (PDK folder of the device models, cell library, whether the library is installed beside the PDK folder
+# with cdl/, lef/ and nldm/ rather than under its libs.ref)
+KITS = {"sky130hd": ("sky130A", LIBRARY, False), "sky130hdll": ("sky130A", HDLL, True)}
 # netlist views: the kit's own SPICE, or our extraction of its layouts
 VIEWS = ("plain", "extracted")
+# a kit other than sky130hd keeps its builds, reports and open-list rows under its short name
+KIT_FOLDERS = {"sky130hd": "", "sky130hdll": "hdll"}
 # the shipped corner whose header our libraries and benches follow
 HEADER_CORNER = "tt_025C_1v80"
 
@@ -28,6 +34,8 @@ class Kit:
     # subcircuits that every deck includes in place of the kit's netlist
     netlist: Path | None = None
     view: str = "plain"
+    # the folder of a library installed beside the PDK folder (sky130_fd_sc_hdll); None for one under libs.ref
+    beside: Path | None = None
 
     @property
     def models(self) -> Path:
@@ -35,13 +43,21 @@ class Kit:
 
     @property
     def kit_netlist(self) -> Path:
+        """The kit's own netlist: SPICE that the decks include, or, beside the PDK, CDL that odring.cdl converts."""
+        if self.beside is not None:
+            return self.beside / "cdl" / f"{self.library}.cdl"
         return self.root / "libs.ref" / self.library / "spice" / f"{self.library}.spice"
 
     @property
     def cell_netlist(self) -> Path:
+        if self.netlist is None and self.beside is not None:
+            raise KitError(f"{self.name} gives its cells as CDL ({self.kit_netlist}); decks need them converted "
+                           "to X cards first (odring.cdl)")
         return self.netlist or self.kit_netlist
 
     def layout(self, cell: str) -> Path:
+        if self.beside is not None:
+            raise KitError(f"{self.name} has no Magic layouts of its cells, so it has no extracted view")
         return self.root / "libs.ref" / self.library / "mag" / f"{self.full_name(cell)}.mag"
 
     def in_view(self, view: str, netlist: Path) -> "Kit":
@@ -54,9 +70,13 @@ class Kit:
 
     @property
     def lef(self) -> Path:
+        if self.beside is not None:
+            return self.beside / "lef" / f"{self.library}_merged.lef"
         return self.root / "libs.ref" / self.library / "lef" / f"{self.library}.lef"
 
     def liberty(self, corner: str) -> Path:
+        if self.beside is not None:
+            return self.beside / "nldm" / f"{self.library}__{corner}.lib.gz"
         return self.root / "libs.ref" / self.library / "lib" / f"{self.library}__{corner}.lib"
 
     def full_name(self, cell: str) -> str:
@@ -69,12 +89,44 @@ def open_kit(name: str = "sky130hd") -> Kit:
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError("PDK_ROOT is not set")
-    variant, library = KITS[name]
-    kit = Kit(name, Path(pdk_root) / variant, library)
-    for path in (kit.models, kit.cell_netlist, kit.lef):
+    variant, library, beside = KITS[name]
+    kit = Kit(name, Path(pdk_root) / variant, library, beside=Path(pdk_root) / library if beside else None)
+    for path in (kit.models, kit.kit_netlist, kit.lef):
         if not path.is_file():
             raise KitError(f"kit file missing: {path}")
     return kit
+
+
+def folder_name(kit: str, view: str) -> str:
+    """Build and report folder of a run, and the tag of its own open-list rows: plain or extracted for sky130hd,
+    hdll for sky130hdll's plain view."""
+    if kit not in KIT_FOLDERS:
+        raise KitError(f"unknown kit {kit!r}; known: {', '.join(sorted(KIT_FOLDERS))}")
+    tag = KIT_FOLDERS[kit]
+    if not tag:
+        return view
+    return tag if view == "plain" else f"{tag}_{view}"
+
+
+def kit_of_library(library: str) -> str:
+    """The kit whose cells a library of ours holds, from its name (sky130_fd_sc_hdll__odring_plain_...)."""
+    for name, (_, cells, _) in KITS.items():
+        if library.startswith(f"{cells}__"):
+            return name
+    raise KitError(f"library {library} names no cell library of a kit; known: "
+                   f"{', '.join(cells for _, cells, _ in KITS.values())}")
+
+
+def read_kit_text(path: Path) -> str:
+    """A kit file's text; the libraries installed beside the PDK ship their Liberty gzipped."""
+    if not path.is_file():
+        raise KitError(f"kit file missing: {path}")
+    if path.suffix == ".gz":
+        try:
+            return gzip.decompress(path.read_bytes()).decode()
+        except (OSError, EOFError, UnicodeDecodeError) as error:
+            raise KitError(f"{path} does not read as gzipped text ({error})") from None
+    return path.read_text()
 
 
 @lru_cache(maxsize=None)
@@ -127,23 +179,25 @@ def liberty_header(kit: Kit, corner: str = HEADER_CORNER) -> str:
     path = kit.liberty(corner)
     if not path.is_file():
         raise KitError(f"kit Liberty missing: {path}")
-    lines = []
-    with path.open() as handle:
-        for line in handle:
-            if re.match(r"\s*cell\s*\(", line):
-                return "".join(lines)
-            lines.append(line)
-    raise KitError(f"no cell group in {path}")
+    found = re.search(r"^[ \t]*cell[ \t]*\(", _kit_text(path), re.M)
+    if not found:
+        raise KitError(f"no cell group in {path}")
+    return _kit_text(path)[:found.start()]
 
 
 def kit_header(kit: Kit, corner: str = HEADER_CORNER) -> KitHeader:
     """Units, thresholds and operating conditions of a shipped library, read once for benches and writer."""
-    return parse_header(liberty_header(kit, corner), kit.liberty(corner).name)
+    return parse_header(liberty_header(kit, corner), kit.liberty(corner).name.removesuffix(".gz"))
+
+
+@lru_cache(maxsize=None)
+def _kit_text(path: Path) -> str:
+    return read_kit_text(path)
 
 
 @lru_cache(maxsize=None)
 def _kit_cell(path: Path, full: str) -> Group:
-    text = path.read_text()
+    text = _kit_text(path)
     start = re.search(r'cell\s*\(\s*"?%s"?\s*\)' % re.escape(full), text)
     if not start:
         raise KitError(f"no cell {full} in {path}")

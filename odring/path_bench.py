@@ -8,7 +8,8 @@ from pathlib import Path
 
 from .cells import get_cell
 from .checks import BOUND_PCT, FLOOR_PS, Comparison
-from .decks import Point, batch_deck, instance, point_label, side_net
+from .decks import MAX_STEP_PS, Point, batch_deck, instance, point_label, side_net
+from .delay_bench import clear_step
 from .kit import Kit
 from .model import Thresholds
 from .netlist import Netlist
@@ -191,8 +192,9 @@ def build_bench(kit: Kit, thresholds: Thresholds, path: TimedPath, netlist: Netl
         clock += [(edge, 0), (edge + clock_full, 1), (edge + high, 1), (edge + high + clock_full, 0)]
     data = [(0, 1 - final), (change, 1 - final), (change + input_full, final), (back, final),
             (back + input_full, 1 - final)]
+    clear = [(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + input_full, 1)]
     lines = [f"vclk clk 0 {pwl(clock)}",
-             f"vclear clear 0 {pwl([(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + input_full, 1)])}",
+             f"vclear clear 0 {pwl(clear)}",
              f"vd launch_d 0 {pwl(data)}"]
     lines += [instance(kit, f"x{node(name)}", short(netlist.instances[name].cell), nets_of(name))
               for name in placed + loads]
@@ -216,8 +218,17 @@ def build_bench(kit: Kit, thresholds: Thresholds, path: TimedPath, netlist: Netl
     label = point_label(vdd, temp)
     point = Point(label, vdd, temp, stop, measures)
     title = f"path {path.name} of {netlist.module}: {' '.join(stage.instance for stage in stages)}"
-    deck = batch_deck(kit, title, "", "\n".join(lines), [point])
+    deck = batch_deck(kit, title, "", "\n".join(lines), [point], max_step_ps=source_step(clock, clear, data))
     return PathBench(path, stages, deck, label, names)
+
+
+def source_step(*sources: list) -> float:
+    """The largest step up to the decks' own whose time points meet none of the sources' corners half-way
+    between two points, the way the table benches choose theirs: ngspice's step collapses there (hdll's dfrtp_2
+    stopped with timestep too small at a clock corner 812.5 steps of 1 ps after the data source's last one)."""
+    corners = sorted({time for points in sources for time, _ in points})
+    spans = [later - earlier for earlier, later in zip(corners, corners[1:]) if later > earlier]
+    return clear_step(MAX_STEP_PS, spans)
 
 
 def crossing_delay(name: str, start: str, start_edge: str, end: str, end_edge: str, thresholds: Thresholds,

@@ -47,6 +47,19 @@ def open_list_problems(expected: set, rows: dict, prefixes: tuple) -> list[str]:
     return problems
 
 
+def rows_of_cells(rows: dict, tag: str, ringed: list, tabled: list) -> dict:
+    """The rows that a run of these cells can judge: a stage 5 row of a cell it rings and a left-out row of a cell
+    whose tables it makes, with every row of another kind or tag; a sample of some cells neither expects nor clears
+    the rows of the others."""
+    def kept(key: str) -> bool:
+        if key.startswith(f"{tag}stage5:"):
+            return key.removeprefix(f"{tag}stage5:") in ringed
+        if key.startswith(f"{tag}left_out:"):
+            return key.removeprefix(f"{tag}left_out:").split("/")[0] in tabled
+        return True
+    return {key: reason for key, reason in rows.items() if kept(key)}
+
+
 def rows_text(rows: dict[str, str], source: str) -> str:
     """Rows in the open list's own form, each reason naming the run that gave it. A key or reason that would not
     read back as the same row fails."""

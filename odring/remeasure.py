@@ -463,7 +463,7 @@ def remeasure_command(config_path: Path, entry: str, vdd: float, temps, runs: Pa
             words += [option, str(shown_path(path, root))]
     name = entry.replace("/", "_").replace("->", "-").replace(":", "_")
     output = output or root / "build" / "remeasure" / f"{name}_{vdd:.2f}V.md"
-    result = remeasure(entry, vdd, temps, config, root / "liberty" / config.view / f"{NOMINAL_USE_CASE}.lib",
+    result = remeasure(entry, vdd, temps, config, root / "liberty" / config.folder / f"{NOMINAL_USE_CASE}.lib",
                        runs or root / "build" / "remeasure" / "runs", output, shlex.join(words), workers)
     print(result.text, end="")
     print(f"wrote {output}")

@@ -35,9 +35,9 @@ def fit_command(config_path: Path, root: Path) -> int:
                      f"odring fit --config {shown}")
     print_verdicts(fits, UnseenResult())
     if config.constraints is not None:
-        runs = ConstraintRuns.load(build / "constraints" / config.view / "runs.json")
+        runs = ConstraintRuns.load(build / "constraints" / config.folder / "runs.json")
         print_constraint_verdicts(runs, fit_constraints(runs, config.sweep, config.constraints), {})
-    row = f"{report_prefix(config.view)}study_slope:"
+    row = f"{report_prefix(config.folder)}study_slope:"
     listed = {key.removeprefix(row) for key in own_rows(read_pending(root / "signoff" / "pending"))
               if key.startswith(row)}
     misses = [check.name for check in fits.slopes if not check.passed] + [f"{key}/coefficients" for key in fits.failed]
@@ -80,7 +80,7 @@ def corner_command(config_path: Path, name: str, workers: int, root: Path) -> in
     judgement = judge_use_case(use_case, config.sweep, fits, unseen, written_grids(fits, models))
     checks = None
     if config.constraints is not None:
-        runs = ConstraintRuns.load(build / "constraints" / config.view / "runs.json")
+        runs = ConstraintRuns.load(build / "constraints" / config.folder / "runs.json")
         constraint_fits = fit_constraints(runs, config.sweep, config.constraints)
         checks = (runs, constraint_fits, unseen_constraints(runs, constraint_fits, config.sweep, config.constraints))
         judge_constraints(judgement, *checks)
@@ -94,7 +94,7 @@ def corner_command(config_path: Path, name: str, workers: int, root: Path) -> in
     written, between = use_case_models(config.view, models, fits, use_case, cells, capacitance,
                                        checks[:2] if checks else None, judgement.boxes())
     source = f"odring corner --use-case {name}"
-    library = build / "lib" / config.view / f"{name}.lib"
+    library = build / "lib" / config.folder / f"{name}.lib"
     cuts = judgement.cuts()
     write_liberty(kit, header, written, use_case, library, left_out=left_out,
                   notes=use_case_notes(use_case, config.sweep, between, [], unswept_constraints(config, checks),
@@ -113,7 +113,7 @@ def plot_command(config_path: Path, root: Path) -> int:
     if config.sweep is None:
         raise RuntimeError(f"{config_path} has no [sweep]")
     build = root / "build"
-    fit_folder, unseen_folder = folders(build, config.view)
+    fit_folder, unseen_folder = folders(build, config.folder)
     measured, unseen = read_operating(fit_folder), read_operating(unseen_folder)
     written = []
     for key in config.sweep.arcs:
@@ -158,7 +158,7 @@ def plot_entry_command(config_path: Path, entry: str, output: Path | None, root:
     models = load_models(config, build)
     arc = arc_by_key(key)
     nominal = arc_tables(models[arc.cell], arc)
-    fit_folder, unseen_folder = folders(build, config.view)
+    fit_folder, unseen_folder = folders(build, config.folder)
     grid, records = read_tables(fit_folder, key)
     matches = [(x, y) for x in grid[0] for y in grid[1] if rounded(x) == rounded(slew) and rounded(y) == rounded(load)]
     if not matches:

@@ -40,14 +40,14 @@ class FitResult:
 def failed_arcs(config: Config, build: Path) -> dict[str, str]:
     """Swept arcs with a failed run, and what failed."""
     # a sample fitted from a whole build's runs sees only its own arcs
-    failed = load(build / "sweep" / config.view / "failed.json")
+    failed = load(build / "sweep" / config.folder / "failed.json")
     return {key: reason for key, reason in failed.items() if key in config.sweep.arcs}
 
 
 def measure_noise(config: Config, models: dict[str, CellModel], build: Path) -> float:
     """The hold-out score's own noise: its largest change on the noise sample's entries when the step is halved."""
     plan = config.sweep
-    fit_folder = folders(build, config.view)[0]
+    fit_folder = folders(build, config.folder)[0]
     pairs = []
     failed = failed_arcs(config, build)
     for key in plan.noise_arcs:
@@ -55,7 +55,7 @@ def measure_noise(config: Config, models: dict[str, CellModel], build: Path) -> 
             raise CornerError(f"{key}: the noise sample's runs failed, so the score's noise is not measured")
         arc = arc_by_key(key)
         grid, records = read_tables(fit_folder, key)
-        _, halved = read_tables(halved_folder(build, config.view), key)
+        _, halved = read_tables(halved_folder(build, config.folder), key)
         pairs += noise_pairs(key, arc_tables(models[arc.cell], arc), grid[0], grid[1], records, halved,
                              plan.supplies, plan.entry_temps)
     try:
@@ -68,7 +68,7 @@ def measure_noise(config: Config, models: dict[str, CellModel], build: Path) -> 
 def fit_tables(config: Config, models: dict[str, CellModel], build: Path,
                noise: float | None = None) -> dict[str, ArcFit]:
     """The table model of every swept entry, from the fit grid's runs only."""
-    fit_folder, _ = folders(build, config.view)
+    fit_folder, _ = folders(build, config.folder)
     failed = failed_arcs(config, build)
     if noise is None:
         noise = measure_noise(config, models, build)
@@ -88,7 +88,7 @@ def fit_sweep(config: Config, models: dict[str, CellModel], build: Path, coeffic
 
     The coefficients are written first and read back for the slope check, so the check judges the file."""
     plan = config.sweep
-    fit_folder, _ = folders(build, config.view)
+    fit_folder, _ = folders(build, config.folder)
     result = FitResult(noise=measure_noise(config, models, build), operating=read_operating(fit_folder))
     result.arcs = fit_tables(config, models, build, result.noise)
     rows = []
@@ -122,7 +122,7 @@ def fit_sweep(config: Config, models: dict[str, CellModel], build: Path, coeffic
 def load_models(config: Config, build: Path) -> dict[str, CellModel]:
     models = {}
     for cell in config.tabled:
-        path = build / "models" / config.view / NOMINAL_USE_CASE / f"{cell}.json"
+        path = build / "models" / config.folder / NOMINAL_USE_CASE / f"{cell}.json"
         if not path.is_file():
             raise RuntimeError(f"{path} is missing; run the main job with this configuration first")
         models[cell] = CellModel.load(path)

@@ -220,7 +220,7 @@ def run_sweep(config: Config, kit: Kit, thresholds, models: dict[str, CellModel]
         benches = {kind: pool.submit(run_clocked_bench, plan, kit, thresholds, kind, workers, lock, build)
                    for kind in ("fit", "unseen") if clocked_key}
         typical = pool.submit(run_typical, plan, kit, thresholds, models, sources, lock, build)
-        entries = pool.submit(run_entries, plan, kit, thresholds, models, lock, build, config.view)
+        entries = pool.submit(run_entries, plan, kit, thresholds, models, lock, build, config.folder)
     entries.result()
 
     # the operating points in the order of the sources
@@ -238,7 +238,7 @@ def run_sweep(config: Config, kit: Kit, thresholds, models: dict[str, CellModel]
 
     q_load = ring_load(kit, thresholds, models, lock, build) if ringed else None
     save_operating(sources, models, nominal_rows, typical_entries, q_load, clocked_nominal, operating, build,
-                   config.view)
+                   config.folder)
     return rows
 
 

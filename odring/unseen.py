@@ -34,7 +34,7 @@ def check_unseen(config: Config, models: dict[str, CellModel], fits: FitResult, 
     """The fitted tables against every direct run at -40 and 125 °C, and the study's coefficients against the
     rings and benches there."""
     plan = config.sweep
-    _, unseen_folder = folders(build, config.view)
+    _, unseen_folder = folders(build, config.folder)
     result = UnseenResult()
     for key in plan.arcs:
         if key not in fits.arcs:

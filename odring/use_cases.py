@@ -134,10 +134,10 @@ def written_grids(fits: FitResult, models: dict[str, CellModel]) -> dict[str, di
 # the stage of the main job after the sweep
 
 def report_folder(config: Config, root: Path) -> Path:
-    """Reports of a full sweep are committed; a sample's go to build/reports. A view other than the plain one
+    """Reports of a full build are committed; a sample's go to build/reports. A view other than hd's plain one
     keeps its reports in a folder of its own."""
-    folder = root / "reports" if config.full_sweep else root / "build" / "reports"
-    return folder if config.view == "plain" else folder / config.view
+    folder = root / "reports" if config.full_build else root / "build" / "reports"
+    return folder if config.folder == "plain" else folder / config.folder
 
 
 def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str, CellModel], sweep_rows: list,
@@ -180,7 +180,7 @@ def finish(config: Config, config_path: Path, kit: Kit, header, models: dict[str
                              if key.split("/")[0] in written_cells[name]}
         merged = {key: reason for key, reason in left_out.items() if key.split("/")[0] in swept}
         merged.update(corner_left_out[name])
-        library = build / "lib" / config.view / f"{name}.lib"
+        library = build / "lib" / config.folder / f"{name}.lib"
         if not written_cells[name]:
             # no file at all, so that no stale library of an earlier run stands in for it
             library.unlink(missing_ok=True)

@@ -7,6 +7,8 @@ from odring.model import NOMINAL
 from odring.use_cases import swept_cells
 
 CI = Config.load(ROOT / "configs" / "ci.toml")
+HDLL_CI = Config.load(ROOT / "configs" / "ci_hdll.toml")
+HDLL = Config.load(ROOT / "configs" / "hdll.toml")
 KINDS = {"latch", "clock_gate", "flip_flop", "combinational"}
 
 
@@ -57,9 +59,11 @@ def test_signoff_judges_what_the_sample_builds():
 
 def test_every_planted_fault_runs_in_ci():
     patches = {path.relative_to(ROOT).as_posix() for path in (ROOT / "tests" / "faults").glob("*.patch")}
-    assert patches and {fault["patch"] for fault in signoff("hd_plain_sample")["fault"]} == patches
+    planted = [fault["patch"] for name in ("hd_plain_sample", "hdll_plain_sample") for fault in signoff(name)["fault"]]
+    assert patches and sorted(planted) == sorted(patches)
     script = (ROOT / ".ci" / "run").read_text()
     assert "for config in hd_plain_sample hd_plain_sample_corners" in script
+    assert "hdll_plain_sample" in script and "make run CONFIG=configs/ci_hdll.toml" in script
     assert "odring step-check --config configs/ci.toml" in script
     assert "make run CONFIG=configs/ci.toml" in script
 
@@ -91,3 +95,22 @@ def test_the_extracted_sample_is_the_view_that_signoff_judges():
     assert [corner["name"] for corner in config["corner"]] == [NOMINAL_USE_CASE]
     assert config["corner"][0]["lib"] == ["build/lib/extracted/tt_025C_1v80.lib"]
     assert NOMINAL[0] in extracted.loop_supplies and NOMINAL[1] in extracted.loop_temps
+
+
+def test_the_hdll_sample_rings_a_loop_cell_and_tables_the_twisted_ring():
+    assert HDLL_CI.kit == "sky130hdll" and HDLL_CI.use_cases == [NOMINAL_USE_CASE]
+    assert [name for name in HDLL_CI.cells if CELLS[name].has_loop]
+    assert {"dfrtp_2", "inv_1", "nand2_1", "buf_1"} <= set(HDLL_CI.tabled)
+    assert set(HDLL_CI.cells) <= set(HDLL.cells) and HDLL_CI.grids == "liberty/hdll/tt_025C_1v80.lib"
+    # the flip-flop's setup and hold, so that the twisted ring's shortest path ends on a hold check
+    assert {"dfrtp_2/D/setup_rising/rise_constraint", "dfrtp_2/D/hold_rising/rise_constraint"} <= set(
+        HDLL_CI.constraints.tables)
+
+
+def test_signoff_judges_what_the_hdll_builds_make():
+    sample, release = signoff("hdll_plain_sample"), signoff("hdll_plain")
+    assert sample["kit"] == release["kit"] == "sky130hdll"
+    assert sample["library"]["cells"] == [f"sky130_fd_sc_hdll__{name}" for name in HDLL_CI.tabled]
+    assert release["library"]["cells"] == [f"sky130_fd_sc_hdll__{name}" for name in HDLL.tabled]
+    assert sample["rebuilt"][0]["committed"] == "liberty/hdll/sample/tt_025C_1v80.lib"
+    assert release["rebuilt"][0]["committed"] == "liberty/hdll/tt_025C_1v80.lib"

@@ -28,6 +28,7 @@ def test_good_config_reads():
         ("sweep_without_nominal_supply", ["sweep.supplies", "1.80"]),
     ("use_case_garbled", ["use_cases", "'typical'"]),
     ("view_unknown", ["view", "'layout'", "accepted: plain, extracted"]),
+    ("hdll_extracted", ["view", "'extracted': sky130hdll has no layouts", "accepted: plain"]),
     ("cell_unknown", ["cells", "'nocell'", "dlclkp_1"]),
     ("kit_unknown", ["kit", "'nokit'", "sky130hd"]),
     ("key_unknown", ["views", "unknown key"]),
@@ -151,3 +152,16 @@ def test_a_garbled_left_out_entry_fails(tmp_path, text, words):
     with pytest.raises(ConfigError) as error:
         with_left_out(tmp_path, text)
     assert all(word in str(error.value) for word in words)
+
+
+def test_each_kit_and_view_builds_in_a_folder_of_its_own():
+    from conftest import ROOT
+    folders = {name: Config.load(ROOT / "configs" / f"{name}.toml").folder
+               for name in ("default", "extracted", "hdll", "ci", "ci_extracted", "ci_hdll")}
+    assert folders == {"default": "plain", "extracted": "extracted", "hdll": "hdll", "ci": "plain",
+                       "ci_extracted": "extracted", "ci_hdll": "hdll"}
+    # the hdll twins' nominal build commits its reports, and its CI sample does not
+    built = {name: Config.load(ROOT / "configs" / f"{name}.toml").full_build
+             for name in ("default", "extracted", "hdll", "ci", "ci_extracted", "ci_hdll")}
+    assert built == {"default": True, "extracted": True, "hdll": True, "ci": False, "ci_extracted": False,
+                     "ci_hdll": False}

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from odring.checks import Comparison
-from odring.counter import SETTING, LibraryRun, counter, library_view, print_verdicts, write_report
+from odring.counter import SETTING, LibraryRun, counter, library_kit, library_view, print_verdicts, write_report
 from odring.timing import TimingError
 from odring.path_bench import PathResult
 
@@ -53,3 +53,25 @@ def test_the_view_of_a_library_comes_from_its_name(tmp_path):
     library.write_text('library ("sky130_fd_sc_hd__tt_025C_1v80") {\n  time_unit : "1ns";\n}\n')
     with pytest.raises(TimingError, match="does not name its netlist view"):
         library_view(library)
+
+
+def test_each_library_opens_the_kit_its_name_gives(tmp_path):
+    from conftest import ROOT
+    kits = {}
+    hd = library_kit(ROOT / "liberty" / "plain" / "tt_025C_1v80.lib", kits, tmp_path)
+    assert hd.name == "sky130hd" and hd.netlist is None
+    hdll = library_kit(ROOT / "liberty" / "hdll" / "tt_025C_1v80.lib", kits, tmp_path)
+    assert hdll.name == "sky130hdll" and hdll.cell_netlist.parent == tmp_path / "sky130hdll"
+    text = hdll.cell_netlist.read_text()
+    for cell in ("dlxtn_2", "sdlclkp_4", "dfrtp_2", "xor2_1", "inv_2"):
+        assert f".subckt sky130_fd_sc_hdll__{cell} " in text
+    assert set(kits) == {"sky130hd", "sky130hdll"}
+
+
+def test_a_library_of_no_kit_is_a_problem_of_its_run(tmp_path, capsys):
+    from conftest import ROOT
+    library = tmp_path / "nokit.lib"
+    text = (ROOT / "liberty" / "hdll" / "tt_025C_1v80.lib").read_text()
+    library.write_text(text.replace("sky130_fd_sc_hdll__odring_plain_tt_025C_1v80", "nokit__odring_plain_tt_025C_1v80", 1))
+    assert counter([library], tmp_path / "counter.md", 1, tmp_path) == 1
+    assert "kit: library nokit__odring_plain_tt_025C_1v80 names no cell library of a kit" in capsys.readouterr().out

@@ -149,3 +149,18 @@ def test_opensta_arrival_is_the_sum_of_the_library_tables_at_its_slews_and_loads
         other += table["cell_fall" if output.edge == "rise" else "cell_rise"].interpolate(start.slew, output.cap)
     assert total == pytest.approx(path.arrival, abs=1e-4)
     assert abs(other - path.arrival) > 1e-2
+
+
+def test_the_step_meets_no_source_corner_half_way():
+    from odring.path_bench import source_step
+    # hdll's clock fell 812.5 steps of 1 ps after the data source's last corner, where ngspice's step collapsed
+    clock = [(0, 0), (1.1875, 0), (1.375, 1), (3.375, 1), (3.5625, 0)]
+    data = [(0, 1), (2.375, 1), (2.5625, 0)]
+    step = source_step(clock, data)
+    assert step == 0.9
+    corners = sorted({time for time, _ in clock + data})
+    for earlier, later in zip(corners, corners[1:]):
+        steps = (later - earlier) * 1e3 / step
+        assert abs(steps - int(steps) - 0.5) > 1e-6
+    # corners a whole number of steps apart keep the decks' step, as the hd benches had it
+    assert source_step([(0, 0), (1.0, 0), (1.25, 1)], [(0, 1), (2.0, 1)]) == 1.0

@@ -1,6 +1,7 @@
 import pytest
 
-from odring.pending import PendingError, accuracy_rows, check_pending, own_rows, parse_pending, rows_text
+from odring.pending import (PendingError, accuracy_rows, check_pending, open_list_problems, own_rows, parse_pending,
+                            rows_of_cells, rows_text)
 
 
 def test_rows_and_own_rows():
@@ -48,3 +49,19 @@ def test_a_run_row_that_would_not_read_back_fails():
                  {"norow": "reason"}):
         with pytest.raises(PendingError):
             rows_text(rows, "odring run")
+
+
+def test_a_sample_judges_only_the_rows_of_its_own_cells():
+    rows = {"odring:hdll:stage5:dlxtn_2": "gap", "odring:hdll:stage5:sdlclkp_4": "gap",
+            "odring:hdll:left_out:nor2_1/A->Y": "miss", "odring:hdll:left_out:inv_1": "miss",
+            "odring:stage5:sdlclkp_4": "hd's own", "odring:hdll:twin:dlxtp_1": "no twin"}
+    judged = rows_of_cells(rows, "odring:hdll:", ["dlxtn_2"], ["dlxtn_2", "inv_1"])
+    assert sorted(judged) == ["odring:hdll:left_out:inv_1", "odring:hdll:stage5:dlxtn_2", "odring:hdll:twin:dlxtp_1",
+                              "odring:stage5:sdlclkp_4"]
+    # a row of a cell that the run rings still fails when the miss is gone, and one it does not ring is not judged
+    prefixes = ("odring:hdll:stage5:", "odring:hdll:left_out:")
+    assert open_list_problems({"odring:hdll:left_out:inv_1"}, judged, prefixes) == [
+        "the open list holds odring:hdll:stage5:dlxtn_2, which no longer misses"]
+    assert open_list_problems({"odring:hdll:stage5:dlxtn_2", "odring:hdll:left_out:inv_1"}, judged, prefixes) == []
+    # the whole build rings both loop cells and judges both rows
+    assert len(rows_of_cells(rows, "odring:hdll:", ["dlxtn_2", "sdlclkp_4"], ["nor2_1", "inv_1"])) == len(rows)

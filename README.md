@@ -32,6 +32,15 @@ of 10%, while the plain view's delays of these two cells are 16% to 31% faster t
 extracted cells are about 48% slower than the plain ones, so time latches and clock gates on the extracted library
 where it holds them.
 
+The hdll twins, the eight of our cells that sky130_fd_sc_hdll also has (dlxtn_2, sdlclkp_4, dfrtp_2, inv_1, nand2_1,
+nor2_1, xor2_1 and buf_1), are built at the nominal point with the same rings, benches, tables and constraints
+(liberty/hdll/tt_025C_1v80.lib, `make hdll`). hdll ships its cells as CDL, which odring.cdl converts to X cards of
+the sky130_fd_pr models; hdll has no dlxtp_1 and no dlclkp_1. At 1.80 V and 25 °C the hdll twins' delays are 0.98
+to 1.09 times their hd twins' at a middle table point (reports/hdll/twins.md). Their sweep and fitted use cases are
+not built yet. signoff takes hdll's CDL as it is and cannot load the 0.36 µm devices of dlxtn_2, sdlclkp_4 and
+dfrtp_2, so its logic and arcs runs of those three stand on the open list as tool items (doc/design.rst, The hdll
+twins).
+
 ## Timing with our libraries
 
 A fitted library may be cut below the kit's 1.5 ns input ramps, and OpenSTA reads a table past its last breakpoint
@@ -64,7 +73,8 @@ about two and a half hours on eight cores (doc/design_review.rst):
 
     make run
 
-Run the tests (they run ngspice, so both need ngspice on PATH and $PDK_ROOT pointing at the PDK):
+Run the tests (they run ngspice, so both need ngspice on PATH and $PDK_ROOT pointing at the PDK, with sky130A and
+sky130_fd_sc_hdll in it):
 
     make test
 
@@ -74,8 +84,10 @@ against 1 ps on one arc of each kind (`odring step-check --config configs/ci.tom
 draws its plots, writes the range case's cut library (`odring range-case`), maps, times and runs a design on
 every library it wrote and every committed one (`odring counter`), runs `signoff run` whole on
 signoff/hd_plain_sample.toml, signoff/hd_plain_sample_corners.toml, signoff/hd_plain_range_case.toml and
-signoff/hd_extracted.toml, and then prints the bench share and the kit histograms of both views. Between the plain
-sample and the step check it builds the extracted view's sample with `make run CONFIG=configs/ci_extracted.toml`.
+signoff/hd_extracted.toml and signoff/hdll_plain_sample.toml, and then prints the bench share and the kit
+histograms of both views and of the hdll twins. Between the plain sample and the step check it builds the extracted
+view's sample with `make run CONFIG=configs/ci_extracted.toml` and the hdll twins' sample with
+`make run CONFIG=configs/ci_hdll.toml`.
 
 The sample runs the rings and direct benches of every loop cell and the clocked bench at 1.80 V and 25 °C. It makes
 the nominal tables of dlxtp_1, dlclkp_1, dfrtp_2, inv_1, nand2_1 and buf_1 on their full grids, refines inv_1 and
@@ -107,6 +119,15 @@ extracted view with `make extracted` (configs/extracted.toml): the rings at thre
 setup, hold and pulse width, the sweep and every use case, copied into liberty/extracted and signed off by
 signoff/hd_extracted.toml and signoff/hd_extracted_corners.toml.
 
+The hdll twins' sample converts dlxtn_2, dfrtp_2, inv_1, nand2_1, buf_1 and the rings' cells from hdll's CDL, runs
+dlxtn_2's ring and direct bench and dfrtp_2's clocked bench at 1.80 V and 25 °C, makes the five cells' nominal tables
+on the grids of the committed liberty/hdll/tt_025C_1v80.lib and bisects dfrtp_2's setup and hold from a bracket round
+that library's values, so that the twisted ring maps and is timed on hdll too. signoff/hdll_plain_sample.toml holds
+the library to liberty/hdll/sample/tt_025C_1v80.lib (`make sample` writes it), runs the kit median on every entry,
+and runs the converter's planted fault. `make release` runs `make hdll` (configs/hdll.toml): every arc of the eight
+twins refined, every setup, hold and pulse width, signed off by signoff/hdll_plain.toml, the step check of every arc
+and `odring twins`.
+
 ## Tools
 
 | tool | use |
@@ -114,6 +135,7 @@ signoff/hd_extracted.toml and signoff/hd_extracted_corners.toml.
 | Python 3.11 with numpy, tqdm and matplotlib (pytest and pytest-xdist for the tests) | the package, installed by `make setup` |
 | ngspice 45 | every simulation, one thread a run |
 | the sky130A PDK in $PDK_ROOT | device models (libs.tech/combined), cell netlists, LEF and the tt Liberty header |
+| sky130_fd_sc_hdll in $PDK_ROOT | the hdll twins' CDL, merged LEF and tt Liberty header |
 | OpenSTA (`sta`) and Yosys | read the written Liberty through signoff, and map and time our designs (synth/map.tcl, sta/counter.tcl) |
 | Magic 8.3 | extraction of the extracted view (magic/extract.tcl), run in batch by odring.extraction |
 | `signoff` | the project's sign-off |
@@ -130,8 +152,8 @@ Every command runs from the project root, the folder the package was installed f
 | command | does |
 |---|---|
 | `odring run` | stage 5 sizing, benches, rings, tables, Liberty, reports (`--config FILE`, default configs/default.toml); fails when signoff/pending lacks a row of its misses or holds one that no longer misses, and writes those rows with their reasons to build/open_rows |
-| `odring check-loop --cell dlxtp_1 --vdd 1.8 --temp 25` | loop against direct on one cell at one point (`--extrapolate` allows a temperature outside -40 to 125 °C) |
-| `odring check-loading --cell dlxtp_1` | matched loading of the two generated ring decks |
+| `odring check-loop --cell dlxtp_1 --vdd 1.8 --temp 25` | loop against direct on one cell at one point (`--extrapolate` allows a temperature outside -40 to 125 °C; `--kit sky130hdll` for an hdll twin) |
+| `odring check-loading --cell dlxtp_1` | matched loading of the two generated ring decks (`--kit sky130hdll` for an hdll twin) |
 | `odring pending` | prints signoff/pending and fails if an accuracy gate stands on it |
 | `odring counter` | maps a design on each library, times it with SDF written and read back, and runs each reported path in SPICE (`--lib FILE`, repeated, default every library under build/lib; `--output FILE`, default build/reports/counter.md) |
 | `odring bench-share` | our table values against signoff's own runs at its grid points (after `signoff run`; `--config NAME`, `--output FILE`) |
@@ -141,6 +163,7 @@ Every command runs from the project root, the folder the package was installed f
 | `odring plot` | delay against temperature per swept arc and edge into build/plots (after `odring run`); `--entry ARC:TABLE:SLEW:LOAD` plots one swept entry with the form chosen for it (`--output FILE`) |
 | `odring range-case` | the committed range case (tests/cases/ranges/slow_clock_entry.toml) on the nominal models, cut to its box and written to build/lib/cases/range_case.lib (after `odring run`; `--case FILE`, `--output FILE`) |
 | `odring remeasure --entry 'inv_1/A->Y:cell_fall:1.5:0.0005' --vdd 1.6` | one table or constraint entry at the sweep's settings and tight (0.5 ps step, 0.01 ps bisection) at -40 °C, the fit grid and 125 °C, with its fit; a constraint entry is `CELL/PIN/TIMING_TYPE/TABLE:RELATED[:CONSTRAINED]` (`--temps`, `--output FILE`) |
+| `odring twins` | each hdll arc against its hd twin, read in our two nominal libraries at the middle breakpoint of the hd kit's table as the same input edge and load (`--hd FILE`, `--hdll FILE`, `--output FILE`, default reports/hdll/twins.md) |
 | `odring cost` | the build's ngspice runs by kind in core-seconds with the longest of each, the main job's steps and, after .ci/run, each CI step's wall time (`--output FILE`, default build/reports/cost.md); fails on a run it cannot place or time |
 | `odring corner --use-case tt_150C_1v80` | one use case from the saved sweep, judged on its own points and refused when none judges it; marked as an extrapolation outside -40 to 125 °C |
 
@@ -158,10 +181,10 @@ A configuration holds these keys, and each is checked before anything runs:
 
 | key | accepts |
 |---|---|
-| kit | sky130hd |
+| kit | sky130hd, or sky130hdll (the hdll twins, from its CDL converted to X cards; plain view only) |
 | view | plain (the kit's SPICE netlists) or extracted (our Magic extraction of the kit's layouts) |
 | process | tt |
-| cells | a list of dlxtp_1, dlxtn_2, dlclkp_1, sdlclkp_4, dfrtp_2, inv_1, nand2_1, nor2_1 and xor2_1, each at most once |
+| cells | a list of dlxtp_1, dlxtn_2, dlclkp_1, sdlclkp_4, dfrtp_2, inv_1, nand2_1, nor2_1, xor2_1 and buf_1, each at most once; for sky130hdll only those that hdll has (a cell it lacks fails by name before any run) |
 | use_cases | tt_025C_1v80 and any of tt_100C_1v80, tt_n40C_1v60, tt_125C_1v60, tt_n40C_1v95 and tt_125C_1v95, which need a [sweep] |
 | [loops] supplies | supplies of the rings and the clocked bench, from 1.60 to 1.95 V; with dfrtp_2 it must hold 1.80 V |
 | [loops] temps | temperatures from -40 to 125 °C; with dfrtp_2 it must hold 25 °C |
@@ -191,6 +214,6 @@ A configuration holds these keys, and each is checked before anything runs:
 | synth/, sta/ | the counter and the smaller designs, their Yosys script and the OpenSTA Tcl |
 | configs/ | cells, use cases and loop points of a run |
 | signoff/ | the signoff configurations and the open list |
-| liberty/, reports/ | the committed libraries of the whole build (liberty/plain, liberty/extracted), the CI sample's nominal library (liberty/plain/sample) and short reports (reports/extracted for the extracted view), made by `odring run` |
+| liberty/, reports/ | the committed libraries of the whole build (liberty/plain, liberty/extracted, liberty/hdll), the CI samples' nominal libraries (liberty/plain/sample, liberty/hdll/sample) and short reports (reports/extracted for the extracted view, reports/hdll for the hdll twins), made by `odring run` |
 | doc/ | design.rst, design_review.rst, results.rst |
 | tests/ | unit tests, tests/cases (our own inputs), tests/faults (planted bugs) |

@@ -12,12 +12,42 @@ Each library maps the first design of synth/ whose cells it holds. OpenSTA times
 | liberty/extracted/tt_125C_1v95.lib | latches | 2 dlxtp_1 | 0 |  | mapped |
 | liberty/extracted/tt_n40C_1v60.lib | latches | 2 dlxtp_1 | 0 |  | mapped |
 | liberty/extracted/tt_n40C_1v95.lib | latches | 2 dlxtp_1 | 0 |  | mapped |
+| liberty/hdll/tt_025C_1v80.lib | counter | 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1 | 3 | +1.27% (output/arrival) | pass |
 | liberty/plain/tt_025C_1v80.lib | counter | 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1 | 3 | +1.29% (output/arrival) | pass |
 | liberty/plain/tt_100C_1v80.lib | counter | 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1 | 3 | +1.26% (output/arrival) | pass |
 | liberty/plain/tt_125C_1v60.lib | twisted_ring | 4 dfrtp_2, 1 inv_1 | 3 | -0.50% (longest/arrival) | pass |
 | liberty/plain/tt_125C_1v95.lib | twisted_ring | 4 dfrtp_2, 1 inv_1 | 3 | +0.80% (longest/arrival) | pass |
 | liberty/plain/tt_n40C_1v60.lib | counter | 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1 | 3 | +1.09% (output/arrival) | pass |
 | liberty/plain/tt_n40C_1v95.lib | latches | 2 dlxtp_1 | 0 |  | mapped |
+
+## liberty/hdll/tt_025C_1v80.lib
+
+counter at 1.8 V and 25 °C.
+
+Path longest:
+
+| stage | OpenSTA | ngspice | error | limit |
+|---|---|---|---|---|
+| _14_/CLK->Q/fall | 323.68 | 320.83 | +2.85 (+0.89%) | 16.04 |
+| _09_/A->Y/rise | 81.70 | 85.80 | -4.10 (-4.77%) | 8.58 |
+| _10_/B->Y/fall | 47.11 | 47.94 | -0.83 (-1.72%) | 2.40 |
+| _12_/B->X/fall | 96.83 | 98.13 | -1.30 (-1.33%) | 4.91 |
+| arrival | 549.33 | 552.69 | -3.36 (-0.61%) | 55.27 |
+
+Path shortest:
+
+| stage | OpenSTA | ngspice | error | limit |
+|---|---|---|---|---|
+| _14_/CLK->Q/rise | 298.12 | 297.92 | +0.20 (+0.07%) | 14.90 |
+| _07_/A->Y/fall | 30.41 | 28.13 | +2.28 (+8.10%) | 4.00 |
+| arrival | 328.53 | 326.05 | +2.48 (+0.76%) | 32.61 |
+
+Path output:
+
+| stage | OpenSTA | ngspice | error | limit |
+|---|---|---|---|---|
+| _14_/CLK->Q/fall | 323.68 | 319.61 | +4.07 (+1.27%) | 15.98 |
+| arrival | 323.68 | 319.61 | +4.07 (+1.27%) | 31.96 |
 
 ## liberty/plain/tt_025C_1v80.lib
 
