@@ -642,6 +642,12 @@ classes cannot be used"), so the twisted ring asks for nand2_1 though it does no
 pair has no logic for abc, which is left out there because ABC converts the library first and warns when it finds
 no buffer in it.
 
+Yosys 0.69 keeps its ABC process and talks to it through pipes, and once in a while the two wait on each other for
+good with no CPU: a CI run of f6fa011 hung so in the test that maps the twisted ring, where a map takes about a second.
+A Yosys run that has not ended in 300 s is therefore stopped with its ABC, noted at the head of yosys.log, and run
+again, two runs in all, after which the map fails (``test_a_hung_yosys_run_is_stopped_and_run_again`` and
+``test_a_yosys_run_that_hangs_every_time_fails``).
+
 The counter and the twisted ring are then timed by OpenSTA (sta/counter.tcl). The clock is propagated and the clock
 port gets the bench's 0.15 ns ramp as its input transition, the other inputs get 0.15 ns and the outputs 5 fF. The
 script fails on any check_setup finding (an unconstrained endpoint among them) and on any max_transition,

@@ -851,10 +851,10 @@ reports/extracted/use_cases.md holds every judged point.
 The hdll twins at the nominal point
 -----------------------------------
 
-Every figure here comes from ``odring run --config configs/hdll.toml`` on the commit that adds the hdll twins,
-followed by ``signoff run signoff/hdll_plain.toml``, ``odring histogram --config hdll_plain --view hdll``,
-``odring step-check --config configs/hdll.toml``, ``odring counter --lib liberty/hdll/tt_025C_1v80.lib`` and
-``odring twins``. The eight twins were converted from hdll's CDL (doc/design.rst, The hdll twins) and characterised
+Every figure here comes from ``odring run --config configs/hdll.toml`` on the tables, constraints and writer of
+f6fa011, the commit that adds the hdll twins, followed by ``signoff run signoff/hdll_plain.toml``,
+``odring histogram --config hdll_plain --view hdll``, ``odring step-check --config configs/hdll.toml``,
+``odring counter`` on the committed libraries and ``odring twins``. The eight twins were converted from hdll's CDL (doc/design.rst, The hdll twins) and characterised
 at tt, 1.80 V and 25 °C on the breakpoints of hdll's tt Liberty, every arc refined, with every setup, hold and
 pulse width. Nothing was left out of liberty/hdll/tt_025C_1v80.lib. The run took 16 minutes on seven cores: 3176
 core-seconds of table runs over 9798 points, and 167 s for the 120 constraint values.

@@ -3,6 +3,7 @@
 import os
 import re
 import shutil
+import signal
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -68,6 +69,29 @@ def choose_design(cells: list[str]) -> Design:
 
 # Yosys's own warnings and errors; ABC's log lines start with "ABC:" and are its chatter
 PROBLEM = re.compile(r"^(warning|error)\b", re.I)
+YOSYS = ("yosys",)
+# Yosys 0.69 keeps its ABC process and talks to it through pipes, and once in a while both wait on each other for
+# good with no CPU: a CI test mapping the twisted ring hung so, where a map takes about a second. A run that has
+# not ended in HANG_SECONDS is stopped with its ABC and run again, up to ATTEMPTS runs in all; then it fails.
+HANG_SECONDS = 300
+ATTEMPTS = 2
+
+
+def run_yosys(environment: dict, folder: Path) -> tuple[int, str, list[str]]:
+    """Exit status and output of the map script, and a note for each run that was stopped as hung."""
+    notes = []
+    for attempt in range(1, ATTEMPTS + 1):
+        process = subprocess.Popen([*YOSYS, "-c", str(SCRIPT)], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, start_new_session=True)
+        try:
+            output, _ = process.communicate(timeout=HANG_SECONDS)
+            return process.returncode, output, notes
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.communicate()
+            notes.append(f"odring: yosys run {attempt} of {ATTEMPTS} had not ended after {HANG_SECONDS} s and was "
+                         "stopped with its ABC process")
+    raise MappingError(f"yosys did not end within {HANG_SECONDS} s in any of {ATTEMPTS} runs in {folder}")
 
 
 def map_design(library: Path, folder: Path, design: Design | None = None) -> Mapped:
@@ -83,11 +107,11 @@ def map_design(library: Path, folder: Path, design: Design | None = None) -> Map
                        ODRING_TOP=design.name, ODRING_NETLIST=str(netlist_path.resolve()), ODRING_ABC=str(int(design.logic)),
                        # ABC's converted library cache lives under TMPDIR, and two runs must not share it
                        TMPDIR=str(folder.resolve()))
-    done = subprocess.run(["yosys", "-c", str(SCRIPT)], cwd=folder, env=environment, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    problems = [line for line in (done.stdout + done.stderr).splitlines() if PROBLEM.match(line)]
-    if done.returncode != 0 or problems:
-        raise MappingError(f"yosys failed to map {design.name} on {library} (exit {done.returncode}): "
+    status, output, notes = run_yosys(environment, folder)
+    log.write_text("".join(f"{note}\n" for note in notes) + output)
+    problems = [line for line in output.splitlines() if PROBLEM.match(line)]
+    if status != 0 or problems:
+        raise MappingError(f"yosys failed to map {design.name} on {library} (exit {status}): "
                            f"{'; '.join(problems) or 'see ' + str(log)}")
     netlist = read_netlist(netlist_path)
     foreign = sorted(set(netlist.cells()) - set(cells))

@@ -91,6 +91,19 @@ def test_matched_loading_on_generated_decks(kit):
             assert loops.matched_loading(kit, test, reference).passed, (cell, size)
 
 
+def test_matched_loading_of_the_hdll_rings(tmp_path):
+    from odring.kit import open_kit
+    from odring.views import view_kit
+    hdll = view_kit(open_kit("sky130hdll"), "plain", ["dlxtn_2", "sdlclkp_4"], tmp_path, 1)
+    point = [(NOMINAL[0], NOMINAL[1], 1.0)]
+    for cell in ("dlxtn_2", "sdlclkp_4"):
+        for size in loops.STAGE5_SIZES:
+            test = loops.ring_deck(hdll, cell, "test", size, point)
+            reference = loops.ring_deck(hdll, cell, "reference", size, point)
+            assert "sky130_fd_sc_hdll__inv_1" in test and "sky130_fd_sc_hd__" not in test
+            assert loops.matched_loading(hdll, test, reference).passed, (cell, size)
+
+
 def test_matched_loading_sees_a_missing_sut(kit):
     point = [(NOMINAL[0], NOMINAL[1], 1.0)]
     test = loops.ring_deck(kit, "dlxtp_1", "test", "inv_1", point)

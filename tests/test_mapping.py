@@ -59,3 +59,42 @@ def test_a_garbled_netlist_fails(tmp_path):
             parse_netlist(garbled)
     with pytest.raises(NetlistError, match="missing"):
         read_netlist(tmp_path / "counter.v")
+
+
+def hanging_yosys(tmp_path, runs_that_hang: int):
+    """A stand-in for yosys that hangs on its first runs and then runs yosys itself, as the ABC pipe hang does."""
+    count = tmp_path / "runs"
+    script = tmp_path / "yosys"
+    script.write_text(f"""#!/bin/sh
+n=$(cat {count} 2>/dev/null || echo 0)
+echo $((n + 1)) > {count}
+if [ "$n" -lt {runs_that_hang} ]; then
+    sleep 600 &
+    wait
+fi
+exec yosys "$@"
+""")
+    script.chmod(0o755)
+    return (str(script),), count
+
+
+def test_a_hung_yosys_run_is_stopped_and_run_again(tmp_path, monkeypatch):
+    import odring.mapping as mapping
+    library = CASES.parent.parent / "liberty" / "hdll" / "sample" / "tt_025C_1v80.lib"
+    command, count = hanging_yosys(tmp_path, 1)
+    monkeypatch.setattr(mapping, "YOSYS", command)
+    monkeypatch.setattr(mapping, "HANG_SECONDS", 3)
+    mapped = map_design(library, tmp_path / "map")
+    assert mapped.design.name == "twisted_ring" and count.read_text().strip() == "2"
+    assert mapped.log.read_text().startswith("odring: yosys run 1 of 2 had not ended after 3 s")
+
+
+def test_a_yosys_run_that_hangs_every_time_fails(tmp_path, monkeypatch):
+    import odring.mapping as mapping
+    library = CASES.parent.parent / "liberty" / "hdll" / "sample" / "tt_025C_1v80.lib"
+    command, count = hanging_yosys(tmp_path, 2)
+    monkeypatch.setattr(mapping, "YOSYS", command)
+    monkeypatch.setattr(mapping, "HANG_SECONDS", 2)
+    with pytest.raises(MappingError, match="yosys did not end within 2 s in any of 2 runs"):
+        map_design(library, tmp_path / "map")
+    assert count.read_text().strip() == "2"

@@ -1,4 +1,5 @@
-"""hdll against hd at one middle point: the same input edge and load in both libraries, checked by hand."""
+"""hdll against hd at one middle point: the same input edge and load in both libraries, each read against the
+bilinear formula written out in the test."""
 
 import pytest
 
