@@ -289,10 +289,11 @@ bracket is 0.2 ps wide at fast ramps and up to 1.5 ps at slow ones, and the comm
 bracket. The pinned CI run of 65462f7, with a bracket of four 0.25 ps steps either side, bisected on inside it: dlxtp_1's hold at a
 0.5 ns GATE ramp and a 1.5 ns D ramp came out 0.875 ps under its committed value, past the 0.5 ps of signoff's
 rebuilt check, and dlclkp_1's hold at 1.5 ns ramps fell back because the bottom of that bracket passed. Checking the
-full search's own last bracket gives its value again. CI seeds its nominal searches from the sample's own committed
-library. A missing table, an
-entry off the library's index or a value that does not read fails the job before any run, and no bracket is ever
-seeded from a default. A clock gate's pulse width is not seeded, because the library holds only the larger of its
+full search's own last bracket gives its value again. A committed value that lies outside the full bracket has no
+last bracket of it and falls back at once (4aee555). CI seeds its nominal searches from the sample's own committed
+library, and the hdll sample from liberty/hdll/tt_025C_1v80.lib, whose searches ran from the full bracket at the
+nominal point. A missing table, an entry off the library's index or a value that does not read fails the job before
+any run, and no bracket is ever seeded from a default. A clock gate's pulse width is not seeded, because the library holds only the larger of its
 two states. The release names no seeds and keeps the bracket from the neighbouring temperature.
 
 Each entry is fitted at each fit supply with the additive form c + a(T - 25) + b(T - 25)^2 over the fit grid, with
@@ -642,10 +643,14 @@ classes cannot be used"), so the twisted ring asks for nand2_1 though it does no
 pair has no logic for abc, which is left out there because ABC converts the library first and warns when it finds
 no buffer in it.
 
-Yosys 0.69 keeps its ABC process and talks to it through pipes, and once in a while the two wait on each other for
-good with no CPU: a CI run of f6fa011 hung so in the test that maps the twisted ring, where a map takes about a second.
-A Yosys run that has not ended in 300 s is therefore stopped with its ABC, noted at the head of yosys.log, and run
-again, two runs in all, after which the map fails (``test_a_hung_yosys_run_is_stopped_and_run_again`` and
+Yosys 0.69 keeps its ABC process and types each command to it through a pipe, which ABC reads with readline. With
+no TERM, as under ``env -i`` in CI, a command longer than 80 columns never ends, and Yosys and ABC then wait on each
+other for good with no CPU. The CI runs of f6fa011 and e850511 hung so in the test that maps the twisted ring, whose
+``source`` command named ABC's script in the pytest folder, about 100 characters; the same map ends in a second with
+TERM=xterm or with a short folder. Each map therefore keeps ABC's files in a short folder of its own under the
+system's temporary folder (``test_a_long_folder_maps_with_no_terminal_named``). A Yosys run that has not ended in
+300 s all the same is stopped with its ABC, noted at the head of yosys.log and run again, two runs in all, after
+which the map fails (``test_a_hung_yosys_run_is_stopped_and_run_again`` and
 ``test_a_yosys_run_that_hangs_every_time_fails``).
 
 The counter and the twisted ring are then timed by OpenSTA (sta/counter.tcl). The clock is propagated and the clock

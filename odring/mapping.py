@@ -5,6 +5,7 @@ import re
 import shutil
 import signal
 import subprocess
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -70,9 +71,9 @@ def choose_design(cells: list[str]) -> Design:
 # Yosys's own warnings and errors; ABC's log lines start with "ABC:" and are its chatter
 PROBLEM = re.compile(r"^(warning|error)\b", re.I)
 YOSYS = ("yosys",)
-# Yosys 0.69 keeps its ABC process and talks to it through pipes, and once in a while both wait on each other for
-# good with no CPU: a CI test mapping the twisted ring hung so, where a map takes about a second. A run that has
-# not ended in HANG_SECONDS is stopped with its ABC and run again, up to ATTEMPTS runs in all; then it fails.
+# Yosys 0.69 keeps its ABC process and talks to it through pipes, and both wait on each other for good with no CPU
+# when ABC does not end a command (below, at TMPDIR); a map takes about a second. A run that has not ended in
+# HANG_SECONDS is stopped with its ABC and run again, up to ATTEMPTS runs in all; then it fails.
 HANG_SECONDS = 300
 ATTEMPTS = 2
 
@@ -81,8 +82,8 @@ def run_yosys(environment: dict, folder: Path) -> tuple[int, str, list[str]]:
     """Exit status and output of the map script, and a note for each run that was stopped as hung."""
     notes = []
     for attempt in range(1, ATTEMPTS + 1):
-        process = subprocess.Popen([*YOSYS, "-c", str(SCRIPT)], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, start_new_session=True)
+        process = subprocess.Popen([*YOSYS, "-c", str(SCRIPT)], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True)
         try:
             output, _ = process.communicate(timeout=HANG_SECONDS)
             return process.returncode, output, notes
@@ -103,11 +104,15 @@ def map_design(library: Path, folder: Path, design: Design | None = None) -> Map
     design = design or choose_design(cells)
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path, log = folder / f"{design.name}.v", folder / "yosys.log"
-    environment = dict(os.environ, ODRING_LIBERTY=str(Path(library).resolve()), ODRING_DESIGN=str(design.source),
-                       ODRING_TOP=design.name, ODRING_NETLIST=str(netlist_path.resolve()), ODRING_ABC=str(int(design.logic)),
-                       # ABC's converted library cache lives under TMPDIR, and two runs must not share it
-                       TMPDIR=str(folder.resolve()))
-    status, output, notes = run_yosys(environment, folder)
+    # ABC's converted library cache lives under TMPDIR, and two runs must not share it. ABC reads the command that
+    # sources its script through readline, and with no TERM (CI runs under env -i) a command longer than a line of
+    # 80 columns never ends: a pytest folder made it about 100 characters and the map hung. So each run gets a short
+    # folder of its own under the system's temporary folder.
+    with tempfile.TemporaryDirectory(prefix="odring-abc-") as scratch:
+        environment = dict(os.environ, ODRING_LIBERTY=str(Path(library).resolve()), ODRING_DESIGN=str(design.source),
+                           ODRING_TOP=design.name, ODRING_NETLIST=str(netlist_path.resolve()),
+                           ODRING_ABC=str(int(design.logic)), TMPDIR=scratch)
+        status, output, notes = run_yosys(environment, folder)
     log.write_text("".join(f"{note}\n" for note in notes) + output)
     problems = [line for line in output.splitlines() if PROBLEM.match(line)]
     if status != 0 or problems:

@@ -98,3 +98,15 @@ def test_a_yosys_run_that_hangs_every_time_fails(tmp_path, monkeypatch):
     with pytest.raises(MappingError, match="yosys did not end within 2 s in any of 2 runs"):
         map_design(library, tmp_path / "map")
     assert count.read_text().strip() == "2"
+
+
+def test_a_long_folder_maps_with_no_terminal_named(tmp_path, monkeypatch):
+    """CI runs under env -i with no TERM, where ABC never ended a command longer than 80 columns, and a map in a
+    pytest folder hung; each run now keeps ABC's files in a short folder of its own."""
+    import odring.mapping as mapping
+    library = CASES.parent.parent / "liberty" / "hdll" / "sample" / "tt_025C_1v80.lib"
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.setattr(mapping, "HANG_SECONDS", 30)
+    mapped = map_design(library, tmp_path / ("x" * 90) / "map")
+    assert mapped.design.name == "twisted_ring"
+    assert not mapped.log.read_text().startswith("odring:")
