@@ -2,6 +2,7 @@
 each reported path against a SPICE bench of its own."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -182,22 +183,24 @@ def counter(libraries: list[Path] | None, output: Path, workers: int, root: Path
     if not libraries:
         print(f"FAIL counter: no library under {root / 'build' / 'lib'}")
         return 1
-    shown, runs, kits = {}, [], {}
-    for library in libraries:
-        library = Path(library).resolve()
-        try:
-            shown[library] = library.relative_to(root.resolve())
-        except ValueError:
-            shown[library] = library
-        folder = root / "build" / "counter" / library.parent.name / library.stem
-        try:
-            kit = library_kit(library, kits, root / "build")
-        except (KitError, CdlError, ValueError) as error:
-            run = LibraryRun(library)
-            run.problems.append(f"kit: {error}")
-            runs.append(run)
-            continue
-        runs.append(time_library(kit, library, folder, workers))
+    shown, kits, runs = {}, {}, []
+    # Each library is mapped, timed and benched on one core, as many at once as there are workers, because a
+    # library's three benches and its Yosys and OpenSTA runs leave cores idle in turn.
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for library in libraries:
+            library = Path(library).resolve()
+            try:
+                shown[library] = library.relative_to(root.resolve())
+            except ValueError:
+                shown[library] = library
+            folder = root / "build" / "counter" / library.parent.name / library.stem
+            try:
+                kit = library_kit(library, kits, root / "build")
+            except (KitError, CdlError, ValueError) as error:
+                runs.append(LibraryRun(library, problems=[f"kit: {error}"]))
+                continue
+            runs.append(pool.submit(time_library, kit, library, folder, 1))
+    runs = [run if isinstance(run, LibraryRun) else run.result() for run in runs]
     write_report(output, runs, shown, SETTING)
     status = print_verdicts(runs, shown)
     print(f"wrote {output}")

@@ -42,10 +42,14 @@ def delay_deck(netlist, cell: str, load_f: float) -> str:
         f"vin in 0 pwl(0 0 1n 0 {1e-9 + RAMP:.6g} {VDD} 3n {VDD} {3e-9 + RAMP:.6g} 0)",
         f"x1 {nets} sky130_fd_sc_hdll__{cell}",
         f"cload out 0 {load_f:g}",
-        ".tran 0.5p 5n",
-        f".meas tran first trig v(in) val={VDD / 2} rise=1 targ v(out) val={VDD / 2} {output_first}=1",
-        f".meas tran second trig v(in) val={VDD / 2} fall=1 targ v(out) val={VDD / 2} {output_second}=1",
-        f".meas tran fall_transition trig v(out) val={0.8 * VDD:g} fall=1 targ v(out) val={0.2 * VDD:g} fall=1",
+        # one thread a run, as every deck of ours
+        ".control",
+        "set num_threads=1",
+        "tran 1p 5n",
+        f"meas tran first trig v(in) val={VDD / 2} rise=1 targ v(out) val={VDD / 2} {output_first}=1",
+        f"meas tran second trig v(in) val={VDD / 2} fall=1 targ v(out) val={VDD / 2} {output_second}=1",
+        f"meas tran fall_transition trig v(out) val={0.8 * VDD:g} fall=1 targ v(out) val={0.2 * VDD:g} fall=1",
+        ".endc",
         ".end",
     ])
 

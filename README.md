@@ -120,9 +120,10 @@ setup, hold and pulse width, the sweep and every use case, copied into liberty/e
 signoff/hd_extracted.toml and signoff/hd_extracted_corners.toml.
 
 The hdll twins' sample converts dlxtn_2, dfrtp_2, inv_1, nand2_1, buf_1 and the rings' cells from hdll's CDL, runs
-dlxtn_2's ring and direct bench and dfrtp_2's clocked bench at 1.80 V and 25 °C, makes the five cells' nominal tables
-on the grids of the committed liberty/hdll/tt_025C_1v80.lib and bisects dfrtp_2's setup and hold from a bracket round
-that library's values, so that the twisted ring maps and is timed on hdll too. signoff/hdll_plain_sample.toml holds
+dlxtn_2's stage 5 sizing, ring and direct bench and dfrtp_2's clocked bench at 1.80 V and 25 °C, makes the nominal
+tables of dfrtp_2, inv_1, nand2_1 and buf_1 on the grids of the committed liberty/hdll/tt_025C_1v80.lib and bisects
+dfrtp_2's setup and hold from a bracket round that library's values, so that the twisted ring maps and is timed on
+hdll too. dlxtn_2's tables are left to `make release`, because CI's time would not hold them. signoff/hdll_plain_sample.toml holds
 the library to liberty/hdll/sample/tt_025C_1v80.lib (`make sample` writes it), runs the kit median on every entry,
 and runs the converter's planted fault. `make release` runs `make hdll` (configs/hdll.toml): every arc of the eight
 twins refined, every setup, hold and pulse width, signed off by signoff/hdll_plain.toml, the step check of every arc
