@@ -749,6 +749,79 @@ open list. The runs of 5e89828, cb155f3 and 313aa74 took 58 to 67 minutes on the
 about 1.8 times slower (the plain main job 2621 s against 1483 s). On such a day CI would again run past its bound,
 and the table above shows where a further cut would have to come from.
 
+The hdll twins and their CI sample
+----------------------------------
+
+Building the hdll twins (doc/design.rst, The hdll twins) turned up four things that the plan did not name.
+
+* hdll's latches and flip-flop draw their transmission gates with 0.36 µm n devices, under every bin of the
+  continuous nfet_01v8 model, where ngspice stops with "could not find a valid modelname". The converter puts them
+  on sky130_fd_pr__special_nfet_01v8, as the hd kit's own netlists do. signoff takes the CDL as it is, so its logic
+  and arcs runs of dlxtn_2, sdlclkp_4 and dfrtp_2 stop there. Those items stand on the open list as tool rows, which
+  name the own checks that stand in, and signoff's kit median and its arcs of the five gates run in full.
+* hdll's tt Liberty states its transitions with a slew derate of 0.75 against hd's 1, which the benches read from
+  the header. ``odring twins`` compares the two libraries at the same edge, not the same table value.
+* The counter's path benches on the hdll library stopped with "timestep too small" at a clock corner that fell
+  half-way between two 1 ps steps after the data source's last corner. Their step is now chosen as the table benches
+  choose theirs (``test_the_step_meets_no_source_corner_half_way``).
+* Under ``env -i`` with no TERM, ABC never ends a command longer than 80 columns, and Yosys and ABC then wait on each
+  other for good. The CI runs of f6fa011 and e850511 hung so in the test that maps the twisted ring in a pytest folder.
+  Each map now keeps ABC's files in a short folder, and a run that hangs all the same is stopped after 300 s and run
+  once more before it fails.
+
+The hdll sample adds a main job, the converter's tests and planted fault, two libraries to the counter and one
+signoff run. The table gives ``.ci/run`` on clean clones, pinned to 2 cores (``taskset -c 0,1``) under ``env -i``
+with an empty HOME and the other cores idle, from ``odring cost``. The run of 8306d6b made dlxtn_2's tables in the
+hdll sample too, ran the CDL tests' ngspice decks on as many threads as it liked at a 0.5 ps step, and timed the
+counter's libraries one after another. It ended in 2827 s, past the 45 minutes. 5727a6e leaves dlxtn_2's tables to
+``make release`` (105 core-seconds in the run before), runs the CDL decks on one thread at 1 ps, and times the
+counter's libraries side by side, one core each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 8306d6b
+     - 5727a6e
+   * - install and tests
+     - 270 s
+     - 189 s
+   * - plain main job (its sweep)
+     - 1659 s (998 s)
+     - 1597 s (917 s)
+   * - extracted main job
+     - 221 s
+     - 223 s
+   * - hdll main job (its tables)
+     - 307 s (229 s)
+     - 282 s (195 s)
+   * - step check
+     - 95 s
+     - 108 s
+   * - ``odring counter``
+     - 157 s
+     - 164 s
+   * - signoff hd_plain_sample, faults included
+     - 81 s
+     - 107 s
+   * - signoff hd_plain_sample_corners, hd_plain_range_case, hd_extracted and hdll_plain_sample
+     - 10 s, 5 s, 4 s, 6 s
+     - 10 s, 5 s, 3 s, 6 s
+   * - whole ``.ci/run``
+     - 2827 s
+     - 2707 s
+
+The plain main job of the same sample took 1455 to 1588 s in the pinned runs of issue 32 and 1597 to 1659 s here,
+so this machine ran about 10% slower on these two runs. The run of 5727a6e still ended 7 s past the 45 minutes:
+the CDL tests' change took 80 s off the tests and dlxtn_2's tables took 25 s off the hdll job, but the counter gained
+nothing from timing libraries side by side (its 27 path benches took 292 core-seconds, against 250 in the run
+before), and signoff's planted faults took 26 s longer. The next commit times in CI only the libraries that CI writes
+and each view's committed nominal library, 15 path benches instead of 27, and leaves the other committed libraries
+to ``make counter`` in ``make release``, which commits reports/counter.md from all of them. In CI the timed-path
+gate still runs on the sample's nominal library, the range case and the hdll sample (the twisted ring) and on the
+committed plain and hdll nominal libraries (the counter). Reckoned from the path benches' core-seconds of the run
+of 5727a6e, that takes about 75 s off a day like this one; a pinned run of that commit is not in the table.
+
 Bad input
 ---------
 

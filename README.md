@@ -82,8 +82,9 @@ The whole build does not fit CI's time on 2 cores, so CI builds a fixed sample. 
 prints the open list, builds the CI sample afresh with `make run CONFIG=configs/ci.toml`, holds the time step rule
 against 1 ps on one arc of each kind (`odring step-check --config configs/ci.toml`), fits the saved sweep again,
 draws its plots, writes the range case's cut library (`odring range-case`), maps, times and runs a design on
-every library it wrote and every committed one (`odring counter`), runs `signoff run` whole on
-signoff/hd_plain_sample.toml, signoff/hd_plain_sample_corners.toml, signoff/hd_plain_range_case.toml and
+every library it wrote and each view's committed nominal library (`odring counter`; `make release` times the other
+committed ones), runs `signoff run` whole on
+signoff/hd_plain_sample.toml, signoff/hd_plain_sample_corners.toml, signoff/hd_plain_range_case.toml,
 signoff/hd_extracted.toml and signoff/hdll_plain_sample.toml, and then prints the bench share and the kit
 histograms of both views and of the hdll twins. Between the plain sample and the step check it builds the extracted
 view's sample with `make run CONFIG=configs/ci_extracted.toml` and the hdll twins' sample with
