@@ -332,9 +332,11 @@ What is swept
 Each table process takes one arc at one supply and steps through the temperatures at every entry. The table entries
 run at 25 and 65 °C besides the five temperatures of the fit grid, so that each half of the range holds four
 temperatures for the hold-out score below; the rings and benches do not run there. The swept
-entries are the kit's breakpoints of the arc, which are also breakpoints of our nominal grid. The unseen runs take the
-same entries and the centre of every cell between them, at -40 and 125 °C and at 1.60, 1.65, 1.70, 1.80, 1.875 and
-1.95 V. A sweep point takes the step rule of the nominal tables with the share cut from 1% to 0.8% of the entry's
+entries are every breakpoint of our nominal grid from the first to the last swept kit breakpoint on each axis, so the
+refined breakpoints between the kit's are swept too. The kit's entries and the centre of every cell between them run
+at -40 and 125 °C and at 1.60, 1.65, 1.70, 1.80, 1.875 and 1.95 V. The other written entries run at the unseen
+points that judge a use case of the configuration (1.60 and 1.95 V at both temperatures and 1.80 V at 125 °C in the
+release), except where one lies on a kit cell's centre, which runs there already. A sweep point takes the step rule of the nominal tables with the share cut from 1% to 0.8% of the entry's
 nominal transition, because the fastest corner (1.95 V, -40 °C) shortens a transition to about 0.82 of nominal
 (dlxtp_1 D to Q in the trial below). The rings of the four loop cells and the clocked bench of dfrtp_2 run over the
 same grid and at -40 and 125 °C at the grid supplies, and loop against direct holds at each of those points. The
@@ -349,13 +351,12 @@ shrunk. At 1.80 V and 25 °C the factor is 1, so the nominal decks do not change
 times that window at -40 °C and 1.2 times at 20 °C, and the stretch gives 1.57 and 1.27 there
 (``test_nor2_at_low_supply_and_large_load_settles`` runs it at both).
 
-The written table of a use case keeps our nominal grid. Its value at each breakpoint is the nominal value plus the
-shift that the fit gives at the use case (fitted less nominal), and that shift is interpolated bilinearly between the
-swept entries. The shift is smooth where the delay is not, and unlike a ratio it stays finite where a gate's delay
-runs through zero. In a trial on dlxtp_1 D to Q at four unseen corners (1 ps runs of the kit's 7 by 7 grid and its
-36 cell centres), a shift taken from the full kit grid used at most 10% of the 5% or 2 ps bound at the cell centres,
-and a ratio 21%. From 4 by 4 of the breakpoints the ratio used 81% and from 3 by 3 160%, so the release sweeps every
-kit breakpoint, and a sample sweeps a block of neighbouring ones and writes only the range of that block.
+The written table of a use case keeps our nominal grid, and each entry is that entry's own fit at the use case. We
+fit every written breakpoint rather than the kit's alone, because the refined breakpoints sit where the nominal table
+bends, and a shift from nominal interpolated between the kit's breakpoints cuts across those bends. At slow ramps
+into light loads such a shift missed the unseen bound by up to 1.6 times its limit (nor2_1 A to Y cell_fall at
+1.288 ns and 2.8 fF at tt_n40C_1v95 read 30.04 ps against a direct 26.85 ps). A sample sweeps a block of neighbouring
+kit breakpoints with the written ones between them and writes only the range of that block.
 
 The fit
 ~~~~~~~
@@ -434,8 +435,8 @@ terms themselves are never interpolated: m and 1 - m fit 20 to 70 °C almost equ
 average of the terms puts the 125 °C delay 3% off the average of the delays. 1.65 V and 1.875 V are unseen points,
 and the Liberty header of such a use case says that it is interpolated in supply.
 
-The unseen check reads the written tables of each unseen point as a timer reads them, bilinearly, at every swept
-entry and cell centre, and compares them with the direct runs there.
+The unseen check reads the written tables of each unseen point as a timer reads them, bilinearly, at every entry and
+cell centre run there, and compares them with the direct runs.
 
 Each use case is judged on its own points (``odring.unseen.judge_use_case``). Outside 20 to 70 °C they are the unseen
 runs at the unseen temperature on the same side (-40 °C for tt_n40C_1v60, 125 °C for tt_100C_1v80 and the 125 °C use
@@ -482,9 +483,11 @@ Inside 20 to 70 °C the fit stays within 0.1 ps of the tight values for both ent
 bisection.
 
 The ranges of one cell are chosen together, as one box (``odring.ranges``). Each table is judged at the points that
-judge its use case: a delay or transition table at the entries and cell centres of the unseen runs (or at the fit
-residual's entries inside 20 to 70 °C), and a setup, hold or pulse width table at its entries. A failing point is
-charged to one axis of its table, and the table is cut on that axis to its largest breakpoint below the point.
+judge its use case: a delay or transition table at every written entry and the kit's cell centres (or at the fit
+residual's entries inside 20 to 70 °C), and a setup, hold or pulse width table at its entries. A written entry with
+no judged point at one of the judging points fails the use case, so a range always ends on a breakpoint that a run
+judged and passed. A failing point is charged to one axis of its table, and the table is cut on that axis to its
+largest breakpoint below the point.
 
 - In a setup or hold table the charge goes to the slower of the two transitions. A miss at (GATE 1.5 ns, D 0.01 ns)
   cuts GATE to 0.5 ns and keeps D's whole axis (fourth round, U1).
@@ -743,9 +746,11 @@ constraint pass rule              output level at the window's end, and no cross
                                   away from its new rail; push-out over the relaxed     push-out
                                   delay
 unseen corners                    the written tables against direct runs at -40 and     5% or 2 ps, the larger
-                                  125 °C, every swept entry and cell centre
+                                  125 °C, every kit entry and cell centre, and every
+                                  written entry where it judges a use case
 written range                     every judged point inside each table that a use case  5% or 2 ps, the larger
-                                  writes, and at least two breakpoints on each axis
+                                  writes, a judged point at every written entry, and
+                                  at least two breakpoints on each axis
 study slope                       the change over 20 to 70 °C from the written          1 ps or 25%, the larger
                                   coefficients against the measured straight line
 timed path                        OpenSTA's arrival at the capturing pin against the    10%

@@ -23,8 +23,9 @@ Findings on the first plan
      - high
      - Every table entry is fitted on its own values over the fit grid. SC and TC per arc stay as the study's
        reported coefficients.
-     - the unseen-corner check on every swept entry and cell centre (reports/use_cases.md), and
-       ``test_written_table_off_grid_in_both_axes_and_in_the_last_interval``
+     - the unseen-corner check on every written entry and cell centre (reports/use_cases.md),
+       ``test_every_written_entry_is_its_own_fit`` and
+       ``test_unseen_reads_the_written_table_off_grid_in_both_axes_and_in_the_last_interval``
    * - R2
      - A linear temperature term fitted over 20 to 70 °C misses -40 °C by 7.9% on slow-ramp entries.
      - high
@@ -136,7 +137,8 @@ Findings on the second plan
 Cases from the second review
 ----------------------------
 
-These cases were found by reading the plan and the specification. Each was checked against the design as built.
+These cases were found by reading the plan and the specification, and case 5 by direct runs of the committed
+libraries. Each was checked against the design as built.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +173,12 @@ These cases were found by reading the plan and the specification. Each was check
      - handled
      - The slope of the written coefficients is checked against the measured slope over 20 to 70 °C
        (``test_slope_checks_catch_a_flipped_tc``), and the ``tc_sign`` fault flips TC_a in coefficients.csv
+   * - 5
+     - A shift interpolated between kit breakpoints missed refined breakpoints inside the stated range, by up to 1.6
+       times the limit.
+     - handled
+     - Every written breakpoint is swept and judged (``test_a_cut_stops_at_a_written_breakpoint_that_a_run_judged_and_passed``,
+       tests/test_written_breakpoints_ngspice.py)
 
 Findings of the third round
 ---------------------------

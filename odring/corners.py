@@ -118,20 +118,6 @@ def noise_pairs(key: str, nominal: dict[str, Table], index_1: list, index_2: lis
     return pairs
 
 
-def shift_table(fit: ArcFit, name: str, temp: float, vdd: float) -> tuple[Table, bool]:
-    """Fitted less nominal, in ns, at every swept entry; True when vdd lies between grid supplies."""
-    values, between = [], False
-    for x in fit.index_1:
-        row = []
-        for y in fit.index_2:
-            choice = fit.entries[name][x, y]
-            delay, interpolated = choice.fitted.predict(temp, vdd)
-            between |= interpolated
-            row.append(delay - choice.d0)
-        values.append(row)
-    return Table(list(fit.index_1), list(fit.index_2), values), between
-
-
 def swept_positions(fit: ArcFit, table: Table) -> tuple[list[int], list[int]]:
     """Rows and columns of a nominal table inside the fit's swept range."""
     rows = [i for i, x in enumerate(table.index_1) if fit.index_1[0] - 1e-12 <= x <= fit.index_1[-1] + 1e-12]
@@ -146,19 +132,27 @@ def written_grid(fit: ArcFit, table: Table) -> tuple[list[float], list[float]]:
 
 
 def corner_tables(fit: ArcFit, nominal: dict[str, Table], temp: float, vdd: float) -> tuple[dict[str, Table], bool]:
-    """The written tables of one use case: the nominal grid inside the swept range, each value plus the
-    fitted shift interpolated there. The shift is smooth where the delay is not, so the nominal grid keeps
-    its own breakpoints and only the shift is interpolated between swept entries. A shift, unlike a ratio,
-    stays finite where a gate's delay runs through zero."""
+    """The written tables of one use case on the nominal grid inside the swept range, each entry its own fitted
+    value; True when vdd lies between grid supplies. Every written breakpoint must be swept, because a shift
+    interpolated between the kit's breakpoints cuts across the bends that the refined breakpoints follow."""
     tables, between = {}, False
     for name in TABLES:
-        shift, interpolated = shift_table(fit, name, temp, vdd)
-        between |= interpolated
         table = nominal[name]
         rows, columns = swept_positions(fit, table)
-        tables[name] = Table([table.index_1[i] for i in rows], [table.index_2[j] for j in columns],
-                             [[table.values[i][j] + shift.interpolate(table.index_1[i], table.index_2[j])
-                               for j in columns] for i in rows])
+        fitted = {(rounded(x), rounded(y)): choice for (x, y), choice in fit.entries[name].items()}
+        values = []
+        for i in rows:
+            row = []
+            for j in columns:
+                x, y = table.index_1[i], table.index_2[j]
+                choice = fitted.get((rounded(x), rounded(y)))
+                if choice is None:
+                    raise CornerError(f"{fit.key}/{name}: the written entry ({x:g}, {y:g}) has no fit of its own")
+                delay, interpolated = choice.fitted.predict(temp, vdd)
+                between |= interpolated
+                row.append(delay)
+            values.append(row)
+        tables[name] = Table([table.index_1[i] for i in rows], [table.index_2[j] for j in columns], values)
         tables[name].check()
     return tables, between
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from .cells import DelayArc, get_cell, identity
 from .delay_bench import ArcRun
 from .kit import Kit, kit_breakpoints
-from .model import CellModel, Table, Thresholds
+from .model import CellModel, Table, Thresholds, UseCase
 from .refinement import rounded
 from .step_rule import STEP_FRACTION, StepRule, transitions
 
@@ -20,6 +20,10 @@ SWEEP_STEP_SCALE = 0.8
 
 
 class SweepError(RuntimeError):
+    pass
+
+
+class JudgeError(ValueError):
     pass
 
 
@@ -89,12 +93,70 @@ def sweep_grid(kit: Kit, arc: DelayArc, nominal: Table, positions: tuple | None)
     return grid[0], grid[1]
 
 
+def written_index(grid: tuple[list, list], nominal: Table) -> tuple[list, list]:
+    """The nominal table's breakpoints from the first to the last swept kit breakpoint on each axis, which a use
+    case writes and the sweep runs."""
+    index = []
+    for axis, (swept, held) in enumerate(zip(grid, (nominal.index_1, nominal.index_2))):
+        low, high = rounded(swept[0]), rounded(swept[-1])
+        values = [value for value in held if low <= rounded(value) <= high]
+        missing = [value for value in swept if not any(rounded(item) == rounded(value) for item in values)]
+        if missing:
+            raise SweepError(f"the nominal index_{axis + 1} lacks the swept breakpoints {missing}")
+        index.append(values)
+    return index[0], index[1]
+
+
 def entries(index_1: list, index_2: list) -> list[tuple[float, float]]:
     return [(x, y) for x in index_1 for y in index_2]
 
 
+def added_entries(grid: tuple[list, list], written: tuple[list, list]) -> list[tuple[float, float]]:
+    """Written entries that are not kit entries: the nominal grid's own breakpoints between the kit's on either
+    axis."""
+    kit = {(rounded(x), rounded(y)) for x, y in entries(*grid)}
+    return [(x, y) for x, y in entries(*written) if (rounded(x), rounded(y)) not in kit]
+
+
 def centres(index_1: list, index_2: list) -> list[tuple[float, float]]:
     return [((x0 + x1) / 2, (y0 + y1) / 2) for x0, x1 in zip(index_1, index_1[1:]) for y0, y1 in zip(index_2, index_2[1:])]
+
+
+def judging_points(use_case: UseCase, plan: Plan) -> tuple[str, list]:
+    """The points that judge a use case: the unseen runs at the unseen temperature on its side of the fit range,
+    or inside the range the fit residual, at its own supply or, between fit supplies, at both neighbours and
+    the unseen supplies between them. A use case with no such point is refused."""
+    supplies = sorted(plan.supplies)
+    vdd, temp = use_case.vdd, use_case.temp
+    if not supplies[0] - 1e-9 <= vdd <= supplies[-1] + 1e-9:
+        raise JudgeError(f"{use_case.name}: {vdd:g} V lies outside the fit supplies {supplies}, so no point judges it")
+    own = [supply for supply in supplies if abs(supply - vdd) < 1e-9]
+    if not own:
+        low = max(supply for supply in supplies if supply < vdd)
+        high = min(supply for supply in supplies if supply > vdd)
+        own = [low] + sorted(item for item in plan.unseen_supplies if low < item < high) + [high]
+    if plan.temps[0] <= temp <= plan.temps[-1]:
+        return "residual", [(supply, None) for supply in own if supply in supplies]
+    side = [item for item in plan.unseen_temps if (item < plan.temps[0] if temp < plan.temps[0] else item > plan.temps[-1])]
+    if not side:
+        raise JudgeError(f"{use_case.name}: no unseen temperature lies on its side of the fit range, so no point "
+                         "judges it")
+    unrun = [supply for supply in own if not any(abs(supply - item) < 1e-9 for item in plan.unseen_supplies)]
+    if unrun:
+        raise JudgeError(f"{use_case.name}: no unseen runs at {', '.join(f'{item:g} V' for item in unrun)}, so no "
+                         "point judges it")
+    return "unseen", [(supply, item) for supply in own for item in side]
+
+
+def judged_temps(plan: Plan, use_cases: list[str]) -> dict[float, tuple]:
+    """The unseen points that judge the named use cases, as the temperatures of each supply."""
+    found = {}
+    for name in use_cases:
+        kind, points = judging_points(UseCase.from_name(name), plan)
+        if kind == "unseen":
+            for vdd, temp in points:
+                found.setdefault(vdd, set()).add(temp)
+    return {vdd: tuple(sorted(temps)) for vdd, temps in sorted(found.items())}
 
 
 def sweep_step(nominal_tables: dict[str, Table]) -> StepRule:

@@ -54,8 +54,9 @@ def measure_noise(config: Config, models: dict[str, CellModel], build: Path) -> 
         if key in failed:
             raise CornerError(f"{key}: the noise sample's runs failed, so the score's noise is not measured")
         arc = arc_by_key(key)
-        grid, records = read_tables(fit_folder, key)
-        _, halved = read_tables(halved_folder(build, config.folder), key)
+        # the noise sample holds the kit's entries only, so its own saved grid is the one compared
+        grid, halved = read_tables(halved_folder(build, config.folder), key)
+        _, records = read_tables(fit_folder, key)
         pairs += noise_pairs(key, arc_tables(models[arc.cell], arc), grid[0], grid[1], records, halved,
                              plan.supplies, plan.entry_temps)
     try:

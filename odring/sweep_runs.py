@@ -14,8 +14,10 @@ from .kit import Kit
 from .loop_rows import loop_points
 from .model import NOMINAL, CellModel, Table
 from .runner import JobError
-from .sweep import (HalvedStep, Plan, arc_by_key, arc_tables, centres, clocked_operating, entries, file_name, load,
-                    loop_operating, records_by_point, save, sweep_grid, sweep_step, table_sweep)
+from .refinement import rounded
+from .sweep import (HalvedStep, Plan, added_entries, arc_by_key, arc_tables, centres, clocked_operating, entries,
+                    file_name, judged_temps, load, loop_operating, records_by_point, save, sweep_grid, sweep_step,
+                    table_sweep, written_index)
 
 # position in the kit's breakpoints of the operating point of an arc with no ring or clocked bench
 TYPICAL_POSITION = 2
@@ -86,32 +88,48 @@ def operating_point(key: str, source: str, nominal: dict[str, Table], entry: tup
 # the sweep, one source at a time
 
 def run_entries(plan: Plan, kit: Kit, thresholds, models: dict[str, CellModel], lock: threading.Semaphore,
-                build: Path, view: str) -> None:
-    """Every swept entry over the fit grid and at the unseen points, saved with the arcs whose runs failed."""
+                build: Path, view: str, use_cases: list[str]) -> None:
+    """Every written entry over the fit grid, and at the unseen points the kit's entries and cell centres and
+    the other written entries where they judge a use case, saved with the arcs whose runs failed."""
     fit_folder, unseen_folder = folders(build, view)
+    judged = judged_temps(plan, use_cases)
 
-    # the fit grid and the unseen points at once under one limit of processes
-    grids, jobs = {}, {}
-    with ThreadPoolExecutor(max_workers=4 * len(plan.arcs)) as pool:
+    # The kit's entries and centres keep runs of their own, so that their decks and the noise sample stay as
+    # they were; the written breakpoints between the kit's run beside them. Everything runs at once under one
+    # limit of processes.
+    grids, written, jobs = {}, {}, {}
+    with ThreadPoolExecutor(max_workers=4 * len(plan.arcs) + len(judged) * len(plan.arcs)) as pool:
         for key in plan.arcs:
             arc = arc_by_key(key)
             nominal = arc_tables(models[arc.cell], arc)
             grids[key] = sweep_grid(kit, arc, nominal["cell_rise"], plan.positions)
+            written[key] = written_index(grids[key], nominal["cell_rise"])
             step = sweep_step(nominal)
-            swept = entries(*grids[key])
-            jobs[key, "fit"] = pool.submit(table_sweep, kit, thresholds, arc, swept, plan.supplies,
-                                           plan.entry_temps, build / "runs", lock, step, "sweep")
+            swept, added = entries(*grids[key]), added_entries(grids[key], written[key])
+            jobs[key, "fit", "kit"] = pool.submit(table_sweep, kit, thresholds, arc, swept, plan.supplies,
+                                                  plan.entry_temps, build / "runs", lock, step, "sweep")
+            if added:
+                jobs[key, "fit", "written"] = pool.submit(table_sweep, kit, thresholds, arc, added, plan.supplies,
+                                                          plan.entry_temps, build / "runs", lock, step, "written")
             if key in plan.noise_arcs:
-                jobs[key, "halved"] = pool.submit(table_sweep, kit, thresholds, arc, swept, plan.supplies,
-                                                  plan.entry_temps, build / "runs", lock, HalvedStep(step),
-                                                  "halved")
-            jobs[key, "unseen"] = pool.submit(table_sweep, kit, thresholds, arc, swept + centres(*grids[key]),
-                                              plan.unseen_supplies, plan.unseen_temps, unseen_root(build), lock,
-                                              step, "unseen")
+                jobs[key, "halved", "kit"] = pool.submit(table_sweep, kit, thresholds, arc, swept, plan.supplies,
+                                                         plan.entry_temps, build / "runs", lock, HalvedStep(step),
+                                                         "halved")
+            centred = centres(*grids[key])
+            jobs[key, "unseen", "kit"] = pool.submit(table_sweep, kit, thresholds, arc, swept + centred,
+                                                     plan.unseen_supplies, plan.unseen_temps, unseen_root(build),
+                                                     lock, step, "unseen")
+            # a refined breakpoint can sit on a kit cell's centre, which runs at every unseen point already
+            centred = {(rounded(x), rounded(y)) for x, y in centred}
+            judging = [point for point in added if (rounded(point[0]), rounded(point[1])) not in centred]
+            if judging:
+                for vdd, temps in judged.items():
+                    jobs[key, "unseen", vdd] = pool.submit(table_sweep, kit, thresholds, arc, judging, [vdd], temps,
+                                                           unseen_root(build), lock, step, "unseen_written")
 
     # An arc with a failed run gets no value there and no fit, and is left out of the fitted libraries.
     failed = {}
-    for (key, kind), future in jobs.items():
+    for (key, kind, _), future in jobs.items():
         if future.exception() is not None:
             # the reason is written into Liberty headers, so it names no folder of this machine
             # and on one line, for the reports' tables and the open list
@@ -120,10 +138,15 @@ def run_entries(plan: Plan, kit: Kit, thresholds, models: dict[str, CellModel], 
             reason = " ".join(text.replace(f"{build.resolve().parent}/", "").split())
             failed[key] = "; ".join(filter(None, [failed.get(key), f"{kind} run failed: {reason}"]))
     places = {"fit": fit_folder, "unseen": unseen_folder, "halved": halved_folder(build, view)}
-    for (key, kind), future in jobs.items():
-        if key not in failed:
-            save(places[kind] / "tables" / file_name(key),
-                 {"arc": key, "index_1": grids[key][0], "index_2": grids[key][1], "records": future.result()})
+    for kind, folder in places.items():
+        for key in plan.arcs:
+            parts = [future for (item, found, _), future in jobs.items() if (item, found) == (key, kind)]
+            if key in failed or not parts:
+                continue
+            # the noise sample runs at the kit's entries only
+            index = grids[key] if kind == "halved" else written[key]
+            save(folder / "tables" / file_name(key), {"arc": key, "index_1": index[0], "index_2": index[1],
+                                                       "records": [record for part in parts for record in part.result()]})
     save(build / "sweep" / view / "failed.json", failed)
 
 
@@ -220,7 +243,8 @@ def run_sweep(config: Config, kit: Kit, thresholds, models: dict[str, CellModel]
         benches = {kind: pool.submit(run_clocked_bench, plan, kit, thresholds, kind, workers, lock, build)
                    for kind in ("fit", "unseen") if clocked_key}
         typical = pool.submit(run_typical, plan, kit, thresholds, models, sources, lock, build)
-        entries = pool.submit(run_entries, plan, kit, thresholds, models, lock, build, config.folder)
+        entries = pool.submit(run_entries, plan, kit, thresholds, models, lock, build, config.folder,
+                              config.use_cases)
     entries.result()
 
     # the operating points in the order of the sources

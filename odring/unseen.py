@@ -9,7 +9,8 @@ from .corners import DIRECTIONS, corner_tables, unseen_comparisons
 from .decks import point_label
 from .model import CellModel, UseCase
 from .ranges import LOAD, TRANSITION, Axis, Box, RangeError, RangeTable, cell_box, within
-from .sweep import TABLES, Plan, arc_by_key, arc_tables
+from .refinement import rounded
+from .sweep import TABLES, JudgeError, Plan, arc_by_key, arc_tables, judging_points
 from .sweep_fit import FitResult
 from .sweep_runs import folders, read_operating, read_tables
 
@@ -59,10 +60,6 @@ def check_unseen(config: Config, models: dict[str, CellModel], fits: FitResult, 
                 (point_label(vdd, temp), 100 * (fit.predict(temp, vdd) - value) / value)
                 for (vdd, temp), value in sorted(operating[key].delays[edge].items())]
     return result
-
-
-class JudgeError(ValueError):
-    pass
 
 
 @dataclass
@@ -175,30 +172,21 @@ def delay_grids(key: str, grids: dict) -> dict:
     return {name: (axes, (list(grids[name][0]), list(grids[name][1]))) for name in TABLES}
 
 
-def judging_points(use_case: UseCase, plan: Plan) -> tuple[str, list]:
-    """The points that judge a use case: the unseen runs at the unseen temperature on its side of the fit range,
-    or inside the range the fit residual, at its own supply or, between fit supplies, at both neighbours and
-    the unseen supplies between them. A use case with no such point is refused."""
-    supplies = sorted(plan.supplies)
-    vdd, temp = use_case.vdd, use_case.temp
-    if not supplies[0] - 1e-9 <= vdd <= supplies[-1] + 1e-9:
-        raise JudgeError(f"{use_case.name}: {vdd:g} V lies outside the fit supplies {supplies}, so no point judges it")
-    own = [supply for supply in supplies if abs(supply - vdd) < 1e-9]
-    if not own:
-        low = max(supply for supply in supplies if supply < vdd)
-        high = min(supply for supply in supplies if supply > vdd)
-        own = [low] + sorted(item for item in plan.unseen_supplies if low < item < high) + [high]
-    if plan.temps[0] <= temp <= plan.temps[-1]:
-        return "residual", [(supply, None) for supply in own if supply in supplies]
-    side = [item for item in plan.unseen_temps if (item < plan.temps[0] if temp < plan.temps[0] else item > plan.temps[-1])]
-    if not side:
-        raise JudgeError(f"{use_case.name}: no unseen temperature lies on its side of the fit range, so no point "
-                         "judges it")
-    unrun = [supply for supply in own if not any(abs(supply - item) < 1e-9 for item in plan.unseen_supplies)]
-    if unrun:
-        raise JudgeError(f"{use_case.name}: no unseen runs at {', '.join(f'{item:g} V' for item in unrun)}, so no "
-                         "point judges it")
-    return "unseen", [(supply, item) for supply in own for item in side]
+def where_of(vdd: float, temp: float | None) -> str:
+    return f"{vdd:g} V" + ("" if temp is None else f" and {temp:g} °C")
+
+
+def check_covered(use_case: str, key: str, kind: str, where: str, grids: dict, comparisons: list) -> None:
+    """Every written entry of every table must have a judged point of its own, so that a range always ends on a
+    breakpoint that a run judged."""
+    for table, (index_1, index_2) in grids.items():
+        judged = {(rounded(item.point[0]), rounded(item.point[1])) for item in comparisons
+                  if item.name.startswith(f"{key}/{table}/") and len(item.point) == 2}
+        for x in index_1:
+            for y in index_2:
+                if (rounded(x), rounded(y)) not in judged:
+                    raise JudgeError(f"{use_case}: {key}/{table} has no {kind} comparison at its written entry "
+                                     f"({x:g}, {y:g}) at {where}, so its range cannot be decided there")
 
 
 def judge_use_case(use_case: UseCase, plan: Plan, fits: FitResult, unseen: UnseenResult,
@@ -217,18 +205,19 @@ def judge_use_case(use_case: UseCase, plan: Plan, fits: FitResult, unseen: Unsee
         if key not in fits.arcs:
             raise JudgeError(f"{use_case.name}: {key} has neither a fit nor a failed run")
         comparisons = []
+        swept = (fits.arcs[key].index_1, fits.arcs[key].index_2)
+        written = (grids or {}).get(key) or {name: swept for name in TABLES}
         for vdd, temp in points:
             if kind == "residual":
                 found = fits.arcs[key].supply_residuals.get(vdd)
             else:
                 found = unseen.tables.get(key, {}).get((vdd, temp))
             if not found:
-                where = f"{vdd:g} V" + ("" if temp is None else f" and {temp:g} °C")
-                raise JudgeError(f"{use_case.name}: {key} has no {kind} comparison at {where}")
+                raise JudgeError(f"{use_case.name}: {key} has no {kind} comparison at {where_of(vdd, temp)}")
+            check_covered(use_case.name, key, kind, where_of(vdd, temp), written, found)
             comparisons += found
-        swept = (fits.arcs[key].index_1, fits.arcs[key].index_2)
         judgement.judged[key] = comparisons
-        judgement.grids[key] = delay_grids(key, (grids or {}).get(key) or {name: swept for name in TABLES})
+        judgement.grids[key] = delay_grids(key, written)
         item = worst(comparisons)
         judgement.worst[key] = item
         if not item.passed:

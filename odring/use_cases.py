@@ -56,9 +56,9 @@ def inversions(fits: FitResult, supplies) -> list[tuple[str, str, float, str, In
 
 def use_case_notes(use_case: UseCase, plan: Plan, between: bool, left: list[str],
                    unswept: list[str] | None = None, cuts: dict | None = None) -> list[str]:
-    notes = [f"Delay and transition tables are our {NOMINAL_USE_CASE} tables plus the shift that each swept "
-             f"entry's own fit over {plan.temps[0]:g} to {plan.temps[-1]:g} C gives at this use case, "
-             "interpolated between swept entries. Pin capacitances are direct runs at this use case.",
+    notes = [f"Each delay and transition entry is that entry's own fit over {plan.temps[0]:g} to "
+             f"{plan.temps[-1]:g} C at this use case, on the breakpoints of our {NOMINAL_USE_CASE} tables. Pin "
+             "capacitances are direct runs at this use case.",
              "Setup, hold and pulse width entries are each entry's own additive fit over the same range, on the "
              "swept entries of each table."]
     if unswept:

@@ -22,52 +22,47 @@ def nominal_tables() -> dict[str, Table]:
     return {name: Table(index_1, index_2, [row[:] for row in values]) for name in TABLES}
 
 
-def synthetic_fit(nominal: dict[str, Table]) -> ArcFit:
-    """Swept breakpoints 0.1, 0.4, 0.8 by 0.001, 0.005, with a ratio at 125 °C that differs at each corner."""
-    fit = ArcFit("dlxtp_1/D->Q", [0.1, 0.4, 0.8], [0.001, 0.005])
+def tc_of(a: int, b: int) -> float:
+    # m = 0 and sc = 1 give a ratio of 1 + tc * 100 at 125 °C, different at every entry
+    return (0.05 + 0.1 * a + 0.03 * b + 0.001 * a * b) / 100
+
+
+def synthetic_fit(nominal: dict[str, Table], index_1=(0.1, 0.2, 0.4, 0.6, 0.8), index_2=(0.001, 0.002, 0.005)) -> ArcFit:
+    """An entry fit at each swept breakpoint, every written one by default, with its own ratio at 125 °C."""
+    fit = ArcFit("dlxtp_1/D->Q", list(index_1), list(index_2))
     for name in TABLES:
         fit.entries[name] = {}
         for a, x in enumerate(fit.index_1):
             for b, y in enumerate(fit.index_2):
                 d0 = nominal[name].values[nominal[name].index_1.index(x)][nominal[name].index_2.index(y)]
-                # m = 0 and sc = 1 give a ratio of 1 + tc * 100 at 125 °C
-                tc = (0.05 + 0.1 * a + 0.03 * b + 0.001 * a * b) / 100
-                fit.entries[name][x, y] = Choice(PRESENT, Fitted(PRESENT, {1.8: EntryFit(d0, 1.0, 0.0, tc)}, (1.8,)), d0)
+                fit.entries[name][x, y] = Choice(PRESENT, Fitted(PRESENT, {1.8: EntryFit(d0, 1.0, 0.0, tc_of(a, b))},
+                                                                 (1.8,)), d0)
     return fit
 
 
-def test_written_table_off_grid_in_both_axes_and_in_the_last_interval():
+def test_every_written_entry_is_its_own_fit():
     nominal = nominal_tables()
     tables, between = corner_tables(synthetic_fit(nominal), nominal, 125.0, 1.8)
     assert not between
     table = tables["cell_rise"]
     assert table.index_1 == [0.1, 0.2, 0.4, 0.6, 0.8] and table.index_2 == [0.001, 0.002, 0.005]
+    # d0 * (1 + tc * 100) at 125 °C, at a refined breakpoint on both axes, in the last interval and at a corner
+    for a, b in ((1, 1), (3, 1), (4, 2), (0, 0)):
+        d0 = nominal["cell_rise"].values[a][b]
+        assert table.values[a][b] == pytest.approx(d0 * (1 + 100 * tc_of(a, b)), rel=1e-12)
 
-    # the shift at a swept entry is d0 * tc * 100 at 125 °C
-    def shift(a, b):
-        x, y = [0.1, 0.4, 0.8][a], [0.001, 0.005][b]
-        d0 = nominal["cell_rise"].values[nominal["cell_rise"].index_1.index(x)][[0.001, 0.002, 0.005].index(y)]
-        return d0 * (0.05 + 0.1 * a + 0.03 * b + 0.001 * a * b)
 
-    # 0.2 lies a third of the way from 0.1 to 0.4 and 0.002 a quarter of the way from 0.001 to 0.005
-    by_hand = (2 / 3 * 0.75 * shift(0, 0) + 1 / 3 * 0.75 * shift(1, 0) + 2 / 3 * 0.25 * shift(0, 1)
-               + 1 / 3 * 0.25 * shift(1, 1))
-    assert table.values[1][1] == pytest.approx(nominal["cell_rise"].values[1][1] + by_hand, rel=1e-12)
-
-    # last interval: 0.6 halfway from 0.4 to 0.8
-    by_hand = 0.5 * 0.75 * shift(1, 0) + 0.5 * 0.75 * shift(2, 0) + 0.5 * 0.25 * shift(1, 1) + 0.5 * 0.25 * shift(2, 1)
-    assert table.values[3][1] == pytest.approx(nominal["cell_rise"].values[3][1] + by_hand, rel=1e-12)
-
-    # a swept entry carries its own fitted value
-    assert table.values[2][2] == pytest.approx(nominal["cell_rise"].values[2][2] + shift(1, 1), rel=1e-12)
+def test_a_written_breakpoint_without_a_fit_of_its_own_fails():
+    # the kit's breakpoints 0.1, 0.4, 0.8 by 0.001, 0.005 swept, the refined 0.2, 0.6 and 0.002 not
+    nominal = nominal_tables()
+    fit = synthetic_fit(nominal, (0.1, 0.4, 0.8), (0.001, 0.005))
+    with pytest.raises(CornerError, match=r"the written entry \(0.1, 0.002\) has no fit of its own"):
+        corner_tables(fit, nominal, 125.0, 1.8)
 
 
 def test_written_table_keeps_to_the_swept_range():
     nominal = nominal_tables()
-    fit = synthetic_fit(nominal)
-    fit.index_1 = [0.1, 0.4]
-    for name in TABLES:
-        fit.entries[name] = {key: value for key, value in fit.entries[name].items() if key[0] in fit.index_1}
+    fit = synthetic_fit(nominal, (0.1, 0.2, 0.4))
     tables, _ = corner_tables(fit, nominal, 125.0, 1.8)
     assert tables["cell_fall"].index_1 == [0.1, 0.2, 0.4]
     assert len(tables["cell_fall"].values) == 3
@@ -113,6 +108,20 @@ def test_unseen_worst_in_both_orders():
               (1.6, 125.0, 0.2, 0.002): {name: 0.97 for name in TABLES}}
     assert worst(unseen_comparisons("k", written, first, 1.6, 125.0)).name.endswith("(0.2, 0.002)")
     assert worst(unseen_comparisons("k", written, second, 1.6, 125.0)).name.endswith("(0.1, 0.001)")
+
+
+def test_unseen_reads_the_written_table_off_grid_in_both_axes_and_in_the_last_interval():
+    # corners that all differ; (0.35, 0.004) lies in the last interval of both axes
+    table = Table([0.1, 0.2, 0.4], [0.001, 0.002, 0.005], [[1.0, 1.1, 1.3], [1.2, 1.4, 1.7], [1.5, 1.9, 2.6]])
+    records = {(1.6, 125.0, 0.35, 0.004): {name: 2.0 for name in TABLES},
+               (1.6, 125.0, 0.15, 0.0015): {name: 1.2 for name in TABLES}}
+    found = {item.point: item for item in unseen_comparisons("k", {name: table for name in TABLES}, records, 1.6,
+                                                             125.0)}
+    u, v = 0.75, 2 / 3
+    by_hand = (1 - u) * (1 - v) * 1.4 + u * (1 - v) * 1.9 + (1 - u) * v * 1.7 + u * v * 2.6
+    assert found[0.35, 0.004].measured_ps == pytest.approx(1e3 * by_hand, rel=1e-12)
+    by_hand = 0.25 * (1.0 + 1.2 + 1.1 + 1.4)
+    assert found[0.15, 0.0015].measured_ps == pytest.approx(1e3 * by_hand, rel=1e-12)
 
 
 def test_unseen_without_runs_fails():

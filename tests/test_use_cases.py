@@ -136,6 +136,38 @@ def test_a_slow_entry_past_the_limit_cuts_the_written_range_and_states_it(tmp_pa
     assert "max_transition : 0.5;" in pin_b
 
 
+@pytest.mark.parametrize("slow, kept", [(1.0, "0.5"), (1.5, "1")])
+def test_a_cut_stops_at_a_written_breakpoint_that_a_run_judged_and_passed(slow, kept):
+    # 1.0 ns is a refined breakpoint between the kit's 0.5 and 1.5 ns; a miss there cuts below it, and a miss
+    # at 1.5 ns keeps it, because its own run passed
+    case = tomllib.loads((CASES / "nand2_1_written_breakpoint.toml").read_text())
+    case["arcs"]["nand2_1/B->Y"]["slow"]["point"] = [slow, 0.001]
+    _, use_case, _, fits, unseen = case_inputs(case)
+    judgement = judge_use_case(use_case, case_plan(fits.arcs), fits, unseen)
+    assert judgement.left_out() == {}
+    assert f"B transition to {kept} of 1.5" in judgement.cuts()["nand2_1/B->Y"]
+    inside = judgement.inside()["nand2_1/B->Y"]
+    assert inside.passed and inside.point[0] <= float(kept)
+    # the last breakpoint kept was run at both loads and passed
+    last = [item for item in judgement.judged["nand2_1/B->Y"] if item.point[0] == float(kept)]
+    assert {item.point[1] for item in last} == {0.001, 0.01} and all(item.passed for item in last)
+
+
+def test_a_written_entry_that_no_run_judges_fails():
+    # the written grid holds 0.2 ns, which has unseen runs at 1.60 and 1.70 V but not at 1.65 V
+    fits, unseen = judged({})
+    for key in ARCS:
+        for (vdd, temp), items in unseen.tables[key].items():
+            if vdd != 1.65:
+                items += [Comparison(item.name.replace("(0.1,", "(0.2,"), 100.0, 100.0, point=(0.2, 0.001))
+                          for item in items]
+    grids = {key: {name: ([0.1, 0.2], [0.001]) for name in TABLES} for key in ARCS}
+    assert judge_use_case(UseCase.from_name("tt_125C_1v60"), judge_plan(), fits, unseen, grids).misses == {}
+    with pytest.raises(JudgeError, match=r"nand2_1/A->Y/cell_rise has no unseen comparison at its written entry "
+                                         r"\(0.2, 0.001\) at 1.65 V and 125 °C"):
+        judge_use_case(UseCase.from_name("tt_125C_1v65"), judge_plan(), fits, unseen, grids)
+
+
 def test_the_worst_point_inside_a_cut_range_is_the_worst_that_is_written():
     case = tomllib.loads((CASES / "nand2_1_slow_entry.toml").read_text())
     _, use_case, _, fits, unseen = case_inputs(case)

@@ -102,12 +102,14 @@ time of each step.
 signoff/hd_plain_sample.toml holds that library to its own committed copy, liberty/plain/sample/tt_025C_1v80.lib
 (`make sample` writes it), runs the kit median on every entry of the six cells, and runs every planted fault. The
 sweep, fit and unseen check run on both arcs of dlxtp_1, dlclkp_1 CLK to GCLK and dfrtp_2 CLK to Q, on the kit's 2
-by 2 block of slow ramps and light loads of each table, at 1.60, 1.80 and 1.95 V and, unseen, at 1.60, 1.875 and
-1.95 V; the entries also at 25 and 65 °C for the hold-out score, and dlclkp_1's again with the step halved for its
-noise. Each of the sample's four fitted libraries holds the cells whose every arc is swept, each table over the part
-of its swept block where the points that judge that use case pass, and signoff/hd_plain_sample_corners.toml signs
-them off. `make release` builds everything: every arc refined, every kit breakpoint swept at all four fit supplies
-and checked at 1.65 and 1.875 V too, all ten cells, each in every library whose use case its judged points pass,
+by 2 block of slow ramps and light loads of each table with our written breakpoints between them, at 1.60, 1.80 and
+1.95 V and, unseen, at 1.60, 1.875 and 1.95 V (the written breakpoints between the kit's at 1.60 and 1.95 V only);
+the entries also at 25 and 65 °C for the hold-out score, and the kit's entries of dlclkp_1 again with the step
+halved for its noise. Each of the sample's four fitted libraries holds the cells whose every arc is swept, each table
+over the part of its swept block where the points that judge that use case pass, and
+signoff/hd_plain_sample_corners.toml signs them off. `make release` builds everything: every arc refined, every
+written breakpoint swept at all four fit supplies and run at the points that judge the fitted use cases, the kit's
+also at 1.65 and 1.875 V, all ten cells, each in every library whose use case its judged points pass,
 signed off by signoff/hd_plain.toml and signoff/hd_plain_corners.toml, and the counter on each library. It copies
 the libraries into liberty/plain as the committed sample and writes the reports. The times are in
 doc/design_review.rst.
@@ -167,7 +169,7 @@ Every command runs from the project root, the folder the package was installed f
 | `odring remeasure --entry 'inv_1/A->Y:cell_fall:1.5:0.0005' --vdd 1.6` | one table or constraint entry at the sweep's settings and tight (0.5 ps step, 0.01 ps bisection) at -40 °C, the fit grid and 125 °C, with its fit; a constraint entry is `CELL/PIN/TIMING_TYPE/TABLE:RELATED[:CONSTRAINED]` (`--temps`, `--output FILE`) |
 | `odring twins` | each hdll arc against its hd twin, read in our two nominal libraries at the middle breakpoint of the hd kit's table as the same input edge and load (`--hd FILE`, `--hdll FILE`, `--output FILE`, default reports/hdll/twins.md) |
 | `odring cost` | the build's ngspice runs by kind in core-seconds with the longest of each, the main job's steps and, after .ci/run, each CI step's wall time (`--output FILE`, default build/reports/cost.md); fails on a run it cannot place or time |
-| `odring corner --use-case tt_150C_1v80` | one use case from the saved sweep, judged on its own points and refused when none judges it; marked as an extrapolation outside -40 to 125 °C |
+| `odring corner --use-case tt_150C_1v80` | one use case from the saved sweep, judged on its own points and refused when none judges it, or when the written breakpoints between the kit's were not run there because no use case of the configuration shares its points (add it to use_cases and run again); marked as an extrapolation outside -40 to 125 °C |
 
 | option | meaning |
 |---|---|
