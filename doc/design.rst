@@ -336,9 +336,9 @@ entries are every breakpoint of our nominal grid from the first to the last swep
 refined breakpoints between the kit's are swept too. The kit's entries and the centre of every cell between them run
 at -40 and 125 °C and at 1.60, 1.65, 1.70, 1.80, 1.875 and 1.95 V. The other written entries run at the unseen
 points that judge a use case of the configuration (1.60 and 1.95 V at both temperatures and 1.80 V at 125 °C in the
-release), except where one lies on a kit cell's centre, which runs there already. A sweep point takes the step rule of the nominal tables with the share cut from 1% to 0.8% of the entry's
-nominal transition, because the fastest corner (1.95 V, -40 °C) shortens a transition to about 0.82 of nominal
-(dlxtp_1 D to Q in the trial below). The rings of the four loop cells and the clocked bench of dfrtp_2 run over the
+release), except where one lies on a kit cell's centre, which runs there already. A sweep point takes the step
+rule of the nominal tables with the share cut from 1% to 0.8% of the entry's nominal transition, because the fastest
+corner (1.95 V, -40 °C) shortens a transition to about 0.82 of nominal (dlxtp_1 D to Q in the trial below). The rings of the four loop cells and the clocked bench of dfrtp_2 run over the
 same grid and at -40 and 125 °C at the grid supplies, and loop against direct holds at each of those points. The
 entries of a fixed noise sample (``noise_arcs`` in the configuration: dlclkp_1 CLK to GCLK and inv_1 A to Y in the
 release, dlclkp_1 in CI) run a second time over the fit grid with the step halved.

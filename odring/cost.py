@@ -16,6 +16,7 @@ KINDS = {
     "steps": "step check",
     "constraints": "constraints",
     "sweep": "sweep",
+    "written": "sweep of written breakpoints",
     "halved": "sweep noise runs",
     "operating": "sweep operating points",
 }

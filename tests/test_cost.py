@@ -21,6 +21,8 @@ def test_runs_are_summed_by_kind_with_the_longest(tmp_path):
     run(build, "runs/constraints_dfrtp_2_1.800-dd", "90.0\n")
     run(build, "runs/constraints_dlxtp_1_1.800-ee", "95.0\n")
     run(build, "unseen/runs/ring_dlxtp_1_test-ff", "7.0\n")
+    run(build, "unseen/runs/unseen_written_inv_1_A_Y_1.600V_0_0-hh", "4.0\n")
+    run(build, "runs/written_inv_1_A_Y_1.600V_0_0-ii", "5.0\n")
     run(build, "counter/plain/tt_025C_1v80/runs/path_longest_25C_1v80-gg", "3.0\n")
     kinds = run_costs(build)
     assert (kinds["nominal tables"].runs, kinds["nominal tables"].seconds) == (3, 60.5)
@@ -29,11 +31,12 @@ def test_runs_are_summed_by_kind_with_the_longest(tmp_path):
     tables = kinds["nominal tables"]
     assert (tables.longest, tables.longest_name) == (30.0, "tables_inv_1_A_Y_25C_1v80_0_0")
     assert kinds["constraints"].longest_name == "constraints_dlxtp_1_1.800"
-    assert kinds["unseen runs"].seconds == 7.0 and kinds["counter path benches"].runs == 1
+    assert kinds["unseen runs"].seconds == 11.0 and kinds["counter path benches"].runs == 1
+    assert kinds["sweep of written breakpoints"].seconds == 5.0
     (build / "timings.json").write_text('{"tables": 466.7, "sweep": 866.8}')
     (build / "ci_steps.tsv").write_text("tests\t139\nmain job, CI sample\t1486\n")
     text = cost_report(build)
-    assert "| all | 7 | 1 | 256 | | |" in text
+    assert "| all | 9 | 1 | 264 | | |" in text
     assert "| tables | 467 |" in text and "| whole | 1625 |" in text
 
 
