@@ -26,11 +26,15 @@ keeps the kit's range. Everything the specification asks for that is not built y
 
 dlxtp_1 and dlclkp_1 are also built in the extracted view, from netlists that our own Magic run extracts from the
 kit's layouts with junction areas and coupling capacitance (liberty/extracted). There the rings' inverters are
-extracted too, and the kit median is 4.41% at tt_025C_1v80 and 3.93% at tt_100C_1v80 against the extracted bound
-of 10%, while the plain view's delays of these two cells are 16% to 31% faster than the kit's at the median
-(doc/results.rst, The extracted view). The
-extracted cells are about 48% slower than the plain ones, so time latches and clock gates on the extracted library
-where it holds them.
+extracted too, and the kit median is 4.41% at tt_025C_1v80 and 3.93% at tt_100C_1v80 against the extracted bound of
+10%, while the plain view's delays of these two cells are 16% to 31% faster than the kit's at the median
+(doc/results.rst, The extracted view). At the rings' operating points at 1.80 V, where that section compares the
+views, the extracted cells are about 48% slower than the plain ones, and the ratio changes from entry to entry of
+the tables. Read at the 494 delay breakpoints that the committed nominal libraries of both views share
+(liberty/plain/tt_025C_1v80.lib and liberty/extracted/tt_025C_1v80.lib), the extracted delay is 1.03 to 1.92 times
+the plain one, 1.32 times at the median: least for dlclkp_1's rising GCLK into the heaviest load, most for dlxtp_1's
+falling Q after the slowest GATE ramp into the lightest load. So time latches and clock gates on the extracted
+library where it holds them rather than derating the plain one.
 
 The hdll twins, the eight of our cells that sky130_fd_sc_hdll also has (dlxtn_2, sdlclkp_4, dfrtp_2, inv_1, nand2_1,
 nor2_1, xor2_1 and buf_1), are built at the nominal point with the same rings, benches, tables and constraints
