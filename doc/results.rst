@@ -627,6 +627,13 @@ sdlclkp_4    CLK             0.5           left out      0.5           1.5      
 dfrtp_2      CLK             0.5           1.5           0.5           left out      0.5
 ============ =============== ============= ============= ============= ============= =============
 
+The committed fitted libraries, plain and extracted, come from these releases, made while a written table took the
+fitted shift at the kit's breakpoints and interpolated it between them, and while the judge read only the kit's
+breakpoints and cell centres. Nine written breakpoints of the plain ones, inside the stated range, miss the unseen
+bound against direct runs by up to 1.6 times the limit (tests/test_written_breakpoints_ngspice.py holds them as
+listed misses). The extracted ones were not run at their written breakpoints between the kit's. The main job now fits
+and judges every written entry, and ``make release`` writes these libraries again.
+
 signoff passed the nominal library (``SIGNOFF PASS hd_plain``, 182 of 182 arc items) and left hd_plain_corners open
 (``SIGNOFF OPEN``). Its kit median at tt_100C_1v80, the one fitted corner that the kit ships, passed. Its liberty check
 lists the six left-out pairs. Two of its 803 arc items fail: it re-simulates inv_1's rise transition at
