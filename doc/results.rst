@@ -627,12 +627,12 @@ sdlclkp_4    CLK             0.5           left out      0.5           1.5      
 dfrtp_2      CLK             0.5           1.5           0.5           left out      0.5
 ============ =============== ============= ============= ============= ============= =============
 
-The committed fitted libraries, plain and extracted, come from these releases, made while a written table took the
-fitted shift at the kit's breakpoints and interpolated it between them, and while the judge read only the kit's
-breakpoints and cell centres. Nine written breakpoints of the plain ones, inside the stated range, miss the unseen
-bound against direct runs by up to 1.6 times the limit (tests/test_written_breakpoints_ngspice.py holds them as
-listed misses). The extracted ones were not run at their written breakpoints between the kit's. The main job now fits
-and judges every written entry, and ``make release`` writes these libraries again.
+The committed fitted plain libraries come from these releases, made while a written table took the fitted shift at
+the kit's breakpoints and interpolated it between them, and while the judge read only the kit's breakpoints and cell
+centres. Nine of their written breakpoints inside the stated range miss the unseen bound against direct runs by up to
+1.6 times the limit (tests/test_written_breakpoints_ngspice.py holds them as listed misses). The main job now fits
+and judges every written entry, and ``make release`` writes these libraries again, as it has the extracted view's
+(The extracted view, below).
 
 signoff passed the nominal library (``SIGNOFF PASS hd_plain``, 182 of 182 arc items) and left hd_plain_corners open
 (``SIGNOFF OPEN``). Its kit median at tt_100C_1v80, the one fitted corner that the kit ships, passed. Its liberty check
@@ -820,17 +820,18 @@ at 1.80 V (dlxtp_1 282.4 ps against 189.9 ps, dlclkp_1 118.1 ps against 80.6 ps)
 capacitance that the plain netlists leave out. inv_2 is stage 5 of both cells. It brings dlclkp_1's n5 within 7.0%
 of q, but leaves dlxtp_1's rising edge 14.9% off (n5 36.5 ps, q 42.9 ps), which stands on the open list.
 
-The kit median of signoff's reference check is 4.41% at tt_025C_1v80 and 3.93% at tt_100C_1v80, against the
+The kit median of signoff's reference check is 4.41% at tt_025C_1v80 and 3.92% at tt_100C_1v80, against the
 extracted bound of 10%. reports/kit_histogram_extracted_tt_025C_1v80.md and
-reports/kit_histogram_extracted_tt_100C_1v80.md hold the bins. The same classes of the plain view
+reports/kit_histogram_extracted_tt_100C_1v80.md hold the bins, those at tt_100C_1v80 from the libraries that the run
+on 1253cb1 wrote (below). The same classes of the plain view
 (reports/kit_histogram_plain_tt_025C_1v80.md) are shown beside them:
 
 =============================================== ======= ============== ============== ==============
 arc class                                       entries plain          extracted      extracted
                                                         tt_025C_1v80   tt_025C_1v80   tt_100C_1v80
 =============================================== ======= ============== ============== ==============
-clock gate x1 CLK to GCLK delay                 240     15.9% (-15.9%) 2.1% (+1.9%)   2.5% (-0.1%)
-clock gate x1 CLK to GCLK transition            240     15.5% (-15.5%) 5.5% (+3.1%)   5.2% (+2.1%)
+clock gate x1 CLK to GCLK delay                 240     15.9% (-15.9%) 2.1% (+1.9%)   2.5% (+0.0%)
+clock gate x1 CLK to GCLK transition            240     15.5% (-15.5%) 5.5% (+3.1%)   5.2% (+2.5%)
 latch x1 D to Q delay                           98      20.3% (-20.3%) 7.0% (+7.0%)   4.7% (+4.7%)
 latch x1 D to Q transition                      98      12.5% (-8.5%)  7.7% (+7.7%)   5.2% (+5.1%)
 latch x1 GATE to Q (rising_edge) delay          176     31.4% (-31.4%) 3.9% (+3.9%)   2.7% (+1.8%)
@@ -849,11 +850,19 @@ dlclkp_1's setup and hold of GATE at the slowest CLK ramp miss the unseen runs a
 2.00 ps) and tt_125C_1v60 (+2.77 ps), and leave fewer than two CLK breakpoints, so the cell is left out there. At
 tt_n40C_1v95 signoff's pulse check had found a low CLK pulse of 212.5 ps, 5% over the min_pulse_width of 202.4 ps
 then written, still failing from CLK=1, GATE=0, GCLK=1. The disabling capture needs 242.6 ps there, and since the
-release of f1cdd2f the cell is written at tt_n40C_1v95 with that pulse (Clock gate pulse width from both captures). Every delay and transition arc passes its unseen runs at
-every use case, with a worst of +4.28% (dlclkp_1 fall transition at -40 °C and 1.60 V). dlxtp_1's setup and hold
-are written to a GATE transition of 0.5 ns at four use cases, and dlclkp_1's setup to a CLK transition of 0.5 ns at
-tt_100C_1v80, with max_transition saying so.
-reports/extracted/use_cases.md holds every judged point.
+release of f1cdd2f the cell is written at tt_n40C_1v95 with that pulse (Clock gate pulse width from both
+captures). dlxtp_1's setup and hold are written to a GATE transition of 0.5 ns at four use cases, and dlclkp_1's
+setup to a CLK transition of 0.5 ns at tt_100C_1v80, with max_transition saying so.
+
+The committed extracted libraries of the fitted use cases and reports/extracted/use_cases.md come from ``odring
+--jobs 3 run --config configs/extracted.toml`` on 1253cb1, run afresh beside the plain view's run on eight cores
+(its sweep 11,757 s and its constraints 11,464 s of wall time side by side), where every written entry is its own
+fit and is judged. It wrote the same pairs and ranges as above and the same nominal library byte for byte. Every
+delay and transition arc passes its unseen runs at every use case, now at every written entry too, with a worst of
+-3.60% (-1.63 ps against 2.26 ps, dlclkp_1 fall transition at -40 °C and 1.60 V, at a 1.5 ns CLK ramp into
+0.5 fF). ``signoff run`` on signoff/hd_extracted_corners.toml passed all 160 of its arc items on these libraries
+and left open only the two left-out pairs of dlclkp_1 (``SIGNOFF OPEN``). reports/extracted/use_cases.md holds every
+judged point.
 
 The hdll twins at the nominal point
 -----------------------------------

@@ -26,7 +26,7 @@ keeps the kit's range. Everything the specification asks for that is not built y
 
 dlxtp_1 and dlclkp_1 are also built in the extracted view, from netlists that our own Magic run extracts from the
 kit's layouts with junction areas and coupling capacitance (liberty/extracted). There the rings' inverters are
-extracted too, and the kit median is 4.41% at tt_025C_1v80 and 3.93% at tt_100C_1v80 against the extracted bound of
+extracted too, and the kit median is 4.41% at tt_025C_1v80 and 3.92% at tt_100C_1v80 against the extracted bound of
 10%, while the plain view's delays of these two cells are 16% to 31% faster than the kit's at the median
 (doc/results.rst, The extracted view). At the rings' operating points at 1.80 V, where that section compares the
 views, the extracted cells are about 48% slower than the plain ones, and the ratio changes from entry to entry of

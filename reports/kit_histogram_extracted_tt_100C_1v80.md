@@ -5,8 +5,8 @@ The error of an entry is (ours - kit) / kit, so a negative error means our table
 
 | arc class | entries | median abs error | median error | least | greatest |
 |---|---|---|---|---|---|
-| clock gate x1 CLK-GCLK combinational delay | 240 | 2.5% | -0.1% | -4.1% | +6.3% |
-| clock gate x1 CLK-GCLK combinational transition | 240 | 5.2% | +2.1% | -6.5% | +6.8% |
+| clock gate x1 CLK-GCLK combinational delay | 240 | 2.5% | +0.0% | -4.1% | +6.3% |
+| clock gate x1 CLK-GCLK combinational transition | 240 | 5.2% | +2.5% | -6.5% | +6.8% |
 | latch x1 D-Q combinational delay | 98 | 4.7% | +4.7% | -4.2% | +10.4% |
 | latch x1 D-Q combinational transition | 98 | 5.2% | +5.1% | -5.6% | +11.8% |
 | latch x1 GATE-Q rising_edge delay | 176 | 2.7% | +1.8% | -5.9% | +10.0% |
@@ -16,10 +16,10 @@ Entries per bin of signed error (%):
 
 | bin | clock gate x1 CLK-GCLK combinational delay | clock gate x1 CLK-GCLK combinational transition | latch x1 D-Q combinational delay | latch x1 D-Q combinational transition | latch x1 GATE-Q rising_edge delay | latch x1 GATE-Q rising_edge transition |
 |---|---|---|---|---|---|---|
-| -10 to -5 | 0 | 46 | 0 | 4 | 5 | 9 |
-| -5 to 0 | 120 | 56 | 12 | 31 | 48 | 47 |
-| 0 to 5 | 98 | 50 | 43 | 14 | 100 | 32 |
-| 5 to 10 | 22 | 88 | 40 | 21 | 23 | 48 |
+| -10 to -5 | 0 | 45 | 0 | 4 | 5 | 9 |
+| -5 to 0 | 120 | 57 | 12 | 31 | 49 | 47 |
+| 0 to 5 | 99 | 49 | 43 | 14 | 99 | 32 |
+| 5 to 10 | 21 | 89 | 40 | 21 | 23 | 48 |
 | 10 to 20 | 0 | 0 | 3 | 28 | 0 | 40 |
 
 ## Setup, hold and pulse width

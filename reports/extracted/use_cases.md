@@ -11,20 +11,20 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | use case | judged by | arc | worst point | error | error (ps) | limit (ps) | written | worst inside the written range |
 |---|---|---|---|---|---|---|---|---|
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v80/(0.466527, 0.00618609) | -1.07% | -3.94 | 18.47 | yes | -1.07% (-3.94 ps, limit 18.47 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE->Q | cell_rise/125C_1v80/(0.466527, 0.000903985) | -1.01% | -3.77 | 18.65 | yes | -1.01% (-3.77 ps, limit 18.65 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v80/(0.466527, 0.000903985) | -1.01% | -3.60 | 17.85 | yes | -1.01% (-3.60 ps, limit 17.85 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v80/(1.5, 0.0005) | -2.90% | -1.44 | 2.48 | yes | -2.90% (-1.44 ps, limit 2.48 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +0.93% | +8.85 | 47.38 | yes | +0.93% (+8.85 ps, limit 47.38 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE->Q | rise_transition/n40C_1v60/(0.0230506, 0.00130797) | -0.87% | -0.38 | 2.22 | yes | -0.87% (-0.38 ps, limit 2.22 ps) |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v60/(0.466527, 0.00233322) | +4.28% | +1.46 | 2.00 | no, its cell is left out |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v60/(1.5, 0.0005) | -3.60% | -1.63 | 2.26 | no, its cell is left out |  |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v60/(1.07537, 0.00236477) | -1.76% | -9.48 | 26.93 | yes | -1.76% (-9.48 ps, limit 26.93 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v60/(0.466527, 0.000903985) | -1.00% | -4.47 | 22.39 | yes | -1.00% (-4.47 ps, limit 22.39 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v60/(0.466527, 0.000903985) | -0.99% | -4.45 | 22.39 | yes | -0.99% (-4.45 ps, limit 22.39 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v60/(0.282311, 0.0005) | +2.48% | +0.68 | 2.00 | no, its cell is left out |  |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D->Q | cell_fall/n40C_1v95/(1.07537, 0.00236477) | -1.40% | -7.08 | 25.38 | yes | -1.40% (-7.08 ps, limit 25.38 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v95/(0.466527, 0.000903985) | -0.99% | -3.02 | 15.29 | yes | -0.99% (-3.02 ps, limit 15.29 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v95/(0.466527, 0.000903985) | -1.06% | -3.26 | 15.29 | yes | -1.06% (-3.26 ps, limit 15.29 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00129781) | +3.16% | +1.57 | 2.48 | yes | +3.16% (+1.57 ps, limit 2.48 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v95/(0.202392, 0.00618609) | -0.89% | -2.49 | 13.95 | yes | -0.89% (-2.49 ps, limit 13.95 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v95/(0.466527, 0.000903985) | -0.96% | -2.99 | 15.50 | yes | -0.96% (-2.99 ps, limit 15.50 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v95/(0.202392, 0.000898905) | -4.09% | -1.02 | 2.00 | yes | -4.09% (-1.02 ps, limit 2.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v95/(0.466527, 0.000903985) | -0.93% | -2.90 | 15.50 | yes | -0.93% (-2.90 ps, limit 15.50 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v95/(1.07537, 0.00233322) | -1.36% | -0.70 | 2.56 | yes | -1.36% (-0.70 ps, limit 2.56 ps) |
 
 Written (arc, use case) pairs: 13 of 15.
 
@@ -90,30 +90,30 @@ The written tables, read as a timer reads them, against direct runs. The limit i
 | dlxtp_1/D->Q | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.5, 0.0005) | +1.21% | +4.03 | 16.70 |
 | dlxtp_1/D->Q | 1.95 | -40 | 85 | cell_fall/n40C_1v95/(1.07537, 0.00236477) | -1.40% | -7.08 | 25.38 |
 | dlxtp_1/D->Q | 1.95 | 125 | 85 | cell_fall/125C_1v95/(0.202392, 0.00618609) | -0.89% | -2.49 | 13.95 |
-| dlxtp_1/GATE->Q | 1.6 | -40 | 85 | rise_transition/n40C_1v60/(0.0230506, 0.00130797) | -0.87% | -0.38 | 2.22 |
-| dlxtp_1/GATE->Q | 1.6 | 125 | 85 | cell_fall/125C_1v60/(0.466527, 0.000903985) | -1.00% | -4.47 | 22.39 |
+| dlxtp_1/GATE->Q | 1.6 | -40 | 120 | rise_transition/n40C_1v60/(0.0230506, 0.00130797) | -0.87% | -0.38 | 2.22 |
+| dlxtp_1/GATE->Q | 1.6 | 125 | 120 | cell_fall/125C_1v60/(0.466527, 0.000903985) | -0.99% | -4.45 | 22.39 |
 | dlxtp_1/GATE->Q | 1.65 | -40 | 85 | cell_rise/n40C_1v65/(1.5, 0.0005) | +1.23% | +8.19 | 33.21 |
-| dlxtp_1/GATE->Q | 1.65 | 125 | 85 | cell_fall/125C_1v65/(0.466527, 0.000903985) | -0.70% | -2.93 | 21.07 |
-| dlxtp_1/GATE->Q | 1.7 | -40 | 85 | cell_fall/n40C_1v70/(0.466527, 0.00236477) | -0.73% | -3.17 | 21.69 |
-| dlxtp_1/GATE->Q | 1.7 | 125 | 85 | cell_fall/125C_1v70/(0.466527, 0.000903985) | -1.04% | -4.15 | 19.88 |
+| dlxtp_1/GATE->Q | 1.65 | 125 | 85 | cell_fall/125C_1v65/(0.466527, 0.000903985) | -0.69% | -2.92 | 21.07 |
+| dlxtp_1/GATE->Q | 1.7 | -40 | 85 | cell_fall/n40C_1v70/(0.466527, 0.00618609) | -0.72% | -3.24 | 22.54 |
+| dlxtp_1/GATE->Q | 1.7 | 125 | 85 | cell_fall/125C_1v70/(0.466527, 0.000903985) | -1.04% | -4.14 | 19.88 |
 | dlxtp_1/GATE->Q | 1.8 | -40 | 85 | cell_fall/n40C_1v80/(1.5, 0.0005) | +1.07% | +4.84 | 22.54 |
-| dlxtp_1/GATE->Q | 1.8 | 125 | 85 | cell_rise/125C_1v80/(0.466527, 0.000903985) | -1.01% | -3.77 | 18.65 |
+| dlxtp_1/GATE->Q | 1.8 | 125 | 120 | cell_fall/125C_1v80/(0.466527, 0.000903985) | -1.01% | -3.60 | 17.85 |
 | dlxtp_1/GATE->Q | 1.875 | -40 | 85 | cell_fall/n40C_1v88/(1.5, 0.0005) | +1.86% | +7.13 | 19.21 |
-| dlxtp_1/GATE->Q | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.07537, 0.000903985) | +1.15% | +4.39 | 19.14 |
-| dlxtp_1/GATE->Q | 1.95 | -40 | 85 | cell_fall/n40C_1v95/(0.466527, 0.000903985) | -0.99% | -3.02 | 15.29 |
-| dlxtp_1/GATE->Q | 1.95 | 125 | 85 | cell_fall/125C_1v95/(0.466527, 0.000903985) | -0.96% | -2.99 | 15.50 |
-| dlclkp_1/CLK->GCLK | 1.6 | -40 | 85 | fall_transition/n40C_1v60/(0.466527, 0.00233322) | +4.28% | +1.46 | 2.00 |
-| dlclkp_1/CLK->GCLK | 1.6 | 125 | 85 | fall_transition/125C_1v60/(0.282311, 0.0005) | +2.48% | +0.68 | 2.00 |
+| dlxtp_1/GATE->Q | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.5, 0.00895062) | +1.05% | +4.26 | 20.28 |
+| dlxtp_1/GATE->Q | 1.95 | -40 | 120 | cell_fall/n40C_1v95/(0.466527, 0.000903985) | -1.06% | -3.26 | 15.29 |
+| dlxtp_1/GATE->Q | 1.95 | 125 | 120 | cell_fall/125C_1v95/(0.466527, 0.000903985) | -0.93% | -2.90 | 15.50 |
+| dlclkp_1/CLK->GCLK | 1.6 | -40 | 141 | fall_transition/n40C_1v60/(1.5, 0.0005) | -3.60% | -1.63 | 2.26 |
+| dlclkp_1/CLK->GCLK | 1.6 | 125 | 141 | fall_transition/125C_1v60/(0.282311, 0.0005) | +2.48% | +0.68 | 2.00 |
 | dlclkp_1/CLK->GCLK | 1.65 | -40 | 85 | fall_transition/n40C_1v65/(1.5, 0.00129781) | -2.21% | -1.09 | 2.48 |
 | dlclkp_1/CLK->GCLK | 1.65 | 125 | 85 | fall_transition/125C_1v65/(1.5, 0.0005) | -1.30% | -0.70 | 2.71 |
-| dlclkp_1/CLK->GCLK | 1.7 | -40 | 85 | fall_transition/n40C_1v70/(0.202392, 0.000898905) | -5.07% | -1.15 | 2.00 |
+| dlclkp_1/CLK->GCLK | 1.7 | -40 | 85 | fall_transition/n40C_1v70/(1.07537, 0.000898905) | -2.00% | -0.80 | 2.00 |
 | dlclkp_1/CLK->GCLK | 1.7 | 125 | 85 | fall_transition/125C_1v70/(1.5, 0.0005) | -2.71% | -1.42 | 2.63 |
 | dlclkp_1/CLK->GCLK | 1.8 | -40 | 85 | fall_transition/n40C_1v80/(1.5, 0.0005) | +4.03% | +1.84 | 2.28 |
-| dlclkp_1/CLK->GCLK | 1.8 | 125 | 85 | fall_transition/125C_1v80/(1.5, 0.0005) | -2.90% | -1.44 | 2.48 |
+| dlclkp_1/CLK->GCLK | 1.8 | 125 | 141 | fall_transition/125C_1v80/(1.5, 0.0005) | -2.90% | -1.44 | 2.48 |
 | dlclkp_1/CLK->GCLK | 1.875 | -40 | 85 | fall_transition/n40C_1v88/(1.5, 0.0005) | +2.46% | +1.13 | 2.30 |
-| dlclkp_1/CLK->GCLK | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.07537, 0.000898905) | +2.62% | +4.83 | 9.21 |
-| dlclkp_1/CLK->GCLK | 1.95 | -40 | 85 | fall_transition/n40C_1v95/(1.5, 0.00129781) | +3.16% | +1.57 | 2.48 |
-| dlclkp_1/CLK->GCLK | 1.95 | 125 | 85 | fall_transition/125C_1v95/(0.202392, 0.000898905) | -4.09% | -1.02 | 2.00 |
+| dlclkp_1/CLK->GCLK | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.5, 0.0005) | +2.06% | +3.80 | 9.19 |
+| dlclkp_1/CLK->GCLK | 1.95 | -40 | 141 | fall_transition/n40C_1v95/(1.5, 0.00129781) | +3.16% | +1.57 | 2.48 |
+| dlclkp_1/CLK->GCLK | 1.95 | 125 | 141 | fall_transition/125C_1v95/(1.07537, 0.00233322) | -1.36% | -0.70 | 2.56 |
 
 ## Entry forms
 
@@ -122,17 +122,17 @@ Each entry's form by the hold-out score on the fit grid alone; the score's noise
 | arc | entries | present | additive | tied | quadratic |
 |---|---|---|---|---|---|
 | dlxtp_1/D->Q | 196 | 196 | 0 | 0 | 0 |
-| dlxtp_1/GATE->Q | 196 | 196 | 0 | 0 | 0 |
-| dlclkp_1/CLK->GCLK | 196 | 188 | 8 | 0 | 0 |
+| dlxtp_1/GATE->Q | 352 | 352 | 0 | 0 | 0 |
+| dlclkp_1/CLK->GCLK | 480 | 458 | 22 | 0 | 0 |
 
 The score of each form over every swept entry: the worse of the cold side (20 °C predicted from 45 to 70 °C) and the hot side (70 °C from 20 to 45 °C), in shares of the unseen gate's limit.
 
 | form | entries scored | median | 90th percentile | worst | lowest of the forms | chosen | no candidate |
 |---|---|---|---|---|---|---|---|
-| present | 588 | 0.0063 | 0.0277 | 0.2788 | 425 | 580 | 0 |
-| additive | 588 | 0.0094 | 0.0285 | 0.0938 | 154 | 8 | 0 |
-| tied | 588 | 0.0373 | 0.0915 | 0.6603 | 9 | 0 | 183 |
-| quadratic | 588 | 0.0991 | 0.1864 | 0.4444 | 0 | 0 | 405 |
+| present | 1028 | 0.0068 | 0.0292 | 0.2788 | 679 | 1006 | 0 |
+| additive | 1028 | 0.0097 | 0.0294 | 0.0938 | 333 | 22 | 0 |
+| tied | 1028 | 0.0388 | 0.0971 | 0.6603 | 16 | 0 | 344 |
+| quadratic | 1028 | 0.0919 | 0.1860 | 0.4444 | 0 | 0 | 684 |
 
 ## Fit residual
 
@@ -141,8 +141,8 @@ Every fit point of every swept entry, limit 0.3% or 0.3 ps.
 | arc | fit points | worst | error | error (ps) |
 |---|---|---|---|---|
 | dlxtp_1/D->Q | 5488 | fall_transition/(0.01, 0.0005)/1.70V/30C | +0.051% | +0.010 |
-| dlxtp_1/GATE->Q | 5488 | fall_transition/(1.5, 0.0005)/1.95V/65C | +0.059% | +0.010 |
-| dlclkp_1/CLK->GCLK | 5488 | fall_transition/(0.650743, 0.00336862)/1.80V/45C | -0.072% | -0.034 |
+| dlxtp_1/GATE->Q | 9856 | fall_transition/(1.5, 0.00618609)/1.95V/25C | -0.028% | -0.011 |
+| dlclkp_1/CLK->GCLK | 13440 | rise_transition/(1.07537, 0.000898905)/1.80V/45C | -0.105% | -0.053 |
 
 ## The study's coefficients
 
