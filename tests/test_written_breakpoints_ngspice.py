@@ -35,36 +35,30 @@ def pin_limit(group, pin: str, name: str) -> float:
     return float(pins[0].simple[name])
 
 
-def stated(row: dict):
-    """The library text, the cell, the use case's (vdd, temp) and whether the row's point lies inside the range
-    that the library states for the cell: its related pin's max_transition and its output's max_capacitance."""
-    library = ROOT / "liberty" / "plain" / f"{row['use_case']}.lib"
-    text = library.read_text()
-    arc = arc_by_key(row["arc"])
-    group, point = stated_cell(text, library.name, arc.cell)
-    if group is None:
-        return text, arc, point, False
-    limits = pin_limit(group, arc.related_pin, "max_transition"), pin_limit(group, arc.pin, "max_capacitance")
-    return text, arc, point, row["slew"] <= limits[0] and row["load"] <= limits[1]
-
-
 @pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, reason="listed miss: the committed fitted libraries interpolate the fitted shift "
                    "between the kit's breakpoints, and these written breakpoints miss the bound inside the stated "
                    "range")
 @pytest.mark.parametrize("row", ROWS, ids=row_id)
 def test_a_written_breakpoint_inside_the_stated_range_meets_the_bound(row, kit, thresholds, shared_runs):
-    text, arc, (vdd, temp), inside = stated(row)
-    # a library that leaves the cell out, or states a range short of the point, claims nothing there
-    if not inside:
-        return
+    library = ROOT / "liberty" / "plain" / f"{row['use_case']}.lib"
+    text = library.read_text()
+    arc = arc_by_key(row["arc"])
+    cell = get_cell(arc.cell)
+    group, (vdd, temp) = stated_cell(text, library.name, cell.name)
+    if group is None:
+        pytest.skip(f"{cell.name} is left out of {library.name}, which claims nothing for it")
+    slew, load = row["slew"], row["load"]
+    limits = pin_limit(group, arc.related_pin, "max_transition"), pin_limit(group, arc.pin, "max_capacitance")
+    if slew > limits[0] or load > limits[1]:
+        pytest.skip(f"({slew:g}, {load:g}) lies past {library.name}'s max_transition {limits[0]:g} or "
+                    f"max_capacitance {limits[1]:g} of {cell.name}")
 
     # a timer reads the table bilinearly; inside the stated range it must never read past the table's end
-    slew, load = row["slew"], row["load"]
-    table = table_transitions(text, row["use_case"], TABLES)[arc.key][row["table"]]
+    table = table_transitions(text, library.name, TABLES)[arc.key][row["table"]]
     written = table.interpolate(slew, load)
-    run = ArcRun(kit, thresholds, get_cell(arc.cell), arc, vdd, temp, shared_runs,
-                 name=f"written_{arc.cell}_{row['table']}_{row['use_case']}_{slew:g}_{load:g}")
+    run = ArcRun(kit, thresholds, cell, arc, vdd, temp, shared_runs,
+                 name=f"written_{cell.name}_{row['table']}_{row['use_case']}_{slew:g}_{load:g}")
     direct = run([(slew, load)])[0][row["table"]]
     comparison = Comparison(row_id(row), 1e3 * written, 1e3 * direct)
     assert comparison.passed, (f"{comparison.name}: library {comparison.measured_ps:.2f} ps, direct "
