@@ -587,16 +587,14 @@ Written ranges
 --------------
 
 Each fitted use case writes a cell over the range of transitions and loads where its judged points pass
-(doc/design.rst, Written ranges). The figures of dlclkp_1 and the pairs written come from the release of f1cdd2f
-(Clock gate pulse width from both captures, below). The others come from ``make release`` on f233134, whose runs
-gave the same values again in that release: its main job, step check,
-signoff of signoff/hd_plain.toml and signoff/hd_plain_corners.toml, histogram, plots, counter and bench share ran end
-to end in 20 minutes with 7 jobs, with every ngspice run taken from the run cache by its deck's hash. buf_1's runs
-were made afresh by the main job of ``make library`` on b8540cb, which took 28 minutes on 7 cores and stopped at its
-open-list check on buf_1's two new rows. The other cells' runs were made by ``odring --jobs 8 run --config
-configs/default.toml`` on c45a6f2, whose decks are the same: its main job took 2 h 17 min on 8 cores, and ran 251 of
-its 576 ngspice processes afresh (57,325 core-seconds), the other 325 coming from a run of the same decks on
-ad8dc93's tree that was stopped before it finished. reports/use_cases.md holds the figures in full.
+(doc/design.rst, Written ranges). Every written breakpoint inside the kit's swept range is swept over the fit grid,
+fitted on its own and run at the unseen points that judge the use case, so a range ends on a breakpoint that a run
+judged and passed. The figures here come from the main job of ``make release`` (``odring --jobs 8 run --config
+configs/default.toml``) on 102e718, whose decks are those of 1253cb1. It took 63 minutes on eight cores, with the
+sweep at 2476 s and the fit, checks and use cases at 1237 s, because it took from the run cache every run that an
+earlier run of the same decks had finished. That earlier run was stopped after four hours on seven cores shared with
+the extracted view's release, so the time of a whole release from an empty cache was not measured. The nominal
+library came out byte for byte as committed. reports/use_cases.md holds the figures in full.
 
 The release with constraints of 47e26d5, under the rule that dropped a cell with any missed point, wrote 4 of the 45
 (cell, use case) pairs of the five fitted use cases of nine cells, and no library at tt_100C_1v80 and tt_125C_1v60.
@@ -612,7 +610,7 @@ those three use cases again, and this release writes 44 of the 50 pairs. The six
 sdlclkp_4 at tt_n40C_1v60, whose setup and hold miss down to their second related breakpoint, dfrtp_2 at
 tt_n40C_1v95, whose hold misses at the fastest clock ramp, and nor2_1 at tt_125C_1v60 and tt_125C_1v95.
 
-Inside the written ranges every judged point passes. The worst of the 127 written (arc or constraint, use case)
+Inside the written ranges every judged point passes. The worst of the 139 written (arc or constraint, use case)
 pairs uses 99.6% of its limit: nor2_1 B to Y at tt_n40C_1v60, +4.97% (+2.23 ps against 2.24 ps). Most cuts fall on
 the gates' slowest input ramps into light loads and on the related ramp of setup and hold, as the probe of the range
 rule predicted. The clock and enable pins carry these max_transition values (ns; the nominal library keeps 1.5 ns):
@@ -627,19 +625,22 @@ sdlclkp_4    CLK             0.5           left out      0.5           1.5      
 dfrtp_2      CLK             0.5           1.5           0.5           left out      0.5
 ============ =============== ============= ============= ============= ============= =============
 
-The committed fitted plain libraries come from these releases, made while a written table took the fitted shift at
-the kit's breakpoints and interpolated it between them, and while the judge read only the kit's breakpoints and cell
-centres. Nine of their written breakpoints inside the stated range miss the unseen bound against direct runs by up to
-1.6 times the limit (tests/test_written_breakpoints_ngspice.py holds them as listed misses). The main job now fits
-and judges every written entry, and ``make release`` writes these libraries again, as it has the extracted view's
-(The extracted view, below).
+The written breakpoints between the kit's move the ends of several gate ranges down, because a run there now
+judges them. The slowest A ramp written for inv_1 at tt_n40C_1v60 is 0.374 ns (0.559 ns
+before), nand2_1's at tt_125C_1v60 is 0.651 ns (1.288 ns) and nor2_1's B at tt_n40C_1v60 is 0.162 ns (0.559 ns).
+The nine written breakpoints that missed in the libraries before (tests/test_written_breakpoints_ngspice.py) were
+run directly against these libraries at their use cases. Four now lie past the stated range, and the four
+breakpoints that end those ranges at the same load were added as rows. All nine rows inside a range pass, the worst
+at 92% of its limit (nand2_1 A to Y cell_fall at tt_n40C_1v95, 0.559 ns and 0.5 fF, 6.77 ps against 4.92 ps).
 
-signoff passed the nominal library (``SIGNOFF PASS hd_plain``, 182 of 182 arc items) and left hd_plain_corners open
-(``SIGNOFF OPEN``). Its kit median at tt_100C_1v80, the one fitted corner that the kit ships, passed. Its liberty check
-lists the six left-out pairs. Two of its 803 arc items fail: it re-simulates inv_1's rise transition at
-tt_125C_1v60 at a 1.182 ns A ramp and nor2_1's fall transition at tt_n40C_1v60 at a 1.288 ns ramp, past the
-max_transition of 0.559 ns and 0.863 ns that those libraries state for A, where OpenSTA extends a table that we cut
-short. Both stand in signoff/pending as rows of the tool.
+``signoff run signoff/hd_plain_corners.toml`` on these libraries left them open (``SIGNOFF OPEN``). Its kit median
+at tt_100C_1v80, the one fitted corner that the kit ships, is 10.87% over 13,485 entries (bound 25%). Its liberty
+check lists the six left-out pairs. Three of its 803 arc items fail: it re-simulates inv_1's rise transition at
+tt_125C_1v60 at a 1.182 ns A ramp, and nor2_1's fall transition at tt_n40C_1v60 at a 1.288 ns A ramp and its rise
+transition there at a 0.242 ns B ramp, past the max_transition of 0.559, 0.863 and 0.162 ns that those libraries
+state for the pin, where OpenSTA extends a table that we cut short. All three stand in signoff/pending as rows of
+the tool. The nominal library is the one that ``SIGNOFF PASS hd_plain`` passed before (182 of 182 arc items), and
+signoff/hd_plain.toml was not run again on it.
 
 The CI sample (configs/ci.toml) runs the same rule on its block of slow ramps and light loads. Its written cells keep
 their swept blocks whole, so their limits are the tops of those blocks: at tt_n40C_1v60 the clock and enable pins
@@ -702,7 +703,7 @@ out.
 Timed paths
 -----------
 
-``odring counter`` in ``make release`` on f233134 mapped a design on each of the six committed libraries, timed it
+``make counter`` on the committed plain libraries of this release mapped a design on each of the six, timed it
 in OpenSTA with SDF written and read back, and ran each of its three reported paths in a SPICE bench of its own
 (reports/counter.md). Arrival errors are OpenSTA's against ngspice; the worst stage is the one that uses most of its
 limit (5% or 2 ps, and 10% or 4 ps for a gate driven by a flip-flop's Q).
@@ -711,10 +712,10 @@ limit (5% or 2 ps, and 10% or 4 ps for a gate driven by a flip-flop's Q).
 library      design        longest   shortest  clock to output worst stage, error and limit (ps)
 ============ ============= ========= ========= =============== ==============================================
 tt_025C_1v80 counter       -0.49%    +0.82%    +1.29%          inv_1 _07_ after Q on the shortest, +1.93 of 4.00
-tt_100C_1v80 counter       -0.44%    +1.16%    +1.26%          inv_1 _07_ after Q on the shortest, +2.02 of 4.00
-tt_n40C_1v60 counter       -0.85%    +0.27%    +1.09%          xor2_1 _12_ on the longest, -2.93 of 6.61
-tt_125C_1v60 twisted ring  -0.50%    -0.04%    -0.21%          dfrtp_2 _2_ CLK to Q on the longest, -1.73 of 17.24
-tt_125C_1v95 twisted ring  +0.80%    -0.24%    -0.06%          inv_1 _1_ after Q on the longest, +2.37 of 4.00
+tt_100C_1v80 counter       -0.42%    +1.15%    +1.26%          inv_1 _07_ after Q on the shortest, +1.97 of 4.00
+tt_n40C_1v60 counter       -0.84%    +0.26%    +1.10%          xor2_1 _12_ on the longest, -2.93 of 6.61
+tt_125C_1v60 twisted ring  -0.46%    +0.03%    -0.15%          dfrtp_2 _2_ CLK to Q on the longest, -1.60 of 17.24
+tt_125C_1v95 twisted ring  +0.86%    -0.22%    -0.14%          inv_1 _1_ after Q on the longest, +2.73 of 4.00
 tt_n40C_1v95 latches       mapped    mapped    mapped          dfrtp_2 is left out there, so nothing is timed
 ============ ============= ========= ========= =============== ==============================================
 

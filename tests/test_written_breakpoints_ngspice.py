@@ -36,9 +36,6 @@ def pin_limit(group, pin: str, name: str) -> float:
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed fitted libraries interpolate the fitted shift "
-                   "between the kit's breakpoints, and these written breakpoints miss the bound inside the stated "
-                   "range")
 @pytest.mark.parametrize("row", ROWS, ids=row_id)
 def test_a_written_breakpoint_inside_the_stated_range_meets_the_bound(row, kit, thresholds, shared_runs):
     library = ROOT / "liberty" / "plain" / f"{row['use_case']}.lib"

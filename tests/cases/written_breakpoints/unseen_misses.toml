@@ -65,3 +65,34 @@ arc = "xor2_1/B->X/negative_unate"
 table = "fall_transition"
 slew = 1.07537
 load = 0.0005
+
+# The libraries written with every written entry fitted and judged stop the four rows above that lie past their
+# range at these breakpoints, the largest that each states for the pin, at the same load and table.
+
+[[entry]]
+use_case = "tt_n40C_1v95"
+arc = "nor2_1/A->Y"
+table = "cell_fall"
+slew = 0.650743
+load = 0.0027814
+
+[[entry]]
+use_case = "tt_125C_1v60"
+arc = "nand2_1/A->Y"
+table = "cell_fall"
+slew = 0.650743
+load = 0.0005
+
+[[entry]]
+use_case = "tt_n40C_1v60"
+arc = "inv_1/A->Y"
+table = "fall_transition"
+slew = 0.374419
+load = 0.0005
+
+[[entry]]
+use_case = "tt_n40C_1v60"
+arc = "nor2_1/B->Y"
+table = "rise_transition"
+slew = 0.162433
+load = 0.00117928

@@ -73,10 +73,11 @@ xor2_1.
 
 Run the main job (installs the Python packages in .venv, characterises every cell, sweeps every arc over the fit
 grid, and writes the six libraries to build/lib/plain and the reports to reports/). It is the whole release build.
-Before every written breakpoint was swept it took about two and a half hours on eight cores (doc/design_review.rst).
-The written breakpoints add 86,718 sweep and unseen points to the kit's 43,408. A run of this job beside the
-extracted view's (`odring run` on 1253cb1, eight cores) had done 55,161 of the two jobs' 142,209 points after 3 h 21
-min, most of the rest on the gates, whose points run several times faster, and its whole time is not measured yet:
+Its sweep runs every written breakpoint of 17 arcs over the fit grid, 98,112 points of supply, temperature, ramp and
+load, and 29,270 unseen points (build/sweep/plain of the release in doc/results.rst, Written ranges). The time of
+this job from an empty run cache has not been measured since the written breakpoints were added. The release of
+issue 40 ran it in two parts, about four hours on seven cores beside the extracted view's job and then 63 minutes
+on eight cores alone, so allow more than five hours on eight cores:
 
     make run
 

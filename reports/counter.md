@@ -15,9 +15,9 @@ Each library maps the first design of synth/ whose cells it holds. OpenSTA times
 | liberty/hdll/tt_025C_1v80.lib | counter | 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1 | 3 | +1.27% (output/arrival) | pass |
 | liberty/plain/tt_025C_1v80.lib | counter | 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1 | 3 | +1.29% (output/arrival) | pass |
 | liberty/plain/tt_100C_1v80.lib | counter | 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1 | 3 | +1.26% (output/arrival) | pass |
-| liberty/plain/tt_125C_1v60.lib | twisted_ring | 4 dfrtp_2, 1 inv_1 | 3 | -0.50% (longest/arrival) | pass |
-| liberty/plain/tt_125C_1v95.lib | twisted_ring | 4 dfrtp_2, 1 inv_1 | 3 | +0.80% (longest/arrival) | pass |
-| liberty/plain/tt_n40C_1v60.lib | counter | 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1 | 3 | +1.09% (output/arrival) | pass |
+| liberty/plain/tt_125C_1v60.lib | twisted_ring | 4 dfrtp_2, 1 inv_1 | 3 | -0.46% (longest/arrival) | pass |
+| liberty/plain/tt_125C_1v95.lib | twisted_ring | 4 dfrtp_2, 1 inv_1 | 3 | +0.86% (longest/arrival) | pass |
+| liberty/plain/tt_n40C_1v60.lib | counter | 4 dfrtp_2, 2 inv_1, 1 nand2_1, 1 nor2_1, 3 xor2_1 | 3 | +1.10% (output/arrival) | pass |
 | liberty/plain/tt_n40C_1v95.lib | latches | 2 dlxtp_1 | 0 |  | mapped |
 
 ## liberty/hdll/tt_025C_1v80.lib
@@ -87,18 +87,18 @@ Path longest:
 | stage | OpenSTA | ngspice | error | limit |
 |---|---|---|---|---|
 | _14_/CLK->Q/fall | 305.43 | 302.87 | +2.56 (+0.85%) | 15.14 |
-| _09_/A->Y/rise | 74.36 | 77.72 | -3.36 (-4.32%) | 7.77 |
-| _10_/B->Y/fall | 43.01 | 43.78 | -0.77 (-1.75%) | 2.19 |
-| _12_/B->X/fall | 84.92 | 85.58 | -0.66 (-0.77%) | 4.28 |
-| arrival | 507.72 | 509.95 | -2.23 (-0.44%) | 50.99 |
+| _09_/A->Y/rise | 74.48 | 77.72 | -3.24 (-4.17%) | 7.77 |
+| _10_/B->Y/fall | 42.99 | 43.78 | -0.79 (-1.80%) | 2.19 |
+| _12_/B->X/fall | 84.88 | 85.58 | -0.70 (-0.82%) | 4.28 |
+| arrival | 507.78 | 509.95 | -2.17 (-0.42%) | 50.99 |
 
 Path shortest:
 
 | stage | OpenSTA | ngspice | error | limit |
 |---|---|---|---|---|
-| _14_/CLK->Q/rise | 287.49 | 285.90 | +1.59 (+0.55%) | 14.30 |
-| _07_/A->Y/fall | 26.65 | 24.63 | +2.02 (+8.21%) | 4.00 |
-| arrival | 314.14 | 310.53 | +3.61 (+1.16%) | 31.05 |
+| _14_/CLK->Q/rise | 287.50 | 285.90 | +1.60 (+0.56%) | 14.30 |
+| _07_/A->Y/fall | 26.60 | 24.63 | +1.97 (+8.01%) | 4.00 |
+| arrival | 314.10 | 310.53 | +3.57 (+1.15%) | 31.05 |
 
 Path output:
 
@@ -115,22 +115,22 @@ Path longest:
 
 | stage | OpenSTA | ngspice | error | limit |
 |---|---|---|---|---|
-| _2_/CLK->Q/fall | 343.16 | 344.89 | -1.73 (-0.50%) | 17.24 |
-| arrival | 343.16 | 344.89 | -1.73 (-0.50%) | 34.49 |
+| _2_/CLK->Q/fall | 343.29 | 344.89 | -1.60 (-0.46%) | 17.24 |
+| arrival | 343.29 | 344.89 | -1.60 (-0.46%) | 34.49 |
 
 Path shortest:
 
 | stage | OpenSTA | ngspice | error | limit |
 |---|---|---|---|---|
-| _2_/CLK->Q/rise | 313.94 | 314.07 | -0.13 (-0.04%) | 15.70 |
-| arrival | 313.94 | 314.07 | -0.13 (-0.04%) | 31.41 |
+| _2_/CLK->Q/rise | 314.15 | 314.07 | +0.08 (+0.03%) | 15.70 |
+| arrival | 314.15 | 314.07 | +0.08 (+0.03%) | 31.41 |
 
 Path output:
 
 | stage | OpenSTA | ngspice | error | limit |
 |---|---|---|---|---|
-| _5_/CLK->Q/fall | 347.63 | 348.35 | -0.72 (-0.21%) | 17.42 |
-| arrival | 347.63 | 348.35 | -0.72 (-0.21%) | 34.83 |
+| _5_/CLK->Q/fall | 347.83 | 348.35 | -0.52 (-0.15%) | 17.42 |
+| arrival | 347.83 | 348.35 | -0.52 (-0.15%) | 34.83 |
 
 ## liberty/plain/tt_125C_1v95.lib
 
@@ -140,23 +140,23 @@ Path longest:
 
 | stage | OpenSTA | ngspice | error | limit |
 |---|---|---|---|---|
-| _5_/CLK->Q/fall | 253.20 | 253.33 | -0.13 (-0.05%) | 12.67 |
-| _1_/A->Y/rise | 29.30 | 26.93 | +2.37 (+8.80%) | 4.00 |
-| arrival | 282.50 | 280.26 | +2.24 (+0.80%) | 28.03 |
+| _5_/CLK->Q/fall | 252.99 | 253.33 | -0.34 (-0.14%) | 12.67 |
+| _1_/A->Y/rise | 29.66 | 26.93 | +2.73 (+10.14%) | 4.00 |
+| arrival | 282.66 | 280.26 | +2.40 (+0.86%) | 28.03 |
 
 Path shortest:
 
 | stage | OpenSTA | ngspice | error | limit |
 |---|---|---|---|---|
-| _2_/CLK->Q/rise | 229.76 | 230.31 | -0.55 (-0.24%) | 11.52 |
-| arrival | 229.76 | 230.31 | -0.55 (-0.24%) | 23.03 |
+| _2_/CLK->Q/rise | 229.81 | 230.31 | -0.50 (-0.22%) | 11.52 |
+| arrival | 229.81 | 230.31 | -0.50 (-0.22%) | 23.03 |
 
 Path output:
 
 | stage | OpenSTA | ngspice | error | limit |
 |---|---|---|---|---|
-| _5_/CLK->Q/fall | 253.20 | 253.35 | -0.15 (-0.06%) | 12.67 |
-| arrival | 253.20 | 253.35 | -0.15 (-0.06%) | 25.33 |
+| _5_/CLK->Q/fall | 252.99 | 253.35 | -0.36 (-0.14%) | 12.67 |
+| arrival | 252.99 | 253.35 | -0.36 (-0.14%) | 25.33 |
 
 ## liberty/plain/tt_n40C_1v60.lib
 
@@ -166,23 +166,23 @@ Path longest:
 
 | stage | OpenSTA | ngspice | error | limit |
 |---|---|---|---|---|
-| _15_/CLK->Q/fall | 391.80 | 391.76 | +0.04 (+0.01%) | 19.59 |
-| _09_/B->Y/rise | 115.39 | 117.64 | -2.25 (-1.91%) | 11.76 |
-| _10_/B->Y/fall | 55.12 | 55.92 | -0.80 (-1.43%) | 2.80 |
+| _15_/CLK->Q/fall | 391.88 | 391.76 | +0.12 (+0.03%) | 19.59 |
+| _09_/B->Y/rise | 115.43 | 117.64 | -2.21 (-1.88%) | 11.76 |
+| _10_/B->Y/fall | 55.10 | 55.92 | -0.82 (-1.46%) | 2.80 |
 | _12_/B->X/fall | 129.30 | 132.23 | -2.93 (-2.22%) | 6.61 |
-| arrival | 691.61 | 697.55 | -5.94 (-0.85%) | 69.75 |
+| arrival | 691.71 | 697.55 | -5.84 (-0.84%) | 69.75 |
 
 Path shortest:
 
 | stage | OpenSTA | ngspice | error | limit |
 |---|---|---|---|---|
-| _17_/CLK->Q/rise | 346.94 | 346.04 | +0.90 (+0.26%) | 17.30 |
-| _12_/A->X/fall | 55.96 | 55.79 | +0.17 (+0.31%) | 5.58 |
-| arrival | 402.90 | 401.83 | +1.07 (+0.27%) | 40.18 |
+| _17_/CLK->Q/rise | 346.82 | 346.04 | +0.78 (+0.22%) | 17.30 |
+| _12_/A->X/fall | 56.05 | 55.79 | +0.26 (+0.47%) | 5.58 |
+| arrival | 402.87 | 401.83 | +1.04 (+0.26%) | 40.18 |
 
 Path output:
 
 | stage | OpenSTA | ngspice | error | limit |
 |---|---|---|---|---|
-| _14_/CLK->Q/fall | 399.54 | 395.21 | +4.33 (+1.09%) | 19.76 |
-| arrival | 399.54 | 395.21 | +4.33 (+1.09%) | 39.52 |
+| _14_/CLK->Q/fall | 399.55 | 395.21 | +4.34 (+1.10%) | 19.76 |
+| arrival | 399.55 | 395.21 | +4.34 (+1.10%) | 39.52 |

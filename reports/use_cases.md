@@ -11,89 +11,89 @@ Each use case is judged on its own: outside the fit range by the unseen runs at 
 | use case | judged by | arc | worst point | error | error (ps) | limit (ps) | written | worst inside the written range |
 |---|---|---|---|---|---|---|---|---|
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v80/(0.202392, 0.00236477) | -1.04% | -2.21 | 10.59 | yes | -1.04% (-2.21 ps, limit 10.59 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v80/(0.202392, 0.000903985) | -0.98% | -1.91 | 9.73 | yes | -0.98% (-1.91 ps, limit 9.73 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v80/(0.202392, 0.000903985) | -0.99% | -1.92 | 9.73 | yes | -0.99% (-1.92 ps, limit 9.73 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v80/(1.5, 0.00129781) | -3.22% | -1.36 | 2.11 | yes | -3.22% (-1.36 ps, limit 2.11 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v80/(0.202392, 0.00828188) | -1.11% | -2.68 | 12.07 | yes | -1.11% (-2.68 ps, limit 12.07 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v80/(0.466527, 0.00284547) | -1.46% | -4.31 | 14.78 | yes | -1.46% (-4.31 ps, limit 14.78 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | sdlclkp_4/CLK->GCLK | rise_transition/125C_1v80/(1.5, 0.00159799) | -3.70% | -1.73 | 2.33 | yes | -3.70% (-1.73 ps, limit 2.33 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/CLK->Q | cell_rise/125C_1v80/(0.466527, 0.000984765) | -1.02% | -2.74 | 13.39 | yes | -1.02% (-2.74 ps, limit 13.39 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | inv_1/A->Y | cell_fall/125C_1v80/(1.5, 0.00133517) | +174.69% | +3.88 | 2.00 | yes, over a smaller range | +17.01% (+1.76 ps, limit 2.00 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +18.50% | +4.08 | 2.00 | yes, over a smaller range | -2.45% (-2.34 ps, limit 4.79 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | dfrtp_2/CLK->Q | cell_fall/125C_1v80/(0.466527, 0.0028943) | -1.02% | -3.09 | 15.11 | yes | -1.02% (-3.09 ps, limit 15.11 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | inv_1/A->Y | cell_fall/125C_1v80/(1.5, 0.00245025) | +11.02% | +3.99 | 2.00 | yes, over a smaller range | +17.01% (+1.76 ps, limit 2.00 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v80/(1.5, 0.000908275) | +10.78% | +4.30 | 2.00 | yes, over a smaller range | -2.12% (-1.08 ps, limit 2.56 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | nand2_1/B->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +39.62% | +6.05 | 2.00 | yes, over a smaller range | +3.85% (+1.53 ps, limit 2.00 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | nor2_1/A->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +14.66% | +3.53 | 2.00 | yes, over a smaller range | -3.91% (-8.83 ps, limit 11.31 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v80/(1.5, 0.0027814) | +8.71% | +3.16 | 2.00 | yes, over a smaller range | +11.76% (+1.37 ps, limit 2.00 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | nor2_1/A->Y | cell_fall/125C_1v80/(1.5, 0.0005) | +14.66% | +3.53 | 2.00 | yes, over a smaller range | -4.27% (-5.23 ps, limit 6.12 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v80/(1.5, 0.00238087) | +12.67% | +3.18 | 2.00 | yes, over a smaller range | +11.32% (+1.83 ps, limit 2.00 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/fall_transition/125C_1v80/(1.5, 0.00115738) | -3.08% | -1.27 | 2.07 | yes | -3.08% (-1.27 ps, limit 2.07 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +6.13% | +4.23 | 3.46 | yes, over a smaller range | +3.40% (+2.91 ps, limit 4.28 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/125C_1v80/(0.650743, 0.00115738) | -2.29% | -0.74 | 2.00 | yes | -2.29% (-0.74 ps, limit 2.00 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +6.13% | +4.23 | 3.46 | yes, over a smaller range | -3.50% (-5.22 ps, limit 7.46 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/125C_1v80/(1.07537, 0.00115738) | -2.55% | -0.97 | 2.00 | yes | -2.55% (-0.97 ps, limit 2.00 ps) |
 | tt_100C_1v80 | unseen at 1.8 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +4.79% | +3.86 | 4.03 | yes | +4.79% (+3.86 ps, limit 4.03 ps) |
-| tt_100C_1v80 | unseen at 1.8 V 125 °C | buf_1/A->X | cell_rise/125C_1v80/(1.5, 0.0005) | +5.52% | +3.96 | 3.59 | yes, over a smaller range | +2.42% (+2.11 ps, limit 4.36 ps) |
+| tt_100C_1v80 | unseen at 1.8 V 125 °C | buf_1/A->X | cell_rise/125C_1v80/(1.5, 0.0005) | +5.52% | +3.96 | 3.59 | yes, over a smaller range | -2.27% (-0.69 ps, limit 2.00 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.26% | +9.67 | 38.37 | no, its cell is left out |  |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.28% | +5.61 | 21.84 | no, its cell is left out |  |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v60/(1.5, 0.000903985) | +1.28% | +5.65 | 22.01 | no, its cell is left out |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v60/(1.5, 0.00129781) | -4.34% | -1.69 | 2.00 | no, its cell is left out |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/D->Q | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.22% | +9.62 | 39.57 | yes | +1.22% (+9.62 ps, limit 39.57 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dlxtn_2/GATE_N->Q | cell_rise/n40C_1v60/(1.5, 0.0005) | +1.11% | +10.58 | 47.58 | yes | +1.11% (+10.58 ps, limit 47.58 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | sdlclkp_4/CLK->GCLK | rise_transition/n40C_1v60/(1.5, 0.0005) | -5.40% | -2.15 | 2.00 | no, the arc misses |  |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | dfrtp_2/CLK->Q | rise_transition/n40C_1v60/(0.122474, 0.00431906) | -2.76% | -1.45 | 2.62 | yes | -2.76% (-1.45 ps, limit 2.62 ps) |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | inv_1/A->Y | rise_transition/n40C_1v60/(1.5, 0.0005) | +11.55% | +20.17 | 8.73 | yes, over a smaller range | -4.84% (-3.14 ps, limit 3.24 ps) |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nand2_1/A->Y | rise_transition/n40C_1v60/(1.5, 0.00131655) | +10.13% | +21.56 | 10.65 | yes, over a smaller range | +4.58% (+24.05 ps, limit 26.27 ps) |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nand2_1/B->Y | cell_fall/n40C_1v60/(1.5, 0.0005) | +5.29% | +8.41 | 7.95 | yes, over a smaller range | +4.35% (+15.32 ps, limit 17.60 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | inv_1/A->Y | rise_transition/n40C_1v60/(1.07537, 0.0005) | +11.62% | +15.52 | 6.67 | yes, over a smaller range | -4.84% (-3.14 ps, limit 3.24 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nand2_1/A->Y | rise_transition/n40C_1v60/(1.07537, 0.0005) | +10.77% | +15.46 | 7.18 | yes, over a smaller range | +4.58% (+24.05 ps, limit 26.27 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nand2_1/B->Y | cell_fall/n40C_1v60/(1.5, 0.0005) | +5.29% | +8.41 | 7.95 | yes, over a smaller range | +4.36% (+6.66 ps, limit 7.64 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | nor2_1/A->Y | rise_transition/n40C_1v60/(1.5, 0.0005) | -8.90% | -13.26 | 7.46 | yes, over a smaller range | +4.46% (+29.29 ps, limit 32.80 ps) |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nor2_1/B->Y | rise_transition/n40C_1v60/(1.5, 0.0005) | +9.90% | +21.01 | 10.61 | yes, over a smaller range | +4.97% (+2.23 ps, limit 2.24 ps) |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/A->X/positive_unate | positive_unate/fall_transition/n40C_1v60/(1.5, 0.00115738) | -6.76% | -2.43 | 2.00 | yes, over a smaller range | -6.01% (-1.38 ps, limit 2.00 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | nor2_1/B->Y | rise_transition/n40C_1v60/(1.28768, 0.0005) | +10.21% | +19.40 | 9.50 | yes, over a smaller range | +4.97% (+2.23 ps, limit 2.24 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/A->X/positive_unate | positive_unate/fall_transition/n40C_1v60/(1.5, 0.00191822) | -6.49% | -2.60 | 2.01 | yes, over a smaller range | -6.01% (-1.38 ps, limit 2.00 ps) |
 | tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/A->X/negative_unate | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.03% | -7.81 | 7.76 | yes, over a smaller range | +3.41% (+3.93 ps, limit 5.77 ps) |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/n40C_1v60/(0.282311, 0.00620138) | -2.47% | -1.16 | 2.35 | yes | -2.47% (-1.16 ps, limit 2.35 ps) |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.67% | -8.16 | 7.19 | yes, over a smaller range | +4.84% (+5.57 ps, limit 5.75 ps) |
-| tt_n40C_1v60 | unseen at 1.6 V -40 °C | buf_1/A->X | rise_transition/n40C_1v60/(1.07537, 0.000881605) | +2.71% | +0.99 | 2.00 | yes | +2.71% (+0.99 ps, limit 2.00 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/n40C_1v60/(1.07537, 0.00115738) | -3.20% | -1.25 | 2.00 | yes | -3.20% (-1.25 ps, limit 2.00 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.67% | -8.16 | 7.19 | yes, over a smaller range | +4.36% (+4.60 ps, limit 5.28 ps) |
+| tt_n40C_1v60 | unseen at 1.6 V -40 °C | buf_1/A->X | rise_transition/n40C_1v60/(1.5, 0.000881605) | +2.96% | +1.27 | 2.14 | yes | +2.96% (+1.27 ps, limit 2.14 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/D->Q | cell_fall/125C_1v60/(0.466527, 0.00236477) | -1.57% | -4.88 | 15.54 | yes | -1.57% (-4.88 ps, limit 15.54 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v60/(0.202392, 0.000903985) | -0.96% | -2.30 | 12.00 | yes | -0.96% (-2.30 ps, limit 12.00 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v60/(0.202392, 0.000903985) | -0.94% | -2.26 | 12.00 | yes | -0.94% (-2.26 ps, limit 12.00 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlclkp_1/CLK->GCLK | fall_transition/125C_1v60/(1.5, 0.0005) | -1.96% | -0.80 | 2.03 | yes | -1.96% (-0.80 ps, limit 2.03 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v60/(0.466527, 0.00828188) | -1.54% | -5.34 | 17.31 | yes | -1.54% (-5.34 ps, limit 17.31 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v60/(0.466527, 0.00284547) | -1.86% | -6.63 | 17.87 | yes | -1.86% (-6.63 ps, limit 17.87 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | sdlclkp_4/CLK->GCLK | fall_transition/125C_1v60/(1.5, 0.0005) | -2.39% | -1.28 | 2.68 | yes | -2.39% (-1.28 ps, limit 2.68 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/CLK->Q | cell_fall/125C_1v60/(0.466527, 0.000984765) | -1.24% | -4.61 | 18.56 | yes | -1.24% (-4.61 ps, limit 18.56 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | inv_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +33.31% | +8.08 | 2.00 | yes, over a smaller range | +3.17% (+1.31 ps, limit 2.07 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +9.95% | +7.00 | 3.52 | yes, over a smaller range | -4.81% (-7.88 ps, limit 8.20 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/B->Y | rise_transition/125C_1v60/(1.5, 0.0005) | -5.83% | -9.88 | 8.47 | yes, over a smaller range | -3.58% (-5.52 ps, limit 7.71 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | nor2_1/A->Y | cell_rise/125C_1v60/(1.5, 0.00117928) | -4.59% | -12.85 | 14.00 | no, its cell is left out |  |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | dfrtp_2/CLK->Q | cell_fall/125C_1v60/(0.466527, 0.000984765) | -1.24% | -4.59 | 18.56 | yes | -1.24% (-4.59 ps, limit 18.56 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | inv_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +33.31% | +8.08 | 2.00 | yes, over a smaller range | -4.84% (-3.82 ps, limit 3.95 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +9.95% | +7.00 | 3.52 | yes, over a smaller range | +4.80% (+9.04 ps, limit 9.42 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | nand2_1/B->Y | rise_transition/125C_1v60/(1.5, 0.0005) | -5.83% | -9.88 | 8.47 | yes, over a smaller range | -4.30% (-6.00 ps, limit 6.98 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | nor2_1/A->Y | cell_rise/125C_1v60/(1.07537, 0.0005) | -6.61% | -13.32 | 10.07 | no, the arc misses |  |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v60/(1.5, 0.0005) | +24.21% | +6.93 | 2.00 | no, the arc misses |  |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/cell_fall/125C_1v60/(1.5, 0.0005) | -3.89% | -14.36 | 18.44 | yes | -3.89% (-14.36 ps, limit 18.44 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.50% | -17.02 | 15.47 | yes, over a smaller range | +3.13% (+6.41 ps, limit 10.22 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.50% | -17.02 | 15.47 | yes, over a smaller range | -3.81% (-10.16 ps, limit 13.33 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/fall_transition/125C_1v60/(1.5, 0.0005) | -4.62% | -2.09 | 2.26 | yes | -4.62% (-2.09 ps, limit 2.26 ps) |
-| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.86% | -13.90 | 11.86 | yes, over a smaller range | +3.46% (+1.55 ps, limit 2.24 ps) |
+| tt_125C_1v60 | unseen at 1.6 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.86% | -13.90 | 11.86 | yes, over a smaller range | -4.31% (-8.11 ps, limit 9.41 ps) |
 | tt_125C_1v60 | unseen at 1.6 V 125 °C | buf_1/A->X | fall_transition/125C_1v60/(1.5, 0.0005) | -5.19% | -1.95 | 2.00 | yes | -5.19% (-1.95 ps, limit 2.00 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/D->Q | cell_rise/n40C_1v95/(1.07537, 0.000903985) | -1.96% | -3.86 | 9.83 | yes | -1.96% (-3.86 ps, limit 9.83 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v95/(0.202392, 0.000903985) | -0.97% | -1.59 | 8.20 | yes | -0.97% (-1.59 ps, limit 8.20 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00129781) | +2.79% | +1.10 | 2.00 | yes | +2.79% (+1.10 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtp_1/GATE->Q | cell_fall/n40C_1v95/(0.202392, 0.000903985) | -0.98% | -1.61 | 8.20 | yes | -0.98% (-1.61 ps, limit 8.20 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlclkp_1/CLK->GCLK | fall_transition/n40C_1v95/(1.5, 0.00233322) | +2.93% | +1.29 | 2.19 | yes | +2.93% (+1.29 ps, limit 2.19 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/D->Q | cell_rise/n40C_1v95/(1.07537, 0.00097764) | -1.97% | -4.04 | 10.28 | yes | -1.97% (-4.04 ps, limit 10.28 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dlxtn_2/GATE_N->Q | cell_fall/n40C_1v95/(0.466527, 0.00284547) | -1.49% | -4.77 | 15.97 | yes | -1.49% (-4.77 ps, limit 15.97 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/CLK->GCLK | rise_transition/n40C_1v95/(1.5, 0.00159799) | +3.61% | +1.51 | 2.09 | yes | +3.61% (+1.51 ps, limit 2.09 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | sdlclkp_4/CLK->GCLK | rise_transition/n40C_1v95/(1.5, 0.00335258) | +3.91% | +1.84 | 2.35 | yes | +3.91% (+1.84 ps, limit 2.35 ps) |
 | tt_n40C_1v95 | unseen at 1.95 V -40 °C | dfrtp_2/CLK->Q | cell_rise/n40C_1v95/(1.5, 0.0005) | -1.55% | -3.43 | 11.03 | no, its cell is left out |  |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | inv_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.00356533) | -52.95% | -4.04 | 2.00 | yes, over a smaller range | -8.08% (-1.78 ps, limit 2.00 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nand2_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.00131655) | -10.32% | -4.51 | 2.19 | yes, over a smaller range | -2.18% (-1.04 ps, limit 2.40 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nand2_1/B->Y | cell_fall/n40C_1v95/(1.5, 0.00131655) | -19.68% | -5.35 | 2.00 | yes, over a smaller range | +2.09% (+2.21 ps, limit 5.28 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nor2_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.0027814) | +28.91% | +3.77 | 2.00 | yes, over a smaller range | +4.38% (+3.86 ps, limit 4.40 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nor2_1/B->Y | cell_fall/n40C_1v95/(1.5, 0.0027814) | -13.10% | -3.03 | 2.00 | yes, over a smaller range | -4.14% (-1.81 ps, limit 2.18 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/A->X/positive_unate | positive_unate/fall_transition/n40C_1v95/(1.07537, 0.00191822) | +2.80% | +0.94 | 2.00 | yes | +2.80% (+0.94 ps, limit 2.00 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -17425.75% | -4.53 | 2.00 | yes, over a smaller range | +4.15% (+7.52 ps, limit 9.07 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) | +14.91% | +3.59 | 2.00 | yes, over a smaller range | +2.82% (+1.64 ps, limit 2.90 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -24.88% | -4.23 | 2.00 | yes, over a smaller range | -6.31% (-1.55 ps, limit 2.00 ps) |
-| tt_n40C_1v95 | unseen at 1.95 V -40 °C | buf_1/A->X | cell_rise/n40C_1v95/(1.5, 0.0005) | -36.43% | -3.84 | 2.00 | yes, over a smaller range | +1.54% (+0.93 ps, limit 3.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | inv_1/A->Y | cell_fall/n40C_1v95/(1.28768, 0.00356533) | +86.03% | +6.61 | 2.00 | yes, over a smaller range | -116.66% (-1.64 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nand2_1/A->Y | cell_fall/n40C_1v95/(1.5, 0.00239157) | -140.33% | -7.74 | 2.00 | yes, over a smaller range | +37.52% (+1.85 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nand2_1/B->Y | cell_fall/n40C_1v95/(1.5, 0.00239157) | +90.76% | +8.07 | 2.00 | yes, over a smaller range | +8.93% (+1.53 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nor2_1/A->Y | cell_fall/n40C_1v95/(1.07537, 0.00117928) | +78.39% | +4.35 | 2.00 | yes, over a smaller range | +4.38% (+3.86 ps, limit 4.40 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | nor2_1/B->Y | cell_fall/n40C_1v95/(1.07537, 0.0027814) | +46.60% | +4.40 | 2.00 | yes, over a smaller range | +29.27% (+1.68 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/A->X/positive_unate | positive_unate/fall_transition/n40C_1v95/(1.07537, 0.00191822) | +3.53% | +1.19 | 2.00 | yes | +3.53% (+1.19 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.00082869) | +61.42% | +6.52 | 2.00 | yes, over a smaller range | +4.10% (+4.65 ps, limit 5.67 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/positive_unate | positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) | +14.91% | +3.59 | 2.00 | yes, over a smaller range | +2.35% (+0.93 ps, limit 2.00 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/n40C_1v95/(1.5, 0.00082869) | -123.20% | -6.80 | 2.00 | yes, over a smaller range | +4.55% (+5.53 ps, limit 6.08 ps) |
+| tt_n40C_1v95 | unseen at 1.95 V -40 °C | buf_1/A->X | cell_rise/n40C_1v95/(1.5, 0.000690803) | +35.04% | +5.03 | 2.00 | yes, over a smaller range | +2.16% (+0.80 ps, limit 2.00 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/D->Q | cell_rise/125C_1v95/(1.07537, 0.000903985) | -0.91% | -1.78 | 9.75 | yes | -0.91% (-1.78 ps, limit 9.75 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v95/(1.07537, 0.000903985) | +1.13% | +2.01 | 8.89 | yes | +1.13% (+2.01 ps, limit 8.89 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK->GCLK | cell_rise/125C_1v95/(1.07537, 0.000898905) | +2.24% | +2.42 | 5.40 | yes | +2.24% (+2.42 ps, limit 5.40 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtp_1/GATE->Q | cell_fall/125C_1v95/(0.202392, 0.000903985) | -0.91% | -1.56 | 8.55 | yes | -0.91% (-1.56 ps, limit 8.55 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | dlclkp_1/CLK->GCLK | rise_transition/125C_1v95/(1.07537, 0.0005) | -1.74% | -0.54 | 2.00 | yes | -1.74% (-0.54 ps, limit 2.00 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/D->Q | cell_fall/125C_1v95/(0.202392, 0.00828188) | -0.91% | -1.96 | 10.82 | yes | -0.91% (-1.96 ps, limit 10.82 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dlxtn_2/GATE_N->Q | cell_fall/125C_1v95/(0.202392, 0.00284547) | -1.27% | -2.73 | 10.74 | yes | -1.27% (-2.73 ps, limit 10.74 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/CLK->GCLK | rise_transition/125C_1v95/(1.07537, 0.0107148) | -1.81% | -1.12 | 3.09 | yes | -1.81% (-1.12 ps, limit 3.09 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | sdlclkp_4/CLK->GCLK | rise_transition/125C_1v95/(1.07537, 0.00335258) | -1.72% | -0.74 | 2.14 | yes | -1.72% (-0.74 ps, limit 2.14 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | dfrtp_2/CLK->Q | rise_transition/125C_1v95/(0.0531329, 0.00431906) | +2.26% | +0.88 | 2.00 | yes | +2.26% (+0.88 ps, limit 2.00 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | inv_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.00245025) | +19.17% | +3.63 | 2.00 | yes, over a smaller range | -4.64% (-1.85 ps, limit 2.00 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.000908275) | +10.69% | +3.02 | 2.00 | yes, over a smaller range | -4.71% (-1.92 ps, limit 2.04 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/B->Y | cell_fall/125C_1v95/(1.07537, 0.000908275) | +19.86% | +2.99 | 2.00 | yes, over a smaller range | +4.96% (+1.75 ps, limit 2.00 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/A->Y | cell_fall/125C_1v95/(1.07537, 0.00083964) | +16.96% | +2.56 | 2.00 | no, the arc misses |  |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v95/(1.07537, 0.00198034) | +91.53% | +2.57 | 2.00 | no, the arc misses |  |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/cell_rise/125C_1v95/(1.07537, 0.00082869) | +2.13% | +1.91 | 4.50 | yes | +2.13% (+1.91 ps, limit 4.50 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.07537, 0.00082869) | +5.46% | +2.66 | 2.43 | yes, over a smaller range | +2.37% (+3.27 ps, limit 6.89 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | inv_1/A->Y | cell_fall/125C_1v95/(1.5, 0.00356533) | +8.00% | +1.90 | 2.00 | yes | +8.00% (+1.90 ps, limit 2.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/A->Y | cell_fall/125C_1v95/(1.5, 0.00239157) | +8.86% | +5.48 | 3.09 | yes, over a smaller range | -1.53% (-0.59 ps, limit 2.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | nand2_1/B->Y | cell_fall/125C_1v95/(1.28768, 0.00185406) | +13.60% | +4.41 | 2.00 | yes, over a smaller range | +6.72% (+1.76 ps, limit 2.00 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/A->Y | cell_fall/125C_1v95/(1.5, 0.00238087) | +6.56% | +1.77 | 2.00 | no, its cell is left out |  |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | nor2_1/B->Y | cell_fall/125C_1v95/(0.863056, 0.00198034) | +17.35% | +1.93 | 2.00 | no, its cell is left out |  |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/A->X/positive_unate | positive_unate/cell_rise/125C_1v95/(0.0878035, 0.00082869) | -1.42% | -1.04 | 3.67 | yes | -1.42% (-1.04 ps, limit 3.67 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/A->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.5, 0.0005) | +8.52% | +2.04 | 2.00 | yes, over a smaller range | -1.87% (-2.33 ps, limit 6.22 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/positive_unate | positive_unate/cell_rise/125C_1v95/(1.5, 0.0005) | -3.45% | -0.85 | 2.00 | yes | -3.45% (-0.85 ps, limit 2.00 ps) |
-| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.5, 0.0005) | +4.31% | +2.00 | 2.32 | yes | +4.31% (+2.00 ps, limit 2.32 ps) |
+| tt_125C_1v95 | unseen at 1.95 V 125 °C | xor2_1/B->X/negative_unate | negative_unate/cell_fall/125C_1v95/(1.5, 0.00082869) | +8.48% | +4.77 | 2.81 | yes, over a smaller range | +1.50% (+2.06 ps, limit 6.88 ps) |
 | tt_125C_1v95 | unseen at 1.95 V 125 °C | buf_1/A->X | cell_rise/125C_1v95/(1.5, 0.0005) | +5.85% | +1.94 | 2.00 | yes | +5.85% (+1.94 ps, limit 2.00 ps) |
 
 Written (arc, use case) pairs: 76 of 85.
@@ -121,10 +121,10 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_100C_1v80 | dfrtp_2 | D | max_transition | 1.5 | 1.5 |
 | tt_100C_1v80 | dfrtp_2 | RESET_B | max_transition | none, on no table | 1.5 |
 | tt_100C_1v80 | dfrtp_2 | Q | max_capacitance | 0.322276 | 0.322276 |
-| tt_100C_1v80 | inv_1 | A | max_transition | 0.863056 | 1.5 |
+| tt_100C_1v80 | inv_1 | A | max_transition | 0.650743 | 1.5 |
 | tt_100C_1v80 | inv_1 | Y | max_capacitance | 0.181284 | 0.181284 |
-| tt_100C_1v80 | nand2_1 | A | max_transition | 0.863056 | 1.5 |
-| tt_100C_1v80 | nand2_1 | B | max_transition | 0.863056 | 1.5 |
+| tt_100C_1v80 | nand2_1 | A | max_transition | 0.650743 | 1.5 |
+| tt_100C_1v80 | nand2_1 | B | max_transition | 0.650743 | 1.5 |
 | tt_100C_1v80 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
 | tt_100C_1v80 | nor2_1 | A | max_transition | 0.863056 | 1.5 |
 | tt_100C_1v80 | nor2_1 | B | max_transition | 0.863056 | 1.5 |
@@ -141,13 +141,13 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_n40C_1v60 | dfrtp_2 | D | max_transition | 1.5 | 1.5 |
 | tt_n40C_1v60 | dfrtp_2 | RESET_B | max_transition | none, on no table | 1.5 |
 | tt_n40C_1v60 | dfrtp_2 | Q | max_capacitance | 0.322276 | 0.322276 |
-| tt_n40C_1v60 | inv_1 | A | max_transition | 0.558635 | 1.5 |
+| tt_n40C_1v60 | inv_1 | A | max_transition | 0.374419 | 1.5 |
 | tt_n40C_1v60 | inv_1 | Y | max_capacitance | 0.181284 | 0.181284 |
-| tt_n40C_1v60 | nand2_1 | A | max_transition | 0.558635 | 1.5 |
+| tt_n40C_1v60 | nand2_1 | A | max_transition | 0.466527 | 1.5 |
 | tt_n40C_1v60 | nand2_1 | B | max_transition | 1.28768 | 1.5 |
 | tt_n40C_1v60 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
 | tt_n40C_1v60 | nor2_1 | A | max_transition | 0.863056 | 1.5 |
-| tt_n40C_1v60 | nor2_1 | B | max_transition | 0.558635 | 1.5 |
+| tt_n40C_1v60 | nor2_1 | B | max_transition | 0.162433 | 1.5 |
 | tt_n40C_1v60 | nor2_1 | Y | max_capacitance | 0.0860695 | 0.08607 |
 | tt_n40C_1v60 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
 | tt_n40C_1v60 | xor2_1 | B | max_transition | 1.07537 | 1.5 |
@@ -173,11 +173,11 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_125C_1v60 | dfrtp_2 | Q | max_capacitance | 0.322276 | 0.322276 |
 | tt_125C_1v60 | inv_1 | A | max_transition | 0.558635 | 1.5 |
 | tt_125C_1v60 | inv_1 | Y | max_capacitance | 0.181284 | 0.181284 |
-| tt_125C_1v60 | nand2_1 | A | max_transition | 1.28768 | 1.5 |
-| tt_125C_1v60 | nand2_1 | B | max_transition | 1.28768 | 1.5 |
+| tt_125C_1v60 | nand2_1 | A | max_transition | 0.650743 | 1.5 |
+| tt_125C_1v60 | nand2_1 | B | max_transition | 1.07537 | 1.5 |
 | tt_125C_1v60 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
 | tt_125C_1v60 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
-| tt_125C_1v60 | xor2_1 | B | max_transition | 1.07537 | 1.5 |
+| tt_125C_1v60 | xor2_1 | B | max_transition | 0.863056 | 1.5 |
 | tt_125C_1v60 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
 | tt_125C_1v60 | buf_1 | A | max_transition | 1.5 | 1.5 |
 | tt_125C_1v60 | buf_1 | X | max_capacitance | 0.130015 | 0.130015 |
@@ -194,15 +194,15 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_n40C_1v95 | sdlclkp_4 | GATE | max_transition | 1.5 | 1.5 |
 | tt_n40C_1v95 | sdlclkp_4 | SCE | max_transition | none, on no table | 1.5 |
 | tt_n40C_1v95 | sdlclkp_4 | GCLK | max_capacitance | 0.532847 | 0.532847 |
-| tt_n40C_1v95 | inv_1 | A | max_transition | 0.863056 | 1.5 |
+| tt_n40C_1v95 | inv_1 | A | max_transition | 0.466527 | 1.5 |
 | tt_n40C_1v95 | inv_1 | Y | max_capacitance | 0.181284 | 0.181284 |
 | tt_n40C_1v95 | nand2_1 | A | max_transition | 0.558635 | 1.5 |
 | tt_n40C_1v95 | nand2_1 | B | max_transition | 0.558635 | 1.5 |
 | tt_n40C_1v95 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
-| tt_n40C_1v95 | nor2_1 | A | max_transition | 1.28768 | 1.5 |
-| tt_n40C_1v95 | nor2_1 | B | max_transition | 1.28768 | 1.5 |
+| tt_n40C_1v95 | nor2_1 | A | max_transition | 0.650743 | 1.5 |
+| tt_n40C_1v95 | nor2_1 | B | max_transition | 0.650743 | 1.5 |
 | tt_n40C_1v95 | nor2_1 | Y | max_capacitance | 0.0860695 | 0.08607 |
-| tt_n40C_1v95 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
+| tt_n40C_1v95 | xor2_1 | A | max_transition | 0.863056 | 1.5 |
 | tt_n40C_1v95 | xor2_1 | B | max_transition | 1.07537 | 1.5 |
 | tt_n40C_1v95 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
 | tt_n40C_1v95 | buf_1 | A | max_transition | 1.07537 | 1.5 |
@@ -224,13 +224,13 @@ Each written cell holds the transitions and loads up to the largest breakpoint o
 | tt_125C_1v95 | dfrtp_2 | D | max_transition | 1.5 | 1.5 |
 | tt_125C_1v95 | dfrtp_2 | RESET_B | max_transition | none, on no table | 1.5 |
 | tt_125C_1v95 | dfrtp_2 | Q | max_capacitance | 0.322276 | 0.322276 |
-| tt_125C_1v95 | inv_1 | A | max_transition | 0.863056 | 1.5 |
+| tt_125C_1v95 | inv_1 | A | max_transition | 1.5 | 1.5 |
 | tt_125C_1v95 | inv_1 | Y | max_capacitance | 0.181284 | 0.181284 |
 | tt_125C_1v95 | nand2_1 | A | max_transition | 0.558635 | 1.5 |
-| tt_125C_1v95 | nand2_1 | B | max_transition | 0.863056 | 1.5 |
+| tt_125C_1v95 | nand2_1 | B | max_transition | 1.07537 | 1.5 |
 | tt_125C_1v95 | nand2_1 | Y | max_capacitance | 0.166636 | 0.166636 |
-| tt_125C_1v95 | xor2_1 | A | max_transition | 0.863056 | 1.5 |
-| tt_125C_1v95 | xor2_1 | B | max_transition | 1.5 | 1.5 |
+| tt_125C_1v95 | xor2_1 | A | max_transition | 1.07537 | 1.5 |
+| tt_125C_1v95 | xor2_1 | B | max_transition | 1.07537 | 1.5 |
 | tt_125C_1v95 | xor2_1 | X | max_capacitance | 0.076914 | 0.076914 |
 | tt_125C_1v95 | buf_1 | A | max_transition | 1.5 | 1.5 |
 | tt_125C_1v95 | buf_1 | X | max_capacitance | 0.130015 | 0.130015 |
@@ -246,22 +246,22 @@ Cuts, with the worst judged point that each leaves out:
 - tt_100C_1v80: dlxtn_2/D/setup_rising: written with rise_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/setup_rising/rise_constraint/125C_1v80/(1.5, 0.01) -5.94% (-3.69 ps, limit 3.10 ps)
 - tt_100C_1v80: dlxtp_1/D/hold_falling: written with fall_constraint GATE transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/125C_1v80/(1.5, 0.01) +15.13% (+2.95 ps, limit 2.00 ps)
 - tt_100C_1v80: dlxtp_1/D/setup_falling: written with fall_constraint GATE transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/setup_falling/rise_constraint/125C_1v80/(1.5, 1.5) -8.58% (-8.87 ps, limit 5.17 ps)
-- tt_100C_1v80: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut inv_1/A->Y/cell_fall/125C_1v80/(1.5, 0.00133517) +174.69% (+3.88 ps, limit 2.00 ps)
-- tt_100C_1v80: nand2_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut nand2_1/A->Y/cell_fall/125C_1v80/(1.5, 0.0005) +18.50% (+4.08 ps, limit 2.00 ps)
-- tt_100C_1v80: nand2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5; worst point cut nand2_1/B->Y/cell_fall/125C_1v80/(1.5, 0.0005) +39.62% (+6.05 ps, limit 2.00 ps)
-- tt_100C_1v80: nor2_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut nor2_1/A->Y/cell_fall/125C_1v80/(1.5, 0.0005) +14.66% (+3.53 ps, limit 2.00 ps)
-- tt_100C_1v80: nor2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5; worst point cut nor2_1/B->Y/cell_fall/125C_1v80/(1.5, 0.0027814) +8.71% (+3.16 ps, limit 2.00 ps)
+- tt_100C_1v80: inv_1/A->Y: written with cell_fall A transition to 0.650743 of 1.5; worst point cut inv_1/A->Y/cell_fall/125C_1v80/(1.5, 0.00245025) +11.02% (+3.99 ps, limit 2.00 ps)
+- tt_100C_1v80: nand2_1/A->Y: written with cell_fall A transition to 0.650743 of 1.5; worst point cut nand2_1/A->Y/cell_fall/125C_1v80/(1.5, 0.000908275) +10.78% (+4.30 ps, limit 2.00 ps)
+- tt_100C_1v80: nand2_1/B->Y: written with cell_fall B transition to 0.650743 of 1.5; worst point cut nand2_1/B->Y/cell_fall/125C_1v80/(1.5, 0.0005) +39.62% (+6.05 ps, limit 2.00 ps)
+- tt_100C_1v80: nor2_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5, rise_transition A transition to 0.863056 of 1.5; worst point cut nor2_1/A->Y/cell_fall/125C_1v80/(1.5, 0.0005) +14.66% (+3.53 ps, limit 2.00 ps)
+- tt_100C_1v80: nor2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5; worst point cut nor2_1/B->Y/cell_fall/125C_1v80/(1.5, 0.00238087) +12.67% (+3.18 ps, limit 2.00 ps)
 - tt_100C_1v80: sdlclkp_4/GATE/setup_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut sdlclkp_4/GATE/setup_rising/rise_constraint/125C_1v80/(1.5, 0.01) -6.12% (-9.98 ps, limit 8.15 ps)
 - tt_100C_1v80: xor2_1/A->X/negative_unate: written with cell_fall A transition to 1.07537 of 1.5, rise_transition A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) +6.13% (+4.23 ps, limit 3.46 ps)
 - tt_n40C_1v60: dlxtn_2/D/hold_rising: written with rise_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/hold_rising/rise_constraint/n40C_1v60/(1.5, 0.5) +10.01% (+3.66 ps, limit 2.00 ps)
 - tt_n40C_1v60: dlxtn_2/D/setup_rising: written with fall_constraint GATE_N transition to 0.5 of 1.5, rise_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/setup_rising/fall_constraint/n40C_1v60/(1.5, 0.01) +12.60% (+9.36 ps, limit 3.71 ps)
-- tt_n40C_1v60: inv_1/A->Y: written with cell_rise A transition to 1.28768 of 1.5, fall_transition A transition to 0.558635 of 1.5, rise_transition A transition to 0.863056 of 1.5; worst point cut inv_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.0005) +11.55% (+20.17 ps, limit 8.73 ps)
-- tt_n40C_1v60: nand2_1/A->Y: written with fall_transition A transition to 0.558635 of 1.5, rise_transition A transition to 0.863056 of 1.5; worst point cut nand2_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.00131655) +10.13% (+21.56 ps, limit 10.65 ps)
+- tt_n40C_1v60: inv_1/A->Y: written with cell_rise A transition to 1.07537 of 1.5, fall_transition A transition to 0.374419 of 1.5, rise_transition A transition to 0.650743 of 1.5; worst point cut inv_1/A->Y/rise_transition/n40C_1v60/(1.07537, 0.0005) +11.62% (+15.52 ps, limit 6.67 ps)
+- tt_n40C_1v60: nand2_1/A->Y: written with fall_transition A transition to 0.466527 of 1.5, rise_transition A transition to 0.863056 of 1.5; worst point cut nand2_1/A->Y/rise_transition/n40C_1v60/(1.07537, 0.0005) +10.77% (+15.46 ps, limit 7.18 ps)
 - tt_n40C_1v60: nand2_1/B->Y: written with cell_fall B transition to 1.28768 of 1.5; worst point cut nand2_1/B->Y/cell_fall/n40C_1v60/(1.5, 0.0005) +5.29% (+8.41 ps, limit 7.95 ps)
-- tt_n40C_1v60: nor2_1/A->Y: written with fall_transition A transition to 0.863056 of 1.5, rise_transition A transition to 1.28768 of 1.5; worst point cut nor2_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.0005) -8.90% (-13.26 ps, limit 7.46 ps)
-- tt_n40C_1v60: nor2_1/B->Y: written with fall_transition B transition to 0.558635 of 1.5, rise_transition B transition to 1.28768 of 1.5; worst point cut nor2_1/B->Y/rise_transition/n40C_1v60/(1.5, 0.0005) +9.90% (+21.01 ps, limit 10.61 ps)
+- tt_n40C_1v60: nor2_1/A->Y: written with fall_transition A transition to 0.863056 of 1.5, rise_transition A transition to 0.863056 of 1.5; worst point cut nor2_1/A->Y/rise_transition/n40C_1v60/(1.5, 0.0005) -8.90% (-13.26 ps, limit 7.46 ps)
+- tt_n40C_1v60: nor2_1/B->Y: written with fall_transition B transition to 0.374419 of 1.5, rise_transition B transition to 0.162433 of 1.5; worst point cut nor2_1/B->Y/rise_transition/n40C_1v60/(1.28768, 0.0005) +10.21% (+19.40 ps, limit 9.50 ps)
 - tt_n40C_1v60: xor2_1/A->X/negative_unate: written with rise_transition A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) -5.03% (-7.81 ps, limit 7.76 ps)
-- tt_n40C_1v60: xor2_1/A->X/positive_unate: written with fall_transition A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/positive_unate/fall_transition/n40C_1v60/(1.5, 0.00115738) -6.76% (-2.43 ps, limit 2.00 ps)
+- tt_n40C_1v60: xor2_1/A->X/positive_unate: written with fall_transition A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/positive_unate/fall_transition/n40C_1v60/(1.5, 0.00191822) -6.49% (-2.60 ps, limit 2.01 ps)
 - tt_n40C_1v60: xor2_1/B->X/negative_unate: written with fall_transition B transition to 1.07537 of 1.5, rise_transition B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) -5.67% (-8.16 ps, limit 7.19 ps)
 - tt_125C_1v60: dfrtp_2/D/hold_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +26.08% (+4.87 ps, limit 2.00 ps)
 - tt_125C_1v60: dfrtp_2/D/setup_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/setup_rising/rise_constraint/125C_1v60/(1.5, 0.01) -28.17% (-4.14 ps, limit 2.00 ps)
@@ -270,32 +270,32 @@ Cuts, with the worst judged point that each leaves out:
 - tt_125C_1v60: dlxtn_2/D/hold_rising: written with fall_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/hold_rising/fall_constraint/125C_1v60/(1.5, 0.01) +8.09% (+6.87 ps, limit 4.25 ps)
 - tt_125C_1v60: dlxtn_2/D/setup_rising: written with fall_constraint GATE_N transition to 0.5 of 1.5; worst point cut dlxtn_2/D/setup_rising/fall_constraint/125C_1v60/(1.5, 0.01) -5.02% (-8.04 ps, limit 8.01 ps)
 - tt_125C_1v60: dlxtp_1/D/hold_falling: written with fall_constraint GATE transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/125C_1v60/(1.5, 0.01) +25.31% (+12.98 ps, limit 2.56 ps)
-- tt_125C_1v60: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5, rise_transition A transition to 0.558635 of 1.5; worst point cut inv_1/A->Y/cell_fall/125C_1v60/(1.5, 0.0005) +33.31% (+8.08 ps, limit 2.00 ps)
-- tt_125C_1v60: nand2_1/A->Y: written with cell_fall A transition to 1.28768 of 1.5; worst point cut nand2_1/A->Y/cell_fall/125C_1v60/(1.5, 0.0005) +9.95% (+7.00 ps, limit 3.52 ps)
-- tt_125C_1v60: nand2_1/B->Y: written with rise_transition B transition to 1.28768 of 1.5; worst point cut nand2_1/B->Y/rise_transition/125C_1v60/(1.5, 0.0005) -5.83% (-9.88 ps, limit 8.47 ps)
+- tt_125C_1v60: inv_1/A->Y: written with cell_fall A transition to 0.650743 of 1.5, rise_transition A transition to 0.558635 of 1.5; worst point cut inv_1/A->Y/cell_fall/125C_1v60/(1.5, 0.0005) +33.31% (+8.08 ps, limit 2.00 ps)
+- tt_125C_1v60: nand2_1/A->Y: written with cell_fall A transition to 1.07537 of 1.5, rise_transition A transition to 0.650743 of 1.5; worst point cut nand2_1/A->Y/cell_fall/125C_1v60/(1.5, 0.0005) +9.95% (+7.00 ps, limit 3.52 ps)
+- tt_125C_1v60: nand2_1/B->Y: written with rise_transition B transition to 1.07537 of 1.5; worst point cut nand2_1/B->Y/rise_transition/125C_1v60/(1.5, 0.0005) -5.83% (-9.88 ps, limit 8.47 ps)
 - tt_125C_1v60: sdlclkp_4/GATE/hold_rising: written with rise_constraint CLK transition to 0.5 of 1.5; worst point cut sdlclkp_4/GATE/hold_rising/rise_constraint/125C_1v60/(1.5, 0.01) +19.72% (+5.58 ps, limit 2.00 ps)
 - tt_125C_1v60: xor2_1/A->X/negative_unate: written with cell_rise A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.50% (-17.02 ps, limit 15.47 ps)
-- tt_125C_1v60: xor2_1/B->X/negative_unate: written with cell_rise B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.86% (-13.90 ps, limit 11.86 ps)
-- tt_n40C_1v95: buf_1/A->X: written with cell_rise A transition to 1.07537 of 1.5; worst point cut buf_1/A->X/cell_rise/n40C_1v95/(1.5, 0.0005) -36.43% (-3.84 ps, limit 2.00 ps)
+- tt_125C_1v60: xor2_1/B->X/negative_unate: written with cell_rise B transition to 0.863056 of 1.5; worst point cut xor2_1/B->X/negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) -5.86% (-13.90 ps, limit 11.86 ps)
+- tt_n40C_1v95: buf_1/A->X: written with cell_rise A transition to 1.07537 of 1.5; worst point cut buf_1/A->X/cell_rise/n40C_1v95/(1.5, 0.000690803) +35.04% (+5.03 ps, limit 2.00 ps)
 - tt_n40C_1v95: dlclkp_1/GATE/hold_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dlclkp_1/GATE/hold_rising/fall_constraint/n40C_1v95/(1.5, 0.01) -7.79% (-5.11 ps, limit 3.28 ps)
 - tt_n40C_1v95: dlclkp_1/GATE/setup_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dlclkp_1/GATE/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +7.36% (+6.49 ps, limit 4.41 ps)
 - tt_n40C_1v95: dlxtp_1/D/hold_falling: written with rise_constraint D transition to 0.5 of 1.5, rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/hold_falling/rise_constraint/n40C_1v95/(0.5, 1.5) +205.68% (+2.41 ps, limit 2.00 ps)
 - tt_n40C_1v95: dlxtp_1/D/setup_falling: written with rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/setup_falling/rise_constraint/n40C_1v95/(1.5, 1.5) -23.26% (-10.09 ps, limit 2.17 ps)
-- tt_n40C_1v95: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut inv_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.00356533) -52.95% (-4.04 ps, limit 2.00 ps)
-- tt_n40C_1v95: nand2_1/A->Y: written with cell_fall A transition to 0.558635 of 1.5; worst point cut nand2_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.00131655) -10.32% (-4.51 ps, limit 2.19 ps)
-- tt_n40C_1v95: nand2_1/B->Y: written with cell_fall B transition to 0.558635 of 1.5; worst point cut nand2_1/B->Y/cell_fall/n40C_1v95/(1.5, 0.00131655) -19.68% (-5.35 ps, limit 2.00 ps)
-- tt_n40C_1v95: nor2_1/A->Y: written with cell_fall A transition to 1.28768 of 1.5; worst point cut nor2_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.0027814) +28.91% (+3.77 ps, limit 2.00 ps)
-- tt_n40C_1v95: nor2_1/B->Y: written with cell_fall B transition to 1.28768 of 1.5; worst point cut nor2_1/B->Y/cell_fall/n40C_1v95/(1.5, 0.0027814) -13.10% (-3.03 ps, limit 2.00 ps)
-- tt_n40C_1v95: xor2_1/A->X/negative_unate: written with cell_fall A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) -17425.75% (-4.53 ps, limit 2.00 ps)
-- tt_n40C_1v95: xor2_1/B->X/negative_unate: written with cell_fall B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) -24.88% (-4.23 ps, limit 2.00 ps)
+- tt_n40C_1v95: inv_1/A->Y: written with cell_fall A transition to 0.466527 of 1.5; worst point cut inv_1/A->Y/cell_fall/n40C_1v95/(1.28768, 0.00356533) +86.03% (+6.61 ps, limit 2.00 ps)
+- tt_n40C_1v95: nand2_1/A->Y: written with cell_fall A transition to 0.558635 of 1.5; worst point cut nand2_1/A->Y/cell_fall/n40C_1v95/(1.5, 0.00239157) -140.33% (-7.74 ps, limit 2.00 ps)
+- tt_n40C_1v95: nand2_1/B->Y: written with cell_fall B transition to 0.558635 of 1.5; worst point cut nand2_1/B->Y/cell_fall/n40C_1v95/(1.5, 0.00239157) +90.76% (+8.07 ps, limit 2.00 ps)
+- tt_n40C_1v95: nor2_1/A->Y: written with cell_fall A transition to 0.650743 of 1.5, rise_transition A transition to 0.650743 of 1.5; worst point cut nor2_1/A->Y/cell_fall/n40C_1v95/(1.07537, 0.00117928) +78.39% (+4.35 ps, limit 2.00 ps)
+- tt_n40C_1v95: nor2_1/B->Y: written with cell_fall B transition to 0.650743 of 1.5; worst point cut nor2_1/B->Y/cell_fall/n40C_1v95/(1.07537, 0.0027814) +46.60% (+4.40 ps, limit 2.00 ps)
+- tt_n40C_1v95: xor2_1/A->X/negative_unate: written with cell_fall A transition to 1.07537 of 1.5, rise_transition A transition to 0.863056 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_fall/n40C_1v95/(1.5, 0.00082869) +61.42% (+6.52 ps, limit 2.00 ps)
+- tt_n40C_1v95: xor2_1/B->X/negative_unate: written with cell_fall B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/negative_unate/cell_fall/n40C_1v95/(1.5, 0.00082869) -123.20% (-6.80 ps, limit 2.00 ps)
 - tt_n40C_1v95: xor2_1/B->X/positive_unate: written with cell_rise B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) +14.91% (+3.59 ps, limit 2.00 ps)
 - tt_125C_1v95: dfrtp_2/D/hold_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/hold_rising/fall_constraint/125C_1v95/(1.5, 0.01) +61.80% (+2.65 ps, limit 2.00 ps)
 - tt_125C_1v95: dfrtp_2/D/setup_rising: written with fall_constraint CLK transition to 0.5 of 1.5; worst point cut dfrtp_2/D/setup_rising/fall_constraint/125C_1v95/(1.5, 0.01) -8.07% (-2.89 ps, limit 2.00 ps)
 - tt_125C_1v95: dlxtp_1/D/setup_falling: written with rise_constraint GATE transition to 0.5 of 1.5; worst point cut dlxtp_1/D/setup_falling/rise_constraint/125C_1v95/(1.5, 1.5) -10.41% (-5.33 ps, limit 2.56 ps)
-- tt_125C_1v95: inv_1/A->Y: written with cell_fall A transition to 0.863056 of 1.5; worst point cut inv_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00245025) +19.17% (+3.63 ps, limit 2.00 ps)
-- tt_125C_1v95: nand2_1/A->Y: written with cell_fall A transition to 0.558635 of 1.5; worst point cut nand2_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.000908275) +10.69% (+3.02 ps, limit 2.00 ps)
-- tt_125C_1v95: nand2_1/B->Y: written with cell_fall B transition to 0.863056 of 1.5; worst point cut nand2_1/B->Y/cell_fall/125C_1v95/(1.07537, 0.000908275) +19.86% (+2.99 ps, limit 2.00 ps)
-- tt_125C_1v95: xor2_1/A->X/negative_unate: written with cell_fall A transition to 0.863056 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_fall/125C_1v95/(1.07537, 0.00082869) +5.46% (+2.66 ps, limit 2.43 ps)
+- tt_125C_1v95: nand2_1/A->Y: written with cell_fall A transition to 0.558635 of 1.5; worst point cut nand2_1/A->Y/cell_fall/125C_1v95/(1.5, 0.00239157) +8.86% (+5.48 ps, limit 3.09 ps)
+- tt_125C_1v95: nand2_1/B->Y: written with cell_fall B transition to 1.07537 of 1.5; worst point cut nand2_1/B->Y/cell_fall/125C_1v95/(1.28768, 0.00185406) +13.60% (+4.41 ps, limit 2.00 ps)
+- tt_125C_1v95: xor2_1/A->X/negative_unate: written with cell_fall A transition to 1.07537 of 1.5; worst point cut xor2_1/A->X/negative_unate/cell_fall/125C_1v95/(1.5, 0.0005) +8.52% (+2.04 ps, limit 2.00 ps)
+- tt_125C_1v95: xor2_1/B->X/negative_unate: written with cell_fall B transition to 1.07537 of 1.5; worst point cut xor2_1/B->X/negative_unate/cell_fall/125C_1v95/(1.5, 0.00082869) +8.48% (+4.77 ps, limit 2.81 ps)
 
 ## Unseen corners
 
@@ -315,30 +315,30 @@ The written tables, read as a timer reads them, against direct runs. The limit i
 | dlxtp_1/D->Q | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.5, 0.0005) | +1.61% | +3.29 | 10.22 |
 | dlxtp_1/D->Q | 1.95 | -40 | 85 | cell_rise/n40C_1v95/(1.07537, 0.000903985) | -1.96% | -3.86 | 9.83 |
 | dlxtp_1/D->Q | 1.95 | 125 | 85 | cell_rise/125C_1v95/(1.07537, 0.000903985) | -0.91% | -1.78 | 9.75 |
-| dlxtp_1/GATE->Q | 1.6 | -40 | 85 | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.28% | +5.61 | 21.84 |
-| dlxtp_1/GATE->Q | 1.6 | 125 | 85 | cell_fall/125C_1v60/(0.202392, 0.000903985) | -0.96% | -2.30 | 12.00 |
+| dlxtp_1/GATE->Q | 1.6 | -40 | 127 | cell_fall/n40C_1v60/(1.5, 0.000903985) | +1.28% | +5.65 | 22.01 |
+| dlxtp_1/GATE->Q | 1.6 | 125 | 127 | cell_fall/125C_1v60/(0.202392, 0.000903985) | -0.94% | -2.26 | 12.00 |
 | dlxtp_1/GATE->Q | 1.65 | -40 | 85 | cell_fall/n40C_1v65/(1.5, 0.0005) | +2.61% | +9.98 | 19.15 |
 | dlxtp_1/GATE->Q | 1.65 | 125 | 85 | cell_rise/125C_1v65/(1.5, 0.0005) | +0.97% | +3.46 | 17.85 |
 | dlxtp_1/GATE->Q | 1.7 | -40 | 85 | cell_fall/n40C_1v70/(1.5, 0.0005) | +2.94% | +9.80 | 16.68 |
-| dlxtp_1/GATE->Q | 1.7 | 125 | 85 | cell_fall/125C_1v70/(0.202392, 0.000903985) | -1.01% | -2.16 | 10.75 |
-| dlxtp_1/GATE->Q | 1.8 | -40 | 85 | cell_rise/n40C_1v80/(1.5, 0.0005) | +1.11% | +3.37 | 15.22 |
-| dlxtp_1/GATE->Q | 1.8 | 125 | 85 | cell_fall/125C_1v80/(0.202392, 0.000903985) | -0.98% | -1.91 | 9.73 |
+| dlxtp_1/GATE->Q | 1.7 | 125 | 85 | cell_fall/125C_1v70/(0.202392, 0.000903985) | -1.00% | -2.14 | 10.75 |
+| dlxtp_1/GATE->Q | 1.8 | -40 | 85 | cell_rise/n40C_1v80/(1.07537, 0.000903985) | +1.21% | +3.63 | 15.01 |
+| dlxtp_1/GATE->Q | 1.8 | 125 | 127 | cell_fall/125C_1v80/(0.202392, 0.000903985) | -0.99% | -1.92 | 9.73 |
 | dlxtp_1/GATE->Q | 1.875 | -40 | 85 | cell_fall/n40C_1v88/(1.5, 0.0005) | +3.21% | +6.21 | 9.67 |
-| dlxtp_1/GATE->Q | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.07537, 0.000903985) | +1.88% | +3.75 | 9.98 |
-| dlxtp_1/GATE->Q | 1.95 | -40 | 85 | cell_fall/n40C_1v95/(0.202392, 0.000903985) | -0.97% | -1.59 | 8.20 |
-| dlxtp_1/GATE->Q | 1.95 | 125 | 85 | cell_fall/125C_1v95/(1.07537, 0.000903985) | +1.13% | +2.01 | 8.89 |
-| dlclkp_1/CLK->GCLK | 1.6 | -40 | 85 | fall_transition/n40C_1v60/(1.5, 0.00129781) | -4.34% | -1.69 | 2.00 |
-| dlclkp_1/CLK->GCLK | 1.6 | 125 | 85 | fall_transition/125C_1v60/(1.5, 0.0005) | -1.96% | -0.80 | 2.03 |
+| dlxtp_1/GATE->Q | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.5, 0.0005) | +1.48% | +2.81 | 9.46 |
+| dlxtp_1/GATE->Q | 1.95 | -40 | 127 | cell_fall/n40C_1v95/(0.202392, 0.000903985) | -0.98% | -1.61 | 8.20 |
+| dlxtp_1/GATE->Q | 1.95 | 125 | 127 | cell_fall/125C_1v95/(0.202392, 0.000903985) | -0.91% | -1.56 | 8.55 |
+| dlclkp_1/CLK->GCLK | 1.6 | -40 | 134 | fall_transition/n40C_1v60/(1.5, 0.00129781) | -4.34% | -1.69 | 2.00 |
+| dlclkp_1/CLK->GCLK | 1.6 | 125 | 134 | fall_transition/125C_1v60/(1.5, 0.0005) | -1.96% | -0.80 | 2.03 |
 | dlclkp_1/CLK->GCLK | 1.65 | -40 | 85 | cell_rise/n40C_1v65/(1.5, 0.0005) | +2.37% | +7.47 | 15.75 |
 | dlclkp_1/CLK->GCLK | 1.65 | 125 | 85 | fall_transition/125C_1v65/(1.5, 0.0005) | -3.18% | -1.25 | 2.00 |
-| dlclkp_1/CLK->GCLK | 1.7 | -40 | 85 | fall_transition/n40C_1v70/(1.5, 0.0005) | +2.24% | +0.77 | 2.00 |
+| dlclkp_1/CLK->GCLK | 1.7 | -40 | 85 | fall_transition/n40C_1v70/(1.07537, 0.00233322) | -2.22% | -0.82 | 2.00 |
 | dlclkp_1/CLK->GCLK | 1.7 | 125 | 85 | fall_transition/125C_1v70/(1.5, 0.0005) | -4.82% | -1.83 | 2.00 |
 | dlclkp_1/CLK->GCLK | 1.8 | -40 | 85 | fall_transition/n40C_1v80/(1.5, 0.0005) | +6.98% | +2.45 | 2.00 |
-| dlclkp_1/CLK->GCLK | 1.8 | 125 | 85 | fall_transition/125C_1v80/(1.5, 0.00129781) | -3.22% | -1.36 | 2.11 |
+| dlclkp_1/CLK->GCLK | 1.8 | 125 | 134 | fall_transition/125C_1v80/(1.5, 0.00129781) | -3.22% | -1.36 | 2.11 |
 | dlclkp_1/CLK->GCLK | 1.875 | -40 | 85 | cell_rise/n40C_1v88/(1.5, 0.0005) | +5.67% | +7.89 | 6.96 |
-| dlclkp_1/CLK->GCLK | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.07537, 0.000898905) | +2.98% | +3.75 | 6.28 |
-| dlclkp_1/CLK->GCLK | 1.95 | -40 | 85 | fall_transition/n40C_1v95/(1.5, 0.00129781) | +2.79% | +1.10 | 2.00 |
-| dlclkp_1/CLK->GCLK | 1.95 | 125 | 85 | cell_rise/125C_1v95/(1.07537, 0.000898905) | +2.24% | +2.42 | 5.40 |
+| dlclkp_1/CLK->GCLK | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.5, 0.0005) | +1.75% | +2.05 | 5.85 |
+| dlclkp_1/CLK->GCLK | 1.95 | -40 | 134 | fall_transition/n40C_1v95/(1.5, 0.00233322) | +2.93% | +1.29 | 2.19 |
+| dlclkp_1/CLK->GCLK | 1.95 | 125 | 134 | rise_transition/125C_1v95/(1.07537, 0.0005) | -1.74% | -0.54 | 2.00 |
 | dlxtn_2/D->Q | 1.6 | -40 | 85 | cell_fall/n40C_1v60/(1.5, 0.0005) | +1.22% | +9.62 | 39.57 |
 | dlxtn_2/D->Q | 1.6 | 125 | 85 | cell_fall/125C_1v60/(0.466527, 0.00828188) | -1.54% | -5.34 | 17.31 |
 | dlxtn_2/D->Q | 1.65 | -40 | 85 | cell_fall/n40C_1v65/(1.5, 0.0005) | +1.96% | +14.34 | 36.48 |
@@ -351,162 +351,162 @@ The written tables, read as a timer reads them, against direct runs. The limit i
 | dlxtn_2/D->Q | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.5, 0.0005) | +1.57% | +3.41 | 10.84 |
 | dlxtn_2/D->Q | 1.95 | -40 | 85 | cell_rise/n40C_1v95/(1.07537, 0.00097764) | -1.97% | -4.04 | 10.28 |
 | dlxtn_2/D->Q | 1.95 | 125 | 85 | cell_fall/125C_1v95/(0.202392, 0.00828188) | -0.91% | -1.96 | 10.82 |
-| dlxtn_2/GATE_N->Q | 1.6 | -40 | 85 | cell_rise/n40C_1v60/(1.5, 0.0005) | +1.11% | +10.58 | 47.58 |
-| dlxtn_2/GATE_N->Q | 1.6 | 125 | 85 | cell_fall/125C_1v60/(0.466527, 0.00284547) | -1.86% | -6.63 | 17.87 |
+| dlxtn_2/GATE_N->Q | 1.6 | -40 | 99 | cell_rise/n40C_1v60/(1.5, 0.0005) | +1.11% | +10.58 | 47.58 |
+| dlxtn_2/GATE_N->Q | 1.6 | 125 | 99 | cell_fall/125C_1v60/(0.466527, 0.00284547) | -1.86% | -6.63 | 17.87 |
 | dlxtn_2/GATE_N->Q | 1.65 | -40 | 85 | cell_rise/n40C_1v65/(1.5, 0.0005) | +1.22% | +10.67 | 43.79 |
 | dlxtn_2/GATE_N->Q | 1.65 | 125 | 85 | cell_fall/125C_1v65/(0.466527, 0.00284547) | -1.49% | -5.04 | 16.95 |
 | dlxtn_2/GATE_N->Q | 1.7 | -40 | 85 | cell_fall/n40C_1v70/(0.466527, 0.0241049) | -1.04% | -4.82 | 23.13 |
 | dlxtn_2/GATE_N->Q | 1.7 | 125 | 85 | cell_fall/125C_1v70/(0.466527, 0.00284547) | -1.72% | -5.55 | 16.14 |
 | dlxtn_2/GATE_N->Q | 1.8 | -40 | 85 | cell_fall/n40C_1v80/(0.466527, 0.0241049) | -1.19% | -4.92 | 20.74 |
-| dlxtn_2/GATE_N->Q | 1.8 | 125 | 85 | cell_fall/125C_1v80/(0.466527, 0.00284547) | -1.46% | -4.31 | 14.78 |
-| dlxtn_2/GATE_N->Q | 1.875 | -40 | 85 | cell_fall/n40C_1v88/(1.5, 0.0005) | +1.23% | +7.21 | 29.23 |
-| dlxtn_2/GATE_N->Q | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.07537, 0.00097764) | +1.24% | +4.47 | 17.98 |
-| dlxtn_2/GATE_N->Q | 1.95 | -40 | 85 | cell_fall/n40C_1v95/(0.466527, 0.00284547) | -1.49% | -4.77 | 15.97 |
-| dlxtn_2/GATE_N->Q | 1.95 | 125 | 85 | cell_fall/125C_1v95/(0.202392, 0.00284547) | -1.27% | -2.73 | 10.74 |
-| sdlclkp_4/CLK->GCLK | 1.6 | -40 | 85 | rise_transition/n40C_1v60/(1.5, 0.0005) | -5.40% | -2.15 | 2.00 |
-| sdlclkp_4/CLK->GCLK | 1.6 | 125 | 85 | fall_transition/125C_1v60/(1.5, 0.0005) | -2.39% | -1.28 | 2.68 |
-| sdlclkp_4/CLK->GCLK | 1.65 | -40 | 85 | fall_transition/n40C_1v65/(0.466527, 0.00335258) | +7.40% | +2.02 | 2.00 |
+| dlxtn_2/GATE_N->Q | 1.8 | 125 | 99 | cell_fall/125C_1v80/(0.466527, 0.00284547) | -1.46% | -4.31 | 14.78 |
+| dlxtn_2/GATE_N->Q | 1.875 | -40 | 85 | cell_rise/n40C_1v88/(1.07537, 0.00828188) | +1.32% | +7.54 | 28.61 |
+| dlxtn_2/GATE_N->Q | 1.875 | 125 | 85 | cell_fall/125C_1v88/(0.202392, 0.00284547) | -0.95% | -2.14 | 11.30 |
+| dlxtn_2/GATE_N->Q | 1.95 | -40 | 99 | cell_fall/n40C_1v95/(0.466527, 0.00284547) | -1.49% | -4.77 | 15.97 |
+| dlxtn_2/GATE_N->Q | 1.95 | 125 | 99 | cell_fall/125C_1v95/(0.202392, 0.00284547) | -1.27% | -2.73 | 10.74 |
+| sdlclkp_4/CLK->GCLK | 1.6 | -40 | 141 | rise_transition/n40C_1v60/(1.5, 0.0005) | -5.40% | -2.15 | 2.00 |
+| sdlclkp_4/CLK->GCLK | 1.6 | 125 | 141 | fall_transition/125C_1v60/(1.5, 0.0005) | -2.39% | -1.28 | 2.68 |
+| sdlclkp_4/CLK->GCLK | 1.65 | -40 | 85 | rise_transition/n40C_1v65/(1.5, 0.00159799) | -3.21% | -1.40 | 2.19 |
 | sdlclkp_4/CLK->GCLK | 1.65 | 125 | 85 | rise_transition/125C_1v65/(1.5, 0.0005) | -2.48% | -1.16 | 2.35 |
 | sdlclkp_4/CLK->GCLK | 1.7 | -40 | 85 | fall_transition/n40C_1v70/(1.5, 0.0005) | +3.79% | +1.74 | 2.30 |
 | sdlclkp_4/CLK->GCLK | 1.7 | 125 | 85 | rise_transition/125C_1v70/(1.5, 0.0005) | -4.51% | -2.04 | 2.26 |
 | sdlclkp_4/CLK->GCLK | 1.8 | -40 | 85 | rise_transition/n40C_1v80/(1.5, 0.0005) | +6.07% | +2.39 | 2.00 |
-| sdlclkp_4/CLK->GCLK | 1.8 | 125 | 85 | rise_transition/125C_1v80/(1.5, 0.00159799) | -3.70% | -1.73 | 2.33 |
+| sdlclkp_4/CLK->GCLK | 1.8 | 125 | 141 | rise_transition/125C_1v80/(1.5, 0.00159799) | -3.70% | -1.73 | 2.33 |
 | sdlclkp_4/CLK->GCLK | 1.875 | -40 | 85 | rise_transition/n40C_1v88/(1.5, 0.00159799) | +3.19% | +1.36 | 2.14 |
-| sdlclkp_4/CLK->GCLK | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.07537, 0.001049) | +2.46% | +5.02 | 10.21 |
-| sdlclkp_4/CLK->GCLK | 1.95 | -40 | 85 | rise_transition/n40C_1v95/(1.5, 0.00159799) | +3.61% | +1.51 | 2.09 |
-| sdlclkp_4/CLK->GCLK | 1.95 | 125 | 85 | rise_transition/125C_1v95/(1.07537, 0.0107148) | -1.81% | -1.12 | 3.09 |
-| dfrtp_2/CLK->Q | 1.6 | -40 | 85 | rise_transition/n40C_1v60/(0.122474, 0.00431906) | -2.76% | -1.45 | 2.62 |
-| dfrtp_2/CLK->Q | 1.6 | 125 | 85 | cell_fall/125C_1v60/(0.466527, 0.000984765) | -1.24% | -4.61 | 18.56 |
+| sdlclkp_4/CLK->GCLK | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.5, 0.0005) | +1.96% | +4.17 | 10.65 |
+| sdlclkp_4/CLK->GCLK | 1.95 | -40 | 141 | rise_transition/n40C_1v95/(1.5, 0.00335258) | +3.91% | +1.84 | 2.35 |
+| sdlclkp_4/CLK->GCLK | 1.95 | 125 | 141 | rise_transition/125C_1v95/(1.07537, 0.00335258) | -1.72% | -0.74 | 2.14 |
+| dfrtp_2/CLK->Q | 1.6 | -40 | 127 | rise_transition/n40C_1v60/(0.122474, 0.00431906) | -2.76% | -1.45 | 2.62 |
+| dfrtp_2/CLK->Q | 1.6 | 125 | 127 | cell_fall/125C_1v60/(0.466527, 0.000984765) | -1.24% | -4.59 | 18.56 |
 | dfrtp_2/CLK->Q | 1.65 | -40 | 85 | cell_rise/n40C_1v65/(1.5, 0.0005) | +1.54% | +7.26 | 23.51 |
-| dfrtp_2/CLK->Q | 1.65 | 125 | 85 | rise_transition/125C_1v65/(0.282311, 0.00431906) | +0.91% | +0.44 | 2.42 |
-| dfrtp_2/CLK->Q | 1.7 | -40 | 85 | fall_transition/n40C_1v70/(0.650743, 0.0005) | +1.96% | +0.51 | 2.00 |
-| dfrtp_2/CLK->Q | 1.7 | 125 | 85 | cell_fall/125C_1v70/(0.466527, 0.000984765) | -1.16% | -3.79 | 16.32 |
+| dfrtp_2/CLK->Q | 1.65 | 125 | 85 | rise_transition/125C_1v65/(1.07537, 0.0028943) | +0.93% | +0.38 | 2.04 |
+| dfrtp_2/CLK->Q | 1.7 | -40 | 85 | fall_transition/n40C_1v70/(1.07537, 0.000984765) | +1.83% | +0.51 | 2.00 |
+| dfrtp_2/CLK->Q | 1.7 | 125 | 85 | cell_fall/125C_1v70/(0.466527, 0.000984765) | -1.17% | -3.83 | 16.32 |
 | dfrtp_2/CLK->Q | 1.8 | -40 | 85 | fall_transition/n40C_1v80/(1.5, 0.00146953) | +2.36% | +0.64 | 2.00 |
-| dfrtp_2/CLK->Q | 1.8 | 125 | 85 | cell_rise/125C_1v80/(0.466527, 0.000984765) | -1.02% | -2.74 | 13.39 |
+| dfrtp_2/CLK->Q | 1.8 | 125 | 127 | cell_fall/125C_1v80/(0.466527, 0.0028943) | -1.02% | -3.09 | 15.11 |
 | dfrtp_2/CLK->Q | 1.875 | -40 | 85 | cell_fall/n40C_1v88/(1.5, 0.0005) | +2.18% | +6.36 | 14.59 |
 | dfrtp_2/CLK->Q | 1.875 | 125 | 85 | rise_transition/125C_1v88/(0.0531329, 0.00431906) | +1.43% | +0.58 | 2.05 |
-| dfrtp_2/CLK->Q | 1.95 | -40 | 85 | cell_rise/n40C_1v95/(1.5, 0.0005) | -1.55% | -3.43 | 11.03 |
-| dfrtp_2/CLK->Q | 1.95 | 125 | 85 | rise_transition/125C_1v95/(0.0531329, 0.00431906) | +2.26% | +0.88 | 2.00 |
-| inv_1/A->Y | 1.6 | -40 | 85 | rise_transition/n40C_1v60/(1.5, 0.0005) | +11.55% | +20.17 | 8.73 |
-| inv_1/A->Y | 1.6 | 125 | 85 | cell_fall/125C_1v60/(1.5, 0.0005) | +33.31% | +8.08 | 2.00 |
+| dfrtp_2/CLK->Q | 1.95 | -40 | 127 | cell_rise/n40C_1v95/(1.5, 0.0005) | -1.55% | -3.43 | 11.03 |
+| dfrtp_2/CLK->Q | 1.95 | 125 | 127 | rise_transition/125C_1v95/(0.0531329, 0.00431906) | +2.26% | +0.88 | 2.00 |
+| inv_1/A->Y | 1.6 | -40 | 443 | rise_transition/n40C_1v60/(1.07537, 0.0005) | +11.62% | +15.52 | 6.67 |
+| inv_1/A->Y | 1.6 | 125 | 443 | cell_fall/125C_1v60/(1.5, 0.0005) | +33.31% | +8.08 | 2.00 |
 | inv_1/A->Y | 1.65 | -40 | 85 | cell_fall/n40C_1v65/(1.5, 0.0005) | -18.34% | -5.36 | 2.00 |
 | inv_1/A->Y | 1.65 | 125 | 85 | cell_fall/125C_1v65/(1.5, 0.0005) | +94.63% | +8.03 | 2.00 |
 | inv_1/A->Y | 1.7 | -40 | 85 | cell_fall/n40C_1v70/(1.5, 0.0005) | -323.75% | -10.74 | 2.00 |
 | inv_1/A->Y | 1.7 | 125 | 85 | cell_fall/125C_1v70/(1.5, 0.0005) | +112.57% | +6.31 | 2.00 |
 | inv_1/A->Y | 1.8 | -40 | 85 | cell_fall/n40C_1v80/(1.5, 0.00133517) | -73.69% | -8.24 | 2.00 |
-| inv_1/A->Y | 1.8 | 125 | 85 | cell_fall/125C_1v80/(1.5, 0.00133517) | +174.69% | +3.88 | 2.00 |
-| inv_1/A->Y | 1.875 | -40 | 85 | cell_fall/n40C_1v88/(1.07537, 0.000917585) | -7.25% | -1.98 | 2.00 |
-| inv_1/A->Y | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.07537, 0.00245025) | +15.43% | +5.04 | 2.00 |
-| inv_1/A->Y | 1.95 | -40 | 85 | cell_fall/n40C_1v95/(1.5, 0.00356533) | -52.95% | -4.04 | 2.00 |
-| inv_1/A->Y | 1.95 | 125 | 85 | cell_fall/125C_1v95/(1.07537, 0.00245025) | +19.17% | +3.63 | 2.00 |
-| nand2_1/A->Y | 1.6 | -40 | 85 | rise_transition/n40C_1v60/(1.5, 0.00131655) | +10.13% | +21.56 | 10.65 |
-| nand2_1/A->Y | 1.6 | 125 | 85 | cell_fall/125C_1v60/(1.5, 0.0005) | +9.95% | +7.00 | 3.52 |
+| inv_1/A->Y | 1.8 | 125 | 443 | cell_fall/125C_1v80/(1.5, 0.00245025) | +11.02% | +3.99 | 2.00 |
+| inv_1/A->Y | 1.875 | -40 | 85 | cell_fall/n40C_1v88/(0.466527, 0.000917585) | +17.77% | +2.84 | 2.00 |
+| inv_1/A->Y | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.5, 0.00356533) | +10.30% | +4.40 | 2.14 |
+| inv_1/A->Y | 1.95 | -40 | 443 | cell_fall/n40C_1v95/(1.28768, 0.00356533) | +86.03% | +6.61 | 2.00 |
+| inv_1/A->Y | 1.95 | 125 | 443 | cell_fall/125C_1v95/(1.5, 0.00356533) | +8.00% | +1.90 | 2.00 |
+| nand2_1/A->Y | 1.6 | -40 | 420 | rise_transition/n40C_1v60/(1.07537, 0.0005) | +10.77% | +15.46 | 7.18 |
+| nand2_1/A->Y | 1.6 | 125 | 420 | cell_fall/125C_1v60/(1.5, 0.0005) | +9.95% | +7.00 | 3.52 |
 | nand2_1/A->Y | 1.65 | -40 | 85 | rise_transition/n40C_1v65/(1.5, 0.00131655) | +8.50% | +17.84 | 10.49 |
 | nand2_1/A->Y | 1.65 | 125 | 85 | cell_fall/125C_1v65/(1.5, 0.0005) | +14.18% | +7.88 | 2.78 |
 | nand2_1/A->Y | 1.7 | -40 | 85 | cell_fall/n40C_1v70/(1.5, 0.0005) | -29.67% | -9.01 | 2.00 |
 | nand2_1/A->Y | 1.7 | 125 | 85 | cell_fall/125C_1v70/(1.5, 0.0005) | +15.73% | +6.73 | 2.14 |
 | nand2_1/A->Y | 1.8 | -40 | 85 | cell_fall/n40C_1v80/(1.5, 0.0005) | -36.41% | -9.41 | 2.00 |
-| nand2_1/A->Y | 1.8 | 125 | 85 | cell_fall/125C_1v80/(1.5, 0.0005) | +18.50% | +4.08 | 2.00 |
+| nand2_1/A->Y | 1.8 | 125 | 420 | cell_fall/125C_1v80/(1.5, 0.000908275) | +10.78% | +4.30 | 2.00 |
 | nand2_1/A->Y | 1.875 | -40 | 85 | cell_fall/n40C_1v88/(1.5, 0.00346659) | +14.71% | +8.92 | 3.03 |
 | nand2_1/A->Y | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.5, 0.00131655) | +11.02% | +4.56 | 2.07 |
-| nand2_1/A->Y | 1.95 | -40 | 85 | cell_fall/n40C_1v95/(1.5, 0.00131655) | -10.32% | -4.51 | 2.19 |
-| nand2_1/A->Y | 1.95 | 125 | 85 | cell_fall/125C_1v95/(1.07537, 0.000908275) | +10.69% | +3.02 | 2.00 |
-| nand2_1/B->Y | 1.6 | -40 | 85 | cell_fall/n40C_1v60/(1.5, 0.0005) | +5.29% | +8.41 | 7.95 |
-| nand2_1/B->Y | 1.6 | 125 | 85 | rise_transition/125C_1v60/(1.5, 0.0005) | -5.83% | -9.88 | 8.47 |
+| nand2_1/A->Y | 1.95 | -40 | 420 | cell_fall/n40C_1v95/(1.5, 0.00239157) | -140.33% | -7.74 | 2.00 |
+| nand2_1/A->Y | 1.95 | 125 | 420 | cell_fall/125C_1v95/(1.5, 0.00239157) | +8.86% | +5.48 | 3.09 |
+| nand2_1/B->Y | 1.6 | -40 | 342 | cell_fall/n40C_1v60/(1.5, 0.0005) | +5.29% | +8.41 | 7.95 |
+| nand2_1/B->Y | 1.6 | 125 | 342 | rise_transition/125C_1v60/(1.5, 0.0005) | -5.83% | -9.88 | 8.47 |
 | nand2_1/B->Y | 1.65 | -40 | 85 | rise_transition/n40C_1v65/(1.5, 0.0005) | +4.99% | +8.85 | 8.86 |
 | nand2_1/B->Y | 1.65 | 125 | 85 | cell_fall/125C_1v65/(1.5, 0.0005) | +9.23% | +5.65 | 3.06 |
 | nand2_1/B->Y | 1.7 | -40 | 85 | rise_transition/n40C_1v70/(1.5, 0.0005) | +7.10% | +12.44 | 8.76 |
 | nand2_1/B->Y | 1.7 | 125 | 85 | cell_fall/125C_1v70/(1.5, 0.0005) | +18.16% | +7.99 | 2.20 |
 | nand2_1/B->Y | 1.8 | -40 | 85 | cell_fall/n40C_1v80/(1.5, 0.0005) | -89.28% | -10.44 | 2.00 |
-| nand2_1/B->Y | 1.8 | 125 | 85 | cell_fall/125C_1v80/(1.5, 0.0005) | +39.62% | +6.05 | 2.00 |
+| nand2_1/B->Y | 1.8 | 125 | 342 | cell_fall/125C_1v80/(1.5, 0.0005) | +39.62% | +6.05 | 2.00 |
 | nand2_1/B->Y | 1.875 | -40 | 85 | cell_fall/n40C_1v88/(1.5, 0.00346659) | +11.04% | +8.73 | 3.95 |
 | nand2_1/B->Y | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.5, 0.00131655) | +20.18% | +5.31 | 2.00 |
-| nand2_1/B->Y | 1.95 | -40 | 85 | cell_fall/n40C_1v95/(1.5, 0.00131655) | -19.68% | -5.35 | 2.00 |
-| nand2_1/B->Y | 1.95 | 125 | 85 | cell_fall/125C_1v95/(1.07537, 0.000908275) | +19.86% | +2.99 | 2.00 |
-| nor2_1/A->Y | 1.6 | -40 | 85 | rise_transition/n40C_1v60/(1.5, 0.0005) | -8.90% | -13.26 | 7.46 |
-| nor2_1/A->Y | 1.6 | 125 | 85 | cell_rise/125C_1v60/(1.5, 0.00117928) | -4.59% | -12.85 | 14.00 |
+| nand2_1/B->Y | 1.95 | -40 | 342 | cell_fall/n40C_1v95/(1.5, 0.00239157) | +90.76% | +8.07 | 2.00 |
+| nand2_1/B->Y | 1.95 | 125 | 342 | cell_fall/125C_1v95/(1.28768, 0.00185406) | +13.60% | +4.41 | 2.00 |
+| nor2_1/A->Y | 1.6 | -40 | 374 | rise_transition/n40C_1v60/(1.5, 0.0005) | -8.90% | -13.26 | 7.46 |
+| nor2_1/A->Y | 1.6 | 125 | 374 | cell_rise/125C_1v60/(1.07537, 0.0005) | -6.61% | -13.32 | 10.07 |
 | nor2_1/A->Y | 1.65 | -40 | 85 | cell_rise/n40C_1v65/(1.5, 0.0005) | +7.23% | +43.40 | 30.01 |
 | nor2_1/A->Y | 1.65 | 125 | 85 | cell_fall/125C_1v65/(1.5, 0.0005) | +6.25% | +4.86 | 3.88 |
 | nor2_1/A->Y | 1.7 | -40 | 85 | cell_rise/n40C_1v70/(1.5, 0.0005) | +9.90% | +54.20 | 27.39 |
 | nor2_1/A->Y | 1.7 | 125 | 85 | cell_fall/125C_1v70/(1.5, 0.0005) | +7.87% | +4.57 | 2.90 |
 | nor2_1/A->Y | 1.8 | -40 | 85 | cell_fall/n40C_1v80/(1.5, 0.0005) | -30.96% | -6.07 | 2.00 |
-| nor2_1/A->Y | 1.8 | 125 | 85 | cell_fall/125C_1v80/(1.5, 0.0005) | +14.66% | +3.53 | 2.00 |
+| nor2_1/A->Y | 1.8 | 125 | 374 | cell_fall/125C_1v80/(1.5, 0.0005) | +14.66% | +3.53 | 2.00 |
 | nor2_1/A->Y | 1.875 | -40 | 85 | cell_fall/n40C_1v88/(1.5, 0.0027814) | +14.43% | +7.00 | 2.43 |
 | nor2_1/A->Y | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.5, 0.00117928) | +19.48% | +4.00 | 2.00 |
-| nor2_1/A->Y | 1.95 | -40 | 85 | cell_fall/n40C_1v95/(1.5, 0.0027814) | +28.91% | +3.77 | 2.00 |
-| nor2_1/A->Y | 1.95 | 125 | 85 | cell_fall/125C_1v95/(1.07537, 0.00083964) | +16.96% | +2.56 | 2.00 |
-| nor2_1/B->Y | 1.6 | -40 | 85 | rise_transition/n40C_1v60/(1.5, 0.0005) | +9.90% | +21.01 | 10.61 |
-| nor2_1/B->Y | 1.6 | 125 | 85 | cell_fall/125C_1v60/(1.5, 0.0005) | +24.21% | +6.93 | 2.00 |
+| nor2_1/A->Y | 1.95 | -40 | 374 | cell_fall/n40C_1v95/(1.07537, 0.00117928) | +78.39% | +4.35 | 2.00 |
+| nor2_1/A->Y | 1.95 | 125 | 374 | cell_fall/125C_1v95/(1.5, 0.00238087) | +6.56% | +1.77 | 2.00 |
+| nor2_1/B->Y | 1.6 | -40 | 420 | rise_transition/n40C_1v60/(1.28768, 0.0005) | +10.21% | +19.40 | 9.50 |
+| nor2_1/B->Y | 1.6 | 125 | 420 | cell_fall/125C_1v60/(1.5, 0.0005) | +24.21% | +6.93 | 2.00 |
 | nor2_1/B->Y | 1.65 | -40 | 85 | cell_fall/n40C_1v65/(1.5, 0.0005) | -9.78% | -4.64 | 2.37 |
 | nor2_1/B->Y | 1.65 | 125 | 85 | cell_fall/125C_1v65/(1.5, 0.0005) | +74.86% | +6.88 | 2.00 |
 | nor2_1/B->Y | 1.7 | -40 | 85 | cell_fall/n40C_1v70/(1.5, 0.0005) | -64.63% | -9.15 | 2.00 |
 | nor2_1/B->Y | 1.7 | 125 | 85 | cell_fall/125C_1v70/(1.5, 0.0005) | +60.59% | +5.27 | 2.00 |
 | nor2_1/B->Y | 1.8 | -40 | 85 | cell_fall/n40C_1v80/(1.5, 0.0005) | -17.40% | -7.38 | 2.12 |
-| nor2_1/B->Y | 1.8 | 125 | 85 | cell_fall/125C_1v80/(1.5, 0.0027814) | +8.71% | +3.16 | 2.00 |
+| nor2_1/B->Y | 1.8 | 125 | 420 | cell_fall/125C_1v80/(1.5, 0.00238087) | +12.67% | +3.18 | 2.00 |
 | nor2_1/B->Y | 1.875 | -40 | 85 | cell_fall/n40C_1v88/(1.5, 0.00656009) | +4.90% | +4.81 | 4.91 |
-| nor2_1/B->Y | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.07537, 0.00198034) | +25.80% | +3.69 | 2.00 |
-| nor2_1/B->Y | 1.95 | -40 | 85 | cell_fall/n40C_1v95/(1.5, 0.0027814) | -13.10% | -3.03 | 2.00 |
-| nor2_1/B->Y | 1.95 | 125 | 85 | cell_fall/125C_1v95/(1.07537, 0.00198034) | +91.53% | +2.57 | 2.00 |
-| xor2_1/A->X/positive_unate | 1.6 | -40 | 85 | positive_unate/fall_transition/n40C_1v60/(1.5, 0.00115738) | -6.76% | -2.43 | 2.00 |
-| xor2_1/A->X/positive_unate | 1.6 | 125 | 85 | positive_unate/cell_fall/125C_1v60/(1.5, 0.0005) | -3.89% | -14.36 | 18.44 |
+| nor2_1/B->Y | 1.875 | 125 | 85 | cell_fall/125C_1v88/(1.5, 0.0027814) | +33.83% | +3.53 | 2.00 |
+| nor2_1/B->Y | 1.95 | -40 | 420 | cell_fall/n40C_1v95/(1.07537, 0.0027814) | +46.60% | +4.40 | 2.00 |
+| nor2_1/B->Y | 1.95 | 125 | 420 | cell_fall/125C_1v95/(0.863056, 0.00198034) | +17.35% | +1.93 | 2.00 |
+| xor2_1/A->X/positive_unate | 1.6 | -40 | 134 | positive_unate/fall_transition/n40C_1v60/(1.5, 0.00191822) | -6.49% | -2.60 | 2.01 |
+| xor2_1/A->X/positive_unate | 1.6 | 125 | 134 | positive_unate/cell_fall/125C_1v60/(1.5, 0.0005) | -3.89% | -14.36 | 18.44 |
 | xor2_1/A->X/positive_unate | 1.65 | -40 | 85 | positive_unate/fall_transition/n40C_1v65/(1.5, 0.00267906) | -5.21% | -2.26 | 2.17 |
 | xor2_1/A->X/positive_unate | 1.65 | 125 | 85 | positive_unate/cell_rise/125C_1v65/(1.5, 0.0005) | +1.90% | +3.55 | 9.37 |
 | xor2_1/A->X/positive_unate | 1.7 | -40 | 85 | positive_unate/fall_transition/n40C_1v70/(1.5, 0.00267906) | -4.95% | -2.13 | 2.15 |
 | xor2_1/A->X/positive_unate | 1.7 | 125 | 85 | positive_unate/fall_transition/125C_1v70/(1.5, 0.0005) | -5.16% | -1.97 | 2.00 |
 | xor2_1/A->X/positive_unate | 1.8 | -40 | 85 | positive_unate/fall_transition/n40C_1v80/(1.5, 0.0005) | +7.84% | +2.49 | 2.00 |
-| xor2_1/A->X/positive_unate | 1.8 | 125 | 85 | positive_unate/fall_transition/125C_1v80/(1.5, 0.00115738) | -3.08% | -1.27 | 2.07 |
+| xor2_1/A->X/positive_unate | 1.8 | 125 | 134 | positive_unate/fall_transition/125C_1v80/(1.5, 0.00115738) | -3.08% | -1.27 | 2.07 |
 | xor2_1/A->X/positive_unate | 1.875 | -40 | 85 | positive_unate/cell_rise/n40C_1v88/(1.5, 0.0005) | +6.42% | +6.00 | 4.67 |
-| xor2_1/A->X/positive_unate | 1.875 | 125 | 85 | positive_unate/cell_rise/125C_1v88/(1.07537, 0.00082869) | +2.86% | +3.11 | 5.44 |
-| xor2_1/A->X/positive_unate | 1.95 | -40 | 85 | positive_unate/fall_transition/n40C_1v95/(1.07537, 0.00191822) | +2.80% | +0.94 | 2.00 |
-| xor2_1/A->X/positive_unate | 1.95 | 125 | 85 | positive_unate/cell_rise/125C_1v95/(1.07537, 0.00082869) | +2.13% | +1.91 | 4.50 |
-| xor2_1/A->X/negative_unate | 1.6 | -40 | 85 | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.03% | -7.81 | 7.76 |
-| xor2_1/A->X/negative_unate | 1.6 | 125 | 85 | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.50% | -17.02 | 15.47 |
+| xor2_1/A->X/positive_unate | 1.875 | 125 | 85 | positive_unate/cell_rise/125C_1v88/(1.5, 0.0005) | +2.00% | +1.86 | 4.66 |
+| xor2_1/A->X/positive_unate | 1.95 | -40 | 134 | positive_unate/fall_transition/n40C_1v95/(1.07537, 0.00191822) | +3.53% | +1.19 | 2.00 |
+| xor2_1/A->X/positive_unate | 1.95 | 125 | 134 | positive_unate/cell_rise/125C_1v95/(0.0878035, 0.00082869) | -1.42% | -1.04 | 3.67 |
+| xor2_1/A->X/negative_unate | 1.6 | -40 | 264 | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.03% | -7.81 | 7.76 |
+| xor2_1/A->X/negative_unate | 1.6 | 125 | 264 | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.50% | -17.02 | 15.47 |
 | xor2_1/A->X/negative_unate | 1.65 | -40 | 85 | negative_unate/rise_transition/n40C_1v65/(1.5, 0.0005) | -5.17% | -8.09 | 7.83 |
-| xor2_1/A->X/negative_unate | 1.65 | 125 | 85 | negative_unate/cell_fall/125C_1v65/(1.5, 0.0005) | +1.98% | +2.57 | 6.51 |
+| xor2_1/A->X/negative_unate | 1.65 | 125 | 85 | negative_unate/cell_rise/125C_1v65/(1.07537, 0.00082869) | -2.27% | -5.98 | 13.17 |
 | xor2_1/A->X/negative_unate | 1.7 | -40 | 85 | negative_unate/rise_transition/n40C_1v70/(1.5, 0.0005) | -5.47% | -8.65 | 7.90 |
 | xor2_1/A->X/negative_unate | 1.7 | 125 | 85 | negative_unate/cell_fall/125C_1v70/(1.5, 0.0005) | +3.16% | +3.39 | 5.38 |
 | xor2_1/A->X/negative_unate | 1.8 | -40 | 85 | negative_unate/cell_fall/n40C_1v80/(1.5, 0.00115738) | +6.15% | +6.39 | 5.20 |
-| xor2_1/A->X/negative_unate | 1.8 | 125 | 85 | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +6.13% | +4.23 | 3.46 |
+| xor2_1/A->X/negative_unate | 1.8 | 125 | 264 | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +6.13% | +4.23 | 3.46 |
 | xor2_1/A->X/negative_unate | 1.875 | -40 | 85 | negative_unate/cell_fall/n40C_1v88/(1.5, 0.00115738) | +13.39% | +7.88 | 2.94 |
 | xor2_1/A->X/negative_unate | 1.875 | 125 | 85 | negative_unate/cell_fall/125C_1v88/(1.5, 0.0005) | +10.43% | +4.69 | 2.25 |
-| xor2_1/A->X/negative_unate | 1.95 | -40 | 85 | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -17425.75% | -4.53 | 2.00 |
-| xor2_1/A->X/negative_unate | 1.95 | 125 | 85 | negative_unate/cell_fall/125C_1v95/(1.07537, 0.00082869) | +5.46% | +2.66 | 2.43 |
-| xor2_1/B->X/positive_unate | 1.6 | -40 | 85 | positive_unate/fall_transition/n40C_1v60/(0.282311, 0.00620138) | -2.47% | -1.16 | 2.35 |
-| xor2_1/B->X/positive_unate | 1.6 | 125 | 85 | positive_unate/fall_transition/125C_1v60/(1.5, 0.0005) | -4.62% | -2.09 | 2.26 |
+| xor2_1/A->X/negative_unate | 1.95 | -40 | 264 | negative_unate/cell_fall/n40C_1v95/(1.5, 0.00082869) | +61.42% | +6.52 | 2.00 |
+| xor2_1/A->X/negative_unate | 1.95 | 125 | 264 | negative_unate/cell_fall/125C_1v95/(1.5, 0.0005) | +8.52% | +2.04 | 2.00 |
+| xor2_1/B->X/positive_unate | 1.6 | -40 | 134 | positive_unate/fall_transition/n40C_1v60/(1.07537, 0.00115738) | -3.20% | -1.25 | 2.00 |
+| xor2_1/B->X/positive_unate | 1.6 | 125 | 134 | positive_unate/fall_transition/125C_1v60/(1.5, 0.0005) | -4.62% | -2.09 | 2.26 |
 | xor2_1/B->X/positive_unate | 1.65 | -40 | 85 | positive_unate/cell_rise/n40C_1v65/(1.5, 0.0005) | +3.01% | +6.74 | 11.21 |
 | xor2_1/B->X/positive_unate | 1.65 | 125 | 85 | positive_unate/fall_transition/125C_1v65/(1.5, 0.0005) | -4.26% | -1.83 | 2.15 |
 | xor2_1/B->X/positive_unate | 1.7 | -40 | 85 | positive_unate/fall_transition/n40C_1v70/(1.5, 0.0005) | +5.76% | +2.40 | 2.08 |
 | xor2_1/B->X/positive_unate | 1.7 | 125 | 85 | positive_unate/fall_transition/125C_1v70/(1.5, 0.0005) | -4.47% | -1.84 | 2.06 |
 | xor2_1/B->X/positive_unate | 1.8 | -40 | 85 | positive_unate/fall_transition/n40C_1v80/(1.5, 0.0005) | +6.32% | +2.57 | 2.03 |
-| xor2_1/B->X/positive_unate | 1.8 | 125 | 85 | positive_unate/fall_transition/125C_1v80/(0.650743, 0.00115738) | -2.29% | -0.74 | 2.00 |
+| xor2_1/B->X/positive_unate | 1.8 | 125 | 134 | positive_unate/fall_transition/125C_1v80/(1.07537, 0.00115738) | -2.55% | -0.97 | 2.00 |
 | xor2_1/B->X/positive_unate | 1.875 | -40 | 85 | positive_unate/cell_rise/n40C_1v88/(1.5, 0.0005) | +10.22% | +6.39 | 3.13 |
-| xor2_1/B->X/positive_unate | 1.875 | 125 | 85 | positive_unate/cell_rise/125C_1v88/(1.07537, 0.00082869) | +2.87% | +2.15 | 3.76 |
-| xor2_1/B->X/positive_unate | 1.95 | -40 | 85 | positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) | +14.91% | +3.59 | 2.00 |
-| xor2_1/B->X/positive_unate | 1.95 | 125 | 85 | positive_unate/cell_rise/125C_1v95/(1.5, 0.0005) | -3.45% | -0.85 | 2.00 |
-| xor2_1/B->X/negative_unate | 1.6 | -40 | 85 | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.67% | -8.16 | 7.19 |
-| xor2_1/B->X/negative_unate | 1.6 | 125 | 85 | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.86% | -13.90 | 11.86 |
+| xor2_1/B->X/positive_unate | 1.875 | 125 | 85 | positive_unate/cell_rise/125C_1v88/(1.5, 0.00115738) | +2.39% | +1.47 | 3.07 |
+| xor2_1/B->X/positive_unate | 1.95 | -40 | 134 | positive_unate/cell_rise/n40C_1v95/(1.5, 0.0005) | +14.91% | +3.59 | 2.00 |
+| xor2_1/B->X/positive_unate | 1.95 | 125 | 134 | positive_unate/cell_rise/125C_1v95/(1.5, 0.0005) | -3.45% | -0.85 | 2.00 |
+| xor2_1/B->X/negative_unate | 1.6 | -40 | 314 | negative_unate/rise_transition/n40C_1v60/(1.5, 0.0005) | -5.67% | -8.16 | 7.19 |
+| xor2_1/B->X/negative_unate | 1.6 | 125 | 314 | negative_unate/cell_rise/125C_1v60/(1.5, 0.0005) | -5.86% | -13.90 | 11.86 |
 | xor2_1/B->X/negative_unate | 1.65 | -40 | 85 | negative_unate/fall_transition/n40C_1v65/(1.5, 0.0005) | +5.23% | +7.07 | 6.76 |
 | xor2_1/B->X/negative_unate | 1.65 | 125 | 85 | negative_unate/cell_fall/125C_1v65/(1.5, 0.0005) | +3.64% | +4.69 | 6.45 |
 | xor2_1/B->X/negative_unate | 1.7 | -40 | 85 | negative_unate/fall_transition/n40C_1v70/(1.5, 0.0005) | +5.36% | +7.21 | 6.73 |
 | xor2_1/B->X/negative_unate | 1.7 | 125 | 85 | negative_unate/cell_rise/125C_1v70/(1.5, 0.0005) | +6.85% | +14.71 | 10.74 |
 | xor2_1/B->X/negative_unate | 1.8 | -40 | 85 | negative_unate/cell_fall/n40C_1v80/(1.5, 0.0005) | -12.16% | -6.01 | 2.47 |
-| xor2_1/B->X/negative_unate | 1.8 | 125 | 85 | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +4.79% | +3.86 | 4.03 |
-| xor2_1/B->X/negative_unate | 1.875 | -40 | 85 | negative_unate/cell_fall/n40C_1v88/(1.5, 0.00267906) | +7.67% | +6.43 | 4.19 |
+| xor2_1/B->X/negative_unate | 1.8 | 125 | 314 | negative_unate/cell_fall/125C_1v80/(1.5, 0.0005) | +4.79% | +3.86 | 4.03 |
+| xor2_1/B->X/negative_unate | 1.875 | -40 | 85 | negative_unate/cell_fall/n40C_1v88/(1.07537, 0.00082869) | +9.34% | +4.55 | 2.43 |
 | xor2_1/B->X/negative_unate | 1.875 | 125 | 85 | negative_unate/cell_fall/125C_1v88/(1.5, 0.0005) | +7.03% | +4.37 | 3.11 |
-| xor2_1/B->X/negative_unate | 1.95 | -40 | 85 | negative_unate/cell_fall/n40C_1v95/(1.5, 0.0005) | -24.88% | -4.23 | 2.00 |
-| xor2_1/B->X/negative_unate | 1.95 | 125 | 85 | negative_unate/cell_fall/125C_1v95/(1.5, 0.0005) | +4.31% | +2.00 | 2.32 |
-| buf_1/A->X | 1.6 | -40 | 85 | rise_transition/n40C_1v60/(1.07537, 0.000881605) | +2.71% | +0.99 | 2.00 |
-| buf_1/A->X | 1.6 | 125 | 85 | fall_transition/125C_1v60/(1.5, 0.0005) | -5.19% | -1.95 | 2.00 |
+| xor2_1/B->X/negative_unate | 1.95 | -40 | 314 | negative_unate/cell_fall/n40C_1v95/(1.5, 0.00082869) | -123.20% | -6.80 | 2.00 |
+| xor2_1/B->X/negative_unate | 1.95 | 125 | 314 | negative_unate/cell_fall/125C_1v95/(1.5, 0.00082869) | +8.48% | +4.77 | 2.81 |
+| buf_1/A->X | 1.6 | -40 | 188 | rise_transition/n40C_1v60/(1.5, 0.000881605) | +2.96% | +1.27 | 2.14 |
+| buf_1/A->X | 1.6 | 125 | 188 | fall_transition/125C_1v60/(1.5, 0.0005) | -5.19% | -1.95 | 2.00 |
 | buf_1/A->X | 1.65 | -40 | 85 | cell_rise/n40C_1v65/(1.5, 0.00126321) | +3.96% | +8.48 | 10.70 |
 | buf_1/A->X | 1.65 | 125 | 85 | cell_rise/125C_1v65/(1.5, 0.0005) | +4.42% | +5.58 | 6.31 |
 | buf_1/A->X | 1.7 | -40 | 85 | cell_rise/n40C_1v70/(1.5, 0.00126321) | +6.16% | +10.70 | 8.68 |
 | buf_1/A->X | 1.7 | 125 | 85 | cell_rise/125C_1v70/(1.5, 0.0005) | +5.02% | +5.32 | 5.30 |
 | buf_1/A->X | 1.8 | -40 | 85 | cell_rise/n40C_1v80/(1.5, 0.0005) | -7.61% | -6.72 | 4.41 |
-| buf_1/A->X | 1.8 | 125 | 85 | cell_rise/125C_1v80/(1.5, 0.0005) | +5.52% | +3.96 | 3.59 |
+| buf_1/A->X | 1.8 | 125 | 188 | cell_rise/125C_1v80/(1.5, 0.0005) | +5.52% | +3.96 | 3.59 |
 | buf_1/A->X | 1.875 | -40 | 85 | cell_rise/n40C_1v88/(1.5, 0.00126321) | +11.06% | +6.53 | 2.95 |
 | buf_1/A->X | 1.875 | 125 | 85 | cell_rise/125C_1v88/(1.5, 0.0005) | +8.92% | +4.54 | 2.55 |
-| buf_1/A->X | 1.95 | -40 | 85 | cell_rise/n40C_1v95/(1.5, 0.0005) | -36.43% | -3.84 | 2.00 |
-| buf_1/A->X | 1.95 | 125 | 85 | cell_rise/125C_1v95/(1.5, 0.0005) | +5.85% | +1.94 | 2.00 |
+| buf_1/A->X | 1.95 | -40 | 188 | cell_rise/n40C_1v95/(1.5, 0.000690803) | +35.04% | +5.03 | 2.00 |
+| buf_1/A->X | 1.95 | 125 | 188 | cell_rise/125C_1v95/(1.5, 0.0005) | +5.85% | +1.94 | 2.00 |
 
 ## Entry forms
 
@@ -515,31 +515,31 @@ Each entry's form by the hold-out score on the fit grid alone; the score's noise
 | arc | entries | present | additive | tied | quadratic |
 |---|---|---|---|---|---|
 | dlxtp_1/D->Q | 196 | 196 | 0 | 0 | 0 |
-| dlxtp_1/GATE->Q | 196 | 196 | 0 | 0 | 0 |
-| dlclkp_1/CLK->GCLK | 196 | 189 | 7 | 0 | 0 |
+| dlxtp_1/GATE->Q | 396 | 396 | 0 | 0 | 0 |
+| dlclkp_1/CLK->GCLK | 440 | 420 | 20 | 0 | 0 |
 | dlxtn_2/D->Q | 196 | 196 | 0 | 0 | 0 |
-| dlxtn_2/GATE_N->Q | 196 | 196 | 0 | 0 | 0 |
-| sdlclkp_4/CLK->GCLK | 196 | 184 | 12 | 0 | 0 |
-| dfrtp_2/CLK->Q | 196 | 161 | 0 | 30 | 5 |
-| inv_1/A->Y | 196 | 178 | 17 | 1 | 0 |
-| nand2_1/A->Y | 196 | 182 | 13 | 0 | 1 |
-| nand2_1/B->Y | 196 | 183 | 12 | 1 | 0 |
-| nor2_1/A->Y | 196 | 187 | 8 | 1 | 0 |
-| nor2_1/B->Y | 196 | 180 | 15 | 0 | 1 |
-| xor2_1/A->X/positive_unate | 196 | 189 | 7 | 0 | 0 |
-| xor2_1/A->X/negative_unate | 196 | 191 | 5 | 0 | 0 |
-| xor2_1/B->X/positive_unate | 196 | 189 | 7 | 0 | 0 |
-| xor2_1/B->X/negative_unate | 196 | 190 | 6 | 0 | 0 |
-| buf_1/A->X | 196 | 187 | 7 | 1 | 1 |
+| dlxtn_2/GATE_N->Q | 256 | 256 | 0 | 0 | 0 |
+| sdlclkp_4/CLK->GCLK | 480 | 439 | 41 | 0 | 0 |
+| dfrtp_2/CLK->Q | 384 | 314 | 0 | 58 | 12 |
+| inv_1/A->Y | 1748 | 1559 | 184 | 2 | 3 |
+| nand2_1/A->Y | 1656 | 1508 | 145 | 0 | 3 |
+| nand2_1/B->Y | 1344 | 1235 | 108 | 1 | 0 |
+| nor2_1/A->Y | 1472 | 1387 | 80 | 2 | 3 |
+| nor2_1/B->Y | 1656 | 1497 | 151 | 4 | 4 |
+| xor2_1/A->X/positive_unate | 440 | 422 | 18 | 0 | 0 |
+| xor2_1/A->X/negative_unate | 1008 | 974 | 34 | 0 | 0 |
+| xor2_1/B->X/positive_unate | 440 | 417 | 23 | 0 | 0 |
+| xor2_1/B->X/negative_unate | 1232 | 1194 | 38 | 0 | 0 |
+| buf_1/A->X | 672 | 633 | 36 | 1 | 2 |
 
 The score of each form over every swept entry: the worse of the cold side (20 °C predicted from 45 to 70 °C) and the hot side (70 °C from 20 to 45 °C), in shares of the unseen gate's limit.
 
 | form | entries scored | median | 90th percentile | worst | lowest of the forms | chosen | no candidate |
 |---|---|---|---|---|---|---|---|
-| present | 3332 | 0.0081 | 0.0593 | 2.0215 | 1924 | 3174 | 36 |
-| additive | 3332 | 0.0144 | 0.0519 | 0.4850 | 1171 | 116 | 0 |
-| tied | 3332 | 0.0458 | 0.1290 | 2.1972 | 180 | 34 | 1127 |
-| quadratic | 3332 | 0.0978 | 0.2272 | 2.9654 | 57 | 8 | 2319 |
+| present | 14016 | 0.0109 | 0.0906 | 2.1607 | 6995 | 13043 | 292 |
+| additive | 14016 | 0.0157 | 0.0621 | 0.7058 | 6079 | 878 | 0 |
+| tied | 14016 | 0.0537 | 0.2120 | 2.1972 | 552 | 68 | 5494 |
+| quadratic | 14016 | 0.0996 | 0.2561 | 2.9654 | 390 | 27 | 9422 |
 
 ## Fit residual
 
@@ -548,22 +548,22 @@ Every fit point of every swept entry, limit 0.3% or 0.3 ps.
 | arc | fit points | worst | error | error (ps) |
 |---|---|---|---|---|
 | dlxtp_1/D->Q | 5488 | fall_transition/(0.650743, 0.0005)/1.95V/65C | +0.180% | +0.018 |
-| dlxtp_1/GATE->Q | 5488 | fall_transition/(0.0230506, 0.0005)/1.95V/25C | +0.135% | +0.013 |
-| dlclkp_1/CLK->GCLK | 5488 | fall_transition/(1.5, 0.00874366)/1.70V/45C | -0.101% | -0.075 |
+| dlxtp_1/GATE->Q | 11088 | fall_transition/(0.01, 0.000903985)/1.95V/65C | +0.122% | +0.015 |
+| dlclkp_1/CLK->GCLK | 12320 | fall_transition/(1.5, 0.00874366)/1.70V/45C | -0.101% | -0.075 |
 | dlxtn_2/D->Q | 5488 | rise_transition/(0.0531329, 0.0005)/1.80V/65C | +0.101% | +0.015 |
-| dlxtn_2/GATE_N->Q | 5488 | rise_transition/(0.122474, 0.0005)/1.95V/65C | +0.138% | +0.019 |
-| sdlclkp_4/CLK->GCLK | 5488 | fall_transition/(1.5, 0.0521665)/1.80V/45C | -0.066% | -0.070 |
-| dfrtp_2/CLK->Q | 5488 | rise_transition/(0.0230506, 0.00431906)/1.70V/20C | +0.496% | +0.222 |
-| inv_1/A->Y | 5488 | rise_transition/(1.5, 0.00133517)/1.60V/45C | -0.259% | -0.532 |
-| nand2_1/A->Y | 5488 | rise_transition/(1.5, 0.00131655)/1.60V/45C | -0.252% | -0.546 |
-| nand2_1/B->Y | 5488 | fall_transition/(1.5, 0.0005)/1.60V/45C | -0.141% | -0.202 |
-| nor2_1/A->Y | 5488 | fall_transition/(1.5, 0.0027814)/1.60V/45C | -0.163% | -0.319 |
-| nor2_1/B->Y | 5488 | fall_transition/(1.5, 0.00656009)/1.60V/45C | -0.141% | -0.355 |
-| xor2_1/A->X/positive_unate | 5488 | positive_unate/fall_transition/(0.650743, 0.0005)/1.80V/45C | -0.217% | -0.054 |
-| xor2_1/A->X/negative_unate | 5488 | negative_unate/fall_transition/(1.5, 0.0005)/1.60V/45C | -0.172% | -0.241 |
-| xor2_1/B->X/positive_unate | 5488 | positive_unate/fall_transition/(1.5, 0.0143547)/1.60V/45C | -0.074% | -0.081 |
-| xor2_1/B->X/negative_unate | 5488 | negative_unate/fall_transition/(1.5, 0.00267906)/1.60V/45C | -0.158% | -0.348 |
-| buf_1/A->X | 5488 | fall_transition/(1.5, 0.00806272)/1.60V/45C | -0.120% | -0.099 |
+| dlxtn_2/GATE_N->Q | 7168 | rise_transition/(0.122474, 0.0005)/1.95V/65C | +0.138% | +0.019 |
+| sdlclkp_4/CLK->GCLK | 13440 | fall_transition/(1.5, 0.0521665)/1.80V/45C | -0.066% | -0.070 |
+| dfrtp_2/CLK->Q | 10752 | rise_transition/(0.0230506, 0.00431906)/1.70V/20C | +0.496% | +0.222 |
+| inv_1/A->Y | 48944 | rise_transition/(1.28768, 0.00112638)/1.60V/45C | -0.289% | -0.516 |
+| nand2_1/A->Y | 46368 | rise_transition/(1.07537, 0.000704138)/1.60V/45C | -0.282% | -0.433 |
+| nand2_1/B->Y | 37632 | fall_transition/(1.28768, 0.00185406)/1.60V/45C | -0.166% | -0.254 |
+| nor2_1/A->Y | 41216 | fall_transition/(1.5, 0.0027814)/1.60V/45C | -0.163% | -0.319 |
+| nor2_1/B->Y | 46368 | rise_transition/(0.122474, 0.00066982)/1.80V/45C | -0.507% | -0.258 |
+| xor2_1/A->X/positive_unate | 12320 | positive_unate/fall_transition/(1.07537, 0.010278)/1.80V/45C | -0.112% | -0.086 |
+| xor2_1/A->X/negative_unate | 28224 | negative_unate/fall_transition/(1.5, 0.0005)/1.60V/45C | -0.172% | -0.241 |
+| xor2_1/B->X/positive_unate | 12320 | positive_unate/fall_transition/(1.5, 0.010278)/1.60V/45C | -0.129% | -0.120 |
+| xor2_1/B->X/negative_unate | 34496 | negative_unate/fall_transition/(1.5, 0.00229864)/1.60V/45C | -0.159% | -0.335 |
+| buf_1/A->X | 18816 | fall_transition/(1.5, 0.00806272)/1.60V/45C | -0.120% | -0.099 |
 
 ## The study's coefficients
 
@@ -1245,10 +1245,9 @@ A clock gate's low CLK pulse is bisected from the enabling capture (CLK=1, GATE=
 - tt_n40C_1v60: sdlclkp_4/GATE/hold_rising: unseen bisection sdlclkp_4/GATE/hold_rising/fall_constraint/n40C_1v60/(1.5, 0.01) +23.21% (+5.68 ps, limit 2.00 ps)
 - tt_n40C_1v60: sdlclkp_4/GATE/setup_rising: unseen bisection sdlclkp_4/GATE/setup_rising/rise_constraint/n40C_1v60/(1.5, 0.01) -55.34% (-8.59 ps, limit 2.00 ps)
 - tt_125C_1v60: nor2_1: left out of tt_125C_1v60 whole, because the counter's nor2_1 B to Y rising stage into xor2_1's B took 121.70 ps in its SPICE bench against OpenSTA's 107.65 ps (-11.55%, -14.05 ps; twice the arc bound is 10%); a ramp of the reported slew into the reported load gives 107.76 ps and, with xor2_1's inputs replaced by capacitors of about their pin capacitance (3.4 fF), the bench gives 114.71 ps (odring counter)
+- tt_125C_1v60: nor2_1/A->Y: unseen run nor2_1/A->Y/cell_rise/125C_1v60/(1.07537, 0.0005) -6.61% (-13.32 ps, limit 10.07 ps)
 - tt_125C_1v60: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v60/(1.5, 0.0005) +24.21% (+6.93 ps, limit 2.00 ps)
 - tt_n40C_1v95: dfrtp_2: left out of tt_n40C_1v95 whole, because dfrtp_2/D/setup_rising/rise_constraint keeps 0 breakpoints of CLK transition below dfrtp_2/D/setup_rising/rise_constraint/n40C_1v95/(0.01, 0.01) (+7.13%, +2.41 ps, limit 2.00 ps)
 - tt_n40C_1v95: dfrtp_2/D/hold_rising: unseen bisection dfrtp_2/D/hold_rising/fall_constraint/n40C_1v95/(0.5, 0.01) +17.41% (+2.20 ps, limit 2.00 ps)
 - tt_n40C_1v95: dfrtp_2/D/setup_rising: unseen bisection dfrtp_2/D/setup_rising/fall_constraint/n40C_1v95/(1.5, 0.01) +7.36% (+3.29 ps, limit 2.24 ps)
 - tt_125C_1v95: nor2_1: left out of tt_125C_1v95 whole, because the counter's nor2_1 B to Y rising stage into xor2_1's B took 88.94 ps in its SPICE bench against OpenSTA's 78.11 ps (-12.17%, -10.83 ps; twice the arc bound is 10%); a ramp of the reported slew into the reported load gives 78.11 ps and, with xor2_1's inputs replaced by capacitors of about their pin capacitance (3.4 to 3.5 fF), the bench gives 82.27 ps (odring counter)
-- tt_125C_1v95: nor2_1/A->Y: unseen run nor2_1/A->Y/cell_fall/125C_1v95/(1.07537, 0.00083964) +16.96% (+2.56 ps, limit 2.00 ps)
-- tt_125C_1v95: nor2_1/B->Y: unseen run nor2_1/B->Y/cell_fall/125C_1v95/(1.07537, 0.00198034) +91.53% (+2.57 ps, limit 2.00 ps)
