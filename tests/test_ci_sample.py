@@ -36,9 +36,10 @@ def test_the_clocked_bench_and_the_tables_hold_every_kind():
     assert CI.refine
 
 
-def test_the_sweep_holds_a_whole_latch_and_every_kind_of_clocked_arc():
+def test_the_sweep_holds_a_whole_latch_and_a_clock_gate():
     plan = CI.sweep
-    assert {"latch", "clock_gate", "flip_flop"} <= {kind(key) for key in plan.arcs}
+    # the flip-flop's clock to Q is left to make release, and its setup and hold are swept below
+    assert {"latch", "clock_gate"} <= {kind(key) for key in plan.arcs}
     assert any(CELLS[name].kind == "latch" for name in swept_cells(plan, CI.tabled))
     assert plan.rings and all(CELLS[name].has_loop for name in plan.rings)
     # an unseen supply between fit supplies judges the interpolation in supply
