@@ -830,6 +830,54 @@ gate still runs on the sample's nominal library, the range case and the hdll sam
 committed plain and hdll nominal libraries (the counter). Reckoned from the path benches' core-seconds of the run
 of 5727a6e, that takes about 75 s off a day like this one; a pinned run of that commit is not in the table.
 
+The written breakpoints in CI
+-----------------------------
+
+Sweeping and judging every written breakpoint (issue 40) added a run of the written entries beside each swept run
+of the kit's entries in the CI sample. ``.ci/run`` on a clean clone of 6bb9212, pinned to 2 cores with an empty HOME
+and the other six cores idle, was green in 2785 s, 85 s past the 45 minutes, and stood on the open list as
+``odring:ci_time``. Its written entries took 508 core-seconds. Both cores were busy for 2239 of the 2340 core-seconds
+of the plain main job's last 1170 s, so only fewer runs could shorten it, and the fit needs its three supplies and
+the hold-out score its seven temperatures. dfrtp_2 CLK to Q, the arc whose points run longest, took 565
+core-seconds of that sweep with the clocked bench that sets its operating point. 8fa3b09 leaves both to
+``make release``. In CI the flip-flop keeps its nominal tables, the step check, its setup and hold over the sweep
+with their unseen bisection, and the timed twisted ring, and the sample's fitted libraries hold dlxtp_1 and
+dlclkp_1. The table gives both pinned runs, from ``odring cost``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 6bb9212
+     - 8fa3b09
+   * - install and tests
+     - 205 s
+     - 198 s
+   * - plain main job (its sweep)
+     - 1859 s (1166 s)
+     - 1445 s (827 s)
+   * - extracted main job
+     - 215 s
+     - 198 s
+   * - hdll main job
+     - 237 s
+     - 213 s
+   * - step check
+     - 84 s
+     - 74 s
+   * - ``odring counter``
+     - 73 s
+     - 65 s
+   * - signoff, all five configurations
+     - 102 s
+     - 87 s
+   * - whole ``.ci/run``
+     - 2785 s
+     - 2289 s
+
+The steps that 8fa3b09 did not change ran 4% to 15% faster than in the run of 6bb9212, so part of the 496 s is the
+machine's own spread between the two runs. The sweep alone lost 339 s.
+
 Bad input
 ---------
 
