@@ -38,8 +38,10 @@ def test_the_clocked_bench_and_the_tables_hold_every_kind():
 
 def test_the_sweep_holds_a_whole_latch_and_a_clock_gate():
     plan = CI.sweep
-    # the flip-flop's clock to Q is left to make release, and its setup and hold are swept below
     assert {"latch", "clock_gate"} <= {kind(key) for key in plan.arcs}
+    # the flip-flop's clock to Q is left to make release, which sweeps every arc, and its setup and hold run here
+    assert any(kind(name) == "flip_flop" for name in CI.constraints.tables)
+    assert Config.load(ROOT / "configs" / "default.toml").full_sweep
     assert any(CELLS[name].kind == "latch" for name in swept_cells(plan, CI.tabled))
     assert plan.rings and all(CELLS[name].has_loop for name in plan.rings)
     # an unseen supply between fit supplies judges the interpolation in supply
