@@ -114,10 +114,10 @@ by 2 block of slow ramps and light loads of each table with our written breakpoi
 1.95 V and, unseen, at 1.60, 1.875 and 1.95 V (the written breakpoints between the kit's at 1.60 and 1.95 V only);
 the entries also at 25 and 65 °C for the hold-out score, and the kit's entries of dlclkp_1 again with the step
 halved for its noise. dfrtp_2's clock to Q and its clocked bench are not swept in CI, because with the written
-breakpoints CI's time would not hold them (they took 565 core-seconds of ngspice runs in the CI run of 6bb9212), so in CI the flip-flop is judged at the corners by its setup
-and hold only. Each of
-the sample's four fitted libraries holds the cells whose every arc is swept, each table
-over the part of its swept block where the points that judge that use case pass, and
+breakpoints CI's time would not hold them (they took 565 core-seconds of ngspice runs in the CI run of 6bb9212), so
+in CI the flip-flop is judged at the corners by its setup and hold only. Each of the sample's four fitted libraries
+holds the cells whose every arc is swept, each table over the part of its swept block where the points that judge
+that use case pass, and
 signoff/hd_plain_sample_corners.toml signs them off. `make release` builds everything: every arc refined, every
 written breakpoint swept at all four fit supplies and run at the points that judge the fitted use cases, the kit's
 also at 1.65 and 1.875 V, all ten cells, each in every library whose use case its judged points pass,
